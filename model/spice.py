@@ -1,0 +1,107 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+    r"interrupted due to error|Timestep too small|no such command|"
+    r"Unable to open input file|^Too (few|many) parameters for subcircuit",
+    re.M,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff hands a command bench."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is unset") from None
+
+
+def stdcells():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def deck(title, body, corner_info, includes=()):
+    """A deck at the corner: models, the listed cells, then the levels above them."""
+    lines = [title, f".include {corner_info['header']}", f".include {corner_info['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in includes]
+    lines += [body.strip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def run(text, folder, name, timeout_s=3600):
+    """Run one deck with one thread; raise on any ngspice error or a non-zero exit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", str(path)], cwd=folder, env=environment,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout_s,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: timed out") from None
+    output = done.stdout.decode(errors="replace")
+    log.write_text(output)
+    errors = [match.group(0) for match in ERROR.finditer(output)]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"{path}: exit {done.returncode}, {errors[:3]} (log {log})")
+    return output
+
+
+def read_table(path, columns=None):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays.
+
+    A missing, empty, ragged or non-numeric file raises, so a cut run never reads as data.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path}: too short")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as bad:
+        raise SimulationError(f"{path}: garbled ({bad})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: ragged or non-finite rows")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    for column in columns or ():
+        if column not in table:
+            raise SimulationError(f"{path}: no column {column}")
+    return table
+
+
+def measure(output, name):
+    """A value that a deck printed as 'name = number'; a failed or missing measure raises."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.M | re.I)
+    if not found:
+        raise SimulationError(f"measure {name} missing")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"measure {name} failed: {found[-1]}") from None
