@@ -72,23 +72,47 @@ def run(text, folder, name, timeout_s=3600):
 def read_table(path, columns=None):
     """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays.
 
-    A missing, empty, ragged or non-numeric file raises, so a cut run never reads as data.
+    A missing, empty, cut, ragged or non-numeric file raises, so a cut run never reads as data.
+    ngspice ends every row with a line end, so a file without one was cut inside its last row.
     """
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: missing")
-    lines = path.read_text().splitlines()
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise SimulationError(f"{path}: empty")
+    if not text.endswith("\n"):
+        raise SimulationError(f"{path}: truncated inside the last row")
+    lines = text.splitlines()
     if len(lines) < 3:
         raise SimulationError(f"{path}: too short")
+
     names = lines[0].split()
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as bad:
-        raise SimulationError(f"{path}: garbled ({bad})") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: ragged or non-finite rows")
+        float(names[0])
+    except ValueError:
+        pass
+    else:
+        raise SimulationError(f"{path}: no vector names in the first line (wr_vecnames unset)")
+    if len(set(names)) != len(names):
+        raise SimulationError(f"{path}: repeated vector names")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            kind = "truncated" if number == len(lines) else "ragged"
+            raise SimulationError(f"{path}: {kind}, line {number} has {len(words)} of {len(names)} fields")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SimulationError(f"{path}: garbled line {number}: {line.strip()[:80]}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite values")
     if np.any(np.diff(data[:, 0]) < 0):
         raise SimulationError(f"{path}: time runs backwards")
+
     table = {name: data[:, index] for index, name in enumerate(names)}
     for column in columns or ():
         if column not in table:

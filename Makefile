@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CORNER ?= tt_1v20_25c
+
+.PHONY: all logic loop test unit signoff corners plots clean
+
+all: logic
+
+# d_cosim image of the loop's logic
+logic: build/logic/loop_logic.vvp
+
+build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv bench/loop_logic.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# main job: the closed loop at one corner with its figures
+loop: logic
+	signoff sim signoff/ascilo.toml loop --corner $(CORNER)
+
+# the README's test command
+test: logic unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@start=$$(date +%s); status=0; signoff run signoff/ascilo.toml || status=$$?; \
+	echo "sign-off run took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# longer sweeps, recorded in doc/
+corners: logic
+	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c; do \
+	  signoff sim signoff/ascilo.toml tuning --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build
