@@ -8,9 +8,8 @@ all: logic
 # d_cosim image of the loop's logic
 logic: build/logic/loop_logic.vvp
 
-build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv bench/loop_logic.sv
-	mkdir -p build/logic
-	iverilog -g2012 -o $@ $^
+build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv bench/loop_logic.sv bench/build_logic.sh
+	sh bench/build_logic.sh $@
 
 # main job: the closed loop at one corner with its figures
 loop: logic

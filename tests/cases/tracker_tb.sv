@@ -1,0 +1,208 @@
+`timescale 1ns/1ps
+
+// Closed loop around a cycle model of the injected ring. The phase error at
+// each reference edge e[k+1] = (1 - beta) e[k] + drift, with a drift of
+// 7.4 ps per LSB of (code - needed code), and early = 1 when e > 0 (ring ahead).
+module tracker_tb;
+
+    localparam int CYCLES = 300;
+    localparam int TAIL = 100;
+    localparam real LSB_PS = 7.4;
+    localparam real SETTLE_BAND_PS = 10.0;
+    localparam int SETTLE_LIMIT = 40;
+    localparam real SWING_LIMIT_PS = 9.0;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        enable = 1'b0;
+    logic        load = 1'b0;
+    logic [6:0]  preset = 7'd64;
+    logic        early = 1'b0;
+    logic [6:0]  fine;
+    logic [14:0] code;
+    logic        saturated;
+    logic        settling;
+
+    ascilo_tracker dut (
+        .clk(clk), .rst_n(rst_n), .enable(enable), .load(load), .preset(preset),
+        .early(early), .fine(fine), .code(code), .saturated(saturated), .settling(settling)
+    );
+
+    always #5 clk = ~clk;
+
+    real phase[CYCLES];
+    int  codes[CYCLES];
+    int  failures = 0;
+    int  cases = 0;
+    int  worst_settle[2] = '{0, 0};
+    real worst_swing[2] = '{0.0, 0.0};
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL %s", what);
+    endtask
+
+    // runs one start, returns figures over the last TAIL cycles
+    task automatic run_case(
+        input real beta, input real needed, input int start_offset, input real start_phase,
+        input bit swapped, input int noise_fs, input int seed,
+        output int settle_cycles, output real swing, output real mean_code,
+        output int ahead, output bit ended_saturated
+    );
+        real e;
+        real low;
+        real high;
+        real sum;
+        int  applied;
+        int  decision_seed;
+        real noise;
+
+        decision_seed = seed;
+
+        @(posedge clk);
+        #1 enable = 1'b0;
+        load = 1'b1;
+        preset = 7'($rtoi(needed + start_offset + 0.5));
+        @(posedge clk);
+        #1 load = 1'b0;
+        applied = fine;
+        e = start_phase;
+        early = (e > 0.0) ^ swapped;
+        enable = 1'b1;
+
+        for (int k = 0; k < CYCLES; k++) begin
+            @(posedge clk);
+            #0.5;
+            e = (1.0 - beta) * e + LSB_PS * (applied - needed);
+            phase[k] = e;
+            codes[k] = fine;
+            applied = fine;
+            noise = (noise_fs > 0) ? $dist_normal(decision_seed, 0, noise_fs) / 1000.0 : 0.0;
+            #0.1 early = ((e + noise) > 0.0) ^ swapped;
+        end
+
+        settle_cycles = CYCLES;
+        for (int k = CYCLES - 1; k >= 0; k--) begin
+            if (phase[k] > SETTLE_BAND_PS || phase[k] < -SETTLE_BAND_PS)
+                break;
+            settle_cycles = k;
+        end
+
+        low = phase[CYCLES - TAIL];
+        high = low;
+        sum = 0.0;
+        ahead = 0;
+        for (int k = CYCLES - TAIL; k < CYCLES; k++) begin
+            if (phase[k] < low) low = phase[k];
+            if (phase[k] > high) high = phase[k];
+            if (phase[k] > 0.0) ahead++;
+            sum += codes[k];
+        end
+        swing = high - low;
+        mean_code = sum / TAIL;
+        ended_saturated = saturated;
+    endtask
+
+    task automatic check_case(
+        input real beta, input real needed, input int start_offset, input real start_phase,
+        input bit swapped, input int noise_fs, input int seed
+    );
+        int  settle_cycles;
+        real swing;
+        real mean_code;
+        int  ahead;
+        bit  ended_saturated;
+        bit  locked;
+        int  slot;
+        string label;
+
+        run_case(beta, needed, start_offset, start_phase, swapped, noise_fs, seed,
+                 settle_cycles, swing, mean_code, ahead, ended_saturated);
+        cases++;
+        locked = (mean_code - needed <= 1.0) && (needed - mean_code <= 1.0)
+                 && ahead > 0 && ahead < TAIL;
+        label = $sformatf("beta %.2f needed %.2f start %+0d LSB %+4.0f ps",
+                          beta, needed, start_offset, start_phase);
+        if (swapped)
+            label = {label, " swapped"};
+        if (noise_fs > 0)
+            label = {label, $sformatf(" noise %.1f ps", noise_fs / 1000.0)};
+        $display("%-52s settle %3d cycles  swing %5.2f ps pp  mean code %6.2f  ahead %3d/%0d  saturated %0d",
+                 label, settle_cycles, swing, mean_code, ahead, TAIL, ended_saturated);
+
+        if (swapped) begin
+            if (locked)
+                fail({label, ": settled with the sign swapped"});
+            if (!ended_saturated)
+                fail({label, ": no saturation flag with the sign swapped"});
+            return;
+        end
+
+        if (!locked)
+            fail({label, ": code or sign occupancy not settled"});
+        if (settling)
+            fail({label, ": still in the settle gear"});
+        if (noise_fs > 0)
+            return;
+        if (settle_cycles > SETTLE_LIMIT)
+            fail({label, $sformatf(": settled after %0d cycles", settle_cycles)});
+        if (swing > SWING_LIMIT_PS)
+            fail({label, $sformatf(": tracking swing %.2f ps", swing)});
+        slot = (beta < 0.35) ? 0 : 1;
+        if (settle_cycles > worst_settle[slot]) worst_settle[slot] = settle_cycles;
+        if (swing > worst_swing[slot]) worst_swing[slot] = swing;
+    endtask
+
+    task automatic check_frozen();
+        logic [6:0] held;
+
+        @(posedge clk);
+        #1 enable = 1'b0;
+        held = fine;
+        for (int k = 0; k < 20; k++) begin
+            @(posedge clk);
+            #1 early = ~early;
+            if (fine !== held)
+                fail("code moved while tracking was frozen");
+        end
+        #1 load = 1'b1;
+        preset = 7'd17;
+        @(posedge clk);
+        #1 load = 1'b0;
+        if (fine !== 7'd17 || code !== 15'(17 << 8))
+            fail("preset not loaded");
+        cases++;
+    endtask
+
+    real betas[2] = '{0.25, 0.45};
+    real needs[5] = '{63.4, 40.77, 90.05, 52.01, 75.5};
+    int  offsets[2] = '{-3, 3};
+    real phases[2] = '{-100.0, 100.0};
+
+    initial begin
+        #12 rst_n = 1'b1;
+
+        foreach (betas[b])
+            foreach (needs[n])
+                foreach (offsets[o])
+                    foreach (phases[p])
+                        check_case(betas[b], needs[n], offsets[o], phases[p], 1'b0, 0, 1);
+
+        foreach (betas[b]) begin
+            check_case(betas[b], 63.4, 3, 100.0, 1'b0, 1500, 11 + b);
+            check_case(betas[b], 63.4, 3, 100.0, 1'b1, 0, 1);
+            check_case(betas[b], 63.4, -3, -100.0, 1'b1, 0, 1);
+        end
+
+        check_frozen();
+
+        $display("worst settling at beta 0.25 = %0d", worst_settle[0]);
+        $display("worst settling at beta 0.45 = %0d", worst_settle[1]);
+        $display("worst tracking swing at beta 0.25 = %.2f", worst_swing[0]);
+        $display("worst tracking swing at beta 0.45 = %.2f", worst_swing[1]);
+        $display("tracker cases = %0d", cases);
+        $display("tracker failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
