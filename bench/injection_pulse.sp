@@ -1,0 +1,85 @@
+injection pulse, window and edge with their loads, then fallback
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* separate supply for the block under test, for its power alone
+vdut vdut 0 {vdd}
+
+vref src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rsrc src in 50
+
+* injection on for two cycles, then fallback
+ven enc 0 pwl(0 {vdd} 21n {vdd} 21.2n 0)
+xbuf en enc vdd vss sg13g2_buf_1
+
+xpulse in en win edge vdut vss injection_pulse
+
+* ring reference branch (two gates) and sense flop on edge, ring window gate on win
+xload1 load1 edge vdd vss sg13g2_inv_1
+xload2 load2 edge vdd vss sg13g2_inv_1
+xtie dflop vdd vss sg13g2_tiehi
+xflop dflop edge q vdd vss sense_flop
+xload3 load3 win edge vdd vss sg13g2_nand2_1
+
+.control
+set num_threads=1
+option method=trap
+let supply = @vdd[dc]
+let half = supply / 2
+let low = supply * 0.1
+let high = supply * 0.9
+tran 2p 32n
+
+* a failed measure keeps the old value, so start from an impossible one
+let t_win_rise = -1
+let t_win_fall = -1
+let t_edge = -1
+let t_edge_off = -1
+let t_edge_10 = -1
+let t_edge_90 = -1
+let win_max_off = -1
+let win_max_low = -1
+let i_avg = 1
+meas tran t_win_rise when v(win)=$&half rise=2
+meas tran t_win_fall when v(win)=$&half fall=2
+meas tran t_edge when v(edge)=$&half rise=2
+meas tran t_edge_off when v(edge)=$&half rise=3
+meas tran t_edge_10 when v(edge)=$&low rise=2
+meas tran t_edge_90 when v(edge)=$&high rise=2
+meas tran win_max_low max v(win) from=16n to=20n
+meas tran win_max_off max v(win) from=22n to=32n
+meas tran i_avg avg i(vdut) from=10.5n to=20.5n
+
+let ok = 1
+if t_win_rise < 11n | t_win_rise > 12n | t_win_fall < t_win_rise | t_edge < t_win_rise
+  let ok = 0
+end
+if t_edge_10 < 11n | t_edge_90 < t_edge_10
+  let ok = 0
+end
+if t_edge_off < 21n | win_max_off < 0 | win_max_low < 0 | i_avg > 0
+  let ok = 0
+end
+if ok = 1
+  let win_width_ps = (t_win_fall - t_win_rise) * 1e12
+  let edge_offset_ps = (t_edge - t_win_rise) * 1e12
+  let win_off_when_disabled = 0
+  if win_max_off < 0.1 * supply & win_max_low < 0.1 * supply
+    let win_off_when_disabled = 1
+  end
+  let edge_rise_ps = (t_edge_90 - t_edge_10) * 1e12
+  let power_uw = -i_avg * supply * 1e6
+  echo "win_width_ps = $&win_width_ps"
+  echo "edge_offset_ps = $&edge_offset_ps"
+  echo "edge_rise_ps = $&edge_rise_ps"
+  echo "win_off_when_disabled = $&win_off_when_disabled"
+  echo "power_uw = $&power_uw"
+else
+  echo "error: a measure failed"
+end
+.endc
+
+.end

@@ -1,0 +1,52 @@
+.subckt injection_pulse in en win edge vdd vss
+
+* input buffer
+xmn1 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; light load on the delay line
+xmp1 inb in vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xmn2 a inb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fans out to three paths
+xmp2 a inb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* first half window, rc delay to the edge
+xmn3 rd1 a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on-resistance well below the rppd
+xmp3 rd1 a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xr1 rd1 rc1 vss rppd w=0.5u l=9u ; about 4.7k, sets half the window
+xc1 rc1 vss cap_cmim w=3u l=3u ; about 14f
+xmn4 m rc1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small, slow input
+xmp4 m rc1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+
+* edge driver
+xmn5 e1 m vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the edge driver hard
+xmp5 e1 m vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmn6 edge e1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.425p as=0.85p pd=3.18u ps=6.36u ; fast rise into 20f of gates and wire
+xmp6 edge e1 vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=2 ad=0.6375p as=1.275p pd=4.43u ps=8.86u
+
+* second half window, same rc to the window's end
+xmn7 rd2 m vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp7 rd2 m vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xr2 rd2 rc2 vss rppd w=0.5u l=8u ; shorter than the first, centres the edge
+xc2 rc2 vss cap_cmim w=3u l=3u
+xmn8 c1 rc2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp8 c1 rc2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmn9 c c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp9 c c1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+
+* window start, matched to the end's inverters
+xmn10 ad1 a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp10 ad1 a vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmn11 ad2 ad1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp11 ad2 ad1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+
+* window gate, en low holds win low
+xmp12 winb ad2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xmp13 winb c vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xmp14 winb en vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xmn12 winb ad2 s1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; three in series
+xmn13 s1 c s2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmn14 s2 en vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmn15 win winb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xmp15 win winb vdd vdd sg13_lv_pmos w=1.125u l=0.13u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
+
+cw_win win vss 3f ; wire estimate
+cw_edge edge vss 5f ; wire estimate
+
+.ends injection_pulse
