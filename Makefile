@@ -1,9 +1,13 @@
 PYTHON ?= python3
 CORNER ?= tt_1v20_25c
 
-.PHONY: all logic loop test unit signoff corners plots clean
+.PHONY: all deps logic loop test unit signoff corners plots clean
 
 all: logic
+
+# python packages the benches, model and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # d_cosim image of the loop's logic
 logic: build/logic/loop_logic.vvp
@@ -12,11 +16,11 @@ build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv bench/loop_logic.sv bench/buil
 	sh bench/build_logic.sh $@
 
 # main job: the closed loop at one corner with its figures
-loop: logic
+loop: deps logic
 	signoff sim signoff/ascilo.toml loop --corner $(CORNER)
 
 # the README's test command
-test: logic unit signoff
+test: deps logic unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -6,6 +6,8 @@ module ascilo_tracker #(
     parameter int unsigned STEP_TRACK = 2,
     // proportional kick while settling: 1/4 LSB against the sign, for damping
     parameter int unsigned PROP_SETTLE = 64,
+    // equal signs in a row that take the gear one step back up
+    parameter int unsigned RUN_GEAR_UP = 24,
     // code after reset, mid-scale
     parameter int unsigned RESET_CODE = 64
 ) (
@@ -30,6 +32,8 @@ module ascilo_tracker #(
     logic [2:0]        gear;
     logic              last_sign;
     logic              tracking_on;
+    logic [4:0]        run;
+    logic [4:0]        run_next;
 
     logic              sign_changed;
     logic [2:0]        gear_next;
@@ -54,11 +58,19 @@ module ascilo_tracker #(
     end
 
     // gear restarts on the first enabled cycle
+    // A long run of equal signs means the phase is still far off, for example
+    // held on the flank of the injection map, so the gear steps back up.
     always_comb begin
         sign_changed = tracking_on && (early_sampled != last_sign);
         gear_next = tracking_on ? gear : 3'd0;
+        run_next = (tracking_on && !sign_changed) ? run + 5'd1 : 5'd0;
         if (sign_changed && gear_next < 3'(GEARS))
             gear_next = gear_next + 3'd1;
+        else if (run_next == 5'(RUN_GEAR_UP)) begin
+            run_next = 5'd0;
+            if (gear_next > 3'd0)
+                gear_next = gear_next - 3'd1;
+        end
         settle_gear = gear_next < 3'(GEARS);
         step = 15'(STEP_SETTLE >> gear_next);
     end
@@ -105,6 +117,7 @@ module ascilo_tracker #(
             residue     <= 12'sd0;
             fine        <= 7'(RESET_CODE);
             gear        <= 3'd0;
+            run         <= 5'd0;
             last_sign   <= 1'b0;
             tracking_on <= 1'b0;
         end else if (load) begin
@@ -112,12 +125,14 @@ module ascilo_tracker #(
             residue     <= 12'sd0;
             fine        <= preset;
             gear        <= 3'd0;
+            run         <= 5'd0;
             tracking_on <= 1'b0;
         end else if (enable) begin
             integrated  <= integrated_next[14:0];
             residue     <= 12'(residue_next);
             fine        <= fine_next;
             gear        <= gear_next;
+            run         <= run_next;
             last_sign   <= early_sampled;
             tracking_on <= 1'b1;
         end else begin

@@ -1,0 +1,36 @@
+import argparse
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="lock transient from the loop bench's cycles.csv")
+    parser.add_argument("cycles", help="cycles.csv written by bench/loop.py")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--title", default="closed loop on transistors")
+    arguments = parser.parse_args()
+
+    data = np.loadtxt(arguments.cycles, delimiter=",", ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 2:
+        sys.exit(f"{arguments.cycles}: expected rows of phase error, fine code and sign")
+    cycle = np.arange(data.shape[0])
+
+    figure, (phase, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    phase.plot(cycle, data[:, 0], ".-", linewidth=0.8)
+    phase.axhline(0, color="grey", linewidth=0.5)
+    phase.set_ylabel("own - edge (ps)")
+    phase.set_title(arguments.title, fontsize=9)
+    code.step(cycle, data[:, 1], where="post")
+    code.set_ylabel("fine code")
+    code.set_xlabel("reference cycle after injection on")
+    figure.tight_layout()
+    figure.savefig(arguments.output)
+
+
+if __name__ == "__main__":
+    main()
