@@ -1,5 +1,7 @@
 import os
+import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,7 @@ EDGE_CODES = 8
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
+RUNS = {}
 
 
 def bits(value, width):
@@ -75,6 +78,7 @@ def transient(corner, folder, name, body, stop, step, probes):
             "save " + " ".join(probes),
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
             f"wrdata {name}.txt " + " ".join(probes),
+            "rusage tranpoints traniter trantime",
             ".endc",
         ]),
         corner,
@@ -82,7 +86,10 @@ def transient(corner, folder, name, body, stop, step, probes):
     )
     text = text.replace(f".include {corner['netlist']}",
                         f".include {corner['netlist']}\n.include {spice.stdcells()}")
-    spice.run(text, folder, name)
+    started = time.monotonic()
+    output = spice.run(text, folder, name)
+    RUNS[name] = {"seconds": time.monotonic() - started,
+                  "timepoints": int(re.findall(r"Transient timepoints\s*=\s*(\d+)", output)[-1])}
     return spice.read_table(folder / f"{name}.txt")
 
 
@@ -150,9 +157,9 @@ def find_preset(corner, folder, n, n10, level):
 
 
 def start_errors(table, level):
-    time = table["time"]
-    edge = measure.edges(time, table["v(xdut.edge)"], level, "rise")
-    own = measure.edges(time, table["v(xdut.own)"], level, "rise")
+    axis = table["time"]
+    edge = measure.edges(axis, table["v(xdut.edge)"], level, "rise")
+    own = measure.edges(axis, table["v(xdut.own)"], level, "rise")
     return edge, measure.phase_error(own, edge)
 
 
@@ -268,16 +275,19 @@ def main():
 
     stop = enable_at + CLOSED_CYCLES * T_REF
     table = closed_loop(corner, folder, "closed", coarse, start_fine, n10, delay, enable_at, stop, step)
-    time = table["time"]
-    ref = measure.edges(time, table["v(ref_clk)"], level, "rise")
-    edge = measure.edges(time, table["v(xdut.edge)"], level, "rise")
-    own = measure.edges(time, table["v(xdut.own)"], level, "rise")
-    out = measure.edges(time, table["v(clk_out)"], level, "rise")
+    print(f"closed_timepoints = {RUNS['closed']['timepoints']}")
+    print(f"closed_seconds = {RUNS['closed']['seconds']:.0f}")
+    print(f"bench_seconds = {sum(run['seconds'] for run in RUNS.values()):.0f}")
+    axis = table["time"]
+    ref = measure.edges(axis, table["v(ref_clk)"], level, "rise")
+    edge = measure.edges(axis, table["v(xdut.edge)"], level, "rise")
+    own = measure.edges(axis, table["v(xdut.own)"], level, "rise")
+    out = measure.edges(axis, table["v(clk_out)"], level, "rise")
 
     edge = edge[edge > enable_at]
     ref = ref[ref > enable_at]
     errors = measure.phase_error(own, edge)
-    signs = (np.interp(edge + 2e-9, time, table["v(early)"]) > level).astype(int)
+    signs = (np.interp(edge + 2e-9, axis, table["v(early)"]) > level).astype(int)
     codes = fine_codes(table, edge + 2e-9, vdd)
     counts = measure.count_per_cycle(out, ref)
     print(f"first_injection_error_ps = {errors[0] * 1e12:.1f}")
@@ -304,7 +314,7 @@ def main():
     window = out[(out >= begin) & (out < end)]
     print(f"dj_pp_ps = {measure.dj_pp(window, n) * 1e12:.2f}")
     print(f"spur_dbc = {measure.spur_dbc(window, F_REF, n * F_REF):.2f}")
-    print(f"power_mw = {measure.power(time, table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
+    print(f"power_mw = {measure.power(axis, table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
 
     np.savetxt(folder / "cycles.csv", np.column_stack([errors[:len(codes)] * 1e12, codes, signs]),
                delimiter=",", header="phase_error_ps,fine_code,early", fmt="%.3f")
