@@ -23,7 +23,7 @@ FREE_STEPS = 2
 DELAY_CODE = 8
 DELAY_STEP = 20e-12
 START_CYCLES = (1, 2)
-SEARCH_STOP = 10e-9
+SEARCH_STOP = 14e-9
 FINE_REFINE = 3
 EDGE_CODES = 8
 
@@ -103,7 +103,7 @@ def open_loop(corner, folder, name, coarse, fine, n10, stop, step=20e-12):
     return transient(corner, folder, name, body, stop, step, probes)
 
 
-def ring_frequency(table, level, skip=3e-9):
+def ring_frequency(table, level, skip=6e-9):
     return measure.frequency(table["time"], table["v(clk_out)"], level, skip)
 
 
@@ -278,6 +278,12 @@ def main():
     print(f"closed_timepoints = {RUNS['closed']['timepoints']}")
     print(f"closed_seconds = {RUNS['closed']['seconds']:.0f}")
     print(f"bench_seconds = {sum(run['seconds'] for run in RUNS.values()):.0f}")
+    analyse(table, enable_at, n, vdd, folder)
+
+
+def analyse(table, enable_at, n, vdd, folder):
+    """Lock, jitter, spur and power of a closed-loop run from its waveforms."""
+    level = vdd / 2
     axis = table["time"]
     ref = measure.edges(axis, table["v(ref_clk)"], level, "rise")
     edge = measure.edges(axis, table["v(xdut.edge)"], level, "rise")
@@ -311,10 +317,13 @@ def main():
 
     begin = edge[-SETTLED_CYCLES - 1]
     end = edge[-1]
-    window = out[(out >= begin) & (out < end)]
-    print(f"dj_pp_ps = {measure.dj_pp(window, n) * 1e12:.2f}")
-    print(f"spur_dbc = {measure.spur_dbc(window, F_REF, n * F_REF):.2f}")
     print(f"power_mw = {measure.power(axis, table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
+    if settled is not None and window_cycles >= SETTLED_CYCLES:
+        window = out[(out >= begin) & (out < end)]
+        print(f"dj_pp_ps = {measure.dj_pp(window, n) * 1e12:.2f}")
+        print(f"spur_dbc = {measure.spur_dbc(window, F_REF, n * F_REF):.2f}")
+    else:
+        print("jitter and spur not measured: the code did not settle 30 cycles before the end", file=sys.stderr)
 
     np.savetxt(folder / "cycles.csv", np.column_stack([errors[:len(codes)] * 1e12, codes, signs]),
                delimiter=",", header="phase_error_ps,fine_code,early", fmt="%.3f")

@@ -30,8 +30,7 @@ def loads(netlist):
     text = netlist.read_text().lower()
     if ".subckt sense_flop" in text and ".subckt output_buffer" in text:
         return [
-            "xsense own edge_hold q vdd_bench 0 sense_flop",
-            "vedge edge_hold 0 0",
+            "xsense own edge q vdd_bench 0 sense_flop",
             "xbuffer ph2 clk_out vdd_bench 0 output_buffer",
             "xspine spine clk_out vdd_bench 0 sg13g2_inv_16",
             "cspine clk_out 0 60f",

@@ -96,14 +96,15 @@ Findings of the second review
      - serious
      - The slot test only declares lock. Lost is raised on signs only after a long run of
        equal ones.
-     - Lock detector and a long model run with the budgeted noise: not built yet.
+     - Lock detector and a long model run with the budgeted noise: not built yet. The rule is
+       in the logic reference (Sequencer and lock detector).
    * - 10
      - In fallback nothing updates the fine code, so drift of 0.4 % raises lost and the
        sequencer restarts repeatedly.
      - serious
      - In fallback the count over 64-cycle windows steps the fine code by its sign, and only
        saturation restarts.
-     - Logic bench drift case: not built yet.
+     - Logic bench drift case: not built yet. The rule is in the logic reference.
    * - 11
      - With a tracking increment of 1/256 LSB a short loop run ends before the tracker has
        acted, so jitter is measured from the preset code, and a swapped sense polarity
@@ -119,4 +120,5 @@ Findings of the second review
      - serious
      - The neighbour band is also tried when the fine search ends within a few codes of
        either end, and the better-centred result is kept.
-     - Logic bench: not built yet.
+     - Logic bench: not built yet. The rule is in the logic reference, and the ``loop``
+       bench's preset search applies it.

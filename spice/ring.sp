@@ -44,21 +44,31 @@ xmn2s sn2 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u
 
 * own buffer, inverted ph1
 * own comes one stage ahead of the ring branch's input. At injection's stable point
-* ph2 rises about 150 ps after edge, and ph1 falls one stage delay before ph2 rises,
-* so the sense flop then decides with own and edge together, and the stage delay
-* follows the ring's frequency.
+* ph2 rises about 150 ps after edge, and ph1 falls one stage delay before ph2 rises.
+* That stage is about 50 ps longer than the offset, so five inverters rather than
+* three bring own's rise onto edge's, where the sense flop decides.
 xmo1p ownb1 ph1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; small, light ring load
 xmo1n ownb1 ph1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; small, light ring load
-xmo2p ownb2 ownb1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; taper
-xmo2n ownb2 ownb1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; taper
-xmo3p own ownb2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; drives sense flop
-xmo3n own ownb2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives sense flop
+xmo2p ownb2 ownb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; delay stage
+xmo2n ownb2 ownb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; delay stage
+xmo3p ownb3 ownb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; delay stage
+xmo3n ownb3 ownb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; delay stage
+xmo4p ownb4 ownb3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; taper
+xmo4n ownb4 ownb3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; taper
+xmo5p own ownb4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; drives sense flop
+xmo5n own ownb4 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives sense flop
 
 * dummies on ph0 and ph2 match the own buffer's load on ph1
 xmd0p dum0 ph0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as own buffer input
 xmd0n dum0 ph0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as own buffer input
 xmd2p dum2 ph2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as own buffer input
 xmd2n dum2 ph2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as own buffer input
+
+* bias decoupling
+* Without it, the reference branch's current pulses each window ride on pbias and
+* nbias, and an injection-locked ring at the right code wandered 0.6 % in period.
+xmcap_p vdd pbias vdd vdd sg13_lv_pmos w=20u l=5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; about 0.8 pf, strongly inverted at pbias
+xccap_n nbias vss cap_cmim w=20u l=20u ; about 0.6 pf, nbias sits near threshold so a mos cap would be weak
 
 cw_own own vss 3f ; wire estimate
 cw_ph0 ph0 vss 4f ; wire estimate
