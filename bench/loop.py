@@ -23,6 +23,7 @@ FREE_STEPS = 2
 DELAY_CODE = 8
 DELAY_STEP = 20e-12
 START_CYCLES = (1, 2)
+LATE_START_CYCLES = 8
 SEARCH_STOP = 14e-9
 FINE_REFINE = 3
 EDGE_CODES = 8
@@ -163,32 +164,46 @@ def start_errors(table, level):
     return edge, measure.phase_error(own, edge)
 
 
-def start_point(corner, folder, coarse, fine, n10, n, level, step):
-    """Delay code and reference cycle at which injection starts with 100 to 200 ps of error.
-
-    A first free run at the nominal delay code gives the ring's phase; the delay code is
-    then moved by the line's nominal step so that the error lands in the middle of the
-    band, and a second free run confirms it, since the step varies over corners.
-    """
-    stop = (START_CYCLES[-1] + 1.6) * T_REF
-    period = 1 / (n * F_REF)
+def delay_options(errors, cycles, period):
+    """(distance from the nominal code, delay code) for each way into the start band."""
     target = (START_ERROR_MIN + START_ERROR_MAX) / 2
-    table = closed_loop(corner, folder, "free", coarse, fine, n10, DELAY_CODE, 1.0, stop, FREE_STEPS * step)
-    _, errors = start_errors(table, level)
     options = []
-    for cycle in START_CYCLES:
+    for cycle in cycles:
         for wanted in (target, -target):
             shift = (errors[cycle] - wanted + period / 2) % period - period / 2
             delay = DELAY_CODE + int(round(shift / DELAY_STEP))
             if 0 <= delay <= 31:
                 options.append((abs(delay - DELAY_CODE), delay))
+    return options
+
+
+def start_point(corner, folder, coarse, fine, n10, n, level, step):
+    """Delay code and reference cycle at which injection starts with 100 to 200 ps of error.
+
+    A first free run at the nominal delay code gives the ring's phase; the delay code is
+    then moved by the line's nominal step so that the error lands in the middle of the
+    band, and a second free run confirms it, since the step varies over corners. The delay
+    line spans about half a period at 800 MHz, so when neither of the first two cycles can
+    be reached, a longer free run lets the ring's drift bring a later cycle within reach.
+    """
+    period = 1 / (n * F_REF)
+    cycles = START_CYCLES
+    stop = (cycles[-1] + 1.6) * T_REF
+    table = closed_loop(corner, folder, "free", coarse, fine, n10, DELAY_CODE, 1.0, stop, FREE_STEPS * step)
+    options = delay_options(start_errors(table, level)[1], cycles, period)
+    if not options:
+        cycles = tuple(range(1, LATE_START_CYCLES + 1))
+        stop = (cycles[-1] + 1.6) * T_REF
+        table = closed_loop(corner, folder, "free_long", coarse, fine, n10, DELAY_CODE, 1.0, stop,
+                            FREE_STEPS * step)
+        options = delay_options(start_errors(table, level)[1], cycles, period)
     if not options:
         raise spice.SimulationError("no delay code moves the start error into its band")
     delay = min(options)[1]
 
     table = closed_loop(corner, folder, "start", coarse, fine, n10, delay, 1.0, stop, FREE_STEPS * step)
     edges, errors = start_errors(table, level)
-    for cycle in START_CYCLES:
+    for cycle in cycles:
         if START_ERROR_MIN <= abs(errors[cycle]) <= START_ERROR_MAX:
             return delay, cycle, edges[cycle], errors[cycle]
     raise spice.SimulationError(f"delay code {delay}: start errors {errors * 1e12} ps, none in the band")

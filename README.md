@@ -26,7 +26,44 @@ through a sigma-delta modulator, so a drifting ring never needs a growing correc
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or
+extracted yet, and the phase-domain model is not built, so no model figure is given. The run
+that made each figure is named beside it. Corners are tt_1v20_25c (typical), ss_1v14_125c
+(slow, 1.14 V, 125 C) and ff_1v26_m40c (fast, 1.26 V, -40 C).
+
+The sign-off run below is `signoff run signoff/ascilo.toml` on commit 70400f9, in a clean clone.
+The injection bench's figures are from `signoff sim signoff/ascilo.toml injection --corner
+tt_1v20_25c` with `own` taken from ph1 through three inverters, one step before that commit.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest frequency (GHz) | 0.720 | 0.834 | 0.632 | at most 0.75 | tuning bench, sign-off run |
+| Highest frequency (GHz) | 1.885 | 1.590 | 2.113 | at least 1.0 (plan 1.25) | tuning bench, sign-off run |
+| Least band overlap (%) | 36.2 | 31.3 | 37.2 | at least 5 | tuning bench, sign-off run |
+| Largest fine step (%) | 0.092 | 0.063 | 0.125 | at most 0.1 | tuning bench, sign-off run |
+| Injection strength | 0.363 | not run | not run | 0.25 to 0.45 | injection bench, `signoff sim` at tt |
+| Lock on transistors, 1.0 GHz | not locked | not locked | not locked | locked | loop bench, sign-off run |
+| Phase error, last 20 cycles (ps) | +8 mean, 110 pp | +82 mean, 34 pp | -185 mean, 42 pp | within 50 | loop bench, sign-off run |
+| Power of the analog blocks (mW) | 0.81 | 0.75 | 0.94 | at most 10 at tt | loop bench, sign-off run |
+
+Deterministic jitter and the reference spur are measured only once the fine code has settled
+with both signs for 30 cycles, which no run reached yet, so neither is given. The DAC's DNL
+bench, the phase-domain model, the agreement bench, the logic bench and the flow are not built
+yet. The typical loop holds the phase within a few picoseconds after about 40 reference cycles
+but leaves the tracker pushing against injection; `doc/notes/loop_tracker_offset.md` gives
+the causes and the planned fix.
+
+The loop bench at tt_1v20_25c took 1791 s in the sign-off run, sharing the machine's eight
+cores with the other benches: 9 open-loop search runs, two 36 ns free runs, and the closed run of
+50 reference cycles, 105,689 time steps in 1521 s. That misses the 20-minute target for one run.
+
+Rows of the specification that are not met, or whose bench is not built yet, are listed with
+their reasons in `signoff/pending`, which CI prints.
+
+The design review's findings and their coverage are in `doc/design_review.rst`, the logic and
+the rules for its unbuilt parts in `doc/logic.rst`, and each design failure met so far in
+`doc/notes/`. Plots: `doc/plots/tuning.png` (bands at tt, sign-off run) and
+`doc/plots/injection_map.png` (phase-transfer map at tt, before `own` moved to ph1).
 
 ## Blocks and files
 
