@@ -62,7 +62,8 @@ their reasons in `signoff/pending`, which CI prints.
 
 The design review's findings and their coverage are in `doc/design_review.rst`, the logic and
 the rules for its unbuilt parts in `doc/logic.rst`, and each design failure met so far in
-`doc/notes/`. Plots: `doc/plots/tuning.png` (bands at tt, sign-off run) and
+`doc/notes/`. Plots: `doc/plots/tuning.png` (bands at tt, sign-off run),
+`doc/plots/lock_transient.png` (phase error and fine code of the loop at tt, sign-off run) and
 `doc/plots/injection_map.png` (phase-transfer map at tt, before `own` moved to ph1).
 
 ## Blocks and files
