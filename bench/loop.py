@@ -189,19 +189,19 @@ def start_point(corner, folder, coarse, fine, n10, n, level, step):
     period = 1 / (n * F_REF)
     cycles = START_CYCLES
     stop = (cycles[-1] + 1.6) * T_REF
-    table = closed_loop(corner, folder, "free", coarse, fine, n10, DELAY_CODE, 1.0, stop, FREE_STEPS * step)
+    table = closed_loop(corner, folder, "free", coarse, fine, n10, DELAY_CODE, None, stop, FREE_STEPS * step)
     options = delay_options(start_errors(table, level)[1], cycles, period)
     if not options:
         cycles = tuple(range(1, LATE_START_CYCLES + 1))
         stop = (cycles[-1] + 1.6) * T_REF
-        table = closed_loop(corner, folder, "free_long", coarse, fine, n10, DELAY_CODE, 1.0, stop,
+        table = closed_loop(corner, folder, "free_long", coarse, fine, n10, DELAY_CODE, None, stop,
                             FREE_STEPS * step)
         options = delay_options(start_errors(table, level)[1], cycles, period)
     if not options:
         raise spice.SimulationError("no delay code moves the start error into its band")
     delay = min(options)[1]
 
-    table = closed_loop(corner, folder, "start", coarse, fine, n10, delay, 1.0, stop, FREE_STEPS * step)
+    table = closed_loop(corner, folder, "start", coarse, fine, n10, delay, None, stop, FREE_STEPS * step)
     edges, errors = start_errors(table, level)
     for cycle in cycles:
         if START_ERROR_MIN <= abs(errors[cycle]) <= START_ERROR_MAX:
@@ -210,7 +210,7 @@ def start_point(corner, folder, coarse, fine, n10, n, level, step):
 
 
 def closed_loop(corner, folder, name, coarse, fine, n10, delay, enable_at, stop, step):
-    """The IP with the tracker in d_cosim; injection and tracking start at enable_at."""
+    """The IP with the tracker in d_cosim; injection and tracking start at enable_at, or never."""
     image = spice.ROOT / "build/logic/loop_logic.vvp"
     if not image.is_file():
         raise spice.SimulationError(f"{image} is missing; run make logic")
@@ -219,7 +219,8 @@ def closed_loop(corner, folder, name, coarse, fine, n10, delay, enable_at, stop,
     body = top(held) + [
         "",
         "* injection and tracking start",
-        f"venable enable_src 0 pwl(0 0 {enable_at:.5g} 0 {enable_at + 50e-12:.5g} {{vdd}})",
+        (f"venable enable_src 0 pwl(0 0 {enable_at:.5g} 0 {enable_at + 50e-12:.5g} {{vdd}})"
+         if enable_at is not None else "venable enable_src 0 0"),
         "xenable inj_en enable_src vdd_bench 0 sg13g2_buf_1",
         "vreset reset_src 0 pwl(0 0 1n 0 1.05n {vdd})",
         "xreset rst_n reset_src vdd_bench 0 sg13g2_buf_1",
