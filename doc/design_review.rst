@@ -24,17 +24,19 @@ Findings of the first review
      - serious
      - The injection stage has a ring branch and a weaker reference branch, and the window
        only enables the reference branch. The branch ratio sets the injection strength.
-     - The ``injection`` bench (phase-transfer map and ``beta`` at each corner, map plot in
-       ``doc/plots/injection_map.png``). Rows ``lock_typical`` and ``lock_corners``. Rows
-       ``track_bw`` and ``model_phase_step``: not yet run.
+     - The ``injection`` bench (phase-transfer map and ``beta``), run at tt only: 0.363, one
+       stable point, monotonic over 200 ps. Rows ``lock_typical`` and ``lock_corners``: run,
+       not met (see the note on the loop's unsettled tracker). Rows ``track_bw`` and
+       ``model_phase_step``: not yet run.
    * - 2
      - An integer tracker dithers between two codes and swings the phase by one LSB's drift
        divided by the injection strength (26 ps at 0.3).
      - serious
      - 8 fractional bits and a first-order sigma-delta modulator, with a settling increment
        and a tracking increment.
-     - ``tests/test_tracker.py`` (cycle model at injection strength 0.25 and 0.45). Row
-       ``det_jitter`` and ``ref_spur`` in the ``loop`` bench.
+     - ``tests/test_tracker.py`` (cycle model at injection strength 0.25 and 0.45: swing
+       7.4 ps peak to peak). Rows ``det_jitter`` and ``ref_spur`` in the ``loop`` bench: run, not
+       measured, since no loop run settled.
    * - 3
      - The coarse search can leave the target beyond the fine bank's reach, with no failure
        flag and an endless restart.
@@ -112,8 +114,9 @@ Findings of the second review
      - serious
      - The tracker has a stated settling increment. The loop run starts 3 LSB off and
        measures jitter and spur only after the code is stationary and both signs occur.
-     - The ``loop`` bench (settling cycle and sign counts printed), and the swapped-polarity
-       case of ``tests/test_tracker.py``.
+     - The ``loop`` bench (settling cycle and sign counts printed, jitter and spur only after
+       30 settled cycles), and the swapped-polarity case of ``tests/test_tracker.py``. No loop
+       run has settled yet.
    * - 12
      - A fine search that ends a few codes from the end of its range is accepted, and the
        modulator then reaches code 127 and raises lost.

@@ -95,3 +95,7 @@ The tests, the unit tests and then the whole sign-off run:
     make test
 
 Both install the Python packages in `requirements.txt` first. `.ci/run` calls `make test`.
+The sign-off run of commit 70400f9 took 2522 s on eight cores, over the 30-minute aim. The
+800 MHz loop run at the fast corner, which did not finish within its 40 minutes, set that time.
+The block benches (`receiver`, `delay`, `pulse`, `divider`, `senseflop`, `buffer`) and the
+`injection` bench hold no row, so `signoff run` leaves them out; they run with `signoff sim`.

@@ -10,7 +10,7 @@ The window opens about 175 ps before edge rises. Until edge rises, the reference
 
 ## Fix
 
-Not made yet. Either the window has to open later relative to edge (so the pull-up acts only for as long as the pull-down does), or own has to be taken from a point about 150 ps later in the ring. The first is a change in the injection pulse, the second moves own off the ring branch's input.
+`own` is now taken from ph1 through five inverters, one ring stage earlier, which moved the decision point onto the stable point at tt within about 20 ps (see the note on sense alignment). The loop runs of the sign-off run still show 16 to 185 ps between the two over corners, so a replica-based decision point is planned (see the note on the loop's unsettled tracker).
 
 ## Run
 
