@@ -32,8 +32,9 @@ that made each figure is named beside it. Corners are tt_1v20_25c (typical), ss_
 (slow, 1.14 V, 125 C) and ff_1v26_m40c (fast, 1.26 V, -40 C).
 
 The sign-off run below is `signoff run signoff/ascilo.toml` on commit 70400f9, in a clean clone.
-The injection bench's figures are from `signoff sim signoff/ascilo.toml injection --corner
-tt_1v20_25c` with `own` taken from ph1 through three inverters, one step before that commit.
+The injection strength is from `signoff sim signoff/ascilo.toml injection --corner
+tt_1v20_25c` on an earlier ring, with `own` taken from ph1 through three inverters and without
+the bias decoupling, which the sign-off run's ring has.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
