@@ -1,6 +1,5 @@
 delay line into injection pulse, codes 0 to 31
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,5 +1,4 @@
 divider bench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam supply = {vdd}
 vsup vdd 0 {vdd}

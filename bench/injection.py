@@ -1,120 +1,134 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loop  # noqa: E402
 from model import measure, spice  # noqa: E402
 
-F_TARGET = 1.0e9
-DELAY_CODE = 8
-SEARCH_STOP = 10e-9
-SETTLE = 3e-9
-BEFORE = 8e-9
-AFTER = 10e-9
-COARSE_POINTS = 20
+CHAIN_GUESS = 1.2e-9
+MAP_START = 2e-9
+FREE_STOP = 13e-9
+PERIODS_AFTER = 5
+SKIP_PERIODS = 2
+MAP_POINTS = 16
 DENSE_SPAN = 200e-12
-DENSE_POINTS = 13
+DENSE_POINTS = 9
 LOCK_FIT = 60e-12
-STEPS_PER_CYCLE = 100
-
-CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
-DELAY_NETS = [f"d{bit}" for bit in range(5)]
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
+MAP_STEPS = 50
+OFFSET_STEPS = 100
+BRACKET = 40e-12
+BISECTIONS = 5
+CHECK_CODES = (10, 117)
 
 
-def held(values):
-    """Bench-held inputs from kit buffers tied to the rails."""
-    return [f"xhold_{net} {net} {'vdd_bench' if value else '0'} vdd_bench 0 sg13g2_buf_1"
-            for net, value in values.items()]
+class Map:
+    """Single injections into the ring, each a run from the same settled state."""
+
+    def __init__(self, corner, folder, codes, biases, period, steps, tag):
+        self.corner = corner
+        self.folder = folder
+        self.codes = codes
+        self.biases = biases
+        self.period = period
+        self.step = period / steps
+        self.tag = tag
+        self.level = corner["vdd"] / 2
+        self.count = 0
+        self.chain = CHAIN_GUESS
+        free = self.run(None, FREE_STOP)
+        self.free_falls = loop.fall_times(free, "v(xdut.inj)", self.level)
+        self.free_rises = measure.edges(free["time"], free["v(xdut.inj)"], self.level, "rise")
+
+    def run(self, ref_at, stop):
+        self.count += 1
+        name = f"{self.tag}_{self.count}"
+        held = self.codes | {"inj_en": int(ref_at is not None), "rst_n": 1, "n10": self.corner["n10"]}
+        body = loop.top(held, None)
+        if ref_at is not None:
+            body[body.index("vref ref_src 0 0")] = (
+                f"vref ref_src 0 pwl(0 0 {ref_at:.6g} 0 {ref_at + 100e-12:.6g} {{vdd}})")
+        body += loop.start_state(self.biases, self.corner["vdd"])
+        probes = ["v(xdut.inj)", "v(xdut.edge)", "v(early)", "v(hit)"]
+        return loop.transient(self.corner, self.folder, name, body, stop, self.step, probes)
+
+    def ref_for(self, offset, near):
+        """Reference time near `near` whose edge sees the given offset."""
+        edge = near + self.chain
+        fall = self.free_falls[np.argmin(np.abs(self.free_falls - edge))]
+        return fall - offset - self.chain
+
+    def inject(self, ref_at):
+        """Offset before the injection, the phase step it made and the sense flop's reading.
+
+        The offset is the free ring's fall of inj nearest the edge, less the edge time, and
+        the step is the mean shift of inj's later rises against the free run.
+        """
+        stop = ref_at + self.chain + (PERIODS_AFTER + 1) * self.period
+        if stop > FREE_STOP:
+            raise spice.SimulationError(f"{self.tag}: injection at {ref_at:.3g} s runs past the free run")
+        table = self.run(ref_at, stop)
+        edges = measure.edges(table["time"], table["v(xdut.edge)"], self.level, "rise")
+        if edges.size != 1:
+            raise spice.SimulationError(f"{self.tag}: expected one injection edge, found {edges.size}")
+        edge = edges[0]
+        self.chain = edge - ref_at
+        rises = measure.edges(table["time"], table["v(xdut.inj)"], self.level, "rise")
+        after = rises[rises > edge + SKIP_PERIODS * self.period]
+        if after.size < 2:
+            raise spice.SimulationError(f"{self.tag}: too few ring edges after the injection")
+        free = np.array([self.free_rises[np.argmin(np.abs(self.free_rises - t))] for t in after])
+        shift = float(np.mean(after - free))
+        offset = float(self.free_falls[np.argmin(np.abs(self.free_falls - edge))] - edge)
+        early, hit = loop.sense_decision(table, self.level)
+        return offset, shift, early, hit
 
 
-def body(corner, coarse, fine, t_ref):
-    """Ring core fed by the real reference chain; one reference edge at t_ref, or none."""
-    vdd = corner["vdd"]
-    values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7)))
-    values |= dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
-    values |= {"en": 1}
-    if t_ref is None:
-        source = "vref ref_src 0 0"
-    else:
-        source = f"vref ref_src 0 pwl(0 0 {t_ref:.6g} 0 {t_ref + 100e-12:.6g} {vdd})"
-    return [
-        f"vcore vdd_core 0 {vdd}",
-        f"vbench vdd_bench 0 {vdd}",
-        "",
-        "* one reference edge through 50 ohm, 100 ps rise",
-        source,
-        "rref ref_src ref_in 50",
-        "cref ref_in 0 20f",
-        "",
-        "xreceiver ref_in ref_clk vdd_core 0 reference_receiver",
-        "xdelay ref_clk " + " ".join(DELAY_NETS) + " delayed vdd_core 0 delay_line",
-        "xpulse delayed en win edge vdd_core 0 injection_pulse",
-        "xcore win edge " + " ".join(CODE_NETS) + " own ph0 ph1 ph2 vdd_core 0 ring_core",
-        "xsense own edge early vdd_core 0 sense_flop",
-        "",
-        "* logic clock load on ref_clk, output buffer input on ph2",
-        "xlogic ref_clk_n ref_clk vdd_bench 0 sg13g2_inv_2",
-        "xbuffer ph2_n ph2 vdd_bench 0 sg13g2_inv_2",
-        "",
-        *held(values),
-        "",
-        f".ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0",
-    ]
+def settle(corner, folder, coarse, fine, trim, biases, tag):
+    """Biases and ring period at other codes, from a run started at settled biases."""
+    step = 1 / (loop.SEARCH_STEPS * corner["n"] * loop.F_REF)
+    table = loop.open_loop(corner, folder, f"{tag}_bias", loop.held_codes(coarse, fine, trim), loop.REFINE_STOP,
+                           step, biases, nodeset=False, extra=[f"v({node})" for node in loop.BIAS_NODES])
+    rises = measure.edges(table["time"], table["v(xdut.inj)"], corner["vdd"] / 2, "rise")
+    period = float(np.mean(np.diff(rises[rises > loop.REFINE_SKIP])))
+    return loop.settled_biases(table, loop.REFINE_STOP), period
 
 
-def simulate(corner, name, coarse, fine, t_ref, stop, period_guess):
-    step = period_guess / STEPS_PER_CYCLE
-    control = [".control", "option method=trap", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-               f"wrdata {name}.txt v(own) v(edge) v(win)", ".endc"]
-    text = spice.deck(f"ring core injection, {name}", "\n".join(body(corner, coarse, fine, t_ref) + [""] + control),
-                      corner, includes=["spice/ring_core.sp"])
-    text = text.replace(f".include {corner['netlist']}",
-                        f".include {corner['netlist']}\n.include {spice.stdcells()}")
-    spice.run(text, corner["dir"], name)
-    return spice.read_table(corner["dir"] / f"{name}.txt", ["time", "v(own)", "v(edge)"])
+def stable_point(offsets, shifts):
+    """Offset where the shift falls through zero, interpolated."""
+    found = [i for i in range(len(offsets) - 1) if shifts[i] > 0 >= shifts[i + 1]]
+    if not found:
+        raise spice.SimulationError("no stable point in the map")
+    i = found[0]
+    return offsets[i] + shifts[i] * (offsets[i + 1] - offsets[i]) / (shifts[i] - shifts[i + 1]), len(found)
 
 
-def free_frequency(corner, coarse, fine):
-    table = simulate(corner, f"free_c{coarse}_f{fine}", coarse, fine, None, SEARCH_STOP, 1 / F_TARGET)
-    return measure.frequency(table["time"], table["v(own)"], corner["vdd"] / 2, SETTLE)
+def sense_offset(injection, lock):
+    """Correction at the sense flop's decision point with injection on.
 
-
-def find_codes(corner):
-    """Coarse by bisection at fine mid-scale, then fine by interpolation in that band."""
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high + 1) // 2
-        if free_frequency(corner, middle, 64) <= F_TARGET:
-            low = middle
-        else:
-            high = middle - 1
-    coarse = low
-    f_low = free_frequency(corner, coarse, 0)
-    f_high = free_frequency(corner, coarse, 127)
-    fine = int(np.clip(round(127 * (F_TARGET - f_low) / (f_high - f_low)), 0, 127))
-    return coarse, fine
-
-
-def phase_shift(table, free, vdd, t_edge, period):
-    """Offset of own against edge, and the phase step of own against the same run without injection.
-
-    The free run starts from the same state, so bias still settling drops out of the step.
+    The flop reads 1 (ring fast) when injection retarded the fall, so its reading flips
+    at the stable point when the sense chain has no offset. A bisection on the reference
+    time finds the flip, and the correction there is what the tracker would leave.
     """
-    own = measure.edges(table["time"], table["v(own)"], vdd / 2, "rise")
-    after = own[own > t_edge + 3 * period]
-    if after.size < 4:
-        raise spice.SimulationError("too few ring edges after the injection")
-    nearest = lambda t: free[np.argmin(np.abs(free - t))]  # noqa: E731
-    offset = nearest(t_edge) - t_edge
-    shift = np.mean([t - nearest(t) for t in after])
-    return offset, shift
+    low_ref = injection.ref_for(lock - BRACKET, MAP_START)
+    high_ref = injection.ref_for(lock + BRACKET, MAP_START)
+    low = injection.inject(low_ref)
+    high = injection.inject(high_ref)
+    if low[2] == high[2] or not (low[3] and high[3]):
+        raise spice.SimulationError(f"{injection.tag}: no flip of the sense flop within {BRACKET * 1e12:.0f} ps "
+                                    f"of the stable point: {low} {high}")
+    for _ in range(BISECTIONS):
+        middle_ref = (low_ref + high_ref) / 2
+        middle = injection.inject(middle_ref)
+        if middle[2] == low[2]:
+            low_ref, low = middle_ref, middle
+        else:
+            high_ref, high = middle_ref, middle
+    return (low[1] + high[1]) / 2, abs(high[1] - low[1])
 
 
 def main():
@@ -123,59 +137,62 @@ def main():
     arguments = parser.parse_args()
 
     corner = spice.corner()
-    vdd = corner["vdd"]
-    coarse, fine = find_codes(corner)
-    stop = SETTLE + BEFORE + AFTER
-    table = simulate(corner, "free", coarse, fine, None, stop, 1 / F_TARGET)
-    free = measure.edges(table["time"], table["v(own)"], vdd / 2, "rise")
-    period = np.mean(np.diff(free[free > SETTLE]))
+    folder = corner["dir"]
+    n = int(float(os.environ.get("SIGNOFF_NDIV", "10")))
+    if n not in (8, 10):
+        raise SystemExit(f"ndiv {n}: only 8 and 10")
+    corner["n"] = n
+    corner["n10"] = int(n == 10)
 
-    def inject(index, t_ref):
-        table = simulate(corner, f"inject_{index}", coarse, fine, t_ref, stop, period)
-        edges = measure.edges(table["time"], table["v(edge)"], vdd / 2, "rise")
-        if edges.size != 1:
-            raise spice.SimulationError(f"expected one injection edge, found {edges.size}")
-        offset, shift = phase_shift(table, free, vdd, edges[0], period)
-        return offset, shift, t_ref
+    reference = loop.reference_biases(corner, folder, n * loop.F_REF)
+    coarse, fine, biases, frequency, _ = loop.find_preset(corner, folder, n, reference)
+    trim, _ = loop.find_trim(corner, folder, coarse, fine, biases, 1 / (loop.SEARCH_STEPS * frequency))
+    print(f"coarse = {coarse}")
+    print(f"fine = {fine}")
+    print(f"trim = {trim}")
+    print(f"f_ring_ghz = {frequency / 1e9:.4f}")
 
-    # the reference chain's delay is unknown here, so the edge lands about 2 ns after t_ref
-    t_first = SETTLE + BEFORE - 2e-9
-    points = sorted(inject(index, t_first + period * index / COARSE_POINTS) for index in range(COARSE_POINTS))
+    # map over a whole ring period, then densely around the stable point
+    period = 1 / frequency
+    injection = Map(corner, folder, loop.held_codes(coarse, fine, trim), biases, period, MAP_STEPS, "map")
+    start = MAP_START
+    points = [injection.inject(start + period * k / MAP_POINTS) for k in range(MAP_POINTS)]
+    points.sort()
+    lock, _ = stable_point([p[0] for p in points], [p[1] for p in points])
+    points += [injection.inject(injection.ref_for(lock + d, start))
+               for d in np.linspace(-DENSE_SPAN, DENSE_SPAN, DENSE_POINTS)]
+    points.sort()
     offsets = np.array([p[0] for p in points])
     shifts = np.array([p[1] for p in points])
-    crossings = [i for i in range(len(offsets) - 1) if shifts[i] > 0 >= shifts[i + 1]]
-    if not crossings:
-        raise spice.SimulationError("no stable point in the map")
-    i = crossings[0]
-    lock = offsets[i] + shifts[i] * (offsets[i + 1] - offsets[i]) / (shifts[i] - shifts[i + 1])
-
-    # a later reference edge lowers the offset one for one
-    t_lock = points[i][2] + (offsets[i] - lock)
-    dense = [inject(COARSE_POINTS + j, t_lock + d)
-             for j, d in enumerate(np.linspace(-DENSE_SPAN, DENSE_SPAN, DENSE_POINTS))]
-    all_points = sorted(points + dense)
-    offsets = np.array([p[0] for p in all_points])
-    shifts = np.array([p[1] for p in all_points])
+    lock, stable = stable_point(offsets, shifts)
 
     near = np.abs(offsets - lock) <= LOCK_FIT
     beta = -np.polyfit(offsets[near], shifts[near], 1)[0]
+    inside = np.abs(offsets - lock) <= DENSE_SPAN
+    monotonic = bool(np.all(np.diff(offsets[inside] + shifts[inside]) > 0))
+    hold = float(np.max(np.abs(shifts)))
 
-    window = np.abs(offsets - lock) <= DENSE_SPAN
-    after = offsets[window] + shifts[window]
-    monotonic = bool(np.all(np.diff(after) > 0))
-    stable = sum(1 for j in range(len(shifts) - 1) if shifts[j] > 0 >= shifts[j + 1])
+    with open(folder / "injection_map.csv", "w") as handle:
+        handle.write("offset_ps,shift_ps,early,hit\n")
+        for offset, shift, early, hit in points:
+            handle.write(f"{offset * 1e12:.3f},{shift * 1e12:.3f},{early},{hit}\n")
 
-    with open(corner["dir"] / "injection_map.csv", "w") as handle:
-        handle.write("offset_ps,shift_ps\n")
-        for offset, shift in zip(offsets, shifts):
-            handle.write(f"{offset * 1e12:.3f},{shift * 1e12:.3f}\n")
-
-    print(f"coarse = {coarse}")
-    print(f"fine = {fine}")
-    print(f"f_free_ghz = {1 / period / 1e9:.4f}")
     print(f"lock_offset_ps = {lock * 1e12:.2f}")
     print(f"beta = {beta:.4f}")
-    print(f"map_monotonic = {1 if monotonic and stable == 1 else 0}")
+    print(f"hold_ps = {hold * 1e12:.2f}")
+    print(f"map_monotonic = {int(monotonic and stable == 1)}")
+
+    # trimmed decision point against the stable point, at both ends of the fine range
+    for code in CHECK_CODES:
+        codes = loop.held_codes(coarse, code, trim)
+        check_biases, check_period = settle(corner, folder, coarse, code, trim, biases, f"fine{code}")
+        check = Map(corner, folder, codes, check_biases, check_period, OFFSET_STEPS, f"fine{code}")
+        offset, spread = sense_offset(check, lock)
+        print(f"fine_{code}_bracket_ps = {spread * 1e12:.2f}")
+        print(f"sense_offset_ps = {offset * 1e12:.2f}")
+
+    print(f"bench_timepoints = {sum(run['timepoints'] for run in loop.RUNS.values())}")
+    print(f"bench_seconds = {sum(run['seconds'] for run in loop.RUNS.values()):.0f}")
 
     if arguments.plot:
         import matplotlib
@@ -185,9 +202,9 @@ def main():
         axis.plot(offsets * 1e12, shifts * 1e12, "o-", markersize=3)
         axis.axhline(0, color="grey", linewidth=0.6)
         axis.axvline(lock * 1e12, color="grey", linewidth=0.6, linestyle=":")
-        axis.set_xlabel("own minus edge before injection (ps)")
-        axis.set_ylabel("phase step of own (ps)")
-        axis.set_title(f"{corner['name']}, {1 / period / 1e9:.3f} GHz, beta {beta:.2f}")
+        axis.set_xlabel("ring fall minus injection edge (ps)")
+        axis.set_ylabel("phase step of the ring (ps)")
+        axis.set_title(f"{corner['name']}, N = {n}, beta {beta:.2f}, hold {hold * 1e12:.0f} ps")
         figure.tight_layout()
         figure.savefig(arguments.plot)
 

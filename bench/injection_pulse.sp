@@ -1,6 +1,5 @@
-injection pulse, window and edge with their loads, then fallback
+injection pulse, window, edge, arm and reach with their loads, then fallback
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -15,14 +14,18 @@ rsrc src in 50
 ven enc 0 pwl(0 {vdd} 21n {vdd} 21.2n 0)
 xbuf en enc vdd vss sg13g2_buf_1
 
-xpulse in en win edge vdut vss injection_pulse
+* ring bias from the coarse dac at mid-scale
+xdac tie_lo tie_lo tie_lo tie_lo tie_hi nbias vdd vss coarse_dac
+xtiehi tie_hi vdd vss sg13g2_tiehi
+xtielo tie_lo vdd vss sg13g2_tielo
 
-* ring reference branch (two gates) and sense flop on edge, ring window gate on win
+xpulse in en nbias win edge arm reach vdut vss injection_pulse
+
+* reference branches of the ring and its replica on edge, window gates on win, sense flop on arm and reach
 xload1 load1 edge vdd vss sg13g2_inv_1
 xload2 load2 edge vdd vss sg13g2_inv_1
-xtie dflop vdd vss sg13g2_tiehi
-xflop dflop edge q vdd vss sense_flop
 xload3 load3 win edge vdd vss sg13g2_nand2_1
+xflop tie_hi tie_hi arm reach q hit vdd vss sense_flop
 
 .control
 set num_threads=1
@@ -40,6 +43,9 @@ let t_edge = -1
 let t_edge_off = -1
 let t_edge_10 = -1
 let t_edge_90 = -1
+let t_arm = -1
+let t_arm_fall = -1
+let t_reach = -1
 let win_max_off = -1
 let win_max_low = -1
 let i_avg = 1
@@ -49,6 +55,9 @@ meas tran t_edge when v(edge)=$&half rise=2
 meas tran t_edge_off when v(edge)=$&half rise=3
 meas tran t_edge_10 when v(edge)=$&low rise=2
 meas tran t_edge_90 when v(edge)=$&high rise=2
+meas tran t_arm when v(arm)=$&half rise=2
+meas tran t_arm_fall when v(arm)=$&half fall=2
+meas tran t_reach when v(reach)=$&half rise=2
 meas tran win_max_low max v(win) from=16n to=20n
 meas tran win_max_off max v(win) from=22n to=32n
 meas tran i_avg avg i(vdut) from=10.5n to=20.5n
@@ -58,6 +67,9 @@ if t_win_rise < 11n | t_win_rise > 12n | t_win_fall < t_win_rise | t_edge < t_wi
   let ok = 0
 end
 if t_edge_10 < 11n | t_edge_90 < t_edge_10
+  let ok = 0
+end
+if t_arm < 11n | t_arm_fall < t_arm | t_reach < t_win_fall
   let ok = 0
 end
 if t_edge_off < 21n | win_max_off < 0 | win_max_low < 0 | i_avg > 0
@@ -76,6 +88,12 @@ if ok = 1
   echo "edge_offset_ps = $&edge_offset_ps"
   echo "edge_rise_ps = $&edge_rise_ps"
   echo "win_off_when_disabled = $&win_off_when_disabled"
+  let arm_after_win_ps = (t_arm - t_win_rise) * 1e12
+  let arm_width_ns = (t_arm_fall - t_arm) * 1e9
+  let reach_after_close_ps = (t_reach - t_win_fall) * 1e12
+  echo "arm_after_win_ps = $&arm_after_win_ps"
+  echo "arm_width_ns = $&arm_width_ns"
+  echo "reach_after_close_ps = $&reach_after_close_ps"
   echo "power_uw = $&power_uw"
 else
   echo "error: a measure failed"

@@ -11,26 +11,48 @@ from model import measure, spice  # noqa: E402
 
 F_REF = 100e6
 T_REF = 1 / F_REF
-FINE_OFFSET = 3
-START_ERROR_MIN = 100e-12
-START_ERROR_MAX = 200e-12
-LOCK_BAND = 50e-12
-SETTLED_CYCLES = 30
-LAST_CYCLES = 20
-CLOSED_CYCLES = 50
-STEPS_PER_CYCLE = 200
-FREE_STEPS = 2
 DELAY_CODE = 8
-DELAY_STEP = 20e-12
-START_CYCLES = (1, 2)
-LATE_START_CYCLES = 8
-SEARCH_STOP = 14e-9
-FINE_REFINE = 3
+TRIM_MID = 16
+FINE_OFFSET = 2
 EDGE_CODES = 8
+FINE_REFINE = 3
+
+SEARCH_STOP = 14e-9
+SEARCH_SKIP = 6e-9
+SEARCH_STEPS = 50
+SETTLE_STOP = 30e-9
+SETTLE_SKIP = 20e-9
+REFINE_STOP = 10e-9
+REFINE_SKIP = 2e-9
+FINE_REACH = 0.002
+TRIM_STOP = 4e-9
+TRIAL_REF = 1e-9
+
+START_ERROR = 170e-12
+START_ERROR_MIN = 100e-12
+SENSE_DELAY_ESTIMATE = 40e-12
+CLOSED_CYCLES = 45
+LAST_CYCLES = 20
+SETTLE_WINDOW = 10
+PHASE_BAND = 25e-12
+STEPS_PER_CYCLE = int(os.environ.get("SIGNOFF_STEPS", "100"))
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
+TRIM_NETS = [f"t{bit}" for bit in range(5)]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
+PORTS = ["ref_in", *CODE_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
+         "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
+
+# bias nodes taken from a settled free run, so later runs start settled
+BIAS_NODES = [
+    "xdut.nbias",
+    "xdut.xcore.xdac.pref", "xdut.xcore.xdac.nr", "xdut.xcore.xdac.rs",
+    "xdut.xcore.xdac.run", "xdut.xcore.xdac.st", "xdut.xcore.xdac.dg",
+    "xdut.xcore.xring.pbias", "xdut.xcore.xring.pbias_ref", "xdut.xcore.xring.nbias_ref",
+    "xdut.xpulse.pbr",
+]
+REFERENCE_NODES = BIAS_NODES[1:6]
 RUNS = {}
 
 
@@ -38,18 +60,26 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def top(held):
-    """The IP, its reference source and its loads, common to every run. Inputs that the run
-    holds come from one tie-high and one tie-low cell."""
-    ports = ["ref_in", *CODE_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
-             "ref_clk", "early", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
-    ports = [("tie_hi" if held[net] else "tie_lo") if net in held else net for net in ports]
+def held_codes(coarse, fine, trim, delay=DELAY_CODE):
+    values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7)))
+    values |= dict(zip(TRIM_NETS, bits(trim, 5)))
+    values |= dict(zip(DELAY_NETS, bits(delay, 5)))
+    return values
+
+
+def top(held, ref_start):
+    """The IP, its reference source and its loads. Held inputs come from kit tie cells."""
+    ports = [("tie_hi" if held[net] else "tie_lo") if net in held else net for net in PORTS]
+    if ref_start is None:
+        source = "vref ref_src 0 0"
+    else:
+        source = f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})"
     lines = [
         "vip vdd_ip 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
         "",
         "* reference through 50 ohm, 100 ps edges",
-        f"vref ref_src 0 pulse(0 {{vdd}} 2n 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})",
+        source,
         "rref ref_src ref_in 50",
         "cref ref_in 0 20f",
         "",
@@ -61,10 +91,20 @@ def top(held):
         "xspine spine clk_out vdd_bench 0 sg13g2_inv_16",
         "cspine clk_out 0 60f",
         "xdivload div_n div vdd_bench 0 sg13g2_inv_1",
+        "xearlyload early_n early vdd_bench 0 sg13g2_inv_1",
+        "xhitload hit_n hit vdd_bench 0 sg13g2_inv_1",
     ]
-    for bit, net in enumerate(JOHNSON):
-        lines.append(f"xjsload{bit} js_n{bit} {net} vdd_bench 0 sg13g2_inv_1  ; as the count flop's d input")
+    lines += [f"xjsload{bit} js_n{bit} {net} vdd_bench 0 sg13g2_inv_1" for bit, net in enumerate(JOHNSON)]
     return lines
+
+
+def start_state(biases, vdd, nodeset=False):
+    """Settled biases from an earlier run, and the ring started from a fixed state."""
+    if not biases:
+        return [f".ic v(xdut.ph0)=0 v(xdut.ph1)={vdd:.4g} v(xdut.ph2)=0"]
+    keyword = ".nodeset" if nodeset else ".ic"
+    return [f"{keyword} " + " ".join(f"v({node})={value:.6g}" for node, value in biases.items()),
+            f".ic v(xdut.ph0)=0 v(xdut.ph1)={vdd:.4g} v(xdut.ph2)=0"]
 
 
 def transient(corner, folder, name, body, stop, step, probes):
@@ -73,6 +113,8 @@ def transient(corner, folder, name, body, stop, step, probes):
         "\n".join(body + [
             "",
             ".control",
+            "set num_threads=1",
+            "option method=trap",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
@@ -85,150 +127,184 @@ def transient(corner, folder, name, body, stop, step, probes):
         corner,
         includes=["spice/ring_core.sp", "spice/ascilo.sp"],
     )
-    text = text.replace(f".include {corner['netlist']}",
-                        f".include {corner['netlist']}\n.include {spice.stdcells()}")
     started = time.monotonic()
     output = spice.run(text, folder, name)
-    RUNS[name] = {"seconds": time.monotonic() - started,
-                  "timepoints": int(re.findall(r"Transient timepoints\s*=\s*(\d+)", output)[-1])}
-    return spice.read_table(folder / f"{name}.txt")
+    found = re.findall(r"Transient timepoints\s*=\s*(\d+)", output)
+    if not found:
+        raise spice.SimulationError(f"{name}: no time point count in the log")
+    RUNS[name] = {"seconds": time.monotonic() - started, "timepoints": int(found[-1])}
+    return spice.read_table(folder / f"{name}.txt", ["time", *probes])
 
 
-def open_loop(corner, folder, name, coarse, fine, n10, stop, step=20e-12):
-    """The IP with injection held off and codes from kit buffers."""
-    values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7)))
-    values |= dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
-    values |= {"inj_en": 0, "rst_n": 1, "n10": n10}
-    body = top(values)
-    probes = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.own)", "v(clk_out)"]
+def open_loop(corner, folder, name, codes, stop, step, biases=None, nodeset=True, ref_start=None, extra=()):
+    """The IP with injection held off."""
+    held = codes | {"inj_en": 0, "rst_n": 1, "n10": corner["n10"]}
+    body = top(held, ref_start) + start_state(biases, corner["vdd"], nodeset)
+    probes = ["v(clk_out)", "v(xdut.inj)", "v(xdut.own)", "v(xdut.edge)", "v(early)", "v(hit)", *extra]
     return transient(corner, folder, name, body, stop, step, probes)
 
 
-def ring_frequency(table, level, skip=6e-9):
-    return measure.frequency(table["time"], table["v(clk_out)"], level, skip)
+def settled_biases(table, stop, span=2e-9):
+    axis = table["time"]
+    inside = axis >= stop - span
+    return {node: float(np.mean(table[f"v({node})"][inside])) for node in BIAS_NODES}
 
 
-def find_preset(corner, folder, n, n10, level):
-    """Codes for N times the reference: coarse by bisection at fine mid-scale, then fine by
-    interpolation across the band. A fine code within a few steps of either end also tries
-    the neighbour band, and the better-centred pair is kept."""
+def reference_biases(corner, folder, f_out):
+    """The constant-gm reference's nodes, from a short run at mid codes.
+
+    They do not depend on the codes, and as .nodeset they keep the operating point out of
+    the reference's zero-current state.
+    """
+    table = open_loop(corner, folder, "bias_mid", held_codes(16, 64, TRIM_MID), REFINE_STOP,
+                      1 / (SEARCH_STEPS * f_out), extra=[f"v({node})" for node in REFERENCE_NODES])
+    inside = table["time"] >= REFINE_STOP / 2
+    return {node: float(np.mean(table[f"v({node})"][inside])) for node in REFERENCE_NODES}
+
+
+def find_preset(corner, folder, n, reference):
+    """Codes for n times the reference, with the biases settled at them.
+
+    Short runs from the operating point read about 1 % fast, because the ring's biases move
+    for about 20 ns once it runs, so they only pick the band: coarse by bisection at fine
+    mid-scale, then a first fine code from the band's ends. A run long enough to settle
+    gives the biases, and short runs started from them refine the fine code. A fine code
+    near either end also tries the neighbour band, and the better-centred pair is kept.
+    """
     target = n * F_REF
-    measured = {}
+    step = 1 / (SEARCH_STEPS * target)
+    level = corner["vdd"] / 2
+    rough = {}
 
-    def frequency(coarse, fine):
-        if (coarse, fine) not in measured:
-            table = open_loop(corner, folder, f"search_c{coarse}_f{fine}", coarse, fine, n10, SEARCH_STOP)
-            measured[coarse, fine] = ring_frequency(table, level)
-        return measured[coarse, fine]
+    def quick(coarse, fine):
+        if (coarse, fine) not in rough:
+            table = open_loop(corner, folder, f"search_c{coarse}_f{fine}",
+                              held_codes(coarse, fine, TRIM_MID), SEARCH_STOP, step, reference)
+            rough[coarse, fine] = measure.frequency(table["time"], table["v(clk_out)"], level, SEARCH_SKIP)
+        return rough[coarse, fine]
 
-    def fine_in(coarse):
-        low, high = frequency(coarse, 0), frequency(coarse, 127)
-        if not low <= target <= high:
-            return None
-        code = int(np.clip(round(127 * (target - low) / (high - low)), 0, 127))
+    def settled(coarse, fine, biases):
+        """Frequency and biases at the end of a run; a run from settled biases is short."""
+        stop = SETTLE_STOP if biases is None else REFINE_STOP
+        skip = SETTLE_SKIP if biases is None else REFINE_SKIP
+        table = open_loop(corner, folder, f"settle_c{coarse}_f{fine}", held_codes(coarse, fine, TRIM_MID), stop,
+                          step, reference if biases is None else biases, nodeset=biases is None,
+                          extra=[f"v({node})" for node in BIAS_NODES])
+        return measure.frequency(table["time"], table["v(clk_out)"], level, skip), settled_biases(table, stop)
+
+    def in_band(coarse):
+        low, high = quick(coarse, 0), quick(coarse, 127)
         slope = (high - low) / 127
+        fine = int(np.clip(round((target - low) / slope), 0, 127))
+        frequency, biases = settled(coarse, fine, None)
+        best = (abs(frequency - target), fine, biases, frequency)
         for _ in range(FINE_REFINE):
-            step = int(round((target - frequency(coarse, code)) / slope))
-            if step == 0:
+            move = int(round((target - best[3]) / slope))
+            fine = int(np.clip(best[1] + move, 0, 127))
+            if move == 0 or fine == best[1]:
                 break
-            code = int(np.clip(code + step, 0, 127))
-        known = [code for (band, code) in measured if band == coarse]
-        return min(known, key=lambda code: abs(frequency(coarse, code) - target))
+            frequency, _ = settled(coarse, fine, best[2])
+            best = min(best, (abs(frequency - target), fine, best[2], frequency), key=lambda item: item[0])
+        return best
 
     low, high = 0, 31
     while low < high:
         middle = (low + high + 1) // 2
-        if frequency(middle, 64) <= target:
+        if quick(middle, 64) <= target:
             low = middle
         else:
             high = middle - 1
 
     found = {}
     for coarse in (low, low + 1, low - 1):
-        if 0 <= coarse <= 31:
-            fine = fine_in(coarse)
-            if fine is not None:
-                found[coarse] = fine
-                if EDGE_CODES <= fine <= 127 - EDGE_CODES:
-                    break
+        if not 0 <= coarse <= 31:
+            continue
+        error, fine, biases, frequency = in_band(coarse)
+        if error <= FINE_REACH * target:
+            found[coarse] = (fine, biases, frequency)
+            if EDGE_CODES <= fine <= 127 - EDGE_CODES:
+                break
     if not found:
-        raise spice.SimulationError(f"no band holds {target / 1e9:.3f} GHz: {measured}")
-    coarse = min(found, key=lambda band: abs(found[band] - 63.5))
-    return coarse, found[coarse], measured
+        raise spice.SimulationError(f"no band holds {target / 1e9:.3f} GHz: {rough}")
+    coarse = min(found, key=lambda band: abs(found[band][0] - 63.5))
+    fine, biases, frequency = found[coarse]
+    return coarse, fine, biases, frequency, len(rough)
 
 
-def start_errors(table, level):
-    axis = table["time"]
-    edge = measure.edges(axis, table["v(xdut.edge)"], level, "rise")
-    own = measure.edges(axis, table["v(xdut.own)"], level, "rise")
-    return edge, measure.phase_error(own, edge)
+def sense_decision(table, level):
+    """The sense flop's decision at the end of a run."""
+    return int(table["v(early)"][-1] > level), int(table["v(hit)"][-1] > level)
 
 
-def delay_options(errors, cycles, period):
-    """(distance from the nominal code, delay code) for each way into the start band."""
-    target = (START_ERROR_MIN + START_ERROR_MAX) / 2
-    options = []
-    for cycle in cycles:
-        for wanted in (target, -target):
-            shift = (errors[cycle] - wanted + period / 2) % period - period / 2
-            delay = DELAY_CODE + int(round(shift / DELAY_STEP))
-            if 0 <= delay <= 31:
-                options.append((abs(delay - DELAY_CODE), delay))
-    return options
+def find_trim(corner, folder, coarse, fine, biases, step):
+    """Replica trim by a binary search on the sign with injection off, as the sequencer does.
 
-
-def start_point(corner, folder, coarse, fine, n10, n, level, step):
-    """Delay code and reference cycle at which injection starts with 100 to 200 ps of error.
-
-    A first free run at the nominal delay code gives the ring's phase; the delay code is
-    then moved by the line's nominal step so that the error lands in the middle of the
-    band, and a second free run confirms it, since the step varies over corners. The delay
-    line spans about half a period at 800 MHz, so when neither of the first two cycles can
-    be reached, a longer free run lets the ring's drift bring a later cycle within reach.
+    A higher code lightens the replica, so own falls earlier and the flop reads 1 more often.
+    The search keeps the highest code that still reads 0.
     """
-    period = 1 / (n * F_REF)
-    cycles = START_CYCLES
-    stop = (cycles[-1] + 1.6) * T_REF
-    table = closed_loop(corner, folder, "free", coarse, fine, n10, DELAY_CODE, None, stop, FREE_STEPS * step)
-    options = delay_options(start_errors(table, level)[1], cycles, period)
-    if not options:
-        cycles = tuple(range(1, LATE_START_CYCLES + 1))
-        stop = (cycles[-1] + 1.6) * T_REF
-        table = closed_loop(corner, folder, "free_long", coarse, fine, n10, DELAY_CODE, None, stop,
-                            FREE_STEPS * step)
-        options = delay_options(start_errors(table, level)[1], cycles, period)
-    if not options:
-        raise spice.SimulationError("no delay code moves the start error into its band")
-    delay = min(options)[1]
-
-    table = closed_loop(corner, folder, "start", coarse, fine, n10, delay, None, stop, FREE_STEPS * step)
-    edges, errors = start_errors(table, level)
-    for cycle in cycles:
-        if START_ERROR_MIN <= abs(errors[cycle]) <= START_ERROR_MAX:
-            return delay, cycle, edges[cycle], errors[cycle]
-    raise spice.SimulationError(f"delay code {delay}: start errors {errors * 1e12} ps, none in the band")
+    level = corner["vdd"] / 2
+    code = 0
+    signs = {}
+    for bit in reversed(range(5)):
+        trial = code | (1 << bit)
+        table = open_loop(corner, folder, f"trim_{trial}", held_codes(coarse, fine, trial), TRIM_STOP, step,
+                          biases, nodeset=False, ref_start=TRIAL_REF)
+        signs[trial] = sense_decision(table, level)[0]
+        if signs[trial] == 0:
+            code = trial
+    return code, signs
 
 
-def closed_loop(corner, folder, name, coarse, fine, n10, delay, enable_at, stop, step):
-    """The IP with the tracker in d_cosim; injection and tracking start at enable_at, or never."""
+def fall_times(table, net, level):
+    return measure.edges(table["time"], table[net], level, "fall")
+
+
+def reference_start(corner, folder, coarse, fine, trim, biases, step, n):
+    """Reference start time that puts the first injection START_ERROR late of the stable point.
+
+    A free run from the settled state with the reference started at TRIAL_REF gives the
+    chain's delay to `edge` and the ring's own falls, which the closed run repeats until
+    injection acts. The stable point is taken as inj falling SENSE_DELAY_ESTIMATE after
+    edge; the run itself measures the true start error afterwards.
+    """
+    level = corner["vdd"] / 2
+    stop = TRIAL_REF + 2.2 * T_REF
+    table = open_loop(corner, folder, "free_start", held_codes(coarse, fine, trim), stop, step, biases,
+                      nodeset=False, ref_start=TRIAL_REF)
+    edge = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
+    if edge.size < 2:
+        raise spice.SimulationError("free_start: no injection edge")
+    chain = edge[0] - TRIAL_REF
+    inj = fall_times(table, "v(xdut.inj)", level)
+    wanted = inj - SENSE_DELAY_ESTIMATE - START_ERROR - chain
+    usable = wanted[(wanted >= TRIAL_REF) & (wanted <= TRIAL_REF + T_REF)]
+    if usable.size == 0:
+        raise spice.SimulationError("free_start: no ring fall to start against")
+    return float(usable[0])
+
+
+def closed_loop(corner, folder, name, coarse, fine, trim, biases, ref_start, stop, step):
+    """The IP with the tracker in d_cosim; injection from the first reference edge."""
     image = spice.ROOT / "build/logic/loop_logic.vvp"
     if not image.is_file():
         raise spice.SimulationError(f"{image} is missing; run make logic")
+    vdd = corner["vdd"]
     code_bits = [f"c{bit}" for bit in reversed(range(5))] + [f"f{bit}" for bit in reversed(range(7))]
-    held = dict(zip(DELAY_NETS, bits(delay, 5))) | {"n10": n10}
-    body = top(held) + [
+    held = dict(zip(TRIM_NETS, bits(trim, 5))) | dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
+    held |= {"n10": corner["n10"], "inj_en": 1}
+    enable_at = ref_start + T_REF / 2
+    body = top(held, ref_start) + start_state(biases, vdd) + [
         "",
-        "* injection and tracking start",
-        (f"venable enable_src 0 pwl(0 0 {enable_at:.5g} 0 {enable_at + 50e-12:.5g} {{vdd}})"
-         if enable_at is not None else "venable enable_src 0 0"),
-        "xenable inj_en enable_src vdd_bench 0 sg13g2_buf_1",
-        "vreset reset_src 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "* tracking from the second reference edge, reset released at once",
+        f"venable enable_src 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 50e-12:.6g} {{vdd}})",
+        "xenable enable enable_src vdd_bench 0 sg13g2_buf_1",
+        "vreset reset_src 0 pwl(0 0 0.3n 0 0.35n {vdd})",
         "xreset rst_n reset_src vdd_bench 0 sg13g2_buf_1",
         "",
         "* tracker in d_cosim, codes out through kit buffers",
-        "aadc [ref_clk early rst_n inj_en] [ref_d early_d rst_d enable_d] to_logic",
-        ".model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p",
-        "alogic [ref_d early_d rst_d enable_d] [" + " ".join(f"{net}_d" for net in code_bits)
+        "aadc [ref_clk early hit rst_n enable] [ref_d early_d hit_d rst_d enable_d] to_logic",
+        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        "alogic [ref_d early_d hit_d rst_d enable_d] [" + " ".join(f"{net}_d" for net in code_bits)
         + " settling_d saturated_d] tracker",
         f'.model tracker d_cosim simulation="ivlng" sim_args=["{image}" "+coarse={coarse}" "+fine={fine}"] delay=10p',
         "adac [" + " ".join(f"{net}_d" for net in code_bits) + "] ["
@@ -236,8 +312,8 @@ def closed_loop(corner, folder, name, coarse, fine, n10, delay, enable_at, stop,
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
     ]
     body += [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in code_bits]
-    probes = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.own)", "v(clk_out)", "v(early)", "i(vip)"]
-    probes += [f"v(f{bit})" for bit in range(7)]
+    probes = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
+              "i(vip)"] + [f"v(f{bit})" for bit in range(7)]
     return transient(corner, folder, name, body, stop, step, probes)
 
 
@@ -250,99 +326,115 @@ def fine_codes(table, at, vdd):
     return code
 
 
-def settle_cycle(codes, signs, window=10):
-    """First cycle from which the code's running mean stays within 1 LSB of its final mean
-    and both signs occur in every window."""
+def settle_cycle(codes, signs, hits, window=SETTLE_WINDOW):
+    """First cycle from which every window hits, shows both signs and keeps the code's mean
+    within 1 LSB of its final mean."""
     final = codes[-window:].mean()
     for start in range(len(codes) - window + 1):
-        ok = True
-        for first in range(start, len(codes) - window + 1):
-            part = slice(first, first + window)
-            if abs(codes[part].mean() - final) > 1 or len(set(signs[part])) < 2:
-                ok = False
-                break
-        if ok:
+        if all(abs(codes[first:first + window].mean() - final) <= 1
+               and len(set(signs[first:first + window])) == 2
+               and hits[first:first + window].all()
+               for first in range(start, len(codes) - window + 1)):
             return start
     return None
 
 
-def main():
-    corner = spice.corner()
-    folder = corner["dir"]
-    n = int(os.environ.get("SIGNOFF_NDIV", "10"))
-    if n not in (8, 10):
-        raise SystemExit(f"ndiv {n}: only 8 and 10")
-    n10 = int(n == 10)
-    vdd = corner["vdd"]
-    level = vdd / 2
-
-    coarse, fine, searched = find_preset(corner, folder, n, n10, level)
-    print(f"preset_coarse = {coarse}")
-    print(f"preset_fine = {fine}")
-    print(f"search_runs = {len(searched)}")
-    start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
-    print(f"start_fine = {start_fine}")
-
-    step = 1 / (STEPS_PER_CYCLE * n * F_REF)
-    delay, cycle, edge_time, error = start_point(corner, folder, coarse, start_fine, n10, n, level, step)
-    enable_at = edge_time - T_REF / 2
-    print(f"delay_code = {delay}")
-    print(f"start_phase_error_ps = {error * 1e12:.1f}")
-
-    stop = enable_at + CLOSED_CYCLES * T_REF
-    table = closed_loop(corner, folder, "closed", coarse, start_fine, n10, delay, enable_at, stop, step)
-    print(f"closed_timepoints = {RUNS['closed']['timepoints']}")
-    print(f"closed_seconds = {RUNS['closed']['seconds']:.0f}")
-    print(f"bench_seconds = {sum(run['seconds'] for run in RUNS.values()):.0f}")
-    analyse(table, enable_at, n, vdd, folder)
-
-
-def analyse(table, enable_at, n, vdd, folder):
+def analyse(table, ref_start, n, vdd, folder):
     """Lock, jitter, spur and power of a closed-loop run from its waveforms."""
     level = vdd / 2
     axis = table["time"]
     ref = measure.edges(axis, table["v(ref_clk)"], level, "rise")
     edge = measure.edges(axis, table["v(xdut.edge)"], level, "rise")
-    own = measure.edges(axis, table["v(xdut.own)"], level, "rise")
+    inj = fall_times(table, "v(xdut.inj)", level)
     out = measure.edges(axis, table["v(clk_out)"], level, "rise")
 
-    edge = edge[edge > enable_at]
-    ref = ref[ref > enable_at]
-    errors = measure.phase_error(own, edge)
-    signs = (np.interp(edge + 2e-9, axis, table["v(early)"]) > level).astype(int)
-    codes = fine_codes(table, edge + 2e-9, vdd)
+    # the sense flop holds each decision until the next arming, so read it before the next edge
+    decided = np.append(edge[1:], axis[-1]) - 0.5e-9
+    keep = decided > edge + 2e-9
+    edge, decided = edge[keep], decided[keep]
+    signs = (np.interp(decided, axis, table["v(early)"]) > level).astype(int)
+    hits = (np.interp(decided, axis, table["v(hit)"]) > level).astype(int)
+    codes = fine_codes(table, decided, vdd)
+    sense_phase = measure.phase_error(inj, edge)
+
+    ref = ref[(ref > ref_start) & (ref < out[-1] - 2e-9)]
+    output_phase = measure.phase_error(out, ref)
     counts = measure.count_per_cycle(out, ref)
-    print(f"first_injection_error_ps = {errors[0] * 1e12:.1f}")
 
-    settled = settle_cycle(codes, signs)
+    settled = settle_cycle(codes, signs, hits)
     cycles = len(edge)
-    print(f"cycles_after_enable = {cycles}")
+    after = cycles - settled if settled is not None else 0
+    stable = sense_phase[-LAST_CYCLES:].mean()
+    start_error = sense_phase[0] - stable
+    print(f"cycles = {cycles}")
+    print(f"start_phase_error_ps = {start_error * 1e12:.1f}")
+    print(f"first_hit_cycle = {int(np.argmax(hits)) if hits.any() else -1}")
     print(f"settle_cycle = {settled if settled is not None else -1}")
-    window_cycles = cycles - settled - 1 if settled is not None else 0
-    print(f"cycles_after_settling = {window_cycles}")
+    print(f"cycles_after_settling = {after}")
 
-    is_locked = (settled is not None and window_cycles >= SETTLED_CYCLES
-                 and measure.locked(counts, n, errors, LOCK_BAND, LAST_CYCLES)
-                 and len(set(signs[-LAST_CYCLES:])) == 2)
-    print(f"phase_error_mean_ps = {errors[-LAST_CYCLES:].mean() * 1e12:.2f}")
-    print(f"phase_error_pp_ps = {np.ptp(errors[-LAST_CYCLES:]) * 1e12:.2f}")
+    last_phase = output_phase[-LAST_CYCLES:]
+    in_band = bool(np.all(np.abs(last_phase - last_phase.mean()) <= PHASE_BAND))
+    counts_ok = bool(np.all(counts[-LAST_CYCLES:] == n))
+    both_signs = len(set(signs[-LAST_CYCLES:])) == 2
+    is_locked = (settled is not None and after >= LAST_CYCLES and counts_ok and in_band and both_signs
+                 and hits[-LAST_CYCLES:].all() and abs(start_error) >= START_ERROR_MIN)
+    print(f"output_phase_mean_ps = {last_phase.mean() * 1e12:.2f}")
+    print(f"output_phase_pp_ps = {np.ptp(last_phase) * 1e12:.2f}")
+    print(f"inj_after_edge_ps = {stable * 1e12:.2f}")
     print(f"code_mean = {codes[-LAST_CYCLES:].mean():.2f}")
-    print(f"code_moves = {int(np.count_nonzero(np.diff(codes)))}")
     print(f"early_share = {signs[-LAST_CYCLES:].mean():.2f}")
+    print(f"hit_share = {hits[-LAST_CYCLES:].mean():.2f}")
     print(f"locked = {int(is_locked)}")
 
-    begin = edge[-SETTLED_CYCLES - 1]
-    end = edge[-1]
+    begin = ref[-LAST_CYCLES - 1]
+    end = ref[-1]
     print(f"power_mw = {measure.power(axis, table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
-    if settled is not None and window_cycles >= SETTLED_CYCLES:
-        window = out[(out >= begin) & (out < end)]
+    if settled is not None and after >= LAST_CYCLES:
+        window = out[(out >= begin - 0.2 / (n * F_REF)) & (out < end - 0.2 / (n * F_REF))]
         print(f"dj_pp_ps = {measure.dj_pp(window, n) * 1e12:.2f}")
         print(f"spur_dbc = {measure.spur_dbc(window, F_REF, n * F_REF):.2f}")
     else:
-        print("jitter and spur not measured: the code did not settle 30 cycles before the end", file=sys.stderr)
+        print("jitter and spur not measured: the loop did not settle 20 cycles before the end", file=sys.stderr)
 
-    np.savetxt(folder / "cycles.csv", np.column_stack([errors[:len(codes)] * 1e12, codes, signs]),
-               delimiter=",", header="phase_error_ps,fine_code,early", fmt="%.3f")
+    rows = np.column_stack([sense_phase[:cycles] * 1e12, codes, signs, hits])
+    np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="inj_after_edge_ps,fine_code,early,hit",
+               fmt="%.3f")
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    n = int(float(os.environ.get("SIGNOFF_NDIV", "10")))
+    if n not in (8, 10):
+        raise SystemExit(f"ndiv {n}: only 8 and 10")
+    corner["n10"] = int(n == 10)
+    vdd = corner["vdd"]
+    f_out = n * F_REF
+
+    reference = reference_biases(corner, folder, f_out)
+
+    coarse, fine, biases, f_settled, searched = find_preset(corner, folder, n, reference)
+    print(f"preset_coarse = {coarse}")
+    print(f"preset_fine = {fine}")
+    print(f"search_runs = {searched}")
+    print(f"preset_error_pct = {(f_settled / f_out - 1) * 100:.3f}")
+
+    step = 1 / (STEPS_PER_CYCLE * f_out)
+    search_step = 1 / (SEARCH_STEPS * f_out)
+    trim, signs = find_trim(corner, folder, coarse, fine, biases, search_step)
+    print(f"trim = {trim}")
+
+    start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
+    print(f"start_fine = {start_fine}")
+    ref_start = reference_start(corner, folder, coarse, start_fine, trim, biases, search_step, n)
+    stop = ref_start + CLOSED_CYCLES * T_REF
+    table = closed_loop(corner, folder, "closed", coarse, start_fine, trim, biases, ref_start, stop, step)
+    print(f"steps_per_ring_cycle = {STEPS_PER_CYCLE}")
+    print(f"closed_timepoints = {RUNS['closed']['timepoints']}")
+    print(f"closed_seconds = {RUNS['closed']['seconds']:.0f}")
+    print(f"bench_timepoints = {sum(run['timepoints'] for run in RUNS.values())}")
+    print(f"bench_seconds = {sum(run['seconds'] for run in RUNS.values()):.0f}")
+    analyse(table, ref_start, n, vdd, folder)
 
 
 if __name__ == "__main__":

@@ -3,25 +3,26 @@
 // d_cosim maps one input vector and one output vector onto its node lists,
 // most significant bit first.
 module loop_logic (
-    // ref_clk, early, rst_n, enable
-    input  logic [3:0]  inputs,
+    // ref_clk, early, hit, rst_n, enable
+    input  logic [4:0]  inputs,
     // coarse[4:0], fine[6:0], settling, saturated
     output logic [13:0] outputs
 );
 
-    logic       ref_clk;
-    logic       early;
-    logic       rst_n;
-    logic       enable;
-    logic [4:0] coarse_preset;
-    logic [6:0] fine_preset;
-    logic [6:0] fine;
+    logic        ref_clk;
+    logic        early;
+    logic        hit;
+    logic        rst_n;
+    logic        enable;
+    logic [4:0]  coarse_preset;
+    logic [6:0]  fine_preset;
+    logic [6:0]  fine;
     logic [14:0] code;
-    logic       saturated;
-    logic       settling;
-    logic       preset_taken;
+    logic        saturated;
+    logic        settling;
+    logic        preset_taken;
 
-    assign {ref_clk, early, rst_n, enable} = inputs;
+    assign {ref_clk, early, hit, rst_n, enable} = inputs;
 
     // presets from the plusargs in d_cosim's sim_args, mid-scale when absent
     initial begin
@@ -52,6 +53,7 @@ module loop_logic (
         .load(!enable || !preset_taken),
         .preset(fine_preset),
         .early(early),
+        .hit(hit),
         .fine(fine),
         .code(code),
         .saturated(saturated),

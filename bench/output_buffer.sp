@@ -1,5 +1,4 @@
 output buffer bench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vsup vdd 0 {vdd}
 vbuffer vdd_buffer 0 {vdd}

@@ -1,6 +1,5 @@
 reference receiver, 100 MHz reference through 50 ohm
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,53 +1,62 @@
 sense flop bench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam supply = {vdd}
 vsup vdd 0 {vdd}
 vflop vdd_flop 0 {vdd}
 
-* own stand-in at 1 GHz, 60 ps edges through a source resistance and two kit inverters
-vown own_source 0 pulse(0 {vdd} 1n 60p 60p 440p 1n)
+* inj and own stand-ins at 1 GHz, running before arm so the flops start cleared, 60 ps edges through a source resistance and two kit inverters
+vinj inj_source 0 pulse({vdd} 0 0.2n 60p 60p 440p 1n)
+rinj inj_source inj_a 200
+xinj1 inj_b inj_a vdd 0 sg13g2_inv_1
+xinj2 inj inj_b vdd 0 sg13g2_inv_1
+vown own_source 0 pulse({vdd} 0 0.2n 60p 60p 440p 1n)
 rown own_source own_a 200
 xown1 own_b own_a vdd 0 sg13g2_inv_1
-xown2 d own_b vdd 0 sg13g2_inv_1
+xown2 own own_b vdd 0 sg13g2_inv_1
 
-* edge stand-in, a first edge while own is low, then the edge under test near 3 ns
-vedge edge_source 0 pulse(0 {vdd} 1.75n 60p 60p 565p 1.25n)
-redge edge_source edge_a 200
-xedge1 edge_b edge_a vdd 0 sg13g2_inv_1
-xedge2 clk edge_b vdd 0 sg13g2_inv_1
+* arm from 1 ns for half a reference period, reach 400 ps after the first falls
+varm arm_source 0 pulse(0 {vdd} 1n 60p 60p 4.94n 10n)
+rarm arm_source arm_a 200
+xarm1 arm_b arm_a vdd 0 sg13g2_inv_1
+xarm2 arm arm_b vdd 0 sg13g2_inv_1
+vreach reach_source 0 pulse(0 {vdd} 1.7n 60p 60p 4.94n 10n)
+rreach reach_source reach_a 200
+xreach1 reach_b reach_a vdd 0 sg13g2_inv_1
+xreach2 reach reach_b vdd 0 sg13g2_inv_1
 
-xflop d clk q vdd_flop 0 sense_flop
+xflop inj own arm reach q hit vdd_flop 0 sense_flop
 
-* the tracker's input flop
-xload tracker_q tracker_qn ref q vdd vdd 0 sg13g2_dfrbp_1
+* the logic's input flops
+xloadq q_q q_qn ref q vdd vdd 0 sg13g2_dfrbp_1
+xloadh h_q h_qn ref hit vdd vdd 0 sg13g2_dfrbp_1
 vref ref 0 dc 0
 
-.tran 1p 4.2n
+.tran 1p 3n
 .control
 set num_threads=1
+option method=trap
 let mid = 0.5 * supply
 set failed = 0
 
-* bisection on own's delay for the lead of d over clk at which q flips
-set early = 0.8n
-set late = 1.2n
+* bisection on own's fall against inj's for the lead at which q flips
+set early = 0.15n
+set late = 0.25n
 set lead_one = 1
 set lead_zero = -1
-repeat 16
+repeat 14
   let delay = 0.5 * ($early + $late)
-  alter @vown[pulse] = [ 0 $&supply $&delay 60p 60p 440p 1n ]
-  tran 1p 4.2n
-  let tc = -1
-  let td = -1
+  alter @vown[pulse] = [ $&supply 0 $&delay 60p 60p 440p 1n ]
+  tran 1p 3n
+  let ti = -1
+  let to = -1
   let qv = -10
-  meas tran tc when v(clk)=$&mid rise=2
-  meas tran td when v(d)=$&mid rise=3
-  meas tran qv find v(q) at=4.1n
-  if tc < 0 or td < 0 or qv < -1
+  meas tran ti when v(inj)=$&mid fall=2
+  meas tran to when v(own)=$&mid fall=2
+  meas tran qv find v(q) at=2.9n
+  if ti < 0 or to < 0 or qv < -1
     set failed = 1
   end
-  let lead = tc - td
+  let lead = ti - to
   if qv > mid
     set early = "$&delay"
     set lead_one = "$&lead"
@@ -58,27 +67,44 @@ repeat 16
 end
 let offset_ps = 0.5 * ($lead_one + $lead_zero) * 1e12
 let window_ps = ($lead_one - $lead_zero) * 1e12
-if window_ps < 0 or window_ps > 1
+if window_ps < 0 or window_ps > 0.1
   set failed = 1
 end
 set offset = "$&offset_ps"
 
-* clock to q with own 200 ps early
-alter @vown[pulse] = [ 0 $&supply 0.8n 60p 60p 440p 1n ]
-tran 1p 4.2n
-let c2q = -1
-meas tran c2q trig v(clk) val=$&mid rise=2 targ v(q) val=$&mid rise=1
-if c2q < 0
+* falls after reach are misses, falls before it hits
+alter @vown[pulse] = [ $&supply 0 0.9n 60p 60p 440p 1n ]
+alter @vinj[pulse] = [ $&supply 0 0.9n 60p 60p 440p 1n ]
+tran 1p 3n
+let hv = -10
+meas tran hv find v(hit) at=2.9n
+if hv < -1 or hv > mid
   set failed = 1
 end
-let clk_to_q_ps = c2q * 1e12
-set clk_to_q = "$&clk_to_q_ps"
+alter @vown[pulse] = [ $&supply 0 0.2n 60p 60p 440p 1n ]
+alter @vinj[pulse] = [ $&supply 0 0.2n 60p 60p 440p 1n ]
+tran 1p 3n
+let hv = -10
+meas tran hv find v(hit) at=2.9n
+if hv < mid
+  set failed = 1
+end
 
-* power over one reference period, own at 1 GHz and edge at 100 MHz
-alter @vedge[pulse] = [ 0 $&supply 3n 60p 60p 4.94n 10n ]
-tran 2p 14n
+* fall to q with own 100 ps first
+alter @vown[pulse] = [ $&supply 0 0.1n 60p 60p 440p 1n ]
+tran 1p 3n
+let f2q = -1
+meas tran f2q trig v(own) val=$&mid fall=2 targ v(q) val=$&mid rise=1
+if f2q < 0
+  set failed = 1
+end
+let fall_to_q_ps = f2q * 1e12
+set fall_to_q = "$&fall_to_q_ps"
+
+* power over one reference period, both inputs at 1 GHz
+tran 2p 12n
 let current = 1
-meas tran current avg i(vflop) from=3.5n to=13.5n
+meas tran current avg i(vflop) from=1n to=11n
 if current > 0
   set failed = 1
 end
@@ -86,7 +112,7 @@ let power_uw = -current * supply * 1e6
 
 if $failed eq 0
   echo "offset_ps = $offset"
-  echo "clk_to_q_ps = $clk_to_q"
+  echo "fall_to_q_ps = $fall_to_q"
   echo "power_uw = $&power_uw"
 else
   echo "Error: sense flop measures failed"

@@ -9,7 +9,9 @@ module ascilo_tracker #(
     // equal signs in a row that take the gear one step back up
     parameter int unsigned RUN_GEAR_UP = 24,
     // code after reset, mid-scale
-    parameter int unsigned RESET_CODE = 64
+    parameter int unsigned RESET_CODE = 64,
+    // detune above the preset while the ring's fall lies outside the window's reach
+    parameter int unsigned MISS_DETUNE = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,6 +19,7 @@ module ascilo_tracker #(
     input  logic        load,
     input  logic [6:0]  preset,
     input  logic        early,
+    input  logic        hit,
     output logic [6:0]  fine,
     output logic [14:0] code,
     output logic        saturated,
@@ -26,11 +29,11 @@ module ascilo_tracker #(
     localparam int unsigned GEARS = $clog2(STEP_SETTLE / STEP_TRACK);
     localparam logic [14:0] CODE_MAX = 15'(127 << 8);
 
-    logic              early_sampled;
     logic [14:0]       integrated;
     logic signed [11:0] residue;
     logic [2:0]        gear;
     logic              last_sign;
+    logic              primed;
     logic              tracking_on;
     logic [4:0]        run;
     logic [4:0]        run_next;
@@ -46,24 +49,18 @@ module ascilo_tracker #(
     logic signed [16:0] rounded;
     logic [6:0]        fine_next;
     logic signed [16:0] residue_next;
+    logic [6:0]        fine_miss;
 
-    // The sense flop decides within about 1 ns of the rising edge, so the
-    // falling edge leaves it half a reference period to resolve without
-    // adding a cycle of loop latency.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            early_sampled <= 1'b0;
-        else
-            early_sampled <= early;
-    end
+    // early and hit come straight from the sense flop, which holds the
+    // previous cycle's decision across this edge until it is armed again.
 
-    // gear restarts on the first enabled cycle
+    // gear restarts on the first hit after enable, a load or a miss
     // A long run of equal signs means the phase is still far off, for example
     // held on the flank of the injection map, so the gear steps back up.
     always_comb begin
-        sign_changed = tracking_on && (early_sampled != last_sign);
-        gear_next = tracking_on ? gear : 3'd0;
-        run_next = (tracking_on && !sign_changed) ? run + 5'd1 : 5'd0;
+        sign_changed = primed && (early != last_sign);
+        gear_next = primed ? gear : 3'd0;
+        run_next = (primed && !sign_changed) ? run + 5'd1 : 5'd0;
         if (sign_changed && gear_next < 3'(GEARS))
             gear_next = gear_next + 3'd1;
         else if (run_next == 5'(RUN_GEAR_UP)) begin
@@ -77,7 +74,7 @@ module ascilo_tracker #(
 
     // integrator, early = 1 moves the code down
     always_comb begin
-        if (early_sampled)
+        if (early)
             integrated_next = $signed({2'b00, integrated}) - $signed({2'b00, step});
         else
             integrated_next = $signed({2'b00, integrated}) + $signed({2'b00, step});
@@ -96,7 +93,7 @@ module ascilo_tracker #(
         leaked = 17'(residue) - 17'(residue >>> 2) - 17'(residue >>> 4);
         if (!settle_gear)
             kick = 17'sd0;
-        else if (early_sampled)
+        else if (early)
             kick = -$signed(17'(PROP_SETTLE));
         else
             kick = $signed(17'(PROP_SETTLE));
@@ -111,6 +108,9 @@ module ascilo_tracker #(
         residue_next = modulator_in - $signed({2'b00, fine_next, 8'd0});
     end
 
+    // capture detune, clamped at the top code
+    assign fine_miss = (preset > 7'(127 - MISS_DETUNE)) ? 7'd127 : preset + 7'(MISS_DETUNE);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrated  <= 15'(RESET_CODE << 8);
@@ -119,6 +119,7 @@ module ascilo_tracker #(
             gear        <= 3'd0;
             run         <= 5'd0;
             last_sign   <= 1'b0;
+            primed      <= 1'b0;
             tracking_on <= 1'b0;
         end else if (load) begin
             integrated  <= {preset, 8'd0};
@@ -126,16 +127,27 @@ module ascilo_tracker #(
             fine        <= preset;
             gear        <= 3'd0;
             run         <= 5'd0;
+            primed      <= 1'b0;
             tracking_on <= 1'b0;
-        end else if (enable) begin
+        end else if (enable && hit) begin
             integrated  <= integrated_next[14:0];
             residue     <= 12'(residue_next);
             fine        <= fine_next;
             gear        <= gear_next;
             run         <= run_next;
-            last_sign   <= early_sampled;
+            last_sign   <= early;
+            primed      <= 1'b1;
+            tracking_on <= 1'b1;
+        end else if (enable) begin
+            integrated  <= {preset, 8'd0};
+            residue     <= 12'sd0;
+            fine        <= fine_miss;
+            gear        <= 3'd0;
+            run         <= 5'd0;
+            primed      <= 1'b0;
             tracking_on <= 1'b1;
         end else begin
+            primed      <= 1'b0;
             tracking_on <= 1'b0;
         end
     end

@@ -1,4 +1,4 @@
-.subckt injection_pulse in en win edge vdd vss
+.subckt injection_pulse in en nbias win edge arm reach vdd vss
 
 * input buffer
 xmn1 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; light load on the delay line
@@ -46,7 +46,32 @@ xmn14 s2 en vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08
 xmn15 win winb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 xmp15 win winb vdd vdd sg13_lv_pmos w=1.125u l=0.13u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
 
+* arm rises with the window and falls with the reference, half a period later
+xmn16 armb ad2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; small load on the window start
+xmp16 armb ad2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmn17 arm armb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; drives two flops
+xmp17 arm armb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.92u ps=2.92u
+
+* reach, one starved stage after the window closes, biased as the ring
+* The stage tracks the ring's stage delay over corners, so a fall that the window's close
+* could still move is counted as a hit.
+xmbr1 pbr nbias vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the ring's pbias mirror
+xmbr2 pbr pbr vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the ring's pbias diode
+xmrs1 rsp pbr vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; a quarter of a ring stage
+xmrs2 rr c rsp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrs3 rr c rsn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrs4 rsn nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of a ring stage
+xmrl1 rrl rr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a quarter of a ring stage's load
+xmrl2 rrl rr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn18 reachb rr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp18 reachb rr vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmn19 reach reachb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; drives one flop's clock
+xmp19 reach reachb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.92u ps=2.92u
+cw_rr rr vss 8f ; sets the stage's load with rrl, estimate of a ring node's share
+
 cw_win win vss 3f ; wire estimate
+cw_arm arm vss 3f ; wire estimate
+cw_reach reach vss 3f ; wire estimate
 cw_edge edge vss 5f ; wire estimate
 
 .ends injection_pulse

@@ -1,8 +1,8 @@
-.subckt ring win edge nbias own ph0 ph1 ph2 vdd vss
+.subckt ring win edge nbias t0 t1 t2 t3 t4 inj own ph0 ph1 ph2 vdd vss
 
 * pbias from nbias
-xmbn pbias nbias vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; 1/8 of starve nmos
-xmbp pbias pbias vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; pull-up 2x, full swing at low bias
+xmbn pbias nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; half a starve nmos, settles pbias's decoupling within 100 ns
+xmbp pbias pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; a quarter of a starve pmos, pull-up 2x for full swing at low bias
 
 * separate bias for the reference branch, so its kicks stay off the ring's bias
 xmbn2 pbias_ref nbias vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the pbias mirror
@@ -42,27 +42,81 @@ xmp2 ph2 ph1 sp2 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u 
 xmn2 ph2 ph1 sn2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; lmin for speed
 xmn2s sn2 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; starve nmos, long for full swing and flicker
 
-* own buffer, inverted ph1
-* own comes one stage ahead of the ring branch's input. At injection's stable point
-* ph2 rises about 150 ps after edge, and ph1 falls one stage delay before ph2 rises.
-* That stage is about 50 ps longer than the offset, so five inverters rather than
-* three bring own's rise onto edge's, where the sense flop decides.
-xmo1p ownb1 ph1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; small, light ring load
-xmo1n ownb1 ph1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; small, light ring load
-xmo2p ownb2 ownb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; delay stage
-xmo2n ownb2 ownb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; delay stage
-xmo3p ownb3 ownb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; delay stage
-xmo3n ownb3 ownb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; delay stage
-xmo4p ownb4 ownb3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; taper
-xmo4n ownb4 ownb3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; taper
-xmo5p own ownb4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; drives sense flop
-xmo5n own ownb4 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives sense flop
+* replica of the injection stage, fed by ph2 and never injected
+xmr0s sr0 pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; as xmp0s
+xmr0 rep ph2 sr0 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xmp0
+xmrn0 rep ph2 srn0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xmn0
+xmrn0s srn0 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; as xmn0s
 
-* dummies on ph0 and ph2 match the own buffer's load on ph1
-xmd0p dum0 ph0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as own buffer input
-xmd0n dum0 ph0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as own buffer input
-xmd2p dum2 ph2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as own buffer input
-xmd2n dum2 ph2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as own buffer input
+* replica's reference branch, window gates held off, same drain load on rep
+xmris rip0 pbias_ref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xmpis
+xmrie rip1 edge rip0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as xmpie, same load on edge
+xmriw rep vdd rip1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as xmpiw, off
+xmrnw rep vss rin1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as xmniw, off
+xmrne rin1 edge rin0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as xmnie, same load on edge
+xmrns rin0 nbias_ref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xmnis
+
+* replica's load, a copy of stage 1 and of the divider's clock input
+xmr1s sr1 pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; as xmp1s
+xmr1 repn rep sr1 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xmp1
+xmrn1 repn rep srn1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xmn1
+xmrn1s srn1 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; as xmn1s
+xmrl2p repl repn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; stage 2's input on repn
+xmrl2n repl repn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; stage 2's input on repn
+xmrdp repd rep vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u ; as the divider's clock input on ph0
+xmrdn repd rep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the divider's clock input on ph0
+crepn repn vss 20f ; estimate of the fine bank at mid code on ph1
+
+* replica trim, binary switched mos loads on rep, a high bit lightens rep
+* Each unit has its own driver, as in the fine bank. With one small driver a bit, the
+* channel charge of the wide bits came through its resistance and the steps were far
+* from binary.
+xmt0p tb0 t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local buffer
+xmt0n tb0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xms0p ts0 tb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; one driver a unit
+xms0n ts0 tb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2
+xmtu0 ts0 rep ts0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2 ; two unit varactors a step
+xmt1p tb1 t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmt1n tb1 t1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xms1p ts1 tb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
+xms1n ts1 tb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4
+xmtu1 ts1 rep ts1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4
+xmt2p tb2 t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmt2n tb2 t2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xms2p ts2 tb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+xms2n ts2 tb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=8
+xmtu2 ts2 rep ts2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=8
+xmt3p tb3 t3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmt3n tb3 t3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xms3p ts3 tb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=16
+xms3n ts3 tb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
+xmtu3 ts3 rep ts3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
+xmt4p tb4 t4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmt4n tb4 t4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xms4p ts4 tb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=32
+xms4n ts4 tb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
+xmtu4 ts4 rep ts4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
+
+* trim-equivalent on ph0 with the same drivers, equal to rep at trim code 16
+* rep carries 5 more units for ph0's divider clock input and wiring, which left own 5.8 ps
+* early at 1 GHz at tt_1v20_25c without them
+xmtx vss rep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=5 ; channel on
+xmfnp tfon vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=30 ; held as a low trim bit
+xmfnn tfon vdd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=30
+xmtf1 tfon ph0 tfon vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=30 ; channel on, as trim bits 0 to 3
+xmffp tfoff vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=32 ; held as a high trim bit
+xmffn tfoff vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
+xmtf2 tfoff ph0 tfoff vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32 ; channel off, as trim bit 4
+
+* identical buffers to the sense flop, a small load on ph0 and rep
+xbinj1p injb ph0 vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u ; small, light ring load
+xbinj1n injb ph0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u ; small, light ring load
+xbinj2p inj injb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; drives the sense flop
+xbinj2n inj injb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the sense flop
+xbown1p ownb rep vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u ; small, light ring load
+xbown1n ownb rep vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u ; small, light ring load
+xbown2p own ownb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; drives the sense flop
+xbown2n own ownb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the sense flop
 
 * bias decoupling
 * Without it, the reference branch's current pulses each window ride on pbias and
@@ -70,6 +124,8 @@ xmd2n dum2 ph2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 xmcap_p vdd pbias vdd vdd sg13_lv_pmos w=20u l=5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; about 0.8 pf, strongly inverted at pbias
 xccap_n nbias vss cap_cmim w=20u l=20u ; about 0.6 pf, nbias sits near threshold so a mos cap would be weak
 
+cw_rep rep vss 4f ; wire estimate, as ph0
+cw_inj inj vss 3f ; wire estimate
 cw_own own vss 3f ; wire estimate
 cw_ph0 ph0 vss 4f ; wire estimate
 cw_ph1 ph1 vss 4f ; wire estimate

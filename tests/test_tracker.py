@@ -41,8 +41,9 @@ def figure(text, name):
 def test_tracker_closed_loop(tmp_path):
     text = build_and_run(tmp_path, "tracker_tb", [CASES / "tracker_tb.sv", TRACKER])
     assert "FAIL" not in text
-    assert figure(text, "tracker cases") >= 31
+    assert figure(text, "tracker cases") >= 54
     assert figure(text, "tracker failures") == 0
+    assert 0 < figure(text, "worst capture from a miss") <= 40
 
 
 def test_tracker_reset_leaves_no_unknowns(tmp_path):

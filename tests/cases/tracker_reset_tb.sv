@@ -8,6 +8,7 @@ module tracker_reset_tb;
     logic        load = 1'bx;
     logic [6:0]  preset = 7'bx;
     logic        early = 1'bx;
+    logic        hit = 1'bx;
     logic [6:0]  fine;
     logic [14:0] code;
     logic        saturated;
@@ -16,7 +17,7 @@ module tracker_reset_tb;
 
     ascilo_tracker dut (
         .clk(clk), .rst_n(rst_n), .enable(enable), .load(load), .preset(preset),
-        .early(early), .fine(fine), .code(code), .saturated(saturated), .settling(settling)
+        .early(early), .hit(hit), .fine(fine), .code(code), .saturated(saturated), .settling(settling)
     );
 
     always #5 clk = ~clk;
@@ -44,6 +45,7 @@ module tracker_reset_tb;
         load = 1'b0;
         preset = 7'd0;
         early = 1'b0;
+        hit = 1'b0;
         #1 rst_n = 1'b1;
         for (int k = 0; k < 4; k++) begin
             @(posedge clk);
@@ -54,6 +56,7 @@ module tracker_reset_tb;
         for (int k = 0; k < 16; k++) begin
             @(posedge clk);
             #1 early = k[1];
+            hit = k < 4 ? 1'b0 : 1'b1;
             count_unknowns($sformatf("%0d cycles into tracking", k + 1));
         end
         $display("reset unknowns = %0d", unknowns);

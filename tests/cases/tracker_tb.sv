@@ -3,6 +3,8 @@
 // Closed loop around a cycle model of the injected ring. The phase error at
 // each reference edge e[k+1] = (1 - beta) e[k] + drift, with a drift of
 // 7.4 ps per LSB of (code - needed code), and early = 1 when e > 0 (ring ahead).
+// A fall outside the window's reach (|e| > reach) is a miss, which injection
+// leaves alone, and e then wraps within one ring period.
 module tracker_tb;
 
     localparam int CYCLES = 300;
@@ -11,6 +13,10 @@ module tracker_tb;
     localparam real SETTLE_BAND_PS = 10.0;
     localparam int SETTLE_LIMIT = 40;
     localparam real SWING_LIMIT_PS = 9.0;
+    localparam real PERIOD_PS = 1000.0;
+    localparam real ALWAYS_HIT = 1.0e6;
+    localparam real REACH_PS = 150.0;
+    localparam int  CAPTURE_LIMIT = 40;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -18,6 +24,7 @@ module tracker_tb;
     logic        load = 1'b0;
     logic [6:0]  preset = 7'd64;
     logic        early = 1'b0;
+    logic        hit = 1'b1;
     logic [6:0]  fine;
     logic [14:0] code;
     logic        saturated;
@@ -25,17 +32,19 @@ module tracker_tb;
 
     ascilo_tracker dut (
         .clk(clk), .rst_n(rst_n), .enable(enable), .load(load), .preset(preset),
-        .early(early), .fine(fine), .code(code), .saturated(saturated), .settling(settling)
+        .early(early), .hit(hit), .fine(fine), .code(code), .saturated(saturated), .settling(settling)
     );
 
     always #5 clk = ~clk;
 
     real phase[CYCLES];
     int  codes[CYCLES];
+    bit  hits[CYCLES];
     int  failures = 0;
     int  cases = 0;
     int  worst_settle[2] = '{0, 0};
     real worst_swing[2] = '{0.0, 0.0};
+    int  worst_capture = 0;
 
     task automatic fail(input string what);
         failures++;
@@ -45,9 +54,10 @@ module tracker_tb;
     // runs one start, returns figures over the last TAIL cycles
     task automatic run_case(
         input real beta, input real needed, input int start_offset, input real start_phase,
-        input bit swapped, input int noise_fs, input int seed,
+        input bit swapped, input int noise_fs, input int seed, input real reach,
         output int settle_cycles, output real swing, output real mean_code,
-        output int ahead, output bit ended_saturated
+        output int ahead, output bit ended_saturated, output int misses,
+        output int bad_holds
     );
         real e;
         real low;
@@ -56,29 +66,46 @@ module tracker_tb;
         int  applied;
         int  decision_seed;
         real noise;
+        int  preset_code;
 
         decision_seed = seed;
+        misses = 0;
+        bad_holds = 0;
 
         @(posedge clk);
         #1 enable = 1'b0;
         load = 1'b1;
         preset = 7'($rtoi(needed + start_offset + 0.5));
+        preset_code = preset;
         @(posedge clk);
         #1 load = 1'b0;
         applied = fine;
         e = start_phase;
         early = (e > 0.0) ^ swapped;
+        hit = (e < reach) && (e > -reach);
         enable = 1'b1;
 
         for (int k = 0; k < CYCLES; k++) begin
             @(posedge clk);
             #0.5;
-            e = (1.0 - beta) * e + LSB_PS * (applied - needed);
+            if (hit)
+                e = (1.0 - beta) * e;
+            e = e + LSB_PS * (applied - needed);
+            if (reach < ALWAYS_HIT && e > PERIOD_PS / 2) e = e - PERIOD_PS;
+            if (reach < ALWAYS_HIT && e < -PERIOD_PS / 2) e = e + PERIOD_PS;
+            if (!hit) begin
+                misses++;
+                if (fine !== 7'(preset_code + 4 > 127 ? 127 : preset_code + 4)
+                    || code !== 15'(preset_code << 8) || settling !== 1'b1)
+                    bad_holds++;
+            end
             phase[k] = e;
             codes[k] = fine;
             applied = fine;
             noise = (noise_fs > 0) ? $dist_normal(decision_seed, 0, noise_fs) / 1000.0 : 0.0;
             #0.1 early = ((e + noise) > 0.0) ^ swapped;
+            hit = (e < reach) && (e > -reach);
+            hits[k] = hit;
         end
 
         settle_cycles = CYCLES;
@@ -105,8 +132,11 @@ module tracker_tb;
 
     task automatic check_case(
         input real beta, input real needed, input int start_offset, input real start_phase,
-        input bit swapped, input int noise_fs, input int seed
+        input bit swapped, input int noise_fs, input int seed, input real reach = ALWAYS_HIT
     );
+        int  misses;
+        int  bad_holds;
+        int  capture;
         int  settle_cycles;
         real swing;
         real mean_code;
@@ -116,9 +146,12 @@ module tracker_tb;
         int  slot;
         string label;
 
-        run_case(beta, needed, start_offset, start_phase, swapped, noise_fs, seed,
-                 settle_cycles, swing, mean_code, ahead, ended_saturated);
+        run_case(beta, needed, start_offset, start_phase, swapped, noise_fs, seed, reach,
+                 settle_cycles, swing, mean_code, ahead, ended_saturated, misses, bad_holds);
         cases++;
+        capture = 0;
+        for (int k = 0; k < CYCLES; k++)
+            if (!hits[k]) capture = k + 1;
         locked = (mean_code - needed <= 1.0) && (needed - mean_code <= 1.0)
                  && ahead > 0 && ahead < TAIL;
         label = $sformatf("beta %.2f needed %.2f start %+0d LSB %+4.0f ps",
@@ -127,8 +160,20 @@ module tracker_tb;
             label = {label, " swapped"};
         if (noise_fs > 0)
             label = {label, $sformatf(" noise %.1f ps", noise_fs / 1000.0)};
-        $display("%-52s settle %3d cycles  swing %5.2f ps pp  mean code %6.2f  ahead %3d/%0d  saturated %0d",
-                 label, settle_cycles, swing, mean_code, ahead, TAIL, ended_saturated);
+        if (reach < ALWAYS_HIT)
+            label = {label, $sformatf(" reach %.0f ps", reach)};
+        $display("%-52s settle %3d cycles  swing %5.2f ps pp  mean code %6.2f  ahead %3d/%0d  saturated %0d  misses %0d",
+                 label, settle_cycles, swing, mean_code, ahead, TAIL, ended_saturated, misses);
+
+        if (reach < ALWAYS_HIT) begin
+            if (misses == 0)
+                fail({label, ": no miss to test"});
+            if (bad_holds > 0)
+                fail({label, $sformatf(": code not held at preset + 4 on %0d misses", bad_holds)});
+            if (capture > CAPTURE_LIMIT)
+                fail({label, $sformatf(": last miss at cycle %0d", capture)});
+            if (capture > worst_capture) worst_capture = capture;
+        end
 
         if (swapped) begin
             if (locked)
@@ -144,6 +189,12 @@ module tracker_tb;
             fail({label, ": still in the settle gear"});
         if (noise_fs > 0)
             return;
+        if (reach < ALWAYS_HIT) begin
+            if (settle_cycles - capture > SETTLE_LIMIT)
+                fail({label, $sformatf(": settled %0d cycles after the last miss",
+                                       settle_cycles - capture)});
+            return;
+        end
         if (settle_cycles > SETTLE_LIMIT)
             fail({label, $sformatf(": settled after %0d cycles", settle_cycles)});
         if (swing > SWING_LIMIT_PS)
@@ -162,6 +213,7 @@ module tracker_tb;
         for (int k = 0; k < 20; k++) begin
             @(posedge clk);
             #1 early = ~early;
+            hit = k[0];
             if (fine !== held)
                 fail("code moved while tracking was frozen");
         end
@@ -171,6 +223,34 @@ module tracker_tb;
         #1 load = 1'b0;
         if (fine !== 7'd17 || code !== 15'(17 << 8))
             fail("preset not loaded");
+        cases++;
+    endtask
+
+    // misses near the top code hold 127, and a miss drops the gear back
+    task automatic check_miss_clamp();
+        @(posedge clk);
+        #1 load = 1'b1;
+        preset = 7'd125;
+        @(posedge clk);
+        #1 load = 1'b0;
+        enable = 1'b1;
+        hit = 1'b0;
+        repeat (3) @(posedge clk);
+        #1 if (fine !== 7'd127 || code !== 15'(125 << 8))
+            fail($sformatf("miss at preset 125 held fine %0d code %0d", fine, code));
+        hit = 1'b1;
+        for (int k = 0; k < 12; k++) begin
+            @(posedge clk);
+            #1 early = k[0];
+        end
+        if (settling)
+            fail("alternating signs left the settle gear on");
+        hit = 1'b0;
+        @(posedge clk);
+        #1 if (!settling || fine !== 7'd127 || code !== 15'(125 << 8))
+            fail("one miss did not return to the settle gear at preset + 4");
+        enable = 1'b0;
+        hit = 1'b1;
         cases++;
     endtask
 
@@ -194,12 +274,20 @@ module tracker_tb;
             check_case(betas[b], 63.4, -3, -100.0, 1'b1, 0, 1);
         end
 
+        foreach (betas[b]) begin
+            check_case(betas[b], 63.4, 0, -480.0, 1'b0, 0, 1, REACH_PS);
+            check_case(betas[b], 40.77, 0, 300.0, 1'b0, 0, 1, REACH_PS);
+            check_case(betas[b], 90.05, 0, 160.0, 1'b0, 1500, 21 + b, REACH_PS);
+        end
+
         check_frozen();
+        check_miss_clamp();
 
         $display("worst settling at beta 0.25 = %0d", worst_settle[0]);
         $display("worst settling at beta 0.45 = %0d", worst_settle[1]);
         $display("worst tracking swing at beta 0.25 = %.2f", worst_swing[0]);
         $display("worst tracking swing at beta 0.45 = %.2f", worst_swing[1]);
+        $display("worst capture from a miss = %0d", worst_capture);
         $display("tracker cases = %0d", cases);
         $display("tracker failures = %0d", failures);
         $finish;

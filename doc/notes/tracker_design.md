@@ -35,7 +35,7 @@ A static offset δ of the sense flop's decision point cannot be told apart by th
 
 ## Co-simulation
 
-`bench/loop_logic.sv` wraps the tracker for d_cosim with one input vector (ref_clk, early, rst_n, enable) and one output vector (coarse[4:0], fine[6:0], settling, saturated). Each run sets its presets through plusargs in `sim_args`, without a rebuild. The preset drives the code lines from time 0, and the tracker holds it until enable rises. Build the image with `bench/build_logic.sh`. `bench/cosim_smoke.sp` clocks it from an analog reference through a kit buffer and adc_bridge and brings the codes out through dac_bridge into kit buffers.
+`bench/loop_logic.sv` wraps the tracker for d_cosim with one input vector (ref_clk, early, hit, rst_n, enable since the replica sense) and one output vector (coarse[4:0], fine[6:0], settling, saturated). Each run sets its presets through plusargs in `sim_args`, without a rebuild. The preset drives the code lines from time 0, and the tracker holds it until enable rises. Build the image with `bench/build_logic.sh`. The loop bench clocks it from the reference receiver's output through adc_bridge and brings the codes out through dac_bridge into kit buffers.
 
 The lines that work with ngspice 45 and Icarus Verilog 13 are these. d_cosim maps the first node of each list to the most significant bit, and its `delay` and the bridges' delays default to 1 ns, so all are set.
 
@@ -48,4 +48,4 @@ alogic [ref_clk_d early_d rst_n_d enable_d]
 .model to_analog dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=50p t_fall=50p
 ```
 
-The image path in `sim_args` is relative to the folder ngspice runs in. The smoke deck runs in about a minute (`ngspice -b cosim_smoke.sp` with the kit's OSDI files in `.spiceinit`). Its code starts at 60, falls to 47 while early is high, rises to 52 while it is low, and holds at 51 and 52 while it alternates.
+The image path in `sim_args` is taken as given, so the loop bench passes an absolute one. A smoke deck of this wrapper, run once with the first tracker, started its code at 60, moved it to 47 while early was high and to 52 while it was low, and held it at 51 and 52 while early alternated. That deck named the kit by its path on one machine and was removed.
