@@ -29,11 +29,11 @@ CHECK_CODES = (10, 117)
 class Map:
     """Single injections into the ring, each a run from the same settled state."""
 
-    def __init__(self, corner, folder, codes, biases, period, steps, tag):
+    def __init__(self, corner, folder, codes, state, period, steps, tag):
         self.corner = corner
         self.folder = folder
         self.codes = codes
-        self.biases = biases
+        self.state = state
         self.period = period
         self.step = period / steps
         self.tag = tag
@@ -52,7 +52,7 @@ class Map:
         if ref_at is not None:
             body[body.index("vref ref_src 0 0")] = (
                 f"vref ref_src 0 pwl(0 0 {ref_at:.6g} 0 {ref_at + 100e-12:.6g} {{vdd}})")
-        body += loop.start_state(self.biases, self.corner["vdd"])
+        body += loop.start_state(self.state, self.corner["vdd"])
         probes = ["v(xdut.inj)", "v(xdut.edge)", "v(early)", "v(hit)"]
         return loop.transient(self.corner, self.folder, name, body, stop, self.step, probes)
 
@@ -88,14 +88,14 @@ class Map:
         return offset, shift, early, hit
 
 
-def settle(corner, folder, coarse, fine, trim, biases, tag):
-    """Biases and ring period at other codes, from a run started at settled biases."""
+def settle(corner, folder, coarse, fine, trim, state, tag):
+    """State and ring period at other codes, from a run restarted at a settled state."""
     step = 1 / (loop.SEARCH_STEPS * corner["n"] * loop.F_REF)
-    table = loop.open_loop(corner, folder, f"{tag}_bias", loop.held_codes(coarse, fine, trim), loop.REFINE_STOP,
-                           step, biases, nodeset=False, extra=[f"v({node})" for node in loop.BIAS_NODES])
+    table = loop.open_loop(corner, folder, f"{tag}_settle", loop.held_codes(coarse, fine, trim), loop.REFINE_STOP,
+                           step, state, nodeset=False, snapshot=True)
     rises = measure.edges(table["time"], table["v(xdut.inj)"], corner["vdd"] / 2, "rise")
     period = float(np.mean(np.diff(rises[rises > loop.REFINE_SKIP])))
-    return loop.settled_biases(table, loop.REFINE_STOP), period
+    return table["state"], period
 
 
 def stable_point(offsets, shifts):
@@ -145,16 +145,16 @@ def main():
     corner["n10"] = int(n == 10)
 
     reference = loop.reference_biases(corner, folder, n * loop.F_REF)
-    coarse, fine, biases, frequency, _ = loop.find_preset(corner, folder, n, reference)
-    trim, _ = loop.find_trim(corner, folder, coarse, fine, biases, 1 / (loop.SEARCH_STEPS * frequency))
+    coarse, fine, state, frequency, _ = loop.find_preset(corner, folder, n, reference)
+    trim, _ = loop.find_trim(corner, folder, coarse, fine, state, 1 / (loop.SEARCH_STEPS * frequency))
     print(f"coarse = {coarse}")
     print(f"fine = {fine}")
     print(f"trim = {trim}")
     print(f"f_ring_ghz = {frequency / 1e9:.4f}")
 
     # map over a whole ring period, then densely around the stable point
-    period = 1 / frequency
-    injection = Map(corner, folder, loop.held_codes(coarse, fine, trim), biases, period, MAP_STEPS, "map")
+    map_state, period = settle(corner, folder, coarse, fine, trim, state, "map")
+    injection = Map(corner, folder, loop.held_codes(coarse, fine, trim), map_state, period, MAP_STEPS, "map")
     start = MAP_START
     points = [injection.inject(start + period * k / MAP_POINTS) for k in range(MAP_POINTS)]
     points.sort()
@@ -185,8 +185,8 @@ def main():
     # trimmed decision point against the stable point, at both ends of the fine range
     for code in CHECK_CODES:
         codes = loop.held_codes(coarse, code, trim)
-        check_biases, check_period = settle(corner, folder, coarse, code, trim, biases, f"fine{code}")
-        check = Map(corner, folder, codes, check_biases, check_period, OFFSET_STEPS, f"fine{code}")
+        check_state, check_period = settle(corner, folder, coarse, code, trim, state, f"fine{code}")
+        check = Map(corner, folder, codes, check_state, check_period, OFFSET_STEPS, f"fine{code}")
         offset, spread = sense_offset(check, lock)
         print(f"fine_{code}_bracket_ps = {spread * 1e12:.2f}")
         print(f"sense_offset_ps = {offset * 1e12:.2f}")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, spice  # noqa: E402
+from model import measure, rawfile, spice  # noqa: E402
 
 F_REF = 100e6
 T_REF = 1 / F_REF
@@ -44,15 +44,9 @@ JOHNSON = [f"js{bit}" for bit in range(5)]
 PORTS = ["ref_in", *CODE_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
          "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
 
-# bias nodes taken from a settled free run, so later runs start settled
-BIAS_NODES = [
-    "xdut.nbias",
-    "xdut.xcore.xdac.pref", "xdut.xcore.xdac.nr", "xdut.xcore.xdac.rs",
-    "xdut.xcore.xdac.run", "xdut.xcore.xdac.st", "xdut.xcore.xdac.dg",
-    "xdut.xcore.xring.pbias", "xdut.xcore.xring.pbias_ref", "xdut.xcore.xring.nbias_ref",
-    "xdut.xpulse.pbr",
-]
-REFERENCE_NODES = BIAS_NODES[1:6]
+# the constant-gm reference's nodes, as .nodeset for runs from the operating point
+REFERENCE_NODES = ["xdut.xcore.xdac.pref", "xdut.xcore.xdac.nr", "xdut.xcore.xdac.rs",
+                   "xdut.xcore.xdac.run", "xdut.xcore.xdac.st"]
 RUNS = {}
 
 
@@ -98,16 +92,28 @@ def top(held, ref_start):
     return lines
 
 
-def start_state(biases, vdd, nodeset=False):
-    """Settled biases from an earlier run, and the ring started from a fixed state."""
-    if not biases:
-        return [f".ic v(xdut.ph0)=0 v(xdut.ph1)={vdd:.4g} v(xdut.ph2)=0"]
+def start_state(state, vdd, nodeset=False):
+    """Node voltages from an earlier run, or a fixed state of the ring alone.
+
+    A state taken at the end of a settled run restarts the IP exactly there. With only the
+    bias nodes set, the ring's first cycles kick nbias and pbias by a few millivolts and they
+    take about 15 ns to recover, so every node is set.
+    """
+    ring = f".ic v(xdut.ph0)=0 v(xdut.ph1)={vdd:.4g} v(xdut.ph2)=0"
+    if not state:
+        return [ring]
     keyword = ".nodeset" if nodeset else ".ic"
-    return [f"{keyword} " + " ".join(f"v({node})={value:.6g}" for node, value in biases.items()),
-            f".ic v(xdut.ph0)=0 v(xdut.ph1)={vdd:.4g} v(xdut.ph2)=0"]
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    lines = [f"{keyword} " + " ".join(items[start:start + 16]) for start in range(0, len(items), 16)]
+    if nodeset:
+        lines.append(ring)
+    return lines
 
 
-def transient(corner, folder, name, body, stop, step, probes):
+def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
+    """One run; with snapshot, also every node voltage of the IP at its last time point."""
+    keep = ["save all"] if snapshot else ["save " + " ".join(probes)]
+    write = ["set filetype=binary", f"write {name}.raw"] if snapshot else []
     text = spice.deck(
         f"ascilo loop bench, {name}",
         "\n".join(body + [
@@ -118,9 +124,10 @@ def transient(corner, folder, name, body, stop, step, probes):
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
-            "save " + " ".join(probes),
+            *keep,
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
             f"wrdata {name}.txt " + " ".join(probes),
+            *write,
             "rusage tranpoints traniter trantime",
             ".endc",
         ]),
@@ -133,21 +140,36 @@ def transient(corner, folder, name, body, stop, step, probes):
     if not found:
         raise spice.SimulationError(f"{name}: no time point count in the log")
     RUNS[name] = {"seconds": time.monotonic() - started, "timepoints": int(found[-1])}
-    return spice.read_table(folder / f"{name}.txt", ["time", *probes])
+    table = spice.read_table(folder / f"{name}.txt", ["time", *probes])
+    if snapshot:
+        table["state"] = last_state(folder / f"{name}.raw")
+    return table
 
 
-def open_loop(corner, folder, name, codes, stop, step, biases=None, nodeset=True, ref_start=None, extra=()):
+def last_state(path):
+    """Voltages of the IP's own nodes at the last time point of a raw file, which is removed."""
+    try:
+        _, vectors = rawfile.read(path)
+    except rawfile.RawError as failure:
+        raise spice.SimulationError(str(failure)) from None
+    path.unlink()
+    state = {}
+    for name, values in vectors.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node.startswith("xdut.") and "#" not in node:
+            state[node] = float(values[-1])
+    if "xdut.nbias" not in state:
+        raise spice.SimulationError(f"{path}: no node voltages of the IP")
+    return state
+
+
+def open_loop(corner, folder, name, codes, stop, step, state=None, nodeset=True, ref_start=None, extra=(),
+              snapshot=False):
     """The IP with injection held off."""
     held = codes | {"inj_en": 0, "rst_n": 1, "n10": corner["n10"]}
-    body = top(held, ref_start) + start_state(biases, corner["vdd"], nodeset)
+    body = top(held, ref_start) + start_state(state, corner["vdd"], nodeset)
     probes = ["v(clk_out)", "v(xdut.inj)", "v(xdut.own)", "v(xdut.edge)", "v(early)", "v(hit)", *extra]
-    return transient(corner, folder, name, body, stop, step, probes)
-
-
-def settled_biases(table, stop, span=2e-9):
-    axis = table["time"]
-    inside = axis >= stop - span
-    return {node: float(np.mean(table[f"v({node})"][inside])) for node in BIAS_NODES}
+    return transient(corner, folder, name, body, stop, step, probes, snapshot)
 
 
 def reference_biases(corner, folder, f_out):
@@ -157,18 +179,17 @@ def reference_biases(corner, folder, f_out):
     the reference's zero-current state.
     """
     table = open_loop(corner, folder, "bias_mid", held_codes(16, 64, TRIM_MID), REFINE_STOP,
-                      1 / (SEARCH_STEPS * f_out), extra=[f"v({node})" for node in REFERENCE_NODES])
-    inside = table["time"] >= REFINE_STOP / 2
-    return {node: float(np.mean(table[f"v({node})"][inside])) for node in REFERENCE_NODES}
+                      1 / (SEARCH_STEPS * f_out), snapshot=True)
+    return {node: table["state"][node] for node in REFERENCE_NODES}
 
 
 def find_preset(corner, folder, n, reference):
-    """Codes for n times the reference, with the biases settled at them.
+    """Codes for n times the reference, with the IP's state settled at them.
 
-    Short runs from the operating point read about 1 % fast, because the ring's biases move
+    Short runs from the operating point read about 1 % fast, because the ring's state move
     for about 20 ns once it runs, so they only pick the band: coarse by bisection at fine
     mid-scale, then a first fine code from the band's ends. A run long enough to settle
-    gives the biases, and short runs started from them refine the fine code. A fine code
+    gives the state, and short runs restarted from it refine the fine code. A fine code
     near either end also tries the neighbour band, and the better-centred pair is kept.
     """
     target = n * F_REF
@@ -183,28 +204,27 @@ def find_preset(corner, folder, n, reference):
             rough[coarse, fine] = measure.frequency(table["time"], table["v(clk_out)"], level, SEARCH_SKIP)
         return rough[coarse, fine]
 
-    def settled(coarse, fine, biases):
-        """Frequency and biases at the end of a run; a run from settled biases is short."""
-        stop = SETTLE_STOP if biases is None else REFINE_STOP
-        skip = SETTLE_SKIP if biases is None else REFINE_SKIP
+    def settled(coarse, fine, state):
+        """Frequency and node voltages at the end of a run; a run from a settled state is short."""
+        stop = SETTLE_STOP if state is None else REFINE_STOP
+        skip = SETTLE_SKIP if state is None else REFINE_SKIP
         table = open_loop(corner, folder, f"settle_c{coarse}_f{fine}", held_codes(coarse, fine, TRIM_MID), stop,
-                          step, reference if biases is None else biases, nodeset=biases is None,
-                          extra=[f"v({node})" for node in BIAS_NODES])
-        return measure.frequency(table["time"], table["v(clk_out)"], level, skip), settled_biases(table, stop)
+                          step, reference if state is None else state, nodeset=state is None, snapshot=True)
+        return measure.frequency(table["time"], table["v(clk_out)"], level, skip), table["state"]
 
     def in_band(coarse):
         low, high = quick(coarse, 0), quick(coarse, 127)
         slope = (high - low) / 127
         fine = int(np.clip(round((target - low) / slope), 0, 127))
-        frequency, biases = settled(coarse, fine, None)
-        best = (abs(frequency - target), fine, biases, frequency)
+        frequency, state = settled(coarse, fine, None)
+        best = (abs(frequency - target), fine, state, frequency)
         for _ in range(FINE_REFINE):
             move = int(round((target - best[3]) / slope))
             fine = int(np.clip(best[1] + move, 0, 127))
             if move == 0 or fine == best[1]:
                 break
-            frequency, _ = settled(coarse, fine, best[2])
-            best = min(best, (abs(frequency - target), fine, best[2], frequency), key=lambda item: item[0])
+            frequency, state = settled(coarse, fine, best[2])
+            best = min(best, (abs(frequency - target), fine, state, frequency), key=lambda item: item[0])
         return best
 
     low, high = 0, 31
@@ -219,16 +239,16 @@ def find_preset(corner, folder, n, reference):
     for coarse in (low, low + 1, low - 1):
         if not 0 <= coarse <= 31:
             continue
-        error, fine, biases, frequency = in_band(coarse)
+        error, fine, state, frequency = in_band(coarse)
         if error <= FINE_REACH * target:
-            found[coarse] = (fine, biases, frequency)
+            found[coarse] = (fine, state, frequency)
             if EDGE_CODES <= fine <= 127 - EDGE_CODES:
                 break
     if not found:
         raise spice.SimulationError(f"no band holds {target / 1e9:.3f} GHz: {rough}")
     coarse = min(found, key=lambda band: abs(found[band][0] - 63.5))
-    fine, biases, frequency = found[coarse]
-    return coarse, fine, biases, frequency, len(rough)
+    fine, state, frequency = found[coarse]
+    return coarse, fine, state, frequency, len(rough)
 
 
 def sense_decision(table, level):
@@ -236,7 +256,7 @@ def sense_decision(table, level):
     return int(table["v(early)"][-1] > level), int(table["v(hit)"][-1] > level)
 
 
-def find_trim(corner, folder, coarse, fine, biases, step):
+def find_trim(corner, folder, coarse, fine, state, step):
     """Replica trim by a binary search on the sign with injection off, as the sequencer does.
 
     A higher code lightens the replica, so own falls earlier and the flop reads 1 more often.
@@ -248,7 +268,7 @@ def find_trim(corner, folder, coarse, fine, biases, step):
     for bit in reversed(range(5)):
         trial = code | (1 << bit)
         table = open_loop(corner, folder, f"trim_{trial}", held_codes(coarse, fine, trial), TRIM_STOP, step,
-                          biases, nodeset=False, ref_start=TRIAL_REF)
+                          state, nodeset=False, ref_start=TRIAL_REF)
         signs[trial] = sense_decision(table, level)[0]
         if signs[trial] == 0:
             code = trial
@@ -259,7 +279,7 @@ def fall_times(table, net, level):
     return measure.edges(table["time"], table[net], level, "fall")
 
 
-def reference_start(corner, folder, coarse, fine, trim, biases, step, n):
+def reference_start(corner, folder, coarse, fine, trim, state, step, n):
     """Reference start time that puts the first injection START_ERROR late of the stable point.
 
     A free run from the settled state with the reference started at TRIAL_REF gives the
@@ -269,7 +289,7 @@ def reference_start(corner, folder, coarse, fine, trim, biases, step, n):
     """
     level = corner["vdd"] / 2
     stop = TRIAL_REF + 2.2 * T_REF
-    table = open_loop(corner, folder, "free_start", held_codes(coarse, fine, trim), stop, step, biases,
+    table = open_loop(corner, folder, "free_start", held_codes(coarse, fine, trim), stop, step, state,
                       nodeset=False, ref_start=TRIAL_REF)
     edge = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
     if edge.size < 2:
@@ -283,7 +303,7 @@ def reference_start(corner, folder, coarse, fine, trim, biases, step, n):
     return float(usable[0])
 
 
-def closed_loop(corner, folder, name, coarse, fine, trim, biases, ref_start, stop, step):
+def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, stop, step):
     """The IP with the tracker in d_cosim; injection from the first reference edge."""
     image = spice.ROOT / "build/logic/loop_logic.vvp"
     if not image.is_file():
@@ -293,7 +313,7 @@ def closed_loop(corner, folder, name, coarse, fine, trim, biases, ref_start, sto
     held = dict(zip(TRIM_NETS, bits(trim, 5))) | dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
     held |= {"n10": corner["n10"], "inj_en": 1}
     enable_at = ref_start + T_REF / 2
-    body = top(held, ref_start) + start_state(biases, vdd) + [
+    body = top(held, ref_start) + start_state(state, vdd) + [
         "",
         "* tracking from the second reference edge, reset released at once",
         f"venable enable_src 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 50e-12:.6g} {{vdd}})",
@@ -413,7 +433,7 @@ def main():
 
     reference = reference_biases(corner, folder, f_out)
 
-    coarse, fine, biases, f_settled, searched = find_preset(corner, folder, n, reference)
+    coarse, fine, state, f_settled, searched = find_preset(corner, folder, n, reference)
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine}")
     print(f"search_runs = {searched}")
@@ -421,14 +441,14 @@ def main():
 
     step = 1 / (STEPS_PER_CYCLE * f_out)
     search_step = 1 / (SEARCH_STEPS * f_out)
-    trim, signs = find_trim(corner, folder, coarse, fine, biases, search_step)
+    trim, signs = find_trim(corner, folder, coarse, fine, state, search_step)
     print(f"trim = {trim}")
 
     start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
     print(f"start_fine = {start_fine}")
-    ref_start = reference_start(corner, folder, coarse, start_fine, trim, biases, search_step, n)
+    ref_start = reference_start(corner, folder, coarse, start_fine, trim, state, search_step, n)
     stop = ref_start + CLOSED_CYCLES * T_REF
-    table = closed_loop(corner, folder, "closed", coarse, start_fine, trim, biases, ref_start, stop, step)
+    table = closed_loop(corner, folder, "closed", coarse, start_fine, trim, state, ref_start, stop, step)
     print(f"steps_per_ring_cycle = {STEPS_PER_CYCLE}")
     print(f"closed_timepoints = {RUNS['closed']['timepoints']}")
     print(f"closed_seconds = {RUNS['closed']['seconds']:.0f}")

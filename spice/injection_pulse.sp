@@ -52,22 +52,24 @@ xmp16 armb ad2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=
 xmn17 arm armb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; drives two flops
 xmp17 arm armb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.92u ps=2.92u
 
-* reach, one starved stage after the window closes, biased as the ring
-* The stage tracks the ring's stage delay over corners, so a fall that the window's close
-* could still move is counted as a hit.
-xmbr1 pbr nbias vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the ring's pbias mirror
-xmbr2 pbr pbr vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the ring's pbias diode
-xmrs1 rsp pbr vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; a quarter of a ring stage
-xmrs2 rr c rsp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrs3 rr c rsn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrs4 rsn nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of a ring stage
-xmrl1 rrl rr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a quarter of a ring stage's load
-xmrl2 rrl rr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn18 reachb rr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp18 reachb rr vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-xmn19 reach reachb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; drives one flop's clock
-xmp19 reach reachb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.92u ps=2.92u
-cw_rr rr vss 8f ; sets the stage's load with rrl, estimate of a ring node's share
+* reach, two starved stages after the window closes, biased as the ring
+* Injection still moves falls that come up to about 500 ps after the edge, and the own flop
+* takes about 200 ps to report one, so reach follows the window's close by about three
+* stage delays, which track the ring's over corners and at both N.
+xmbr1 pbr nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of the ring's pbias mirror
+xmbr2 pbr pbr vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of the ring's pbias diode
+xmrs1a rsp1 pbr vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; a quarter of a ring stage
+xmrs1b rr1 c rsp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrs1c rr1 c rsn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrs1d rsn1 nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of a ring stage
+cw_rr1 rr1 vss 12f ; a quarter of a ring node's load, estimate
+xmrs2a rsp2 pbr vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmrs2b rr2 rr1 rsp2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrs2c rr2 rr1 rsn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrs2d rsn2 nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+cw_rr2 rr2 vss 12f ; a quarter of a ring node's load, estimate
+xmn18 reach rr2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives one flop's clock
+xmp18 reach rr2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 
 cw_win win vss 3f ; wire estimate
 cw_arm arm vss 3f ; wire estimate

@@ -1,8 +1,8 @@
 .subckt ring win edge nbias t0 t1 t2 t3 t4 inj own ph0 ph1 ph2 vdd vss
 
 * pbias from nbias
-xmbn pbias nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; half a starve nmos, settles pbias's decoupling within 100 ns
-xmbp pbias pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; a quarter of a starve pmos, pull-up 2x for full swing at low bias
+xmbn pbias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; as a starve nmos, settles pbias in a few ns
+xmbp pbias pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half a starve pmos, pull-up 2x for full swing at low bias
 
 * separate bias for the reference branch, so its kicks stay off the ring's bias
 xmbn2 pbias_ref nbias vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the pbias mirror
@@ -121,7 +121,7 @@ xbown2n own ownb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 * bias decoupling
 * Without it, the reference branch's current pulses each window ride on pbias and
 * nbias, and an injection-locked ring at the right code wandered 0.6 % in period.
-xmcap_p vdd pbias vdd vdd sg13_lv_pmos w=20u l=5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; about 0.8 pf, strongly inverted at pbias
+xmcap_p vdd pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; about 0.3 pf, strongly inverted at pbias
 xccap_n nbias vss cap_cmim w=20u l=20u ; about 0.6 pf, nbias sits near threshold so a mos cap would be weak
 
 cw_rep rep vss 4f ; wire estimate, as ph0

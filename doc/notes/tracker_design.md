@@ -4,7 +4,7 @@
 
 The tracker in `ascilo_tracker` integrates the sense flop's sign into a 15-bit code with 7 integer and 8 fractional bits, and a first-order sigma-delta modulator turns it into the 7-bit fine code once per reference cycle. A sign of early = 1 (ring ahead) moves the code down. One LSB of fine code is 0.074 % of the period, which is 7.4 ps of drift per reference cycle at N = 10 (and at N = 8).
 
-The sense flop's output is sampled on the falling edge of ref_clk. It decides within about 1 ns of the rising edge, so the falling edge gives it half a period to resolve and adds no cycle of latency. A decision at reference edge k changes the code at edge k + 1, which moves the phase error seen at edge k + 2. The cycle model in the logic test has the same latency.
+The first tracker sampled the sense flop on the falling edge of ref_clk. Since the replica sense, the flop holds each decision from the injected fall until the next arming, which can come later than half a reference period at 800 MHz and the slow corner, so `early` and `hit` are sampled on the rising edge, where the previous cycle's decision is stable. A decision at injection k changes the code at edge k + 1, which moves the phase error seen at injection k + 2. The cycle model in the logic test has the same latency.
 
 ## Increments and gear
 
