@@ -1,0 +1,191 @@
+import copy
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cycle, rtl_lock  # noqa: E402
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+CORNERS = ["tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c"]
+
+# ring phase noise of the noise budget, at the worst corner
+RING_DBC_HZ = -95.0
+RING_OFFSET_HZ = 1e6
+
+# sense flop decision noise that makes the signs random outside the window's reach
+RANDOM_SIGN_PS = 4.0
+
+
+def corner_plant(corner):
+    return cycle.load(CASES / f"plant_{corner}.json")
+
+
+def scaled(plant, factor, note):
+    out = copy.deepcopy(plant)
+    out["band_low_hz"] = [f * factor for f in plant["band_low_hz"]]
+    out["band_high_hz"] = [f * factor for f in plant["band_high_hz"]]
+    out["run"] = f"{plant['run']}, {note}"
+    return out
+
+
+def wide_step(plant, target_hz):
+    """Bands above band k raised so that band k + 1 overlaps band k by only 5 %.
+
+    k is the highest band whose top lies below the target, so the coarse search
+    ends in k, its fine search saturates, and only band k + 1 holds the target.
+    """
+    k = max(band for band in range(31) if plant["band_high_hz"][band] < target_hz)
+    low, high = plant["band_low_hz"][k], plant["band_high_hz"][k]
+    factor = (high - 0.05 * (high - low)) / plant["band_low_hz"][k + 1]
+    out = copy.deepcopy(plant)
+    for band in range(k + 1, 32):
+        out["band_low_hz"][band] *= factor
+        out["band_high_hz"][band] *= factor
+    out["run"] = f"{plant['run']}, bands above {k} raised by {100 * (factor - 1):.2f} %"
+    return out, k + 1
+
+
+def near_band_end(plant, target_hz):
+    """Every band scaled so that the searched band holds the target at fine 123.
+
+    The fine search then ends within 8 codes of the top, and band k + 1 holds
+    the target nearer mid-scale.
+    """
+    f = cycle.band_frequency
+    k = max(band for band in range(31) if f(plant, band, 64) <= target_hz)
+    out = scaled(plant, target_hz / f(plant, k, 123), f"target at fine 123 of band {k}")
+    if not f(out, k + 1, 64) > target_hz > f(out, k + 1, 8):
+        raise cycle.PlantError("band k + 1 does not hold the target away from its ends")
+    return out, k + 1
+
+
+def nearest_code(plant, target_hz):
+    return min(((coarse, fine) for coarse in range(32) for fine in range(128)),
+               key=lambda code: abs(cycle.band_frequency(plant, *code) - target_hz))
+
+
+def reach_note(plant, ndiv):
+    low = plant["band_low_hz"][0] / 1e9
+    high = plant["band_high_hz"][31] / 1e9
+    target = ndiv * plant["f_ref_hz"] / 1e9
+    inside = "inside" if low <= target <= high else "outside"
+    return f"the plant's bands span {low:.3f} to {high:.3f} GHz, the target {target:.1f} GHz lies {inside}"
+
+
+def with_fields(plant, note, **fields):
+    return {**plant, **fields, "run": f"{plant['run']}, {note}"}
+
+
+def cases():
+    """(name, plant, testbench case, plusargs) of every case."""
+    typical = corner_plant("tt_1v20_25c")
+    target = 10 * typical["f_ref_hz"]
+    listed = []
+    for corner in CORNERS:
+        plant = corner_plant(corner)
+        listed.append((f"lock_{corner}_n10", plant, "lock_n10", []))
+        listed.append((f"lock_{corner}_n8", plant, "lock_n8", []))
+
+    plant, band = wide_step(typical, target)
+    listed.append(("wide_step", plant, "band", [f"+expect={band}"]))
+    plant, band = near_band_end(typical, target)
+    listed.append(("near_band_end", plant, "band", [f"+expect={band}"]))
+    top = typical["band_high_hz"][31]
+    bottom = typical["band_low_hz"][0]
+    listed.append(("target_above_bands", scaled(typical, 0.95 * target / top, "every band below"),
+                   "failure", []))
+    listed.append(("target_below_bands", scaled(typical, 1.05 * target / bottom, "every band above"),
+                   "failure", []))
+    coarse, fine = nearest_code(typical, 8 * typical["f_ref_hz"])
+    listed.append(("wrong_n", typical, "wrong_n", [f"+coarse={coarse}", f"+fine={fine}"]))
+    listed.append(("write_n_while_locked", typical, "write_n", []))
+    listed.append(("write_mode_while_locked", typical, "write_mode", []))
+    listed.append(("fallback_and_back", typical, "fallback_and_back", []))
+    listed.append(("fallback_drift", typical, "fallback_drift", []))
+
+    noise = cycle.budget_noise_ps(RING_DBC_HZ, RING_OFFSET_HZ, target, typical["f_ref_hz"])
+    listed.append(("ring_noise", with_fields(typical, f"ring noise {noise:.2f} ps a cycle",
+                                             noise_ps_rms=noise), "noise", []))
+    for beta in (0.25, 0.45):
+        listed.append((f"swing_beta{round(100 * beta):03d}",
+                       with_fields(typical, f"beta {beta}", beta=beta), "swing", []))
+    listed.append(("sense_offset_8ps",
+                   with_fields(typical, "sense offset 8 ps", sense_offset_ps=8.0), "offset", []))
+    listed.append(("outside_random_signs",
+                   with_fields(typical, "random signs", sense_noise_ps_rms=RANDOM_SIGN_PS),
+                   "outside", ["+random_signs"]))
+    listed.append(("outside_constant_sign", typical, "outside", []))
+    return listed
+
+
+def run_cases(folder):
+    image = rtl_lock.build(folder)
+    failures = 0
+    figures = {}
+    for name, plant, case, plusargs in cases():
+        try:
+            outcome = rtl_lock.run_case(image, plant, name, case, folder, plusargs)
+        except rtl_lock.LogicError as error:
+            failures += 1
+            print(f"case {name}: fail ({str(error).splitlines()[0]})")
+            continue
+        checks = [line.split(": ", 1)[1] for line in outcome.text.splitlines()
+                  if line.startswith("check ")]
+        detail = ", ".join(f"{key} {value:g}" for key, value in outcome.figures.items())
+        if outcome.passed:
+            print(f"case {name}: pass ({detail})")
+        else:
+            failures += 1
+            print(f"case {name}: fail ({'; '.join(checks)})")
+            if case.startswith("lock_n"):
+                print(f"  {reach_note(plant, int(case[6:]))}")
+        if outcome.passed:
+            for key, value in outcome.figures.items():
+                figures[f"{name}.{key}"] = value
+    return failures, figures
+
+
+def reset_test(folder):
+    image = rtl_lock.build(folder, "reset_tb")
+    text = rtl_lock.simulate(image, corner_plant("tt_1v20_25c"), "reset", folder)
+    found = re.findall(r"^reset_unknowns = (\d+)$", text, re.M)
+    checks = re.findall(r"^reset_checks = (\d+)$", text, re.M)
+    if len(found) != 1 or not checks or int(checks[0]) == 0:
+        raise rtl_lock.LogicError(f"reset test printed no count\n{text[-2000:]}")
+    for line in text.splitlines():
+        if line.startswith("unknown output bits"):
+            print(f"reset test: {line}")
+    return int(found[0])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        folder = Path(folder) / "logic"
+    else:
+        folder = Path(tempfile.mkdtemp(prefix="ascilo_logic_"))
+    print(f"plants: {', '.join(corner_plant(corner)['run'] for corner in CORNERS)}")
+    failures, figures = run_cases(folder)
+    unknowns = reset_test(folder)
+
+    # figures of the cases that passed
+    locks = [value for key, value in figures.items() if key.endswith("lock_cycles")]
+    f_ref = corner_plant("tt_1v20_25c")["f_ref_hz"]
+    if locks:
+        print(f"lock_time_max_us = {max(locks) / f_ref * 1e6:.2f}")
+    for name in ("swing_beta025", "swing_beta045"):
+        if f"{name}.swing_ps" in figures:
+            print(f"{name}_ps = {figures[f'{name}.swing_ps']:.2f}")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rtl_lock.LogicError, cycle.PlantError, OSError) as failure:
+        print(f"logic bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

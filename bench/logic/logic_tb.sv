@@ -1,0 +1,517 @@
+`timescale 1ns/1ps
+
+// Self-checking cases of ascilo_control closed around the cycle plant. The
+// case comes from +case=NAME, and every case ends in one line
+// "result NAME pass" or "result NAME fail: reason".
+module logic_tb;
+
+    localparam int LOCK_LIMIT = 2000;
+    localparam int FAIL_LIMIT = 3000;
+    localparam int NOISE_CYCLES = 10000;
+    localparam int DRIFT_CYCLES = 3000;
+    localparam int SWING_CYCLES = 512;
+    localparam int CAPTURE_LIMIT = 600;
+    localparam real SWING_LIMIT_PS = 12.0;
+    localparam real CORRECTION_LIMIT_PS = 1.0;
+
+    localparam logic [2:0] CONTROL = 3'd0;
+    localparam logic [2:0] PRESET = 3'd2;
+    localparam logic [2:0] STATUS = 3'd3;
+    localparam logic [2:0] CODES = 3'd4;
+    localparam logic [2:0] TRACK = 3'd5;
+    localparam logic [2:0] FAILED = 3'd6;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        write = 1'b0;
+    logic [2:0]  address = 3'd3;
+    logic [31:0] write_data = 32'd0;
+    logic [31:0] read_data;
+    logic        early;
+    logic        hit;
+    logic [4:0]  js;
+    logic        div;
+    logic [4:0]  coarse;
+    logic [6:0]  fine;
+    logic [4:0]  trim;
+    logic [4:0]  dly;
+    logic        inj_en;
+    logic        n10;
+    logic [2:0]  state;
+    logic        locked;
+    logic        lost;
+    logic        failed;
+
+    ascilo_control dut (
+        .clk(clk), .rst_n(rst_n),
+        .write(write), .address(address), .write_data(write_data), .read_data(read_data),
+        .early(early), .hit(hit), .js(js), .div(div),
+        .coarse(coarse), .fine(fine), .trim(trim), .dly(dly), .inj_en(inj_en), .n10(n10),
+        .state(state), .locked(locked), .lost(lost), .failed(failed)
+    );
+
+    ascilo_plant plant (
+        .ref_clk(clk), .n10(n10), .coarse(coarse), .fine(fine), .trim(trim), .inject(inj_en),
+        .early(early), .hit(hit), .js(js), .div(div)
+    );
+
+    string name = "none";
+    string trace_path;
+    int    trace = 0;
+    int    cycle = 0;
+    int    failures = 0;
+    int    unknown_cycles = 0;
+    int    last_miss = -1000;
+    int    lock_limit = LOCK_LIMIT;
+    int    early_locks = 0;
+    int    lost_events = 0;
+    int    restarts = 0;
+    bit    was_locked = 1'b0;
+    bit    was_lost = 1'b0;
+    bit    was_track = 1'b0;
+
+    initial begin
+        real half_ns;
+
+        wait (plant.loaded);
+        half_ns = 0.5e9 / plant.f_ref_hz;
+        forever #(half_ns) clk = ~clk;
+    end
+
+    task automatic fail(input string reason);
+        failures++;
+        $display("check %s: %s", name, reason);
+    endtask
+
+    // invariants, checked after every reference edge
+    always @(posedge clk) begin
+        #2;
+        cycle++;
+        if (rst_n) begin
+            // Icarus 13 misreads $isunknown of some wide concatenations, so the
+            // reduction is used instead
+            if ((^{read_data, coarse, fine, trim, dly, inj_en, n10, state, locked, lost,
+                   failed}) === 1'bx) begin
+                if (unknown_cycles == 0)
+                    fail($sformatf("unknown output at cycle %0d", cycle));
+                unknown_cycles++;
+            end
+            if (locked && !was_locked && cycle - last_miss <= 64 && inj_en) begin
+                early_locks++;
+                fail($sformatf("locked at cycle %0d with a miss %0d cycles before",
+                               cycle, cycle - last_miss));
+            end
+            if (locked && state != TRACK)
+                fail($sformatf("locked outside tracking at cycle %0d", cycle));
+            if (inj_en && state != TRACK)
+                fail($sformatf("injection on outside tracking at cycle %0d", cycle));
+            if (failed != (state == FAILED))
+                fail($sformatf("failed flag disagrees with the state at cycle %0d", cycle));
+            if (lost && !was_lost)
+                lost_events++;
+            if (was_track && state != TRACK)
+                restarts++;
+        end
+        if (inj_en && !plant.hit)
+            last_miss = cycle;
+        was_locked = locked;
+        was_lost = lost;
+        was_track = state == TRACK;
+        if (trace != 0)
+            $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.3f %.3f %.6f",
+                      cycle, state, coarse, fine, trim, inj_en, locked, lost, failed,
+                      plant.hit, plant.early, plant.error_ps, plant.correction_ps,
+                      plant.frequency_hz / 1.0e9);
+    end
+
+    task automatic write_register(input logic [2:0] where, input logic [31:0] value);
+        @(negedge clk);
+        write = 1'b1;
+        address = where;
+        write_data = value;
+        @(negedge clk);
+        write = 1'b0;
+        address = STATUS;
+    endtask
+
+    function automatic logic [31:0] control_word(input bit ten, input bit injection,
+                                                input bit manual);
+        return {28'd0, manual, 1'b1, injection, ten};
+    endfunction
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+        #3;
+    endtask
+
+    // cycles until locked, or limit + 1
+    task automatic wait_locked(input int limit, output int taken);
+        taken = 0;
+        while (!locked && taken <= limit) begin
+            @(posedge clk);
+            #3;
+            taken++;
+        end
+    endtask
+
+    task automatic start(input bit ten, input bit injection);
+        rst_n = 1'b0;
+        cycles(3);
+        @(negedge clk);
+        rst_n = 1'b1;
+        cycle = 0;
+        if (!ten || !injection)
+            write_register(CONTROL, control_word(ten, injection, 1'b0));
+    endtask
+
+    task automatic expect_lock(input int limit, input string what, output int taken);
+        wait_locked(limit, taken);
+        if (taken > limit)
+            fail($sformatf("%s: not locked within %0d cycles (state %0d, coarse %0d, fine %0d)",
+                           what, limit, state, coarse, fine));
+    endtask
+
+    task automatic expect_held(input int count, input string what);
+        int dropped;
+
+        dropped = 0;
+        for (int k = 0; k < count; k++) begin
+            cycles(1);
+            if (!locked) dropped++;
+        end
+        if (dropped > 0)
+            fail($sformatf("%s: unlocked on %0d of %0d cycles", what, dropped, count));
+    endtask
+
+    task automatic expect_frequency(input real wanted_hz, input string what);
+        real measured;
+
+        measured = plant.frequency_hz;
+        if (measured > wanted_hz * 1.005 || measured < wanted_hz * 0.995)
+            fail($sformatf("%s: ring at %.4f GHz, not %.4f", what, measured / 1e9, wanted_hz / 1e9));
+    endtask
+
+    // a write of control clears locked on the next edge and restarts from reset
+    task automatic expect_restart(input logic [31:0] value, input string what);
+        write_register(CONTROL, value);
+        cycles(1);
+        if (locked)
+            fail({what, ": locked still set after the write"});
+        if (state > 3'd1)
+            fail($sformatf("%s: state %0d after the write, not a restart", what, state));
+    endtask
+
+    task automatic case_lock(input bit ten);
+        int taken;
+
+        start(ten, 1'b1);
+        expect_lock(lock_limit, "cold start", taken);
+        $display("lock_cycles = %0d", cycle);
+        $display("lock_codes = %0d %0d %0d", coarse, fine, trim);
+        if (locked) begin
+            expect_held(300, "after lock");
+            expect_frequency((ten ? 10.0 : 8.0) * plant.f_ref_hz, "after lock");
+        end
+    endtask
+
+    task automatic case_failure();
+        int taken;
+
+        start(1'b1, 1'b1);
+        taken = 0;
+        while (!failed && taken < FAIL_LIMIT) begin
+            cycles(1);
+            taken++;
+            if (locked) begin
+                fail("locked on a target outside every band");
+                break;
+            end
+        end
+        if (!failed)
+            fail($sformatf("no failure flag within %0d cycles", FAIL_LIMIT));
+        cycles(300);
+        if (!failed || state != FAILED || locked || inj_en)
+            fail("did not stay in the flagged failure");
+        $display("failure_cycles = %0d", taken);
+        $display("failure_codes = %0d %0d", coarse, fine);
+    endtask
+
+    task automatic case_wrong_n(input int preset_coarse, input int preset_fine);
+        int hits;
+        int tracking;
+
+        start(1'b1, 1'b1);
+        write_register(PRESET, {11'd0, 5'd16, 1'b0, 7'(preset_fine), 3'd0, 5'(preset_coarse)});
+        write_register(CONTROL, control_word(1'b1, 1'b1, 1'b1));
+        hits = 0;
+        tracking = 0;
+        for (int k = 0; k < FAIL_LIMIT; k++) begin
+            cycles(1);
+            if (locked) begin
+                fail($sformatf("locked at %.3f GHz with N = 10", plant.frequency_hz / 1e9));
+                break;
+            end
+            if (inj_en) begin
+                tracking++;
+                if (plant.hit) hits++;
+            end
+        end
+        $display("wrong_n_hit_share = %.2f", tracking > 0 ? real'(hits) / tracking : 0.0);
+        if (tracking == 0 || hits < tracking / 2)
+            fail("the ring was not held by injection, so the case tests nothing");
+        if (restarts == 0)
+            fail("never restarted on the count");
+    endtask
+
+    task automatic case_write_n();
+        int taken;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "at N = 10", taken);
+        cycles(100);
+        expect_restart(control_word(1'b0, 1'b1, 1'b0), "write of N");
+        expect_lock(LOCK_LIMIT, "at N = 8", taken);
+        expect_held(200, "at N = 8");
+        expect_frequency(8.0 * plant.f_ref_hz, "at N = 8");
+    endtask
+
+    task automatic case_write_mode();
+        int taken;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "with injection", taken);
+        cycles(100);
+        expect_restart(control_word(1'b1, 1'b0, 1'b0), "write of the mode");
+        expect_lock(LOCK_LIMIT, "in fallback", taken);
+        expect_held(300, "in fallback");
+        if (inj_en)
+            fail("injection on in fallback");
+        expect_frequency(10.0 * plant.f_ref_hz, "in fallback");
+    endtask
+
+    task automatic case_fallback_and_back();
+        int taken;
+
+        start(1'b1, 1'b0);
+        expect_lock(LOCK_LIMIT, "in fallback", taken);
+        cycles(200);
+        expect_restart(control_word(1'b1, 1'b1, 1'b0), "back to injection");
+        expect_lock(LOCK_LIMIT, "with injection", taken);
+        expect_held(300, "with injection");
+        if (!inj_en)
+            fail("injection off after the switch back");
+    endtask
+
+    task automatic case_fallback_drift(input real drift);
+        int taken;
+        int first_fine;
+        int dropped;
+        int moves;
+
+        start(1'b1, 1'b0);
+        expect_lock(LOCK_LIMIT, "in fallback", taken);
+        cycles(100);
+        first_fine = fine;
+        dropped = 0;
+        moves = restarts;
+        for (int k = 0; k < DRIFT_CYCLES + 1000; k++) begin
+            if (k < DRIFT_CYCLES)
+                plant.scale = 1.0 + drift * (k + 1) / DRIFT_CYCLES;
+            cycles(1);
+            if (!locked) dropped++;
+        end
+        $display("drift_fine_codes = %0d to %0d", first_fine, fine);
+        if (dropped > 0)
+            fail($sformatf("unlocked on %0d cycles of the drift", dropped));
+        if (restarts != moves)
+            fail("restarted during the drift");
+        if (drift > 0 && first_fine - fine < 3)
+            fail("fine code did not follow the drift");
+        expect_frequency(10.0 * plant.f_ref_hz, "after the drift");
+    endtask
+
+    task automatic case_noise();
+        int taken;
+        int dropped;
+        int lost_before;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "with ring noise", taken);
+        lost_before = lost_events;
+        dropped = 0;
+        for (int k = 0; k < NOISE_CYCLES; k++) begin
+            cycles(1);
+            if (!locked) dropped++;
+        end
+        $display("noise_unlocked_cycles = %0d", dropped);
+        if (dropped > 0 || lost_events != lost_before)
+            fail($sformatf("lost lock under ring noise, %0d cycles unlocked", dropped));
+    endtask
+
+    task automatic case_swing();
+        int  taken;
+        real low;
+        real high;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "tracking", taken);
+        cycles(200);
+        low = plant.error_ps;
+        high = low;
+        for (int k = 0; k < SWING_CYCLES; k++) begin
+            cycles(1);
+            if (plant.error_ps < low) low = plant.error_ps;
+            if (plant.error_ps > high) high = plant.error_ps;
+            if (!locked) begin
+                fail("lost lock while tracking");
+                break;
+            end
+        end
+        $display("swing_ps = %.2f", high - low);
+        if (high - low > SWING_LIMIT_PS)
+            fail($sformatf("settled phase swing %.2f ps peak to peak", high - low));
+    endtask
+
+    task automatic case_offset();
+        int  taken;
+        real residual;
+        real sum;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "with a sense offset", taken);
+        residual = plant.sense_offset_ps + plant.trim_step_ps * (int'(trim) - 16);
+        $display("trim_code = %0d", trim);
+        $display("trim_residual_ps = %.3f", residual);
+        if (residual > plant.trim_step_ps || residual < -plant.trim_step_ps)
+            fail($sformatf("trim %0d leaves %.2f ps of offset", trim, residual));
+        cycles(200);
+        sum = 0.0;
+        for (int k = 0; k < 256; k++) begin
+            cycles(1);
+            sum += plant.correction_ps;
+        end
+        $display("mean_correction_ps = %.3f", sum / 256);
+        if (sum / 256 > CORRECTION_LIMIT_PS || sum / 256 < -CORRECTION_LIMIT_PS)
+            fail($sformatf("injection corrects %.2f ps a cycle on average", sum / 256));
+    endtask
+
+    // the phase is set just past the window's reach as injection comes on
+    task automatic case_outside(input real beyond_ps, input bit random_signs);
+        int  taken;
+        int  misses;
+        int  moves;
+        int  early_misses;
+        real share;
+
+        start(1'b1, 1'b1);
+        taken = 0;
+        while (!(state == 3'd4 && dut.sequencer.bit_index == 3'd0
+                 && dut.sequencer.timer == 8'd32) && taken < LOCK_LIMIT) begin
+            cycles(1);
+            taken++;
+        end
+        plant.set_error(plant.reach_ps + beyond_ps);
+        moves = restarts;
+        misses = 0;
+        early_misses = 0;
+        taken = 0;
+        while (!locked && taken < CAPTURE_LIMIT) begin
+            cycles(1);
+            taken++;
+            if (!plant.hit) begin
+                misses++;
+                if (plant.early) early_misses++;
+            end
+        end
+        share = misses > 0 ? real'(early_misses) / misses : 0.0;
+        $display("outside_misses = %0d", misses);
+        $display("outside_early_share = %.2f", share);
+        $display("capture_cycles = %0d", taken);
+        if (misses < 10)
+            fail($sformatf("only %0d misses, the phase was not held outside", misses));
+        if (random_signs && (share < 0.2 || share > 0.8))
+            fail($sformatf("signs outside the reach were %.2f early, not random", share));
+        if (!random_signs && share != 0.0 && share != 1.0)
+            fail($sformatf("signs outside the reach were %.2f early, not constant", share));
+        if (!locked)
+            fail($sformatf("no capture within %0d cycles", CAPTURE_LIMIT));
+        if (restarts != moves)
+            fail("restarted instead of capturing");
+        expect_held(200, "after capture");
+    endtask
+
+    // lock in the one band that holds the target well inside its fine range
+    task automatic case_band(input int expected);
+        int taken;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "cold start", taken);
+        $display("band_codes = %0d %0d", coarse, fine);
+        if (coarse != expected)
+            fail($sformatf("ended in band %0d, not %0d", coarse, expected));
+        if (fine <= 8 || fine >= 119)
+            fail($sformatf("fine code %0d left within 8 codes of an end", fine));
+        expect_held(200, "after lock");
+    endtask
+
+    initial begin
+        int value;
+
+        void'($value$plusargs("lock_limit=%d", lock_limit));
+        if ($value$plusargs("trace=%s", trace_path))
+            trace = $fopen(trace_path, "w");
+        if (!$value$plusargs("case=%s", name)) begin
+            $display("result none fail: no +case=NAME");
+            $finish;
+        end
+        wait (plant.loaded);
+
+        if (name == "lock_n10")
+            case_lock(1'b1);
+        else if (name == "lock_n8")
+            case_lock(1'b0);
+        else if (name == "failure")
+            case_failure();
+        else if (name == "wrong_n") begin
+            int preset_fine;
+
+            value = 0;
+            preset_fine = 64;
+            void'($value$plusargs("coarse=%d", value));
+            void'($value$plusargs("fine=%d", preset_fine));
+            case_wrong_n(value, preset_fine);
+        end else if (name == "write_n")
+            case_write_n();
+        else if (name == "write_mode")
+            case_write_mode();
+        else if (name == "fallback_and_back")
+            case_fallback_and_back();
+        else if (name == "fallback_drift")
+            case_fallback_drift(0.004);
+        else if (name == "noise")
+            case_noise();
+        else if (name == "swing")
+            case_swing();
+        else if (name == "offset")
+            case_offset();
+        else if (name == "outside") begin
+            value = 20;
+            void'($value$plusargs("beyond=%d", value));
+            case_outside(value, $test$plusargs("random_signs"));
+        end else if (name == "band") begin
+            value = -1;
+            void'($value$plusargs("expect=%d", value));
+            case_band(value);
+        end else
+            fail("unknown case");
+
+        if (trace != 0)
+            $fclose(trace);
+        if (failures == 0)
+            $display("result %s pass", name);
+        else
+            $display("result %s fail: %0d checks", name, failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,102 @@
+module ascilo_control (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // register port
+    input  logic        write,
+    input  logic [2:0]  address,
+    input  logic [31:0] write_data,
+    output logic [31:0] read_data,
+
+    // sense flop and divider
+    input  logic        early,
+    input  logic        hit,
+    input  logic [4:0]  js,
+    input  logic        div,
+
+    // to the analog blocks
+    output logic [4:0]  coarse,
+    output logic [6:0]  fine,
+    output logic [4:0]  trim,
+    output logic [4:0]  dly,
+    output logic        inj_en,
+    output logic        n10,
+
+    // status
+    output logic [2:0]  state,
+    output logic        locked,
+    output logic        lost,
+    output logic        failed
+);
+
+    logic              injection;
+    logic              run;
+    logic              manual;
+    logic              restart;
+    logic [4:0]        preset_coarse;
+    logic [6:0]        preset_fine;
+    logic [4:0]        preset_trim;
+    logic [6:0]        search_fine;
+    logic              track;
+    logic              count_start;
+    logic              count_long;
+    logic              count_done;
+    logic signed [11:0] count_error;
+    logic [6:0]        tracked_fine;
+    logic [14:0]       tracked_code;
+    logic              saturated;
+    logic              settling;
+    logic              lost_event;
+    logic              lock_restart;
+    logic              active;
+
+    ascilo_registers registers (
+        .clk(clk), .rst_n(rst_n),
+        .write(write), .address(address), .write_data(write_data), .read_data(read_data),
+        .state(state), .locked(locked), .lost_event(lost_event), .failed(failed),
+        .coarse(coarse), .fine(fine), .trim(trim),
+        .n10(n10), .inj_en(injection), .run(run), .manual(manual), .dly(dly),
+        .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
+        .restart(restart), .lost(lost)
+    );
+
+    ascilo_sequencer sequencer (
+        .clk(clk), .rst_n(rst_n),
+        .restart(restart), .run(run), .manual(manual), .injection(injection),
+        .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
+        .early(early),
+        .count_done(count_done), .count_error(count_error),
+        .lock_restart(lock_restart),
+        .state(state), .coarse(coarse), .fine(search_fine), .trim(trim),
+        .inject(inj_en), .track(track),
+        .count_start(count_start), .count_long(count_long),
+        .failed(failed)
+    );
+
+    ascilo_counter counter (
+        .clk(clk), .rst_n(rst_n), .n10(n10),
+        .js(js), .div(div),
+        .start(count_start), .long_window(count_long),
+        .done(count_done), .error(count_error)
+    );
+
+    ascilo_tracker tracker (
+        .clk(clk), .rst_n(rst_n),
+        .enable(track), .load(!track), .preset(search_fine),
+        .early(early), .hit(hit),
+        .fine(tracked_fine), .code(tracked_code),
+        .saturated(saturated), .settling(settling)
+    );
+
+    assign fine = track ? tracked_fine : search_fine;
+    assign active = state == 3'd5;
+
+    ascilo_lock_detector lock_detector (
+        .clk(clk), .rst_n(rst_n),
+        .clear(restart), .active(active), .injection(injection),
+        .early(early), .hit(hit), .fine(fine),
+        .count_done(count_done), .count_error(count_error),
+        .locked(locked), .lost(lost_event), .restart(lock_restart)
+    );
+
+endmodule

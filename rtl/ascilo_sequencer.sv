@@ -1,0 +1,302 @@
+module ascilo_sequencer #(
+    // bias and DAC settling after start, reference cycles
+    parameter int unsigned SETTLE_CYCLES = 100,
+    // sign count of one trim step, reference cycles
+    parameter int unsigned TRIM_CYCLES = 32,
+    // a fine result this close to either end also tries the neighbour band
+    parameter int unsigned NEAR_END = 8
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              restart,
+    input  logic              run,
+    input  logic              manual,
+    input  logic              injection,
+    input  logic [4:0]        preset_coarse,
+    input  logic [6:0]        preset_fine,
+    input  logic [4:0]        preset_trim,
+    input  logic              early,
+    input  logic              count_done,
+    input  logic signed [11:0] count_error,
+    input  logic              lock_restart,
+    output logic [2:0]        state,
+    output logic [4:0]        coarse,
+    output logic [6:0]        fine,
+    output logic [4:0]        trim,
+    output logic              inject,
+    output logic              track,
+    output logic              count_start,
+    output logic              count_long,
+    output logic              failed
+);
+
+    localparam logic [2:0] IDLE = 3'd0;
+    localparam logic [2:0] SETTLE = 3'd1;
+    localparam logic [2:0] COARSE = 3'd2;
+    localparam logic [2:0] FINE = 3'd3;
+    localparam logic [2:0] TRIM = 3'd4;
+    localparam logic [2:0] TRACK = 3'd5;
+    localparam logic [2:0] FAILED = 3'd6;
+
+    localparam logic [4:0] COARSE_MID = 5'd16;
+    localparam logic [6:0] FINE_MID = 7'd64;
+    localparam logic [4:0] TRIM_MID = 5'd16;
+
+    logic [2:0] bit_index;
+    logic [7:0] timer;
+    logic [5:0] early_count;
+    logic       neighbour;
+    logic       forced;
+    logic       upward;
+    logic [4:0] best_coarse;
+    logic [6:0] best_fine;
+
+    logic [2:0] state_next;
+    logic [4:0] coarse_next;
+    logic [6:0] fine_next;
+    logic [4:0] trim_next;
+    logic [2:0] bit_next;
+    logic [7:0] timer_next;
+    logic [5:0] early_next;
+    logic       neighbour_next;
+    logic       forced_next;
+    logic       upward_next;
+    logic [4:0] best_coarse_next;
+    logic [6:0] best_fine_next;
+    logic       start_next;
+
+    logic       fast;
+    logic       slow;
+    logic [6:0] result;
+    logic       low_end;
+    logic       high_end;
+    logic       near_low;
+    logic       near_high;
+    logic [6:0] distance;
+    logic [6:0] best_distance;
+    logic [4:0] trim_trial;
+    logic [6:0] signs;
+
+    assign fast = count_error > 12'sd0;
+    assign slow = count_error < 12'sd0;
+
+    // fine result of the search step now ending
+    always_comb begin
+        result = fine;
+        if (fast)
+            result[bit_index] = 1'b0;
+        low_end = result == 7'd0;
+        high_end = result == 7'd127;
+        near_low = result <= 7'(NEAR_END);
+        near_high = result >= 7'(127 - NEAR_END);
+        distance = (result >= FINE_MID) ? result - FINE_MID : FINE_MID - result;
+        best_distance = (best_fine >= FINE_MID) ? best_fine - FINE_MID : FINE_MID - best_fine;
+        trim_trial = trim;
+        signs = 7'(early_count) + 7'(early);
+        if (signs > 7'(TRIM_CYCLES / 2))
+            trim_trial[bit_index] = 1'b0;
+    end
+
+    always_comb begin
+        state_next = state;
+        coarse_next = coarse;
+        fine_next = fine;
+        trim_next = trim;
+        bit_next = bit_index;
+        timer_next = timer;
+        early_next = early_count;
+        neighbour_next = neighbour;
+        forced_next = forced;
+        upward_next = upward;
+        best_coarse_next = best_coarse;
+        best_fine_next = best_fine;
+        start_next = 1'b0;
+
+        case (state)
+            IDLE: begin
+                coarse_next = manual ? preset_coarse : COARSE_MID;
+                fine_next = manual ? preset_fine : FINE_MID;
+                trim_next = manual ? preset_trim : TRIM_MID;
+                timer_next = 8'd0;
+                if (run)
+                    state_next = SETTLE;
+            end
+
+            SETTLE: begin
+                timer_next = timer + 8'd1;
+                if (timer == 8'(SETTLE_CYCLES - 1)) begin
+                    start_next = 1'b1;
+                    state_next = manual ? TRACK : COARSE;
+                    bit_next = 3'd4;
+                end
+            end
+
+            // binary search of the band, fine at mid-scale
+            COARSE: begin
+                if (count_done) begin
+                    if (fast)
+                        coarse_next[bit_index] = 1'b0;
+                    start_next = 1'b1;
+                    if (bit_index == 3'd0) begin
+                        state_next = FINE;
+                        fine_next = FINE_MID;
+                        bit_next = 3'd6;
+                        neighbour_next = 1'b0;
+                        forced_next = 1'b0;
+                    end else begin
+                        bit_next = bit_index - 3'd1;
+                        coarse_next[bit_index - 3'd1] = 1'b1;
+                    end
+                end
+            end
+
+            // binary search of the fine code, then the neighbour band
+            FINE: begin
+                if (count_done) begin
+                    fine_next = result;
+                    start_next = 1'b1;
+                    if (bit_index != 3'd0) begin
+                        bit_next = bit_index - 3'd1;
+                        fine_next[bit_index - 3'd1] = 1'b1;
+                    end else begin
+                        start_next = 1'b0;
+                        if (!neighbour) begin
+                            if ((low_end && coarse == 5'd0) || (high_end && coarse == 5'd31)) begin
+                                state_next = FAILED;
+                            end else if (low_end || high_end || (near_low && coarse != 5'd0)
+                                         || (near_high && coarse != 5'd31)) begin
+                                neighbour_next = 1'b1;
+                                forced_next = low_end || high_end;
+                                upward_next = !near_low;
+                                best_coarse_next = coarse;
+                                best_fine_next = result;
+                                coarse_next = near_low ? coarse - 5'd1 : coarse + 5'd1;
+                                fine_next = FINE_MID;
+                                bit_next = 3'd6;
+                                start_next = 1'b1;
+                            end else begin
+                                state_next = TRIM;
+                            end
+                        end else if (forced) begin
+                            // the target may lie further on, never back across a gap
+                            if ((low_end && upward) || (high_end && !upward)
+                                || (low_end && coarse == 5'd0) || (high_end && coarse == 5'd31)) begin
+                                state_next = FAILED;
+                            end else if (low_end || high_end) begin
+                                coarse_next = upward ? coarse + 5'd1 : coarse - 5'd1;
+                                fine_next = FINE_MID;
+                                bit_next = 3'd6;
+                                start_next = 1'b1;
+                            end else begin
+                                state_next = TRIM;
+                            end
+                        end else begin
+                            if (low_end || high_end || distance >= best_distance) begin
+                                coarse_next = best_coarse;
+                                fine_next = best_fine;
+                            end
+                            state_next = TRIM;
+                        end
+                        if (state_next == TRIM) begin
+                            trim_next = TRIM_MID;
+                            bit_next = 3'd4;
+                            timer_next = 8'd0;
+                            early_next = 6'd0;
+                        end
+                    end
+                end
+            end
+
+            // binary search of the replica trim on the sign count, injection off
+            TRIM: begin
+                timer_next = timer + 8'd1;
+                if (timer != 8'd0)
+                    early_next = early_count + 6'(early);
+                if (timer == 8'(TRIM_CYCLES)) begin
+                    trim_next = trim_trial;
+                    timer_next = 8'd0;
+                    early_next = 6'd0;
+                    if (bit_index == 3'd0) begin
+                        state_next = TRACK;
+                        start_next = 1'b1;
+                    end else begin
+                        bit_next = bit_index - 3'd1;
+                        trim_next[bit_index - 3'd1] = 1'b1;
+                    end
+                end
+            end
+
+            TRACK: begin
+                if (injection) begin
+                    if (lock_restart) begin
+                        state_next = manual ? IDLE : COARSE;
+                        coarse_next = COARSE_MID;
+                        fine_next = FINE_MID;
+                        bit_next = 3'd4;
+                        start_next = !manual;
+                    end
+                end else if (count_done && !manual && (fast || slow)) begin
+                    // fallback: one step by the count's sign, a new search only at either end
+                    start_next = 1'b1;
+                    if ((fast && fine == 7'd0) || (slow && fine == 7'd127)) begin
+                        state_next = COARSE;
+                        coarse_next = COARSE_MID;
+                        fine_next = FINE_MID;
+                        bit_next = 3'd4;
+                    end else begin
+                        fine_next = fast ? fine - 7'd1 : fine + 7'd1;
+                    end
+                end
+            end
+
+            FAILED: begin
+            end
+
+            default: state_next = IDLE;
+        endcase
+
+        if (restart)
+            state_next = IDLE;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            coarse <= COARSE_MID;
+            fine <= FINE_MID;
+            trim <= TRIM_MID;
+            bit_index <= 3'd0;
+            timer <= 8'd0;
+            early_count <= 6'd0;
+            neighbour <= 1'b0;
+            forced <= 1'b0;
+            upward <= 1'b0;
+            best_coarse <= COARSE_MID;
+            best_fine <= FINE_MID;
+            count_start <= 1'b0;
+            count_long <= 1'b0;
+            inject <= 1'b0;
+            track <= 1'b0;
+            failed <= 1'b0;
+        end else begin
+            state <= state_next;
+            coarse <= coarse_next;
+            fine <= fine_next;
+            trim <= trim_next;
+            bit_index <= bit_next;
+            timer <= timer_next;
+            early_count <= early_next;
+            neighbour <= neighbour_next;
+            forced <= forced_next;
+            upward <= upward_next;
+            best_coarse <= best_coarse_next;
+            best_fine <= best_fine_next;
+            count_start <= start_next && !restart;
+            count_long <= state_next != COARSE;
+            inject <= state_next == TRACK && injection;
+            track <= state_next == TRACK && injection;
+            failed <= state_next == FAILED;
+        end
+    end
+
+endmodule

@@ -1,0 +1,234 @@
+import json
+import math
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import cycle, rtl_lock
+
+ROOT = Path(__file__).resolve().parents[1]
+PLANT_TB = ROOT / "bench" / "logic" / "plant_tb.sv"
+PLANT_SV = ROOT / "bench" / "logic" / "plant.sv"
+
+
+def flat_plant(f_hz=1.0e9, **fields):
+    """Every band from f_hz to 1.094 f_hz, so fine 0 gives f_hz at any coarse code."""
+    plant = {
+        "run": "synthetic", "f_ref_hz": 100e6,
+        "band_low_hz": [f_hz] * 32, "band_high_hz": [1.094 * f_hz] * 32,
+        "beta": 0.3, "hold_ps": 50.0, "reach_ps": 250.0, "sense_offset_ps": 0.0,
+        "trim_step_ps": 0.75, "noise_ps_rms": 0.0, "seed": 7,
+    }
+    plant.update(fields)
+    return plant
+
+
+def ramp_plant(**fields):
+    low = [0.72e9 * 1.0322 ** k for k in range(32)]
+    plant = flat_plant(**fields)
+    plant["band_low_hz"] = low
+    plant["band_high_hz"] = [1.094 * f for f in low]
+    return plant
+
+
+def test_band_frequency_is_linear_in_fine():
+    plant = ramp_plant()
+    assert cycle.band_frequency(plant, 5, 0) == plant["band_low_hz"][5]
+    assert cycle.band_frequency(plant, 5, 127) == pytest.approx(plant["band_high_hz"][5])
+    middle = (plant["band_low_hz"][5] + plant["band_high_hz"][5]) / 2
+    assert cycle.band_frequency(plant, 5, 63.5) == pytest.approx(middle)
+
+
+@pytest.mark.parametrize("ndiv", [8, 10])
+def test_johnson_states_step_one_bit(ndiv):
+    states = [cycle.johnson(index, ndiv) for index in range(ndiv)]
+    assert len(set(states)) == ndiv
+    assert states[0] == 0 and states[ndiv // 2] == (1 << ndiv // 2) - 1
+    for index in range(ndiv):
+        assert bin(states[index] ^ states[(index + 1) % ndiv]).count("1") == 1
+
+
+def test_free_run_on_target_counts_n_and_holds_phase():
+    ring = cycle.Plant(flat_plant(), 10)
+    outputs = [ring.step(3, 0, 16, inject=False) for _ in range(20)]
+    assert {out.js for out in outputs} == {0}
+    assert all(out.div_edges == 1 for out in outputs)
+    assert all(abs(out.error_ps) < 1e-6 for out in outputs)
+
+
+def test_fast_ring_runs_ahead_by_its_drift():
+    ring = cycle.Plant(flat_plant(1.001e9), 10)
+    errors = [ring.step(0, 0, 16, inject=False).error_ps for _ in range(6)]
+    drift = (10e-9 - 10 / 1.001e9) * 1e12
+    assert [b - a for a, b in zip(errors, errors[1:])] == pytest.approx([drift] * 5, abs=1e-6)
+    assert drift == pytest.approx(9.99, abs=0.01)
+
+
+def test_slow_ring_at_n8_counts_one_less_every_ring_cycle_lost():
+    ring = cycle.Plant(flat_plant(0.7e9), 8)
+    edges = sum(ring.step(0, 0, 16, inject=False).div_edges for _ in range(80))
+    assert edges == 70
+
+
+def test_injection_removes_beta_of_the_error_within_hold_and_reach():
+    ring = cycle.Plant(flat_plant(), 10)
+    ring.set_error(100.0, 0, 0)
+    first = ring.step(0, 0, 16, inject=True)
+    assert first.error_ps == pytest.approx(100.0)
+    assert first.correction_ps == pytest.approx(30.0)
+    assert first.hit == 1 and first.early == 1
+    assert ring.step(0, 0, 16, inject=True).error_ps == pytest.approx(70.0)
+
+    ring.set_error(-200.0, 0, 0)
+    held = ring.step(0, 0, 16, inject=True)
+    assert held.correction_ps == pytest.approx(-50.0)
+    assert held.early == 0
+
+    ring.set_error(300.0, 0, 0)
+    outside = ring.step(0, 0, 16, inject=True)
+    assert outside.hit == 0 and outside.correction_ps == 0.0
+
+
+def test_sense_offset_and_trim_set_the_sign_without_injection():
+    ring = cycle.Plant(flat_plant(sense_offset_ps=2.0), 10)
+    assert ring.step(0, 0, 16, inject=False).early == 1
+    assert ring.step(0, 0, 14, inject=False).early == 1
+    assert ring.step(0, 0, 13, inject=False).early == 0
+    assert ring.step(0, 0, 20, inject=False).early == 1
+
+
+def test_ring_noise_has_its_rms_per_cycle():
+    ring = cycle.Plant(flat_plant(noise_ps_rms=2.0, reach_ps=1.0), 10)
+    errors = [ring.step(0, 0, 16, inject=False).error_ps for _ in range(4001)]
+    steps = [b - a for a, b in zip(errors, errors[1:]) if abs(b - a) < 400]
+    mean = sum(steps) / len(steps)
+    rms = math.sqrt(sum((s - mean) ** 2 for s in steps) / len(steps))
+    assert rms == pytest.approx(2.0, rel=0.05)
+    assert abs(mean) < 0.1
+
+
+def test_set_error_moves_the_ring_forward_only():
+    ring = cycle.Plant(flat_plant(), 10)
+    before = ring.theta
+    ring.set_error(-300.0, 0, 0)
+    assert ring.theta > before
+    assert ring.step(0, 0, 16, inject=False).error_ps == pytest.approx(-300.0)
+
+
+def test_budget_noise_from_phase_noise():
+    assert cycle.budget_noise_ps(-95, 1e6, 1e9, 1e8) == pytest.approx(1.778, abs=0.001)
+    assert cycle.budget_noise_ps(-101, 1e6, 1e9, 1e8) == pytest.approx(1.778 / 2, rel=0.01)
+
+
+def test_bad_plants_are_refused(tmp_path):
+    with pytest.raises(cycle.PlantError):
+        cycle.checked({key: value for key, value in flat_plant().items() if key != "beta"})
+    with pytest.raises(cycle.PlantError):
+        cycle.checked(flat_plant(band_low_hz=[1e9] * 31))
+    with pytest.raises(cycle.PlantError):
+        cycle.checked(flat_plant(hold_ps=float("nan")))
+    with pytest.raises(cycle.PlantError):
+        cycle.checked(flat_plant(band_high_hz=[0.9e9] * 32))
+    with pytest.raises(cycle.PlantError):
+        cycle.Plant(flat_plant(), 9)
+    text = json.dumps(flat_plant())
+    (tmp_path / "cut.json").write_text(text[: len(text) // 2])
+    with pytest.raises(ValueError):
+        cycle.load(tmp_path / "cut.json")
+
+
+def test_plant_file_holds_every_number(tmp_path):
+    cycle.write_for_bench(ramp_plant(), tmp_path / "p.plant")
+    lines = (tmp_path / "p.plant").read_text().split()
+    assert len(lines) == 64 + len(cycle.SCALARS) + 1
+    assert int(lines[-1]) == cycle.FILE_END
+    assert float(lines[0]) == 0.72e9
+
+
+def stimulus(count, seed):
+    """Codes as a sequencer would set them: searches, trim steps, injection, phase jumps, drift."""
+    draw = random.Random(seed)
+    rows = []
+    coarse, fine, trim = 9, 64, 16
+    for k in range(count):
+        if k % 37 == 0:
+            coarse = min(31, max(0, coarse + draw.choice([-1, 0, 1])))
+        if k % 5 == 0:
+            fine = min(127, max(0, fine + draw.randint(-3, 3)))
+        if k % 11 == 0:
+            trim = draw.randint(0, 31)
+        inject = int(k % 150 > 20)
+        setting = int(k % 97 == 50)
+        wanted = draw.uniform(-400, 400)
+        scale = 1.0 + 0.002 * math.sin(k / 40)
+        rows.append((coarse, fine, trim, inject, setting, wanted, scale))
+    return rows
+
+
+def python_trace(plant, ndiv, rows):
+    ring = cycle.Plant(plant, ndiv)
+    out = []
+    for coarse, fine, trim, inject, setting, wanted, scale in rows:
+        ring.scale = scale
+        if setting:
+            ring.set_error(wanted, coarse, fine)
+        step = ring.step(coarse, fine, trim, bool(inject))
+        out.append((step.js, step.div_edges, step.early, step.hit, step.error_ps,
+                    step.correction_ps))
+    return out
+
+
+@pytest.mark.parametrize("ndiv", [10, 8])
+def test_systemverilog_plant_matches_the_python_model(tmp_path, ndiv):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog is needed"
+    plant = ramp_plant(noise_ps_rms=2.0, sense_noise_ps_rms=1.0, sense_offset_ps=0.6,
+                       reach_ps=180.0, seed=12345)
+    rows = stimulus(700, ndiv)
+    (tmp_path / "stimulus.txt").write_text(
+        "\n".join(" ".join(repr(value) for value in row) for row in rows) + "\n")
+    cycle.write_for_bench(plant, tmp_path / "plant.txt")
+    image = tmp_path / "plant_tb.vvp"
+    built = subprocess.run([iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", "plant_tb",
+                            "-o", str(image), str(PLANT_SV), str(PLANT_TB)],
+                           capture_output=True, text=True, timeout=120)
+    assert built.returncode == 0, built.stdout + built.stderr
+    ran = subprocess.run([vvp, "-n", str(image), "+plant=plant.txt", "+stimulus=stimulus.txt",
+                          "+trace=trace.txt", f"+ndiv={ndiv}"],
+                         capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    assert ran.returncode == 0 and "plant_tb cycles = 700" in ran.stdout, ran.stdout + ran.stderr
+
+    sv = [line.split() for line in (tmp_path / "trace.txt").read_text().splitlines()]
+    py = python_trace(plant, ndiv, rows)
+    assert len(sv) == len(py) == 700
+    hits = sum(row[3] for row in py)
+    assert 0 < hits < 700 and len({row[0] for row in py}) == ndiv
+    for k, (mine, theirs) in enumerate(zip(py, sv)):
+        assert [int(value) for value in theirs[:4]] == list(mine[:4]), f"cycle {k}"
+        # tolerance: the trace prints 1e-9 ps
+        assert float(theirs[4]) == pytest.approx(mine[4], abs=1e-6), f"cycle {k}"
+        assert float(theirs[5]) == pytest.approx(mine[5], abs=1e-6), f"cycle {k}"
+
+
+def test_lock_time_of_the_logic_on_a_ramp_of_bands(tmp_path):
+    time_us = rtl_lock.lock_time_us(ramp_plant(), 10, tmp_path)
+    assert 5.0 < time_us < 20.0
+    figures = (tmp_path / "lock_n10.log").read_text()
+    cycles = int(figures.split("lock_cycles = ")[1].split()[0])
+    assert time_us == pytest.approx(cycles / 100.0)
+
+
+def test_lock_time_raises_when_no_band_holds_the_target(tmp_path):
+    plant = ramp_plant()
+    plant["band_low_hz"] = [0.4 * f for f in plant["band_low_hz"]]
+    plant["band_high_hz"] = [0.4 * f for f in plant["band_high_hz"]]
+    with pytest.raises(rtl_lock.LogicError):
+        rtl_lock.lock_time_us(plant, 10, tmp_path)
+
+
+def test_lock_time_refuses_a_garbled_plant(tmp_path):
+    with pytest.raises(cycle.PlantError):
+        rtl_lock.lock_time_us(flat_plant(beta=2.0), 10, tmp_path)
