@@ -30,8 +30,8 @@ TRIAL_REF = 1e-9
 
 START_ERROR = 170e-12
 START_ERROR_MIN = 100e-12
-SENSE_DELAY_ESTIMATE = 40e-12
-CLOSED_CYCLES = 45
+STABLE_ESTIMATE = 210e-12
+CLOSED_CYCLES = 55
 LAST_CYCLES = 20
 SETTLE_WINDOW = 10
 PHASE_BAND = 25e-12
@@ -284,8 +284,9 @@ def reference_start(corner, folder, coarse, fine, trim, state, step, n):
 
     A free run from the settled state with the reference started at TRIAL_REF gives the
     chain's delay to `edge` and the ring's own falls, which the closed run repeats until
-    injection acts. The stable point is taken as inj falling SENSE_DELAY_ESTIMATE after
-    edge; the run itself measures the true start error afterwards.
+    injection acts. The stable point is taken as inj falling STABLE_ESTIMATE after edge,
+    near the window's close, as the injection map shows at tt_1v20_25c (206 to 228 ps);
+    the run itself measures the true start error afterwards.
     """
     level = corner["vdd"] / 2
     stop = TRIAL_REF + 2.2 * T_REF
@@ -296,7 +297,7 @@ def reference_start(corner, folder, coarse, fine, trim, state, step, n):
         raise spice.SimulationError("free_start: no injection edge")
     chain = edge[0] - TRIAL_REF
     inj = fall_times(table, "v(xdut.inj)", level)
-    wanted = inj - SENSE_DELAY_ESTIMATE - START_ERROR - chain
+    wanted = inj - STABLE_ESTIMATE - START_ERROR - chain
     usable = wanted[(wanted >= TRIAL_REF) & (wanted <= TRIAL_REF + T_REF)]
     if usable.size == 0:
         raise spice.SimulationError("free_start: no ring fall to start against")

@@ -53,20 +53,24 @@ xmn17 arm armb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p p
 xmp17 arm armb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.92u ps=2.92u
 
 * reach, two starved stages after the window closes, biased as the ring
+* The stages' nmos sit on a local copy of nbias, because on the ring's own nbias their
+* switching at the reference's falling edge moved the ring's phase by 3.5 ps.
 * Injection still moves falls that come up to about 500 ps after the edge, and the own flop
 * takes about 200 ps to report one, so reach follows the window's close by about three
 * stage delays, which track the ring's over corners and at both N.
 xmbr1 pbr nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of the ring's pbias mirror
 xmbr2 pbr pbr vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of the ring's pbias diode
+xmbr3 nbr pbr vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; local nbias copy
+xmbr4 nbr nbr vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; as a reach starve nmos
 xmrs1a rsp1 pbr vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; a quarter of a ring stage
 xmrs1b rr1 c rsp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmrs1c rr1 c rsn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrs1d rsn1 nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of a ring stage
+xmrs1d rsn1 nbr vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; a quarter of a ring stage
 cw_rr1 rr1 vss 12f ; a quarter of a ring node's load, estimate
 xmrs2a rsp2 pbr vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmrs2b rr2 rr1 rsp2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmrs2c rr2 rr1 rsn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrs2d rsn2 nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xmrs2d rsn2 nbr vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 cw_rr2 rr2 vss 12f ; a quarter of a ring node's load, estimate
 xmn18 reach rr2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives one flop's clock
 xmp18 reach rr2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
