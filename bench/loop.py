@@ -31,7 +31,7 @@ TRIAL_REF = 1e-9
 START_ERROR = 170e-12
 START_ERROR_MIN = 100e-12
 STABLE_ESTIMATE = 210e-12
-CLOSED_CYCLES = 55
+CLOSED_CYCLES = 65
 LAST_CYCLES = 20
 SETTLE_WINDOW = 10
 PHASE_BAND = 25e-12
@@ -347,17 +347,18 @@ def fine_codes(table, at, vdd):
     return code
 
 
-def settle_cycle(codes, signs, hits, window=SETTLE_WINDOW):
-    """First cycle from which every window hits, shows both signs and keeps the code's mean
-    within 1 LSB of its final mean."""
-    final = codes[-window:].mean()
-    for start in range(len(codes) - window + 1):
-        if all(abs(codes[first:first + window].mean() - final) <= 1
-               and len(set(signs[first:first + window])) == 2
-               and hits[first:first + window].all()
-               for first in range(start, len(codes) - window + 1)):
-            return start
-    return None
+def settle_cycle(codes, hits, phase, window=SETTLE_WINDOW):
+    """First cycle from which every cycle hits, the code's running mean stays within 1 LSB of
+    its final mean and the output's phase stays within the lock band of its final mean."""
+    final_code = codes[-window:].mean()
+    final_phase = phase[-LAST_CYCLES:].mean()
+    running = np.convolve(codes, np.ones(window) / window, mode="valid")
+    good = hits.astype(bool) & (np.abs(phase - final_phase) <= PHASE_BAND)
+    good[window - 1:] &= np.abs(running - final_code) <= 1
+    good[:window - 1] = False
+    bad = np.flatnonzero(~good)
+    start = 0 if bad.size == 0 else bad[-1] + 1
+    return start if start < len(codes) else None
 
 
 def analyse(table, ref_start, n, vdd, folder):
@@ -382,8 +383,11 @@ def analyse(table, ref_start, n, vdd, folder):
     output_phase = measure.phase_error(out, ref)
     counts = measure.count_per_cycle(out, ref)
 
-    settled = settle_cycle(codes, signs, hits)
-    cycles = len(edge)
+    # one row a reference cycle: the injection that follows each reference edge
+    cycles = min(len(edge), len(output_phase))
+    edge, signs, hits, codes, sense_phase = (item[:cycles] for item in (edge, signs, hits, codes, sense_phase))
+    output_phase = output_phase[:cycles]
+    settled = settle_cycle(codes, hits, output_phase)
     after = cycles - settled if settled is not None else 0
     stable = sense_phase[-LAST_CYCLES:].mean()
     start_error = sense_phase[0] - stable
