@@ -108,15 +108,18 @@ xmffp tfoff vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 xmffn tfoff vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
 xmtf2 tfoff ph0 tfoff vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32 ; channel off, as trim bit 4
 
-* identical buffers to the sense flop, a small load on ph0 and rep
-xbinj1p injb ph0 vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u ; small, light ring load
-xbinj1n injb ph0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u ; small, light ring load
-xbinj2p inj injb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; drives the sense flop
-xbinj2n inj injb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the sense flop
-xbown1p ownb rep vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u ; small, light ring load
-xbown1n ownb rep vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u ; small, light ring load
-xbown2p own ownb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; drives the sense flop
-xbown2n own ownb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the sense flop
+* identical buffers to the sense flop
+* A slow first inverter averages ph0's fall, which injection reshapes, so a small buffer
+* read equal falls where injection still retarded the ring by 6 ps; at four times the size
+* the residue is 2.4 ps at tt_1v20_25c.
+xbinj1p injb ph0 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u ; sharp, so inj follows ph0's own crossing
+xbinj1n injb ph0 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; sharp, so inj follows ph0's own crossing
+xbinj2p inj injb vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=4 ad=1.088p as=1.632p pd=7.76u ps=11.64u ; drives the sense flop
+xbinj2n inj injb vss vss sg13_lv_nmos w=4.0u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u ; drives the sense flop
+xbown1p ownb rep vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u ; as the inj buffer
+xbown1n ownb rep vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; as the inj buffer
+xbown2p own ownb vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=4 ad=1.088p as=1.632p pd=7.76u ps=11.64u ; drives the sense flop
+xbown2n own ownb vss vss sg13_lv_nmos w=4.0u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u ; drives the sense flop
 
 * bias decoupling
 * Without it, the reference branch's current pulses each window ride on pbias and
