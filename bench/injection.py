@@ -1,4 +1,3 @@
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -132,10 +131,6 @@ def sense_offset(injection, lock):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", type=Path, help="save the phase-transfer map here")
-    arguments = parser.parse_args()
-
     corner = spice.corner()
     folder = corner["dir"]
     n = int(float(os.environ.get("SIGNOFF_NDIV", "10")))
@@ -193,20 +188,6 @@ def main():
 
     print(f"bench_timepoints = {sum(run['timepoints'] for run in loop.RUNS.values())}")
     print(f"bench_seconds = {sum(run['seconds'] for run in loop.RUNS.values()):.0f}")
-
-    if arguments.plot:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-        figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
-        axis.plot(offsets * 1e12, shifts * 1e12, "o-", markersize=3)
-        axis.axhline(0, color="grey", linewidth=0.6)
-        axis.axvline(lock * 1e12, color="grey", linewidth=0.6, linestyle=":")
-        axis.set_xlabel("ring fall minus injection edge (ps)")
-        axis.set_ylabel("phase step of the ring (ps)")
-        axis.set_title(f"{corner['name']}, N = {n}, beta {beta:.2f}, hold {hold * 1e12:.0f} ps")
-        figure.tight_layout()
-        figure.savefig(arguments.plot)
 
 
 if __name__ == "__main__":

@@ -25,8 +25,10 @@ SETTLE_SKIP = 20e-9
 REFINE_STOP = 10e-9
 REFINE_SKIP = 2e-9
 FINE_REACH = 0.002
-TRIM_STOP = 4e-9
+TRIM_STOP = 6e-9
 TRIAL_REF = 1e-9
+ARM_LEAD = 0.3e-9
+DECISION_TIME = 1e-9
 
 START_ERROR = 170e-12
 START_ERROR_MIN = 100e-12
@@ -35,7 +37,7 @@ CLOSED_CYCLES = 65
 LAST_CYCLES = 20
 SETTLE_WINDOW = 10
 PHASE_BAND = 25e-12
-STEPS_PER_CYCLE = int(os.environ.get("SIGNOFF_STEPS", "100"))
+STEPS_PER_CYCLE = int(os.environ.get("ASCILO_LOOP_STEPS", "100"))
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 TRIM_NETS = [f"t{bit}" for bit in range(5)]
@@ -269,6 +271,11 @@ def find_trim(corner, folder, coarse, fine, state, step):
         trial = code | (1 << bit)
         table = open_loop(corner, folder, f"trim_{trial}", held_codes(coarse, fine, trial), TRIM_STOP, step,
                           state, nodeset=False, ref_start=TRIAL_REF)
+        edge = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
+        falls = fall_times(table, "v(xdut.inj)", level)
+        armed = falls[falls > edge[0] - ARM_LEAD] if edge.size else falls[:0]
+        if armed.size == 0 or table["time"][-1] - armed[0] < DECISION_TIME:
+            raise spice.SimulationError(f"trim_{trial}: the run ends before the sense flop has decided")
         signs[trial] = sense_decision(table, level)[0]
         if signs[trial] == 0:
             code = trial

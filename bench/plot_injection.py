@@ -16,15 +16,17 @@ def main():
     arguments = parser.parse_args()
 
     data = np.loadtxt(arguments.map, delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[1] != 2 or data.shape[0] < 3:
-        sys.exit(f"{arguments.map}: expected rows of offset and shift")
+    if data.shape[1] != 4 or data.shape[0] < 3:
+        sys.exit(f"{arguments.map}: expected rows of offset, shift, sign and hit")
     offsets, shifts = data[:, 0], data[:, 1]
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     axis.plot(offsets, shifts, "o-", markersize=3)
     axis.axhline(0, color="grey", linewidth=0.6)
-    axis.set_xlabel("own minus edge before injection (ps)")
-    axis.set_ylabel("phase step of own (ps)")
+    missed = data[:, 3] < 0.5
+    axis.plot(offsets[missed], shifts[missed], "x", color="tab:red", label="miss")
+    axis.set_xlabel("ring fall minus injection edge (ps)")
+    axis.set_ylabel("phase step of the ring (ps)")
     axis.set_title(arguments.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.output)

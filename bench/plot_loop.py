@@ -16,18 +16,19 @@ def main():
     arguments = parser.parse_args()
 
     data = np.loadtxt(arguments.cycles, delimiter=",", ndmin=2)
-    if data.shape[1] != 3 or data.shape[0] < 2:
-        sys.exit(f"{arguments.cycles}: expected rows of phase error, fine code and sign")
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        sys.exit(f"{arguments.cycles}: expected rows of inj after edge, fine code, sign and hit")
     cycle = np.arange(data.shape[0])
 
     figure, (phase, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     phase.plot(cycle, data[:, 0], ".-", linewidth=0.8)
-    phase.axhline(0, color="grey", linewidth=0.5)
-    phase.set_ylabel("own - edge (ps)")
+    missed = data[:, 3] < 0.5
+    phase.plot(cycle[missed], data[missed, 0], "x", color="tab:red", label="miss")
+    phase.set_ylabel("inj fall after edge (ps)")
     phase.set_title(arguments.title, fontsize=9)
     code.step(cycle, data[:, 1], where="post")
     code.set_ylabel("fine code")
-    code.set_xlabel("reference cycle after injection on")
+    code.set_xlabel("reference cycle")
     figure.tight_layout()
     figure.savefig(arguments.output)
 

@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again by a second reading of the plan
-and the specification. Each finding below gives the failing case, its severity, the fix, and
-the test or run that covers it. A run that does not exist yet is marked *not yet run*.
+The plan was reviewed before any circuit existed, and the replica sense was reviewed again when
+it replaced the first loop's sense. A third set of cases, found while the logic's rules were
+written, follows them. Each row gives the failing case, its severity, the fix, and the test or
+run that covers it. A run that does not exist yet is marked *not yet run*. The sign-off run is
+``signoff run signoff/ascilo.toml``, and its figures are in the README.
 
-Findings of the first review
-----------------------------
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,39 +26,38 @@ Findings of the first review
      - serious
      - The injection stage has a ring branch and a weaker reference branch, and the window
        only enables the reference branch. The branch ratio sets the injection strength.
-     - The ``injection`` bench (phase-transfer map and ``beta``), run at tt only: 0.363, one
-       stable point, monotonic over 200 ps. Rows ``lock_typical`` and ``lock_corners``: run,
-       not met (see the note on the loop's unsettled tracker). Rows ``track_bw`` and
-       ``model_phase_step``: not yet run.
+     - The ``injection`` bench at both N and every corner (map, ``beta``, ``hold_ps``, one
+       stable point, monotonic over 200 ps), with rows ``injection_beta`` and
+       ``injection_hold``. Rows ``lock_typical``, ``lock_corners``, ``track_bw`` and
+       ``model_phase_step``.
    * - 2
      - An integer tracker dithers between two codes and swings the phase by one LSB's drift
        divided by the injection strength (26 ps at 0.3).
      - serious
      - 8 fractional bits and a first-order sigma-delta modulator, with a settling increment
        and a tracking increment.
-     - ``tests/test_tracker.py`` (cycle model at injection strength 0.25 and 0.45: swing
-       7.4 ps peak to peak). Rows ``det_jitter`` and ``ref_spur`` in the ``loop`` bench: run, not
-       measured, since no loop run settled.
+     - The logic bench's ``swing_beta025`` and ``swing_beta045`` cases and
+       ``tests/test_tracker.py``. Rows ``det_jitter`` and ``ref_spur`` of the ``loop`` bench.
    * - 3
      - The coarse search can leave the target beyond the fine bank's reach, with no failure
        flag and an endless restart.
      - serious
-     - A saturated fine search moves one band that way and repeats once; failure is flagged
-       only at coarse code 0 or 31.
-     - Logic bench: not yet run (the sequencer is not built yet). The ``loop`` bench's own
-       preset search applies the same neighbour-band rule.
+     - A saturated fine search, or one that ends within 8 codes of either end, moves one band
+       that way and repeats once; failure is flagged only at coarse code 0 or 31.
+     - The logic bench's ``wide_step``, ``near_band_end``, ``target_above_bands`` and
+       ``target_below_bands`` cases; row ``lock_time``.
    * - 4
      - An 8 LSB control-word step settles outside the characterised map, so no linear model
        agrees with the transistors.
      - serious
      - The agreement bench uses a 2 LSB step.
-     - Row ``model_word_step``: not yet run.
+     - Row ``model_word_step``.
    * - 5
      - The frequency plan's numbers contradicted each other and left too little range above
        1.0 GHz for the loss after extraction.
      - serious
-     - A constant-gm reference holds the fixed-code spread, typical bands span 0.60 to
-       1.52 GHz, fine range 9.4 %, step 0.074 %.
+     - A constant-gm reference holds the fixed-code spread; the fine range and step follow
+       from the largest coarse step.
      - The ``tuning`` bench at every corner (``f_high_ghz`` printed; schematic target
        1.25 GHz). Rows ``range_low``, ``range_high``, ``band_overlap``, ``fine_step``.
    * - 6
@@ -64,22 +65,21 @@ Findings of the first review
      - serious
      - A write to n10 or inj_en restarts from reset, the sense flop runs in fallback, and
        locked comes from the count in fallback.
-     - Logic bench: not yet run. The injection pulse bench checks that ``edge`` runs with
-       ``en`` low.
+     - The logic bench's ``write_n_while_locked``, ``write_mode_while_locked``,
+       ``fallback_and_back`` and ``wrong_n`` cases.
    * - 7
      - The noise budget used the typical injection strength.
      - costs margin
      - The injection strength is held at 0.25 or more at every corner and the budget is
        taken at 0.25.
-     - Rows ``int_jitter`` and ``track_bw``: not yet run. ``beta`` from the ``injection``
-       bench.
+     - Rows ``int_jitter``, ``track_bw`` and ``injection_beta`` at every corner.
    * - 8
      - The agreement bench was under-budgeted in CI time.
      - costs margin
      - CI budget of 20 to 35 minutes, faults aimed at short benches.
      - The sign-off run's duration, printed by ``.ci/run``.
 
-Findings of the second review
+Findings on the replica sense
 -----------------------------
 
 .. list-table::
@@ -92,36 +92,83 @@ Findings of the second review
      - Fix
      - Covered by
    * - 9
+     - The comparison measures the correction itself, so the sense chain's offset becomes
+       deterministic jitter one to one.
+     - serious
+     - The sequencer trims the replica's load by a 5-bit binary search with injection off
+       after the fine search. The loop bench finds its trim the same way.
+     - The ``injection`` bench's ``sense_offset_ps`` at fine codes 10 and 117, both N and
+       every corner (row ``sense_offset``, not met, see the note on the sense offset with
+       injection on); the logic bench's ``sense_offset_8ps`` case; rows ``det_jitter`` and
+       ``lock_corners``.
+   * - 10
+     - Half a ring period of arming misses the injected fall at 800 MHz and the slow corner.
+     - serious
+     - ``arm`` lasts half a reference period, and the sense flop decides on the first falls
+       after arming.
+     - The ``pulse`` bench (``arm_width_ns``), the ``senseflop`` bench, the ``injection``
+       bench at both N and every corner, rows ``lock_corners`` and ``lock_corners_n8``.
+   * - 11
+     - Outside the window's reach the sign is noise, and both tracker and lock detector trust
+       it.
+     - serious
+     - The sense flop reports ``hit``. The tracker integrates only hits and holds a 4 LSB
+       detune on misses, and locked needs a hit on every cycle.
+     - The logic bench's ``outside_random_signs`` and ``outside_constant_sign`` cases, the
+       misses of the loop bench's first cycles (``first_hit_cycle``), and the ``injection``
+       bench's ``hold_ps`` (row ``injection_hold``).
+   * - 12
+     - A trim set once does not follow the fine code if the bank loads ph0.
+     - serious
+     - The fine bank loads ph1 and ph2 only.
+     - The ``injection`` bench's ``sense_offset_ps`` at fine codes 10 and 117.
+   * - 13
+     - The loop run did not fit its CPU budget.
+     - costs margin
+     - A loop run is budgeted at 15 core-minutes and starts 2 LSB off.
+     - The loop bench prints its time and time steps. Not met: a run takes 25 to 35 minutes
+       on one core (README), listed as ``loop_run_time``.
+
+Findings on the logic's rules
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
      - Ring noise makes neighbouring sense decisions agree often enough that a 16-cycle slot
        with one sign only appears every few tens of microseconds, so a healthy lock would be
        dropped.
      - serious
-     - The slot test only declares lock. Lost is raised on signs only after a long run of
-       equal ones.
-     - Lock detector and a long model run with the budgeted noise: not built yet. The rule is
-       in the logic reference (Sequencer and lock detector).
-   * - 10
+     - The slot test only declares lock. Lost is raised on signs only after 256 equal ones.
+     - The logic bench's ``ring_noise`` case (10,000 cycles at the budgeted ring noise).
+   * - L2
      - In fallback nothing updates the fine code, so drift of 0.4 % raises lost and the
        sequencer restarts repeatedly.
      - serious
      - In fallback the count over 64-cycle windows steps the fine code by its sign, and only
        saturation restarts.
-     - Logic bench drift case: not built yet. The rule is in the logic reference.
-   * - 11
+     - The logic bench's ``fallback_drift`` case.
+   * - L3
      - With a tracking increment of 1/256 LSB a short loop run ends before the tracker has
        acted, so jitter is measured from the preset code, and a swapped sense polarity
        passes too.
      - serious
-     - The tracker has a stated settling increment. The loop run starts 3 LSB off and
-       measures jitter and spur only after the code is stationary and both signs occur.
-     - The ``loop`` bench (settling cycle and sign counts printed, jitter and spur only after
-       30 settled cycles), and the swapped-polarity case of ``tests/test_tracker.py``. No loop
-       run has settled yet.
-   * - 12
+     - The tracker has a stated settling increment. The loop run starts 2 LSB off with at
+       least 100 ps of phase error and measures jitter and spur only after it has settled.
+     - The ``loop`` bench (start error, settling cycle and sign counts printed), and the
+       swapped-polarity case of ``tests/test_tracker.py``.
+   * - L4
      - A fine search that ends a few codes from the end of its range is accepted, and the
        modulator then reaches code 127 and raises lost.
      - serious
-     - The neighbour band is also tried when the fine search ends within a few codes of
-       either end, and the better-centred result is kept.
-     - Logic bench: not built yet. The rule is in the logic reference, and the ``loop``
-       bench's preset search applies it.
+     - The neighbour band is also tried when the fine search ends within 8 codes of either
+       end, and the better-centred result is kept.
+     - The logic bench's ``near_band_end`` case; the ``loop`` bench's preset search applies
+       the same rule.

@@ -65,7 +65,7 @@ xmrl2p repl repn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.
 xmrl2n repl repn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; stage 2's input on repn
 xmrdp repd rep vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u ; as the divider's clock input on ph0
 xmrdn repd rep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the divider's clock input on ph0
-crepn repn vss 20f ; estimate of the fine bank at mid code on ph1
+cw_repn repn vss 4f ; wire estimate, as ph1
 
 * replica trim, binary switched mos loads on rep, a high bit lightens rep
 * Each unit has its own driver, as in the fine bank. With one small driver a bit, the
@@ -98,9 +98,9 @@ xms4n ts4 tb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 xmtu4 ts4 rep ts4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
 
 * trim-equivalent on ph0 with the same drivers, equal to rep at trim code 16
-* rep carries 5 more units for ph0's divider clock input and wiring, which left own 5.8 ps
+* rep carries 7 more units for ph0's divider clock input and wiring, which left own 5.8 ps
 * early at 1 GHz at tt_1v20_25c without them
-xmtx vss rep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=5 ; channel on
+xmtx vss rep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=7 ; channel on
 xmfnp tfon vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=30 ; held as a low trim bit
 xmfnn tfon vdd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=30
 xmtf1 tfon ph0 tfon vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=30 ; channel on, as trim bits 0 to 3

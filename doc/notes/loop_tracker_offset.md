@@ -5,3 +5,5 @@ The sign-off run's loop bench at tt_1v20_25c (coarse 5, preset fine 117, started
 Two causes were seen. First, the stable point of injection still sits 16 ps (tt) to 82 ps (ss) from the sense flop's decision point, so the tracker pushes against injection instead of dithering about it. Own's delay from ph1 tracks the ring stage but not the inverters' share, which differs over corners. Second, the first 30 cycles show the ring about 1 % fast although the fine code was only 3 LSB above the searched preset, because pbias, with its new 0.8 pF decoupling and a mirror at one eighth of the starve current, is still settling from the operating point during the first few hundred nanoseconds.
 
 Planned fix: derive the sense flop's timing from a replica of the reference branch, so that its decision follows injection's stable point over corners, and raise the pbias mirror's current so that the bias settles within a few reference cycles. Both need the injection and loop benches to be run again, which was not done.
+
+Outcome: the replica sense (see `sense_replica.md`) and restarting every run from a settled state of the whole IP (see `loop_search_bias.md`) removed both causes. The loop bench then locked at tt_1v20_25c at both N in scratch runs of 55 reference cycles.
