@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt_1v20_25c
+NDIV ?= 10
 
 .PHONY: all deps logic loop test unit signoff corners plots clean
 
@@ -17,7 +18,7 @@ build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv bench/loop_logic.sv bench/buil
 
 # main job: the closed loop at one corner with its figures
 loop: deps logic
-	signoff sim signoff/ascilo.toml loop --corner $(CORNER)
+	signoff sim signoff/ascilo.toml loop --corner $(CORNER) --at ndiv=$(NDIV)
 
 # the README's test command
 test: deps logic unit signoff
@@ -37,3 +38,8 @@ corners: logic
 
 clean:
 	rm -rf build
+
+# each block's shortest bench once at the crossings of the ranges, recorded in doc/crossings.rst
+.PHONY: crossings
+crossings: deps
+	$(PYTHON) bench/crossings.py

@@ -7,14 +7,46 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure, spice  # noqa: E402
+from model.tuning import TableError, band_overlaps, frequency_between  # noqa: E402
 
-STOP = 16e-9
-SKIP = 3e-9
 STEPS_PER_CYCLE = 50
-STEP_CODES = [0, 1, 31, 32, 60, 61, 62, 63, 64, 65, 66, 67, 68, 95, 96, 126, 127]
-STEP_BANDS = [0, 16, 31]
+CODES = 32
+FINE_TOP = 127
+
+# Frequencies are read on ph1, whose slower edges time far better than a buffered node's,
+# over fixed windows. Times are in periods at the band's fastest frequency, but never
+# shorter than BAND_FLOOR of band 0's, because the bias lines settle in nanoseconds, not
+# in periods. Each band's ends are two runs read over the same window, so what is left of
+# the bias lines' settling after the start, 0.3 % at the slow corner's lowest band, is
+# nearly equal in the codes that an overlap compares. Switching all fine bits within one
+# run kicked the ring by 0.7 % for more than ten periods.
+BAND_START = 2.25
+BAND_READ = 2.25
+BAND_FLOOR = 0.5
+TAIL = 2
+
+# A fine step is 0.05 to 0.1 %, less than the bias lines' drift from one start to another,
+# so the codes of a step follow one another in a single run once the ring has settled.
+# After a jump of many codes the bias lines follow the new frequency for about 10 ns, and a
+# carry through every bit kicks the ring and its bias lines, so the first code of each pair
+# waits STEP_LEAD periods and the second STEP_SETTLE. At 50 steps a cycle the period wanders
+# by 0.2 ps as the edges slide along the time grid, as much as a third of a step, so these
+# runs take 100 steps a cycle, which leaves 0.02 ps.
+STEP_LEAD = 30
+STEP_SETTLE = 12
+STEP_READ = 3
+STEP_STEPS_PER_CYCLE = 100
+
+# pairs at both ends and across the carry into bit 6, in the lowest band, where a unit of
+# load is worth most, and at the top of the highest band
+STEP_PAIRS = {
+    0: [(0, 1), (63, 64), (126, 127)],
+    31: [(126, 127)],
+}
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
+TRIM_NETS = [f"t{bit}" for bit in range(5)]
+EDGE = 50e-12
 
 
 def bits(value, width):
@@ -26,46 +58,53 @@ def code_levels(coarse, fine, vdd):
 
 
 def loads(netlist):
-    """own into the sense flop and ph2 into the output buffer, or kit cells of like input."""
-    text = netlist.read_text().lower()
-    if ".subckt sense_flop" in text and ".subckt output_buffer" in text:
-        return [
-            "xsense own edge q vdd_bench 0 sense_flop",
+    """ph2 into the output buffer and the clock spine, or a kit cell of like input."""
+    lines = [
+        "* the sense flop's inputs as kit inverters, since the flop itself stays idle here",
+        "xsense_inj inj_n inj vdd_bench 0 sg13g2_inv_1",
+        "xsense_own own_n own vdd_bench 0 sg13g2_inv_1",
+    ]
+    if ".subckt output_buffer" in netlist.read_text().lower():
+        return lines + [
             "xbuffer ph2 clk_out vdd_bench 0 output_buffer",
             "xspine spine clk_out vdd_bench 0 sg13g2_inv_16",
             "cspine clk_out 0 60f",
         ]
-    return [
-        "* kit cells of like input load",
-        "xsense own_n own vdd_bench 0 sg13g2_inv_1",
-        "xbuffer ph2_n ph2 vdd_bench 0 sg13g2_inv_2",
-    ]
+    return lines + ["xbuffer ph2_n ph2 vdd_bench 0 sg13g2_inv_2"]
 
 
-def bench_body(corner):
+def bench_body(corner, supply=None):
+    """The ring core with its loads, its codes from kit buffers; supply lines replace the fixed rails."""
     vdd = corner["vdd"]
-    lines = [
-        f"vcore vdd_core 0 {vdd}",
-        f"vbench vdd_bench 0 {vdd}",
+    lines = list(supply or [f"vcore vdd_core 0 {vdd}", f"vbench vdd_bench 0 {vdd}"])
+    lines += [
         "",
         "* codes from kit buffers, held at the bench's own levels",
     ]
     for net in CODE_NETS:
-        lines.append(f"v{net} {net}_level 0 0")
+        lines.append(f"v{net} {net}_level 0 pwl(0 0)")
         lines.append(f"xbuf_{net} {net} {net}_level vdd_bench 0 sg13g2_buf_1")
     lines += [
         "",
-        "* injection held off",
+        "* injection held off, trim at mid-scale (16)",
         "xwin win 0 vdd_bench 0 sg13g2_buf_1",
         "xedge edge 0 vdd_bench 0 sg13g2_buf_1",
+        *[f"xtrim{bit} t{bit} vdd_bench 0 sg13g2_tielo" for bit in range(4)],
+        "xtrim4 t4 vdd_bench 0 sg13g2_tiehi",
         "",
-        "xcore win edge " + " ".join(CODE_NETS) + " own ph0 ph1 ph2 vdd_core 0 ring_core",
+        "xcore win edge " + " ".join(CODE_NETS) + " " + " ".join(TRIM_NETS)
+        + " nbias inj own ph0 ph1 ph2 vdd_core 0 ring_core",
         "",
         *loads(corner["netlist"]),
-        "",
-        "* one ring state to start from, released after the operating point",
-        f".ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0",
     ]
+    if supply is None:
+        lines += [
+            "",
+            "* Start from every stage's crowbar point, where the starve devices carry current much as",
+            "* in a running ring, so nbias and pbias start near their running levels. From a stopped",
+            "* state (0, vdd, 0) the first swings kicked them 5 mV off, and the period took 20 ns to settle.",
+            f".ic v(ph0)={vdd / 2 + 0.1:.4g} v(ph1)={vdd / 2:.4g} v(ph2)={vdd / 2:.4g}",
+        ]
     return lines
 
 
@@ -74,41 +113,84 @@ def fastest(coarse):
     return 0.75e9 + 0.05e9 * coarse
 
 
-def run_group(corner, folder, name, points):
-    """One ngspice process for a list of (coarse, fine) points, a transient each."""
+def band_run(coarse, fine):
+    """One fine code of a band from the start, with its read window."""
+    period = max(1 / fastest(coarse), BAND_FLOOR / fastest(0))
+    window = (BAND_START * period, (BAND_START + BAND_READ) * period)
+    return coarse, (fine,), [], [window], period, STEPS_PER_CYCLE
+
+
+def step_run(coarse, pairs):
+    """Pairs of fine codes held one after another in one run, with their read windows."""
+    period = 1 / fastest(coarse)
+    codes, switches, windows = [], [], []
+    time = 0.0
+    for pair in pairs:
+        for index, code in enumerate(pair):
+            if codes:
+                switches.append(time)
+            settle = STEP_LEAD if index == 0 else STEP_SETTLE
+            windows.append((time + settle * period, time + (settle + STEP_READ) * period))
+            codes.append(code)
+            time = windows[-1][1] + TAIL * period
+    return coarse, tuple(codes), switches, windows, period, STEP_STEPS_PER_CYCLE
+
+
+def level_wave(levels, switches):
+    """pwl corners of one code bit that takes levels[i] from switches[i - 1] on."""
+    corners = [0.0, levels[0]]
+    for time, before, after in zip(switches, levels, levels[1:]):
+        corners += [time, before, time + EDGE, after]
+    return " ".join(f"{value:.6g}" for value in corners)
+
+
+def run_group(corner, folder, name, runs):
+    """One ngspice process for a list of runs, a transient each.
+
+    A run is (coarse, fine codes, switch times, read windows, period, steps a cycle at the
+    band's fastest frequency). It holds its first fine
+    code from the start and each next one from the matching switch time, and ends TAIL
+    periods after its last window. Gives each run's (frequency, power) over every window.
+    """
     vdd = corner["vdd"]
     control = [".control", "option method=trap", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for index, (coarse, fine) in enumerate(points):
-        for net, level in code_levels(coarse, fine, vdd).items():
-            control.append(f"alter v{net} dc = {level}")
-        step = 1 / (fastest(coarse) * STEPS_PER_CYCLE)
-        control.append(f"tran {step:.4g} {STOP:.4g} 0 {step:.4g}")
-        control.append(f"wrdata {name}_{index}.txt v(own) i(vcore)")
+    for index, (coarse, fines, switches, windows, period, steps) in enumerate(runs):
+        if len(fines) != len(switches) + 1:
+            raise ValueError(f"run {index}: {len(fines)} fine codes for {len(switches)} switches")
+        levels = [code_levels(coarse, fine, vdd) for fine in fines]
+        for net in CODE_NETS:
+            wave = level_wave([level[net] for level in levels], switches)
+            control.append(f"alter @v{net}[pwl] = [ {wave} ]")
+        step = 1 / (fastest(coarse) * steps)
+        stop = max(end for _, end in windows) + TAIL * period
+        control.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+        control.append(f"wrdata {name}_{index}.txt v(ph1) i(vcore)")
         control.append("destroy all")
     control.append(".endc")
     text = spice.deck(f"ring core tuning, {name}", "\n".join(bench_body(corner) + [""] + control),
                       corner, includes=["spice/ring_core.sp"])
-    text = text.replace(f".include {corner['netlist']}",
-                        f".include {corner['netlist']}\n.include {spice.stdcells()}")
     spice.run(text, folder, name)
 
-    results = {}
-    for index, point in enumerate(points):
-        table = spice.read_table(folder / f"{name}_{index}.txt", ["time", "v(own)", "i(vcore)"])
-        frequency = measure.frequency(table["time"], table["v(own)"], vdd / 2, SKIP)
-        power = measure.power(table["time"], table["i(vcore)"], vdd, SKIP, table["time"][-1])
-        results[point] = (frequency, power)
+    results = []
+    for index, (_, _, _, windows, _, _) in enumerate(runs):
+        table = spice.read_table(folder / f"{name}_{index}.txt", ["time", "v(ph1)", "i(vcore)"])
+        rising = measure.edges(table["time"], table["v(ph1)"], vdd / 2, "rise")
+        results.append([
+            (frequency_between(rising, start, end),
+             measure.power(table["time"], table["i(vcore)"], vdd, start, end))
+            for start, end in windows
+        ])
     return results
 
 
-def plot(f, name, path):
+def plot(bottom, top, name, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    codes = np.arange(32)
+    codes = np.arange(CODES)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
-    axis.plot(codes, [f[k, 0] / 1e9 for k in codes], "o-", markersize=3, label="fine 0")
-    axis.plot(codes, [f[k, 127] / 1e9 for k in codes], "s-", markersize=3, label="fine 127")
+    axis.plot(codes, bottom / 1e9, "o-", markersize=3, label="fine 0")
+    axis.plot(codes, top / 1e9, "s-", markersize=3, label="fine 127")
     axis.set_xlabel("coarse code")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title(f"ring core tuning, {name}")
@@ -118,52 +200,64 @@ def plot(f, name, path):
     figure.savefig(path)
 
 
+def window_text(window):
+    return "-".join(f"{edge * 1e9:.3f}" for edge in window)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", type=Path, help="save the bands here")
     arguments = parser.parse_args()
     corner = spice.corner()
     folder = corner["dir"]
-    table = {}
-    table |= run_group(corner, folder, "bands_fine0", [(coarse, 0) for coarse in range(32)])
-    table |= run_group(corner, folder, "bands_fine127", [(coarse, 127) for coarse in range(32)])
-    table |= run_group(corner, folder, "fine_steps",
-                       [(coarse, fine) for coarse in STEP_BANDS for fine in STEP_CODES
-                        if (coarse, fine) not in table])
+
+    runs = [band_run(coarse, fine) for coarse in range(CODES) for fine in (0, FINE_TOP)]
+    bands = run_group(corner, folder, "bands", runs)
+    bottom = np.array([readings[0][0] for readings in bands[0::2]])
+    top = np.array([readings[0][0] for readings in bands[1::2]])
+
+    fine = {}
+    rows = []
+    for coarse, pairs in STEP_PAIRS.items():
+        run = step_run(coarse, pairs)
+        readings = run_group(corner, folder, f"fine_steps_{coarse}", [run])[0]
+        for code, window, (frequency, _) in zip(run[1], run[3], readings):
+            fine[coarse, code] = frequency
+            rows.append(["fine_steps", coarse, code, window_text(window), f"{frequency / 1e9:.6f}", ""])
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["coarse", "fine", "f_ghz", "power_mw"])
-        for (coarse, fine), (frequency, power) in sorted(table.items()):
-            writer.writerow([coarse, fine, f"{frequency / 1e9:.6f}", f"{power * 1e3:.4f}"])
+        writer.writerow(["run", "coarse", "fine", "window_ns", "f_ghz", "power_mw"])
+        for (coarse, (code,), _, (window,), _, _), ((frequency, watts),) in zip(runs, bands):
+            writer.writerow(["bands", coarse, code, window_text(window),
+                             f"{frequency / 1e9:.6f}", f"{watts * 1e3:.4f}"])
+        writer.writerows(rows)
 
-    f = {point: value[0] for point, value in table.items()}
-    overlaps = [(f[k, 127] - f[k + 1, 0]) / (f[k, 127] - f[k, 0]) for k in range(31)]
-    steps = []
-    for coarse in STEP_BANDS:
-        for low, high in zip(STEP_CODES, STEP_CODES[1:]):
-            if high == low + 1:
-                steps.append((f[coarse, high] - f[coarse, low]) / f[coarse, low])
-    ranges = [f[k, 127] / f[k, 0] - 1 for k in range(32)]
-    nearest = min(table, key=lambda point: abs(f[point] - 1e9))
+    overlaps = band_overlaps(bottom, top)
+    fine_steps = {(coarse, low): fine[coarse, high] / fine[coarse, low] - 1
+                  for coarse, pairs in STEP_PAIRS.items() for low, high in pairs}
+    worst = max(fine_steps, key=fine_steps.get)
+    nearest = min((readings[0] for readings in bands), key=lambda reading: abs(reading[0] - 1e9))
 
-    print(f"f_low_ghz = {f[0, 0] / 1e9:.4f}")
-    print(f"f_high_ghz = {f[31, 127] / 1e9:.4f}")
-    print(f"overlap_min_pct = {100 * min(overlaps):.2f}")
-    print(f"fine_step_max_pct = {100 * max(steps):.4f}")
-    print(f"fine_step_min_pct = {100 * min(steps):.4f}")
-    print(f"fine_range_min_pct = {100 * min(ranges):.2f}")
-    print(f"coarse_step_max_pct = {100 * max(f[k + 1, 0] / f[k, 0] - 1 for k in range(31)):.2f}")
-    print(f"f_mid_ghz = {f[16, 64] / 1e9:.4f}")
-    print(f"power_1ghz_mw = {table[nearest][1] * 1e3:.3f}")
-    print(f"power_1ghz_f_ghz = {f[nearest] / 1e9:.4f}")
+    print(f"f_low_ghz = {bottom[0] / 1e9:.4f}")
+    print(f"f_high_ghz = {top[-1] / 1e9:.4f}")
+    print(f"overlap_min_pct = {100 * np.min(overlaps):.2f}")
+    print(f"overlap_min_code = {int(np.argmin(overlaps))}")
+    print(f"fine_step_max_pct = {100 * fine_steps[worst]:.4f}")
+    print(f"fine_step_max_band = {worst[0]}")
+    print(f"fine_step_max_code = {worst[1]}")
+    print(f"fine_step_min_pct = {100 * min(fine_steps.values()):.4f}")
+    print(f"fine_range_min_pct = {100 * np.min(top / bottom - 1):.2f}")
+    print(f"coarse_step_max_pct = {100 * np.max(bottom[1:] / bottom[:-1] - 1):.2f}")
+    print(f"power_1ghz_mw = {nearest[1] * 1e3:.3f}")
+    print(f"power_1ghz_f_ghz = {nearest[0] / 1e9:.4f}")
     if arguments.plot:
-        plot(f, corner["name"], arguments.plot)
+        plot(bottom, top, corner["name"], arguments.plot)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError) as failure:
+    except (spice.SimulationError, measure.MeasurementError, TableError) as failure:
         print(f"tuning failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,8 @@
 * constant-gm reference
 xmr1 nr nr vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; reference diode
 xmr2 pref nr rs vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 4x of reference diode
-xrs rs vss vss rppd w=0.5u l=26u ; sets gm, tracks in corners
+xrs rs rt vss rppd w=0.5u l=20.8u ; sets gm, tracks in corners
+xrt rt vss vss rsil w=0.5u l=193u ; a fifth of the resistance, its high temperature coefficient flattens the current
 xmr3 nr pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4 ; unit pmos
 xmr4 pref pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4 ; unit pmos
 
@@ -15,44 +16,68 @@ xms4 st run vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.9
 xms5 pref st nr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; kicks the loop
 
 * always-on units set the lowest band
-xmu5 x5 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=16 ; unit pmos
-xmw5 nbias vss x5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16 ; switch, always on
+xmu5 x5 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=15 ; unit pmos, 15 puts the slow corner's lowest band below 0.71 GHz
+xmw5 nbias vss x5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=15 ; switch, always on
+
+* Each unit steers its current either to the output or to a dump that copies the output's
+* mirror stack, so its drain hardly moves when it switches. Units that opened their drain
+* kicked pref through their gate-drain charge, and after a carry the ring took 100 ns to
+* settle within 0.05 %.
 
 * bit 0, 1 unit
 xmi0p cb0 c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmi0n cb0 c0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
+xmj0p ct0 cb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; second inverter for the dump switch
+xmj0n ct0 cb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; second inverter for the dump switch
 xmu0 x0 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; unit pmos
-xmw0 nbias cb0 x0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; switch
+xmw0 nbias cb0 x0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; switch to the output
+xmd0 dump ct0 x0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; switch to the dump
 
 * bit 1, 2 units
 xmi1p cb1 c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmi1n cb1 c1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
+xmj1p ct1 cb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; second inverter for the dump switch
+xmj1n ct1 cb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; second inverter for the dump switch
 xmu1 x1 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=2 ; unit pmos
-xmw1 nbias cb1 x1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2 ; switch
+xmw1 nbias cb1 x1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2 ; switch to the output
+xmd1 dump ct1 x1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2 ; switch to the dump
 
 * bit 2, 4 units
 xmi2p cb2 c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmi2n cb2 c2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
+xmj2p ct2 cb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; second inverter for the dump switch
+xmj2n ct2 cb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; second inverter for the dump switch
 xmu2 x2 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4 ; unit pmos
-xmw2 nbias cb2 x2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4 ; switch
+xmw2 nbias cb2 x2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4 ; switch to the output
+xmd2 dump ct2 x2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4 ; switch to the dump
 
 * bit 3, 8 units
 xmi3p cb3 c3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmi3n cb3 c3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
+xmj3p ct3 cb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; second inverter for the dump switch
+xmj3n ct3 cb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; second inverter for the dump switch
 xmu3 x3 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=8 ; unit pmos
-xmw3 nbias cb3 x3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8 ; switch
+xmw3 nbias cb3 x3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8 ; switch to the output
+xmd3 dump ct3 x3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8 ; switch to the dump
 
 * bit 4, 16 units
 xmi4p cb4 c4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmi4n cb4 c4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
+xmj4p ct4 cb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; second inverter for the dump switch
+xmj4n ct4 cb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; second inverter for the dump switch
 xmu4 x4 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=16 ; unit pmos
-xmw4 nbias cb4 x4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16 ; switch
+xmw4 nbias cb4 x4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16 ; switch to the output
+xmd4 dump ct4 x4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16 ; switch to the dump
 
 * mirror device on a nand pull-down stack, its other input at vdd
 * The series device's drop lowers the mirror's gate-source voltage as nbias rises, so the ring's
 * current grows faster than the dac's and the frequency steps stay even.
 xmm nbias nbias dg vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 0.6 of a starve nmos
 xmg dg vdd vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; degeneration, linearises f against code
+
+* dump, a copy of the output's mirror stack
+xmdm dump dump dd vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; as xmm
+xmdg dd vdd vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xmg
 
 cw_nbias nbias vss 10f ; wire estimate
 .ends coarse_dac

@@ -1,0 +1,190 @@
+Phase-domain model
+==================
+
+The model describes the ring in lock one reference cycle at a time. Before the injection of
+cycle k the output edge nearest the injection lies at phase φ\ :sub:`k` against the reference
+edge, late positive. The injection moves it by the measured phase-transfer map g(φ), and the
+ring then drifts by d over the cycle, where d = N T\ :sub:`ring` − T\ :sub:`ref` follows from
+the ring's free-running period at its codes:
+
+   φ\ :sub:`k+1` = φ\ :sub:`k` + g(φ\ :sub:`k`) + d − r\ :sub:`k+1`
+
+where r is a move of the reference edge. The map has one stable point φ\* per ring period, and
+β = −g′(φ\*) is the share of a phase error that one injection removes. Linearised about φ\*,
+the reference-to-output transfer and its complement for the ring's own phase are
+
+   H\ :sub:`ref`\ (z) = β / (1 − (1 − β) z\ :sup:`−1`),    H\ :sub:`ring`\ (z) = 1 − H\ :sub:`ref`\ (z)
+
+with z = exp(j 2π f / f\ :sub:`ref`). The tracking bandwidth is the −3 dB frequency of
+H\ :sub:`ref`, 4.6, 5.7, 8.3 and 9.8 MHz at β = 0.25, 0.3, 0.4 and 0.45. The equations are in
+``model/phase.py`` and the block simulations that feed them in ``model/characterise.py``;
+``bench/model.py`` runs both as the ``model`` and ``agreement`` benches.
+
+Noise
+-----
+
+Random jitter is an estimate from device noise and simulated sensitivities. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so no figure here comes
+from the jitter of a noiseless run.
+
+The ring's impulse sensitivity function h\ :sub:`j`\ (θ), in seconds of delay per coulomb
+injected into node j at phase θ of the cycle, comes from 48 charge kicks of 1 fC in one
+transient, one a ring cycle, stepped by 1/48 of a period and taken in turn by ph0, ph1 and
+ph2, against a free run from the same settled state. A kick's effect is the change in delay of
+all six crossings over the half period before the next kick. At tt_1v20_25c the mean of each
+node's ISF agrees within 4 % with the period change that a DC current of ±1 µA into that node
+gave in separate runs, which checks the kicks' phases and the slow part of their effect.
+
+The noise sources come from ``.noise`` (sparse solver) at 32 bias points of the cycle, with
+the ring's three nodes held at their voltages from the free run and ``nbias`` held at its
+settled value. Each device's contribution to the short-circuit current into each node,
+S\ :sub:`jd`\ (θ, f), splits into a white floor, its value at 100 MHz, and the excess below it.
+A white source adds to the timing error's variance at the rate
+W = ½ Σ ⟨h\ :sub:`j`\ :sup:`2` S\ :sub:`jd`\ :sup:`w`\ ⟩. The excess (flicker, and the noise
+of bias lines filtered by their capacitors) is slow against the cycle, so each device adds
+(Σ\ :sub:`j` ⟨h\ :sub:`j` √S\ :sub:`jd`\ :sup:`e`\ ⟩)\ :sup:`2` / (2π f)\ :sup:`2`, coherent
+over the nodes and the cycle, and independent devices add in power.
+
+The coarse DAC and its constant-gm reference act through ``nbias``. Their voltage noise on
+``nbias``, from ``.noise`` with the ring's gates as load, is turned into timing error by the
+gain df/dV of the ring's frequency to ``nbias``, fitted to the band runs:
+S\ :sub:`x` = (K\ :sub:`V` / f\ :sub:`0`)\ :sup:`2` S\ :sub:`V` / (2π f)\ :sup:`2`.
+The reference receiver's input-referred noise at its threshold, over the bandwidth of a
+100 ps edge, divided by that edge's slope, gives the jitter of each reference edge. Sampled
+once a cycle, its white part folds into 0 to 50 MHz.
+
+With injection on, the ring's and the DAC's spectra are shaped by |H\ :sub:`ring`\ |\ :sup:`2`
+and the reference's by |H\ :sub:`ref`\ |\ :sup:`2`, and the sum is integrated from 10 kHz to
+40 MHz (``ij_rms_ps``). In fallback, injection is off and the frequency-locked loop corrects
+far more slowly than a period, so the period jitter is that of the free-running ring,
+√(W T\ :sub:`0` + ∫ 4 sin\ :sup:`2`\ (π f T\ :sub:`0`) S\ :sub:`slow`\ (f) df) from 10 kHz up
+(``pj_fallback_ps``).
+
+Lock time
+---------
+
+The lock time comes from the logic itself. ``model/rtl_lock.py`` runs ``ascilo_control`` in
+Icarus around the cycle plant of ``model/cycle.py``, whose parameters the model bench fills in
+from its own runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plant field
+     - Source
+   * - ``band_low_hz``, ``band_high_hz``
+     - ring core at coarse codes 0, 8, 16, 24 and 31, fine codes 0 and 127, 14 ns runs at
+       50 steps a cycle; a cubic in the coarse code through the five
+   * - ``beta``, ``hold_ps``
+     - the injection map; hold is the smaller of the largest advance and the largest retard
+   * - ``reach_ps``
+     - the sense flop's ``hit`` in the map runs; the smaller distance from the stable point,
+       on either side, over which every point hits
+   * - ``sense_offset_ps``, ``trim_step_ps``
+     - falls of ``inj`` and ``own`` in free runs of the ring core at trim codes 16 and 31; the
+       sense flop's own offset is not included
+   * - ``noise_ps_rms``
+     - growth of the free-running timing error over one reference cycle, ring and DAC, from
+       10 kHz up
+
+When the hit window does not hold the map's stable point on both sides, the logic cannot lock
+in the plant, and the bench prints no lock time and says why.
+
+Block simulations
+-----------------
+
+Every parameter is measured by the bench at the corner it runs, since benches share no
+results. Runs use trap integration, 50 steps a ring cycle for frequency and 100 for phase.
+Runs that need settled biases start from the full state of a 30 ns run at the same codes,
+because a ring released from an operating point keeps its period moving by about 1 % for over
+10 ns while the bias lines settle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Simulation
+     - Circuit
+     - Gives
+   * - bands
+     - ring core, its loads drawn as their input stages, output buffer and spine
+     - band table, K\ :sub:`V`, operating codes for 1.0 GHz
+   * - ISF
+     - ring core from a settled state, 48 kicks
+     - h\ :sub:`j`\ (θ) for ph0, ph1 and ph2
+   * - ring noise
+     - ring core, nodes held at 32 points of the cycle
+     - S\ :sub:`jd`\ (θ, f) for every device
+   * - DAC and receiver noise
+     - ring core with ``nbias`` free; receiver with its delay-line load
+     - S\ :sub:`V` on ``nbias``, receiver input noise and threshold
+   * - injection map
+     - ring core fed by the receiver, delay line (code 8), pulse logic and sense flop
+     - g(φ) at 13 points, stable point, β, hold, ``hit`` and ``early``
+
+Each map point is one reference edge at a chosen phase, eight over a ring period and five
+within 50 ps of the stable point, compared with a run without the edge. The chain is settled
+with the reference running and injection held off, so that the measured edge meets the delay
+line and pulse logic as in steady operation: the first edge after a long pause comes about
+180 ps later.
+
+Agreement with the transistors
+------------------------------
+
+The ``agreement`` bench runs the whole IP (``spice/ascilo.sp``) in lock with tracking frozen:
+codes from kit tie cells, ``inj_en`` high, trim 16, delay code 8. The fine code is chosen next
+to the one nearest 1.0 GHz with bit 1 clear, and the IP starts from the settled state of a
+30 ns run. The first reference edge is placed so that the ring meets it at the model's settled
+phase for its measured drift. At cycle 4 the reference source's edges move 50 ps later; at
+cycle 15 fine bit 1 is raised through a kit buffer, 2.5 ring cycles after the injection, which
+is a step of 2 LSB. The run lasts 26 reference cycles at 100 steps a ring cycle.
+
+The observable of a cycle is the mean, over output edges 3 to 9 after the edge nearest the
+injection, of the edge's time less the reference edge's and its place on the reference's grid.
+The model computes the same mean from its own phases, with each ring period drifting at the
+free-running rate of the code in force, both periods taken from free runs of the IP at the
+closed run's step. Each trajectory is taken against its mean over the three cycles before the
+step, and the error is the largest difference over the 11 cycles after it, as a share of the
+step: 50 ps for the phase step, and for the word step the transistors' settled move over the
+last three cycles.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_25c
+     - Limit
+   * - integrated jitter, 10 kHz to 40 MHz, injection on (ps rms)
+     - 12.5
+     - at most 6
+   * - period jitter in fallback (ps rms)
+     - 1.21
+     - at most 4
+   * - tracking bandwidth (MHz)
+     - 7.07
+     - at most 10
+   * - lock time (µs)
+     - not given
+     - at most 20
+   * - phase-step agreement (%)
+     - 1.9
+     - at most 20
+   * - word-step agreement (%)
+     - 6.2
+     - at most 20
+
+The coarse DAC's reference sets the integrated jitter (see ``doc/notes/model_dac_noise.md``),
+and the sense flop's hit window ends at the stable point at tt_1v20_25c, so no lock time is
+given (see ``doc/notes/model_hit_window.md``). ``doc/plots/phase_noise.png`` shows the phase
+noise by source at tt_1v20_25c, from the model bench's run named in its title.
+
+What the model leaves out
+-------------------------
+
+The noise of the delay line, the pulse logic and the sense flop, supply noise, and mismatch
+are not modelled. The sampled transfers are evaluated at each frequency without the aliases of
+the ring's noise above 50 MHz. The band table comes from 14 ns runs whose biases are still
+settling, so its frequencies may read up to 0.3 % off; the agreement bench measures the
+frequencies it uses on the IP itself.

@@ -1,0 +1,182 @@
+"""Tuning figures from code-to-frequency tables and from the ring's edges.
+
+Frequencies are in hertz and times in seconds. A table is indexed by code, and a higher
+code must raise the frequency.
+"""
+
+from collections.abc import Mapping
+from numbers import Integral
+
+import numpy as np
+
+
+class TableError(ValueError):
+    pass
+
+
+def _frequencies(values, name, least=2):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError(f"{name}: not a numeric table") from None
+    if array.ndim != 1:
+        raise TableError(f"{name}: expected one dimension, got shape {array.shape}")
+    if array.size < least:
+        raise TableError(f"{name}: {array.size} codes, at least {least} needed")
+    if not np.all(np.isfinite(array)):
+        raise TableError(f"{name}: non-finite frequencies")
+    if np.any(array <= 0):
+        raise TableError(f"{name}: frequencies must be positive")
+    return array
+
+
+def code_table(points, codes):
+    """The frequencies of codes 0 to codes - 1 in code order, from a mapping of code to frequency.
+
+    A missing, extra or repeated code, or a value that is not a positive frequency, raises.
+    """
+    if isinstance(codes, bool) or not isinstance(codes, Integral) or codes < 2:
+        raise TableError(f"codes: at least 2 needed, got {codes!r}")
+    if not isinstance(points, Mapping):
+        raise TableError("table: expected a mapping of code to frequency")
+    keys = []
+    for key in points:
+        if isinstance(key, bool) or not isinstance(key, Integral):
+            raise TableError(f"table: code {key!r} is not an integer")
+        keys.append(int(key))
+    expected = set(range(codes))
+    missing = sorted(expected - set(keys))
+    extra = sorted(set(keys) - expected)
+    if missing or extra or len(keys) != codes:
+        raise TableError(f"table: missing codes {missing}, unexpected codes {extra}")
+    return _frequencies([points[code] for code in range(codes)], "table", codes)
+
+
+def mean_step(frequencies):
+    """The end-to-end step, (f(last) - f(0)) / (codes - 1); a falling table raises."""
+    f = _frequencies(frequencies, "frequencies")
+    step = (f[-1] - f[0]) / (f.size - 1)
+    if step <= 0:
+        raise TableError("frequencies: the last code is not above the first (reversed code order?)")
+    return step
+
+
+def dnl(frequencies):
+    """Differential nonlinearity in LSB for each code k but the last.
+
+    DNL(k) = (f(k + 1) - f(k)) / mean step - 1, where the mean step is taken end to end,
+    so the DNL values always sum to zero.
+    """
+    f = _frequencies(frequencies, "frequencies")
+    return np.diff(f) / mean_step(f) - 1
+
+
+def band_overlaps(bottom, top):
+    """Overlap of each band k with band k + 1, as a share of band k's width.
+
+    bottom and top are each band's frequency at the lowest and the highest fine code:
+    (top(k) - bottom(k + 1)) / (top(k) - bottom(k)).
+    """
+    bottom = _frequencies(bottom, "bottom")
+    top = _frequencies(top, "top", bottom.size)
+    if top.size != bottom.size:
+        raise TableError(f"top: {top.size} bands against {bottom.size}")
+    width = top - bottom
+    if np.any(width <= 0):
+        raise TableError("top: a band whose highest fine code is not above its lowest")
+    return (top[:-1] - bottom[1:]) / width[:-1]
+
+
+def relative_steps(frequencies):
+    """Step from each code to the next as a share of the lower code's frequency."""
+    f = _frequencies(frequencies, "frequencies")
+    return np.diff(f) / f[:-1]
+
+
+def _times(values, name, least):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError(f"{name}: not a numeric series") from None
+    if array.ndim != 1 or array.size < least:
+        raise TableError(f"{name}: at least {least} values needed in one dimension")
+    if not np.all(np.isfinite(array)):
+        raise TableError(f"{name}: non-finite values")
+    if np.any(np.diff(array) <= 0):
+        raise TableError(f"{name}: must strictly increase")
+    return array
+
+
+def frequency_between(edges, start, stop):
+    """Mean frequency from start to stop, counting cycles between edges by linear interpolation.
+
+    Every code read over the same window sees the same start-up, which a count of whole
+    periods from the first edge after start would not give. The edges must span the window.
+    """
+    edges = _times(edges, "edges", 2)
+    if not stop > start:
+        raise TableError(f"window: stop {stop} is not after start {start}")
+    if edges[0] > start or edges[-1] < stop:
+        raise TableError(f"edges: {edges[0]:.4g} to {edges[-1]:.4g} s do not span {start:.4g} to {stop:.4g} s")
+    count = np.arange(edges.size, dtype=float)
+    return (np.interp(stop, edges, count) - np.interp(start, edges, count)) / (stop - start)
+
+
+def settle_time(edges, start, tolerance, periods=4, final_span=20e-9):
+    """Time from start until the ring's frequency stays within tolerance of its final value.
+
+    The frequency is taken over each run of periods whole periods, at the run's middle. The
+    final value is the frequency over the last final_span of the edges, which must hold more
+    whole periods than a run. A train that never settles inside that span raises.
+    """
+    edges = _times(edges, "edges", 2 * periods + 2)
+    if isinstance(periods, bool) or not isinstance(periods, Integral) or periods < 1:
+        raise TableError(f"periods: must be a positive integer, got {periods!r}")
+    if not tolerance > 0 or not final_span > 0:
+        raise TableError("tolerance and final_span must be positive")
+    after = edges[edges >= start]
+    final_edges = after[after >= after[-1] - final_span]
+    if after.size < 2 * periods + 2 or final_edges.size < periods + 2:
+        raise TableError("edges: too few after the step for a settled final frequency")
+    final = (final_edges.size - 1) / (final_edges[-1] - final_edges[0])
+
+    frequency = periods / (after[periods:] - after[:-periods])
+    middle = (after[periods:] + after[:-periods]) / 2
+    outside = np.flatnonzero(np.abs(frequency / final - 1) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if middle[last] >= final_edges[0]:
+        raise TableError("edges: the frequency has not settled before the final span")
+    return middle[last + 1] - start if last + 1 < middle.size else middle[last] - start
+
+
+def start_time(time, current, ready, tolerance=0.01, final_span=None):
+    """Time from ready until the current stays within tolerance of its final value.
+
+    The final value is the mean over final_span at the end of the run (the last tenth by
+    default). A run that ends before the current settles, or whose final current is not
+    positive, raises.
+    """
+    time = _times(time, "time", 3)
+    try:
+        current = np.asarray(current, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError("current: not a numeric series") from None
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise TableError("current: must be finite and match the time points")
+    span = (time[-1] - time[0]) / 10 if final_span is None else final_span
+    if not span > 0 or not tolerance > 0:
+        raise TableError("tolerance and final_span must be positive")
+    tail = time >= time[-1] - span
+    final = np.mean(current[tail])
+    if final <= 0:
+        raise TableError(f"current: final value {final} is not positive (reference off?)")
+
+    outside = np.flatnonzero(np.abs(current / final - 1) > tolerance)
+    if outside.size == 0:
+        return max(time[0] - ready, 0.0)
+    last = outside[-1]
+    if last + 1 >= time.size or time[last + 1] >= time[-1] - span:
+        raise TableError("current: not settled before the end of the run")
+    return max(time[last + 1] - ready, 0.0)

@@ -1,0 +1,361 @@
+import importlib.util
+import struct
+
+import numpy as np
+import pytest
+
+from model import characterise, phase, rawfile
+
+ROOT = characterise.spice.ROOT
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+# transfers
+
+@pytest.mark.parametrize("beta, expected", [(0.25, 4.6e6), (0.3, 5.7e6), (0.4, 8.3e6), (0.45, 9.8e6)])
+def test_tracking_bandwidth_matches_the_plan(beta, expected):
+    assert phase.tracking_bandwidth(beta) == pytest.approx(expected, abs=0.06e6)
+
+
+def test_bandwidth_is_where_the_reference_transfer_is_half_power():
+    for beta in (0.2, 0.37, 0.6):
+        corner = phase.tracking_bandwidth(beta)
+        assert abs(phase.reference_transfer(corner, beta)) ** 2 == pytest.approx(0.5, rel=1e-9)
+
+
+def test_transfers_pass_and_stop_at_low_frequency():
+    assert abs(phase.reference_transfer(1.0, 0.3)) == pytest.approx(1, abs=1e-6)
+    assert abs(phase.ring_transfer(1.0, 0.3)) < 1e-6
+    assert abs(phase.ring_transfer(50e6, 0.3)) == pytest.approx(2 * 0.7 / 1.7)
+
+
+def test_a_strong_injection_never_falls_three_db():
+    assert phase.tracking_bandwidth(0.9) == phase.F_REF / 2
+
+
+@pytest.mark.parametrize("beta", [0, 1, -0.1, float("nan")])
+def test_strength_outside_zero_to_one_fails(beta):
+    with pytest.raises(phase.ModelError):
+        phase.tracking_bandwidth(beta)
+
+
+# jitter from spectra
+
+def test_integrated_jitter_of_a_flat_spectrum():
+    f = np.geomspace(1e3, 1e9, 61)
+    level = 1e-30
+    expected = np.sqrt(level * (40e6 - 10e3))
+    assert phase.integrated_jitter(f, np.full(f.size, level)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_integrated_jitter_of_a_falling_spectrum():
+    f = np.geomspace(1e3, 1e9, 61)
+    psd = 1e-18 / f**2
+    expected = np.sqrt(1e-18 * (1 / 10e3 - 1 / 40e6))
+    assert phase.integrated_jitter(f, psd) == pytest.approx(expected, rel=1e-3)
+
+
+def test_period_jitter_of_white_frequency_noise():
+    white = 4e-16
+    period = 1e-9
+    assert phase.period_jitter(white, period) == pytest.approx(np.sqrt(white * period), rel=1e-12)
+    f = np.geomspace(1, 1e13, 4000)
+    spectral = phase.period_jitter(0.0, period, f, phase.white_timing_psd(f, white), f_low=1)
+    assert spectral == pytest.approx(np.sqrt(white * period), rel=0.02)
+
+
+def test_phase_noise_of_a_known_timing_spectrum():
+    # 1 ps rms of timing in 1 Hz at 1 GHz is (2 pi 1e-3)^2 / 2 rad^2/Hz
+    assert phase.phase_noise_dbc(1e-24, 1e9) == pytest.approx(10 * np.log10((2 * np.pi * 1e-3) ** 2 / 2))
+
+
+@pytest.mark.parametrize("psd", [[1.0, float("nan"), 1.0], [1.0, -1.0, 1.0], [1.0, 1.0], "garbled"])
+def test_garbled_spectra_fail(psd):
+    with pytest.raises(phase.ModelError):
+        phase.integrated_jitter([1e3, 1e6, 1e9], psd)
+
+
+def test_band_outside_the_grid_fails():
+    with pytest.raises(phase.ModelError):
+        phase.integrated_jitter([1e5, 1e6, 1e9], [1.0, 1.0, 1.0])
+
+
+# ring noise from the ISF
+
+def test_constant_isf_and_white_current_give_half_h_squared_s():
+    f = np.geomspace(1e3, 1e9, 25)
+    h = np.full(8, 5e3)
+    spectrum = np.full((8, f.size), 2e-24)
+    white, excess, _ = phase.ring_timing_psd(f, {"ph0": h}, {"m1": {"ph0": spectrum}}, 100e6)
+    assert white == pytest.approx(0.5 * 5e3**2 * 2e-24)
+    assert np.all(excess == 0)
+
+
+def test_flicker_of_one_device_adds_coherently_over_nodes():
+    f = np.geomspace(1e3, 1e9, 25)
+    floor = 1e-24
+    spectrum = floor + 1e-18 / f
+    grid = np.tile(spectrum, (4, 1))
+    isf = {"ph0": np.full(4, 2e3), "ph1": np.full(4, 1e3)}
+    _, excess, _ = phase.ring_timing_psd(f, isf, {"bias": {"ph0": grid, "ph1": grid}}, 100e6)
+    below = f < 100e6
+    expected = (3e3) ** 2 * (1e-18 / f[below] - 1e-18 / 100e6) / (2 * np.pi * f[below]) ** 2
+    assert excess[below] == pytest.approx(expected, rel=1e-6)
+
+
+def test_opposite_signs_of_isf_cancel_one_device_flicker():
+    f = np.geomspace(1e3, 1e9, 25)
+    grid = np.tile(1e-18 / f, (2, 1))
+    _, excess, _ = phase.ring_timing_psd(f, {"ph0": np.array([1e3, -1e3])}, {"m": {"ph0": grid}}, 100e6)
+    assert np.all(excess == 0)
+
+
+def test_a_source_on_a_node_without_isf_fails():
+    f = np.geomspace(1e3, 1e9, 25)
+    with pytest.raises(phase.ModelError):
+        phase.ring_timing_psd(f, {"ph0": np.ones(4)}, {"m": {"ph9": np.ones((4, 25))}}, 100e6)
+
+
+def test_bias_noise_through_the_gain():
+    f = np.array([1e5, 1e6, 1e7])
+    psd = phase.bias_timing_psd(f, np.full(3, 1e-16), 5e9, 1e9)
+    assert psd == pytest.approx(25 * 1e-16 / (2 * np.pi * f) ** 2)
+
+
+def test_edge_jitter_of_white_input_noise():
+    f = np.geomspace(1e3, 1e10, 29)
+    psd, rms = phase.edge_jitter_psd(f, np.full(f.size, 25e-18), slope=12e9, bandwidth=5e9, f_white=1e9)
+    assert rms == pytest.approx(np.sqrt(25e-18 * 5e9) / 12e9)
+    assert psd[f < 50e6] == pytest.approx(rms**2 / 50e6)
+    assert np.all(psd[f > 50e6] == 0)
+
+
+# impulse sensitivity from kicks
+
+def ring_waveforms(delays_at, period=1e-9, cycles=12, points=6000):
+    """Three triangle-free ring nodes as clean sawtooth crossings, delayed by delays_at(t)."""
+    time = np.linspace(0, cycles * period, points * cycles)
+    nodes = {}
+    for j in range(3):
+        shifted = time - delays_at(time) - j * period / 3
+        nodes[f"v(ph{j})"] = 0.6 + 0.5 * np.sin(2 * np.pi * shifted / period)
+    return {"time": time, **nodes}
+
+
+def test_kick_shifts_recover_known_steps_and_their_sign():
+    period = 1e-9
+    kicks = period * (np.arange(2, 9) + 0.3)
+    steps = np.array([3e-12, -2e-12, 5e-12, 0.0, -4e-12, 1e-12, 2e-12])
+
+    def delay(t):
+        return sum(step * (t > kick + 0.25 * period) for kick, step in zip(kicks, steps))
+
+    free = ring_waveforms(lambda t: 0 * t)
+    kicked = ring_waveforms(delay)
+    shifts, built = characterise.kick_shifts(free, kicked, kicks, period, 0.6, ["v(ph0)", "v(ph1)", "v(ph2)"])
+    assert shifts == pytest.approx(steps, abs=0.05e-12)
+    assert built[1] == pytest.approx(steps[0], abs=0.05e-12)
+
+
+def test_cycle_phase_within_the_ring_cycle():
+    rises = np.array([0.0, 1.0, 2.1, 3.1])
+    assert characterise.cycle_phase(rises, np.array([0.25, 1.55, 3.0])) == pytest.approx([0.25, 0.5, 0.9])
+    with pytest.raises(characterise.spice.SimulationError):
+        characterise.cycle_phase(rises, np.array([3.5]))
+
+
+# injection map
+
+def synthetic_map(beta=0.3, hold=40e-12, stable=150e-12, span=500e-12):
+    offset = stable + np.concatenate([np.linspace(-span, span, 21), np.linspace(-40e-12, 40e-12, 5)])
+    offset = np.unique(offset)
+    shift = np.clip(-beta * (offset - stable), -hold, hold)
+    return offset, shift
+
+
+def test_map_parameters_of_a_clipped_line():
+    offset, shift = synthetic_map()
+    parameters = phase.map_parameters(offset, shift)
+    assert parameters["beta"] == pytest.approx(0.3, rel=1e-9)
+    assert parameters["stable_s"] == pytest.approx(150e-12, abs=1e-15)
+    assert parameters["hold_s"] == pytest.approx(40e-12)
+    assert parameters["falling_crossings"] == 1
+
+
+def test_hold_is_the_weaker_side_in_both_orders():
+    offset, shift = synthetic_map()
+    weak_retard = np.where(shift > 0, np.minimum(shift, 25e-12), shift)
+    weak_advance = np.where(shift < 0, np.maximum(shift, -25e-12), shift)
+    for weaker in (weak_retard, weak_advance):
+        assert phase.map_parameters(offset, weaker)["hold_s"] == pytest.approx(25e-12)
+    assert phase.map_parameters(offset, weak_retard)["advance_max_s"] == pytest.approx(40e-12)
+
+
+def test_map_without_a_stable_point_fails():
+    offset, shift = synthetic_map()
+    with pytest.raises(phase.ModelError):
+        phase.map_parameters(offset, np.abs(shift) + 1e-12)
+
+
+def test_settled_phase_cancels_the_drift():
+    offset, shift = synthetic_map()
+    phase_map = phase.PhaseMap(offset, shift)
+    settled = phase_map.settled(9e-12)
+    assert phase_map(settled) == pytest.approx(-9e-12, abs=1e-15)
+    assert settled == pytest.approx(150e-12 + 30e-12, abs=1e-14)
+    with pytest.raises(phase.ModelError):
+        phase_map.settled(60e-12)
+
+
+def test_hit_window_around_the_stable_point():
+    offset = np.array([-200, -100, -20, 10, 80, 200]) * 1e-12
+    assert phase.hit_window(offset, [0, 1, 1, 1, 1, 0], 0.0) == pytest.approx((100e-12, 80e-12))
+    assert phase.hit_window(offset, [1, 1, 1, 0, 1, 1], 0.0) is None
+    assert phase.hit_window(offset, [1, 1, 0, 1, 1, 1], 0.0) is None
+
+
+def test_phase_step_decays_by_one_minus_beta_a_cycle():
+    offset, shift = synthetic_map(stable=0.0)
+    before, _ = phase.trajectory(phase.PhaseMap(offset, shift), 0.0, np.zeros(8), [0, 50e-12, 0, 0, 0, 0, 0, 0])
+    assert before[1:] == pytest.approx(-50e-12 * 0.7 ** np.arange(7), abs=1e-16)
+
+
+# agreement
+
+def test_agreement_of_identical_trajectories_is_zero():
+    trajectory = -50e-12 * 0.7 ** np.arange(12)
+    assert phase.agreement_error(trajectory, trajectory, 50e-12) == 0
+
+
+def test_agreement_of_a_trajectory_scaled_by_one_and_a_half_is_fifty_percent():
+    trajectory = -50e-12 * 0.7 ** np.arange(12)
+    assert phase.agreement_error(1.5 * trajectory, trajectory, 50e-12) == pytest.approx(50)
+    assert phase.agreement_error(trajectory, 1.5 * trajectory, 50e-12) == pytest.approx(50)
+    assert phase.agreement_error(1.5 * trajectory, trajectory, -50e-12) == pytest.approx(50)
+
+
+@pytest.mark.parametrize("model, measured, step", [
+    ([1.0, 2.0], [1.0], 1.0), ([1.0, float("nan")], [1.0, 2.0], 1.0), ([1.0], [1.0], 0.0), (["x"], [1.0], 1.0)])
+def test_agreement_of_bad_trajectories_fails(model, measured, step):
+    with pytest.raises(phase.ModelError):
+        phase.agreement_error(model, measured, step)
+
+
+def test_read_cycles_of_edges_made_by_the_model_give_the_model_back():
+    offset, shift = synthetic_map(stable=300e-12)
+    phase_map = phase.PhaseMap(offset, shift)
+    n = bench.N
+    drift = 6e-12
+    start = phase_map.settled(drift)
+    steps = 50e-12 * (np.arange(10) == 3)
+    drifts = [np.full(n, drift / n) for _ in range(10)]
+    predicted = bench.model_cycles(phase_map, start, drifts, steps)
+
+    references = 2e-9 + bench.T_REF * np.arange(10) + np.cumsum(steps)
+    edges = []
+    before = start
+    for k, t_ref in enumerate(references):
+        before -= steps[k]
+        after = before + phase_map(before)
+        edges += [t_ref + after + i * (bench.T_REF / n + drift / n) for i in range(n)]
+        before = after + drift
+    edges = np.array(edges + [references[-1] + bench.T_REF + before])
+    measured = bench.read_cycles(edges, references, chain=start)
+    assert measured == pytest.approx(predicted, abs=1e-15)
+    assert phase.agreement_error(predicted, measured, 50e-12) == pytest.approx(0, abs=1e-6)
+
+
+def test_word_codes_step_through_bit_one():
+    for fine in range(3, 125):
+        start, moved = bench.word_codes(fine)
+        assert moved == start + 2 and not (start >> 1) & 1 and abs(start - (fine - 1)) <= 1
+
+
+# band table and gains
+
+def test_band_fit_is_exact_for_a_cubic():
+    codes = np.array([0, 8, 16, 24, 31])
+    cubic = lambda k: 0.7e9 + 3e7 * k - 4e5 * k**2 + 3e3 * k**3  # noqa: E731
+    fitted, residual = phase.fit_bands(codes, cubic(codes))
+    assert fitted == pytest.approx(cubic(np.arange(32)), rel=1e-9)
+    assert residual < 1e-12
+
+
+def test_band_fit_of_a_falling_table_fails():
+    with pytest.raises(phase.ModelError):
+        phase.fit_bands([0, 8, 16, 24, 31], [1.5e9, 1.2e9, 1.0e9, 0.9e9, 0.7e9])
+
+
+def test_frequency_gain_of_a_parabola():
+    voltages = np.array([0.40, 0.45, 0.50, 0.55, 0.60])
+    frequencies = 2e10 * voltages**2
+    assert phase.frequency_gain(voltages, frequencies, 0.48) == pytest.approx(4e10 * 0.48)
+    with pytest.raises(phase.ModelError):
+        phase.frequency_gain(voltages, frequencies, 0.7)
+
+
+def test_operating_codes_pick_the_band_nearest_its_middle():
+    low = np.array([0.90, 0.96, 1.02]) * 1e9
+    high = low * 1.09
+    assert phase.operating_codes(low, high, 1.0e9) == (1, int(round(127 * 0.04 / (0.96 * 0.09))))
+    with pytest.raises(phase.ModelError):
+        phase.operating_codes(low, high, 2e9)
+
+
+# files
+
+def write_raw(path, names, rows, points=None, cut=0):
+    header = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(rows)}",
+              "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    blob = ("\n".join(header) + "\nBinary:\n").encode()
+    blob += b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
+    path.write_bytes(blob[: len(blob) - cut] if cut else blob)
+
+
+def test_raw_file_round_trip(tmp_path):
+    path = tmp_path / "good.raw"
+    write_raw(path, ["frequency", "onoise_spectrum"], [[1e3, 2.0], [1e4, 3.0]])
+    title, data = rawfile.read(path)
+    assert title == "test"
+    assert data["frequency"] == pytest.approx([1e3, 1e4])
+    assert data["onoise_spectrum"] == pytest.approx([2.0, 3.0])
+
+
+@pytest.mark.parametrize("case", ["missing", "cut", "count", "ascii"])
+def test_bad_raw_files_fail(tmp_path, case):
+    path = tmp_path / "bad.raw"
+    if case == "cut":
+        write_raw(path, ["frequency", "onoise_spectrum"], [[1e3, 2.0], [1e4, 3.0]], cut=5)
+    elif case == "count":
+        write_raw(path, ["frequency", "onoise_spectrum"], [[1e3, 2.0], [1e4, 3.0]], points=3)
+    elif case == "ascii":
+        path.write_text("Title: test\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tf\tf\nValues:\n0 1\n")
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(path)
+
+
+def test_device_totals_keep_each_device_once():
+    data = {"frequency": np.ones(2), "onoise_spectrum": np.ones(2),
+            "onoise_n.x1.m1.nsg13_lv_nmos": np.full(2, 3.0),
+            "onoise_n.x1.m1.nsg13_lv_nmos_flicker": np.full(2, 2.0),
+            "onoise_n.x1.m1.nsg13_lv_nmos_idid": np.full(2, 1.0),
+            "onoise_n.x1.r1.nr1": np.full(2, 4.0), "onoise_n.x1.r1.nr1_thermal": np.full(2, 4.0)}
+    totals = characterise.device_totals(data)
+    assert sorted(totals) == ["n.x1.m1.nsg13_lv_nmos", "n.x1.r1.nr1"]
+    with pytest.raises(characterise.spice.SimulationError):
+        characterise.device_totals({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def test_read_cycles_of_a_cut_run_fail():
+    edges = 1e-9 * np.arange(1, 15)
+    with pytest.raises(characterise.measure.MeasurementError):
+        bench.read_cycles(edges, np.array([0.0, 1e-8]), chain=1e-9)
+
+
+def test_no_word_step_beyond_the_fine_range():
+    with pytest.raises(phase.ModelError):
+        bench.word_codes(128)

@@ -1,0 +1,183 @@
+import numpy as np
+import pytest
+
+from model import tuning
+from model.tuning import TableError
+
+CODES = 32
+F0 = 0.6e9
+STEP = 30e6
+NS = 1e-9
+
+
+def linear_table(codes=CODES, f0=F0, step=STEP):
+    return {code: f0 + step * code for code in range(codes)}
+
+
+def test_linear_table_has_zero_dnl():
+    f = tuning.code_table(linear_table(), CODES)
+    assert f.size == CODES
+    assert tuning.mean_step(f) == pytest.approx(STEP, rel=1e-12)
+    assert np.allclose(tuning.dnl(f), 0, atol=1e-12)
+
+
+def test_one_double_step():
+    # codes 0..31 with step 10 except 15 -> 16, which is 20: end to end 320 over 31 steps
+    table = {code: 1000.0 + 10 * code + (10 if code > 15 else 0) for code in range(CODES)}
+    result = tuning.dnl(tuning.code_table(table, CODES))
+    mean = 320 / 31
+    assert result.size == CODES - 1
+    assert result[15] == pytest.approx(20 / mean - 1, abs=1e-12)
+    assert result[15] == pytest.approx(0.9375, abs=1e-12)
+    assert np.allclose(np.delete(result, 15), 10 / mean - 1, atol=1e-12)
+    assert max(result) == result[15]
+    assert min(result) == pytest.approx(-0.03125, abs=1e-12)
+    assert np.sum(result) == pytest.approx(0, abs=1e-12)
+
+
+def test_wide_and_narrow_steps_in_both_orders():
+    steps = np.full(CODES - 1, 10.0)
+    steps[3], steps[20] = 16.0, 4.0
+    for first, second in ((3, 20), (20, 3)):
+        swapped = steps.copy()
+        swapped[first], swapped[second] = steps[3], steps[20]
+        f = 500.0 + np.concatenate([[0.0], np.cumsum(swapped)])
+        result = tuning.dnl(f)
+        assert np.argmax(result) == first
+        assert np.argmin(result) == second
+        assert max(result) == pytest.approx(0.6, abs=1e-12)
+        assert min(result) == pytest.approx(-0.6, abs=1e-12)
+
+
+def test_raised_code_flat_step_and_falling_step():
+    raised = F0 + STEP * np.arange(CODES, dtype=float)
+    raised[10] += STEP
+    result = tuning.dnl(raised)
+    assert result[9] == pytest.approx(1, abs=1e-12)
+    assert result[10] == pytest.approx(-1, abs=1e-12)
+    falling = F0 + STEP * np.arange(CODES, dtype=float)
+    falling[5] = falling[4] - STEP / 2
+    assert tuning.dnl(falling)[4] == pytest.approx(-1.5, abs=1e-12)
+
+
+def test_reversed_code_order_fails():
+    f = tuning.code_table(linear_table(), CODES)
+    with pytest.raises(TableError, match="reversed"):
+        tuning.dnl(f[::-1])
+    with pytest.raises(TableError):
+        tuning.mean_step(np.full(CODES, F0))
+
+
+def test_missing_or_garbled_table_fails():
+    table = linear_table()
+    del table[17]
+    with pytest.raises(TableError, match="missing codes \\[17\\]"):
+        tuning.code_table(table, CODES)
+    with pytest.raises(TableError, match="unexpected codes \\[32\\]"):
+        tuning.code_table(linear_table(CODES + 1), CODES)
+    with pytest.raises(TableError):
+        tuning.code_table(linear_table() | {"5": F0}, CODES)
+    with pytest.raises(TableError):
+        tuning.code_table(linear_table() | {5: "fast"}, CODES)
+    with pytest.raises(TableError):
+        tuning.code_table(linear_table() | {5: float("nan")}, CODES)
+    with pytest.raises(TableError):
+        tuning.code_table(linear_table() | {5: -1.0}, CODES)
+    with pytest.raises(TableError):
+        tuning.code_table(list(linear_table().values()), CODES)
+    with pytest.raises(TableError):
+        tuning.code_table({}, CODES)
+    with pytest.raises(TableError):
+        tuning.dnl([F0])
+    with pytest.raises(TableError):
+        tuning.dnl([[F0, F0 + STEP], [F0, F0 + STEP]])
+
+
+def test_band_overlaps():
+    bottom = np.array([1.00, 1.05, 1.12])
+    top = np.array([1.10, 1.16, 1.22])
+    overlaps = tuning.band_overlaps(bottom, top)
+    assert overlaps == pytest.approx([0.5, 0.4 / 1.1], abs=1e-12)
+    assert tuning.band_overlaps([1.0, 1.1, 1.2], [1.1, 1.2, 1.3]) == pytest.approx([0, 0], abs=1e-12)
+    gap = tuning.band_overlaps([1.0, 1.2], [1.1, 1.3])
+    assert gap[0] == pytest.approx(-1, abs=1e-12)
+    with pytest.raises(TableError):
+        tuning.band_overlaps(top, bottom)
+    with pytest.raises(TableError):
+        tuning.band_overlaps(bottom, top[:2])
+
+
+def test_relative_steps():
+    steps = tuning.relative_steps([1.0, 1.001, 1.003])
+    assert steps == pytest.approx([0.001, 0.002 / 1.001], rel=1e-9)
+    assert np.argmax(tuning.relative_steps([1.0, 1.002, 1.003])) == 0
+    assert np.argmax(tuning.relative_steps([1.0, 1.001, 1.003])) == 1
+
+
+def test_frequency_between():
+    edges = 0.3e-9 + np.arange(40) / 1.25e9
+    assert tuning.frequency_between(edges, 5e-9, 20e-9) == pytest.approx(1.25e9, rel=1e-12)
+    assert tuning.frequency_between(edges, 5.1e-9, 5.5e-9) == pytest.approx(1.25e9, rel=1e-12)
+    half = np.concatenate([np.arange(10) * 1e-9, 9e-9 + np.arange(1, 11) * 0.5e-9])
+    assert tuning.frequency_between(half, 0, 9e-9) == pytest.approx(1e9, rel=1e-12)
+    assert tuning.frequency_between(half, 9e-9, 14e-9) == pytest.approx(2e9, rel=1e-12)
+    assert tuning.frequency_between(half, 4e-9, 14e-9) == pytest.approx(1.5e9, rel=1e-12)
+    with pytest.raises(TableError, match="span"):
+        tuning.frequency_between(edges, 5e-9, 40e-9)
+    with pytest.raises(TableError, match="span"):
+        tuning.frequency_between(edges, 0.1e-9, 5e-9)
+    with pytest.raises(TableError):
+        tuning.frequency_between(edges, 9e-9, 5e-9)
+    with pytest.raises(TableError):
+        tuning.frequency_between(edges[::-1], 5e-9, 9e-9)
+
+
+def ring_edges(f_start, f_final, tau, t_step=20 * NS, stop=200 * NS):
+    """Edges of a ring whose frequency moves exponentially from f_start to f_final after t_step."""
+    time = np.arange(0, stop, 1e-12)
+    frequency = np.where(time < t_step, f_start,
+                         f_final + (f_start - f_final) * np.exp(-(time - t_step) / tau))
+    phase = np.cumsum(frequency) * 1e-12
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def test_settle_time_of_an_exponential():
+    tau = 10 * NS
+    edges = ring_edges(1.0e9, 1.05e9, tau)
+    expected = tau * np.log(0.05 / 1.05 / 5e-4)
+    result = tuning.settle_time(edges, 20 * NS, 5e-4, periods=4, final_span=40 * NS)
+    assert result == pytest.approx(expected, abs=3 * NS)
+    slower = tuning.settle_time(ring_edges(1.0e9, 1.05e9, 2 * tau), 20 * NS, 5e-4, final_span=40 * NS)
+    assert slower == pytest.approx(2 * expected, abs=4 * NS)
+    down = tuning.settle_time(ring_edges(1.05e9, 1.0e9, tau), 20 * NS, 5e-4, final_span=40 * NS)
+    assert down == pytest.approx(tau * np.log(0.05 / 5e-4), abs=3 * NS)
+
+
+def test_settle_time_fails_when_never_settled():
+    with pytest.raises(TableError, match="not settled"):
+        tuning.settle_time(ring_edges(1.0e9, 1.05e9, 60 * NS), 20 * NS, 5e-4, final_span=40 * NS)
+    with pytest.raises(TableError):
+        tuning.settle_time(ring_edges(1.0e9, 1.05e9, 10 * NS)[:5], 20 * NS, 5e-4)
+    with pytest.raises(TableError):
+        tuning.settle_time(ring_edges(1.0e9, 1.05e9, 10 * NS)[::-1], 20 * NS, 5e-4)
+
+
+def test_start_time():
+    time = np.linspace(0, 2e-6, 2001)
+    ready = 0.1e-6
+    current = np.where(time < 0.4e-6, 0.0, 20e-6 * (1 - np.exp(-(time - 0.4e-6) / 50e-9)))
+    expected = 0.4e-6 + 50e-9 * np.log(100) - ready
+    assert tuning.start_time(time, current, ready, 0.01) == pytest.approx(expected, abs=2e-9)
+    late = np.where(time < 0.9e-6, 0.0, 20e-6 * (1 - np.exp(-(time - 0.9e-6) / 50e-9)))
+    assert tuning.start_time(time, late, ready, 0.01) == pytest.approx(expected + 0.5e-6, abs=2e-9)
+
+
+def test_start_time_fails_when_the_reference_stays_off():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(TableError, match="not positive"):
+        tuning.start_time(time, np.zeros_like(time), 0.0)
+    ramp = 20e-6 * time / time[-1]
+    with pytest.raises(TableError, match="not settled"):
+        tuning.start_time(time, ramp, 0.0)
+    with pytest.raises(TableError):
+        tuning.start_time(time, ramp[:-1], 0.0)
