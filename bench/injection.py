@@ -21,6 +21,7 @@ LOCK_FIT = 60e-12
 MAP_STEPS = 50
 OFFSET_STEPS = 100
 BRACKET = 40e-12
+WIDENINGS = 3
 BISECTIONS = 5
 CHECK_CODES = (10, 117)
 
@@ -111,15 +112,20 @@ def sense_offset(injection, lock):
 
     The flop reads 1 (ring fast) when injection retarded the fall, so its reading flips
     at the stable point when the sense chain has no offset. A bisection on the reference
-    time finds the flip, and the correction there is what the tracker would leave.
+    time finds the flip, and the correction there is what the tracker would leave. The
+    stable point moves with the fine code, so the bracket around the map's widens until
+    both ends hit and read differently.
     """
-    low_ref = injection.ref_for(lock - BRACKET, MAP_START)
-    high_ref = injection.ref_for(lock + BRACKET, MAP_START)
-    low = injection.inject(low_ref)
-    high = injection.inject(high_ref)
-    if low[2] == high[2] or not (low[3] and high[3]):
-        raise spice.SimulationError(f"{injection.tag}: no flip of the sense flop within {BRACKET * 1e12:.0f} ps "
-                                    f"of the stable point: {low} {high}")
+    for widening in range(1, WIDENINGS + 1):
+        low_ref = injection.ref_for(lock - widening * BRACKET, MAP_START)
+        high_ref = injection.ref_for(lock + widening * BRACKET, MAP_START)
+        low = injection.inject(low_ref)
+        high = injection.inject(high_ref)
+        if low[2] != high[2] and low[3] and high[3]:
+            break
+    else:
+        raise spice.SimulationError(f"{injection.tag}: no flip of the sense flop within "
+                                    f"{WIDENINGS * BRACKET * 1e12:.0f} ps of the stable point: {low} {high}")
     for _ in range(BISECTIONS):
         middle_ref = (low_ref + high_ref) / 2
         middle = injection.inject(middle_ref)
