@@ -49,19 +49,20 @@ and *sim* is `signoff sim signoff/ascilo.toml BENCH --corner NAME` on the same d
 | Injection strength β, 1.0 GHz | 0.350 | | | 0.25 to 0.45 | schematic, injection, sim (2) |
 | Largest correction of one injection (ps) | 38.7 | | | at least 40 | schematic, injection, sim (2) |
 | Correction left at the trimmed decision (ps) | 2.4 | | | within ±1 | schematic, bisection at fine 80, sim (3) |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | | | 11.2 | at most 6 | model estimate, model, sim (4) |
-| Period jitter in fallback (ps rms) | | | 1.38 | at most 4 | model estimate, model, sim (4) |
-| Tracking bandwidth (MHz) | | | 8.4 | at most 10 | model, model, sim (4) |
-| Cold-start lock time (µs) | | | 8.97 | at most 20 | model with the RTL in Icarus, sim (4) |
-| Agreement, phase step and word step (%) | 191, 76 | | | at most 20 | model against schematic, agreement, scratch run (4) |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 10.3 | 11.3 | 11.2 | at most 6 | model estimate, model, sim (4) |
+| Period jitter in fallback (ps rms) | 1.18 | 0.91 | 1.38 | at most 4 | model estimate, model, sim (4) |
+| Tracking bandwidth (MHz) | 8.21 | 5.57 | 8.44 | at most 10 | model, model, sim (4) |
+| Cold-start lock time (µs) | 8.97 | 9.61 | 8.97 | at most 20 | model with the RTL in Icarus, sim (4) |
+| Agreement, reference phase step (%) | 3.6 | 13.4 | 8.5 | at most 20 | model against schematic, agreement, sim (4) |
+| Agreement, control-word step (%) | 6.5 | 12.0 | 7.1 | at most 20 | model against schematic, agreement, sim (4) |
 
 (1) Loop bench with `signoff sim` on the design of commit 33f4333 except the DAC's units, which
 then opened their drains instead of steering to a dump; 65 reference cycles at 100 steps a ring
 cycle. At tt the run took 1936 s on one core under load (94148 time steps, 1690 s and 82964
 steps in the closed loop); at ss 1751 s (85744 steps). (2) Injection bench at tt, N = 10, on the
 design before the fine bank moved to ph2. (3) Scratch run of the injection bench's bisection on
-the final sense buffers, see `doc/notes/sense_offset_slope.md`. (4) The model helper's runs of
-`bench/model.py` on the same design. Random jitter is an estimate from device noise and simulated
+the final sense buffers, see `doc/notes/sense_offset_slope.md`. (4) `bench/model.py` with `signoff sim` on the circuits of
+commit 33f4333 (the ff agreement run on a later edit of the fine bank). Random jitter is an estimate from device noise and simulated
 sensitivities, never the jitter of a noiseless run. The comparison of deterministic jitter and
 spur at 100 and 200 steps a ring cycle was started and not finished, so the 100-step figures
 are not yet confirmed against it.
