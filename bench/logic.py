@@ -1,4 +1,5 @@
 import copy
+import math
 import os
 import re
 import sys
@@ -17,6 +18,9 @@ RING_OFFSET_HZ = 1e6
 
 # sense flop decision noise that makes the signs random outside the window's reach
 RANDOM_SIGN_PS = 4.0
+
+# count window of one coarse search step, reference cycles
+COARSE_WINDOW = 16
 
 
 def corner_plant(corner):
@@ -48,18 +52,32 @@ def wide_step(plant, target_hz):
     return out, k + 1
 
 
-def near_band_end(plant, target_hz):
-    """Every band scaled so that the searched band holds the target at fine 123.
+def near_band_end(plant):
+    """Every band scaled so that the searched band k holds the target at fine 123.
 
-    The fine search then ends within 8 codes of the top, and band k + 1 holds
-    the target nearer mid-scale.
+    The fine search then ends within 8 codes of the top and band k + 1 holds the
+    target nearer mid-scale. Of the targets at N = 10 and 8 and the bands that
+    allow this, the one that needs the least scaling is taken.
     """
     f = cycle.band_frequency
-    k = max(band for band in range(31) if f(plant, band, 64) <= target_hz)
-    out = scaled(plant, target_hz / f(plant, k, 123), f"target at fine 123 of band {k}")
-    if not f(out, k + 1, 64) > target_hz > f(out, k + 1, 8):
-        raise cycle.PlantError("band k + 1 does not hold the target away from its ends")
-    return out, k + 1
+    found = []
+    for ndiv in (10, 8):
+        target = ndiv * plant["f_ref_hz"]
+        for k in range(31):
+            factor = target / f(plant, k, 123)
+            out = scaled(plant, factor, f"target {target / 1e9:.1f} GHz at fine 123 of band {k}")
+
+            # the coarse search must read every band above k fast whatever the count's phase
+            margin = 1 + 1 / (COARSE_WINDOW * ndiv)
+            below = all(f(out, band, 64) <= target for band in range(k + 1))
+            above = all(f(out, band, 64) > target * margin for band in range(k + 1, 32))
+            if below and above and f(out, k + 1, 8) < target:
+                found.append((abs(math.log(factor)), ndiv, k, out))
+    if not found:
+        raise cycle.PlantError("no band k ends its fine search near the top with band k + 1 "
+                               "holding the target away from its ends")
+    _, ndiv, k, out = min(found, key=lambda row: row[:3])
+    return out, ndiv, k + 1
 
 
 def nearest_code(plant, target_hz):
@@ -90,9 +108,10 @@ def cases():
         listed.append((f"lock_{corner}_n8", plant, "lock_n8", []))
 
     plant, band = wide_step(typical, target)
-    listed.append(("wide_step", plant, "band", [f"+expect={band}"]))
-    plant, band = near_band_end(typical, target)
-    listed.append(("near_band_end", plant, "band", [f"+expect={band}"]))
+    listed.append(("wide_step", plant, "band", [f"+searched={band - 1}", f"+expect={band}"]))
+    plant, ndiv, band = near_band_end(typical)
+    listed.append(("near_band_end", plant, "band",
+                   [f"+searched={band - 1}", f"+expect={band}", f"+ndiv={ndiv}"]))
     top = typical["band_high_hz"][31]
     bottom = typical["band_low_hz"][0]
     listed.append(("target_above_bands", scaled(typical, 0.95 * target / top, "every band below"),

@@ -260,8 +260,8 @@ the same 700 cycles of codes, trims, injection, phase jumps and drift, with nois
 within 10\ :sup:`-6` ps.
 
 The corner plants in ``tests/cases/plant_*.json`` hold the band tables of the tuning bench at
-each corner, each naming its run, and ``bench/logic/plant_from_tuning.py`` writes them from a
-run's ``tuning.csv``. Their injection figures are design values (β = 0.3, hold
+each corner, each naming its run, and ``bench/logic/plant_from_tuning.py`` writes them from the
+band run in a run's ``tuning.csv``. Their injection figures are design values (β = 0.3, hold
 range 50 ps, reach 150 ps, trim step 0.75 ps, no offset or noise). Each case of the bench is
 self-checking. Throughout every case the bench also requires defined outputs, locked and
 injection only in the track state, the failed flag only in the failed state, and no lock while
@@ -278,10 +278,13 @@ any cycle of the lock window missed.
      - locked within 2000 cycles (20 µs) of reset, held 300 cycles, ring at N × f_ref
    * - ``wide_step``
      - typical, bands above the highest one below the target raised to a 5 % overlap
-     - locked in the neighbour band, the only one holding the target, away from its ends
+     - neighbour tried from the searched band after its fine search saturated, locked in the
+       neighbour band, the only one holding the target, away from its ends
    * - ``near_band_end``
-     - typical, scaled so that the searched band holds the target at fine 123
-     - locked in the band above, away from its ends
+     - typical, scaled so that the searched band holds the target at fine 123, at the N and
+       band that need the least scaling
+     - neighbour tried from the searched band after a fine result within 8 codes of its top,
+       locked in the band above away from its ends, ring at N × f_ref
    * - ``target_above_bands``, ``target_below_bands``
      - typical, scaled to 0.95 × target at the top or 1.05 × target at the bottom
      - failed within 3000 cycles, never locked, failure held
@@ -314,6 +317,13 @@ any cycle of the lock window missed.
      - phase set 20 ps past the reach at injection on; at least 10 misses with random or
        constant signs, then captured and locked within 600 cycles without a restart
 
+The ``near_band_end`` case needs a band whose fine search ends near its top while the coarse
+search still reads the next band fast. That holds only where the next band's mid-scale lies
+more than one count of the coarse window above the target (0.63 % at N = 10, 0.78 % at N = 8),
+whatever the count's phase. The bench tries both targets and every band, keeps those that meet
+this, and scales the plant for the one that needs the least. Near 1.0 GHz the typical bands
+overlap by more than half, so on the typical plant the case runs at 0.8 GHz.
+
 The ring noise is the budget's −95 dBc/Hz at 1 MHz read as a 1/f² spectrum, which gives
 (Δf / f\ :sub:`0`) √(L T\ :sub:`ref`) = 1.78 ps a reference cycle at 1.0 GHz.
 
@@ -327,9 +337,9 @@ the model bench's corners.
 Results
 -------
 
-``signoff sim signoff/ascilo.toml logic --corner tt_1v20_25c`` gave ``failures = 1`` and
-``reset_unknowns = 0`` in 16 s on one core. The corner plants hold the tuning bench's band
-tables from ``signoff sim`` at each corner on commit 0eed454.
+``signoff sim signoff/ascilo.toml logic --corner tt_1v20_25c`` gave ``failures = 0`` and
+``reset_unknowns = 0`` in 14 s on one core. The corner plants hold the band run of the tuning
+bench at each corner from ``signoff run`` on commit 33f4333.
 
 .. list-table::
    :header-rows: 1
@@ -339,48 +349,45 @@ tables from ``signoff sim`` at each corner on commit 0eed454.
      - Figure
    * - ``lock_tt_1v20_25c_n10``, ``lock_ss_1v14_125c_n10``, ``lock_ff_1v26_m40c_n10``
      - pass
-     - locked after 961 cycles (9.6 µs) at each corner
-   * - ``lock_tt_1v20_25c_n8``
+     - locked after 961 cycles (9.6 µs) at each corner, in bands 9, 10 and 7
+   * - ``lock_tt_1v20_25c_n8``, ``lock_ss_1v14_125c_n8``
      - pass
-     - 1433 cycles (14.3 µs), with the neighbour band tried
+     - 964 cycles (9.6 µs), band 3 at fine 115 and 93
    * - ``lock_ff_1v26_m40c_n8``
      - pass
-     - 964 cycles (9.6 µs)
-   * - ``lock_ss_1v14_125c_n8``
-     - fail
-     - the slow corner's lowest band is 0.834 GHz, so the target of 0.8 GHz lies outside every
-       band and the sequencer stops in the flagged failure at coarse 0, fine 0
+     - 1433 cycles (14.3 µs), with the neighbour band tried, band 3 at fine 47
    * - ``wide_step``
      - pass
-     - searched band 4 saturated at 127, locked in band 5 at fine 31
+     - searched band 8 saturated at 127, locked in band 9 at fine 22
    * - ``near_band_end``
      - pass
-     - searched band 5 ended at 125, locked in band 6 at fine 61
+     - 0.8 GHz, plant scaled by −0.5 %, searched band 3 ended at 124, locked in band 4 at
+       fine 46
    * - ``target_above_bands``, ``target_below_bands``
      - pass
      - failed after 665 cycles
    * - ``wrong_n``
      - pass
-     - injection held the ring at 0.8 GHz on 99 % of the cycles, never locked
+     - injection held the ring at 0.8 GHz on 97 % of the cycles, never locked
    * - ``write_n_while_locked``, ``write_mode_while_locked``, ``fallback_and_back``
      - pass
      -
    * - ``fallback_drift``
      - pass
-     - fine code followed the 0.4 % drift by 6 codes
+     - fine code followed the 0.4 % drift by 8 codes
    * - ``ring_noise``
      - pass
      - 1.78 ps a cycle, no unlocked cycle in 10,000
    * - ``swing_beta025``, ``swing_beta045``
      - pass
-     - 6.44 and 6.37 ps peak to peak
+     - 3.27 and 3.69 ps peak to peak
    * - ``sense_offset_8ps``
      - pass
-     - trim code 5, 0.25 ps left, mean correction −0.06 ps
+     - trim code 5, 0.25 ps left, mean correction 0.31 ps
    * - ``outside_random_signs``, ``outside_constant_sign``
      - pass
-     - 20 misses (55 % and 0 % early), locked 132 cycles after injection on
+     - 27 misses (48 % and 0 % early), locked 132 cycles after injection on
 
 The deliberate test bug ``tests/faults/lost_on_16_signs.patch`` ends a lock after 16 equal
-signs. Applied to a copy, it fails ``ring_noise`` (4049 of 10,000 cycles unlocked), so the
-bench reports ``failures = 2``.
+signs. Applied to a copy with ``patch -p1`` and run with ``python3 bench/logic.py``, it fails
+``ring_noise`` (3444 of 10,000 cycles unlocked), so the bench reports ``failures = 1``.

@@ -1,8 +1,10 @@
+import importlib.util
 import json
 import math
 import random
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,6 +14,11 @@ from model import cycle, rtl_lock
 ROOT = Path(__file__).resolve().parents[1]
 PLANT_TB = ROOT / "bench" / "logic" / "plant_tb.sv"
 PLANT_SV = ROOT / "bench" / "logic" / "plant.sv"
+FROM_TUNING = ROOT / "bench" / "logic" / "plant_from_tuning.py"
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "bench" / "logic.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
 
 
 def flat_plant(f_hz=1.0e9, **fields):
@@ -232,3 +239,91 @@ def test_lock_time_raises_when_no_band_holds_the_target(tmp_path):
 def test_lock_time_refuses_a_garbled_plant(tmp_path):
     with pytest.raises(cycle.PlantError):
         rtl_lock.lock_time_us(flat_plant(beta=2.0), 10, tmp_path)
+
+
+# plants from a tuning run
+
+def tuning_rows(low, high):
+    rows = ["run,coarse,fine,window_ns,f_ghz,power_mw"]
+    for k in range(32):
+        rows.append(f"bands,{k},0,3.000-6.000,{low[k] / 1e9:.6f},0.7")
+        rows.append(f"bands,{k},127,3.000-6.000,{high[k] / 1e9:.6f},0.7")
+    return rows
+
+
+def from_tuning(tmp_path, rows):
+    (tmp_path / "tuning.csv").write_text("\n".join(rows) + "\n")
+    return subprocess.run([sys.executable, str(FROM_TUNING), str(tmp_path / "tuning.csv"),
+                           "synthetic run", str(tmp_path / "plant.json")],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_plant_takes_the_band_run_only(tmp_path):
+    low = [0.6e9 * 1.05 ** k for k in range(32)]
+    high = [1.08 * f for f in low]
+    # the fine-step run repeats band 0 with other figures, which must not replace the band run
+    rows = tuning_rows(low, high) + ["fine_steps,0,0,40.000-44.000,0.590000,",
+                                     "fine_steps,0,127,201.333-205.333,0.700000,"]
+    done = from_tuning(tmp_path, rows)
+    assert done.returncode == 0, done.stderr
+    plant = cycle.load(tmp_path / "plant.json")
+    assert plant["run"] == "synthetic run"
+    assert plant["band_low_hz"][0] == 600e6 and plant["band_high_hz"][0] == 648e6
+    assert plant["band_low_hz"][31] == pytest.approx(low[31], abs=1e3)
+    assert plant["band_high_hz"][30] == pytest.approx(high[30], abs=1e3)
+
+
+def test_plant_from_a_short_or_garbled_run_fails(tmp_path):
+    low = [0.6e9 * 1.05 ** k for k in range(32)]
+    rows = tuning_rows(low, [1.08 * f for f in low])
+    assert from_tuning(tmp_path, rows[:-1]).returncode != 0
+    fields = rows[5].split(",")
+    garbled = rows[:5] + [",".join([*fields[:4], "0.6x", *fields[5:]])] + rows[6:]
+    assert from_tuning(tmp_path, garbled).returncode != 0
+    assert from_tuning(tmp_path, ["coarse,fine", "0,0"]).returncode != 0
+    assert not (tmp_path / "plant.json").exists()
+
+
+# near-band-end case of the logic bench
+
+def stepped_plant(base_hz, ratio=1.05, span=1.08):
+    low = [base_hz * ratio ** k for k in range(32)]
+    return flat_plant(band_low_hz=low, band_high_hz=[span * f for f in low])
+
+
+@pytest.mark.parametrize("base_hz, ndiv, band", [
+    (0.6e9, 10, 10),
+    (0.8e9 / (1.05 ** 4 * (1 + 0.08 * 123 / 127)), 8, 5),
+])
+def test_near_band_end_takes_the_least_scaling(base_hz, ndiv, band):
+    plant = stepped_plant(base_hz)
+    out, found_ndiv, found_band = logic_bench.near_band_end(plant)
+    assert (found_ndiv, found_band) == (ndiv, band)
+    target = ndiv * plant["f_ref_hz"]
+    f = cycle.band_frequency
+    assert f(out, band - 1, 123) == pytest.approx(target, rel=1e-12)
+    assert f(out, band, 64) > target * (1 + 1 / (16 * ndiv))
+    assert f(out, band, 8) < target < f(out, band, 64)
+    assert f(out, band, 0) / f(plant, band, 0) == pytest.approx(
+        f(out, band - 1, 127) / f(plant, band - 1, 127))
+
+
+def test_near_band_end_refuses_bands_that_overlap_past_mid_scale():
+    # each band's mid-scale lies below the last one's fine 123, so the search never ends near the top
+    with pytest.raises(cycle.PlantError):
+        logic_bench.near_band_end(stepped_plant(0.6e9, ratio=1.0322, span=1.094))
+    with pytest.raises(cycle.PlantError):
+        logic_bench.near_band_end(stepped_plant(0.6e9, ratio=1.05, span=1.12))
+
+
+def test_near_band_end_needs_one_count_of_the_coarse_window():
+    # the next band's mid-scale lies 0.7 % above fine 123, more than a count at N = 10
+    # (0.625 %) and less than one at N = 8 (0.78 %), so only N = 10 is taken
+    fine_123 = 1 + 0.08 * 123 / 127
+    ratio = 1.007 * fine_123 / (1 + 0.08 * 64 / 127)
+    out, ndiv, band = logic_bench.near_band_end(
+        stepped_plant(0.8e9 / (ratio ** 4 * fine_123), ratio=ratio))
+    assert ndiv == 10
+    ratio = 1.005 * fine_123 / (1 + 0.08 * 64 / 127)
+    with pytest.raises(cycle.PlantError):
+        logic_bench.near_band_end(stepped_plant(0.6e9, ratio=ratio))

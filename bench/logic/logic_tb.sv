@@ -69,6 +69,9 @@ module logic_tb;
     bit    was_locked = 1'b0;
     bit    was_lost = 1'b0;
     bit    was_track = 1'b0;
+    bit    was_neighbour = 1'b0;
+    int    first_band = -1;
+    int    first_fine = -1;
 
     initial begin
         real half_ns;
@@ -111,12 +114,17 @@ module logic_tb;
                 lost_events++;
             if (was_track && state != TRACK)
                 restarts++;
+            if (dut.sequencer.neighbour && !was_neighbour && first_band < 0) begin
+                first_band = dut.sequencer.best_coarse;
+                first_fine = dut.sequencer.best_fine;
+            end
         end
         if (inj_en && !plant.hit)
             last_miss = cycle;
         was_locked = locked;
         was_lost = lost;
         was_track = state == TRACK;
+        was_neighbour = dut.sequencer.neighbour;
         if (trace != 0)
             $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.3f %.3f %.6f",
                       cycle, state, coarse, fine, trim, inj_en, locked, lost, failed,
@@ -160,6 +168,8 @@ module logic_tb;
         @(negedge clk);
         rst_n = 1'b1;
         cycle = 0;
+        first_band = -1;
+        first_fine = -1;
         if (!ten || !injection)
             write_register(CONTROL, control_word(ten, injection, 1'b0));
     endtask
@@ -440,18 +450,27 @@ module logic_tb;
         expect_held(200, "after capture");
     endtask
 
-    // lock in the one band that holds the target well inside its fine range
-    task automatic case_band(input int expected);
+    // the searched band's fine search ends near an end, and the neighbour holds the target
+    task automatic case_band(input int searched, input int expected, input bit ten);
         int taken;
 
-        start(1'b1, 1'b1);
+        start(ten, 1'b1);
         expect_lock(LOCK_LIMIT, "cold start", taken);
+        $display("band_first = %0d %0d", first_band, first_fine);
         $display("band_codes = %0d %0d", coarse, fine);
+        if (first_band < 0)
+            fail("the neighbour band was never tried");
+        else if (first_band != searched)
+            fail($sformatf("neighbour tried from band %0d, not %0d", first_band, searched));
+        if (first_band >= 0 && first_fine > 8 && first_fine < 119)
+            fail($sformatf("first fine search ended at %0d, not within 8 codes of an end",
+                           first_fine));
         if (coarse != expected)
             fail($sformatf("ended in band %0d, not %0d", coarse, expected));
         if (fine <= 8 || fine >= 119)
             fail($sformatf("fine code %0d left within 8 codes of an end", fine));
         expect_held(200, "after lock");
+        expect_frequency((ten ? 10.0 : 8.0) * plant.f_ref_hz, "after lock");
     endtask
 
     initial begin
@@ -499,9 +518,19 @@ module logic_tb;
             void'($value$plusargs("beyond=%d", value));
             case_outside(value, $test$plusargs("random_signs"));
         end else if (name == "band") begin
+            int searched;
+            int ndiv;
+
             value = -1;
+            searched = -1;
+            ndiv = 10;
             void'($value$plusargs("expect=%d", value));
-            case_band(value);
+            void'($value$plusargs("searched=%d", searched));
+            void'($value$plusargs("ndiv=%d", ndiv));
+            if (ndiv != 8 && ndiv != 10)
+                fail($sformatf("N = %0d", ndiv));
+            else
+                case_band(searched, value, ndiv == 10);
         end else
             fail("unknown case");
 

@@ -2,7 +2,7 @@
 
 usage: python3 bench/logic/plant_from_tuning.py TUNING_CSV RUN_NAME OUT_JSON
 
-The band table is the tuning bench's tuning.csv (coarse, fine, f_ghz, power_mw).
+The band table is the band run of the tuning bench's tuning.csv (run, coarse, fine, f_ghz).
 Injection and sense figures are the architecture's design values, since the
 logic bench needs only the band shapes from the run.
 """
@@ -32,6 +32,9 @@ def bands(path):
     table = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
+            # the fine-step runs repeat some codes with longer windows, so only the band run is read
+            if row.get("run", "bands") != "bands":
+                continue
             table[int(row["coarse"]), int(row["fine"])] = float(row["f_ghz"]) * 1e9
     missing = [k for k in range(32) if (k, 0) not in table or (k, 127) not in table]
     if missing:
