@@ -122,6 +122,9 @@ def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
             "",
             ".control",
             "set num_threads=1",
+            # ngspice cuts trtol from 7 to 1 once a d_cosim device is present, which adds
+            # about a third more time points; the step limit bounds the error instead
+            "set xtrtol=7",
             "option method=trap",
             "set wr_singlescale",
             "set wr_vecnames",

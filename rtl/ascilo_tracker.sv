@@ -11,7 +11,9 @@ module ascilo_tracker #(
     // code after reset, mid-scale
     parameter int unsigned RESET_CODE = 64,
     // detune above the preset while the ring's fall lies outside the window's reach
-    parameter int unsigned MISS_DETUNE = 4
+    parameter int unsigned MISS_DETUNE = 4,
+    // hits that injection gets to pull the phase in before the settle gear starts
+    parameter int unsigned CAPTURE_CYCLES = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -37,6 +39,7 @@ module ascilo_tracker #(
     logic              tracking_on;
     logic [4:0]        run;
     logic [4:0]        run_next;
+    logic [3:0]        captured;
 
     logic              sign_changed;
     logic [2:0]        gear_next;
@@ -121,6 +124,7 @@ module ascilo_tracker #(
             last_sign   <= 1'b0;
             primed      <= 1'b0;
             tracking_on <= 1'b0;
+            captured    <= 4'd0;
         end else if (load) begin
             integrated  <= {preset, 8'd0};
             residue     <= 12'sd0;
@@ -129,6 +133,13 @@ module ascilo_tracker #(
             run         <= 5'd0;
             primed      <= 1'b0;
             tracking_on <= 1'b0;
+            captured    <= 4'd0;
+        end else if (enable && hit && captured < 4'(CAPTURE_CYCLES)) begin
+            // While injection pulls the phase in, its sign reads the pull and not the
+            // ring's frequency, and integrating it winds the code up by several LSB.
+            fine        <= integrated[14:8];
+            captured    <= captured + 4'd1;
+            tracking_on <= 1'b1;
         end else if (enable && hit) begin
             integrated  <= integrated_next[14:0];
             residue     <= 12'(residue_next);
@@ -146,6 +157,7 @@ module ascilo_tracker #(
             run         <= 5'd0;
             primed      <= 1'b0;
             tracking_on <= 1'b1;
+            captured    <= 4'd0;
         end else begin
             primed      <= 1'b0;
             tracking_on <= 1'b0;

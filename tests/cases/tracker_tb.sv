@@ -239,6 +239,7 @@ module tracker_tb;
         #1 if (fine !== 7'd127 || code !== 15'(125 << 8))
             fail($sformatf("miss at preset 125 held fine %0d code %0d", fine, code));
         hit = 1'b1;
+        repeat (8) @(posedge clk);
         for (int k = 0; k < 12; k++) begin
             @(posedge clk);
             #1 early = k[0];
