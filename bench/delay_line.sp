@@ -22,14 +22,17 @@ xb4 d4 c4 vdd vss sg13g2_buf_1
 
 xdelay in d0 d1 d2 d3 d4 out vdd vss delay_line
 
+* ring bias from the coarse dac at mid-scale
+xdac tie_lo tie_lo tie_lo tie_lo en nbias vdd vss coarse_dac
 xtie en vdd vss sg13g2_tiehi
-xpulse out en win edge vdd vss injection_pulse
+xtielo tie_lo vdd vss sg13g2_tielo
+xpulse out en nbias win edge arm reach vdd vss injection_pulse
 
-* ring reference branch (two gates) and sense flop clock on edge, ring window gate on win
+* reference branches of the ring and its replica on edge, window gates on win, sense flop on arm and reach
 xload1 load1 edge vdd vss sg13g2_inv_1
 xload2 load2 edge vdd vss sg13g2_inv_1
-xload3 load3 edge vdd vss sg13g2_inv_1
-xload4 load4 win edge vdd vss sg13g2_nand2_1
+xload3 load3 win edge vdd vss sg13g2_nand2_1
+xflop en en arm reach q hit vdd vss sense_flop
 
 .control
 set num_threads=1
