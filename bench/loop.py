@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -316,9 +317,13 @@ def reference_start(corner, folder, coarse, fine, trim, state, step, n):
 
 def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, stop, step):
     """The IP with the tracker in d_cosim; injection from the first reference edge."""
-    image = spice.ROOT / "build/logic/loop_logic.vvp"
-    if not image.is_file():
-        raise spice.SimulationError(f"{image} is missing; run make logic")
+    built = spice.ROOT / "build/logic/loop_logic.vvp"
+    if not built.is_file():
+        raise spice.SimulationError(f"{built} is missing; run make logic")
+
+    # ngspice lowers the case of a model's arguments, so the image is named from the run folder
+    image = "loop_logic.vvp"
+    shutil.copyfile(built, Path(folder) / image)
     vdd = corner["vdd"]
     code_bits = [f"c{bit}" for bit in reversed(range(5))] + [f"f{bit}" for bit in reversed(range(7))]
     held = dict(zip(TRIM_NETS, bits(trim, 5))) | dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
