@@ -1,0 +1,192 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import injection  # noqa: E402
+from injection import MapError  # noqa: E402
+
+PS = 1e-12
+
+
+def clipped_line(beta=0.3, stable=200 * PS, retard=40 * PS, advance=50 * PS, points=None):
+    offsets = stable + np.array(points if points is not None else
+                                [-450, -300, -150, -45, -15, 15, 45, 150, 300, 450]) * PS
+    shifts = np.clip(-beta * (offsets - stable), -advance, retard)
+    return offsets, shifts
+
+
+def test_line_gives_its_slope_stable_point_and_hold():
+    offsets, shifts = clipped_line()
+    result = injection.read_map(offsets, shifts, close=210 * PS)
+    assert result["beta"] == pytest.approx(0.3, rel=1e-9)
+    assert result["stable"] == pytest.approx(200 * PS, abs=1e-16)
+    assert result["retard"] == pytest.approx(40 * PS)
+    assert result["advance"] == pytest.approx(50 * PS)
+    assert result["hold"] == pytest.approx(40 * PS)
+    assert result["falling"] == 1
+
+
+def test_hold_is_the_weaker_side_in_both_orders():
+    for retard, advance in ((30 * PS, 45 * PS), (45 * PS, 30 * PS)):
+        offsets, shifts = clipped_line(retard=retard, advance=advance)
+        result = injection.read_map(offsets, shifts, close=200 * PS)
+        assert result["hold"] == pytest.approx(30 * PS)
+        assert result["retard"] == pytest.approx(retard)
+        assert result["advance"] == pytest.approx(advance)
+
+
+def test_double_slope_reads_double():
+    offsets, shifts = clipped_line(beta=0.6, retard=80 * PS, advance=80 * PS)
+    assert injection.read_map(offsets, shifts, close=200 * PS)["beta"] == pytest.approx(0.6, rel=1e-9)
+
+
+def two_crossings():
+    offsets = np.array([-500, -400, -300, -280, -260, -240, -200, -100, 0, 100, 180, 200, 220, 240, 300, 400]) * PS
+    shifts = np.array([-30, -10, 8, 3, -1, -5, -8, 5, 30, 40, 6, 0, -6, -12, -30, -40]) * PS
+    return offsets, shifts
+
+
+def test_crossing_nearest_the_close_is_taken_in_both_orders():
+    offsets, shifts = two_crossings()
+    late = injection.read_map(offsets, shifts, close=190 * PS, fit_span=25 * PS)
+    early = injection.read_map(offsets, shifts, close=-250 * PS, fit_span=30 * PS)
+    assert late["falling"] == early["falling"] == 2
+    assert late["stable"] == pytest.approx(200 * PS, abs=1e-15)
+    assert late["beta"] == pytest.approx(0.3, rel=1e-6)
+    assert early["stable"] == pytest.approx(-265 * PS, abs=1e-15)
+    assert early["beta"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_branch_stops_at_the_neighbouring_crossings():
+    offsets, shifts = two_crossings()
+    result = injection.read_map(offsets, shifts, close=190 * PS, fit_span=25 * PS)
+    on = result["offsets"][result["branch"]]
+    assert on.min() == pytest.approx(100 * PS) and on.max() == pytest.approx(400 * PS)
+    assert result["retard"] == pytest.approx(40 * PS)
+    assert result["advance"] == pytest.approx(40 * PS)
+
+
+def test_a_far_point_off_the_branch_sets_no_hold():
+    offsets, shifts = clipped_line(advance=45 * PS, points=[-450, -300, -150, -45, -15, 15, 45, 150, 300])
+    offsets = np.append(offsets, offsets[0] - 60 * PS)
+    shifts = np.append(shifts, -90 * PS)
+    result = injection.read_map(offsets, shifts, close=200 * PS)
+    assert result["hold"] == pytest.approx(40 * PS)
+    assert result["advance"] == pytest.approx(45 * PS)
+
+
+def test_rising_only_map_fails():
+    offsets, shifts = clipped_line()
+    with pytest.raises(MapError):
+        injection.read_map(offsets, -shifts, close=200 * PS)
+
+
+def test_garbled_maps_fail():
+    offsets, shifts = clipped_line()
+    with pytest.raises(MapError):
+        injection.read_map(offsets[:4], shifts[:4], close=200 * PS)
+    garbled = shifts.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MapError):
+        injection.read_map(offsets, garbled, close=200 * PS)
+    repeated = offsets.copy()
+    repeated[4] = repeated[3]
+    with pytest.raises(MapError):
+        injection.read_map(repeated, shifts, close=200 * PS)
+
+
+def test_too_few_points_near_the_stable_point_fail():
+    offsets, shifts = clipped_line(points=[-450, -300, -150, -100, 100, 150, 300, 450])
+    with pytest.raises(MapError):
+        injection.read_map(offsets, shifts, close=200 * PS)
+
+
+def test_shift_is_read_after_the_skipped_periods():
+    period = 1000 * PS
+    free = np.arange(0, 12) * period + 300 * PS
+    injected = free.copy()
+    injected[free > 2000 * PS] += 7 * PS
+    injected[(free > 2000 * PS) & (free < 3500 * PS)] += 20 * PS
+    assert injection.shift_after(injected, free, 1800 * PS, period) == pytest.approx(7 * PS, abs=1e-18)
+    assert injection.shift_after(free - 5 * PS, free, 1800 * PS, period) == pytest.approx(-5 * PS, abs=1e-18)
+
+
+def test_short_runs_fail_the_shift():
+    period = 1000 * PS
+    free = np.arange(0, 12) * period
+    with pytest.raises(MapError):
+        injection.shift_after(free[:4], free, 1800 * PS, period)
+    with pytest.raises(MapError):
+        injection.shift_after(free, free[:4], 1800 * PS, period)
+
+
+def reading(offset, early, hit=1):
+    return {"offset": offset * PS, "early": early, "hit": hit}
+
+
+def test_bracket_takes_the_flip_nearest_the_guess():
+    points = [reading(-60, 1), reading(-20, 0), reading(20, 1), reading(60, 0), reading(100, 0)]
+    low, high = injection.bracket(points, 30 * PS)
+    assert (low["offset"], high["offset"]) == (20 * PS, 60 * PS)
+    low, high = injection.bracket(points, -50 * PS)
+    assert (low["offset"], high["offset"]) == (-60 * PS, -20 * PS)
+
+
+def test_bracket_ignores_misses_and_needs_both_readings():
+    assert injection.bracket([reading(-20, 1), reading(0, 0, hit=0), reading(20, 1)], 0) is None
+    assert injection.bracket([reading(-20, 0), reading(20, 1)], 0) is None
+    low, high = injection.bracket([reading(-20, 1), reading(0, 0, hit=0), reading(20, 0)], 0)
+    assert (low["offset"], high["offset"]) == (-20 * PS, 20 * PS)
+
+
+def test_flip_near_the_stable_point():
+    points = [reading(-300, 1, 0), reading(100, 1), reading(180, 1), reading(240, 0), reading(400, 0)]
+    assert injection.flip_near(points, 200 * PS) == pytest.approx(210 * PS)
+    assert injection.flip_near([reading(100, 0), reading(200, 0)], 200 * PS) is None
+
+
+def test_extreme_probes_look_beside_the_largest_corrections():
+    offsets = np.array([-450, -300, -150, 0, 150, 300, 450]) * PS
+    shifts = np.array([-10, 5, 20, 30, -15, -35, -25]) * PS
+    retard, advance = injection.extreme_probes(offsets, shifts, close=100 * PS)
+    assert retard == pytest.approx(-75 * PS)
+    assert advance == pytest.approx(375 * PS)
+    flipped = np.array([-10, 5, 20, 30, -30, -35, -20]) * PS
+    assert injection.extreme_probes(offsets, flipped, close=100 * PS)[1] == pytest.approx(225 * PS)
+
+
+def raced(offset, race, early, hit=1):
+    return {"offset": offset * PS, "race": race * PS, "early": early, "hit": hit}
+
+
+def test_race_threshold_is_bounded_by_both_readings():
+    points = [raced(150, -6, 1), raced(180, 0.5, 1), raced(200, 2.5, 0), raced(260, 9, 0), raced(400, -1, 0, hit=0)]
+    low, high = injection.race_threshold(points)
+    assert (low, high) == (0.5 * PS, 2.5 * PS)
+    assert injection.race_threshold(points[:2]) == (0.5 * PS, np.inf)
+
+
+def test_race_crossing_interpolates_the_level():
+    points = [raced(150, -6, 1), raced(180, 0, 1), raced(210, 3, 0)]
+    assert injection.race_crossing(points, 1.5 * PS) == pytest.approx(195 * PS)
+    assert injection.race_crossing(points, -3 * PS) == pytest.approx(165 * PS)
+    assert injection.race_crossing(points, 5 * PS) is None
+
+
+def step_table(fi_at, fo_at):
+    time = np.linspace(0, 2000 * PS, 2001)
+
+    def rise(at):
+        return np.zeros_like(time) if at is None else np.clip((time - at) / (20 * PS), 0, 1) * 1.2
+
+    return {"time": time, "v(xdut.xsense.fi)": rise(fi_at), "v(xdut.xsense.fo)": rise(fo_at)}
+
+
+def test_race_sign_follows_the_later_side():
+    assert injection.race(step_table(1000 * PS, 1003 * PS), 500 * PS, 0.6) == pytest.approx(3 * PS, abs=1e-15)
+    assert injection.race(step_table(1003 * PS, 1000 * PS), 500 * PS, 0.6) == pytest.approx(-3 * PS, abs=1e-15)
+    assert np.isnan(injection.race(step_table(1000 * PS, None), 500 * PS, 0.6))
+    assert np.isnan(injection.race(step_table(300 * PS, 1000 * PS), 500 * PS, 0.6))
