@@ -1,5 +1,6 @@
 import argparse
 import json
+import resource
 import sys
 import time
 from pathlib import Path
@@ -21,8 +22,8 @@ SEED = 1
 # agreement run, in reference cycles
 PHASE_STEP = 50e-12
 FIRST_STEP = 4
-WORD_STEP = 15
-CYCLES = 26
+WORD_STEP = 13
+CYCLES = 22
 BASELINE = 3
 READ_EDGES = range(3, N)
 FREE_RUN = 7e-9
@@ -186,6 +187,12 @@ def plot(ring, figures, title, path):
     figure.savefig(path)
 
 
+def processor_seconds():
+    """Processor time of this bench and every simulation it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + characterise.child_processor_seconds()
+
+
 def print_figures(values):
     for name, value in values.items():
         print(f"{name} = {value}")
@@ -244,12 +251,13 @@ def run_model(arguments):
         (corner["dir"] / "plant.json").write_text(json.dumps(the_plant, indent=1) + "\n")
         print(f"lock_time_us = {rtl_lock.lock_time_us(the_plant, N, corner['dir'] / 'lock'):.3f}")
     print(f"bench_seconds = {time.monotonic() - started:.0f}")
+    print(f"bench_processor_seconds = {processor_seconds():.0f}")
     print(f"bench_timepoints = {bench.runs.timepoints()}")
     print("random jitter here is an estimate from device noise (.noise) and simulated sensitivities "
           "(ISF, band gain), never the jitter of a noiseless run", file=sys.stderr)
     with open(corner["dir"] / "runs.txt", "w") as handle:
-        for name, seconds, points in bench.runs.records:
-            handle.write(f"{name} {seconds:.1f} s {points} time points\n")
+        for name, seconds, processor, points in bench.runs.records:
+            handle.write(f"{name} {seconds:.1f} s, {processor:.1f} s of processor, {points} time points\n")
     title = f"{run}\n{ring['f0'] / 1e9:.3f} GHz, beta {beta:.2f}, coarse {coarse}, fine {fine}"
     plot(ring, figures, title, arguments.plot or corner["dir"] / "phase_noise.png")
     if missed:
@@ -383,9 +391,11 @@ def run_agreement(arguments):
         "drift_start_ps": f"{drift_start * 1e12:.2f}",
         "drift_moved_ps": f"{drift_moved * 1e12:.2f}",
         "word_step_ps": f"{word_size * 1e12:.2f}",
-        "closed_timepoints": bench.runs.records[-1][2],
+        "closed_timepoints": bench.runs.records[-1][3],
         "closed_seconds": f"{bench.runs.records[-1][1]:.0f}",
+        "closed_processor_seconds": f"{bench.runs.records[-1][2]:.0f}",
         "bench_seconds": f"{time.monotonic() - started:.0f}",
+        "bench_processor_seconds": f"{processor_seconds():.0f}",
         "bench_timepoints": bench.runs.timepoints(),
     })
 

@@ -28,14 +28,18 @@ periodic noise analysis and its devices are silent in a transient, so no figure 
 from the jitter of a noiseless run.
 
 The ring's impulse sensitivity function h\ :sub:`j`\ (θ), in seconds of delay per coulomb
-injected into node j at phase θ of the cycle, comes from 48 charge kicks of 1 fC in one
-transient, one a ring cycle, stepped by 1/48 of a period and taken in turn by ph0, ph1 and
-ph2, against a free run from the same settled state. A kick's effect is the change in delay of
-all six crossings over the half period before the next kick. At tt_1v20_25c the mean of each
-node's ISF agrees within 4 % with the period change that a DC current of ±1 µA into that node
-gave in separate runs, which checks the kicks' phases and the slow part of their effect.
+injected into node j at phase θ of the cycle, comes from 30 charge kicks of 1 fC in one
+transient, one a ring cycle, stepped by 1/30 of a period and taken in turn by ph0, ph1 and
+ph2, so that each node gets ten phases. A free run from the same settled state is the
+reference, and a kick's effect is the change in delay of all six crossings over the half
+period before the next kick. With 48 kicks, the mean of each node's ISF agreed within 4 % at
+tt_1v20_25c with the period change that a DC current of ±1 µA into that node gave in separate
+runs, which checks the kicks' phases and the slow part of their effect. Going to 30 kicks,
+24 noise points and 11 map points lowered the ring's white and flicker terms of the integrated
+jitter by 3 % or less at every corner (1.732 and 1.091 ps before, 1.684 and 1.066 ps after, at
+tt_1v20_25c).
 
-The noise sources come from ``.noise`` (sparse solver) at 32 bias points of the cycle, with
+The noise sources come from ``.noise`` (sparse solver) at 24 bias points of the cycle, with
 the ring's three nodes held at their voltages from the free run and ``nbias`` held at its
 settled value. Each device's contribution to the short-circuit current into each node,
 S\ :sub:`jd`\ (θ, f), splits into a white floor, its value at 100 MHz, and the excess below it.
@@ -109,23 +113,23 @@ because a ring released from an operating point keeps its period moving by about
      - ring core, its loads drawn as their input stages, output buffer and spine
      - band table, K\ :sub:`V`, operating codes for 1.0 GHz
    * - ISF
-     - ring core from a settled state, 48 kicks
+     - ring core from a settled state, 30 kicks
      - h\ :sub:`j`\ (θ) for ph0, ph1 and ph2
    * - ring noise
-     - ring core, nodes held at 32 points of the cycle
+     - ring core, nodes held at 24 points of the cycle
      - S\ :sub:`jd`\ (θ, f) for every device
    * - DAC and receiver noise
      - ring core with ``nbias`` free; receiver with its delay-line load
      - S\ :sub:`V` on ``nbias``, receiver input noise and threshold
    * - injection map
      - ring core fed by the receiver, delay line (code 8), pulse logic and sense flop
-     - g(φ) at 13 points, stable point, β, hold, ``hit`` and ``early``
+     - g(φ) at 11 points, stable point, β, hold, ``hit`` and ``early``
 
-Each map point is one reference edge at a chosen phase, eight over a ring period and five
-within 50 ps of the stable point, compared with a run without the edge. The chain is settled
-with the reference running and injection held off, so that the measured edge meets the delay
-line and pulse logic as in steady operation: the first edge after a long pause comes about
-180 ps later.
+Each map point is one reference edge at a chosen phase, eight over a ring period and three
+within 50 ps of the stable point, compared with a run without the edge. Its shift is read on
+the third output edge after the injection. The chain is settled with the reference running
+and injection held off, so that the measured edge meets the delay line and pulse logic as in
+steady operation: the first edge after a long pause comes about 180 ps later.
 
 Agreement with the transistors
 ------------------------------
@@ -135,15 +139,15 @@ codes from kit tie cells, ``inj_en`` high, trim 16, delay code 8. The fine code 
 to the one nearest 1.0 GHz with bit 1 clear, and the IP starts from the settled state of a
 30 ns run. The first reference edge is placed so that the ring meets it at the model's settled
 phase for its measured drift. At cycle 4 the reference source's edges move 50 ps later; at
-cycle 15 fine bit 1 is raised through a kit buffer, 2.5 ring cycles after the injection, which
-is a step of 2 LSB. The run lasts 26 reference cycles at 100 steps a ring cycle.
+cycle 13 fine bit 1 is raised through a kit buffer, 2.5 ring cycles after the injection, which
+is a step of 2 LSB. The run lasts 22 reference cycles at 100 steps a ring cycle.
 
 The observable of a cycle is the mean, over output edges 3 to 9 after the edge nearest the
 injection, of the edge's time less the reference edge's and its place on the reference's grid.
 The model computes the same mean from its own phases, with each ring period drifting at the
 free-running rate of the code in force, both periods taken from free runs of the IP at the
 closed run's step. Each trajectory is taken against its mean over the three cycles before the
-step, and the error is the largest difference over the 11 cycles after it, as a share of the
+step, and the error is the largest difference over the 9 cycles after it, as a share of the
 step: 50 ps for the phase step, and for the word step the transistors' settled move over the
 last three cycles.
 
@@ -155,30 +159,51 @@ Results
 
    * - Figure
      - tt_1v20_25c
+     - ss_1v14_125c
+     - ff_1v26_m40c
      - Limit
    * - integrated jitter, 10 kHz to 40 MHz, injection on (ps rms)
-     - 12.5
+     - 4.79
+     - 5.13
+     - 5.40
      - at most 6
+   * - of which the coarse DAC and its reference (ps rms)
+     - 4.36
+     - 4.38
+     - 4.93
+     -
    * - period jitter in fallback (ps rms)
-     - 1.21
+     - 0.95
+     - 0.76
+     - 1.13
      - at most 4
    * - tracking bandwidth (MHz)
-     - 7.07
+     - 8.16
+     - 5.57
+     - 8.28
      - at most 10
    * - lock time (µs)
-     - not given
+     - 8.97
+     - 9.61
+     - 8.97
      - at most 20
    * - phase-step agreement (%)
-     - 1.9
+     - 4.5
+     - 4.3
+     - 7.7
      - at most 20
    * - word-step agreement (%)
-     - 6.2
+     - 4.9
+     - 4.7
+     - 5.7
      - at most 20
 
-The coarse DAC's reference sets the integrated jitter (see ``doc/notes/model_dac_noise.md``),
-and the sense flop's hit window ends at the stable point at tt_1v20_25c, so no lock time is
-given (see ``doc/notes/model_hit_window.md``). ``doc/plots/phase_noise.png`` shows the phase
-noise by source at tt_1v20_25c, from the model bench's run named in its title.
+The figures come from ``signoff sim signoff/ascilo.toml model`` and ``agreement`` at each
+corner on the circuits with the reference split into 24 copies. The DAC's unit sources and
+its mirror now give most of the integrated jitter (see ``doc/notes/dac_reference_copies.md``).
+``doc/plots/phase_noise.png`` shows the phase noise by source at tt_1v20_25c, from the model
+bench's run named in its title. The model bench takes about 6 to 8 minutes of one core a corner
+and the agreement bench 12 to 14 (see ``doc/notes/model_bench_run_time.md``).
 
 What the model leaves out
 -------------------------

@@ -5,6 +5,7 @@ the same bench, so nothing is shared between benches.
 """
 
 import re
+import resource
 import time
 from pathlib import Path
 
@@ -39,12 +40,12 @@ PHASE_STEPS = 100
 SETTLE_STOP = 30e-9
 SETTLE_TAIL = 3e-9
 
-KICKS = 48
+KICKS = 30
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 WARMUP_CYCLES = 1
 
-NOISE_POINTS = 32
+NOISE_POINTS = 24
 NOISE_START = 1e3
 NOISE_STOP = 1e9
 NOISE_PER_DECADE = 4
@@ -53,10 +54,10 @@ REFERENCE_RISE = 100e-12
 SOURCE_NODES = {"vdd_core", "vdd_bench", "vdd_ip", "ref_src", "noise_in", "0"}
 
 MAP_COARSE = 8
-MAP_DENSE = 5
+MAP_DENSE = 3
 MAP_DENSE_SPAN = 50e-12
 MAP_SKIP_CYCLES = 2
-MAP_READ_CYCLES = 2
+MAP_READ_CYCLES = 1
 CHAIN_GUESS = 1.1e-9
 REFERENCE_START = 1e-9
 
@@ -70,16 +71,24 @@ def code_values(coarse, fine, trim=TRIM_MID):
 
 
 class Runs:
-    """Each simulation's time and time points, for the bench's own budget line."""
+    """Each simulation's wall time, processor time and time points, for the bench's budget line."""
 
     def __init__(self):
         self.records = []
 
-    def add(self, name, seconds, timepoints):
-        self.records.append((name, seconds, timepoints))
+    def add(self, name, seconds, processor_seconds, timepoints):
+        self.records.append((name, seconds, processor_seconds, timepoints))
+
+    def processor_seconds(self):
+        return sum(record[2] for record in self.records)
 
     def timepoints(self):
-        return sum(record[2] for record in self.records)
+        return sum(record[3] for record in self.records)
+
+
+def child_processor_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 class Bench:
@@ -117,11 +126,12 @@ class Bench:
 
     def run(self, name, text):
         started = time.monotonic()
+        processor = child_processor_seconds()
         output = spice.run(text, self.folder, name)
         # ngspice counts time points over the whole session
         found = re.findall(r"Transient timepoints\s*=\s*(\d+)", output)
         points = int(found[-1]) if found else 0
-        self.runs.add(name, time.monotonic() - started, points)
+        self.runs.add(name, time.monotonic() - started, child_processor_seconds() - processor, points)
         return output
 
     def supplies(self, core="vdd_core"):

@@ -1,12 +1,16 @@
 .subckt coarse_dac c0 c1 c2 c3 c4 nbias vdd vss
 
 * constant-gm reference
-xmr1 nr nr vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; reference diode
-xmr2 pref nr rs vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 4x of reference diode
-xrs rs rt vss rppd w=0.5u l=20.8u ; sets gm, tracks in corners
-xrt rt vss vss rsil w=0.5u l=193u ; a fifth of the resistance, its high temperature coefficient flattens the current
-xmr3 nr pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4 ; unit pmos
-xmr4 pref pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4 ; unit pmos
+* Twenty-four copies in parallel hold the same voltages at 24 times the current, so the noise
+* power they put on pref and nbias falls 24-fold while the dac's current stays the same.
+* Their flicker reaches the output evenly from 10 kHz up to the tracking bandwidth, which a
+* low-pass on pref with a start inside the 1 us budget can't reach.
+xmr1 nr nr vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=24 ; reference diode, 24 copies bring the dac's share of the jitter under 5 ps
+xmr2 pref nr rs vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=24 ; 4x of reference diode
+xrs rs rt vss rppd w=0.5u l=20.8u m=24 ; sets gm, tracks in corners, one strip a copy
+xrt rt vss vss rsil w=0.5u l=193u m=24 ; a fifth of the resistance, its high temperature coefficient flattens the current
+xmr3 nr pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=96 ; unit pmos, 4 a copy
+xmr4 pref pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=96 ; unit pmos, 4 a copy
 
 * start-up, released once the reference carries current
 xms1 run pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; unit pmos, senses current

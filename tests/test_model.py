@@ -159,6 +159,13 @@ def test_kick_shifts_recover_known_steps_and_their_sign():
     assert built[1] == pytest.approx(steps[0], abs=0.05e-12)
 
 
+def test_kicks_spread_evenly_over_each_node():
+    assert 20 <= characterise.KICKS <= 50
+    for j in range(3):
+        phases = np.arange(j, characterise.KICKS, 3) / characterise.KICKS
+        assert np.diff(phases) == pytest.approx(np.full(phases.size - 1, 3 / characterise.KICKS))
+
+
 def test_cycle_phase_within_the_ring_cycle():
     rises = np.array([0.0, 1.0, 2.1, 3.1])
     assert characterise.cycle_phase(rises, np.array([0.25, 1.55, 3.0])) == pytest.approx([0.25, 0.5, 0.9])
@@ -173,6 +180,18 @@ def synthetic_map(beta=0.3, hold=40e-12, stable=150e-12, span=500e-12):
     offset = np.unique(offset)
     shift = np.clip(-beta * (offset - stable), -hold, hold)
     return offset, shift
+
+
+def test_the_bench_map_counts_give_beta():
+    period = 1e-9
+    stable = 420e-12
+    coarse = np.arange(characterise.MAP_COARSE) / characterise.MAP_COARSE * period
+    dense = stable + np.linspace(-characterise.MAP_DENSE_SPAN, characterise.MAP_DENSE_SPAN, characterise.MAP_DENSE)
+    offset = np.concatenate([coarse, dense])
+    shift = np.clip(-0.35 * (offset - stable), -45e-12, 45e-12)
+    parameters = phase.map_parameters(offset, shift)
+    assert parameters["beta"] == pytest.approx(0.35, rel=1e-6)
+    assert parameters["stable_s"] == pytest.approx(stable, abs=1e-15)
 
 
 def test_map_parameters_of_a_clipped_line():
@@ -359,3 +378,24 @@ def test_read_cycles_of_a_cut_run_fail():
 def test_no_word_step_beyond_the_fine_range():
     with pytest.raises(phase.ModelError):
         bench.word_codes(128)
+
+
+# run budget
+
+def test_runs_add_processor_time_and_points():
+    runs = characterise.Runs()
+    runs.add("bands", 12.0, 11.5, 900)
+    runs.add("map", 20.0, 2.5, 40)
+    assert runs.processor_seconds() == pytest.approx(14.0)
+    assert runs.timepoints() == 940
+
+
+def test_child_processor_time_counts_a_finished_child():
+    import subprocess
+    import sys
+
+    before = characterise.child_processor_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = characterise.child_processor_seconds() - before
+    assert 0.25 <= spent <= 1.5
