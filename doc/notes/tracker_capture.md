@@ -14,4 +14,8 @@ After the first hit that follows enable, a load or a miss, the tracker holds the
 
 ## Runs
 
-`signoff sim signoff/ascilo.toml loop --corner ss_1v14_125c --at ndiv=10` on the circuits of commit a88bba5. Without the hold (sign-off run of commit 33f4333) the loop settled at cycle 56 and was not locked. With a hold of five hits it settled at cycle 52 and was not locked. With eight hits it settled at cycle 40 and locked, with 25.43 ps deterministic jitter and a spur of -42.36 dBc. In the tracker's own bench the hold adds about five cycles to the settling of its simple plant, which has no pull-in.
+`signoff sim signoff/ascilo.toml loop --corner ss_1v14_125c --at ndiv=10` on the circuits of commit a88bba5. Without the hold (sign-off run of commit 33f4333) the loop settled at cycle 56 and was not locked. With a hold of five hits it settled at cycle 52 and was not locked. With eight hits it settled at cycle 40 and locked, with 25.43 ps deterministic jitter and a spur of -42.36 dBc. With the reference as 24 copies (same operating point, less noise) the same run settled at cycle 51 and was not locked. The other five runs of the loop bench, at tt and ff with N = 10 and at every corner with N = 8, settled at cycles 9 to 18 with the hold, against 20 to 26 without it. In the tracker's own bench the hold adds about five cycles to the settling of its simple plant, which has no pull-in.
+
+## What is left
+
+At ss_1v14_125c with N = 10 the sense's decision point moves with the fine code by nearly as much as the injected fall does: over 65 cycles the flop read early at 175 to 197 ps with codes 70 to 72 and late at 183 to 204 ps with codes 71 to 73. The loop's gain from code to sign is then a small difference, and the code swings slowly over 2 to 3 LSB. That dependence lies in the sense chain, with the offset that its trim does not remove, and is open.
