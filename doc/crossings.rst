@@ -117,7 +117,18 @@ Results
      - 2.07
      - 1.27
      -
-DELAY_ROWS
+   * - Delay line, delay at code 0 (ps), range (ps)
+     - 372, 881
+     - 243, 492
+     - 325, 576
+     - 249, 676
+     -
+   * - Delay line, largest and least step (ps), monotonic
+     - 35.2, 23.2, yes
+     - 18.7, 12.4, yes
+     - 23.1, 14.5, yes
+     - 25.6, 17.9, yes
+     -
 
 Failures
 --------
