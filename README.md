@@ -77,6 +77,10 @@ jitter read 18.99 ps at 100 steps a ring cycle and 26.10 ps at 200, and the spur
 both (sim, on the tracker before the capture hold), so the coarser step is not confirmed for the
 jitter and that row's best reading is the finer one (`doc/notes/loop_step_check.md`).
 
+The sign-off run of 58ac7da ended SIGNOFF OPEN, with only rows of `signoff/pending` failing
+and all three planted faults caught; it took 4570 s on 8 cores (3257 s for the rows, 1311 s for
+the faults), about 600 core-minutes against the architecture's 255, mostly the six loop runs.
+
 The fine step at the fast corner meets the row but not the plan's 0.085 % margin. The crossings
 of the corner ranges are recorded in `doc/crossings.rst`: the lowest band misses its row at
 125 C with fast passives. Rows that are not met stand in `signoff/pending` with their reasons,
