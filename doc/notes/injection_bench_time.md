@@ -15,3 +15,7 @@ After the preset search, the trim search, the map and both checks run in one ngs
 Decisions use 50 steps a ring period, as the map does. At tt_1v20_25c with N = 10 the four bisection points of the fine 10 check gave the same readings at 50 and at 100 steps, so the flip lies in the same 2.5 ps bracket. The check search runs on the offset. Its first try aims at the race between the flop's two first-fall stages at which the flop flipped in earlier readings, and the second steps 2.5 ps past it, so the bracket usually closes in two runs. The preset search picks the band by a secant on the coarse code from 5 ns runs, and sets the fine code by a secant from the band's own state, with the frequency within 0.4 %.
 
 ngspice buffers what it prints when its output is a pipe, so a first version that waited for an echoed marker hung with the marker still in ngspice's buffer. Each command now ends by touching a file, and a thread drains the output. A second version bisected on the reference time, and at ff_1v26_m40c with N = 8 the two bracket readings sat on ring falls a period apart, so the midpoint fell outside the window's reach.
+
+## Left open
+
+The injection bench's preset search (`find_codes` and `fine_search`) and its trim search repeat what the loop bench's `find_preset` and `find_trim` do, with shorter runs, a secant in place of a bisection and a 0.4 % reach in place of 0.2 %. The two should become one search in `bench/loop.py` that both benches call, once the loop bench's figures can be rerun at every corner against the cheaper search.
