@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_25c
 NDIV ?= 10
 
-.PHONY: all deps logic loop test unit signoff corners plots clean
+.PHONY: all deps logic loop test unit signoff corners plots clean datasheet
 
 all: logic
 
@@ -38,6 +38,10 @@ corners: logic
 
 clean:
 	rm -rf build
+
+# datasheet tables from the sign-off values in doc/datasheet/
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py
 
 # each block's shortest bench once at the crossings of the ranges, recorded in doc/crossings.rst
 .PHONY: crossings

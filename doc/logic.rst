@@ -85,7 +85,7 @@ Registers
      - window
      - ``dly`` [4:0]
      - read/write
-     - 16
+     - 8
    * - 2
      - preset
      - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [20:16]

@@ -40,7 +40,7 @@ module ascilo_registers (
             inj_en <= 1'b1;
             run <= 1'b1;
             manual <= 1'b0;
-            dly <= 5'd16;
+            dly <= 5'd8;
             preset_coarse <= 5'd16;
             preset_fine <= 7'd64;
             preset_trim <= 5'd16;
