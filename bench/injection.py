@@ -1,9 +1,7 @@
 import math
 import os
 import re
-import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -245,57 +243,18 @@ def bracket(points, guess):
 
 # runs
 
-class Session:
-    """One ngspice process in pipe mode that runs transients of one deck on request.
-
-    The deck is read once, and each transient restarts from its initial state, so a search
-    pays the start-up of ngspice once. ngspice buffers what it prints, so each command ends by
-    touching a file, and a thread drains the output to keep the pipe from filling.
-    """
+class Session(spice.Session):
+    """The injection deck in one ngspice session; each transient restarts from its initial state."""
 
     def __init__(self, corner, folder, name, body, probes):
         self.corner = corner
-        self.folder = Path(folder)
-        self.name = name
         self.probes = probes
         self.count = 0
-        self.commands = 0
         setup = ["set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames",
                  "option numdgt=9", "save " + " ".join(probes)]
         text = spice.deck(f"ascilo injection bench, {name}", "\n".join(body + ["", ".control", *setup, ".endc"]),
                           corner, includes=["spice/ring_core.sp", "spice/ascilo.sp"])
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        self.log = []
-        self.started = time.monotonic()
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder,
-                                        env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.reader = threading.Thread(target=lambda: self.log.extend(self.process.stdout), daemon=True)
-        self.reader.start()
-        self.command([])
-
-    def command(self, lines):
-        done = self.folder / f"{self.name}_{self.commands}.done"
-        self.commands += 1
-        done.unlink(missing_ok=True)
-        try:
-            self.process.stdin.write("\n".join(lines + [f"shell touch {done.name}", ""]))
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            self.close()
-            raise spice.SimulationError(f"{self.name}: ngspice ended early (log {self.name}.log)") from None
-        deadline = time.monotonic() + SESSION_TIMEOUT
-        while not done.exists():
-            if self.process.poll() is not None:
-                self.close()
-                raise spice.SimulationError(f"{self.name}: ngspice ended early (log {self.name}.log)")
-            if time.monotonic() > deadline:
-                self.process.kill()
-                self.close()
-                raise spice.SimulationError(f"{self.name}: no answer from ngspice in {SESSION_TIMEOUT} s")
-            time.sleep(0.05)
-        done.unlink()
+        super().__init__(text, folder, name, SESSION_TIMEOUT)
 
     def transient(self, ref_at, stop, step):
         """One run with the reference edge at ref_at, or none; the table of its probes."""
@@ -313,20 +272,7 @@ class Session:
     def close(self):
         if self.name in RUNS:
             return
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=60)
-            except (subprocess.TimeoutExpired, BrokenPipeError):
-                self.process.kill()
-                self.process.wait()
-        self.reader.join(timeout=10)
-        text = "".join(self.log)
-        (self.folder / f"{self.name}.log").write_text(text)
-        errors = [match.group(0) for match in spice.ERROR.finditer(text)]
-        if errors:
-            raise spice.SimulationError(f"{self.name}: {errors[:3]} (log {self.name}.log)")
+        text = super().close()
         counts = [int(value) for value in re.findall(r"Transient timepoints\s*=\s*(\d+)", text)]
         RUNS[self.name] = {"seconds": time.monotonic() - self.started, "timepoints": counts[-1] if counts else 0,
                            "analyses": self.count}

@@ -34,8 +34,15 @@ DECISION_TIME = 1e-9
 START_ERROR = 170e-12
 START_ERROR_MIN = 100e-12
 STABLE_ESTIMATE = 210e-12
-CLOSED_CYCLES = 65
+# a closed run ends at the first check from FIRST_CHECK on that finds it locked, and at
+# CLOSED_CYCLES at the latest; a run cut at its first lock reads the settle gear's tail as jitter
+CLOSED_CYCLES = 80
+FIRST_CHECK = 65
+CHECK_EVERY = 5
 LAST_CYCLES = 20
+FALLBACK_START = 1e-9
+FALLBACK_CYCLES = 11
+SESSION_TIMEOUT = 7200
 SETTLE_WINDOW = 10
 PHASE_BAND = 25e-12
 STEPS_PER_CYCLE = int(os.environ.get("ASCILO_LOOP_STEPS", "100"))
@@ -315,8 +322,12 @@ def reference_start(corner, folder, coarse, fine, trim, state, step, n):
     return float(usable[0])
 
 
-def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, stop, step):
-    """The IP with the tracker in d_cosim; injection from the first reference edge."""
+def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, step, n):
+    """The IP with the tracker in d_cosim; injection from the first reference edge.
+
+    The run pauses every few reference cycles from FIRST_CHECK on and ends once the lock
+    test holds over the last LAST_CYCLES, or at CLOSED_CYCLES.
+    """
     built = spice.ROOT / "build/logic/loop_logic.vvp"
     if not built.is_file():
         raise spice.SimulationError(f"{built} is missing; run make logic")
@@ -350,7 +361,58 @@ def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, stop
     body += [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in code_bits]
     probes = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
               "i(vip)"] + [f"v(f{bit})" for bit in range(7)]
-    return transient(corner, folder, name, body, stop, step, probes)
+    setup = ["set num_threads=1",
+             # ngspice cuts trtol from 7 to 1 once a d_cosim device is present, which adds
+             # about a third more time points; the step limit bounds the error instead
+             "set xtrtol=7",
+             "option method=trap", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             "save " + " ".join(probes)]
+    text = spice.deck(f"ascilo loop bench, {name}", "\n".join(body + ["", ".control", *setup, ".endc"]), corner,
+                      includes=["spice/ring_core.sp", "spice/ascilo.sp"])
+
+    stop = ref_start + CLOSED_CYCLES * T_REF
+    check = FIRST_CHECK
+    lines = [f"stop when time > {ref_start + check * T_REF:.6g}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
+    session = spice.Session(text, folder, name, SESSION_TIMEOUT)
+    try:
+        while True:
+            session.command(lines + [f"wrdata {name}.txt " + " ".join(probes)])
+            table = spice.read_table(Path(folder) / f"{name}.txt", ["time", *probes])
+            if check >= CLOSED_CYCLES or judge(table, ref_start, n, vdd)["locked"]:
+                break
+            check = min(check + CHECK_EVERY, CLOSED_CYCLES)
+            pause = [f"stop when time > {ref_start + check * T_REF:.6g}"] if check < CLOSED_CYCLES else []
+            lines = ["delete all", *pause, "resume"]
+    finally:
+        session.close()
+    RUNS[name] = {"seconds": time.monotonic() - session.started, "timepoints": len(table["time"]),
+                  "cycles": check}
+    return table
+
+
+def fallback(corner, folder, coarse, fine, trim, state, step, n):
+    """Fallback mode on transistors: injection held off at the preset codes, reference running.
+
+    The first reference cycle is left out, and the rest give the output's deterministic
+    jitter, spur and power.
+    """
+    vdd = corner["vdd"]
+    stop = FALLBACK_START + FALLBACK_CYCLES * T_REF
+    table = open_loop(corner, folder, "fallback", held_codes(coarse, fine, trim), stop, step, state,
+                      nodeset=False, ref_start=FALLBACK_START, extra=["v(ref_clk)", "i(vip)"])
+    axis = table["time"]
+    ref = measure.edges(axis, table["v(ref_clk)"], vdd / 2, "rise")
+    out = measure.edges(axis, table["v(clk_out)"], vdd / 2, "rise")
+    if ref.size < FALLBACK_CYCLES:
+        raise spice.SimulationError(f"fallback: {ref.size} reference edges")
+    begin, end = ref[1], ref[-1]
+    guard = 0.2 / (n * F_REF)
+    window = out[(out >= begin - guard) & (out < end - guard)]
+    period = measure.mean_period(window, n)
+    print(f"fallback_freq_error_pct = {(1 / (period * n * F_REF) - 1) * 100:.3f}")
+    print(f"fallback_dj_pp_ps = {measure.dj_pp(window, n) * 1e12:.2f}")
+    print(f"fallback_spur_dbc = {measure.spur_dbc(window, F_REF, n * F_REF):.2f}")
+    print(f"fallback_power_mw = {measure.power(axis, table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
 
 
 def fine_codes(table, at, vdd):
@@ -376,8 +438,8 @@ def settle_cycle(codes, hits, phase, window=SETTLE_WINDOW):
     return start if start < len(codes) else None
 
 
-def analyse(table, ref_start, n, vdd, folder):
-    """Lock, jitter, spur and power of a closed-loop run from its waveforms."""
+def judge(table, ref_start, n, vdd):
+    """One row a reference cycle, and the lock test over the last LAST_CYCLES."""
     level = vdd / 2
     axis = table["time"]
     ref = measure.edges(axis, table["v(ref_clk)"], level, "rise")
@@ -400,43 +462,53 @@ def analyse(table, ref_start, n, vdd, folder):
 
     # one row a reference cycle: the injection that follows each reference edge
     cycles = min(len(edge), len(output_phase))
-    edge, signs, hits, codes, sense_phase = (item[:cycles] for item in (edge, signs, hits, codes, sense_phase))
+    signs, hits, codes, sense_phase = (item[:cycles] for item in (signs, hits, codes, sense_phase))
     output_phase = output_phase[:cycles]
     settled = settle_cycle(codes, hits, output_phase)
     after = cycles - settled if settled is not None else 0
     stable = sense_phase[-LAST_CYCLES:].mean()
     start_error = sense_phase[0] - stable
-    print(f"cycles = {cycles}")
-    print(f"start_phase_error_ps = {start_error * 1e12:.1f}")
-    print(f"first_hit_cycle = {int(np.argmax(hits)) if hits.any() else -1}")
-    print(f"settle_cycle = {settled if settled is not None else -1}")
-    print(f"cycles_after_settling = {after}")
 
     last_phase = output_phase[-LAST_CYCLES:]
     in_band = bool(np.all(np.abs(last_phase - last_phase.mean()) <= PHASE_BAND))
     counts_ok = bool(np.all(counts[-LAST_CYCLES:] == n))
     both_signs = len(set(signs[-LAST_CYCLES:])) == 2
-    is_locked = (settled is not None and after >= LAST_CYCLES and counts_ok and in_band and both_signs
-                 and hits[-LAST_CYCLES:].all() and abs(start_error) >= START_ERROR_MIN)
-    print(f"output_phase_mean_ps = {last_phase.mean() * 1e12:.2f}")
-    print(f"output_phase_pp_ps = {np.ptp(last_phase) * 1e12:.2f}")
-    print(f"inj_after_edge_ps = {stable * 1e12:.2f}")
+    locked = (settled is not None and after >= LAST_CYCLES and counts_ok and in_band and both_signs
+              and bool(hits[-LAST_CYCLES:].all()) and abs(start_error) >= START_ERROR_MIN)
+    return {"cycles": cycles, "settled": settled, "after": after, "start_error": start_error, "stable": stable,
+            "signs": signs, "hits": hits, "codes": codes, "sense_phase": sense_phase, "last_phase": last_phase,
+            "locked": locked, "ref": ref, "out": out}
+
+
+def analyse(table, ref_start, n, vdd, folder):
+    """Lock, jitter, spur and power of a closed-loop run from its waveforms."""
+    run = judge(table, ref_start, n, vdd)
+    hits, signs, codes = run["hits"], run["signs"], run["codes"]
+    print(f"cycles = {run['cycles']}")
+    print(f"start_phase_error_ps = {run['start_error'] * 1e12:.1f}")
+    print(f"first_hit_cycle = {int(np.argmax(hits)) if hits.any() else -1}")
+    print(f"settle_cycle = {run['settled'] if run['settled'] is not None else -1}")
+    print(f"cycles_after_settling = {run['after']}")
+    print(f"output_phase_mean_ps = {run['last_phase'].mean() * 1e12:.2f}")
+    print(f"output_phase_pp_ps = {np.ptp(run['last_phase']) * 1e12:.2f}")
+    print(f"inj_after_edge_ps = {run['stable'] * 1e12:.2f}")
     print(f"code_mean = {codes[-LAST_CYCLES:].mean():.2f}")
     print(f"early_share = {signs[-LAST_CYCLES:].mean():.2f}")
     print(f"hit_share = {hits[-LAST_CYCLES:].mean():.2f}")
-    print(f"locked = {int(is_locked)}")
+    print(f"locked = {int(run['locked'])}")
 
+    ref, out = run["ref"], run["out"]
     begin = ref[-LAST_CYCLES - 1]
     end = ref[-1]
-    print(f"power_mw = {measure.power(axis, table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
-    if settled is not None and after >= LAST_CYCLES:
+    print(f"power_mw = {measure.power(table['time'], table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
+    if run["settled"] is not None and run["after"] >= LAST_CYCLES:
         window = out[(out >= begin - 0.2 / (n * F_REF)) & (out < end - 0.2 / (n * F_REF))]
         print(f"dj_pp_ps = {measure.dj_pp(window, n) * 1e12:.2f}")
         print(f"spur_dbc = {measure.spur_dbc(window, F_REF, n * F_REF):.2f}")
     else:
         print("jitter and spur not measured: the loop did not settle 20 cycles before the end", file=sys.stderr)
 
-    rows = np.column_stack([sense_phase[:cycles] * 1e12, codes, signs, hits])
+    rows = np.column_stack([run["sense_phase"] * 1e12, codes, signs, hits])
     np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="inj_after_edge_ps,fine_code,early,hit",
                fmt="%.3f")
 
@@ -466,10 +538,12 @@ def main():
 
     start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
     print(f"start_fine = {start_fine}")
+    fallback(corner, folder, coarse, fine, trim, state, step, n)
+
     ref_start = reference_start(corner, folder, coarse, start_fine, trim, state, search_step, n)
-    stop = ref_start + CLOSED_CYCLES * T_REF
-    table = closed_loop(corner, folder, "closed", coarse, start_fine, trim, state, ref_start, stop, step)
+    table = closed_loop(corner, folder, "closed", coarse, start_fine, trim, state, ref_start, step, n)
     print(f"steps_per_ring_cycle = {STEPS_PER_CYCLE}")
+    print(f"closed_cycles = {RUNS['closed']['cycles']}")
     print(f"closed_timepoints = {RUNS['closed']['timepoints']}")
     print(f"closed_seconds = {RUNS['closed']['seconds']:.0f}")
     print(f"bench_timepoints = {sum(run['timepoints'] for run in RUNS.values())}")

@@ -1,6 +1,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -67,6 +69,75 @@ def run(text, folder, name, timeout_s=3600):
     if done.returncode != 0 or errors:
         raise SimulationError(f"{path}: exit {done.returncode}, {errors[:3]} (log {log})")
     return output
+
+
+
+class Session:
+    """One ngspice process in pipe mode that takes commands for one deck.
+
+    The deck is read once, so a search or a paused run pays the start-up of ngspice once.
+    ngspice buffers what it prints, so each command ends by touching a file, and a thread
+    drains the output to keep the pipe from filling.
+    """
+
+    def __init__(self, text, folder, name, timeout_s):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.timeout_s = timeout_s
+        self.commands = 0
+        self.text = None
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        self.log = []
+        self.started = time.monotonic()
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder,
+                                        env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.reader = threading.Thread(target=lambda: self.log.extend(self.process.stdout), daemon=True)
+        self.reader.start()
+        self.command([])
+
+    def command(self, lines):
+        done = self.folder / f"{self.name}_{self.commands}.done"
+        self.commands += 1
+        done.unlink(missing_ok=True)
+        try:
+            self.process.stdin.write("\n".join(lines + [f"shell touch {done.name}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice ended early (log {self.name}.log)") from None
+        deadline = time.monotonic() + self.timeout_s
+        while not done.exists():
+            if self.process.poll() is not None:
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice ended early (log {self.name}.log)")
+            if time.monotonic() > deadline:
+                self.process.kill()
+                self.close()
+                raise SimulationError(f"{self.name}: no answer from ngspice in {self.timeout_s} s")
+            time.sleep(0.05)
+        done.unlink()
+
+    def close(self):
+        """Ends ngspice and keeps its log; raises on an error in the log, at every call."""
+        if self.text is None:
+            if self.process.poll() is None:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.close()
+                    self.process.wait(timeout=60)
+                except (subprocess.TimeoutExpired, BrokenPipeError):
+                    self.process.kill()
+                    self.process.wait()
+            self.reader.join(timeout=10)
+            self.text = "".join(self.log)
+            (self.folder / f"{self.name}.log").write_text(self.text)
+        errors = [match.group(0) for match in ERROR.finditer(self.text)]
+        if errors:
+            raise SimulationError(f"{self.name}: {errors[:3]} (log {self.name}.log)")
+        return self.text
 
 
 def read_table(path, columns=None):
