@@ -391,3 +391,121 @@ bench at each corner from ``signoff run`` on commit 33f4333.
 The deliberate test bug ``tests/faults/lost_on_16_signs.patch`` ends a lock after 16 equal
 signs. Applied to a copy with ``patch -p1`` and run with ``python3 bench/logic.py``, it fails
 ``ring_noise`` (3444 of 10,000 cycles unlocked), so the bench reports ``failures = 1``.
+
+Physical flow
+-------------
+
+``ascilo_control`` goes through the kit's stock OpenROAD flow for IHP SG13G2 from
+``flow/config.mk``, which reads every file in ``rtl/`` through the slang frontend. The flow
+repairs timing at the kit's slow and fast Liberty corners at once, and repairs setup and hold
+again after the clock tree is built, with the constraints read afresh so that the clocks are
+propagated (``flow/post_cts.tcl``). Routing uses Metal2 to Metal5 on tracks that follow the
+cells' grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Core utilisation, placement density
+     - 35 %, 0.50, with 2 sites of padding in global and 1 in detailed placement
+   * - Repair margins, setup and hold
+     - 0.1 ns at the slow and fast Liberty
+   * - Clock tree
+     - ``sg13g2_buf_4`` only, at most 8 sinks a leaf, a buffer every 100 µm
+   * - Tracks, Metal1 to Metal5
+     - 0.48 µm in x, 0.42 µm in y
+   * - Global routing
+     - layer adjustment 0.3
+   * - Detailed routing
+     - at most 6 iterations
+   * - Fill
+     - ``sg13g2_fill_1`` and ``sg13g2_fill_2``, no decaps
+
+The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % derate (0.95 early,
+1.05 late) and an uncertainty of 0.2 ns for setup and 0.05 ns for hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Constraint
+   * - ``clk``
+     - 10 ns (the reference)
+   * - ``div``
+     - 4 ns, the ring's top at the fast corner (1.88 GHz) over N = 8
+   * - ``write``, ``address``, ``write_data``, ``rst_n``
+     - input delay 0.1 to 4 ns on ``clk``
+   * - ``early``, ``hit``
+     - input delay 0.3 to 4 ns on ``clk``
+   * - ``coarse``, ``fine``, ``trim``, ``dly``, ``inj_en``, ``n10``
+     - output delay 0 to 2 ns on ``clk``, 10 fF load
+   * - ``read_data``, ``state``, ``locked``, ``lost``, ``failed``
+     - output delay 0 to 4 ns on ``clk``, 10 fF load
+   * - ``js`` to its first flops
+     - at most 0.5 ns, one ring cycle at the ring's top, no hold check
+   * - guard count, ``div`` to ``clk``
+     - at most 4 ns (one ``div`` period), no hold check
+   * - ``rst_n`` to the ``div`` domain
+     - false path, released through two flops
+
+The budget of ``early`` and ``hit`` assumes that the sense flop decides on the first falls
+after ``arm`` rises, within one ring period of the delayed reference edge. The tracker's path
+from ``early`` is about 5.8 ns deep at the slow Liberty, so a decision later than about 4.3 ns
+after the reference edge would need a flop on both inputs ahead of the tracker.
+
+The flow bench (``bench/flow.py``) runs the flow once in its run folder and reads the detailed
+router's log and violation report, which must agree. It then times the routed netlist with the
+flow's extracted parasitics in OpenSTA, once with the slow Liberty alone and once with the
+fast Liberty alone, each with the 5 % derate, and reports the worse slack of the two. The power
+is that of the routed netlist at the typical Liberty, with both clocks at 100 MHz (the divided
+clock runs at the reference rate once locked) and this switching activity in transitions a
+reference cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Activity
+   * - ``early``
+     - 0.5
+   * - ``js[4:0]``
+     - 2, each bit changes twice in N ring cycles
+   * - ``write``, ``address``, ``write_data``, ``rst_n``
+     - 0
+   * - other inputs
+     - 0.1
+
+The kit's slow and fast Liberty are characterised at 1.08 V and 1.32 V, beyond the
+specification's ±5 % supply. The parasitics come from the flow's one set of extraction rules,
+at nominal wire resistance and capacitance for both corners. The GDS that the flow writes is not
+checked for DRC or LVS, and the netlist is not simulated.
+
+Flow results
+------------
+
+``signoff sim signoff/ascilo.toml flow`` on 2 cores printed these figures in 11 min 15 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Detailed routing violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast
+     - 0.1774 ns (slow corner, the bound on ``js``)
+     - at least 0
+   * - Worst hold slack, slow and fast
+     - 0.1049 ns (fast corner, in the guard count)
+     - at least 0
+   * - Power of the logic, typical
+     - 3.1744 mW
+     - at most 1 (stretch)
+
+The power of the logic is not met. The 286 flops draw about 1.5 mW of internal power from their
+clock pins alone, whatever their data, and the clock tree about 0.7 mW, so the limit needs
+fewer flops or clock gating in the RTL. With the analog blocks' 1.98 mW at 1.0 GHz, the IP
+draws about 5.2 mW against the specification's 10 mW.

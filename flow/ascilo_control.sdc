@@ -1,0 +1,53 @@
+# clocks
+create_clock -name clk -period 10.0 [get_ports clk]
+
+# the divided clock at its fastest, the ring's top at the fast corner (1.88 GHz) over N = 8
+set divided_period 4.0
+create_clock -name div -period $divided_period [get_ports div]
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# drive, load and derate
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+set_max_fanout 8 [current_design]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# register port, from the host on the same reference clock
+set register_inputs [get_ports {write address[*] write_data[*]}]
+set_input_delay -clock clk -max 4.0 $register_inputs
+set_input_delay -clock clk -min 0.1 $register_inputs
+
+# the sense flop decides on the first falls after arm rises, within one ring period of the
+# delayed edge, and holds the decision until the next arming
+set_input_delay -clock clk -max 4.0 [get_ports {early hit}]
+set_input_delay -clock clk -min 0.3 [get_ports {early hit}]
+
+# reset is released on the reference clock by the reset synchroniser upstream
+set_input_delay -clock clk -max 4.0 [get_ports rst_n]
+set_input_delay -clock clk -min 0.1 [get_ports rst_n]
+
+# the divided domain releases its reset through its own two flops
+set_false_path -from [get_ports rst_n] -to [get_clocks div]
+
+# codes to the analog blocks and status to the host
+set_output_delay -clock clk -max 2.0 [get_ports {coarse[*] fine[*] trim[*] dly[*] inj_en n10}]
+set_output_delay -clock clk -min 0.0 [get_ports {coarse[*] fine[*] trim[*] dly[*] inj_en n10}]
+set_output_delay -clock clk -max 4.0 [get_ports {read_data[*] state[*] locked lost failed}]
+set_output_delay -clock clk -min 0.0 [get_ports {read_data[*] state[*] locked lost failed}]
+
+# the Gray-coded guard count crosses to the reference clock through two flops, so only its
+# bits' spread is bounded, to one divided period
+set_max_delay -from [get_clocks div] -to [get_clocks clk] -ignore_clock_latency $divided_period
+set_false_path -hold -from [get_clocks div] -to [get_clocks clk]
+
+# the Johnson state changes one bit a ring cycle and is sampled by two flops, so the bits'
+# spread must stay under one ring cycle at the ring's top
+set_input_delay -clock clk 0.0 [get_ports {js[*]}]
+set_max_delay -from [get_ports {js[*]}] -ignore_clock_latency 0.5
+set_false_path -hold -from [get_ports {js[*]}]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}

@@ -1,0 +1,7 @@
+# Flow run time
+
+The first run of the stock flow on `ascilo_control` took 18 min 56 s on 2 cores, over the 15 minutes that the flow bench may take. Global routing took 195 s, most of it in timing repair that chased a setup failure it could not fix (see the note on the sense input budget). Detailed routing took 727 s in four iterations, the first three of about three minutes each, with 997, 336, 307 and 0 violations. Congestion was low (23 % on Metal2), and the violations were mostly spacing and shorts on Metal2 next to cell pins.
+
+Fix: the placement is spread out, with `PLACE_DENSITY` lowered from 0.60 to 0.50 and a padding of 2 sites in global and 1 site in detailed placement, and the sense inputs have a budget that the tracker can meet. The next run took 10 min 45 s, with detailed routing at 346 s (918, 182, 157 and 0 violations) and global routing at 89 s. With the smaller clock buffers the bench took 9 min 49 s, 11 min 36 s and 11 min 15 s in three runs under `signoff sim`, with other jobs on the machine. The router is now stopped after six iterations, so a run that does not converge ends with violations, which fail the bench, rather than running on.
+
+Vias inside the Metal1 pins were tried on the second run's global route and stopped the router's pin access (DRT-0073 on `sg13g2_nand4_1`), so they are not used.
