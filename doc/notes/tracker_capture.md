@@ -20,4 +20,4 @@ After the first hit that follows enable, a load or a miss, the tracker holds the
 
 At ss_1v14_125c with N = 10 the sense's decision point moves with the fine code by nearly as much as the injected fall does: over 65 cycles the flop read early at 175 to 197 ps with codes 70 to 72 and late at 183 to 204 ps with codes 71 to 73. The loop's gain from code to sign is then a small difference, and the code swings slowly over 2 to 3 LSB. That dependence lies in the sense chain, with the offset that its trim does not remove, and is open.
 
-The loop bench now runs a closed run past cycle 65 in steps of five cycles, up to 80, while it is not locked, so that a slow settling still gets its 20 settled cycles. At ss_1v14_125c with N = 10 (`signoff sim` on commit 674ef41's loop bench) the loop settled at cycle 51 as before and was locked at cycle 75, with 16.02 ps deterministic jitter and a spur of -42.67 dBc. The slow swing itself is unchanged.
+The loop bench now runs a closed run past cycle 65 in steps of five cycles, up to 80, while it is not locked, so that a slow settling still gets its 20 settled cycles. At ss_1v14_125c with N = 10 (`signoff sim` with the loop bench of commit 0c3cef5) the loop settled at cycle 51 as before and was locked at cycle 75, with 16.02 ps deterministic jitter and a spur of -42.67 dBc. The slow swing itself is unchanged.
