@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt_1v20_25c
 NDIV ?= 10
 
-.PHONY: all deps logic loop test unit signoff corners plots clean datasheet
+.PHONY: all deps logic layout loop test unit signoff corners plots clean datasheet
 
 all: logic
 
@@ -16,19 +17,33 @@ logic: build/logic/loop_logic.vvp
 build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv bench/loop_logic.sv bench/build_logic.sh
 	sh bench/build_logic.sh $@
 
+# drawn ring core, and its schematic for LVS: the blocks without their estimated wire loads,
+# which the drawing replaces
+layout: build/ring_core.gds build/ring_core_schematic.sp
+
+build/ring_core.gds: layout/ring_core.py
+	$(PYTHON_EXE) layout/ring_core.py $@
+
+build/ring_core_schematic.sp: spice/ring_core.sp spice/ring.sp spice/coarse_dac.sp spice/fine_bank.sp
+	mkdir -p build
+	sed '/^cw_/d' $^ > $@
+
 # main job: the closed loop at one corner with its figures
 loop: deps logic
 	signoff sim signoff/ascilo.toml loop --corner $(CORNER) --at ndiv=$(NDIV)
 
 # the README's test command
-test: deps logic unit signoff
+test: deps logic layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@start=$$(date +%s); status=0; signoff run signoff/ascilo.toml || status=$$?; \
-	echo "sign-off run took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; \
+	for config in signoff/ascilo.toml signoff/ring_core.toml; do \
+	  signoff run $$config || status=$$?; \
+	done; \
+	echo "sign-off runs took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # longer sweeps, recorded in doc/
 corners: logic

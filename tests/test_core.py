@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import core  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+
+
+def write_table(path, frequency, stop, steps=200):
+    time = np.linspace(0, stop, int(stop * frequency * steps) + 1)
+    volts = VDD / 2 * (1 - np.cos(2 * np.pi * frequency * time))
+    rows = ["time v(ph1)"] + [f"{t:.12e} {v:.9e}" for t, v in zip(time, volts)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_even_edges_give_their_frequency():
+    edges = np.arange(20) * 0.8 * NS
+    assert core.cycles_frequency(edges, 8, 8) == pytest.approx(1.25e9, rel=1e-12)
+
+
+def test_count_is_whole_cycles_not_edges():
+    edges = np.arange(5) * 1.0 * NS
+    assert core.cycles_frequency(edges, 0, 4) == pytest.approx(1e9, rel=1e-12)
+    with pytest.raises(core.CountError):
+        core.cycles_frequency(edges, 0, 5)
+
+
+def test_settling_edges_are_skipped():
+    start = np.cumsum([2.0, 1.6, 1.3])
+    edges = np.concatenate([[0.0], start, start[-1] + np.arange(1, 12)]) * NS
+    assert core.cycles_frequency(edges, 3, 8) == pytest.approx(1e9, rel=1e-12)
+    assert core.cycles_frequency(edges, 0, 8) == pytest.approx(8 / 9.9e-9, rel=1e-12)
+
+
+def test_slow_and_fast_halves_in_both_orders():
+    slow_first = np.concatenate([np.arange(9) * 2.0, 16 + np.arange(1, 9) * 1.0]) * NS
+    fast_first = np.concatenate([np.arange(9) * 1.0, 8 + np.arange(1, 9) * 2.0]) * NS
+    assert core.cycles_frequency(slow_first, 8, 8) == pytest.approx(1e9, rel=1e-12)
+    assert core.cycles_frequency(fast_first, 8, 8) == pytest.approx(0.5e9, rel=1e-12)
+
+
+def test_bad_edges_fail():
+    with pytest.raises(core.CountError):
+        core.cycles_frequency([0, 1e-9, 1e-9, 3e-9], 0, 3)
+    with pytest.raises(core.CountError):
+        core.cycles_frequency([0, np.nan, 2e-9, 3e-9], 0, 3)
+    with pytest.raises(core.CountError):
+        core.cycles_frequency(np.arange(10) * NS, -1, 3)
+
+
+def test_table_gives_ph1_frequency(tmp_path):
+    path = tmp_path / "f_high_ghz.txt"
+    write_table(path, 1.3e9, 20 * NS)
+    assert core.read_frequency(path, VDD) == pytest.approx(1.3e9, rel=1e-4)
+
+
+def test_short_run_fails(tmp_path):
+    path = tmp_path / "f_low_ghz.txt"
+    write_table(path, 0.5e9, 12 * NS)
+    with pytest.raises(core.CountError):
+        core.read_frequency(path, VDD)
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        core.read_frequency(tmp_path / "absent.txt", VDD)
+    path = tmp_path / "garbled.txt"
+    write_table(path, 1e9, 20 * NS)
+    lines = path.read_text().splitlines()
+    lines[100] = "1.0e-9 nonsense"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        core.read_frequency(path, VDD)
+
+
+def test_codes_reach_the_right_bits():
+    corner = {"vdd": VDD}
+    lines = core.control(corner, 1, 2, 0.5e9, 1e9, "run")
+    high = {line.split("@v")[1].split("[")[0] for line in lines if line.endswith(f"{VDD:.6g} ]")}
+    assert high == {"c0", "f1"}
+    lines = core.control(corner, 31, 127, 0.5e9, 1e9, "run")
+    assert sum(line.endswith(f"{VDD:.6g} ]") for line in lines) == 12
+    lines = core.control(corner, 0, 0, 0.5e9, 1e9, "run")
+    assert not any(line.endswith(f"{VDD:.6g} ]") for line in lines)
+
+
+def test_run_covers_its_cycles_at_the_slower_frequency():
+    tran = next(line for line in core.control({"vdd": VDD}, 0, 0, 0.5e9, 1e9, "run")
+                if line.startswith("tran"))
+    step, stop = (float(word) for word in tran.split()[1:3])
+    assert step == pytest.approx(1 / (1e9 * core.STEPS_PER_CYCLE), rel=1e-3)
+    assert stop == pytest.approx((core.SETTLE + core.COUNT + 2) / 0.5e9, rel=1e-3)
+    assert stop * 0.5e9 > core.SETTLE + core.COUNT + 1
