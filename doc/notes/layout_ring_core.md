@@ -19,7 +19,7 @@ The injection stage and the replica each carry their own first sense buffer stag
 
 ## Checks
 
-The configuration `signoff/ring_core.toml` runs on `build/ring_core.gds`, written by `python3 layout/ring_core.py build/ring_core.gds`. A whole sign-off run passed in a copy of the project whose three block schematics had their wire estimates (`cw_*`) removed: DRC with no violation, LVS matched, extraction, `core_range_high` at all three corners, and the fault `ring_core_via_missing`, which LVS catches as a MIM top plate off nbias. In the project as it stands, LVS refuses the schematics because the wire estimates are ideal capacitors.
+The configuration `signoff/ring_core.toml` runs on `build/ring_core.gds`, written by `python3 layout/ring_core.py build/ring_core.gds`. LVS compares the drawing with `build/ring_core_schematic.sp`, which `make layout` writes from the four schematic files with their wire estimates (`cw_*`) left out, since the drawn wires replace them and LVS refuses them as ideal capacitors. A whole sign-off run passed in a copy of the project whose three block schematics had their wire estimates removed: DRC with no violation, LVS matched, extraction, `core_range_high` at all three corners, and the fault `ring_core_via_missing`, which LVS catches as a MIM top plate off nbias. In the project itself, `signoff run signoff/ring_core.toml --only drc,lvs,pex` and `--only faults` passed on the written schematic.
 
 | Figure | Value |
 |---|---|
