@@ -51,6 +51,20 @@ corners: logic
 	  signoff sim signoff/ascilo.toml tuning --corner $$corner || exit 1; \
 	done
 
+# plots of doc/plots from the folders of the last sign-off run; PLOT_RUN names that run
+RUNS := build/signoff/ascilo/spec
+PLOT_RUN ?= sign-off run
+plots:
+	$(PYTHON) bench/plot_tuning.py $(RUNS)/tuning doc/plots/tuning.png \
+	  --title "coarse bands at fine 0 and 127, tuning bench, $(PLOT_RUN)"
+	$(PYTHON) bench/plot_loop.py $(RUNS)/loop/tt_1v20_25c/cycles.csv doc/plots/lock_transient.png \
+	  --title "closed loop at tt_1v20_25c, N = 10, loop bench, $(PLOT_RUN)"
+	$(PYTHON) bench/plot_injection.py $(RUNS)/injection/tt_1v20_25c_ndiv_10/injection_map.csv \
+	  doc/plots/injection_map.png --title "injection map at tt_1v20_25c, N = 10, $(PLOT_RUN)"
+	$(PYTHON) bench/plot_injection.py $(RUNS)/injection/ff_1v26_m40c_ndiv_8/injection_map.csv \
+	  doc/plots/injection_map_ff_n8.png --title "injection map at ff_1v26_m40c, N = 8, $(PLOT_RUN)"
+	cp $(RUNS)/model/tt_1v20_25c/phase_noise.png doc/plots/phase_noise.png
+
 clean:
 	rm -rf build
 
