@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import characterise, cycle, measure, phase, rawfile, rtl_lock, spice  # noqa: E402
 
-N = 10
+N = characterise.ndiv()
 F_REF = characterise.F_REF
 T_REF = 1 / F_REF
 TARGET = N * F_REF
@@ -200,7 +200,7 @@ def print_figures(values):
 
 def run_model(arguments):
     corner = spice.corner()
-    bench = characterise.Bench(corner)
+    bench = characterise.Bench(corner, n=N)
     started = time.monotonic()
     table, low, high, residual = band_table(bench)
     coarse, fine = phase.operating_codes(low, high, TARGET)
@@ -306,7 +306,7 @@ def model_cycles(phase_map, start, drifts, steps, n=N):
 
 def run_agreement(arguments):
     corner = spice.corner()
-    bench = characterise.Bench(corner)
+    bench = characterise.Bench(corner, n=N)
     started = time.monotonic()
     table, low, high, _ = band_table(bench)
     coarse, fine_guess = phase.operating_codes(low, high, TARGET)

@@ -484,7 +484,10 @@ checked for DRC or LVS, and the netlist is not simulated.
 Flow results
 ------------
 
-``signoff sim signoff/ascilo.toml flow`` on 2 cores printed these figures in 11 min 15 s.
+The release run of commit 674ef41 (``signoff run signoff/ascilo.toml --release`` on a clean
+clone) printed these figures. An earlier ``signoff sim`` of the flow bench, on the RTL before the
+window register's reset value changed from 16 to 8, printed 0.1774 ns, 0.1049 ns and 3.1744 mW
+in 11 min 15 s on 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -496,16 +499,16 @@ Flow results
      - 0
      - 0
    * - Worst setup slack, slow and fast
-     - 0.1774 ns (slow corner, the bound on ``js``)
+     - 0.1967 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.1049 ns (fast corner, in the guard count)
+     - 0.1326 ns
      - at least 0
    * - Power of the logic, typical
-     - 3.1744 mW
+     - 2.9663 mW
      - at most 1 (stretch)
 
 The power of the logic is not met. The 286 flops draw about 1.5 mW of internal power from their
 clock pins alone, whatever their data, and the clock tree about 0.7 mW, so the limit needs
 fewer flops or clock gating in the RTL. With the analog blocks' 1.98 mW at 1.0 GHz, the IP
-draws about 5.2 mW against the specification's 10 mW.
+draws about 4.95 mW against the specification's 10 mW.

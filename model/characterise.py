@@ -4,6 +4,7 @@ Every run starts from this corner's own operating point or from the state of an 
 the same bench, so nothing is shared between benches.
 """
 
+import os
 import re
 import resource
 import time
@@ -43,6 +44,7 @@ SETTLE_TAIL = 3e-9
 KICKS = 30
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
+BOUNCE = 0.05
 WARMUP_CYCLES = 1
 
 NOISE_POINTS = 24
@@ -64,6 +66,18 @@ REFERENCE_START = 1e-9
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
+
+
+def ndiv():
+    """N from the run's settings, 10 when none is given."""
+    text = os.environ.get("SIGNOFF_NDIV", "10")
+    try:
+        value = float(text)
+    except ValueError:
+        raise spice.SimulationError(f"ndiv {text!r} is not a number") from None
+    if value not in (8, 10):
+        raise spice.SimulationError(f"ndiv {text}: only 8 and 10")
+    return int(value)
 
 
 def code_values(coarse, fine, trim=TRIM_MID):
@@ -94,9 +108,10 @@ def child_processor_seconds():
 class Bench:
     """One corner's simulations, each written and run in the corner's folder."""
 
-    def __init__(self, corner, folder=None):
+    def __init__(self, corner, folder=None, n=None):
         self.corner = corner
         self.vdd = corner["vdd"]
+        self.n = ndiv() if n is None else n
         self.folder = Path(folder or corner["dir"])
         self.runs = Runs()
 
@@ -206,7 +221,7 @@ class Bench:
     def settle_core(self, coarse, fine, trim=TRIM_MID, stop=SETTLE_STOP):
         """A long free run of the ring core; its quiet nodes and its last few cycles."""
         name = f"settle_core_c{coarse}_f{fine}_t{trim}"
-        step = 1 / (F_REF * 10 * FREQUENCY_STEPS)
+        step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
         body = self.core_body(code_values(coarse, fine, trim)) + self.cold_start()
         control = [f"tran {step:.4g} {stop:.4g} {stop - SETTLE_TAIL:.4g} {step:.4g}",
                    f"write {name}.raw", "rusage tranpoints"]
@@ -242,7 +257,7 @@ class Bench:
 
     def core_free(self, name, coarse, fine, trim, state, stop):
         """A short free run of the ring core from a saved state, its own, inj and clk_out."""
-        step = 1 / (F_REF * 10 * FREQUENCY_STEPS)
+        step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
         body = self.core_body(code_values(coarse, fine, trim)) + self.start(state)
         probes = ["v(own)", "v(inj)", "v(clk_out)"]
         control = ["save " + " ".join(probes), f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -432,14 +447,14 @@ class Bench:
     def ip_values(self, coarse, fine, trim=TRIM_MID, inject=1):
         values = code_values(coarse, fine, trim)
         values |= dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
-        return values | {"inj_en": inject, "n10": 1, "rst_n": 1}
+        return values | {"inj_en": inject, "n10": int(self.n == 10), "rst_n": 1}
 
     def settle_ip(self, coarse, fine, stop=SETTLE_STOP, state=None):
         """A long free run of the IP, the reference running with injection held off, from a
         cold start or from an earlier settled state. stop is a whole number of reference
         periods, so that the train's next edge comes at next_edge() either way."""
         name = f"settle_ip_c{coarse}_f{fine}"
-        step = 1 / (F_REF * 10 * FREQUENCY_STEPS)
+        step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
         start = self.start(state) if state else [f".ic v(xdut.ph0)=0 v(xdut.ph1)={self.vdd:.4g} v(xdut.ph2)=0"]
         body = self.ip_body(self.ip_values(coarse, fine, inject=0), self.train()) + start
         control = [f"tran {step:.4g} {stop:.4g} {stop - SETTLE_TAIL:.4g} {step:.4g}",
@@ -450,7 +465,7 @@ class Bench:
 
     def ip_free(self, name, coarse, fine, state, stop, steps=PHASE_STEPS):
         """The IP from a saved state with the reference held low: its own output edges."""
-        step = 1 / (F_REF * 10 * steps)
+        step = 1 / (F_REF * self.n * steps)
         body = self.ip_body(self.ip_values(coarse, fine), "0") + self.start(state)
         control = ["save v(clk_out)", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                    f"wrdata {name}.txt v(clk_out)", "rusage tranpoints"]
@@ -498,7 +513,7 @@ class Bench:
         """A long free run of the ring core and reference chain, the reference running with
         injection held off, so that the chain's next edge comes as in steady operation."""
         name = f"settle_chain_c{coarse}_f{fine}"
-        step = 1 / (F_REF * 10 * FREQUENCY_STEPS)
+        step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
         body = self.chain_body(code_values(coarse, fine), self.train(), inject=0) + self.cold_start()
         control = [f"tran {step:.4g} {stop:.4g} {stop - SETTLE_TAIL:.4g} {step:.4g}",
                    f"write {name}.raw", "rusage tranpoints"]
@@ -604,14 +619,41 @@ def cycle_phase(rises, times):
     return (times - low) / (high - low)
 
 
-def crossing_delays(free, kicked, nets, level, end):
+def settled_crossings(time, volts, level, gap):
+    """Rises and falls of one node, less the extra pairs of a kick that lands on a crossing.
+
+    A kick that lands while a slow node passes the level can push it back across for a few
+    picoseconds. Two crossings closer than gap are both dropped, which keeps the last
+    crossing of each bounce.
+    """
+    rises = measure.edges(time, volts, level, "rise")
+    falls = measure.edges(time, volts, level, "fall")
+    times = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(times, kind="stable")
+    times, rising = times[order], rising[order]
+
+    keep = np.ones(times.size, bool)
+    i = 0
+    while i < times.size - 1:
+        if times[i + 1] - times[i] < gap:
+            keep[i:i + 2] = False
+            i += 2
+        else:
+            i += 1
+    return {"rise": times[keep & rising], "fall": times[keep & ~rising]}
+
+
+def crossing_delays(free, kicked, nets, level, end, gap):
     """Each crossing of the kicked run before end, and how much later it came than the free
     run's same crossing."""
     times, delays = [], []
     for net in nets:
+        free_crossings = settled_crossings(free["time"], free[net], level, gap)
+        kicked_crossings = settled_crossings(kicked["time"], kicked[net], level, gap)
         for direction in ("rise", "fall"):
-            before = measure.edges(free["time"], free[net], level, direction)
-            after = measure.edges(kicked["time"], kicked[net], level, direction)
+            before = free_crossings[direction]
+            after = kicked_crossings[direction]
             after = after[after < end]
             if before.size < after.size:
                 raise spice.SimulationError(f"{net}: {before.size} {direction} crossings free, {after.size} kicked")
@@ -631,7 +673,7 @@ def kick_shifts(free, kicked, kicks, period, level, nets, window=0.5):
     lie earlier by the delay built up so far.
     """
     end = min(free["time"][-1], kicked["time"][-1]) - period / 2
-    when, delay = crossing_delays(free, kicked, nets, level, end)
+    when, delay = crossing_delays(free, kicked, nets, level, end, BOUNCE * period)
     if np.max(np.abs(delay)) > period / 6:
         raise spice.SimulationError("the kicks moved the ring by more than a sixth of a period")
 

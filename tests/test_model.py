@@ -159,6 +159,44 @@ def test_kick_shifts_recover_known_steps_and_their_sign():
     assert built[1] == pytest.approx(steps[0], abs=0.05e-12)
 
 
+def test_kick_shifts_ignore_a_kick_that_bounces_a_node_across_the_level():
+    period = 1e-9
+    kicks = period * (np.arange(2, 9) + 0.3)
+    steps = np.array([3e-12, -2e-12, 5e-12, 0.0, -4e-12, 1e-12, 2e-12])
+
+    def delay(t):
+        return sum(step * (t > kick + 0.25 * period) for kick, step in zip(kicks, steps))
+
+    free = ring_waveforms(lambda t: 0 * t)
+    kicked = ring_waveforms(delay)
+    rises = characterise.measure.edges(kicked["time"], kicked["v(ph1)"], 0.6, "rise")
+    crossing = rises[np.argmin(np.abs(rises - kicks[3]))]
+    bump = np.clip(1 - np.abs(kicked["time"] - crossing - 6e-12) / 5e-12, 0, 1)
+    kicked["v(ph1)"] = kicked["v(ph1)"] - 0.05 * bump
+    bounced = characterise.measure.edges(kicked["time"], kicked["v(ph1)"], 0.6, "rise")
+    assert bounced.size == rises.size + 1
+
+    shifts, _ = characterise.kick_shifts(free, kicked, kicks, period, 0.6, ["v(ph0)", "v(ph1)", "v(ph2)"])
+    assert shifts == pytest.approx(steps, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("gap, rises, falls", [
+    (0.05, [0.5, 4.52 + 0.48 / 51], [2.52 + 0.48 / 51]),
+    (1e-3, [0.5, 2.515, 4.5, 4.52 + 0.48 / 51], [2.5, 2.52 + 0.48 / 51, 4.515])])
+def test_settled_crossings_keep_the_last_crossing_of_a_fall_and_of_a_rise(gap, rises, falls):
+    time = np.arange(6001) * 1e-3
+    volts = np.interp(time, [0, 1, 2, 2.51, 2.52, 3, 4, 4.51, 4.52, 5, 6],
+                      [0, 1, 1, 0.49, 0.51, 0, 0, 0.51, 0.49, 1, 1])
+    crossings = characterise.settled_crossings(time, volts, 0.5, gap)
+    assert crossings["rise"] == pytest.approx(rises, abs=1e-9)
+    assert crossings["fall"] == pytest.approx(falls, abs=1e-9)
+
+
+def test_settled_crossings_of_a_flat_node_fail():
+    with pytest.raises(characterise.measure.MeasurementError):
+        characterise.settled_crossings(np.arange(10.0), np.full(10, 0.2), 0.5, 0.05)
+
+
 def test_kicks_spread_evenly_over_each_node():
     assert 20 <= characterise.KICKS <= 50
     for j in range(3):
@@ -378,6 +416,30 @@ def test_read_cycles_of_a_cut_run_fail():
 def test_no_word_step_beyond_the_fine_range():
     with pytest.raises(phase.ModelError):
         bench.word_codes(128)
+
+
+# division ratio
+
+@pytest.mark.parametrize("text, expected", [(None, 10), ("10", 10), ("8", 8), ("8.0", 8)])
+def test_ndiv_reads_the_run_setting(monkeypatch, text, expected):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_NDIV", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_NDIV", text)
+    assert characterise.ndiv() == expected
+
+
+@pytest.mark.parametrize("text", ["9", "16", "8.5", "", "eight"])
+def test_ndiv_other_than_eight_or_ten_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_NDIV", text)
+    with pytest.raises(characterise.spice.SimulationError):
+        characterise.ndiv()
+
+
+def test_the_ip_divides_by_ten_only_at_ten(tmp_path):
+    corner = {"vdd": 1.2, "dir": tmp_path}
+    assert characterise.Bench(corner, n=10).ip_values(8, 64)["n10"] == 1
+    assert characterise.Bench(corner, n=8).ip_values(8, 64)["n10"] == 0
 
 
 # run budget
