@@ -34,8 +34,8 @@ model where it says so, except the drawn core's own rows. Corners are tt_1v20_25
 ss_1v14_125c (slow, 1.14 V, 125 C) and ff_1v26_m40c (fast, 1.26 V, -40 C). Each figure names
 its run. *Release* is `signoff run signoff/ascilo.toml --release` on a clean clone of commit
 674ef41, which runs every bench of the ordinary sign-off run and judges the release bars as
-well. *Sim* is `signoff sim signoff/ascilo.toml BENCH --corner NAME` with the benches and
-circuits of that commit. *Core* is `signoff run signoff/ring_core.toml` on a clean clone of commit b0fa98f, which
+well. *Sim* is `signoff sim signoff/ascilo.toml BENCH --corner NAME` with the circuits of that
+commit and the bench of the commit named (the loop bench of 0c3cef5 is the one 674ef41 holds). *Core* is `signoff run signoff/ring_core.toml` on a clean clone of commit b0fa98f, which
 ended SIGNOFF PASS in 1100 s.
 
 | Figure | tt | ss | ff | Limit | Source, run |
@@ -49,18 +49,18 @@ ended SIGNOFF PASS in 1100 s.
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, release |
 | Highest frequency of the drawn core alone (GHz) | 1.260 | 1.035 | 1.488 | at least 1.0 | extracted layout, core |
 | Lowest frequency of the drawn core alone (GHz) | 0.505 | 0.517 | 0.530 | | extracted layout, core |
-| Lock, 1.0 GHz | locked | locked | locked | locked | schematic, loop, release; at 1.0 GHz ss from sim, ff from the sign-off run of 58ac7da |
+| Lock, 1.0 GHz | locked | locked | locked | locked | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
 | Lock, 800 MHz | locked | locked | locked | locked | schematic, loop, release |
-| Settled at cycle, 1.0 / 0.8 GHz | 15 / 9 | 51 / 18 | 12 / 9 | | schematic, loop, release; at 1.0 GHz ss from sim, ff from the sign-off run of 58ac7da |
-| Closed cycles run, 1.0 / 0.8 GHz | 65 / 65 | 75 / 65 | 65 / 65 | | schematic, loop, release; at 1.0 GHz ss from sim, ff from the sign-off run of 58ac7da |
-| Deterministic jitter, 1.0 GHz (ps) | 16.84 | 16.02 | 20.13 | at most 15 | schematic, loop, release; at 1.0 GHz ss from sim, ff from the sign-off run of 58ac7da |
+| Settled at cycle, 1.0 / 0.8 GHz | 15 / 9 | 51 / 18 | 12 / 9 | | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
+| Closed cycles run, 1.0 / 0.8 GHz | 65 / 65 | 75 / 65 | 65 / 65 | | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
+| Deterministic jitter, 1.0 GHz (ps) | 16.84 | 16.02 | 20.13 | at most 15 | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
 | Deterministic jitter, 800 MHz (ps) | 21.53 | 13.89 | 22.53 | at most 15 | schematic, loop, release |
-| Reference spur, 1.0 GHz (dBc) | -45.88 | -42.67 | -36.88 | at most -32 | schematic, loop, release; at 1.0 GHz ss from sim, ff from the sign-off run of 58ac7da |
+| Reference spur, 1.0 GHz (dBc) | -45.88 | -42.67 | -36.88 | at most -32 | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
 | Reference spur, 800 MHz (dBc) | -37.27 | -41.82 | -36.08 | at most -32 | schematic, loop, release |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 1.98 / 1.73 | 1.88 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop, release; at 1.0 GHz ss from sim, ff from the sign-off run of 58ac7da |
-| Fallback deterministic jitter, 1.0 / 0.8 GHz (ps) | 0.66 / 1.10 | 0.41 / 0.98 | 0.99 / 1.54 | | schematic, loop in fallback, sim |
-| Fallback spur, 1.0 / 0.8 GHz (dBc) | -67.21 / -70.36 | -69.51 / -64.39 | -62.36 / -57.27 | | schematic, loop in fallback, sim |
-| Fallback power of the analog blocks, 1.0 / 0.8 GHz (mW) | 1.98 / 1.72 | 1.88 / 1.62 | 2.24 / 1.95 | | schematic, loop in fallback, sim |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 1.98 / 1.73 | 1.88 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
+| Fallback deterministic jitter, 1.0 / 0.8 GHz (ps) | 0.66 / 1.10 | 0.41 / 0.98 | 0.99 / 1.54 | | schematic, loop in fallback, sim of 0c3cef5 |
+| Fallback spur, 1.0 / 0.8 GHz (dBc) | -67.21 / -70.36 | -69.51 / -64.39 | -62.36 / -57.27 | | schematic, loop in fallback, sim of 0c3cef5 |
+| Fallback power of the analog blocks, 1.0 / 0.8 GHz (mW) | 1.98 / 1.72 | 1.88 / 1.62 | 2.24 / 1.95 | | schematic, loop in fallback, sim of 0c3cef5 |
 | Injection strength β, 1.0 / 0.8 GHz | 0.429 / 0.445 | 0.308 / 0.395 | 0.422 / 0.321 | 0.25 to 0.45 | schematic, injection, release |
 | Hold, weaker side, 1.0 / 0.8 GHz (ps) | 36.9 / 46.4 | 37.4 / 34.4 | 33.1 / 32.3 | at least 40 | schematic, injection, release |
 | Correction left at the trimmed decision, 1.0 GHz (ps) | 7.07, 7.71 | 9.00, 7.87 | 5.22, 4.21 | within ±1 | schematic, injection at fine 10 and 117, release |
@@ -69,6 +69,10 @@ ended SIGNOFF PASS in 1100 s.
 | Period jitter in fallback (ps rms) | 0.95 | 0.76 | 1.13 | at most 4 | model estimate, model, release |
 | Tracking bandwidth (MHz) | 8.16 | 5.57 | 8.28 | at most 10 | model, model, release |
 | Cold-start lock time (µs) | 8.97 | 9.61 | 8.97 | at most 20 | model with the RTL in Icarus, release |
+| Integrated jitter at 800 MHz (ps rms) | 5.66 | 5.40 | 27.51 | at most 6 | model estimate, model, sim of 7f83a1e |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.17 | 1.61 | at most 4 | model estimate, model, sim of 7f83a1e |
+| Tracking bandwidth at 800 MHz (MHz) | 8.78 | 7.31 | 1.38 | at most 10 | model, model, sim of 7f83a1e |
+| Cold-start lock time at 800 MHz (µs) | 9.64 | 9.64 | not given | at most 20 | model with the RTL in Icarus, sim of 7f83a1e |
 | Agreement, reference phase step (%) | 4.50 | 4.33 | 7.68 | at most 20 | model against schematic, agreement, release |
 | Agreement, control-word step (%) | 4.86 | 4.66 | 5.73 | at most 20 | model against schematic, agreement, release |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | RTL in Icarus, logic, release |
