@@ -36,7 +36,9 @@ its run. *Release* is `signoff run signoff/ascilo.toml --release` on a clean clo
 674ef41, which runs every bench of the ordinary sign-off run and judges the release bars as
 well. *Sim* is `signoff sim signoff/ascilo.toml BENCH --corner NAME` with the circuits of that
 commit and the bench of the commit named (the loop bench of 0c3cef5 is the one 674ef41 holds). *Core* is `signoff run signoff/ring_core.toml` on a clean clone of commit b0fa98f, which
-ended SIGNOFF PASS in 1100 s.
+ended SIGNOFF PASS in 1100 s. *CI* is `.ci/run` on a clean clone of commit 4add860 with an
+empty HOME, whose sign-off run of the IP ended SIGNOFF OPEN with only rows of
+`signoff/pending` failing.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -49,15 +51,15 @@ ended SIGNOFF PASS in 1100 s.
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, release |
 | Highest frequency of the drawn core alone (GHz) | 1.260 | 1.035 | 1.488 | at least 1.0 | extracted layout, core |
 | Lowest frequency of the drawn core alone (GHz) | 0.505 | 0.517 | 0.530 | | extracted layout, core |
-| Lock, 1.0 GHz | locked | locked | locked | locked | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
+| Lock, 1.0 GHz | locked | locked | locked | locked | schematic, loop, CI |
 | Lock, 800 MHz | locked | locked | locked | locked | schematic, loop, release |
-| Settled at cycle, 1.0 / 0.8 GHz | 15 / 9 | 51 / 18 | 12 / 9 | | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
-| Closed cycles run, 1.0 / 0.8 GHz | 65 / 65 | 75 / 65 | 65 / 65 | | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
-| Deterministic jitter, 1.0 GHz (ps) | 16.84 | 16.02 | 20.13 | at most 15 | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
+| Settled at cycle, 1.0 / 0.8 GHz | 15 / 9 | 51 / 18 | 12 / 9 | | schematic, loop, CI |
+| Closed cycles run, 1.0 / 0.8 GHz | 65 / 65 | 75 / 65 | 65 / 65 | | schematic, loop, CI |
+| Deterministic jitter, 1.0 GHz (ps) | 16.84 | 16.02 | 20.13 | at most 15 | schematic, loop, CI |
 | Deterministic jitter, 800 MHz (ps) | 21.53 | 13.89 | 22.53 | at most 15 | schematic, loop, release |
-| Reference spur, 1.0 GHz (dBc) | -45.88 | -42.67 | -36.88 | at most -32 | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
+| Reference spur, 1.0 GHz (dBc) | -45.88 | -42.67 | -36.88 | at most -32 | schematic, loop, CI |
 | Reference spur, 800 MHz (dBc) | -37.27 | -41.82 | -36.08 | at most -32 | schematic, loop, release |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 1.98 / 1.73 | 1.88 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop, release; at 1.0 GHz ss from sim of 0c3cef5, ff from the sign-off run of 58ac7da |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 1.98 / 1.73 | 1.88 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop, CI |
 | Fallback deterministic jitter, 1.0 / 0.8 GHz (ps) | 0.66 / 1.10 | 0.41 / 0.98 | 0.99 / 1.54 | | schematic, loop in fallback, sim of 0c3cef5 |
 | Fallback spur, 1.0 / 0.8 GHz (dBc) | -67.21 / -70.36 | -69.51 / -64.39 | -62.36 / -57.27 | | schematic, loop in fallback, sim of 0c3cef5 |
 | Fallback power of the analog blocks, 1.0 / 0.8 GHz (mW) | 1.98 / 1.72 | 1.88 / 1.62 | 2.24 / 1.95 | | schematic, loop in fallback, sim of 0c3cef5 |
@@ -92,10 +94,10 @@ against the plan's 0.5 mW, because its 286 flops draw about 1.5 mW from their cl
 The loop bench runs 65 reference cycles at 100 steps a ring cycle, and goes on in steps of five
 cycles up to 80 while the loop is not yet locked, which the slow corner needs at 1.0 GHz. A run
 that stopped at its first lock read the settle gear's tail as jitter
-(`doc/notes/loop_early_stop.md`). In the release run, with up to 16 processes on 8 cores, the four loop runs that
-finished took 2805 to 3484 s of one core and 72857 to 89037 time steps each, preset search and
-fallback run included. The sim run at ss and 1.0 GHz, which went on to 75 cycles, took 2594 s
-and 98095 time steps at a load of about 10. A time step of the whole IP costs about 22 ms on one
+(`doc/notes/loop_early_stop.md`). In the CI run, eight processes on 8 cores, one loop run took
+1591 to 2160 s of one core, preset search and fallback run included, the longest being the
+75-cycle run at ss and 1.0 GHz. In the release run, with up to 16 processes on 8 cores, the
+four loop runs that finished took 2805 to 3484 s and 72857 to 89037 time steps each. A time step of the whole IP costs about 22 ms on one
 core at a load of 7, 88 % of it in evaluating the transistor models (at least 560 PSP devices,
 3 Newton iterations a step, from ngspice's `rusage` on a 12 ns run of the closed deck). The
 architecture's target is 15 minutes a run.
@@ -109,6 +111,10 @@ before its closed loop ended, to free the cores for the release run. Its fallbac
 
 The drawn core's area is 95512 µm² and its extracted wiring capacitance 5139 fF (core). The
 loop does not run on the extracted core yet.
+
+The CI run took 5100 s in all: 4404 s for the IP's sign-off run on 8 cores (3153 s for the rows,
+1251 s for the faults), about 590 core-minutes against the architecture's 255, and 684 s for the
+drawn core's, which ended SIGNOFF PASS.
 
 The release run of 674ef41 (`signoff run signoff/ascilo.toml --release` on a clean clone with
 no lock beside it) ended SIGNOFF FAIL after 6398 s, sharing the 8 cores with other simulations
