@@ -120,11 +120,9 @@ def start_state(state, vdd, nodeset=False):
     return lines
 
 
-def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
-    """One run; with snapshot, also every node voltage of the IP at its last time point."""
-    keep = ["save all"] if snapshot else ["save " + " ".join(probes)]
-    write = ["set filetype=binary", f"write {name}.raw"] if snapshot else []
-    text = spice.deck(
+def loop_deck(corner, name, body, control):
+    """The bench's deck around body, with the run settings ahead of the given control lines."""
+    return spice.deck(
         f"ascilo loop bench, {name}",
         "\n".join(body + [
             "",
@@ -137,16 +135,25 @@ def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
-            *keep,
-            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            f"wrdata {name}.txt " + " ".join(probes),
-            *write,
-            "rusage tranpoints traniter trantime",
+            *control,
             ".endc",
         ]),
         corner,
         includes=["spice/ring_core.sp", "spice/ascilo.sp"],
     )
+
+
+def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
+    """One run; with snapshot, also every node voltage of the IP at its last time point."""
+    keep = ["save all"] if snapshot else ["save " + " ".join(probes)]
+    write = ["set filetype=binary", f"write {name}.raw"] if snapshot else []
+    text = loop_deck(corner, name, body, [
+        *keep,
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata {name}.txt " + " ".join(probes),
+        *write,
+        "rusage tranpoints traniter trantime",
+    ])
     started = time.monotonic()
     output = spice.run(text, folder, name)
     found = re.findall(r"Transient timepoints\s*=\s*(\d+)", output)
@@ -361,14 +368,7 @@ def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, step
     body += [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in code_bits]
     probes = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
               "i(vip)"] + [f"v(f{bit})" for bit in range(7)]
-    setup = ["set num_threads=1",
-             # ngspice cuts trtol from 7 to 1 once a d_cosim device is present, which adds
-             # about a third more time points; the step limit bounds the error instead
-             "set xtrtol=7",
-             "option method=trap", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             "save " + " ".join(probes)]
-    text = spice.deck(f"ascilo loop bench, {name}", "\n".join(body + ["", ".control", *setup, ".endc"]), corner,
-                      includes=["spice/ring_core.sp", "spice/ascilo.sp"])
+    text = loop_deck(corner, name, body, ["save " + " ".join(probes)])
 
     stop = ref_start + CLOSED_CYCLES * T_REF
     check = FIRST_CHECK
