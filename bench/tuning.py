@@ -46,6 +46,7 @@ STEP_PAIRS = {
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 TRIM_NETS = [f"t{bit}" for bit in range(5)]
+FRACTION_NETS = ["fx0", "fx1"]
 EDGE = 50e-12
 
 
@@ -91,8 +92,9 @@ def bench_body(corner, supply=None):
         "xedge edge 0 vdd_bench 0 sg13g2_buf_1",
         *[f"xtrim{bit} t{bit} vdd_bench 0 sg13g2_tielo" for bit in range(4)],
         "xtrim4 t4 vdd_bench 0 sg13g2_tiehi",
+        *[f"xfraction_{net} {net} vdd_bench 0 sg13g2_tielo" for net in FRACTION_NETS],
         "",
-        "xcore win edge " + " ".join(CODE_NETS) + " " + " ".join(TRIM_NETS)
+        "xcore win edge " + " ".join(CODE_NETS + FRACTION_NETS) + " " + " ".join(TRIM_NETS)
         + " nbias inj own ph0 ph1 ph2 vdd_core 0 ring_core",
         "",
         *loads(corner["netlist"]),

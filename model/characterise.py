@@ -19,10 +19,11 @@ T_REF = 1 / F_REF
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 TRIM_NETS = [f"t{bit}" for bit in range(5)]
+FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
 RING_NODES = ["ph0", "ph1", "ph2"]
-IP_PORTS = ["ref_in", *CODE_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
+IP_PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
             "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
 
 SMALL_N = "w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u"
@@ -81,7 +82,8 @@ def ndiv():
 
 
 def code_values(coarse, fine, trim=TRIM_MID):
-    return dict(zip(CODE_NETS + TRIM_NETS, bits(coarse, 5) + bits(fine, 7) + bits(trim, 5)))
+    values = dict(zip(CODE_NETS + TRIM_NETS, bits(coarse, 5) + bits(fine, 7) + bits(trim, 5)))
+    return values | dict.fromkeys(FRACTION_NETS, 0)
 
 
 class Runs:
@@ -165,7 +167,8 @@ class Bench:
         resolve. With it, the sense flop itself reads inj and own.
         """
         lines = self.supplies(core)
-        ports = ["tie_lo", "tie_lo", *[("tie_hi" if values[net] else "tie_lo") for net in CODE_NETS + TRIM_NETS],
+        held = CODE_NETS + FRACTION_NETS + TRIM_NETS
+        ports = ["tie_lo", "tie_lo", *[("tie_hi" if values[net] else "tie_lo") for net in held],
                  "nbias", "inj", "own", *RING_NODES, core, "0"]
         lines += ["", "xcore " + " ".join(ports) + " ring_core", ""]
         if sense:

@@ -254,6 +254,32 @@ def power(time, supply_current, vdd, t_start, t_stop):
     return delivered
 
 
+def high_time(time, volts, level, t_start, t_stop):
+    """Time that the waveform spends at or above level between t_start and t_stop, with the
+    crossings interpolated linearly between samples."""
+    time, volts = _waveform(time, volts, "volts")
+    level = _number(level, "level")
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasurementError(
+            f"window {t_start} to {t_stop} s is empty or outside the data, {time[0]} to {time[-1]} s")
+
+    inside = (time > t_start) & (time < t_stop)
+    axis = np.concatenate(([t_start], time[inside], [t_stop]))
+    above = np.concatenate(([np.interp(t_start, time, volts)], volts[inside],
+                            [np.interp(t_stop, time, volts)])) - level
+    first, second = above[:-1], above[1:]
+    span = np.diff(axis)
+    share = np.where((first >= 0) & (second >= 0), 1.0, 0.0)
+    crossing = (first >= 0) != (second >= 0)
+    ratio = np.zeros_like(span)
+    ratio[crossing] = first[crossing] / (first[crossing] - second[crossing])
+    share = np.where(crossing & (first >= 0), ratio, share)
+    share = np.where(crossing & (first < 0), 1 - ratio, share)
+    return float(np.sum(share * span))
+
+
 def worst(values_by_corner, kind="max"):
     """The corner with the highest (kind='max') or lowest (kind='min') value, and that value."""
     if kind not in ("max", "min"):

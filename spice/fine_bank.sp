@@ -1,4 +1,4 @@
-.subckt fine_bank f0 f1 f2 f3 f4 f5 f6 ph0 ph1 ph2 vdd vss
+.subckt fine_bank f0 f1 f2 f3 f4 f5 f6 fx0 fx1 ph2 vdd vss
 
 * Every bit is a whole number of identical nmos varactors, so the steps are monotonic by
 * construction. A unit's gate stays on ph2 and only its source-drain level moves, so the overlap
@@ -6,7 +6,8 @@
 * lifts the source-drain line to vdd, which keeps the channel off and raises the frequency.
 * The bank sits on ph2 alone. A unit on ph1 was worth 1.35 to 1.7 units on ph2 over the corners,
 * and a bank split over both nodes stepped unevenly. ph0, the injected node, carries none, so it
-* keeps the replica's load at every code.
+* keeps the replica's load at every code. The two fraction units repeat bit 0, each with its own
+* driver, and the logic holds them on for whole ring cycles of each reference period.
 
 * bit 0, 1 unit
 xmi0p fb0 f0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local buffer
@@ -57,5 +58,19 @@ xmo6p s6 fb6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.2
 xmo6n s6 fb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=64 ; one driver a unit
 xmu62 s6 ph2 s6 vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=64 ; unit varactor
 
+* fraction units, 1 unit each
+xmix0p fbx0 fx0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as bit 0
+xmix0n fbx0 fx0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmox0p sx0 fbx0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+xmox0n sx0 fbx0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+xmux02 sx0 ph2 sx0 vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 ; equal to bit 0's unit
+xmix1p fbx1 fx1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmix1n fbx1 fx1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmox1p sx1 fbx1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+xmox1n sx1 fbx1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+xmux12 sx1 ph2 sx1 vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+
 cw_f f0 vss 1f ; wire estimate
+cw_fx0 fx0 vss 1f ; wire estimate
+cw_fx1 fx1 vss 1f ; wire estimate
 .ends fine_bank

@@ -345,3 +345,34 @@ def test_missing_table_and_column_raise(tmp_path):
     path.write_text(wrdata(ROWS))
     with pytest.raises(SimulationError, match="no column"):
         read_table(path, ["v(in)"])
+
+
+def test_high_time_of_a_known_pulse_train():
+    # 1 ns high in every 4 ns, 100 ps edges, read over three whole periods
+    period = 4e-9
+    time, volts = [], []
+    for cycle in range(5):
+        start = cycle * period
+        time += [start, start + 0.1e-9, start + 1.0e-9, start + 1.1e-9]
+        volts += [0.0, 1.2, 1.2, 0.0]
+    time.append(5 * period)
+    volts.append(0.0)
+    high = measure.high_time(time, volts, 0.6, period, 4 * period)
+    assert high == pytest.approx(3 * 1.0e-9, rel=1e-9)
+
+
+def test_high_time_window_cuts_a_pulse():
+    time = [0.0, 1e-9, 3e-9, 4e-9]
+    volts = [0.0, 1.0, 1.0, 0.0]
+    # crossings at 0.5 and 3.5 ns; the window keeps 2 to 3.5 ns
+    assert measure.high_time(time, volts, 0.5, 2e-9, 4e-9) == pytest.approx(1.5e-9, rel=1e-9)
+    assert measure.high_time(time, volts, 0.5, 0.0, 2e-9) == pytest.approx(1.5e-9, rel=1e-9)
+
+
+def test_high_time_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.high_time([0.0, 1e-9], [0.0, 1.0], 0.5, 0.0, 2e-9)
+    with pytest.raises(MeasurementError):
+        measure.high_time([0.0, 1e-9], [0.0, float("nan")], 0.5, 0.0, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.high_time([0.0, 1e-9, 2e-9], [0.0, 1.0], 0.5, 0.0, 1e-9)
