@@ -18,7 +18,7 @@ LAYER = {
 }
 
 BLOCKS = {"xring": "spice/ring.sp", "xdac": "spice/coarse_dac.sp", "xfine": "spice/fine_bank.sp"}
-PORTS = ("win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 "
+PORTS = ("win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 "
          "nbias inj own ph0 ph1 ph2 vdd vss").split()
 POWER = ("vdd", "vss")
 
@@ -48,16 +48,16 @@ RPPD_PITCH = 1.8
 # dummy_KIND:W:L, whose terminals all go to its rail.
 ROWS = [
     # fine bank drivers
-    ("n", ["xfine/xmi0n", "xfine/xmo0n", "xfine/xmi1n", "xfine/xmo1n", "xfine/xmi2n", "xfine/xmo2n",
-           "xfine/xmi3n", "xfine/xmo3n", "xfine/xmi4n", "xfine/xmo4n", "xfine/xmi5n", "xfine/xmo5n",
-           "xfine/xmi6n", "xfine/xmo6n"]),
-    ("p", ["xfine/xmi0p", "xfine/xmo0p", "xfine/xmi1p", "xfine/xmo1p", "xfine/xmi2p", "xfine/xmo2p",
-           "xfine/xmi3p", "xfine/xmo3p", "xfine/xmi4p", "xfine/xmo4p", "xfine/xmi5p", "xfine/xmo5p",
-           "xfine/xmi6p", "xfine/xmo6p"]),
+    ("n", ["xfine/xmi0n", "xfine/xmo0n", "xfine/xmix0n", "xfine/xmox0n", "xfine/xmix1n", "xfine/xmox1n",
+           "xfine/xmi1n", "xfine/xmo1n", "xfine/xmi2n", "xfine/xmo2n", "xfine/xmi3n", "xfine/xmo3n",
+           "xfine/xmi4n", "xfine/xmo4n", "xfine/xmi5n", "xfine/xmo5n", "xfine/xmi6n", "xfine/xmo6n"]),
+    ("p", ["xfine/xmi0p", "xfine/xmo0p", "xfine/xmix0p", "xfine/xmox0p", "xfine/xmix1p", "xfine/xmox1p",
+           "xfine/xmi1p", "xfine/xmo1p", "xfine/xmi2p", "xfine/xmo2p", "xfine/xmi3p", "xfine/xmo3p",
+           "xfine/xmi4p", "xfine/xmo4p", "xfine/xmi5p", "xfine/xmo5p", "xfine/xmi6p", "xfine/xmo6p"]),
 
     # fine bank units on ph2
-    ("n", ["dummy_n:0.15:0.15", "xfine/xmu02", "xfine/xmu12", "xfine/xmu22", "xfine/xmu32",
-           "xfine/xmu42", "xfine/xmu52", "xfine/xmu62", "dummy_n:0.15:0.15"]),
+    ("n", ["dummy_n:0.15:0.15", "xfine/xmu02", "xfine/xmux02", "xfine/xmux12", "xfine/xmu12",
+           "xfine/xmu22", "xfine/xmu32", "xfine/xmu42", "xfine/xmu52", "xfine/xmu62", "dummy_n:0.15:0.15"]),
     # ring stages, then the injection stage and its replica side by side, each with its sense buffer
     ("n", ["xring/xmn1s:2", "xring/xmn1", "xring/xmn2s:2", "xring/xmn2",
            "xring/xmn0s:2", "xring/xmn0", "xring/xbinj1n", "xring/xmniw", "xring/xmnie", "xring/xmnis",
