@@ -51,6 +51,12 @@ def gain(table, fine, at):
     return ends[0] + (ends[1] - ends[0]) * fine / 127
 
 
+def fine_share(low, high, coarse, fine):
+    """The fine bank's mean step in the operating band, as a share of the frequency at the codes."""
+    step = (high[coarse] - low[coarse]) / 127
+    return step / (low[coarse] + step * fine)
+
+
 def resample_sources(theta, sources, grid):
     """Each device's spectra at every node, moved from the bias points onto grid."""
     moved = {}
@@ -119,8 +125,12 @@ def ring_model(bench, table, coarse, fine):
     }
 
 
-def jitter(ring, beta):
-    """Integrated and period jitter from the spectra, by source."""
+def jitter(ring, beta, fraction):
+    """Integrated and period jitter from the spectra, by source.
+
+    fraction is the tracker modulator's step, the move of the drift over a reference period.
+    The modulator holds still in fallback, so it enters only with injection on.
+    """
     f = ring["f"]
     period = ring["period"]
     white = phase.white_timing_psd(f, ring["white"])
@@ -130,14 +140,21 @@ def jitter(ring, beta):
         "ring_white": high_pass * white,
         "ring_flicker": high_pass * ring["excess"],
         "dac": high_pass * ring["dac"],
+        "modulator": high_pass * phase.modulator_timing_psd(f, fraction, F_REF),
         "reference": low_pass * ring["reference"],
     }
     total = sum(locked.values())
     free_running = white + ring["excess"] + ring["dac"]
     slow = ring["excess"] + ring["dac"]
+
+    # The modulator's spectrum ends at f_ref / 2 between two points of the noise grid, so it is
+    # integrated apart and added in power.
+    grid_sources = {name: psd for name, psd in locked.items() if name != "modulator"}
+    by_source = {name: phase.integrated_jitter(f, np.maximum(psd, 1e-300)) for name, psd in grid_sources.items()}
+    by_source["modulator"] = phase.modulator_jitter(fraction, beta, F_REF)
     return {
-        "ij": phase.integrated_jitter(f, total),
-        "ij_by_source": {name: phase.integrated_jitter(f, np.maximum(psd, 1e-300)) for name, psd in locked.items()},
+        "ij": float(np.hypot(phase.integrated_jitter(f, sum(grid_sources.values())), by_source["modulator"])),
+        "ij_by_source": by_source,
         "pj": phase.period_jitter(ring["white"], period, f, slow),
         "pj_ring": phase.period_jitter(ring["white"], period, f, ring["excess"]),
         "pj_dac": phase.period_jitter(0.0, period, f, ring["dac"]),
@@ -170,7 +187,8 @@ def plot(ring, figures, title, path):
     inside = (f >= phase.BAND_LOW) & (f <= 100e6)
     figure, axis = plt.subplots(figsize=(5.2, 3.4), dpi=100)
     labels = {"ring_white": "ring, white", "ring_flicker": "ring, flicker and bias",
-              "dac": "coarse DAC and its bias", "reference": "reference receiver"}
+              "dac": "coarse DAC and its bias", "modulator": "tracker's modulator",
+              "reference": "reference receiver"}
     for name, psd in figures["locked"].items():
         axis.semilogx(f[inside], phase.phase_noise_dbc(psd[inside], ring["f0"]), label=labels[name])
     axis.semilogx(f[inside], phase.phase_noise_dbc(figures["total"][inside], ring["f0"]), "k", linewidth=1.6,
@@ -204,10 +222,11 @@ def run_model(arguments):
     started = time.monotonic()
     table, low, high, residual = band_table(bench)
     coarse, fine = phase.operating_codes(low, high, TARGET)
+    fraction = phase.fraction_step(fine_share(low, high, coarse, fine), N, F_REF)
     ring = ring_model(bench, table, coarse, fine)
     result, parameters = injection(bench, coarse, fine, ring["f0"])
     beta = parameters["beta"]
-    figures = jitter(ring, beta)
+    figures = jitter(ring, beta, fraction)
 
     run = arguments.run or f"model bench at {corner['name']}"
     figures_out = {
@@ -229,6 +248,8 @@ def run_model(arguments):
         "ij_ring_white_ps": f"{figures['ij_by_source']['ring_white'] * 1e12:.3f}",
         "ij_ring_flicker_ps": f"{figures['ij_by_source']['ring_flicker'] * 1e12:.3f}",
         "ij_dac_ps": f"{figures['ij_by_source']['dac'] * 1e12:.3f}",
+        "ij_modulator_ps": f"{figures['ij_by_source']['modulator'] * 1e12:.4f}",
+        "fraction_step_ps": f"{fraction * 1e12:.3f}",
         "ij_reference_ps": f"{figures['ij_by_source']['reference'] * 1e12:.4f}",
         "pj_ring_ps": f"{figures['pj_ring'] * 1e12:.3f}",
         "pj_dac_ps": f"{figures['pj_dac'] * 1e12:.3f}",

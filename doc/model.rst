@@ -57,9 +57,24 @@ The reference receiver's input-referred noise at its threshold, over the bandwid
 100 ps edge, divided by that edge's slope, gives the jitter of each reference edge. Sampled
 once a cycle, its white part folds into 0 to 50 MHz.
 
-With injection on, the ring's and the DAC's spectra are shaped by |H\ :sub:`ring`\ |\ :sup:`2`
-and the reference's by |H\ :sub:`ref`\ |\ :sup:`2`, and the sum is integrated from 10 kHz to
-40 MHz (``ij_rms_ps``). In fallback, injection is off and the frequency-locked loop corrects
+The tracker's first-order modulator dithers the fraction k once a reference cycle. A fraction
+unit held on for one ring cycle moves the ring's drift over the reference period by
+Δ = s T\ :sub:`ref` / N, where s is the fine bank's step as a share of the frequency, the mean
+step of the operating band in the band runs. At s = 0.073 % that is 0.73 ps at N = 10 and
+0.91 ps at N = 8. The modulator's output differs from its input by e\ :sub:`k` −
+e\ :sub:`k−1`, with e uniform over one step, so the drift's errors sum to Δ e\ :sub:`k` in
+the free-running ring's phase. That is a white sequence of variance Δ\ :sup:`2` / 12, once a
+reference cycle, with the one-sided spectrum
+S\ :sub:`m` = Δ\ :sup:`2` / (6 f\ :sub:`ref`) from 0 to f\ :sub:`ref` / 2. It enters through
+the ring's frequency, so injection high-passes it as it does the ring's own noise. The tracker
+is off in fallback, so the modulator does not enter the period jitter there.
+
+With injection on, the ring's, the DAC's and the modulator's spectra are shaped by
+|H\ :sub:`ring`\ |\ :sup:`2` and the reference's by |H\ :sub:`ref`\ |\ :sup:`2`, and the sum
+is integrated from 10 kHz to 40 MHz (``ij_rms_ps``). The modulator's spectrum ends at
+f\ :sub:`ref` / 2, between two points of the four-a-decade noise grid, so its share
+(``ij_modulator_ps``, with its step in ``fraction_step_ps``) is integrated on a dense grid of
+its own and added in power. In fallback, injection is off and the frequency-locked loop corrects
 far more slowly than a period, so the period jitter is that of the free-running ring,
 √(W T\ :sub:`0` + ∫ 4 sin\ :sup:`2`\ (π f T\ :sub:`0`) S\ :sub:`slow`\ (f) df) from 10 kHz up
 (``pj_fallback_ps``).
@@ -154,6 +169,8 @@ last three cycles.
 Results
 -------
 
+At N = 10:
+
 .. list-table::
    :header-rows: 1
 
@@ -163,14 +180,24 @@ Results
      - ff_1v26_m40c
      - Limit
    * - integrated jitter, 10 kHz to 40 MHz, injection on (ps rms)
-     - 4.79
+     - 4.78
      - 5.13
-     - 5.40
+     - 5.47
      - at most 6
    * - of which the coarse DAC and its reference (ps rms)
-     - 4.36
+     - 4.34
      - 4.38
-     - 4.93
+     - 4.99
+     -
+   * - of which the tracker's modulator (ps rms)
+     - 0.097
+     - 0.088
+     - 0.119
+     -
+   * - modulator's step, one fraction unit-cycle (ps)
+     - 0.575
+     - 0.454
+     - 0.704
      -
    * - period jitter in fallback (ps rms)
      - 0.95
@@ -178,38 +205,97 @@ Results
      - 1.13
      - at most 4
    * - tracking bandwidth (MHz)
-     - 8.16
-     - 5.57
-     - 8.28
+     - 8.18
+     - 5.56
+     - 8.18
      - at most 10
    * - lock time (µs)
-     - 8.97
+     - 9.61
      - 9.61
      - 8.97
      - at most 20
    * - phase-step agreement (%)
-     - 4.5
-     - 4.3
-     - 7.7
+     - 4.34
+     - 4.25
+     - 2.42
      - at most 20
    * - word-step agreement (%)
-     - 4.9
-     - 4.7
-     - 5.7
+     - 3.75
+     - 5.87
+     - 5.46
+     - at most 20
+
+At N = 8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_25c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+     - Limit
+   * - integrated jitter, 10 kHz to 40 MHz, injection on (ps rms)
+     - 5.63
+     - 5.40
+     - 27.16
+     - at most 6
+   * - of which the coarse DAC and its reference (ps rms)
+     - 5.09
+     - 4.75
+     - 25.27
+     -
+   * - of which the tracker's modulator (ps rms)
+     - 0.123
+     - 0.110
+     - 0.221
+     -
+   * - modulator's step, one fraction unit-cycle (ps)
+     - 0.754
+     - 0.624
+     - 0.918
+     -
+   * - period jitter in fallback (ps rms)
+     - 1.44
+     - 1.17
+     - 1.61
+     - at most 4
+   * - tracking bandwidth (MHz)
+     - 8.83
+     - 7.30
+     - 1.40
+     - at most 10
+   * - lock time (µs)
+     - 9.64
+     - 14.33
+     - not given
      - at most 20
 
 The figures come from ``signoff sim signoff/ascilo.toml model`` and ``agreement`` at each
-corner on the circuits with the reference split into 24 copies. The DAC's unit sources and
-its mirror now give most of the integrated jitter (see ``doc/notes/dac_reference_copies.md``).
-``doc/plots/phase_noise.png`` shows the phase noise by source at tt_1v20_25c, from the model
-bench's run named in its title. The model bench takes about 6 to 8 minutes of one core a corner
-and the agreement bench 12 to 14 (see ``doc/notes/model_bench_run_time.md``).
+corner, on the circuits and logic of commit b4191f1 with the fraction units held low. The model
+bench runs N = 8 in the same call. The DAC's unit sources and its mirror give most of the
+integrated jitter (see ``doc/notes/dac_reference_copies.md``), and the modulator adds at most
+0.05 % of its power. Dithering the whole fine code, as the tracker did before the fraction
+units, would have made the modulator's share N times larger, 0.9 to 1.8 ps. The modulator's step
+is the mean step of the operating band over N, so it follows the bank's step at each corner and
+band, 0.45 to 0.92 ps here against the 0.73 and 0.91 ps of the bank's nominal 0.073 %.
+
+At ff_1v26_m40c and N = 8 the map's first falling crossing is a weak one (β 0.084) outside
+the sense flop's hit window, and the bench takes its parameters from it and gives no lock time
+(see ``doc/notes/model_n8.md``). ``doc/plots/phase_noise.png`` shows the phase noise by source at
+tt_1v20_25c, from the model bench's run named in its title. The model bench takes 3 to 5 minutes
+of one core for each N at a corner and the agreement bench 7 to 9 (see
+``doc/notes/model_bench_run_time.md``).
 
 What the model leaves out
 -------------------------
 
 The noise of the delay line, the pulse logic and the sense flop, supply noise, and mismatch
-are not modelled. The sampled transfers are evaluated at each frequency without the aliases of
-the ring's noise above 50 MHz. The band table comes from 14 ns runs whose biases are still
-settling, so its frequencies may read up to 0.3 % off; the agreement bench measures the
-frequencies it uses on the IP itself.
+are not modelled. The modulator is taken as a plain first-order one on a busy input. A slowly
+moving input gives it idle tones, which carry about the same power at a few frequencies and
+which the loop bench reads as deterministic jitter. The tracker's residue also leaks by 11/16 a
+cycle, which lowers the modulator's share by 3 to 9 % for β from 0.25 to 0.45. The sampled
+transfers are evaluated at each frequency without the aliases of the ring's noise above
+50 MHz. The band table comes from 14 ns runs whose biases are still settling, so its
+frequencies may read up to 0.3 % off; the agreement bench measures the frequencies it uses on
+the IP itself.

@@ -207,6 +207,47 @@ def edge_jitter_psd(f, input_psd, slope, bandwidth, f_ref=F_REF, f_white=None):
     return np.where(f <= f_ref / 2, folded + excess, 0.0), float(np.sqrt(variance))
 
 
+# tracker's modulator
+
+def fraction_step(fine_step, n, f_ref=F_REF):
+    """Move of the ring's drift over a reference period for one unit-cycle of a fraction unit.
+
+    fine_step is the fine bank's least significant step as a share of the frequency. A unit
+    equal to it, held on for one of the n ring cycles of a reference period, moves the drift
+    by 1/n of one LSB's.
+    """
+    fine_step = float(_finite(fine_step, "fine step"))
+    if fine_step <= 0 or n < 1 or int(n) != n:
+        raise ModelError(f"fine step {fine_step} and N {n}: both must be positive, N whole")
+    return fine_step / f_ref / n
+
+
+def modulator_timing_psd(f, step, f_ref=F_REF):
+    """Timing-error spectrum that a first-order modulator's quantisation gives the free-running ring.
+
+    step is the move of the drift over a reference period for one step of the modulator's
+    output. The output differs from the input by e[k] - e[k-1], e uniform over one step, so
+    the drift's errors sum to step e[k] in the ring's phase, white of variance step^2 / 12,
+    once a reference cycle, and folded into 0 to f_ref / 2.
+    """
+    f = _grid(f)
+    step = float(_finite(step, "modulator step"))
+    if step <= 0:
+        raise ModelError(f"modulator step {step}: must be positive")
+    return np.where(f <= f_ref / 2, step**2 / 12 / (f_ref / 2), 0.0)
+
+
+def modulator_jitter(step, beta, f_ref=F_REF, f_low=BAND_LOW, f_high=BAND_HIGH):
+    """rms of the modulator's timing error with injection on, between f_low and f_high.
+
+    The spectrum ends at f_ref / 2, which a grid of a few points a decade does not resolve,
+    so it is integrated on a dense grid of its own.
+    """
+    f = np.geomspace(f_low, f_high, 4000)
+    psd = np.abs(ring_transfer(f, beta, f_ref)) ** 2 * modulator_timing_psd(f, step, f_ref)
+    return integrated_jitter(f, psd, f_low, f_high)
+
+
 # injection map
 
 def map_parameters(offset, shift, fit_span=60e-12, act=2e-12):

@@ -132,6 +132,109 @@ def test_edge_jitter_of_white_input_noise():
     assert np.all(psd[f > 50e6] == 0)
 
 
+# tracker's modulator
+
+def test_fraction_step_is_the_fine_step_over_n():
+    assert phase.fraction_step(0.00073, 10) * 1e12 == pytest.approx(0.73, rel=1e-12)
+    assert phase.fraction_step(0.00073, 8) * 1e12 == pytest.approx(0.9125, rel=1e-12)
+
+
+@pytest.mark.parametrize("fine_step, n", [(0.0, 10), (-0.00073, 10), (float("nan"), 10), (0.00073, 0),
+                                          (0.00073, 8.5), ("garbled", 10)])
+def test_bad_fraction_steps_fail(fine_step, n):
+    with pytest.raises(phase.ModelError):
+        phase.fraction_step(fine_step, n)
+
+
+def test_modulator_spectrum_of_a_known_step():
+    f = np.concatenate([np.geomspace(1, 40e6, 60), [50e6, 60e6, 1e9]])
+    step = 0.73e-12
+    psd = phase.modulator_timing_psd(f, step)
+    level = step**2 / (6 * 100e6)
+    assert psd[f <= 50e6] / level == pytest.approx(np.ones(np.count_nonzero(f <= 50e6)), rel=1e-12)
+    assert np.all(psd[f > 50e6] == 0)
+    rms = phase.integrated_jitter(f, np.maximum(psd, 1e-300), 1, 40e6)
+    assert rms * 1e12 == pytest.approx(0.73 / np.sqrt(12) * np.sqrt(0.8), rel=1e-3)
+
+
+def test_a_doubled_step_gives_six_db_more():
+    f = np.array([1e5, 1e6, 1e7])
+    single = phase.phase_noise_dbc(phase.modulator_timing_psd(f, 0.73e-12), 1e9)
+    double = phase.phase_noise_dbc(phase.modulator_timing_psd(f, 1.46e-12), 1e9)
+    assert double - single == pytest.approx(np.full(3, 20 * np.log10(2)), abs=1e-9)
+
+
+def test_the_modulator_at_eight_is_ten_eighths_of_that_at_ten():
+    at_ten = phase.modulator_jitter(phase.fraction_step(0.00073, 10), 0.3)
+    at_eight = phase.modulator_jitter(phase.fraction_step(0.00073, 8), 0.3)
+    assert at_eight / at_ten == pytest.approx(1.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("beta", [0.25, 0.43])
+def test_modulator_jitter_matches_a_simulated_modulator_under_injection(beta):
+    # a plain first-order modulator on a busy input, its error summed into the ring's phase and
+    # taken out by a share beta at every injection
+    from scipy.signal import lfilter
+
+    step = 0.73e-12
+    wanted = np.random.default_rng(7).uniform(0, 20, 200000)
+    residue = 0.0
+    error = np.zeros(wanted.size)
+    for k, value in enumerate(wanted):
+        total = value + residue
+        output = np.floor(total + 0.5)
+        residue = total - output
+        error[k] = output - value
+    after = lfilter([1 - beta], [1, -(1 - beta)], step * error)
+    simulated = np.std(after[1000:]) * 1e12
+    expected = (1 - beta) * 0.73 / np.sqrt(12) * np.sqrt(2 / (2 - beta))
+    assert simulated == pytest.approx(expected, rel=0.02)
+    assert phase.modulator_jitter(step, beta, f_low=1, f_high=50e6) * 1e12 == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-12, float("nan")])
+def test_bad_modulator_steps_fail(step):
+    with pytest.raises(phase.ModelError):
+        phase.modulator_timing_psd([1e3, 1e6, 1e9], step)
+
+
+def quiet_ring():
+    f = np.geomspace(1e3, 1e9, 25)
+    return {"f": f, "period": 1e-9, "white": 0.0, "excess": np.zeros(f.size), "dac": np.zeros(f.size),
+            "reference": np.zeros(f.size)}
+
+
+def test_bench_jitter_takes_the_modulator_with_injection_on_only():
+    ring = quiet_ring()
+    at_ten = bench.jitter(ring, 0.3, phase.fraction_step(0.00073, 10))
+    at_eight = bench.jitter(ring, 0.3, phase.fraction_step(0.00073, 8))
+    assert at_ten["ij"] / at_ten["ij_by_source"]["modulator"] == pytest.approx(1, rel=1e-9)
+    assert at_ten["ij"] / phase.modulator_jitter(0.73e-12, 0.3) == pytest.approx(1, rel=1e-9)
+    assert at_eight["ij"] / at_ten["ij"] == pytest.approx(1.25, rel=1e-9)
+    assert at_ten["pj"] == at_eight["pj"] == 0
+
+    inside = ring["f"] <= 50e6
+    shaped = at_ten["locked"]["modulator"][inside] / phase.modulator_timing_psd(ring["f"], 0.73e-12)[inside]
+    assert shaped == pytest.approx(np.abs(phase.ring_transfer(ring["f"][inside], 0.3)) ** 2, rel=1e-9)
+
+
+def test_bench_jitter_adds_the_modulator_in_power():
+    ring = quiet_ring()
+    ring["dac"] = 1e-29 * (1e6 / ring["f"]) ** 3
+    without = bench.jitter(ring, 0.3, 1e-18)["ij"] * 1e12
+    figures = bench.jitter(ring, 0.3, 7.3e-12)
+    modulator = figures["ij_by_source"]["modulator"] * 1e12
+    assert 0.5 < modulator / without < 2
+    assert (figures["ij"] * 1e12) ** 2 == pytest.approx(without**2 + modulator**2, rel=1e-6)
+
+
+def test_fine_share_of_a_band_is_its_step_over_the_frequency():
+    low = np.array([0.9e9, 1.0e9])
+    high = np.array([1.0e9, 1.127e9])
+    assert bench.fine_share(low, high, 1, 0) == pytest.approx(0.001)
+    assert bench.fine_share(low, high, 1, 127) == pytest.approx(0.001 / 1.127)
+
+
 # impulse sensitivity from kicks
 
 def ring_waveforms(delays_at, period=1e-9, cycles=12, points=6000):
