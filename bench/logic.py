@@ -137,6 +137,10 @@ def cases():
                    with_fields(typical, "random signs", sense_noise_ps_rms=RANDOM_SIGN_PS),
                    "outside", ["+random_signs"]))
     listed.append(("outside_constant_sign", typical, "outside", []))
+    for ndiv in (10, 8):
+        listed.append((f"fraction_n{ndiv}", typical, "fraction", [f"+ndiv={ndiv}"]))
+    for kind in ("missing", "early", "late"):
+        listed.append((f"edge_{kind}", typical, f"event_{kind}", []))
     return listed
 
 
@@ -198,6 +202,13 @@ def main():
     for name in ("swing_beta025", "swing_beta045"):
         if f"{name}.swing_ps" in figures:
             print(f"{name}_ps = {figures[f'{name}.swing_ps']:.2f}")
+    for ndiv in (10, 8):
+        key = f"fraction_n{ndiv}.fraction_failures"
+        if key in figures:
+            print(f"fraction_n{ndiv}_failures = {figures[key]:.0f}")
+    for kind in ("missing", "early", "late"):
+        if f"edge_{kind}.event_move_lsb" in figures:
+            print(f"edge_{kind}_move_lsb = {figures[f'edge_{kind}.event_move_lsb']:.3f}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
 

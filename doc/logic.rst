@@ -1,11 +1,13 @@
 Logic
 =====
 
-The logic sets the ring's codes from reset, enables injection, tracks the fine code and reports
-lock. It is synthesisable SystemVerilog in ``rtl/``, one module a file, under the top level
-``ascilo_control``. Everything runs on ``ref_clk`` except the guard counter, which runs on the
-divider's ``div`` output. Every flip-flop has an asynchronous reset, so every output is defined
-from reset.
+The logic sets the ring's codes from reset, enables injection, tracks the fine code and its
+fraction and reports lock. It is synthesisable SystemVerilog in ``rtl/``, one module a file
+except the fraction decoder's gates, which share its file, under the top level
+``ascilo_control``. Everything runs on ``ref_clk`` except the guard counter
+and the fraction decoder's registers, which run on the divider's ``div`` output, and two flops
+that take the sense flop's decision at the falling edge of ``ref_clk``. Every flip-flop has an
+asynchronous reset, so every output is defined from reset.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +21,10 @@ from reset.
    * - ``ascilo_counter``
      - ring-cycle count from the Johnson state, with the divided-clock guard
    * - ``ascilo_tracker``
-     - fine-code tracking from the sense flop and its sigma-delta modulator
+     - tracking of the fine code and its fraction from the sense flop, with the sigma-delta
+       modulator
+   * - ``ascilo_fraction``
+     - the two fractional units' windows, decoded from the Johnson state
    * - ``ascilo_lock_detector``
      - locked, lost and the restart request
    * - ``ascilo_registers``
@@ -45,13 +50,17 @@ Ports of ascilo_control
      - register at ``address``, registered (one cycle of latency)
    * - ``early``, ``hit``
      - in
-     - the sense flop's decision of the previous reference cycle
+     - the sense flop's decision, taken at the falling edge of ``clk``
    * - ``js[4:0]``, ``div``
      - in
      - the divider's Johnson state and divided clock, both asynchronous
    * - ``coarse[4:0]``, ``fine[6:0]``, ``trim[4:0]``
      - out
      - DAC code, fine-bank code and replica trim
+   * - ``fx[1:0]``
+     - out
+     - the fine bank's two fractional units, each high for whole ring cycles of every divider
+       period
    * - ``dly[4:0]``
      - out
      - injection window delay
@@ -98,9 +107,9 @@ Registers
      - 0
    * - 4
      - codes
-     - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [20:16]
+     - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [20:16], ``fraction`` [28:24]
      - read
-     - 16, 64, 16
+     - 16, 64, 16, 10
 
 Any write of the control register restarts the sequence from reset and clears ``locked``,
 ``lost`` and ``failed`` on the next edge, so that a change of N or of the mode never leaves a
@@ -109,6 +118,9 @@ write with ``start`` at 0 holds the sequencer idle. ``lost`` stays set from a lo
 until the next write of the control register. With ``manual`` set, the coarse code and trim
 come from the preset register, the searches and the trim are skipped, and the tracker starts
 from the preset fine code. In manual fallback the codes stay at the preset.
+
+The fraction field has 5 bits, because k reaches 19 at N = 10; the register table of the
+architecture (Logic) shows 4 bits.
 
 Sequence
 --------
@@ -190,10 +202,18 @@ state.
 Tracker
 -------
 
-The tracker integrates the sense flop's sign into a fine code with 8 fractional bits. A sign of
-1 (ring fast) moves the code down. A first-order sigma-delta modulator, whose residue leaks by
-11/16 a cycle, gives the 7-bit code once per reference cycle. ``early`` and ``hit`` are taken at
-the rising edge of ``ref_clk``, where the sense flop still holds the previous cycle's decision.
+The tracker integrates the sense flop's sign into a code with 8 fractional bits and gives the
+pair of the fine code and the fraction k, whose effective code is fine + k/N. A sign of 1 (ring
+fast) moves the code down. The integrated code counts 1/256 of a fraction step, 1/N LSB, so its
+increments are the same multiples of 1/256 LSB as those of the integer tracker before it, and it
+reads as fine + (k − N)/N, the fine code with the fraction at mid-range. A first-order
+sigma-delta modulator, whose residue leaks by 11/16 a cycle, quantises it to fraction steps once
+per reference cycle.
+
+The integer code carries only when k would leave 0 to 2N − 1. k = 2N becomes fine + 1 with
+k = N, and k = −1 becomes fine − 1 with k = N − 1. This is one LSB of hysteresis, so the
+steady dither moves k alone and never crosses an integer code. At the ends of the fine range
+the pair stops at fine 0 with k = 0 and at fine 127 with k = 2N − 1.
 
 .. list-table::
    :header-rows: 1
@@ -216,11 +236,169 @@ the rising edge of ``ref_clk``, where the sense flop still holds the previous cy
    * - ``MISS_DETUNE``
      - 4
      - code above the preset while the fall lies outside the window's reach
+   * - ``CAPTURE_CYCLES``
+     - 8
+     - hits that hold the code while injection pulls the phase in
 
-Only cycles that hit are integrated. On a cycle that misses, the tracker outputs the preset plus
-4 LSB (at most 127), holds the integrator at the preset, clears the residue and returns to the
-settle gear. The ring then runs 0.3 % fast, so its phase slides into the window by about 30 ps
-a cycle, and the first hit starts settling from the searched code.
+While tracking is off the tracker loads the searched code with k = N. Only cycles that hit are
+integrated, and the first eight hits after a load only hold the code, because while injection
+pulls the phase in the sign reads the pull and not the ring's frequency. Before this first
+capture, a cycle that misses outputs the preset plus 4 LSB (at most 127) with k = N, holds the
+integrator at the preset and starts the capture again. The ring then runs 0.3 % fast, so its
+phase slides into the window by about 30 ps a cycle. Once captured, a miss holds the code, the
+fraction, the gear and the integrator, so one reference edge that comes late, early or not at
+all does not throw away what the tracker has learned. Sixteen misses in a row still end a lock
+in the lock detector.
+
+``early`` and ``hit`` are taken by two flip-flops at the falling edge of ``ref_clk``, halfway
+between two decisions, because the sense flop's latch reopens when ``arm`` rises, soon after the
+rising edge, and at the slow corner the logic's clock tree reaches its flops later than that.
+The tracker, lock detector and sequencer take them at the next rising edge, so a decision at
+injection n still changes the code at edge n + 1. The tracker reaches these flops through half a
+period, so it works out the next state for both signs from its registers, and the sign only
+chooses between the two. The choice is written as masks rather than a multiplexer, because
+synthesis otherwise moves the multiplexer ahead of the two results' adders.
+
+Fraction
+--------
+
+``ascilo_fraction`` switches the fine bank's two fractional units, each equal to the least
+significant unit, so that together they are on for k of the 2N unit-cycles of every divider
+period. Each unit's window is a run of whole ring cycles of the Johnson state: unit 0 from state
+3 and unit 1 from state N/2 + 3, half a period later. A window of L states from state s is on
+while b(s − 1) is high and b(s + L − 1) low, for L up to N/2, or while b(s − 1) or
+b(s + L − 1 − N/2) is high, for longer windows, where b(x) is ``js[x]`` below N/2 and its
+inverse above. Each length has its own two-input gate of ``js`` bits, and a tree of
+multiplexers steered by the registered length picks one, so a window's start and end pass
+through the same gates. Only one ``js`` bit changes a ring cycle and the steering changes only
+at ``div``, so a window changes at most once a ring cycle. The gates and multiplexers are
+modules that synthesis keeps whole (``keep_hierarchy``), each a single cell, because merged
+into larger logic a ``js`` bit reached ``fx`` through paths that glitched.
+
+k crosses from the tracker to the divided clock in a code in which every step of the tracker,
+by one or by either carry, changes one bit: the Johnson word of k below N, and of 2N − 1 − k
+with the top bit set from N up. The rising edge of ``div``, as the state enters N/2, takes the
+code, and the falling edge, as the state enters 0, loads the two lengths, so k never changes a
+window in the middle of a period.
+
+With the lengths loaded at the boundary into state t, a unit makes a runt pulse exactly when
+its old output before the boundary equals its new output after it and differs from its old
+output after it, which needs its old window to end or begin at t. No window begins or ends at
+the boundaries into states 0, 1 and 2, so any change of k, of any size, is free of runt
+pulses. Through states 0 and 1 each unit shows a flop loaded with its window's value there, so
+the steering has two ring cycles to settle and its own transients never reach ``fx``, and no
+window edge falls on the boundary where the flop hands over. The rule excludes lengths N − 3 to
+N − 1 for unit 0 and N/2 − 3 to N/2 − 1 for unit 1, so unit 0 takes N from k = 2N − 4.
+Each k takes the split with the least bow inside the period among the lengths left (lengths of
+unit 0, unit 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+     - 17
+     - 18
+     - 19
+   * - N = 10
+     - 0, 0
+     - 1, 0
+     - 1, 1
+     - 2, 1
+     - 3, 1
+     - 4, 1
+     - 5, 1
+     - 2, 5
+     - 3, 5
+     - 4, 5
+     - 5, 5
+     - 6, 5
+     - 6, 6
+     - 6, 7
+     - 6, 8
+     - 6, 9
+     - 10, 6
+     - 10, 7
+     - 10, 8
+     - 10, 9
+   * - N = 8
+     - 0, 0
+     - 1, 0
+     - 2, 0
+     - 3, 0
+     - 4, 0
+     - 1, 4
+     - 2, 4
+     - 3, 4
+     - 4, 4
+     - 4, 5
+     - 4, 6
+     - 4, 7
+     - 8, 4
+     - 8, 5
+     - 8, 6
+     - 8, 7
+     -
+     -
+     -
+     -
+
+The bow is the peak-to-peak deviation of the accumulated unit-cycles from a straight line over
+the period. It is at most 2.4 unit-cycles at N = 10 and 2.0 at N = 8, that is 1.75 ps and
+1.82 ps of the edges' drift. The architecture bounds the bow at N/4 unit-cycles (Injection and
+tracking), 1.8 ps at N = 10, and N = 8 reaches that bound at k = 4 and 12, where one unit
+alone is on for half the period. The rules assume that ``div`` changes with
+``js[N/2 − 1]`` or after it, and that the steering settles at ``fx`` within two ring cycles,
+which the flow's constraints bound. ``fx`` is low from reset until ``div`` first falls.
+
+The decoder alone, through the flow's synthesis step and simulated with the kit's cell models
+and the delays of each Liberty from OpenSTA, makes no pulse in any of the 380 changes of k at
+N = 10 and 240 at N = 8, at the typical, slow and fast Liberty. The unit-cycles of a period
+there differ from k ring cycles by at most 0.08 ns at the typical Liberty (0.15 ns slow,
+0.07 ns fast), about 0.06 ps of drift at N = 10, because a window's start and end are a rise and
+a fall through the same gates. The routed netlist of the whole logic is not simulated.
+
+Loop wrapper
+------------
+
+``bench/loop_logic.sv`` is the tracker and the fraction decoder as the loop bench runs them in
+ngspice through d_cosim, built by ``bench/build_logic.sh`` (``make logic``). d_cosim maps one
+input and one output vector, most significant bit first. Like ``ascilo_control``, the wrapper
+takes ``early`` and ``hit`` at the falling edge of ``ref_clk``, and it takes ``div`` from
+``js[4]`` at N = 10 and ``js[3]`` at N = 8. The preset drives the code lines from time 0, the
+tracker loads it at the first reference edge after reset and holds it until ``enable`` rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vector
+     - Bits
+   * - inputs, 10 bits
+     - ``ref_clk early hit rst_n enable js4 js3 js2 js1 js0``
+   * - outputs, 16 bits
+     - ``coarse4`` to ``coarse0``, ``fine6`` to ``fine0``, ``fx1 fx0 settling saturated``
+   * - plusargs
+     - ``+coarse=``, ``+fine=``, ``+ndiv=`` (8 or 10, 10 when absent) and ``+fraction=``, the start
+       fraction (N when absent)
+
+A test (``tests/cases/loop_logic_tb.sv``) drives the vectors as d_cosim would, with a sense
+decision that reads the other way from 0.2 ns before each rising edge until 1 ns after it.
 
 Lock detection
 --------------
@@ -251,11 +429,15 @@ Verification
 The logic bench (``bench/logic.py``, ``signoff sim signoff/ascilo.toml logic``) closes
 ``ascilo_control`` around a cycle model of the analog blocks in Icarus. The model
 (``bench/logic/plant.sv``) has the equations of ``model/cycle.py``: the band table with f
-linear in fine, the Johnson state with its changes placed in time within each reference cycle,
-injection as a correction of slope β limited to the hold range and acting only within the
-window's reach, the sense sign as the sign of the correction plus the sense offset and trim,
-and seeded Gaussian ring noise. A unit test (``tests/test_logic.py``) drives both models with
-the same 700 cycles of codes, trims, injection, phase jumps and drift, with noise, at N = 8 and
+linear in the effective code fine + k/N, where the tracker's fraction k applies from the edge,
+the Johnson state with its changes placed in time within each reference cycle, injection as a
+correction of slope β limited to the hold range and acting only within the window's reach, the
+sense sign as the sign of the correction plus the sense offset and trim, and seeded Gaussian
+ring noise. The sense decision is unknown from 0.3 ns after the rising edge, when the latch
+reopens, until it decides 1.0 ns after the edge. The testbench tells the plant the time to the
+next rising edge, so that an edge can come early, late or not at all. A unit test
+(``tests/test_logic.py``) drives both models with the same 700 cycles of codes, fractions,
+trims, injection, phase jumps, drift and shifted and missing edges, with noise, at N = 8 and
 10, and requires equal Johnson states, divided-clock edges, signs and hits and phase errors
 within 10\ :sup:`-6` ps.
 
@@ -264,8 +446,8 @@ each corner, each naming its run, and ``bench/logic/plant_from_tuning.py`` write
 band run in a run's ``tuning.csv``. Their injection figures are design values (β = 0.3, hold
 range 50 ps, reach 150 ps, trim step 0.75 ps, no offset or noise). Each case of the bench is
 self-checking. Throughout every case the bench also requires defined outputs, locked and
-injection only in the track state, the failed flag only in the failed state, and no lock while
-any cycle of the lock window missed.
+injection only in the track state, the failed flag only in the failed state, no lock while any
+cycle of the lock window missed, and a fraction code that matches the tracker's k.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +498,26 @@ any cycle of the lock window missed.
      - typical, sense noise 4 ps or none
      - phase set 20 ps past the reach at injection on; at least 10 misses with random or
        constant signs, then captured and locked within 600 cycles without a restart
+   * - ``fraction_n10``, ``fraction_n8``
+     - none, the decoder alone
+     - for every k, the unit-cycles of a period add up to k, each unit switches at most twice a
+       period and the windows start half a period apart; for every change of k, no unit
+       changes twice in one Johnson step
+   * - ``edge_missing``, ``edge_early``, ``edge_late``
+     - typical
+     - 400 cycles after lock, one reference edge left out, 300 ps early or 300 ps late; over
+       the 200 cycles after it the effective code moves by at most 1 LSB from its mean over the
+       64 cycles before, and the loop stays locked
+
+The fraction cases drive ``ascilo_fraction`` as the divider and the tracker would, the Johnson
+state at 1 ns a ring cycle at N = 10 and 1.25 ns at N = 8. ``div`` follows the Johnson state's
+change by 0.05 ns, a clock-to-q delay, and then by 1.5 ns, the settling the lengths may take.
+Each k is held for three periods and the last is checked. Then every change of k (380 at
+N = 10, 240 at N = 8) is made at seven times around the rising edge of ``div``, half of them
+with the code's bits changing 10 ps apart across it. A change of ``fx`` counts once it has
+lasted 1 ps, so the zero-width steps of a zero-delay simulation are left out. A table entry
+whose window ends at the boundary into state 0, 1 or 2 makes the case report runt pulses or
+periods with the wrong number of unit-cycles.
 
 The ``near_band_end`` case needs a band whose fine search ends near its top while the coarse
 search still reads the next band fast. That holds only where the next band's mid-scale lies
@@ -337,9 +539,9 @@ the model bench's corners.
 Results
 -------
 
-``signoff sim signoff/ascilo.toml logic --corner tt_1v20_25c`` gave ``failures = 0`` and
-``reset_unknowns = 0`` in 14 s on one core. The corner plants hold the band run of the tuning
-bench at each corner from ``signoff run`` on commit 33f4333.
+``signoff sim signoff/ascilo.toml logic`` gave ``failures = 0`` and ``reset_unknowns = 0`` in
+31 s on one core. The corner plants hold the band run of the tuning bench at each corner from
+``signoff run`` on commit 33f4333.
 
 .. list-table::
    :header-rows: 1
@@ -347,50 +549,69 @@ bench at each corner from ``signoff run`` on commit 33f4333.
    * - Case
      - Result
      - Figure
-   * - ``lock_tt_1v20_25c_n10``, ``lock_ss_1v14_125c_n10``, ``lock_ff_1v26_m40c_n10``
+   * - ``lock_tt_1v20_25c_n10``, ``lock_ss_1v14_125c_n10``
      - pass
-     - locked after 961 cycles (9.6 µs) at each corner, in bands 9, 10 and 7
+     - locked after 961 cycles (9.6 µs), in bands 9 and 10 at fine 82 and 88
+   * - ``lock_ff_1v26_m40c_n10``
+     - pass
+     - 897 cycles (9.0 µs), band 7 at fine 95
    * - ``lock_tt_1v20_25c_n8``, ``lock_ss_1v14_125c_n8``
      - pass
-     - 964 cycles (9.6 µs), band 3 at fine 115 and 93
+     - 964 cycles (9.6 µs), band 3 at fine 114 and 92
    * - ``lock_ff_1v26_m40c_n8``
      - pass
-     - 1433 cycles (14.3 µs), with the neighbour band tried, band 3 at fine 47
+     - 1369 cycles (13.7 µs), with the neighbour band tried, band 3 at fine 47
    * - ``wide_step``
      - pass
-     - searched band 8 saturated at 127, locked in band 9 at fine 22
+     - searched band 8 saturated at 127, locked in band 9 at fine 21
    * - ``near_band_end``
      - pass
-     - 0.8 GHz, plant scaled by −0.5 %, searched band 3 ended at 124, locked in band 4 at
-       fine 46
+     - 0.8 GHz, searched band 3 ended at 123, locked in band 4 at fine 45
    * - ``target_above_bands``, ``target_below_bands``
      - pass
      - failed after 665 cycles
    * - ``wrong_n``
      - pass
-     - injection held the ring at 0.8 GHz on 97 % of the cycles, never locked
+     - injection held the ring at 0.8 GHz on 99 % of the cycles, never locked
    * - ``write_n_while_locked``, ``write_mode_while_locked``, ``fallback_and_back``
      - pass
      -
    * - ``fallback_drift``
      - pass
-     - fine code followed the 0.4 % drift by 8 codes
+     - fine code followed the 0.4 % drift by 7 codes
    * - ``ring_noise``
      - pass
      - 1.78 ps a cycle, no unlocked cycle in 10,000
    * - ``swing_beta025``, ``swing_beta045``
      - pass
-     - 3.27 and 3.69 ps peak to peak
+     - 0.33 and 0.37 ps peak to peak
    * - ``sense_offset_8ps``
      - pass
-     - trim code 5, 0.25 ps left, mean correction 0.31 ps
+     - trim code 5, 0.25 ps left, mean correction 0.24 ps
    * - ``outside_random_signs``, ``outside_constant_sign``
      - pass
      - 27 misses (48 % and 0 % early), locked 132 cycles after injection on
+   * - ``fraction_n10``, ``fraction_n8``
+     - pass
+     - ``fraction_failures = 0``, no runt in 760 and 480 changes, bow at most 2.40 and 2.00
+       unit-cycles
+   * - ``edge_missing``, ``edge_early``, ``edge_late``
+     - pass
+     - the effective code moved by 0.05 LSB, its dither; the early and late edges each missed
+       once, the missing one not at all, since the sense flop holds its last decision
+
+With a miss that reloads the searched code and detunes it after capture as well, as the
+tracker did before, ``edge_early`` moves the effective code by 4.55 LSB and fails (a copy of the
+tracker with that rule, run once). The logic bench of commit a2ee0d2, with the integer
+modulator, run from an export of that commit, gave 3.27 and 3.69 ps of settled phase swing.
 
 The deliberate test bug ``tests/faults/lost_on_16_signs.patch`` ends a lock after 16 equal
 signs. Applied to a copy with ``patch -p1`` and run with ``python3 bench/logic.py``, it fails
-``ring_noise`` (3444 of 10,000 cycles unlocked), so the bench reports ``failures = 1``.
+``ring_noise`` (6632 of 10,000 cycles unlocked), so the bench reports ``failures = 1``.
+
+The tracker's own bench (``tests/cases/tracker_tb.sv``, in ``tests/test_tracker.py``) runs its
+54 cases at N = 10 and 8. The worst tracking swing is 2.09 and 2.55 ps at β = 0.25 (7.40 ps
+with the integer modulator), and the integer code does not change once settled.
 
 Physical flow
 -------------
@@ -434,25 +655,42 @@ The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % dera
      - 10 ns (the reference)
    * - ``div``
      - 4 ns, the ring's top at the fast corner (1.88 GHz) over N = 8
-   * - ``write``, ``address``, ``write_data``, ``rst_n``
+   * - ``write``, ``address``, ``write_data``
      - input delay 0.1 to 4 ns on ``clk``
+   * - ``rst_n``
+     - input delay 0.1 to 2 ns on ``clk``, so that the falling-edge flops recover
    * - ``early``, ``hit``
-     - input delay 0.3 to 4 ns on ``clk``
+     - input delay 0.3 to 4 ns on ``clk``, taken at the falling edge
    * - ``coarse``, ``fine``, ``trim``, ``dly``, ``inj_en``, ``n10``
      - output delay 0 to 2 ns on ``clk``, 10 fF load
    * - ``read_data``, ``state``, ``locked``, ``lost``, ``failed``
      - output delay 0 to 4 ns on ``clk``, 10 fF load
+   * - ``fx``
+     - output delay 0 on ``clk``, 10 fF load, which only makes ``fx`` an endpoint of the two
+       bounds below
+   * - ``js`` to ``fx``
+     - at most 2.5 ns; the delay moves every window alike
+   * - ``div`` to ``fx``
+     - at most 2.5 ns: the two ring cycles at 1.0 GHz in which no window begins or ends, after
+       which the held flops hand over through ``js[1]`` and at least four cells
    * - ``js`` to its first flops
      - at most 0.5 ns, one ring cycle at the ring's top, no hold check
+   * - fraction code, ``clk`` to the rising edge of ``div``
+     - at most 1 ns, no hold check; one bit changes for each step of the tracker
+   * - ``n10`` to the falling edge of ``div``
+     - false path, since ``n10`` changes only with a restart
+   * - lengths of the windows, rising to falling edge of ``div``
+     - at most 4.5 ns, since the code holds still while the ring is searched, half the divided
+       period in lock
    * - guard count, ``div`` to ``clk``
      - at most 4 ns (one ``div`` period), no hold check
    * - ``rst_n`` to the ``div`` domain
      - false path, released through two flops
 
 The budget of ``early`` and ``hit`` assumes that the sense flop decides on the first falls
-after ``arm`` rises, within one ring period of the delayed reference edge. The tracker's path
-from ``early`` is about 5.8 ns deep at the slow Liberty, so a decision later than about 4.3 ns
-after the reference edge would need a flop on both inputs ahead of the tracker.
+after ``arm`` rises, within one ring period of the delayed reference edge, well before the
+falling edge that takes the decision. The tracker, lock detector and sequencer reach the two
+falling-edge flops through half a period.
 
 The flow bench (``bench/flow.py``) runs the flow once in its run folder and reads the detailed
 router's log and violation report, which must agree. It then times the routed netlist with the
@@ -484,10 +722,9 @@ checked for DRC or LVS, and the netlist is not simulated.
 Flow results
 ------------
 
-The release run of commit 674ef41 (``signoff run signoff/ascilo.toml --release`` on a clean
-clone) printed these figures. An earlier ``signoff sim`` of the flow bench, on the RTL before the
-window register's reset value changed from 16 to 8, printed 0.1774 ns, 0.1049 ns and 3.1744 mW
-in 11 min 15 s on 2 cores.
+``signoff sim signoff/ascilo.toml flow`` on the logic with the fraction printed these figures in
+9 min 11 s on 2 cores. The release run of commit 674ef41, before the fraction, printed 0 routing
+violations, 0.1967 ns and 0.1326 ns of setup and hold slack and 2.9663 mW.
 
 .. list-table::
    :header-rows: 1
@@ -499,16 +736,22 @@ in 11 min 15 s on 2 cores.
      - 0
      - 0
    * - Worst setup slack, slow and fast
-     - 0.1967 ns
+     - 0.1090 ns, from the windows' lengths to ``fx[0]`` at the slow Liberty
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.1326 ns
+     - 0.1074 ns, in the guard counter at the fast Liberty
      - at least 0
    * - Power of the logic, typical
-     - 2.9663 mW
+     - 3.2975 mW
      - at most 1 (stretch)
 
-The power of the logic is not met. The 286 flops draw about 1.5 mW of internal power from their
-clock pins alone, whatever their data, and the clock tree about 0.7 mW, so the limit needs
-fewer flops or clock gating in the RTL. With the analog blocks' 1.98 mW at 1.0 GHz, the IP
-draws about 4.95 mW against the specification's 10 mW.
+The half-period paths from the falling-edge flops into the tracker keep 1.48 ns of setup slack
+at the slow Liberty. The steering of the windows reaches the held flops' multiplexer 1.77 ns
+after ``div`` falls, and the handover through ``js[1]`` reaches its select about 0.8 ns after
+the state's change, so at 1.0 GHz the steering settles about 1 ns before the handover.
+
+The power of the logic is not met. The 317 flops draw 1.73 mW, most of it internal power of
+their clock pins whatever their data, and the clock tree 0.78 mW, so the limit needs fewer flops
+or clock gating in the RTL. The fraction, the falling-edge flops and the tracker's new registers
+added 31 flops and 0.33 mW to the release run's figures. With the analog blocks' 1.98 mW at
+1.0 GHz, the IP draws about 5.3 mW against the specification's 10 mW.

@@ -19,13 +19,15 @@ set register_inputs [get_ports {write address[*] write_data[*]}]
 set_input_delay -clock clk -max 4.0 $register_inputs
 set_input_delay -clock clk -min 0.1 $register_inputs
 
-# the sense flop decides on the first falls after arm rises, within one ring period of the
-# delayed edge, and holds the decision until the next arming
+# The sense flop decides on the first falls after arm rises, within one ring period of the
+# delayed edge, and holds the decision until the next arming. Flops on the falling edge take
+# it, and the tracker reaches them through half a period.
 set_input_delay -clock clk -max 4.0 [get_ports {early hit}]
 set_input_delay -clock clk -min 0.3 [get_ports {early hit}]
 
-# reset is released on the reference clock by the reset synchroniser upstream
-set_input_delay -clock clk -max 4.0 [get_ports rst_n]
+# reset is released on the reference clock by the reset synchroniser upstream, soon enough
+# for the falling-edge flops to recover half a period later
+set_input_delay -clock clk -max 2.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.1 [get_ports rst_n]
 
 # the divided domain releases its reset through its own two flops
@@ -37,6 +39,18 @@ set_output_delay -clock clk -min 0.0 [get_ports {coarse[*] fine[*] trim[*] dly[*
 set_output_delay -clock clk -max 4.0 [get_ports {read_data[*] state[*] locked lost failed}]
 set_output_delay -clock clk -min 0.0 [get_ports {read_data[*] state[*] locked lost failed}]
 
+# The fraction code crosses to the divided clock's rising edge, one bit for each step of the
+# tracker, so its bits are only bounded to arrive within a ring cycle. n10 reaches the
+# falling edge's flops unsynchronised, since it changes only with a restart.
+set_max_delay -from [get_clocks clk] -rise_to [get_clocks div] -ignore_clock_latency 1.0
+set_false_path -from [get_clocks clk] -fall_to [get_clocks div]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks div]
+
+# The windows' lengths are decoded from the sampled code between the rising and the falling
+# edge of div. The code holds still while the ring is searched, so the bound is half the
+# divided period in lock, 5 ns, rather than half the 4 ns above.
+set_max_delay -rise_from [get_clocks div] -fall_to [get_clocks div] 4.5
+
 # the Gray-coded guard count crosses to the reference clock through two flops, so only its
 # bits' spread is bounded, to one divided period
 set_max_delay -from [get_clocks div] -to [get_clocks clk] -ignore_clock_latency $divided_period
@@ -47,6 +61,15 @@ set_false_path -hold -from [get_clocks div] -to [get_clocks clk]
 set_input_delay -clock clk 0.0 [get_ports {js[*]}]
 set_max_delay -from [get_ports {js[*]}] -ignore_clock_latency 0.5
 set_false_path -hold -from [get_ports {js[*]}]
+
+# fx follows the Johnson state through gates, whose delay moves every window alike, so its
+# bound only keeps the path from growing unnoticed. The windows' steering changes as div
+# falls and must reach fx within the two ring cycles, 2 ns at 1.0 GHz, after which the held
+# flops let it through; that handover passes js[1] through at least four cells, so the bound
+# is 2.5 ns. The output delay only makes fx an endpoint of these bounds.
+set_output_delay -clock clk 0.0 [get_ports {fx[*]}]
+set_max_delay -from [get_ports {js[*]}] -to [get_ports {fx[*]}] -ignore_clock_latency 2.5
+set_max_delay -from [get_clocks div] -to [get_ports {fx[*]}] 2.5
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]

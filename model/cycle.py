@@ -22,6 +22,10 @@ The ring phase theta counts ring cycles. The injected edge sits at integer
 theta, so the phase error at a reference edge is (theta - round(theta)) ring
 periods, positive when the ring is ahead. The divider's Johnson state changes
 half a ring period away from it, so a correction never moves the state back.
+
+The fine bank's code is fine + k / N, where the fraction k counts the unit-cycles of
+its two fractional units, each one LSB, in a reference period. A reference edge that
+comes late, early or not at all is an interval other than one reference period.
 """
 
 import json
@@ -152,15 +156,20 @@ class Plant:
     def js(self):
         return johnson(self.shown % self.ndiv, self.ndiv)
 
-    def set_error(self, error_ps, coarse, fine):
+    def code(self, fine, fraction):
+        return fine + fraction / self.ndiv
+
+    def set_error(self, error_ps, coarse, fine, fraction=0):
         """Move the ring forward until its phase error at the next edge is error_ps."""
-        period_ps = 1e12 / (band_frequency(self.plant, coarse, fine) * self.scale)
+        frequency = band_frequency(self.plant, coarse, self.code(fine, fraction)) * self.scale
+        period_ps = 1e12 / frequency
         shift = error_ps / period_ps - (self.theta - math.floor(self.theta + 0.5))
         self.theta += shift - math.floor(shift)
 
-    def step(self, coarse, fine, trim, inject):
+    def step(self, coarse, fine, trim, inject, fraction=0, interval=1.0):
+        """One reference edge, and the free run of interval reference periods to the next."""
         p = self.plant
-        frequency = band_frequency(p, coarse, fine) * self.scale
+        frequency = band_frequency(p, coarse, self.code(fine, fraction)) * self.scale
         period_ps = 1e12 / frequency
 
         # injection at this reference edge
@@ -179,7 +188,8 @@ class Plant:
         early = decision > 0
 
         # free run to the next edge, div rising as the Johnson state enters N / 2
-        self.theta += frequency / p["f_ref_hz"] + p["noise_ps_rms"] * ring_noise / period_ps
+        span = frequency / p["f_ref_hz"] + p["noise_ps_rms"] * ring_noise / period_ps
+        self.theta += span * interval
         shown = math.floor(self.theta + 0.5)
         half = self.ndiv // 2
         div_edges = (shown - half) // self.ndiv - (self.shown - half) // self.ndiv

@@ -17,6 +17,7 @@ module ascilo_control (
     // to the analog blocks
     output logic [4:0]  coarse,
     output logic [6:0]  fine,
+    output logic [1:0]  fx,
     output logic [4:0]  trim,
     output logic [4:0]  dly,
     output logic        inj_en,
@@ -43,18 +44,34 @@ module ascilo_control (
     logic              count_done;
     logic signed [11:0] count_error;
     logic [6:0]        tracked_fine;
-    logic [14:0]       tracked_code;
+    logic [4:0]        fraction;
+    logic [5:0]        fraction_code;
+    logic              early_sampled;
+    logic              hit_sampled;
+    logic [18:0]       tracked_code;
     logic              saturated;
     logic              settling;
     logic              lost_event;
     logic              lock_restart;
     logic              active;
 
+    // The sense flop's latch reopens when arm rises, soon after the reference edge, so its
+    // decision is taken at the falling edge, halfway between two decisions.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            early_sampled <= 1'b0;
+            hit_sampled <= 1'b0;
+        end else begin
+            early_sampled <= early;
+            hit_sampled <= hit;
+        end
+    end
+
     ascilo_registers registers (
         .clk(clk), .rst_n(rst_n),
         .write(write), .address(address), .write_data(write_data), .read_data(read_data),
         .state(state), .locked(locked), .lost_event(lost_event), .failed(failed),
-        .coarse(coarse), .fine(fine), .trim(trim),
+        .coarse(coarse), .fine(fine), .fraction(fraction), .trim(trim),
         .n10(n10), .inj_en(injection), .run(run), .manual(manual), .dly(dly),
         .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
         .restart(restart), .lost(lost)
@@ -64,7 +81,7 @@ module ascilo_control (
         .clk(clk), .rst_n(rst_n),
         .restart(restart), .run(run), .manual(manual), .injection(injection),
         .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
-        .early(early),
+        .early(early_sampled),
         .count_done(count_done), .count_error(count_error),
         .lock_restart(lock_restart),
         .state(state), .coarse(coarse), .fine(search_fine), .trim(trim),
@@ -81,11 +98,18 @@ module ascilo_control (
     );
 
     ascilo_tracker tracker (
-        .clk(clk), .rst_n(rst_n),
+        .clk(clk), .rst_n(rst_n), .n10(n10),
         .enable(track), .load(!track), .preset(search_fine),
-        .early(early), .hit(hit),
-        .fine(tracked_fine), .code(tracked_code),
-        .saturated(saturated), .settling(settling)
+        .preset_fraction(n10 ? 5'd10 : 5'd8),
+        .early(early_sampled), .hit(hit_sampled),
+        .fine(tracked_fine), .fraction(fraction), .fraction_code(fraction_code),
+        .code(tracked_code), .saturated(saturated), .settling(settling)
+    );
+
+    ascilo_fraction fraction_unit (
+        .rst_n(rst_n), .n10(n10), .div(div),
+        .fraction_code(fraction_code), .js(js),
+        .fx(fx)
     );
 
     assign fine = track ? tracked_fine : search_fine;
@@ -94,7 +118,7 @@ module ascilo_control (
     ascilo_lock_detector lock_detector (
         .clk(clk), .rst_n(rst_n),
         .clear(restart), .active(active), .injection(injection),
-        .early(early), .hit(hit), .fine(fine),
+        .early(early_sampled), .hit(hit_sampled), .fine(fine),
         .count_done(count_done), .count_error(count_error),
         .locked(locked), .lost(lost_event), .restart(lock_restart)
     );

@@ -11,6 +11,7 @@ module ascilo_registers (
     input  logic        failed,
     input  logic [4:0]  coarse,
     input  logic [6:0]  fine,
+    input  logic [4:0]  fraction,
     input  logic [4:0]  trim,
     output logic        n10,
     output logic        inj_en,
@@ -80,7 +81,7 @@ module ascilo_registers (
                 WINDOW:  read_data <= {27'd0, dly};
                 PRESET:  read_data <= {11'd0, preset_trim, 1'b0, preset_fine, 3'd0, preset_coarse};
                 STATUS:  read_data <= {25'd0, failed, lost, locked, 1'b0, state};
-                CODES:   read_data <= {11'd0, trim, 1'b0, fine, 3'd0, coarse};
+                CODES:   read_data <= {3'd0, fraction, 3'd0, trim, 1'b0, fine, 3'd0, coarse};
                 default: read_data <= 32'd0;
             endcase
         end

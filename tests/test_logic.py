@@ -80,6 +80,29 @@ def test_slow_ring_at_n8_counts_one_less_every_ring_cycle_lost():
     assert edges == 70
 
 
+@pytest.mark.parametrize("ndiv", [8, 10])
+def test_fraction_adds_k_over_n_lsb(ndiv):
+    plant = ramp_plant()
+    ring = cycle.Plant(plant, ndiv)
+    lsb = (plant["band_high_hz"][4] - plant["band_low_hz"][4]) / 127
+    for fraction in (0, 3, 2 * ndiv - 1):
+        assert ring.step(4, 10, 16, False, fraction).frequency_hz == pytest.approx(
+            plant["band_low_hz"][4] + (10 + fraction / ndiv) * lsb, rel=1e-12)
+
+
+def test_late_early_and_missing_edges_scale_the_free_run():
+    ring = cycle.Plant(flat_plant(1.001e9), 10)
+    errors = [ring.step(0, 0, 16, False, interval=length).error_ps for length in (1.0, 2.0, 1.0)]
+    assert errors[1] - errors[0] == pytest.approx(9.99, abs=0.01)
+    assert errors[2] - errors[1] == pytest.approx(2 * (errors[1] - errors[0]), abs=1e-6)
+
+    ring = cycle.Plant(flat_plant(), 10)
+    assert ring.step(0, 0, 16, False, interval=1.03).div_edges == 1
+    assert ring.step(0, 0, 16, False, interval=0.97).error_ps == pytest.approx(300.0, abs=1e-6)
+    missing = ring.step(0, 0, 16, False, interval=2.0)
+    assert missing.error_ps == pytest.approx(0.0, abs=1e-6) and missing.div_edges == 2
+
+
 def test_injection_removes_beta_of_the_error_within_hold_and_reach():
     ring = cycle.Plant(flat_plant(), 10)
     ring.set_error(100.0, 0, 0)
@@ -155,34 +178,37 @@ def test_plant_file_holds_every_number(tmp_path):
     assert float(lines[0]) == 0.72e9
 
 
-def stimulus(count, seed):
-    """Codes as a sequencer would set them: searches, trim steps, injection, phase jumps, drift."""
+def stimulus(count, seed, ndiv):
+    """Codes as a sequencer and tracker would set them: searches, fractions, trim steps,
+    injection, phase jumps, drift, and reference edges late, early or left out."""
     draw = random.Random(seed)
     rows = []
-    coarse, fine, trim = 9, 64, 16
+    coarse, fine, fraction, trim = 9, 64, ndiv, 16
     for k in range(count):
         if k % 37 == 0:
             coarse = min(31, max(0, coarse + draw.choice([-1, 0, 1])))
         if k % 5 == 0:
             fine = min(127, max(0, fine + draw.randint(-3, 3)))
+        fraction = min(2 * ndiv - 1, max(0, fraction + draw.choice([-1, 0, 1])))
         if k % 11 == 0:
             trim = draw.randint(0, 31)
         inject = int(k % 150 > 20)
         setting = int(k % 97 == 50)
         wanted = draw.uniform(-400, 400)
         scale = 1.0 + 0.002 * math.sin(k / 40)
-        rows.append((coarse, fine, trim, inject, setting, wanted, scale))
+        interval = {61: 2.0, 122: 0.97, 123: 1.03, 244: 1.03, 245: 0.97}.get(k % 250, 1.0)
+        rows.append((coarse, fine, fraction, trim, inject, setting, wanted, scale, interval))
     return rows
 
 
 def python_trace(plant, ndiv, rows):
     ring = cycle.Plant(plant, ndiv)
     out = []
-    for coarse, fine, trim, inject, setting, wanted, scale in rows:
+    for coarse, fine, fraction, trim, inject, setting, wanted, scale, interval in rows:
         ring.scale = scale
         if setting:
-            ring.set_error(wanted, coarse, fine)
-        step = ring.step(coarse, fine, trim, bool(inject))
+            ring.set_error(wanted, coarse, fine, fraction)
+        step = ring.step(coarse, fine, trim, bool(inject), fraction, interval)
         out.append((step.js, step.div_edges, step.early, step.hit, step.error_ps,
                     step.correction_ps))
     return out
@@ -194,7 +220,7 @@ def test_systemverilog_plant_matches_the_python_model(tmp_path, ndiv):
     assert iverilog and vvp, "Icarus Verilog is needed"
     plant = ramp_plant(noise_ps_rms=2.0, sense_noise_ps_rms=1.0, sense_offset_ps=0.6,
                        reach_ps=180.0, seed=12345)
-    rows = stimulus(700, ndiv)
+    rows = stimulus(700, ndiv, ndiv)
     (tmp_path / "stimulus.txt").write_text(
         "\n".join(" ".join(repr(value) for value in row) for row in rows) + "\n")
     cycle.write_for_bench(plant, tmp_path / "plant.txt")

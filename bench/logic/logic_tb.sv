@@ -13,6 +13,16 @@ module logic_tb;
     localparam int CAPTURE_LIMIT = 600;
     localparam real SWING_LIMIT_PS = 12.0;
     localparam real CORRECTION_LIMIT_PS = 1.0;
+    localparam int  EVENT_SETTLE = 400;
+    localparam int  EVENT_CYCLES = 200;
+    localparam real EVENT_SHIFT_NS = 0.3;
+    localparam real EVENT_MOVE_LIMIT = 1.0;
+    localparam real RING_NS = 1.0;
+    // the fraction register's update after the Johnson state's change: a clock-to-q delay, and
+    // the two ring cycles within which the selection must settle
+    localparam real UPDATE_NS = 0.05;
+    localparam real UPDATE_SETTLED_NS = 1.5;
+    localparam real SKEW_NS = 0.01;
 
     localparam logic [2:0] CONTROL = 3'd0;
     localparam logic [2:0] PRESET = 3'd2;
@@ -33,6 +43,8 @@ module logic_tb;
     logic        div;
     logic [4:0]  coarse;
     logic [6:0]  fine;
+    logic [1:0]  fx;
+    logic [4:0]  fraction;
     logic [4:0]  trim;
     logic [4:0]  dly;
     logic        inj_en;
@@ -46,13 +58,29 @@ module logic_tb;
         .clk(clk), .rst_n(rst_n),
         .write(write), .address(address), .write_data(write_data), .read_data(read_data),
         .early(early), .hit(hit), .js(js), .div(div),
-        .coarse(coarse), .fine(fine), .trim(trim), .dly(dly), .inj_en(inj_en), .n10(n10),
-        .state(state), .locked(locked), .lost(lost), .failed(failed)
+        .coarse(coarse), .fine(fine), .fx(fx), .trim(trim), .dly(dly), .inj_en(inj_en),
+        .n10(n10), .state(state), .locked(locked), .lost(lost), .failed(failed)
     );
 
+    // the plant applies the tracker's fraction as fine + k / N from the edge
+    assign fraction = dut.fraction;
+
     ascilo_plant plant (
-        .ref_clk(clk), .n10(n10), .coarse(coarse), .fine(fine), .trim(trim), .inject(inj_en),
-        .early(early), .hit(hit), .js(js), .div(div)
+        .ref_clk(clk), .n10(n10), .coarse(coarse), .fine(fine), .fraction(fraction), .trim(trim),
+        .inject(inj_en), .early(early), .hit(hit), .js(js), .div(div)
+    );
+
+    // the fraction decoder alone, driven as the divider and the tracker drive it
+    logic       alone_rst_n = 1'b0;
+    logic       alone_ten = 1'b1;
+    logic       alone_div = 1'b0;
+    logic [5:0] alone_code = 6'd0;
+    logic [4:0] alone_js = 5'd0;
+    logic [1:0] alone_fx;
+
+    ascilo_fraction fraction_alone (
+        .rst_n(alone_rst_n), .n10(alone_ten), .div(alone_div), .fraction_code(alone_code),
+        .js(alone_js), .fx(alone_fx)
     );
 
     string name = "none";
@@ -72,14 +100,48 @@ module logic_tb;
     bit    was_neighbour = 1'b0;
     int    first_band = -1;
     int    first_fine = -1;
+    int    code_errors = 0;
+    bit    was_n10 = 1'b1;
+
+    // Reference edges on a grid of one period. A case may ask for the edge after the next
+    // to come early or late, or to be left out, and the plant is told each interval.
+    real period_ns;
+    real edge_offset_ns = 0.0;
+    real shift_request_ns = 0.0;
+    bit  skip_request = 1'b0;
 
     initial begin
-        real half_ns;
+        real next_offset_ns;
+        real to_next_ns;
+        bit  skipping;
 
         wait (plant.loaded);
-        half_ns = 0.5e9 / plant.f_ref_hz;
-        forever #(half_ns) clk = ~clk;
+        period_ns = 1.0e9 / plant.f_ref_hz;
+        #(period_ns / 2);
+        forever begin
+            next_offset_ns = shift_request_ns;
+            skipping = skip_request;
+            shift_request_ns = 0.0;
+            skip_request = 1'b0;
+            to_next_ns = (skipping ? 2.0 : 1.0) * period_ns + next_offset_ns - edge_offset_ns;
+            plant.interval = to_next_ns / period_ns;
+            clk = 1'b1;
+            #(period_ns / 2) clk = 1'b0;
+            #(to_next_ns - period_ns / 2);
+            edge_offset_ns = next_offset_ns;
+        end
     end
+
+    // Johnson words of k below N and of 2N - 1 - k from N up, with the top bit set
+    function automatic logic [5:0] fraction_code(input int k, input int ndiv);
+        if (k < ndiv)
+            return {1'b0, plant.johnson(k, ndiv)};
+        return {1'b1, plant.johnson(2 * ndiv - 1 - k, ndiv)};
+    endfunction
+
+    function automatic real effective_code();
+        return fine + real'(dut.fraction) / (n10 ? 10 : 8);
+    endfunction
 
     task automatic fail(input string reason);
         failures++;
@@ -93,7 +155,7 @@ module logic_tb;
         if (rst_n) begin
             // Icarus 13 misreads $isunknown of some wide concatenations, so the
             // reduction is used instead
-            if ((^{read_data, coarse, fine, trim, dly, inj_en, n10, state, locked, lost,
+            if ((^{read_data, coarse, fine, fx, trim, dly, inj_en, n10, state, locked, lost,
                    failed}) === 1'bx) begin
                 if (unknown_cycles == 0)
                     fail($sformatf("unknown output at cycle %0d", cycle));
@@ -110,6 +172,10 @@ module logic_tb;
                 fail($sformatf("injection on outside tracking at cycle %0d", cycle));
             if (failed != (state == FAILED))
                 fail($sformatf("failed flag disagrees with the state at cycle %0d", cycle));
+            if (n10 == was_n10 && dut.fraction_code !== fraction_code(dut.fraction, n10 ? 10 : 8)
+                && code_errors++ == 0)
+                fail($sformatf("fraction %0d leaves as code %b at cycle %0d", dut.fraction,
+                               dut.fraction_code, cycle));
             if (lost && !was_lost)
                 lost_events++;
             if (was_track && state != TRACK)
@@ -125,11 +191,12 @@ module logic_tb;
         was_lost = lost;
         was_track = state == TRACK;
         was_neighbour = dut.sequencer.neighbour;
+        was_n10 = n10;
         if (trace != 0)
-            $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.3f %.3f %.6f",
+            $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.3f %.3f %.6f %0d",
                       cycle, state, coarse, fine, trim, inj_en, locked, lost, failed,
                       plant.hit, plant.early, plant.error_ps, plant.correction_ps,
-                      plant.frequency_hz / 1.0e9);
+                      plant.frequency_hz / 1.0e9, fraction);
     end
 
     task automatic write_register(input logic [2:0] where, input logic [31:0] value);
@@ -473,6 +540,236 @@ module logic_tb;
         expect_frequency((ten ? 10.0 : 8.0) * plant.f_ref_hz, "after lock");
     endtask
 
+    // one reference edge missing, early or late while locked
+    task automatic case_event(input string kind);
+        int  taken;
+        int  dropped;
+        int  misses;
+        real reference;
+        real move;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "before the event", taken);
+        cycles(EVENT_SETTLE);
+        reference = 0.0;
+        for (int k = 0; k < 64; k++) begin
+            cycles(1);
+            reference += effective_code() / 64;
+        end
+        if (kind == "missing")
+            skip_request = 1'b1;
+        else
+            shift_request_ns = (kind == "early") ? -EVENT_SHIFT_NS : EVENT_SHIFT_NS;
+        move = 0.0;
+        dropped = 0;
+        misses = 0;
+        for (int k = 0; k < EVENT_CYCLES; k++) begin
+            cycles(1);
+            if (!locked) dropped++;
+            if (!plant.hit) misses++;
+            if (effective_code() - reference > move) move = effective_code() - reference;
+            if (reference - effective_code() > move) move = reference - effective_code();
+        end
+        $display("event_misses = %0d", misses);
+        $display("event_move_lsb = %.3f", move);
+        if (kind != "missing" && misses != 1)
+            fail($sformatf("%0d misses, not the one of the shifted edge", misses));
+        if (kind == "missing" && misses != 0)
+            fail($sformatf("%0d misses around the missing edge", misses));
+        if (dropped > 0)
+            fail($sformatf("unlocked on %0d cycles after the event", dropped));
+        if (move > EVENT_MOVE_LIMIT)
+            fail($sformatf("effective code moved by %.3f LSB after the event", move));
+    endtask
+
+    // Johnson steps of the decoder alone, sampled in the middle of each ring cycle. A unit that
+    // changes twice within one step makes a runt. A divider period runs from the div edge at
+    // state N / 2 to the next.
+    int  alone_ndiv = 10;
+    real alone_update_ns = 0.05;
+    int alone_state = 0;
+    bit alone_running = 1'b0;
+    int alone_periods = 0;
+    int alone_runts = 0;
+    int alone_toggles[2] = '{0, 0};
+    int alone_period_toggles[2] = '{0, 0};
+    bit alone_on[2][10];
+    bit last_on[2][10];
+    int last_toggles[2];
+
+    // A change counts once it has lasted 1 ps, so the zero-width steps of a zero-delay
+    // simulation, while the decode settles after the register, are left out.
+    logic alone_settled[2];
+
+    for (genvar u = 0; u < 2; u++) begin : settle
+        initial begin
+            forever begin
+                @(alone_fx[u]);
+                #0.001;
+                if (alone_fx[u] !== alone_settled[u]) begin
+                    alone_settled[u] = alone_fx[u];
+                    alone_toggles[u]++;
+                end
+            end
+        end
+    end
+
+    initial begin
+        forever begin
+            wait (alone_running);
+            #(RING_NS / 2);
+            for (int u = 0; u < 2; u++)
+                alone_on[u][alone_state] = alone_fx[u];
+            #(RING_NS / 2);
+            for (int u = 0; u < 2; u++) begin
+                if (alone_toggles[u] > 1)
+                    alone_runts++;
+                alone_period_toggles[u] += alone_toggles[u];
+                alone_toggles[u] = 0;
+            end
+            alone_state = (alone_state + 1) % alone_ndiv;
+            alone_js = plant.johnson(alone_state, alone_ndiv);
+            if (alone_state == alone_ndiv / 2) begin
+                for (int u = 0; u < 2; u++) begin
+                    for (int i = 0; i < alone_ndiv; i++)
+                        last_on[u][i] = alone_on[u][i];
+                    last_toggles[u] = alone_period_toggles[u];
+                    alone_period_toggles[u] = 0;
+                end
+                alone_periods++;
+                alone_div <= #(alone_update_ns) 1'b1;
+            end else if (alone_state == 0) begin
+                alone_div <= #(alone_update_ns) 1'b0;
+            end
+        end
+    end
+
+    task automatic wait_periods(input int count);
+        int target;
+
+        target = alone_periods + count;
+        wait (alone_periods >= target);
+    endtask
+
+    // the last whole period at a steady k; the bow is the peak-to-peak deviation of the
+    // accumulated unit-cycles from a straight line, in unit-cycles
+    task automatic check_period(input int k, output real bow);
+        int  ndiv;
+        int  units[2];
+        int  starts[2];
+        real deviation;
+        real low;
+        real high;
+
+        ndiv = alone_ndiv;
+        deviation = 0.0;
+        low = 0.0;
+        high = 0.0;
+        for (int u = 0; u < 2; u++) begin
+            units[u] = 0;
+            starts[u] = -1;
+            for (int i = 0; i < ndiv; i++) begin
+                units[u] += int'(last_on[u][i]);
+                if (last_on[u][i] && !last_on[u][(i + ndiv - 1) % ndiv])
+                    starts[u] = i;
+            end
+            if (last_toggles[u] > 2)
+                fail($sformatf("N = %0d, k = %0d: unit %0d switched %0d times a period", ndiv, k,
+                               u, last_toggles[u]));
+        end
+        for (int i = 0; i < ndiv; i++) begin
+            deviation += int'(last_on[0][i]) + int'(last_on[1][i]) - real'(k) / ndiv;
+            if (deviation < low) low = deviation;
+            if (deviation > high) high = deviation;
+        end
+        bow = high - low;
+        if (units[0] + units[1] != k)
+            fail($sformatf("N = %0d, k = %0d: %0d and %0d unit-cycles a period", ndiv, k,
+                           units[0], units[1]));
+        if (units[0] > 0 && units[0] < ndiv && units[1] > 0 && units[1] < ndiv
+            && (starts[0] - starts[1] + ndiv) % ndiv != ndiv / 2)
+            fail($sformatf("N = %0d, k = %0d: windows start at states %0d and %0d", ndiv, k,
+                           starts[0], starts[1]));
+    endtask
+
+    // every k, then every change of k with the new code set at times around the div edge,
+    // half of them with the code's bits changing 10 ps apart across it, for each update delay
+    task automatic case_fraction(input bit ten);
+        real offsets[7] = '{-0.05, 0.0, 0.001, 0.3, 0.5, 2.0, 6.0};
+        int  ndiv;
+        int  changes;
+        int  held;
+        int  runts;
+        real bow;
+        real bow_max;
+        real offset;
+        logic [5:0] old_code;
+        logic [5:0] new_code;
+
+        ndiv = ten ? 10 : 8;
+        alone_ndiv = ndiv;
+        alone_ten = ten;
+        alone_js = 5'd0;
+        alone_code = fraction_code(ndiv, ndiv);
+        #1 alone_rst_n = 1'b1;
+        bow_max = 0.0;
+        held = 0;
+        changes = 0;
+        runts = 0;
+        for (int d = 0; d < 2; d++) begin
+            alone_update_ns = (d == 0) ? UPDATE_NS : UPDATE_SETTLED_NS;
+            alone_running = 1'b1;
+            wait_periods(2);
+            alone_runts = 0;
+
+            for (int k = 0; k < 2 * ndiv; k++) begin
+                alone_code = fraction_code(k, ndiv);
+                wait_periods(3);
+                check_period(k, bow);
+                if (bow > bow_max) bow_max = bow;
+                held++;
+            end
+
+            for (int k = 0; k < 2 * ndiv; k++) begin
+                for (int next = 0; next < 2 * ndiv; next++) begin
+                    if (next == k)
+                        continue;
+                    alone_code = fraction_code(k, ndiv);
+                    wait_periods(2);
+                    @(posedge alone_div);
+                    offset = offsets[changes % 7];
+                    old_code = alone_code;
+                    new_code = fraction_code(next, ndiv);
+                    if (changes % 2 == 0) begin
+                        #(ndiv * RING_NS + offset);
+                        alone_code = new_code;
+                    end else begin
+                        #(ndiv * RING_NS + offset - 3 * SKEW_NS);
+                        for (int bit_index = 0; bit_index < 6; bit_index++) begin
+                            if (old_code[bit_index] != new_code[bit_index]) begin
+                                alone_code[bit_index] = new_code[bit_index];
+                                #(SKEW_NS);
+                            end
+                        end
+                    end
+                    wait_periods(3);
+                    check_period(next, bow);
+                    changes++;
+                end
+            end
+            if (alone_runts > 0)
+                fail($sformatf("N = %0d, update %.2f ns after the Johnson step: %0d runt pulses",
+                               ndiv, alone_update_ns, alone_runts));
+            runts += alone_runts;
+        end
+        alone_running = 1'b0;
+        $display("fraction_held = %0d", held);
+        $display("fraction_changes = %0d", changes);
+        $display("fraction_runts = %0d", runts);
+        $display("fraction_bow_max_cycles = %.2f", bow_max);
+        $display("fraction_failures = %0d", failures);
+    endtask
+
     initial begin
         int value;
 
@@ -517,7 +814,22 @@ module logic_tb;
             value = 20;
             void'($value$plusargs("beyond=%d", value));
             case_outside(value, $test$plusargs("random_signs"));
-        end else if (name == "band") begin
+        end else if (name == "fraction") begin
+            int ndiv;
+
+            ndiv = 10;
+            void'($value$plusargs("ndiv=%d", ndiv));
+            if (ndiv != 8 && ndiv != 10)
+                fail($sformatf("N = %0d", ndiv));
+            else
+                case_fraction(ndiv == 10);
+        end else if (name == "event_missing")
+            case_event("missing");
+        else if (name == "event_early")
+            case_event("early");
+        else if (name == "event_late")
+            case_event("late");
+        else if (name == "band") begin
             int searched;
             int ndiv;
 

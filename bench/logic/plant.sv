@@ -3,12 +3,15 @@
 // Cycle model of the ring, injection, sense flop and divider, the same
 // equations as model/cycle.py. The plant file holds one number a line:
 // 32 band frequencies at fine 0, 32 at fine 127, the scalars in the order
-// of cycle.SCALARS, and an end mark.
+// of cycle.SCALARS, and an end mark. The testbench sets interval, in
+// reference periods, to the time from each rising edge to the next before
+// the plant reads it, 0.1 ns after the edge.
 module ascilo_plant (
     input  logic       ref_clk,
     input  logic       n10,
     input  logic [4:0] coarse,
     input  logic [6:0] fine,
+    input  logic [4:0] fraction,
     input  logic [4:0] trim,
     input  logic       inject,
     output logic       early,
@@ -20,6 +23,9 @@ module ascilo_plant (
     localparam int  TRIM_CENTRE = 16;
     localparam int  FILE_END = 24680;
     localparam real EVAL_NS = 0.1;
+    // the sense flop's latch reopens when arm rises and decides on the injected fall
+    localparam real ARM_NS = 0.3;
+    localparam real DECIDE_NS = 1.0;
 
     real band_low[32];
     real band_high[32];
@@ -43,6 +49,7 @@ module ascilo_plant (
     bit  error_wanted = 1'b0;
     real wanted_ps = 0.0;
     bit  loaded = 1'b0;
+    real interval = 1.0;
 
     initial begin
         early = 1'b0;
@@ -126,7 +133,7 @@ module ascilo_plant (
         return 5'(((1 << stages) - 1) & ~((1 << (stages - (ndiv - index))) - 1));
     endfunction
 
-    function automatic real band_frequency(input int code_coarse, input int code_fine);
+    function automatic real band_frequency(input int code_coarse, input real code_fine);
         return band_low[code_coarse]
                + (band_high[code_coarse] - band_low[code_coarse]) * code_fine / 127.0;
     endfunction
@@ -148,13 +155,16 @@ module ascilo_plant (
         real edge_ns;
         real at_ns;
         real decision;
+        real length;
+        bit  decided_early;
+        bit  decided_hit;
         int  last;
 
         @(posedge ref_clk);
         edge_ns = $realtime;
         #(EVAL_NS);
         ndiv = n10 ? 10 : 8;
-        frequency_hz = band_frequency(coarse, fine) * scale;
+        frequency_hz = band_frequency(coarse, fine + real'(fraction) / ndiv) * scale;
         period_ps = 1.0e12 / frequency_hz;
         period_ns = 1.0e9 / f_ref_hz;
 
@@ -167,40 +177,51 @@ module ascilo_plant (
 
         // injection at this reference edge
         error_ps = (theta - $floor(theta + 0.5)) * period_ps;
-        hit = (error_ps <= reach_ps) && (error_ps >= -reach_ps);
+        decided_hit = (error_ps <= reach_ps) && (error_ps >= -reach_ps);
         correction_ps = 0.0;
-        if (inject && hit) begin
+        if (inject && decided_hit) begin
             correction_ps = beta * error_ps;
             if (correction_ps > hold_ps) correction_ps = hold_ps;
             if (correction_ps < -hold_ps) correction_ps = -hold_ps;
         end
         theta = theta - correction_ps / period_ps;
 
-        // sense decision, held until the next edge
+        // sense decision, unknown from the reopening of the latch until it decides, then held
         sense_noise = gauss();
         ring_noise = gauss();
         decision = correction_ps + sense_offset_ps + trim_step_ps * (int'(trim) - TRIM_CENTRE)
                    + sense_noise_ps_rms * sense_noise;
-        early = decision > 0.0;
+        decided_early = decision > 0.0;
 
         // free run to the next edge, with the Johnson state's changes at their times
         start = theta;
-        span = frequency_hz / f_ref_hz + noise_ps_rms * ring_noise / period_ps;
+        length = interval;
+        span = (frequency_hz / f_ref_hz + noise_ps_rms * ring_noise / period_ps) * length;
         theta = theta + span;
         last = $rtoi($floor(theta + 0.5));
         cycles++;
 
-        // Delays are taken from the edge's absolute time, because rounding
-        // each one to the picosecond would otherwise add up past the next edge.
-        while (shown < last) begin
-            shown++;
-            at_ns = (shown - 0.5 - start) / span * period_ns;
-            if (at_ns > period_ns - 0.002)
-                at_ns = period_ns - 0.002;
-            if (edge_ns + at_ns > $realtime)
-                #(edge_ns + at_ns - $realtime);
-            js = johnson(shown % ndiv, ndiv);
-        end
+        fork
+            begin
+                #(ARM_NS - EVAL_NS);
+                early = 1'bx;
+                hit = 1'bx;
+                #(DECIDE_NS - ARM_NS);
+                early = decided_early;
+                hit = decided_hit;
+            end
+            // Delays are taken from the edge's absolute time, because rounding
+            // each one to the picosecond would otherwise add up past the next edge.
+            while (shown < last) begin
+                shown++;
+                at_ns = (shown - 0.5 - start) / span * period_ns * length;
+                if (at_ns > period_ns * length - 0.002)
+                    at_ns = period_ns * length - 0.002;
+                if (edge_ns + at_ns > $realtime)
+                    #(edge_ns + at_ns - $realtime);
+                js = johnson(shown % ndiv, ndiv);
+            end
+        join
     end
 
 endmodule

@@ -1,15 +1,17 @@
 `timescale 1ns/1ps
 
 // Drives the plant from a stimulus file, one line a reference cycle
-// (coarse fine trim inject set error_ps scale), and writes at the next edge
-// what the logic sees there (js, div edges, early, hit) with the plant's
-// phase error and correction of the cycle.
+// (coarse fine fraction trim inject set error_ps scale interval), and writes
+// at the next edge what the logic sees there (js, div edges, early, hit) with
+// the plant's phase error and correction of the cycle. The interval, in
+// reference periods, is the time to the next rising edge.
 module plant_tb;
 
     logic       clk = 1'b0;
     logic       n10 = 1'b1;
     logic [4:0] coarse = 5'd16;
     logic [6:0] fine = 7'd64;
+    logic [4:0] fraction = 5'd0;
     logic [4:0] trim = 5'd16;
     logic       inject = 1'b0;
     logic       early;
@@ -19,7 +21,8 @@ module plant_tb;
     int         div_edges = 0;
 
     ascilo_plant plant (
-        .ref_clk(clk), .n10(n10), .coarse(coarse), .fine(fine), .trim(trim), .inject(inject),
+        .ref_clk(clk), .n10(n10), .coarse(coarse), .fine(fine), .fraction(fraction), .trim(trim),
+        .inject(inject),
         .early(early), .hit(hit), .js(js), .div(div)
     );
 
@@ -32,11 +35,13 @@ module plant_tb;
         int    stimulus;
         int    trace;
         int    ndiv;
-        int    code[4];
+        int    code[5];
         int    setting;
         real   wanted_ps;
         real   scale;
+        real   interval;
         real   half_ns;
+        real   low_ns;
         int    read;
         int    lines;
 
@@ -55,23 +60,27 @@ module plant_tb;
         end
         wait (plant.loaded);
         half_ns = 0.5e9 / plant.f_ref_hz;
+        low_ns = half_ns;
         lines = 0;
 
         forever begin
-            read = $fscanf(stimulus, "%d %d %d %d %d %f %f", code[0], code[1], code[2], code[3],
-                           setting, wanted_ps, scale);
-            if (read != 7)
+            read = $fscanf(stimulus, "%d %d %d %d %d %d %f %f %f", code[0], code[1], code[2],
+                           code[3], code[4], setting, wanted_ps, scale, interval);
+            if (read != 9)
                 break;
             lines++;
 
             // codes change with the edge, as the logic's registers do
-            #(half_ns);
+            #(low_ns);
             clk = 1'b1;
             coarse = 5'(code[0]);
             fine = 7'(code[1]);
-            trim = 5'(code[2]);
-            inject = code[3] != 0;
+            fraction = 5'(code[2]);
+            trim = 5'(code[3]);
+            inject = code[4] != 0;
             plant.scale = scale;
+            plant.interval = interval;
+            low_ns = 2.0 * half_ns * interval - half_ns;
             if (setting != 0)
                 plant.set_error(wanted_ps);
             if (lines > 1)
@@ -83,7 +92,7 @@ module plant_tb;
         end
 
         // the last cycle's outputs at one more edge
-        #(half_ns);
+        #(low_ns);
         clk = 1'b1;
         $fdisplay(trace, "%0d %0d %0d %0d %.9f %.9f", js, div_edges, early, hit,
                   plant.error_ps, plant.correction_ps);

@@ -25,6 +25,7 @@ module reset_tb;
     logic        div;
     logic [4:0]  coarse;
     logic [6:0]  fine;
+    logic [1:0]  fx;
     logic [4:0]  trim;
     logic [4:0]  dly;
     logic        inj_en;
@@ -42,13 +43,14 @@ module reset_tb;
         .clk(clk), .rst_n(rst_n),
         .write(write), .address(address), .write_data(write_data), .read_data(read_data),
         .early(early), .hit(hit), .js(js), .div(div),
-        .coarse(coarse), .fine(fine), .trim(trim), .dly(dly), .inj_en(inj_en), .n10(n10),
-        .state(state), .locked(locked), .lost(lost), .failed(failed)
+        .coarse(coarse), .fine(fine), .fx(fx), .trim(trim), .dly(dly), .inj_en(inj_en),
+        .n10(n10), .state(state), .locked(locked), .lost(lost), .failed(failed)
     );
 
     ascilo_plant plant (
         .ref_clk(clk), .n10(driven ? n10 : 1'b1), .coarse(driven ? coarse : 5'd16),
-        .fine(driven ? fine : 7'd64), .trim(driven ? trim : 5'd16), .inject(driven & inj_en),
+        .fine(driven ? fine : 7'd64), .fraction(driven ? dut.fraction : 5'd10),
+        .trim(driven ? trim : 5'd16), .inject(driven & inj_en),
         .early(plant_early), .hit(plant_hit), .js(plant_js), .div(plant_div)
     );
 
@@ -64,9 +66,10 @@ module reset_tb;
 
     task automatic count_unknowns(input string when);
         int bits;
-        logic [62:0] outputs;
+        logic [64:0] outputs;
 
-        outputs = {read_data, coarse, fine, trim, dly, inj_en, n10, state, locked, lost, failed};
+        outputs = {read_data, coarse, fine, fx, trim, dly, inj_en, n10, state, locked, lost,
+                   failed};
         bits = 0;
         foreach (outputs[i])
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)

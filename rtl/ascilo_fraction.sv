@@ -1,0 +1,297 @@
+module ascilo_fraction (
+    input  logic       rst_n,
+    input  logic       n10,
+    input  logic       div,
+    input  logic [5:0] fraction_code,
+    input  logic [4:0] js,
+    output logic [1:0] fx
+);
+
+    // The code comes from the tracker's register in the reference domain. Every step of one
+    // and every carry changes one of its bits, so the divided clock reads the old or the new
+    // fraction wherever the reference edge falls. n10 is used as it is, since it changes only
+    // with a write of the control register, which restarts the sequence.
+    logic [5:0] taken;
+    logic [3:0] length_first;
+    logic [3:0] length_second;
+    logic       held_first;
+    logic       held_second;
+    logic       fixed_first;
+    logic       fixed_second;
+    logic [7:0] length_next;
+
+    always_ff @(posedge div or negedge rst_n) begin
+        if (!rst_n)
+            taken <= 6'd0;
+        else
+            taken <= fraction_code;
+    end
+
+    // The windows' lengths change as div falls, when the Johnson state enters 0. No window
+    // begins or ends at that boundary or the next two, so both units hold still there, and
+    // through states 0 and 1 each unit shows a flop that holds its window's value, while the
+    // selection settles behind it. A unit that is always on or always off shows that flop
+    // throughout.
+    assign length_next = lengths(fraction_of(taken, n10), n10);
+
+    always_ff @(negedge div or negedge rst_n) begin
+        if (!rst_n) begin
+            length_first <= 4'd0;
+            length_second <= 4'd0;
+            held_first <= 1'b0;
+            held_second <= 1'b0;
+            fixed_first <= 1'b1;
+            fixed_second <= 1'b1;
+        end else begin
+            {length_first, length_second} <= length_next;
+            held_first <= length_next[7:4] == (n10 ? 4'd10 : 4'd8);
+            held_second <= length_next[3:0] >= (n10 ? 4'd5 : 4'd4);
+            fixed_first <= length_next[7:4] == 4'd0 || length_next[7:4] == (n10 ? 4'd10 : 4'd8);
+            fixed_second <= length_next[3:0] == 4'd0 || length_next[3:0] == (n10 ? 4'd10 : 4'd8);
+        end
+    end
+
+    // state index, N / 2 stages
+    function automatic logic [3:0] johnson_index(input logic [4:0] sample, input logic ten);
+        logic [3:0] ones;
+        logic [3:0] ndiv;
+
+        ones = {3'd0, sample[0]} + {3'd0, sample[1]} + {3'd0, sample[2]} + {3'd0, sample[3]}
+               + {3'd0, ten & sample[4]};
+        ndiv = ten ? 4'd10 : 4'd8;
+        if (sample[0] || ones == 4'd0)
+            return ones;
+        return ndiv - ones;
+    endfunction
+
+    function automatic logic [4:0] fraction_of(input logic [5:0] code, input logic ten);
+        logic [3:0] index;
+
+        index = johnson_index(code[4:0], ten);
+        if (!code[5])
+            return {1'b0, index};
+        return (ten ? 5'd19 : 5'd15) - {1'b0, index};
+    endfunction
+
+    // Unit-cycles of unit 0 (window from state 3) and unit 1 (from state N / 2 + 3). Each k
+    // takes the split with the least bow inside the period that keeps both windows' ends off
+    // the boundaries into states 0, 1 and 2.
+    function automatic logic [7:0] lengths(input logic [4:0] k, input logic ten);
+        if (ten) begin
+            case (k)
+                5'd0:    return {4'd0, 4'd0};
+                5'd1:    return {4'd1, 4'd0};
+                5'd2:    return {4'd1, 4'd1};
+                5'd3:    return {4'd2, 4'd1};
+                5'd4:    return {4'd3, 4'd1};
+                5'd5:    return {4'd4, 4'd1};
+                5'd6:    return {4'd5, 4'd1};
+                5'd7:    return {4'd2, 4'd5};
+                5'd8:    return {4'd3, 4'd5};
+                5'd9:    return {4'd4, 4'd5};
+                5'd10:   return {4'd5, 4'd5};
+                5'd11:   return {4'd6, 4'd5};
+                5'd12:   return {4'd6, 4'd6};
+                5'd13:   return {4'd6, 4'd7};
+                5'd14:   return {4'd6, 4'd8};
+                5'd15:   return {4'd6, 4'd9};
+                5'd16:   return {4'd10, 4'd6};
+                5'd17:   return {4'd10, 4'd7};
+                5'd18:   return {4'd10, 4'd8};
+                5'd19:   return {4'd10, 4'd9};
+                default: return {4'd10, 4'd9};
+            endcase
+        end
+        case (k)
+            5'd0:    return {4'd0, 4'd0};
+            5'd1:    return {4'd1, 4'd0};
+            5'd2:    return {4'd2, 4'd0};
+            5'd3:    return {4'd3, 4'd0};
+            5'd4:    return {4'd4, 4'd0};
+            5'd5:    return {4'd1, 4'd4};
+            5'd6:    return {4'd2, 4'd4};
+            5'd7:    return {4'd3, 4'd4};
+            5'd8:    return {4'd4, 4'd4};
+            5'd9:    return {4'd4, 4'd5};
+            5'd10:   return {4'd4, 4'd6};
+            5'd11:   return {4'd4, 4'd7};
+            5'd12:   return {4'd8, 4'd4};
+            5'd13:   return {4'd8, 4'd5};
+            5'd14:   return {4'd8, 4'd6};
+            5'd15:   return {4'd8, 4'd7};
+            default: return {4'd8, 4'd7};
+        endcase
+    endfunction
+
+    // The window of L states from state s is b(s - 1) and not b(s + L - 1) for L up to N / 2,
+    // else b(s - 1) or b(s + L - 1 - N / 2), where b(x) is js[x] below N / 2 and not
+    // js[x - N / 2] above. With s = 3 or N / 2 + 3 the first input is js[2] or its inverse,
+    // and the second is b(L + 2) or its inverse. Every length's window is its own two-input
+    // gate, and a tree of multiplexers steered by the registered length picks one, so a
+    // window's start and end pass through the same gates. Only one js bit changes a ring cycle
+    // and the steering changes only as div falls, so no window can glitch. The gates and
+    // multiplexers are modules that synthesis keeps whole, because merged into larger logic a
+    // js bit can reach fx through paths that glitch.
+    logic [9:0]  bits;
+    logic [15:0] windows_first;
+    logic [15:0] windows_second;
+    logic        settling;
+    logic        window_first;
+    logic        window_second;
+
+    // b(L + 2) at index L, the same bit at both N for L = 1, then steered by n10
+    logic [5:0] high;
+    logic [5:0] low;
+
+    assign bits[0] = 1'b0;
+    assign bits[1] = js[3];
+    assign high = {~js[4:0], js[4]};
+    assign low = {js[1], js[0], ~js[3:0]};
+    assign bits[8] = js[0];
+    assign bits[9] = js[1];
+
+    for (genvar x = 2; x < 8; x++) begin : bit_of
+        ascilo_fraction_select pick (
+            .choice(n10), .low(low[x - 2]), .high(high[x - 2]), .out(bits[x])
+        );
+    end
+
+    // js[2] reaches the eighteen windows through cells of their own, so that their load does
+    // not slow the counter's sampling of it
+    logic start_second;
+    logic start_first;
+
+    ascilo_fraction_invert start_low (.in(js[2]), .out(start_second));
+    ascilo_fraction_invert start_high (.in(start_second), .out(start_first));
+
+    // Up to N / 2 - 1 the window is an and of its two inputs and from N / 2 + 1 an or, at
+    // either N, and at N / 2 it is an and at N = 10 and an or at N = 8.
+    for (genvar units = 0; units < 16; units++) begin : candidate
+        if (units >= 1 && units <= 4) begin : narrow
+            ascilo_fraction_and first (
+                .a(start_first), .b(~bits[units]), .out(windows_first[units])
+            );
+            ascilo_fraction_and second (
+                .a(start_second), .b(bits[units]), .out(windows_second[units])
+            );
+        end else if (units == 5) begin : middle
+            logic narrow_first;
+            logic narrow_second;
+            logic wide_first;
+            logic wide_second;
+
+            ascilo_fraction_and first_and (.a(start_first), .b(~bits[units]), .out(narrow_first));
+            ascilo_fraction_or first_or (.a(start_first), .b(~bits[units]), .out(wide_first));
+            ascilo_fraction_and second_and (.a(start_second), .b(bits[units]), .out(narrow_second));
+            ascilo_fraction_or second_or (.a(start_second), .b(bits[units]), .out(wide_second));
+            ascilo_fraction_select first (
+                .choice(n10), .low(wide_first), .high(narrow_first), .out(windows_first[units])
+            );
+            ascilo_fraction_select second (
+                .choice(n10), .low(wide_second), .high(narrow_second), .out(windows_second[units])
+            );
+        end else if (units >= 6 && units <= 9) begin : wide
+            ascilo_fraction_or first (
+                .a(start_first), .b(~bits[units]), .out(windows_first[units])
+            );
+            ascilo_fraction_or second (
+                .a(start_second), .b(bits[units]), .out(windows_second[units])
+            );
+        end else begin : unused
+            assign windows_first[units] = 1'b0;
+            assign windows_second[units] = 1'b0;
+        end
+    end
+
+    ascilo_fraction_tree tree_first (.choice(length_first), .in(windows_first), .out(window_first));
+    ascilo_fraction_tree tree_second (.choice(length_second), .in(windows_second),
+                                      .out(window_second));
+
+    // states 0 and 1
+    logic top;
+    logic guard_first;
+    logic guard_second;
+
+    ascilo_fraction_select top_bit (.choice(n10), .low(js[3]), .high(js[4]), .out(top));
+    ascilo_fraction_and both_low (.a(~top), .b(~js[1]), .out(settling));
+    ascilo_fraction_or hold_first (.a(settling), .b(fixed_first), .out(guard_first));
+    ascilo_fraction_or hold_second (.a(settling), .b(fixed_second), .out(guard_second));
+    ascilo_fraction_select show_first (
+        .choice(guard_first), .low(window_first), .high(held_first), .out(fx[0])
+    );
+    ascilo_fraction_select show_second (
+        .choice(guard_second), .low(window_second), .high(held_second), .out(fx[1])
+    );
+
+endmodule
+
+(* keep_hierarchy *)
+module ascilo_fraction_select (
+    input  logic choice,
+    input  logic low,
+    input  logic high,
+    output logic out
+);
+
+    assign out = choice ? high : low;
+
+endmodule
+
+(* keep_hierarchy *)
+module ascilo_fraction_invert (
+    input  logic in,
+    output logic out
+);
+
+    assign out = ~in;
+
+endmodule
+
+(* keep_hierarchy *)
+module ascilo_fraction_and (
+    input  logic a,
+    input  logic b,
+    output logic out
+);
+
+    assign out = a & b;
+
+endmodule
+
+(* keep_hierarchy *)
+module ascilo_fraction_or (
+    input  logic a,
+    input  logic b,
+    output logic out
+);
+
+    assign out = a | b;
+
+endmodule
+
+// sixteen inputs, four levels of two-input multiplexers
+module ascilo_fraction_tree (
+    input  logic [3:0]  choice,
+    input  logic [15:0] in,
+    output logic        out
+);
+
+    logic [7:0] first;
+    logic [3:0] second;
+    logic [1:0] third;
+
+    for (genvar i = 0; i < 8; i++) begin : level_first
+        ascilo_fraction_select pick (.choice(choice[0]), .low(in[2 * i]), .high(in[2 * i + 1]),
+                                     .out(first[i]));
+    end
+    for (genvar i = 0; i < 4; i++) begin : level_second
+        ascilo_fraction_select pick (.choice(choice[1]), .low(first[2 * i]),
+                                     .high(first[2 * i + 1]), .out(second[i]));
+    end
+    for (genvar i = 0; i < 2; i++) begin : level_third
+        ascilo_fraction_select pick (.choice(choice[2]), .low(second[2 * i]),
+                                     .high(second[2 * i + 1]), .out(third[i]));
+    end
+    ascilo_fraction_select last (.choice(choice[3]), .low(third[0]), .high(third[1]), .out(out));
+
+endmodule
