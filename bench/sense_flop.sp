@@ -25,6 +25,8 @@ xreach1 reach_b reach_a vdd 0 sg13g2_inv_1
 xreach2 reach reach_b vdd 0 sg13g2_inv_1
 
 xflop inj own arm reach q hit vdd_flop 0 sense_flop
+* Start with q low, as a decision of inj first leaves it. The latch is closed while arm is low, so it would otherwise keep the operating point's arbitrary state until the first decision.
+.ic v(xflop.qi)=0
 
 * the logic's input flops
 xloadq q_q q_qn ref q vdd vdd 0 sg13g2_dfrbp_1
@@ -109,11 +111,61 @@ if current > 0
   set failed = 1
 end
 let power_uw = -current * supply * 1e6
+set power = "$&power_uw"
+
+* q held after arm falls, 40 ps decisions in both orders
+* The loser's input skips one fall, so its flop clears a ring period after the winner's, as when arm falls between the two clearing falls.
+alter @varm[pulse] = [ 0 $&supply 1.5n 60p 60p 1.4n 10n ]
+foreach own_first 1 0
+  if $own_first eq 1
+    alter @vown[pulse] = [ $&supply 0 0.16n 60p 60p 440p 1n ]
+    alter @vinj[pulse] = [ $&supply 0 0.24n 60p 60p 440p 1.96n ]
+  else
+    alter @vinj[pulse] = [ $&supply 0 0.16n 60p 60p 440p 1n ]
+    alter @vown[pulse] = [ $&supply 0 0.24n 60p 60p 440p 1.96n ]
+  end
+  tran 1p 5n
+  let tr = -1
+  let ti = -1
+  let to = -1
+  let tf = -1
+  let qa = -10
+  let qlow = -10
+  let qhigh = -10
+  meas tran tr when v(arm)=$&mid rise=1
+  meas tran tf when v(arm)=$&mid fall=1
+  if tr < 0 or tf < 0
+    set failed = 1
+  else
+    meas tran ti when v(inj)=$&mid fall=1 td=$&tr
+    meas tran to when v(own)=$&mid fall=1 td=$&tr
+    meas tran qa find v(q) at=$&tf
+    meas tran qlow min v(q) from=$&tf to=5n
+    meas tran qhigh max v(q) from=$&tf to=5n
+  end
+  let lead = (ti - to) * (2 * $own_first - 1)
+  if ti < 0 or to < 0 or lead < 35e-12 or lead > 45e-12
+    set failed = 1
+  end
+  if qa < -1 or qlow < -1 or qhigh < -1
+    set failed = 1
+  end
+  if (qa > mid) ne $own_first
+    set failed = 1
+  end
+  let change = qa - qlow
+  if qhigh - qa > change
+    let change = qhigh - qa
+  end
+  set change_$own_first = "$&change"
+end
 
 if $failed eq 0
   echo "offset_ps = $offset"
   echo "fall_to_q_ps = $fall_to_q"
-  echo "power_uw = $&power_uw"
+  echo "power_uw = $power"
+  echo "q_change_own_first_v = $change_1"
+  echo "q_change_inj_first_v = $change_0"
 else
   echo "Error: sense flop measures failed"
 end
