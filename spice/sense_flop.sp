@@ -67,23 +67,35 @@ xn_mib mim won vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p p
 xp_mia wij fi vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 xp_mib wij won vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
+* buffers between the mutual exclusion and the latch
+* The latch's gate load on won and wij changes with the stored decision, which gave the
+* comparison 3.3 ps of hysteresis, so each side sees one inverter input alone.
+xn_bwo1 wonb won vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u ; small, equal on both sides
+xp_bwo1 wonb won vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+xn_bwo2 wond wonb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xp_bwo2 wond wonb vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+xn_bwi1 wijb wij vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u ; small, equal on both sides
+xp_bwi1 wijb wij vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+xn_bwi2 wijd wijb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xp_bwi2 wijd wijb vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+
 * closes the latch while arm is low
 xn_le closed arm vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xp_le closed arm vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
 * decision held until the next arming decides, own first sets q
 * The first-fall flops clear after arm falls, in either order, so the latch stays closed until the next arming and the mutual exclusion cannot hand it to the loser.
-xn_lqa qi won lqm vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xn_lqa qi wond lqm vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xn_lqe qi closed lqm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds only, while arm is low
 xn_lqb lqm qib vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xp_lqe lqp closed vdd vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.4284p as=0.4284p pd=3.2u ps=3.2u ; wide, so the set device in series keeps its size and most of its drive
-xp_lqa qi won lqp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xp_lqa qi wond lqp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xp_lqb qi qib vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-xn_lba qib wij lbm vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xn_lba qib wijd lbm vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xn_lbe qib closed lbm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds only, while arm is low
 xn_lbb lbm qi vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xp_lbe lbp closed vdd vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.4284p as=0.4284p pd=3.2u ps=3.2u ; wide, so the set device in series keeps its size and most of its drive
-xp_lba qib wij lbp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xp_lba qib wijd lbp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xp_lbb qib qi vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xn_oq1 qn qi vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 xp_oq1 qn qi vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
