@@ -49,9 +49,10 @@ STEPS_PER_CYCLE = int(os.environ.get("ASCILO_LOOP_STEPS", "100"))
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 TRIM_NETS = [f"t{bit}" for bit in range(5)]
+FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
-PORTS = ["ref_in", *CODE_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
+PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
          "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
 
 # the constant-gm reference's nodes, as .nodeset for runs from the operating point
@@ -65,7 +66,7 @@ def bits(value, width):
 
 
 def held_codes(coarse, fine, trim, delay=DELAY_CODE):
-    values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7)))
+    values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7))) | dict.fromkeys(FRACTION_NETS, 0)
     values |= dict(zip(TRIM_NETS, bits(trim, 5)))
     values |= dict(zip(DELAY_NETS, bits(delay, 5)))
     return values
@@ -330,9 +331,11 @@ def reference_start(corner, folder, coarse, fine, trim, state, step, n):
 
 
 def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, step, n):
-    """The IP with the tracker in d_cosim; injection from the first reference edge.
+    """The IP with the tracker and the fraction decoder in d_cosim; injection from the first
+    reference edge.
 
-    The run pauses every few reference cycles from FIRST_CHECK on and ends once the lock
+    The fraction starts at N, mid-range, with the integer code one below fine, so the
+    effective code is fine. The run pauses every few reference cycles from FIRST_CHECK on and ends once the lock
     test holds over the last LAST_CYCLES, or at CLOSED_CYCLES.
     """
     built = spice.ROOT / "build/logic/loop_logic.vvp"
@@ -344,6 +347,8 @@ def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, step
     shutil.copyfile(built, Path(folder) / image)
     vdd = corner["vdd"]
     code_bits = [f"c{bit}" for bit in reversed(range(5))] + [f"f{bit}" for bit in reversed(range(7))]
+    code_bits += list(reversed(FRACTION_NETS))
+    johnson = list(reversed(JOHNSON))
     held = dict(zip(TRIM_NETS, bits(trim, 5))) | dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
     held |= {"n10": corner["n10"], "inj_en": 1}
     enable_at = ref_start + T_REF / 2
@@ -355,19 +360,22 @@ def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, step
         "vreset reset_src 0 pwl(0 0 0.3n 0 0.35n {vdd})",
         "xreset rst_n reset_src vdd_bench 0 sg13g2_buf_1",
         "",
-        "* tracker in d_cosim, codes out through kit buffers",
-        "aadc [ref_clk early hit rst_n enable] [ref_d early_d hit_d rst_d enable_d] to_logic",
+        "* tracker and fraction decoder in d_cosim, codes out through kit buffers",
+        "* bridge delays of 1 ps, since XSPICE's default of 1 ns would shift the fraction's windows",
+        "aadc [ref_clk early hit rst_n enable " + " ".join(johnson) + "] [ref_d early_d hit_d rst_d enable_d "
+        + " ".join(f"{net}_d" for net in johnson) + "] to_logic",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        "alogic [ref_d early_d hit_d rst_d enable_d] [" + " ".join(f"{net}_d" for net in code_bits)
-        + " settling_d saturated_d] tracker",
-        f'.model tracker d_cosim simulation="ivlng" sim_args=["{image}" "+coarse={coarse}" "+fine={fine}"] delay=10p',
+        "alogic [ref_d early_d hit_d rst_d enable_d " + " ".join(f"{net}_d" for net in johnson) + "] ["
+        + " ".join(f"{net}_d" for net in code_bits) + " settling_d saturated_d] tracker",
+        f'.model tracker d_cosim simulation="ivlng" sim_args=["{image}" "+coarse={coarse}" "+fine={fine - 1}"'
+        f' "+fraction={n}" "+ndiv={n}"] delay=10p',
         "adac [" + " ".join(f"{net}_d" for net in code_bits) + "] ["
         + " ".join(f"{net}_i" for net in code_bits) + "] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
     ]
     body += [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in code_bits]
     probes = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
-              "i(vip)"] + [f"v(f{bit})" for bit in range(7)]
+              "i(vip)"] + [f"v(f{bit})" for bit in range(7)] + [f"v({net})" for net in FRACTION_NETS]
     text = loop_deck(corner, name, body, ["save " + " ".join(probes)])
 
     stop = ref_start + CLOSED_CYCLES * T_REF
@@ -424,6 +432,17 @@ def fine_codes(table, at, vdd):
     return code
 
 
+def fractions(table, at, n, vdd):
+    """Unit-cycles of the two fraction units in the reference period before each given time."""
+    ring_cycle = T_REF / n
+    count = np.zeros(len(at))
+    for net in FRACTION_NETS:
+        wave = table[f"v({net})"]
+        count += [measure.high_time(table["time"], wave, vdd / 2, max(end - T_REF, table["time"][0]), end)
+                  for end in at]
+    return count / ring_cycle
+
+
 def settle_cycle(codes, hits, phase, window=SETTLE_WINDOW):
     """First cycle from which every cycle hits, the code's running mean stays within 1 LSB of
     its final mean and the output's phase stays within the lock band of its final mean."""
@@ -453,7 +472,7 @@ def judge(table, ref_start, n, vdd):
     edge, decided = edge[keep], decided[keep]
     signs = (np.interp(decided, axis, table["v(early)"]) > level).astype(int)
     hits = (np.interp(decided, axis, table["v(hit)"]) > level).astype(int)
-    codes = fine_codes(table, decided, vdd)
+    codes = fine_codes(table, decided, vdd) + fractions(table, decided, n, vdd) / n
     sense_phase = measure.phase_error(inj, edge)
 
     ref = ref[(ref > ref_start) & (ref < out[-1] - 2e-9)]
@@ -492,7 +511,8 @@ def analyse(table, ref_start, n, vdd, folder):
     print(f"output_phase_mean_ps = {run['last_phase'].mean() * 1e12:.2f}")
     print(f"output_phase_pp_ps = {np.ptp(run['last_phase']) * 1e12:.2f}")
     print(f"inj_after_edge_ps = {run['stable'] * 1e12:.2f}")
-    print(f"code_mean = {codes[-LAST_CYCLES:].mean():.2f}")
+    print(f"code_mean = {codes[-LAST_CYCLES:].mean():.3f}")
+    print(f"code_pp = {np.ptp(codes[-LAST_CYCLES:]):.3f}")
     print(f"early_share = {signs[-LAST_CYCLES:].mean():.2f}")
     print(f"hit_share = {hits[-LAST_CYCLES:].mean():.2f}")
     print(f"locked = {int(run['locked'])}")
@@ -509,7 +529,7 @@ def analyse(table, ref_start, n, vdd, folder):
         print("jitter and spur not measured: the loop did not settle 20 cycles before the end", file=sys.stderr)
 
     rows = np.column_stack([run["sense_phase"] * 1e12, codes, signs, hits])
-    np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="inj_after_edge_ps,fine_code,early,hit",
+    np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="inj_after_edge_ps,effective_code,early,hit",
                fmt="%.3f")
 
 

@@ -17,7 +17,7 @@ def main():
 
     data = np.loadtxt(arguments.cycles, delimiter=",", ndmin=2)
     if data.shape[1] != 4 or data.shape[0] < 2:
-        sys.exit(f"{arguments.cycles}: expected rows of inj after edge, fine code, sign and hit")
+        sys.exit(f"{arguments.cycles}: expected rows of inj after edge, fine code with fraction, sign and hit")
     cycle = np.arange(data.shape[0])
 
     figure, (phase, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
@@ -27,7 +27,7 @@ def main():
     phase.set_ylabel("inj fall after edge (ps)")
     phase.set_title(arguments.title, fontsize=9)
     code.step(cycle, data[:, 1], where="post")
-    code.set_ylabel("fine code")
+    code.set_ylabel("fine code with fraction")
     code.set_xlabel("reference cycle")
     figure.tight_layout()
     figure.savefig(arguments.output)
