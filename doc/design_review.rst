@@ -172,3 +172,60 @@ Findings on the logic's rules
        end, and the better-centred result is kept.
      - The logic bench's ``near_band_end`` case; the ``loop`` bench's preset search applies
        the same rule.
+
+Findings on the first full loop
+-------------------------------
+
+The first full loop locked at every corner and both N but missed the deterministic jitter row.
+Its netlists and runs gave the cases below. Cases that are fixed in later work are listed in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - One LSB of the fine bank moves the ring's drift over a reference period by 7.3 ps at
+       either N. The modulator dithered the 7-bit code once a reference cycle, so the
+       correction swung by 7.3 ps from cycle to cycle, and the pattern of codes over 20
+       cycles followed the path (16.8 to 20.1 ps at 1.0 GHz, 26.1 ps at 200 steps a cycle).
+     - serious
+     - Two fraction units, each one LSB unit, are held on for whole ring cycles of each
+       reference period, decoded from the divider's Johnson state. The modulator dithers
+       their count k in steps of 1/N LSB, and the integer code carries only when k leaves
+       0 to 2N - 1.
+     - Rows ``det_jitter`` and ``ref_spur`` at every corner; the loop bench at 100 and 200
+       steps a ring cycle at tt_1v20_25c; the logic bench's ``fraction_n10`` and
+       ``fraction_n8`` cases; the model's modulator term.
+   * - 16
+     - The sense flop's two first-fall flops clear on the first falls after ``arm`` falls.
+       If the winner's flop clears first, the mutual-exclusion pair hands the latch to the
+       loser, and q changes 5 to 7 ns after the reference edge, inside the logic's input
+       path.
+     - serious
+     - The decision latch is closed while ``arm`` is low.
+     - The ``senseflop`` bench's case with ``inj`` and ``own`` 40 ps apart in both orders,
+       read after ``arm`` falls.
+   * - 17
+     - On a miss the tracker reloaded the searched code and detuned it by 4 LSB, so one late
+       or missing reference edge while locked moved the phase by tens of picoseconds and
+       restarted settling from a stale code.
+     - serious
+     - A miss after the first capture holds the code and the fraction. The detune and the
+       reload apply only before it, and 16 misses in a row still end the lock.
+     - The logic bench's ``edge_missing``, ``edge_early`` and ``edge_late`` cases, each
+       printing the largest move of the effective code after the event (at most 1 LSB).
+   * - 24
+     - ``inj_en`` reaches the pulse logic 0.5 to 1 ns after the reference edge at the slow
+       corner, while the window opens 0 to 0.6 ns after it, and a sign sampled at the next
+       rising edge can read a latch that ``arm`` has already reopened.
+     - serious
+     - The logic samples ``early`` and ``hit`` at the falling edge of ``ref_clk``. The
+       sampling of ``en`` in the pulse logic is not built yet.
+     - The flow bench's timing of the half-period paths; the sampling of ``en`` is listed in
+       ``signoff/pending``.

@@ -15,3 +15,20 @@ None yet. A run at 200 steps takes 2673 s of one core under load (131153 time st
 ## Run
 
 `ASCILO_LOOP_STEPS=100` and `=200`, `signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c --at ndiv=10`, both on the circuits of commit a88bba5 with the tracker of that commit and trtol kept at 7 in the closed loop, run side by side.
+
+## With the fraction units
+
+The pair was run again on the tree of abcbdca, with the fraction units and the buffered sense
+latch, at tt_1v20_25c, N = 10, side by side with six other loop runs on 8 cores.
+
+| Steps a ring cycle | Deterministic jitter (ps) | Spur (dBc) | Settled at cycle | Output phase, last 20 cycles, peak to peak (ps) | Code, last 20 cycles, peak to peak (LSB) | Closed run (s, time steps) |
+|---|---|---|---|---|---|---|
+| 100 | 7.47 | -41.38 | 15 | 0.97 | 0.10 | 910, 66718 |
+| 200 | 11.45 | -42.02 | 15 | 5.97 | 0.55 | 1624, 131840 |
+
+The spur agrees within 1 dB and the jitter does not agree within 1 ps. Both runs settle at
+cycle 15, but the 200-step run's effective code was still moving by half an LSB over its last
+20 cycles, which the output's phase follows at about 7.3 ps / β an LSB, so the 20 cycles again
+show one sample of the tracker's path. Both readings meet the 15 ps row. The row is read at 100
+steps in the sign-off run until the loop bench reads it at 200 steps over 20 cycles in lock,
+which `signoff/pending` lists.

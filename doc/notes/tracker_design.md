@@ -35,7 +35,7 @@ A static offset δ of the sense flop's decision point cannot be told apart by th
 
 ## Co-simulation
 
-`bench/loop_logic.sv` wraps the tracker for d_cosim with one input vector (ref_clk, early, hit, rst_n, enable since the replica sense) and one output vector (coarse[4:0], fine[6:0], settling, saturated). Each run sets its presets through plusargs in `sim_args`, without a rebuild. The preset drives the code lines from time 0, and the tracker holds it until enable rises. Build the image with `bench/build_logic.sh`. The loop bench clocks it from the reference receiver's output through adc_bridge and brings the codes out through dac_bridge into kit buffers.
+`bench/loop_logic.sv` wraps the tracker and the fraction decoder for d_cosim with one input vector (ref_clk, early, hit, rst_n, enable, js[4:0]) and one output vector (coarse[4:0], fine[6:0], fx[1:0], settling, saturated). The lines below are the first wrapper's, before the replica sense and the fraction, and `bench/loop.py` holds the present ones. Each run sets its presets through plusargs in `sim_args`, without a rebuild. The preset drives the code lines from time 0, and the tracker holds it until enable rises. Build the image with `bench/build_logic.sh`. The loop bench clocks it from the reference receiver's output through adc_bridge and brings the codes out through dac_bridge into kit buffers.
 
 The lines that work with ngspice 45 and Icarus Verilog 13 are these. d_cosim maps the first node of each list to the most significant bit, and its `delay` and the bridges' delays default to 1 ns, so all are set.
 
