@@ -226,6 +226,22 @@ def locked(counts, n, phase_errors, band_s, last=20):
     return bool(np.all(counts[-last:] == n) and np.all(np.abs(errors[-last:]) <= band_s))
 
 
+def _window(time, values, name, t_start, t_stop):
+    """The samples between t_start and t_stop, with values interpolated at both ends."""
+    time, values = _waveform(time, values, name)
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasurementError(
+            f"window {t_start} to {t_stop} s is empty or outside the data, {time[0]} to {time[-1]} s")
+
+    inside = (time > t_start) & (time < t_stop)
+    axis = np.concatenate(([t_start], time[inside], [t_stop]))
+    sampled = np.concatenate(([np.interp(t_start, time, values)], values[inside],
+                              [np.interp(t_stop, time, values)]))
+    return axis, sampled
+
+
 def power(time, supply_current, vdd, t_start, t_stop):
     """Average power that the supply delivers between t_start and t_stop.
 
@@ -235,18 +251,9 @@ def power(time, supply_current, vdd, t_start, t_stop):
     current interpolated at both ends of the window. Reverse current at some instants
     is subtracted, not added, and a window where the supply takes in energy raises.
     """
-    time, current = _waveform(time, supply_current, "supply current")
     vdd = _positive(vdd, "vdd")
-    t_start = _number(t_start, "t_start")
-    t_stop = _number(t_stop, "t_stop")
-    if not time[0] <= t_start < t_stop <= time[-1]:
-        raise MeasurementError(
-            f"window {t_start} to {t_stop} s is empty or outside the data, {time[0]} to {time[-1]} s")
-
-    inside = (time > t_start) & (time < t_stop)
-    window = np.concatenate(([t_start], time[inside], [t_stop]))
-    flowing = np.concatenate(([np.interp(t_start, time, current)], current[inside],
-                              [np.interp(t_stop, time, current)]))
+    window, flowing = _window(time, supply_current, "supply current", t_start, t_stop)
+    t_start, t_stop = window[0], window[-1]
     delivered = -vdd * trapezoid(flowing, window) / (t_stop - t_start)
     if delivered <= 0:
         raise MeasurementError(
@@ -257,18 +264,9 @@ def power(time, supply_current, vdd, t_start, t_stop):
 def high_time(time, volts, level, t_start, t_stop):
     """Time that the waveform spends at or above level between t_start and t_stop, with the
     crossings interpolated linearly between samples."""
-    time, volts = _waveform(time, volts, "volts")
     level = _number(level, "level")
-    t_start = _number(t_start, "t_start")
-    t_stop = _number(t_stop, "t_stop")
-    if not time[0] <= t_start < t_stop <= time[-1]:
-        raise MeasurementError(
-            f"window {t_start} to {t_stop} s is empty or outside the data, {time[0]} to {time[-1]} s")
-
-    inside = (time > t_start) & (time < t_stop)
-    axis = np.concatenate(([t_start], time[inside], [t_stop]))
-    above = np.concatenate(([np.interp(t_start, time, volts)], volts[inside],
-                            [np.interp(t_stop, time, volts)])) - level
+    axis, sampled = _window(time, volts, "volts", t_start, t_stop)
+    above = sampled - level
     first, second = above[:-1], above[1:]
     span = np.diff(axis)
     share = np.where((first >= 0) & (second >= 0), 1.0, 0.0)
