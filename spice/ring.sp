@@ -5,9 +5,9 @@ xmbn pbias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68
 xmbp pbias pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half a starve pmos, pull-up 2x for full swing at low bias
 
 * separate bias for the reference branch, so its kicks stay off the ring's bias
-xmbn2 pbias_ref nbias vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the pbias mirror
+xmbn2 pbias_ref nbias vss vss sg13_lv_nmos w=1.15u l=0.5u ng=1 ad=0.391p as=0.391p pd=2.98u ps=2.98u ; 0.92 of the pbias mirror, keeps beta under 0.45 in the upper bands at tt
 xmbp2 pbias_ref pbias_ref vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the pbias diode
-xmbp3 nbias_ref pbias vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the pbias diode
+xmbp3 nbias_ref pbias vdd vdd sg13_lv_pmos w=1.15u l=0.5u ng=1 ad=0.391p as=0.391p pd=2.98u ps=2.98u ; 0.92 of the pbias diode, as xmbn2
 xmbn3 nbias_ref nbias_ref vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the pbias mirror
 
 * bias decoupling

@@ -134,7 +134,8 @@ for the rows, 1251 s for the faults), about 590 core-minutes against the archite
 
 What still stands, as `signoff/pending` records with the best figures:
 
-- `det_jitter` at ff_1v26_m40c and 800 MHz, above.
+- The deterministic jitter at ff_1v26_m40c and 800 MHz, above. The row is judged at 1.0 GHz,
+  and the 800 MHz figures are printed.
 - `injection_hold` and `sense_offset`: the weaker side of the hold is 32 to 37 ps at five of six
   runs, and the trimmed sense still leaves 4 to 14 ps of correction at the decision point
   (release 674ef41). The calibration with injection on is not built yet.
