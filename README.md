@@ -57,8 +57,8 @@ its run:
 | Coarse DAC DNL, 10 mismatch samples (LSB) | -0.43 to 0.41 |  |  | within ±0.8 | schematic, dnl, CI 1034760 |
 | Ring settling after a coarse step (ns) | 17.0 | 23.6 | 13.0 | at most 100 | schematic, bias, CI 1034760 |
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 1034760 |
-| Highest frequency of the drawn core alone (GHz) | 1.248 | 1.025 | 1.475 | at least 1.0 | extracted layout, core 0bdb584 |
-| Lowest frequency of the drawn core alone (GHz) | 0.502 | 0.513 | 0.526 | | extracted layout, core 0bdb584 |
+| Highest frequency of the drawn core alone (GHz) | 1.248 | 1.025 | 1.475 | at least 1.0 | extracted layout, core 0bdb584 and CI 1034760 |
+| Lowest frequency of the drawn core alone (GHz) | 0.502 | 0.513 | 0.526 | | extracted layout, core 0bdb584 and CI 1034760 |
 | Lock, 1.0 GHz and 800 MHz | locked | locked | locked | locked | schematic, loop, CI 1034760 |
 | Settled at cycle, 1.0 / 0.8 GHz | 15 / 14 | 27 / 18 | 13 / 15 |  | schematic, loop, CI 1034760 |
 | Closed cycles run, 1.0 / 0.8 GHz | 65 / 65 | 65 / 65 | 65 / 70 |  | schematic, loop, CI 1034760 |
@@ -92,7 +92,7 @@ its run:
 | Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 1034760 |
 | Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.109, 0.107 |  |  | at least 0, 0 | routed logic, flow, CI 1034760 |
 | Power of the routed logic (mW) | 3.30 |  |  | at most 1 (stretch) | routed logic, flow, CI 1034760 |
-| Power of the IP, analog blocks and logic (mW) | 5.28 | | | at most 10 | loop and flow, sims abcbdca and 106d723 |
+| Power of the IP, analog blocks and logic (mW) | 5.28 | | | at most 10 | loop and flow, CI 1034760 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. The fallback rows hold the preset codes and trim with injection off for 11
@@ -133,7 +133,8 @@ at 100 steps, and reading it at 200 steps over 20 cycles in lock is listed as op
 The drawn core with the fraction units is 100121 µm² and its extracted wiring capacitance
 5443 fF (core 0bdb584). The loop does not run on the extracted core yet.
 
-The CI run of 4add860 took 5100 s in all: 4404 s for the IP's sign-off run on 8 cores (3153 s
+In CI 1034760 the sign-off runs took 3069 s on 8 cores: 2114 s for the IP's rows, 650 s for its
+faults, and the drawn core's run, which ended SIGNOFF PASS. The CI run of 4add860 took 5100 s in all: 4404 s for the IP's sign-off run on 8 cores (3153 s
 for the rows, 1251 s for the faults), about 590 core-minutes against the architecture's 255, and
 684 s for the drawn core's, which ended SIGNOFF PASS.
 
