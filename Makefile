@@ -57,7 +57,7 @@ PLOT_RUN ?= sign-off run
 plots:
 	$(PYTHON) bench/plot_tuning.py $(RUNS)/tuning doc/plots/tuning.png \
 	  --title "coarse bands at fine 0 and 127, tuning bench, $(PLOT_RUN)"
-	$(PYTHON) bench/plot_loop.py $(RUNS)/loop/tt_1v20_25c/cycles.csv doc/plots/lock_transient.png \
+	$(PYTHON) bench/plot_loop.py $(RUNS)/loop/tt_1v20_25c/acquisition.csv doc/plots/lock_transient.png \
 	  --title "closed loop at tt_1v20_25c, N = 10, loop bench, $(PLOT_RUN)"
 	$(PYTHON) bench/plot_injection.py $(RUNS)/injection/tt_1v20_25c_ndiv_10/injection_map.csv \
 	  doc/plots/injection_map.png --title "injection map at tt_1v20_25c, N = 10, $(PLOT_RUN)"

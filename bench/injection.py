@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import loop  # noqa: E402
+import ip  # noqa: E402
 from model import measure, spice  # noqa: E402
 
 MAP_STEPS = 50
@@ -291,7 +291,7 @@ def reference_source(body):
 
 
 def all_runs():
-    runs = list(loop.RUNS.values()) + list(RUNS.values())
+    runs = list(ip.RUNS.values()) + list(RUNS.values())
     return {
         "runs": len(runs),
         "analyses": sum(run.get("analyses", 1) for run in runs),
@@ -309,7 +309,7 @@ def find_codes(corner, folder, n):
     the band, by a secant on the coarse code at fine mid-scale. Runs restarted from the band's
     own state then set the fine code by a secant on the measured frequencies.
     """
-    target = n * loop.F_REF
+    target = n * ip.F_REF
     rough_target = target * (1 + ROUGH_FAST)
     step = 1 / (MAP_STEPS * target)
     level = corner["vdd"] / 2
@@ -318,9 +318,9 @@ def find_codes(corner, folder, n):
     def frequency(table, skip):
         return measure.frequency(table["time"], table["v(clk_out)"], level, skip)
 
-    first = loop.open_loop(corner, folder, "bias_mid", loop.held_codes(16, 64, loop.TRIM_MID), QUICK_STOP, step,
+    first = ip.open_loop(corner, folder, "bias_mid", ip.held_codes(16, 64, ip.TRIM_MID), QUICK_STOP, step,
                            snapshot=True)
-    reference = {node: first["state"][node] for node in loop.REFERENCE_NODES}
+    reference = {node: first["state"][node] for node in ip.REFERENCE_NODES}
     try:
         rough[16] = (frequency(first, QUICK_SKIP), first["state"])
     except measure.MeasurementError:
@@ -328,7 +328,7 @@ def find_codes(corner, folder, n):
 
     def quick(coarse):
         if coarse not in rough:
-            table = loop.open_loop(corner, folder, f"search_c{coarse}", loop.held_codes(coarse, 64, loop.TRIM_MID),
+            table = ip.open_loop(corner, folder, f"search_c{coarse}", ip.held_codes(coarse, 64, ip.TRIM_MID),
                                    QUICK_STOP, step, reference, snapshot=True)
             rough[coarse] = (frequency(table, QUICK_SKIP), table["state"])
         return rough[coarse][0]
@@ -378,8 +378,8 @@ def fine_search(corner, folder, coarse, start, target, step, frequency):
     tried = []
     for attempt in range(REFINES):
         stop, skip = (SETTLE_STOP, SETTLE_SKIP) if attempt == 0 else (REFINE_STOP, REFINE_SKIP)
-        codes = loop.held_codes(coarse, fine, loop.TRIM_MID)
-        table = loop.open_loop(corner, folder, f"settle_c{coarse}_f{fine}", codes,
+        codes = ip.held_codes(coarse, fine, ip.TRIM_MID)
+        table = ip.open_loop(corner, folder, f"settle_c{coarse}_f{fine}", codes,
                                stop, step, state, nodeset=False, snapshot=True)
         state = table["state"]
         measured = frequency(table, skip)
@@ -424,13 +424,13 @@ def find_trim(injection):
         stop = FIRST_REF + chain + 0.1e-9 + 1.2 * period + TRIM_DECISION
         table = injection.session.transient(FIRST_REF, stop, period / MAP_STEPS)
         edge = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
-        falls = loop.fall_times(table, "v(xdut.inj)", level)
-        armed = falls[falls > edge[0] - loop.ARM_LEAD] if edge.size else falls[:0]
+        falls = ip.fall_times(table, "v(xdut.inj)", level)
+        armed = falls[falls > edge[0] - ip.ARM_LEAD] if edge.size else falls[:0]
         if armed.size == 0 or table["time"][-1] - armed[0] < TRIM_DECISION:
             raise spice.SimulationError(f"trim {trial}: the run ends before the sense flop has decided")
         chains.append(edge[0] - FIRST_REF)
         chain = max(chains)
-        if loop.sense_decision(table, level)[0] == 0:
+        if ip.sense_decision(table, level)[0] == 0:
             code = trial
     injection.set({f"t{k}": (code >> k) & 1 for k in range(5)} | {"inj_en": 1})
     injection.chain = chain
@@ -450,13 +450,13 @@ class Injections:
         self.chain = chain
         self.tag = tag
         held = codes | {"inj_en": 1, "rst_n": 1, "n10": corner["n10"]}
-        body = reference_source(loop.top({net: value for net, value in held.items() if net not in driven}, None))
+        body = reference_source(ip.top({net: value for net, value in held.items() if net not in driven}, None))
         body += ["", "* codes that the bench changes between runs, through kit buffers"]
         for net in driven:
             body += [f"v{net}_src {net}_src 0 {corner['vdd'] if held[net] else 0:.4g}",
                      f"x{net}_buf {net} {net}_src vdd_bench 0 sg13g2_buf_1"]
         self.values = {net: held[net] for net in driven}
-        body += loop.start_state(state, corner["vdd"])
+        body += ip.start_state(state, corner["vdd"])
         probes = ["v(xdut.inj)", "v(xdut.edge)", "v(xdut.win)", "v(early)", "v(hit)", "v(xdut.xsense.fi)",
                   "v(xdut.xsense.fo)"]
         self.session = Session(corner, folder, tag, body, probes)
@@ -495,7 +495,7 @@ class Injections:
             if rises.size < 4:
                 raise MapError(f"{self.tag}: the free run has {rises.size} ring edges")
             self.period = float(np.mean(np.diff(rises[1:])))
-            self.free = {"falls": loop.fall_times(free, "v(xdut.inj)", self.level), "rises": rises,
+            self.free = {"falls": ip.fall_times(free, "v(xdut.inj)", self.level), "rises": rises,
                          "stop": float(free["time"][-1])}
         return [self.read(self.session.transient(ref_at, stop, self.period / steps), ref_at)
                 for ref_at, stop, steps in shots]
@@ -506,9 +506,9 @@ class Injections:
             raise MapError(f"{self.tag}: expected one injection edge, found {edges.size}")
         edge = float(edges[0])
         self.chain = edge - ref_at
-        closes = loop.fall_times(table, "v(xdut.win)", self.level)
+        closes = ip.fall_times(table, "v(xdut.win)", self.level)
         closes = closes[closes > edge]
-        early, hit = loop.sense_decision(table, self.level)
+        early, hit = ip.sense_decision(table, self.level)
         ends = table["time"][-1]
         for net in ("v(early)", "v(hit)"):
             late = table["time"] > ends - QUIET
@@ -517,7 +517,7 @@ class Injections:
                 raise Undecided(f"{self.tag}: {net} still moves at the end of the run")
         point = {"ref": ref_at, "edge": edge, "early": early, "hit": hit,
                  "close": float(closes[0] - edge) if closes.size else math.nan,
-                 "race": race(table, edge - loop.ARM_LEAD, self.level), "offset": math.nan, "shift": math.nan}
+                 "race": race(table, edge - ip.ARM_LEAD, self.level), "offset": math.nan, "shift": math.nan}
         if self.free is not None:
             point["offset"] = nearest_fall(self.free["falls"], edge) - edge
             if ends >= edge + (SKIP_PERIODS + READ_PERIODS) * self.period:
@@ -639,6 +639,21 @@ def sense_offset(check, code, guess, reach, close, threshold):
     return final, high["offset"] - low["offset"], half, race_threshold(readings, threshold)
 
 
+def flip_start(points, result, period):
+    """Where the offset search starts, how far it may go, and the race bounds known from the map."""
+    ordered = [points[i] for i in result["order"]]
+    hits = [p["offset"] for p in points if p["hit"]]
+    reach = (min(hits) - period / COARSE_POINTS, max(hits) + period / COARSE_POINTS)
+    threshold = race_threshold(points)
+    level = sum(threshold) / 2 if all(map(math.isfinite, threshold)) and threshold[0] < threshold[1] else 0.0
+    guess = race_crossing(ordered, level)
+    if guess is None:
+        guess = flip_near(ordered, result["stable"])
+    if guess is None:
+        guess = result["stable"]
+    return guess, reach, threshold
+
+
 def main():
     corner = spice.corner()
     folder = corner["dir"]
@@ -650,7 +665,7 @@ def main():
 
     coarse, fine, state, frequency = find_codes(corner, folder, n)
     driven = [f"t{k}" for k in range(5)] + [f"f{k}" for k in range(7)] + ["inj_en"]
-    injection = Injections(corner, folder, loop.held_codes(coarse, fine, loop.TRIM_MID), state, 1 / frequency,
+    injection = Injections(corner, folder, ip.held_codes(coarse, fine, ip.TRIM_MID), state, 1 / frequency,
                            CHAIN_GUESS, "injection", driven)
     trim = find_trim(injection)
     print(f"coarse = {coarse}")
@@ -684,15 +699,7 @@ def main():
 
     # trimmed decision point against the stable point, at both ends of the fine range, the
     # second search starting from the first one's flip, which moves little with the code
-    hits = [p["offset"] for p in points if p["hit"]]
-    reach = (min(hits) - injection.period / COARSE_POINTS, max(hits) + injection.period / COARSE_POINTS)
-    threshold = race_threshold(points)
-    level = sum(threshold) / 2 if all(map(math.isfinite, threshold)) and threshold[0] < threshold[1] else 0.0
-    guess = race_crossing(ordered, level)
-    if guess is None:
-        guess = flip_near(ordered, result["stable"])
-    if guess is None:
-        guess = result["stable"]
+    guess, reach, threshold = flip_start(points, result, injection.period)
     print(f"flip_guess_ps = {guess * 1e12:.2f}")
     for code in CHECK_CODES:
         final, width, half, threshold = sense_offset(injection, code, guess, reach, close, threshold)

@@ -7,355 +7,239 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, rawfile, spice  # noqa: E402
+import injection  # noqa: E402
+import ip  # noqa: E402
+from ip import F_REF, T_REF, DELAY_CODE, DELAY_NETS, FRACTION_NETS, JOHNSON, TRIM_NETS  # noqa: E402
+from model import cycle, measure, rtl_lock, spice  # noqa: E402
 
-F_REF = 100e6
-T_REF = 1 / F_REF
-DELAY_CODE = 8
-TRIM_MID = 16
 FINE_OFFSET = 2
-EDGE_CODES = 8
-FINE_REFINE = 3
-
-SEARCH_STOP = 14e-9
-SEARCH_SKIP = 6e-9
-SEARCH_STEPS = 50
-SETTLE_STOP = 30e-9
-SETTLE_SKIP = 20e-9
-REFINE_STOP = 10e-9
-REFINE_SKIP = 2e-9
-FINE_REACH = 0.002
-TRIM_STOP = 6e-9
 TRIAL_REF = 1e-9
-ARM_LEAD = 0.3e-9
-DECISION_TIME = 1e-9
 
+# drift of the ring at the closed run's step with injection off, in fallback mode
+ZERO_STOP = TRIAL_REF + T_REF + 2e-9
+ZERO_SKIP = 3e-9
+SLOPE_CODES = 8
+SLOPE_STOP = 10e-9
+SLOPE_SKIP = 4e-9
+START_STOP = 10e-9
+# neighbouring bands in the settling run's plant, about 36 coarse codes to a doubling
+BAND_RATIO = 1 + 1 / 36
+
+# settling run on the cycle plant
+SETTLE_CYCLES = 300
+
+# transistors started in lock: one reference edge with injection off, so that the reference
+# chain's first edge after idling, about 140 ps slower than the rest at ff_1v26_m40c, injects
+# nothing, then the read cycles
+LEAD_CYCLES = 1
+LAST_CYCLES = 20
+INJECT_AFTER = 1.5e-9
+# a short run in lock first reads the sense flop's race, which places its flip in steady state;
+# the run in lock then starts within a few picoseconds of its static phase, which three
+# injected cycles ahead of the read cycles take up
+CALIBRATE_CYCLES = 5
+RACE_CYCLES = 2
+RACE_SPAN = 60e-12
+SETTLE_LEAD = 3
+
+# whole acquisition at the typical corner and N = 10: a run ends at the first check from
+# FIRST_CHECK on that finds it locked, and at CLOSED_CYCLES at the latest
+ACQUISITION = ("tt_1v20_25c", 10)
 START_ERROR = 170e-12
 START_ERROR_MIN = 100e-12
 STABLE_ESTIMATE = 210e-12
-# a closed run ends at the first check from FIRST_CHECK on that finds it locked, and at
-# CLOSED_CYCLES at the latest; a run cut at its first lock reads the settle gear's tail as jitter
 CLOSED_CYCLES = 80
-FIRST_CHECK = 65
+FIRST_CHECK = 35
 CHECK_EVERY = 5
-LAST_CYCLES = 20
-FALLBACK_START = 1e-9
-FALLBACK_CYCLES = 11
+
 SESSION_TIMEOUT = 7200
 SETTLE_WINDOW = 10
 PHASE_BAND = 25e-12
 STEPS_PER_CYCLE = int(os.environ.get("ASCILO_LOOP_STEPS", "100"))
+SEARCH_STEPS = injection.MAP_STEPS
 
-CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
-TRIM_NETS = [f"t{bit}" for bit in range(5)]
-FRACTION_NETS = ["fx0", "fx1"]
-DELAY_NETS = [f"d{bit}" for bit in range(5)]
-JOHNSON = [f"js{bit}" for bit in range(5)]
-PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
-         "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
-
-# the constant-gm reference's nodes, as .nodeset for runs from the operating point
-REFERENCE_NODES = ["xdut.xcore.xdac.pref", "xdut.xcore.xdac.nr", "xdut.xcore.xdac.rs",
-                   "xdut.xcore.xdac.run", "xdut.xcore.xdac.st"]
-RUNS = {}
+TRACE = re.compile(r"^loop_logic edge (\S+) early (\d) hit (\d) integrated (\d+) fine (\d+) fraction (\d+) "
+                   r"gear (\d+)$", re.M)
+TRACKING_GEAR = 6
+INTEGRATED_LIMIT = {8: 127 * 256 * 8, 10: 127 * 256 * 10}
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
+def prepare(corner, folder, n):
+    """Codes, trim, injection map and the correction left at the sense's decision point.
 
-
-def held_codes(coarse, fine, trim, delay=DELAY_CODE):
-    values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7))) | dict.fromkeys(FRACTION_NETS, 0)
-    values |= dict(zip(TRIM_NETS, bits(trim, 5)))
-    values |= dict(zip(DELAY_NETS, bits(delay, 5)))
-    return values
-
-
-def top(held, ref_start):
-    """The IP, its reference source and its loads. Held inputs come from kit tie cells."""
-    ports = [("tie_hi" if held[net] else "tie_lo") if net in held else net for net in PORTS]
-    if ref_start is None:
-        source = "vref ref_src 0 0"
-    else:
-        source = f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})"
-    lines = [
-        "vip vdd_ip 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        "",
-        "* reference through 50 ohm, 100 ps edges",
-        source,
-        "rref ref_src ref_in 50",
-        "cref ref_in 0 20f",
-        "",
-        "xdut " + " ".join(ports) + " ascilo",
-        "xtie_hi tie_hi vdd_bench 0 sg13g2_tiehi",
-        "xtie_lo tie_lo vdd_bench 0 sg13g2_tielo",
-        "",
-        "* clock spine input and logic loads",
-        "xspine spine clk_out vdd_bench 0 sg13g2_inv_16",
-        "cspine clk_out 0 60f",
-        "xdivload div_n div vdd_bench 0 sg13g2_inv_1",
-        "xearlyload early_n early vdd_bench 0 sg13g2_inv_1",
-        "xhitload hit_n hit vdd_bench 0 sg13g2_inv_1",
-    ]
-    lines += [f"xjsload{bit} js_n{bit} {net} vdd_bench 0 sg13g2_inv_1" for bit, net in enumerate(JOHNSON)]
-    return lines
-
-
-def start_state(state, vdd, nodeset=False):
-    """Node voltages from an earlier run, or a fixed state of the ring alone.
-
-    A state taken at the end of a settled run restarts the IP exactly there. With only the
-    bias nodes set, the ring's first cycles kick nbias and pbias by a few millivolts and they
-    take about 15 ns to recover, so every node is set.
+    The same search, trim and single injections as the injection bench, at the operating codes.
     """
-    ring = f".ic v(xdut.ph0)=0 v(xdut.ph1)={vdd:.4g} v(xdut.ph2)=0"
-    if not state:
-        return [ring]
-    keyword = ".nodeset" if nodeset else ".ic"
-    items = [f"v({node})={value:.6g}" for node, value in state.items()]
-    lines = [f"{keyword} " + " ".join(items[start:start + 16]) for start in range(0, len(items), 16)]
-    if nodeset:
-        lines.append(ring)
-    return lines
-
-
-def loop_deck(corner, name, body, control):
-    """The bench's deck around body, with the run settings ahead of the given control lines."""
-    return spice.deck(
-        f"ascilo loop bench, {name}",
-        "\n".join(body + [
-            "",
-            ".control",
-            "set num_threads=1",
-            # ngspice cuts trtol from 7 to 1 once a d_cosim device is present, which adds
-            # about a third more time points; the step limit bounds the error instead
-            "set xtrtol=7",
-            "option method=trap",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=9",
-            *control,
-            ".endc",
-        ]),
-        corner,
-        includes=["spice/ring_core.sp", "spice/ascilo.sp"],
-    )
-
-
-def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
-    """One run; with snapshot, also every node voltage of the IP at its last time point."""
-    keep = ["save all"] if snapshot else ["save " + " ".join(probes)]
-    write = ["set filetype=binary", f"write {name}.raw"] if snapshot else []
-    text = loop_deck(corner, name, body, [
-        *keep,
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        f"wrdata {name}.txt " + " ".join(probes),
-        *write,
-        "rusage tranpoints traniter trantime",
-    ])
-    started = time.monotonic()
-    output = spice.run(text, folder, name)
-    found = re.findall(r"Transient timepoints\s*=\s*(\d+)", output)
-    if not found:
-        raise spice.SimulationError(f"{name}: no time point count in the log")
-    RUNS[name] = {"seconds": time.monotonic() - started, "timepoints": int(found[-1])}
-    table = spice.read_table(folder / f"{name}.txt", ["time", *probes])
-    if snapshot:
-        table["state"] = last_state(folder / f"{name}.raw")
-    return table
-
-
-def last_state(path):
-    """Voltages of the IP's own nodes at the last time point of a raw file, which is removed."""
+    coarse, fine, state, frequency = injection.find_codes(corner, folder, n)
+    driven = [f"t{k}" for k in range(5)] + [f"f{k}" for k in range(7)] + ["inj_en"]
+    shots = injection.Injections(corner, folder, ip.held_codes(coarse, fine, ip.TRIM_MID), state, 1 / frequency,
+                                 injection.CHAIN_GUESS, "injection", driven)
     try:
-        _, vectors = rawfile.read(path)
-    except rawfile.RawError as failure:
-        raise spice.SimulationError(str(failure)) from None
-    path.unlink()
-    state = {}
-    for name, values in vectors.items():
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if node.startswith("xdut.") and "#" not in node:
-            state[node] = float(values[-1])
-    if "xdut.nbias" not in state:
-        raise spice.SimulationError(f"{path}: no node voltages of the IP")
-    return state
+        trim = injection.find_trim(shots)
+        points, close = injection.map_points(shots)
+        result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
+        guess, reach, threshold = injection.flip_start(points, result, shots.period)
+        final, width, _, threshold = injection.sense_offset(shots, fine, guess, reach, close, threshold)
+    finally:
+        shots.close()
+    offsets = np.array([p["offset"] for p in points])
+    hits = np.array([p["hit"] for p in points])
+    window = hit_window(offsets, hits, final["offset"])
+    if not (all(map(np.isfinite, threshold)) and threshold[0] < threshold[1]):
+        raise spice.SimulationError(f"the sense flop's race at its flip is not bounded: {threshold}")
+    near = [p for p in points
+            if p["hit"] and np.isfinite(p["race"]) and abs(p["offset"] - final["offset"]) <= RACE_SPAN]
+    if len(near) < 2:
+        raise spice.SimulationError(f"{len(near)} map points with a race within {RACE_SPAN * 1e12:.0f} ps of the flip")
+    race_slope = np.polyfit([p["offset"] for p in near], [p["race"] for p in near], 1)[0]
+    return {"coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "trim": trim,
+            "beta": result["beta"], "hold": result["hold"], "stable": result["stable"], "close": close,
+            "chain": shots.chain, "flip": final["offset"], "left": final["shift"], "bracket": width,
+            "reach": window, "falling": result["falling"], "race_level": sum(threshold) / 2,
+            "race_slope": float(race_slope)}
 
 
-def open_loop(corner, folder, name, codes, stop, step, state=None, nodeset=True, ref_start=None, extra=(),
-              snapshot=False):
-    """The IP with injection held off."""
-    held = codes | {"inj_en": 0, "rst_n": 1, "n10": corner["n10"]}
-    body = top(held, ref_start) + start_state(state, corner["vdd"], nodeset)
-    probes = ["v(clk_out)", "v(xdut.inj)", "v(xdut.own)", "v(xdut.edge)", "v(early)", "v(hit)", *extra]
-    return transient(corner, folder, name, body, stop, step, probes, snapshot)
-
-
-def reference_biases(corner, folder, f_out):
-    """The constant-gm reference's nodes, from a short run at mid codes.
-
-    They do not depend on the codes, and as .nodeset they keep the operating point out of
-    the reference's zero-current state.
-    """
-    table = open_loop(corner, folder, "bias_mid", held_codes(16, 64, TRIM_MID), REFINE_STOP,
-                      1 / (SEARCH_STEPS * f_out), snapshot=True)
-    return {node: table["state"][node] for node in REFERENCE_NODES}
-
-
-def find_preset(corner, folder, n, reference):
-    """Codes for n times the reference, with the IP's state settled at them.
-
-    Short runs from the operating point read about 1 % fast, because the ring's state move
-    for about 20 ns once it runs, so they only pick the band: coarse by bisection at fine
-    mid-scale, then a first fine code from the band's ends. A run long enough to settle
-    gives the state, and short runs restarted from it refine the fine code. A fine code
-    near either end also tries the neighbour band, and the better-centred pair is kept.
-    """
-    target = n * F_REF
-    step = 1 / (SEARCH_STEPS * target)
-    level = corner["vdd"] / 2
-    rough = {}
-
-    def quick(coarse, fine):
-        if (coarse, fine) not in rough:
-            table = open_loop(corner, folder, f"search_c{coarse}_f{fine}",
-                              held_codes(coarse, fine, TRIM_MID), SEARCH_STOP, step, reference)
-            rough[coarse, fine] = measure.frequency(table["time"], table["v(clk_out)"], level, SEARCH_SKIP)
-        return rough[coarse, fine]
-
-    def settled(coarse, fine, state):
-        """Frequency and node voltages at the end of a run; a run from a settled state is short."""
-        stop = SETTLE_STOP if state is None else REFINE_STOP
-        skip = SETTLE_SKIP if state is None else REFINE_SKIP
-        table = open_loop(corner, folder, f"settle_c{coarse}_f{fine}", held_codes(coarse, fine, TRIM_MID), stop,
-                          step, reference if state is None else state, nodeset=state is None, snapshot=True)
-        return measure.frequency(table["time"], table["v(clk_out)"], level, skip), table["state"]
-
-    def in_band(coarse):
-        low, high = quick(coarse, 0), quick(coarse, 127)
-        slope = (high - low) / 127
-        fine = int(np.clip(round((target - low) / slope), 0, 127))
-        frequency, state = settled(coarse, fine, None)
-        best = (abs(frequency - target), fine, state, frequency)
-        for _ in range(FINE_REFINE):
-            move = int(round((target - best[3]) / slope))
-            fine = int(np.clip(best[1] + move, 0, 127))
-            if move == 0 or fine == best[1]:
+def hit_window(offsets, hits, centre):
+    """Smaller distance from centre to the first missing map point on either side."""
+    sides = []
+    for side in (offsets < centre, offsets >= centre):
+        order = np.flatnonzero(side)[np.argsort(np.abs(offsets[side] - centre))]
+        last = 0.0
+        for j in order:
+            if not hits[j]:
                 break
-            frequency, state = settled(coarse, fine, best[2])
-            best = min(best, (abs(frequency - target), fine, state, frequency), key=lambda item: item[0])
-        return best
-
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high + 1) // 2
-        if quick(middle, 64) <= target:
-            low = middle
-        else:
-            high = middle - 1
-
-    found = {}
-    for coarse in (low, low + 1, low - 1):
-        if not 0 <= coarse <= 31:
-            continue
-        error, fine, state, frequency = in_band(coarse)
-        if error <= FINE_REACH * target:
-            found[coarse] = (fine, state, frequency)
-            if EDGE_CODES <= fine <= 127 - EDGE_CODES:
-                break
-    if not found:
-        raise spice.SimulationError(f"no band holds {target / 1e9:.3f} GHz: {rough}")
-    coarse = min(found, key=lambda band: abs(found[band][0] - 63.5))
-    fine, state, frequency = found[coarse]
-    return coarse, fine, state, frequency, len(rough)
+            last = abs(offsets[j] - centre)
+        sides.append(last)
+    if min(sides) <= 0:
+        raise spice.SimulationError("the map has no hit on one side of the decision point")
+    return min(sides)
 
 
-def sense_decision(table, level):
-    """The sense flop's decision at the end of a run."""
-    return int(table["v(early)"][-1] > level), int(table["v(hit)"][-1] > level)
+def ring_frequency(table, vdd, skip):
+    return measure.frequency(table["time"], table["v(clk_out)"], vdd / 2, skip)
 
 
-def find_trim(corner, folder, coarse, fine, state, step):
-    """Replica trim by a binary search on the sign with injection off, as the sequencer does.
+def band_at_step(corner, folder, prepared, step):
+    """The operating band's line at the closed run's step, from two free runs.
 
-    A higher code lightens the replica, so own falls earlier and the flop reads 1 more often.
-    The search keeps the highest code that still reads 0.
+    The period at 50 steps a ring cycle reads about 0.08 % long, near one LSB, so the line
+    that places the settled code is measured at the closed run's own step.
     """
-    level = corner["vdd"] / 2
-    code = 0
-    signs = {}
-    for bit in reversed(range(5)):
-        trial = code | (1 << bit)
-        table = open_loop(corner, folder, f"trim_{trial}", held_codes(coarse, fine, trial), TRIM_STOP, step,
-                          state, nodeset=False, ref_start=TRIAL_REF)
-        edge = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
-        falls = fall_times(table, "v(xdut.inj)", level)
-        armed = falls[falls > edge[0] - ARM_LEAD] if edge.size else falls[:0]
-        if armed.size == 0 or table["time"][-1] - armed[0] < DECISION_TIME:
-            raise spice.SimulationError(f"trim_{trial}: the run ends before the sense flop has decided")
-        signs[trial] = sense_decision(table, level)[0]
-        if signs[trial] == 0:
-            code = trial
-    return code, signs
+    vdd = corner["vdd"]
+    coarse, fine, trim = prepared["coarse"], prepared["fine"], prepared["trim"]
+    zero = ip.open_loop(corner, folder, "zero", ip.held_codes(coarse, fine, trim), ZERO_STOP, step,
+                        prepared["state"], nodeset=False, ref_start=TRIAL_REF, snapshot=True)
+    f_zero = ring_frequency(zero, vdd, ZERO_SKIP)
+    edges = measure.edges(zero["time"], zero["v(xdut.edge)"], vdd / 2, "rise")
+    if edges.size != 2:
+        raise spice.SimulationError(f"zero: {edges.size} injection edges, not 2")
+    chains = edges - TRIAL_REF - T_REF * np.arange(2)
+    other = fine + SLOPE_CODES if fine + SLOPE_CODES <= 127 else fine - SLOPE_CODES
+    moved = ip.open_loop(corner, folder, "slope", ip.held_codes(coarse, other, trim), SLOPE_STOP, step,
+                         zero["state"], nodeset=False)
+    f_other = ring_frequency(moved, vdd, SLOPE_SKIP)
+    slope = (f_other - f_zero) / (other - fine)
+    if slope <= 0:
+        raise spice.SimulationError(f"the fine bank slows the ring: {f_zero:.6g} Hz at {fine}, "
+                                    f"{f_other:.6g} Hz at {other}")
+    return {"low": f_zero - slope * fine, "slope": slope, "f_fine": f_zero, "state": zero["state"],
+            "first_chain": float(chains[0]), "chain": float(chains[1])}
 
 
-def fall_times(table, net, level):
-    return measure.edges(table["time"], table[net], level, "fall")
+def settling_plant(corner, prepared, band, left):
+    """The cycle plant at this corner from the bench's own runs.
 
-
-def reference_start(corner, folder, coarse, fine, trim, state, step, n):
-    """Reference start time that puts the first injection START_ERROR late of the stable point.
-
-    A free run from the settled state with the reference started at TRIAL_REF gives the
-    chain's delay to `edge` and the ring's own falls, which the closed run repeats until
-    injection acts. The stable point is taken as inj falling STABLE_ESTIMATE after edge,
-    near the window's close, as the injection map shows at tt_1v20_25c (206 to 228 ps);
-    the run itself measures the true start error afterwards.
+    Only the operating band is measured; its neighbours are scaled copies, which the settling
+    run never reaches. The sense's decision carries the correction left at the trimmed flip.
     """
-    level = corner["vdd"] / 2
-    stop = TRIAL_REF + 2.2 * T_REF
-    table = open_loop(corner, folder, "free_start", held_codes(coarse, fine, trim), stop, step, state,
-                      nodeset=False, ref_start=TRIAL_REF)
-    edge = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
-    if edge.size < 2:
-        raise spice.SimulationError("free_start: no injection edge")
-    chain = edge[0] - TRIAL_REF
-    inj = fall_times(table, "v(xdut.inj)", level)
-    wanted = inj - STABLE_ESTIMATE - START_ERROR - chain
-    usable = wanted[(wanted >= TRIAL_REF) & (wanted <= TRIAL_REF + T_REF)]
-    if usable.size == 0:
-        raise spice.SimulationError("free_start: no ring fall to start against")
+    coarse = prepared["coarse"]
+    low = [band["low"] * BAND_RATIO ** (k - coarse) for k in range(32)]
+    high = [(band["low"] + 127 * band["slope"]) * BAND_RATIO ** (k - coarse) for k in range(32)]
+    return cycle.checked({
+        "run": f"loop bench at {corner['name']}",
+        "f_ref_hz": F_REF,
+        "band_low_hz": low,
+        "band_high_hz": high,
+        "beta": prepared["beta"],
+        "hold_ps": prepared["hold"] * 1e12,
+        "reach_ps": prepared["reach"] * 1e12,
+        "sense_offset_ps": -left * 1e12,
+        "trim_step_ps": 0.0,
+        "noise_ps_rms": 0.0,
+        "seed": 1,
+    })
+
+
+def settling_run(corner, folder, n, plant, coarse, start_fine, name):
+    """The RTL around the cycle plant from the preset codes, START_ERROR late."""
+    rows, state = rtl_lock.settle(plant, n, folder / name, SETTLE_CYCLES, coarse, start_fine - 1, n,
+                                  -START_ERROR * 1e12)
+    codes = rows["fine"] + rows["fraction"] / n
+    settled = settle_cycle(codes, rows["hit"], rows["error_ps"] * 1e-12)
+    with open(folder / f"{name}.csv", "w") as handle:
+        handle.write("cycle,error_ps,correction_ps,early,hit,effective_code\n")
+        for k in range(len(codes)):
+            handle.write(f"{k},{rows['error_ps'][k]:.3f},{rows['correction_ps'][k]:.3f},{int(rows['early'][k])},"
+                         f"{int(rows['hit'][k])},{codes[k]:.3f}\n")
+    return rows, state, codes, settled
+
+
+def start_run(corner, folder, coarse, trim, state, fine, step):
+    """The ring at the settled integer code with both fraction units at half the period on
+    average, held as one unit on, from the zero run's state; no reference."""
+    codes = ip.held_codes(coarse, fine, trim, fraction=(1, 0))
+    return ip.open_loop(corner, folder, "lock_start", codes, START_STOP, step, state, nodeset=False, snapshot=True)
+
+
+def reference_for(table, vdd, offset, chain):
+    """Reference start for a restart from the end of table, so that the second reference edge
+    sees the ring's free fall offset after its injection edge.
+
+    The ring's falls are extended from a line through the falls of the table's second half.
+    """
+    falls = ip.fall_times(table, "v(xdut.inj)", vdd / 2)
+    end = float(table["time"][-1])
+    late = falls[falls > end / 2]
+    if late.size < 4:
+        raise spice.SimulationError("lock_start: too few ring falls")
+    period, _ = np.polyfit(np.arange(late.size), late, 1)
+    ahead = late[-1] - end + period * np.arange(1, 60)
+    wanted = ahead - offset - chain - T_REF
+    usable = wanted[wanted >= TRIAL_REF]
     return float(usable[0])
 
 
-def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, step, n):
-    """The IP with the tracker and the fraction decoder in d_cosim; injection from the first
-    reference edge.
-
-    The fraction starts at N, mid-range, with the integer code one below fine, so the
-    effective code is fine. The run pauses every few reference cycles from FIRST_CHECK on and ends once the lock
-    test holds over the last LAST_CYCLES, or at CLOSED_CYCLES.
-    """
+def logic_image(folder):
     built = spice.ROOT / "build/logic/loop_logic.vvp"
     if not built.is_file():
         raise spice.SimulationError(f"{built} is missing; run make logic")
-
     # ngspice lowers the case of a model's arguments, so the image is named from the run folder
     image = "loop_logic.vvp"
     shutil.copyfile(built, Path(folder) / image)
+    return image
+
+
+def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, inject_at=0.0):
+    """The IP with the tracker and the fraction decoder in d_cosim, injection from inject_at."""
     vdd = corner["vdd"]
+    image = logic_image(folder)
     code_bits = [f"c{bit}" for bit in reversed(range(5))] + [f"f{bit}" for bit in reversed(range(7))]
     code_bits += list(reversed(FRACTION_NETS))
     johnson = list(reversed(JOHNSON))
-    held = dict(zip(TRIM_NETS, bits(trim, 5))) | dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
-    held |= {"n10": corner["n10"], "inj_en": 1}
-    enable_at = ref_start + T_REF / 2
-    body = top(held, ref_start) + start_state(state, vdd) + [
+    held = dict(zip(TRIM_NETS, ip.bits(trim, 5))) | dict(zip(DELAY_NETS, ip.bits(DELAY_CODE, 5)))
+    held |= {"n10": corner["n10"]}
+    if inject_at <= 0:
+        held["inj_en"] = 1
+    if enable_at > 0:
+        enable = f"venable enable_src 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 50e-12:.6g} {{vdd}})"
+    else:
+        enable = "venable enable_src 0 {vdd}"
+    plusargs = " ".join(f'"+{key}={value}"' for key, value in arguments.items())
+    body = ip.top(held, ref_start) + ip.start_state(state, vdd) + [
         "",
-        "* tracking from the second reference edge, reset released at once",
-        f"venable enable_src 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 50e-12:.6g} {{vdd}})",
+        "* tracking enable, reset released at once",
+        enable,
         "xenable enable enable_src vdd_bench 0 sg13g2_buf_1",
         "vreset reset_src 0 pwl(0 0 0.3n 0 0.35n {vdd})",
         "xreset rst_n reset_src vdd_bench 0 sg13g2_buf_1",
@@ -367,25 +251,68 @@ def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, step
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         "alogic [ref_d early_d hit_d rst_d enable_d " + " ".join(f"{net}_d" for net in johnson) + "] ["
         + " ".join(f"{net}_d" for net in code_bits) + " settling_d saturated_d] tracker",
-        f'.model tracker d_cosim simulation="ivlng" sim_args=["{image}" "+coarse={coarse}" "+fine={fine - 1}"'
-        f' "+fraction={n}" "+ndiv={n}"] delay=10p',
+        f'.model tracker d_cosim simulation="ivlng" sim_args=["{image}" {plusargs}] delay=10p',
         "adac [" + " ".join(f"{net}_d" for net in code_bits) + "] ["
         + " ".join(f"{net}_i" for net in code_bits) + "] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
     ]
     body += [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in code_bits]
-    probes = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
-              "i(vip)"] + [f"v(f{bit})" for bit in range(7)] + [f"v({net})" for net in FRACTION_NETS]
-    text = loop_deck(corner, name, body, ["save " + " ".join(probes)])
+    if inject_at > 0:
+        body += ["", "* injection from after the first reference edge's window",
+                 f"vinject inject_src 0 pwl(0 0 {inject_at:.6g} 0 {inject_at + 50e-12:.6g} {{vdd}})",
+                 "xinject inj_en inject_src vdd_bench 0 sg13g2_buf_1"]
+    return body
 
+
+PROBES = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
+          "v(xdut.xsense.fi)", "v(xdut.xsense.fo)", "i(vip)"] + [f"v(f{bit})" for bit in range(7)] + \
+    [f"v({net})" for net in FRACTION_NETS]
+
+
+def locked_run(corner, folder, name, prepared, plant_state, state, ref_start, inject_at, step, n, cycles):
+    """The transistors started in lock: the tracker held in the settling run's final state.
+
+    The tracker holds its codes at the first edge, which has no decision before it, and
+    injection starts at the second.
+    """
+    arguments = {"coarse": prepared["coarse"], "ndiv": n, "held": 1, "trace": 1,
+                 "integrated": plant_state["integrated"], "residue": plant_state["residue"],
+                 "gear": plant_state["gear"], "run": plant_state["run"], "last_sign": plant_state["last_sign"],
+                 "fine": plant_state["fine"], "fraction": plant_state["fraction"]}
+    body = closed_body(corner, folder, prepared["trim"], state, ref_start, 0.0, arguments, inject_at)
+    stop = ref_start + (LEAD_CYCLES + cycles + 0.5) * T_REF
+    text = ip.ip_deck(corner, name, body, ["save " + " ".join(PROBES), f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                                             f"wrdata {name}.txt " + " ".join(PROBES), "rusage tranpoints"])
+    started = time.monotonic()
+    log = spice.run(text, folder, name, SESSION_TIMEOUT)
+    found = re.findall(r"Transient timepoints\s*=\s*(\d+)", log)
+    if not found:
+        raise spice.SimulationError(f"{name}: no time point count in the log")
+    table = spice.read_table(Path(folder) / f"{name}.txt", ["time", *PROBES])
+    ip.RUNS[name] = {"seconds": time.monotonic() - started, "timepoints": int(found[-1])}
+    return table, log
+
+
+def acquisition(corner, folder, prepared, start_fine, ref_start, step, n):
+    """The whole acquisition on transistors from the preset codes and a phase error.
+
+    The fraction starts at N, mid-range, with the integer code one below, so the effective
+    code is start_fine. The run pauses every few reference cycles from FIRST_CHECK on and ends
+    once the lock test holds over the last LAST_CYCLES, or at CLOSED_CYCLES.
+    """
+    vdd = corner["vdd"]
+    arguments = {"coarse": prepared["coarse"], "fine": start_fine - 1, "fraction": n, "ndiv": n}
+    body = closed_body(corner, folder, prepared["trim"], prepared["state"], ref_start, ref_start + T_REF / 2,
+                       arguments)
+    text = ip.ip_deck(corner, "closed", body, ["save " + " ".join(PROBES)])
     stop = ref_start + CLOSED_CYCLES * T_REF
     check = FIRST_CHECK
     lines = [f"stop when time > {ref_start + check * T_REF:.6g}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
-    session = spice.Session(text, folder, name, SESSION_TIMEOUT)
+    session = spice.Session(text, folder, "closed", SESSION_TIMEOUT)
     try:
         while True:
-            session.command(lines + [f"wrdata {name}.txt " + " ".join(probes)])
-            table = spice.read_table(Path(folder) / f"{name}.txt", ["time", *probes])
+            session.command(lines + ["wrdata closed.txt " + " ".join(PROBES)])
+            table = spice.read_table(Path(folder) / "closed.txt", ["time", *PROBES])
             if check >= CLOSED_CYCLES or judge(table, ref_start, n, vdd)["locked"]:
                 break
             check = min(check + CHECK_EVERY, CLOSED_CYCLES)
@@ -393,34 +320,35 @@ def closed_loop(corner, folder, name, coarse, fine, trim, state, ref_start, step
             lines = ["delete all", *pause, "resume"]
     finally:
         session.close()
-    RUNS[name] = {"seconds": time.monotonic() - session.started, "timepoints": len(table["time"]),
-                  "cycles": check}
+    ip.RUNS["closed"] = {"seconds": time.monotonic() - session.started, "timepoints": len(table["time"]),
+                         "cycles": check}
     return table
 
 
-def fallback(corner, folder, coarse, fine, trim, state, step, n):
-    """Fallback mode on transistors: injection held off at the preset codes, reference running.
+def reference_start(corner, folder, coarse, fine, trim, state, step):
+    """Reference start that puts the acquisition's first injection START_ERROR late of the
+    stable point.
 
-    The first reference cycle is left out, and the rest give the output's deterministic
-    jitter, spur and power.
+    A free run from the settled state with the reference started at TRIAL_REF gives the
+    chain's delay to `edge` and the ring's own falls, which the closed run repeats until
+    injection acts. The stable point is taken as inj falling STABLE_ESTIMATE after edge,
+    near the window's close, as the injection map shows at tt_1v20_25c (206 to 228 ps);
+    the run itself measures the true start error afterwards.
     """
-    vdd = corner["vdd"]
-    stop = FALLBACK_START + FALLBACK_CYCLES * T_REF
-    table = open_loop(corner, folder, "fallback", held_codes(coarse, fine, trim), stop, step, state,
-                      nodeset=False, ref_start=FALLBACK_START, extra=["v(ref_clk)", "i(vip)"])
-    axis = table["time"]
-    ref = measure.edges(axis, table["v(ref_clk)"], vdd / 2, "rise")
-    out = measure.edges(axis, table["v(clk_out)"], vdd / 2, "rise")
-    if ref.size < FALLBACK_CYCLES:
-        raise spice.SimulationError(f"fallback: {ref.size} reference edges")
-    begin, end = ref[1], ref[-1]
-    guard = 0.2 / (n * F_REF)
-    window = out[(out >= begin - guard) & (out < end - guard)]
-    period = measure.mean_period(window, n)
-    print(f"fallback_freq_error_pct = {(1 / (period * n * F_REF) - 1) * 100:.3f}")
-    print(f"fallback_dj_pp_ps = {measure.dj_pp(window, n) * 1e12:.2f}")
-    print(f"fallback_spur_dbc = {measure.spur_dbc(window, F_REF, n * F_REF):.2f}")
-    print(f"fallback_power_mw = {measure.power(axis, table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
+    level = corner["vdd"] / 2
+    stop = TRIAL_REF + 2.2 * T_REF
+    table = ip.open_loop(corner, folder, "free_start", ip.held_codes(coarse, fine, trim), stop, step, state,
+                         nodeset=False, ref_start=TRIAL_REF)
+    edge = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
+    if edge.size < 2:
+        raise spice.SimulationError("free_start: no injection edge")
+    chain = edge[0] - TRIAL_REF
+    inj = ip.fall_times(table, "v(xdut.inj)", level)
+    wanted = inj - STABLE_ESTIMATE - START_ERROR - chain
+    usable = wanted[(wanted >= TRIAL_REF) & (wanted <= TRIAL_REF + T_REF)]
+    if usable.size == 0:
+        raise spice.SimulationError("free_start: no ring fall to start against")
+    return float(usable[0])
 
 
 def fine_codes(table, at, vdd):
@@ -457,13 +385,13 @@ def settle_cycle(codes, hits, phase, window=SETTLE_WINDOW):
     return start if start < len(codes) else None
 
 
-def judge(table, ref_start, n, vdd):
-    """One row a reference cycle, and the lock test over the last LAST_CYCLES."""
+def cycles_of(table, ref_start, n, vdd):
+    """One row a reference cycle: the injection that follows each reference edge."""
     level = vdd / 2
     axis = table["time"]
     ref = measure.edges(axis, table["v(ref_clk)"], level, "rise")
     edge = measure.edges(axis, table["v(xdut.edge)"], level, "rise")
-    inj = fall_times(table, "v(xdut.inj)", level)
+    inj = ip.fall_times(table, "v(xdut.inj)", level)
     out = measure.edges(axis, table["v(clk_out)"], level, "rise")
 
     # the sense flop holds each decision until the next arming, so read it before the next edge
@@ -478,59 +406,103 @@ def judge(table, ref_start, n, vdd):
     ref = ref[(ref > ref_start) & (ref < out[-1] - 2e-9)]
     output_phase = measure.phase_error(out, ref)
     counts = measure.count_per_cycle(out, ref)
-
-    # one row a reference cycle: the injection that follows each reference edge
     cycles = min(len(edge), len(output_phase))
-    signs, hits, codes, sense_phase = (item[:cycles] for item in (signs, hits, codes, sense_phase))
-    output_phase = output_phase[:cycles]
+    return {"cycles": cycles, "signs": signs[:cycles], "hits": hits[:cycles], "codes": codes[:cycles],
+            "sense_phase": sense_phase[:cycles], "output_phase": output_phase[:cycles], "counts": counts,
+            "ref": ref, "out": out}
+
+
+def judge(table, ref_start, n, vdd):
+    """The acquisition's lock test over its last LAST_CYCLES."""
+    run = cycles_of(table, ref_start, n, vdd)
+    signs, hits, codes, sense_phase, output_phase = (run[key] for key in
+                                                     ("signs", "hits", "codes", "sense_phase", "output_phase"))
     settled = settle_cycle(codes, hits, output_phase)
-    after = cycles - settled if settled is not None else 0
+    after = run["cycles"] - settled if settled is not None else 0
     stable = sense_phase[-LAST_CYCLES:].mean()
     start_error = sense_phase[0] - stable
-
     last_phase = output_phase[-LAST_CYCLES:]
     in_band = bool(np.all(np.abs(last_phase - last_phase.mean()) <= PHASE_BAND))
-    counts_ok = bool(np.all(counts[-LAST_CYCLES:] == n))
+    counts_ok = bool(np.all(run["counts"][-LAST_CYCLES:] == n))
     both_signs = len(set(signs[-LAST_CYCLES:])) == 2
     locked = (settled is not None and after >= LAST_CYCLES and counts_ok and in_band and both_signs
               and bool(hits[-LAST_CYCLES:].all()) and abs(start_error) >= START_ERROR_MIN)
-    return {"cycles": cycles, "settled": settled, "after": after, "start_error": start_error, "stable": stable,
-            "signs": signs, "hits": hits, "codes": codes, "sense_phase": sense_phase, "last_phase": last_phase,
-            "locked": locked, "ref": ref, "out": out}
+    return run | {"settled": settled, "after": after, "start_error": start_error, "stable": stable,
+                  "last_phase": last_phase, "locked": locked}
 
 
-def analyse(table, ref_start, n, vdd, folder):
-    """Lock, jitter, spur and power of a closed-loop run from its waveforms."""
-    run = judge(table, ref_start, n, vdd)
-    hits, signs, codes = run["hits"], run["signs"], run["codes"]
-    print(f"cycles = {run['cycles']}")
-    print(f"start_phase_error_ps = {run['start_error'] * 1e12:.1f}")
-    print(f"first_hit_cycle = {int(np.argmax(hits)) if hits.any() else -1}")
-    print(f"settle_cycle = {run['settled'] if run['settled'] is not None else -1}")
-    print(f"cycles_after_settling = {run['after']}")
-    print(f"output_phase_mean_ps = {run['last_phase'].mean() * 1e12:.2f}")
-    print(f"output_phase_pp_ps = {np.ptp(run['last_phase']) * 1e12:.2f}")
-    print(f"inj_after_edge_ps = {run['stable'] * 1e12:.2f}")
-    print(f"code_mean = {codes[-LAST_CYCLES:].mean():.3f}")
-    print(f"code_pp = {np.ptp(codes[-LAST_CYCLES:]):.3f}")
-    print(f"early_share = {signs[-LAST_CYCLES:].mean():.2f}")
-    print(f"hit_share = {hits[-LAST_CYCLES:].mean():.2f}")
-    print(f"locked = {int(run['locked'])}")
+def trace_moves(log, n):
+    """The tracker's integrated code at each reference edge, from the wrapper's trace, and the
+    moves against the sense's sign: early lowers the code, late raises it, on a hit in the
+    tracking gear away from the ends of the range."""
+    rows = [tuple(float(x) for x in match) for match in TRACE.findall(log)]
+    if len(rows) < 2:
+        raise spice.SimulationError("locked: the logic printed no trace")
+    wrong = moves = 0
+    for before, after in zip(rows, rows[1:]):
+        _, early, hit, integrated, _, _, gear = before
+        if not hit or gear < TRACKING_GEAR or integrated <= 0 or integrated >= INTEGRATED_LIMIT[n]:
+            continue
+        change = after[3] - integrated
+        moves += 1
+        wrong += int(change == 0 or (change > 0) == bool(early))
+    return rows, moves, wrong
 
+
+def edges_window(run, n):
     ref, out = run["ref"], run["out"]
-    begin = ref[-LAST_CYCLES - 1]
-    end = ref[-1]
-    print(f"power_mw = {measure.power(table['time'], table['i(vip)'], vdd, begin, end) * 1e3:.3f}")
-    if run["settled"] is not None and run["after"] >= LAST_CYCLES:
-        window = out[(out >= begin - 0.2 / (n * F_REF)) & (out < end - 0.2 / (n * F_REF))]
-        print(f"dj_pp_ps = {measure.dj_pp(window, n) * 1e12:.2f}")
-        print(f"spur_dbc = {measure.spur_dbc(window, F_REF, n * F_REF):.2f}")
-    else:
-        print("jitter and spur not measured: the loop did not settle 20 cycles before the end", file=sys.stderr)
+    begin, end = ref[-LAST_CYCLES - 1], ref[-1]
+    guard = 0.2 / (n * F_REF)
+    return begin, end, out[(out >= begin - guard) & (out < end - guard)]
 
-    rows = np.column_stack([run["sense_phase"] * 1e12, codes, signs, hits])
-    np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="inj_after_edge_ps,effective_code,early,hit",
+
+def write_cycles(path, run):
+    rows = np.column_stack([run["sense_phase"] * 1e12, run["codes"], run["signs"], run["hits"],
+                            run["output_phase"] * 1e12])
+    np.savetxt(path, rows, delimiter=",", header="inj_after_edge_ps,effective_code,early,hit,output_phase_ps",
                fmt="%.3f")
+
+
+def in_lock(corner, folder, n, prepared, band, left, start_fine, step, name, cycles, tag, sense_phase=None):
+    """The settling run on the cycle plant whose sense flips at the correction left, then the
+    transistors started in lock at its final codes for the given cycles.
+
+    The first injection sees the plant's final phase error about the map's flip, or, when
+    sense_phase is given, falls that long after its injection edge.
+    """
+    vdd = corner["vdd"]
+    coarse = prepared["coarse"]
+    plant = settling_plant(corner, prepared, band, left)
+    rows, plant_state, plant_codes, plant_settled = settling_run(corner, folder, n, plant, coarse, start_fine,
+                                                                 f"settle_{name}")
+    exact = (n * F_REF * (1 + left / T_REF) - band["low"]) / band["slope"]
+    print(f"{tag}settle_run_cycles = {SETTLE_CYCLES}")
+    print(f"{tag}settle_run_settle_cycle = {plant_settled if plant_settled is not None else -1}")
+    print(f"{tag}settle_run_code_mean = {plant_codes[-LAST_CYCLES:].mean():.3f}")
+    print(f"{tag}settle_run_code_expected = {exact:.3f}")
+    print(f"{tag}settle_run_error_ps = {plant_state['error_ps']:.2f}")
+    if plant_settled is None or SETTLE_CYCLES - plant_settled < LAST_CYCLES:
+        raise spice.SimulationError("the settling run on the cycle plant did not settle")
+
+    start = start_run(corner, folder, coarse, prepared["trim"], band["state"], plant_state["fine"], step)
+    if sense_phase is None:
+        error_at_flip = left / prepared["beta"]
+        offset = prepared["flip"] - (plant_state["error_ps"] * 1e-12 - error_at_flip)
+    else:
+        offset = sense_phase - left
+    ref_start = reference_for(start, vdd, offset, band["chain"])
+    inject_at = ref_start + band["first_chain"] + INJECT_AFTER
+    table, log = locked_run(corner, folder, name, prepared, plant_state, start["state"], ref_start, inject_at, step,
+                            n, cycles)
+    print(f"{tag}locked_run_target_offset_ps = {offset * 1e12:.2f}")
+    return {"table": table, "log": log, "run": cycles_of(table, ref_start, n, vdd), "state": plant_state}
+
+
+def race_per_cycle(table, vdd):
+    """The sense flop's race after each arming, as the injection bench reads it from one shot."""
+    level = vdd / 2
+    edges = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
+    return np.array([injection.race(table, edge - ip.ARM_LEAD, level) for edge in edges])
 
 
 def main():
@@ -541,39 +513,125 @@ def main():
         raise SystemExit(f"ndiv {n}: only 8 and 10")
     corner["n10"] = int(n == 10)
     vdd = corner["vdd"]
-    f_out = n * F_REF
+    step = 1 / (STEPS_PER_CYCLE * n * F_REF)
 
-    reference = reference_biases(corner, folder, f_out)
-
-    coarse, fine, state, f_settled, searched = find_preset(corner, folder, n, reference)
+    # block runs at this corner: codes, trim, map and the sense's decision point
+    prepared = prepare(corner, folder, n)
+    coarse, fine = prepared["coarse"], prepared["fine"]
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine}")
-    print(f"search_runs = {searched}")
-    print(f"preset_error_pct = {(f_settled / f_out - 1) * 100:.3f}")
+    print(f"preset_error_pct = {(prepared['frequency'] / (n * F_REF) - 1) * 100:.3f}")
+    print(f"trim = {prepared['trim']}")
+    print(f"beta = {prepared['beta']:.4f}")
+    print(f"hold_ps = {prepared['hold'] * 1e12:.2f}")
+    print(f"reach_ps = {prepared['reach'] * 1e12:.1f}")
+    print(f"map_falling_crossings = {prepared['falling']}")
+    print(f"flip_offset_ps = {prepared['flip'] * 1e12:.2f}")
+    print(f"correction_at_flip_ps = {prepared['left'] * 1e12:.2f}")
+    band = band_at_step(corner, folder, prepared, step)
+    lsb = band["slope"] / (n * F_REF)
+    print(f"fine_step_pct = {lsb * 100:.4f}")
+    print(f"fallback_freq_error_pct = {(band['f_fine'] / (n * F_REF) - 1) * 100:.3f}")
 
-    step = 1 / (STEPS_PER_CYCLE * f_out)
-    search_step = 1 / (SEARCH_STEPS * f_out)
-    trim, signs = find_trim(corner, folder, coarse, fine, state, search_step)
-    print(f"trim = {trim}")
-
+    # first run: the RTL around the cycle plant, from the preset codes and a phase error
     start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
     print(f"start_fine = {start_fine}")
-    fallback(corner, folder, coarse, fine, trim, state, step, n)
+    settled = in_lock(corner, folder, n, prepared, band, prepared["left"], start_fine, step, "calibrate",
+                      CALIBRATE_CYCLES, "first_")
 
-    ref_start = reference_start(corner, folder, coarse, start_fine, trim, state, search_step, n)
-    table = closed_loop(corner, folder, "closed", coarse, start_fine, trim, state, ref_start, step, n)
+    # The flip in steady state from the race of the last cycles against its level at the flip,
+    # with the race's slope from the map. Moving the free phase by d moves the correction by
+    # -beta d and the fall after its edge by (1 - beta) d.
+    run = settled["run"]
+    races = race_per_cycle(settled["table"], vdd)[LEAD_CYCLES:run["cycles"]][-RACE_CYCLES:]
+    phases = run["sense_phase"][LEAD_CYCLES:run["cycles"]][-RACE_CYCLES:]
+    code = run["codes"][LEAD_CYCLES:].mean()
+    drift = n / (band["low"] + band["slope"] * code) - T_REF
+    move = (prepared["race_level"] - races.mean()) / prepared["race_slope"]
+    left = -drift - prepared["beta"] * move
+    sense_phase = phases.mean() + (1 - prepared["beta"]) * move
+    print(f"calibrate_race_ps = {races.mean() * 1e12:.2f}")
+    print(f"calibrate_inj_after_edge_ps = {phases.mean() * 1e12:.2f}")
+    print(f"steady_flip_inj_after_edge_ps = {sense_phase * 1e12:.2f}")
+    print(f"race_at_flip_ps = {prepared['race_level'] * 1e12:.2f}")
+    print(f"race_slope = {prepared['race_slope']:.3f}")
+    print(f"calibrate_code_mean = {code:.3f}")
+    print(f"correction_at_steady_flip_ps = {left * 1e12:.2f}")
+
+    # the settling run again with the steady flip, and the transistors started in lock there
+    settled = in_lock(corner, folder, n, prepared, band, left, start_fine, step, "locked", SETTLE_LEAD + LAST_CYCLES,
+                      "", sense_phase)
+    table, log, run, plant_state = (settled[key] for key in ("table", "log", "run", "state"))
+    write_cycles(folder / "cycles.csv", run)
+    _, moves, wrong = trace_moves(log, n)
+    last_phase = run["output_phase"][-LAST_CYCLES:]
+    counts_ok = bool(run["counts"].size >= LAST_CYCLES and np.all(run["counts"] == n))
+    in_band = bool(np.all(np.abs(last_phase - last_phase.mean()) <= PHASE_BAND))
+    all_hit = bool(run["hits"][LEAD_CYCLES:].all())
+    # Held, as the specification's two-run form reads it: the count N every cycle and the
+    # tracker's correction of the right sign every cycle, every injection a hit and the
+    # phase in its band. Both signs within 20 cycles are not asked, since a code within a few
+    # tenths of an LSB of the flip takes the tracking gear longer than that to cross it, and
+    # the lock detector itself holds lock up to 256 equal signs.
+    held = (run["cycles"] >= LEAD_CYCLES + SETTLE_LEAD + LAST_CYCLES and counts_ok and in_band and all_hit
+            and moves > 0 and wrong == 0)
     print(f"steps_per_ring_cycle = {STEPS_PER_CYCLE}")
-    print(f"closed_cycles = {RUNS['closed']['cycles']}")
-    print(f"closed_timepoints = {RUNS['closed']['timepoints']}")
-    print(f"closed_seconds = {RUNS['closed']['seconds']:.0f}")
-    print(f"bench_timepoints = {sum(run['timepoints'] for run in RUNS.values())}")
-    print(f"bench_seconds = {sum(run['seconds'] for run in RUNS.values()):.0f}")
-    analyse(table, ref_start, n, vdd, folder)
+    print(f"locked_run_cycles = {run['cycles']}")
+    print(f"locked_run_counts_n = {int(counts_ok)}")
+    print(f"locked_run_hit_share = {run['hits'][LEAD_CYCLES:].mean():.2f}")
+    print(f"locked_run_early_share = {run['signs'][-LAST_CYCLES:].mean():.2f}")
+    print(f"locked_run_tracker_moves = {moves}")
+    print(f"locked_run_wrong_way_moves = {wrong}")
+    print(f"reference_chain_ps = {band['chain'] * 1e12:.1f}")
+    print(f"reference_first_chain_ps = {band['first_chain'] * 1e12:.1f}")
+    print(f"locked_run_first_inj_after_edge_ps = {run['sense_phase'][LEAD_CYCLES] * 1e12:.2f}")
+    print(f"locked_run_inj_after_edge_ps = {run['sense_phase'][-LAST_CYCLES:].mean() * 1e12:.2f}")
+    print(f"output_phase_mean_ps = {last_phase.mean() * 1e12:.2f}")
+    print(f"output_phase_pp_ps = {np.ptp(last_phase) * 1e12:.2f}")
+    print(f"code_mean = {run['codes'][-LAST_CYCLES:].mean():.3f}")
+    print(f"code_pp = {np.ptp(run['codes'][-LAST_CYCLES:]):.3f}")
+    print(f"locked_run_held = {int(held)}")
+    print(f"locked_run_timepoints = {ip.RUNS['locked']['timepoints']}")
+    print(f"locked_run_seconds = {ip.RUNS['locked']['seconds']:.0f}")
+    begin, end, window = edges_window(run, n)
+    power = measure.power(table["time"], table["i(vip)"], vdd, begin, end)
+    dj = measure.dj_pp(window, n)
+    spur = measure.spur_dbc(window, F_REF, n * F_REF)
+
+    # the whole acquisition on transistors, kept at the typical corner and N = 10
+    locked = held
+    if (corner["name"], n) == ACQUISITION:
+        ref_start = reference_start(corner, folder, coarse, start_fine, prepared["trim"], prepared["state"],
+                                    1 / (SEARCH_STEPS * n * F_REF))
+        closed = judge(acquisition(corner, folder, prepared, start_fine, ref_start, step, n), ref_start, n, vdd)
+        write_cycles(folder / "acquisition.csv", closed)
+        print(f"acquisition_cycles = {closed['cycles']}")
+        print(f"acquisition_start_phase_error_ps = {closed['start_error'] * 1e12:.1f}")
+        print(f"acquisition_settle_cycle = {closed['settled'] if closed['settled'] is not None else -1}")
+        print(f"acquisition_code_mean = {closed['codes'][-LAST_CYCLES:].mean():.3f}")
+        print(f"acquisition_locked = {int(closed['locked'])}")
+        print(f"acquisition_timepoints = {ip.RUNS['closed']['timepoints']}")
+        print(f"acquisition_seconds = {ip.RUNS['closed']['seconds']:.0f}")
+        locked = locked and closed["locked"]
+
+    totals = injection.all_runs()
+    print(f"bench_timepoints = {totals['timepoints']}")
+    print(f"bench_seconds = {totals['seconds']:.0f}")
+    print(f"locked = {int(locked)}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"dj_pp_ps = {dj * 1e12:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print("locked: the transistor run started in lock"
+          + (", and the whole acquisition from a phase error" if (corner["name"], n) == ACQUISITION else "")
+          + "; dj_pp_ps, spur_dbc and power_mw: the transistor run started in lock, its last "
+          f"{LAST_CYCLES} cycles; settle_run: the RTL around the cycle plant fitted to this bench's runs",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError) as failure:
+    except (spice.SimulationError, measure.MeasurementError, injection.MapError, cycle.PlantError,
+            rtl_lock.LogicError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

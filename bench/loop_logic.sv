@@ -30,6 +30,20 @@ module loop_logic (
     logic        settling;
     logic        preset_taken;
     logic [1:0]  fx;
+    logic        held;
+    logic        trace;
+    logic [18:0] start_integrated;
+    logic signed [8:0] start_residue;
+    logic [2:0]  start_gear;
+    logic [4:0]  start_run;
+    logic        start_last_sign;
+    logic [3:0]  start_captured;
+    logic [3:0]  start_length_first;
+    logic [3:0]  start_length_second;
+    logic        start_shown_first;
+    logic        start_shown_second;
+    logic        start_fixed_first;
+    logic        start_fixed_second;
 
     assign {ref_clk, early, hit, rst_n, enable, js} = inputs;
 
@@ -64,6 +78,110 @@ module loop_logic (
         code_preset = tracker.encode(fraction_preset, n10);
         $display("loop_logic preset coarse %0d fine %0d fraction %0d N %0d", coarse_preset,
                  fine_preset, fraction_preset, ndiv);
+
+        trace = $value$plusargs("trace=%d", value) && value == 1;
+
+        // held start in lock
+        held = 1'b0;
+        if ($value$plusargs("held=%d", value)) begin
+            if (value !== 0 && value !== 1) begin
+                $display("loop_logic error: held %0d, not 0 or 1", value);
+                $finish;
+            end
+            held = value == 1;
+        end
+        if (held) begin
+            required("fine", 0, 127, value);
+            required("fraction", 0, 2 * ndiv - 1, value);
+            required("integrated", 0, 127 * 256 * ndiv, value);
+            start_integrated = 19'(value);
+            required("residue", -128, 127, value);
+            start_residue = 9'(value);
+            required("gear", 0, tracker.GEARS, value);
+            start_gear = 3'(value);
+            required("run", 0, tracker.RUN_GEAR_UP - 1, value);
+            start_run = 5'(value);
+            required("last_sign", 0, 1, value);
+            start_last_sign = value[0];
+            start_captured = 4'(tracker.CAPTURE_CYCLES);
+
+            // the decoder's registers as ascilo_fraction sets them at a steady fraction
+            {start_length_first, start_length_second} = fraction_unit.lengths(fraction_preset, n10);
+            start_shown_first = start_length_first == 4'(ndiv);
+            start_shown_second = start_length_second >= 4'(ndiv / 2);
+            start_fixed_first = start_length_first == 4'd0 || start_length_first == 4'(ndiv);
+            start_fixed_second = start_length_second == 4'd0 || start_length_second == 4'(ndiv);
+            $display("loop_logic held integrated %0d residue %0d gear %0d run %0d last_sign %0d",
+                     start_integrated, start_residue, start_gear, start_run, start_last_sign);
+        end
+    end
+
+    task automatic required(input string name, input int low, input int high,
+                            output integer value);
+        if (!$value$plusargs({name, "=%d"}, value)) begin
+            $display("loop_logic error: +held=1 without +%s", name);
+            $finish;
+        end
+        // Icarus leaves the value unknown when the text is not a number
+        if ((^value) === 1'bx || value < low || value > high) begin
+            $display("loop_logic error: %s %0d outside %0d to %0d", name, value, low, high);
+            $finish;
+        end
+    endtask
+
+    // A held start sets the registers as reset is released, before the first reference edge.
+    // A variable keeps its forced value once released, until its next assignment at an edge.
+    // The fraction decoder is set as if it had run at the held fraction, since from reset
+    // its units stay off until the divider's first whole period.
+    always @(posedge rst_n) begin
+        if (held) begin
+            force tracker.integrated = start_integrated;
+            force tracker.residue = start_residue;
+            force tracker.fine = fine_preset;
+            force tracker.fraction_code = code_preset;
+            force tracker.gear = start_gear;
+            force tracker.run = start_run;
+            force tracker.last_sign = start_last_sign;
+            force tracker.primed = 1'b1;
+            force tracker.tracking_on = 1'b1;
+            force tracker.captured = start_captured;
+            force tracker.engaged = 1'b1;
+            force preset_taken = 1'b1;
+            force fraction_unit.taken = code_preset;
+            force fraction_unit.length_first = start_length_first;
+            force fraction_unit.length_second = start_length_second;
+            force fraction_unit.held_first = start_shown_first;
+            force fraction_unit.held_second = start_shown_second;
+            force fraction_unit.fixed_first = start_fixed_first;
+            force fraction_unit.fixed_second = start_fixed_second;
+            release tracker.integrated;
+            release tracker.residue;
+            release tracker.fine;
+            release tracker.fraction_code;
+            release tracker.gear;
+            release tracker.run;
+            release tracker.last_sign;
+            release tracker.primed;
+            release tracker.tracking_on;
+            release tracker.captured;
+            release tracker.engaged;
+            release preset_taken;
+            release fraction_unit.taken;
+            release fraction_unit.length_first;
+            release fraction_unit.length_second;
+            release fraction_unit.held_first;
+            release fraction_unit.held_second;
+            release fraction_unit.fixed_first;
+            release fraction_unit.fixed_second;
+        end
+    end
+
+    // trace of each edge as the tracker sees it, before the edge's update lands
+    always @(posedge ref_clk) begin
+        if (trace && rst_n === 1'b1)
+            $display({"loop_logic edge %.4f early %0d hit %0d integrated %0d fine %0d",
+                      " fraction %0d gear %0d"}, $realtime, early_sampled, hit_sampled,
+                     tracker.integrated, fine, fraction, tracker.gear);
     end
 
     // the sense flop's decision, taken halfway between two arming edges as in ascilo_control

@@ -9,15 +9,16 @@ import numpy as np  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description="lock transient from the loop bench's cycles.csv")
-    parser.add_argument("cycles", help="cycles.csv written by bench/loop.py")
+    parser = argparse.ArgumentParser(description="lock transient from the loop bench's acquisition.csv")
+    parser.add_argument("cycles", help="acquisition.csv or cycles.csv written by bench/loop.py")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--title", default="closed loop on transistors")
     arguments = parser.parse_args()
 
     data = np.loadtxt(arguments.cycles, delimiter=",", ndmin=2)
-    if data.shape[1] != 4 or data.shape[0] < 2:
-        sys.exit(f"{arguments.cycles}: expected rows of inj after edge, fine code with fraction, sign and hit")
+    if data.shape[1] != 5 or data.shape[0] < 2:
+        sys.exit(f"{arguments.cycles}: expected rows of inj after edge, fine code with fraction, sign, hit "
+                 "and output phase")
     cycle = np.arange(data.shape[0])
 
     figure, (phase, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)

@@ -396,9 +396,22 @@ tracker loads it at the first reference edge after reset and holds it until ``en
    * - plusargs
      - ``+coarse=``, ``+fine=``, ``+ndiv=`` (8 or 10, 10 when absent) and ``+fraction=``, the start
        fraction (N when absent)
+   * - held start
+     - ``+held=1`` with ``+integrated= +residue= +gear= +run= +last_sign=`` and the codes
+   * - trace
+     - ``+trace=1`` prints the tracker's sampled decision, integrated code, codes and gear at
+       each rising edge of ``ref_clk``
 
 A test (``tests/cases/loop_logic_tb.sv``) drives the vectors as d_cosim would, with a sense
 decision that reads the other way from 0.2 ns before each rising edge until 1 ns after it.
+
+A held start forces the tracker's registers, and the fraction decoder's window lengths at the
+held fraction, as reset is released and releases them before the first reference edge, so the
+tracker starts in its tracking gear with capture done. The first edge has no decision before it
+and holds the codes. ``bench/logic/settle_tb.sv`` closes the same wrapper around the cycle plant
+(``model.rtl_lock.settle``); its last line is the state that a held start continues exactly,
+which ``tests/test_settle.py`` checks at both N. The loop bench runs the wrapper this way for
+its settling run and then starts the transistors in the settled state.
 
 Lock detection
 --------------

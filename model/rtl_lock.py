@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from model import cycle
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +20,21 @@ RUN_TIMEOUT_S = 600
 
 RESULT = re.compile(r"^result (\S+) (pass|fail)(.*)$", re.M)
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$", re.M)
+
+# the settling run's lines, each column with its pattern
+INTEGER = r"-?[0-9]+"
+REAL = r"-?[0-9]+\.[0-9]+"
+ROW_COLUMNS = {"cycle": INTEGER, "error_ps": REAL, "correction_ps": REAL, "early": "[01]",
+               "hit": "[01]", "fine": INTEGER, "fraction": INTEGER, "integrated": INTEGER,
+               "gear": INTEGER}
+ROW = re.compile("^" + " ".join(f"{key} ({form})" for key, form in ROW_COLUMNS.items()) + "$")
+STATE_KEYS = {"integrated": INTEGER, "residue": INTEGER, "gear": INTEGER, "run": INTEGER,
+              "last_sign": "[01]", "fine": INTEGER, "fraction": INTEGER, "error_ps": REAL}
+STATE = re.compile("^state " + " ".join(f"{key}=({form})" for key, form in STATE_KEYS.items())
+                   + "$")
+SETTLE_ERRORS = ("loop_logic error", "plant error", "settle_tb error")
+SETTLE_SOURCES = [ROOT / "bench" / "loop_logic.sv", RTL / "ascilo_tracker.sv",
+                  RTL / "ascilo_fraction.sv", BENCH / "plant.sv", BENCH / "settle_tb.sv"]
 
 
 class LogicError(RuntimeError):
@@ -40,21 +57,22 @@ def tool(name):
 
 
 def sources(top):
-    files = sorted(RTL.glob("ascilo_*.sv")) + [BENCH / "plant.sv", BENCH / f"{top}.sv"]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise LogicError(f"missing {', '.join(missing)}")
-    return files
+    return sorted(RTL.glob("ascilo_*.sv")) + [BENCH / "plant.sv", BENCH / f"{top}.sv"]
 
 
-def build(folder, top="logic_tb"):
+def build(folder, top="logic_tb", files=None):
     """Compile the logic with the plant and one testbench; the image path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{top}.vvp"
+    if files is None:
+        files = sources(top)
+    missing = [str(path) for path in files if not Path(path).is_file()]
+    if missing:
+        raise LogicError(f"missing {', '.join(missing)}")
     done = subprocess.run(
         [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image),
-         *map(str, sources(top))],
+         *map(str, files)],
         capture_output=True, text=True, timeout=RUN_TIMEOUT_S,
     )
     log = done.stdout + done.stderr
@@ -108,3 +126,67 @@ def lock_time_us(plant: dict, ndiv: int, folder) -> float:
     if "lock_cycles" not in outcome.figures:
         raise LogicError("the cold start printed no lock time")
     return outcome.figures["lock_cycles"] / plant["f_ref_hz"] * 1e6
+
+
+def settle(plant, ndiv, folder, cycles, coarse, fine, fraction, error_ps, held=None):
+    """The loop bench's logic wrapper around the cycle plant for a number of reference cycles.
+
+    From preset codes the tracker loads them at the first edge and tracks from the second.
+    held is a state as this returns it, whose registers start the tracker in lock; fine,
+    fraction and error_ps still come from the arguments. The rows are arrays by column, and
+    the state, at the edge after the last row, starts a held run that continues this one.
+    A plant with noise draws from its seed again in the held run, which then differs.
+    """
+    if ndiv not in (8, 10):
+        raise LogicError("N must be 8 or 10")
+    if not isinstance(cycles, int) or cycles < 1:
+        raise LogicError(f"cycles {cycles!r} is not a count of at least 1")
+    plant = cycle.checked(plant)
+    codes = {"cycles": cycles, "coarse": coarse, "fine": fine, "fraction": fraction}
+    if held is not None:
+        registers = ["integrated", "residue", "gear", "run", "last_sign"]
+        missing = [key for key in registers if key not in held]
+        if missing:
+            raise LogicError(f"held state lacks {', '.join(missing)}")
+        codes |= {"held": 1, **{key: held[key] for key in registers}}
+    for key, value in codes.items():
+        if not isinstance(value, (int, np.integer)):
+            raise LogicError(f"{key} {value!r} is not an integer")
+    if not np.isfinite(error_ps):
+        raise LogicError(f"error_ps {error_ps!r} is not a finite number")
+    plusargs = [f"+ndiv={ndiv}", f"+error_ps={float(error_ps):.9f}",
+                *(f"+{key}={int(value)}" for key, value in codes.items())]
+    image = build(folder, "settle_tb", SETTLE_SOURCES)
+    name = f"settle_n{ndiv}_{'held' if held is not None else 'preset'}_{int(cycles)}"
+    text = simulate(image, plant, name, folder, plusargs)
+
+    refused = [line for line in text.splitlines() if line.startswith(SETTLE_ERRORS)]
+    if refused:
+        raise LogicError(f"{name}: " + "\n".join(refused))
+    rows = []
+    states = []
+    for line in text.splitlines():
+        if line.startswith("cycle "):
+            found = ROW.match(line)
+            if not found:
+                raise LogicError(f"{name}: garbled row {line!r}")
+            rows.append(found.groups())
+        elif line.startswith("state"):
+            found = STATE.match(line)
+            if not found:
+                raise LogicError(f"{name}: garbled state {line!r}")
+            states.append(found.groups())
+    if len(rows) != cycles:
+        raise LogicError(f"{name}: {len(rows)} rows, not {cycles}")
+    if len(states) != 1:
+        raise LogicError(f"{name}: {len(states)} state lines, not 1")
+
+    columns = {}
+    for k, (key, form) in enumerate(ROW_COLUMNS.items()):
+        kind = float if form == REAL else int
+        columns[key] = np.array([kind(values[k]) for values in rows])
+    if not np.array_equal(columns["cycle"], np.arange(1, cycles + 1)):
+        raise LogicError(f"{name}: rows are not cycles 1 to {cycles} in order")
+    final = {key: (float if form == REAL else int)(value)
+             for (key, form), value in zip(STATE_KEYS.items(), states[0])}
+    return columns, final

@@ -1,0 +1,167 @@
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import measure, rawfile, spice  # noqa: E402
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+DELAY_CODE = 8
+TRIM_MID = 16
+ARM_LEAD = 0.3e-9
+
+CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
+TRIM_NETS = [f"t{bit}" for bit in range(5)]
+FRACTION_NETS = ["fx0", "fx1"]
+DELAY_NETS = [f"d{bit}" for bit in range(5)]
+JOHNSON = [f"js{bit}" for bit in range(5)]
+PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
+         "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
+
+# the constant-gm reference's nodes, as .nodeset for runs from the operating point
+REFERENCE_NODES = ["xdut.xcore.xdac.pref", "xdut.xcore.xdac.nr", "xdut.xcore.xdac.rs",
+                   "xdut.xcore.xdac.run", "xdut.xcore.xdac.st"]
+RUNS = {}
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def held_codes(coarse, fine, trim, delay=DELAY_CODE, fraction=(0, 0)):
+    values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7))) | dict(zip(FRACTION_NETS, fraction))
+    values |= dict(zip(TRIM_NETS, bits(trim, 5)))
+    values |= dict(zip(DELAY_NETS, bits(delay, 5)))
+    return values
+
+
+def top(held, ref_start):
+    """The IP, its reference source and its loads. Held inputs come from kit tie cells."""
+    ports = [("tie_hi" if held[net] else "tie_lo") if net in held else net for net in PORTS]
+    if ref_start is None:
+        source = "vref ref_src 0 0"
+    else:
+        source = f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})"
+    lines = [
+        "vip vdd_ip 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "",
+        "* reference through 50 ohm, 100 ps edges",
+        source,
+        "rref ref_src ref_in 50",
+        "cref ref_in 0 20f",
+        "",
+        "xdut " + " ".join(ports) + " ascilo",
+        "xtie_hi tie_hi vdd_bench 0 sg13g2_tiehi",
+        "xtie_lo tie_lo vdd_bench 0 sg13g2_tielo",
+        "",
+        "* clock spine input and logic loads",
+        "xspine spine clk_out vdd_bench 0 sg13g2_inv_16",
+        "cspine clk_out 0 60f",
+        "xdivload div_n div vdd_bench 0 sg13g2_inv_1",
+        "xearlyload early_n early vdd_bench 0 sg13g2_inv_1",
+        "xhitload hit_n hit vdd_bench 0 sg13g2_inv_1",
+    ]
+    lines += [f"xjsload{bit} js_n{bit} {net} vdd_bench 0 sg13g2_inv_1" for bit, net in enumerate(JOHNSON)]
+    return lines
+
+
+def start_state(state, vdd, nodeset=False):
+    """Node voltages from an earlier run, or a fixed state of the ring alone.
+
+    A state taken at the end of a settled run restarts the IP exactly there. With only the
+    bias nodes set, the ring's first cycles kick nbias and pbias by a few millivolts and they
+    take about 15 ns to recover, so every node is set.
+    """
+    ring = f".ic v(xdut.ph0)=0 v(xdut.ph1)={vdd:.4g} v(xdut.ph2)=0"
+    if not state:
+        return [ring]
+    keyword = ".nodeset" if nodeset else ".ic"
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    lines = [f"{keyword} " + " ".join(items[start:start + 16]) for start in range(0, len(items), 16)]
+    if nodeset:
+        lines.append(ring)
+    return lines
+
+
+def ip_deck(corner, name, body, control):
+    """The bench's deck around body, with the run settings ahead of the given control lines."""
+    return spice.deck(
+        f"ascilo bench, {name}",
+        "\n".join(body + [
+            "",
+            ".control",
+            "set num_threads=1",
+            # ngspice cuts trtol from 7 to 1 once a d_cosim device is present, which adds
+            # about a third more time points; the step limit bounds the error instead
+            "set xtrtol=7",
+            "option method=trap",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            *control,
+            ".endc",
+        ]),
+        corner,
+        includes=["spice/ring_core.sp", "spice/ascilo.sp"],
+    )
+
+
+def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
+    """One run; with snapshot, also every node voltage of the IP at its last time point."""
+    keep = ["save all"] if snapshot else ["save " + " ".join(probes)]
+    write = ["set filetype=binary", f"write {name}.raw"] if snapshot else []
+    text = ip_deck(corner, name, body, [
+        *keep,
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata {name}.txt " + " ".join(probes),
+        *write,
+        "rusage tranpoints traniter trantime",
+    ])
+    started = time.monotonic()
+    output = spice.run(text, folder, name)
+    found = re.findall(r"Transient timepoints\s*=\s*(\d+)", output)
+    if not found:
+        raise spice.SimulationError(f"{name}: no time point count in the log")
+    RUNS[name] = {"seconds": time.monotonic() - started, "timepoints": int(found[-1])}
+    table = spice.read_table(folder / f"{name}.txt", ["time", *probes])
+    if snapshot:
+        table["state"] = last_state(folder / f"{name}.raw")
+    return table
+
+
+def last_state(path):
+    """Voltages of the IP's own nodes at the last time point of a raw file, which is removed."""
+    try:
+        _, vectors = rawfile.read(path)
+    except rawfile.RawError as failure:
+        raise spice.SimulationError(str(failure)) from None
+    path.unlink()
+    state = {}
+    for name, values in vectors.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node.startswith("xdut.") and "#" not in node:
+            state[node] = float(values[-1])
+    if "xdut.nbias" not in state:
+        raise spice.SimulationError(f"{path}: no node voltages of the IP")
+    return state
+
+
+def open_loop(corner, folder, name, codes, stop, step, state=None, nodeset=True, ref_start=None, extra=(),
+              snapshot=False):
+    """The IP with injection held off."""
+    held = codes | {"inj_en": 0, "rst_n": 1, "n10": corner["n10"]}
+    body = top(held, ref_start) + start_state(state, corner["vdd"], nodeset)
+    probes = ["v(clk_out)", "v(xdut.inj)", "v(xdut.own)", "v(xdut.edge)", "v(early)", "v(hit)", *extra]
+    return transient(corner, folder, name, body, stop, step, probes, snapshot)
+
+
+def sense_decision(table, level):
+    """The sense flop's decision at the end of a run."""
+    return int(table["v(early)"][-1] > level), int(table["v(hit)"][-1] > level)
+
+
+def fall_times(table, net, level):
+    return measure.edges(table["time"], table[net], level, "fall")
