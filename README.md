@@ -40,6 +40,7 @@ its run:
 | Run | What was run |
 |---|---|
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
+| sim 7b0ab3f | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` with the loop bench in the two-run form of 7b0ab3f, from separate work trees, up to seven at once on 8 cores |
 | sim abcbdca | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` on the tree of abcbdca, before the reference branch's bias was cut, seven runs at once on 8 cores |
 | sim 08c9e6e | the model and agreement benches at every corner, on the circuits of b4191f1 with the model of 08c9e6e |
 | sim 106d723 | the logic and flow benches on the logic of 106d723 |
@@ -59,17 +60,18 @@ its run:
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 1034760 |
 | Highest frequency of the drawn core alone (GHz) | 1.248 | 1.025 | 1.475 | at least 1.0 | extracted layout, core 0bdb584 and CI 1034760 |
 | Lowest frequency of the drawn core alone (GHz) | 0.502 | 0.513 | 0.526 | | extracted layout, core 0bdb584 and CI 1034760 |
-| Lock, 1.0 GHz and 800 MHz | locked | locked | locked | locked | schematic, loop, CI 1034760 |
-| Settled at cycle, 1.0 / 0.8 GHz | 15 / 14 | 27 / 18 | 13 / 15 |  | schematic, loop, CI 1034760 |
-| Closed cycles run, 1.0 / 0.8 GHz | 65 / 65 | 65 / 65 | 65 / 70 |  | schematic, loop, CI 1034760 |
-| Deterministic jitter, 1.0 GHz (ps) | 7.48 | 10.20 | 9.10 | at most 15 (stretch 8) | schematic, loop, CI 1034760 |
-| Deterministic jitter, 800 MHz (ps) | 8.97 | 6.86 | 14.56 | printed, not judged | schematic, loop, CI 1034760 |
-| Reference spur, 1.0 GHz (dBc) | -42.76 | -45.36 | -40.12 | at most -32 (stretch -38) | schematic, loop, CI 1034760 |
-| Reference spur, 800 MHz (dBc) | -41.93 | -46.17 | -38.89 | at most -32 | schematic, loop, CI 1034760 |
-| Output phase over the last 20 cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 1.14 / 1.40 | 7.03 / 1.24 | 1.01 / 9.57 | within ±25 of its mean | schematic, loop, CI 1034760 |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 1.98 / 1.73 | 1.88 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop, CI 1034760 |
-| Fallback deterministic jitter, 1.0 / 0.8 GHz (ps) | 0.76 / 1.35 | 0.44 / 0.91 | 0.78 / 1.90 |  | schematic, loop in fallback, CI 1034760 |
-| Fallback spur, 1.0 / 0.8 GHz (dBc) | -63.27 / -69.45 | -67.97 / -64.73 | -70.09 / -57.38 |  | schematic, loop in fallback, CI 1034760 |
+| Lock, 1.0 GHz and 800 MHz | held | held | held | locked and held | schematic, loop in two runs, sim 7b0ab3f |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 25, 45 | | | | schematic, loop, sim 7b0ab3f |
+| Settling run on the cycle plant, settled at cycle, 1.0 / 0.8 GHz | 16 / 9 | 11 / 19 | 18 / 9 | | RTL around the plant, loop, sim 7b0ab3f |
+| Correction left at the sense's steady flip, 1.0 / 0.8 GHz (ps) | 14.43 / 21.42 | 18.00 / 7.59 | 7.64 / 16.15 | | schematic, loop's run in lock, sim 7b0ab3f |
+| Deterministic jitter, 1.0 GHz (ps) | 12.61 | 17.39 | 10.26 | at most 15 (stretch 8) | schematic, loop's run in lock, sim 7b0ab3f |
+| Deterministic jitter, 800 MHz (ps) | 19.86 | 8.19 | 13.84 | printed, not judged | schematic, loop's run in lock, sim 7b0ab3f |
+| Reference spur, 1.0 GHz (dBc) | -38.14 | -35.93 | -41.39 | at most -32 (stretch -38) | schematic, loop's run in lock, sim 7b0ab3f |
+| Reference spur, 800 MHz (dBc) | -35.21 | -45.53 | -37.27 | at most -32 | schematic, loop's run in lock, sim 7b0ab3f |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 1.10 / 2.48 | 3.64 / 2.97 | 2.06 / 5.37 | within ±25 of its mean | schematic, loop's run in lock, sim 7b0ab3f |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.00 / 1.73 | 1.90 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop's run in lock, sim 7b0ab3f |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | -0.118 / 0.100 | 0.147 / -0.200 | 0.186 / 0.073 | | schematic, loop in fallback, sim 7b0ab3f |
+| Whole acquisition, deterministic jitter and spur, 1.0 / 0.8 GHz (ps, dBc) | 7.48, -42.76 / 8.97, -41.93 | 10.20, -45.36 / 6.86, -46.17 | 9.10, -40.12 / 14.56, -38.89 | | schematic, loop before the two-run form, CI 1034760 |
 | Injection strength β, 1.0 / 0.8 GHz | 0.398 / 0.412 | 0.296 / 0.383 | 0.392 / 0.316 | 0.25 to 0.45 | schematic, injection, CI 1034760 |
 | Hold, weaker side, 1.0 / 0.8 GHz (ps) | 39.6 / 42.1 | 35.2 / 35.7 | 32.0 / 29.0 | at least 40 | schematic, injection, CI 1034760 |
 | Correction left at the trimmed decision, 1.0 GHz (ps) | 5.94, 6.63 | 15.65, 15.25 | 3.82, 4.23 | within ±1 | schematic, injection at fine 10 and 117, CI 1034760 |
@@ -95,61 +97,80 @@ its run:
 | Power of the IP, analog blocks and logic (mW) | 5.28 | | | at most 10 | loop and flow, CI 1034760 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
-a noiseless run. The fallback rows hold the preset codes and trim with injection off for 11
-reference cycles with the reference running, and read the last 10, so they show the
-deterministic part alone. The constant-gm reference is 24 copies in parallel for its noise, so
-the DAC and bias draw about 0.57 mW against the plan's 0.4 mW. The routed logic draws 3.30 mW
-against the plan's 0.5 mW, because its 317 flops draw most of it from their clock pins
-(`doc/notes/flow_clock_power.md`). The senseflop, model-only and logic rows marked sim were not
-rerun after the reference branch's bias was cut.
-
-The deterministic jitter fell from 16.8 to 20.1 ps to 7.5 to 10.2 ps at 1.0 GHz with two
-changes. The fraction units let the modulator dither the drift in 0.73 ps steps instead of
-7.3 ps. The sense flop's decision latch loaded the mutual exclusion differently for each stored
-decision, which gave the comparison 3.3 ps of hysteresis and held the loop in a slow limit cycle
-of about 1 LSB (19.4 ps with the fraction units alone); buffers between the two remove it
-(`doc/notes/senseflop_hysteresis.md`). At ff_1v26_m40c and 800 MHz the injection map has a second,
-weak stable point, the output's phase wanders by 9.6 ps over the last 20 cycles, and the jitter
-reads 14.56 ps (`doc/notes/model_n8.md`). With the fraction units the injection bench's preset
-moved to a higher band at tt_1v20_25c, where β read 0.453, so the reference branch's bias was
-cut to 0.92 of the ring's. β now spans 0.296 to 0.412, but the weaker side of the hold fell and
-the integrated jitter at tt and 800 MHz rose to 6.07 ps, over its row
+a noiseless run. The fallback row holds the searched codes and trim with injection off for a
+reference cycle with the reference running. The constant-gm reference is 24 copies in parallel
+for its noise, so the DAC and bias draw about 0.57 mW against the plan's 0.4 mW. The routed logic
+draws 3.30 mW against the plan's 0.5 mW, because its 317 flops draw most of it from their clock
+pins (`doc/notes/flow_clock_power.md`). The senseflop, model-only and logic rows marked sim were
+not rerun after the reference branch's bias was cut. With the fraction units the injection
+bench's preset moved to a higher band at tt_1v20_25c, where β read 0.453, so the reference
+branch's bias was cut to 0.92 of the ring's. β now spans 0.296 to 0.412, but the weaker side of
+the hold fell and the integrated jitter at tt and 800 MHz rose to 6.07 ps, over its row
 (`doc/notes/injection_beta_band.md`).
 
-The loop bench runs 65 reference cycles at 100 steps a ring cycle, and goes on in steps of five
-cycles up to 80 while the loop is not yet locked. In CI 1034760 a loop run, preset search and
-fallback run included, took 1113 to 1474 s of one core and 73102 to 90770 time steps. In the CI
-run of 4add860, eight processes on 8 cores, one loop run took 1591 to 2160 s. A time step of
-the whole IP costs about 22 ms on one core at a load of 7, 88 % of it in evaluating the
-transistor models. The architecture's target is 15 minutes a run.
+The loop bench runs the specification's two-run form at every corner and N. It calls the
+injection bench's search, trim, map and flip search once, measures the operating band at the
+closed run's step, and runs the tracker and the fraction decoder around the cycle plant fitted
+to those runs, from the searched codes 2 LSB off and 170 ps late. The transistors then start in
+lock from the settled codes and the tracker's registers: a run of five injected cycles places
+the sense's flip in steady state from its race, the settling run is repeated there, and the run
+that gives the figures has one reference edge with injection off, three injected cycles to take
+up the start and 20 read cycles. Lock in this form is the count N every cycle, the tracker's
+correction of the right sign every cycle, a hit every cycle and the output's phase in its band.
+At tt_1v20_25c and N = 10 the whole acquisition on transistors from the phase error is kept, and
+lock there needs both. The deterministic jitter of the run in lock is about the correction left
+at the sense's steady flip, which single injections place 10 to 25 ps too late, and which the
+calibration with injection on is to remove (`doc/notes/loop_two_run_form.md`). The loop's lock
+point also depends on the way it came: the whole acquisition at tt_1v20_25c and 800 MHz in
+CI 1034760 held about 7 ps of correction a cycle where the run in lock holds 21 ps.
 
-At tt_1v20_25c and 1.0 GHz the deterministic jitter read 7.47 ps at 100 steps a ring cycle and
-11.45 ps at 200, and the spur -41.38 and -42.02 dBc (sim abcbdca). The spur agrees within 1 dB,
-but the jitter does not agree within 1 ps, because the 200-step run's code still moved by half
-an LSB over its last 20 cycles. Both readings meet the 15 ps row. The sign-off run reads the row
-at 100 steps, and reading it at 200 steps over 20 cycles in lock is listed as open
-(`doc/notes/loop_step_check.md`).
+At tt_1v20_25c and 1.0 GHz the run in lock read 12.61 ps and -38.14 dBc at 100 steps a ring
+cycle and 12.85 ps and -37.58 dBc at 200 (sim 7b0ab3f), within 1 ps and 1 dB, so the sign-off
+run keeps 100 steps. `xtrtol` 1 and `reltol` 1e-4 each moved the figures by less than 0.7 ps and
+0.6 dB (`doc/notes/loop_simulator_settings.md`). A loop run took 557 to 671 s of one core and
+37047 to 46417 time steps, and 1177 s and 90656 steps at tt_1v20_25c and N = 10 with the whole
+acquisition (sim 7b0ab3f, up to seven at once on 8 cores).
 
 The drawn core with the fraction units is 100121 µm² and its extracted wiring capacitance
 5443 fF (core 0bdb584). The loop does not run on the extracted core yet.
 
-In CI 1034760 the sign-off runs took 3069 s on 8 cores: 2114 s for the IP's rows, 650 s for its
-faults, and the drawn core's run, which ended SIGNOFF PASS. The CI run of 4add860 took 5100 s in all: 4404 s for the IP's sign-off run on 8 cores (3153 s
-for the rows, 1251 s for the faults), about 590 core-minutes against the architecture's 255, and
-684 s for the drawn core's, which ended SIGNOFF PASS.
+The core-minutes of the IP's sign-off run by bench and by fault, each bench run being one process
+with one simulator thread, come from the run folders of each CI run (`python3 doc/run_times.py`,
+which reads the time from each run's command file to its last log line):
+
+| Part | Runs | Core-minutes, CI 1034760 |
+|---|---|---|
+| tuning | 3 | 17 |
+| dnl | 10 | 29 |
+| loop | 6 | 129 |
+| injection | 6 | 25 |
+| model | 6 | 25 |
+| agreement | 3 | 27 |
+| bias | 3 | 8 |
+| logic, flow | 1 each | 0, 10 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 17 |
+| fault lost_on_16_signs (logic) | 1 | 0 |
+| fault wide_reference_branch (model) | 3 | 12 |
+| total | | 300 |
+
+Each fault fails a row of a bench that runs in 6 minutes or less at a corner: the tuning bench,
+the logic bench and the model bench. In CI 1034760 the sign-off runs took 3069 s on 8 cores:
+2114 s for the IP's rows, 650 s for its faults, and the drawn core's run, which ended SIGNOFF PASS.
 
 What still stands, as `signoff/pending` records with the best figures:
 
-- The deterministic jitter at ff_1v26_m40c and 800 MHz, above. The row is judged at 1.0 GHz,
-  and the 800 MHz figures are printed.
+- `det_jitter` at ss_1v14_125c, 17.39 ps in the run in lock, and the 800 MHz figures, which are
+  printed and not judged. Both follow the correction left at the sense's steady flip.
 - `injection_hold` and `sense_offset`: the weaker side of the hold is 29 to 40 ps at five of six
-  runs, and the trimmed sense still leaves 4 to 17 ps of correction at the decision point
-  (CI 1034760). The calibration with injection on is not built yet.
+  runs, and the trimmed sense still leaves 4 to 17 ps of correction at the decision point in
+  single injections (CI 1034760), and more in steady state. The calibration with injection on
+  is not built yet.
 - `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, on the same weak stable point, and
   `int_jitter_n8` at tt_1v20_25c since the bias cut.
-- The loop on the extracted core, the loop's and the sign-off run's durations, the crossings'
-  range_low miss, the reference's power over the plan, the fine range under the plan's, the
-  review findings not built yet and a senseflop bench case that decides after each sign.
+- The loop on the extracted core, the sign-off run's duration until a CI run has measured it,
+  the loop's lock point that depends on its history, the crossings' range_low miss, the
+  reference's power over the plan, the fine range under the plan's, the review findings not
+  built yet and a senseflop bench case that decides after each sign.
 
 The fine step at the fast corner meets the row but not the plan's 0.085 % margin. The crossings
 of the corner ranges are recorded in `doc/crossings.rst`: the lowest band misses its row at

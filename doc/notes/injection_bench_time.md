@@ -16,6 +16,10 @@ Decisions use 50 steps a ring period, as the map does. At tt_1v20_25c with N = 1
 
 ngspice buffers what it prints when its output is a pipe, so a first version that waited for an echoed marker hung with the marker still in ngspice's buffer. Each command now ends by touching a file, and a thread drains the output. A second version bisected on the reference time, and at ff_1v26_m40c with N = 8 the two bracket readings sat on ring falls a period apart, so the midpoint fell outside the window's reach.
 
-## Left open
+## Shared search
 
-The injection bench's preset search (`find_codes` and `fine_search`) and its trim search repeat what the loop bench's `find_preset` and `find_trim` do, with shorter runs, a secant in place of a bisection and a 0.4 % reach in place of 0.2 %. The two should become one search in `bench/loop.py` that both benches call, once the loop bench's figures can be rerun at every corner against the cheaper search.
+The injection bench's preset search (`find_codes` and `fine_search`) and its trim search
+repeated what the loop bench's own searches did, with shorter runs, a secant in place of a
+bisection and a 0.4 % reach in place of 0.2 %. The loop bench now calls the injection bench's
+search, trim, map and flip search once a run, and its own searches are gone. The deck's top
+level and the open-loop runs that both use are in `bench/ip.py`.

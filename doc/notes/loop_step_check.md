@@ -32,3 +32,12 @@ cycle 15, but the 200-step run's effective code was still moving by half an LSB 
 show one sample of the tracker's path. Both readings meet the 15 ps row. The row is read at 100
 steps in the sign-off run until the loop bench reads it at 200 steps over 20 cycles in lock,
 which `signoff/pending` lists.
+
+## In the two-run form
+
+The loop bench now reads the jitter and spur over 20 cycles of a run started in lock, from the
+same settling run and calibration at either step. At tt_1v20_25c, N = 10, on the tree of
+7b0ab3f, the run in lock read 12.61 ps and -38.14 dBc at 100 steps a ring cycle and 12.85 ps
+and -37.58 dBc at 200, with the output's phase within 1.10 and 2.10 ps over the read cycles.
+They agree within 1 ps and 1 dB, so the sign-off run keeps 100 steps
+(`doc/notes/loop_simulator_settings.md`).
