@@ -40,6 +40,7 @@ its run:
 | Run | What was run |
 |---|---|
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
+| CI cc2ba91 | `.ci/run` on a clean clone of cc2ba91 with an empty HOME, eight processes on 8 cores, in 42.5 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, and the drawn core's SIGNOFF PASS; the loop bench's figures equal those of sim 7b0ab3f and every other bench's those of CI 1034760 |
 | sim 7b0ab3f | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` with the loop bench in the two-run form of 7b0ab3f, from separate work trees, up to seven at once on 8 cores |
 | sim abcbdca | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` on the tree of abcbdca, before the reference branch's bias was cut, seven runs at once on 8 cores |
 | sim 08c9e6e | the model and agreement benches at every corner, on the circuits of b4191f1 with the model of 08c9e6e |
@@ -51,50 +52,50 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 0.632 | 0.658 | 0.643 | at most 0.75 (plan 0.71) | schematic, tuning, CI 1034760 |
-| Highest frequency (GHz) | 1.593 | 1.305 | 1.871 | at least 1.0 (plan 1.25) | schematic, tuning, CI 1034760 |
-| Least band overlap (%) | 28.2 | 20.5 | 34.3 | at least 5 | schematic, tuning, CI 1034760 |
-| Largest fine step (%) | 0.072 | 0.058 | 0.088 | at most 0.1 (plan 0.085) | schematic, tuning, CI 1034760 |
-| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.43 to 0.41 |  |  | within ±0.8 | schematic, dnl, CI 1034760 |
-| Ring settling after a coarse step (ns) | 17.0 | 23.6 | 13.0 | at most 100 | schematic, bias, CI 1034760 |
-| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 1034760 |
-| Highest frequency of the drawn core alone (GHz) | 1.248 | 1.025 | 1.475 | at least 1.0 | extracted layout, core 0bdb584 and CI 1034760 |
-| Lowest frequency of the drawn core alone (GHz) | 0.502 | 0.513 | 0.526 | | extracted layout, core 0bdb584 and CI 1034760 |
-| Lock, 1.0 GHz and 800 MHz | held | held | held | locked and held | schematic, loop in two runs, sim 7b0ab3f |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 25, 45 | | | | schematic, loop, sim 7b0ab3f |
-| Settling run on the cycle plant, settled at cycle, 1.0 / 0.8 GHz | 16 / 9 | 11 / 19 | 18 / 9 | | RTL around the plant, loop, sim 7b0ab3f |
-| Correction left at the sense's steady flip, 1.0 / 0.8 GHz (ps) | 14.43 / 21.42 | 18.00 / 7.59 | 7.64 / 16.15 | | schematic, loop's run in lock, sim 7b0ab3f |
-| Deterministic jitter, 1.0 GHz (ps) | 12.61 | 17.39 | 10.26 | at most 15 (stretch 8) | schematic, loop's run in lock, sim 7b0ab3f |
-| Deterministic jitter, 800 MHz (ps) | 19.86 | 8.19 | 13.84 | printed, not judged | schematic, loop's run in lock, sim 7b0ab3f |
-| Reference spur, 1.0 GHz (dBc) | -38.14 | -35.93 | -41.39 | at most -32 (stretch -38) | schematic, loop's run in lock, sim 7b0ab3f |
-| Reference spur, 800 MHz (dBc) | -35.21 | -45.53 | -37.27 | at most -32 | schematic, loop's run in lock, sim 7b0ab3f |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 1.10 / 2.48 | 3.64 / 2.97 | 2.06 / 5.37 | within ±25 of its mean | schematic, loop's run in lock, sim 7b0ab3f |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.00 / 1.73 | 1.90 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop's run in lock, sim 7b0ab3f |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | -0.118 / 0.100 | 0.147 / -0.200 | 0.186 / 0.073 | | schematic, loop in fallback, sim 7b0ab3f |
+| Lowest frequency (GHz) | 0.632 | 0.658 | 0.643 | at most 0.75 (plan 0.71) | schematic, tuning, CI cc2ba91 |
+| Highest frequency (GHz) | 1.593 | 1.305 | 1.871 | at least 1.0 (plan 1.25) | schematic, tuning, CI cc2ba91 |
+| Least band overlap (%) | 28.2 | 20.5 | 34.3 | at least 5 | schematic, tuning, CI cc2ba91 |
+| Largest fine step (%) | 0.072 | 0.058 | 0.088 | at most 0.1 (plan 0.085) | schematic, tuning, CI cc2ba91 |
+| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.43 to 0.41 |  |  | within ±0.8 | schematic, dnl, CI cc2ba91 |
+| Ring settling after a coarse step (ns) | 17.0 | 23.6 | 13.0 | at most 100 | schematic, bias, CI cc2ba91 |
+| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI cc2ba91 |
+| Highest frequency of the drawn core alone (GHz) | 1.248 | 1.025 | 1.475 | at least 1.0 | extracted layout, core 0bdb584 and CI cc2ba91 |
+| Lowest frequency of the drawn core alone (GHz) | 0.502 | 0.513 | 0.526 | | extracted layout, core 0bdb584 and CI cc2ba91 |
+| Lock, 1.0 GHz and 800 MHz | held | held | held | locked and held | schematic, loop in two runs, CI cc2ba91 |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 25, 45 | | | | schematic, loop, CI cc2ba91 |
+| Settling run on the cycle plant, settled at cycle, 1.0 / 0.8 GHz | 16 / 9 | 11 / 19 | 18 / 9 | | RTL around the plant, loop, CI cc2ba91 |
+| Correction left at the sense's steady flip, 1.0 / 0.8 GHz (ps) | 14.43 / 21.42 | 18.00 / 7.59 | 7.64 / 16.15 | | schematic, loop's run in lock, CI cc2ba91 |
+| Deterministic jitter, 1.0 GHz (ps) | 12.61 | 17.39 | 10.26 | at most 15 (stretch 8) | schematic, loop's run in lock, CI cc2ba91 |
+| Deterministic jitter, 800 MHz (ps) | 19.86 | 8.19 | 13.84 | printed, not judged | schematic, loop's run in lock, CI cc2ba91 |
+| Reference spur, 1.0 GHz (dBc) | -38.14 | -35.93 | -41.39 | at most -32 (stretch -38) | schematic, loop's run in lock, CI cc2ba91 |
+| Reference spur, 800 MHz (dBc) | -35.21 | -45.53 | -37.27 | at most -32 | schematic, loop's run in lock, CI cc2ba91 |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 1.10 / 2.48 | 3.64 / 2.97 | 2.06 / 5.37 | within ±25 of its mean | schematic, loop's run in lock, CI cc2ba91 |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.00 / 1.73 | 1.90 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop's run in lock, CI cc2ba91 |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | -0.118 / 0.100 | 0.147 / -0.200 | 0.186 / 0.073 | | schematic, loop in fallback, CI cc2ba91 |
 | Whole acquisition, deterministic jitter and spur, 1.0 / 0.8 GHz (ps, dBc) | 7.48, -42.76 / 8.97, -41.93 | 10.20, -45.36 / 6.86, -46.17 | 9.10, -40.12 / 14.56, -38.89 | | schematic, loop before the two-run form, CI 1034760 |
-| Injection strength β, 1.0 / 0.8 GHz | 0.398 / 0.412 | 0.296 / 0.383 | 0.392 / 0.316 | 0.25 to 0.45 | schematic, injection, CI 1034760 |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 39.6 / 42.1 | 35.2 / 35.7 | 32.0 / 29.0 | at least 40 | schematic, injection, CI 1034760 |
-| Correction left at the trimmed decision, 1.0 GHz (ps) | 5.94, 6.63 | 15.65, 15.25 | 3.82, 4.23 | within ±1 | schematic, injection at fine 10 and 117, CI 1034760 |
-| Correction left at the trimmed decision, 800 MHz (ps) | 17.19, 16.97 | 5.34, 6.85 | -0.42, 9.46 | within ±1 | schematic, injection at fine 10 and 117, CI 1034760 |
+| Injection strength β, 1.0 / 0.8 GHz | 0.398 / 0.412 | 0.296 / 0.383 | 0.392 / 0.316 | 0.25 to 0.45 | schematic, injection, CI cc2ba91 |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 39.6 / 42.1 | 35.2 / 35.7 | 32.0 / 29.0 | at least 40 | schematic, injection, CI cc2ba91 |
+| Correction left at the trimmed decision, 1.0 GHz (ps) | 5.94, 6.63 | 15.65, 15.25 | 3.82, 4.23 | within ±1 | schematic, injection at fine 10 and 117, CI cc2ba91 |
+| Correction left at the trimmed decision, 800 MHz (ps) | 17.19, 16.97 | 5.34, 6.85 | -0.42, 9.46 | within ±1 | schematic, injection at fine 10 and 117, CI cc2ba91 |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
 | Sense flop q after `arm` falls, own / inj first (mV) | 0.47 / 0.79 | 2.80 / 0.69 | 0.61 / 0.91 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.06 | 5.40 | 5.89 | at most 6 | model estimate, model, CI 1034760 |
-| Period jitter in fallback (ps rms) | 0.95 | 0.76 | 1.13 | at most 4 | model estimate, model, CI 1034760 |
-| Tracking bandwidth (MHz) | 7.70 | 5.24 | 7.53 | at most 10 | model, model, CI 1034760 |
-| Cold-start lock time (µs) | 9.61 | 9.61 | 9.61 | at most 20 | model with the RTL in Icarus, CI 1034760 |
-| Integrated jitter at 800 MHz (ps rms) | 6.07 | 5.68 | 32.65 | at most 6 | model estimate, model, CI 1034760 |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.17 | 1.61 | at most 4 | model estimate, model, CI 1034760 |
-| Tracking bandwidth at 800 MHz (MHz) | 8.14 | 6.91 | 1.10 | at most 10 | model, model, CI 1034760 |
-| Cold-start lock time at 800 MHz (µs) | 9.00 | 14.33 | not given | at most 20 | model with the RTL in Icarus, CI 1034760 |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.100 | 0.089 | 0.123 |  | model estimate, model, CI 1034760 |
-| Agreement, reference phase step (%) | 4.50 | 4.29 | 3.13 | at most 20 | model against schematic, agreement, CI 1034760 |
-| Agreement, control-word step (%) | 4.42 | 5.42 | 5.39 | at most 20 | model against schematic, agreement, CI 1034760 |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI 1034760 |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.06 | 5.40 | 5.89 | at most 6 | model estimate, model, CI cc2ba91 |
+| Period jitter in fallback (ps rms) | 0.95 | 0.76 | 1.13 | at most 4 | model estimate, model, CI cc2ba91 |
+| Tracking bandwidth (MHz) | 7.70 | 5.24 | 7.53 | at most 10 | model, model, CI cc2ba91 |
+| Cold-start lock time (µs) | 9.61 | 9.61 | 9.61 | at most 20 | model with the RTL in Icarus, CI cc2ba91 |
+| Integrated jitter at 800 MHz (ps rms) | 6.07 | 5.68 | 32.65 | at most 6 | model estimate, model, CI cc2ba91 |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.17 | 1.61 | at most 4 | model estimate, model, CI cc2ba91 |
+| Tracking bandwidth at 800 MHz (MHz) | 8.14 | 6.91 | 1.10 | at most 10 | model, model, CI cc2ba91 |
+| Cold-start lock time at 800 MHz (µs) | 9.00 | 14.33 | not given | at most 20 | model with the RTL in Icarus, CI cc2ba91 |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.100 | 0.089 | 0.123 |  | model estimate, model, CI cc2ba91 |
+| Agreement, reference phase step (%) | 4.50 | 4.29 | 3.13 | at most 20 | model against schematic, agreement, CI cc2ba91 |
+| Agreement, control-word step (%) | 4.42 | 5.42 | 5.39 | at most 20 | model against schematic, agreement, CI cc2ba91 |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI cc2ba91 |
 | Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, sim 106d723 |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 1034760 |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.109, 0.107 |  |  | at least 0, 0 | routed logic, flow, CI 1034760 |
-| Power of the routed logic (mW) | 3.30 |  |  | at most 1 (stretch) | routed logic, flow, CI 1034760 |
-| Power of the IP, analog blocks and logic (mW) | 5.28 | | | at most 10 | loop and flow, CI 1034760 |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI cc2ba91 |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.109, 0.107 |  |  | at least 0, 0 | routed logic, flow, CI cc2ba91 |
+| Power of the routed logic (mW) | 3.30 |  |  | at most 1 (stretch) | routed logic, flow, CI cc2ba91 |
+| Power of the IP, analog blocks and logic (mW) | 5.30 | | | at most 10 | loop and flow, CI cc2ba91 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. The fallback row holds the searched codes and trim with injection off for a
@@ -127,9 +128,9 @@ CI 1034760 held about 7 ps of correction a cycle where the run in lock holds 21 
 At tt_1v20_25c and 1.0 GHz the run in lock read 12.61 ps and -38.14 dBc at 100 steps a ring
 cycle and 12.85 ps and -37.58 dBc at 200 (sim 7b0ab3f), within 1 ps and 1 dB, so the sign-off
 run keeps 100 steps. `xtrtol` 1 and `reltol` 1e-4 each moved the figures by less than 0.7 ps and
-0.6 dB (`doc/notes/loop_simulator_settings.md`). A loop run took 557 to 671 s of one core and
-37047 to 46417 time steps, and 1177 s and 90656 steps at tt_1v20_25c and N = 10 with the whole
-acquisition (sim 7b0ab3f, up to seven at once on 8 cores).
+0.6 dB (`doc/notes/loop_simulator_settings.md`). In CI cc2ba91 a loop run took 547 to 676 s of
+one core and 37047 to 46417 time steps, and 1340 s and 90656 steps at tt_1v20_25c and N = 10
+with the whole acquisition.
 
 The drawn core with the fraction units is 100121 µm² and its extracted wiring capacitance
 5443 fF (core 0bdb584). The loop does not run on the extracted core yet.
@@ -138,24 +139,27 @@ The core-minutes of the IP's sign-off run by bench and by fault, each bench run 
 with one simulator thread, come from the run folders of each CI run (`python3 doc/run_times.py`,
 which reads the time from each run's command file to its last log line):
 
-| Part | Runs | Core-minutes, CI 1034760 |
-|---|---|---|
-| tuning | 3 | 17 |
-| dnl | 10 | 29 |
-| loop | 6 | 129 |
-| injection | 6 | 25 |
-| model | 6 | 25 |
-| agreement | 3 | 27 |
-| bias | 3 | 8 |
-| logic, flow | 1 each | 0, 10 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 17 |
-| fault lost_on_16_signs (logic) | 1 | 0 |
-| fault wide_reference_branch (model) | 3 | 12 |
-| total | | 300 |
+| Part | Runs | Core-minutes, CI 1034760 | Core-minutes, CI cc2ba91 |
+|---|---|---|---|
+| tuning | 3 | 17 | 16 |
+| dnl | 10 | 29 | 28 |
+| loop | 6 | 129 | 75 |
+| injection | 6 | 25 | 23 |
+| model | 6 | 25 | 21 |
+| agreement | 3 | 27 | 27 |
+| bias | 3 | 8 | 7 |
+| logic, flow | 1 each | 0, 10 | 0, 8 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 17 | 14 |
+| fault lost_on_16_signs (logic) | 1 | 0 | 0 |
+| fault wide_reference_branch (model) | 3 | 12 | 10 |
+| total | | 300 | 229 |
 
-Each fault fails a row of a bench that runs in 6 minutes or less at a corner: the tuning bench,
-the logic bench and the model bench. In CI 1034760 the sign-off runs took 3069 s on 8 cores:
-2114 s for the IP's rows, 650 s for its faults, and the drawn core's run, which ended SIGNOFF PASS.
+The loop's 75 core-minutes are five runs of 9 to 11 minutes in the two-run form and 22.3 minutes
+at tt_1v20_25c and N = 10 with the whole acquisition. Each fault fails a row of a bench that runs
+in 6 minutes or less at a corner: the tuning bench, the logic bench and the model bench. In
+CI cc2ba91 the IP's sign-off run took 2226 s on 8 cores, 1659 s for its rows and 567 s for its
+faults, within the architecture's 255 core-minutes; in CI 1034760 it took 2764 s and 300
+core-minutes.
 
 What still stands, as `signoff/pending` records with the best figures:
 
@@ -167,8 +171,7 @@ What still stands, as `signoff/pending` records with the best figures:
   is not built yet.
 - `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, on the same weak stable point, and
   `int_jitter_n8` at tt_1v20_25c since the bias cut.
-- The loop on the extracted core, the sign-off run's duration until a CI run has measured it,
-  the loop's lock point that depends on its history, the crossings' range_low miss, the
+- The loop on the extracted core, the loop's lock point that depends on its history, the crossings' range_low miss, the
   reference's power over the plan, the fine range under the plan's, the review findings not
   built yet and a senseflop bench case that decides after each sign.
 
