@@ -61,7 +61,7 @@ its run:
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI cc2ba91 |
 | Highest frequency of the drawn core alone (GHz) | 1.248 | 1.025 | 1.475 | at least 1.0 | extracted layout, core 0bdb584 and CI cc2ba91 |
 | Lowest frequency of the drawn core alone (GHz) | 0.502 | 0.513 | 0.526 | | extracted layout, core 0bdb584 and CI cc2ba91 |
-| Lock, 1.0 GHz and 800 MHz | held | held | held | locked and held | schematic, loop in two runs, CI cc2ba91 |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI cc2ba91 |
 | Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 25, 45 | | | | schematic, loop, CI cc2ba91 |
 | Settling run on the cycle plant, settled at cycle, 1.0 / 0.8 GHz | 16 / 9 | 11 / 19 | 18 / 9 | | RTL around the plant, loop, CI cc2ba91 |
 | Correction left at the sense's steady flip, 1.0 / 0.8 GHz (ps) | 14.43 / 21.42 | 18.00 / 7.59 | 7.64 / 16.15 | | schematic, loop's run in lock, CI cc2ba91 |
