@@ -40,6 +40,7 @@ its run:
 | Run | What was run |
 |---|---|
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
+| CI d3c6d6e | `.ci/run` on a clean clone of d3c6d6e, the same circuits, benches and logic as cc2ba91, with an empty HOME, in 49.9 minutes; SIGNOFF OPEN for the IP with the same failed rows and the same figures, SIGNOFF PASS for the drawn core |
 | CI cc2ba91 | `.ci/run` on a clean clone of cc2ba91 with an empty HOME, eight processes on 8 cores, in 42.5 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, and the drawn core's SIGNOFF PASS; the loop bench's figures equal those of sim 7b0ab3f and every other bench's those of CI 1034760 |
 | sim 7b0ab3f | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` with the loop bench in the two-run form of 7b0ab3f, from separate work trees, up to seven at once on 8 cores |
 | sim abcbdca | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` on the tree of abcbdca, before the reference branch's bias was cut, seven runs at once on 8 cores |
@@ -139,27 +140,29 @@ The core-minutes of the IP's sign-off run by bench and by fault, each bench run 
 with one simulator thread, come from the run folders of each CI run (`python3 doc/run_times.py`,
 which reads the time from each run's command file to its last log line):
 
-| Part | Runs | Core-minutes, CI 1034760 | Core-minutes, CI cc2ba91 |
-|---|---|---|---|
-| tuning | 3 | 17 | 16 |
-| dnl | 10 | 29 | 28 |
-| loop | 6 | 129 | 75 |
-| injection | 6 | 25 | 23 |
-| model | 6 | 25 | 21 |
-| agreement | 3 | 27 | 27 |
-| bias | 3 | 8 | 7 |
-| logic, flow | 1 each | 0, 10 | 0, 8 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 17 | 14 |
-| fault lost_on_16_signs (logic) | 1 | 0 | 0 |
-| fault wide_reference_branch (model) | 3 | 12 | 10 |
-| total | | 300 | 229 |
+| Part | Runs | Core-minutes, CI 1034760 | Core-minutes, CI cc2ba91 | Core-minutes, CI d3c6d6e |
+|---|---|---|---|---|
+| tuning | 3 | 17 | 16 | 17 |
+| dnl | 10 | 29 | 28 | 29 |
+| loop | 6 | 129 | 75 | 89 |
+| injection | 6 | 25 | 23 | 28 |
+| model | 6 | 25 | 21 | 25 |
+| agreement | 3 | 27 | 27 | 33 |
+| bias | 3 | 8 | 7 | 9 |
+| logic, flow | 1 each | 0, 10 | 0, 8 | 0, 10 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 17 | 14 | 16 |
+| fault lost_on_16_signs (logic) | 1 | 0 | 0 | 0 |
+| fault wide_reference_branch (model) | 3 | 12 | 10 | 11 |
+| total | | 300 | 229 | 268 |
 
 The loop's 75 core-minutes are five runs of 9 to 11 minutes in the two-run form and 22.3 minutes
 at tt_1v20_25c and N = 10 with the whole acquisition. Each fault fails a row of a bench that runs
 in 6 minutes or less at a corner: the tuning bench, the logic bench and the model bench. In
 CI cc2ba91 the IP's sign-off run took 2226 s on 8 cores, 1659 s for its rows and 567 s for its
 faults, within the architecture's 255 core-minutes; in CI 1034760 it took 2764 s and 300
-core-minutes.
+core-minutes. CI d3c6d6e ran the same time steps about 17 % slower (the loop run at tt_1v20_25c
+and N = 10 took 1601 s against 1340 s for its 90656 steps), and its sign-off run took 2615 s and
+268 core-minutes, over the budget, which `signoff/pending` records.
 
 What still stands, as `signoff/pending` records with the best figures:
 
@@ -171,7 +174,8 @@ What still stands, as `signoff/pending` records with the best figures:
   is not built yet.
 - `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, on the same weak stable point, and
   `int_jitter_n8` at tt_1v20_25c since the bias cut.
-- The loop on the extracted core, the loop's lock point that depends on its history, the crossings' range_low miss, the
+- The loop on the extracted core, the sign-off run's core-minutes on the slower of the two CI
+  runs, the loop's lock point that depends on its history, the crossings' range_low miss, the
   reference's power over the plan, the fine range under the plan's, the review findings not
   built yet and a senseflop bench case that decides after each sign.
 
