@@ -110,7 +110,7 @@ def ip_deck(corner, name, body, control):
 
 
 def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
-    """One run; with snapshot, also every node voltage of the IP at its last time point."""
+    """One run and its log; with snapshot, also every node voltage of the IP at its last time point."""
     keep = ["save all"] if snapshot else ["save " + " ".join(probes)]
     write = ["set filetype=binary", f"write {name}.raw"] if snapshot else []
     text = ip_deck(corner, name, body, [
@@ -127,6 +127,7 @@ def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
         raise spice.SimulationError(f"{name}: no time point count in the log")
     RUNS[name] = {"seconds": time.monotonic() - started, "timepoints": int(found[-1])}
     table = spice.read_table(folder / f"{name}.txt", ["time", *probes])
+    table["log"] = output
     if snapshot:
         table["state"] = last_state(folder / f"{name}.raw")
     return table

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import injection  # noqa: E402
 import ip  # noqa: E402
 from ip import F_REF, T_REF, DELAY_CODE, DELAY_NETS, FRACTION_NETS, JOHNSON, TRIM_NETS  # noqa: E402
-from model import cycle, measure, rtl_lock, spice  # noqa: E402
+from model import cycle, measure, phase, rtl_lock, spice  # noqa: E402
 
 FINE_OFFSET = 2
 TRIAL_REF = 1e-9
@@ -80,12 +80,12 @@ def prepare(corner, folder, n):
         points, close = injection.map_points(shots)
         result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
         guess, reach, threshold = injection.flip_start(points, result, shots.period)
-        final, width, _, threshold = injection.sense_offset(shots, fine, guess, reach, close, threshold)
+        final, _, _, threshold = injection.sense_offset(shots, fine, guess, reach, close, threshold)
     finally:
         shots.close()
-    offsets = np.array([p["offset"] for p in points])
-    hits = np.array([p["hit"] for p in points])
-    window = hit_window(offsets, hits, final["offset"])
+    window = phase.hit_window([p["offset"] for p in points], [p["hit"] for p in points], final["offset"])
+    if window is None:
+        raise spice.SimulationError("the map has a miss next to the decision point on one side")
     if not (all(map(np.isfinite, threshold)) and threshold[0] < threshold[1]):
         raise spice.SimulationError(f"the sense flop's race at its flip is not bounded: {threshold}")
     near = [p for p in points
@@ -94,26 +94,9 @@ def prepare(corner, folder, n):
         raise spice.SimulationError(f"{len(near)} map points with a race within {RACE_SPAN * 1e12:.0f} ps of the flip")
     race_slope = np.polyfit([p["offset"] for p in near], [p["race"] for p in near], 1)[0]
     return {"coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "trim": trim,
-            "beta": result["beta"], "hold": result["hold"], "stable": result["stable"], "close": close,
-            "chain": shots.chain, "flip": final["offset"], "left": final["shift"], "bracket": width,
-            "reach": window, "falling": result["falling"], "race_level": sum(threshold) / 2,
+            "beta": result["beta"], "hold": result["hold"], "flip": final["offset"], "left": final["shift"],
+            "reach": min(window), "falling": result["falling"], "race_level": sum(threshold) / 2,
             "race_slope": float(race_slope)}
-
-
-def hit_window(offsets, hits, centre):
-    """Smaller distance from centre to the first missing map point on either side."""
-    sides = []
-    for side in (offsets < centre, offsets >= centre):
-        order = np.flatnonzero(side)[np.argsort(np.abs(offsets[side] - centre))]
-        last = 0.0
-        for j in order:
-            if not hits[j]:
-                break
-            last = abs(offsets[j] - centre)
-        sides.append(last)
-    if min(sides) <= 0:
-        raise spice.SimulationError("the map has no hit on one side of the decision point")
-    return min(sides)
 
 
 def ring_frequency(table, vdd, skip):
@@ -281,15 +264,8 @@ def locked_run(corner, folder, name, prepared, plant_state, state, ref_start, in
                  "fine": plant_state["fine"], "fraction": plant_state["fraction"]}
     body = closed_body(corner, folder, prepared["trim"], state, ref_start, 0.0, arguments, inject_at)
     stop = ref_start + (LEAD_CYCLES + cycles + 0.5) * T_REF
-    text = ip.ip_deck(corner, name, body, ["save " + " ".join(PROBES), f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                                             f"wrdata {name}.txt " + " ".join(PROBES), "rusage tranpoints"])
-    started = time.monotonic()
-    log = spice.run(text, folder, name, SESSION_TIMEOUT)
-    found = re.findall(r"Transient timepoints\s*=\s*(\d+)", log)
-    if not found:
-        raise spice.SimulationError(f"{name}: no time point count in the log")
-    table = spice.read_table(Path(folder) / f"{name}.txt", ["time", *PROBES])
-    ip.RUNS[name] = {"seconds": time.monotonic() - started, "timepoints": int(found[-1])}
+    table = ip.transient(corner, folder, name, body, stop, step, PROBES)
+    log = table.pop("log")
     return table, log
 
 
@@ -371,13 +347,13 @@ def fractions(table, at, n, vdd):
     return count / ring_cycle
 
 
-def settle_cycle(codes, hits, phase, window=SETTLE_WINDOW):
+def settle_cycle(codes, hits, phases, window=SETTLE_WINDOW):
     """First cycle from which every cycle hits, the code's running mean stays within 1 LSB of
     its final mean and the output's phase stays within the lock band of its final mean."""
     final_code = codes[-window:].mean()
-    final_phase = phase[-LAST_CYCLES:].mean()
+    final_phase = phases[-LAST_CYCLES:].mean()
     running = np.convolve(codes, np.ones(window) / window, mode="valid")
-    good = hits.astype(bool) & (np.abs(phase - final_phase) <= PHASE_BAND)
+    good = hits.astype(bool) & (np.abs(phases - final_phase) <= PHASE_BAND)
     good[window - 1:] &= np.abs(running - final_code) <= 1
     good[:window - 1] = False
     bad = np.flatnonzero(~good)

@@ -43,19 +43,6 @@ def test_trace_moves_needs_a_trace():
         loop.trace_moves(trace([(5, 1, 1, 1000, 6)]).replace("gear 6", "gear x") * 3, 10)
 
 
-def test_hit_window_takes_the_nearer_miss():
-    offsets = np.array([-300, -200, -100, 0, 100, 200, 300]) * PS
-    assert loop.hit_window(offsets, np.array([0, 1, 1, 1, 1, 1, 0]), 10 * PS) == pytest.approx(190 * PS)
-    assert loop.hit_window(offsets, np.array([0, 0, 1, 1, 1, 1, 0]), 10 * PS) == pytest.approx(110 * PS)
-    assert loop.hit_window(offsets, np.array([1, 1, 1, 1, 1, 0, 0]), 10 * PS) == pytest.approx(90 * PS)
-
-
-def test_hit_window_fails_with_a_miss_beside_the_centre():
-    offsets = np.array([-200, -100, 0, 100, 200]) * PS
-    with pytest.raises(spice.SimulationError):
-        loop.hit_window(offsets, np.array([1, 1, 0, 1, 1]), 50 * PS)
-
-
 def ring_table(first_fall, period, stop, vdd=1.2):
     time = np.linspace(0, stop, int(round(stop / PS)) + 1)
     phase = ((time - first_fall) / period) % 1
