@@ -6,8 +6,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import tuning as ring_bench  # noqa: E402
-from model import measure, spice  # noqa: E402
-from model.tuning import TableError, settle_time, start_time  # noqa: E402
+from bench.lib import measure, spice  # noqa: E402
+from bench.lib.tuning import TableError, settle_time, start_time  # noqa: E402
 
 FINE_MID = 64
 

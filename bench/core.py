@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.tuning import CODE_NETS, bench_body, code_levels  # noqa: E402
-from model import measure, spice  # noqa: E402
+from bench.lib import measure, spice  # noqa: E402
 
 # Each run skips SETTLE rising edges of ph1 while the bias lines find their level, then
 # times COUNT whole cycles. Its stop time lets a ring at the slower frequency finish

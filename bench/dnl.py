@@ -7,8 +7,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import tuning as ring_bench  # noqa: E402
-from model import measure, spice  # noqa: E402
-from model.tuning import TableError, code_table, dnl, mean_step  # noqa: E402
+from bench.lib import measure, spice  # noqa: E402
+from bench.lib.tuning import TableError, code_table, dnl, mean_step  # noqa: E402
 
 CODES = 32
 FINE_MID = 64

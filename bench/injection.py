@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ip  # noqa: E402
-from model import measure, spice  # noqa: E402
+from bench.lib import measure, spice  # noqa: E402
 
 MAP_STEPS = 50
 DECISION_STEPS = 50

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, rawfile, spice  # noqa: E402
+from bench.lib import measure, rawfile, spice  # noqa: E402
 
 F_REF = 100e6
 T_REF = 1 / F_REF

@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import injection  # noqa: E402
 import ip  # noqa: E402
 from ip import F_REF, T_REF, DELAY_CODE, DELAY_NETS, FRACTION_NETS, JOHNSON, TRIM_NETS  # noqa: E402
-from model import cycle, measure, phase, rtl_lock, spice  # noqa: E402
+from bench.lib import measure, spice  # noqa: E402
+from model import cycle, phase, rtl_lock  # noqa: E402
 
 FINE_OFFSET = 2
 TRIAL_REF = 1e-9

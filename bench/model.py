@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import characterise, cycle, measure, phase, rawfile, rtl_lock, spice  # noqa: E402
+from bench.lib import characterise, measure, rawfile, spice  # noqa: E402
+from model import cycle, phase, rtl_lock  # noqa: E402
 
 N = characterise.ndiv()
 F_REF = characterise.F_REF

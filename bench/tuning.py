@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, spice  # noqa: E402
-from model.tuning import TableError, band_overlaps, frequency_between  # noqa: E402
+from bench.lib import measure, spice  # noqa: E402
+from bench.lib.tuning import TableError, band_overlaps, frequency_between  # noqa: E402
 
 STEPS_PER_CYCLE = 50
 CODES = 32

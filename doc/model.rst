@@ -17,7 +17,7 @@ the reference-to-output transfer and its complement for the ring's own phase are
 
 with z = exp(j 2π f / f\ :sub:`ref`). The tracking bandwidth is the −3 dB frequency of
 H\ :sub:`ref`, 4.6, 5.7, 8.3 and 9.8 MHz at β = 0.25, 0.3, 0.4 and 0.45. The equations are in
-``model/phase.py`` and the block simulations that feed them in ``model/characterise.py``;
+``model/phase.py`` and the block simulations that feed them in ``bench/lib/characterise.py``;
 ``bench/model.py`` runs both as the ``model`` and ``agreement`` benches.
 
 Noise

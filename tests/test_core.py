@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import core  # noqa: E402
-from model.spice import SimulationError  # noqa: E402
+from bench.lib.spice import SimulationError  # noqa: E402
 
 VDD = 1.2
 NS = 1e-9

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import loop  # noqa: E402
-from model import spice  # noqa: E402
+from bench.lib import spice  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12

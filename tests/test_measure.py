@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasurementError
-from model.spice import SimulationError, read_table
+from bench.lib import measure
+from bench.lib.measure import MeasurementError
+from bench.lib.spice import SimulationError, read_table
 
 F0 = 1e9
 F_REF = 100e6

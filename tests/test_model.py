@@ -4,7 +4,8 @@ import struct
 import numpy as np
 import pytest
 
-from model import characterise, phase, rawfile
+from bench.lib import characterise, rawfile
+from model import phase
 
 ROOT = characterise.spice.ROOT
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")

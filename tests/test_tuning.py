@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import tuning
-from model.tuning import TableError
+from bench.lib import tuning
+from bench.lib.tuning import TableError
 
 CODES = 32
 F0 = 0.6e9

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, rawfile, spice
+from bench.lib import measure, rawfile, spice
 
 F_REF = 100e6
 T_REF = 1 / F_REF

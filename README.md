@@ -194,8 +194,8 @@ Plots in `doc/plots/` name their runs in the datasheet.
 | `rtl/` | the logic: `ascilo_control` with the sequencer, counter, tracker, lock detector and registers |
 | `flow/` | the logic's configuration and constraints for the kit's stock OpenROAD flow |
 | `layout/` | the drawing script of the ring core |
-| `bench/` | ngspice decks and Python command benches, the logic bench and the d_cosim wrapper of the tracker |
-| `model/` | the phase-domain model, the per-cycle plant, the ngspice runner and the measurements |
+| `bench/` | ngspice decks and Python command benches, the logic bench and the d_cosim wrapper of the tracker; `bench/lib/` the ngspice runner, the raw-file reader, the waveform and table measurements and the block simulations that feed the model |
+| `model/` | the phase-domain model, the per-cycle plant and the logic's lock time around it |
 | `signoff/` | the sign-off configurations of the IP and of the drawn core, their locked limits and the list of open items |
 | `doc/` | datasheet, design review, logic and model references, crossings, design notes and plots |
 | `tests/` | unit tests, with `tests/cases/` and the planted faults in `tests/faults/` |
