@@ -16,7 +16,7 @@ FINE_MID = 64
 # Every code is read over the same window after the ring's start, as in the tuning bench,
 # so what is left of the bias lines' settling, about 0.3 %, is nearly equal at neighbouring
 # codes and cancels in their step.
-WINDOW = (4e-9, 8e-9)
+WINDOW = (3e-9, 6e-9)
 
 
 def main():
