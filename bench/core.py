@@ -19,8 +19,15 @@ RUNS = {
     "f_low_ghz": (0, 0, 0.4e9, 0.6e9),
 }
 
+# ph0 and the replica's node as the extraction names them
+MATCHED = ("ph0", "xring_rep")
+
 
 class CountError(ValueError):
+    pass
+
+
+class WiringError(ValueError):
     pass
 
 
@@ -43,6 +50,33 @@ def read_frequency(path, vdd):
     table = spice.read_table(path, ["time", "v(ph1)"])
     rising = measure.edges(table["time"], table["v(ph1)"], vdd / 2, "rise")
     return cycles_frequency(rising, SETTLE, COUNT)
+
+
+def wiring(path, nets):
+    """Extracted wiring capacitance on each net, its coupling to other nets included; None if not extracted."""
+    totals = dict.fromkeys(nets, 0.0)
+    found = dict.fromkeys(nets, 0)
+    capacitors = 0
+    for line in Path(path).read_text().lower().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("c"):
+            continue
+        if len(words) < 4:
+            raise WiringError(f"{path}: capacitor without value: {line}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise WiringError(f"{path}: capacitor with a garbled value: {line}") from None
+        capacitors += 1
+        for net in set(words[1:3]) & set(nets):
+            totals[net] += value
+            found[net] += 1
+    if capacitors == 0:
+        return None
+    missing = [net for net in nets if found[net] == 0]
+    if missing:
+        raise WiringError(f"{path}: no wiring capacitance on {', '.join(missing)}")
+    return totals
 
 
 def control(corner, coarse, fine, slower, faster, name):
@@ -71,10 +105,19 @@ def main():
     for name in RUNS:
         print(f"{name} = {read_frequency(folder / f'{name}.txt', corner['vdd']) / 1e9:.4f}")
 
+    matched = wiring(corner["netlist"], MATCHED)
+    if matched is None:
+        print(f"ph0 and replica wiring: {corner['netlist']} carries no extracted capacitance")
+    else:
+        ph0, replica = (matched[net] * 1e15 for net in MATCHED)
+        print(f"ph0_wiring_ff = {ph0:.2f}")
+        print(f"replica_wiring_ff = {replica:.2f}")
+        print(f"replica_minus_ph0_wiring_ff = {replica - ph0:.2f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, CountError) as failure:
+    except (spice.SimulationError, measure.MeasurementError, CountError, WiringError) as failure:
         print(f"core failed: {failure}", file=sys.stderr)
         sys.exit(1)

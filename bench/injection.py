@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ip  # noqa: E402
 from bench.lib import measure, spice  # noqa: E402
+from bench.lib.characterise import enable_sampled  # noqa: E402
 
 MAP_STEPS = 50
 DECISION_STEPS = 50
@@ -31,8 +32,7 @@ FINE_GAIN = 0.00074
 ROUGH_FAST = 0.012
 CODES_PER_BAND_GUESS = 36
 
-# trim search
-TRIM_DECISION = 1e-9
+# first guess of the reference chain's delay
 CHAIN_GUESS = 1.6e-9
 
 # map
@@ -49,13 +49,29 @@ CHECK_READ_PERIODS = 2
 
 # sense offset
 CHECK_CODES = (10, 117)
-BRACKET = 10e-12
-BISECTIONS = 5
-RESOLUTION = 2.5e-12
-DECIDE = 1.0e-9
-DECIDE_MORE = 0.4e-9
-DECIDE_LIMIT = 2.5e-9
 QUIET = 250e-12
+
+# calibration with injection on
+FREE_REF = 1e-9
+# long enough for the sense flop to decide after the second edge, one ring period after it
+FREE_STOP = FREE_REF + ip.T_REF + 3.5e-9
+FREE_SKIP = 3e-9
+FREE_RACE_SHARE = 0.25
+STEADY_CYCLES = 5
+STEADY_READ = 2
+MID_CYCLES = 5
+SEARCH_CYCLES = 4
+SEARCH_RUNS = 5
+# The flop's flip level in race, 0.03 to 0.43 ps in the loop bench's bisections at the six
+# points of CI cc2ba91; the search measures it, this only aims its first run.
+LEVEL_GUESS = 0.2e-12
+INJECT_AFTER = 1.5e-9
+RACE_SPAN = 60e-12
+MIN_RACE_SLOPE = 0.01
+RACE_PROBES = ["v(xdut.xsense.fi)", "v(xdut.xsense.fo)"]
+ACROSS = ("tt_1v20_25c", 10)
+COLD = -40.0
+HOT = 125.0
 
 SESSION_TIMEOUT = 1200
 
@@ -206,16 +222,6 @@ def race(table, armed, level):
     return float(rises[0] - rises[1])
 
 
-def race_crossing(points, level):
-    """Offset where the sense flop's race passes the given level between two hit readings, or None."""
-    hits = sorted((p for p in points if p["hit"] and math.isfinite(p["race"])), key=lambda p: p["offset"])
-    found = [(a, b) for a, b in zip(hits, hits[1:]) if a["race"] < level <= b["race"]]
-    if not found:
-        return None
-    a, b = found[0]
-    return a["offset"] + (level - a["race"]) * (b["offset"] - a["offset"]) / (b["race"] - a["race"])
-
-
 def stable_point(offsets, shifts, close):
     """The falling crossing nearest the window's close."""
     order = np.argsort(offsets)
@@ -223,22 +229,6 @@ def stable_point(offsets, shifts, close):
     if not crossings:
         raise MapError("the map has no falling crossing")
     return min(crossings, key=lambda item: abs(item[0] - close))[0]
-
-
-def flip_near(points, stable):
-    """Middle between an early and a late hit reading next to each other, nearest the stable point."""
-    hits = sorted((p for p in points if p["hit"]), key=lambda p: p["offset"])
-    flips = [(a["offset"] + b["offset"]) / 2 for a, b in zip(hits, hits[1:]) if a["early"] == 1 and b["early"] == 0]
-    return min(flips, key=lambda x: abs(x - stable)) if flips else None
-
-
-def bracket(points, guess):
-    """The adjacent early and late hit readings nearest the expected flip, or None."""
-    hits = sorted((p for p in points if p["hit"]), key=lambda p: p["offset"])
-    pairs = [(a, b) for a, b in zip(hits, hits[1:]) if a["early"] == 1 and b["early"] == 0]
-    if not pairs:
-        return None
-    return min(pairs, key=lambda pair: abs(pair[0]["offset"] + pair[1]["offset"] - 2 * guess))
 
 
 # runs
@@ -405,44 +395,12 @@ def fine_search(corner, folder, coarse, start, target, step, frequency):
     return fine, state, measured
 
 
-def find_trim(injection):
-    """Replica trim by a binary search on the sign with injection off, as the sequencer does.
-
-    A higher code lightens the replica, so own falls earlier and the flop reads 1 more often.
-    The search keeps the highest code that still reads 0. Each run ends once the flop has decided
-    on the first ring fall after arming.
-    """
-    level = injection.level
-    period = injection.period
-    chain = CHAIN_GUESS
-    chains = []
-    code = 0
-    injection.set({"inj_en": 0})
-    for bit in reversed(range(5)):
-        trial = code | (1 << bit)
-        injection.set({f"t{k}": (trial >> k) & 1 for k in range(5)})
-        stop = FIRST_REF + chain + 0.1e-9 + 1.2 * period + TRIM_DECISION
-        table = injection.session.transient(FIRST_REF, stop, period / MAP_STEPS)
-        edge = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
-        falls = ip.fall_times(table, "v(xdut.inj)", level)
-        armed = falls[falls > edge[0] - ip.ARM_LEAD] if edge.size else falls[:0]
-        if armed.size == 0 or table["time"][-1] - armed[0] < TRIM_DECISION:
-            raise spice.SimulationError(f"trim {trial}: the run ends before the sense flop has decided")
-        chains.append(edge[0] - FIRST_REF)
-        chain = max(chains)
-        if ip.sense_decision(table, level)[0] == 0:
-            code = trial
-    injection.set({f"t{k}": (code >> k) & 1 for k in range(5)} | {"inj_en": 1})
-    injection.chain = chain
-    return code
-
-
 # injections
 
 class Injections:
     """Single injections into the ring, each from the same settled state and codes."""
 
-    def __init__(self, corner, folder, codes, state, period, chain, tag, driven=()):
+    def __init__(self, corner, folder, codes, state, period, chain, tag):
         self.corner = corner
         self.folder = folder
         self.level = corner["vdd"] / 2
@@ -450,13 +408,8 @@ class Injections:
         self.chain = chain
         self.tag = tag
         held = codes | {"inj_en": 1, "rst_n": 1, "n10": corner["n10"]}
-        body = reference_source(ip.top({net: value for net, value in held.items() if net not in driven}, None))
-        body += ["", "* codes that the bench changes between runs, through kit buffers"]
-        for net in driven:
-            body += [f"v{net}_src {net}_src 0 {corner['vdd'] if held[net] else 0:.4g}",
-                     f"x{net}_buf {net} {net}_src vdd_bench 0 sg13g2_buf_1"]
-        self.values = {net: held[net] for net in driven}
-        body += ip.start_state(state, corner["vdd"])
+        body = reference_source(ip.top(held, None))
+        body += ip.start_state(enable_sampled(state, ip.PULSE, True, corner["vdd"]), corner["vdd"])
         probes = ["v(xdut.inj)", "v(xdut.edge)", "v(xdut.win)", "v(early)", "v(hit)", "v(xdut.xsense.fi)",
                   "v(xdut.xsense.fo)"]
         self.session = Session(corner, folder, tag, body, probes)
@@ -467,14 +420,6 @@ class Injections:
 
     def close(self):
         self.session.close()
-
-    def set(self, values):
-        """New levels on driven code lines, for the runs that follow."""
-        lines = [f"alter v{net}_src dc = {self.corner['vdd'] if value else 0:.4g}"
-                 for net, value in values.items() if self.values[net] != value]
-        self.values.update(values)
-        if lines:
-            self.session.command(lines)
 
     def ref_for(self, offset, free_falls):
         """Earliest reference edge whose injection edge sees the given offset against a free fall."""
@@ -561,97 +506,196 @@ def race_threshold(points, known=(-math.inf, math.inf)):
     return low, high
 
 
-def sense_offset(check, code, guess, reach, close, threshold):
-    """Correction left at the sense flop's decision point with injection on.
+# calibration with injection on
 
-    The flop reads 1 (ring fast) when injection retarded the fall, so its reading flips at the
-    stable point when the sense chain has no offset. A search on the offset finds the flip, and
-    the phase step of an injection there is the correction that the tracker would leave. Each
-    run takes the earliest ring fall that its offset allows. Readings at twice the distance on
-    either side of the expected flip are added until an early and a late hit lie next to each
-    other, out to the window's reach.
+def free_run(corner, folder, name, codes, state, step, temperature=None, nodeset=False):
+    """The ring free at the given codes, the reference on and injection off.
+
+    Gives the ring's frequency after the start, its falls on inj, the reference chain's delay
+    to the first injection edge after idling and to the next one, the sense flop's race after
+    the second arming, which on free falls is the sense chain's static offset, and the end
+    state. The first arming comes while a changed code still settles, so it is not read. An
+    arming that lands between the falls of inj and own makes the two first-fall flops catch
+    different ring falls, so the run is then repeated with the reference half a ring period
+    later.
     """
-    tag = f"fine {code}"
-    check.set({f"f{k}": (code >> k) & 1 for k in range(7)})
-    check.run([], FIRST_REF + check.chain + (SKIP_PERIODS + CHECK_READ_PERIODS + 1.8) * check.period * 1.06)
-
-    wait = [DECIDE]
-
-    def decide(ref, offset):
-        """The flop's reading; a run that ends before hit and early have settled is run longer."""
-        while True:
-            stop = ref + check.chain + max(offset, close, 0.0) + wait[0]
-            try:
-                return check.run([(ref, stop, DECISION_STEPS)])[0]
-            except Undecided:
-                if wait[0] >= DECIDE_LIMIT:
-                    raise
-                wait[0] += DECIDE_MORE
-
-    readings = []
-    half = BRACKET
-    sides = [guess - half, guess + half]
-    while True:
-        readings += [decide(check.ref_for(x, check.free["falls"]), x) for x in sides]
-        pair = bracket(readings, guess)
-        if pair is not None:
+    level = corner["vdd"] / 2
+    ref_start = FREE_REF
+    for attempt in range(2):
+        table = ip.open_loop(corner, folder, name, codes, ref_start + FREE_STOP - FREE_REF, step, state,
+                             nodeset=nodeset, ref_start=ref_start, extra=RACE_PROBES, snapshot=True,
+                             temperature=temperature)
+        edges = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")
+        if edges.size != 2:
+            raise spice.SimulationError(f"{name}: {edges.size} injection edges, not 2")
+        frequency = measure.frequency(table["time"], table["v(clk_out)"], level, FREE_SKIP)
+        static = race(table, edges[1] - ip.ARM_LEAD, level)
+        if math.isfinite(static) and abs(static) < FREE_RACE_SHARE / frequency:
             break
-        half *= 2
-        sides = [x for x in (guess - half, guess + half) if reach[0] <= x <= reach[1]]
-        if not sides:
-            found = ", ".join(f"{p['offset'] * 1e12:.1f} ps {p['early']}{p['hit']}" for p in readings)
-            raise MapError(f"{tag}: the sense flop never flips within the window's reach "
-                           f"({reach[0] * 1e12:.0f} to {reach[1] * 1e12:.0f} ps): {found}")
-    low, high = pair
-
-    # the first try aims at the race where the flop flipped before and the second steps one
-    # resolution past it, which closes the bracket at once; plain halving takes over after
-    threshold = race_threshold(readings, threshold)
-    aim = sum(threshold) / 2 if all(map(math.isfinite, threshold)) and threshold[0] < threshold[1] else 0.0
-    aimed = None
-    middle = low
-    for _ in range(BISECTIONS):
-        if high["offset"] - low["offset"] <= RESOLUTION * 1.01:
-            break
-        inner = (low["offset"] + RESOLUTION / 2, high["offset"] - RESOLUTION / 2)
-        target = (low["offset"] + high["offset"]) / 2
-        if aimed is None and math.isfinite(low["race"]) and math.isfinite(high["race"]) \
-                and low["race"] < aim < high["race"]:
-            slope = (high["offset"] - low["offset"]) / (high["race"] - low["race"])
-            target = low["offset"] + (aim - low["race"]) * slope
-            aimed = "aimed"
-        elif aimed == "aimed":
-            target = middle["offset"] + RESOLUTION if middle["early"] == 1 else middle["offset"] - RESOLUTION
-            aimed = "stepped"
-        offset = float(np.clip(target, *inner))
-        middle = decide(check.ref_for(offset, check.free["falls"]), offset)
-        if not middle["hit"]:
-            raise MapError(f"{tag}: a miss between two hits at {middle['offset'] * 1e12:.1f} ps")
-        if middle["early"] == 1:
-            low = middle
-        else:
-            high = middle
-        readings.append(middle)
-
-    at = (low["offset"] + high["offset"]) / 2
-    ref = check.ref_for(at, check.free["falls"])
-    final = check.run([(ref, check.long_stop(ref, CHECK_READ_PERIODS), MAP_STEPS)])[0]
-    return final, high["offset"] - low["offset"], half, race_threshold(readings, threshold)
+        ref_start += 0.5 / frequency
+    else:
+        raise spice.SimulationError(f"{name}: the sense flop's first-fall flops did not catch the same ring fall "
+                                    f"after the second arming (race {static * 1e12:.1f} ps)")
+    chains = edges - ref_start - ip.T_REF * np.arange(2)
+    return {"frequency": frequency, "falls": ip.fall_times(table, "v(xdut.inj)", level),
+            "end": float(table["time"][-1]), "first_chain": float(chains[0]), "chain": float(chains[1]),
+            "race": float(static), "state": table["state"]}
 
 
-def flip_start(points, result, period):
-    """Where the offset search starts, how far it may go, and the race bounds known from the map."""
-    ordered = [points[i] for i in result["order"]]
-    hits = [p["offset"] for p in points if p["hit"]]
-    reach = (min(hits) - period / COARSE_POINTS, max(hits) + period / COARSE_POINTS)
-    threshold = race_threshold(points)
-    level = sum(threshold) / 2 if all(map(math.isfinite, threshold)) and threshold[0] < threshold[1] else 0.0
-    guess = race_crossing(ordered, level)
-    if guess is None:
-        guess = flip_near(ordered, result["stable"])
-    if guess is None:
-        guess = result["stable"]
-    return guess, reach, threshold
+def trim_line(corner, folder, codes_at, free_mid, step, tag):
+    """The sense chain's static race at both ends of the trim and at mid-scale, from free runs.
+
+    A higher code lightens the replica, so own falls earlier and the race falls.
+    """
+    top = 2 ** len(ip.TRIM_NETS) - 1
+    races = {ip.TRIM_MID: free_mid["race"]}
+    for trim in (0, top):
+        races[trim] = free_run(corner, folder, f"{tag}_trim{trim}", codes_at(trim), free_mid["state"], step)["race"]
+    per_code = (races[0] - races[top]) / top
+    if per_code <= 0:
+        raise spice.SimulationError(f"{tag}: the race does not fall with the trim code: {races}")
+    return {"top": top, "per_code": per_code, "below": races[0] - races[ip.TRIM_MID],
+            "above": races[ip.TRIM_MID] - races[top], "races": races}
+
+
+def steady(corner, folder, name, codes, free, stable, n, step, temperature=None, cycles=STEADY_CYCLES):
+    """Injection every reference cycle at fixed codes, with the reference at n periods of the
+    free ring, so that the ring does not drift and its phase settles at the map's stable point.
+
+    The run restarts from the free run's end. The first reference edge after idling comes late,
+    so it injects nothing, and the second sees the free fall at the stable offset. Gives the
+    sense flop's race and decision and the injected fall after its edge for each injected
+    cycle, and their means over the last STEADY_READ.
+    """
+    level = corner["vdd"] / 2
+    vdd = corner["vdd"]
+    ref_period = n / free["frequency"]
+    late = free["falls"][free["falls"] > free["end"] / 2]
+    if late.size < 4:
+        raise spice.SimulationError(f"{name}: too few ring falls in the free run")
+    ring_period, _ = np.polyfit(np.arange(late.size), late, 1)
+    ahead = late[-1] - free["end"] + ring_period * np.arange(1, 4 * n)
+    wanted = ahead - stable - free["chain"] - ref_period
+    usable = wanted[wanted >= FREE_REF]
+    if usable.size == 0:
+        raise spice.SimulationError(f"{name}: no ring fall to start against")
+    ref_start = float(usable[0])
+    inject_at = ref_start + free["first_chain"] + INJECT_AFTER
+
+    held = codes | {"rst_n": 1, "n10": corner["n10"]}
+    body = reference_source(ip.top(held, None))
+    body[body.index("vref ref_src 0 pwl(0 0 1e-6 0 2e-6 0)")] = (
+        f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {ref_period / 2 - 100e-12:.6g} {ref_period:.6g})")
+    body += ["", "* injection from the second reference edge on",
+             f"vinject inject_src 0 pwl(0 0 {inject_at:.6g} 0 {inject_at + 50e-12:.6g} {{vdd}})",
+             "xinject inj_en inject_src vdd_bench 0 sg13g2_buf_1"]
+    body += ip.start_state(enable_sampled(free["state"], ip.PULSE, False, vdd), vdd)
+    body += ip.temperature_line(temperature)
+    probes = ["v(xdut.edge)", "v(xdut.inj)", "v(early)", "v(hit)", *RACE_PROBES]
+    stop = ref_start + (cycles + 0.6) * ref_period
+    table = ip.transient(corner, folder, name, body, stop, step, probes)
+
+    edges = measure.edges(table["time"], table["v(xdut.edge)"], level, "rise")[1:]
+    if edges.size != cycles:
+        raise spice.SimulationError(f"{name}: {edges.size} injected cycles, not {cycles}")
+    decided = np.append(edges[1:], table["time"][-1]) - QUIET
+    races = np.array([race(table, edge - ip.ARM_LEAD, level) for edge in edges])
+    hits = np.interp(decided, table["time"], table["v(hit)"]) > level
+    early = (np.interp(decided, table["time"], table["v(early)"]) > level).astype(int)
+    phases = measure.phase_error(ip.fall_times(table, "v(xdut.inj)", level), edges)
+    if not (hits.all() and np.all(np.isfinite(races))):
+        raise spice.SimulationError(f"{name}: an injected cycle missed the sense flop's reach")
+    read = slice(-STEADY_READ, None)
+    return {"race": float(races[read].mean()), "phase": float(phases[read].mean()),
+            "settling": float(np.ptp(phases[read])), "races": races, "early": early, "phases": phases,
+            "decision": int(early[-1])}
+
+
+def race_slope(points, result, span=RACE_SPAN):
+    """The sense flop's race against the offset at the stable point, a line through the hit
+    readings within span of it."""
+    near = [p for p in points if p["hit"] and math.isfinite(p["race"]) and abs(p["offset"] - result["stable"]) <= span]
+    if len(near) < 2:
+        raise MapError(f"{len(near)} map points with a race within {span * 1e12:.0f} ps of the stable point")
+    slope = float(np.polyfit([p["offset"] for p in near], [p["race"] for p in near], 1)[0])
+    if abs(slope) < MIN_RACE_SLOPE:
+        raise MapError(f"the race moves by {slope:.2g} of the offset at the stable point")
+    return slope
+
+
+def predicted_trim(race_now, trim_now, level, line):
+    """The trim code whose race at the stable point lies nearest the given flip level."""
+    return int(np.clip(round(trim_now + (race_now - level) / line["per_code"]), 0, line["top"]))
+
+
+def flip_between(readings):
+    """The flop's flip between two neighbouring trim codes, as the sequencer's search ends:
+    the highest code that still reads late, and the level halfway between the two codes' races.
+
+    readings maps a trim code to its (race, early). A higher code lowers the race, and the flop
+    reads early once the race is below its level. Gives (code, level), or None.
+    """
+    for code in sorted(readings):
+        if code + 1 in readings and readings[code][1] == 0 and readings[code + 1][1] == 1:
+            return code, (readings[code][0] + readings[code + 1][0]) / 2
+    return None
+
+
+def correction_left(race_at_stable, level, slope, beta):
+    """The correction per injection where the sense flips, from the race at the stable point.
+
+    The flip lies (level - race) / slope away from the stable point, and the map corrects
+    beta of that offset.
+    """
+    return beta * (race_at_stable - level) / slope
+
+
+def settled_state(corner, folder, codes, step, tag, temperature):
+    """The IP's state after a free run from its operating point, at another temperature."""
+    return free_run(corner, folder, f"{tag}_settle", codes, None, step, temperature, nodeset=True)["state"]
+
+
+def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature=None):
+    """The trim at which the sense flips with injection on, at codes where the ring does not drift.
+
+    A run at mid-scale reads the race at the stable point, and the trim's line predicts the code
+    for a flip level of LEVEL_GUESS. Runs in steady injection then step the trim one code at a
+    time, as the decision asks, until two neighbouring codes read on either side. The trim moves
+    the ring's frequency, about 0.17 % over its range at tt_1v20_25c through the replica's input
+    on ph2, so each code has its own free run and reference; a trim changed within one run left
+    the phase off its stable point by a few picoseconds.
+    """
+    state = state or settled_state(corner, folder, codes_at(ip.TRIM_MID), step, tag, temperature)
+    free = free_run(corner, folder, f"{tag}_free", codes_at(ip.TRIM_MID), state, step, temperature)
+    line = trim_line(corner, folder, codes_at, free, step, tag)
+    mid = steady(corner, folder, f"{tag}_steady", codes_at(ip.TRIM_MID), free, stable, n, step, temperature,
+                 cycles=MID_CYCLES)
+    predicted = predicted_trim(mid["race"], ip.TRIM_MID, LEVEL_GUESS, line)
+    readings = {ip.TRIM_MID: (mid["race"], mid["decision"])}
+    runs = {ip.TRIM_MID: mid}
+    trim, phase = predicted, mid["phase"]
+    for _ in range(SEARCH_RUNS):
+        if trim not in readings:
+            start = free_run(corner, folder, f"{tag}_free_t{trim}", codes_at(trim), free["state"], step, temperature)
+            run = steady(corner, folder, f"{tag}_steady_t{trim}", codes_at(trim), start, phase, n, step, temperature,
+                         cycles=SEARCH_CYCLES)
+            readings[trim], runs[trim], phase = (run["race"], run["decision"]), run | {"free": start}, run["phase"]
+        flip = flip_between(readings)
+        if flip is not None:
+            code, level = flip
+            return {"trim": code, "level": level, "line": line, "run": mid, "runs": runs, "readings": readings,
+                    "predicted": predicted, "free": runs[code].get("free", free)}
+        trim = int(np.clip(trim + (-1 if readings[trim][1] else 1), 0, line["top"]))
+    raise spice.SimulationError(f"{tag}: no two neighbouring trim codes read on either side of the flip: "
+                                + ", ".join(f"{k}: {v[1]}" for k, v in sorted(readings.items())))
+
+
+def read_offset(corner, folder, n, codes, state, level, slope, stable, beta, step, tag, temperature=None):
+    """The correction left at the calibrated decision point, at the given codes."""
+    state = state or settled_state(corner, folder, codes, step, tag, temperature)
+    free = free_run(corner, folder, f"{tag}_free", codes, state, step, temperature)
+    run = steady(corner, folder, f"{tag}_steady", codes, free, stable, n, step, temperature)
+    return correction_left(run["race"], level, slope, beta), run
 
 
 def main():
@@ -664,17 +708,17 @@ def main():
     corner["n10"] = int(n == 10)
 
     coarse, fine, state, frequency = find_codes(corner, folder, n)
-    driven = [f"t{k}" for k in range(5)] + [f"f{k}" for k in range(7)] + ["inj_en"]
     injection = Injections(corner, folder, ip.held_codes(coarse, fine, ip.TRIM_MID), state, 1 / frequency,
-                           CHAIN_GUESS, "injection", driven)
-    trim = find_trim(injection)
+                           CHAIN_GUESS, "injection")
     print(f"coarse = {coarse}")
     print(f"fine = {fine}")
-    print(f"trim = {trim}")
     print(f"f_ring_ghz = {frequency / 1e9:.4f}")
 
     # map over a whole ring period, then densely around the stable point
-    points, close = map_points(injection)
+    try:
+        points, close = map_points(injection)
+    finally:
+        injection.close()
     result = read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
     ordered = [points[i] for i in result["order"]]
 
@@ -697,24 +741,51 @@ def main():
     print(f"hold_ps = {result['hold'] * 1e12:.2f}")
     print(f"map_monotonic = {int(result['monotonic'] and result['falling'] == 1)}")
 
-    # trimmed decision point against the stable point, at both ends of the fine range, the
-    # second search starting from the first one's flip, which moves little with the code
-    guess, reach, threshold = flip_start(points, result, injection.period)
-    print(f"flip_guess_ps = {guess * 1e12:.2f}")
+    # The trim calibrated with injection on at the operating codes, as the sequencer does, and
+    # the correction left at its decision point read at both ends of the fine range, each with
+    # the reference at the ring's own frequency there.
+    slope = race_slope(points, result)
+    stable, beta = result["stable"], result["beta"]
+    step = 1 / (DECISION_STEPS * n * ip.F_REF)
+    calibration = calibrate(corner, folder, n, lambda trim: ip.held_codes(coarse, fine, trim), state, stable, step,
+                            "calibrate")
+    trim, level, line = calibration["trim"], calibration["level"], calibration["line"]
+    print(f"race_slope = {slope:.3f}")
+    print(f"trim_step_ps = {line['per_code'] * 1e12:.3f}")
+    print(f"trim_reach_below_ps = {line['below'] * 1e12:.2f}")
+    print(f"trim_reach_above_ps = {line['above'] * 1e12:.2f}")
+    print(f"steady_race_at_mid_ps = {calibration['run']['race'] * 1e12:.2f}")
+    print(f"steady_inj_after_edge_ps = {calibration['run']['phase'] * 1e12:.2f}")
+    print(f"steady_settling_ps = {calibration['run']['settling'] * 1e12:.2f}")
+    print(f"trim_predicted = {calibration['predicted']}")
+    print(f"trim = {trim}")
+    print(f"sense_level_ps = {level * 1e12:.2f}")
     for code in CHECK_CODES:
-        final, width, half, threshold = sense_offset(injection, code, guess, reach, close, threshold)
-        print(f"fine_{code}_flip_offset_ps = {final['offset'] * 1e12:.2f}")
-        print(f"fine_{code}_bracket_ps = {width * 1e12:.2f}")
-        print(f"fine_{code}_search_ps = {half * 1e12:.0f}")
-        print(f"sense_offset_ps = {final['shift'] * 1e12:.2f}")
-        guess = final["offset"]
-    injection.close()
+        left, run = read_offset(corner, folder, n, ip.held_codes(coarse, code, trim), calibration["free"]["state"],
+                                level, slope, calibration["run"]["phase"], beta, step, f"fine_{code}")
+        print(f"fine_{code}_race_ps = {run['race'] * 1e12:.2f}")
+        print(f"fine_{code}_settling_ps = {run['settling'] * 1e12:.2f}")
+        print(f"sense_offset_ps = {left * 1e12:.2f}")
+
+    # calibrated at one end of the temperature range and read at the other
+    if (corner["name"], n) == ACROSS:
+        cold = calibrate(corner, folder, n, lambda trim: ip.held_codes(coarse, fine, trim), None, stable, step,
+                         "cold", COLD)
+        left, run = read_offset(corner, folder, n, ip.held_codes(coarse, fine, cold["trim"]), None, cold["level"],
+                                slope, cold["run"]["phase"], beta, step, "hot", HOT)
+        print(f"cold_trim = {cold['trim']}")
+        print(f"hot_race_ps = {run['race'] * 1e12:.2f}")
+        print(f"sense_offset_across_temperature_ps = {left * 1e12:.2f}")
 
     totals = all_runs()
     print(f"bench_runs = {totals['runs']}")
     print(f"bench_analyses = {totals['analyses']}")
     print(f"bench_timepoints = {totals['timepoints']}")
     print(f"bench_seconds = {totals['seconds']:.0f}")
+    print("sense_offset_ps: the correction left at the decision point calibrated with injection on at the "
+          "operating codes, read in steady injection at fine codes " + " and ".join(map(str, CHECK_CODES))
+          + ", with the race's slope and beta from the map and the flip level from the calibration's search",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

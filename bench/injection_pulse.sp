@@ -1,4 +1,4 @@
-injection pulse, window, edge, arm and reach with their loads, then fallback
+injection pulse, window, edge, arm and reach with their loads, then a skip and a resume at reference edges
 
 
 vdd vdd 0 {vdd}
@@ -10,8 +10,10 @@ vdut vdut 0 {vdd}
 vref src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rsrc src in 50
 
-* injection on for two cycles, then fallback
-ven enc 0 pwl(0 {vdd} 21n {vdd} 21.2n 0)
+* Injection on for two windows, off from the reference edge at 21 ns and on again from the
+* one at 41 ns. en is sampled when arm falls, so the window at 21 ns stays whole, the one at
+* 31 ns is absent, the one at 41 ns stays absent and the one at 51 ns is whole.
+ven enc 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 41n 0 41.1n {vdd})
 xbuf en enc vdd vss sg13g2_buf_1
 
 * ring bias from the coarse dac at mid-scale
@@ -34,7 +36,7 @@ let supply = @vdd[dc]
 let half = supply / 2
 let low = supply * 0.1
 let high = supply * 0.9
-tran 2p 32n
+tran 2p 62n
 
 * a failed measure keeps the old value, so start from an impossible one
 let t_win_rise = -1
@@ -48,18 +50,34 @@ let t_arm_fall = -1
 let t_reach = -1
 let win_max_off = -1
 let win_max_low = -1
+let t_skip_rise = -1
+let t_skip_fall = -1
+let t_resume_rise = -1
+let t_resume_fall = -1
+let skip_next_max = -1
+let resume_same_max = -1
 let i_avg = 1
-meas tran t_win_rise when v(win)=$&half rise=2
-meas tran t_win_fall when v(win)=$&half fall=2
+* the first window follows the sampling flop's state at the operating point, so timing
+* starts from the second reference edge
+meas tran t_win_rise when v(win)=$&half rise=1 td=8n
+meas tran t_win_fall when v(win)=$&half fall=1 td=8n
 meas tran t_edge when v(edge)=$&half rise=2
-meas tran t_edge_off when v(edge)=$&half rise=3
+meas tran t_edge_off when v(edge)=$&half rise=4
 meas tran t_edge_10 when v(edge)=$&low rise=2
 meas tran t_edge_90 when v(edge)=$&high rise=2
 meas tran t_arm when v(arm)=$&half rise=2
 meas tran t_arm_fall when v(arm)=$&half fall=2
 meas tran t_reach when v(reach)=$&half rise=2
 meas tran win_max_low max v(win) from=16n to=20n
-meas tran win_max_off max v(win) from=22n to=32n
+meas tran win_max_off max v(win) from=28n to=32n
+
+* en changing at the reference edge, off at 21 ns and on at 41 ns
+meas tran t_skip_rise when v(win)=$&half rise=1 td=18n
+meas tran t_skip_fall when v(win)=$&half fall=1 td=18n
+meas tran skip_next_max max v(win) from=28n to=38n
+meas tran resume_same_max max v(win) from=38n to=48n
+meas tran t_resume_rise when v(win)=$&half rise=1 td=48n
+meas tran t_resume_fall when v(win)=$&half fall=1 td=48n
 meas tran i_avg avg i(vdut) from=10.5n to=20.5n
 
 let ok = 1
@@ -72,7 +90,13 @@ end
 if t_arm < 11n | t_arm_fall < t_arm | t_reach < t_win_fall
   let ok = 0
 end
-if t_edge_off < 21n | win_max_off < 0 | win_max_low < 0 | i_avg > 0
+if t_edge_off < 31n | win_max_off < 0 | win_max_low < 0 | i_avg > 0
+  let ok = 0
+end
+if t_skip_rise < 21n | t_skip_rise > 22n | t_skip_fall < t_skip_rise | skip_next_max < 0 | resume_same_max < 0
+  let ok = 0
+end
+if t_resume_rise < 51n | t_resume_rise > 52n | t_resume_fall < t_resume_rise
   let ok = 0
 end
 if ok = 1
@@ -95,6 +119,21 @@ if ok = 1
   echo "arm_width_ns = $&arm_width_ns"
   echo "reach_after_close_ps = $&reach_after_close_ps"
   echo "power_uw = $&power_uw"
+  let skip_same_width_ps = (t_skip_fall - t_skip_rise) * 1e12
+  let skip_next_peak_mv = skip_next_max * 1e3
+  let resume_same_peak_mv = resume_same_max * 1e3
+  let resume_next_width_ps = (t_resume_fall - t_resume_rise) * 1e12
+  let en_sampled_at_arm_fall = 0
+  if abs(skip_same_width_ps - win_width_ps) < 2 & abs(resume_next_width_ps - win_width_ps) < 2
+    if skip_next_max < 0.1 * supply & resume_same_max < 0.1 * supply
+      let en_sampled_at_arm_fall = 1
+    end
+  end
+  echo "skip_same_width_ps = $&skip_same_width_ps"
+  echo "skip_next_peak_mv = $&skip_next_peak_mv"
+  echo "resume_same_peak_mv = $&resume_same_peak_mv"
+  echo "resume_next_width_ps = $&resume_next_width_ps"
+  echo "en_sampled_at_arm_fall = $&en_sampled_at_arm_fall"
 else
   echo "error: a measure failed"
 end

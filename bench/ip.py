@@ -9,11 +9,12 @@ from bench.lib import measure, rawfile, spice  # noqa: E402
 F_REF = 100e6
 T_REF = 1 / F_REF
 DELAY_CODE = 8
-TRIM_MID = 16
+TRIM_MID = 32
 ARM_LEAD = 0.3e-9
+PULSE = "xdut.xpulse"
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
-TRIM_NETS = [f"t{bit}" for bit in range(5)]
+TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
@@ -32,7 +33,7 @@ def bits(value, width):
 
 def held_codes(coarse, fine, trim, delay=DELAY_CODE, fraction=(0, 0)):
     values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7))) | dict(zip(FRACTION_NETS, fraction))
-    values |= dict(zip(TRIM_NETS, bits(trim, 5)))
+    values |= dict(zip(TRIM_NETS, bits(trim, len(TRIM_NETS))))
     values |= dict(zip(DELAY_NETS, bits(delay, 5)))
     return values
 
@@ -66,6 +67,11 @@ def top(held, ref_start):
     ]
     lines += [f"xjsload{bit} js_n{bit} {net} vdd_bench 0 sg13g2_inv_1" for bit, net in enumerate(JOHNSON)]
     return lines
+
+
+def temperature_line(temperature):
+    """A temperature in place of the corner's, whose .temp comes earlier in the deck."""
+    return [] if temperature is None else [f".temp {temperature:g}"]
 
 
 def start_state(state, vdd, nodeset=False):
@@ -151,10 +157,10 @@ def last_state(path):
 
 
 def open_loop(corner, folder, name, codes, stop, step, state=None, nodeset=True, ref_start=None, extra=(),
-              snapshot=False):
-    """The IP with injection held off."""
+              snapshot=False, temperature=None):
+    """The IP with injection held off, at the corner's temperature or the one given."""
     held = codes | {"inj_en": 0, "rst_n": 1, "n10": corner["n10"]}
-    body = top(held, ref_start) + start_state(state, corner["vdd"], nodeset)
+    body = top(held, ref_start) + start_state(state, corner["vdd"], nodeset) + temperature_line(temperature)
     probes = ["v(clk_out)", "v(xdut.inj)", "v(xdut.own)", "v(xdut.edge)", "v(early)", "v(hit)", *extra]
     return transient(corner, folder, name, body, stop, step, probes, snapshot)
 

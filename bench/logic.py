@@ -22,6 +22,9 @@ RANDOM_SIGN_PS = 4.0
 # count window of one coarse search step, reference cycles
 COARSE_WINDOW = 16
 
+# sense chain offsets that the calibration takes out, ps of correction
+CALIBRATION_OFFSETS_PS = [-14.0, -5.0, 0.0, 5.0, 14.0]
+
 
 def corner_plant(corner):
     return cycle.load(CASES / f"plant_{corner}.json")
@@ -93,6 +96,10 @@ def reach_note(plant, ndiv):
     return f"the plant's bands span {low:.3f} to {high:.3f} GHz, the target {target:.1f} GHz lies {inside}"
 
 
+def offset_name(offset):
+    return f"{'minus' if offset < 0 else 'plus'}{abs(offset):g}ps"
+
+
 def with_fields(plant, note, **fields):
     return {**plant, **fields, "run": f"{plant['run']}, {note}"}
 
@@ -132,7 +139,28 @@ def cases():
         listed.append((f"swing_beta{round(100 * beta):03d}",
                        with_fields(typical, f"beta {beta}", beta=beta), "swing", []))
     listed.append(("sense_offset_8ps",
-                   with_fields(typical, "sense offset 8 ps", sense_offset_ps=8.0), "offset", []))
+                   with_fields(typical, "sense offset 8 ps", sense_offset_ps=8.0), "calibration", []))
+    for ndiv in (10, 8):
+        for offset in CALIBRATION_OFFSETS_PS:
+            listed.append((f"calibration_n{ndiv}_{offset_name(offset)}",
+                           with_fields(typical, f"sense offset {offset:g} ps", sense_offset_ps=offset),
+                           "calibration", [f"+ndiv={ndiv}"]))
+    listed.append(("calibration_count_1",
+                   with_fields(typical, "sense offset 5 ps", sense_offset_ps=5.0), "calibration",
+                   ["+count=1"]))
+    for sign, word in ((1, "early"), (-1, "late")):
+        listed.append((f"calibration_skipped_{word}",
+                       with_fields(typical, f"sense offset 5 ps, skipped cycles read {word}",
+                                   sense_offset_ps=5.0, skip_sign=sign),
+                       "calibration", []))
+    listed.append(("calibration_reset",
+                   with_fields(typical, "sense offset -5 ps", sense_offset_ps=-5.0), "calibration_reset", []))
+    listed.append(("calibration_n_change",
+                   with_fields(typical, "sense offset 5 ps", sense_offset_ps=5.0), "calibration_n_change",
+                   []))
+    listed.append(("calibration_repeat",
+                   with_fields(typical, "sense offset 5 ps, then 8 ps", sense_offset_ps=5.0),
+                   "calibration_repeat", []))
     listed.append(("outside_random_signs",
                    with_fields(typical, "random signs", sense_noise_ps_rms=RANDOM_SIGN_PS),
                    "outside", ["+random_signs"]))
@@ -209,6 +237,14 @@ def main():
     for kind in ("missing", "early", "late"):
         if f"edge_{kind}.event_move_lsb" in figures:
             print(f"edge_{kind}_move_lsb = {figures[f'edge_{kind}.event_move_lsb']:.3f}")
+    residuals = {key: value for key, value in figures.items() if key.endswith(".residual_ps")}
+    errors = {key: value for key, value in figures.items() if key.endswith(".code_error_lsb")}
+    if residuals:
+        worst = max(residuals, key=lambda key: abs(residuals[key]))
+        print(f"calibration_residual_max_ps = {abs(residuals[worst]):.3f} ({worst.split('.')[0]})")
+    if errors:
+        worst = max(errors, key=lambda key: abs(errors[key]))
+        print(f"calibration_code_error_max_lsb = {abs(errors[worst]):.4f} ({worst.split('.')[0]})")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
 

@@ -13,14 +13,13 @@ import injection  # noqa: E402
 import ip  # noqa: E402
 from ip import F_REF, T_REF, DELAY_CODE, DELAY_NETS, FRACTION_NETS, JOHNSON, TRIM_NETS  # noqa: E402
 from bench.lib import measure, spice  # noqa: E402
+from bench.lib.characterise import enable_sampled  # noqa: E402
 from model import cycle, phase, rtl_lock  # noqa: E402
 
 FINE_OFFSET = 2
 TRIAL_REF = 1e-9
 
 # drift of the ring at the closed run's step with injection off, in fallback mode
-ZERO_STOP = TRIAL_REF + T_REF + 2e-9
-ZERO_SKIP = 3e-9
 SLOPE_CODES = 8
 SLOPE_STOP = 10e-9
 SLOPE_SKIP = 4e-9
@@ -31,18 +30,12 @@ BAND_RATIO = 1 + 1 / 36
 # settling run on the cycle plant
 SETTLE_CYCLES = 300
 
-# transistors started in lock: one reference edge with injection off, so that the reference
+# transistors started in lock: one reference edge without injection, so that the reference
 # chain's first edge after idling, about 140 ps slower than the rest at ff_1v26_m40c, injects
-# nothing, then the read cycles
+# nothing (the pulse logic samples inj_en as arm falls, and its flop starts low), then
+# three injected cycles that take up what is left of the start phase, then the read cycles
 LEAD_CYCLES = 1
 LAST_CYCLES = 20
-INJECT_AFTER = 1.5e-9
-# a short run in lock first reads the sense flop's race, which places its flip in steady state;
-# the run in lock then starts within a few picoseconds of its static phase, which three
-# injected cycles ahead of the read cycles take up
-CALIBRATE_CYCLES = 5
-RACE_CYCLES = 2
-RACE_SPAN = 60e-12
 SETTLE_LEAD = 3
 
 # whole acquisition at the typical corner and N = 10: a run ends at the first check from
@@ -68,36 +61,22 @@ INTEGRATED_LIMIT = {8: 127 * 256 * 8, 10: 127 * 256 * 10}
 
 
 def prepare(corner, folder, n):
-    """Codes, trim, injection map and the correction left at the sense's decision point.
-
-    The same search, trim and single injections as the injection bench, at the operating codes.
-    """
+    """Codes, injection map and the sense's flip level, from the same search and single
+    injections as the injection bench, at the operating codes and the trim's mid-scale."""
     coarse, fine, state, frequency = injection.find_codes(corner, folder, n)
-    driven = [f"t{k}" for k in range(5)] + [f"f{k}" for k in range(7)] + ["inj_en"]
     shots = injection.Injections(corner, folder, ip.held_codes(coarse, fine, ip.TRIM_MID), state, 1 / frequency,
-                                 injection.CHAIN_GUESS, "injection", driven)
+                                 injection.CHAIN_GUESS, "injection")
     try:
-        trim = injection.find_trim(shots)
         points, close = injection.map_points(shots)
-        result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
-        guess, reach, threshold = injection.flip_start(points, result, shots.period)
-        final, _, _, threshold = injection.sense_offset(shots, fine, guess, reach, close, threshold)
     finally:
         shots.close()
-    window = phase.hit_window([p["offset"] for p in points], [p["hit"] for p in points], final["offset"])
+    result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
+    window = phase.hit_window([p["offset"] for p in points], [p["hit"] for p in points], result["stable"])
     if window is None:
-        raise spice.SimulationError("the map has a miss next to the decision point on one side")
-    if not (all(map(np.isfinite, threshold)) and threshold[0] < threshold[1]):
-        raise spice.SimulationError(f"the sense flop's race at its flip is not bounded: {threshold}")
-    near = [p for p in points
-            if p["hit"] and np.isfinite(p["race"]) and abs(p["offset"] - final["offset"]) <= RACE_SPAN]
-    if len(near) < 2:
-        raise spice.SimulationError(f"{len(near)} map points with a race within {RACE_SPAN * 1e12:.0f} ps of the flip")
-    race_slope = np.polyfit([p["offset"] for p in near], [p["race"] for p in near], 1)[0]
-    return {"coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "trim": trim,
-            "beta": result["beta"], "hold": result["hold"], "flip": final["offset"], "left": final["shift"],
-            "reach": min(window), "falling": result["falling"], "race_level": sum(threshold) / 2,
-            "race_slope": float(race_slope)}
+        raise spice.SimulationError("the map has a miss next to the stable point on one side")
+    return {"coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "trim": ip.TRIM_MID,
+            "beta": result["beta"], "hold": result["hold"], "stable": result["stable"], "reach": min(window),
+            "falling": result["falling"], "race_slope": injection.race_slope(points, result)}
 
 
 def ring_frequency(table, vdd, skip):
@@ -111,24 +90,42 @@ def band_at_step(corner, folder, prepared, step):
     that places the settled code is measured at the closed run's own step.
     """
     vdd = corner["vdd"]
-    coarse, fine, trim = prepared["coarse"], prepared["fine"], prepared["trim"]
-    zero = ip.open_loop(corner, folder, "zero", ip.held_codes(coarse, fine, trim), ZERO_STOP, step,
-                        prepared["state"], nodeset=False, ref_start=TRIAL_REF, snapshot=True)
-    f_zero = ring_frequency(zero, vdd, ZERO_SKIP)
-    edges = measure.edges(zero["time"], zero["v(xdut.edge)"], vdd / 2, "rise")
-    if edges.size != 2:
-        raise spice.SimulationError(f"zero: {edges.size} injection edges, not 2")
-    chains = edges - TRIAL_REF - T_REF * np.arange(2)
+    coarse, fine = prepared["coarse"], prepared["fine"]
+    zero = injection.free_run(corner, folder, "zero", ip.held_codes(coarse, fine, ip.TRIM_MID), prepared["state"],
+                              step)
     other = fine + SLOPE_CODES if fine + SLOPE_CODES <= 127 else fine - SLOPE_CODES
-    moved = ip.open_loop(corner, folder, "slope", ip.held_codes(coarse, other, trim), SLOPE_STOP, step,
+    moved = ip.open_loop(corner, folder, "slope", ip.held_codes(coarse, other, ip.TRIM_MID), SLOPE_STOP, step,
                          zero["state"], nodeset=False)
     f_other = ring_frequency(moved, vdd, SLOPE_SKIP)
-    slope = (f_other - f_zero) / (other - fine)
+    slope = (f_other - zero["frequency"]) / (other - fine)
     if slope <= 0:
-        raise spice.SimulationError(f"the fine bank slows the ring: {f_zero:.6g} Hz at {fine}, "
+        raise spice.SimulationError(f"the fine bank slows the ring: {zero['frequency']:.6g} Hz at {fine}, "
                                     f"{f_other:.6g} Hz at {other}")
-    return {"low": f_zero - slope * fine, "slope": slope, "f_fine": f_zero, "state": zero["state"],
-            "first_chain": float(chains[0]), "chain": float(chains[1])}
+    return {"low": zero["frequency"] - slope * fine, "slope": slope, "f_fine": zero["frequency"],
+            "state": zero["state"], "first_chain": zero["first_chain"], "chain": zero["chain"]}
+
+
+def calibrate(corner, folder, n, prepared):
+    """The trim at which the sense flips with injection on where the ring does not drift, by
+    the injection bench's search at the operating codes, the correction left there and the
+    injected fall after its edge at that flip.
+
+    The search runs at the injection bench's step; the run in lock reads the race again at
+    its own. A move d of the free phase moves the correction by -beta d and the injected fall
+    by (1 - beta) d.
+    """
+    coarse, fine, beta, slope = prepared["coarse"], prepared["fine"], prepared["beta"], prepared["race_slope"]
+    step = 1 / (injection.DECISION_STEPS * n * F_REF)
+    found = injection.calibrate(corner, folder, n, lambda trim: ip.held_codes(coarse, fine, trim), prepared["state"],
+                                prepared["stable"], step, "calibrate")
+    run = found["runs"][found["trim"]]
+    race = run["race"]
+    move = (found["level"] - race) / slope
+    return {"trim": found["trim"], "level": found["level"], "race": race, "race_at_mid": found["run"]["race"],
+            "predicted": found["predicted"], "line": found["line"],
+            "left": injection.correction_left(race, found["level"], slope, beta),
+            "sense_phase": run["phase"] + (1 - beta) * move, "phase": run["phase"],
+            "settling": run["settling"]}
 
 
 def settling_plant(corner, prepared, band, left):
@@ -204,23 +201,22 @@ def logic_image(folder):
     return image
 
 
-def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, inject_at=0.0):
-    """The IP with the tracker and the fraction decoder in d_cosim, injection from inject_at."""
+def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments):
+    """The IP with the tracker and the fraction decoder in d_cosim, the codes, the trim and
+    inj_en out through kit buffers; the calibration held off at the given trim."""
     vdd = corner["vdd"]
     image = logic_image(folder)
-    code_bits = [f"c{bit}" for bit in reversed(range(5))] + [f"f{bit}" for bit in reversed(range(7))]
-    code_bits += list(reversed(FRACTION_NETS))
+    code_bits = [*reversed(TRIM_NETS), "inj_en"] + [f"c{bit}" for bit in reversed(range(5))]
+    code_bits += [f"f{bit}" for bit in reversed(range(7))] + list(reversed(FRACTION_NETS))
     johnson = list(reversed(JOHNSON))
-    held = dict(zip(TRIM_NETS, ip.bits(trim, 5))) | dict(zip(DELAY_NETS, ip.bits(DELAY_CODE, 5)))
-    held |= {"n10": corner["n10"]}
-    if inject_at <= 0:
-        held["inj_en"] = 1
+    held = dict(zip(DELAY_NETS, ip.bits(DELAY_CODE, 5))) | {"n10": corner["n10"]}
     if enable_at > 0:
         enable = f"venable enable_src 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 50e-12:.6g} {{vdd}})"
     else:
         enable = "venable enable_src 0 {vdd}"
+    arguments = arguments | {"trim": trim, "calibrate": 0}
     plusargs = " ".join(f'"+{key}={value}"' for key, value in arguments.items())
-    body = ip.top(held, ref_start) + ip.start_state(state, vdd) + [
+    return ip.top(held, ref_start) + ip.start_state(state, vdd) + [
         "",
         "* tracking enable, reset released at once",
         enable,
@@ -239,13 +235,7 @@ def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, in
         "adac [" + " ".join(f"{net}_d" for net in code_bits) + "] ["
         + " ".join(f"{net}_i" for net in code_bits) + "] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
-    ]
-    body += [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in code_bits]
-    if inject_at > 0:
-        body += ["", "* injection from after the first reference edge's window",
-                 f"vinject inject_src 0 pwl(0 0 {inject_at:.6g} 0 {inject_at + 50e-12:.6g} {{vdd}})",
-                 "xinject inj_en inject_src vdd_bench 0 sg13g2_buf_1"]
-    return body
+    ] + [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in code_bits]
 
 
 PROBES = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
@@ -253,17 +243,18 @@ PROBES = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out
     [f"v({net})" for net in FRACTION_NETS]
 
 
-def locked_run(corner, folder, name, prepared, plant_state, state, ref_start, inject_at, step, n, cycles):
+def locked_run(corner, folder, name, prepared, plant_state, state, ref_start, step, n, cycles):
     """The transistors started in lock: the tracker held in the settling run's final state.
 
     The tracker holds its codes at the first edge, which has no decision before it, and
-    injection starts at the second.
+    injection starts at the second, the first window whose arm falls with inj_en high.
     """
     arguments = {"coarse": prepared["coarse"], "ndiv": n, "held": 1, "trace": 1,
                  "integrated": plant_state["integrated"], "residue": plant_state["residue"],
                  "gear": plant_state["gear"], "run": plant_state["run"], "last_sign": plant_state["last_sign"],
                  "fine": plant_state["fine"], "fraction": plant_state["fraction"]}
-    body = closed_body(corner, folder, prepared["trim"], state, ref_start, 0.0, arguments, inject_at)
+    state = enable_sampled(state, ip.PULSE, False, corner["vdd"])
+    body = closed_body(corner, folder, prepared["trim"], state, ref_start, 0.0, arguments)
     stop = ref_start + (LEAD_CYCLES + cycles + 0.5) * T_REF
     table = ip.transient(corner, folder, name, body, stop, step, PROBES)
     log = table.pop("log")
@@ -279,8 +270,8 @@ def acquisition(corner, folder, prepared, start_fine, ref_start, step, n):
     """
     vdd = corner["vdd"]
     arguments = {"coarse": prepared["coarse"], "fine": start_fine - 1, "fraction": n, "ndiv": n}
-    body = closed_body(corner, folder, prepared["trim"], prepared["state"], ref_start, ref_start + T_REF / 2,
-                       arguments)
+    state = enable_sampled(prepared["state"], ip.PULSE, True, vdd)
+    body = closed_body(corner, folder, prepared["trim"], state, ref_start, ref_start + T_REF / 2, arguments)
     text = ip.ip_deck(corner, "closed", body, ["save " + " ".join(PROBES)])
     stop = ref_start + CLOSED_CYCLES * T_REF
     check = FIRST_CHECK
@@ -440,12 +431,10 @@ def write_cycles(path, run):
                fmt="%.3f")
 
 
-def in_lock(corner, folder, n, prepared, band, left, start_fine, step, name, cycles, tag, sense_phase=None):
+def in_lock(corner, folder, n, prepared, band, left, start_fine, step, name, cycles, tag, sense_phase):
     """The settling run on the cycle plant whose sense flips at the correction left, then the
-    transistors started in lock at its final codes for the given cycles.
-
-    The first injection sees the plant's final phase error about the map's flip, or, when
-    sense_phase is given, falls that long after its injection edge.
+    transistors started in lock at its final codes for the given cycles, the first injected
+    fall sense_phase after its injection edge.
     """
     vdd = corner["vdd"]
     coarse = prepared["coarse"]
@@ -462,14 +451,9 @@ def in_lock(corner, folder, n, prepared, band, left, start_fine, step, name, cyc
         raise spice.SimulationError("the settling run on the cycle plant did not settle")
 
     start = start_run(corner, folder, coarse, prepared["trim"], band["state"], plant_state["fine"], step)
-    if sense_phase is None:
-        error_at_flip = left / prepared["beta"]
-        offset = prepared["flip"] - (plant_state["error_ps"] * 1e-12 - error_at_flip)
-    else:
-        offset = sense_phase - left
+    offset = sense_phase - left
     ref_start = reference_for(start, vdd, offset, band["chain"])
-    inject_at = ref_start + band["first_chain"] + INJECT_AFTER
-    table, log = locked_run(corner, folder, name, prepared, plant_state, start["state"], ref_start, inject_at, step,
+    table, log = locked_run(corner, folder, name, prepared, plant_state, start["state"], ref_start, step,
                             n, cycles)
     print(f"{tag}locked_run_target_offset_ps = {offset * 1e12:.2f}")
     return {"table": table, "log": log, "run": cycles_of(table, ref_start, n, vdd), "state": plant_state}
@@ -492,52 +476,42 @@ def main():
     vdd = corner["vdd"]
     step = 1 / (STEPS_PER_CYCLE * n * F_REF)
 
-    # block runs at this corner: codes, trim, map and the sense's decision point
+    # block runs at this corner: codes and the injection map
     prepared = prepare(corner, folder, n)
     coarse, fine = prepared["coarse"], prepared["fine"]
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine}")
     print(f"preset_error_pct = {(prepared['frequency'] / (n * F_REF) - 1) * 100:.3f}")
-    print(f"trim = {prepared['trim']}")
     print(f"beta = {prepared['beta']:.4f}")
     print(f"hold_ps = {prepared['hold'] * 1e12:.2f}")
     print(f"reach_ps = {prepared['reach'] * 1e12:.1f}")
     print(f"map_falling_crossings = {prepared['falling']}")
-    print(f"flip_offset_ps = {prepared['flip'] * 1e12:.2f}")
-    print(f"correction_at_flip_ps = {prepared['left'] * 1e12:.2f}")
     band = band_at_step(corner, folder, prepared, step)
     lsb = band["slope"] / (n * F_REF)
     print(f"fine_step_pct = {lsb * 100:.4f}")
     print(f"fallback_freq_error_pct = {(band['f_fine'] / (n * F_REF) - 1) * 100:.3f}")
 
-    # first run: the RTL around the cycle plant, from the preset codes and a phase error
+    # the trim calibrated with injection on, at codes where the ring does not drift
+    calibration = calibrate(corner, folder, n, prepared)
+    prepared["trim"] = calibration["trim"]
+    left = calibration["left"]
+    print(f"race_slope = {prepared['race_slope']:.3f}")
+    print(f"trim_step_ps = {calibration['line']['per_code'] * 1e12:.3f}")
+    print(f"calibrate_race_at_mid_ps = {calibration['race_at_mid'] * 1e12:.2f}")
+    print(f"calibrate_settling_ps = {calibration['settling'] * 1e12:.2f}")
+    print(f"trim_predicted = {calibration['predicted']}")
+    print(f"trim = {calibration['trim']}")
+    print(f"sense_level_ps = {calibration['level'] * 1e12:.2f}")
+    print(f"calibrate_race_ps = {calibration['race'] * 1e12:.2f}")
+    print(f"calibrate_inj_after_edge_ps = {calibration['phase'] * 1e12:.2f}")
+    print(f"correction_at_calibrated_flip_ps = {left * 1e12:.2f}")
+
+    # the RTL around the cycle plant from the preset codes and a phase error, then the
+    # transistors started in lock at its final codes
     start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
     print(f"start_fine = {start_fine}")
-    settled = in_lock(corner, folder, n, prepared, band, prepared["left"], start_fine, step, "calibrate",
-                      CALIBRATE_CYCLES, "first_")
-
-    # The flip in steady state from the race of the last cycles against its level at the flip,
-    # with the race's slope from the map. Moving the free phase by d moves the correction by
-    # -beta d and the fall after its edge by (1 - beta) d.
-    run = settled["run"]
-    races = race_per_cycle(settled["table"], vdd)[LEAD_CYCLES:run["cycles"]][-RACE_CYCLES:]
-    phases = run["sense_phase"][LEAD_CYCLES:run["cycles"]][-RACE_CYCLES:]
-    code = run["codes"][LEAD_CYCLES:].mean()
-    drift = n / (band["low"] + band["slope"] * code) - T_REF
-    move = (prepared["race_level"] - races.mean()) / prepared["race_slope"]
-    left = -drift - prepared["beta"] * move
-    sense_phase = phases.mean() + (1 - prepared["beta"]) * move
-    print(f"calibrate_race_ps = {races.mean() * 1e12:.2f}")
-    print(f"calibrate_inj_after_edge_ps = {phases.mean() * 1e12:.2f}")
-    print(f"steady_flip_inj_after_edge_ps = {sense_phase * 1e12:.2f}")
-    print(f"race_at_flip_ps = {prepared['race_level'] * 1e12:.2f}")
-    print(f"race_slope = {prepared['race_slope']:.3f}")
-    print(f"calibrate_code_mean = {code:.3f}")
-    print(f"correction_at_steady_flip_ps = {left * 1e12:.2f}")
-
-    # the settling run again with the steady flip, and the transistors started in lock there
     settled = in_lock(corner, folder, n, prepared, band, left, start_fine, step, "locked", SETTLE_LEAD + LAST_CYCLES,
-                      "", sense_phase)
+                      "", calibration["sense_phase"])
     table, log, run, plant_state = (settled[key] for key in ("table", "log", "run", "state"))
     write_cycles(folder / "cycles.csv", run)
     _, moves, wrong = trace_moves(log, n)
@@ -567,6 +541,9 @@ def main():
     print(f"output_phase_pp_ps = {np.ptp(last_phase) * 1e12:.2f}")
     print(f"code_mean = {run['codes'][-LAST_CYCLES:].mean():.3f}")
     print(f"code_pp = {np.ptp(run['codes'][-LAST_CYCLES:]):.3f}")
+    races = race_per_cycle(table, vdd)[-LAST_CYCLES:]
+    print(f"locked_run_race_ps = {np.nanmean(races) * 1e12:.2f}")
+    print(f"locked_run_race_pp_ps = {np.nanmax(races) * 1e12 - np.nanmin(races) * 1e12:.2f}")
     print(f"locked_run_held = {int(held)}")
     print(f"locked_run_timepoints = {ip.RUNS['locked']['timepoints']}")
     print(f"locked_run_seconds = {ip.RUNS['locked']['seconds']:.0f}")

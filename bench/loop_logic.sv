@@ -5,8 +5,8 @@
 module loop_logic (
     // ref_clk, early, hit, rst_n, enable, js[4:0]
     input  logic [9:0]  inputs,
-    // coarse[4:0], fine[6:0], fx[1:0], settling, saturated
-    output logic [15:0] outputs
+    // trim[5:0], inj_en, coarse[4:0], fine[6:0], fx[1:0], settling, saturated
+    output logic [22:0] outputs
 );
 
     logic        ref_clk;
@@ -44,6 +44,14 @@ module loop_logic (
     logic        start_shown_second;
     logic        start_fixed_first;
     logic        start_fixed_second;
+    logic [5:0]  trim_preset;
+    logic [5:0]  count_preset;
+    logic        calibration_on;
+    logic        requested;
+    logic        injected;
+    logic        inj_en;
+    logic [5:0]  trim;
+    logic        skip;
 
     assign {ref_clk, early, hit, rst_n, enable, js} = inputs;
 
@@ -78,6 +86,19 @@ module loop_logic (
         code_preset = tracker.encode(fraction_preset, n10);
         $display("loop_logic preset coarse %0d fine %0d fraction %0d N %0d", coarse_preset,
                  fine_preset, fraction_preset, ndiv);
+
+        // trim, the calibration register and the calibration, which +calibrate=0 holds off
+        trim_preset = 6'd32;
+        count_preset = 6'd32;
+        calibration_on = 1'b1;
+        if ($value$plusargs("trim=%d", value))
+            trim_preset = 6'(checked("trim", value, 0, 63));
+        if ($value$plusargs("count=%d", value))
+            count_preset = 6'(checked("count", value, 0, 63));
+        if ($value$plusargs("calibrate=%d", value))
+            calibration_on = checked("calibrate", value, 0, 1) == 1;
+        $display("loop_logic trim %0d count %0d calibration %0s", trim_preset, count_preset,
+                 calibration_on ? "on" : "held off");
 
         trace = $value$plusargs("trace=%d", value) && value == 1;
 
@@ -116,6 +137,15 @@ module loop_logic (
         end
     end
 
+    function automatic int checked(input string name, input integer value, input int low,
+                                   input int high);
+        if ((^value) === 1'bx || value < low || value > high) begin
+            $display("loop_logic error: %s %0d outside %0d to %0d", name, value, low, high);
+            $finish;
+        end
+        return value;
+    endfunction
+
     task automatic required(input string name, input int low, input int high,
                             output integer value);
         if (!$value$plusargs({name, "=%d"}, value)) begin
@@ -146,6 +176,7 @@ module loop_logic (
             force tracker.tracking_on = 1'b1;
             force tracker.captured = start_captured;
             force tracker.engaged = 1'b1;
+            force tracker.trim = trim_preset;
             force preset_taken = 1'b1;
             force fraction_unit.taken = code_preset;
             force fraction_unit.length_first = start_length_first;
@@ -165,6 +196,7 @@ module loop_logic (
             release tracker.tracking_on;
             release tracker.captured;
             release tracker.engaged;
+            release tracker.trim;
             release preset_taken;
             release fraction_unit.taken;
             release fraction_unit.length_first;
@@ -204,6 +236,22 @@ module loop_logic (
             preset_taken <= 1'b1;
     end
 
+    // As in ascilo_control: the pulse samples inj_en as arm falls, so the decision at the next
+    // edge but one belongs to the window that inj_en opened. The calibration is asked for once,
+    // at the first edge that tracks.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            injected <= 1'b0;
+            requested <= 1'b0;
+        end else begin
+            injected <= inj_en;
+            if (enable && preset_taken)
+                requested <= 1'b1;
+        end
+    end
+
+    assign inj_en = !skip;
+
     ascilo_tracker tracker (
         .clk(ref_clk),
         .rst_n(rst_n),
@@ -214,12 +262,18 @@ module loop_logic (
         .preset_fraction(fraction_preset),
         .early(early_sampled),
         .hit(hit_sampled),
+        .injected(injected),
+        .calibrate(calibration_on && enable && preset_taken && !requested),
+        .count(count_preset),
+        .preset_trim(trim_preset),
         .fine(fine),
         .fraction(fraction),
         .fraction_code(fraction_code),
         .code(code),
         .saturated(saturated),
-        .settling(settling)
+        .settling(settling),
+        .trim(trim),
+        .skip(skip)
     );
 
     // the divider's div rises with js[N / 2 - 1], as the state enters N / 2
@@ -232,6 +286,7 @@ module loop_logic (
         .fx(fx)
     );
 
-    assign outputs = {coarse_preset, preset_taken ? fine : fine_preset, fx, settling, saturated};
+    assign outputs = {trim, inj_en, coarse_preset, preset_taken ? fine : fine_preset, fx, settling,
+                      saturated};
 
 endmodule

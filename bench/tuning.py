@@ -45,7 +45,7 @@ STEP_PAIRS = {
 }
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
-TRIM_NETS = [f"t{bit}" for bit in range(5)]
+TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 EDGE = 50e-12
 
@@ -87,15 +87,16 @@ def bench_body(corner, supply=None):
         lines.append(f"xbuf_{net} {net} {net}_level vdd_bench 0 sg13g2_buf_1")
     lines += [
         "",
-        "* injection held off, trim at mid-scale (16)",
+        "* injection held off, trim at mid-scale (32)",
         "xwin win 0 vdd_bench 0 sg13g2_buf_1",
         "xedge edge 0 vdd_bench 0 sg13g2_buf_1",
-        *[f"xtrim{bit} t{bit} vdd_bench 0 sg13g2_tielo" for bit in range(4)],
-        "xtrim4 t4 vdd_bench 0 sg13g2_tiehi",
+        *[f"xtrim{bit} t{bit} vdd_bench 0 sg13g2_tielo" for bit in range(5)],
+        "xtrim5 t5 vdd_bench 0 sg13g2_tiehi",
         *[f"xfraction_{net} {net} vdd_bench 0 sg13g2_tielo" for net in FRACTION_NETS],
         "",
         "xcore win edge " + " ".join(CODE_NETS + FRACTION_NETS) + " " + " ".join(TRIM_NETS)
-        + " nbias inj own ph0 ph1 ph2 vdd_core 0 ring_core",
+        + " nbias inj own ph0 ph1 ph2 divider_clock vdd_core 0 ring_core",
+        "xdivider_load divider_n divider_clock vdd_bench 0 sg13g2_inv_1",
         "",
         *loads(corner["netlist"]),
     ]

@@ -202,6 +202,21 @@ Its netlists and runs gave the cases below. Cases that are fixed in later work a
      - Rows ``det_jitter`` and ``ref_spur`` at every corner; the loop bench at 100 and 200
        steps a ring cycle at tt_1v20_25c; the logic bench's ``fraction_n10`` and
        ``fraction_n8`` cases; the model's modulator term.
+   * - 15
+     - A trim taken with injection off left 4 to 17 ps of correction at the decision point,
+       because injection reshapes ph0's fall and leaves charge on stage 0's inner nodes, and
+       the tracker settled where injection corrected that offset every cycle.
+     - serious
+     - The trim taken with injection off is removed. The tracker settles with injection every
+       cycle and on alternate cycles, moves to the zero-drift code 2 × code\ :sub:`2` −
+       code\ :sub:`1` and searches the trim there until the sense reads zero; the
+       calibration repeats every 2\ :sup:`16` reference cycles while locked. The transistor
+       benches find the trim by a search of their own in steady injection, with the
+       reference at the ring's own frequency.
+     - The logic bench's ``calibration_*`` cases at plant offsets of −14 to 14 ps and both N;
+       the ``injection`` bench's ``sense_offset_ps`` at fine 10 and 117, and its reading
+       across the temperature range at tt_1v20_25c; rows ``det_jitter`` and
+       ``det_jitter_stretch``.
    * - 16
      - The sense flop's two first-fall flops clear on the first falls after ``arm`` falls.
        If the winner's flop clears first, the mutual-exclusion pair hands the latch to the
@@ -220,12 +235,58 @@ Its netlists and runs gave the cases below. Cases that are fixed in later work a
        reload apply only before it, and 16 misses in a row still end the lock.
      - The logic bench's ``edge_missing``, ``edge_early`` and ``edge_late`` cases, each
        printing the largest move of the effective code after the event (at most 1 LSB).
+   * - 22
+     - On the drawn core the replica carried 59 fF and ph0 37 fF, since ph0's route to the
+       divider left the core; at 1 to 2 ps a femtofarad that is beyond the trim.
+     - serious
+     - The divider is clocked from a buffer inside the ring on ph0, matched by a dummy buffer
+       on the replica, and ph0 carries a copy of the trim's units, so the two nodes carry the
+       same devices.
+     - The ``core`` bench of ``signoff/ring_core.toml``; the ``injection`` bench's trim step
+       and reach. The loop on the extracted core is not run yet (``ring_core_layout`` in
+       ``signoff/pending``).
+   * - 23
+     - On a skipped cycle only the window is held off, the replica still falls before
+       ``reach``, and ``hit`` is 1, so a tracker would integrate a sign that is noise.
+     - serious
+     - A cycle whose window was held off is neither a hit nor a miss for the tracker and the
+       lock detector.
+     - The logic bench's calibration cases with constant early and constant late signs on
+       skipped cycles.
    * - 24
      - ``inj_en`` reaches the pulse logic 0.5 to 1 ns after the reference edge at the slow
        corner, while the window opens 0 to 0.6 ns after it, and a sign sampled at the next
        rising edge can read a latch that ``arm`` has already reopened.
      - serious
-     - The logic samples ``early`` and ``hit`` at the falling edge of ``ref_clk``. The
-       sampling of ``en`` in the pulse logic is not built yet.
-     - The flow bench's timing of the half-period paths; the sampling of ``en`` is listed in
-       ``signoff/pending``.
+     - The pulse logic samples ``en`` as ``arm`` falls, so a skip set at edge n applies to
+       the whole window n + 1, and the logic samples ``early`` and ``hit`` at the falling edge
+       of ``ref_clk``.
+     - The ``pulse`` bench's case with ``en`` changing at the reference edge in both
+       directions; the flow bench's timing of the half-period paths.
+   * - 25
+     - The calibration's regimes and trim steps would have pushed the lock table to 19.3 µs
+       and a transistor run that carried the calibration to 85 reference cycles.
+     - costs margin
+     - The calibration is proved in the logic bench and timed in the model; the transistor
+       loop starts from preset codes with the trim its own search found.
+     - Rows ``lock_time`` and ``lock_time_n8`` at every corner, with the calibration counted;
+       the loop bench's cycle count.
+   * - 26
+     - The trim's step is a share of the stage delay, so a step of 0.75 ps at N = 8 is 0.6 ps
+       at N = 10 and ±24 ps at N = 8 is ±19 ps at N = 10.
+     - costs margin
+     - A 6-bit trim of one varactor unit a step, with ph0 carrying the same units held four
+       codes heavier than mid-scale so that mid-scale sits near the offset seen with
+       injection on.
+     - The ``injection`` bench's ``trim_step_ps`` and trim reach at both N and every corner.
+       The reach is short of ±19 ps at some corners (``trim_reach`` in
+       ``signoff/pending``).
+   * - 27
+     - The extrapolation 2 × code\ :sub:`2` − code\ :sub:`1` triples the fraction's
+       quantisation, a fraction that wraps brings the bank's DNL into the dither, and a
+       calibration done once leaves the offset's drift with temperature.
+     - costs margin
+     - Codes averaged over 16 samples, two fraction units with one LSB of carry hysteresis,
+       and the calibration repeated every 2\ :sup:`16` cycles while locked.
+     - Row ``det_jitter`` at every corner; the logic bench's ``calibration_repeat`` case; the
+       ``injection`` bench read across the temperature range.

@@ -17,12 +17,13 @@ asynchronous reset, so every output is defined from reset.
    * - ``ascilo_control``
      - top level, the fine-code multiplexer between search and tracker
    * - ``ascilo_sequencer``
-     - start-up sequence, searches, sense trim, fallback stepping, restarts
+     - start-up sequence, searches, the calibration's start and repeat, fallback stepping,
+       restarts
    * - ``ascilo_counter``
      - ring-cycle count from the Johnson state, with the divided-clock guard
    * - ``ascilo_tracker``
      - tracking of the fine code and its fraction from the sense flop, with the sigma-delta
-       modulator
+       modulator, and the sense calibration with injection on
    * - ``ascilo_fraction``
      - the two fractional units' windows, decoded from the Johnson state
    * - ``ascilo_lock_detector``
@@ -54,9 +55,9 @@ Ports of ascilo_control
    * - ``js[4:0]``, ``div``
      - in
      - the divider's Johnson state and divided clock, both asynchronous
-   * - ``coarse[4:0]``, ``fine[6:0]``, ``trim[4:0]``
+   * - ``coarse[4:0]``, ``fine[6:0]``, ``trim[5:0]``
      - out
-     - DAC code, fine-bank code and replica trim
+     - DAC code, fine-bank code and replica trim (mid-scale 32)
    * - ``fx[1:0]``
      - out
      - the fine bank's two fractional units, each high for whole ring cycles of every divider
@@ -66,7 +67,8 @@ Ports of ascilo_control
      - injection window delay
    * - ``inj_en``
      - out
-     - injection on (the injection pulse's ``en``)
+     - the injection pulse's ``en``, held low on alternate cycles while the calibration skips
+       injections; the pulse samples it as ``arm`` falls, for the next window
    * - ``n10``
      - out
      - divider ratio, 1 for N = 10 and 0 for N = 8
@@ -97,9 +99,9 @@ Registers
      - 8
    * - 2
      - preset
-     - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [20:16]
+     - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [21:16]
      - read/write
-     - 16, 64, 16
+     - 16, 64, 32
    * - 3
      - status
      - ``state`` [2:0], ``locked`` [4], ``lost`` [5], ``failed`` [6]
@@ -107,17 +109,26 @@ Registers
      - 0
    * - 4
      - codes
-     - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [20:16], ``fraction`` [28:24]
+     - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [21:16], ``fraction`` [28:24]
      - read
-     - 16, 64, 16, 10
+     - 16, 64, 32, 10
+   * - 5
+     - calibration
+     - ``count`` [5:0], the sign count of one trim step (0 counts as 1)
+     - read/write
+     - 32
 
 Any write of the control register restarts the sequence from reset and clears ``locked``,
 ``lost`` and ``failed`` on the next edge, so that a change of N or of the mode never leaves a
 stale lock. ``start`` is a level. After reset it is 1, so the part starts by itself, and a
 write with ``start`` at 0 holds the sequencer idle. ``lost`` stays set from a loss of lock
 until the next write of the control register. With ``manual`` set, the coarse code and trim
-come from the preset register, the searches and the trim are skipped, and the tracker starts
-from the preset fine code. In manual fallback the codes stay at the preset.
+come from the preset register, the searches and the calibration are skipped, and the tracker
+starts from the preset fine code. In manual fallback the codes stay at the preset.
+
+The addresses of the registers that existed before stay where they were, so the calibration
+register takes address 5. The range select of the architecture's preset and codes registers
+is not built yet, so its bits read 0.
 
 The fraction field has 5 bits, because k reaches 19 at N = 10; the register table of the
 architecture (Logic) shows 4 bits.
@@ -149,12 +160,13 @@ Sequence
      - binary search of the fine code, 64-cycle counts, then the neighbour band
      - 7 × 67, once more for a neighbour
    * - 4
-     - trim
-     - binary search of the replica trim, injection off, 32-cycle sign counts
-     - 5 × 33
+     - calibrate
+     - injection on with the trim at mid-scale, capture, and the sense calibration
+     - 360 to 420 with 32 signs a trim step, about 200 with one
    * - 5
      - track
-     - injection on and the tracker running, or fallback
+     - injection on and the tracker running, the calibration repeated every 2\ :sup:`16`
+       cycles in lock, or fallback
      - until lost
    * - 6
      - failed
@@ -176,10 +188,74 @@ The fine result then decides on the neighbour band.
   band is 0 or 31, and keeps whichever result lies nearer mid-scale. A neighbour result at 0 or
   127 is never kept.
 
-The trim search starts at code 16 with injection off. ``arm`` still runs, so the signs read the
-sense offset alone. A majority of early signs in 32 cycles clears the bit, because a higher
-trim code lightens the replica and moves its fall earlier. The result leaves at most one trim
-step of offset.
+Fallback goes from the fine search to the track state at once. With injection the sequencer
+enters the calibrate state, turns injection on with the trim at mid-scale and asks the tracker
+for a calibration. It moves on to the track state when the calibration has ended, and lock can
+be declared only there. In the track state, while locked, it asks for a calibration again after
+every 1024 count windows of 64 cycles, 2\ :sup:`16` reference cycles, counted from the end of
+the last one. The state stays 5 and ``locked`` stays set through a repeat.
+
+Calibration
+-----------
+
+The sense chain's offset δ enters the correction one to one, so the tracker settles where
+injection corrects δ every cycle. The calibration finds the code at which the ring does not
+drift and trims the replica until the sense reads zero there. It runs in the tracker, in four
+phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Injection
+     - Action
+     - Ends
+   * - every
+     - every cycle
+     - capture and settle, then sum fine × N + k over 16 cycles that hit
+     - after 16 hits in the tracking gear and the 16 codes
+   * - alternate
+     - on alternate cycles (``inj_en`` low on odd cycles)
+     - the settle gear again from its first step, then sum the codes of 16 injected cycles
+       that hit
+     - as above
+   * - move
+     - every cycle
+     - integrated code set to 2 × code\ :sub:`2` − code\ :sub:`1`, the integrator held and
+       the modulator running
+     - after 12 cycles
+   * - search
+     - every cycle
+     - binary search of the trim from code 32, MSB first, one step a ``count`` of injected
+       cycles that hit; a majority of early signs clears the bit
+     - after bit 0
+
+With injection every cycle the correction is the ring's drift d\ :sub:`1` and the tracker holds
+it at −δ. With injection on alternate cycles the correction is twice the drift, so d\ :sub:`2` =
+−δ / 2, and the phase error before an injection is the same in both regimes. The drift is
+linear in the code, so 2 × code\ :sub:`2` − code\ :sub:`1` is the code without drift, whatever
+δ and β are. The sums are one signed register, which takes the first regime's codes negated and
+the second's doubled, and ends in 1/16 of a fraction step. Shifted by four bits it is the
+integrated code, so the move loses nothing of the average.
+
+At the zero-drift code only the modulator runs, so k dithers to the averaged value. Its leaky
+residue gives no dither for a remainder under 0.16 of a fraction step, 0.1 ps of drift at
+N = 10. A higher trim code lightens the replica and moves its fall earlier, so a majority of
+early signs clears the bit. The search ends on the highest code that does not read early, which
+leaves up to one trim step, 0.75 ps, on one side. Tracking then goes on from the zero-drift code
+in the tracking gear.
+
+A cycle whose window was held off is neither a hit nor a miss. The injection pulse samples
+``inj_en`` as ``arm`` falls, so ``inj_en`` set at one edge opens the window of the next edge,
+whose decision the logic takes at the edge after. A flop in ``ascilo_control`` carries
+``inj_en`` over that edge beside the decision, and the tracker and the lock detector take no
+sample, no sign and no miss from a cycle whose flop reads 0. This also covers the first cycle
+after injection comes on.
+
+A reset, a write of the control register or a restart of the search ends the calibration
+wherever it is, since the tracker then loads its preset, and the trim returns to 32. The lock
+detector runs through the calibrate state, so a calibration that does not end within 16 count
+windows restarts the search.
 
 Counting
 --------
@@ -239,6 +315,15 @@ the pair stops at fine 0 with k = 0 and at fine 127 with k = 2N − 1.
    * - ``CAPTURE_CYCLES``
      - 8
      - hits that hold the code while injection pulls the phase in
+   * - ``CALIBRATE_WAIT``
+     - 16
+     - hits in the tracking gear before a calibration regime's codes are summed
+   * - ``CALIBRATE_SUM``
+     - 16
+     - codes summed in each regime
+   * - ``CALIBRATE_MOVE``
+     - 12
+     - cycles at the zero-drift code before the trim search
 
 While tracking is off the tracker loads the searched code with k = N. Only cycles that hit are
 integrated, and the first eight hits after a load only hold the code, because while injection
@@ -391,16 +476,30 @@ tracker loads it at the first reference edge after reset and holds it until ``en
      - Bits
    * - inputs, 10 bits
      - ``ref_clk early hit rst_n enable js4 js3 js2 js1 js0``
-   * - outputs, 16 bits
-     - ``coarse4`` to ``coarse0``, ``fine6`` to ``fine0``, ``fx1 fx0 settling saturated``
+   * - outputs, 23 bits
+     - ``trim5`` to ``trim0``, ``inj_en``, ``coarse4`` to ``coarse0``, ``fine6`` to ``fine0``,
+       ``fx1 fx0 settling saturated``
    * - plusargs
      - ``+coarse=``, ``+fine=``, ``+ndiv=`` (8 or 10, 10 when absent) and ``+fraction=``, the start
        fraction (N when absent)
+   * - calibration
+     - ``+trim=`` (0 to 63, 32 when absent), ``+count=``, the calibration register (32 when
+       absent), and ``+calibrate=0``, which holds the calibration off
    * - held start
      - ``+held=1`` with ``+integrated= +residue= +gear= +run= +last_sign=`` and the codes
    * - trace
      - ``+trace=1`` prints the tracker's sampled decision, integrated code, codes and gear at
        each rising edge of ``ref_clk``
+
+The new outputs lead the vector, so the 16 bits that the loop bench maps today are the low 16
+bits, unchanged. With the calibration on, the wrapper asks for it at the first edge that
+tracks, as the sequencer does on entering the calibrate state, drives ``inj_en`` from the
+tracker's skips and carries it over one edge beside the decision, as ``ascilo_control`` does.
+It has no sequencer, so it does not repeat the calibration. With ``+calibrate=0``, ``inj_en``
+is high at every cycle and the trim stays at ``+trim=``, which a held start forces into the
+tracker with its other registers. ``model.rtl_lock.settle`` holds the calibration off unless it
+is asked for, and ``bench/logic/settle_tb.sv`` drives the plant's trim and injection from the
+wrapper's outputs.
 
 A test (``tests/cases/loop_logic_tb.sv``) drives the vectors as d_cosim would, with a sense
 decision that reads the other way from 0.2 ns before each rising edge until 1 ns after it.
@@ -418,7 +517,11 @@ Lock detection
 
 With injection on, locked is set at the end of a 64-cycle count window in which every cycle hit,
 the fine code stayed within ±2 LSB of the window's first code, both signs appeared in each of
-the four 16-cycle slots, and the count was N × 64 within ±2. Once locked, any of these ends the
+the four 16-cycle slots, and the count was N × 64 within ±2. A window that overlaps the
+calibration never locks, so lock comes at the end of the first window that lies wholly after
+it. Cycles whose window was held off count neither as hits nor as misses and carry no sign,
+and the signs of a repeated calibration are left out of the run of equal signs, because the
+trim search holds the code. Once locked, any of these ends the
 lock, raises ``lost`` and restarts the sequencer from the coarse search (in manual mode, from
 the preset):
 
@@ -445,22 +548,31 @@ The logic bench (``bench/logic.py``, ``signoff sim signoff/ascilo.toml logic``) 
 linear in the effective code fine + k/N, where the tracker's fraction k applies from the edge,
 the Johnson state with its changes placed in time within each reference cycle, injection as a
 correction of slope β limited to the hold range and acting only within the window's reach, the
-sense sign as the sign of the correction plus the sense offset and trim, and seeded Gaussian
-ring noise. The sense decision is unknown from 0.3 ns after the rising edge, when the latch
+sense sign as the sign of the correction plus the sense chain's offset δ (in picoseconds of
+correction, at trim code 32) and the trim, and seeded Gaussian ring noise. The injection pulse
+samples ``inj_en`` at the falling edge of the reference, so it opens the next window. On a
+cycle whose window was held off the ring runs its full drift, and the sign is the plant's
+``skip_sign``, early (1), late (−1) or the sign of a draw of its noise generator (0, the
+default). The sense decision is unknown from 0.3 ns after the rising edge, when the latch
 reopens, until it decides 1.0 ns after the edge. The testbench tells the plant the time to the
 next rising edge, so that an edge can come early, late or not at all. A unit test
 (``tests/test_logic.py``) drives both models with the same 700 cycles of codes, fractions,
-trims, injection, phase jumps, drift and shifted and missing edges, with noise, at N = 8 and
-10, and requires equal Johnson states, divided-clock edges, signs and hits and phase errors
-within 10\ :sup:`-6` ps.
+trims, injection every cycle, on alternate cycles and off, phase jumps, drift and shifted and
+missing edges, with noise, at N = 10 with each skip sign and at N = 8, and requires equal
+Johnson states, divided-clock edges, signs, hits and open windows and phase errors within
+10\ :sup:`-6` ps. Other unit tests there give the plant's new equations known answers: the
+window that an enable opens, a skipped window's full drift, the settled correction of d with
+injection every cycle and 2d on alternate cycles, and the skip signs.
 
 The corner plants in ``tests/cases/plant_*.json`` hold the band tables of the tuning bench at
 each corner, each naming its run, and ``bench/logic/plant_from_tuning.py`` writes them from the
 band run in a run's ``tuning.csv``. Their injection figures are design values (β = 0.3, hold
-range 50 ps, reach 150 ps, trim step 0.75 ps, no offset or noise). Each case of the bench is
-self-checking. Throughout every case the bench also requires defined outputs, locked and
-injection only in the track state, the failed flag only in the failed state, no lock while any
-cycle of the lock window missed, and a fraction code that matches the tracker's k.
+range 50 ps, reach 150 ps, trim step 0.75 ps, no offset or noise, skip signs from the noise
+generator). Each case of the bench is
+self-checking. Throughout every case the bench also requires defined outputs, locked only in
+the track state, injection only in the calibrate and track states, no lock declared during a
+calibration, the failed flag only in the failed state, no lock while any injected cycle of the
+lock window missed, and a fraction code that matches the tracker's k.
 
 .. list-table::
    :header-rows: 1
@@ -504,9 +616,30 @@ cycle of the lock window missed, and a fraction code that matches the tracker's 
    * - ``swing_beta025``, ``swing_beta045``
      - typical, β = 0.25 and 0.45
      - settled phase error within 12 ps peak to peak over 512 cycles
-   * - ``sense_offset_8ps``
-     - typical, sense offset 8 ps
-     - trim leaves at most one step, mean correction within 1 ps
+   * - ``sense_offset_8ps``, ``calibration_n10_OFFSET``, ``calibration_n8_OFFSET``
+     - typical, sense offset 8 ps, and −14, −5, 0, 5 and 14 ps at N = 10 and 8
+     - locked within 2000 cycles; the code moved to lies within 3/2 of a fraction step of the
+       plant's zero-drift code (0.15 LSB at N = 10, 0.1875 LSB at N = 8); the residual, the
+       correction left where the sense reads zero at the calibrated trim, is within 1.7 ps; the
+       mean correction over 256 cycles after lock is within 1.7 ps
+   * - ``calibration_count_1``
+     - typical, sense offset 5 ps, calibration register written to 1
+     - as above
+   * - ``calibration_skipped_early``, ``calibration_skipped_late``
+     - typical, sense offset 5 ps, every skipped cycle reads early or late
+     - as above
+   * - ``calibration_reset``
+     - typical, sense offset −5 ps
+     - reset during the alternate regime; the calibration stopped, trim 32 and injection off
+       after it, then calibrated and locked as above
+   * - ``calibration_n_change``
+     - typical, sense offset 5 ps
+     - N = 8 written during the trim search; calibration stopped and injection off, then
+       calibrated and locked at 0.8 GHz as above
+   * - ``calibration_repeat``
+     - typical, sense offset 5 ps, raised to 8 ps once locked
+     - a second calibration 2\ :sup:`16` to 2\ :sup:`16` + 128 cycles after the first ended,
+       locked on every cycle, and the new offset calibrated as above
    * - ``outside_random_signs``, ``outside_constant_sign``
      - typical, sense noise 4 ps or none
      - phase set 20 ps past the reach at injection on; at least 10 misses with random or
@@ -552,9 +685,11 @@ the model bench's corners.
 Results
 -------
 
-``signoff sim signoff/ascilo.toml logic`` gave ``failures = 0`` and ``reset_unknowns = 0`` in
-31 s on one core. The corner plants hold the band run of the tuning bench at each corner from
-``signoff run`` on commit 33f4333.
+``signoff sim signoff/ascilo.toml logic`` on this tree (commit 50a38b9 with the calibration)
+gave ``failures = 0`` and ``reset_unknowns = 0`` in 42 s on one core. The corner plants hold the
+band run of the tuning bench at each corner from ``signoff run`` on commit 33f4333. Every cold
+start now includes the calibration, with the calibration register at 32 unless a case says
+otherwise, and the lock cycles count from reset.
 
 .. list-table::
    :header-rows: 1
@@ -562,18 +697,16 @@ Results
    * - Case
      - Result
      - Figure
-   * - ``lock_tt_1v20_25c_n10``, ``lock_ss_1v14_125c_n10``
+   * - ``lock_tt_1v20_25c_n10``, ``lock_ss_1v14_125c_n10``, ``lock_ff_1v26_m40c_n10``
      - pass
-     - locked after 961 cycles (9.6 µs), in bands 9 and 10 at fine 82 and 88
-   * - ``lock_ff_1v26_m40c_n10``
-     - pass
-     - 897 cycles (9.0 µs), band 7 at fine 95
+     - locked after 1116 cycles (11.2 µs), in bands 9, 10 and 7 at fine 82, 88 and 96, trim
+       31, 32 and 31
    * - ``lock_tt_1v20_25c_n8``, ``lock_ss_1v14_125c_n8``
      - pass
-     - 964 cycles (9.6 µs), band 3 at fine 114 and 92
+     - 1183 cycles (11.8 µs), band 3 at fine 113 and 93
    * - ``lock_ff_1v26_m40c_n8``
      - pass
-     - 1369 cycles (13.7 µs), with the neighbour band tried, band 3 at fine 47
+     - 1588 cycles (15.9 µs), with the neighbour band tried, band 3 at fine 47
    * - ``wide_step``
      - pass
      - searched band 8 saturated at 127, locked in band 9 at fine 21
@@ -591,27 +724,129 @@ Results
      -
    * - ``fallback_drift``
      - pass
-     - fine code followed the 0.4 % drift by 7 codes
+     - fine code followed the 0.4 % drift by 8 codes
    * - ``ring_noise``
      - pass
      - 1.78 ps a cycle, no unlocked cycle in 10,000
    * - ``swing_beta025``, ``swing_beta045``
      - pass
      - 0.33 and 0.37 ps peak to peak
-   * - ``sense_offset_8ps``
-     - pass
-     - trim code 5, 0.25 ps left, mean correction 0.24 ps
    * - ``outside_random_signs``, ``outside_constant_sign``
      - pass
-     - 27 misses (48 % and 0 % early), locked 132 cycles after injection on
+     - 27 misses (37 % and 0 % early), locked 451 cycles after injection on, the calibration
+       included
    * - ``fraction_n10``, ``fraction_n8``
      - pass
      - ``fraction_failures = 0``, no runt in 760 and 480 changes, bow at most 2.40 and 2.00
        unit-cycles
    * - ``edge_missing``, ``edge_early``, ``edge_late``
      - pass
-     - the effective code moved by 0.05 LSB, its dither; the early and late edges each missed
+     - the effective code moved by 0.075 LSB, its dither; the early and late edges each missed
        once, the missing one not at all, since the sense flop holds its last decision
+
+The calibration cases all pass. The residual is the correction left where the sense reads zero
+at the calibrated trim, and the code error is the code moved to less the plant's zero-drift
+code, with the drift it leaves (5.7 ps a code at N = 10 and 6.0 ps at N = 8 on the typical
+plant). The cycles of the calibration run from the request to the end of the trim search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Trim
+     - Residual (ps)
+     - Code error (LSB, ps)
+     - Calibration, lock (cycles)
+   * - ``calibration_n10_minus14ps``
+     - 50
+     - 0.50
+     - −0.0019, −0.011
+     - 363, 1116
+   * - ``calibration_n10_minus5ps``
+     - 38
+     - 0.50
+     - −0.0082, −0.047
+     - 378, 1116
+   * - ``calibration_n10_plus0ps``
+     - 31
+     - 0.75
+     - 0.0106, 0.060
+     - 365, 1116
+   * - ``calibration_n10_plus5ps``
+     - 25
+     - 0.25
+     - 0.0043, 0.025
+     - 383, 1116
+   * - ``calibration_n10_plus14ps``
+     - 13
+     - 0.25
+     - 0.0043, 0.025
+     - 390, 1180
+   * - ``calibration_n8_minus14ps``
+     - 50
+     - 0.50
+     - 0.0159, 0.095
+     - 411, 1183
+   * - ``calibration_n8_minus5ps``
+     - 38
+     - 0.50
+     - −0.0075, −0.045
+     - 382, 1119
+   * - ``calibration_n8_plus0ps``
+     - 32
+     - 0.00
+     - −0.0075, −0.045
+     - 394, 1183
+   * - ``calibration_n8_plus5ps``
+     - 25
+     - 0.25
+     - −0.0075, −0.045
+     - 381, 1119
+   * - ``calibration_n8_plus14ps``
+     - 13
+     - 0.25
+     - 0.0003, 0.002
+     - 416, 1183
+   * - ``sense_offset_8ps``
+     - 21
+     - 0.25
+     - −0.0207, −0.118
+     - 374, 1116
+   * - ``calibration_count_1``
+     - 25
+     - 0.25
+     - 0.0043, 0.025
+     - 197, 988
+   * - ``calibration_skipped_early``, ``calibration_skipped_late``
+     - 25
+     - 0.25
+     - 0.0043, 0.025
+     - 383, 1116
+   * - ``calibration_reset`` (reset at cycle 734)
+     - 38
+     - 0.50
+     - −0.0082, −0.047
+     - 378, 1116 from the reset
+   * - ``calibration_n_change`` (write at cycle 857)
+     - 25
+     - 0.25
+     - −0.0075, −0.045
+     - 362, 1114 from the write
+   * - ``calibration_repeat`` (offset 5 ps, then 8 ps)
+     - 21
+     - 0.25 (2.75 before the repeat)
+     - −0.0019, −0.011
+     - 328, repeated 65,604 cycles after the first ended, locked throughout
+
+The residual is at most 0.75 ps and the code error at most 0.021 LSB (0.12 ps), against the
+bounds of 1.7 ps and 3/2 of a fraction step. The mean correction over 256 cycles after lock
+follows the residual within 0.04 ps. The trim search ends on the highest code that does not
+read early, so the residual lies between 0 and one trim step on the side of a late sign, not
+within half a step. The skipped-cycle cases give the same codes, trim and residual as
+``calibration_n10_plus5ps``, so the sign of a skipped cycle reaches neither the tracker nor the
+lock detector. With the budget's ring noise the calibration is coarser (see
+``doc/notes/calibration_noise.md``); no case of the bench has noise in the calibration's
+figures.
 
 With a miss that reloads the searched code and detunes it after capture as well, as the
 tracker did before, ``edge_early`` moves the effective code by 4.55 LSB and fails (a copy of the
@@ -619,8 +854,10 @@ tracker with that rule, run once). The logic bench of commit a2ee0d2, with the i
 modulator, run from an export of that commit, gave 3.27 and 3.69 ps of settled phase swing.
 
 The deliberate test bug ``tests/faults/lost_on_16_signs.patch`` ends a lock after 16 equal
-signs. Applied to a copy with ``patch -p1`` and run with ``python3 bench/logic.py``, it fails
-``ring_noise`` (6632 of 10,000 cycles unlocked), so the bench reports ``failures = 1``.
+signs. Applied to a copy of this tree with ``patch -p1`` and run with ``python3 bench/logic.py``,
+it fails ``ring_noise`` (6466 of 10,000 cycles unlocked) and ``calibration_repeat`` (a loss of
+lock restarts the search, so the second calibration came 648 cycles after the first), and the
+bench reports ``failures = 2``.
 
 The tracker's own bench (``tests/cases/tracker_tb.sv``, in ``tests/test_tracker.py``) runs its
 54 cases at N = 10 and 8. The worst tracking swing is 2.09 and 2.55 ps at β = 0.25 (7.40 ps
@@ -735,9 +972,9 @@ checked for DRC or LVS, and the netlist is not simulated.
 Flow results
 ------------
 
-``signoff sim signoff/ascilo.toml flow`` on the logic with the fraction printed these figures in
-9 min 11 s on 2 cores. The release run of commit 674ef41, before the fraction, printed 0 routing
-violations, 0.1967 ns and 0.1326 ns of setup and hold slack and 2.9663 mW.
+``signoff sim signoff/ascilo.toml flow`` on the logic with the calibration printed these figures
+in 5 min 31 s on 2 cores. The run before the calibration, on the logic with the fraction,
+printed 0 routing violations, 0.1090 ns and 0.1074 ns of setup and hold slack and 3.2975 mW.
 
 .. list-table::
    :header-rows: 1
@@ -749,22 +986,30 @@ violations, 0.1967 ns and 0.1326 ns of setup and hold slack and 2.9663 mW.
      - 0
      - 0
    * - Worst setup slack, slow and fast
-     - 0.1090 ns, from the windows' lengths to ``fx[0]`` at the slow Liberty
+     - 0.1688 ns, from ``js[2]`` to its first flop at the slow Liberty
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.1074 ns, in the guard counter at the fast Liberty
+     - 0.1071 ns, in the guard counter at the fast Liberty
      - at least 0
    * - Power of the logic, typical
-     - 3.2975 mW
+     - 3.6511 mW
      - at most 1 (stretch)
 
-The half-period paths from the falling-edge flops into the tracker keep 1.48 ns of setup slack
-at the slow Liberty. The steering of the windows reaches the held flops' multiplexer 1.77 ns
-after ``div`` falls, and the handover through ``js[1]`` reaches its select about 0.8 ns after
-the state's change, so at 1.0 GHz the steering settles about 1 ns before the handover.
+The half-period paths from the falling-edge flops into the tracker keep 0.83 ns of setup slack
+at the slow Liberty, the worst from ``early`` into the sum that counts the trim search's early
+signs. In the run before the calibration the steering of the windows reached the held flops'
+multiplexer 1.77 ns after ``div`` fell, and the handover through ``js[1]`` reached its select
+about 0.8 ns after the state's change, so at 1.0 GHz the steering settled about 1 ns before the
+handover.
 
-The power of the logic is not met. The 317 flops draw 1.73 mW, most of it internal power of
-their clock pins whatever their data, and the clock tree 0.78 mW, so the limit needs fewer flops
-or clock gating in the RTL. The fraction, the falling-edge flops and the tracker's new registers
-added 31 flops and 0.33 mW to the release run's figures. With the analog blocks' 1.98 mW at
-1.0 GHz, the IP draws about 5.3 mW against the specification's 10 mW.
+An earlier build of the calibration, which waited 16 hits before its sums and counted the trim
+search's signs in a register of their own, ended the detailed router's six iterations with one
+Metal3 spacing violation between ``VDD`` and ``div``, at 0.1557 ns and 0.1315 ns of slack and
+3.7463 mW. Counting the signs in the calibration's sum removed six flops, and the routes of the
+design since have none (see ``doc/notes/flow_calibration_route.md``).
+
+The power of the logic is not met. The 363 flops draw 1.97 mW, most of it internal power of
+their clock pins whatever their data, and the clock tree 0.88 mW, so the limit needs fewer flops
+or clock gating in the RTL. The calibration added 46 flops and 0.35 mW to the run before it.
+With the analog blocks' 1.98 mW at 1.0 GHz, the IP draws about 5.6 mW against the
+specification's 10 mW.

@@ -84,7 +84,15 @@ Lock time
 
 The lock time comes from the logic itself. ``model/rtl_lock.py`` runs ``ascilo_control`` in
 Icarus around the cycle plant of ``model/cycle.py``, whose parameters the model bench fills in
-from its own runs at the same corner.
+from its own runs at the same corner. Lock is declared only after the sense calibration with
+injection on, so the time includes the calibration's two regimes, the move to the zero-drift
+code and the trim search. ``lock_time_us(plant, ndiv, folder, count=32)`` takes the
+calibration register's sign count of one trim step, 32 after reset, as silicon's noise needs.
+The plant's ``sense_offset_ps`` is the sense chain's offset at trim code 32, and cycles whose
+window is held off read the sign of a draw of the plant's noise unless ``skip_sign`` says
+otherwise. On the typical corner plant of the logic bench the cold start locks in 11.16 µs at
+N = 10 and 11.83 µs at N = 8 with the calibration, against 9.61 and 9.64 µs with the trim taken
+with injection off (``signoff sim signoff/ascilo.toml logic``, see the logic's documentation).
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +108,7 @@ from its own runs at the same corner.
      - the sense flop's ``hit`` in the map runs; the smaller distance from the stable point,
        on either side, over which every point hits
    * - ``sense_offset_ps``, ``trim_step_ps``
-     - falls of ``inj`` and ``own`` in free runs of the ring core at trim codes 16 and 31; the
+     - falls of ``inj`` and ``own`` in free runs of the ring core at trim codes 32 and 63; the
        sense flop's own offset is not included
    * - ``noise_ps_rms``
      - growth of the free-running timing error over one reference cycle, ring and DAC, from

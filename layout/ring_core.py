@@ -18,8 +18,8 @@ LAYER = {
 }
 
 BLOCKS = {"xring": "spice/ring.sp", "xdac": "spice/coarse_dac.sp", "xfine": "spice/fine_bank.sp"}
-PORTS = ("win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 "
-         "nbias inj own ph0 ph1 ph2 vdd vss").split()
+PORTS = ("win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 t5 "
+         "nbias inj own ph0 ph1 ph2 divider_clock vdd vss").split()
 POWER = ("vdd", "vss")
 
 # The ring's nodes get the trunks next to the rows, so that their tracks stay short, and
@@ -27,6 +27,7 @@ POWER = ("vdd", "vss")
 # slows the ring twice over.
 RING = ("ph2", "ph1", "ph0", "xring_rep")
 NEAR = RING + ("nbias", "xring_pbias")
+MATCHED = ("ph0", "xring_rep")
 RING_SPACE = 1.5
 
 # pitches in um
@@ -58,30 +59,34 @@ ROWS = [
     # fine bank units on ph2
     ("n", ["dummy_n:0.15:0.15", "xfine/xmu02", "xfine/xmux02", "xfine/xmux12", "xfine/xmu12",
            "xfine/xmu22", "xfine/xmu32", "xfine/xmu42", "xfine/xmu52", "xfine/xmu62", "dummy_n:0.15:0.15"]),
-    # ring stages, then the injection stage and its replica side by side, each with its sense buffer
+    # ring stages, then the injection stage and its replica side by side, each with its sense buffer;
+    # the divider's clock buffer sits past the replica's stage-1 copy, so that the tracks of ph0
+    # and rep reach equally far from the trunks
     ("n", ["xring/xmn1s:2", "xring/xmn1", "xring/xmn2s:2", "xring/xmn2",
            "xring/xmn0s:2", "xring/xmn0", "xring/xbinj1n", "xring/xmniw", "xring/xmnie", "xring/xmnis",
-           "xring/xmrn0s:2", "xring/xmrn0", "xring/xbown1n", "xring/xmrnw", "xring/xmrne", "xring/xmrns",
-           "xring/xmrn1s:2", "xring/xmrn1", "xring/xmrl2n", "xring/xmrdn",
+           "xring/xmrn0s:2", "xring/xmrn0", "xring/xbown1n", "xring/xbdum1n", "xring/xmrnw", "xring/xmrne",
+           "xring/xmrns", "xring/xmrn1s:2", "xring/xmrn1", "xring/xbclk1n", "xring/xmrl2n",
            "xring/xmbn:2", "xring/xmbn2", "xring/xmbn3", "xring/xmwn", "xring/xmcn"]),
     ("p", ["xring/xmp1s:4", "xring/xmp1:2", "xring/xmp2s:4", "xring/xmp2:2",
            "xring/xmp0s:4", "xring/xmp0:2", "xring/xbinj1p", "xring/xmpiw", "xring/xmpie", "xring/xmpis",
-           "xring/xmr0s:4", "xring/xmr0:2", "xring/xbown1p", "xring/xmriw", "xring/xmrie", "xring/xmris",
-           "xring/xmr1s:4", "xring/xmr1:2", "xring/xmrl2p:2", "xring/xmrdp",
+           "xring/xmr0s:4", "xring/xmr0:2", "xring/xbown1p", "xring/xbdum1p", "xring/xmriw", "xring/xmrie",
+           "xring/xmris", "xring/xmr1s:4", "xring/xmr1:2", "xring/xbclk1p", "xring/xmrl2p:2",
            "xring/xmbp:2", "xring/xmbp2", "xring/xmbp3", "xring/xmwp", "xring/xmcp",
            "xring/xmcap_p:4"]),
 
-    # trim-equivalent on ph0 and the replica's trim, a row each
-    ("n", ["xring/xmtf1", "xring/xmtf2"]),
-    ("n", ["xring/xmtx", "xring/xmtu0", "xring/xmtu1", "xring/xmtu2", "xring/xmtu3", "xring/xmtu4"]),
+    # the trim's copy on ph0 and the replica's trim, a row each, drawn alike
+    ("n", ["xring/xmcu0", "xring/xmcu1", "xring/xmcu2", "xring/xmcu3", "xring/xmcu4", "xring/xmcu5"]),
+    ("n", ["xring/xmtu0", "xring/xmtu1", "xring/xmtu2", "xring/xmtu3", "xring/xmtu4", "xring/xmtu5"]),
 
     # second buffer stages and trim drivers
-    ("n", ["xring/xbinj2n", "xring/xbown2n",
+    ("n", ["xring/xbinj2n", "xring/xbown2n", "xring/xbclk2n", "xring/xbdum2n",
            "xring/xmt0n", "xring/xms0n", "xring/xmt1n", "xring/xms1n", "xring/xmt2n", "xring/xms2n",
-           "xring/xmt3n", "xring/xms3n", "xring/xmt4n", "xring/xms4n", "xring/xmfnn", "xring/xmffn"]),
-    ("p", ["xring/xbinj2p", "xring/xbown2p",
+           "xring/xmt3n", "xring/xms3n", "xring/xmt4n", "xring/xms4n", "xring/xmt5n", "xring/xms5n",
+           "xring/xmchn", "xring/xmcln"]),
+    ("p", ["xring/xbinj2p", "xring/xbown2p", "xring/xbclk2p", "xring/xbdum2p",
            "xring/xmt0p", "xring/xms0p", "xring/xmt1p", "xring/xms1p", "xring/xmt2p", "xring/xms2p",
-           "xring/xmt3p", "xring/xms3p", "xring/xmt4p", "xring/xms4p", "xring/xmfnp", "xring/xmffp"]),
+           "xring/xmt3p", "xring/xms3p", "xring/xmt4p", "xring/xms4p", "xring/xmt5p", "xring/xms5p",
+           "xring/xmchp", "xring/xmclp"]),
 
     # dac switches, units, reference and its resistors
     ("p", ["xdac/xmw5", "xdac/xmw0", "xdac/xmd0", "xdac/xmw1", "xdac/xmd1", "xdac/xmw2", "xdac/xmd2",
@@ -365,6 +370,7 @@ DRAW = {"mos": draw_mos, "rppd": draw_rppd, "rsil": draw_rsil, "cmim": draw_cmim
 
 def place_rows(drawing, devices):
     rows, y = [], 0.0
+    shared = 0
     for kind, entries in ROWS:
         terminals, x, top, bottom, activ = [], 0.0, 0.0, -0.86, 0.0
         next_tap = 0.0
@@ -387,8 +393,15 @@ def place_rows(drawing, devices):
         # one track a net in the channel above the row
         channel = y + top + 0.6
         tracks, level = {}, channel + 0.3
+        # ph0 and rep trade places from one row that holds both to the next, so that their
+        # risers come out equally long
         nets = list(dict.fromkeys(terminal.net for terminal in terminals))
-        for net in sorted(nets, key=lambda net: net not in RING):
+        order = list(RING)
+        if set(MATCHED) <= set(nets):
+            if shared % 2:
+                order = [net for net in RING if net not in MATCHED] + list(reversed(MATCHED))
+            shared += 1
+        for net in sorted(nets, key=lambda net: order.index(net) if net in order else len(order)):
             spare = RING_SPACE if net in RING else 0.0
             tracks[net] = level + spare
             level += TRACK + 2 * spare

@@ -10,11 +10,15 @@ band_high_hz       32 frequencies at fine code 127
 beta               share of the phase error that one injection removes
 hold_ps            largest correction of one injection (the hold range)
 reach_ps           largest phase error at which injection acts (a hit)
-sense_offset_ps    offset of the sense decision at trim code 16
+sense_offset_ps    offset of the sense chain at trim code 32, in picoseconds
+                   of correction (the sign reads correction + offset)
 trim_step_ps       shift of the decision a trim code, a higher code reads
                    earlier (more early signs)
 noise_ps_rms       ring phase noise, Gaussian, added once a reference cycle
 sense_noise_ps_rms decision noise of the sense flop (optional, default 0)
+skip_sign          sign read on a cycle whose window was held off: 1 early,
+                   -1 late, 0 the sign of a draw of the noise generator
+                   (optional, default 0)
 seed               seed of the noise generator
 =================  ==========================================================
 
@@ -26,6 +30,11 @@ half a ring period away from it, so a correction never moves the state back.
 The fine bank's code is fine + k / N, where the fraction k counts the unit-cycles of
 its two fractional units, each one LSB, in a reference period. A reference edge that
 comes late, early or not at all is an interval other than one reference period.
+
+The injection pulse samples its enable when arm falls, half a reference period after the
+edge, so the enable given with one cycle's step opens the window of the next edge. On a
+cycle whose window was held off the ring runs its full drift, and ph0 and the replica fall
+together, so the sign is skip_sign and carries neither the correction nor the offset.
 """
 
 import json
@@ -35,14 +44,14 @@ from pathlib import Path
 
 BANDS = 32
 FINE_MAX = 127
-TRIM_CENTRE = 16
+TRIM_CENTRE = 32
 
 # order of the numbers in the file that the SystemVerilog plant reads
 SCALARS = ["f_ref_hz", "beta", "hold_ps", "reach_ps", "sense_offset_ps", "trim_step_ps",
-           "noise_ps_rms", "sense_noise_ps_rms", "seed"]
+           "noise_ps_rms", "sense_noise_ps_rms", "skip_sign", "seed"]
 FILE_END = 24680
 
-OPTIONAL = {"sense_noise_ps_rms": 0.0}
+OPTIONAL = {"sense_noise_ps_rms": 0.0, "skip_sign": 0}
 
 
 class PlantError(ValueError):
@@ -69,6 +78,8 @@ def checked(plant):
         raise PlantError("beta must lie in (0, 1), hold and reach above 0")
     if full["f_ref_hz"] <= 0 or full["noise_ps_rms"] < 0 or full["sense_noise_ps_rms"] < 0:
         raise PlantError("f_ref_hz must be above 0 and noise not negative")
+    if full["skip_sign"] not in (-1, 0, 1):
+        raise PlantError("skip_sign must be -1, 0 or 1")
     if int(full["seed"]) != full["seed"] or not 0 <= full["seed"] < 2**32:
         raise PlantError("seed must be a 32-bit unsigned integer")
     return full
@@ -135,6 +146,7 @@ class Cycle:
     correction_ps: float
     early: int
     hit: int
+    injected: int
     js: int
     div_edges: int
     frequency_hz: float
@@ -143,7 +155,7 @@ class Cycle:
 class Plant:
     """The ring, injection, sense flop and divider, advanced one reference cycle a step."""
 
-    def __init__(self, plant, ndiv):
+    def __init__(self, plant, ndiv, window=False):
         if ndiv not in (8, 10):
             raise PlantError("N must be 8 or 10")
         self.plant = checked(plant)
@@ -152,6 +164,7 @@ class Plant:
         self.shown = 0
         self.scale = 1.0
         self.noise = Noise(self.plant["seed"])
+        self.window = bool(window)
 
     def js(self):
         return johnson(self.shown % self.ndiv, self.ndiv)
@@ -167,16 +180,20 @@ class Plant:
         self.theta += shift - math.floor(shift)
 
     def step(self, coarse, fine, trim, inject, fraction=0, interval=1.0):
-        """One reference edge, and the free run of interval reference periods to the next."""
+        """One reference edge, and the free run of interval reference periods to the next.
+
+        inject is the enable as the pulse samples it in this cycle; it opens the next window.
+        """
         p = self.plant
         frequency = band_frequency(p, coarse, self.code(fine, fraction)) * self.scale
         period_ps = 1e12 / frequency
 
-        # injection at this reference edge
+        # injection at this reference edge, if the window was enabled
+        injected = self.window
         error_ps = (self.theta - math.floor(self.theta + 0.5)) * period_ps
         hit = abs(error_ps) <= p["reach_ps"]
         correction_ps = 0.0
-        if inject and hit:
+        if injected and hit:
             correction_ps = min(max(p["beta"] * error_ps, -p["hold_ps"]), p["hold_ps"])
         self.theta -= correction_ps / period_ps
 
@@ -185,7 +202,10 @@ class Plant:
         ring_noise = self.noise.gauss()
         decision = (correction_ps + p["sense_offset_ps"] + p["trim_step_ps"] * (trim - TRIM_CENTRE)
                     + p["sense_noise_ps_rms"] * sense_noise)
+        if not injected:
+            decision = p["skip_sign"] or sense_noise
         early = decision > 0
+        self.window = bool(inject)
 
         # free run to the next edge, div rising as the Johnson state enters N / 2
         span = frequency / p["f_ref_hz"] + p["noise_ps_rms"] * ring_noise / period_ps
@@ -195,4 +215,5 @@ class Plant:
         div_edges = (shown - half) // self.ndiv - (self.shown - half) // self.ndiv
         self.shown = shown
 
-        return Cycle(error_ps, correction_ps, int(early), int(hit), self.js(), div_edges, frequency)
+        return Cycle(error_ps, correction_ps, int(early), int(hit), int(injected), self.js(),
+                     div_edges, frequency)

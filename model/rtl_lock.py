@@ -18,6 +18,9 @@ BENCH = ROOT / "bench" / "logic"
 LOCK_TIME_LIMIT = 10000
 RUN_TIMEOUT_S = 600
 
+# the calibration register after reset, the sign count of one trim step
+CALIBRATION_COUNT = 32
+
 RESULT = re.compile(r"^result (\S+) (pass|fail)(.*)$", re.M)
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$", re.M)
 
@@ -26,7 +29,7 @@ INTEGER = r"-?[0-9]+"
 REAL = r"-?[0-9]+\.[0-9]+"
 ROW_COLUMNS = {"cycle": INTEGER, "error_ps": REAL, "correction_ps": REAL, "early": "[01]",
                "hit": "[01]", "fine": INTEGER, "fraction": INTEGER, "integrated": INTEGER,
-               "gear": INTEGER}
+               "gear": INTEGER, "trim": INTEGER, "injected": "[01]"}
 ROW = re.compile("^" + " ".join(f"{key} ({form})" for key, form in ROW_COLUMNS.items()) + "$")
 STATE_KEYS = {"integrated": INTEGER, "residue": INTEGER, "gear": INTEGER, "run": INTEGER,
               "last_sign": "[01]", "fine": INTEGER, "fraction": INTEGER, "error_ps": REAL}
@@ -111,15 +114,21 @@ def run_case(image, plant, name, case, folder, plusargs=()):
     return Outcome(name, results[0][1] == "pass", text, figures)
 
 
-def lock_time_us(plant: dict, ndiv: int, folder) -> float:
-    """Cold-start lock time of ascilo_control around this plant, from reset to locked."""
+def lock_time_us(plant: dict, ndiv: int, folder, count: int = CALIBRATION_COUNT) -> float:
+    """Cold-start lock time of ascilo_control around this plant, from reset to locked.
+
+    Lock is declared only after the sense calibration, whose trim steps take count signs each,
+    so the time includes it; count is the calibration register's value.
+    """
     if ndiv not in (8, 10):
         raise LogicError("N must be 8 or 10")
+    if not isinstance(count, int) or not 0 <= count <= 63:
+        raise LogicError(f"count {count!r} is not a 6-bit register value")
     plant = cycle.checked(plant)
     image = build(folder)
     case = "lock_n10" if ndiv == 10 else "lock_n8"
     outcome = run_case(image, plant, f"lock_n{ndiv}", case, folder,
-                       [f"+lock_limit={LOCK_TIME_LIMIT}"])
+                       [f"+lock_limit={LOCK_TIME_LIMIT}", f"+count={count}"])
     if not outcome.passed:
         checks = "\n".join(line for line in outcome.text.splitlines() if line.startswith("check"))
         raise LogicError(f"cold start at N = {ndiv} failed:\n{checks}")
@@ -128,7 +137,8 @@ def lock_time_us(plant: dict, ndiv: int, folder) -> float:
     return outcome.figures["lock_cycles"] / plant["f_ref_hz"] * 1e6
 
 
-def settle(plant, ndiv, folder, cycles, coarse, fine, fraction, error_ps, held=None):
+def settle(plant, ndiv, folder, cycles, coarse, fine, fraction, error_ps, held=None,
+           trim=cycle.TRIM_CENTRE, calibrate=False, count=CALIBRATION_COUNT):
     """The loop bench's logic wrapper around the cycle plant for a number of reference cycles.
 
     From preset codes the tracker loads them at the first edge and tracks from the second.
@@ -136,13 +146,16 @@ def settle(plant, ndiv, folder, cycles, coarse, fine, fraction, error_ps, held=N
     fraction and error_ps still come from the arguments. The rows are arrays by column, and
     the state, at the edge after the last row, starts a held run that continues this one.
     A plant with noise draws from its seed again in the held run, which then differs.
+    The trim drives the plant's sense; the calibration is held off unless calibrate is set,
+    and then runs once from the first edge that tracks, with count signs a trim step.
     """
     if ndiv not in (8, 10):
         raise LogicError("N must be 8 or 10")
     if not isinstance(cycles, int) or cycles < 1:
         raise LogicError(f"cycles {cycles!r} is not a count of at least 1")
     plant = cycle.checked(plant)
-    codes = {"cycles": cycles, "coarse": coarse, "fine": fine, "fraction": fraction}
+    codes = {"cycles": cycles, "coarse": coarse, "fine": fine, "fraction": fraction, "trim": trim,
+             "count": count, "calibrate": int(bool(calibrate))}
     if held is not None:
         registers = ["integrated", "residue", "gear", "run", "last_sign"]
         missing = [key for key in registers if key not in held]

@@ -18,7 +18,7 @@ module ascilo_control (
     output logic [4:0]  coarse,
     output logic [6:0]  fine,
     output logic [1:0]  fx,
-    output logic [4:0]  trim,
+    output logic [5:0]  trim,
     output logic [4:0]  dly,
     output logic        inj_en,
     output logic        n10,
@@ -36,7 +36,8 @@ module ascilo_control (
     logic              restart;
     logic [4:0]        preset_coarse;
     logic [6:0]        preset_fine;
-    logic [4:0]        preset_trim;
+    logic [5:0]        preset_trim;
+    logic [5:0]        count;
     logic [6:0]        search_fine;
     logic              track;
     logic              count_start;
@@ -54,6 +55,11 @@ module ascilo_control (
     logic              lost_event;
     logic              lock_restart;
     logic              active;
+    logic              inject;
+    logic              skip;
+    logic              injected;
+    logic              calibrate;
+    logic              calibrating;
 
     // The sense flop's latch reopens when arm rises, soon after the reference edge, so its
     // decision is taken at the falling edge, halfway between two decisions.
@@ -67,6 +73,18 @@ module ascilo_control (
         end
     end
 
+    // The injection pulse samples inj_en as arm falls, so inj_en set at one edge opens the
+    // window of the next, whose decision arrives at the edge after. This flop holds, beside
+    // that decision, whether its window was open.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            injected <= 1'b0;
+        else
+            injected <= inj_en;
+    end
+
+    assign inj_en = inject && !skip;
+
     ascilo_registers registers (
         .clk(clk), .rst_n(rst_n),
         .write(write), .address(address), .write_data(write_data), .read_data(read_data),
@@ -74,18 +92,17 @@ module ascilo_control (
         .coarse(coarse), .fine(fine), .fraction(fraction), .trim(trim),
         .n10(n10), .inj_en(injection), .run(run), .manual(manual), .dly(dly),
         .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
-        .restart(restart), .lost(lost)
+        .count(count), .restart(restart), .lost(lost)
     );
 
     ascilo_sequencer sequencer (
         .clk(clk), .rst_n(rst_n),
         .restart(restart), .run(run), .manual(manual), .injection(injection),
-        .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
-        .early(early_sampled),
+        .preset_coarse(preset_coarse), .preset_fine(preset_fine),
         .count_done(count_done), .count_error(count_error),
-        .lock_restart(lock_restart),
-        .state(state), .coarse(coarse), .fine(search_fine), .trim(trim),
-        .inject(inj_en), .track(track),
+        .lock_restart(lock_restart), .locked(locked), .calibrating(calibrating),
+        .state(state), .coarse(coarse), .fine(search_fine),
+        .inject(inject), .track(track), .calibrate(calibrate),
         .count_start(count_start), .count_long(count_long),
         .failed(failed)
     );
@@ -102,8 +119,11 @@ module ascilo_control (
         .enable(track), .load(!track), .preset(search_fine),
         .preset_fraction(n10 ? 5'd10 : 5'd8),
         .early(early_sampled), .hit(hit_sampled),
+        .injected(injected), .calibrate(calibrate), .count(count),
+        .preset_trim(manual ? preset_trim : 6'd32),
         .fine(tracked_fine), .fraction(fraction), .fraction_code(fraction_code),
-        .code(tracked_code), .saturated(saturated), .settling(settling)
+        .code(tracked_code), .saturated(saturated), .settling(settling),
+        .trim(trim), .skip(skip), .calibrating(calibrating)
     );
 
     ascilo_fraction fraction_unit (
@@ -113,12 +133,13 @@ module ascilo_control (
     );
 
     assign fine = track ? tracked_fine : search_fine;
-    assign active = state == 3'd5;
+    assign active = state == 3'd4 || state == 3'd5;
 
     ascilo_lock_detector lock_detector (
         .clk(clk), .rst_n(rst_n),
         .clear(restart), .active(active), .injection(injection),
-        .early(early_sampled), .hit(hit_sampled), .fine(fine),
+        .early(early_sampled), .hit(hit_sampled), .injected(injected),
+        .calibrating(calibrating), .fine(fine),
         .count_done(count_done), .count_error(count_error),
         .locked(locked), .lost(lost_event), .restart(lock_restart)
     );

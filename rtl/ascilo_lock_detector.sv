@@ -17,6 +17,8 @@ module ascilo_lock_detector #(
     input  logic              injection,
     input  logic              early,
     input  logic              hit,
+    input  logic              injected,
+    input  logic              calibrating,
     input  logic [6:0]        fine,
     input  logic              count_done,
     input  logic signed [11:0] count_error,
@@ -49,20 +51,25 @@ module ascilo_lock_detector #(
     logic       saturated;
     logic       miss_limit;
     logic       sign_limit;
+    logic       sampled;
 
     assign count_ok = (count_error <= $signed(12'(COUNT_BAND)))
                       && (count_error >= -$signed(12'(COUNT_BAND)));
     assign reference = window_fresh ? fine : window_first;
     assign code_in_band = (fine <= reference + 7'(CODE_BAND)) && (fine + 7'(CODE_BAND) >= reference);
-    assign slot_ok = (slot_early || early) && (slot_late || !early);
+    // A cycle whose window was held off is neither a hit nor a miss and has no sign.
+    assign sampled = injected && hit;
+    assign slot_ok = (slot_early || (sampled && early)) && (slot_late || (sampled && !early));
     assign slots_all = window_slots && (slot_cycle != 4'(SLOT - 1) || slot_ok);
     assign saturated = (fine == 7'd0) || (fine == 7'd127);
-    assign miss_limit = !hit && (miss_run >= 5'(MISS_LIMIT - 1));
-    assign sign_limit = hit && (early == last_sign) && (sign_run >= 9'(SIGN_LIMIT - 1));
+    assign miss_limit = injected && !hit && (miss_run >= 5'(MISS_LIMIT - 1));
+    // the trim search holds the code, so its signs may run long
+    assign sign_limit = sampled && !calibrating && (early == last_sign)
+                        && (sign_run >= 9'(SIGN_LIMIT - 1));
 
     // the window closes with the counter's, so all four tests cover the same cycles
-    assign lock_now = count_done && count_ok && window_hit && hit && window_code && code_in_band
-                      && slots_all;
+    assign lock_now = count_done && count_ok && window_hit && (hit || !injected) && window_code
+                      && code_in_band && slots_all;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -108,13 +115,14 @@ module ascilo_lock_detector #(
             restart <= 1'b0;
 
             // window tests
-            window_hit <= window_hit && hit;
+            // a window that overlaps the calibration never locks
+            window_hit <= window_hit && (hit || !injected) && !calibrating;
             window_code <= window_code && code_in_band;
             window_fresh <= 1'b0;
             if (window_fresh)
                 window_first <= fine;
-            slot_early <= slot_early || early;
-            slot_late <= slot_late || !early;
+            slot_early <= slot_early || (sampled && early);
+            slot_late <= slot_late || (sampled && !early);
             slot_cycle <= slot_cycle + 4'd1;
             if (slot_cycle == 4'(SLOT - 1)) begin
                 window_slots <= window_slots && slot_ok;
@@ -123,11 +131,11 @@ module ascilo_lock_detector #(
             end
 
             // runs
-            if (hit)
+            if (sampled)
                 miss_run <= 5'd0;
-            else if (miss_run != 5'(MISS_LIMIT))
+            else if (injected && miss_run != 5'(MISS_LIMIT))
                 miss_run <= miss_run + 5'd1;
-            if (hit) begin
+            if (sampled && !calibrating) begin
                 last_sign <= early;
                 if (early != last_sign)
                     sign_run <= 9'd1;

@@ -12,7 +12,7 @@ module ascilo_registers (
     input  logic [4:0]  coarse,
     input  logic [6:0]  fine,
     input  logic [4:0]  fraction,
-    input  logic [4:0]  trim,
+    input  logic [5:0]  trim,
     output logic        n10,
     output logic        inj_en,
     output logic        run,
@@ -20,7 +20,8 @@ module ascilo_registers (
     output logic [4:0]  dly,
     output logic [4:0]  preset_coarse,
     output logic [6:0]  preset_fine,
-    output logic [4:0]  preset_trim,
+    output logic [5:0]  preset_trim,
+    output logic [5:0]  count,
     output logic        restart,
     output logic        lost
 );
@@ -30,6 +31,7 @@ module ascilo_registers (
     localparam logic [2:0] PRESET = 3'd2;
     localparam logic [2:0] STATUS = 3'd3;
     localparam logic [2:0] CODES = 3'd4;
+    localparam logic [2:0] CALIBRATION = 3'd5;
 
     logic write_control;
 
@@ -44,7 +46,8 @@ module ascilo_registers (
             dly <= 5'd8;
             preset_coarse <= 5'd16;
             preset_fine <= 7'd64;
-            preset_trim <= 5'd16;
+            preset_trim <= 6'd32;
+            count <= 6'd32;
             restart <= 1'b0;
             lost <= 1'b0;
         end else begin
@@ -60,8 +63,10 @@ module ascilo_registers (
             if (write && address == PRESET) begin
                 preset_coarse <= write_data[4:0];
                 preset_fine <= write_data[14:8];
-                preset_trim <= write_data[20:16];
+                preset_trim <= write_data[21:16];
             end
+            if (write && address == CALIBRATION)
+                count <= write_data[5:0];
 
             // lost holds until the next write of control
             if (write_control)
@@ -79,9 +84,10 @@ module ascilo_registers (
             case (address)
                 CONTROL: read_data <= {28'd0, manual, run, inj_en, n10};
                 WINDOW:  read_data <= {27'd0, dly};
-                PRESET:  read_data <= {11'd0, preset_trim, 1'b0, preset_fine, 3'd0, preset_coarse};
+                PRESET:  read_data <= {10'd0, preset_trim, 1'b0, preset_fine, 3'd0, preset_coarse};
                 STATUS:  read_data <= {25'd0, failed, lost, locked, 1'b0, state};
-                CODES:   read_data <= {3'd0, fraction, 3'd0, trim, 1'b0, fine, 3'd0, coarse};
+                CODES:   read_data <= {3'd0, fraction, 2'd0, trim, 1'b0, fine, 3'd0, coarse};
+                CALIBRATION: read_data <= {26'd0, count};
                 default: read_data <= 32'd0;
             endcase
         end

@@ -1,10 +1,10 @@
 module ascilo_sequencer #(
     // bias and DAC settling after start, reference cycles
     parameter int unsigned SETTLE_CYCLES = 100,
-    // sign count of one trim step, reference cycles
-    parameter int unsigned TRIM_CYCLES = 32,
     // a fine result this close to either end also tries the neighbour band
-    parameter int unsigned NEAR_END = 8
+    parameter int unsigned NEAR_END = 8,
+    // 64-cycle count windows in lock between two calibrations, 2^16 reference cycles
+    parameter int unsigned REPEAT_WINDOWS = 1024
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -14,17 +14,17 @@ module ascilo_sequencer #(
     input  logic              injection,
     input  logic [4:0]        preset_coarse,
     input  logic [6:0]        preset_fine,
-    input  logic [4:0]        preset_trim,
-    input  logic              early,
     input  logic              count_done,
     input  logic signed [11:0] count_error,
     input  logic              lock_restart,
+    input  logic              locked,
+    input  logic              calibrating,
     output logic [2:0]        state,
     output logic [4:0]        coarse,
     output logic [6:0]        fine,
-    output logic [4:0]        trim,
     output logic              inject,
     output logic              track,
+    output logic              calibrate,
     output logic              count_start,
     output logic              count_long,
     output logic              failed
@@ -34,17 +34,15 @@ module ascilo_sequencer #(
     localparam logic [2:0] SETTLE = 3'd1;
     localparam logic [2:0] COARSE = 3'd2;
     localparam logic [2:0] FINE = 3'd3;
-    localparam logic [2:0] TRIM = 3'd4;
+    localparam logic [2:0] CALIBRATE = 3'd4;
     localparam logic [2:0] TRACK = 3'd5;
     localparam logic [2:0] FAILED = 3'd6;
 
     localparam logic [4:0] COARSE_MID = 5'd16;
     localparam logic [6:0] FINE_MID = 7'd64;
-    localparam logic [4:0] TRIM_MID = 5'd16;
 
     logic [2:0] bit_index;
     logic [7:0] timer;
-    logic [5:0] early_count;
     logic       neighbour;
     logic       forced;
     logic       upward;
@@ -54,16 +52,17 @@ module ascilo_sequencer #(
     logic [2:0] state_next;
     logic [4:0] coarse_next;
     logic [6:0] fine_next;
-    logic [4:0] trim_next;
     logic [2:0] bit_next;
     logic [7:0] timer_next;
-    logic [5:0] early_next;
     logic       neighbour_next;
     logic       forced_next;
     logic       upward_next;
     logic [4:0] best_coarse_next;
     logic [6:0] best_fine_next;
     logic       start_next;
+    logic       calibrate_next;
+    logic [9:0] windows;
+    logic       repeat_due;
 
     logic       fast;
     logic       slow;
@@ -74,8 +73,6 @@ module ascilo_sequencer #(
     logic       near_high;
     logic [6:0] distance;
     logic [6:0] best_distance;
-    logic [4:0] trim_trial;
-    logic [6:0] signs;
 
     assign fast = count_error > 12'sd0;
     assign slow = count_error < 12'sd0;
@@ -91,32 +88,30 @@ module ascilo_sequencer #(
         near_high = result >= 7'(127 - NEAR_END);
         distance = (result >= FINE_MID) ? result - FINE_MID : FINE_MID - result;
         best_distance = (best_fine >= FINE_MID) ? best_fine - FINE_MID : FINE_MID - best_fine;
-        trim_trial = trim;
-        signs = 7'(early_count) + 7'(early);
-        if (signs > 7'(TRIM_CYCLES / 2))
-            trim_trial[bit_index] = 1'b0;
     end
+
+    // while locked, the calibration repeats every REPEAT_WINDOWS count windows
+    assign repeat_due = state == TRACK && injection && !manual && locked && !calibrating
+                        && count_done && windows == 10'(REPEAT_WINDOWS - 1);
 
     always_comb begin
         state_next = state;
         coarse_next = coarse;
         fine_next = fine;
-        trim_next = trim;
         bit_next = bit_index;
         timer_next = timer;
-        early_next = early_count;
         neighbour_next = neighbour;
         forced_next = forced;
         upward_next = upward;
         best_coarse_next = best_coarse;
         best_fine_next = best_fine;
         start_next = 1'b0;
+        calibrate_next = repeat_due;
 
         case (state)
             IDLE: begin
                 coarse_next = manual ? preset_coarse : COARSE_MID;
                 fine_next = manual ? preset_fine : FINE_MID;
-                trim_next = manual ? preset_trim : TRIM_MID;
                 timer_next = 8'd0;
                 if (run)
                     state_next = SETTLE;
@@ -175,7 +170,7 @@ module ascilo_sequencer #(
                                 bit_next = 3'd6;
                                 start_next = 1'b1;
                             end else begin
-                                state_next = TRIM;
+                                state_next = CALIBRATE;
                             end
                         end else if (forced) begin
                             // the target may lie further on, never back across a gap
@@ -188,41 +183,38 @@ module ascilo_sequencer #(
                                 bit_next = 3'd6;
                                 start_next = 1'b1;
                             end else begin
-                                state_next = TRIM;
+                                state_next = CALIBRATE;
                             end
                         end else begin
                             if (low_end || high_end || distance >= best_distance) begin
                                 coarse_next = best_coarse;
                                 fine_next = best_fine;
                             end
-                            state_next = TRIM;
+                            state_next = CALIBRATE;
                         end
-                        if (state_next == TRIM) begin
-                            trim_next = TRIM_MID;
-                            bit_next = 3'd4;
-                            timer_next = 8'd0;
-                            early_next = 6'd0;
+                        // Injection comes on with the trim at mid-scale, and the tracker
+                        // captures, settles and calibrates the sense. Fallback goes on to
+                        // tracking at once.
+                        if (state_next == CALIBRATE) begin
+                            start_next = 1'b1;
+                            calibrate_next = injection;
+                            if (!injection)
+                                state_next = TRACK;
                         end
                     end
                 end
             end
 
-            // binary search of the replica trim on the sign count, injection off
-            TRIM: begin
-                timer_next = timer + 8'd1;
-                if (timer != 8'd0)
-                    early_next = early_count + 6'(early);
-                if (timer == 8'(TRIM_CYCLES)) begin
-                    trim_next = trim_trial;
-                    timer_next = 8'd0;
-                    early_next = 6'd0;
-                    if (bit_index == 3'd0) begin
-                        state_next = TRACK;
-                        start_next = 1'b1;
-                    end else begin
-                        bit_next = bit_index - 3'd1;
-                        trim_next[bit_index - 3'd1] = 1'b1;
-                    end
+            // lock is declared only once the calibration has ended
+            CALIBRATE: begin
+                if (lock_restart) begin
+                    state_next = COARSE;
+                    coarse_next = COARSE_MID;
+                    fine_next = FINE_MID;
+                    bit_next = 3'd4;
+                    start_next = 1'b1;
+                end else if (!calibrate && !calibrating) begin
+                    state_next = TRACK;
                 end
             end
 
@@ -264,10 +256,8 @@ module ascilo_sequencer #(
             state <= IDLE;
             coarse <= COARSE_MID;
             fine <= FINE_MID;
-            trim <= TRIM_MID;
             bit_index <= 3'd0;
             timer <= 8'd0;
-            early_count <= 6'd0;
             neighbour <= 1'b0;
             forced <= 1'b0;
             upward <= 1'b0;
@@ -277,15 +267,15 @@ module ascilo_sequencer #(
             count_long <= 1'b0;
             inject <= 1'b0;
             track <= 1'b0;
+            calibrate <= 1'b0;
+            windows <= 10'd0;
             failed <= 1'b0;
         end else begin
             state <= state_next;
             coarse <= coarse_next;
             fine <= fine_next;
-            trim <= trim_next;
             bit_index <= bit_next;
             timer <= timer_next;
-            early_count <= early_next;
             neighbour <= neighbour_next;
             forced <= forced_next;
             upward <= upward_next;
@@ -293,8 +283,13 @@ module ascilo_sequencer #(
             best_fine <= best_fine_next;
             count_start <= start_next && !restart;
             count_long <= state_next != COARSE;
-            inject <= state_next == TRACK && injection;
-            track <= state_next == TRACK && injection;
+            inject <= (state_next == CALIBRATE || state_next == TRACK) && injection;
+            track <= (state_next == CALIBRATE || state_next == TRACK) && injection;
+            calibrate <= calibrate_next && !restart;
+            if (state != TRACK || !locked || calibrating)
+                windows <= 10'd0;
+            else if (count_done)
+                windows <= windows + 10'd1;
             failed <= state_next == FAILED;
         end
     end

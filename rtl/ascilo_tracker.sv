@@ -13,7 +13,12 @@ module ascilo_tracker #(
     // detune above the preset while the ring's fall lies outside the window's reach
     parameter int unsigned MISS_DETUNE = 4,
     // hits that injection gets to pull the phase in before the settle gear starts
-    parameter int unsigned CAPTURE_CYCLES = 8
+    parameter int unsigned CAPTURE_CYCLES = 8,
+    // calibration: hits in the tracking gear before a regime's codes are summed, codes summed
+    // in each regime, and cycles at the zero-drift code before the trim search
+    parameter int unsigned CALIBRATE_WAIT = 16,
+    parameter int unsigned CALIBRATE_SUM = 16,
+    parameter int unsigned CALIBRATE_MOVE = 12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -24,15 +29,32 @@ module ascilo_tracker #(
     input  logic [4:0]  preset_fraction,
     input  logic        early,
     input  logic        hit,
+
+    // Left open, these keep the tracker as it was without the calibration: windows always
+    // enabled and the trim at mid-scale.
+    input  logic        injected = 1'b1,
+    input  logic        calibrate = 1'b0,
+    input  logic [5:0]  count = 6'd32,
+    input  logic [5:0]  preset_trim = 6'd32,
+
     output logic [6:0]  fine,
     output logic [4:0]  fraction,
     output logic [5:0]  fraction_code,
     output logic [18:0] code,
     output logic        saturated,
-    output logic        settling
+    output logic        settling,
+    output logic [5:0]  trim,
+    output logic        skip,
+    output logic        calibrating
 );
 
     localparam int unsigned GEARS = $clog2(STEP_SETTLE / STEP_TRACK);
+
+    localparam logic [2:0] IDLE = 3'd0;
+    localparam logic [2:0] EVERY = 3'd1;
+    localparam logic [2:0] ALTERNATE = 3'd2;
+    localparam logic [2:0] MOVE = 3'd3;
+    localparam logic [2:0] SEARCH = 3'd4;
 
     // The integrated code counts 1/256 of a fraction step, 1/N LSB, of the effective code
     // fine + (k - N) / N, which reads as the fine code with the fraction at mid-range, where
@@ -58,6 +80,25 @@ module ascilo_tracker #(
     logic [4:0]         run;
     logic [3:0]         captured;
     logic               engaged;
+
+    // calibration
+    logic [2:0]         phase;
+    logic               summing;
+    logic [5:0]         timer;
+    logic signed [16:0] sum;
+    logic [2:0]         bit_index;
+    logic               sample;
+    logic               settled;
+    logic               holding;
+    logic [10:0]        effective;
+    logic signed [16:0] sum_next;
+    logic signed [21:0] target;
+    logic [18:0]        target_code;
+    logic [5:0]         samples;
+    logic [5:0]         trim_trial;
+    logic [5:0]         early_signs;
+    logic               enter_alternate;
+    logic               enter_move;
 
     logic signed [20:0] common;
     logic signed [20:0] preset_moved;
@@ -116,7 +157,8 @@ module ascilo_tracker #(
         input logic               last_now,
         input logic               primed_now,
         input logic [6:0]         fine_now,
-        input logic               ten
+        input logic               ten,
+        input logic               hold
     );
         advance_t           next;
         logic               changed;
@@ -149,6 +191,14 @@ module ascilo_tracker #(
         end
         step = times_n(11'(STEP_SETTLE >> next.gear), ten);
         kick = (next.gear < 3'(GEARS)) ? times_n(11'(PROP_SETTLE), ten) : 13'd0;
+
+        // held at the zero-drift code, only the modulator runs
+        if (hold) begin
+            next.gear = gear_now;
+            next.run = run_now;
+            step = 13'd0;
+            kick = 13'd0;
+        end
 
         // integrator, early = 1 moves the code down
         if (sign)
@@ -230,12 +280,45 @@ module ascilo_tracker #(
     // Both signs are worked out ahead, because early and hit are sampled at the falling edge
     // and reach this register through half a reference period. The choice is written as masks
     // so that synthesis keeps the two results apart instead of moving the choice ahead of them.
-    assign after_late = advance(1'b0, integrated, common, gear, run, last_sign, primed, fine, n10);
-    assign after_early = advance(1'b1, integrated, common, gear, run, last_sign, primed, fine, n10);
+    assign after_late = advance(1'b0, integrated, common, gear, run, last_sign, primed, fine, n10,
+                                holding);
+    assign after_early = advance(1'b1, integrated, common, gear, run, last_sign, primed, fine, n10,
+                                 holding);
     assign after = ({ADVANCE_BITS{early}} & after_early) | ({ADVANCE_BITS{!early}} & after_late);
+
+    // A cycle whose window was held off is neither a hit nor a miss.
+    assign sample = hit && injected;
+    assign settled = gear == 3'(GEARS) && primed;
+    assign holding = phase == MOVE || phase == SEARCH;
+
+    // The calibration sums fine * N + k over CALIBRATE_SUM codes in each regime, the first
+    // negated and the second doubled, so the sum ends as 2 code2 - code1 in 1/16 of a
+    // fraction step. The integrated code counts 1/256 of a fraction step from fine = 1.
+    assign effective = 11'(times_n({4'd0, fine}, n10)) + {6'd0, fraction};
+    assign sum_next = (phase == EVERY) ? sum - $signed({6'd0, effective})
+                                       : sum + $signed({5'd0, effective, 1'b0});
+    assign target = $signed({sum_next, 4'd0}) - (n10 ? 22'sd2560 : 22'sd2048);
+    assign target_code = (target < 0) ? 19'd0
+                         : (target > $signed({3'b000, preset_limit})) ? preset_limit
+                         : target[18:0];
+
+    // Trim search, MSB first: a majority of early signs clears the bit, because a higher
+    // code lightens the replica and moves its fall earlier. The sum, free once the code has
+    // moved, counts the early signs of a step.
+    assign samples = (count == 6'd0) ? 6'd1 : count;
+    assign early_signs = sum[5:0];
+    always_comb begin
+        trim_trial = trim;
+        if (7'(early_signs) + 7'(early) > 7'(samples >> 1))
+            trim_trial[bit_index] = 1'b0;
+    end
 
     // capture detune, clamped at the top code
     assign fine_miss = (preset > 7'(127 - MISS_DETUNE)) ? 7'd127 : preset + 7'(MISS_DETUNE);
+
+    assign enter_alternate = phase == EVERY && summing && sample
+                             && timer == 6'(CALIBRATE_SUM - 1);
+    assign enter_move = phase == ALTERNATE && summing && sample && timer == 6'(CALIBRATE_SUM - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -261,14 +344,27 @@ module ascilo_tracker #(
             tracking_on   <= 1'b0;
             captured      <= 4'd0;
             engaged       <= 1'b0;
-        end else if (enable && hit && captured < 4'(CAPTURE_CYCLES)) begin
+        end else if (enable && holding) begin
+            residue       <= after.residue;
+            fine          <= after.fine;
+            fraction_code <= after.fraction_code;
+            tracking_on   <= 1'b1;
+        end else if (enable && enter_move) begin
+            // the modulator takes the code there over the next cycles, at most 2 LSB a cycle
+            integrated    <= target_code;
+            residue       <= 9'sd0;
+            gear          <= 3'(GEARS);
+            run           <= 5'd0;
+            primed        <= 1'b1;
+            tracking_on   <= 1'b1;
+        end else if (enable && sample && captured < 4'(CAPTURE_CYCLES)) begin
             // While injection pulls the phase in, its sign reads the pull and not the
             // ring's frequency, and integrating it winds the code up by several LSB.
             fine          <= preset;
             fraction_code <= preset_fraction_code;
             captured      <= captured + 4'd1;
             tracking_on   <= 1'b1;
-        end else if (enable && hit) begin
+        end else if (enable && sample) begin
             integrated    <= after.integrated;
             residue       <= after.residue;
             fine          <= after.fine;
@@ -276,10 +372,11 @@ module ascilo_tracker #(
             gear          <= after.gear;
             run           <= after.run;
             last_sign     <= early;
-            primed        <= 1'b1;
+            // the alternate regime starts again from the settle gear
+            primed        <= !enter_alternate;
             tracking_on   <= 1'b1;
             engaged       <= 1'b1;
-        end else if (enable && !engaged) begin
+        end else if (enable && !engaged && injected) begin
             integrated    <= preset_code;
             residue       <= 9'sd0;
             fine          <= fine_miss;
@@ -290,7 +387,8 @@ module ascilo_tracker #(
             tracking_on   <= 1'b1;
             captured      <= 4'd0;
         end else if (enable) begin
-            // a miss once captured, a late or missing reference edge, holds what was learned
+            // a miss once captured, a late or missing reference edge, or a skipped window
+            // holds what was learned
             tracking_on   <= 1'b1;
         end else begin
             primed        <= 1'b0;
@@ -298,9 +396,97 @@ module ascilo_tracker #(
         end
     end
 
+    // Calibration with injection on: the settled code with injection every cycle, then on
+    // alternate cycles, the move to 2 code2 - code1, where the ring does not drift, and the
+    // trim searched there until the sense reads zero.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase       <= IDLE;
+            summing     <= 1'b0;
+            timer       <= 6'd0;
+            sum         <= 17'sd0;
+            bit_index   <= 3'd0;
+            trim        <= 6'd32;
+            skip        <= 1'b0;
+        end else if (load || !enable) begin
+            phase       <= IDLE;
+            summing     <= 1'b0;
+            timer       <= 6'd0;
+            sum         <= 17'sd0;
+            skip        <= 1'b0;
+            if (load)
+                trim <= preset_trim;
+        end else begin
+            case (phase)
+                IDLE: begin
+                    if (calibrate) begin
+                        phase <= EVERY;
+                        summing <= 1'b0;
+                        timer <= 6'd0;
+                        sum <= 17'sd0;
+                    end
+                end
+
+                EVERY, ALTERNATE: begin
+                    skip <= phase == ALTERNATE && !skip;
+                    if (sample && !summing) begin
+                        // settled once the tracking gear has held for CALIBRATE_WAIT hits
+                        timer <= settled ? timer + 6'd1 : 6'd0;
+                        if (settled && timer == 6'(CALIBRATE_WAIT - 1)) begin
+                            summing <= 1'b1;
+                            timer <= 6'd0;
+                        end
+                    end else if (sample) begin
+                        sum <= sum_next;
+                        timer <= timer + 6'd1;
+                        if (timer == 6'(CALIBRATE_SUM - 1)) begin
+                            phase <= (phase == EVERY) ? ALTERNATE : MOVE;
+                            summing <= 1'b0;
+                            timer <= 6'd0;
+                            if (phase == ALTERNATE)
+                                skip <= 1'b0;
+                        end
+                    end
+                end
+
+                MOVE: begin
+                    timer <= timer + 6'd1;
+                    if (timer == 6'(CALIBRATE_MOVE - 1)) begin
+                        phase <= SEARCH;
+                        timer <= 6'd0;
+                        sum <= 17'sd0;
+                        bit_index <= 3'd5;
+                        trim <= 6'b100000;
+                    end
+                end
+
+                SEARCH: begin
+                    if (sample) begin
+                        timer <= timer + 6'd1;
+                        sum <= sum + 17'(early);
+                        if (timer == samples - 6'd1) begin
+                            timer <= 6'd0;
+                            sum <= 17'sd0;
+                            trim <= trim_trial;
+                            if (bit_index == 3'd0) begin
+                                phase <= IDLE;
+                            end else begin
+                                bit_index <= bit_index - 3'd1;
+                                trim[bit_index - 3'd1] <= 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
     assign fraction = decode(fraction_code, n10);
     assign code = integrated;
     assign saturated = (fine == 7'd0) || (fine == 7'd127);
     assign settling = tracking_on && gear < 3'(GEARS);
+    assign calibrating = phase != IDLE;
 
 endmodule

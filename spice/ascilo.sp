@@ -1,4 +1,4 @@
-.subckt ascilo ref_in c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 d0 d1 d2 d3 d4 inj_en n10 rst_n
+.subckt ascilo ref_in c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 inj_en n10 rst_n
 + ref_clk early hit div js0 js1 js2 js3 js4 clk_out vdd vss
 
 * reference path
@@ -7,10 +7,10 @@ xdelay ref_clk d0 d1 d2 d3 d4 ref_late vdd vss delay_line
 xpulse ref_late inj_en nbias win edge arm reach vdd vss injection_pulse
 
 * oscillator
-xcore win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 nbias inj own ph0 ph1 ph2 vdd vss ring_core
+xcore win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 t5 nbias inj own ph0 ph1 ph2 divider_clock vdd vss ring_core
 
 * phase sense, count and output
 xsense inj own arm reach early hit vdd vss sense_flop
-xdivider ph0 n10 rst_n div js0 js1 js2 js3 js4 vdd vss divider
+xdivider divider_clock n10 rst_n div js0 js1 js2 js3 js4 vdd vss divider
 xbuffer ph2 clk_out vdd vss output_buffer
 .ends ascilo

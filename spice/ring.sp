@@ -1,4 +1,4 @@
-.subckt ring win edge nbias t0 t1 t2 t3 t4 inj own ph0 ph1 ph2 vdd vss
+.subckt ring win edge nbias t0 t1 t2 t3 t4 t5 inj own ph0 ph1 ph2 divider_clock vdd vss
 
 * pbias from nbias
 xmbn pbias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; as a starve nmos, settles pbias in a few ns
@@ -56,57 +56,76 @@ xmrnw rep vss rin1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.6
 xmrne rin1 edge rin0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as xmnie, same load on edge
 xmrns rin0 nbias_ref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xmnis
 
-* replica's load, a copy of stage 1 and of the divider's clock input
+* replica's load, a copy of stage 1
 xmr1s sr1 pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; as xmp1s
 xmr1 repn rep sr1 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xmp1
 xmrn1 repn rep srn1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xmn1
 xmrn1s srn1 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; as xmn1s
 xmrl2p repl repn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; stage 2's input on repn
 xmrl2n repl repn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; stage 2's input on repn
-xmrdp repd rep vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u ; as the divider's clock input on ph0
-xmrdn repd rep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the divider's clock input on ph0
 cw_repn repn vss 4f ; wire estimate, as ph1
+
+* divider clock buffer on ph0 and its dummy on the replica
+xbclk1p clockb ph0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, light load on ph0
+xbclk1n clockb ph0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, light load on ph0
+xbclk2p divider_clock clockb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.96u ps=2.96u ; drives the wire to the divider
+xbclk2n divider_clock clockb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; drives the wire to the divider
+xbdum1p dummyb rep vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as xbclk1p
+xbdum1n dummyb rep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as xbclk1n
+xbdum2p dummy dummyb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.96u ps=2.96u ; as xbclk2p
+xbdum2n dummy dummyb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; as xbclk2n
 
 * replica trim, binary switched mos loads on rep, a high bit lightens rep
 * Each unit has its own driver, as in the fine bank. With one small driver a bit, the
 * channel charge of the wide bits came through its resistance and the steps were far
-* from binary.
+* from binary. Bits 2 to 5 are drawn as 0.6 and 1.2 um fingers: as 63 fingers of 0.15 um,
+* the trim and its copy drew 13 fF more wiring each on rep and ph0, and the drawn core fell
+* short of its top frequency.
 xmt0p tb0 t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local buffer
 xmt0n tb0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xms0p ts0 tb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; one driver a unit
-xms0n ts0 tb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2
-xmtu0 ts0 rep ts0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2 ; two unit varactors a step
+xms0p ts0 tb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1 ; one driver a unit
+xms0n ts0 tb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+xmtu0 ts0 rep ts0 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 ; the largest step, 0.72 ps or less at every corner and both N
 xmt1p tb1 t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmt1n tb1 t1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xms1p ts1 tb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xms1n ts1 tb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4
-xmtu1 ts1 rep ts1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4
+xms1p ts1 tb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
+xms1n ts1 tb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2
+xmtu1 ts1 rep ts1 vss sg13_lv_nmos w=0.3u l=0.18u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
 xmt2p tb2 t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmt2n tb2 t2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xms2p ts2 tb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
-xms2n ts2 tb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=8
-xmtu2 ts2 rep ts2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=8
+xms2p ts2 tb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
+xms2n ts2 tb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4
+xmtu2 ts2 rep ts2 vss sg13_lv_nmos w=0.6u l=0.18u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 xmt3p tb3 t3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmt3n tb3 t3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xms3p ts3 tb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=16
-xms3n ts3 tb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
-xmtu3 ts3 rep ts3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
+xms3p ts3 tb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+xms3n ts3 tb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=8
+xmtu3 ts3 rep ts3 vss sg13_lv_nmos w=1.2u l=0.18u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 xmt4p tb4 t4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmt4n tb4 t4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xms4p ts4 tb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=32
-xms4n ts4 tb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
-xmtu4 ts4 rep ts4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
+xms4p ts4 tb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=16
+xms4n ts4 tb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
+xmtu4 ts4 rep ts4 vss sg13_lv_nmos w=1.2u l=0.18u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=2
+xmt5p tb5 t5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmt5n tb5 t5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xms5p ts5 tb5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=32
+xms5n ts5 tb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
+xmtu5 ts5 rep ts5 vss sg13_lv_nmos w=1.2u l=0.18u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=4
 
-* trim-equivalent on ph0 with the same drivers, equal to rep at trim code 16
-* rep carries 7 more units for ph0's divider clock input and wiring, which left own 5.8 ps
-* early at 1 GHz at tt_1v20_25c without them
-xmtx vss rep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=7 ; channel on
-xmfnp tfon vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=30 ; held as a low trim bit
-xmfnn tfon vdd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=30
-xmtf1 tfon ph0 tfon vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=30 ; channel on, as trim bits 0 to 3
-xmffp tfoff vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=32 ; held as a high trim bit
-xmffn tfoff vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32
-xmtf2 tfoff ph0 tfoff vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=32 ; channel off, as trim bit 4
+* copy of the trim on ph0, held at code 28 (bits 2 to 4 light)
+* The trim's units load rep heavily even when off, so ph0 carries the same units. Held at 28
+* rather than 32, they put code 32 where injection leaves no correction, on average over the
+* corners and both N.
+xmchp mheavy vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=35 ; as the drivers of bits 0, 1 and 5, held low
+xmchn mheavy vdd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=35
+xmclp mlight vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=28 ; as the drivers of bits 2 to 4, held high
+xmcln mlight vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=28
+xmcu0 mheavy ph0 mheavy vss sg13_lv_nmos w=0.15u l=0.18u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 ; as xmtu0 to xmtu5, drawn alike
+xmcu1 mheavy ph0 mheavy vss sg13_lv_nmos w=0.3u l=0.18u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+xmcu2 mlight ph0 mlight vss sg13_lv_nmos w=0.6u l=0.18u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+xmcu3 mlight ph0 mlight vss sg13_lv_nmos w=1.2u l=0.18u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
+xmcu4 mlight ph0 mlight vss sg13_lv_nmos w=1.2u l=0.18u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=2
+xmcu5 mheavy ph0 mheavy vss sg13_lv_nmos w=1.2u l=0.18u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=4
 
 * identical buffers to the sense flop
 * A slow first inverter averages ph0's fall, which injection reshapes, so a small buffer
@@ -131,6 +150,7 @@ cw_rep rep vss 4f ; wire estimate, as ph0
 cw_inj inj vss 3f ; wire estimate
 cw_own own vss 3f ; wire estimate
 cw_ph0 ph0 vss 4f ; wire estimate
+cw_divider_clock divider_clock vss 6f ; wire estimate, out to the divider
 cw_ph1 ph1 vss 4f ; wire estimate
 cw_ph2 ph2 vss 4f ; wire estimate
 cw_nbias nbias vss 5f ; wire estimate

@@ -97,3 +97,42 @@ def test_run_covers_its_cycles_at_the_slower_frequency():
     assert step == pytest.approx(1 / (1e9 * core.STEPS_PER_CYCLE), rel=1e-3)
     assert stop == pytest.approx((core.SETTLE + core.COUNT + 2) / 0.5e9, rel=1e-3)
     assert stop * 0.5e9 > core.SETTLE + core.COUNT + 1
+
+
+def write_netlist(path, cards):
+    path.write_text("* extracted\n.subckt ring_core ph0 vss\n" + "\n".join(cards) + "\n.ends\n")
+
+
+def test_wiring_sums_every_capacitor_on_each_net(tmp_path):
+    path = tmp_path / "cells.spice"
+    write_netlist(path, ["X1 ph0 a b vss sg13_lv_nmos w=1u l=0.13u",
+                         "Cw1 ph0 vss 10e-15", "Cw2 ph0 xring_rep 1e-15", "Cw3 xring_rep vss 25e-15",
+                         "Cw4 ph1 vss 7e-15"])
+    found = core.wiring(path, core.MATCHED)
+    assert found["ph0"] == pytest.approx(11e-15, rel=1e-12)
+    assert found["xring_rep"] == pytest.approx(26e-15, rel=1e-12)
+
+
+def test_wiring_in_both_orders_of_the_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    write_netlist(path, ["Cw1 vss ph0 3e-15", "Cw2 xring_rep vss 5e-15"])
+    assert core.wiring(path, ("ph0", "xring_rep")) == {"ph0": pytest.approx(3e-15), "xring_rep": pytest.approx(5e-15)}
+    assert core.wiring(path, ("xring_rep", "ph0")) == {"xring_rep": pytest.approx(5e-15), "ph0": pytest.approx(3e-15)}
+
+
+def test_schematic_has_no_wiring(tmp_path):
+    path = tmp_path / "cells.spice"
+    write_netlist(path, ["X1 ph0 a b vss sg13_lv_nmos w=1u l=0.13u"])
+    assert core.wiring(path, core.MATCHED) is None
+
+
+def test_missing_net_or_garbled_value_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    write_netlist(path, ["Cw1 ph0 vss 3e-15"])
+    with pytest.raises(core.WiringError):
+        core.wiring(path, core.MATCHED)
+    write_netlist(path, ["Cw1 ph0 vss 3e-15", "Cw2 xring_rep vss three"])
+    with pytest.raises(core.WiringError):
+        core.wiring(path, core.MATCHED)
+    with pytest.raises(FileNotFoundError):
+        core.wiring(tmp_path / "absent.spice", core.MATCHED)

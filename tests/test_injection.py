@@ -123,31 +123,6 @@ def test_short_runs_fail_the_shift():
         injection.shift_after(free, free[:4], 1800 * PS, period)
 
 
-def reading(offset, early, hit=1):
-    return {"offset": offset * PS, "early": early, "hit": hit}
-
-
-def test_bracket_takes_the_flip_nearest_the_guess():
-    points = [reading(-60, 1), reading(-20, 0), reading(20, 1), reading(60, 0), reading(100, 0)]
-    low, high = injection.bracket(points, 30 * PS)
-    assert (low["offset"], high["offset"]) == (20 * PS, 60 * PS)
-    low, high = injection.bracket(points, -50 * PS)
-    assert (low["offset"], high["offset"]) == (-60 * PS, -20 * PS)
-
-
-def test_bracket_ignores_misses_and_needs_both_readings():
-    assert injection.bracket([reading(-20, 1), reading(0, 0, hit=0), reading(20, 1)], 0) is None
-    assert injection.bracket([reading(-20, 0), reading(20, 1)], 0) is None
-    low, high = injection.bracket([reading(-20, 1), reading(0, 0, hit=0), reading(20, 0)], 0)
-    assert (low["offset"], high["offset"]) == (-20 * PS, 20 * PS)
-
-
-def test_flip_near_the_stable_point():
-    points = [reading(-300, 1, 0), reading(100, 1), reading(180, 1), reading(240, 0), reading(400, 0)]
-    assert injection.flip_near(points, 200 * PS) == pytest.approx(210 * PS)
-    assert injection.flip_near([reading(100, 0), reading(200, 0)], 200 * PS) is None
-
-
 def test_extreme_probes_look_beside_the_largest_corrections():
     offsets = np.array([-450, -300, -150, 0, 150, 300, 450]) * PS
     shifts = np.array([-10, 5, 20, 30, -15, -35, -25]) * PS
@@ -169,11 +144,54 @@ def test_race_threshold_is_bounded_by_both_readings():
     assert injection.race_threshold(points[:2]) == (0.5 * PS, np.inf)
 
 
-def test_race_crossing_interpolates_the_level():
-    points = [raced(150, -6, 1), raced(180, 0, 1), raced(210, 3, 0)]
-    assert injection.race_crossing(points, 1.5 * PS) == pytest.approx(195 * PS)
-    assert injection.race_crossing(points, -3 * PS) == pytest.approx(165 * PS)
-    assert injection.race_crossing(points, 5 * PS) is None
+def sloped(slope, stable=200):
+    return [raced(offset, 1.5 + slope * (offset - stable), 0, hit=int(offset < 300))
+            for offset in (140, 170, 190, 210, 230, 260, 400)]
+
+
+def test_race_slope_reads_the_line_near_the_stable_point_in_both_signs():
+    for slope in (0.2, 0.4, -0.3):
+        assert injection.race_slope(sloped(slope), {"stable": 200 * PS}) == pytest.approx(slope, rel=1e-9)
+    assert injection.race_slope(sloped(0.2) + [raced(240, 90, 0)], {"stable": 200 * PS}, span=30 * PS) == \
+        pytest.approx(0.2, rel=1e-9)
+
+
+def test_race_slope_needs_two_hits_and_a_slope():
+    with pytest.raises(MapError):
+        injection.race_slope([raced(190, 1, 1), raced(400, 2, 0, hit=0)], {"stable": 200 * PS})
+    with pytest.raises(MapError):
+        injection.race_slope([raced(190, 1, 1), raced(210, 1, 0)], {"stable": 200 * PS})
+
+
+def test_predicted_trim_moves_the_race_to_the_level():
+    line = {"per_code": 0.5 * PS, "top": 63}
+    assert injection.predicted_trim(3.4 * PS, 32, 0.4 * PS, line) == 38
+    assert injection.predicted_trim(-2.6 * PS, 32, 0.4 * PS, line) == 26
+    assert injection.predicted_trim(40 * PS, 32, 0.4 * PS, line) == 63
+    assert injection.predicted_trim(-40 * PS, 32, 0.4 * PS, line) == 0
+
+
+def test_flip_between_takes_the_last_late_code_and_the_level_between():
+    readings = {19: (0.7 * PS, 0), 20: (0.2 * PS, 0), 21: (-0.3 * PS, 1), 32: (-4.5 * PS, 1)}
+    code, level = injection.flip_between(readings)
+    assert code == 20
+    assert level == pytest.approx(-0.05 * PS)
+    code, level = injection.flip_between({18: (1.2 * PS, 0), 19: (0.7 * PS, 1), 32: (-4.5 * PS, 1)})
+    assert (code, level) == (18, pytest.approx(0.95 * PS))
+
+
+def test_flip_between_needs_neighbours_on_either_side():
+    assert injection.flip_between({19: (0.7 * PS, 0), 21: (-0.3 * PS, 1)}) is None
+    assert injection.flip_between({19: (0.7 * PS, 1), 20: (0.2 * PS, 1)}) is None
+    assert injection.flip_between({19: (0.7 * PS, 0), 20: (0.2 * PS, 0)}) is None
+    assert injection.flip_between({19: (0.7 * PS, 1), 20: (0.2 * PS, 0)}) is None
+
+
+def test_correction_left_follows_the_race_beside_the_level():
+    assert injection.correction_left(2.5 * PS, 0.5 * PS, 0.2, 0.4) == pytest.approx(4 * PS)
+    assert injection.correction_left(-1.5 * PS, 0.5 * PS, 0.2, 0.4) == pytest.approx(-4 * PS)
+    assert injection.correction_left(0.5 * PS, 0.5 * PS, 0.2, 0.4) == pytest.approx(0.0, abs=1e-18)
+    assert injection.correction_left(2.5 * PS, 0.5 * PS, 0.4, 0.4) == pytest.approx(2 * PS)
 
 
 def step_table(fi_at, fo_at):

@@ -104,7 +104,7 @@ def test_late_early_and_missing_edges_scale_the_free_run():
 
 
 def test_injection_removes_beta_of_the_error_within_hold_and_reach():
-    ring = cycle.Plant(flat_plant(), 10)
+    ring = cycle.Plant(flat_plant(), 10, window=True)
     ring.set_error(100.0, 0, 0)
     first = ring.step(0, 0, 16, inject=True)
     assert first.error_ps == pytest.approx(100.0)
@@ -122,12 +122,85 @@ def test_injection_removes_beta_of_the_error_within_hold_and_reach():
     assert outside.hit == 0 and outside.correction_ps == 0.0
 
 
-def test_sense_offset_and_trim_set_the_sign_without_injection():
-    ring = cycle.Plant(flat_plant(sense_offset_ps=2.0), 10)
-    assert ring.step(0, 0, 16, inject=False).early == 1
-    assert ring.step(0, 0, 14, inject=False).early == 1
-    assert ring.step(0, 0, 13, inject=False).early == 0
-    assert ring.step(0, 0, 20, inject=False).early == 1
+def test_sense_offset_and_trim_set_the_sign_around_mid_scale_32():
+    # on target the correction is 0, so the sign reads 2 ps + 0.75 ps a code from 32
+    ring = cycle.Plant(flat_plant(sense_offset_ps=2.0), 10, window=True)
+    assert ring.step(0, 0, 32, inject=True).early == 1
+    assert ring.step(0, 0, 30, inject=True).early == 1
+    assert ring.step(0, 0, 29, inject=True).early == 0
+    assert ring.step(0, 0, 63, inject=True).early == 1
+    ring = cycle.Plant(flat_plant(sense_offset_ps=-2.0), 10, window=True)
+    assert ring.step(0, 0, 32, inject=True).early == 0
+    assert ring.step(0, 0, 35, inject=True).early == 1
+
+
+def test_the_sense_reads_correction_plus_offset():
+    ring = cycle.Plant(flat_plant(sense_offset_ps=-5.0), 10, window=True)
+    ring.set_error(20.0, 0, 0)
+    assert ring.step(0, 0, 32, inject=True).correction_ps == pytest.approx(6.0)
+    ring.set_error(15.0, 0, 0)
+    below = ring.step(0, 0, 32, inject=True)
+    assert below.correction_ps == pytest.approx(4.5) and below.early == 0
+    ring.set_error(17.0, 0, 0)
+    assert ring.step(0, 0, 32, inject=True).early == 1
+
+
+def test_the_enable_opens_the_next_window():
+    ring = cycle.Plant(flat_plant(), 10)
+    ring.set_error(100.0, 0, 0)
+    first = ring.step(0, 0, 32, inject=True)
+    assert first.injected == 0 and first.correction_ps == 0.0 and first.hit == 1
+    second = ring.step(0, 0, 32, inject=False)
+    assert second.injected == 1 and second.correction_ps == pytest.approx(30.0)
+    third = ring.step(0, 0, 32, inject=True)
+    assert third.injected == 0 and third.error_ps == pytest.approx(70.0)
+
+
+def test_a_skipped_window_leaves_the_full_drift():
+    # 0.1 % fast: 9.99 ps of drift a reference period
+    drift = (10e-9 - 10 / 1.001e9) * 1e12
+    ring = cycle.Plant(flat_plant(1.001e9), 10, window=True)
+    ring.set_error(40.0, 0, 0)
+    injected = ring.step(0, 0, 32, inject=False)
+    skipped = ring.step(0, 0, 32, inject=True)
+    after = ring.step(0, 0, 32, inject=True)
+    assert injected.correction_ps == pytest.approx(12.0)
+    assert skipped.injected == 0 and skipped.correction_ps == 0.0
+    assert skipped.error_ps == pytest.approx(40.0 - 12.0 + drift, abs=1e-6)
+    assert after.error_ps == pytest.approx(skipped.error_ps + drift, abs=1e-6)
+    assert after.correction_ps == pytest.approx(0.3 * after.error_ps)
+
+
+@pytest.mark.parametrize("alternate, factor", [(False, 1.0), (True, 2.0)])
+def test_settled_correction_is_the_drift_of_the_cycles_between_injections(alternate, factor):
+    drift = (10e-9 - 10 / 1.001e9) * 1e12
+    ring = cycle.Plant(flat_plant(1.001e9), 10, window=True)
+    corrections = [ring.step(0, 0, 32, inject=not (alternate and k % 2 == 0)).correction_ps
+                   for k in range(120)]
+    last = [value for value in corrections[-20:] if value != 0.0]
+    assert len(last) == (10 if alternate else 20)
+    assert last == pytest.approx([factor * drift] * len(last), abs=1e-6)
+
+
+@pytest.mark.parametrize("sign, early", [(1, 1), (-1, 0)])
+def test_skipped_cycles_read_the_constant_sign(sign, early):
+    # an offset and a trim that would read the other way, and an error well inside the reach
+    offset = -30.0 if early else 30.0
+    ring = cycle.Plant(flat_plant(sense_offset_ps=offset, skip_sign=sign,
+                                  sense_noise_ps_rms=2.0), 10)
+    ring.set_error(50.0 if not early else -50.0, 0, 0)
+    steps = [ring.step(0, 0, 32 if early else 0, inject=False) for _ in range(50)]
+    assert {step.early for step in steps} == {early}
+    assert {step.hit for step in steps} == {1}
+
+
+def test_skipped_cycles_read_noise_from_the_seed():
+    plant = flat_plant(sense_offset_ps=30.0, skip_sign=0, seed=99)
+    ring = cycle.Plant(plant, 10)
+    drawn = [ring.step(0, 0, 32, inject=False).early for _ in range(400)]
+    assert 0.4 < sum(drawn) / len(drawn) < 0.6
+    again = cycle.Plant(plant, 10)
+    assert [again.step(0, 0, 32, inject=False).early for _ in range(400)] == drawn
 
 
 def test_ring_noise_has_its_rms_per_cycle():
@@ -164,6 +237,10 @@ def test_bad_plants_are_refused(tmp_path):
         cycle.checked(flat_plant(band_high_hz=[0.9e9] * 32))
     with pytest.raises(cycle.PlantError):
         cycle.Plant(flat_plant(), 9)
+    with pytest.raises(cycle.PlantError):
+        cycle.checked(flat_plant(skip_sign=2))
+    with pytest.raises(cycle.PlantError):
+        cycle.checked(flat_plant(skip_sign=0.5))
     text = json.dumps(flat_plant())
     (tmp_path / "cut.json").write_text(text[: len(text) // 2])
     with pytest.raises(ValueError):
@@ -183,7 +260,7 @@ def stimulus(count, seed, ndiv):
     injection, phase jumps, drift, and reference edges late, early or left out."""
     draw = random.Random(seed)
     rows = []
-    coarse, fine, fraction, trim = 9, 64, ndiv, 16
+    coarse, fine, fraction, trim = 9, 64, ndiv, 32
     for k in range(count):
         if k % 37 == 0:
             coarse = min(31, max(0, coarse + draw.choice([-1, 0, 1])))
@@ -191,8 +268,9 @@ def stimulus(count, seed, ndiv):
             fine = min(127, max(0, fine + draw.randint(-3, 3)))
         fraction = min(2 * ndiv - 1, max(0, fraction + draw.choice([-1, 0, 1])))
         if k % 11 == 0:
-            trim = draw.randint(0, 31)
-        inject = int(k % 150 > 20)
+            trim = draw.randint(0, 63)
+        # off, on, and on alternate cycles
+        inject = int(k % 150 > 20 and not (60 < k % 150 < 100 and k % 2))
         setting = int(k % 97 == 50)
         wanted = draw.uniform(-400, 400)
         scale = 1.0 + 0.002 * math.sin(k / 40)
@@ -209,17 +287,17 @@ def python_trace(plant, ndiv, rows):
         if setting:
             ring.set_error(wanted, coarse, fine, fraction)
         step = ring.step(coarse, fine, trim, bool(inject), fraction, interval)
-        out.append((step.js, step.div_edges, step.early, step.hit, step.error_ps,
+        out.append((step.js, step.div_edges, step.early, step.hit, step.injected, step.error_ps,
                     step.correction_ps))
     return out
 
 
-@pytest.mark.parametrize("ndiv", [10, 8])
-def test_systemverilog_plant_matches_the_python_model(tmp_path, ndiv):
+@pytest.mark.parametrize("ndiv, skip_sign", [(10, 0), (8, -1), (10, 1)])
+def test_systemverilog_plant_matches_the_python_model(tmp_path, ndiv, skip_sign):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "Icarus Verilog is needed"
     plant = ramp_plant(noise_ps_rms=2.0, sense_noise_ps_rms=1.0, sense_offset_ps=0.6,
-                       reach_ps=180.0, seed=12345)
+                       reach_ps=180.0, seed=12345, skip_sign=skip_sign)
     rows = stimulus(700, ndiv, ndiv)
     (tmp_path / "stimulus.txt").write_text(
         "\n".join(" ".join(repr(value) for value in row) for row in rows) + "\n")
@@ -239,11 +317,12 @@ def test_systemverilog_plant_matches_the_python_model(tmp_path, ndiv):
     assert len(sv) == len(py) == 700
     hits = sum(row[3] for row in py)
     assert 0 < hits < 700 and len({row[0] for row in py}) == ndiv
+    assert 0 < sum(row[4] for row in py) < 700
     for k, (mine, theirs) in enumerate(zip(py, sv)):
-        assert [int(value) for value in theirs[:4]] == list(mine[:4]), f"cycle {k}"
+        assert [int(value) for value in theirs[:5]] == list(mine[:5]), f"cycle {k}"
         # tolerance: the trace prints 1e-9 ps
-        assert float(theirs[4]) == pytest.approx(mine[4], abs=1e-6), f"cycle {k}"
         assert float(theirs[5]) == pytest.approx(mine[5], abs=1e-6), f"cycle {k}"
+        assert float(theirs[6]) == pytest.approx(mine[6], abs=1e-6), f"cycle {k}"
 
 
 def test_lock_time_of_the_logic_on_a_ramp_of_bands(tmp_path):
@@ -252,6 +331,28 @@ def test_lock_time_of_the_logic_on_a_ramp_of_bands(tmp_path):
     figures = (tmp_path / "lock_n10.log").read_text()
     cycles = int(figures.split("lock_cycles = ")[1].split()[0])
     assert time_us == pytest.approx(cycles / 100.0)
+
+
+def test_lock_time_counts_the_calibrations_trim_steps(tmp_path):
+    # six trim steps of 32 signs against six of one: 186 cycles, and lock is declared at the
+    # end of a 64-cycle window
+    slow = rtl_lock.lock_time_us(ramp_plant(sense_offset_ps=5.0), 10, tmp_path / "slow")
+    fast = rtl_lock.lock_time_us(ramp_plant(sense_offset_ps=5.0), 10, tmp_path / "fast", count=1)
+    assert round((slow - fast) * 100) in (128, 192, 256)
+    with pytest.raises(rtl_lock.LogicError):
+        rtl_lock.lock_time_us(ramp_plant(), 10, tmp_path, count=64)
+
+
+def test_calibration_cases_cover_both_n_and_every_offset():
+    names = [name for name, *_ in logic_bench.cases()]
+    for ndiv in (10, 8):
+        for offset in (-14, -5, 0, 5, 14):
+            assert f"calibration_n{ndiv}_{logic_bench.offset_name(offset)}" in names
+    assert logic_bench.offset_name(-14.0) == "minus14ps"
+    assert logic_bench.offset_name(5.0) == "plus5ps"
+    signs = {plant.get("skip_sign") for name, plant, *_ in logic_bench.cases()
+             if name.startswith("calibration_skipped")}
+    assert signs == {1, -1}
 
 
 def test_lock_time_raises_when_no_band_holds_the_target(tmp_path):

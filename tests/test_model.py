@@ -565,3 +565,15 @@ def test_child_processor_time_counts_a_finished_child():
                    check=True)
     spent = characterise.child_processor_seconds() - before
     assert 0.25 <= spent <= 1.5
+
+
+def test_enable_sampled_sets_the_flop_both_ways_and_needs_its_nodes():
+    state = {f"xpulse.{node}": 0.3 for node in characterise.ENABLE_FLOP} | {"ph0": 0.6}
+    on = characterise.enable_sampled(state, "xpulse", True, 1.2)
+    off = characterise.enable_sampled(state, "xpulse", False, 1.2)
+    assert on["xpulse.held"] == off["xpulse.h1"] == 1.2
+    assert on["xpulse.h1"] == off["xpulse.held"] == 0.0
+    assert on["xpulse.m1"] == on["xpulse.m3"] == 1.2 and on["xpulse.m2"] == 0.0
+    assert on["ph0"] == off["ph0"] == 0.6
+    with pytest.raises(characterise.spice.SimulationError):
+        characterise.enable_sampled({"ph0": 0.6}, "xpulse", True, 1.2)

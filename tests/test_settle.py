@@ -116,12 +116,13 @@ def test_trace_shows_each_edge_before_its_update(tmp_path):
     image = rtl_lock.build(tmp_path, "settle_tb", rtl_lock.SETTLE_SOURCES)
     text = rtl_lock.simulate(image, plant, "trace", tmp_path,
                              ["+ndiv=10", "+cycles=60", f"+coarse={BANDS[ndiv]}", f"+fine={fine}",
-                              f"+fraction={fraction}", "+error_ps=170.0", "+trace=1"])
+                              f"+fraction={fraction}", "+error_ps=170.0", "+trace=1",
+                              "+calibrate=0"])
     edges = re.findall(r"^loop_logic edge (\d+\.\d{4}) early (\d) hit (\d) integrated (\d+) "
                        r"fine (\d+) fraction (\d+) gear (\d+)$", text, re.M)
     rows = [list(map(int, found)) for found in re.findall(
         r"^cycle \d+ error_ps \S+ correction_ps \S+ early (\d) hit (\d) fine (\d+) fraction (\d+) "
-        r"integrated (\d+) gear (\d+)$", text, re.M)]
+        r"integrated (\d+) gear (\d+) trim 32 injected 1$", text, re.M)]
     # 60 rows and the edge of the state line
     assert len(edges) == 61 and len(rows) == 60
     assert [float(found[0]) for found in edges] == pytest.approx([5.0 + 10.0 * k for k in range(61)])
@@ -135,7 +136,7 @@ def test_trace_shows_each_edge_before_its_update(tmp_path):
 
 
 ROW = ("cycle {k} error_ps 0.500000000 correction_ps 0.150000000 early 1 hit 1 fine 55 "
-       "fraction 13 integrated 141568 gear 6")
+       "fraction 13 integrated 141568 gear 6 trim 32 injected 1")
 STATE = ("state integrated=141568 residue=-74 gear=6 run=4 last_sign=0 fine=55 fraction=13 "
          "error_ps=0.011489374")
 
@@ -163,3 +164,28 @@ def test_settle_reads_only_whole_runs(tmp_path, monkeypatch, text, reason):
     else:
         with pytest.raises(rtl_lock.LogicError, match=reason):
             rtl_lock.settle(design_plant(), 10, tmp_path, 2, 12, 55, 13, 0.0)
+
+
+def test_the_calibration_held_off_keeps_every_window_and_the_trim(tmp_path):
+    rows, _ = settle_from_preset(tmp_path, 10, 60)
+    assert set(rows["injected"][1:]) == {1}
+    assert set(rows["trim"]) == {cycle.TRIM_CENTRE}
+
+
+def test_the_wrapper_calibrates_around_the_plant(tmp_path):
+    # 5 ps of offset at 0.75 ps a code: the sense reads zero between codes 25 and 26
+    plant = {**design_plant(), "sense_offset_ps": 5.0}
+    fine, fraction = codes_for(exact_code(plant, 10), 10)
+    rows, _ = rtl_lock.settle(plant, 10, tmp_path, 600, BANDS[10], fine, fraction, 0.0,
+                              calibrate=True, count=1)
+    assert 0 in set(rows["injected"][1:])
+    assert rows["trim"][-1] == 25
+    assert abs(5.0 + 0.75 * (rows["trim"][-1] - 32)) <= 0.75
+    assert np.all(rows["hit"][-100:] == 1)
+
+
+@pytest.mark.parametrize("arguments", [{"trim": 64}, {"count": -1}])
+def test_a_trim_or_count_out_of_range_fails(tmp_path, arguments):
+    plant = design_plant()
+    with pytest.raises(rtl_lock.LogicError):
+        rtl_lock.settle(plant, 10, tmp_path, 10, BANDS[10], 60, 10, 0.0, **arguments)

@@ -18,7 +18,7 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
-TRIM_NETS = [f"t{bit}" for bit in range(5)]
+TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
@@ -30,7 +30,7 @@ SMALL_N = "w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u"
 SMALL_P = "w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u"
 CLOCK_N = "w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u"
 
-TRIM_MID = 16
+TRIM_MID = 32
 DELAY_CODE = 8
 
 BAND_CODES = (0, 8, 16, 24, 31)
@@ -82,7 +82,7 @@ def ndiv():
 
 
 def code_values(coarse, fine, trim=TRIM_MID):
-    values = dict(zip(CODE_NETS + TRIM_NETS, bits(coarse, 5) + bits(fine, 7) + bits(trim, 5)))
+    values = dict(zip(CODE_NETS + TRIM_NETS, bits(coarse, 5) + bits(fine, 7) + bits(trim, 6)))
     return values | dict.fromkeys(FRACTION_NETS, 0)
 
 
@@ -169,7 +169,7 @@ class Bench:
         lines = self.supplies(core)
         held = CODE_NETS + FRACTION_NETS + TRIM_NETS
         ports = ["tie_lo", "tie_lo", *[("tie_hi" if values[net] else "tie_lo") for net in held],
-                 "nbias", "inj", "own", *RING_NODES, core, "0"]
+                 "nbias", "inj", "own", *RING_NODES, "divider_clock", core, "0"]
         lines += ["", "xcore " + " ".join(ports) + " ring_core", ""]
         if sense:
             lines += [
@@ -187,9 +187,9 @@ class Bench:
                 f"xloadown_p ownr own {core} {core} sg13_lv_pmos {SMALL_P}",
             ]
         lines += [
-            "* input stage of the divider on ph0",
-            f"xloadclk_n clkb ph0 0 0 sg13_lv_nmos {CLOCK_N}",
-            f"xloadclk_p clkb ph0 {core} {core} sg13_lv_pmos {SMALL_P}",
+            "* input stage of the divider on its clock from the ring",
+            f"xloadclk_n clkb divider_clock 0 0 sg13_lv_nmos {CLOCK_N}",
+            f"xloadclk_p clkb divider_clock {core} {core} sg13_lv_pmos {SMALL_P}",
             "",
             "* output buffer into the clock spine's input",
             f"xbuffer ph2 clk_out {core} 0 output_buffer",
@@ -480,6 +480,7 @@ class Bench:
     def ip_closed(self, name, coarse, fine, state, reference, switched, stop, step):
         """The IP in lock from a saved state, fed by a reference source and one moving code."""
         values = self.ip_values(coarse, fine)
+        state = enable_sampled(state, "xdut.xpulse", True, self.vdd)
         body = self.ip_body(values, reference, switched) + self.start(state)
         probes = ["v(clk_out)", "v(xdut.edge)", f"v({switched[0]})"]
         control = ["save " + " ".join(probes), f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -534,6 +535,7 @@ class Bench:
         edges from MAP_SKIP_CYCLES after the injection on.
         """
         step = period_guess / PHASE_STEPS
+        state = enable_sampled(state, "xpulse", True, self.vdd)
         body = self.chain_body(code_values(coarse, fine), "0") + self.start(state)
         probes = ["v(clk_out)", "v(edge)", "v(hit)", "v(early)"]
 
@@ -588,6 +590,24 @@ class Bench:
     def decision(self, table):
         """The sense flop's hit and early at the end of a run, which hold one reference edge's."""
         return int(table["v(hit)"][-1] > self.vdd / 2), int(table["v(early)"][-1] > self.vdd / 2)
+
+
+# the pulse logic's enable flop, as its nodes stand with a sampled enable of 1
+ENABLE_FLOP = {"m1": 1, "m2": 0, "m3": 1, "h1": 0, "held": 1, "h2": 0}
+
+
+def enable_sampled(state, pulse, enabled, vdd):
+    """A saved state with the pulse logic's sampled enable set.
+
+    The pulse logic samples its enable as arm falls, so a run from a state saved with
+    injection held off, or with no reference, would open or lose its first window by what
+    that run left in the flop. pulse is the pulse logic's instance path.
+    """
+    levels = {f"{pulse}.{node}": vdd * (high if enabled else 1 - high) for node, high in ENABLE_FLOP.items()}
+    missing = sorted(node for node in levels if node not in state)
+    if missing:
+        raise spice.SimulationError(f"the saved state lacks the enable flop's nodes {missing}")
+    return state | levels
 
 
 def fastest(coarse):

@@ -12,7 +12,8 @@ module logic_tb;
     localparam int SWING_CYCLES = 512;
     localparam int CAPTURE_LIMIT = 600;
     localparam real SWING_LIMIT_PS = 12.0;
-    localparam real CORRECTION_LIMIT_PS = 1.0;
+    localparam real RESIDUAL_LIMIT_PS = 1.7;
+    localparam int  REPEAT_CYCLES = 65536;
     localparam int  EVENT_SETTLE = 400;
     localparam int  EVENT_CYCLES = 200;
     localparam real EVENT_SHIFT_NS = 0.3;
@@ -28,6 +29,8 @@ module logic_tb;
     localparam logic [2:0] PRESET = 3'd2;
     localparam logic [2:0] STATUS = 3'd3;
     localparam logic [2:0] CODES = 3'd4;
+    localparam logic [2:0] CALIBRATION = 3'd5;
+    localparam logic [2:0] CALIBRATE = 3'd4;
     localparam logic [2:0] TRACK = 3'd5;
     localparam logic [2:0] FAILED = 3'd6;
 
@@ -45,7 +48,7 @@ module logic_tb;
     logic [6:0]  fine;
     logic [1:0]  fx;
     logic [4:0]  fraction;
-    logic [4:0]  trim;
+    logic [5:0]  trim;
     logic [4:0]  dly;
     logic        inj_en;
     logic        n10;
@@ -168,8 +171,11 @@ module logic_tb;
             end
             if (locked && state != TRACK)
                 fail($sformatf("locked outside tracking at cycle %0d", cycle));
-            if (inj_en && state != TRACK)
-                fail($sformatf("injection on outside tracking at cycle %0d", cycle));
+            if (inj_en && state != TRACK && state != CALIBRATE)
+                fail($sformatf("injection on outside calibration and tracking at cycle %0d",
+                               cycle));
+            if (locked && dut.tracker.calibrating && !was_locked)
+                fail($sformatf("locked during the calibration at cycle %0d", cycle));
             if (failed != (state == FAILED))
                 fail($sformatf("failed flag disagrees with the state at cycle %0d", cycle));
             if (n10 == was_n10 && dut.fraction_code !== fraction_code(dut.fraction, n10 ? 10 : 8)
@@ -185,7 +191,7 @@ module logic_tb;
                 first_fine = dut.sequencer.best_fine;
             end
         end
-        if (inj_en && !plant.hit)
+        if (plant.injected && !plant.hit)
             last_miss = cycle;
         was_locked = locked;
         was_lost = lost;
@@ -197,6 +203,44 @@ module logic_tb;
                       cycle, state, coarse, fine, trim, inj_en, locked, lost, failed,
                       plant.hit, plant.early, plant.error_ps, plant.correction_ps,
                       plant.frequency_hz / 1.0e9, fraction);
+    end
+
+    // The calibration as the tracker runs it: the settled codes of its two regimes and the
+    // code it moved to, in the plant's units fine + k / N, from the tracker's sum.
+    localparam logic [2:0] CAL_IDLE = 3'd0;
+    localparam logic [2:0] CAL_EVERY = 3'd1;
+    localparam logic [2:0] CAL_ALTERNATE = 3'd2;
+    localparam logic [2:0] CAL_MOVE = 3'd3;
+
+    int  calibrations = 0;
+    int  calibration_start = -1;
+    int  calibration_end = -1;
+    real first_code = 0.0;
+    real second_code = 0.0;
+    real moved_code = 0.0;
+    logic [2:0] was_phase = 3'd0;
+
+    always @(posedge clk) begin
+        int  ndiv;
+        real total;
+
+        #2;
+        ndiv = n10 ? 10 : 8;
+        total = real'(dut.tracker.sum) / 16.0;
+        if (was_phase == CAL_IDLE && dut.tracker.phase == CAL_EVERY)
+            calibration_start = cycle;
+        if (was_phase == CAL_EVERY && dut.tracker.phase == CAL_ALTERNATE)
+            first_code = -total / ndiv;
+        if (was_phase == CAL_ALTERNATE && dut.tracker.phase == CAL_MOVE) begin
+            second_code = (total + first_code * ndiv) / (2 * ndiv);
+            moved_code = real'(dut.tracker.integrated) / (256.0 * ndiv) + 1.0;
+        end
+        if (was_phase != CAL_IDLE && dut.tracker.phase == CAL_IDLE && rst_n && dut.tracker.enable
+            && !dut.tracker.load) begin
+            calibrations++;
+            calibration_end = cycle;
+        end
+        was_phase = dut.tracker.phase;
     end
 
     task automatic write_register(input logic [2:0] where, input logic [31:0] value);
@@ -237,6 +281,9 @@ module logic_tb;
         cycle = 0;
         first_band = -1;
         first_fine = -1;
+        calibrations = 0;
+        calibration_start = -1;
+        calibration_end = -1;
         if (!ten || !injection)
             write_register(CONTROL, control_word(ten, injection, 1'b0));
     endtask
@@ -280,8 +327,11 @@ module logic_tb;
 
     task automatic case_lock(input bit ten);
         int taken;
+        int count;
 
         start(ten, 1'b1);
+        if ($value$plusargs("count=%d", count) && count != 32)
+            write_register(CALIBRATION, 32'(count));
         expect_lock(lock_limit, "cold start", taken);
         $display("lock_cycles = %0d", cycle);
         $display("lock_codes = %0d %0d %0d", coarse, fine, trim);
@@ -318,7 +368,7 @@ module logic_tb;
         int tracking;
 
         start(1'b1, 1'b1);
-        write_register(PRESET, {11'd0, 5'd16, 1'b0, 7'(preset_fine), 3'd0, 5'(preset_coarse)});
+        write_register(PRESET, {10'd0, 6'd32, 1'b0, 7'(preset_fine), 3'd0, 5'(preset_coarse)});
         write_register(CONTROL, control_word(1'b1, 1'b1, 1'b1));
         hits = 0;
         tracking = 0;
@@ -449,18 +499,52 @@ module logic_tb;
             fail($sformatf("settled phase swing %.2f ps peak to peak", high - low));
     endtask
 
-    task automatic case_offset();
-        int  taken;
+    // the ring's code at which it runs at N f_ref without drift, and the drift of one LSB
+    function automatic real zero_code();
+        real low;
+        real high;
+
+        low = plant.band_low[coarse] * plant.scale;
+        high = plant.band_high[coarse] * plant.scale;
+        return 127.0 * ((n10 ? 10.0 : 8.0) * plant.f_ref_hz - low) / (high - low);
+    endfunction
+
+    function automatic real lsb_drift_ps();
+        return 1.0e12 / plant.f_ref_hz * (plant.band_high[coarse] - plant.band_low[coarse])
+               / 127.0 / ((n10 ? 10.0 : 8.0) * plant.f_ref_hz);
+    endfunction
+
+    // the correction left where the sense reads zero at the trim in use
+    function automatic real residual_ps();
+        return -(plant.sense_offset_ps + plant.trim_step_ps * (int'(trim) - 32));
+    endfunction
+
+    // The extrapolation triples the fraction's quantisation, so its code may miss the
+    // zero-drift code by 3/2 of a fraction step. 1.7 ps of deterministic jitter is the
+    // calibration's share, the trim's step included.
+    task automatic check_calibration(input string what);
+        real code_error;
         real residual;
+        real limit;
         real sum;
 
-        start(1'b1, 1'b1);
-        expect_lock(LOCK_LIMIT, "with a sense offset", taken);
-        residual = plant.sense_offset_ps + plant.trim_step_ps * (int'(trim) - 16);
+        code_error = moved_code - zero_code();
+        residual = residual_ps();
+        limit = 1.5 / (n10 ? 10.0 : 8.0);
+        $display("calibration_cycles = %0d", calibration_end - calibration_start);
+        $display("calibration_codes = %.4f %.4f %.4f %.4f", first_code, second_code, moved_code,
+                 zero_code());
         $display("trim_code = %0d", trim);
-        $display("trim_residual_ps = %.3f", residual);
-        if (residual > plant.trim_step_ps || residual < -plant.trim_step_ps)
-            fail($sformatf("trim %0d leaves %.2f ps of offset", trim, residual));
+        $display("residual_ps = %.3f", residual);
+        $display("code_error_lsb = %.4f", code_error);
+        $display("code_error_ps = %.3f", code_error * lsb_drift_ps());
+        if (calibrations == 0)
+            fail({what, ": no calibration ended"});
+        if (code_error > limit || code_error < -limit)
+            fail($sformatf("%s: moved to code %.3f, %.3f LSB from the zero-drift code %.3f", what,
+                           moved_code, code_error, zero_code()));
+        if (residual > RESIDUAL_LIMIT_PS || residual < -RESIDUAL_LIMIT_PS)
+            fail($sformatf("%s: trim %0d leaves %.2f ps of correction", what, trim, residual));
         cycles(200);
         sum = 0.0;
         for (int k = 0; k < 256; k++) begin
@@ -468,8 +552,99 @@ module logic_tb;
             sum += plant.correction_ps;
         end
         $display("mean_correction_ps = %.3f", sum / 256);
-        if (sum / 256 > CORRECTION_LIMIT_PS || sum / 256 < -CORRECTION_LIMIT_PS)
-            fail($sformatf("injection corrects %.2f ps a cycle on average", sum / 256));
+        if (sum / 256 > RESIDUAL_LIMIT_PS || sum / 256 < -RESIDUAL_LIMIT_PS)
+            fail($sformatf("%s: injection corrects %.2f ps a cycle on average", what, sum / 256));
+    endtask
+
+    task automatic case_calibration(input bit ten, input int count);
+        int taken;
+
+        start(ten, 1'b1);
+        if (count != 32)
+            write_register(CALIBRATION, 32'(count));
+        expect_lock(lock_limit, "calibrated cold start", taken);
+        $display("lock_cycles = %0d", cycle);
+        if (locked && calibration_end > cycle - 64)
+            fail($sformatf("locked %0d cycles after the calibration ended, inside one window",
+                           cycle - calibration_end));
+        check_calibration("after lock");
+        expect_held(300, "after the calibration");
+        expect_frequency((ten ? 10.0 : 8.0) * plant.f_ref_hz, "after the calibration");
+    endtask
+
+    task automatic wait_phase(input logic [2:0] wanted, input string what);
+        int taken;
+
+        taken = 0;
+        while (dut.tracker.phase != wanted && taken < LOCK_LIMIT) begin
+            cycles(1);
+            taken++;
+        end
+        if (dut.tracker.phase != wanted)
+            fail({what, ": the calibration never reached the phase wanted"});
+    endtask
+
+    // a reset while the alternate regime runs, then a whole cold start
+    task automatic case_calibration_reset();
+        int taken;
+
+        start(1'b1, 1'b1);
+        wait_phase(CAL_ALTERNATE, "before the reset");
+        $display("reset_at_cycle = %0d", cycle);
+        start(1'b1, 1'b1);
+        if (dut.tracker.phase != CAL_IDLE || trim != 6'd32 || inj_en || dut.tracker.skip)
+            fail("reset left the calibration running");
+        expect_lock(lock_limit, "after the reset", taken);
+        $display("lock_cycles = %0d", cycle);
+        check_calibration("after the reset");
+    endtask
+
+    // a write of N = 8 while the trim is searched, then a calibration at N = 8
+    task automatic case_calibration_n_change();
+        int taken;
+
+        start(1'b1, 1'b1);
+        wait_phase(3'd4, "before the write");
+        $display("write_at_cycle = %0d", cycle);
+        expect_restart(control_word(1'b0, 1'b1, 1'b0), "write of N");
+        cycles(2);
+        if (dut.tracker.phase != CAL_IDLE || inj_en)
+            fail("the write left the calibration running");
+        calibrations = 0;
+        expect_lock(LOCK_LIMIT, "at N = 8", taken);
+        $display("lock_cycles = %0d", taken);
+        check_calibration("at N = 8");
+        expect_frequency(8.0 * plant.f_ref_hz, "at N = 8");
+    endtask
+
+    // while locked the calibration repeats and takes out a drift of the offset
+    task automatic case_calibration_repeat(input real drift_ps);
+        int  taken;
+        int  dropped;
+        int  first_end;
+        int  lost_before;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "first calibration", taken);
+        first_end = calibration_end;
+        plant.sense_offset_ps = plant.sense_offset_ps + drift_ps;
+        $display("residual_after_drift_ps = %.3f", residual_ps());
+        lost_before = lost_events;
+        dropped = 0;
+        for (int k = 0; k < REPEAT_CYCLES + 1000; k++) begin
+            cycles(1);
+            if (!locked) dropped++;
+        end
+        $display("calibrations = %0d", calibrations);
+        $display("repeat_interval = %0d", calibration_start - first_end);
+        if (calibrations != 2)
+            fail($sformatf("%0d calibrations in %0d cycles", calibrations, REPEAT_CYCLES + 1000));
+        else if (calibration_start - first_end < REPEAT_CYCLES
+                 || calibration_start - first_end > REPEAT_CYCLES + 128)
+            fail($sformatf("repeated %0d cycles after the first", calibration_start - first_end));
+        if (dropped > 0 || lost_events != lost_before)
+            fail($sformatf("unlocked on %0d cycles around the repeat", dropped));
+        check_calibration("after the repeat");
     endtask
 
     // the phase is set just past the window's reach as injection comes on
@@ -482,8 +657,7 @@ module logic_tb;
 
         start(1'b1, 1'b1);
         taken = 0;
-        while (!(state == 3'd4 && dut.sequencer.bit_index == 3'd0
-                 && dut.sequencer.timer == 8'd32) && taken < LOCK_LIMIT) begin
+        while (state != CALIBRATE && taken < LOCK_LIMIT) begin
             cycles(1);
             taken++;
         end
@@ -808,8 +982,23 @@ module logic_tb;
             case_noise();
         else if (name == "swing")
             case_swing();
-        else if (name == "offset")
-            case_offset();
+        else if (name == "calibration") begin
+            int ndiv;
+
+            ndiv = 10;
+            value = 32;
+            void'($value$plusargs("ndiv=%d", ndiv));
+            void'($value$plusargs("count=%d", value));
+            if (ndiv != 8 && ndiv != 10)
+                fail($sformatf("N = %0d", ndiv));
+            else
+                case_calibration(ndiv == 10, value);
+        end else if (name == "calibration_reset")
+            case_calibration_reset();
+        else if (name == "calibration_n_change")
+            case_calibration_n_change();
+        else if (name == "calibration_repeat")
+            case_calibration_repeat(3.0);
         else if (name == "outside") begin
             value = 20;
             void'($value$plusargs("beyond=%d", value));

@@ -5,14 +5,15 @@
 // 32 band frequencies at fine 0, 32 at fine 127, the scalars in the order
 // of cycle.SCALARS, and an end mark. The testbench sets interval, in
 // reference periods, to the time from each rising edge to the next before
-// the plant reads it, 0.1 ns after the edge.
+// the plant reads it, 0.1 ns after the edge. The injection pulse samples
+// inject at the falling edge of ref_clk, as arm falls, for the next window.
 module ascilo_plant (
     input  logic       ref_clk,
     input  logic       n10,
     input  logic [4:0] coarse,
     input  logic [6:0] fine,
     input  logic [4:0] fraction,
-    input  logic [4:0] trim,
+    input  logic [5:0] trim,
     input  logic       inject,
     output logic       early,
     output logic       hit,
@@ -20,7 +21,7 @@ module ascilo_plant (
     output logic       div
 );
 
-    localparam int  TRIM_CENTRE = 16;
+    localparam int  TRIM_CENTRE = 32;
     localparam int  FILE_END = 24680;
     localparam real EVAL_NS = 0.1;
     // the sense flop's latch reopens when arm rises and decides on the injected fall
@@ -37,6 +38,7 @@ module ascilo_plant (
     real trim_step_ps;
     real noise_ps_rms;
     real sense_noise_ps_rms;
+    int  skip_sign;
     logic [31:0] noise_state;
 
     real theta = 0.0;
@@ -50,6 +52,8 @@ module ascilo_plant (
     real wanted_ps = 0.0;
     bit  loaded = 1'b0;
     real interval = 1.0;
+    bit  window = 1'b0;
+    bit  injected = 1'b0;
 
     initial begin
         early = 1'b0;
@@ -59,12 +63,15 @@ module ascilo_plant (
 
     assign div = n10 ? js[4] : js[3];
 
+    always @(negedge ref_clk)
+        window = inject;
+
     // plant file
     initial begin
         string path;
         int    fd;
         real   value;
-        real   values[73];
+        real   values[74];
         int    mark;
 
         if (!$value$plusargs("plant=%s", path)) begin
@@ -76,7 +83,7 @@ module ascilo_plant (
             $display("plant error: cannot open %s", path);
             $finish;
         end
-        for (int i = 0; i < 73; i++) begin
+        for (int i = 0; i < 74; i++) begin
             if ($fscanf(fd, "%f", value) != 1) begin
                 $display("plant error: %s ends at number %0d", path, i);
                 $finish;
@@ -100,7 +107,8 @@ module ascilo_plant (
         trim_step_ps = values[69];
         noise_ps_rms = values[70];
         sense_noise_ps_rms = values[71];
-        noise_state = 32'($rtoi(values[72]));
+        skip_sign = $rtoi(values[72]);
+        noise_state = 32'($rtoi(values[73]));
         if (noise_state == 32'd0)
             noise_state = 32'd1;
         loaded = 1'b1;
@@ -175,11 +183,12 @@ module ascilo_plant (
             error_wanted = 1'b0;
         end
 
-        // injection at this reference edge
+        // injection at this reference edge, if the window was enabled
+        injected = window;
         error_ps = (theta - $floor(theta + 0.5)) * period_ps;
         decided_hit = (error_ps <= reach_ps) && (error_ps >= -reach_ps);
         correction_ps = 0.0;
-        if (inject && decided_hit) begin
+        if (injected && decided_hit) begin
             correction_ps = beta * error_ps;
             if (correction_ps > hold_ps) correction_ps = hold_ps;
             if (correction_ps < -hold_ps) correction_ps = -hold_ps;
@@ -191,6 +200,8 @@ module ascilo_plant (
         ring_noise = gauss();
         decision = correction_ps + sense_offset_ps + trim_step_ps * (int'(trim) - TRIM_CENTRE)
                    + sense_noise_ps_rms * sense_noise;
+        if (!injected)
+            decision = (skip_sign != 0) ? real'(skip_sign) : sense_noise;
         decided_early = decision > 0.0;
 
         // free run to the next edge, with the Johnson state's changes at their times

@@ -3,7 +3,8 @@
 // Drives the plant from a stimulus file, one line a reference cycle
 // (coarse fine fraction trim inject set error_ps scale interval), and writes
 // at the next edge what the logic sees there (js, div edges, early, hit) with
-// the plant's phase error and correction of the cycle. The interval, in
+// whether the cycle's window was open and the plant's phase error and
+// correction of the cycle. The interval, in
 // reference periods, is the time to the next rising edge.
 module plant_tb;
 
@@ -12,7 +13,7 @@ module plant_tb;
     logic [4:0] coarse = 5'd16;
     logic [6:0] fine = 7'd64;
     logic [4:0] fraction = 5'd0;
-    logic [4:0] trim = 5'd16;
+    logic [5:0] trim = 6'd32;
     logic       inject = 1'b0;
     logic       early;
     logic       hit;
@@ -76,7 +77,7 @@ module plant_tb;
             coarse = 5'(code[0]);
             fine = 7'(code[1]);
             fraction = 5'(code[2]);
-            trim = 5'(code[3]);
+            trim = 6'(code[3]);
             inject = code[4] != 0;
             plant.scale = scale;
             plant.interval = interval;
@@ -84,8 +85,8 @@ module plant_tb;
             if (setting != 0)
                 plant.set_error(wanted_ps);
             if (lines > 1)
-                $fdisplay(trace, "%0d %0d %0d %0d %.9f %.9f", js, div_edges, early, hit,
-                          plant.error_ps, plant.correction_ps);
+                $fdisplay(trace, "%0d %0d %0d %0d %0d %.9f %.9f", js, div_edges, early, hit,
+                          plant.injected, plant.error_ps, plant.correction_ps);
             div_edges = 0;
             #(half_ns);
             clk = 1'b0;
@@ -94,8 +95,8 @@ module plant_tb;
         // the last cycle's outputs at one more edge
         #(low_ns);
         clk = 1'b1;
-        $fdisplay(trace, "%0d %0d %0d %0d %.9f %.9f", js, div_edges, early, hit,
-                  plant.error_ps, plant.correction_ps);
+        $fdisplay(trace, "%0d %0d %0d %0d %0d %.9f %.9f", js, div_edges, early, hit,
+                  plant.injected, plant.error_ps, plant.correction_ps);
         $fclose(trace);
         $display("plant_tb cycles = %0d", lines);
         $finish;

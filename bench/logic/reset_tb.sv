@@ -26,7 +26,7 @@ module reset_tb;
     logic [4:0]  coarse;
     logic [6:0]  fine;
     logic [1:0]  fx;
-    logic [4:0]  trim;
+    logic [5:0]  trim;
     logic [4:0]  dly;
     logic        inj_en;
     logic        n10;
@@ -50,7 +50,7 @@ module reset_tb;
     ascilo_plant plant (
         .ref_clk(clk), .n10(driven ? n10 : 1'b1), .coarse(driven ? coarse : 5'd16),
         .fine(driven ? fine : 7'd64), .fraction(driven ? dut.fraction : 5'd10),
-        .trim(driven ? trim : 5'd16), .inject(driven & inj_en),
+        .trim(driven ? trim : 6'd32), .inject(driven & inj_en),
         .early(plant_early), .hit(plant_hit), .js(plant_js), .div(plant_div)
     );
 

@@ -3,14 +3,13 @@
 // The loop bench's logic wrapper closed around the cycle plant.
 module settle_tb;
 
-    localparam int  TRIM = 16;
     localparam real RESET_LOW_NS = 0.05;
     localparam real RESET_NS = 0.3;
     // the plant decides 1 ns after the edge
     localparam real READ_NS = 2.0;
 
     logic [9:0]  inputs;
-    logic [15:0] outputs;
+    logic [22:0] outputs;
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'bx;
     logic        enable = 1'b0;
@@ -20,12 +19,16 @@ module settle_tb;
     logic        div;
     logic [4:0]  coarse;
     logic [6:0]  fine;
+    logic [5:0]  trim;
+    logic        inj_en;
     logic [4:0]  fraction;
     logic        n10;
 
     loop_logic dut (.inputs(inputs), .outputs(outputs));
 
     assign inputs = {ref_clk, early, hit, rst_n, enable, js};
+    assign trim = outputs[22:17];
+    assign inj_en = outputs[16];
     assign coarse = outputs[15:11];
     assign fine = outputs[10:4];
 
@@ -35,7 +38,7 @@ module settle_tb;
 
     ascilo_plant plant (
         .ref_clk(ref_clk), .n10(n10), .coarse(coarse), .fine(fine), .fraction(fraction),
-        .trim(5'(TRIM)), .inject(1'b1), .early(early), .hit(hit), .js(js), .div(div)
+        .trim(trim), .inject(inj_en), .early(early), .hit(hit), .js(js), .div(div)
     );
 
     // reset driven as d_cosim's bridges drive it, unknown until they first do
@@ -46,9 +49,9 @@ module settle_tb;
 
     task automatic row(input int cycle);
         $display({"cycle %0d error_ps %.9f correction_ps %.9f early %0d hit %0d fine %0d",
-                  " fraction %0d integrated %0d gear %0d"}, cycle, plant.error_ps,
-                 plant.correction_ps, early, hit, fine, fraction, dut.tracker.integrated,
-                 dut.tracker.gear);
+                  " fraction %0d integrated %0d gear %0d trim %0d injected %0d"}, cycle,
+                 plant.error_ps, plant.correction_ps, early, hit, fine, fraction,
+                 dut.tracker.integrated, dut.tracker.gear, plant.trim, plant.injected);
     endtask
 
     // The state is read at the edge after the last row. A held start has no sense decision
@@ -81,6 +84,9 @@ module settle_tb;
         wait (plant.loaded);
         period_ns = 1.0e9 / plant.f_ref_hz;
         plant.set_error(error_ps);
+
+        // the wrapper drives inj_en from time 0, so the pulse has sampled it before the first edge
+        plant.window = 1'b1;
 
         // from preset codes the tracker loads at the first edge and tracks from the second
         #(period_ns / 2);

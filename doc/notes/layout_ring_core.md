@@ -9,7 +9,7 @@
 | 1 to 2 | fine bank drivers, nmos then pmos |
 | 3 | fine bank units on ph2, a shorted dummy at each end |
 | 4 to 5 | ring stages 1 and 2, stage 0 with its window gates, the replica beside it in the same order, the replica's load and the bias devices, nmos then pmos |
-| 6 to 7 | trim-equivalent units on ph0, the replica's trim units |
+| 6 to 7 | the copy of the trim's units on ph0, the replica's trim units (five bits and an equivalent at code 16 when this note was written, six bits and a copy held at code 28 since) |
 | 8 to 9 | second sense buffer stages and trim drivers, nmos then pmos |
 | 10 to 11 | DAC switches, DAC units with a shorted dummy at each end |
 | 12 to 17 | DAC reference mirrors, start-up and bit inverters |
