@@ -59,9 +59,9 @@ FREE_SKIP = 3e-9
 FREE_RACE_SHARE = 0.25
 STEADY_CYCLES = 5
 STEADY_READ = 2
-MID_CYCLES = 5
+MID_CYCLES = 6
 SEARCH_CYCLES = 4
-SEARCH_RUNS = 5
+SEARCH_RUNS = 8
 # The flop's flip level in race, 0.03 to 0.43 ps in the loop bench's bisections at the six
 # points of CI cc2ba91; the search measures it, this only aims its first run.
 LEVEL_GUESS = 0.2e-12
@@ -659,8 +659,9 @@ def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature
     """The trim at which the sense flips with injection on, at codes where the ring does not drift.
 
     A run at mid-scale reads the race at the stable point, and the trim's line predicts the code
-    for a flip level of LEVEL_GUESS. Runs in steady injection then step the trim one code at a
-    time, as the decision asks, until two neighbouring codes read on either side. The trim moves
+    for a flip level of LEVEL_GUESS. Runs in steady injection then aim again from each code's
+    race, moving at least one code the way its decision asks, until two neighbouring codes read
+    on either side. The trim moves
     the ring's frequency, about 0.17 % over its range at tt_1v20_25c through the replica's input
     on ph2, so each code has its own free run and reference; a trim changed within one run left
     the phase off its stable point by a few picoseconds.
@@ -685,7 +686,10 @@ def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature
             code, level = flip
             return {"trim": code, "level": level, "line": line, "run": mid, "runs": runs, "readings": readings,
                     "predicted": predicted, "free": runs[code].get("free", free)}
-        trim = int(np.clip(trim + (-1 if readings[trim][1] else 1), 0, line["top"]))
+        # aim again from this code's race, at least one code the way the decision asks
+        race_here, early = readings[trim]
+        aimed = predicted_trim(race_here, trim, LEVEL_GUESS, line)
+        trim = int(np.clip(min(aimed, trim - 1) if early else max(aimed, trim + 1), 0, line["top"]))
     raise spice.SimulationError(f"{tag}: no two neighbouring trim codes read on either side of the flip: "
                                 + ", ".join(f"{k}: {v[1]}" for k, v in sorted(readings.items())))
 

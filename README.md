@@ -15,7 +15,10 @@ fall lay within the window's reach. The tracker integrates that sign into the fi
 fraction k through a first-order modulator. Two fraction units, each one fine LSB, are held on
 for k of the 2N unit-cycles of each reference period, decoded from the divider's Johnson state,
 so the ring's drift over a period moves in steps of 1/N LSB and a drifting ring never needs a
-growing correction.
+growing correction. The sense's own offset is calibrated with injection on: the tracker settles
+with injection every cycle and on alternate cycles, moves to the code at which the ring does not
+drift, 2 × code₂ − code₁, and searches the replica's 6-bit trim there until the sense reads
+zero, and it repeats that every 2¹⁶ reference cycles while locked.
 
 ```
  ref_in ─► reference_receiver ─► ref_clk ─┬─────────────────────────────────► logic clock
@@ -23,7 +26,7 @@ growing correction.
                                                ▲ d[4:0]        ▲ inj_en, nbias    │
                                                                                   ▼
    c[4:0] ─► coarse_dac ─► nbias ─► ring (3 stages, injection stage, replica) ─► ph2 ─► output_buffer ─► clk_out
-   f[6:0], fx[1:0] ─► fine_bank ► ph2 │ inj, own       ▲ t[4:0]       │ ph0
+   f[6:0], fx[1:0] ─► fine_bank ► ph2 │ inj, own       ▲ t[5:0]       │ divider_clock
                                       ▼                               ▼
         sense_flop (armed by arm) ─► early, hit          divider (TSPC Johnson, /8 or /10) ─► js[4:0], div
                                       │                               │
