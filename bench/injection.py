@@ -655,12 +655,21 @@ def settled_state(corner, folder, codes, step, tag, temperature):
     return free_run(corner, folder, f"{tag}_settle", codes, None, step, temperature, nodeset=True)["state"]
 
 
+def next_trim(readings, aimed, top):
+    """The aimed code kept strictly between the highest code read late and the lowest code
+    above it read early."""
+    late = [code for code, (_, early) in readings.items() if early == 0]
+    low = max(late, default=-1)
+    high = min((code for code, (_, early) in readings.items() if early == 1 and code > low), default=top + 1)
+    return int(min(max(aimed, low + 1), high - 1))
+
+
 def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature=None):
     """The trim at which the sense flips with injection on, at codes where the ring does not drift.
 
     A run at mid-scale reads the race at the stable point, and the trim's line predicts the code
     for a flip level of LEVEL_GUESS. Runs in steady injection then aim again from each code's
-    race, moving at least one code the way its decision asks, until two neighbouring codes read
+    race, kept between the codes already read on either side, until two neighbouring codes read
     on either side. The trim moves
     the ring's frequency, about 0.17 % over its range at tt_1v20_25c through the replica's input
     on ph2, so each code has its own free run and reference; a trim changed within one run left
@@ -672,8 +681,9 @@ def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature
     mid = steady(corner, folder, f"{tag}_steady", codes_at(ip.TRIM_MID), free, stable, n, step, temperature,
                  cycles=MID_CYCLES)
     predicted = predicted_trim(mid["race"], ip.TRIM_MID, LEVEL_GUESS, line)
-    readings = {ip.TRIM_MID: (mid["race"], mid["decision"])}
-    runs = {ip.TRIM_MID: mid}
+    # The mid-scale run starts from the map's stable point, up to 25 ps from the steady phase,
+    # and only aims the search; the search's runs start from the phase before them.
+    readings, runs = {}, {}
     trim, phase = predicted, mid["phase"]
     for _ in range(SEARCH_RUNS):
         if trim not in readings:
@@ -685,11 +695,8 @@ def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature
         if flip is not None:
             code, level = flip
             return {"trim": code, "level": level, "line": line, "run": mid, "runs": runs, "readings": readings,
-                    "predicted": predicted, "free": runs[code].get("free", free)}
-        # aim again from this code's race, at least one code the way the decision asks
-        race_here, early = readings[trim]
-        aimed = predicted_trim(race_here, trim, LEVEL_GUESS, line)
-        trim = int(np.clip(min(aimed, trim - 1) if early else max(aimed, trim + 1), 0, line["top"]))
+                    "predicted": predicted, "free": runs[code]["free"]}
+        trim = next_trim(readings, predicted_trim(readings[trim][0], trim, LEVEL_GUESS, line), line["top"])
     raise spice.SimulationError(f"{tag}: no two neighbouring trim codes read on either side of the flip: "
                                 + ", ".join(f"{k}: {v[1]}" for k, v in sorted(readings.items())))
 

@@ -180,6 +180,15 @@ def test_flip_between_takes_the_last_late_code_and_the_level_between():
     assert (code, level) == (18, pytest.approx(0.95 * PS))
 
 
+def test_next_trim_stays_between_the_codes_read_on_either_side():
+    assert injection.next_trim({20: (-1.6 * PS, 1)}, 14, 63) == 14
+    assert injection.next_trim({20: (-1.6 * PS, 1)}, 22, 63) == 19
+    assert injection.next_trim({20: (-1.6 * PS, 1), 14: (1.0 * PS, 0)}, 12, 63) == 15
+    assert injection.next_trim({20: (-1.6 * PS, 1), 14: (1.0 * PS, 0)}, 25, 63) == 19
+    assert injection.next_trim({14: (1.0 * PS, 0)}, 70, 63) == 63
+    assert injection.next_trim({5: (-1.0 * PS, 1)}, -3, 63) == 0
+
+
 def test_flip_between_needs_neighbours_on_either_side():
     assert injection.flip_between({19: (0.7 * PS, 0), 21: (-0.3 * PS, 1)}) is None
     assert injection.flip_between({19: (0.7 * PS, 1), 20: (0.2 * PS, 1)}) is None
