@@ -66,8 +66,8 @@ SEARCH_RUNS = 8
 # points of CI cc2ba91; the search measures it, this only aims its first run.
 LEVEL_GUESS = 0.2e-12
 INJECT_AFTER = 1.5e-9
-RACE_SPAN = 60e-12
-MIN_RACE_SLOPE = 0.01
+# a detune that moves the phase by about ten picoseconds, well inside the hit window
+DETUNE = 4e-12
 RACE_PROBES = ["v(xdut.xsense.fi)", "v(xdut.xsense.fo)"]
 ACROSS = ("tt_1v20_25c", 10)
 COLD = -40.0
@@ -558,18 +558,19 @@ def trim_line(corner, folder, codes_at, free_mid, step, tag):
             "above": races[ip.TRIM_MID] - races[top], "races": races}
 
 
-def steady(corner, folder, name, codes, free, stable, n, step, temperature=None, cycles=STEADY_CYCLES):
+def steady(corner, folder, name, codes, free, stable, n, step, temperature=None, cycles=STEADY_CYCLES, detune=0.0):
     """Injection every reference cycle at fixed codes, with the reference at n periods of the
     free ring, so that the ring does not drift and its phase settles at the map's stable point.
 
     The run restarts from the free run's end. The first reference edge after idling comes late,
     so it injects nothing, and the second sees the free fall at the stable offset. Gives the
     sense flop's race and decision and the injected fall after its edge for each injected
-    cycle, and their means over the last STEADY_READ.
+    cycle, and their means over the last STEADY_READ. A detune lengthens the reference period,
+    so that the ring gains that much on it a cycle and injection must retard it by as much.
     """
     level = corner["vdd"] / 2
     vdd = corner["vdd"]
-    ref_period = n / free["frequency"]
+    ref_period = n / free["frequency"] + detune
     late = free["falls"][free["falls"] > free["end"] / 2]
     if late.size < 4:
         raise spice.SimulationError(f"{name}: too few ring falls in the free run")
@@ -611,18 +612,6 @@ def steady(corner, folder, name, codes, free, stable, n, step, temperature=None,
             "decision": int(early[-1])}
 
 
-def race_slope(points, result, span=RACE_SPAN):
-    """The sense flop's race against the offset at the stable point, a line through the hit
-    readings within span of it."""
-    near = [p for p in points if p["hit"] and math.isfinite(p["race"]) and abs(p["offset"] - result["stable"]) <= span]
-    if len(near) < 2:
-        raise MapError(f"{len(near)} map points with a race within {span * 1e12:.0f} ps of the stable point")
-    slope = float(np.polyfit([p["offset"] for p in near], [p["race"] for p in near], 1)[0])
-    if abs(slope) < MIN_RACE_SLOPE:
-        raise MapError(f"the race moves by {slope:.2g} of the offset at the stable point")
-    return slope
-
-
 def predicted_trim(race_now, trim_now, level, line):
     """The trim code whose race at the stable point lies nearest the given flip level."""
     return int(np.clip(round(trim_now + (race_now - level) / line["per_code"]), 0, line["top"]))
@@ -641,13 +630,13 @@ def flip_between(readings):
     return None
 
 
-def correction_left(race_at_stable, level, slope, beta):
-    """The correction per injection where the sense flips, from the race at the stable point.
-
-    The flip lies (level - race) / slope away from the stable point, and the map corrects
-    beta of that offset.
-    """
-    return beta * (race_at_stable - level) / slope
+def correction_left(race_at_stable, race_detuned, detune, level):
+    """The correction per injection at which the sense flips, from the races of two steady runs,
+    one where the ring does not drift and one where injection must correct detune a cycle."""
+    per_correction = (race_detuned - race_at_stable) / detune
+    if per_correction == 0:
+        raise spice.SimulationError("the sense flop's race does not move with the correction")
+    return (level - race_at_stable) / per_correction
 
 
 def settled_state(corner, folder, codes, step, tag, temperature):
@@ -701,12 +690,16 @@ def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature
                                 + ", ".join(f"{k}: {v[1]}" for k, v in sorted(readings.items())))
 
 
-def read_offset(corner, folder, n, codes, state, level, slope, stable, beta, step, tag, temperature=None):
-    """The correction left at the calibrated decision point, at the given codes."""
-    state = state or settled_state(corner, folder, codes, step, tag, temperature)
-    free = free_run(corner, folder, f"{tag}_free", codes, state, step, temperature)
-    run = steady(corner, folder, f"{tag}_steady", codes, free, stable, n, step, temperature)
-    return correction_left(run["race"], level, slope, beta), run
+def read_offset(corner, folder, n, codes, state, level, stable, step, tag, temperature=None, run=None):
+    """The correction left at the calibrated decision point, at the given codes, from a steady
+    run where the ring does not drift and one detuned by DETUNE; a given run serves as the first."""
+    if run is None:
+        state = state or settled_state(corner, folder, codes, step, tag, temperature)
+        free = free_run(corner, folder, f"{tag}_free", codes, state, step, temperature)
+        run = steady(corner, folder, f"{tag}_steady", codes, free, stable, n, step, temperature) | {"free": free}
+    detuned = steady(corner, folder, f"{tag}_detuned", codes, run["free"], run["phase"], n, step, temperature,
+                     detune=DETUNE)
+    return correction_left(run["race"], detuned["race"], DETUNE, level), run, detuned
 
 
 def main():
@@ -755,13 +748,11 @@ def main():
     # The trim calibrated with injection on at the operating codes, as the sequencer does, and
     # the correction left at its decision point read at both ends of the fine range, each with
     # the reference at the ring's own frequency there.
-    slope = race_slope(points, result)
-    stable, beta = result["stable"], result["beta"]
+    stable = result["stable"]
     step = 1 / (DECISION_STEPS * n * ip.F_REF)
     calibration = calibrate(corner, folder, n, lambda trim: ip.held_codes(coarse, fine, trim), state, stable, step,
                             "calibrate")
     trim, level, line = calibration["trim"], calibration["level"], calibration["line"]
-    print(f"race_slope = {slope:.3f}")
     print(f"trim_step_ps = {line['per_code'] * 1e12:.3f}")
     print(f"trim_reach_below_ps = {line['below'] * 1e12:.2f}")
     print(f"trim_reach_above_ps = {line['above'] * 1e12:.2f}")
@@ -772,9 +763,11 @@ def main():
     print(f"trim = {trim}")
     print(f"sense_level_ps = {level * 1e12:.2f}")
     for code in CHECK_CODES:
-        left, run = read_offset(corner, folder, n, ip.held_codes(coarse, code, trim), calibration["free"]["state"],
-                                level, slope, calibration["run"]["phase"], beta, step, f"fine_{code}")
+        left, run, detuned = read_offset(corner, folder, n, ip.held_codes(coarse, code, trim),
+                                         calibration["free"]["state"], level, calibration["run"]["phase"], step,
+                                         f"fine_{code}")
         print(f"fine_{code}_race_ps = {run['race'] * 1e12:.2f}")
+        print(f"fine_{code}_race_detuned_ps = {detuned['race'] * 1e12:.2f}")
         print(f"fine_{code}_settling_ps = {run['settling'] * 1e12:.2f}")
         print(f"sense_offset_ps = {left * 1e12:.2f}")
 
@@ -782,8 +775,8 @@ def main():
     if (corner["name"], n) == ACROSS:
         cold = calibrate(corner, folder, n, lambda trim: ip.held_codes(coarse, fine, trim), None, stable, step,
                          "cold", COLD)
-        left, run = read_offset(corner, folder, n, ip.held_codes(coarse, fine, cold["trim"]), None, cold["level"],
-                                slope, cold["run"]["phase"], beta, step, "hot", HOT)
+        left, run, _ = read_offset(corner, folder, n, ip.held_codes(coarse, fine, cold["trim"]), None, cold["level"],
+                                   cold["run"]["phase"], step, "hot", HOT)
         print(f"cold_trim = {cold['trim']}")
         print(f"hot_race_ps = {run['race'] * 1e12:.2f}")
         print(f"sense_offset_across_temperature_ps = {left * 1e12:.2f}")
@@ -795,7 +788,8 @@ def main():
     print(f"bench_seconds = {totals['seconds']:.0f}")
     print("sense_offset_ps: the correction left at the decision point calibrated with injection on at the "
           "operating codes, read in steady injection at fine codes " + " and ".join(map(str, CHECK_CODES))
-          + ", with the race's slope and beta from the map and the flip level from the calibration's search",
+          + ", from steady runs where the ring does not drift and detuned by "
+          + f"{DETUNE * 1e12:.0f} ps a cycle, with the flip level from the calibration's search",
           file=sys.stderr)
 
 

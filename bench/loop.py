@@ -76,7 +76,7 @@ def prepare(corner, folder, n):
         raise spice.SimulationError("the map has a miss next to the stable point on one side")
     return {"coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "trim": ip.TRIM_MID,
             "beta": result["beta"], "hold": result["hold"], "stable": result["stable"], "reach": min(window),
-            "falling": result["falling"], "race_slope": injection.race_slope(points, result)}
+            "falling": result["falling"]}
 
 
 def ring_frequency(table, vdd, skip):
@@ -111,20 +111,20 @@ def calibrate(corner, folder, n, prepared):
     injected fall after its edge at that flip.
 
     The search runs at the injection bench's step; the run in lock reads the race again at
-    its own. A move d of the free phase moves the correction by -beta d and the injected fall
-    by (1 - beta) d.
+    its own.
     """
-    coarse, fine, beta, slope = prepared["coarse"], prepared["fine"], prepared["beta"], prepared["race_slope"]
+    coarse, fine, beta = prepared["coarse"], prepared["fine"], prepared["beta"]
     step = 1 / (injection.DECISION_STEPS * n * F_REF)
-    found = injection.calibrate(corner, folder, n, lambda trim: ip.held_codes(coarse, fine, trim), prepared["state"],
-                                prepared["stable"], step, "calibrate")
+    codes_at = lambda trim: ip.held_codes(coarse, fine, trim)  # noqa: E731
+    found = injection.calibrate(corner, folder, n, codes_at, prepared["state"], prepared["stable"], step, "calibrate")
     run = found["runs"][found["trim"]]
-    race = run["race"]
-    move = (found["level"] - race) / slope
-    return {"trim": found["trim"], "level": found["level"], "race": race, "race_at_mid": found["run"]["race"],
-            "predicted": found["predicted"], "line": found["line"],
-            "left": injection.correction_left(race, found["level"], slope, beta),
-            "sense_phase": run["phase"] + (1 - beta) * move, "phase": run["phase"],
+    left, _, detuned = injection.read_offset(corner, folder, n, codes_at(found["trim"]), None, found["level"],
+                                             run["phase"], step, "calibrate", run=run)
+    # the sense flips where injection corrects left a cycle, with the free phase left / beta
+    # before the stable point, and the injected fall moves by 1 - beta of the free phase
+    return {"trim": found["trim"], "level": found["level"], "race": run["race"], "race_at_mid": found["run"]["race"],
+            "predicted": found["predicted"], "line": found["line"], "left": left, "race_detuned": detuned["race"],
+            "sense_phase": run["phase"] - (1 - beta) * left / beta, "phase": run["phase"],
             "settling": run["settling"]}
 
 
@@ -495,7 +495,6 @@ def main():
     calibration = calibrate(corner, folder, n, prepared)
     prepared["trim"] = calibration["trim"]
     left = calibration["left"]
-    print(f"race_slope = {prepared['race_slope']:.3f}")
     print(f"trim_step_ps = {calibration['line']['per_code'] * 1e12:.3f}")
     print(f"calibrate_race_at_mid_ps = {calibration['race_at_mid'] * 1e12:.2f}")
     print(f"calibrate_settling_ps = {calibration['settling'] * 1e12:.2f}")
@@ -503,6 +502,7 @@ def main():
     print(f"trim = {calibration['trim']}")
     print(f"sense_level_ps = {calibration['level'] * 1e12:.2f}")
     print(f"calibrate_race_ps = {calibration['race'] * 1e12:.2f}")
+    print(f"calibrate_race_detuned_ps = {calibration['race_detuned'] * 1e12:.2f}")
     print(f"calibrate_inj_after_edge_ps = {calibration['phase'] * 1e12:.2f}")
     print(f"correction_at_calibrated_flip_ps = {left * 1e12:.2f}")
 

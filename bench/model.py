@@ -288,6 +288,11 @@ def run_model(arguments):
 
 # agreement with the transistors
 
+def settled_frequency(bench, settled):
+    rises = measure.edges(settled["time"], characterise.node(settled, "clk_out"), bench.vdd / 2, "rise")
+    return 1 / np.mean(np.diff(rises))
+
+
 def word_codes(fine):
     """A start code whose bit 1 is clear, near fine - 1, and the code with bit 1 set."""
     for start in (fine - 1, fine - 2, fine):
@@ -335,10 +340,21 @@ def run_agreement(arguments):
 
     settled = bench.settle_ip(coarse, fine_guess)
     state = bench.state(settled)
-    rises = measure.edges(settled["time"], characterise.node(settled, "clk_out"), bench.vdd / 2, "rise")
-    f_guess = 1 / np.mean(np.diff(rises))
+    f_guess = settled_frequency(bench, settled)
     lsb = (high[coarse] - low[coarse]) / 127
     fine_best = int(np.clip(fine_guess + round((TARGET - f_guess) / lsb), 0, 127))
+    # The bank's steps differ by up to twice over its range, so a move of more than one code
+    # from the band table's line is read again on the IP and aimed with the local step. At
+    # ff_1v26_m40c a move of 27 codes on the line left the ring 0.2 % fast.
+    if abs(fine_best - fine_guess) > 1:
+        settled = bench.settle_ip(coarse, fine_best, RESETTLE, state)
+        state = bench.state(settled)
+        f_best = settled_frequency(bench, settled)
+        step = (f_best - f_guess) / (fine_best - fine_guess)
+        if step <= 0:
+            raise spice.SimulationError(f"the fine bank does not raise the IP's frequency: {f_guess:.6g} Hz at "
+                                        f"{fine_guess}, {f_best:.6g} Hz at {fine_best}")
+        fine_guess, fine_best = fine_best, int(np.clip(fine_best + round((TARGET - f_best) / step), 0, 127))
     fine_start, fine_moved = word_codes(fine_best)
 
     # settle again at the start code, since the fine bank takes nanoseconds to settle after a change

@@ -144,25 +144,6 @@ def test_race_threshold_is_bounded_by_both_readings():
     assert injection.race_threshold(points[:2]) == (0.5 * PS, np.inf)
 
 
-def sloped(slope, stable=200):
-    return [raced(offset, 1.5 + slope * (offset - stable), 0, hit=int(offset < 300))
-            for offset in (140, 170, 190, 210, 230, 260, 400)]
-
-
-def test_race_slope_reads_the_line_near_the_stable_point_in_both_signs():
-    for slope in (0.2, 0.4, -0.3):
-        assert injection.race_slope(sloped(slope), {"stable": 200 * PS}) == pytest.approx(slope, rel=1e-9)
-    assert injection.race_slope(sloped(0.2) + [raced(240, 90, 0)], {"stable": 200 * PS}, span=30 * PS) == \
-        pytest.approx(0.2, rel=1e-9)
-
-
-def test_race_slope_needs_two_hits_and_a_slope():
-    with pytest.raises(MapError):
-        injection.race_slope([raced(190, 1, 1), raced(400, 2, 0, hit=0)], {"stable": 200 * PS})
-    with pytest.raises(MapError):
-        injection.race_slope([raced(190, 1, 1), raced(210, 1, 0)], {"stable": 200 * PS})
-
-
 def test_predicted_trim_moves_the_race_to_the_level():
     line = {"per_code": 0.5 * PS, "top": 63}
     assert injection.predicted_trim(3.4 * PS, 32, 0.4 * PS, line) == 38
@@ -196,11 +177,13 @@ def test_flip_between_needs_neighbours_on_either_side():
     assert injection.flip_between({19: (0.7 * PS, 1), 20: (0.2 * PS, 0)}) is None
 
 
-def test_correction_left_follows_the_race_beside_the_level():
-    assert injection.correction_left(2.5 * PS, 0.5 * PS, 0.2, 0.4) == pytest.approx(4 * PS)
-    assert injection.correction_left(-1.5 * PS, 0.5 * PS, 0.2, 0.4) == pytest.approx(-4 * PS)
-    assert injection.correction_left(0.5 * PS, 0.5 * PS, 0.2, 0.4) == pytest.approx(0.0, abs=1e-18)
-    assert injection.correction_left(2.5 * PS, 0.5 * PS, 0.4, 0.4) == pytest.approx(2 * PS)
+def test_correction_left_is_the_correction_at_which_the_race_meets_the_level():
+    assert injection.correction_left(2.5 * PS, 1.5 * PS, 4 * PS, 0.5 * PS) == pytest.approx(8 * PS)
+    assert injection.correction_left(2.5 * PS, 3.5 * PS, 4 * PS, 0.5 * PS) == pytest.approx(-8 * PS)
+    assert injection.correction_left(0.5 * PS, 1.5 * PS, 4 * PS, 0.5 * PS) == pytest.approx(0.0, abs=1e-18)
+    assert injection.correction_left(2.5 * PS, 0.5 * PS, 4 * PS, 0.5 * PS) == pytest.approx(4 * PS)
+    with pytest.raises(injection.spice.SimulationError):
+        injection.correction_left(2.5 * PS, 2.5 * PS, 4 * PS, 0.5 * PS)
 
 
 def step_table(fi_at, fo_at):

@@ -42,6 +42,8 @@ its run:
 
 | Run | What was run |
 |---|---|
+| sim f068542 | `signoff sim signoff/ascilo.toml BENCH --corner NAME --at ndiv=N` from separate work trees, up to seven at once on 8 cores, with the circuits, logic and benches of f068542; the injection bench at every point and the loop bench at N = 10 and at tt_1v20_25c N = 8 ran the trim search of 700c069 and d9395d5, which steps one code a run and reads its flip between two neighbouring codes as the committed search does |
+| core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
 | CI d3c6d6e | `.ci/run` on a clean clone of d3c6d6e, the same circuits, benches and logic as cc2ba91, with an empty HOME, in 49.9 minutes; SIGNOFF OPEN for the IP with the same failed rows and the same figures, SIGNOFF PASS for the drawn core |
 | CI cc2ba91 | `.ci/run` on a clean clone of cc2ba91 with an empty HOME, eight processes on 8 cores, in 42.5 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, and the drawn core's SIGNOFF PASS; the loop bench's figures equal those of sim 7b0ab3f and every other bench's those of CI 1034760 |
@@ -56,50 +58,52 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 0.632 | 0.658 | 0.643 | at most 0.75 (plan 0.71) | schematic, tuning, CI cc2ba91 |
-| Highest frequency (GHz) | 1.593 | 1.305 | 1.871 | at least 1.0 (plan 1.25) | schematic, tuning, CI cc2ba91 |
-| Least band overlap (%) | 28.2 | 20.5 | 34.3 | at least 5 | schematic, tuning, CI cc2ba91 |
-| Largest fine step (%) | 0.072 | 0.058 | 0.088 | at most 0.1 (plan 0.085) | schematic, tuning, CI cc2ba91 |
+| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, sim f068542 |
+| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, sim f068542 |
+| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, sim f068542 |
+| Largest fine step (%) | 0.074 | 0.058 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, sim f068542 |
 | Coarse DAC DNL, 10 mismatch samples (LSB) | -0.43 to 0.41 |  |  | within ±0.8 | schematic, dnl, CI cc2ba91 |
-| Ring settling after a coarse step (ns) | 17.0 | 23.6 | 13.0 | at most 100 | schematic, bias, CI cc2ba91 |
+| Ring settling after a coarse step (ns) | 16.7 | 23.6 | 13.0 | at most 100 | schematic, bias, sim f068542 at tt and CI cc2ba91 at ss and ff |
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI cc2ba91 |
-| Highest frequency of the drawn core alone (GHz) | 1.248 | 1.025 | 1.475 | at least 1.0 | extracted layout, core 0bdb584 and CI cc2ba91 |
-| Lowest frequency of the drawn core alone (GHz) | 0.502 | 0.513 | 0.526 | | extracted layout, core 0bdb584 and CI cc2ba91 |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI cc2ba91 |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 25, 45 | | | | schematic, loop, CI cc2ba91 |
-| Settling run on the cycle plant, settled at cycle, 1.0 / 0.8 GHz | 16 / 9 | 11 / 19 | 18 / 9 | | RTL around the plant, loop, CI cc2ba91 |
-| Correction left at the sense's steady flip, 1.0 / 0.8 GHz (ps) | 14.43 / 21.42 | 18.00 / 7.59 | 7.64 / 16.15 | | schematic, loop's run in lock, CI cc2ba91 |
-| Deterministic jitter, 1.0 GHz (ps) | 12.61 | 17.39 | 10.26 | at most 15 (stretch 8) | schematic, loop's run in lock, CI cc2ba91 |
-| Deterministic jitter, 800 MHz (ps) | 19.86 | 8.19 | 13.84 | printed, not judged | schematic, loop's run in lock, CI cc2ba91 |
-| Reference spur, 1.0 GHz (dBc) | -38.14 | -35.93 | -41.39 | at most -32 (stretch -38) | schematic, loop's run in lock, CI cc2ba91 |
-| Reference spur, 800 MHz (dBc) | -35.21 | -45.53 | -37.27 | at most -32 | schematic, loop's run in lock, CI cc2ba91 |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 1.10 / 2.48 | 3.64 / 2.97 | 2.06 / 5.37 | within ±25 of its mean | schematic, loop's run in lock, CI cc2ba91 |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.00 / 1.73 | 1.90 / 1.62 | 2.24 / 1.96 | at most 10 at tt | schematic, loop's run in lock, CI cc2ba91 |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | -0.118 / 0.100 | 0.147 / -0.200 | 0.186 / 0.073 | | schematic, loop in fallback, CI cc2ba91 |
+| Highest frequency of the drawn core alone (GHz) | 1.221 | 1.005 | 1.436 | at least 1.0 | extracted layout, core 700c069 |
+| Lowest frequency of the drawn core alone (GHz) | 0.489 | 0.500 | 0.513 | | extracted layout, core 700c069 |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, sim f068542 |
+| Whole acquisition at 1.0 GHz | locked | | | | schematic, loop, sim f068542 |
+| Settling run on the cycle plant, settled at cycle, 1.0 GHz | 15 | 20 | 21 | | RTL around the plant, loop, sim f068542 |
+| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / SS8TRIM | 14 / FF8TRIM | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, sim f068542 |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / FF8STEP | at most 0.75 | schematic, injection's free runs at codes 0, 32 and 63, sim f068542 |
+| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 7.62 | | | printed, not judged | schematic, tt models, injection, sim f068542 |
+| Deterministic jitter, 1.0 GHz (ps) | 7.30 | 5.43 | 2.57 | at most 15 (stretch 8) | schematic, loop's run in lock, sim f068542 |
+| Deterministic jitter, 800 MHz (ps) | 4.34 | 3.60 | 3.69 | printed, not judged | schematic, loop's run in lock, sim f068542 |
+| Reference spur, 1.0 GHz (dBc) | -45.71 | -56.65 | -56.03 | at most -32 (stretch -38) | schematic, loop's run in lock, sim f068542 |
+| Reference spur, 800 MHz (dBc) | -57.95 | -53.03 | -56.47 | at most -32 | schematic, loop's run in lock, sim f068542 |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.03 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, sim f068542 |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.035 / 0.044 | 0.129 / -0.231 | 0.208 / FF8FB | | schematic, loop's free run at the preset codes, sim f068542 |
 | Whole acquisition, deterministic jitter and spur, 1.0 / 0.8 GHz (ps, dBc) | 7.48, -42.76 / 8.97, -41.93 | 10.20, -45.36 / 6.86, -46.17 | 9.10, -40.12 / 14.56, -38.89 | | schematic, loop before the two-run form, CI 1034760 |
-| Injection strength β, 1.0 / 0.8 GHz | 0.398 / 0.412 | 0.296 / 0.383 | 0.392 / 0.316 | 0.25 to 0.45 | schematic, injection, CI cc2ba91 |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 39.6 / 42.1 | 35.2 / 35.7 | 32.0 / 29.0 | at least 40 | schematic, injection, CI cc2ba91 |
-| Correction left at the trimmed decision, 1.0 GHz (ps) | 5.94, 6.63 | 15.65, 15.25 | 3.82, 4.23 | within ±1 | schematic, injection at fine 10 and 117, CI cc2ba91 |
-| Correction left at the trimmed decision, 800 MHz (ps) | 17.19, 16.97 | 5.34, 6.85 | -0.42, 9.46 | within ±1 | schematic, injection at fine 10 and 117, CI cc2ba91 |
+| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / FF8BETA | 0.25 to 0.45 | schematic, injection, sim f068542 |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / FF8HOLD | at least 40 | schematic, injection, sim f068542 |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.32, 0.90 | 0.29, 0.84 | -0.18, 0.72 | within ±1 | schematic, injection in steady state, sim f068542 |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.32, 0.98 | 0.77, 1.51 | FF8SENSE | within ±1 | schematic, injection in steady state, sim f068542 |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
 | Sense flop q after `arm` falls, own / inj first (mV) | 0.47 / 0.79 | 2.80 / 0.69 | 0.61 / 0.91 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.06 | 5.40 | 5.89 | at most 6 | model estimate, model, CI cc2ba91 |
-| Period jitter in fallback (ps rms) | 0.95 | 0.76 | 1.13 | at most 4 | model estimate, model, CI cc2ba91 |
-| Tracking bandwidth (MHz) | 7.70 | 5.24 | 7.53 | at most 10 | model, model, CI cc2ba91 |
-| Cold-start lock time (µs) | 9.61 | 9.61 | 9.61 | at most 20 | model with the RTL in Icarus, CI cc2ba91 |
-| Integrated jitter at 800 MHz (ps rms) | 6.07 | 5.68 | 32.65 | at most 6 | model estimate, model, CI cc2ba91 |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.17 | 1.61 | at most 4 | model estimate, model, CI cc2ba91 |
-| Tracking bandwidth at 800 MHz (MHz) | 8.14 | 6.91 | 1.10 | at most 10 | model, model, CI cc2ba91 |
-| Cold-start lock time at 800 MHz (µs) | 9.00 | 14.33 | not given | at most 20 | model with the RTL in Icarus, CI cc2ba91 |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.100 | 0.089 | 0.123 |  | model estimate, model, CI cc2ba91 |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.15 | 5.28 | 5.85 | at most 6 | model estimate, model, sim f068542 |
+| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, sim f068542 |
+| Tracking bandwidth (MHz) | 7.55 | 5.20 | 7.57 | at most 10 | model, model, sim f068542 |
+| Cold-start lock time, the calibration counted (µs) | 11.16 | 11.80 | 11.16 | at most 20 | model with the RTL in Icarus, sim f068542 |
+| Integrated jitter at 800 MHz (ps rms) | 6.21 | 5.70 | not measured | at most 6 | model estimate, model, sim f068542 |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | not measured | at most 4 | model estimate, model, sim f068542 |
+| Tracking bandwidth at 800 MHz (MHz) | 7.94 | 6.88 | not measured | at most 10 | model, model, sim f068542 |
+| Cold-start lock time at 800 MHz, the calibration counted (µs) | 11.83 | 16.52 | not measured | at most 20 | model with the RTL in Icarus, sim f068542 |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.100 | | | | model estimate, model, sim f068542 |
 | Agreement, reference phase step (%) | 4.50 | 4.29 | 3.13 | at most 20 | model against schematic, agreement, CI cc2ba91 |
 | Agreement, control-word step (%) | 4.42 | 5.42 | 5.39 | at most 20 | model against schematic, agreement, CI cc2ba91 |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI cc2ba91 |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, sim f068542 |
+| Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
 | Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, sim 106d723 |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI cc2ba91 |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.109, 0.107 |  |  | at least 0, 0 | routed logic, flow, CI cc2ba91 |
-| Power of the routed logic (mW) | 3.30 |  |  | at most 1 (stretch) | routed logic, flow, CI cc2ba91 |
-| Power of the IP, analog blocks and logic (mW) | 5.30 | | | at most 10 | loop and flow, CI cc2ba91 |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, sim f068542 |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.169, 0.107 |  |  | at least 0, 0 | routed logic, flow, sim f068542 |
+| Power of the routed logic (mW) | 3.65 |  |  | at most 1 (stretch) | routed logic, flow, sim f068542 |
+| Power of the IP, analog blocks and logic (mW) | 5.68 | | | at most 10 | loop and flow, sim f068542 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. The fallback row holds the searched codes and trim with injection off for a
@@ -114,30 +118,33 @@ the hold fell and the integrated jitter at tt and 800 MHz rose to 6.07 ps, over 
 (`doc/notes/injection_beta_band.md`).
 
 The loop bench runs the specification's two-run form at every corner and N. It calls the
-injection bench's search, trim, map and flip search once, measures the operating band at the
-closed run's step, and runs the tracker and the fraction decoder around the cycle plant fitted
-to those runs, from the searched codes 2 LSB off and 170 ps late. The transistors then start in
-lock from the settled codes and the tracker's registers: a run of five injected cycles places
-the sense's flip in steady state from its race, the settling run is repeated there, and the run
-that gives the figures has one reference edge with injection off, three injected cycles to take
-up the start and 20 read cycles. Lock in this form is the count N every cycle, the tracker's
-correction of the right sign every cycle, a hit every cycle and the output's phase in its band.
-At tt_1v20_25c and N = 10 the whole acquisition on transistors from the phase error is kept, and
-lock there needs both. The deterministic jitter of the run in lock is about the correction left
-at the sense's steady flip, which single injections place 10 to 25 ps too late, and which the
-calibration with injection on is to remove (`doc/notes/loop_two_run_form.md`). The loop's lock
-point also depends on the way it came: the whole acquisition at tt_1v20_25c and 800 MHz in
-CI 1034760 held about 7 ps of correction a cycle where the run in lock holds 21 ps.
+injection bench's search and map once, measures the operating band at the closed run's step,
+and finds the calibrated trim as the sequencer does, by a search in steady injection at the
+operating codes with the reference at the ring's own frequency, so that the ring does not
+drift and its phase sits at the map's stable point: each trim code gets its own free run and
+reference, and the search ends between two neighbouring codes that read on either side of the
+flip (`doc/notes/sense_calibration_steady.md`). The tracker and the fraction decoder then run
+around the cycle plant fitted to those runs, from the searched codes 2 LSB off and 170 ps late,
+and the transistors start in lock from the settled codes and the tracker's registers, with the
+calibration held off at the found trim and `trim` and `inj_en` out of the logic through kit
+buffers. The run that gives the figures has one reference edge without injection, three
+injected cycles to take up the start and 20 read cycles. Lock in this form is the count N every
+cycle, the tracker's correction of the right sign every cycle, a hit every cycle and the
+output's phase in its band. At tt_1v20_25c and N = 10 the whole acquisition on transistors from
+the phase error is kept, and lock there needs both. With the calibrated sense the deterministic
+jitter at 1.0 GHz fell from 10.26 to 17.39 ps (CI cc2ba91) to 2.57 to 7.30 ps (sim f068542).
 
 At tt_1v20_25c and 1.0 GHz the run in lock read 12.61 ps and -38.14 dBc at 100 steps a ring
 cycle and 12.85 ps and -37.58 dBc at 200 (sim 7b0ab3f), within 1 ps and 1 dB, so the sign-off
-run keeps 100 steps. `xtrtol` 1 and `reltol` 1e-4 each moved the figures by less than 0.7 ps and
+run keeps 100 steps. That check was made before the calibration with injection on and has not
+been repeated on the calibrated sense. `xtrtol` 1 and `reltol` 1e-4 each moved the figures by less than 0.7 ps and
 0.6 dB (`doc/notes/loop_simulator_settings.md`). In CI cc2ba91 a loop run took 547 to 676 s of
 one core and 37047 to 46417 time steps, and 1340 s and 90656 steps at tt_1v20_25c and N = 10
 with the whole acquisition.
 
-The drawn core with the fraction units is 100121 µm² and its extracted wiring capacitance
-5443 fF (core 0bdb584). The loop does not run on the extracted core yet.
+The drawn core with the six-bit trim and the divider's clock buffer is 105972 µm², its extracted
+wiring capacitance 5807 fF, and ph0 and the replica carry 42.88 and 43.17 fF of it (core
+700c069). The loop does not run on the extracted core yet.
 
 The core-minutes of the IP's sign-off run by bench and by fault, each bench run being one process
 with one simulator thread, come from the run folders of each CI run (`python3 doc/run_times.py`,
@@ -169,18 +176,16 @@ and N = 10 took 1601 s against 1340 s for its 90656 steps), and its sign-off run
 
 What still stands, as `signoff/pending` records with the best figures:
 
-- `det_jitter` at ss_1v14_125c, 17.39 ps in the run in lock, and the 800 MHz figures, which are
-  printed and not judged. Both follow the correction left at the sense's steady flip.
-- `injection_hold` and `sense_offset`: the weaker side of the hold is 29 to 40 ps at five of six
-  runs, and the trimmed sense still leaves 4 to 17 ps of correction at the decision point in
-  single injections (CI 1034760), and more in steady state. The calibration with injection on
-  is not built yet.
-- `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, on the same weak stable point, and
-  `int_jitter_n8` at tt_1v20_25c since the bias cut.
-- The loop on the extracted core, the sign-off run's core-minutes on the slower of the two CI
-  runs, the loop's lock point that depends on its history, the crossings' range_low miss, the
-  reference's power over the plan, the fine range under the plan's, the review findings not
-  built yet and a senseflop bench case that decides after each sign.
+- `injection_hold`: the weaker side of the hold is 31 to 40 ps at five of six runs.
+- `sense_offset`: calibrated with injection on at the operating codes, the correction left at
+  fine 10 and 117 is within ±1 ps at some runs and up to a few picoseconds off at others,
+  because the race at the stable point moves with the fine code at a fixed trim.
+- The model's 800 MHz rows at ff_1v26_m40c, where the injection map has two falling crossings,
+  and `int_jitter_n8` at tt_1v20_25c since the bias cut.
+- The loop on the extracted core, the sign-off run's core-minutes, the trim's reach short of
+  the plan, the calibration under ring noise and across the temperature range, the crossings'
+  range_low miss, the reference's power over the plan, the fine range under the plan's, the
+  review findings not built yet and a senseflop bench case that decides after each sign.
 
 The fine step at the fast corner meets the row but not the plan's 0.085 % margin. The crossings
 of the corner ranges are recorded in `doc/crossings.rst`: the lowest band misses its row at

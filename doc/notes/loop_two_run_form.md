@@ -70,3 +70,7 @@ N = 8, where the map has a second, weak stable point and the race stayed 5 ps of
 
 `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` from separate work trees of
 the tree of 7b0ab3f and the steps before it, up to seven at once on 8 cores.
+
+The short run in lock that placed the sense's steady flip from its race was later replaced by
+the calibration's search in steady injection at the operating codes, and the run in lock now
+starts at the calibrated trim's flip (`doc/notes/sense_calibration_steady.md`).
