@@ -43,6 +43,7 @@ its run:
 | Run | What was run |
 |---|---|
 | sim f068542 | `signoff sim signoff/ascilo.toml BENCH --corner NAME --at ndiv=N` from separate work trees, up to seven at once on 8 cores, with the circuits, logic and benches of f068542; the injection bench at every point and the loop bench at N = 10 and at tt_1v20_25c N = 8 ran the trim search of 700c069 and d9395d5, which steps one code a run and reads its flip between two neighbouring codes as the committed search does |
+| sim 914b6a1 | the injection bench at tt_1v20_25c N = 10 and ff_1v26_m40c N = 8, the loop bench at ss_1v14_125c N = 10 and the agreement bench at tt_1v20_25c and ff_1v26_m40c, as sim f068542 with the benches of 914b6a1 |
 | core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
 | CI d3c6d6e | `.ci/run` on a clean clone of d3c6d6e, the same circuits, benches and logic as cc2ba91, with an empty HOME, in 49.9 minutes; SIGNOFF OPEN for the IP with the same failed rows and the same figures, SIGNOFF PASS for the drawn core |
@@ -70,20 +71,20 @@ its run:
 | Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, sim f068542 |
 | Whole acquisition at 1.0 GHz | locked | | | | schematic, loop, sim f068542 |
 | Settling run on the cycle plant, settled at cycle, 1.0 GHz | 15 | 20 | 21 | | RTL around the plant, loop, sim f068542 |
-| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / SS8TRIM | 14 / FF8TRIM | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, sim f068542 |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / FF8STEP | at most 0.75 | schematic, injection's free runs at codes 0, 32 and 63, sim f068542 |
-| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 7.62 | | | printed, not judged | schematic, tt models, injection, sim f068542 |
+| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, sim f068542 |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, injection's free runs at codes 0, 32 and 63, sim f068542 |
+| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.48 | | | printed, not judged | schematic, tt models, injection, sim 914b6a1 |
 | Deterministic jitter, 1.0 GHz (ps) | 7.30 | 5.43 | 2.57 | at most 15 (stretch 8) | schematic, loop's run in lock, sim f068542 |
 | Deterministic jitter, 800 MHz (ps) | 4.34 | 3.60 | 3.69 | printed, not judged | schematic, loop's run in lock, sim f068542 |
 | Reference spur, 1.0 GHz (dBc) | -45.71 | -56.65 | -56.03 | at most -32 (stretch -38) | schematic, loop's run in lock, sim f068542 |
 | Reference spur, 800 MHz (dBc) | -57.95 | -53.03 | -56.47 | at most -32 | schematic, loop's run in lock, sim f068542 |
 | Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.03 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, sim f068542 |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.035 / 0.044 | 0.129 / -0.231 | 0.208 / FF8FB | | schematic, loop's free run at the preset codes, sim f068542 |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.035 / 0.044 | 0.129 / -0.231 | 0.208 / not read | | schematic, loop's free run at the preset codes, sim f068542 |
 | Whole acquisition, deterministic jitter and spur, 1.0 / 0.8 GHz (ps, dBc) | 7.48, -42.76 / 8.97, -41.93 | 10.20, -45.36 / 6.86, -46.17 | 9.10, -40.12 / 14.56, -38.89 | | schematic, loop before the two-run form, CI 1034760 |
-| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / FF8BETA | 0.25 to 0.45 | schematic, injection, sim f068542 |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / FF8HOLD | at least 40 | schematic, injection, sim f068542 |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.32, 0.90 | 0.29, 0.84 | -0.18, 0.72 | within ±1 | schematic, injection in steady state, sim f068542 |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.32, 0.98 | 0.77, 1.51 | FF8SENSE | within ±1 | schematic, injection in steady state, sim f068542 |
+| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / 0.292 | 0.25 to 0.45 | schematic, injection, sim f068542 |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / 30.6 | at least 40 | schematic, injection, sim f068542 |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.46, 0.97 | 0.29, 0.84 | -0.18, 0.72 | within ±1 | schematic, injection in steady state, sim 914b6a1 at tt and sim f068542 with the map's race slope at ss and ff |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.32, 0.98 | 0.77, 1.51 | -2.55, -1.95 | within ±1 | schematic, injection in steady state, sim 914b6a1 at ff and sim f068542 with the map's race slope at tt and ss |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
 | Sense flop q after `arm` falls, own / inj first (mV) | 0.47 / 0.79 | 2.80 / 0.69 | 0.61 / 0.91 | | schematic, senseflop, sim b5c5be6 |
 | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.15 | 5.28 | 5.85 | at most 6 | model estimate, model, sim f068542 |
@@ -95,8 +96,8 @@ its run:
 | Tracking bandwidth at 800 MHz (MHz) | 7.94 | 6.88 | not measured | at most 10 | model, model, sim f068542 |
 | Cold-start lock time at 800 MHz, the calibration counted (µs) | 11.83 | 16.52 | not measured | at most 20 | model with the RTL in Icarus, sim f068542 |
 | Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.100 | | | | model estimate, model, sim f068542 |
-| Agreement, reference phase step (%) | 4.50 | 4.29 | 3.13 | at most 20 | model against schematic, agreement, CI cc2ba91 |
-| Agreement, control-word step (%) | 4.42 | 5.42 | 5.39 | at most 20 | model against schematic, agreement, CI cc2ba91 |
+| Agreement, reference phase step (%) | 3.12 | 7.93 | 0.85 | at most 20 | model against schematic, agreement, sim 914b6a1 at tt and ff, sim f068542 at ss |
+| Agreement, control-word step (%) | 3.75 | 10.53 | 5.68 | at most 20 | model against schematic, agreement, sim 914b6a1 at tt and ff, sim f068542 at ss |
 | Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, sim f068542 |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
 | Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, sim 106d723 |
