@@ -73,7 +73,8 @@ def injection(bench, coarse, fine, f0):
     """The map at the operating codes, from the ring core fed by the reference chain."""
     settled = bench.settle_chain(coarse, fine)
     result = bench.injection_map(coarse, fine, bench.state(settled), 1 / f0)
-    parameters = phase.map_parameters(result["offset"], result["shift"])
+    # the fit takes the crossing that the dense points were placed at
+    parameters = phase.map_parameters(result["offset"], result["shift"], close_to=result["stable"])
     window = phase.hit_window(result["offset"], result["hit"], parameters["stable_s"])
     parameters["hit_window_s"] = window
     parameters["reach_s"] = min(window) if window else 0.0

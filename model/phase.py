@@ -250,12 +250,12 @@ def modulator_jitter(step, beta, f_ref=F_REF, f_low=BAND_LOW, f_high=BAND_HIGH):
 
 # injection map
 
-def map_parameters(offset, shift, fit_span=60e-12, act=2e-12):
+def map_parameters(offset, shift, fit_span=60e-12, act=2e-12, close_to=None):
     """Stable point, strength, hold range and reach of a phase-transfer map.
 
     offset is the ring's phase against the reference before the injection, shift the phase
     step that the injection gives (positive retards). The stable point is the first falling
-    zero crossing; beta is minus the slope of a line through the points within fit_span of
+    zero crossing, or the one nearest close_to where the map has more than one; beta is minus the slope of a line through the points within fit_span of
     it; hold is the smaller of the largest advance and the largest retard; reach is the
     smaller distance from the stable point, on either side, out to which every point moves
     the phase by more than act, counting the points near the stable point as acting.
@@ -269,8 +269,8 @@ def map_parameters(offset, shift, fit_span=60e-12, act=2e-12):
     falling = [i for i in range(offset.size - 1) if shift[i] > 0 >= shift[i + 1]]
     if not falling:
         raise ModelError("the map has no stable point")
-    i = falling[0]
-    stable = offset[i] + shift[i] * (offset[i + 1] - offset[i]) / (shift[i] - shift[i + 1])
+    crossings = [offset[i] + shift[i] * (offset[i + 1] - offset[i]) / (shift[i] - shift[i + 1]) for i in falling]
+    stable = crossings[0] if close_to is None else min(crossings, key=lambda x: abs(x - close_to))
     near = np.abs(offset - stable) <= fit_span
     if np.count_nonzero(near) < 3:
         raise ModelError(f"only {np.count_nonzero(near)} map points within {fit_span} s of the stable point")

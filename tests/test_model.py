@@ -577,3 +577,13 @@ def test_enable_sampled_sets_the_flop_both_ways_and_needs_its_nodes():
     assert on["ph0"] == off["ph0"] == 0.6
     with pytest.raises(characterise.spice.SimulationError):
         characterise.enable_sampled({"ph0": 0.6}, "xpulse", True, 1.2)
+
+
+def test_map_parameters_take_the_crossing_nearest_the_given_point():
+    offset = np.array([-300, -250, -200, -150, -100, -50, 0, 50, 100, 150, 200, 250, 300]) * 1e-12
+    shift = np.array([10, 5, -5, -10, -6, 4, 12, 6, 0.0, -6, -12, -8, -2]) * 1e-12
+    first = phase.map_parameters(offset, shift, fit_span=100e-12)
+    later = phase.map_parameters(offset, shift, fit_span=100e-12, close_to=90e-12)
+    assert first["stable_s"] == pytest.approx(-225e-12)
+    assert later["stable_s"] == pytest.approx(100e-12)
+    assert later["beta"] == pytest.approx(0.12, rel=0.01)

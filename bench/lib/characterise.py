@@ -57,7 +57,7 @@ REFERENCE_RISE = 100e-12
 SOURCE_NODES = {"vdd_core", "vdd_bench", "vdd_ip", "ref_src", "noise_in", "0"}
 
 MAP_COARSE = 8
-MAP_DENSE = 3
+MAP_DENSE = 5
 MAP_DENSE_SPAN = 50e-12
 MAP_SKIP_CYCLES = 2
 MAP_READ_CYCLES = 1
@@ -585,7 +585,7 @@ class Bench:
         hits = np.array([p[2] for p in points])
         early = np.array([p[3] for p in points])
         return {"offset": offsets, "shift": shifts, "hit": hits, "early": early,
-                "period": period, "chain": chain, "free": free}
+                "period": period, "chain": chain, "free": free, "stable": stable}
 
     def decision(self, table):
         """The sense flop's hit and early at the end of a run, which hold one reference edge's."""

@@ -43,6 +43,7 @@ its run:
 | Run | What was run |
 |---|---|
 | sim f068542 | `signoff sim signoff/ascilo.toml BENCH --corner NAME --at ndiv=N` from separate work trees, up to seven at once on 8 cores, with the circuits, logic and benches of f068542; the injection bench at every point and the loop bench at N = 10 and at tt_1v20_25c N = 8 ran the trim search of 700c069 and d9395d5, which steps one code a run and reads its flip between two neighbouring codes as the committed search does |
+| sim 96db576 | the model bench at ff_1v26_m40c N = 8 and tt_1v20_25c N = 10 on the tree of 96db576 with five dense map points in place of three and the stable point taken at the dense points |
 | sim 914b6a1 | the injection bench at tt_1v20_25c N = 10 and ff_1v26_m40c N = 8, the loop bench at ss_1v14_125c N = 10 and the agreement bench at tt_1v20_25c and ff_1v26_m40c, as sim f068542 with the benches of 914b6a1 |
 | core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
@@ -91,10 +92,10 @@ its run:
 | Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, sim f068542 |
 | Tracking bandwidth (MHz) | 7.55 | 5.20 | 7.57 | at most 10 | model, model, sim f068542 |
 | Cold-start lock time, the calibration counted (µs) | 11.16 | 11.80 | 11.16 | at most 20 | model with the RTL in Icarus, sim f068542 |
-| Integrated jitter at 800 MHz (ps rms) | 6.21 | 5.70 | not measured | at most 6 | model estimate, model, sim f068542 |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | not measured | at most 4 | model estimate, model, sim f068542 |
-| Tracking bandwidth at 800 MHz (MHz) | 7.94 | 6.88 | not measured | at most 10 | model, model, sim f068542 |
-| Cold-start lock time at 800 MHz, the calibration counted (µs) | 11.83 | 16.52 | not measured | at most 20 | model with the RTL in Icarus, sim f068542 |
+| Integrated jitter at 800 MHz (ps rms) | 6.21 | 5.70 | 34.93 | at most 6 | model estimate, model, sim f068542 at tt and ss, sim 96db576 with five dense map points at ff |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, sim f068542 at tt and ss, sim 96db576 with five dense map points at ff |
+| Tracking bandwidth at 800 MHz (MHz) | 7.94 | 6.88 | 1.03 | at most 10 | model, model, sim f068542 at tt and ss, sim 96db576 with five dense map points at ff |
+| Cold-start lock time at 800 MHz, the calibration counted (µs) | 11.83 | 16.52 | not given | at most 20 | model with the RTL in Icarus, sim f068542 at tt and ss, sim 96db576 with five dense map points at ff |
 | Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.100 | | | | model estimate, model, sim f068542 |
 | Agreement, reference phase step (%) | 3.12 | 7.93 | 0.85 | at most 20 | model against schematic, agreement, sim 914b6a1 at tt and ff, sim f068542 at ss |
 | Agreement, control-word step (%) | 3.75 | 10.53 | 5.68 | at most 20 | model against schematic, agreement, sim 914b6a1 at tt and ff, sim f068542 at ss |
@@ -181,8 +182,9 @@ What still stands, as `signoff/pending` records with the best figures:
 - `sense_offset`: calibrated with injection on at the operating codes, the correction left at
   fine 10 and 117 is within ±1 ps at some runs and up to a few picoseconds off at others,
   because the race at the stable point moves with the fine code at a fixed trim.
-- The model's 800 MHz rows at ff_1v26_m40c, where the injection map has two falling crossings,
-  and `int_jitter_n8` at tt_1v20_25c since the bias cut.
+- `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, where the injection map has two falling
+  crossings and the model takes the weak one, and `int_jitter_n8` at tt_1v20_25c since the bias
+  cut.
 - The loop on the extracted core, the sign-off run's core-minutes, the trim's reach short of
   the plan, the calibration under ring noise and across the temperature range, the crossings'
   range_low miss, the reference's power over the plan, the fine range under the plan's, the

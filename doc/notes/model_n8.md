@@ -27,3 +27,10 @@ A scratch copy that took the steepest falling crossing, both for the dense point
 | tt_1v20_25c | 5.661 | 1.443 | 8.777 | 9.64 |
 | ss_1v14_125c | 5.396 | 1.174 | 7.305 | 9.64 |
 | ff_1v26_m40c | 27.506 | 1.607 | 1.376 | not given |
+
+With the six-bit trim and the divider's clock buffer the weak crossing at ff_1v26_m40c N = 8 moved
+about 25 ps from where the coarse map placed it, so only two of the three dense points lay within
+the fit's 60 ps of it, and the fit took the first falling crossing of the whole map, the strong
+one, which has fewer still. The model bench now places five dense points over the same ±50 ps and
+fits the crossing they were placed at (sim 96db576 with five dense map points: beta 0.062, 34.93 ps
+of integrated jitter, on the weak crossing as before).
