@@ -42,9 +42,8 @@ its run:
 
 | Run | What was run |
 |---|---|
+| CI 14eef1d | `.ci/run` on a clean clone of 14eef1d with an empty HOME, eight processes on 8 cores, in about 41 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `sense_offset`, `int_jitter_n8`, `lock_time_n8`), the drawn core's SIGNOFF PASS |
 | sim f068542 | `signoff sim signoff/ascilo.toml BENCH --corner NAME --at ndiv=N` from separate work trees, up to seven at once on 8 cores, with the circuits, logic and benches of f068542; the injection bench at every point and the loop bench at N = 10 and at tt_1v20_25c N = 8 ran the trim search of 700c069 and d9395d5, which steps one code a run and reads its flip between two neighbouring codes as the committed search does |
-| sim 96db576 | the model bench at ff_1v26_m40c N = 8 and tt_1v20_25c N = 10 on the tree of 96db576 with five dense map points in place of three and the stable point taken at the dense points |
-| sim 914b6a1 | the injection bench at tt_1v20_25c N = 10 and ff_1v26_m40c N = 8, the loop bench at ss_1v14_125c N = 10 and the agreement bench at tt_1v20_25c and ff_1v26_m40c, as sim f068542 with the benches of 914b6a1 |
 | core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
 | CI d3c6d6e | `.ci/run` on a clean clone of d3c6d6e, the same circuits, benches and logic as cc2ba91, with an empty HOME, in 49.9 minutes; SIGNOFF OPEN for the IP with the same failed rows and the same figures, SIGNOFF PASS for the drawn core |
@@ -60,52 +59,53 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, sim f068542 |
-| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, sim f068542 |
-| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, sim f068542 |
-| Largest fine step (%) | 0.074 | 0.058 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, sim f068542 |
-| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.43 to 0.41 |  |  | within ±0.8 | schematic, dnl, CI cc2ba91 |
-| Ring settling after a coarse step (ns) | 16.7 | 23.6 | 13.0 | at most 100 | schematic, bias, sim f068542 at tt and CI cc2ba91 at ss and ff |
-| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI cc2ba91 |
-| Highest frequency of the drawn core alone (GHz) | 1.221 | 1.005 | 1.436 | at least 1.0 | extracted layout, core 700c069 |
+| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, CI 14eef1d |
+| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, CI 14eef1d |
+| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, CI 14eef1d |
+| Largest fine step (%) | 0.074 | 0.058 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, CI 14eef1d |
+| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.42 to 0.38 |  |  | within ±0.8 | schematic, dnl, CI 14eef1d |
+| Ring settling after a coarse step (ns) | 16.7 | 23.1 | 13.0 | at most 100 | schematic, bias, CI 14eef1d |
+| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 14eef1d |
+| Highest frequency of the drawn core alone (GHz) | 1.221 | 1.005 | 1.436 | at least 1.0 | extracted layout, core 700c069 and CI 14eef1d |
 | Lowest frequency of the drawn core alone (GHz) | 0.489 | 0.500 | 0.513 | | extracted layout, core 700c069 |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, sim f068542 |
-| Whole acquisition at 1.0 GHz | locked | | | | schematic, loop, sim f068542 |
-| Settling run on the cycle plant, settled at cycle, 1.0 GHz | 15 | 20 | 21 | | RTL around the plant, loop, sim f068542 |
-| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, sim f068542 |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, injection's free runs at codes 0, 32 and 63, sim f068542 |
-| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.48 | | | printed, not judged | schematic, tt models, injection, sim 914b6a1 |
-| Deterministic jitter, 1.0 GHz (ps) | 7.30 | 5.43 | 2.57 | at most 15 (stretch 8) | schematic, loop's run in lock, sim f068542 |
-| Deterministic jitter, 800 MHz (ps) | 4.34 | 3.60 | 3.69 | printed, not judged | schematic, loop's run in lock, sim f068542 |
-| Reference spur, 1.0 GHz (dBc) | -45.71 | -56.65 | -56.03 | at most -32 (stretch -38) | schematic, loop's run in lock, sim f068542 |
-| Reference spur, 800 MHz (dBc) | -57.95 | -53.03 | -56.47 | at most -32 | schematic, loop's run in lock, sim f068542 |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.03 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, sim f068542 |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.035 / 0.044 | 0.129 / -0.231 | 0.208 / not read | | schematic, loop's free run at the preset codes, sim f068542 |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI 14eef1d |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 18, 40 | | | | schematic, loop, CI 14eef1d |
+| Settling run on the cycle plant, settled at cycle, 1.0 / 0.8 GHz | 15 / 16 | 20 / 18 | 21 / 10 | | RTL around the plant, loop, CI 14eef1d |
+| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's and injection's search in steady injection, CI 14eef1d |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, injection's free runs at codes 0, 32 and 63, CI 14eef1d |
+| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.48 | | | printed, not judged | schematic, tt models, injection, CI 14eef1d |
+| Deterministic jitter, 1.0 GHz (ps) | 7.32 | 5.51 | 2.58 | at most 15 (stretch 8) | schematic, loop's run in lock, CI 14eef1d |
+| Deterministic jitter, 800 MHz (ps) | 4.41 | 3.09 | 4.82 | printed, not judged | schematic, loop's run in lock, CI 14eef1d |
+| Reference spur, 1.0 GHz (dBc) | -45.18 | -56.52 | -56.01 | at most -32 (stretch -38) | schematic, loop's run in lock, CI 14eef1d |
+| Reference spur, 800 MHz (dBc) | -60.06 | -59.29 | -49.95 | at most -32 | schematic, loop's run in lock, CI 14eef1d |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.03 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI 14eef1d |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 3.12 / 2.77 | 4.85 / 2.42 | 3.19 / 5.38 | within ±25 of its mean | schematic, loop's run in lock, CI 14eef1d |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.035 / 0.044 | 0.129 / -0.231 | 0.208 / -0.189 | | schematic, loop's free run at the preset codes, CI 14eef1d |
 | Whole acquisition, deterministic jitter and spur, 1.0 / 0.8 GHz (ps, dBc) | 7.48, -42.76 / 8.97, -41.93 | 10.20, -45.36 / 6.86, -46.17 | 9.10, -40.12 / 14.56, -38.89 | | schematic, loop before the two-run form, CI 1034760 |
-| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / 0.292 | 0.25 to 0.45 | schematic, injection, sim f068542 |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / 30.6 | at least 40 | schematic, injection, sim f068542 |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.46, 0.97 | 0.29, 0.84 | -0.18, 0.72 | within ±1 | schematic, injection in steady state, sim 914b6a1 at tt and sim f068542 with the map's race slope at ss and ff |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.32, 0.98 | 0.77, 1.51 | -2.55, -1.95 | within ±1 | schematic, injection in steady state, sim 914b6a1 at ff and sim f068542 with the map's race slope at tt and ss |
+| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / 0.292 | 0.25 to 0.45 | schematic, injection, CI 14eef1d |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / 30.6 | at least 40 | schematic, injection, CI 14eef1d |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.46, 0.97 | 0.25, 1.16 | -0.27, 0.70 | within ±1 | schematic, injection in steady state, CI 14eef1d |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.50, 1.20 | 0.72, 1.25 | -2.55, -1.95 | within ±1 | schematic, injection in steady state, CI 14eef1d |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
 | Sense flop q after `arm` falls, own / inj first (mV) | 0.47 / 0.79 | 2.80 / 0.69 | 0.61 / 0.91 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.15 | 5.28 | 5.85 | at most 6 | model estimate, model, sim f068542 |
-| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, sim f068542 |
-| Tracking bandwidth (MHz) | 7.55 | 5.20 | 7.57 | at most 10 | model, model, sim f068542 |
-| Cold-start lock time, the calibration counted (µs) | 11.16 | 11.80 | 11.16 | at most 20 | model with the RTL in Icarus, sim f068542 |
-| Integrated jitter at 800 MHz (ps rms) | 6.21 | 5.70 | 34.93 | at most 6 | model estimate, model, sim f068542 at tt and ss, sim 96db576 with five dense map points at ff |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, sim f068542 at tt and ss, sim 96db576 with five dense map points at ff |
-| Tracking bandwidth at 800 MHz (MHz) | 7.94 | 6.88 | 1.03 | at most 10 | model, model, sim f068542 at tt and ss, sim 96db576 with five dense map points at ff |
-| Cold-start lock time at 800 MHz, the calibration counted (µs) | 11.83 | 16.52 | not given | at most 20 | model with the RTL in Icarus, sim f068542 at tt and ss, sim 96db576 with five dense map points at ff |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.100 | | | | model estimate, model, sim f068542 |
-| Agreement, reference phase step (%) | 3.12 | 7.93 | 0.85 | at most 20 | model against schematic, agreement, sim 914b6a1 at tt and ff, sim f068542 at ss |
-| Agreement, control-word step (%) | 3.75 | 10.53 | 5.68 | at most 20 | model against schematic, agreement, sim 914b6a1 at tt and ff, sim f068542 at ss |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, sim f068542 |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.10 | 5.27 | 5.81 | at most 6 | model estimate, model, CI 14eef1d |
+| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, CI 14eef1d |
+| Tracking bandwidth (MHz) | 7.63 | 5.21 | 7.63 | at most 10 | model, model, CI 14eef1d |
+| Cold-start lock time, the calibration counted (µs) | 11.80 | 11.80 | 11.16 | at most 20 | model with the RTL in Icarus, CI 14eef1d |
+| Integrated jitter at 800 MHz (ps rms) | 6.14 | 5.69 | 34.93 | at most 6 | model estimate, model, CI 14eef1d |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, CI 14eef1d |
+| Tracking bandwidth at 800 MHz (MHz) | 8.03 | 6.90 | 1.03 | at most 10 | model, model, CI 14eef1d |
+| Cold-start lock time at 800 MHz, the calibration counted (µs) | 11.83 | 16.52 | not given | at most 20 | model with the RTL in Icarus, CI 14eef1d |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.122 |  | model estimate, model, CI 14eef1d |
+| Agreement, reference phase step (%) | 3.12 | 7.96 | 1.00 | at most 20 | model against schematic, agreement, CI 14eef1d |
+| Agreement, control-word step (%) | 3.83 | 10.41 | 4.67 | at most 20 | model against schematic, agreement, CI 14eef1d |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI 14eef1d |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
 | Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, sim 106d723 |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, sim f068542 |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.169, 0.107 |  |  | at least 0, 0 | routed logic, flow, sim f068542 |
-| Power of the routed logic (mW) | 3.65 |  |  | at most 1 (stretch) | routed logic, flow, sim f068542 |
-| Power of the IP, analog blocks and logic (mW) | 5.68 | | | at most 10 | loop and flow, sim f068542 |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 14eef1d |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.169, 0.107 |  |  | at least 0, 0 | routed logic, flow, CI 14eef1d |
+| Power of the routed logic (mW) | 3.65 |  |  | at most 1 (stretch) | routed logic, flow, CI 14eef1d |
+| Power of the IP, analog blocks and logic (mW) | 5.69 | | | at most 10 | loop and flow, CI 14eef1d |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. The fallback row holds the searched codes and trim with injection off for a
@@ -134,15 +134,13 @@ injected cycles to take up the start and 20 read cycles. Lock in this form is th
 cycle, the tracker's correction of the right sign every cycle, a hit every cycle and the
 output's phase in its band. At tt_1v20_25c and N = 10 the whole acquisition on transistors from
 the phase error is kept, and lock there needs both. With the calibrated sense the deterministic
-jitter at 1.0 GHz fell from 10.26 to 17.39 ps (CI cc2ba91) to 2.57 to 7.30 ps (sim f068542).
+jitter at 1.0 GHz fell from 10.26 to 17.39 ps (CI cc2ba91) to 2.58 to 7.32 ps (CI 14eef1d).
 
 At tt_1v20_25c and 1.0 GHz the run in lock read 12.61 ps and -38.14 dBc at 100 steps a ring
 cycle and 12.85 ps and -37.58 dBc at 200 (sim 7b0ab3f), within 1 ps and 1 dB, so the sign-off
 run keeps 100 steps. That check was made before the calibration with injection on and has not
 been repeated on the calibrated sense. `xtrtol` 1 and `reltol` 1e-4 each moved the figures by less than 0.7 ps and
-0.6 dB (`doc/notes/loop_simulator_settings.md`). In CI cc2ba91 a loop run took 547 to 676 s of
-one core and 37047 to 46417 time steps, and 1340 s and 90656 steps at tt_1v20_25c and N = 10
-with the whole acquisition.
+0.6 dB (`doc/notes/loop_simulator_settings.md`). In CI 14eef1d a loop run took 513 to 669 s of one core and 46409 to 57652 time steps, and 1082 s and 93565 steps at tt_1v20_25c and N = 10 with the whole acquisition.
 
 The drawn core with the six-bit trim and the divider's clock buffer is 105972 µm², its extracted
 wiring capacitance 5807 fF, and ph0 and the replica carry 42.88 and 43.17 fF of it (core
@@ -152,29 +150,32 @@ The core-minutes of the IP's sign-off run by bench and by fault, each bench run 
 with one simulator thread, come from the run folders of each CI run (`python3 doc/run_times.py`,
 which reads the time from each run's command file to its last log line):
 
-| Part | Runs | Core-minutes, CI 1034760 | Core-minutes, CI cc2ba91 | Core-minutes, CI d3c6d6e |
-|---|---|---|---|---|
-| tuning | 3 | 17 | 16 | 17 |
-| dnl | 10 | 29 | 28 | 29 |
-| loop | 6 | 129 | 75 | 89 |
-| injection | 6 | 25 | 23 | 28 |
-| model | 6 | 25 | 21 | 25 |
-| agreement | 3 | 27 | 27 | 33 |
-| bias | 3 | 8 | 7 | 9 |
-| logic, flow | 1 each | 0, 10 | 0, 8 | 0, 10 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 17 | 14 | 16 |
-| fault lost_on_16_signs (logic) | 1 | 0 | 0 | 0 |
-| fault wide_reference_branch (model) | 3 | 12 | 10 | 11 |
-| total | | 300 | 229 | 268 |
+| Part | Runs | Core-minutes, CI 1034760 | Core-minutes, CI cc2ba91 | Core-minutes, CI d3c6d6e | Core-minutes, CI 14eef1d |
+|---|---|---|---|---|---|
+| tuning | 3 | 17 | 16 | 17 | 12 |
+| dnl | 10 | 29 | 28 | 29 | 17 |
+| loop | 6 | 129 | 75 | 89 | 67 |
+| injection | 6 | 25 | 23 | 28 | 48 |
+| model | 6 | 25 | 21 | 25 | 17 |
+| agreement | 3 | 27 | 27 | 33 | 20 |
+| bias | 3 | 8 | 7 | 9 | 6 |
+| logic, flow | 1 each | 0, 10 | 0, 8 | 0, 10 | 1, 7 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 17 | 14 | 16 | 11 |
+| fault lost_on_16_signs (logic) | 1 | 0 | 0 | 0 | 1 |
+| fault wide_reference_branch (model) | 3 | 12 | 10 | 11 | 8 |
+| total | | 300 | 229 | 268 | 215 |
 
-The loop's 75 core-minutes are five runs of 9 to 11 minutes in the two-run form and 22.3 minutes
-at tt_1v20_25c and N = 10 with the whole acquisition. Each fault fails a row of a bench that runs
-in 6 minutes or less at a corner: the tuning bench, the logic bench and the model bench. In
-CI cc2ba91 the IP's sign-off run took 2226 s on 8 cores, 1659 s for its rows and 567 s for its
-faults, within the architecture's 255 core-minutes; in CI 1034760 it took 2764 s and 300
-core-minutes. CI d3c6d6e ran the same time steps about 17 % slower (the loop run at tt_1v20_25c
-and N = 10 took 1601 s against 1340 s for its 90656 steps), and its sign-off run took 2615 s and
-268 core-minutes, over the budget, which `signoff/pending` records.
+In CI 14eef1d the IP's sign-off run took 2048 s on 8 cores, 1607 s for its rows and 441 s for
+its faults, and 215 core-minutes, within the architecture's 255; `.ci/run` took about 41
+minutes. The injection bench grew to 48 core-minutes with the calibration's search in steady
+injection and its reads at fine 10 and 117, and the loop bench's search replaced its run of five
+injected cycles. The DNL bench reads each code from 3 to 6 ns in place of 4 to 8 ns, which moved
+its figures by under 0.002 LSB in two samples. The same time steps ran at different speeds on
+this machine from one CI run to the next: CI d3c6d6e took 268 core-minutes for the work that
+took 229 in CI cc2ba91, and a loop run at tt_1v20_25c and N = 10 took 1601 s against 1340 s for
+90656 steps. The loop's 67 core-minutes are five runs of 8.6 to 11.2 minutes in the two-run
+form and 18.0 minutes at tt_1v20_25c and N = 10 with the whole acquisition. Each fault fails a
+row of a bench that runs in 4 minutes or less at a corner.
 
 What still stands, as `signoff/pending` records with the best figures:
 
@@ -185,8 +186,7 @@ What still stands, as `signoff/pending` records with the best figures:
 - `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, where the injection map has two falling
   crossings and the model takes the weak one, and `int_jitter_n8` at tt_1v20_25c since the bias
   cut.
-- The loop on the extracted core, the sign-off run's core-minutes, the trim's reach short of
-  the plan, the calibration under ring noise and across the temperature range, the crossings'
+- The loop on the extracted core, the trim's reach short of the plan, the calibration under ring noise and across the temperature range, the crossings'
   range_low miss, the reference's power over the plan, the fine range under the plan's, the
   review findings not built yet and a senseflop bench case that decides after each sign.
 
