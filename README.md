@@ -42,7 +42,7 @@ its run:
 
 | Run | What was run |
 |---|---|
-| CI 14eef1d | `.ci/run` on a clean clone of 14eef1d with an empty HOME, eight processes on 8 cores, in about 41 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `sense_offset`, `int_jitter_n8`, `lock_time_n8`), the drawn core's SIGNOFF PASS |
+| CI 14eef1d | `.ci/run` on a clean clone of 14eef1d with an empty HOME, eight processes on 8 cores, in 38.5 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `sense_offset`, `int_jitter_n8`, `lock_time_n8`), the drawn core's SIGNOFF PASS |
 | sim f068542 | `signoff sim signoff/ascilo.toml BENCH --corner NAME --at ndiv=N` from separate work trees, up to seven at once on 8 cores, with the circuits, logic and benches of f068542; the injection bench at every point and the loop bench at N = 10 and at tt_1v20_25c N = 8 ran the trim search of 700c069 and d9395d5, which steps one code a run and reads its flip between two neighbouring codes as the committed search does |
 | core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
@@ -166,7 +166,7 @@ which reads the time from each run's command file to its last log line):
 | total | | 300 | 229 | 268 | 215 |
 
 In CI 14eef1d the IP's sign-off run took 2048 s on 8 cores, 1607 s for its rows and 441 s for
-its faults, and 215 core-minutes, within the architecture's 255; `.ci/run` took about 41
+its faults, and 215 core-minutes, within the architecture's 255; `.ci/run` took 38.5
 minutes. The injection bench grew to 48 core-minutes with the calibration's search in steady
 injection and its reads at fine 10 and 117, and the loop bench's search replaced its run of five
 injected cycles. The DNL bench reads each code from 3 to 6 ns in place of 4 to 8 ns, which moved
