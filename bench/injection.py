@@ -66,6 +66,7 @@ SEARCH_RUNS = 8
 # points of CI cc2ba91; the search measures it, this only aims its first run.
 LEVEL_GUESS = 0.2e-12
 INJECT_AFTER = 1.5e-9
+RESTART_FALLS = 60
 # a detune that moves the phase by about ten picoseconds, well inside the hit window
 DETUNE = 4e-12
 RACE_PROBES = ["v(xdut.xsense.fi)", "v(xdut.xsense.fo)"]
@@ -542,7 +543,7 @@ def free_run(corner, folder, name, codes, state, step, temperature=None, nodeset
             "race": float(static), "state": table["state"]}
 
 
-def trim_line(corner, folder, codes_at, free_mid, step, tag):
+def trim_line(corner, folder, codes_at, free_mid, step, tag, temperature=None):
     """The sense chain's static race at both ends of the trim and at mid-scale, from free runs.
 
     A higher code lightens the replica, so own falls earlier and the race falls.
@@ -550,12 +551,31 @@ def trim_line(corner, folder, codes_at, free_mid, step, tag):
     top = 2 ** len(ip.TRIM_NETS) - 1
     races = {ip.TRIM_MID: free_mid["race"]}
     for trim in (0, top):
-        races[trim] = free_run(corner, folder, f"{tag}_trim{trim}", codes_at(trim), free_mid["state"], step)["race"]
+        races[trim] = free_run(corner, folder, f"{tag}_trim{trim}", codes_at(trim), free_mid["state"], step,
+                               temperature)["race"]
     per_code = (races[0] - races[top]) / top
     if per_code <= 0:
         raise spice.SimulationError(f"{tag}: the race does not fall with the trim code: {races}")
     return {"top": top, "per_code": per_code, "below": races[0] - races[ip.TRIM_MID],
             "above": races[ip.TRIM_MID] - races[top], "races": races}
+
+
+def restart_reference(falls, end, offset, chain, ref_period, earliest, name):
+    """Reference start for a run restarted from the end of a run with the given ring falls, so
+    that the second reference edge sees the ring's free fall offset after its injection edge.
+
+    The falls are extended from a line through the falls of the run's second half.
+    """
+    late = falls[falls > end / 2]
+    if late.size < 4:
+        raise spice.SimulationError(f"{name}: too few ring falls to restart against")
+    period, _ = np.polyfit(np.arange(late.size), late, 1)
+    ahead = late[-1] - end + period * np.arange(1, RESTART_FALLS)
+    wanted = ahead - offset - chain - ref_period
+    usable = wanted[wanted >= earliest]
+    if usable.size == 0:
+        raise spice.SimulationError(f"{name}: no ring fall to start against")
+    return float(usable[0])
 
 
 def steady(corner, folder, name, codes, free, stable, n, step, temperature=None, cycles=STEADY_CYCLES, detune=0.0):
@@ -571,22 +591,11 @@ def steady(corner, folder, name, codes, free, stable, n, step, temperature=None,
     level = corner["vdd"] / 2
     vdd = corner["vdd"]
     ref_period = n / free["frequency"] + detune
-    late = free["falls"][free["falls"] > free["end"] / 2]
-    if late.size < 4:
-        raise spice.SimulationError(f"{name}: too few ring falls in the free run")
-    ring_period, _ = np.polyfit(np.arange(late.size), late, 1)
-    ahead = late[-1] - free["end"] + ring_period * np.arange(1, 4 * n)
-    wanted = ahead - stable - free["chain"] - ref_period
-    usable = wanted[wanted >= FREE_REF]
-    if usable.size == 0:
-        raise spice.SimulationError(f"{name}: no ring fall to start against")
-    ref_start = float(usable[0])
+    ref_start = restart_reference(free["falls"], free["end"], stable, free["chain"], ref_period, FREE_REF, name)
     inject_at = ref_start + free["first_chain"] + INJECT_AFTER
 
     held = codes | {"rst_n": 1, "n10": corner["n10"]}
-    body = reference_source(ip.top(held, None))
-    body[body.index("vref ref_src 0 pwl(0 0 1e-6 0 2e-6 0)")] = (
-        f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {ref_period / 2 - 100e-12:.6g} {ref_period:.6g})")
+    body = ip.top(held, ref_start, ref_period)
     body += ["", "* injection from the second reference edge on",
              f"vinject inject_src 0 pwl(0 0 {inject_at:.6g} 0 {inject_at + 50e-12:.6g} {{vdd}})",
              "xinject inj_en inject_src vdd_bench 0 sg13g2_buf_1"]
@@ -666,7 +675,7 @@ def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature
     """
     state = state or settled_state(corner, folder, codes_at(ip.TRIM_MID), step, tag, temperature)
     free = free_run(corner, folder, f"{tag}_free", codes_at(ip.TRIM_MID), state, step, temperature)
-    line = trim_line(corner, folder, codes_at, free, step, tag)
+    line = trim_line(corner, folder, codes_at, free, step, tag, temperature)
     mid = steady(corner, folder, f"{tag}_steady", codes_at(ip.TRIM_MID), free, stable, n, step, temperature,
                  cycles=MID_CYCLES)
     predicted = predicted_trim(mid["race"], ip.TRIM_MID, LEVEL_GUESS, line)

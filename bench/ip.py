@@ -38,13 +38,13 @@ def held_codes(coarse, fine, trim, delay=DELAY_CODE, fraction=(0, 0)):
     return values
 
 
-def top(held, ref_start):
+def top(held, ref_start, period=T_REF):
     """The IP, its reference source and its loads. Held inputs come from kit tie cells."""
     ports = [("tie_hi" if held[net] else "tie_lo") if net in held else net for net in PORTS]
     if ref_start is None:
         source = "vref ref_src 0 0"
     else:
-        source = f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})"
+        source = f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
     lines = [
         "vip vdd_ip 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",

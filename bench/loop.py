@@ -175,20 +175,9 @@ def start_run(corner, folder, coarse, trim, state, fine, step):
 
 def reference_for(table, vdd, offset, chain):
     """Reference start for a restart from the end of table, so that the second reference edge
-    sees the ring's free fall offset after its injection edge.
-
-    The ring's falls are extended from a line through the falls of the table's second half.
-    """
+    sees the ring's free fall offset after its injection edge."""
     falls = ip.fall_times(table, "v(xdut.inj)", vdd / 2)
-    end = float(table["time"][-1])
-    late = falls[falls > end / 2]
-    if late.size < 4:
-        raise spice.SimulationError("lock_start: too few ring falls")
-    period, _ = np.polyfit(np.arange(late.size), late, 1)
-    ahead = late[-1] - end + period * np.arange(1, 60)
-    wanted = ahead - offset - chain - T_REF
-    usable = wanted[wanted >= TRIAL_REF]
-    return float(usable[0])
+    return injection.restart_reference(falls, float(table["time"][-1]), offset, chain, T_REF, TRIAL_REF, "lock_start")
 
 
 def logic_image(folder):

@@ -290,8 +290,7 @@ def run_model(arguments):
 # agreement with the transistors
 
 def settled_frequency(bench, settled):
-    rises = measure.edges(settled["time"], characterise.node(settled, "clk_out"), bench.vdd / 2, "rise")
-    return 1 / np.mean(np.diff(rises))
+    return measure.frequency(settled["time"], characterise.node(settled, "clk_out"), bench.vdd / 2)
 
 
 def word_codes(fine):

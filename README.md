@@ -43,6 +43,7 @@ its run:
 | Run | What was run |
 |---|---|
 | CI 14eef1d | `.ci/run` on a clean clone of 14eef1d with an empty HOME, eight processes on 8 cores, in 38.5 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `sense_offset`, `int_jitter_n8`, `lock_time_n8`), the drawn core's SIGNOFF PASS |
+| sim after 4adc485 | `signoff sim` of the injection bench at tt_1v20_25c N = 10, the loop bench at ss_1v14_125c N = 8 and the agreement bench at ff_1v26_m40c on the benches of the commit after 4adc485; every figure equals CI 14eef1d's but the one that names this run |
 | sim f068542 | `signoff sim signoff/ascilo.toml BENCH --corner NAME --at ndiv=N` from separate work trees, up to seven at once on 8 cores, with the circuits, logic and benches of f068542; the injection bench at every point and the loop bench at N = 10 and at tt_1v20_25c N = 8 ran the trim search of 700c069 and d9395d5, which steps one code a run and reads its flip between two neighbouring codes as the committed search does |
 | core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 | CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
@@ -73,7 +74,7 @@ its run:
 | Settling run on the cycle plant, settled at cycle, 1.0 / 0.8 GHz | 15 / 16 | 20 / 18 | 21 / 10 | | RTL around the plant, loop, CI 14eef1d |
 | Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's and injection's search in steady injection, CI 14eef1d |
 | Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, injection's free runs at codes 0, 32 and 63, CI 14eef1d |
-| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.48 | | | printed, not judged | schematic, tt models, injection, CI 14eef1d |
+| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, injection, sim after 4adc485 (4.48 in CI 14eef1d, whose trim line for the -40 C calibration was read at 25 C) |
 | Deterministic jitter, 1.0 GHz (ps) | 7.32 | 5.51 | 2.58 | at most 15 (stretch 8) | schematic, loop's run in lock, CI 14eef1d |
 | Deterministic jitter, 800 MHz (ps) | 4.41 | 3.09 | 4.82 | printed, not judged | schematic, loop's run in lock, CI 14eef1d |
 | Reference spur, 1.0 GHz (dBc) | -45.18 | -56.52 | -56.01 | at most -32 (stretch -38) | schematic, loop's run in lock, CI 14eef1d |
