@@ -32,8 +32,13 @@ build/ring_core_schematic.sp: spice/ring_core.sp spice/ring.sp spice/coarse_dac.
 loop: deps logic
 	signoff sim signoff/ascilo.toml loop --corner $(CORNER) --at ndiv=$(NDIV)
 
-# the README's test command
-test: deps logic layout unit signoff
+# the README's test command, each part timed in build/run_times.csv
+TIMED := $(PYTHON) doc/run_times.py --time
+test:
+	rm -f build/run_times.csv
+	$(TIMED) build -- $(MAKE) deps logic layout
+	$(TIMED) "unit tests" -- $(MAKE) unit
+	$(TIMED) "sign-off runs" -- $(MAKE) signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
