@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, and the replica sense was reviewed again when
 it replaced the first loop's sense. A third set of cases, found while the logic's rules were
-written, follows them. Each row gives the failing case, its severity, the fix, and the test or
-run that covers it. A run that does not exist yet is marked *not yet run*. The sign-off run is
+written, follows them, then the first full loop, the calibrated loop and the change that the
+calibrated loop's findings asked for. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. A run that does not exist yet is marked
+*not yet run*. The sign-off run is
 ``signoff run signoff/ascilo.toml``, and its figures are in the README.
 
 Findings on the plan
@@ -290,3 +292,129 @@ Its netlists and runs gave the cases below. Cases that are fixed in later work a
        and the calibration repeated every 2\ :sup:`16` cycles while locked.
      - Row ``det_jitter`` at every corner; the logic bench's ``calibration_repeat`` case; the
        ``injection`` bench read across the temperature range.
+
+Findings on the calibrated loop
+-------------------------------
+
+The loop with the fraction units and the sense calibrated with injection on was read again on
+transistors over 60 cycles in lock, with the supply and the reference perturbed. The runs that
+cover these findings belong to the clean-clone CI run that follows their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The fine code reaches the bank at the reference edge and the fraction at the next falling
+       edge of ``div``, so when the integer carries the ring runs 0.5 to 1.5 periods with the
+       new integer and the old fraction. A carry from 88 to 87 moved the output 6.6 ps and the
+       20-cycle figure from 4.9 to 6.4 ps to 11.6 to 14.5 ps.
+     - serious
+     - The integer and the fraction reach the ring in the same ring cycle, through the crossing
+       of finding 32.
+     - The logic bench's carry case, up and down at both N, with the divided clock at every
+       ring-cycle phase against the reference edge and the word's bits skewed; the loop bench's
+       run in lock with a carry inside its read cycles at tt_1v20_25c and N = 10. Run: *not yet
+       run*.
+   * - 29
+     - The cycle plant's zero-drift code lies 0.3 to 0.45 LSB from the transistors', so the 20
+       read cycles are a ramp of one sign that ends before the first carry: 60 cycles read
+       14.55, 6.60 and 5.50 ps where 20 read 7.32, 5.51 and 2.58 ps.
+     - serious
+     - The run in lock starts from the transistors' own zero-drift code, and the jitter and spur
+       at N = 10 are read over 40 cycles in lock, with a carry inside them at tt.
+     - Rows ``det_jitter`` and ``ref_spur`` over the loop bench's 40 read cycles at every corner;
+       the loop bench's carry at tt_1v20_25c and N = 10. Run: *not yet run*.
+   * - 30
+     - The ring's frequency rises 0.55 % per 10 mV of supply, 1.8 % in the first 30 ns of a
+       change, so a reference period drifts 55 ps per 10 mV against 38 ps of hold. A step of
+       −10 mV over 10 ns on the IP's supply slipped a cycle.
+     - serious
+     - The ring core has its own supply pin, and the datasheet states what that pin must hold:
+       the pushing, and the largest step and ripple that keep lock and the jitter row. A
+       regulator for ``vdd_ring`` would remove the need (findings 35 and 36).
+     - The tuning bench's ``pushing_pct``; ``make supply-step``, which finds the largest step
+       on ``vdd_ring`` that keeps lock; the regulator's rows when it is built. Run: *not yet
+       run*.
+   * - 31
+     - The reference path from ``ref_in`` to ``edge`` moves 1.1 ps per millivolt of the
+       supply it shares with the logic, and the output follows it inside the tracking
+       bandwidth, so 1 mV rms there is about 1 ps rms of jitter that no model line carries.
+     - costs margin
+     - The reference path stays off the ring's pin; the pulse bench prints its delay per
+       millivolt, the model carries a supply line from it, and the datasheet states the noise
+       that ``vdd`` may carry.
+     - The pulse bench's reference path delay per millivolt; the model's supply line. Run:
+       *not yet run*.
+
+Findings on the change
+----------------------
+
+One pass read the change for findings 28 to 31 against the whole plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - ``div`` sits at one of N ring-cycle slots against the reference edge, set at start-up.
+       A binary code that flips several bits at a carry, sampled by a ``div`` edge inside their
+       skew, can take any value between, up to 8 LSB or 58 ps of drift in one period. Icarus
+       has no setup or hold, and the flow cannot time a crossing whose phase is set at
+       start-up.
+     - serious
+     - The effective code crosses into the divided clock's domain as a Gray code of
+       N × fine + k, the carry is made in that domain, and the bank's integer and the
+       fraction's lengths load from the same falling-edge register. Larger moves cross by
+       request and acknowledge, and no count window opens before the acknowledge.
+     - The logic bench's crossing case, with the divided clock at every ring-cycle phase
+       against the reference edge and the word's bits skewed by 0.3 ns, asserting one bit a
+       step and reading the code applied each period. Run: *not yet run*.
+   * - 33
+     - Forty cycles from the plant's code still read a ramp of 35 to 58 cycles, and a start
+       forced at the fraction's end either never carries or carries at once and ramps 0.9 LSB;
+       either start error goes one to one into deterministic jitter.
+     - serious
+     - Every run in lock starts from the transistors' own zero-drift code, which the
+       steady-injection runs give. At tt and N = 10 a carry with the effective code unchanged
+       is made by writing (i − 1, k + N) into the tracker, and the bench fails if none
+       happened.
+     - The loop bench's ``carry_cycle`` and its zero-drift start at every corner. Run: *not yet
+       run*.
+   * - 34
+     - Twenty more read cycles at every corner and both N take the sign-off run to about 240
+       core-minutes, 120 minutes on a machine of 2 cores before the build and the drawn core's
+       run, against CI's 120 minutes.
+     - serious
+     - Forty read cycles at N = 10 only, where the rows gate, and 20 at N = 8, whose figures are
+       printed with their cycle count; the injection and loop benches do their shared search,
+       map and trim search once; ``.ci/run`` stays within 220 core-minutes.
+     - The core-minutes by bench that ``.ci/run`` prints. Run: *not yet run*.
+   * - 35
+     - The drawn core reaches 1.005 GHz at ss_1v14_125c and 1.14 V (core 700c069); at 0.55 %
+       per 10 mV, a regulator's dropout of 20 mV already fails the range row.
+     - serious
+     - None yet: the regulator is not built. Its fix is a drawn core that reaches 1.05 GHz at
+       ss in its top range, which carries 40 mV of dropout, with the benches run at the
+       regulated rail.
+     - The core bench's highest frequency at ss_1v14_125c; the regulator's rows when it is
+       built. Run: *not yet run*.
+   * - 36
+     - The reference path draws about 2.5 pC at each reference edge. On a regulated rail shared
+       with the ring, the decoupling alone carries it, about 16 ps of phase sawtooth inside
+       each period, of which the tracker removes only the mean.
+     - serious
+     - None yet: the regulator is not built. Its fix takes the reference path's supply from the
+       regulated node through its own kit resistor and MIM capacitor, with a pole well below
+       100 MHz, and the loop bench prints the ring rail's ripple at 100 MHz.
+     - The regulator's rows when it is built. Run: *not yet run*.
