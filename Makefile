@@ -51,26 +51,29 @@ corners: logic
 	  signoff sim signoff/ascilo.toml tuning --corner $$corner || exit 1; \
 	done
 
-# plots of doc/plots from the folders of the last sign-off run; PLOT_RUN names that run
-RUNS := build/signoff/ascilo/spec
-PLOT_RUN ?= sign-off run
+# plots of doc/plots from the sign-off run folders of the last clean-clone CI run, RUN being the
+# root of that clone; the titles name its commit
 plots:
-	$(PYTHON) bench/plot_tuning.py $(RUNS)/tuning doc/plots/tuning.png \
-	  --title "coarse bands at fine 0 and 127, tuning bench, $(PLOT_RUN)"
-	$(PYTHON) bench/plot_loop.py $(RUNS)/loop/tt_1v20_25c/acquisition.csv doc/plots/lock_transient.png \
-	  --title "closed loop at tt_1v20_25c, N = 10, loop bench, $(PLOT_RUN)"
-	$(PYTHON) bench/plot_injection.py $(RUNS)/injection/tt_1v20_25c_ndiv_10/injection_map.csv \
-	  doc/plots/injection_map.png --title "injection map at tt_1v20_25c, N = 10, $(PLOT_RUN)"
-	$(PYTHON) bench/plot_injection.py $(RUNS)/injection/ff_1v26_m40c_ndiv_8/injection_map.csv \
-	  doc/plots/injection_map_ff_n8.png --title "injection map at ff_1v26_m40c, N = 8, $(PLOT_RUN)"
-	cp $(RUNS)/model/tt_1v20_25c/phase_noise.png doc/plots/phase_noise.png
+	@test -n "$(RUN)" || { echo "make plots RUN=DIR: DIR is the root of the clone that .ci/run ran in"; exit 1; }
+	commit=$$(git -C "$(RUN)" rev-parse --short HEAD) && runs="$(RUN)/build/signoff/ascilo/spec" && \
+	$(PYTHON) bench/plot_tuning.py $$runs/tuning doc/plots/tuning.png \
+	  --title "coarse bands at fine 0 and 127, tuning bench, CI $$commit" && \
+	$(PYTHON) bench/plot_loop.py $$runs/loop/tt_1v20_25c/acquisition.csv doc/plots/lock_transient.png \
+	  --title "closed loop at tt_1v20_25c, N = 10, loop bench, CI $$commit" && \
+	$(PYTHON) bench/plot_injection.py $$runs/injection/tt_1v20_25c_ndiv_10/injection_map.csv \
+	  doc/plots/injection_map.png --title "injection map at tt_1v20_25c, N = 10, CI $$commit" && \
+	$(PYTHON) bench/plot_injection.py $$runs/injection/ff_1v26_m40c_ndiv_8/injection_map.csv \
+	  doc/plots/injection_map_ff_n8.png --title "injection map at ff_1v26_m40c, N = 8, CI $$commit" && \
+	cp $$runs/model/tt_1v20_25c/phase_noise.png doc/plots/phase_noise.png
 
 clean:
 	rm -rf build
 
-# datasheet tables from the sign-off values in doc/datasheet/
+# datasheet tables from the sign-off run folders of the last clean-clone CI run, RUN being the
+# root of that clone
 datasheet:
-	$(PYTHON) doc/datasheet_tables.py
+	@test -n "$(RUN)" || { echo "make datasheet RUN=DIR: DIR is the root of the clone that .ci/run ran in"; exit 1; }
+	$(PYTHON) doc/datasheet_tables.py --run "$(RUN)"
 
 # each block's shortest bench once at the crossings of the ranges, recorded in doc/crossings.rst
 .PHONY: crossings
