@@ -169,6 +169,10 @@ def cases():
         listed.append((f"fraction_n{ndiv}", typical, "fraction", [f"+ndiv={ndiv}"]))
     for kind in ("missing", "early", "late"):
         listed.append((f"edge_{kind}", typical, f"event_{kind}", []))
+    for ndiv in (10, 8):
+        listed.append((f"carry_n{ndiv}", typical, "carry", [f"+ndiv={ndiv}"]))
+    listed.append(("move", typical, "move", []))
+    listed.append(("divider_stopped", typical, "divider_stopped", []))
     return listed
 
 
@@ -237,6 +241,12 @@ def main():
     for kind in ("missing", "early", "late"):
         if f"edge_{kind}.event_move_lsb" in figures:
             print(f"edge_{kind}_move_lsb = {figures[f'edge_{kind}.event_move_lsb']:.3f}")
+    for ndiv in (10, 8):
+        key = f"carry_n{ndiv}.carry_difference_max"
+        if key in figures:
+            print(f"carry_n{ndiv}_difference_max = {figures[key]:.0f}")
+    if "move.early_windows" in figures:
+        print(f"move_early_windows = {figures['move.early_windows']:.0f}")
     residuals = {key: value for key, value in figures.items() if key.endswith(".residual_ps")}
     errors = {key: value for key, value in figures.items() if key.endswith(".code_error_lsb")}
     if residuals:

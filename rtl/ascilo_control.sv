@@ -1,4 +1,7 @@
-module ascilo_control (
+module ascilo_control #(
+    // reference cycles a count window waits for a move's acknowledge
+    parameter int unsigned MOVE_WAIT = 12
+) (
     input  logic        clk,
     input  logic        rst_n,
 
@@ -45,6 +48,9 @@ module ascilo_control (
     logic              count_done;
     logic signed [11:0] count_error;
     logic [6:0]        tracked_fine;
+    logic [6:0]        next_fine;
+    logic [4:0]        next_fraction;
+    logic [6:0]        ring_fine;
     logic [4:0]        fraction;
     logic [5:0]        fraction_code;
     logic              early_sampled;
@@ -60,6 +66,18 @@ module ascilo_control (
     logic              injected;
     logic              calibrate;
     logic              calibrating;
+    logic [6:0]        code_fine;
+    logic [10:0]       code_gray;
+    logic              request;
+    logic              acknowledge;
+    logic [6:0]        pair_fine;
+    logic [4:0]        pair_fraction;
+    logic              settled;
+    logic              moving;
+    logic [4:0]        applied_fraction;
+    logic              window_start;
+    logic              window_waiting;
+    logic [3:0]        waited;
 
     // The sense flop's latch reopens when arm rises, soon after the reference edge, so its
     // decision is taken at the falling edge, halfway between two decisions.
@@ -89,7 +107,7 @@ module ascilo_control (
         .clk(clk), .rst_n(rst_n),
         .write(write), .address(address), .write_data(write_data), .read_data(read_data),
         .state(state), .locked(locked), .lost_event(lost_event), .failed(failed),
-        .coarse(coarse), .fine(fine), .fraction(fraction), .trim(trim),
+        .coarse(coarse), .fine(code_fine), .fraction(fraction), .trim(trim),
         .n10(n10), .inj_en(injection), .run(run), .manual(manual), .dly(dly),
         .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
         .count(count), .restart(restart), .lost(lost)
@@ -110,7 +128,7 @@ module ascilo_control (
     ascilo_counter counter (
         .clk(clk), .rst_n(rst_n), .n10(n10),
         .js(js), .div(div),
-        .start(count_start), .long_window(count_long),
+        .start(window_start), .long_window(count_long),
         .done(count_done), .error(count_error)
     );
 
@@ -122,24 +140,58 @@ module ascilo_control (
         .injected(injected), .calibrate(calibrate), .count(count),
         .preset_trim(manual ? preset_trim : 6'd32),
         .fine(tracked_fine), .fraction(fraction), .fraction_code(fraction_code),
+        .next_fine(next_fine), .next_fraction(next_fraction),
         .code(tracked_code), .saturated(saturated), .settling(settling),
         .trim(trim), .skip(skip), .calibrating(calibrating)
     );
 
-    ascilo_fraction fraction_unit (
-        .rst_n(rst_n), .n10(n10), .div(div),
-        .fraction_code(fraction_code), .js(js),
-        .fx(fx)
+    // The tracker's code, or the search's while the tracker is loaded, goes to the ring
+    // through the divided clock's domain: a step of one LSB of the fraction as a Gray word,
+    // a larger move as a pair by request and acknowledge. The crossing takes the tracker's
+    // code as this edge loads it, so that a step leaves at the edge that makes it.
+    assign code_fine = track ? tracked_fine : search_fine;
+    assign ring_fine = track ? next_fine : search_fine;
+
+    ascilo_crossing crossing (
+        .clk(clk), .rst_n(rst_n), .n10(n10),
+        .fine(ring_fine), .fraction(next_fraction),
+        .code_gray(code_gray), .request(request),
+        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .acknowledge(acknowledge),
+        .settled(settled), .moving(moving)
     );
 
-    assign fine = track ? tracked_fine : search_fine;
+    ascilo_fraction fraction_unit (
+        .rst_n(rst_n), .n10(n10), .div(div),
+        .code_gray(code_gray), .request(request),
+        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .acknowledge(acknowledge),
+        .js(js), .fine(fine), .fraction(applied_fraction), .fx(fx)
+    );
+
+    // A count window opens once the ring holds the code that it counts. Without div edges
+    // no move is acknowledged, so after MOVE_WAIT cycles the window opens anyway and the
+    // counter's guard reads the stopped divider.
+    assign window_start = (count_start || window_waiting) && (settled || waited == 4'(MOVE_WAIT));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_waiting <= 1'b0;
+            waited <= 4'd0;
+        end else if (restart || window_start) begin
+            window_waiting <= 1'b0;
+            waited <= 4'd0;
+        end else if (count_start || window_waiting) begin
+            window_waiting <= 1'b1;
+            waited <= waited + 4'd1;
+        end
+    end
+
     assign active = state == 3'd4 || state == 3'd5;
 
     ascilo_lock_detector lock_detector (
         .clk(clk), .rst_n(rst_n),
         .clear(restart), .active(active), .injection(injection),
         .early(early_sampled), .hit(hit_sampled), .injected(injected),
-        .calibrating(calibrating), .fine(fine),
+        .calibrating(calibrating), .fine(code_fine),
         .count_done(count_done), .count_error(count_error),
         .locked(locked), .lost(lost_event), .restart(lock_restart)
     );

@@ -1,48 +1,111 @@
 module ascilo_fraction (
-    input  logic       rst_n,
-    input  logic       n10,
-    input  logic       div,
-    input  logic [5:0] fraction_code,
-    input  logic [4:0] js,
-    output logic [1:0] fx
+    input  logic        rst_n,
+    input  logic        n10,
+    input  logic        div,
+
+    // from ascilo_crossing in the reference clock's domain
+    input  logic [10:0] code_gray,
+    input  logic        request,
+    input  logic [6:0]  pair_fine,
+    input  logic [4:0]  pair_fraction,
+    output logic        acknowledge,
+
+    input  logic [4:0]  js,
+    output logic [6:0]  fine,
+    output logic [4:0]  fraction,
+    output logic [1:0]  fx
 );
 
-    // The code comes from the tracker's register in the reference domain. Every step of one
-    // and every carry changes one of its bits, so the divided clock reads the old or the new
-    // fraction wherever the reference edge falls. n10 is used as it is, since it changes only
-    // with a write of the control register, which restarts the sequence.
-    logic [5:0] taken;
-    logic [3:0] length_first;
-    logic [3:0] length_second;
-    logic       held_first;
-    logic       held_second;
-    logic       fixed_first;
-    logic       fixed_second;
-    logic [7:0] length_next;
+    // The Gray word changes one bit a step, so the rising edge of div reads the old or the
+    // new code wherever the reference edge falls, and the flops have half a divided period to
+    // resolve. n10 is used as it is, since it changes only with a write of the control
+    // register, which restarts the sequence and moves the code by request.
+    logic [10:0] gray_taken;
+    logic        request_taken;
+    logic [10:0] code_taken;
+    logic [10:0] pair_code;
+    logic        pending;
+    logic [11:0] next;
+    logic [3:0]  length_first;
+    logic [3:0]  length_second;
+    logic        held_first;
+    logic        held_second;
+    logic        fixed_first;
+    logic        fixed_second;
+    logic [7:0]  length_next;
 
     always_ff @(posedge div or negedge rst_n) begin
-        if (!rst_n)
-            taken <= 6'd0;
-        else
-            taken <= fraction_code;
+        if (!rst_n) begin
+            gray_taken <= 11'd650 ^ (11'd650 >> 1);
+            request_taken <= 1'b0;
+        end else begin
+            gray_taken <= code_gray;
+            request_taken <= request;
+        end
     end
 
-    // The windows' lengths change as div falls, when the Johnson state enters 0. No window
-    // begins or ends at that boundary or the next two, so both units hold still there, and
-    // through states 0 and 1 each unit shows a flop that holds its window's value, while the
-    // selection settles behind it. A unit that is always on or always off shows that flop
-    // throughout.
-    assign length_next = lengths(fraction_of(taken, n10), n10);
+    function automatic logic [10:0] binary(input logic [10:0] gray);
+        logic [10:0] value;
+
+        value[10] = gray[10];
+        for (int i = 9; i >= 0; i--)
+            value[i] = value[i + 1] ^ gray[i];
+        return value;
+    endfunction
+
+    function automatic logic [10:0] effective(input logic [6:0] integer_code,
+                                               input logic [4:0] k, input logic ten);
+        return ten ? (11'(integer_code) << 3) + (11'(integer_code) << 1) + 11'(k)
+                   : (11'(integer_code) << 3) + 11'(k);
+    endfunction
+
+    // The integer carries only when k would leave 0 to 2N - 1, by one LSB. A code further
+    // off is held, since only a move, which comes with its pair, can be further.
+    function automatic logic [11:0] carried(input logic [6:0] integer_code, input logic [4:0] k,
+                                            input logic [10:0] code, input logic ten);
+        logic signed [12:0] delta;
+        logic signed [12:0] n;
+
+        n = ten ? 13'sd10 : 13'sd8;
+        delta = $signed({2'b00, code}) - $signed({2'b00, effective(integer_code, 5'd0, ten)});
+        if (delta >= 0 && delta < 2 * n)
+            return {integer_code, 5'(delta)};
+        if (delta >= 2 * n && delta < 3 * n && integer_code != 7'd127)
+            return {integer_code + 7'd1, 5'(delta - n)};
+        if (delta < 0 && delta >= -n && integer_code != 7'd0)
+            return {integer_code - 7'd1, 5'(delta + n)};
+        return {integer_code, k};
+    endfunction
+
+    // A move loads the pair as soon as its request is seen and ignores the Gray word, which
+    // jumps behind it, until the word reads the pair's code; only then is it acknowledged.
+    assign code_taken = binary(gray_taken);
+    assign pair_code = effective(pair_fine, pair_fraction, n10);
+    assign pending = request_taken != acknowledge;
+    assign next = pending ? {pair_fine, pair_fraction} : carried(fine, fraction, code_taken, n10);
+
+    // The bank's integer and the windows' lengths change together as div falls, when the
+    // Johnson state enters 0. No window begins or ends at that boundary or the next two, so
+    // both units hold still there, and through states 0 and 1 each unit shows a flop that
+    // holds its window's value, while the selection settles behind it. A unit that is always
+    // on or always off shows that flop throughout.
+    assign length_next = lengths(next[4:0], n10);
 
     always_ff @(negedge div or negedge rst_n) begin
         if (!rst_n) begin
-            length_first <= 4'd0;
-            length_second <= 4'd0;
+            fine <= 7'd64;
+            fraction <= 5'd10;
+            acknowledge <= 1'b0;
+            length_first <= 4'd5;
+            length_second <= 4'd5;
             held_first <= 1'b0;
-            held_second <= 1'b0;
-            fixed_first <= 1'b1;
-            fixed_second <= 1'b1;
+            held_second <= 1'b1;
+            fixed_first <= 1'b0;
+            fixed_second <= 1'b0;
         end else begin
+            {fine, fraction} <= next;
+            if (pending && code_taken == pair_code)
+                acknowledge <= request_taken;
             {length_first, length_second} <= length_next;
             held_first <= length_next[7:4] == (n10 ? 4'd10 : 4'd8);
             held_second <= length_next[3:0] >= (n10 ? 4'd5 : 4'd4);
@@ -50,28 +113,6 @@ module ascilo_fraction (
             fixed_second <= length_next[3:0] == 4'd0 || length_next[3:0] == (n10 ? 4'd10 : 4'd8);
         end
     end
-
-    // state index, N / 2 stages
-    function automatic logic [3:0] johnson_index(input logic [4:0] sample, input logic ten);
-        logic [3:0] ones;
-        logic [3:0] ndiv;
-
-        ones = {3'd0, sample[0]} + {3'd0, sample[1]} + {3'd0, sample[2]} + {3'd0, sample[3]}
-               + {3'd0, ten & sample[4]};
-        ndiv = ten ? 4'd10 : 4'd8;
-        if (sample[0] || ones == 4'd0)
-            return ones;
-        return ndiv - ones;
-    endfunction
-
-    function automatic logic [4:0] fraction_of(input logic [5:0] code, input logic ten);
-        logic [3:0] index;
-
-        index = johnson_index(code[4:0], ten);
-        if (!code[5])
-            return {1'b0, index};
-        return (ten ? 5'd19 : 5'd15) - {1'b0, index};
-    endfunction
 
     // Unit-cycles of unit 0 (window from state 3) and unit 1 (from state N / 2 + 3). Each k
     // takes the split with the least bow inside the period that keeps both windows' ends off

@@ -40,6 +40,11 @@ module ascilo_tracker #(
     output logic [6:0]  fine,
     output logic [4:0]  fraction,
     output logic [5:0]  fraction_code,
+
+    // the code that the next edge loads, for the crossing to the divided clock
+    output logic [6:0]  next_fine,
+    output logic [4:0]  next_fraction,
+
     output logic [18:0] code,
     output logic        saturated,
     output logic        settling,
@@ -66,6 +71,7 @@ module ascilo_tracker #(
         logic [2:0]        gear;
         logic [4:0]        run;
         logic [6:0]        fine;
+        logic [4:0]        fraction;
         logic [5:0]        fraction_code;
     } advance_t;
 
@@ -109,6 +115,10 @@ module ascilo_tracker #(
     advance_t           after_late;
     advance_t           after_early;
     advance_t           after;
+    logic [5:0]         next_fraction_code;
+    logic [6:0]         after_fine;
+    logic [4:0]         after_fraction;
+    logic [5:0]         after_fraction_code;
 
     function automatic logic [12:0] times_n(input logic [10:0] value, input logic ten);
         return ten ? (13'(value) << 3) + (13'(value) << 1) : 13'(value) << 3;
@@ -259,6 +269,7 @@ module ascilo_tracker #(
             else
                 fraction_next = 5'(k);
         end
+        next.fraction = fraction_next;
         next.fraction_code = encode(fraction_next, ten);
         return next;
     endfunction
@@ -320,12 +331,54 @@ module ascilo_tracker #(
                              && timer == 6'(CALIBRATE_SUM - 1);
     assign enter_move = phase == ALTERNATE && summing && sample && timer == 6'(CALIBRATE_SUM - 1);
 
+    // the code's next value, taken by the register below and by the crossing
+    assign after_fine = after.fine;
+    assign after_fraction = after.fraction;
+    assign after_fraction_code = after.fraction_code;
+
+    always_comb begin
+        next_fine = fine;
+        next_fraction = fraction;
+        next_fraction_code = fraction_code;
+        if (load) begin
+            next_fine = preset;
+            next_fraction = preset_fraction;
+            next_fraction_code = preset_fraction_code;
+        end else if (enable && holding) begin
+            next_fine = after_fine;
+            next_fraction = after_fraction;
+            next_fraction_code = after_fraction_code;
+        end else if (enable && enter_move) begin
+            next_fine = fine;
+        end else if (enable && sample && captured < 4'(CAPTURE_CYCLES)) begin
+            next_fine = preset;
+            next_fraction = preset_fraction;
+            next_fraction_code = preset_fraction_code;
+        end else if (enable && sample) begin
+            next_fine = after_fine;
+            next_fraction = after_fraction;
+            next_fraction_code = after_fraction_code;
+        end else if (enable && !engaged && injected) begin
+            next_fine = fine_miss;
+            next_fraction = preset_fraction;
+            next_fraction_code = preset_fraction_code;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine          <= 7'(RESET_CODE);
+            fraction_code <= 6'b110000;
+        end else begin
+            fine          <= next_fine;
+            fraction_code <= next_fraction_code;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrated    <= 19'(RESET_CODE * 256 * 10);
             residue       <= 9'sd0;
-            fine          <= 7'(RESET_CODE);
-            fraction_code <= 6'b110000;
             gear          <= 3'd0;
             run           <= 5'd0;
             last_sign     <= 1'b0;
@@ -336,8 +389,6 @@ module ascilo_tracker #(
         end else if (load) begin
             integrated    <= preset_code;
             residue       <= 9'sd0;
-            fine          <= preset;
-            fraction_code <= preset_fraction_code;
             gear          <= 3'd0;
             run           <= 5'd0;
             primed        <= 1'b0;
@@ -346,8 +397,6 @@ module ascilo_tracker #(
             engaged       <= 1'b0;
         end else if (enable && holding) begin
             residue       <= after.residue;
-            fine          <= after.fine;
-            fraction_code <= after.fraction_code;
             tracking_on   <= 1'b1;
         end else if (enable && enter_move) begin
             // the modulator takes the code there over the next cycles, at most 2 LSB a cycle
@@ -360,15 +409,11 @@ module ascilo_tracker #(
         end else if (enable && sample && captured < 4'(CAPTURE_CYCLES)) begin
             // While injection pulls the phase in, its sign reads the pull and not the
             // ring's frequency, and integrating it winds the code up by several LSB.
-            fine          <= preset;
-            fraction_code <= preset_fraction_code;
             captured      <= captured + 4'd1;
             tracking_on   <= 1'b1;
         end else if (enable && sample) begin
             integrated    <= after.integrated;
             residue       <= after.residue;
-            fine          <= after.fine;
-            fraction_code <= after.fraction_code;
             gear          <= after.gear;
             run           <= after.run;
             last_sign     <= early;
@@ -379,8 +424,6 @@ module ascilo_tracker #(
         end else if (enable && !engaged && injected) begin
             integrated    <= preset_code;
             residue       <= 9'sd0;
-            fine          <= fine_miss;
-            fraction_code <= preset_fraction_code;
             gear          <= 3'd0;
             run           <= 5'd0;
             primed        <= 1'b0;

@@ -65,8 +65,8 @@ module logic_tb;
         .n10(n10), .state(state), .locked(locked), .lost(lost), .failed(failed)
     );
 
-    // the plant applies the tracker's fraction as fine + k / N from the edge
-    assign fraction = dut.fraction;
+    // the plant applies the ring's code, fine + k / N, as it stands 0.1 ns after the edge
+    assign fraction = dut.applied_fraction;
 
     ascilo_plant plant (
         .ref_clk(clk), .n10(n10), .coarse(coarse), .fine(fine), .fraction(fraction), .trim(trim),
@@ -74,16 +74,24 @@ module logic_tb;
     );
 
     // the fraction decoder alone, driven as the divider and the tracker drive it
-    logic       alone_rst_n = 1'b0;
+    logic       alone_rst_n;
     logic       alone_ten = 1'b1;
     logic       alone_div = 1'b0;
-    logic [5:0] alone_code = 6'd0;
+    logic [10:0] alone_gray = 11'd0;
+    logic       alone_request = 1'b0;
+    logic [6:0] alone_pair_fine = 7'd64;
+    logic [4:0] alone_pair_fraction = 5'd0;
+    logic       alone_acknowledge;
     logic [4:0] alone_js = 5'd0;
+    logic [6:0] alone_fine;
+    logic [4:0] alone_fraction;
     logic [1:0] alone_fx;
 
     ascilo_fraction fraction_alone (
-        .rst_n(alone_rst_n), .n10(alone_ten), .div(alone_div), .fraction_code(alone_code),
-        .js(alone_js), .fx(alone_fx)
+        .rst_n(alone_rst_n), .n10(alone_ten), .div(alone_div), .code_gray(alone_gray),
+        .request(alone_request), .pair_fine(alone_pair_fine),
+        .pair_fraction(alone_pair_fraction), .acknowledge(alone_acknowledge),
+        .js(alone_js), .fine(alone_fine), .fraction(alone_fraction), .fx(alone_fx)
     );
 
     string name = "none";
@@ -143,7 +151,7 @@ module logic_tb;
     endfunction
 
     function automatic real effective_code();
-        return fine + real'(dut.fraction) / (n10 ? 10 : 8);
+        return fine + real'(dut.applied_fraction) / (n10 ? 10 : 8);
     endfunction
 
     task automatic fail(input string reason);
@@ -204,6 +212,38 @@ module logic_tb;
                       plant.hit, plant.early, plant.error_ps, plant.correction_ps,
                       plant.frequency_hz / 1.0e9, fraction);
     end
+
+    // No count window opens before the ring holds the code it counts: every window start
+    // finds the crossing idle and the divided domain at the code sent, unless the wait ran out.
+    int window_opens = 0;
+    int window_waits = 0;
+    int window_timeouts = 0;
+    int window_wait_max = 0;
+    int early_windows = 0;
+    int moves = 0;
+
+    always @(posedge clk) begin
+        if (rst_n === 1'b1 && dut.window_start === 1'b1) begin
+            window_opens++;
+            if (dut.waited > 0)
+                window_waits++;
+            if (dut.waited > window_wait_max)
+                window_wait_max = dut.waited;
+            if (dut.waited == dut.MOVE_WAIT)
+                window_timeouts++;
+            else if (dut.crossing.moving || !dut.crossing.same
+                     || dut.fraction_unit.fine != dut.crossing.sent_fine
+                     || dut.fraction_unit.fraction != dut.crossing.sent_fraction) begin
+                if (early_windows++ == 0)
+                    fail($sformatf("a count window opened at cycle %0d before the ring held its code",
+                                   cycle));
+            end
+        end
+    end
+
+    always @(dut.request)
+        if (rst_n === 1'b1)
+            moves++;
 
     // The calibration as the tracker runs it: the settled codes of its two regimes and the
     // code it moved to, in the plant's units fine + k / N, from the tracker's sum.
@@ -866,8 +906,31 @@ module logic_tb;
                            starts[0], starts[1]));
     endtask
 
-    // every k, then every change of k with the new code set at times around the div edge,
-    // half of them with the code's bits changing 10 ps apart across it, for each update delay
+    // The decoder moved to k as ascilo_crossing moves it: the pair with its request, and the
+    // Gray word one reference period later, its bits 10 ps apart when skewed.
+    task automatic alone_move(input int k, input bit skewed);
+        logic [10:0] value;
+        logic [10:0] word;
+
+        alone_pair_fraction = 5'(k);
+        alone_request = !alone_request;
+        #(alone_ndiv * RING_NS);
+        value = 11'(64 * alone_ndiv + k);
+        word = value ^ (value >> 1);
+        if (!skewed) begin
+            alone_gray = word;
+        end else begin
+            for (int bit_index = 0; bit_index < 11; bit_index++) begin
+                if (alone_gray[bit_index] != word[bit_index]) begin
+                    alone_gray[bit_index] = word[bit_index];
+                    #(SKEW_NS);
+                end
+            end
+        end
+    endtask
+
+    // every k, then every change of k with the request set at times around the div edge,
+    // half of them with the Gray word's bits changing 10 ps apart, for each update delay
     task automatic case_fraction(input bit ten);
         real offsets[7] = '{-0.05, 0.0, 0.001, 0.3, 0.5, 2.0, 6.0};
         int  ndiv;
@@ -877,14 +940,15 @@ module logic_tb;
         real bow;
         real bow_max;
         real offset;
-        logic [5:0] old_code;
-        logic [5:0] new_code;
 
         ndiv = ten ? 10 : 8;
         alone_ndiv = ndiv;
         alone_ten = ten;
         alone_js = 5'd0;
-        alone_code = fraction_code(ndiv, ndiv);
+        alone_pair_fine = 7'd64;
+        alone_pair_fraction = 5'(ndiv);
+        alone_gray = 11'(64 * ndiv + ndiv) ^ (11'(64 * ndiv + ndiv) >> 1);
+        alone_rst_n = 1'b0;
         #1 alone_rst_n = 1'b1;
         bow_max = 0.0;
         held = 0;
@@ -897,8 +961,8 @@ module logic_tb;
             alone_runts = 0;
 
             for (int k = 0; k < 2 * ndiv; k++) begin
-                alone_code = fraction_code(k, ndiv);
-                wait_periods(3);
+                alone_move(k, 1'b0);
+                wait_periods(4);
                 check_period(k, bow);
                 if (bow > bow_max) bow_max = bow;
                 held++;
@@ -908,26 +972,17 @@ module logic_tb;
                 for (int next = 0; next < 2 * ndiv; next++) begin
                     if (next == k)
                         continue;
-                    alone_code = fraction_code(k, ndiv);
-                    wait_periods(2);
+                    alone_move(k, 1'b0);
+                    wait_periods(3);
                     @(posedge alone_div);
                     offset = offsets[changes % 7];
-                    old_code = alone_code;
-                    new_code = fraction_code(next, ndiv);
-                    if (changes % 2 == 0) begin
-                        #(ndiv * RING_NS + offset);
-                        alone_code = new_code;
-                    end else begin
-                        #(ndiv * RING_NS + offset - 3 * SKEW_NS);
-                        for (int bit_index = 0; bit_index < 6; bit_index++) begin
-                            if (old_code[bit_index] != new_code[bit_index]) begin
-                                alone_code[bit_index] = new_code[bit_index];
-                                #(SKEW_NS);
-                            end
-                        end
-                    end
-                    wait_periods(3);
+                    #(ndiv * RING_NS + offset);
+                    alone_move(next, changes % 2 == 1);
+                    wait_periods(4);
                     check_period(next, bow);
+                    if (alone_acknowledge != alone_request)
+                        fail($sformatf("N = %0d: the move to %0d was not acknowledged", ndiv,
+                                       next));
                     changes++;
                 end
             end
@@ -942,6 +997,295 @@ module logic_tb;
         $display("fraction_runts = %0d", runts);
         $display("fraction_bow_max_cycles = %.2f", bow_max);
         $display("fraction_failures = %0d", failures);
+    endtask
+
+    // a cold start whose search steps and calibration move cross by request and acknowledge
+    task automatic case_move();
+        int taken;
+
+        start(1'b1, 1'b1);
+        expect_lock(LOCK_LIMIT, "cold start", taken);
+        $display("lock_cycles = %0d", cycle);
+        $display("moves = %0d", moves);
+        $display("window_opens = %0d", window_opens);
+        $display("window_waits = %0d", window_waits);
+        $display("window_wait_max = %0d", window_wait_max);
+        $display("window_timeouts = %0d", window_timeouts);
+        $display("early_windows = %0d", early_windows);
+        if (window_waits == 0 || moves == 0)
+            fail("no window waited for a move, so the case tests nothing");
+        if (window_timeouts > 0)
+            fail($sformatf("%0d windows opened on the time-out with the divider running",
+                           window_timeouts));
+        expect_held(200, "after lock");
+    endtask
+
+    // The divider stops during the fine search: windows open on the time-out, the guard reads
+    // no div edges, so every window reads slow and the search goes on; with the divider back
+    // a restart locks.
+    task automatic case_divider_stopped();
+        int taken;
+        int windows;
+        int slow_windows;
+
+        start(1'b1, 1'b1);
+        taken = 0;
+        while (state != 3'd3 && taken < LOCK_LIMIT) begin
+            cycles(1);
+            taken++;
+        end
+        plant.divider_stopped = 1'b1;
+        windows = 0;
+        slow_windows = 0;
+        for (int k = 0; k < FAIL_LIMIT; k++) begin
+            cycles(1);
+            if (dut.count_done) begin
+                windows++;
+                if (dut.count_error < 0)
+                    slow_windows++;
+            end
+        end
+        $display("stopped_windows = %0d", windows);
+        $display("stopped_slow_windows = %0d", slow_windows);
+        $display("stopped_timeouts = %0d", window_timeouts);
+        $display("stopped_state = %0d", state);
+        if (windows == 0 || window_timeouts == 0)
+            fail("no count window ended with the divider stopped");
+        if (slow_windows != windows)
+            fail($sformatf("the guard read %0d of %0d windows slow", slow_windows, windows));
+        if (windows < FAIL_LIMIT / (64 + dut.MOVE_WAIT + 2))
+            fail($sformatf("only %0d count windows ended in %0d cycles", windows, FAIL_LIMIT));
+        plant.divider_stopped = 1'b0;
+        expect_restart(control_word(1'b1, 1'b1, 1'b0), "restart with the divider back");
+        expect_lock(LOCK_LIMIT, "after the restart", taken);
+        expect_held(200, "after the restart");
+    endtask
+
+    // The crossing alone around a ring of exactly N cycles a reference period, whose state at
+    // the reference edge is the slot. Its Johnson boundaries fall 0.15 of a ring cycle after
+    // the edge, so for one slot div rises inside the Gray word's skew, which this copy of
+    // the crossing's input spreads over 0.3 ns.
+    localparam real CARRY_PERIOD_NS = 10.0;
+    localparam real CARRY_SKEW_NS = 0.3;
+    localparam real CARRY_BOUNDARY = 0.15;
+    localparam int  CARRY_GRAY_BITS = 11;
+
+    logic        carry_clk = 1'b0;
+    logic        carry_rst_n;
+    logic        carry_ten = 1'b1;
+    logic [6:0]  carry_fine = 7'd64;
+    logic [4:0]  carry_fraction = 5'd10;
+    logic [10:0] carry_gray;
+    logic [10:0] carry_gray_skewed;
+    logic        carry_request;
+    logic [6:0]  carry_pair_fine;
+    logic [4:0]  carry_pair_fraction;
+    logic        carry_acknowledge;
+    logic        carry_settled;
+    logic        carry_moving;
+    logic [4:0]  carry_js = 5'd0;
+    logic        carry_div;
+    logic [6:0]  carry_applied_fine;
+    logic [4:0]  carry_applied_fraction;
+    logic [1:0]  carry_fx;
+
+    ascilo_crossing carry_sender (
+        .clk(carry_clk), .rst_n(carry_rst_n), .n10(carry_ten),
+        .fine(carry_fine), .fraction(carry_fraction),
+        .code_gray(carry_gray), .request(carry_request), .pair_fine(carry_pair_fine),
+        .pair_fraction(carry_pair_fraction), .acknowledge(carry_acknowledge),
+        .settled(carry_settled), .moving(carry_moving)
+    );
+
+    for (genvar b = 0; b < CARRY_GRAY_BITS; b++) begin : skew
+        assign #(CARRY_SKEW_NS * b / (CARRY_GRAY_BITS - 1)) carry_gray_skewed[b] = carry_gray[b];
+    end
+
+    assign carry_div = carry_ten ? carry_js[4] : carry_js[3];
+
+    ascilo_fraction carry_receiver (
+        .rst_n(carry_rst_n), .n10(carry_ten), .div(carry_div), .code_gray(carry_gray_skewed),
+        .request(carry_request), .pair_fine(carry_pair_fine),
+        .pair_fraction(carry_pair_fraction), .acknowledge(carry_acknowledge),
+        .js(carry_js), .fine(carry_applied_fine), .fraction(carry_applied_fraction),
+        .fx(carry_fx)
+    );
+
+    int  carry_ndiv = 10;
+    int  carry_slot = 0;
+    bit  carry_running = 1'b0;
+    int  carry_sent[2] = '{0, 0};
+    int  carry_word_errors = 0;
+    bit  carry_judged = 1'b0;
+    int  carry_bit_errors = 0;
+
+    function automatic int gray_value(input logic [10:0] gray);
+        logic [10:0] value;
+
+        value[10] = gray[10];
+        for (int i = 9; i >= 0; i--)
+            value[i] = value[i + 1] ^ gray[i];
+        return int'(value);
+    endfunction
+
+    // the ring: a reference edge in the middle of the slot's state, states of T / N
+    initial begin
+        int state;
+
+        forever begin
+            wait (carry_running);
+            state = carry_slot;
+            carry_js = plant.johnson(state, carry_ndiv);
+            carry_clk = 1'b1;
+            fork
+                #(CARRY_PERIOD_NS / 2) carry_clk = 1'b0;
+                begin
+                    #(CARRY_BOUNDARY * CARRY_PERIOD_NS / carry_ndiv);
+                    for (int j = 0; j < carry_ndiv; j++) begin
+                        state = (state + 1) % carry_ndiv;
+                        carry_js = plant.johnson(state, carry_ndiv);
+                        if (j < carry_ndiv - 1)
+                            #(CARRY_PERIOD_NS / carry_ndiv);
+                    end
+                end
+            join
+            #((1.0 - CARRY_BOUNDARY) * CARRY_PERIOD_NS / carry_ndiv);
+        end
+    end
+
+    // one bit a step out of the sender, and the rising edge of div reads a code that was sent
+    always @(posedge carry_clk) begin
+        logic [10:0] word_before;
+        int          changed;
+
+        word_before = carry_gray;
+        #0.01;
+        changed = 0;
+        for (int b = 0; b < CARRY_GRAY_BITS; b++)
+            changed += int'(word_before[b] != carry_gray[b]);
+        if (carry_rst_n === 1'b1 && changed > 1 && !carry_moving && carry_bit_errors++ == 0)
+            fail($sformatf("N = %0d, slot %0d: a step changed Gray bits %b", carry_ndiv,
+                           carry_slot, word_before ^ carry_gray));
+        carry_sent[1] = carry_sent[0];
+        carry_sent[0] = gray_value(carry_gray);
+    end
+
+    always @(posedge carry_div) begin
+        int taken;
+
+        #0.01;
+        taken = gray_value(carry_receiver.gray_taken);
+        if (carry_rst_n && !carry_moving && taken != carry_sent[0] && taken != carry_sent[1]
+            && carry_word_errors++ == 0)
+            fail($sformatf("N = %0d, slot %0d: div read code %0d, sent %0d then %0d", carry_ndiv,
+                           carry_slot, taken, carry_sent[1], carry_sent[0]));
+    end
+
+    // One reference period with the tracker's code loaded at its edge, which the crossing
+    // takes as the tracker's next state before the edge. The code applied is the integer bits
+    // and the units read in the middle of each ring cycle, in 1/N LSB.
+    task automatic carry_period(input int integer_code, input int k, inout int worst,
+                                input bit judged);
+        int applied;
+        int wanted;
+
+        carry_fine = 7'(integer_code);
+        carry_fraction = 5'(k);
+        carry_judged = judged;
+        @(posedge carry_clk);
+        wanted = carry_ndiv * integer_code + k;
+        applied = 0;
+        #((CARRY_BOUNDARY + 0.5) * CARRY_PERIOD_NS / carry_ndiv);
+        for (int j = 0; j < carry_ndiv; j++) begin
+            applied += int'(carry_applied_fine) + int'(carry_fx[0]) + int'(carry_fx[1]);
+            if (j < carry_ndiv - 1)
+                #(CARRY_PERIOD_NS / carry_ndiv);
+        end
+        if ($test$plusargs("carry_detail"))
+            $display("carry period slot %0d tracker %0d %0d applied %0d wanted %0d", carry_slot,
+                     integer_code, k, applied, wanted);
+        if (judged && (applied - wanted > worst || wanted - applied > worst))
+            worst = (applied > wanted) ? applied - wanted : wanted - applied;
+    endtask
+
+    // A walk across a carry down and back, and across a carry up and back, a step every
+    // second period, with the dither of every period on each side of the carry. The tracker's
+    // modulator never steps twice the same way in two cycles of the tracking gear, which
+    // moves its input by 2N/256 of a step a cycle, so neither does the walk.
+    task automatic carry_walk(input int integer_code, inout int worst);
+        int offsets[21] = '{2, 2, 1, 1, 0, 0, -1, -1, -2, -2, -1, -2, -1, -1, 0, -1, 0, -1, -1,
+                            -1, -1};
+        int n;
+        int code;
+        int f;
+        int k;
+
+        n = carry_ndiv;
+        // the tracker's split of each code, the hysteresis of one LSB
+        f = integer_code;
+        k = 2;
+        repeat (6) carry_period(f, k, worst, 1'b0);
+        for (int i = 0; i < 21; i++) begin
+            code = integer_code * n + offsets[i];
+            if (code - n * f > 2 * n - 1) f++;
+            if (code - n * f < 0) f--;
+            k = code - n * f;
+            carry_period(f, k, worst, 1'b1);
+        end
+
+        f = integer_code;
+        k = 2 * n - 3;
+        repeat (6) carry_period(f, k, worst, 1'b0);
+        for (int step = 1; step <= 5; step++) begin
+            k++;
+            if (k > 2 * n - 1) begin
+                f++;
+                k -= n;
+            end
+            repeat (2) carry_period(f, k, worst, 1'b1);
+        end
+        for (int step = 0; step < 6; step++) begin
+            k += (step % 2 == 0) ? -1 : 1;
+            carry_period(f, k, worst, 1'b1);
+        end
+        repeat (3) carry_period(f, k, worst, 1'b1);
+    endtask
+
+    task automatic case_carry(input bit ten);
+        int worst;
+        int slot_worst;
+        int moves;
+
+        carry_ndiv = ten ? 10 : 8;
+        carry_ten = ten;
+        worst = 0;
+        for (int slot = 0; slot < carry_ndiv; slot++) begin
+            carry_slot = slot;
+            carry_rst_n = 1'b0;
+            carry_fine = 7'd64;
+            carry_fraction = 5'(carry_ndiv);
+            #1 carry_rst_n = 1'b1;
+            carry_running = 1'b1;
+            slot_worst = 0;
+            moves = 0;
+            fork
+                carry_walk(88, slot_worst);
+                forever @(carry_request) if (carry_judged) moves++;
+            join_any
+            disable fork;
+            carry_running = 1'b0;
+            #(2 * CARRY_PERIOD_NS);
+            $display("carry slot %0d: largest difference %0d / N LSB", slot, slot_worst);
+            if (moves != 0)
+                fail($sformatf("N = %0d, slot %0d: %0d steps went by move", carry_ndiv, slot,
+                               moves));
+            if (slot_worst > worst)
+                worst = slot_worst;
+        end
+        $display("carry_difference_max = %0d", worst);
+        if (worst > 1)
+            fail($sformatf("N = %0d: the code applied over a period differs by %0d / N LSB",
+                           carry_ndiv, worst));
     endtask
 
     initial begin
@@ -1012,6 +1356,19 @@ module logic_tb;
                 fail($sformatf("N = %0d", ndiv));
             else
                 case_fraction(ndiv == 10);
+        end else if (name == "move")
+            case_move();
+        else if (name == "divider_stopped")
+            case_divider_stopped();
+        else if (name == "carry") begin
+            int ndiv;
+
+            ndiv = 10;
+            void'($value$plusargs("ndiv=%d", ndiv));
+            if (ndiv != 8 && ndiv != 10)
+                fail($sformatf("N = %0d", ndiv));
+            else
+                case_carry(ndiv == 10);
         end else if (name == "event_missing")
             case_event("missing");
         else if (name == "event_early")

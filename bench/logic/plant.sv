@@ -54,6 +54,8 @@ module ascilo_plant (
     real interval = 1.0;
     bit  window = 1'b0;
     bit  injected = 1'b0;
+    // a case may stop the divider, whose state then holds
+    bit  divider_stopped = 1'b0;
 
     initial begin
         early = 1'b0;
@@ -230,7 +232,8 @@ module ascilo_plant (
                     at_ns = period_ns * length - 0.002;
                 if (edge_ns + at_ns > $realtime)
                     #(edge_ns + at_ns - $realtime);
-                js = johnson(shown % ndiv, ndiv);
+                if (!divider_stopped)
+                    js = johnson(shown % ndiv, ndiv);
             end
         join
     end
