@@ -14,7 +14,7 @@ deps:
 # d_cosim image of the loop's logic
 logic: build/logic/loop_logic.vvp
 
-build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv rtl/ascilo_fraction.sv bench/loop_logic.sv bench/build_logic.sh
+build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv rtl/ascilo_crossing.sv rtl/ascilo_fraction.sv bench/loop_logic.sv bench/build_logic.sh
 	sh bench/build_logic.sh $@
 
 # drawn ring core, and its schematic for LVS: the blocks without their estimated wire loads,

@@ -7,4 +7,5 @@ mkdir -p "$(dirname "$image")"
 
 # d_cosim takes the first top-level module as the one whose ports it maps
 iverilog -g2012 -Wall -Wno-timescale -s loop_logic -o "$image" \
-    "$root/bench/loop_logic.sv" "$root/rtl/ascilo_tracker.sv" "$root/rtl/ascilo_fraction.sv"
+    "$root/bench/loop_logic.sv" "$root/rtl/ascilo_tracker.sv" "$root/rtl/ascilo_crossing.sv" \
+    "$root/rtl/ascilo_fraction.sv"

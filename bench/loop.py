@@ -55,7 +55,7 @@ STEPS_PER_CYCLE = int(os.environ.get("ASCILO_LOOP_STEPS", "100"))
 SEARCH_STEPS = injection.MAP_STEPS
 
 TRACE = re.compile(r"^loop_logic edge (\S+) early (\d) hit (\d) integrated (\d+) fine (\d+) fraction (\d+) "
-                   r"gear (\d+)$", re.M)
+                   r"gear (\d+) applied_fine \d+ applied_fraction \d+$", re.M)
 TRACKING_GEAR = 6
 INTEGRATED_LIMIT = {8: 127 * 256 * 8, 10: 127 * 256 * 10}
 

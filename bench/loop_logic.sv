@@ -47,6 +47,22 @@ module loop_logic (
     logic [5:0]  trim_preset;
     logic [5:0]  count_preset;
     logic        calibration_on;
+    logic [6:0]  next_fine;
+    logic [4:0]  next_fraction;
+    logic [10:0] code_gray;
+    logic [10:0] code_start;
+    logic [10:0] gray_start;
+    logic        request;
+    logic        acknowledge;
+    logic [6:0]  pair_fine;
+    logic [4:0]  pair_fraction;
+    logic        settled;
+    logic        moving;
+    logic [6:0]  applied_fine;
+    logic [4:0]  applied_fraction;
+    logic        div;
+    int          carry_at;
+    int          edges = 0;
     logic        requested;
     logic        injected;
     logic        inj_en;
@@ -102,6 +118,14 @@ module loop_logic (
 
         trace = $value$plusargs("trace=%d", value) && value == 1;
 
+        // a write of the same effective code in the tracker's other split at one edge
+        carry_at = 0;
+        if ($value$plusargs("carry_at=%d", value))
+            carry_at = checked("carry_at", value, 1, 1 << 30);
+
+        code_start = 11'(ndiv * int'(fine_preset) + int'(fraction_preset));
+        gray_start = code_start ^ (code_start >> 1);
+
         // held start in lock
         held = 1'b0;
         if ($value$plusargs("held=%d", value)) begin
@@ -111,6 +135,13 @@ module loop_logic (
             end
             held = value == 1;
         end
+        // the decoder's registers as ascilo_fraction sets them at a steady code
+        {start_length_first, start_length_second} = fraction_unit.lengths(fraction_preset, n10);
+        start_shown_first = start_length_first == 4'(ndiv);
+        start_shown_second = start_length_second >= 4'(ndiv / 2);
+        start_fixed_first = start_length_first == 4'd0 || start_length_first == 4'(ndiv);
+        start_fixed_second = start_length_second == 4'd0 || start_length_second == 4'(ndiv);
+
         if (held) begin
             required("fine", 0, 127, value);
             required("fraction", 0, 2 * ndiv - 1, value);
@@ -126,12 +157,6 @@ module loop_logic (
             start_last_sign = value[0];
             start_captured = 4'(tracker.CAPTURE_CYCLES);
 
-            // the decoder's registers as ascilo_fraction sets them at a steady fraction
-            {start_length_first, start_length_second} = fraction_unit.lengths(fraction_preset, n10);
-            start_shown_first = start_length_first == 4'(ndiv);
-            start_shown_second = start_length_second >= 4'(ndiv / 2);
-            start_fixed_first = start_length_first == 4'd0 || start_length_first == 4'(ndiv);
-            start_fixed_second = start_length_second == 4'd0 || start_length_second == 4'(ndiv);
             $display("loop_logic held integrated %0d residue %0d gear %0d run %0d last_sign %0d",
                      start_integrated, start_residue, start_gear, start_run, start_last_sign);
         end
@@ -161,9 +186,25 @@ module loop_logic (
 
     // A held start sets the registers as reset is released, before the first reference edge.
     // A variable keeps its forced value once released, until its next assignment at an edge.
-    // The fraction decoder is set as if it had run at the held fraction, since from reset
-    // its units stay off until the divider's first whole period.
+    // The crossing and the divided domain start at the preset codes in every start, as if the
+    // ring had run there for a long time, so the ring runs at the preset from reset and no move
+    // or carry happens at the first edges.
     always @(posedge rst_n) begin
+        force crossing.sent_fine = fine_preset;
+        force crossing.sent_fraction = fraction_preset;
+        force crossing.sent_ten = n10;
+        force crossing.code_gray = gray_start;
+        force crossing.pair_fine = fine_preset;
+        force crossing.pair_fraction = fraction_preset;
+        force fraction_unit.gray_taken = gray_start;
+        force fraction_unit.fine = fine_preset;
+        force fraction_unit.fraction = fraction_preset;
+        force fraction_unit.length_first = start_length_first;
+        force fraction_unit.length_second = start_length_second;
+        force fraction_unit.held_first = start_shown_first;
+        force fraction_unit.held_second = start_shown_second;
+        force fraction_unit.fixed_first = start_fixed_first;
+        force fraction_unit.fixed_second = start_fixed_second;
         if (held) begin
             force tracker.integrated = start_integrated;
             force tracker.residue = start_residue;
@@ -178,13 +219,23 @@ module loop_logic (
             force tracker.engaged = 1'b1;
             force tracker.trim = trim_preset;
             force preset_taken = 1'b1;
-            force fraction_unit.taken = code_preset;
-            force fraction_unit.length_first = start_length_first;
-            force fraction_unit.length_second = start_length_second;
-            force fraction_unit.held_first = start_shown_first;
-            force fraction_unit.held_second = start_shown_second;
-            force fraction_unit.fixed_first = start_fixed_first;
-            force fraction_unit.fixed_second = start_fixed_second;
+        end
+        release crossing.sent_fine;
+        release crossing.sent_fraction;
+        release crossing.sent_ten;
+        release crossing.code_gray;
+        release crossing.pair_fine;
+        release crossing.pair_fraction;
+        release fraction_unit.gray_taken;
+        release fraction_unit.fine;
+        release fraction_unit.fraction;
+        release fraction_unit.length_first;
+        release fraction_unit.length_second;
+        release fraction_unit.held_first;
+        release fraction_unit.held_second;
+        release fraction_unit.fixed_first;
+        release fraction_unit.fixed_second;
+        if (held) begin
             release tracker.integrated;
             release tracker.residue;
             release tracker.fine;
@@ -198,13 +249,38 @@ module loop_logic (
             release tracker.engaged;
             release tracker.trim;
             release preset_taken;
-            release fraction_unit.taken;
-            release fraction_unit.length_first;
-            release fraction_unit.length_second;
-            release fraction_unit.held_first;
-            release fraction_unit.held_second;
-            release fraction_unit.fixed_first;
-            release fraction_unit.fixed_second;
+        end
+    end
+
+    // At edge carry_at, once the edge's update has landed, the tracker takes the same effective
+    // code in its other split, and the crossing moves the ring there by request.
+    always @(posedge ref_clk) begin
+        int k;
+        int ndiv;
+        logic [6:0] written_fine;
+        logic [4:0] written_fraction;
+        logic [5:0] written_code;
+
+        if (rst_n === 1'b1)
+            edges++;
+        if (carry_at > 0 && edges == carry_at) begin
+            #0.001;
+            ndiv = n10 ? 10 : 8;
+            k = int'(tracker.fraction);
+            if ((k < ndiv && tracker.fine == 7'd0) || (k >= ndiv && tracker.fine == 7'd127)) begin
+                $display("loop_logic error: carry at edge %0d from fine %0d fraction %0d leaves 0 to 127",
+                         carry_at, tracker.fine, k);
+                $finish;
+            end
+            written_fine = (k < ndiv) ? tracker.fine - 7'd1 : tracker.fine + 7'd1;
+            written_fraction = 5'((k < ndiv) ? k + ndiv : k - ndiv);
+            $display("loop_logic carry at edge %0d fine %0d fraction %0d to fine %0d fraction %0d",
+                     carry_at, tracker.fine, k, written_fine, written_fraction);
+            force tracker.fine = written_fine;
+            written_code = tracker.encode(written_fraction, n10);
+            force tracker.fraction_code = written_code;
+            release tracker.fine;
+            release tracker.fraction_code;
         end
     end
 
@@ -212,8 +288,9 @@ module loop_logic (
     always @(posedge ref_clk) begin
         if (trace && rst_n === 1'b1)
             $display({"loop_logic edge %.4f early %0d hit %0d integrated %0d fine %0d",
-                      " fraction %0d gear %0d"}, $realtime, early_sampled, hit_sampled,
-                     tracker.integrated, fine, fraction, tracker.gear);
+                      " fraction %0d gear %0d applied_fine %0d applied_fraction %0d"}, $realtime,
+                     early_sampled, hit_sampled, tracker.integrated, fine, fraction, tracker.gear,
+                     applied_fine, applied_fraction);
     end
 
     // the sense flop's decision, taken halfway between two arming edges as in ascilo_control
@@ -269,6 +346,8 @@ module loop_logic (
         .fine(fine),
         .fraction(fraction),
         .fraction_code(fraction_code),
+        .next_fine(next_fine),
+        .next_fraction(next_fraction),
         .code(code),
         .saturated(saturated),
         .settling(settling),
@@ -276,17 +355,26 @@ module loop_logic (
         .skip(skip)
     );
 
-    // the divider's div rises with js[N / 2 - 1], as the state enters N / 2
-    ascilo_fraction fraction_unit (
-        .rst_n(rst_n),
-        .n10(n10),
-        .div(n10 ? js[4] : js[3]),
-        .fraction_code(preset_taken ? fraction_code : code_preset),
-        .js(js),
-        .fx(fx)
+    // the crossing as in ascilo_control, the tracker's code from the first edge that loads it
+    ascilo_crossing crossing (
+        .clk(ref_clk), .rst_n(rst_n), .n10(n10),
+        .fine(next_fine), .fraction(next_fraction),
+        .code_gray(code_gray), .request(request),
+        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .acknowledge(acknowledge),
+        .settled(settled), .moving(moving)
     );
 
-    assign outputs = {trim, inj_en, coarse_preset, preset_taken ? fine : fine_preset, fx, settling,
-                      saturated};
+    // the divider's div rises with js[N / 2 - 1], as the state enters N / 2
+    assign div = n10 ? js[4] : js[3];
+
+    ascilo_fraction fraction_unit (
+        .rst_n(rst_n), .n10(n10), .div(div),
+        .code_gray(code_gray), .request(request),
+        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .acknowledge(acknowledge),
+        .js(js), .fine(applied_fine), .fraction(applied_fraction), .fx(fx)
+    );
+
+    assign outputs = {trim, inj_en, coarse_preset, preset_taken ? applied_fine : fine_preset, fx,
+                      settling, saturated};
 
 endmodule

@@ -34,25 +34,29 @@ set_input_delay -clock clk -min 0.1 [get_ports rst_n]
 set_false_path -from [get_ports rst_n] -to [get_clocks div]
 
 # codes to the analog blocks and status to the host
-set_output_delay -clock clk -max 2.0 [get_ports {coarse[*] fine[*] trim[*] dly[*] inj_en n10}]
-set_output_delay -clock clk -min 0.0 [get_ports {coarse[*] fine[*] trim[*] dly[*] inj_en n10}]
+set_output_delay -clock clk -max 2.0 [get_ports {coarse[*] trim[*] dly[*] inj_en n10}]
+set_output_delay -clock clk -min 0.0 [get_ports {coarse[*] trim[*] dly[*] inj_en n10}]
 set_output_delay -clock clk -max 4.0 [get_ports {read_data[*] state[*] locked lost failed}]
 set_output_delay -clock clk -min 0.0 [get_ports {read_data[*] state[*] locked lost failed}]
 
-# The fraction code crosses to the divided clock's rising edge, one bit for each step of the
-# tracker, so its bits are only bounded to arrive within a ring cycle. n10 reaches the
-# falling edge's flops unsynchronised, since it changes only with a restart.
+# The effective code crosses to the divided clock's rising edge as a Gray word that changes
+# one bit a reference period, with the move's request beside it, so their bits are bounded
+# to arrive within 1 ns of the reference edge, which bounds the word's skew. A move's pair is
+# loaded at the falling edge after its request is seen, half a divided period at the least,
+# so it is bounded to 2 ns. n10 reaches the falling edge's flops on the same bound, since it
+# changes only with a restart.
 set_max_delay -from [get_clocks clk] -rise_to [get_clocks div] -ignore_clock_latency 1.0
-set_false_path -from [get_clocks clk] -fall_to [get_clocks div]
+set_max_delay -from [get_clocks clk] -fall_to [get_clocks div] -ignore_clock_latency 2.0
 set_false_path -hold -from [get_clocks clk] -to [get_clocks div]
 
-# The windows' lengths are decoded from the sampled code between the rising and the falling
-# edge of div. The code holds still while the ring is searched, so the bound is half the
-# divided period in lock, 5 ns, rather than half the 4 ns above.
+# The bank's integer and the windows' lengths are decoded from the sampled word between the
+# rising and the falling edge of div. The code holds still while the ring is searched, so the
+# bound is half the divided period in lock, 5 ns, rather than half the 4 ns above.
 set_max_delay -rise_from [get_clocks div] -fall_to [get_clocks div] 4.5
 
-# the Gray-coded guard count crosses to the reference clock through two flops, so only its
-# bits' spread is bounded, to one divided period
+# the Gray-coded guard count crosses to the reference clock through two flops, and a move's
+# acknowledge through a falling-edge and a rising-edge flop, so only their bits' spread is
+# bounded, to one divided period
 set_max_delay -from [get_clocks div] -to [get_clocks clk] -ignore_clock_latency $divided_period
 set_false_path -hold -from [get_clocks div] -to [get_clocks clk]
 
@@ -70,6 +74,11 @@ set_false_path -hold -from [get_ports {js[*]}]
 set_output_delay -clock clk 0.0 [get_ports {fx[*]}]
 set_max_delay -from [get_ports {js[*]}] -to [get_ports {fx[*]}] -ignore_clock_latency 2.5
 set_max_delay -from [get_clocks div] -to [get_ports {fx[*]}] 2.5
+
+# the bank's integer leaves the falling-edge register and must reach the bank within the ring
+# cycle of state 0, so that it changes in the same ring cycle as the windows' lengths
+set_output_delay -clock div 0.0 [get_ports {fine[*]}]
+set_max_delay -from [get_clocks div] -to [get_ports {fine[*]}] 1.0
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]

@@ -37,7 +37,8 @@ STATE = re.compile("^state " + " ".join(f"{key}=({form})" for key, form in STATE
                    + "$")
 SETTLE_ERRORS = ("loop_logic error", "plant error", "settle_tb error")
 SETTLE_SOURCES = [ROOT / "bench" / "loop_logic.sv", RTL / "ascilo_tracker.sv",
-                  RTL / "ascilo_fraction.sv", BENCH / "plant.sv", BENCH / "settle_tb.sv"]
+                  RTL / "ascilo_crossing.sv", RTL / "ascilo_fraction.sv", BENCH / "plant.sv",
+                  BENCH / "settle_tb.sv"]
 
 
 class LogicError(RuntimeError):

@@ -119,7 +119,8 @@ def test_trace_shows_each_edge_before_its_update(tmp_path):
                               f"+fraction={fraction}", "+error_ps=170.0", "+trace=1",
                               "+calibrate=0"])
     edges = re.findall(r"^loop_logic edge (\d+\.\d{4}) early (\d) hit (\d) integrated (\d+) "
-                       r"fine (\d+) fraction (\d+) gear (\d+)$", text, re.M)
+                       r"fine (\d+) fraction (\d+) gear (\d+) applied_fine (\d+) "
+                       r"applied_fraction (\d+)$", text, re.M)
     rows = [list(map(int, found)) for found in re.findall(
         r"^cycle \d+ error_ps \S+ correction_ps \S+ early (\d) hit (\d) fine (\d+) fraction (\d+) "
         r"integrated (\d+) gear (\d+) trim 32 injected 1$", text, re.M)]
@@ -127,12 +128,21 @@ def test_trace_shows_each_edge_before_its_update(tmp_path):
     assert len(edges) == 61 and len(rows) == 60
     assert [float(found[0]) for found in edges] == pytest.approx([5.0 + 10.0 * k for k in range(61)])
     assert sum(row[1] for row in rows) > 30 and 0 < sum(row[0] for row in rows) < 60
+    codes = [(int(found[4]), int(found[5])) for found in edges]
+    applied = [(int(found[7]), int(found[8])) for found in edges]
+    lagged = 0
     for k in range(1, 61):
-        early, hit, integrated, fine_now, fraction_now, gear = map(int, edges[k][1:])
+        early, hit, integrated, fine_now, fraction_now, gear = map(int, edges[k][1:7])
         row = rows[k - 1]
         assert (early, hit) == (row[0], row[1]), f"edge {k + 1}"
-        assert (fine_now, fraction_now, integrated, gear) == (row[2], row[3], row[4], row[5]), \
-            f"edge {k + 1}"
+        assert (integrated, gear) == (row[4], row[5]), f"edge {k + 1}"
+        # The ring takes a step within one and a half reference periods; a move waits for the
+        # last one's acknowledge, a few periods.
+        recent = codes[max(0, k - 2):k + 1] if gear == 6 else codes[max(0, k - 6):k + 1]
+        assert applied[k] in recent, f"edge {k + 1}"
+        lagged += applied[k] != codes[k]
+    assert applied[0] == (fine, fraction)
+    assert 0 < lagged < 60
 
 
 ROW = ("cycle {k} error_ps 0.500000000 correction_ps 0.150000000 early 1 hit 1 fine 55 "

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TRACKER = ROOT / "rtl" / "ascilo_tracker.sv"
+CROSSING = ROOT / "rtl" / "ascilo_crossing.sv"
 FRACTION = ROOT / "rtl" / "ascilo_fraction.sv"
 CASES = ROOT / "tests" / "cases"
 LOOP_LOGIC = ROOT / "bench" / "loop_logic.sv"
@@ -59,7 +60,7 @@ def test_tracker_reset_leaves_no_unknowns(tmp_path):
 
 def test_loop_logic_builds_and_reads_presets(tmp_path):
     text = build_and_run(
-        tmp_path, "loop_logic", [LOOP_LOGIC, TRACKER, FRACTION],
+        tmp_path, "loop_logic", [LOOP_LOGIC, TRACKER, CROSSING, FRACTION],
         args=("+coarse=21", "+fine=99", "+ndiv=8", "+fraction=3"),
     )
     assert "loop_logic preset coarse 21 fine 99 fraction 3 N 8" in text
@@ -67,7 +68,7 @@ def test_loop_logic_builds_and_reads_presets(tmp_path):
 
 @pytest.mark.parametrize("args", [("+ndiv=9",), ("+ndiv=8", "+fraction=16")])
 def test_loop_logic_refuses_a_wrong_n_or_fraction(tmp_path, args):
-    text = build_and_run(tmp_path, "loop_logic", [LOOP_LOGIC, TRACKER, FRACTION], args=args)
+    text = build_and_run(tmp_path, "loop_logic", [LOOP_LOGIC, TRACKER, CROSSING, FRACTION], args=args)
     assert "loop_logic error" in text and "loop_logic preset" not in text
 
 
@@ -77,7 +78,7 @@ def test_loop_logic_driven_as_in_the_loop(tmp_path, ndiv, fraction):
     if fraction is not None:
         args.append(f"+fraction={fraction}")
     text = build_and_run(tmp_path, "loop_logic_tb",
-                         [CASES / "loop_logic_tb.sv", LOOP_LOGIC, TRACKER, FRACTION], args=args)
+                         [CASES / "loop_logic_tb.sv", LOOP_LOGIC, TRACKER, CROSSING, FRACTION], args=args)
     start = ndiv if fraction is None else fraction
     assert figure(text, "preset_coarse") == 21
     assert figure(text, "preset_fine") == 99

@@ -32,8 +32,8 @@ module settle_tb;
     assign coarse = outputs[15:11];
     assign fine = outputs[10:4];
 
-    // the plant applies the tracker's fraction as fine + k / N from the edge
-    assign fraction = dut.fraction;
+    // the plant applies the ring's code, fine + k / N, as it stands 0.1 ns after the edge
+    assign fraction = dut.applied_fraction;
     assign n10 = dut.n10;
 
     ascilo_plant plant (
@@ -55,13 +55,14 @@ module settle_tb;
     endtask
 
     // The state is read at the edge after the last row. A held start has no sense decision
-    // to act on at its first edge and holds its codes there, so this edge's codes and phase
-    // error, with the registers after its update, are what the held start repeats.
+    // to act on at its first edge and holds its codes there, so this edge's phase error and
+    // the tracker's registers after its update are what the held start repeats. The codes are
+    // the tracker's, which the held start also gives the crossing.
     task automatic state();
         $display({"state integrated=%0d residue=%0d gear=%0d run=%0d last_sign=%0d fine=%0d",
                   " fraction=%0d error_ps=%.9f"}, dut.tracker.integrated, dut.tracker.residue,
-                 dut.tracker.gear, dut.tracker.run, dut.tracker.last_sign, fine, fraction,
-                 plant.error_ps);
+                 dut.tracker.gear, dut.tracker.run, dut.tracker.last_sign, dut.tracker.fine,
+                 dut.tracker.fraction, plant.error_ps);
     endtask
 
     initial begin

@@ -78,7 +78,7 @@ module loop_logic_tb;
     real last_code;
 
     function automatic real effective();
-        return outputs[10:4] + real'(dut.fraction) / ndiv;
+        return outputs[10:4] + real'(dut.applied_fraction) / ndiv;
     endfunction
 
     initial begin
@@ -101,14 +101,15 @@ module loop_logic_tb;
         $display("settling = %0d", outputs[1]);
         $display("saturated = %0d", outputs[0]);
 
-        // misses once captured hold the code and the fraction
+        // misses once captured hold the code and the fraction, which the ring has taken once
+        // the last move is acknowledged
         hit = 1'b0;
-        #(2 * PERIOD_NS);
+        #(8 * PERIOD_NS);
         $display("code_at_misses = %.3f", effective());
         #(3 * PERIOD_NS);
         $display("code_after_misses = %.3f", effective());
         $display("unit_cycles = %0d", last_on);
-        $display("fraction = %0d", dut.fraction);
+        $display("fraction = %0d", dut.applied_fraction);
         $finish;
     end
 
