@@ -4,9 +4,10 @@ Logic
 The logic sets the ring's codes from reset, enables injection, tracks the fine code and its
 fraction and reports lock. It is synthesisable SystemVerilog in ``rtl/``, one module a file
 except the fraction decoder's gates, which share its file, under the top level
-``ascilo_control``. Everything runs on ``ref_clk`` except the guard counter
-and the fraction decoder's registers, which run on the divider's ``div`` output, and two flops
-that take the sense flop's decision at the falling edge of ``ref_clk``. Every flip-flop has an
+``ascilo_control``. Everything runs on ``ref_clk`` except the guard counter and the register
+that drives the fine bank's integer bits and the fraction's windows, which run on the divider's
+``div`` output, and three flops that take the sense flop's decision and a move's acknowledge at
+the falling edge of ``ref_clk``. Every flip-flop has an
 asynchronous reset, so every output is defined from reset.
 
 .. list-table::
@@ -360,11 +361,10 @@ at ``div``, so a window changes at most once a ring cycle. The gates and multipl
 modules that synthesis keeps whole (``keep_hierarchy``), each a single cell, because merged
 into larger logic a ``js`` bit reached ``fx`` through paths that glitched.
 
-k crosses from the tracker to the divided clock in a code in which every step of the tracker,
-by one or by either carry, changes one bit: the Johnson word of k below N, and of 2N − 1 − k
-with the top bit set from N up. The rising edge of ``div``, as the state enters N/2, takes the
-code, and the falling edge, as the state enters 0, loads the two lengths, so k never changes a
-window in the middle of a period.
+The bank's integer bits and the two lengths load together from one register at the falling
+edge of ``div``, as the state enters 0, from the code that the crossing below delivers, so k
+never changes a window in the middle of a period and a carry reaches the ring's integer and
+its fraction in the same ring cycle.
 
 With the lengths loaded at the boundary into state t, a unit makes a runt pulse exactly when
 its old output before the boundary equals its new output after it and differs from its old
@@ -459,11 +459,104 @@ there differ from k ring cycles by at most 0.08 ns at the typical Liberty (0.15 
 0.07 ns fast), about 0.06 ps of drift at N = 10, because a window's start and end are a rise and
 a fall through the same gates. The routed netlist of the whole logic is not simulated.
 
+Crossing to the divided clock
+-----------------------------
+
+The fine code reaches the ring through the divided clock's domain, because the fraction's
+windows can change only at the falling edge of ``div`` and the bank's integer must change
+with them. ``ascilo_crossing`` in the reference domain sends the effective code
+E = N × fine + k, and the receiver in ``ascilo_fraction`` rebuilds the pair and loads it, with
+the two lengths, into its falling-edge register. The ``fine`` output of ``ascilo_control``
+comes from that register. The tracker keeps its own pair for the lock detector's ±2 LSB test,
+its saturation at 0 and 127 and the codes register, and the search's fine code goes the same
+way while the tracker is loaded.
+
+A step of one fraction step, a carry included, crosses as an 11-bit Gray word of E. The sender
+takes the tracker's code as the coming edge loads it and changes the word at that edge, so a
+step leaves at the edge that makes it. It recognises a step by comparing the tracker's next
+pair with the pair sent (k one up or down, or k leaving 0 to 2N − 1 with the integer one
+down or up and k at N − 1 or N), because the sign behind that pair arrives half a reference
+period before the edge. The rising edge of ``div`` samples the word, so a sample inside its
+bits' skew reads the old or the new code, and the falling edge loads the pair. The receiver
+makes the carry itself with the same hysteresis of one LSB: the integer moves only when k
+would leave 0 to 2N − 1, and a code more than one carry away is held, since only a move can
+be that far. The sampling flops have half a divided period to resolve.
+
+Every other change is a move: a step of more than one fraction step, a change of the split
+at the same code, a change of N, a load of the preset, the search's codes, the settle gear's
+larger steps and the calibration's move to the zero-drift code. The sender holds the Gray
+word, sets the pair and toggles ``request``, and one reference period later moves the word to
+the pair's code. The receiver loads the pair at the first falling edge of ``div`` after it
+sees the request, ignores the word while the request is open and toggles ``acknowledge`` once
+the word reads the pair's code. A sample caught in the word's jump never equals the new code,
+and the request is a reference period older than the jump, so any edge that catches the jump
+already ignores the word. The acknowledge passes a falling-edge and a rising-edge flop of
+``ref_clk``, and the sender takes its next step or move after it, with the tracker's code of
+that edge. A move takes 3 to 5 reference periods at the reference rate.
+
+A count window opens only once the ring holds the code it counts. The sequencer's start waits
+until the sender is idle with the code sent, which is at once when only the coarse code
+changed. If no acknowledge comes within 12 reference cycles, as when the divider has stopped,
+the window opens anyway and the counter's guard, which then counts no ``div`` edges, reads it
+as slow by the whole window, so the searches go on and never hang. 12 cycles is below the
+16-cycle window, so a window that runs on by itself never ends during the wait. The move stays
+open until ``div`` runs again, and the receiver then loads the pair and the sender the
+tracker's code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Width
+     - From, to
+     - Meaning
+   * - ``code_gray``
+     - 11
+     - ``ascilo_crossing``, rising edge of ``div``
+     - Gray word of E, one bit a step
+   * - ``request``
+     - 1
+     - ``ascilo_crossing``, rising edge of ``div``
+     - toggles with each move
+   * - ``pair_fine``, ``pair_fraction``
+     - 7, 5
+     - ``ascilo_crossing``, falling edge of ``div``
+     - the move's integer and k, held until the acknowledge
+   * - ``acknowledge``
+     - 1
+     - ``ascilo_fraction``, ``ref_clk``
+     - follows ``request`` once the pair is loaded and the word reads its code
+   * - ``settled``
+     - 1
+     - ``ascilo_crossing``, ``ascilo_control``
+     - no move open and the code sent; opens the waiting count window
+   * - ``fine``, ``fraction``
+     - 7, 5
+     - ``ascilo_fraction``, the bank and the windows
+     - the falling-edge register, the pair that the ring runs at
+
+After reset the sender and the receiver hold fine 64 and k = 10, the tracker's reset code. The
+window's lengths then put both units on for half the period.
+
+The code applied over a reference period lags the tracker's by 0.5 to 1.5 periods, depending on
+the phase of ``div`` against the reference edge, which start-up fixes. A step makes the code
+over one or two periods differ from the tracker's by at most one fraction step, provided the
+code does not step twice the same way in two periods. The tracking gear moves the modulator's
+input by 2N/256 of a step a cycle and its residue leaks by 11/16, so its output changes by at
+most 0.16 + 1.69 < 2 steps in two cycles and never steps twice the same way. A carry changes
+the integer over the whole period at the load and the fraction by the windows' split, and the
+two together stay within one fraction step at every phase. The regroupings of the two windows
+between k = 6 and 7 and between 15 and 16 at N = 10, and between 4 and 5 and between 11 and 12
+at N = 8, are not carries: unit 1's window takes or leaves states 0 to 2 there, which no window
+may end in, so a period in which the lengths change can read two fraction steps off for the
+reference phases at states 3 to 5 (see ``doc/notes/fraction_regroup_step.md``).
+
 Loop wrapper
 ------------
 
-``bench/loop_logic.sv`` is the tracker and the fraction decoder as the loop bench runs them in
-ngspice through d_cosim, built by ``bench/build_logic.sh`` (``make logic``). d_cosim maps one
+``bench/loop_logic.sv`` is the tracker, the crossing and the fraction decoder as the loop bench
+runs them in ngspice through d_cosim, built by ``bench/build_logic.sh`` (``make logic``). Its
+``fine`` outputs come from the divided domain's register, as in ``ascilo_control``. d_cosim maps one
 input and one output vector, most significant bit first. Like ``ascilo_control``, the wrapper
 takes ``early`` and ``hit`` at the falling edge of ``ref_clk``, and it takes ``div`` from
 ``js[4]`` at N = 10 and ``js[3]`` at N = 8. The preset drives the code lines from time 0, the
@@ -489,7 +582,10 @@ tracker loads it at the first reference edge after reset and holds it until ``en
      - ``+held=1`` with ``+integrated= +residue= +gear= +run= +last_sign=`` and the codes
    * - trace
      - ``+trace=1`` prints the tracker's sampled decision, integrated code, codes and gear at
-       each rising edge of ``ref_clk``
+       each rising edge of ``ref_clk``, then the divided domain's ``applied_fine`` and
+       ``applied_fraction`` there
+   * - carry
+     - ``+carry_at=C`` writes the tracker's code in its other split at reference edge C
 
 The new outputs lead the vector, so the 16 bits that the loop bench maps today are the low 16
 bits, unchanged. With the calibration on, the wrapper asks for it at the first edge that
@@ -504,12 +600,24 @@ wrapper's outputs.
 A test (``tests/cases/loop_logic_tb.sv``) drives the vectors as d_cosim would, with a sense
 decision that reads the other way from 0.2 ns before each rising edge until 1 ns after it.
 
-A held start forces the tracker's registers, and the fraction decoder's window lengths at the
-held fraction, as reset is released and releases them before the first reference edge, so the
-tracker starts in its tracking gear with capture done. The first edge has no decision before it
-and holds the codes. ``bench/logic/settle_tb.sv`` closes the same wrapper around the cycle plant
-(``model.rtl_lock.settle``); its last line is the state that a held start continues exactly,
-which ``tests/test_settle.py`` checks at both N. The loop bench runs the wrapper this way for
+Every start forces the crossing's and the receiver's registers to the preset codes as reset is
+released, as if the ring had run there for a long time, so the ring runs at the preset from
+reset and no move or carry happens at the first edges. A held start also forces the tracker's
+registers, and releases all of them before the first reference edge, so the tracker starts in
+its tracking gear with capture done. The first edge has no decision before it and holds the
+codes. ``bench/logic/settle_tb.sv`` closes the same wrapper around the cycle plant
+(``model.rtl_lock.settle``), and the plant runs at the divided domain's code. Its rows give
+that code and its last line the tracker's state, which a held start continues;
+``tests/test_settle.py`` checks at both N that it continues the run exactly.
+
+At edge C, counted from the first edge after reset as the trace counts them, ``+carry_at=C``
+writes the same effective code in the tracker's other split once the edge's update has landed:
+(fine − 1, k + N) when k < N, else (fine + 1, k − N). The wrapper prints
+``loop_logic carry at edge C fine F1 fraction K1 to fine F2 fraction K2`` once, and a write
+that would take fine out of 0 to 127 stops the run with ``loop_logic error``. The tracker's
+next code differs from the pair sent in its split, so the crossing moves the ring by request,
+and the bank's integer and the fraction change at one falling edge of ``div``. A write at a
+k of 0 followed by a step down is the carry down itself and crosses as a step. The loop bench runs the wrapper this way for
 its settling run and then starts the transistors in the settled state.
 
 Lock detection

@@ -22,17 +22,29 @@ module ascilo_fraction (
     // register, which restarts the sequence and moves the code by request.
     logic [10:0] gray_taken;
     logic        request_taken;
-    logic [10:0] code_taken;
-    logic [10:0] pair_code;
     logic        pending;
+    logic [10:0] code_now;
+    logic [10:0] code_up;
+    logic [10:0] code_down;
+    logic [10:0] gray_now;
+    logic [10:0] gray_up;
+    logic [10:0] gray_down;
+    logic [11:0] pair_up;
+    logic [11:0] pair_down;
+    logic [11:0] loaded_now;
+    logic [11:0] loaded_up;
+    logic [11:0] loaded_down;
+    logic [11:0] loaded_pair;
+    logic [11:0] loaded;
     logic [11:0] next;
+    logic        step_up;
+    logic        step_down;
     logic [3:0]  length_first;
     logic [3:0]  length_second;
     logic        held_first;
     logic        held_second;
     logic        fixed_first;
     logic        fixed_second;
-    logic [7:0]  length_next;
 
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
@@ -44,73 +56,90 @@ module ascilo_fraction (
         end
     end
 
-    function automatic logic [10:0] binary(input logic [10:0] gray);
-        logic [10:0] value;
-
-        value[10] = gray[10];
-        for (int i = 9; i >= 0; i--)
-            value[i] = value[i + 1] ^ gray[i];
-        return value;
-    endfunction
-
     function automatic logic [10:0] effective(input logic [6:0] integer_code,
                                                input logic [4:0] k, input logic ten);
         return ten ? (11'(integer_code) << 3) + (11'(integer_code) << 1) + 11'(k)
                    : (11'(integer_code) << 3) + 11'(k);
     endfunction
 
-    // The integer carries only when k would leave 0 to 2N - 1, by one LSB. A code further
-    // off is held, since only a move, which comes with its pair, can be further.
-    function automatic logic [11:0] carried(input logic [6:0] integer_code, input logic [4:0] k,
-                                            input logic [10:0] code, input logic ten);
-        logic signed [12:0] delta;
-        logic signed [12:0] n;
+    // The pair one step up and down, with the hysteresis of one LSB: the integer carries only
+    // when k would leave 0 to 2N - 1. The ends of the range hold.
+    function automatic logic [11:0] stepped(input logic [6:0] integer_code, input logic [4:0] k,
+                                            input logic up, input logic ten);
+        logic [4:0] n;
 
-        n = ten ? 13'sd10 : 13'sd8;
-        delta = $signed({2'b00, code}) - $signed({2'b00, effective(integer_code, 5'd0, ten)});
-        if (delta >= 0 && delta < 2 * n)
-            return {integer_code, 5'(delta)};
-        if (delta >= 2 * n && delta < 3 * n && integer_code != 7'd127)
-            return {integer_code + 7'd1, 5'(delta - n)};
-        if (delta < 0 && delta >= -n && integer_code != 7'd0)
-            return {integer_code - 7'd1, 5'(delta + n)};
+        n = ten ? 5'd10 : 5'd8;
+        if (up) begin
+            if (k != 2 * n - 5'd1)
+                return {integer_code, k + 5'd1};
+            if (integer_code != 7'd127)
+                return {integer_code + 7'd1, n};
+        end else begin
+            if (k != 5'd0)
+                return {integer_code, k - 5'd1};
+            if (integer_code != 7'd0)
+                return {integer_code - 7'd1, n - 5'd1};
+        end
         return {integer_code, k};
     endfunction
 
+    // the lengths of the two windows and the flops that show them through states 0 and 1
+    function automatic logic [11:0] loading(input logic [4:0] k, input logic ten);
+        logic [7:0] both;
+        logic [3:0] n;
+
+        both = lengths(k, ten);
+        n = ten ? 4'd10 : 4'd8;
+        return {both, both[7:4] == n, both[3:0] >= (n >> 1),
+                both[7:4] == 4'd0 || both[7:4] == n, both[3:0] == 4'd0 || both[3:0] == n};
+    endfunction
+
+    // Everything but the choice is worked out from the falling-edge register and the pair, so
+    // that only comparisons with the sampled word lie between the two edges of div.
+    assign code_now = effective(fine, fraction, n10);
+    assign code_up = code_now + 11'd1;
+    assign code_down = code_now - 11'd1;
+    assign gray_now = code_now ^ (code_now >> 1);
+    assign gray_up = code_up ^ (code_up >> 1);
+    assign gray_down = code_down ^ (code_down >> 1);
+    assign pair_up = stepped(fine, fraction, 1'b1, n10);
+    assign pair_down = stepped(fine, fraction, 1'b0, n10);
+    assign loaded_now = {length_first, length_second, held_first, held_second, fixed_first,
+                         fixed_second};
+    assign loaded_up = loading(pair_up[4:0], n10);
+    assign loaded_down = loading(pair_down[4:0], n10);
+    assign loaded_pair = loading(pair_fraction, n10);
+
     // A move loads the pair as soon as its request is seen and ignores the Gray word, which
     // jumps behind it, until the word reads the pair's code; only then is it acknowledged.
-    assign code_taken = binary(gray_taken);
-    assign pair_code = effective(pair_fine, pair_fraction, n10);
+    // A word more than one step off is held, since only a move can be further.
     assign pending = request_taken != acknowledge;
-    assign next = pending ? {pair_fine, pair_fraction} : carried(fine, fraction, code_taken, n10);
+    assign step_up = gray_taken == gray_up;
+    assign step_down = gray_taken == gray_down;
+    assign next = pending ? {pair_fine, pair_fraction}
+                : step_up ? pair_up : step_down ? pair_down : {fine, fraction};
+    assign loaded = pending ? loaded_pair
+                  : step_up ? loaded_up : step_down ? loaded_down : loaded_now;
 
     // The bank's integer and the windows' lengths change together as div falls, when the
     // Johnson state enters 0. No window begins or ends at that boundary or the next two, so
     // both units hold still there, and through states 0 and 1 each unit shows a flop that
     // holds its window's value, while the selection settles behind it. A unit that is always
     // on or always off shows that flop throughout.
-    assign length_next = lengths(next[4:0], n10);
-
     always_ff @(negedge div or negedge rst_n) begin
         if (!rst_n) begin
             fine <= 7'd64;
             fraction <= 5'd10;
             acknowledge <= 1'b0;
-            length_first <= 4'd5;
-            length_second <= 4'd5;
-            held_first <= 1'b0;
-            held_second <= 1'b1;
-            fixed_first <= 1'b0;
-            fixed_second <= 1'b0;
+            {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
+                <= 12'b0101_0101_0100;
         end else begin
             {fine, fraction} <= next;
-            if (pending && code_taken == pair_code)
+            {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
+                <= loaded;
+            if (pending && fine == pair_fine && fraction == pair_fraction
+                && gray_taken == gray_now)
                 acknowledge <= request_taken;
-            {length_first, length_second} <= length_next;
-            held_first <= length_next[7:4] == (n10 ? 4'd10 : 4'd8);
-            held_second <= length_next[3:0] >= (n10 ? 4'd5 : 4'd4);
-            fixed_first <= length_next[7:4] == 4'd0 || length_next[7:4] == (n10 ? 4'd10 : 4'd8);
-            fixed_second <= length_next[3:0] == 4'd0 || length_next[3:0] == (n10 ? 4'd10 : 4'd8);
         end
     end
 

@@ -199,3 +199,51 @@ def test_a_trim_or_count_out_of_range_fails(tmp_path, arguments):
     plant = design_plant()
     with pytest.raises(rtl_lock.LogicError):
         rtl_lock.settle(plant, 10, tmp_path, 10, BANDS[10], 60, 10, 0.0, **arguments)
+
+
+CARRY = re.compile(r"^loop_logic carry at edge (\d+) fine (\d+) fraction (\d+) to fine (\d+) "
+                   r"fraction (\d+)$", re.M)
+TRACE = re.compile(r"^loop_logic edge \S+ early \d hit \d integrated \d+ fine (\d+) fraction (\d+) "
+                   r"gear (\d+) applied_fine (\d+) applied_fraction (\d+)$", re.M)
+
+
+def carry_run(tmp_path, ndiv, carry_at, fine, fraction, held=None):
+    plant = design_plant()
+    image = rtl_lock.build(tmp_path, "settle_tb", rtl_lock.SETTLE_SOURCES)
+    arguments = [f"+ndiv={ndiv}", "+cycles=40", f"+coarse={BANDS[ndiv]}", f"+fine={fine}",
+                 f"+fraction={fraction}", "+error_ps=0.0", "+trace=1", "+calibrate=0",
+                 f"+carry_at={carry_at}"]
+    if held is not None:
+        arguments += ["+held=1"] + [f"+{key}={held[key]}" for key in
+                                    ("integrated", "residue", "gear", "run", "last_sign")]
+    return rtl_lock.simulate(image, plant, f"carry_{carry_at}", tmp_path, arguments)
+
+
+@pytest.mark.parametrize("ndiv", [10, 8])
+def test_carry_at_writes_the_other_split_and_moves_the_ring_once(tmp_path, ndiv):
+    state = settled_state(tmp_path, ndiv)
+    text = carry_run(tmp_path / "carry", ndiv, 10, state["fine"], state["fraction"], held=state)
+    carries = CARRY.findall(text)
+    assert len(carries) == 1
+    edge, fine, fraction, written_fine, written_fraction = map(int, carries[0])
+    assert edge == 10
+    assert ndiv * fine + fraction == ndiv * written_fine + written_fraction
+    assert written_fine == fine + (1 if fraction >= ndiv else -1)
+
+    rows = [tuple(map(int, found)) for found in TRACE.findall(text)]
+    assert len(rows) == 41
+    # the held start moves nothing, and the write reaches the tracker at the next edge
+    assert all((row[3], row[4]) == (row[0], row[1]) for row in rows[:2])
+    assert (rows[10][0], rows[10][1]) == (written_fine, written_fraction)
+    # the ring takes the written split whole, integer and fraction at once
+    applied = [(row[3], row[4]) for row in rows[10:]]
+    assert any(code[0] == written_fine for code in applied)
+    for k, code in enumerate(applied, start=10):
+        recent = [(row[0], row[1]) for row in rows[max(0, k - 6):k + 1]]
+        assert code in recent or code == (fine, fraction), f"edge {k + 1}"
+
+
+def test_carry_at_off_the_range_stops_the_run(tmp_path):
+    text = carry_run(tmp_path, 10, 1, 127, 15)
+    assert "loop_logic error: carry at edge 1" in text
+    assert not CARRY.findall(text)
