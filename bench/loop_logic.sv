@@ -56,6 +56,7 @@ module loop_logic (
     logic        acknowledge;
     logic [6:0]  pair_fine;
     logic [4:0]  pair_fraction;
+    logic [10:0] pair_code;
     logic        settled;
     logic        moving;
     logic [6:0]  applied_fine;
@@ -196,9 +197,11 @@ module loop_logic (
         force crossing.code_gray = gray_start;
         force crossing.pair_fine = fine_preset;
         force crossing.pair_fraction = fraction_preset;
+        force crossing.pair_code = code_start;
         force fraction_unit.gray_taken = gray_start;
         force fraction_unit.fine = fine_preset;
         force fraction_unit.fraction = fraction_preset;
+        force fraction_unit.code_now = code_start;
         force fraction_unit.length_first = start_length_first;
         force fraction_unit.length_second = start_length_second;
         force fraction_unit.held_first = start_shown_first;
@@ -226,9 +229,11 @@ module loop_logic (
         release crossing.code_gray;
         release crossing.pair_fine;
         release crossing.pair_fraction;
+        release crossing.pair_code;
         release fraction_unit.gray_taken;
         release fraction_unit.fine;
         release fraction_unit.fraction;
+        release fraction_unit.code_now;
         release fraction_unit.length_first;
         release fraction_unit.length_second;
         release fraction_unit.held_first;
@@ -360,7 +365,8 @@ module loop_logic (
         .clk(ref_clk), .rst_n(rst_n), .n10(n10),
         .fine(next_fine), .fraction(next_fraction),
         .code_gray(code_gray), .request(request),
-        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .acknowledge(acknowledge),
+        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .pair_code(pair_code),
+        .acknowledge(acknowledge),
         .settled(settled), .moving(moving)
     );
 
@@ -370,7 +376,8 @@ module loop_logic (
     ascilo_fraction fraction_unit (
         .rst_n(rst_n), .n10(n10), .div(div),
         .code_gray(code_gray), .request(request),
-        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .acknowledge(acknowledge),
+        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .pair_code(pair_code),
+        .acknowledge(acknowledge),
         .js(js), .fine(applied_fine), .fraction(applied_fraction), .fx(fx)
     );
 

@@ -41,12 +41,14 @@ set_output_delay -clock clk -min 0.0 [get_ports {read_data[*] state[*] locked lo
 
 # The effective code crosses to the divided clock's rising edge as a Gray word that changes
 # one bit a reference period, with the move's request beside it, so their bits are bounded
-# to arrive within 1 ns of the reference edge, which bounds the word's skew. A move's pair is
-# loaded at the falling edge after its request is seen, half a divided period at the least,
-# so it is bounded to 2 ns. n10 reaches the falling edge's flops on the same bound, since it
-# changes only with a restart.
+# to arrive within 1 ns of the reference edge, which bounds the word's skew. A move's pair
+# and code are loaded at the falling edge after its request is seen, half a divided period
+# at the least, so they are bounded to 2 ns. n10 changes only with a write of the control
+# register, which restarts the sequence and moves the code by request, so its paths into the
+# divided domain are false.
 set_max_delay -from [get_clocks clk] -rise_to [get_clocks div] -ignore_clock_latency 1.0
 set_max_delay -from [get_clocks clk] -fall_to [get_clocks div] -ignore_clock_latency 2.0
+set_false_path -from [get_cells {registers.n10*}] -to [get_clocks div]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks div]
 
 # The bank's integer and the windows' lengths are decoded from the sampled word between the

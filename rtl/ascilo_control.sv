@@ -72,6 +72,7 @@ module ascilo_control #(
     logic              acknowledge;
     logic [6:0]        pair_fine;
     logic [4:0]        pair_fraction;
+    logic [10:0]       pair_code;
     logic              settled;
     logic              moving;
     logic [4:0]        applied_fraction;
@@ -156,14 +157,16 @@ module ascilo_control #(
         .clk(clk), .rst_n(rst_n), .n10(n10),
         .fine(ring_fine), .fraction(next_fraction),
         .code_gray(code_gray), .request(request),
-        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .acknowledge(acknowledge),
+        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .pair_code(pair_code),
+        .acknowledge(acknowledge),
         .settled(settled), .moving(moving)
     );
 
     ascilo_fraction fraction_unit (
         .rst_n(rst_n), .n10(n10), .div(div),
         .code_gray(code_gray), .request(request),
-        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .acknowledge(acknowledge),
+        .pair_fine(pair_fine), .pair_fraction(pair_fraction), .pair_code(pair_code),
+        .acknowledge(acknowledge),
         .js(js), .fine(fine), .fraction(applied_fraction), .fx(fx)
     );
 

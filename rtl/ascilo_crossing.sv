@@ -12,6 +12,7 @@ module ascilo_crossing (
     output logic        request,
     output logic [6:0]  pair_fine,
     output logic [4:0]  pair_fraction,
+    output logic [10:0] pair_code,
     input  logic        acknowledge,
 
     // the divided domain holds the code given, or is taking it one step
@@ -23,6 +24,7 @@ module ascilo_crossing (
     logic [6:0]  sent_fine;
     logic [4:0]  sent_fraction;
     logic        sent_ten;
+    logic        raise;
     logic        jump;
     logic        acknowledge_meta;
     logic        acknowledge_seen;
@@ -76,12 +78,13 @@ module ascilo_crossing (
             acknowledge_seen <= acknowledge_meta;
     end
 
-    assign free = !moving || (!jump && acknowledge_seen == request);
+    assign free = !moving || (!raise && !jump && acknowledge_seen == request);
 
     // One step of one LSB of the fraction changes one bit of the Gray word. A larger move
-    // first raises the request with the pair, and the Gray word jumps to the pair's code one
-    // reference period later, so the divided domain has seen the request, and ignores the
-    // word, by any edge at which the jump can be caught halfway.
+    // sets the pair, and a reference period later its code and the request, worked out from
+    // registers so that the tracker's sign does not reach the adder. The Gray word jumps to
+    // the pair's code one more period later, so the divided domain has seen the request, and
+    // ignores the word, by any edge at which the jump can be caught halfway.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sent_fine     <= 7'd64;
@@ -91,8 +94,15 @@ module ascilo_crossing (
             request       <= 1'b0;
             pair_fine     <= 7'd64;
             pair_fraction <= 5'd10;
+            pair_code     <= 11'd650;
             moving        <= 1'b0;
+            raise         <= 1'b0;
             jump          <= 1'b0;
+        end else if (raise) begin
+            pair_code <= sent;
+            request   <= !request;
+            raise     <= 1'b0;
+            jump      <= 1'b1;
         end else if (jump) begin
             code_gray <= sent ^ (sent >> 1);
             jump      <= 1'b0;
@@ -108,9 +118,8 @@ module ascilo_crossing (
                 pair_fine     <= fine;
                 pair_fraction <= fraction;
                 sent_ten      <= n10;
-                request       <= !request;
                 moving        <= 1'b1;
-                jump          <= 1'b1;
+                raise         <= 1'b1;
             end
         end
     end

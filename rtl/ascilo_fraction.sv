@@ -8,6 +8,7 @@ module ascilo_fraction (
     input  logic        request,
     input  logic [6:0]  pair_fine,
     input  logic [4:0]  pair_fraction,
+    input  logic [10:0] pair_code,
     output logic        acknowledge,
 
     input  logic [4:0]  js,
@@ -23,6 +24,7 @@ module ascilo_fraction (
     logic [10:0] gray_taken;
     logic        request_taken;
     logic        pending;
+    logic        loaded_pair;
     logic [10:0] code_now;
     logic [10:0] code_up;
     logic [10:0] code_down;
@@ -31,12 +33,12 @@ module ascilo_fraction (
     logic [10:0] gray_down;
     logic [11:0] pair_up;
     logic [11:0] pair_down;
-    logic [11:0] loaded_now;
-    logic [11:0] loaded_up;
-    logic [11:0] loaded_down;
-    logic [11:0] loaded_pair;
-    logic [11:0] loaded;
-    logic [11:0] next;
+    logic [11:0] shown_now;
+    logic [11:0] shown_up;
+    logic [11:0] shown_down;
+    logic [11:0] shown_pair;
+    logic [11:0] shown;
+    logic [22:0] next;
     logic        step_up;
     logic        step_down;
     logic [3:0]  length_first;
@@ -55,12 +57,6 @@ module ascilo_fraction (
             request_taken <= request;
         end
     end
-
-    function automatic logic [10:0] effective(input logic [6:0] integer_code,
-                                               input logic [4:0] k, input logic ten);
-        return ten ? (11'(integer_code) << 3) + (11'(integer_code) << 1) + 11'(k)
-                   : (11'(integer_code) << 3) + 11'(k);
-    endfunction
 
     // The pair one step up and down, with the hysteresis of one LSB: the integer carries only
     // when k would leave 0 to 2N - 1. The ends of the range hold.
@@ -84,7 +80,7 @@ module ascilo_fraction (
     endfunction
 
     // the lengths of the two windows and the flops that show them through states 0 and 1
-    function automatic logic [11:0] loading(input logic [4:0] k, input logic ten);
+    function automatic logic [11:0] showing(input logic [4:0] k, input logic ten);
         logic [7:0] both;
         logic [3:0] n;
 
@@ -95,8 +91,8 @@ module ascilo_fraction (
     endfunction
 
     // Everything but the choice is worked out from the falling-edge register and the pair, so
-    // that only comparisons with the sampled word lie between the two edges of div.
-    assign code_now = effective(fine, fraction, n10);
+    // that only comparisons with the sampled word lie between the two edges of div. The
+    // register holds the effective code E beside its pair, so no product N x fine is needed.
     assign code_up = code_now + 11'd1;
     assign code_down = code_now - 11'd1;
     assign gray_now = code_now ^ (code_now >> 1);
@@ -104,11 +100,11 @@ module ascilo_fraction (
     assign gray_down = code_down ^ (code_down >> 1);
     assign pair_up = stepped(fine, fraction, 1'b1, n10);
     assign pair_down = stepped(fine, fraction, 1'b0, n10);
-    assign loaded_now = {length_first, length_second, held_first, held_second, fixed_first,
-                         fixed_second};
-    assign loaded_up = loading(pair_up[4:0], n10);
-    assign loaded_down = loading(pair_down[4:0], n10);
-    assign loaded_pair = loading(pair_fraction, n10);
+    assign shown_now = {length_first, length_second, held_first, held_second, fixed_first,
+                        fixed_second};
+    assign shown_up = showing(pair_up[4:0], n10);
+    assign shown_down = showing(pair_down[4:0], n10);
+    assign shown_pair = showing(pair_fraction, n10);
 
     // A move loads the pair as soon as its request is seen and ignores the Gray word, which
     // jumps behind it, until the word reads the pair's code; only then is it acknowledged.
@@ -116,10 +112,10 @@ module ascilo_fraction (
     assign pending = request_taken != acknowledge;
     assign step_up = gray_taken == gray_up;
     assign step_down = gray_taken == gray_down;
-    assign next = pending ? {pair_fine, pair_fraction}
-                : step_up ? pair_up : step_down ? pair_down : {fine, fraction};
-    assign loaded = pending ? loaded_pair
-                  : step_up ? loaded_up : step_down ? loaded_down : loaded_now;
+    assign next = pending ? {pair_fine, pair_fraction, pair_code}
+                : step_up ? {pair_up, code_up} : step_down ? {pair_down, code_down}
+                : {fine, fraction, code_now};
+    assign shown = pending ? shown_pair : step_up ? shown_up : step_down ? shown_down : shown_now;
 
     // The bank's integer and the windows' lengths change together as div falls, when the
     // Johnson state enters 0. No window begins or ends at that boundary or the next two, so
@@ -130,16 +126,20 @@ module ascilo_fraction (
         if (!rst_n) begin
             fine <= 7'd64;
             fraction <= 5'd10;
+            code_now <= 11'd650;
             acknowledge <= 1'b0;
+            loaded_pair <= 1'b0;
             {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
                 <= 12'b0101_0101_0100;
         end else begin
-            {fine, fraction} <= next;
+            {fine, fraction, code_now} <= next;
             {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
-                <= loaded;
-            if (pending && fine == pair_fine && fraction == pair_fraction
-                && gray_taken == gray_now)
+                <= shown;
+            loaded_pair <= pending;
+            if (pending && loaded_pair && gray_taken == gray_now) begin
                 acknowledge <= request_taken;
+                loaded_pair <= 1'b0;
+            end
         end
     end
 

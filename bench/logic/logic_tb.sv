@@ -81,6 +81,7 @@ module logic_tb;
     logic       alone_request = 1'b0;
     logic [6:0] alone_pair_fine = 7'd64;
     logic [4:0] alone_pair_fraction = 5'd0;
+    logic [10:0] alone_pair_code = 11'd0;
     logic       alone_acknowledge;
     logic [4:0] alone_js = 5'd0;
     logic [6:0] alone_fine;
@@ -90,7 +91,8 @@ module logic_tb;
     ascilo_fraction fraction_alone (
         .rst_n(alone_rst_n), .n10(alone_ten), .div(alone_div), .code_gray(alone_gray),
         .request(alone_request), .pair_fine(alone_pair_fine),
-        .pair_fraction(alone_pair_fraction), .acknowledge(alone_acknowledge),
+        .pair_fraction(alone_pair_fraction), .pair_code(alone_pair_code),
+        .acknowledge(alone_acknowledge),
         .js(alone_js), .fine(alone_fine), .fraction(alone_fraction), .fx(alone_fx)
     );
 
@@ -913,6 +915,7 @@ module logic_tb;
         logic [10:0] word;
 
         alone_pair_fraction = 5'(k);
+        alone_pair_code = 11'(64 * alone_ndiv + k);
         alone_request = !alone_request;
         #(alone_ndiv * RING_NS);
         value = 11'(64 * alone_ndiv + k);
@@ -1080,6 +1083,7 @@ module logic_tb;
     logic        carry_request;
     logic [6:0]  carry_pair_fine;
     logic [4:0]  carry_pair_fraction;
+    logic [10:0] carry_pair_code;
     logic        carry_acknowledge;
     logic        carry_settled;
     logic        carry_moving;
@@ -1093,8 +1097,8 @@ module logic_tb;
         .clk(carry_clk), .rst_n(carry_rst_n), .n10(carry_ten),
         .fine(carry_fine), .fraction(carry_fraction),
         .code_gray(carry_gray), .request(carry_request), .pair_fine(carry_pair_fine),
-        .pair_fraction(carry_pair_fraction), .acknowledge(carry_acknowledge),
-        .settled(carry_settled), .moving(carry_moving)
+        .pair_fraction(carry_pair_fraction), .pair_code(carry_pair_code),
+        .acknowledge(carry_acknowledge), .settled(carry_settled), .moving(carry_moving)
     );
 
     for (genvar b = 0; b < CARRY_GRAY_BITS; b++) begin : skew
@@ -1106,8 +1110,9 @@ module logic_tb;
     ascilo_fraction carry_receiver (
         .rst_n(carry_rst_n), .n10(carry_ten), .div(carry_div), .code_gray(carry_gray_skewed),
         .request(carry_request), .pair_fine(carry_pair_fine),
-        .pair_fraction(carry_pair_fraction), .acknowledge(carry_acknowledge),
-        .js(carry_js), .fine(carry_applied_fine), .fraction(carry_applied_fraction),
+        .pair_fraction(carry_pair_fraction), .pair_code(carry_pair_code),
+        .acknowledge(carry_acknowledge), .js(carry_js), .fine(carry_applied_fine),
+        .fraction(carry_applied_fraction),
         .fx(carry_fx)
     );
 
