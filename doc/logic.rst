@@ -485,14 +485,25 @@ be that far. The sampling flops have half a divided period to resolve.
 Every other change is a move: a step of more than one fraction step, a change of the split
 at the same code, a change of N, a load of the preset, the search's codes, the settle gear's
 larger steps and the calibration's move to the zero-drift code. The sender holds the Gray
-word, sets the pair and toggles ``request``, and one reference period later moves the word to
-the pair's code. The receiver loads the pair at the first falling edge of ``div`` after it
-sees the request, ignores the word while the request is open and toggles ``acknowledge`` once
-the word reads the pair's code. A sample caught in the word's jump never equals the new code,
-and the request is a reference period older than the jump, so any edge that catches the jump
-already ignores the word. The acknowledge passes a falling-edge and a rising-edge flop of
-``ref_clk``, and the sender takes its next step or move after it, with the tracker's code of
-that edge. A move takes 3 to 5 reference periods at the reference rate.
+word and sets the pair. One reference period later it sets the pair's code E beside it,
+worked out from its registers so that the tracker's sign never reaches the adder, and toggles
+``request``, and one more period later it moves the word to the pair's code. The receiver
+loads the pair and its code at the first falling edge of ``div`` after it sees the request,
+ignores the word while the request is open and toggles ``acknowledge`` at a later falling
+edge once the word reads the pair's code. A sample caught in the word's jump never equals the
+new code, and the request is a reference period older than the jump, so any edge that catches
+the jump already ignores the word. The acknowledge passes a falling-edge and a rising-edge
+flop of ``ref_clk``, and the sender takes its next step or move after it, with the tracker's
+code of that edge. A move takes 4 to 6 reference periods at the reference rate, and the ring
+runs the pair from 1.5 to 2.5 periods after the edge that made it.
+
+The receiver keeps E beside its pair, so it needs no product N × fine. From its register it
+works out the Gray words one step up and down, the pairs one step up and down with the carry,
+and the windows' lengths of each, and between the rising and the falling edge of ``div`` only
+two 11-bit comparisons with the sampled word choose between them. A word that is neither the
+code held nor one step from it is held, since only a move can be further; a receiver that
+misses a step, because ``div`` runs slower than the reference by more than a period, holds
+until the word comes back within a step or the next move.
 
 A count window opens only once the ring holds the code it counts. The sequencer's start waits
 until the sender is idle with the code sent, which is at once when only the coarse code
@@ -522,6 +533,10 @@ tracker's code.
      - 7, 5
      - ``ascilo_crossing``, falling edge of ``div``
      - the move's integer and k, held until the acknowledge
+   * - ``pair_code``
+     - 11
+     - ``ascilo_crossing``, falling edge of ``div``
+     - the move's E, set with the request
    * - ``acknowledge``
      - 1
      - ``ascilo_fraction``, ``ref_clk``
@@ -533,7 +548,7 @@ tracker's code.
    * - ``fine``, ``fraction``
      - 7, 5
      - ``ascilo_fraction``, the bank and the windows
-     - the falling-edge register, the pair that the ring runs at
+     - the falling-edge register, the pair that the ring runs at, with its E
 
 After reset the sender and the receiver hold fine 64 and k = 10, the tracker's reset code. The
 window's lengths then put both units on for half the period.
@@ -653,7 +668,8 @@ Verification
 The logic bench (``bench/logic.py``, ``signoff sim signoff/ascilo.toml logic``) closes
 ``ascilo_control`` around a cycle model of the analog blocks in Icarus. The model
 (``bench/logic/plant.sv``) has the equations of ``model/cycle.py``: the band table with f
-linear in the effective code fine + k/N, where the tracker's fraction k applies from the edge,
+linear in the effective code fine + k/N of the divided domain's register, read 0.1 ns after
+each edge,
 the Johnson state with its changes placed in time within each reference cycle, injection as a
 correction of slope β limited to the hold range and acting only within the window's reach, the
 sense sign as the sign of the correction plus the sense chain's offset δ (in picoseconds of
@@ -680,7 +696,9 @@ generator). Each case of the bench is
 self-checking. Throughout every case the bench also requires defined outputs, locked only in
 the track state, injection only in the calibrate and track states, no lock declared during a
 calibration, the failed flag only in the failed state, no lock while any injected cycle of the
-lock window missed, and a fraction code that matches the tracker's k.
+lock window missed, a fraction code that matches the tracker's k, and no count window opened
+before the ring holds the code it counts, that is with a move open or the divided domain's
+register away from the code sent, unless the wait for the acknowledge ran out.
 
 .. list-table::
    :header-rows: 1
@@ -766,12 +784,34 @@ lock window missed, and a fraction code that matches the tracker's k.
 The fraction cases drive ``ascilo_fraction`` as the divider and the tracker would, the Johnson
 state at 1 ns a ring cycle at N = 10 and 1.25 ns at N = 8. ``div`` follows the Johnson state's
 change by 0.05 ns, a clock-to-q delay, and then by 1.5 ns, the settling the lengths may take.
-Each k is held for three periods and the last is checked. Then every change of k (380 at
-N = 10, 240 at N = 8) is made at seven times around the rising edge of ``div``, half of them
-with the code's bits changing 10 ps apart across it. A change of ``fx`` counts once it has
+Each k is set by a move, as ``ascilo_crossing`` makes it, held for four periods and the last
+is checked. Then every change of k (380 at N = 10, 240 at N = 8) is made by a move whose
+request is set at seven times around the rising edge of ``div``, the Gray word following a
+reference period later, half of the words with their bits changing 10 ps apart. A change of ``fx`` counts once it has
 lasted 1 ps, so the zero-width steps of a zero-delay simulation are left out. A table entry
 whose window ends at the boundary into state 0, 1 or 2 makes the case report runt pulses or
 periods with the wrong number of unit-cycles.
+
+The carry cases (``carry_n10``, ``carry_n8``) drive a copy of ``ascilo_crossing`` and
+``ascilo_fraction`` alone, with a ring of exactly N cycles a reference period whose Johnson
+state at the reference edge is each of the N slots in turn. Its state boundaries fall 0.15 of
+a ring cycle after the edge, so for one slot ``div`` rises inside the Gray word's skew, which
+the case's copy of the receiver's input spreads over 0.3 ns by delays of 0 to 0.3 ns on its
+bits. The case sets the tracker's next pair before each edge: a walk from k = 2 across the
+carry down and back, and from k = 2N − 3 across the carry up and back, a step every second
+period, each followed by the dither of every period on both sides of the carry. It requires
+that every step leaves as one bit of the word and none as a move, and that every rising edge
+of ``div`` reads a code sent at that edge or the one before. The code applied over each period
+is the integer bits plus the two units read in the middle of each ring cycle, and the case
+prints the largest difference from the tracker's code in fraction steps, which must be at
+most 1.
+
+The ``move`` case is a cold start whose search steps and calibration cross by request; it
+counts the moves and the windows that waited for an acknowledge, and fails if none waited or
+any opened on the time-out. In ``divider_stopped`` the plant's Johnson state holds from the
+fine search on for 3000 cycles: the windows must keep ending, each on the time-out and read
+slow by the guard, and after a write of the control register with the divider running again
+the part must lock.
 
 The ``near_band_end`` case needs a band whose fine search ends near its top while the coarse
 search still reads the next band fast. That holds only where the next band's mid-scale lies
@@ -1019,8 +1059,11 @@ The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % dera
      - input delay 0.1 to 2 ns on ``clk``, so that the falling-edge flops recover
    * - ``early``, ``hit``
      - input delay 0.3 to 4 ns on ``clk``, taken at the falling edge
-   * - ``coarse``, ``fine``, ``trim``, ``dly``, ``inj_en``, ``n10``
+   * - ``coarse``, ``trim``, ``dly``, ``inj_en``, ``n10``
      - output delay 0 to 2 ns on ``clk``, 10 fF load
+   * - ``fine``
+     - output delay 0 on ``div``, 10 fF load, and at most 1 ns from ``div``, so that the bank's
+       integer changes in the ring cycle of state 0 with the windows' lengths
    * - ``read_data``, ``state``, ``locked``, ``lost``, ``failed``
      - output delay 0 to 4 ns on ``clk``, 10 fF load
    * - ``fx``
@@ -1033,14 +1076,17 @@ The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % dera
        which the held flops hand over through ``js[1]`` and at least four cells
    * - ``js`` to its first flops
      - at most 0.5 ns, one ring cycle at the ring's top, no hold check
-   * - fraction code, ``clk`` to the rising edge of ``div``
-     - at most 1 ns, no hold check; one bit changes for each step of the tracker
-   * - ``n10`` to the falling edge of ``div``
-     - false path, since ``n10`` changes only with a restart
-   * - lengths of the windows, rising to falling edge of ``div``
+   * - Gray word and request, ``clk`` to the rising edge of ``div``
+     - at most 1 ns, which bounds the word's skew, no hold check; one bit changes a step
+   * - move's pair and code, ``clk`` to the falling edge of ``div``
+     - at most 2 ns, half the divided period, no hold check; they are loaded at the falling
+       edge after the rising edge that sees the request
+   * - ``n10`` to the ``div`` domain
+     - false path, since ``n10`` changes only with a restart, which moves the code by request
+   * - choice of the next pair and lengths, rising to falling edge of ``div``
      - at most 4.5 ns, since the code holds still while the ring is searched, half the divided
        period in lock
-   * - guard count, ``div`` to ``clk``
+   * - guard count and acknowledge, ``div`` to ``clk``
      - at most 4 ns (one ``div`` period), no hold check
    * - ``rst_n`` to the ``div`` domain
      - false path, released through two flops

@@ -41,13 +41,16 @@ set_output_delay -clock clk -min 0.0 [get_ports {read_data[*] state[*] locked lo
 
 # The effective code crosses to the divided clock's rising edge as a Gray word that changes
 # one bit a reference period, with the move's request beside it, so their bits are bounded
-# to arrive within 1 ns of the reference edge, which bounds the word's skew. A move's pair
-# and code are loaded at the falling edge after its request is seen, half a divided period
-# at the least, so they are bounded to 2 ns. n10 changes only with a write of the control
-# register, which restarts the sequence and moves the code by request, so its paths into the
-# divided domain are false.
+# to arrive within 1 ns of the reference edge, which bounds the word's skew. A move's code is
+# set with its request and loaded at the falling edge after the request is seen, half a
+# divided period at the least, so it is bounded to 2 ns. The move's pair is set a reference
+# period before its request, so it is bounded to 6 ns. n10 changes only with a write of the
+# control register, which restarts the sequence and moves the code by request, so its paths
+# into the divided domain are false.
 set_max_delay -from [get_clocks clk] -rise_to [get_clocks div] -ignore_clock_latency 1.0
 set_max_delay -from [get_clocks clk] -fall_to [get_clocks div] -ignore_clock_latency 2.0
+set_max_delay -from [get_cells {crossing.pair_fine* crossing.pair_fraction*}] \
+    -fall_to [get_clocks div] -ignore_clock_latency 6.0
 set_false_path -from [get_cells {registers.n10*}] -to [get_clocks div]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks div]
 
@@ -77,10 +80,11 @@ set_output_delay -clock clk 0.0 [get_ports {fx[*]}]
 set_max_delay -from [get_ports {js[*]}] -to [get_ports {fx[*]}] -ignore_clock_latency 2.5
 set_max_delay -from [get_clocks div] -to [get_ports {fx[*]}] 2.5
 
-# the bank's integer leaves the falling-edge register and must reach the bank within the ring
-# cycle of state 0, so that it changes in the same ring cycle as the windows' lengths
+# The bank's integer leaves the falling-edge register as the state enters 0, and its delay
+# from div, the clock tree's included, shifts its change against the windows. 1.5 ns is one
+# and a half ring cycles at 1.0 GHz.
 set_output_delay -clock div 0.0 [get_ports {fine[*]}]
-set_max_delay -from [get_clocks div] -to [get_ports {fine[*]}] 1.0
+set_max_delay -from [get_clocks div] -to [get_ports {fine[*]}] 1.5
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]

@@ -454,3 +454,50 @@ def test_near_band_end_needs_one_count_of_the_coarse_window():
     ratio = 1.005 * fine_123 / (1 + 0.08 * 64 / 127)
     with pytest.raises(cycle.PlantError):
         logic_bench.near_band_end(stepped_plant(0.6e9, ratio=ratio))
+
+
+def carry_case(tmp_path, ndiv, fraction_source=None):
+    """The logic bench's carry case, with the divided domain from fraction_source if given."""
+    sources = rtl_lock.sources("logic_tb")
+    if fraction_source is not None:
+        sources = [fraction_source if path.name == "ascilo_fraction.sv" else path
+                   for path in sources]
+    image = rtl_lock.build(tmp_path, "logic_tb", sources)
+    return rtl_lock.run_case(image, logic_bench.corner_plant("tt_1v20_25c"), f"carry_n{ndiv}",
+                             "carry", tmp_path, [f"+ndiv={ndiv}"])
+
+
+@pytest.mark.parametrize("ndiv", [10, 8])
+def test_carry_case_reads_one_step_of_lag(tmp_path, ndiv):
+    # the first period after a step runs the old code, one fraction step off
+    outcome = carry_case(tmp_path, ndiv)
+    assert outcome.passed
+    assert outcome.figures["carry_difference_max"] == 1
+    assert outcome.text.count("carry slot ") == ndiv
+
+
+def test_carry_case_catches_a_fraction_a_period_behind_its_integer(tmp_path):
+    # the fault of the first calibrated loop: the integer reaches the ring a period before
+    # its fraction
+    source = (ROOT / "rtl" / "ascilo_fraction.sv").read_text()
+    late = source.replace("    logic        pending;\n",
+                          "    logic        pending;\n    logic [4:0]  fraction_late;\n"
+                          "    logic [11:0] shown_late;\n", 1)
+    late = late.replace("            {fine, fraction, code_now} <= next;\n",
+                        "            {fine, code_now} <= {next[22:16], next[10:0]};\n"
+                        "            fraction_late <= next[15:11];\n"
+                        "            fraction <= fraction_late;\n", 1)
+    late = late.replace("                <= shown;\n", "                <= shown_late;\n"
+                        "            shown_late <= shown;\n", 1)
+    assert late.count("fraction_late") == 3 and late.count("shown_late") == 3
+    path = tmp_path / "ascilo_fraction.sv"
+    path.write_text(late)
+    outcome = carry_case(tmp_path / "run", 10, path)
+    assert not outcome.passed
+    assert outcome.figures["carry_difference_max"] >= 5
+
+
+def test_carry_case_refuses_a_wrong_n(tmp_path):
+    outcome = carry_case(tmp_path, 9)
+    assert not outcome.passed
+    assert "carry_difference_max" not in outcome.figures
