@@ -52,6 +52,8 @@ module loop_logic (
     logic [10:0] code_gray;
     logic [10:0] code_start;
     logic [10:0] gray_start;
+    logic [10:0] gray_start_up;
+    logic [10:0] gray_start_down;
     logic        request;
     logic        acknowledge;
     logic [6:0]  pair_fine;
@@ -126,6 +128,8 @@ module loop_logic (
 
         code_start = 11'(ndiv * int'(fine_preset) + int'(fraction_preset));
         gray_start = code_start ^ (code_start >> 1);
+        gray_start_up = (code_start + 11'd1) ^ ((code_start + 11'd1) >> 1);
+        gray_start_down = (code_start - 11'd1) ^ ((code_start - 11'd1) >> 1);
 
         // held start in lock
         held = 1'b0;
@@ -202,6 +206,9 @@ module loop_logic (
         force fraction_unit.fine = fine_preset;
         force fraction_unit.fraction = fraction_preset;
         force fraction_unit.code_now = code_start;
+        force fraction_unit.gray_now = gray_start;
+        force fraction_unit.gray_up = gray_start_up;
+        force fraction_unit.gray_down = gray_start_down;
         force fraction_unit.length_first = start_length_first;
         force fraction_unit.length_second = start_length_second;
         force fraction_unit.held_first = start_shown_first;
@@ -234,6 +241,9 @@ module loop_logic (
         release fraction_unit.fine;
         release fraction_unit.fraction;
         release fraction_unit.code_now;
+        release fraction_unit.gray_now;
+        release fraction_unit.gray_up;
+        release fraction_unit.gray_down;
         release fraction_unit.length_first;
         release fraction_unit.length_second;
         release fraction_unit.held_first;

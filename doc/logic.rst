@@ -566,6 +566,11 @@ at N = 8, are not carries: unit 1's window takes or leaves states 0 to 2 there, 
 may end in, so a period in which the lengths change can read two fraction steps off for the
 reference phases at states 3 to 5 (see ``doc/notes/fraction_regroup_step.md``).
 
+The bench counts the code in whole ring cycles. In the routed logic the bank's integer leaves
+its register up to 1.5 ns after ``div`` falls, the clock tree included, while the windows'
+on-times do not depend on their delay, so in the period of a carry the integer's share moves
+by up to that delay over a ring cycle, 1.5 fraction steps at the slow Liberty and 1.0 GHz.
+
 Loop wrapper
 ------------
 
@@ -1062,8 +1067,8 @@ The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % dera
    * - ``coarse``, ``trim``, ``dly``, ``inj_en``, ``n10``
      - output delay 0 to 2 ns on ``clk``, 10 fF load
    * - ``fine``
-     - output delay 0 on ``div``, 10 fF load, and at most 1 ns from ``div``, so that the bank's
-       integer changes in the ring cycle of state 0 with the windows' lengths
+     - output delay 0 on ``div``, 10 fF load, and at most 1.5 ns from ``div`` with the clock
+       tree, one and a half ring cycles at 1.0 GHz after the boundary into state 0
    * - ``read_data``, ``state``, ``locked``, ``lost``, ``failed``
      - output delay 0 to 4 ns on ``clk``, 10 fF load
    * - ``fx``
@@ -1078,9 +1083,11 @@ The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % dera
      - at most 0.5 ns, one ring cycle at the ring's top, no hold check
    * - Gray word and request, ``clk`` to the rising edge of ``div``
      - at most 1 ns, which bounds the word's skew, no hold check; one bit changes a step
-   * - move's pair and code, ``clk`` to the falling edge of ``div``
-     - at most 2 ns, half the divided period, no hold check; they are loaded at the falling
-       edge after the rising edge that sees the request
+   * - move's code, ``clk`` to the falling edge of ``div``
+     - at most 2 ns, half the divided period, no hold check; it is set with the request and
+       loaded at the falling edge after the rising edge that sees it
+   * - move's pair, ``clk`` to the falling edge of ``div``
+     - at most 6 ns, no hold check; it is set a reference period before the request
    * - ``n10`` to the ``div`` domain
      - false path, since ``n10`` changes only with a restart, which moves the code by request
    * - choice of the next pair and lengths, rising to falling edge of ``div``

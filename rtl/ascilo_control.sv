@@ -170,10 +170,13 @@ module ascilo_control #(
         .js(js), .fine(fine), .fraction(applied_fraction), .fx(fx)
     );
 
-    // A count window opens once the ring holds the code that it counts. Without div edges
-    // no move is acknowledged, so after MOVE_WAIT cycles the window opens anyway and the
-    // counter's guard reads the stopped divider.
-    assign window_start = (count_start || window_waiting) && (settled || waited == 4'(MOVE_WAIT));
+    // A count window opens once the ring holds the code that it counts, which the crossing's
+    // registered flag tells at the edge after the code reached it. Without div edges no move
+    // is acknowledged, so after MOVE_WAIT cycles the window opens anyway and the counter's
+    // guard reads the stopped divider. MOVE_WAIT stays below the 16-cycle window, so a window
+    // that runs on by itself never ends during the wait.
+    assign window_start = window_waiting && !count_start
+                          && (settled || waited == 4'(MOVE_WAIT));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -182,8 +185,10 @@ module ascilo_control #(
         end else if (restart || window_start) begin
             window_waiting <= 1'b0;
             waited <= 4'd0;
-        end else if (count_start || window_waiting) begin
+        end else if (count_start) begin
             window_waiting <= 1'b1;
+            waited <= 4'd0;
+        end else if (window_waiting) begin
             waited <= waited + 4'd1;
         end
     end

@@ -15,7 +15,8 @@ module ascilo_crossing (
     output logic [10:0] pair_code,
     input  logic        acknowledge,
 
-    // the divided domain holds the code given, or is taking it one step
+    // no move open after this edge: the divided domain holds the code given, or is taking it
+    // one step
     output logic        settled,
     output logic        moving
 );
@@ -98,6 +99,7 @@ module ascilo_crossing (
             moving        <= 1'b0;
             raise         <= 1'b0;
             jump          <= 1'b0;
+            settled       <= 1'b1;
         end else if (raise) begin
             pair_code <= sent;
             request   <= !request;
@@ -107,7 +109,8 @@ module ascilo_crossing (
             code_gray <= sent ^ (sent >> 1);
             jump      <= 1'b0;
         end else if (free) begin
-            moving <= 1'b0;
+            moving  <= 1'b0;
+            settled <= same || up || down;
             if (up || down) begin
                 sent_fine     <= fine;
                 sent_fraction <= fraction;
@@ -124,6 +127,5 @@ module ascilo_crossing (
         end
     end
 
-    assign settled = !moving && same;
 
 endmodule

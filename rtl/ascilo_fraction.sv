@@ -28,9 +28,12 @@ module ascilo_fraction (
     logic [10:0] code_now;
     logic [10:0] code_up;
     logic [10:0] code_down;
+    logic [10:0] code_up_two;
+    logic [10:0] code_down_two;
     logic [10:0] gray_now;
     logic [10:0] gray_up;
     logic [10:0] gray_down;
+    logic [32:0] grays;
     logic [11:0] pair_up;
     logic [11:0] pair_down;
     logic [11:0] shown_now;
@@ -90,14 +93,19 @@ module ascilo_fraction (
                 both[7:4] == 4'd0 || both[7:4] == n, both[3:0] == 4'd0 || both[3:0] == n};
     endfunction
 
+    function automatic logic [10:0] gray(input logic [10:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
     // Everything but the choice is worked out from the falling-edge register and the pair, so
     // that only comparisons with the sampled word lie between the two edges of div. The
-    // register holds the effective code E beside its pair, so no product N x fine is needed.
+    // register holds the effective code E beside its pair, so no product N x fine is needed,
+    // and the Gray words of E and of the codes one step away, so no adder lies before the
+    // comparisons.
     assign code_up = code_now + 11'd1;
     assign code_down = code_now - 11'd1;
-    assign gray_now = code_now ^ (code_now >> 1);
-    assign gray_up = code_up ^ (code_up >> 1);
-    assign gray_down = code_down ^ (code_down >> 1);
+    assign code_up_two = code_now + 11'd2;
+    assign code_down_two = code_now - 11'd2;
     assign pair_up = stepped(fine, fraction, 1'b1, n10);
     assign pair_down = stepped(fine, fraction, 1'b0, n10);
     assign shown_now = {length_first, length_second, held_first, held_second, fixed_first,
@@ -108,13 +116,19 @@ module ascilo_fraction (
 
     // A move loads the pair as soon as its request is seen and ignores the Gray word, which
     // jumps behind it, until the word reads the pair's code; only then is it acknowledged.
-    // A word more than one step off is held, since only a move can be further.
+    // The Gray words of the steps are taken from the register, which holds the pair's code
+    // from the second falling edge of a move on. A word more than one step off is held, since
+    // only a move can be further.
     assign pending = request_taken != acknowledge;
     assign step_up = gray_taken == gray_up;
     assign step_down = gray_taken == gray_down;
     assign next = pending ? {pair_fine, pair_fraction, pair_code}
                 : step_up ? {pair_up, code_up} : step_down ? {pair_down, code_down}
                 : {fine, fraction, code_now};
+    assign grays = pending ? {gray(pair_code), gray(code_up), gray(code_down)}
+                 : step_up ? {gray_up, gray(code_up_two), gray_now}
+                 : step_down ? {gray_down, gray_now, gray(code_down_two)}
+                 : {gray_now, gray_up, gray_down};
     assign shown = pending ? shown_pair : step_up ? shown_up : step_down ? shown_down : shown_now;
 
     // The bank's integer and the windows' lengths change together as div falls, when the
@@ -127,12 +141,14 @@ module ascilo_fraction (
             fine <= 7'd64;
             fraction <= 5'd10;
             code_now <= 11'd650;
+            {gray_now, gray_up, gray_down} <= {gray(11'd650), gray(11'd651), gray(11'd649)};
             acknowledge <= 1'b0;
             loaded_pair <= 1'b0;
             {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
                 <= 12'b0101_0101_0100;
         end else begin
             {fine, fraction, code_now} <= next;
+            {gray_now, gray_up, gray_down} <= grays;
             {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
                 <= shown;
             loaded_pair <= pending;

@@ -72,17 +72,21 @@ def test_settles_from_a_code_two_lsb_off(tmp_path, offset):
 
 @pytest.mark.parametrize("ndiv", [10, 8])
 def test_held_start_continues_the_run_exactly(tmp_path, ndiv):
+    # A held start sets the crossing as if the ring had run at the held code for a long time,
+    # so the run continues exactly from a cut where the ring's code has held for a while.
     whole, _ = settle_from_preset(tmp_path / "whole", ndiv, 200)
-    first, state = settle_from_preset(tmp_path / "first", ndiv, 120)
-    rest, _ = rtl_lock.settle(design_plant(), ndiv, tmp_path / "rest", 80, BANDS[ndiv],
+    codes = list(zip(whole["fine"], whole["fraction"]))
+    cut = next(k for k in range(110, 190) if len(set(codes[k - 4:k + 3])) == 1)
+    first, state = settle_from_preset(tmp_path / "first", ndiv, cut)
+    rest, _ = rtl_lock.settle(design_plant(), ndiv, tmp_path / "rest", 200 - cut, BANDS[ndiv],
                               state["fine"], state["fraction"], state["error_ps"], held=state)
-    print(state)
+    print(cut, state)
 
     for key in ("fine", "fraction", "early", "hit", "integrated", "gear"):
-        assert np.array_equal(first[key], whole[key][:120]), key
-        assert np.array_equal(rest[key], whole[key][120:]), key
+        assert np.array_equal(first[key], whole[key][:cut]), key
+        assert np.array_equal(rest[key], whole[key][cut:]), key
     # the state line prints 1e-9 ps
-    assert np.abs(rest["error_ps"] - whole["error_ps"][120:]).max() < 1e-6
+    assert np.abs(rest["error_ps"] - whole["error_ps"][cut:]).max() < 1e-6
     assert rest["integrated"][0] == state["integrated"]
     assert rest["error_ps"][0] == pytest.approx(state["error_ps"], abs=1e-6)
 

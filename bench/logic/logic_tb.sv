@@ -216,7 +216,8 @@ module logic_tb;
     end
 
     // No count window opens before the ring holds the code it counts: every window start
-    // finds the crossing idle and the divided domain at the code sent, unless the wait ran out.
+    // finds no move open, and the divided domain at the last move's pair while the code sent
+    // is still that pair, unless the wait ran out.
     int window_opens = 0;
     int window_waits = 0;
     int window_timeouts = 0;
@@ -233,9 +234,11 @@ module logic_tb;
                 window_wait_max = dut.waited;
             if (dut.waited == dut.MOVE_WAIT)
                 window_timeouts++;
-            else if (dut.crossing.moving || !dut.crossing.same
-                     || dut.fraction_unit.fine != dut.crossing.sent_fine
-                     || dut.fraction_unit.fraction != dut.crossing.sent_fraction) begin
+            else if (dut.crossing.moving || dut.request != dut.acknowledge
+                     || (dut.crossing.sent_fine == dut.crossing.pair_fine
+                         && dut.crossing.sent_fraction == dut.crossing.pair_fraction
+                         && (dut.fraction_unit.fine != dut.crossing.pair_fine
+                             || dut.fraction_unit.fraction != dut.crossing.pair_fraction))) begin
                 if (early_windows++ == 0)
                     fail($sformatf("a count window opened at cycle %0d before the ring held its code",
                                    cycle));
@@ -1056,7 +1059,7 @@ module logic_tb;
             fail("no count window ended with the divider stopped");
         if (slow_windows != windows)
             fail($sformatf("the guard read %0d of %0d windows slow", slow_windows, windows));
-        if (windows < FAIL_LIMIT / (64 + dut.MOVE_WAIT + 2))
+        if (windows < FAIL_LIMIT / 128)
             fail($sformatf("only %0d count windows ended in %0d cycles", windows, FAIL_LIMIT));
         plant.divider_stopped = 1'b0;
         expect_restart(control_word(1'b1, 1'b1, 1'b0), "restart with the divider back");

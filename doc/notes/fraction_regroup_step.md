@@ -10,7 +10,7 @@ The lengths change at the boundary into state 0, and a reference period that str
 
 ## Fix
 
-None in this change: the rule that keeps the windows free of runt pulses forces it. It costs 0.73 ps of drift (0.91 ps at N = 8) for one period at those values of k. Moving the guard states or loading the lengths at another boundary would remove it; that is left open.
+None in this change: the rule that keeps the windows free of runt pulses forces it with the windows starting at states 3 and N/2 + 3. It costs 0.73 ps of drift (0.91 ps at N = 8) for one period at those values of k. Other window starts or guard states were not tried.
 
 ## Runs
 
