@@ -47,8 +47,8 @@ module loop_logic (
     logic [5:0]  trim_preset;
     logic [5:0]  count_preset;
     logic        calibration_on;
-    logic [6:0]  next_fine;
-    logic [4:0]  next_fraction;
+    logic [59:0] next_pairs;
+    logic [4:0]  next_choice;
     logic [10:0] code_gray;
     logic [10:0] code_start;
     logic [10:0] gray_start;
@@ -361,8 +361,8 @@ module loop_logic (
         .fine(fine),
         .fraction(fraction),
         .fraction_code(fraction_code),
-        .next_fine(next_fine),
-        .next_fraction(next_fraction),
+        .next_pairs(next_pairs),
+        .next_choice(next_choice),
         .code(code),
         .saturated(saturated),
         .settling(settling),
@@ -373,7 +373,7 @@ module loop_logic (
     // the crossing as in ascilo_control, the tracker's code from the first edge that loads it
     ascilo_crossing crossing (
         .clk(ref_clk), .rst_n(rst_n), .n10(n10),
-        .fine(next_fine), .fraction(next_fraction),
+        .pairs(next_pairs), .choice(next_choice),
         .code_gray(code_gray), .request(request),
         .pair_fine(pair_fine), .pair_fraction(pair_fraction), .pair_code(pair_code),
         .acknowledge(acknowledge),

@@ -497,22 +497,25 @@ flop of ``ref_clk``, and the sender takes its next step or move after it, with t
 code of that edge. A move takes 4 to 6 reference periods at the reference rate, and the ring
 runs the pair from 1.5 to 2.5 periods after the edge that made it.
 
-The receiver keeps E beside its pair, so it needs no product N × fine. From its register it
-works out the Gray words one step up and down, the pairs one step up and down with the carry,
-and the windows' lengths of each, and between the rising and the falling edge of ``div`` only
-two 11-bit comparisons with the sampled word choose between them. A word that is neither the
+The receiver keeps E beside its pair, and the Gray words of E and of E ± 1, so it needs no
+product N × fine and no adder ahead of its comparisons. From its register it works out the
+pairs one step up and down with the carry and the windows' lengths of each, and between the
+rising and the falling edge of ``div`` only two 11-bit comparisons with the sampled word choose
+between them. During a move the Gray words follow the pair's code from its second falling
+edge, before the acknowledge. A word that is neither the
 code held nor one step from it is held, since only a move can be further; a receiver that
 misses a step, because ``div`` runs slower than the reference by more than a period, holds
 until the word comes back within a step or the next move.
 
 A count window opens only once the ring holds the code it counts. The sequencer's start waits
-until the sender is idle with the code sent, which is at once when only the coarse code
-changed. If no acknowledge comes within 12 reference cycles, as when the divider has stopped,
-the window opens anyway and the counter's guard, which then counts no ``div`` edges, reads it
-as slow by the whole window, so the searches go on and never hang. 12 cycles is below the
-16-cycle window, so a window that runs on by itself never ends during the wait. The move stays
-open until ``div`` runs again, and the receiver then loads the pair and the sender the
-tracker's code.
+for the crossing's registered ``settled`` flag, which says that after the last edge no move
+was open, and so opens the window one cycle after the start at the earliest, at once when only
+the coarse code changed. If no acknowledge comes within 12 reference cycles, as when the
+divider has stopped, the window opens anyway and the counter's guard, which then counts no
+``div`` edges, reads it as slow by the whole window, so the searches go on and never hang.
+12 cycles is below the 16-cycle window, so a window that runs on by itself never ends during
+the wait. The move stays open until ``div`` runs again, and the receiver then loads the pair
+and the sender the tracker's code.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +547,7 @@ tracker's code.
    * - ``settled``
      - 1
      - ``ascilo_crossing``, ``ascilo_control``
-     - no move open and the code sent; opens the waiting count window
+     - registered: no move open after the last edge; opens the waiting count window
    * - ``fine``, ``fraction``
      - 7, 5
      - ``ascilo_fraction``, the bank and the windows

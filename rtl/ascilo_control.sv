@@ -48,9 +48,8 @@ module ascilo_control #(
     logic              count_done;
     logic signed [11:0] count_error;
     logic [6:0]        tracked_fine;
-    logic [6:0]        next_fine;
-    logic [4:0]        next_fraction;
-    logic [6:0]        ring_fine;
+    logic [59:0]       next_pairs;
+    logic [4:0]        next_choice;
     logic [4:0]        fraction;
     logic [5:0]        fraction_code;
     logic              early_sampled;
@@ -141,7 +140,7 @@ module ascilo_control #(
         .injected(injected), .calibrate(calibrate), .count(count),
         .preset_trim(manual ? preset_trim : 6'd32),
         .fine(tracked_fine), .fraction(fraction), .fraction_code(fraction_code),
-        .next_fine(next_fine), .next_fraction(next_fraction),
+        .next_pairs(next_pairs), .next_choice(next_choice),
         .code(tracked_code), .saturated(saturated), .settling(settling),
         .trim(trim), .skip(skip), .calibrating(calibrating)
     );
@@ -149,13 +148,13 @@ module ascilo_control #(
     // The tracker's code, or the search's while the tracker is loaded, goes to the ring
     // through the divided clock's domain: a step of one LSB of the fraction as a Gray word,
     // a larger move as a pair by request and acknowledge. The crossing takes the tracker's
-    // code as this edge loads it, so that a step leaves at the edge that makes it.
+    // code as this edge loads it, so that a step leaves at the edge that makes it; while the
+    // tracker is loaded, that is the search's code.
     assign code_fine = track ? tracked_fine : search_fine;
-    assign ring_fine = track ? next_fine : search_fine;
 
     ascilo_crossing crossing (
         .clk(clk), .rst_n(rst_n), .n10(n10),
-        .fine(ring_fine), .fraction(next_fraction),
+        .pairs(next_pairs), .choice(next_choice),
         .code_gray(code_gray), .request(request),
         .pair_fine(pair_fine), .pair_fraction(pair_fraction), .pair_code(pair_code),
         .acknowledge(acknowledge),

@@ -3,9 +3,11 @@ module ascilo_crossing (
     input  logic        rst_n,
     input  logic        n10,
 
-    // the code that the ring is to run at, the tracker's as this edge loads it
-    input  logic [6:0]  fine,
-    input  logic [4:0]  fraction,
+    // The code that the ring is to run at, as the tracker loads it at this edge: five pairs
+    // of fine and k and a one-hot choice of one. Each pair is compared ahead of the choice,
+    // which the tracker's sign makes half a reference period before the edge.
+    input  logic [59:0] pairs,
+    input  logic [4:0]  choice,
 
     // to and from the divided clock's domain
     output logic [10:0] code_gray,
@@ -33,6 +35,8 @@ module ascilo_crossing (
     logic [10:0] sent_up;
     logic [10:0] sent_down;
     logic [4:0]  top;
+    logic [6:0]  fine;
+    logic [4:0]  fraction;
     logic        same;
     logic        up;
     logic        down;
@@ -44,23 +48,45 @@ module ascilo_crossing (
                    : (11'(integer_code) << 3) + 11'(k);
     endfunction
 
-    // The code comes from the tracker's next state, whose sign arrives half a reference period
-    // before this edge, so a step is recognised by comparisons with the sent split alone. The
-    // integer carries only when k would leave 0 to 2N - 1, by one LSB, as the divided domain
-    // does it.
+    // The integer carries only when k would leave 0 to 2N - 1, by one LSB, as the divided
+    // domain does it.
     assign sent = effective(sent_fine, sent_fraction, n10);
     assign sent_up = sent + 11'd1;
     assign sent_down = sent - 11'd1;
     assign top = n10 ? 5'd19 : 5'd15;
-    assign same = fine == sent_fine && fraction == sent_fraction && n10 == sent_ten;
-    assign up = n10 == sent_ten
-                && ((sent_fraction != top && fine == sent_fine && fraction == sent_fraction + 5'd1)
-                    || (sent_fraction == top && sent_fine != 7'd127 && fine == sent_fine + 7'd1
-                        && fraction == (n10 ? 5'd10 : 5'd8)));
-    assign down = n10 == sent_ten
-                  && ((sent_fraction != 5'd0 && fine == sent_fine && fraction + 5'd1 == sent_fraction)
-                      || (sent_fraction == 5'd0 && sent_fine != 7'd0 && fine + 7'd1 == sent_fine
-                          && fraction == (n10 ? 5'd9 : 5'd7)));
+
+    always_comb begin
+        logic [6:0] candidate_fine;
+        logic [4:0] candidate_fraction;
+
+        same = 1'b0;
+        up = 1'b0;
+        down = 1'b0;
+        fine = 7'd0;
+        fraction = 5'd0;
+        for (int i = 0; i < 5; i++) begin
+            candidate_fine = pairs[12 * i + 5 +: 7];
+            candidate_fraction = pairs[12 * i +: 5];
+            if (choice[i]) begin
+                fine = fine | candidate_fine;
+                fraction = fraction | candidate_fraction;
+                same = same || (candidate_fine == sent_fine && candidate_fraction == sent_fraction);
+                up = up || (sent_fraction != top && candidate_fine == sent_fine
+                            && candidate_fraction == sent_fraction + 5'd1)
+                        || (sent_fraction == top && sent_fine != 7'd127
+                            && candidate_fine == sent_fine + 7'd1
+                            && candidate_fraction == (n10 ? 5'd10 : 5'd8));
+                down = down || (sent_fraction != 5'd0 && candidate_fine == sent_fine
+                                && candidate_fraction + 5'd1 == sent_fraction)
+                            || (sent_fraction == 5'd0 && sent_fine != 7'd0
+                                && candidate_fine + 7'd1 == sent_fine
+                                && candidate_fraction == (n10 ? 5'd9 : 5'd7));
+            end
+        end
+        same = same && n10 == sent_ten;
+        up = up && n10 == sent_ten;
+        down = down && n10 == sent_ten;
+    end
 
     // A move waits for the divided domain to take the pair and to read the Gray word at its
     // value. The acknowledge is sampled on the falling edge, so the flop has half a reference

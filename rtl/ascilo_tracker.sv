@@ -41,9 +41,11 @@ module ascilo_tracker #(
     output logic [4:0]  fraction,
     output logic [5:0]  fraction_code,
 
-    // the code that the next edge loads, for the crossing to the divided clock
-    output logic [6:0]  next_fine,
-    output logic [4:0]  next_fraction,
+    // The code that the next edge loads, for the crossing to the divided clock: the pairs it
+    // may take (held, preset, after an early sign, after a late sign, capture detune) and
+    // which of them it takes, so that the crossing can compare each ahead of the sign.
+    output logic [59:0] next_pairs,
+    output logic [4:0]  next_choice,
 
     output logic [18:0] code,
     output logic        saturated,
@@ -115,10 +117,8 @@ module ascilo_tracker #(
     advance_t           after_late;
     advance_t           after_early;
     advance_t           after;
+    logic [6:0]         next_fine;
     logic [5:0]         next_fraction_code;
-    logic [6:0]         after_fine;
-    logic [4:0]         after_fraction;
-    logic [5:0]         after_fraction_code;
 
     function automatic logic [12:0] times_n(input logic [10:0] value, input logic ten);
         return ten ? (13'(value) << 3) + (13'(value) << 1) : 13'(value) << 3;
@@ -331,39 +331,41 @@ module ascilo_tracker #(
                              && timer == 6'(CALIBRATE_SUM - 1);
     assign enter_move = phase == ALTERNATE && summing && sample && timer == 6'(CALIBRATE_SUM - 1);
 
-    // the code's next value, taken by the register below and by the crossing
-    assign after_fine = after.fine;
-    assign after_fraction = after.fraction;
-    assign after_fraction_code = after.fraction_code;
+    // The code's next value, taken by the register below and by the crossing, chosen among
+    // the pairs in the order held, preset, early, late and capture detune.
+    localparam logic [4:0] HELD = 5'b10000;
+    localparam logic [4:0] PRESET = 5'b01000;
+    localparam logic [4:0] EARLY = 5'b00100;
+    localparam logic [4:0] LATE = 5'b00010;
+    localparam logic [4:0] DETUNE = 5'b00001;
 
     always_comb begin
-        next_fine = fine;
-        next_fraction = fraction;
-        next_fraction_code = fraction_code;
-        if (load) begin
-            next_fine = preset;
-            next_fraction = preset_fraction;
-            next_fraction_code = preset_fraction_code;
-        end else if (enable && holding) begin
-            next_fine = after_fine;
-            next_fraction = after_fraction;
-            next_fraction_code = after_fraction_code;
-        end else if (enable && enter_move) begin
-            next_fine = fine;
-        end else if (enable && sample && captured < 4'(CAPTURE_CYCLES)) begin
-            next_fine = preset;
-            next_fraction = preset_fraction;
-            next_fraction_code = preset_fraction_code;
-        end else if (enable && sample) begin
-            next_fine = after_fine;
-            next_fraction = after_fraction;
-            next_fraction_code = after_fraction_code;
-        end else if (enable && !engaged && injected) begin
-            next_fine = fine_miss;
-            next_fraction = preset_fraction;
-            next_fraction_code = preset_fraction_code;
-        end
+        next_choice = HELD;
+        if (load)
+            next_choice = PRESET;
+        else if (enable && holding)
+            next_choice = early ? EARLY : LATE;
+        else if (enable && enter_move)
+            next_choice = HELD;
+        else if (enable && sample && captured < 4'(CAPTURE_CYCLES))
+            next_choice = PRESET;
+        else if (enable && sample)
+            next_choice = early ? EARLY : LATE;
+        else if (enable && !engaged && injected)
+            next_choice = DETUNE;
     end
+
+    assign next_pairs = {fine, fraction, preset, preset_fraction,
+                         after_early.fine, after_early.fraction,
+                         after_late.fine, after_late.fraction, fine_miss, preset_fraction};
+    assign next_fine = ({7{next_choice[4]}} & fine) | ({7{next_choice[3] || next_choice[0]}}
+                       & (next_choice[0] ? fine_miss : preset))
+                       | ({7{next_choice[2]}} & after_early.fine)
+                       | ({7{next_choice[1]}} & after_late.fine);
+    assign next_fraction_code = ({6{next_choice[4]}} & fraction_code)
+                                | ({6{next_choice[3] || next_choice[0]}} & preset_fraction_code)
+                                | ({6{next_choice[2]}} & after_early.fraction_code)
+                                | ({6{next_choice[1]}} & after_late.fraction_code);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -1098,7 +1098,7 @@ module logic_tb;
 
     ascilo_crossing carry_sender (
         .clk(carry_clk), .rst_n(carry_rst_n), .n10(carry_ten),
-        .fine(carry_fine), .fraction(carry_fraction),
+        .pairs({12'd0, carry_fine, carry_fraction, 36'd0}), .choice(5'b01000),
         .code_gray(carry_gray), .request(carry_request), .pair_fine(carry_pair_fine),
         .pair_fraction(carry_pair_fraction), .pair_code(carry_pair_code),
         .acknowledge(carry_acknowledge), .settled(carry_settled), .moving(carry_moving)
@@ -1232,7 +1232,7 @@ module logic_tb;
         // the tracker's split of each code, the hysteresis of one LSB
         f = integer_code;
         k = 2;
-        repeat (6) carry_period(f, k, worst, 1'b0);
+        repeat (16) carry_period(f, k, worst, 1'b0);
         for (int i = 0; i < 21; i++) begin
             code = integer_code * n + offsets[i];
             if (code - n * f > 2 * n - 1) f++;
@@ -1243,7 +1243,7 @@ module logic_tb;
 
         f = integer_code;
         k = 2 * n - 3;
-        repeat (6) carry_period(f, k, worst, 1'b0);
+        repeat (16) carry_period(f, k, worst, 1'b0);
         for (int step = 1; step <= 5; step++) begin
             k++;
             if (k > 2 * n - 1) begin
