@@ -204,6 +204,7 @@ module loop_logic (
         force crossing.pair_code = code_start;
         force fraction_unit.gray_taken = gray_start;
         force fraction_unit.fine = fine_preset;
+        force fraction_unit.fine_held = fine_preset;
         force fraction_unit.fraction = fraction_preset;
         force fraction_unit.code_now = code_start;
         force fraction_unit.gray_now = gray_start;
@@ -239,6 +240,7 @@ module loop_logic (
         release crossing.pair_code;
         release fraction_unit.gray_taken;
         release fraction_unit.fine;
+        release fraction_unit.fine_held;
         release fraction_unit.fraction;
         release fraction_unit.code_now;
         release fraction_unit.gray_now;

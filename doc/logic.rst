@@ -473,10 +473,11 @@ way while the tracker is loaded.
 
 A step of one fraction step, a carry included, crosses as an 11-bit Gray word of E. The sender
 takes the tracker's code as the coming edge loads it and changes the word at that edge, so a
-step leaves at the edge that makes it. It recognises a step by comparing the tracker's next
-pair with the pair sent (k one up or down, or k leaving 0 to 2N − 1 with the integer one
-down or up and k at N − 1 or N), because the sign behind that pair arrives half a reference
-period before the edge. The rising edge of ``div`` samples the word, so a sample inside its
+step leaves at the edge that makes it. The tracker gives the five pairs that edge may load
+(held, preset, after an early sign, after a late sign, and the capture detune) with a one-hot
+choice, and the sender compares each with the pair sent (k one up or down, or k leaving 0 to
+2N − 1 with the integer one down or up and k at N − 1 or N) ahead of the choice, because the
+sign and the hit behind the choice arrive half a reference period before the edge. The rising edge of ``div`` samples the word, so a sample inside its
 bits' skew reads the old or the new code, and the falling edge loads the pair. The receiver
 makes the carry itself with the same hysteresis of one LSB: the integer moves only when k
 would leave 0 to 2N − 1, and a code more than one carry away is held, since only a move can

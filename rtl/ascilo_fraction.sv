@@ -21,6 +21,10 @@ module ascilo_fraction (
     // new code wherever the reference edge falls, and the flops have half a divided period to
     // resolve. n10 is used as it is, since it changes only with a write of the control
     // register, which restarts the sequence and moves the code by request.
+    // The bank's integer has flops of its own, so that its outputs carry no other load; the
+    // windows' length flops likewise feed only the windows, and the held code's lengths are
+    // worked out again from k.
+    logic [6:0]  fine_held;
     logic [10:0] gray_taken;
     logic        request_taken;
     logic        pending;
@@ -106,10 +110,9 @@ module ascilo_fraction (
     assign code_down = code_now - 11'd1;
     assign code_up_two = code_now + 11'd2;
     assign code_down_two = code_now - 11'd2;
-    assign pair_up = stepped(fine, fraction, 1'b1, n10);
-    assign pair_down = stepped(fine, fraction, 1'b0, n10);
-    assign shown_now = {length_first, length_second, held_first, held_second, fixed_first,
-                        fixed_second};
+    assign pair_up = stepped(fine_held, fraction, 1'b1, n10);
+    assign pair_down = stepped(fine_held, fraction, 1'b0, n10);
+    assign shown_now = showing(fraction, n10);
     assign shown_up = showing(pair_up[4:0], n10);
     assign shown_down = showing(pair_down[4:0], n10);
     assign shown_pair = showing(pair_fraction, n10);
@@ -124,7 +127,7 @@ module ascilo_fraction (
     assign step_down = gray_taken == gray_down;
     assign next = pending ? {pair_fine, pair_fraction, pair_code}
                 : step_up ? {pair_up, code_up} : step_down ? {pair_down, code_down}
-                : {fine, fraction, code_now};
+                : {fine_held, fraction, code_now};
     assign grays = pending ? {gray(pair_code), gray(code_up), gray(code_down)}
                  : step_up ? {gray_up, gray(code_up_two), gray_now}
                  : step_down ? {gray_down, gray_now, gray(code_down_two)}
@@ -139,6 +142,7 @@ module ascilo_fraction (
     always_ff @(negedge div or negedge rst_n) begin
         if (!rst_n) begin
             fine <= 7'd64;
+            fine_held <= 7'd64;
             fraction <= 5'd10;
             code_now <= 11'd650;
             {gray_now, gray_up, gray_down} <= {gray(11'd650), gray(11'd651), gray(11'd649)};
@@ -147,7 +151,8 @@ module ascilo_fraction (
             {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
                 <= 12'b0101_0101_0100;
         end else begin
-            {fine, fraction, code_now} <= next;
+            {fine_held, fraction, code_now} <= next;
+            fine <= next[22:16];
             {gray_now, gray_up, gray_down} <= grays;
             {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
                 <= shown;

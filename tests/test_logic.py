@@ -483,8 +483,8 @@ def test_carry_case_catches_a_fraction_a_period_behind_its_integer(tmp_path):
     late = source.replace("    logic        pending;\n",
                           "    logic        pending;\n    logic [4:0]  fraction_late;\n"
                           "    logic [11:0] shown_late;\n", 1)
-    late = late.replace("            {fine, fraction, code_now} <= next;\n",
-                        "            {fine, code_now} <= {next[22:16], next[10:0]};\n"
+    late = late.replace("            {fine_held, fraction, code_now} <= next;\n",
+                        "            {fine_held, code_now} <= {next[22:16], next[10:0]};\n"
                         "            fraction_late <= next[15:11];\n"
                         "            fraction <= fraction_late;\n", 1)
     late = late.replace("                <= shown;\n", "                <= shown_late;\n"
