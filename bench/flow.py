@@ -38,6 +38,12 @@ ACTIVITY_PORTS = {
 POWER_DIVIDED_PERIOD_NS = 10.0
 
 FLOW_STAGES = ("logs", "objects", "reports", "results")
+
+# The flow's own netlist leaves out every physical-only master, the antenna diodes that the
+# router may insert among them, while its parasitics keep the diodes' pins. The timed netlist
+# is written again from the routed database without only the masters that have no signal pin
+# (fill, decap and tap cells), so that every pin of the parasitics is in it.
+TIMED_NETLIST = "6_final_timed.v"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -164,7 +170,7 @@ def liberty(corner):
 def design_lines(corner, results):
     return [
         f"read_liberty {liberty(corner)}",
-        f"read_verilog {results / '6_final.v'}",
+        f"read_verilog {results / TIMED_NETLIST}",
         f"link_design {DESIGN}",
         "set ::clock_tree_built 1",
         f"read_sdc {SDC}",
@@ -195,6 +201,36 @@ def power_script(results):
                      f"-activity {activity} -clock clk")
     lines.append("report_power -digits 6")
     return "\n".join(lines) + "\n"
+
+
+def netlist_script(results):
+    return "\n".join([
+        f"read_db {results / '6_final.odb'}",
+        "set removed {}",
+        "foreach lib [[::ord::get_db] getLibs] {",
+        "    foreach master [$lib getMasters] {",
+        "        set signal 0",
+        "        foreach mterm [$master getMTerms] {",
+        "            if {[$mterm getSigType] != \"POWER\" && [$mterm getSigType] != \"GROUND\"} {",
+        "                set signal 1",
+        "            }",
+        "        }",
+        "        if {!$signal} {",
+        "            lappend removed [$master getName]",
+        "        }",
+        "    }",
+        "}",
+        f"write_verilog -remove_cells $removed {results / TIMED_NETLIST}",
+    ]) + "\n"
+
+
+def write_timed_netlist(results, work):
+    script_path = Path(work) / "timed_netlist.tcl"
+    script_path.write_text(netlist_script(results))
+    run_logged(["openroad", "-no_init", "-exit", str(script_path)], Path(work) / "timed_netlist.log",
+               work, "OpenROAD (timed netlist)")
+    if not (results / TIMED_NETLIST).is_file():
+        raise FlowError(f"OpenROAD wrote no {results / TIMED_NETLIST}")
 
 
 def run_logged(command, log_path, cwd, what):
@@ -230,6 +266,7 @@ def main():
     violations = route_violations(stage_folder(work, "logs") / "5_2_route.log",
                                   stage_folder(work, "reports") / "5_route_drc.rpt")
 
+    write_timed_netlist(results, work)
     setup, hold = {}, {}
     for corner in TIMED_CORNERS:
         log_path = run_sta(timing_script(corner, results), f"timing_{corner}", work)

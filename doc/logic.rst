@@ -499,7 +499,8 @@ code of that edge. A move takes 4 to 6 reference periods at the reference rate, 
 runs the pair from 1.5 to 2.5 periods after the edge that made it.
 
 The receiver keeps E beside its pair, and the Gray words of E and of E ± 1, so it needs no
-product N × fine and no adder ahead of its comparisons. From its register it works out the
+product N × fine and no adder ahead of its comparisons. The bank's integer has flops of its
+own, loaded with the register, so that the outputs carry no other load. From its register it works out the
 pairs one step up and down with the carry and the windows' lengths of each, and between the
 rising and the falling edge of ``div`` only two 11-bit comparisons with the sampled word choose
 between them. During a move the Gray words follow the pair's code from its second falling

@@ -132,3 +132,21 @@ def test_each_corner_timed_alone_with_derates(monkeypatch, tmp_path):
     power = flow_bench.power_script(tmp_path)
     assert [line for line in power.splitlines() if line.startswith("read_liberty")] == [
         f"read_liberty {flow_bench.liberty('typical')}"]
+
+
+def test_timed_netlist_keeps_every_master_with_a_signal_pin(tmp_path):
+    script = flow_bench.netlist_script(tmp_path)
+    assert script.splitlines()[0] == f"read_db {tmp_path / '6_final.odb'}"
+    assert 'getSigType] != "POWER"' in script and 'getSigType] != "GROUND"' in script
+    assert script.splitlines()[-1] == (f"write_verilog -remove_cells $removed "
+                                       f"{tmp_path / flow_bench.TIMED_NETLIST}")
+    # the sessions time that netlist, never the flow's own
+    timing = flow_bench.timing_script("slow", tmp_path)
+    assert f"read_verilog {tmp_path / flow_bench.TIMED_NETLIST}" in timing
+    assert "6_final.v" not in timing
+
+
+def test_timed_netlist_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(flow_bench, "run_logged", lambda *args: None)
+    with pytest.raises(flow_bench.FlowError, match="wrote no"):
+        flow_bench.write_timed_netlist(tmp_path, tmp_path)
