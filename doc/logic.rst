@@ -555,8 +555,8 @@ and the sender the tracker's code.
      - ``ascilo_fraction``, the bank and the windows
      - the falling-edge register, the pair that the ring runs at, with its E
 
-After reset the sender and the receiver hold fine 64 and k = 10, the tracker's reset code. The
-window's lengths then put both units on for half the period.
+After reset the sender and the receiver hold fine 64 and k = 10, the tracker's reset code, and
+both units stay off until ``div`` first falls and loads the lengths of k.
 
 The code applied over a reference period lags the tracker's by 0.5 to 1.5 periods, depending on
 the phase of ``div`` against the reference edge, which start-up fixes. A step makes the code

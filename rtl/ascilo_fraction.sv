@@ -148,8 +148,9 @@ module ascilo_fraction (
             {gray_now, gray_up, gray_down} <= {gray(11'd650), gray(11'd651), gray(11'd649)};
             acknowledge <= 1'b0;
             loaded_pair <= 1'b0;
+            // both units off until div first falls, whatever the Johnson state
             {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
-                <= 12'b0101_0101_0100;
+                <= 12'b0000_0000_0011;
         end else begin
             {fine_held, fraction, code_now} <= next;
             fine <= next[22:16];
