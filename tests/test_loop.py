@@ -14,6 +14,7 @@ PS = 1e-12
 
 def trace(rows):
     return "\n".join(f"loop_logic edge {t:.4f} early {e} hit {h} integrated {i} fine 60 fraction 10 gear {g}"
+                     f" applied_fine 60 applied_fraction 10"
                      for t, e, h, i, g in rows) + "\n"
 
 
