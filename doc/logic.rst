@@ -843,6 +843,22 @@ the model bench's corners.
 Results
 -------
 
+``signoff sim signoff/ascilo.toml logic --corner tt_1v20_25c`` on the logic with the crossing
+(sim 5658dfd) gave ``failures = 0`` and ``reset_unknowns = 0``. The carry cases read a largest
+difference of 1 fraction step at every slot at both N (``carry_n10_difference_max = 1``,
+``carry_n8_difference_max = 1``), and ``move`` opened 13 windows, 6 of them after waiting up to
+5 cycles for an acknowledge, none before it and none on the time-out, over 28 moves.
+``divider_stopped`` ended 37 windows in 3000 cycles with the divider stopped, each on the
+time-out and read slow. The cold starts lock 64 to 213 cycles later than in the table below,
+since every search step now waits for its move: 1223 cycles at N = 10 at tt and ss, 1287 at
+ff, 1290 at N = 8 at tt and ss and 1801 (18.0 µs) at ff, against the specification's 20 µs.
+The calibration's residual is at most 0.5 ps and its code error at most 0.0168 LSB, and the
+edge cases move the effective code by 0.05 LSB. The deliberate test bug
+``tests/faults/lost_on_16_signs.patch`` applies to an export of commit 6445258 (``git apply
+--check``) and, run with ``python3 bench/logic.py`` on the patched export, gives
+``failures = 2`` (``ring_noise`` and ``calibration_repeat``). The figures below are those of
+the logic before the crossing.
+
 ``signoff sim signoff/ascilo.toml logic`` on this tree (commit 50a38b9 with the calibration)
 gave ``failures = 0`` and ``reset_unknowns = 0`` in 42 s on one core. The corner plants hold the
 band run of the tuning bench at each corner from ``signoff run`` on commit 33f4333. Every cold
@@ -1137,6 +1153,16 @@ checked for DRC or LVS, and the netlist is not simulated.
 
 Flow results
 ------------
+
+``signoff sim signoff/ascilo.toml flow --corner tt_1v20_25c`` on the logic with the crossing
+(sim 741b323) printed 0 routing violations, 0.0042 ns of setup slack at the slow Liberty, on the
+bound from ``div`` through ``length_first[0]`` to ``fx[0]``, 0.0913 ns of hold slack at the
+fast Liberty and 4.6695 mW, against 3.65 mW before it; the crossing added 79 flops, most of
+them on ``div``. Its detailed routing took 393 s of the run. The router inserted one antenna
+diode, which the flow's own netlist leaves out while its parasitics keep the diode's pin, so
+the bench now times a netlist written again from the routed database with every master that
+has a signal pin (``doc/notes/flow_antenna_netlist.md``). The figures below are those of the
+logic before the crossing.
 
 ``signoff sim signoff/ascilo.toml flow`` on the logic with the calibration printed these figures
 in 5 min 31 s on 2 cores. The run before the calibration, on the logic with the fraction,
