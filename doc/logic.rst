@@ -1157,7 +1157,7 @@ Flow results
 ``signoff sim signoff/ascilo.toml flow --corner tt_1v20_25c`` on the logic with the crossing
 (sim 741b323) printed 0 routing violations, 0.0042 ns of setup slack at the slow Liberty, on the
 bound from ``div`` through ``length_first[0]`` to ``fx[0]``, 0.0913 ns of hold slack at the
-fast Liberty and 4.6695 mW, against 3.65 mW before it; the crossing added 79 flops, most of
+fast Liberty and 4.6695 mW, against 3.65 mW before it; the crossing took the flops from 363 to 486, most of
 them on ``div``. Its detailed routing took 393 s of the run. The router inserted one antenna
 diode, which the flow's own netlist leaves out while its parasitics keep the diode's pin, so
 the bench now times a netlist written again from the routed database with every master that
