@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CORNER ?= tt_1v20_25c
 NDIV ?= 10
 
-.PHONY: all deps logic layout loop test unit signoff corners plots clean datasheet
+.PHONY: all deps logic layout loop test unit signoff corners plots clean datasheet step-check
 
 all: logic
 
@@ -32,6 +32,18 @@ build/ring_core_schematic.sp: spice/ring_core.sp spice/ring.sp spice/coarse_dac.
 loop: deps logic
 	signoff sim signoff/ascilo.toml loop --corner $(CORNER) --at ndiv=$(NDIV)
 
+# the loop's run in lock at tt_1v20_25c and N = 10, read at 100 and at 200 steps a ring cycle
+# from the same prepared state, the two halves at once; outside CI
+CHECK_OUT := build/step_check
+step-check: deps logic
+	rm -rf $(CHECK_OUT) && mkdir -p $(CHECK_OUT)
+	for steps in 100 200; do \
+	  ASCILO_STEP_CHECK=$$steps signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c --at ndiv=10 \
+	    --out $(CHECK_OUT)/steps_$$steps > $(CHECK_OUT)/steps_$$steps.txt 2>&1 & \
+	done; wait
+	$(PYTHON) bench/loop.py compare-steps $(CHECK_OUT)/steps_100/spec/loop/*/command.log \
+	  $(CHECK_OUT)/steps_200/spec/loop/*/command.log
+
 # the README's test command
 test: deps logic layout unit signoff
 
@@ -59,9 +71,9 @@ plots:
 	  --title "coarse bands at fine 0 and 127, tuning bench, $(PLOT_RUN)"
 	$(PYTHON) bench/plot_loop.py $(RUNS)/loop/tt_1v20_25c/acquisition.csv doc/plots/lock_transient.png \
 	  --title "closed loop at tt_1v20_25c, N = 10, loop bench, $(PLOT_RUN)"
-	$(PYTHON) bench/plot_injection.py $(RUNS)/injection/tt_1v20_25c_ndiv_10/injection_map.csv \
+	$(PYTHON) bench/plot_injection.py $(RUNS)/loop/tt_1v20_25c_ndiv_10/injection_map.csv \
 	  doc/plots/injection_map.png --title "injection map at tt_1v20_25c, N = 10, $(PLOT_RUN)"
-	$(PYTHON) bench/plot_injection.py $(RUNS)/injection/ff_1v26_m40c_ndiv_8/injection_map.csv \
+	$(PYTHON) bench/plot_injection.py $(RUNS)/loop/ff_1v26_m40c_ndiv_8/injection_map.csv \
 	  doc/plots/injection_map_ff_n8.png --title "injection map at ff_1v26_m40c, N = 8, $(PLOT_RUN)"
 	cp $(RUNS)/model/tt_1v20_25c/phase_noise.png doc/plots/phase_noise.png
 

@@ -560,16 +560,20 @@ def trim_line(corner, folder, codes_at, free_mid, step, tag, temperature=None):
             "above": races[ip.TRIM_MID] - races[top], "races": races}
 
 
-def restart_reference(falls, end, offset, chain, ref_period, earliest, name):
+def restart_reference(falls, end, offset, chain, ref_period, earliest, name, ring_period=None):
     """Reference start for a run restarted from the end of a run with the given ring falls, so
     that the second reference edge sees the ring's free fall offset after its injection edge.
 
-    The falls are extended from a line through the falls of the run's second half.
+    The falls are extended from a line through the falls of the run's second half, or from the
+    last fall at the given ring period.
     """
     late = falls[falls > end / 2]
     if late.size < 4:
         raise spice.SimulationError(f"{name}: too few ring falls to restart against")
-    period, _ = np.polyfit(np.arange(late.size), late, 1)
+    if ring_period is None:
+        period, _ = np.polyfit(np.arange(late.size), late, 1)
+    else:
+        period = ring_period
     ahead = late[-1] - end + period * np.arange(1, RESTART_FALLS)
     wanted = ahead - offset - chain - ref_period
     usable = wanted[wanted >= earliest]
@@ -711,21 +715,18 @@ def read_offset(corner, folder, n, codes, state, level, stable, step, tag, tempe
     return correction_left(run["race"], detuned["race"], DETUNE, level), run, detuned
 
 
-def main():
-    corner = spice.corner()
-    folder = corner["dir"]
-    n = int(float(os.environ.get("SIGNOFF_NDIV", "10")))
-    if n not in (8, 10):
-        raise SystemExit(f"ndiv {n}: only 8 and 10")
-    corner["n"] = n
-    corner["n10"] = int(n == 10)
-
+def characterise(corner, folder, n, across=True):
+    """The preset codes, the injection map, the trim calibrated with injection on, the
+    correction left at fine 10 and 117 and, at tt_1v20_25c and N = 10, across temperature,
+    each printed as it is found. The loop bench runs this once as its own preparation.
+    """
     coarse, fine, state, frequency = find_codes(corner, folder, n)
     injection = Injections(corner, folder, ip.held_codes(coarse, fine, ip.TRIM_MID), state, 1 / frequency,
                            CHAIN_GUESS, "injection")
     print(f"coarse = {coarse}")
     print(f"fine = {fine}")
     print(f"f_ring_ghz = {frequency / 1e9:.4f}")
+    print(f"preset_error_pct = {(frequency / (n * ip.F_REF) - 1) * 100:.3f}")
 
     # map over a whole ring period, then densely around the stable point
     try:
@@ -771,35 +772,58 @@ def main():
     print(f"trim_predicted = {calibration['predicted']}")
     print(f"trim = {trim}")
     print(f"sense_level_ps = {level * 1e12:.2f}")
+    checks = {}
     for code in CHECK_CODES:
         left, run, detuned = read_offset(corner, folder, n, ip.held_codes(coarse, code, trim),
                                          calibration["free"]["state"], level, calibration["run"]["phase"], step,
                                          f"fine_{code}")
+        checks[code] = left
         print(f"fine_{code}_race_ps = {run['race'] * 1e12:.2f}")
         print(f"fine_{code}_race_detuned_ps = {detuned['race'] * 1e12:.2f}")
         print(f"fine_{code}_settling_ps = {run['settling'] * 1e12:.2f}")
         print(f"sense_offset_ps = {left * 1e12:.2f}")
 
     # calibrated at one end of the temperature range and read at the other
-    if (corner["name"], n) == ACROSS:
+    left_across = None
+    if across and (corner["name"], n) == ACROSS:
         cold = calibrate(corner, folder, n, lambda trim: ip.held_codes(coarse, fine, trim), None, stable, step,
                          "cold", COLD)
-        left, run, _ = read_offset(corner, folder, n, ip.held_codes(coarse, fine, cold["trim"]), None, cold["level"],
-                                   cold["run"]["phase"], step, "hot", HOT)
+        left_across, run, _ = read_offset(corner, folder, n, ip.held_codes(coarse, fine, cold["trim"]), None,
+                                          cold["level"], cold["run"]["phase"], step, "hot", HOT)
         print(f"cold_trim = {cold['trim']}")
         print(f"hot_race_ps = {run['race'] * 1e12:.2f}")
-        print(f"sense_offset_across_temperature_ps = {left * 1e12:.2f}")
+        print(f"sense_offset_across_temperature_ps = {left_across * 1e12:.2f}")
 
+    return {"coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "points": points,
+            "close": close, "map": result, "calibration": calibration, "step": step, "checks": checks,
+            "across": left_across}
+
+
+def offset_note():
+    return ("sense_offset_ps: the correction left at the decision point calibrated with injection on at the "
+            "operating codes, read in steady injection at fine codes " + " and ".join(map(str, CHECK_CODES))
+            + ", from steady runs where the ring does not drift and detuned by "
+            + f"{DETUNE * 1e12:.0f} ps a cycle, with the flip level from the calibration's search")
+
+
+def print_totals():
     totals = all_runs()
     print(f"bench_runs = {totals['runs']}")
     print(f"bench_analyses = {totals['analyses']}")
     print(f"bench_timepoints = {totals['timepoints']}")
     print(f"bench_seconds = {totals['seconds']:.0f}")
-    print("sense_offset_ps: the correction left at the decision point calibrated with injection on at the "
-          "operating codes, read in steady injection at fine codes " + " and ".join(map(str, CHECK_CODES))
-          + ", from steady runs where the ring does not drift and detuned by "
-          + f"{DETUNE * 1e12:.0f} ps a cycle, with the flip level from the calibration's search",
-          file=sys.stderr)
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    n = int(float(os.environ.get("SIGNOFF_NDIV", "10")))
+    if n not in (8, 10):
+        raise SystemExit(f"ndiv {n}: only 8 and 10")
+    corner["n10"] = int(n == 10)
+    characterise(corner, folder, n)
+    print_totals()
+    print(offset_note(), file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -19,11 +20,12 @@ from model import cycle, phase, rtl_lock  # noqa: E402
 FINE_OFFSET = 2
 TRIAL_REF = 1e-9
 
-# drift of the ring at the closed run's step with injection off, in fallback mode
+# the ring's line at the closed run's step with injection off, in fallback mode
 SLOPE_CODES = 8
-SLOPE_STOP = 10e-9
-SLOPE_SKIP = 4e-9
+SLOPE_STOP = 16e-9
+SLOPE_SKIP = 8e-9
 START_STOP = 10e-9
+START_SKIP = 4e-9
 # neighbouring bands in the settling run's plant, about 36 coarse codes to a doubling
 BAND_RATIO = 1 + 1 / 36
 
@@ -35,11 +37,18 @@ SETTLE_CYCLES = 300
 # nothing (the pulse logic samples inj_en as arm falls, and its flop starts low), then
 # three injected cycles that take up what is left of the start phase, then the read cycles
 LEAD_CYCLES = 1
-LAST_CYCLES = 20
 SETTLE_LEAD = 3
+# 40 read cycles at N = 10 cover the tracker's slowest limit cycle, 24 cycles at ss_1v14_125c
+READ_CYCLES = {10: 40, 8: 20}
+
+# the carry with the effective code unchanged, at tt_1v20_25c and N = 10, written at the
+# reference edge that starts this read cycle
+CARRY = ("tt_1v20_25c", 10)
+CARRY_READ_CYCLE = 20
+CARRY_AFTER = 15
 
 # whole acquisition at the typical corner and N = 10: a run ends at the first check from
-# FIRST_CHECK on that finds it locked, and at CLOSED_CYCLES at the latest
+# FIRST_CHECK on that finds it locked over its last LOCK_CYCLES, and at CLOSED_CYCLES at the latest
 ACQUISITION = ("tt_1v20_25c", 10)
 START_ERROR = 170e-12
 START_ERROR_MIN = 100e-12
@@ -47,6 +56,7 @@ STABLE_ESTIMATE = 210e-12
 CLOSED_CYCLES = 80
 FIRST_CHECK = 35
 CHECK_EVERY = 5
+LOCK_CYCLES = 20
 
 SESSION_TIMEOUT = 7200
 SETTLE_WINDOW = 10
@@ -55,46 +65,33 @@ STEPS_PER_CYCLE = int(os.environ.get("ASCILO_LOOP_STEPS", "100"))
 SEARCH_STEPS = injection.MAP_STEPS
 
 TRACE = re.compile(r"^loop_logic edge (\S+) early (\d) hit (\d) integrated (\d+) fine (\d+) fraction (\d+) "
-                   r"gear (\d+)$", re.M)
+                   r"gear (\d+)(?: applied_fine (\d+) applied_fraction (\d+))?$", re.M)
+CARRIED = re.compile(r"^loop_logic carry at edge (\d+) fine (\d+) fraction (\d+) to fine (\d+) fraction (\d+)$",
+                     re.M)
 TRACKING_GEAR = 6
 INTEGRATED_LIMIT = {8: 127 * 256 * 8, 10: 127 * 256 * 10}
 
 
-def prepare(corner, folder, n):
-    """Codes, injection map and the sense's flip level, from the same search and single
-    injections as the injection bench, at the operating codes and the trim's mid-scale."""
-    coarse, fine, state, frequency = injection.find_codes(corner, folder, n)
-    shots = injection.Injections(corner, folder, ip.held_codes(coarse, fine, ip.TRIM_MID), state, 1 / frequency,
-                                 injection.CHAIN_GUESS, "injection")
-    try:
-        points, close = injection.map_points(shots)
-    finally:
-        shots.close()
-    result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
-    window = phase.hit_window([p["offset"] for p in points], [p["hit"] for p in points], result["stable"])
-    if window is None:
-        raise spice.SimulationError("the map has a miss next to the stable point on one side")
-    return {"coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "trim": ip.TRIM_MID,
-            "beta": result["beta"], "hold": result["hold"], "stable": result["stable"], "reach": min(window),
-            "falling": result["falling"]}
+class LoopError(spice.SimulationError):
+    pass
 
 
 def ring_frequency(table, vdd, skip):
     return measure.frequency(table["time"], table["v(clk_out)"], vdd / 2, skip)
 
 
-def band_at_step(corner, folder, prepared, step):
-    """The operating band's line at the closed run's step, from two free runs.
+def band_at_step(corner, folder, coarse, fine, trim, state, step):
+    """The operating band's line at the closed run's step and the calibrated trim, from two
+    free runs with the reference on and injection off.
 
     The period at 50 steps a ring cycle reads about 0.08 % long, near one LSB, so the line
-    that places the settled code is measured at the closed run's own step.
+    that places the zero-drift code is measured at the closed run's own step. The trim moves
+    the ring's frequency by about 0.003 % a code, so the line is read at the calibrated trim.
     """
     vdd = corner["vdd"]
-    coarse, fine = prepared["coarse"], prepared["fine"]
-    zero = injection.free_run(corner, folder, "zero", ip.held_codes(coarse, fine, ip.TRIM_MID), prepared["state"],
-                              step)
+    zero = injection.free_run(corner, folder, "zero", ip.held_codes(coarse, fine, trim), state, step)
     other = fine + SLOPE_CODES if fine + SLOPE_CODES <= 127 else fine - SLOPE_CODES
-    moved = ip.open_loop(corner, folder, "slope", ip.held_codes(coarse, other, ip.TRIM_MID), SLOPE_STOP, step,
+    moved = ip.open_loop(corner, folder, "slope", ip.held_codes(coarse, other, trim), SLOPE_STOP, step,
                          zero["state"], nodeset=False)
     f_other = ring_frequency(moved, vdd, SLOPE_SKIP)
     slope = (f_other - zero["frequency"]) / (other - fine)
@@ -105,27 +102,42 @@ def band_at_step(corner, folder, prepared, step):
             "state": zero["state"], "first_chain": zero["first_chain"], "chain": zero["chain"]}
 
 
-def calibrate(corner, folder, n, prepared):
-    """The trim at which the sense flips with injection on where the ring does not drift, by
-    the injection bench's search at the operating codes, the correction left there and the
-    injected fall after its edge at that flip.
+def zero_drift(band, n):
+    """The load in fine LSB, integer code plus k / N, at which the ring runs at n times the
+    reference with injection off."""
+    return (n * F_REF - band["low"]) / band["slope"]
 
-    The search runs at the injection bench's step; the run in lock reads the race again at
-    its own.
+
+def held_start(code, n):
+    """The tracker's integrated register, integer code and fraction k for an effective load of
+    code fine LSB, with k within N / 2 of mid-range so that no carry is near.
+
+    The integrated register counts 1/256 of a fraction step of fine + (k - N) / N.
     """
-    coarse, fine, beta = prepared["coarse"], prepared["fine"], prepared["beta"]
-    step = 1 / (injection.DECISION_STEPS * n * F_REF)
-    codes_at = lambda trim: ip.held_codes(coarse, fine, trim)  # noqa: E731
-    found = injection.calibrate(corner, folder, n, codes_at, prepared["state"], prepared["stable"], step, "calibrate")
-    run = found["runs"][found["trim"]]
-    left, _, detuned = injection.read_offset(corner, folder, n, codes_at(found["trim"]), None, found["level"],
-                                             run["phase"], step, "calibrate", run=run)
-    # the sense flips where injection corrects left a cycle, with the free phase left / beta
-    # before the stable point, and the injected fall moves by 1 - beta of the free phase
-    return {"trim": found["trim"], "level": found["level"], "race": run["race"], "race_at_mid": found["run"]["race"],
-            "predicted": found["predicted"], "line": found["line"], "left": left, "race_detuned": detuned["race"],
-            "sense_phase": run["phase"] - (1 - beta) * left / beta, "phase": run["phase"],
-            "settling": run["settling"]}
+    integrated = int(round(256 * n * (code - 1)))
+    steps = int(round(integrated / 256)) + n
+    fine = int(np.floor(steps / n - 0.5))
+    fraction = steps - n * fine
+    if not (0 <= fine <= 127 and 0 <= fraction < 2 * n and 0 <= integrated <= INTEGRATED_LIMIT[n]):
+        raise LoopError(f"zero-drift code {code:.3f} lies outside the fine range")
+    return {"integrated": integrated, "fine": fine, "fraction": fraction}
+
+
+def carried_codes(fine, fraction, n):
+    """The integer code and fraction after a carry that keeps the effective code."""
+    return (fine - 1, fraction + n) if fraction < n else (fine + 1, fraction - n)
+
+
+def calibrated_offset(corner, folder, n, coarse, fine, shared):
+    """The correction left at the calibrated flip at the operating codes, from the search's
+    steady run at the calibrated trim and one detuned run."""
+    calibration = shared["calibration"]
+    trim = calibration["trim"]
+    run = calibration["runs"][trim]
+    left, _, detuned = injection.read_offset(corner, folder, n, ip.held_codes(coarse, fine, trim), None,
+                                             calibration["level"], run["phase"], shared["step"], "calibrate",
+                                             run=run)
+    return left, run, detuned
 
 
 def settling_plant(corner, prepared, band, left):
@@ -166,18 +178,20 @@ def settling_run(corner, folder, n, plant, coarse, start_fine, name):
     return rows, state, codes, settled
 
 
-def start_run(corner, folder, coarse, trim, state, fine, step):
-    """The ring at the settled integer code with both fraction units at half the period on
-    average, held as one unit on, from the zero run's state; no reference."""
-    codes = ip.held_codes(coarse, fine, trim, fraction=(1, 0))
+def start_run(corner, folder, coarse, trim, state, start, n, step):
+    """The ring at the start's integer code with the fraction units held at the nearest static
+    load, from the zero run's state; no reference."""
+    units = int(round(start["fraction"] / n))
+    codes = ip.held_codes(coarse, start["fine"], trim, fraction=(int(units >= 1), int(units >= 2)))
     return ip.open_loop(corner, folder, "lock_start", codes, START_STOP, step, state, nodeset=False, snapshot=True)
 
 
-def reference_for(table, vdd, offset, chain):
+def reference_for(table, vdd, offset, chain, ring_period=None):
     """Reference start for a restart from the end of table, so that the second reference edge
     sees the ring's free fall offset after its injection edge."""
     falls = ip.fall_times(table, "v(xdut.inj)", vdd / 2)
-    return injection.restart_reference(falls, float(table["time"][-1]), offset, chain, T_REF, TRIAL_REF, "lock_start")
+    return injection.restart_reference(falls, float(table["time"][-1]), offset, chain, T_REF, TRIAL_REF,
+                                       "lock_start", ring_period)
 
 
 def logic_image(folder):
@@ -232,22 +246,83 @@ PROBES = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out
     [f"v({net})" for net in FRACTION_NETS]
 
 
-def locked_run(corner, folder, name, prepared, plant_state, state, ref_start, step, n, cycles):
-    """The transistors started in lock: the tracker held in the settling run's final state.
+def with_lines(body, extra):
+    """The deck's body with extra lines; a line whose first word names an element of the body
+    replaces that element's line, so a source can be given a waveform."""
+    body = list(body)
+    for line in extra:
+        word = line.split()[0].lower() if line.split() else ""
+        named = [k for k, old in enumerate(body) if old.split() and old.split()[0].lower() == word
+                 and not word.startswith((".", "*"))]
+        if len(named) > 1:
+            raise LoopError(f"{word} names {len(named)} lines of the deck")
+        if named:
+            body[named[0]] = line
+        else:
+            body.append(line)
+    return body
+
+
+def run_in_lock(corner, folder, prepared, name, read_cycles, extra=(), step=None, carry_at=None, probes=()):
+    """The transistors started in lock from a prepared state for read_cycles cycles after the
+    lead; extra deck lines are added, or replace the element they name, and extra probes are
+    saved with the bench's own.
 
     The tracker holds its codes at the first edge, which has no decision before it, and
     injection starts at the second, the first window whose arm falls with inj_en high.
+    carry_at, a count of reference edges from the first after reset, makes the d_cosim
+    wrapper carry with the effective code unchanged at that edge. Gives the table of the
+    probes, the logic's log, the cycles read from the table and the figures over the last
+    read_cycles cycles.
     """
-    arguments = {"coarse": prepared["coarse"], "ndiv": n, "held": 1, "trace": 1,
-                 "integrated": plant_state["integrated"], "residue": plant_state["residue"],
-                 "gear": plant_state["gear"], "run": plant_state["run"], "last_sign": plant_state["last_sign"],
-                 "fine": plant_state["fine"], "fraction": plant_state["fraction"]}
-    state = enable_sampled(state, ip.PULSE, False, corner["vdd"])
-    body = closed_body(corner, folder, prepared["trim"], state, ref_start, 0.0, arguments)
-    stop = ref_start + (LEAD_CYCLES + cycles + 0.5) * T_REF
-    table = ip.transient(corner, folder, name, body, stop, step, PROBES)
+    n, vdd = prepared["n"], corner["vdd"]
+    corner["n10"] = int(n == 10)
+    step = prepared["step"] if step is None else step
+    arguments = {"coarse": prepared["coarse"], "ndiv": n, "held": 1, "trace": 1} | prepared["held"]
+    if carry_at is not None:
+        arguments["carry_at"] = int(carry_at)
+    state = enable_sampled(prepared["lock_state"], ip.PULSE, False, vdd)
+    body = closed_body(corner, folder, prepared["trim"], state, prepared["ref_start"], 0.0, arguments)
+    body = with_lines(body, extra)
+    cycles = SETTLE_LEAD + read_cycles
+    stop = prepared["ref_start"] + (LEAD_CYCLES + cycles + 0.5) * T_REF
+    table = ip.transient(corner, folder, name, body, stop, step, PROBES + [probe for probe in probes
+                                                                          if probe not in PROBES])
     log = table.pop("log")
-    return table, log
+    run = cycles_of(table, prepared["ref_start"], n, vdd)
+    return {"table": table, "log": log, "run": run, "name": name,
+            "figures": lock_figures(table, log, run, n, vdd, read_cycles)}
+
+
+def lock_figures(table, log, run, n, vdd, read_cycles):
+    """Held, as the specification's two-run form reads it, and the read cycles' figures.
+
+    Held is the count N every cycle and the tracker's correction of the right sign every
+    cycle, every injection a hit and the output's phase in its band over the read cycles.
+    Both signs are not asked, since a code within a few tenths of an LSB of the flip takes the
+    tracking gear longer than the read cycles to cross it, and the lock detector itself holds
+    lock up to 256 equal signs.
+    """
+    _, moves, wrong = trace_moves(log, n)
+    last_phase = run["output_phase"][-read_cycles:]
+    counts_ok = bool(run["counts"].size >= read_cycles and np.all(run["counts"] == n))
+    in_band = bool(np.all(np.abs(last_phase - last_phase.mean()) <= PHASE_BAND))
+    all_hit = bool(run["hits"][LEAD_CYCLES:].all())
+    held = (run["cycles"] >= LEAD_CYCLES + SETTLE_LEAD + read_cycles and counts_ok and in_band and all_hit
+            and moves > 0 and wrong == 0)
+    begin, end, window = edges_window(run, n, read_cycles)
+    races = race_per_cycle(table, vdd)[-read_cycles:]
+    return {"held": held, "counts_ok": counts_ok, "moves": moves, "wrong": wrong,
+            "hit_share": float(run["hits"][LEAD_CYCLES:].mean()),
+            "early_share": float(run["signs"][-read_cycles:].mean()),
+            "first_phase": float(run["sense_phase"][LEAD_CYCLES]),
+            "inj_after_edge": float(run["sense_phase"][-read_cycles:].mean()),
+            "phase_mean": float(last_phase.mean()), "phase_pp": float(np.ptp(last_phase)),
+            "code_mean": float(run["codes"][-read_cycles:].mean()), "code_pp": float(np.ptp(run["codes"][-read_cycles:])),
+            "race": float(np.nanmean(races)), "race_pp": float(np.nanmax(races) - np.nanmin(races)),
+            "power": measure.power(table["time"], table["i(vip)"], vdd, begin, end),
+            "dj": measure.dj_pp(window, n), "spur": measure.spur_dbc(window, F_REF, n * F_REF),
+            "read_cycles": read_cycles}
 
 
 def acquisition(corner, folder, prepared, start_fine, ref_start, step, n):
@@ -255,7 +330,7 @@ def acquisition(corner, folder, prepared, start_fine, ref_start, step, n):
 
     The fraction starts at N, mid-range, with the integer code one below, so the effective
     code is start_fine. The run pauses every few reference cycles from FIRST_CHECK on and ends
-    once the lock test holds over the last LAST_CYCLES, or at CLOSED_CYCLES.
+    once the lock test holds over the last LOCK_CYCLES, or at CLOSED_CYCLES.
     """
     vdd = corner["vdd"]
     arguments = {"coarse": prepared["coarse"], "fine": start_fine - 1, "fraction": n, "ndiv": n}
@@ -332,7 +407,7 @@ def settle_cycle(codes, hits, phases, window=SETTLE_WINDOW):
     """First cycle from which every cycle hits, the code's running mean stays within 1 LSB of
     its final mean and the output's phase stays within the lock band of its final mean."""
     final_code = codes[-window:].mean()
-    final_phase = phases[-LAST_CYCLES:].mean()
+    final_phase = phases[-LOCK_CYCLES:].mean()
     running = np.convolve(codes, np.ones(window) / window, mode="valid")
     good = hits.astype(bool) & (np.abs(phases - final_phase) <= PHASE_BAND)
     good[window - 1:] &= np.abs(running - final_code) <= 1
@@ -370,34 +445,43 @@ def cycles_of(table, ref_start, n, vdd):
 
 
 def judge(table, ref_start, n, vdd):
-    """The acquisition's lock test over its last LAST_CYCLES."""
+    """The acquisition's lock test over its last LOCK_CYCLES."""
     run = cycles_of(table, ref_start, n, vdd)
     signs, hits, codes, sense_phase, output_phase = (run[key] for key in
                                                      ("signs", "hits", "codes", "sense_phase", "output_phase"))
     settled = settle_cycle(codes, hits, output_phase)
     after = run["cycles"] - settled if settled is not None else 0
-    stable = sense_phase[-LAST_CYCLES:].mean()
+    stable = sense_phase[-LOCK_CYCLES:].mean()
     start_error = sense_phase[0] - stable
-    last_phase = output_phase[-LAST_CYCLES:]
+    last_phase = output_phase[-LOCK_CYCLES:]
     in_band = bool(np.all(np.abs(last_phase - last_phase.mean()) <= PHASE_BAND))
-    counts_ok = bool(np.all(run["counts"][-LAST_CYCLES:] == n))
-    both_signs = len(set(signs[-LAST_CYCLES:])) == 2
-    locked = (settled is not None and after >= LAST_CYCLES and counts_ok and in_band and both_signs
-              and bool(hits[-LAST_CYCLES:].all()) and abs(start_error) >= START_ERROR_MIN)
+    counts_ok = bool(np.all(run["counts"][-LOCK_CYCLES:] == n))
+    both_signs = len(set(signs[-LOCK_CYCLES:])) == 2
+    locked = (settled is not None and after >= LOCK_CYCLES and counts_ok and in_band and both_signs
+              and bool(hits[-LOCK_CYCLES:].all()) and abs(start_error) >= START_ERROR_MIN)
     return run | {"settled": settled, "after": after, "start_error": start_error, "stable": stable,
                   "last_phase": last_phase, "locked": locked}
+
+
+def trace_rows(log):
+    """The wrapper's trace, one tuple a reference edge: time, early, hit, integrated, fine,
+    fraction, gear, and the applied fine code and fraction where the wrapper prints them."""
+    rows = []
+    for match in TRACE.findall(log):
+        rows.append(tuple(float(x) if x != "" else np.nan for x in match))
+    return rows
 
 
 def trace_moves(log, n):
     """The tracker's integrated code at each reference edge, from the wrapper's trace, and the
     moves against the sense's sign: early lowers the code, late raises it, on a hit in the
     tracking gear away from the ends of the range."""
-    rows = [tuple(float(x) for x in match) for match in TRACE.findall(log)]
+    rows = trace_rows(log)
     if len(rows) < 2:
         raise spice.SimulationError("locked: the logic printed no trace")
     wrong = moves = 0
     for before, after in zip(rows, rows[1:]):
-        _, early, hit, integrated, _, _, gear = before
+        _, early, hit, integrated, _, _, gear = before[:7]
         if not hit or gear < TRACKING_GEAR or integrated <= 0 or integrated >= INTEGRATED_LIMIT[n]:
             continue
         change = after[3] - integrated
@@ -406,9 +490,9 @@ def trace_moves(log, n):
     return rows, moves, wrong
 
 
-def edges_window(run, n):
+def edges_window(run, n, read_cycles):
     ref, out = run["ref"], run["out"]
-    begin, end = ref[-LAST_CYCLES - 1], ref[-1]
+    begin, end = ref[-read_cycles - 1], ref[-1]
     guard = 0.2 / (n * F_REF)
     return begin, end, out[(out >= begin - guard) & (out < end - guard)]
 
@@ -420,32 +504,27 @@ def write_cycles(path, run):
                fmt="%.3f")
 
 
-def in_lock(corner, folder, n, prepared, band, left, start_fine, step, name, cycles, tag, sense_phase):
-    """The settling run on the cycle plant whose sense flips at the correction left, then the
-    transistors started in lock at its final codes for the given cycles, the first injected
-    fall sense_phase after its injection edge.
-    """
-    vdd = corner["vdd"]
-    coarse = prepared["coarse"]
-    plant = settling_plant(corner, prepared, band, left)
-    rows, plant_state, plant_codes, plant_settled = settling_run(corner, folder, n, plant, coarse, start_fine,
-                                                                 f"settle_{name}")
-    exact = (n * F_REF * (1 + left / T_REF) - band["low"]) / band["slope"]
-    print(f"{tag}settle_run_cycles = {SETTLE_CYCLES}")
-    print(f"{tag}settle_run_settle_cycle = {plant_settled if plant_settled is not None else -1}")
-    print(f"{tag}settle_run_code_mean = {plant_codes[-LAST_CYCLES:].mean():.3f}")
-    print(f"{tag}settle_run_code_expected = {exact:.3f}")
-    print(f"{tag}settle_run_error_ps = {plant_state['error_ps']:.2f}")
-    if plant_settled is None or SETTLE_CYCLES - plant_settled < LAST_CYCLES:
-        raise spice.SimulationError("the settling run on the cycle plant did not settle")
-
-    start = start_run(corner, folder, coarse, prepared["trim"], band["state"], plant_state["fine"], step)
-    offset = sense_phase - left
-    ref_start = reference_for(start, vdd, offset, band["chain"])
-    table, log = locked_run(corner, folder, name, prepared, plant_state, start["state"], ref_start, step,
-                            n, cycles)
-    print(f"{tag}locked_run_target_offset_ps = {offset * 1e12:.2f}")
-    return {"table": table, "log": log, "run": cycles_of(table, ref_start, n, vdd), "state": plant_state}
+def applied_per_cycle(result, n, vdd):
+    """The code applied over each read cycle from the waveforms, the integer code plus both
+    fraction units' on-time, between reference edges, beside the tracker's code held over it
+    from the trace; and the read cycles across which the integer bits changed."""
+    table, run = result["table"], result["run"]
+    read_cycles = result["figures"]["read_cycles"]
+    bounds = run["ref"][-read_cycles - 1:]
+    bits = [table[f"v(f{bit})"] for bit in range(7)]
+    units = [table[f"v({net})"] for net in FRACTION_NETS]
+    applied = measure.applied_code(table["time"], bits, units, vdd / 2, bounds)
+    steps, _ = measure.code_steps(table["time"], bits, vdd / 2, bounds)
+    rows = trace_rows(result["log"])
+    times = np.array([row[0] for row in rows]) * 1e-9
+    tracker = []
+    for end in bounds[1:]:
+        # the trace line at the edge that ends a cycle shows the code that the edge before set
+        k = int(np.argmin(np.abs(times - end)))
+        if abs(times[k] - end) > T_REF / 4:
+            raise LoopError(f"no trace line at the reference edge of {end * 1e9:.3f} ns")
+        tracker.append(rows[k][4] + rows[k][5] / n)
+    return applied, np.array(tracker), steps + 1
 
 
 def race_per_cycle(table, vdd):
@@ -455,120 +534,254 @@ def race_per_cycle(table, vdd):
     return np.array([injection.race(table, edge - ip.ARM_LEAD, level) for edge in edges])
 
 
+def prepare(corner, folder, n, step=None, across=True):
+    """The shared work, once: the preset codes, the injection map and the calibrated trim with
+    the injection bench's figures, the operating band's line at the closed run's step, the
+    zero-drift code, the settling run on the cycle plant, and the state, reference start and
+    tracker registers that start the transistors in lock at the zero-drift code.
+    """
+    corner["n10"] = int(n == 10)
+    vdd = corner["vdd"]
+    step = 1 / (STEPS_PER_CYCLE * n * F_REF) if step is None else step
+    shared = injection.characterise(corner, folder, n, across=across)
+    coarse, fine, result = shared["coarse"], shared["fine"], shared["map"]
+    points = shared["points"]
+    window = phase.hit_window([p["offset"] for p in points], [p["hit"] for p in points], result["stable"])
+    if window is None:
+        raise spice.SimulationError("the map has a miss next to the stable point on one side")
+    calibration = shared["calibration"]
+    trim = calibration["trim"]
+    prepared = {"n": n, "step": step, "coarse": coarse, "fine": fine, "trim": trim, "state": shared["state"],
+                "beta": result["beta"], "hold": result["hold"], "stable": result["stable"], "reach": min(window)}
+    print(f"reach_ps = {prepared['reach'] * 1e12:.1f}")
+
+    # the correction left at the calibrated flip at the operating codes
+    left, run, detuned = calibrated_offset(corner, folder, n, coarse, fine, shared)
+    print(f"calibrate_race_ps = {run['race'] * 1e12:.2f}")
+    print(f"calibrate_race_detuned_ps = {detuned['race'] * 1e12:.2f}")
+    print(f"calibrate_inj_after_edge_ps = {run['phase'] * 1e12:.2f}")
+    print(f"correction_at_calibrated_flip_ps = {left * 1e12:.2f}")
+
+    # the ring's own line at the closed run's step and the calibrated trim
+    band = band_at_step(corner, folder, coarse, fine, trim, run["free"]["state"], step)
+    print(f"fine_step_pct = {band['slope'] / (n * F_REF) * 100:.4f}")
+    print(f"fallback_freq_error_pct = {(band['f_fine'] / (n * F_REF) - 1) * 100:.3f}")
+    print(f"reference_chain_ps = {band['chain'] * 1e12:.1f}")
+    print(f"reference_first_chain_ps = {band['first_chain'] * 1e12:.1f}")
+    code = zero_drift(band, n)
+    start = held_start(code, n)
+
+    # the RTL around the cycle plant from the preset codes and a phase error; its final state
+    # gives the tracking gear's registers, not the code
+    start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
+    print(f"start_fine = {start_fine}")
+    plant = settling_plant(corner, prepared, band, left)
+    _, plant_state, plant_codes, plant_settled = settling_run(corner, folder, n, plant, coarse, start_fine,
+                                                              "settle_locked")
+    exact = (n * F_REF * (1 + left / T_REF) - band["low"]) / band["slope"]
+    print(f"settle_run_cycles = {SETTLE_CYCLES}")
+    print(f"settle_run_settle_cycle = {plant_settled if plant_settled is not None else -1}")
+    print(f"settle_run_code_expected = {exact:.3f}")
+    print(f"settle_run_error_ps = {plant_state['error_ps']:.2f}")
+    print(f"zero_drift_code = {code:.3f}")
+    print(f"plant_code = {plant_codes[-LOCK_CYCLES:].mean():.3f}")
+    print(f"zero_drift_fine = {start['fine']}")
+    print(f"zero_drift_fraction = {start['fraction']}")
+    if plant_settled is None or SETTLE_CYCLES - plant_settled < LOCK_CYCLES:
+        raise spice.SimulationError("the settling run on the cycle plant did not settle")
+
+    # the ring at the start codes, and the reference placed so that the first injected fall
+    # sits where the steady run at the calibrated trim holds it, with the ring at n times the
+    # reference from there on
+    begun = start_run(corner, folder, coarse, trim, band["state"], start, n, step)
+    begun_code = start["fine"] + int(round(start["fraction"] / n)) + \
+        (n * F_REF - ring_frequency(begun, vdd, START_SKIP)) / band["slope"]
+    print(f"zero_drift_code_check = {begun_code:.3f}")
+    ref_start = reference_for(begun, vdd, run["phase"], band["chain"], T_REF / n)
+    print(f"locked_run_target_offset_ps = {run['phase'] * 1e12:.2f}")
+    held = {"integrated": start["integrated"], "residue": 0, "gear": plant_state["gear"], "run": plant_state["run"],
+            "last_sign": plant_state["last_sign"], "fine": start["fine"], "fraction": start["fraction"]}
+    return prepared | {"held": held, "lock_state": begun["state"], "ref_start": ref_start, "band": band,
+                       "zero_drift": float(code), "left": float(left), "shared": shared}
+
+
+PREPARED_KEYS = ("n", "step", "coarse", "fine", "trim", "held", "lock_state", "ref_start", "zero_drift", "left")
+
+
+def save_prepared(path, prepared):
+    """What run_in_lock needs, as JSON, so that later runs in lock can start from it."""
+    Path(path).write_text(json.dumps({key: prepared[key] for key in PREPARED_KEYS}, indent=1))
+
+
+def load_prepared(path):
+    try:
+        prepared = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as failure:
+        raise LoopError(f"{path}: {failure}") from None
+    missing = [key for key in PREPARED_KEYS if key not in prepared]
+    if missing:
+        raise LoopError(f"{path} lacks {', '.join(missing)}")
+    return prepared
+
+
+def print_lock(figures, seconds, timepoints):
+    print(f"read_cycles = {figures['read_cycles']}")
+    print(f"locked_run_counts_n = {int(figures['counts_ok'])}")
+    print(f"locked_run_hit_share = {figures['hit_share']:.2f}")
+    print(f"locked_run_early_share = {figures['early_share']:.2f}")
+    print(f"locked_run_tracker_moves = {figures['moves']}")
+    print(f"locked_run_wrong_way_moves = {figures['wrong']}")
+    print(f"locked_run_first_inj_after_edge_ps = {figures['first_phase'] * 1e12:.2f}")
+    print(f"locked_run_inj_after_edge_ps = {figures['inj_after_edge'] * 1e12:.2f}")
+    print(f"output_phase_mean_ps = {figures['phase_mean'] * 1e12:.2f}")
+    print(f"output_phase_pp_ps = {figures['phase_pp'] * 1e12:.2f}")
+    print(f"code_mean = {figures['code_mean']:.3f}")
+    print(f"code_pp = {figures['code_pp']:.3f}")
+    print(f"locked_run_race_ps = {figures['race'] * 1e12:.2f}")
+    print(f"locked_run_race_pp_ps = {figures['race_pp'] * 1e12:.2f}")
+    print(f"locked_run_held = {int(figures['held'])}")
+    print(f"locked_run_timepoints = {timepoints}")
+    print(f"locked_run_seconds = {seconds:.0f}")
+
+
+def carry_check(result, n, vdd, carry_at):
+    """The code applied each read cycle beside the tracker's, and the read cycle of the
+    wrapper's carry; fails when no carry happened."""
+    applied, tracker, steps = applied_per_cycle(result, n, vdd)
+    print("code cycle applied_lsb tracker_lsb")
+    for k, (one, other) in enumerate(zip(applied, tracker)):
+        print(f"code {k + 1:3d} {one:8.3f} {other:8.3f}")
+    if carry_at is None:
+        print(f"integer_changes = {len(steps)}")
+        return None
+    made = CARRIED.findall(result["log"])
+    if not made:
+        raise LoopError(f"no carry: the logic printed no carry at edge {carry_at}")
+    edge, fine_before, fraction_before, fine_after, fraction_after = (int(x) for x in made[0])
+    print(f"carry_edge = {edge}")
+    print(f"carry_from = {fine_before + fraction_before / n:.3f}")
+    print(f"carry_to = {fine_after + fraction_after / n:.3f}")
+    first = CARRY_READ_CYCLE
+    later = [int(cycle) for cycle in steps if cycle >= first]
+    if not later:
+        raise LoopError(f"no carry: the bank's integer bits did not change from read cycle {first} on")
+    carry_cycle = later[0]
+    print(f"carry_cycle = {carry_cycle}")
+    if len(applied) - carry_cycle < CARRY_AFTER:
+        raise LoopError(f"the carry at read cycle {carry_cycle} leaves fewer than {CARRY_AFTER} read cycles")
+    return carry_cycle
+
+
+STEP_AGREEMENT = {"dj_pp_ps": 1.0, "spur_dbc": 1.0}
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def compare_steps(coarse_text, fine_text):
+    """The step check's verdict from the logs of the run in lock at the coarser and the finer
+    step: whether the deterministic jitter and the spur agree within 1 ps and 1 dB."""
+    read = []
+    for text in (coarse_text, fine_text):
+        figures = dict(FIGURE.findall(text))
+        missing = [key for key in ("steps_per_ring_cycle", "read_cycles", *STEP_AGREEMENT) if key not in figures]
+        if missing:
+            raise LoopError(f"the step check's log lacks {', '.join(missing)}")
+        try:
+            read.append({key: float(figures[key]) for key in ("steps_per_ring_cycle", "read_cycles", *STEP_AGREEMENT)})
+        except ValueError as failure:
+            raise LoopError(f"the step check's log holds a garbled figure: {failure}") from None
+    coarse, fine = read
+    if coarse["steps_per_ring_cycle"] >= fine["steps_per_ring_cycle"]:
+        raise LoopError("the second log is not the finer step")
+    if coarse["read_cycles"] != fine["read_cycles"]:
+        raise LoopError("the two runs read different cycles")
+    differences = {key: fine[key] - coarse[key] for key in STEP_AGREEMENT}
+    agree = all(abs(differences[key]) <= limit for key, limit in STEP_AGREEMENT.items())
+    return {"coarse": coarse, "fine": fine, "differences": differences, "agree": agree}
+
+
+def step_check(paths):
+    texts = []
+    for path in paths:
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as failure:
+            raise LoopError(f"step check: {failure}") from None
+    verdict = compare_steps(*texts)
+    for label in ("coarse", "fine"):
+        one = verdict[label]
+        print(f"{int(one['steps_per_ring_cycle'])} steps a ring cycle, {int(one['read_cycles'])} read cycles: "
+              f"dj_pp_ps = {one['dj_pp_ps']:.2f}, spur_dbc = {one['spur_dbc']:.2f}")
+    print(f"differences: dj {verdict['differences']['dj_pp_ps']:+.2f} ps, "
+          f"spur {verdict['differences']['spur_dbc']:+.2f} dB")
+    print("agree within 1 ps and 1 dB" if verdict["agree"] else "do not agree within 1 ps and 1 dB: the finer step serves")
+    return verdict
+
+
 def main():
+    if sys.argv[1:2] == ["compare-steps"]:
+        if len(sys.argv) != 4:
+            raise SystemExit("usage: loop.py compare-steps COARSER_LOG FINER_LOG")
+        if not step_check(sys.argv[2:])["agree"]:
+            sys.exit(1)
+        return
     corner = spice.corner()
     folder = corner["dir"]
     n = int(float(os.environ.get("SIGNOFF_NDIV", "10")))
     if n not in (8, 10):
         raise SystemExit(f"ndiv {n}: only 8 and 10")
-    corner["n10"] = int(n == 10)
     vdd = corner["vdd"]
-    step = 1 / (STEPS_PER_CYCLE * n * F_REF)
-
-    # block runs at this corner: codes and the injection map
-    prepared = prepare(corner, folder, n)
-    coarse, fine = prepared["coarse"], prepared["fine"]
-    print(f"preset_coarse = {coarse}")
-    print(f"preset_fine = {fine}")
-    print(f"preset_error_pct = {(prepared['frequency'] / (n * F_REF) - 1) * 100:.3f}")
-    print(f"beta = {prepared['beta']:.4f}")
-    print(f"hold_ps = {prepared['hold'] * 1e12:.2f}")
-    print(f"reach_ps = {prepared['reach'] * 1e12:.1f}")
-    print(f"map_falling_crossings = {prepared['falling']}")
-    band = band_at_step(corner, folder, prepared, step)
-    lsb = band["slope"] / (n * F_REF)
-    print(f"fine_step_pct = {lsb * 100:.4f}")
-    print(f"fallback_freq_error_pct = {(band['f_fine'] / (n * F_REF) - 1) * 100:.3f}")
-
-    # the trim calibrated with injection on, at codes where the ring does not drift
-    calibration = calibrate(corner, folder, n, prepared)
-    prepared["trim"] = calibration["trim"]
-    left = calibration["left"]
-    print(f"trim_step_ps = {calibration['line']['per_code'] * 1e12:.3f}")
-    print(f"calibrate_race_at_mid_ps = {calibration['race_at_mid'] * 1e12:.2f}")
-    print(f"calibrate_settling_ps = {calibration['settling'] * 1e12:.2f}")
-    print(f"trim_predicted = {calibration['predicted']}")
-    print(f"trim = {calibration['trim']}")
-    print(f"sense_level_ps = {calibration['level'] * 1e12:.2f}")
-    print(f"calibrate_race_ps = {calibration['race'] * 1e12:.2f}")
-    print(f"calibrate_race_detuned_ps = {calibration['race_detuned'] * 1e12:.2f}")
-    print(f"calibrate_inj_after_edge_ps = {calibration['phase'] * 1e12:.2f}")
-    print(f"correction_at_calibrated_flip_ps = {left * 1e12:.2f}")
-
-    # the RTL around the cycle plant from the preset codes and a phase error, then the
-    # transistors started in lock at its final codes
-    start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
-    print(f"start_fine = {start_fine}")
-    settled = in_lock(corner, folder, n, prepared, band, left, start_fine, step, "locked", SETTLE_LEAD + LAST_CYCLES,
-                      "", calibration["sense_phase"])
-    table, log, run, plant_state = (settled[key] for key in ("table", "log", "run", "state"))
-    write_cycles(folder / "cycles.csv", run)
-    _, moves, wrong = trace_moves(log, n)
-    last_phase = run["output_phase"][-LAST_CYCLES:]
-    counts_ok = bool(run["counts"].size >= LAST_CYCLES and np.all(run["counts"] == n))
-    in_band = bool(np.all(np.abs(last_phase - last_phase.mean()) <= PHASE_BAND))
-    all_hit = bool(run["hits"][LEAD_CYCLES:].all())
-    # Held, as the specification's two-run form reads it: the count N every cycle and the
-    # tracker's correction of the right sign every cycle, every injection a hit and the
-    # phase in its band. Both signs within 20 cycles are not asked, since a code within a few
-    # tenths of an LSB of the flip takes the tracking gear longer than that to cross it, and
-    # the lock detector itself holds lock up to 256 equal signs.
-    held = (run["cycles"] >= LEAD_CYCLES + SETTLE_LEAD + LAST_CYCLES and counts_ok and in_band and all_hit
-            and moves > 0 and wrong == 0)
-    print(f"steps_per_ring_cycle = {STEPS_PER_CYCLE}")
-    print(f"locked_run_cycles = {run['cycles']}")
-    print(f"locked_run_counts_n = {int(counts_ok)}")
-    print(f"locked_run_hit_share = {run['hits'][LEAD_CYCLES:].mean():.2f}")
-    print(f"locked_run_early_share = {run['signs'][-LAST_CYCLES:].mean():.2f}")
-    print(f"locked_run_tracker_moves = {moves}")
-    print(f"locked_run_wrong_way_moves = {wrong}")
-    print(f"reference_chain_ps = {band['chain'] * 1e12:.1f}")
-    print(f"reference_first_chain_ps = {band['first_chain'] * 1e12:.1f}")
-    print(f"locked_run_first_inj_after_edge_ps = {run['sense_phase'][LEAD_CYCLES] * 1e12:.2f}")
-    print(f"locked_run_inj_after_edge_ps = {run['sense_phase'][-LAST_CYCLES:].mean() * 1e12:.2f}")
-    print(f"output_phase_mean_ps = {last_phase.mean() * 1e12:.2f}")
-    print(f"output_phase_pp_ps = {np.ptp(last_phase) * 1e12:.2f}")
-    print(f"code_mean = {run['codes'][-LAST_CYCLES:].mean():.3f}")
-    print(f"code_pp = {np.ptp(run['codes'][-LAST_CYCLES:]):.3f}")
-    races = race_per_cycle(table, vdd)[-LAST_CYCLES:]
-    print(f"locked_run_race_ps = {np.nanmean(races) * 1e12:.2f}")
-    print(f"locked_run_race_pp_ps = {np.nanmax(races) * 1e12 - np.nanmin(races) * 1e12:.2f}")
-    print(f"locked_run_held = {int(held)}")
-    print(f"locked_run_timepoints = {ip.RUNS['locked']['timepoints']}")
-    print(f"locked_run_seconds = {ip.RUNS['locked']['seconds']:.0f}")
-    begin, end, window = edges_window(run, n)
-    power = measure.power(table["time"], table["i(vip)"], vdd, begin, end)
-    dj = measure.dj_pp(window, n)
-    spur = measure.spur_dbc(window, F_REF, n * F_REF)
+    # the step check prepares at the sign-off step and reads only the run in lock at its own
+    check_steps = os.environ.get("ASCILO_STEP_CHECK")
+    prepared = prepare(corner, folder, n, across=check_steps is None)
+    save_prepared(folder / "prepared.json", prepared)
+    read_cycles = READ_CYCLES[n]
+    carry_at = LEAD_CYCLES + SETTLE_LEAD + CARRY_READ_CYCLE if (corner["name"], n) == CARRY else None
+    step = prepared["step"] if check_steps is None else 1 / (int(check_steps) * n * F_REF)
+    print(f"steps_per_ring_cycle = {round(1 / (step * n * F_REF))}")
+    result = run_in_lock(corner, folder, prepared, "locked", read_cycles, step=step, carry_at=carry_at)
+    figures = result["figures"]
+    write_cycles(folder / "cycles.csv", result["run"])
+    print_lock(figures, ip.RUNS["locked"]["seconds"], ip.RUNS["locked"]["timepoints"])
+    failure = None
+    try:
+        carry_check(result, n, vdd, carry_at)
+    except LoopError as error:
+        failure = error
 
     # the whole acquisition on transistors, kept at the typical corner and N = 10
-    locked = held
-    if (corner["name"], n) == ACQUISITION:
-        ref_start = reference_start(corner, folder, coarse, start_fine, prepared["trim"], prepared["state"],
+    locked = figures["held"]
+    if (corner["name"], n) == ACQUISITION and check_steps is None:
+        coarse, fine, trim = prepared["coarse"], prepared["fine"], prepared["trim"]
+        start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
+        ref_start = reference_start(corner, folder, coarse, start_fine, trim, prepared["state"],
                                     1 / (SEARCH_STEPS * n * F_REF))
-        closed = judge(acquisition(corner, folder, prepared, start_fine, ref_start, step, n), ref_start, n, vdd)
+        closed = judge(acquisition(corner, folder, prepared, start_fine, ref_start, prepared["step"], n),
+                       ref_start, n, vdd)
         write_cycles(folder / "acquisition.csv", closed)
         print(f"acquisition_cycles = {closed['cycles']}")
         print(f"acquisition_start_phase_error_ps = {closed['start_error'] * 1e12:.1f}")
         print(f"acquisition_settle_cycle = {closed['settled'] if closed['settled'] is not None else -1}")
-        print(f"acquisition_code_mean = {closed['codes'][-LAST_CYCLES:].mean():.3f}")
+        print(f"acquisition_code_mean = {closed['codes'][-LOCK_CYCLES:].mean():.3f}")
         print(f"acquisition_locked = {int(closed['locked'])}")
         print(f"acquisition_timepoints = {ip.RUNS['closed']['timepoints']}")
         print(f"acquisition_seconds = {ip.RUNS['closed']['seconds']:.0f}")
         locked = locked and closed["locked"]
 
     totals = injection.all_runs()
+    print(f"bench_runs = {totals['runs']}")
     print(f"bench_timepoints = {totals['timepoints']}")
     print(f"bench_seconds = {totals['seconds']:.0f}")
     print(f"locked = {int(locked)}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"dj_pp_ps = {dj * 1e12:.2f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print("locked: the transistor run started in lock"
+    print(f"power_mw = {figures['power'] * 1e3:.3f}")
+    print(f"dj_pp_ps = {figures['dj'] * 1e12:.2f}")
+    print(f"spur_dbc = {figures['spur']:.2f}")
+    print("locked: the transistor run started in lock at the zero-drift code"
           + (", and the whole acquisition from a phase error" if (corner["name"], n) == ACQUISITION else "")
           + "; dj_pp_ps, spur_dbc and power_mw: the transistor run started in lock, its last "
-          f"{LAST_CYCLES} cycles; settle_run: the RTL around the cycle plant fitted to this bench's runs",
-          file=sys.stderr)
+          f"{read_cycles} cycles; settle_run: the RTL around the cycle plant fitted to this bench's runs; "
+          + injection.offset_note(), file=sys.stderr)
+    if failure is not None:
+        raise failure
 
 
 if __name__ == "__main__":

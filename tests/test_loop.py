@@ -70,3 +70,112 @@ def test_reference_for_needs_ring_falls():
     table = {"time": np.arange(0, 10 * NS, 1 * PS), "v(xdut.inj)": np.zeros(10000)}
     with pytest.raises(Exception):
         loop.reference_for(table, 1.2, 200 * PS, 700 * PS)
+
+
+def test_held_start_keeps_the_code_and_the_fraction_near_mid_range():
+    for n in (8, 10):
+        for code in (88.12, 88.5, 88.93, 97.7, 3.05):
+            start = loop.held_start(code, n)
+            assert start["fine"] + start["fraction"] / n == pytest.approx(code, abs=0.5 / n)
+            assert n / 2 <= start["fraction"] < 3 * n / 2
+            # the integrated register counts 1/256 of a fraction step of fine + (k - N) / N
+            assert start["integrated"] / (256 * n) + 1 == pytest.approx(code, abs=1 / (512 * n))
+
+
+def test_held_start_integer_and_fraction_follow_the_register():
+    start = loop.held_start(88.12, 10)
+    assert (start["fine"], start["fraction"], start["integrated"]) == (87, 11, 223027)
+    low = loop.held_start(88.64, 10)
+    assert (low["fine"], low["fraction"]) == (88, 6)
+
+
+def test_held_start_refuses_a_code_outside_the_range():
+    with pytest.raises(loop.LoopError):
+        loop.held_start(129.5, 10)
+    with pytest.raises(loop.LoopError):
+        loop.held_start(-0.5, 8)
+
+
+def test_carry_keeps_the_effective_code_both_ways():
+    assert loop.carried_codes(88, 3, 10) == (87, 13)
+    assert loop.carried_codes(88, 13, 10) == (89, 3)
+    for fine, k in ((50, 0), (50, 7), (50, 8), (50, 15)):
+        after = loop.carried_codes(fine, k, 8)
+        assert after[0] + after[1] / 8 == fine + k / 8
+        assert 0 <= after[1] < 16
+
+
+def test_zero_drift_is_the_code_at_n_times_the_reference():
+    band = {"low": 0.9e9, "slope": 0.74e6}
+    code = loop.zero_drift(band, 10)
+    assert band["low"] + band["slope"] * code == pytest.approx(1e9, rel=1e-12)
+    assert loop.zero_drift(band | {"slope": 1.48e6}, 10) == pytest.approx(code / 2, rel=1e-12)
+
+
+def test_with_lines_replaces_a_named_element_and_adds_the_rest():
+    body = ["vip vdd_ip 0 {vdd}", "vbench vdd_bench 0 {vdd}", ".ic v(a)=0"]
+    out = loop.with_lines(body, ["VIP vdd_ip 0 pwl(0 1.2 10n 1.19)", "rload vdd_ip 0 1k", ".ic v(b)=1"])
+    assert out[0] == "VIP vdd_ip 0 pwl(0 1.2 10n 1.19)"
+    assert out[1:3] == body[1:3]
+    assert out[3:] == ["rload vdd_ip 0 1k", ".ic v(b)=1"]
+    assert body[0] == "vip vdd_ip 0 {vdd}"
+
+
+def test_with_lines_refuses_an_element_named_twice():
+    with pytest.raises(loop.LoopError):
+        loop.with_lines(["vip a 0 1", "vip b 0 1"], ["vip a 0 2"])
+
+
+def test_trace_reads_the_applied_code_when_printed():
+    line = ("loop_logic edge 12.5000 early 1 hit 1 integrated 222771 fine 87 fraction 11 gear 6 "
+            "applied_fine 87 applied_fraction 11\n")
+    rows = loop.trace_rows(line + trace([(22.5, 0, 1, 222770, 6)]))
+    assert rows[0][7:] == (87, 11)
+    assert len(rows[1]) == 9 and np.isnan(rows[1][7])
+
+
+LOG = """read_cycles = 40
+steps_per_ring_cycle = {steps}
+dj_pp_ps = {dj}
+spur_dbc = {spur}
+"""
+
+
+def test_step_check_agrees_within_1_ps_and_1_db():
+    verdict = loop.compare_steps(LOG.format(steps=100, dj=7.2, spur=-45.0), LOG.format(steps=200, dj=7.9, spur=-45.8))
+    assert verdict["agree"]
+    assert verdict["differences"]["dj_pp_ps"] == pytest.approx(0.7)
+
+
+def test_step_check_fails_on_either_figure_in_either_direction():
+    base = LOG.format(steps=100, dj=7.2, spur=-45.0)
+    assert not loop.compare_steps(base, LOG.format(steps=200, dj=8.4, spur=-45.0))["agree"]
+    assert not loop.compare_steps(base, LOG.format(steps=200, dj=6.0, spur=-45.0))["agree"]
+    assert not loop.compare_steps(base, LOG.format(steps=200, dj=7.2, spur=-43.5))["agree"]
+    assert not loop.compare_steps(base, LOG.format(steps=200, dj=7.2, spur=-46.5))["agree"]
+
+
+def test_step_check_needs_both_figures_and_the_finer_step_second():
+    base = LOG.format(steps=100, dj=7.2, spur=-45.0)
+    with pytest.raises(loop.LoopError):
+        loop.compare_steps(base, "read_cycles = 40\nsteps_per_ring_cycle = 200\ndj_pp_ps = 7.0\n")
+    with pytest.raises(loop.LoopError):
+        loop.compare_steps(LOG.format(steps=200, dj=7.2, spur=-45.0), base)
+    with pytest.raises(loop.LoopError):
+        loop.compare_steps(base, LOG.format(steps=200, dj="x7", spur=-45.0))
+
+
+def test_prepared_state_saves_and_loads(tmp_path):
+    prepared = {"n": 10, "step": 1e-12, "coarse": 10, "fine": 88, "trim": 20,
+                "held": {"integrated": 223027, "residue": 0, "gear": 6, "run": 0, "last_sign": 1, "fine": 87,
+                         "fraction": 11},
+                "lock_state": {"xdut.nbias": 0.61}, "ref_start": 1.3e-9, "zero_drift": 88.12, "left": -1e-12,
+                "shared": object()}
+    loop.save_prepared(tmp_path / "prepared.json", prepared)
+    loaded = loop.load_prepared(tmp_path / "prepared.json")
+    assert loaded == {key: prepared[key] for key in loop.PREPARED_KEYS}
+    (tmp_path / "short.json").write_text('{"n": 10}')
+    with pytest.raises(loop.LoopError):
+        loop.load_prepared(tmp_path / "short.json")
+    with pytest.raises(loop.LoopError):
+        loop.load_prepared(tmp_path / "missing.json")

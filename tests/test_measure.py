@@ -376,3 +376,40 @@ def test_high_time_rejects_bad_input():
         measure.high_time([0.0, 1e-9], [0.0, float("nan")], 0.5, 0.0, 1e-9)
     with pytest.raises(MeasurementError):
         measure.high_time([0.0, 1e-9, 2e-9], [0.0, 1.0], 0.5, 0.0, 1e-9)
+
+
+def bank_waves(step=5 * PS, stop=40e-9, vdd=1.2):
+    """A 3-bit code of 5 that steps to 4 at 15 ns, with a unit load on for 2 ns of each 10 ns."""
+    time = np.arange(0.0, stop + step / 2, step)
+    code = np.where(time < 15e-9, 5, 4)
+    bits = [np.where((code >> bit) & 1, vdd, 0.0) for bit in range(3)]
+    unit = np.where((time % 10e-9) < 2e-9, vdd, 0.0)
+    return time, bits, unit
+
+
+def test_applied_code_weighs_each_bit_and_the_unit_on_time():
+    time, bits, unit = bank_waves()
+    bounds = np.array([0.0, 10e-9, 20e-9, 30e-9])
+    codes = measure.applied_code(time, bits, [unit], 0.6, bounds)
+    # 5 plus 0.2 of a unit, then half the period at 5 and half at 4, then 4
+    assert codes == pytest.approx([5.2, 4.7, 4.2], abs=2e-3)
+    # a unit swapped for a bit of weight 2 reads twice its share
+    doubled = measure.applied_code(time, [bits[0], unit], [], 0.6, bounds)
+    assert doubled == pytest.approx([1.4, 0.9, 0.4], abs=2e-3)
+
+
+def test_code_steps_finds_the_period_of_the_change():
+    time, bits, _ = bank_waves()
+    steps, codes = measure.code_steps(time, bits, 0.6, np.array([1e-9, 11e-9, 21e-9, 31e-9]))
+    assert steps.tolist() == [1]
+    assert codes.tolist() == [5, 5, 4, 4]
+
+
+def test_applied_code_and_steps_refuse_garbled_input():
+    time, bits, unit = bank_waves()
+    with pytest.raises(MeasurementError):
+        measure.applied_code(time, bits, [unit], 0.6, np.array([10e-9, 5e-9]))
+    with pytest.raises(MeasurementError):
+        measure.code_steps(time, bits, 0.6, np.array([1e-9, 50e-9]))
+    with pytest.raises(MeasurementError):
+        measure.code_steps(time, [], 0.6, np.array([1e-9, 11e-9]))

@@ -316,3 +316,33 @@ def dnl(code_to_frequency):
     """The largest and smallest frequency DNL of the table, in LSB."""
     steps = dnl_steps(code_to_frequency)
     return steps.max(), steps.min()
+
+
+def applied_code(time, bits, units, level, bounds):
+    """The code that a binary bank and its unit loads apply over each period between bounds,
+    in LSB: each bit's weight times the share of the period it is high, plus each unit's share.
+
+    bits lists the bank's waveforms from the least significant bit up; units the waveforms of
+    loads worth one LSB each.
+    """
+    bounds = _rising(bounds, "bounds", 2)
+    codes = np.zeros(bounds.size - 1)
+    for weight, volts in [(2 ** bit, wave) for bit, wave in enumerate(bits)] + [(1, wave) for wave in units]:
+        codes += weight * np.array([high_time(time, volts, level, start, stop)
+                                    for start, stop in zip(bounds[:-1], bounds[1:])])
+    return codes / np.diff(bounds)
+
+
+def code_steps(time, bits, level, bounds):
+    """The periods between bounds across which a binary code, read at each bound, changes,
+    as indices of the periods, and the code at each bound."""
+    bounds = _rising(bounds, "bounds", 2)
+    if not bits:
+        raise MeasurementError("code_steps: no bits")
+    code = np.zeros(bounds.size, dtype=int)
+    for bit, volts in enumerate(bits):
+        axis, values = _waveform(time, volts, f"bit {bit}")
+        if bounds[0] < axis[0] or bounds[-1] > axis[-1]:
+            raise MeasurementError("code_steps: bounds outside the data")
+        code += (np.interp(bounds, axis, values) > level).astype(int) << bit
+    return np.flatnonzero(np.diff(code) != 0), code
