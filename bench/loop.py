@@ -204,15 +204,24 @@ def logic_image(folder):
     return image
 
 
-def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments):
+def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, tied=False):
     """The IP with the tracker and the fraction decoder in d_cosim, the codes, the trim and
-    inj_en out through kit buffers; the calibration held off at the given trim."""
+    inj_en out through kit buffers; the calibration held off at the given trim.
+
+    tied takes the coarse code and the trim, which the held run never changes, from tie cells
+    in place of the logic's buffers, which cut a run's time by about a fifth.
+    """
     vdd = corner["vdd"]
     image = logic_image(folder)
     code_bits = [*reversed(TRIM_NETS), "inj_en"] + [f"c{bit}" for bit in reversed(range(5))]
     code_bits += [f"f{bit}" for bit in reversed(range(7))] + list(reversed(FRACTION_NETS))
     johnson = list(reversed(JOHNSON))
     held = dict(zip(DELAY_NETS, ip.bits(DELAY_CODE, 5))) | {"n10": corner["n10"]}
+    driven = code_bits
+    if tied:
+        held |= dict(zip(TRIM_NETS, ip.bits(trim, len(TRIM_NETS))))
+        held |= {f"c{bit}": value for bit, value in enumerate(ip.bits(arguments["coarse"], 5))}
+        driven = [net for net in code_bits if net not in held]
     if enable_at > 0:
         enable = f"venable enable_src 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 50e-12:.6g} {{vdd}})"
     else:
@@ -235,10 +244,10 @@ def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments):
         "alogic [ref_d early_d hit_d rst_d enable_d " + " ".join(f"{net}_d" for net in johnson) + "] ["
         + " ".join(f"{net}_d" for net in code_bits) + " settling_d saturated_d] tracker",
         f'.model tracker d_cosim simulation="ivlng" sim_args=["{image}" {plusargs}] delay=10p',
-        "adac [" + " ".join(f"{net}_d" for net in code_bits) + "] ["
-        + " ".join(f"{net}_i" for net in code_bits) + "] to_analog",
+        "adac [" + " ".join(f"{net}_d" for net in driven) + "] ["
+        + " ".join(f"{net}_i" for net in driven) + "] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
-    ] + [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in code_bits]
+    ] + [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in driven]
 
 
 PROBES = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
@@ -282,7 +291,7 @@ def run_in_lock(corner, folder, prepared, name, read_cycles, extra=(), step=None
     if carry_at is not None:
         arguments["carry_at"] = int(carry_at)
     state = enable_sampled(prepared["lock_state"], ip.PULSE, False, vdd)
-    body = closed_body(corner, folder, prepared["trim"], state, prepared["ref_start"], 0.0, arguments)
+    body = closed_body(corner, folder, prepared["trim"], state, prepared["ref_start"], 0.0, arguments, tied=True)
     body = with_lines(body, extra)
     cycles = SETTLE_LEAD + read_cycles
     stop = prepared["ref_start"] + (LEAD_CYCLES + cycles + 0.5) * T_REF
@@ -335,7 +344,8 @@ def acquisition(corner, folder, prepared, start_fine, ref_start, step, n):
     vdd = corner["vdd"]
     arguments = {"coarse": prepared["coarse"], "fine": start_fine - 1, "fraction": n, "ndiv": n}
     state = enable_sampled(prepared["state"], ip.PULSE, True, vdd)
-    body = closed_body(corner, folder, prepared["trim"], state, ref_start, ref_start + T_REF / 2, arguments)
+    body = closed_body(corner, folder, prepared["trim"], state, ref_start, ref_start + T_REF / 2, arguments,
+                       tied=True)
     text = ip.ip_deck(corner, "closed", body, ["save " + " ".join(PROBES)])
     stop = ref_start + CLOSED_CYCLES * T_REF
     check = FIRST_CHECK
@@ -517,14 +527,15 @@ def applied_per_cycle(result, n, vdd):
     steps, _ = measure.code_steps(table["time"], bits, vdd / 2, bounds)
     rows = trace_rows(result["log"])
     times = np.array([row[0] for row in rows]) * 1e-9
-    tracker = []
+    tracker, logic = [], []
     for end in bounds[1:]:
-        # the trace line at the edge that ends a cycle shows the code that the edge before set
+        # the trace line at the edge that ends a cycle shows the codes that the edge before set
         k = int(np.argmin(np.abs(times - end)))
         if abs(times[k] - end) > T_REF / 4:
             raise LoopError(f"no trace line at the reference edge of {end * 1e9:.3f} ns")
         tracker.append(rows[k][4] + rows[k][5] / n)
-    return applied, np.array(tracker), steps + 1
+        logic.append(rows[k][7] + rows[k][8] / n)
+    return applied, np.array(tracker), np.array(logic), steps + 1
 
 
 def race_per_cycle(table, vdd):
@@ -647,10 +658,10 @@ def print_lock(figures, seconds, timepoints):
 def carry_check(result, n, vdd, carry_at):
     """The code applied each read cycle beside the tracker's, and the read cycle of the
     wrapper's carry; fails when no carry happened."""
-    applied, tracker, steps = applied_per_cycle(result, n, vdd)
-    print("code cycle applied_lsb tracker_lsb")
-    for k, (one, other) in enumerate(zip(applied, tracker)):
-        print(f"code {k + 1:3d} {one:8.3f} {other:8.3f}")
+    applied, tracker, logic, steps = applied_per_cycle(result, n, vdd)
+    print("code cycle applied_lsb tracker_lsb logic_applied_lsb")
+    for k, (one, other, third) in enumerate(zip(applied, tracker, logic)):
+        print(f"code {k + 1:3d} {one:8.3f} {other:8.3f} {third:8.3f}")
     if carry_at is None:
         print(f"integer_changes = {len(steps)}")
         return None
