@@ -4,9 +4,10 @@ Logic
 The logic sets the ring's codes from reset, enables injection, tracks the fine code and its
 fraction and reports lock. It is synthesisable SystemVerilog in ``rtl/``, one module a file
 except the fraction decoder's gates, which share its file, under the top level
-``ascilo_control``. Everything runs on ``ref_clk`` except the guard counter
-and the fraction decoder's registers, which run on the divider's ``div`` output, and two flops
-that take the sense flop's decision at the falling edge of ``ref_clk``. Every flip-flop has an
+``ascilo_control``. Everything runs on ``ref_clk`` except the guard counter and the register
+that drives the fine bank's integer bits and the fraction's windows, which run on the divider's
+``div`` output, and three flops that take the sense flop's decision and a move's acknowledge at
+the falling edge of ``ref_clk``. Every flip-flop has an
 asynchronous reset, so every output is defined from reset.
 
 .. list-table::
@@ -360,11 +361,10 @@ at ``div``, so a window changes at most once a ring cycle. The gates and multipl
 modules that synthesis keeps whole (``keep_hierarchy``), each a single cell, because merged
 into larger logic a ``js`` bit reached ``fx`` through paths that glitched.
 
-k crosses from the tracker to the divided clock in a code in which every step of the tracker,
-by one or by either carry, changes one bit: the Johnson word of k below N, and of 2N − 1 − k
-with the top bit set from N up. The rising edge of ``div``, as the state enters N/2, takes the
-code, and the falling edge, as the state enters 0, loads the two lengths, so k never changes a
-window in the middle of a period.
+The bank's integer bits and the two lengths load together from one register at the falling
+edge of ``div``, as the state enters 0, from the code that the crossing below delivers, so k
+never changes a window in the middle of a period and a carry reaches the ring's integer and
+its fraction in the same ring cycle.
 
 With the lengths loaded at the boundary into state t, a unit makes a runt pulse exactly when
 its old output before the boundary equals its new output after it and differs from its old
@@ -459,11 +459,129 @@ there differ from k ring cycles by at most 0.08 ns at the typical Liberty (0.15 
 0.07 ns fast), about 0.06 ps of drift at N = 10, because a window's start and end are a rise and
 a fall through the same gates. The routed netlist of the whole logic is not simulated.
 
+Crossing to the divided clock
+-----------------------------
+
+The fine code reaches the ring through the divided clock's domain, because the fraction's
+windows can change only at the falling edge of ``div`` and the bank's integer must change
+with them. ``ascilo_crossing`` in the reference domain sends the effective code
+E = N × fine + k, and the receiver in ``ascilo_fraction`` rebuilds the pair and loads it, with
+the two lengths, into its falling-edge register. The ``fine`` output of ``ascilo_control``
+comes from that register. The tracker keeps its own pair for the lock detector's ±2 LSB test,
+its saturation at 0 and 127 and the codes register, and the search's fine code goes the same
+way while the tracker is loaded.
+
+A step of one fraction step, a carry included, crosses as an 11-bit Gray word of E. The sender
+takes the tracker's code as the coming edge loads it and changes the word at that edge, so a
+step leaves at the edge that makes it. The tracker gives the five pairs that edge may load
+(held, preset, after an early sign, after a late sign, and the capture detune) with a one-hot
+choice, and the sender compares each with the pair sent (k one up or down, or k leaving 0 to
+2N − 1 with the integer one down or up and k at N − 1 or N) ahead of the choice, because the
+sign and the hit behind the choice arrive half a reference period before the edge. The rising edge of ``div`` samples the word, so a sample inside its
+bits' skew reads the old or the new code, and the falling edge loads the pair. The receiver
+makes the carry itself with the same hysteresis of one LSB: the integer moves only when k
+would leave 0 to 2N − 1, and a code more than one carry away is held, since only a move can
+be that far. The sampling flops have half a divided period to resolve.
+
+Every other change is a move: a step of more than one fraction step, a change of the split
+at the same code, a change of N, a load of the preset, the search's codes, the settle gear's
+larger steps and the calibration's move to the zero-drift code. The sender holds the Gray
+word and sets the pair. One reference period later it sets the pair's code E beside it,
+worked out from its registers so that the tracker's sign never reaches the adder, and toggles
+``request``, and one more period later it moves the word to the pair's code. The receiver
+loads the pair and its code at the first falling edge of ``div`` after it sees the request,
+ignores the word while the request is open and toggles ``acknowledge`` at a later falling
+edge once the word reads the pair's code. A sample caught in the word's jump never equals the
+new code, and the request is a reference period older than the jump, so any edge that catches
+the jump already ignores the word. The acknowledge passes a falling-edge and a rising-edge
+flop of ``ref_clk``, and the sender takes its next step or move after it, with the tracker's
+code of that edge. A move takes 4 to 6 reference periods at the reference rate, and the ring
+runs the pair from 1.5 to 2.5 periods after the edge that made it.
+
+The receiver keeps E beside its pair, and the Gray words of E and of E ± 1, so it needs no
+product N × fine and no adder ahead of its comparisons. The bank's integer has flops of its
+own, loaded with the register, so that the outputs carry no other load. From its register it works out the
+pairs one step up and down with the carry and the windows' lengths of each, and between the
+rising and the falling edge of ``div`` only two 11-bit comparisons with the sampled word choose
+between them. During a move the Gray words follow the pair's code from its second falling
+edge, before the acknowledge. A word that is neither the
+code held nor one step from it is held, since only a move can be further; a receiver that
+misses a step, because ``div`` runs slower than the reference by more than a period, holds
+until the word comes back within a step or the next move.
+
+A count window opens only once the ring holds the code it counts. The sequencer's start waits
+for the crossing's registered ``settled`` flag, which says that after the last edge no move
+was open, and so opens the window one cycle after the start at the earliest, at once when only
+the coarse code changed. If no acknowledge comes within 12 reference cycles, as when the
+divider has stopped, the window opens anyway and the counter's guard, which then counts no
+``div`` edges, reads it as slow by the whole window, so the searches go on and never hang.
+12 cycles is below the 16-cycle window, so a window that runs on by itself never ends during
+the wait. The move stays open until ``div`` runs again, and the receiver then loads the pair
+and the sender the tracker's code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Width
+     - From, to
+     - Meaning
+   * - ``code_gray``
+     - 11
+     - ``ascilo_crossing``, rising edge of ``div``
+     - Gray word of E, one bit a step
+   * - ``request``
+     - 1
+     - ``ascilo_crossing``, rising edge of ``div``
+     - toggles with each move
+   * - ``pair_fine``, ``pair_fraction``
+     - 7, 5
+     - ``ascilo_crossing``, falling edge of ``div``
+     - the move's integer and k, held until the acknowledge
+   * - ``pair_code``
+     - 11
+     - ``ascilo_crossing``, falling edge of ``div``
+     - the move's E, set with the request
+   * - ``acknowledge``
+     - 1
+     - ``ascilo_fraction``, ``ref_clk``
+     - follows ``request`` once the pair is loaded and the word reads its code
+   * - ``settled``
+     - 1
+     - ``ascilo_crossing``, ``ascilo_control``
+     - registered: no move open after the last edge; opens the waiting count window
+   * - ``fine``, ``fraction``
+     - 7, 5
+     - ``ascilo_fraction``, the bank and the windows
+     - the falling-edge register, the pair that the ring runs at, with its E
+
+After reset the sender and the receiver hold fine 64 and k = 10, the tracker's reset code, and
+both units stay off until ``div`` first falls and loads the lengths of k.
+
+The code applied over a reference period lags the tracker's by 0.5 to 1.5 periods, depending on
+the phase of ``div`` against the reference edge, which start-up fixes. A step makes the code
+over one or two periods differ from the tracker's by at most one fraction step, provided the
+code does not step twice the same way in two periods. The tracking gear moves the modulator's
+input by 2N/256 of a step a cycle and its residue leaks by 11/16, so its output changes by at
+most 0.16 + 1.69 < 2 steps in two cycles and never steps twice the same way. A carry changes
+the integer over the whole period at the load and the fraction by the windows' split, and the
+two together stay within one fraction step at every phase. The regroupings of the two windows
+between k = 6 and 7 and between 15 and 16 at N = 10, and between 4 and 5 and between 11 and 12
+at N = 8, are not carries: unit 1's window takes or leaves states 0 to 2 there, which no window
+may end in, so a period in which the lengths change can read two fraction steps off for the
+reference phases at states 3 to 5 (see ``doc/notes/fraction_regroup_step.md``).
+
+The bench counts the code in whole ring cycles. In the routed logic the bank's integer leaves
+its register up to 1.5 ns after ``div`` falls, the clock tree included, while the windows'
+on-times do not depend on their delay, so in the period of a carry the integer's share moves
+by up to that delay over a ring cycle, 1.5 fraction steps at the slow Liberty and 1.0 GHz.
+
 Loop wrapper
 ------------
 
-``bench/loop_logic.sv`` is the tracker and the fraction decoder as the loop bench runs them in
-ngspice through d_cosim, built by ``bench/build_logic.sh`` (``make logic``). d_cosim maps one
+``bench/loop_logic.sv`` is the tracker, the crossing and the fraction decoder as the loop bench
+runs them in ngspice through d_cosim, built by ``bench/build_logic.sh`` (``make logic``). Its
+``fine`` outputs come from the divided domain's register, as in ``ascilo_control``. d_cosim maps one
 input and one output vector, most significant bit first. Like ``ascilo_control``, the wrapper
 takes ``early`` and ``hit`` at the falling edge of ``ref_clk``, and it takes ``div`` from
 ``js[4]`` at N = 10 and ``js[3]`` at N = 8. The preset drives the code lines from time 0, the
@@ -489,7 +607,10 @@ tracker loads it at the first reference edge after reset and holds it until ``en
      - ``+held=1`` with ``+integrated= +residue= +gear= +run= +last_sign=`` and the codes
    * - trace
      - ``+trace=1`` prints the tracker's sampled decision, integrated code, codes and gear at
-       each rising edge of ``ref_clk``
+       each rising edge of ``ref_clk``, then the divided domain's ``applied_fine`` and
+       ``applied_fraction`` there
+   * - carry
+     - ``+carry_at=C`` writes the tracker's code in its other split at reference edge C
 
 The new outputs lead the vector, so the 16 bits that the loop bench maps today are the low 16
 bits, unchanged. With the calibration on, the wrapper asks for it at the first edge that
@@ -504,12 +625,24 @@ wrapper's outputs.
 A test (``tests/cases/loop_logic_tb.sv``) drives the vectors as d_cosim would, with a sense
 decision that reads the other way from 0.2 ns before each rising edge until 1 ns after it.
 
-A held start forces the tracker's registers, and the fraction decoder's window lengths at the
-held fraction, as reset is released and releases them before the first reference edge, so the
-tracker starts in its tracking gear with capture done. The first edge has no decision before it
-and holds the codes. ``bench/logic/settle_tb.sv`` closes the same wrapper around the cycle plant
-(``model.rtl_lock.settle``); its last line is the state that a held start continues exactly,
-which ``tests/test_settle.py`` checks at both N. The loop bench runs the wrapper this way for
+Every start forces the crossing's and the receiver's registers to the preset codes as reset is
+released, as if the ring had run there for a long time, so the ring runs at the preset from
+reset and no move or carry happens at the first edges. A held start also forces the tracker's
+registers, and releases all of them before the first reference edge, so the tracker starts in
+its tracking gear with capture done. The first edge has no decision before it and holds the
+codes. ``bench/logic/settle_tb.sv`` closes the same wrapper around the cycle plant
+(``model.rtl_lock.settle``), and the plant runs at the divided domain's code. Its rows give
+that code and its last line the tracker's state, which a held start continues;
+``tests/test_settle.py`` checks at both N that it continues the run exactly.
+
+At edge C, counted from the first edge after reset as the trace counts them, ``+carry_at=C``
+writes the same effective code in the tracker's other split once the edge's update has landed:
+(fine − 1, k + N) when k < N, else (fine + 1, k − N). The wrapper prints
+``loop_logic carry at edge C fine F1 fraction K1 to fine F2 fraction K2`` once, and a write
+that would take fine out of 0 to 127 stops the run with ``loop_logic error``. The tracker's
+next code differs from the pair sent in its split, so the crossing moves the ring by request,
+and the bank's integer and the fraction change at one falling edge of ``div``. A write at a
+k of 0 followed by a step down is the carry down itself and crosses as a step. The loop bench runs the wrapper this way for
 its settling run and then starts the transistors in the settled state.
 
 Lock detection
@@ -545,7 +678,8 @@ Verification
 The logic bench (``bench/logic.py``, ``signoff sim signoff/ascilo.toml logic``) closes
 ``ascilo_control`` around a cycle model of the analog blocks in Icarus. The model
 (``bench/logic/plant.sv``) has the equations of ``model/cycle.py``: the band table with f
-linear in the effective code fine + k/N, where the tracker's fraction k applies from the edge,
+linear in the effective code fine + k/N of the divided domain's register, read 0.1 ns after
+each edge,
 the Johnson state with its changes placed in time within each reference cycle, injection as a
 correction of slope β limited to the hold range and acting only within the window's reach, the
 sense sign as the sign of the correction plus the sense chain's offset δ (in picoseconds of
@@ -572,7 +706,9 @@ generator). Each case of the bench is
 self-checking. Throughout every case the bench also requires defined outputs, locked only in
 the track state, injection only in the calibrate and track states, no lock declared during a
 calibration, the failed flag only in the failed state, no lock while any injected cycle of the
-lock window missed, and a fraction code that matches the tracker's k.
+lock window missed, a fraction code that matches the tracker's k, and no count window opened
+before the ring holds the code it counts, that is with a move open or the divided domain's
+register away from the code sent, unless the wait for the acknowledge ran out.
 
 .. list-table::
    :header-rows: 1
@@ -658,12 +794,34 @@ lock window missed, and a fraction code that matches the tracker's k.
 The fraction cases drive ``ascilo_fraction`` as the divider and the tracker would, the Johnson
 state at 1 ns a ring cycle at N = 10 and 1.25 ns at N = 8. ``div`` follows the Johnson state's
 change by 0.05 ns, a clock-to-q delay, and then by 1.5 ns, the settling the lengths may take.
-Each k is held for three periods and the last is checked. Then every change of k (380 at
-N = 10, 240 at N = 8) is made at seven times around the rising edge of ``div``, half of them
-with the code's bits changing 10 ps apart across it. A change of ``fx`` counts once it has
+Each k is set by a move, as ``ascilo_crossing`` makes it, held for four periods and the last
+is checked. Then every change of k (380 at N = 10, 240 at N = 8) is made by a move whose
+request is set at seven times around the rising edge of ``div``, the Gray word following a
+reference period later, half of the words with their bits changing 10 ps apart. A change of ``fx`` counts once it has
 lasted 1 ps, so the zero-width steps of a zero-delay simulation are left out. A table entry
 whose window ends at the boundary into state 0, 1 or 2 makes the case report runt pulses or
 periods with the wrong number of unit-cycles.
+
+The carry cases (``carry_n10``, ``carry_n8``) drive a copy of ``ascilo_crossing`` and
+``ascilo_fraction`` alone, with a ring of exactly N cycles a reference period whose Johnson
+state at the reference edge is each of the N slots in turn. Its state boundaries fall 0.15 of
+a ring cycle after the edge, so for one slot ``div`` rises inside the Gray word's skew, which
+the case's copy of the receiver's input spreads over 0.3 ns by delays of 0 to 0.3 ns on its
+bits. The case sets the tracker's next pair before each edge: a walk from k = 2 across the
+carry down and back, and from k = 2N − 3 across the carry up and back, a step every second
+period, each followed by the dither of every period on both sides of the carry. It requires
+that every step leaves as one bit of the word and none as a move, and that every rising edge
+of ``div`` reads a code sent at that edge or the one before. The code applied over each period
+is the integer bits plus the two units read in the middle of each ring cycle, and the case
+prints the largest difference from the tracker's code in fraction steps, which must be at
+most 1.
+
+The ``move`` case is a cold start whose search steps and calibration cross by request; it
+counts the moves and the windows that waited for an acknowledge, and fails if none waited or
+any opened on the time-out. In ``divider_stopped`` the plant's Johnson state holds from the
+fine search on for 3000 cycles: the windows must keep ending, each on the time-out and read
+slow by the guard, and after a write of the control register with the divider running again
+the part must lock.
 
 The ``near_band_end`` case needs a band whose fine search ends near its top while the coarse
 search still reads the next band fast. That holds only where the next band's mid-scale lies
@@ -911,8 +1069,11 @@ The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % dera
      - input delay 0.1 to 2 ns on ``clk``, so that the falling-edge flops recover
    * - ``early``, ``hit``
      - input delay 0.3 to 4 ns on ``clk``, taken at the falling edge
-   * - ``coarse``, ``fine``, ``trim``, ``dly``, ``inj_en``, ``n10``
+   * - ``coarse``, ``trim``, ``dly``, ``inj_en``, ``n10``
      - output delay 0 to 2 ns on ``clk``, 10 fF load
+   * - ``fine``
+     - output delay 0 on ``div``, 10 fF load, and at most 1.5 ns from ``div`` with the clock
+       tree, one and a half ring cycles at 1.0 GHz after the boundary into state 0
    * - ``read_data``, ``state``, ``locked``, ``lost``, ``failed``
      - output delay 0 to 4 ns on ``clk``, 10 fF load
    * - ``fx``
@@ -925,14 +1086,19 @@ The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % dera
        which the held flops hand over through ``js[1]`` and at least four cells
    * - ``js`` to its first flops
      - at most 0.5 ns, one ring cycle at the ring's top, no hold check
-   * - fraction code, ``clk`` to the rising edge of ``div``
-     - at most 1 ns, no hold check; one bit changes for each step of the tracker
-   * - ``n10`` to the falling edge of ``div``
-     - false path, since ``n10`` changes only with a restart
-   * - lengths of the windows, rising to falling edge of ``div``
+   * - Gray word and request, ``clk`` to the rising edge of ``div``
+     - at most 1 ns, which bounds the word's skew, no hold check; one bit changes a step
+   * - move's code, ``clk`` to the falling edge of ``div``
+     - at most 2 ns, half the divided period, no hold check; it is set with the request and
+       loaded at the falling edge after the rising edge that sees it
+   * - move's pair, ``clk`` to the falling edge of ``div``
+     - at most 6 ns, no hold check; it is set a reference period before the request
+   * - ``n10`` to the ``div`` domain
+     - false path, since ``n10`` changes only with a restart, which moves the code by request
+   * - choice of the next pair and lengths, rising to falling edge of ``div``
      - at most 4.5 ns, since the code holds still while the ring is searched, half the divided
        period in lock
-   * - guard count, ``div`` to ``clk``
+   * - guard count and acknowledge, ``div`` to ``clk``
      - at most 4 ns (one ``div`` period), no hold check
    * - ``rst_n`` to the ``div`` domain
      - false path, released through two flops

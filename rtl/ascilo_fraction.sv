@@ -1,77 +1,169 @@
 module ascilo_fraction (
-    input  logic       rst_n,
-    input  logic       n10,
-    input  logic       div,
-    input  logic [5:0] fraction_code,
-    input  logic [4:0] js,
-    output logic [1:0] fx
+    input  logic        rst_n,
+    input  logic        n10,
+    input  logic        div,
+
+    // from ascilo_crossing in the reference clock's domain
+    input  logic [10:0] code_gray,
+    input  logic        request,
+    input  logic [6:0]  pair_fine,
+    input  logic [4:0]  pair_fraction,
+    input  logic [10:0] pair_code,
+    output logic        acknowledge,
+
+    input  logic [4:0]  js,
+    output logic [6:0]  fine,
+    output logic [4:0]  fraction,
+    output logic [1:0]  fx
 );
 
-    // The code comes from the tracker's register in the reference domain. Every step of one
-    // and every carry changes one of its bits, so the divided clock reads the old or the new
-    // fraction wherever the reference edge falls. n10 is used as it is, since it changes only
-    // with a write of the control register, which restarts the sequence.
-    logic [5:0] taken;
-    logic [3:0] length_first;
-    logic [3:0] length_second;
-    logic       held_first;
-    logic       held_second;
-    logic       fixed_first;
-    logic       fixed_second;
-    logic [7:0] length_next;
+    // The Gray word changes one bit a step, so the rising edge of div reads the old or the
+    // new code wherever the reference edge falls, and the flops have half a divided period to
+    // resolve. n10 is used as it is, since it changes only with a write of the control
+    // register, which restarts the sequence and moves the code by request.
+    // The bank's integer has flops of its own, so that its outputs carry no other load; the
+    // windows' length flops likewise feed only the windows, and the held code's lengths are
+    // worked out again from k.
+    logic [6:0]  fine_held;
+    logic [10:0] gray_taken;
+    logic        request_taken;
+    logic        pending;
+    logic        loaded_pair;
+    logic [10:0] code_now;
+    logic [10:0] code_up;
+    logic [10:0] code_down;
+    logic [10:0] code_up_two;
+    logic [10:0] code_down_two;
+    logic [10:0] gray_now;
+    logic [10:0] gray_up;
+    logic [10:0] gray_down;
+    logic [32:0] grays;
+    logic [11:0] pair_up;
+    logic [11:0] pair_down;
+    logic [11:0] shown_now;
+    logic [11:0] shown_up;
+    logic [11:0] shown_down;
+    logic [11:0] shown_pair;
+    logic [11:0] shown;
+    logic [22:0] next;
+    logic        step_up;
+    logic        step_down;
+    logic [3:0]  length_first;
+    logic [3:0]  length_second;
+    logic        held_first;
+    logic        held_second;
+    logic        fixed_first;
+    logic        fixed_second;
 
     always_ff @(posedge div or negedge rst_n) begin
-        if (!rst_n)
-            taken <= 6'd0;
-        else
-            taken <= fraction_code;
-    end
-
-    // The windows' lengths change as div falls, when the Johnson state enters 0. No window
-    // begins or ends at that boundary or the next two, so both units hold still there, and
-    // through states 0 and 1 each unit shows a flop that holds its window's value, while the
-    // selection settles behind it. A unit that is always on or always off shows that flop
-    // throughout.
-    assign length_next = lengths(fraction_of(taken, n10), n10);
-
-    always_ff @(negedge div or negedge rst_n) begin
         if (!rst_n) begin
-            length_first <= 4'd0;
-            length_second <= 4'd0;
-            held_first <= 1'b0;
-            held_second <= 1'b0;
-            fixed_first <= 1'b1;
-            fixed_second <= 1'b1;
+            gray_taken <= 11'd650 ^ (11'd650 >> 1);
+            request_taken <= 1'b0;
         end else begin
-            {length_first, length_second} <= length_next;
-            held_first <= length_next[7:4] == (n10 ? 4'd10 : 4'd8);
-            held_second <= length_next[3:0] >= (n10 ? 4'd5 : 4'd4);
-            fixed_first <= length_next[7:4] == 4'd0 || length_next[7:4] == (n10 ? 4'd10 : 4'd8);
-            fixed_second <= length_next[3:0] == 4'd0 || length_next[3:0] == (n10 ? 4'd10 : 4'd8);
+            gray_taken <= code_gray;
+            request_taken <= request;
         end
     end
 
-    // state index, N / 2 stages
-    function automatic logic [3:0] johnson_index(input logic [4:0] sample, input logic ten);
-        logic [3:0] ones;
-        logic [3:0] ndiv;
+    // The pair one step up and down, with the hysteresis of one LSB: the integer carries only
+    // when k would leave 0 to 2N - 1. The ends of the range hold.
+    function automatic logic [11:0] stepped(input logic [6:0] integer_code, input logic [4:0] k,
+                                            input logic up, input logic ten);
+        logic [4:0] n;
 
-        ones = {3'd0, sample[0]} + {3'd0, sample[1]} + {3'd0, sample[2]} + {3'd0, sample[3]}
-               + {3'd0, ten & sample[4]};
-        ndiv = ten ? 4'd10 : 4'd8;
-        if (sample[0] || ones == 4'd0)
-            return ones;
-        return ndiv - ones;
+        n = ten ? 5'd10 : 5'd8;
+        if (up) begin
+            if (k != 2 * n - 5'd1)
+                return {integer_code, k + 5'd1};
+            if (integer_code != 7'd127)
+                return {integer_code + 7'd1, n};
+        end else begin
+            if (k != 5'd0)
+                return {integer_code, k - 5'd1};
+            if (integer_code != 7'd0)
+                return {integer_code - 7'd1, n - 5'd1};
+        end
+        return {integer_code, k};
     endfunction
 
-    function automatic logic [4:0] fraction_of(input logic [5:0] code, input logic ten);
-        logic [3:0] index;
+    // the lengths of the two windows and the flops that show them through states 0 and 1
+    function automatic logic [11:0] showing(input logic [4:0] k, input logic ten);
+        logic [7:0] both;
+        logic [3:0] n;
 
-        index = johnson_index(code[4:0], ten);
-        if (!code[5])
-            return {1'b0, index};
-        return (ten ? 5'd19 : 5'd15) - {1'b0, index};
+        both = lengths(k, ten);
+        n = ten ? 4'd10 : 4'd8;
+        return {both, both[7:4] == n, both[3:0] >= (n >> 1),
+                both[7:4] == 4'd0 || both[7:4] == n, both[3:0] == 4'd0 || both[3:0] == n};
     endfunction
+
+    function automatic logic [10:0] gray(input logic [10:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
+    // Everything but the choice is worked out from the falling-edge register and the pair, so
+    // that only comparisons with the sampled word lie between the two edges of div. The
+    // register holds the effective code E beside its pair, so no product N x fine is needed,
+    // and the Gray words of E and of the codes one step away, so no adder lies before the
+    // comparisons.
+    assign code_up = code_now + 11'd1;
+    assign code_down = code_now - 11'd1;
+    assign code_up_two = code_now + 11'd2;
+    assign code_down_two = code_now - 11'd2;
+    assign pair_up = stepped(fine_held, fraction, 1'b1, n10);
+    assign pair_down = stepped(fine_held, fraction, 1'b0, n10);
+    assign shown_now = showing(fraction, n10);
+    assign shown_up = showing(pair_up[4:0], n10);
+    assign shown_down = showing(pair_down[4:0], n10);
+    assign shown_pair = showing(pair_fraction, n10);
+
+    // A move loads the pair as soon as its request is seen and ignores the Gray word, which
+    // jumps behind it, until the word reads the pair's code; only then is it acknowledged.
+    // The Gray words of the steps are taken from the register, which holds the pair's code
+    // from the second falling edge of a move on. A word more than one step off is held, since
+    // only a move can be further.
+    assign pending = request_taken != acknowledge;
+    assign step_up = gray_taken == gray_up;
+    assign step_down = gray_taken == gray_down;
+    assign next = pending ? {pair_fine, pair_fraction, pair_code}
+                : step_up ? {pair_up, code_up} : step_down ? {pair_down, code_down}
+                : {fine_held, fraction, code_now};
+    assign grays = pending ? {gray(pair_code), gray(code_up), gray(code_down)}
+                 : step_up ? {gray_up, gray(code_up_two), gray_now}
+                 : step_down ? {gray_down, gray_now, gray(code_down_two)}
+                 : {gray_now, gray_up, gray_down};
+    assign shown = pending ? shown_pair : step_up ? shown_up : step_down ? shown_down : shown_now;
+
+    // The bank's integer and the windows' lengths change together as div falls, when the
+    // Johnson state enters 0. No window begins or ends at that boundary or the next two, so
+    // both units hold still there, and through states 0 and 1 each unit shows a flop that
+    // holds its window's value, while the selection settles behind it. A unit that is always
+    // on or always off shows that flop throughout.
+    always_ff @(negedge div or negedge rst_n) begin
+        if (!rst_n) begin
+            fine <= 7'd64;
+            fine_held <= 7'd64;
+            fraction <= 5'd10;
+            code_now <= 11'd650;
+            {gray_now, gray_up, gray_down} <= {gray(11'd650), gray(11'd651), gray(11'd649)};
+            acknowledge <= 1'b0;
+            loaded_pair <= 1'b0;
+            // both units off until div first falls, whatever the Johnson state
+            {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
+                <= 12'b0000_0000_0011;
+        end else begin
+            {fine_held, fraction, code_now} <= next;
+            fine <= next[22:16];
+            {gray_now, gray_up, gray_down} <= grays;
+            {length_first, length_second, held_first, held_second, fixed_first, fixed_second}
+                <= shown;
+            loaded_pair <= pending;
+            if (pending && loaded_pair && gray_taken == gray_now) begin
+                acknowledge <= request_taken;
+                loaded_pair <= 1'b0;
+            end
+        end
+    end
 
     // Unit-cycles of unit 0 (window from state 3) and unit 1 (from state N / 2 + 3). Each k
     // takes the split with the least bow inside the period that keeps both windows' ends off

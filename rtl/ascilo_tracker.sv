@@ -40,6 +40,13 @@ module ascilo_tracker #(
     output logic [6:0]  fine,
     output logic [4:0]  fraction,
     output logic [5:0]  fraction_code,
+
+    // The code that the next edge loads, for the crossing to the divided clock: the pairs it
+    // may take (held, preset, after an early sign, after a late sign, capture detune) and
+    // which of them it takes, so that the crossing can compare each ahead of the sign.
+    output logic [59:0] next_pairs,
+    output logic [4:0]  next_choice,
+
     output logic [18:0] code,
     output logic        saturated,
     output logic        settling,
@@ -66,6 +73,7 @@ module ascilo_tracker #(
         logic [2:0]        gear;
         logic [4:0]        run;
         logic [6:0]        fine;
+        logic [4:0]        fraction;
         logic [5:0]        fraction_code;
     } advance_t;
 
@@ -109,6 +117,8 @@ module ascilo_tracker #(
     advance_t           after_late;
     advance_t           after_early;
     advance_t           after;
+    logic [6:0]         next_fine;
+    logic [5:0]         next_fraction_code;
 
     function automatic logic [12:0] times_n(input logic [10:0] value, input logic ten);
         return ten ? (13'(value) << 3) + (13'(value) << 1) : 13'(value) << 3;
@@ -259,6 +269,7 @@ module ascilo_tracker #(
             else
                 fraction_next = 5'(k);
         end
+        next.fraction = fraction_next;
         next.fraction_code = encode(fraction_next, ten);
         return next;
     endfunction
@@ -320,12 +331,56 @@ module ascilo_tracker #(
                              && timer == 6'(CALIBRATE_SUM - 1);
     assign enter_move = phase == ALTERNATE && summing && sample && timer == 6'(CALIBRATE_SUM - 1);
 
+    // The code's next value, taken by the register below and by the crossing, chosen among
+    // the pairs in the order held, preset, early, late and capture detune.
+    localparam logic [4:0] HELD = 5'b10000;
+    localparam logic [4:0] PRESET = 5'b01000;
+    localparam logic [4:0] EARLY = 5'b00100;
+    localparam logic [4:0] LATE = 5'b00010;
+    localparam logic [4:0] DETUNE = 5'b00001;
+
+    always_comb begin
+        next_choice = HELD;
+        if (load)
+            next_choice = PRESET;
+        else if (enable && holding)
+            next_choice = early ? EARLY : LATE;
+        else if (enable && enter_move)
+            next_choice = HELD;
+        else if (enable && sample && captured < 4'(CAPTURE_CYCLES))
+            next_choice = PRESET;
+        else if (enable && sample)
+            next_choice = early ? EARLY : LATE;
+        else if (enable && !engaged && injected)
+            next_choice = DETUNE;
+    end
+
+    assign next_pairs = {fine, fraction, preset, preset_fraction,
+                         after_early.fine, after_early.fraction,
+                         after_late.fine, after_late.fraction, fine_miss, preset_fraction};
+    assign next_fine = ({7{next_choice[4]}} & fine) | ({7{next_choice[3] || next_choice[0]}}
+                       & (next_choice[0] ? fine_miss : preset))
+                       | ({7{next_choice[2]}} & after_early.fine)
+                       | ({7{next_choice[1]}} & after_late.fine);
+    assign next_fraction_code = ({6{next_choice[4]}} & fraction_code)
+                                | ({6{next_choice[3] || next_choice[0]}} & preset_fraction_code)
+                                | ({6{next_choice[2]}} & after_early.fraction_code)
+                                | ({6{next_choice[1]}} & after_late.fraction_code);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine          <= 7'(RESET_CODE);
+            fraction_code <= 6'b110000;
+        end else begin
+            fine          <= next_fine;
+            fraction_code <= next_fraction_code;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrated    <= 19'(RESET_CODE * 256 * 10);
             residue       <= 9'sd0;
-            fine          <= 7'(RESET_CODE);
-            fraction_code <= 6'b110000;
             gear          <= 3'd0;
             run           <= 5'd0;
             last_sign     <= 1'b0;
@@ -336,8 +391,6 @@ module ascilo_tracker #(
         end else if (load) begin
             integrated    <= preset_code;
             residue       <= 9'sd0;
-            fine          <= preset;
-            fraction_code <= preset_fraction_code;
             gear          <= 3'd0;
             run           <= 5'd0;
             primed        <= 1'b0;
@@ -346,8 +399,6 @@ module ascilo_tracker #(
             engaged       <= 1'b0;
         end else if (enable && holding) begin
             residue       <= after.residue;
-            fine          <= after.fine;
-            fraction_code <= after.fraction_code;
             tracking_on   <= 1'b1;
         end else if (enable && enter_move) begin
             // the modulator takes the code there over the next cycles, at most 2 LSB a cycle
@@ -360,15 +411,11 @@ module ascilo_tracker #(
         end else if (enable && sample && captured < 4'(CAPTURE_CYCLES)) begin
             // While injection pulls the phase in, its sign reads the pull and not the
             // ring's frequency, and integrating it winds the code up by several LSB.
-            fine          <= preset;
-            fraction_code <= preset_fraction_code;
             captured      <= captured + 4'd1;
             tracking_on   <= 1'b1;
         end else if (enable && sample) begin
             integrated    <= after.integrated;
             residue       <= after.residue;
-            fine          <= after.fine;
-            fraction_code <= after.fraction_code;
             gear          <= after.gear;
             run           <= after.run;
             last_sign     <= early;
@@ -379,8 +426,6 @@ module ascilo_tracker #(
         end else if (enable && !engaged && injected) begin
             integrated    <= preset_code;
             residue       <= 9'sd0;
-            fine          <= fine_miss;
-            fraction_code <= preset_fraction_code;
             gear          <= 3'd0;
             run           <= 5'd0;
             primed        <= 1'b0;

@@ -14,6 +14,7 @@ PS = 1e-12
 
 def trace(rows):
     return "\n".join(f"loop_logic edge {t:.4f} early {e} hit {h} integrated {i} fine 60 fraction 10 gear {g}"
+                     f" applied_fine 60 applied_fraction 10"
                      for t, e, h, i, g in rows) + "\n"
 
 
@@ -129,7 +130,8 @@ def test_with_lines_refuses_an_element_named_twice():
 def test_trace_reads_the_applied_code_when_printed():
     line = ("loop_logic edge 12.5000 early 1 hit 1 integrated 222771 fine 87 fraction 11 gear 6 "
             "applied_fine 87 applied_fraction 11\n")
-    rows = loop.trace_rows(line + trace([(22.5, 0, 1, 222770, 6)]))
+    older = "loop_logic edge 22.5000 early 0 hit 1 integrated 222770 fine 87 fraction 11 gear 6\n"
+    rows = loop.trace_rows(line + older)
     assert rows[0][7:] == (87, 11)
     assert len(rows[1]) == 9 and np.isnan(rows[1][7])
 

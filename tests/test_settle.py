@@ -72,17 +72,21 @@ def test_settles_from_a_code_two_lsb_off(tmp_path, offset):
 
 @pytest.mark.parametrize("ndiv", [10, 8])
 def test_held_start_continues_the_run_exactly(tmp_path, ndiv):
+    # A held start sets the crossing as if the ring had run at the held code for a long time,
+    # so the run continues exactly from a cut where the ring's code has held for a while.
     whole, _ = settle_from_preset(tmp_path / "whole", ndiv, 200)
-    first, state = settle_from_preset(tmp_path / "first", ndiv, 120)
-    rest, _ = rtl_lock.settle(design_plant(), ndiv, tmp_path / "rest", 80, BANDS[ndiv],
+    codes = list(zip(whole["fine"], whole["fraction"]))
+    cut = next(k for k in range(110, 190) if len(set(codes[k - 4:k + 3])) == 1)
+    first, state = settle_from_preset(tmp_path / "first", ndiv, cut)
+    rest, _ = rtl_lock.settle(design_plant(), ndiv, tmp_path / "rest", 200 - cut, BANDS[ndiv],
                               state["fine"], state["fraction"], state["error_ps"], held=state)
-    print(state)
+    print(cut, state)
 
     for key in ("fine", "fraction", "early", "hit", "integrated", "gear"):
-        assert np.array_equal(first[key], whole[key][:120]), key
-        assert np.array_equal(rest[key], whole[key][120:]), key
+        assert np.array_equal(first[key], whole[key][:cut]), key
+        assert np.array_equal(rest[key], whole[key][cut:]), key
     # the state line prints 1e-9 ps
-    assert np.abs(rest["error_ps"] - whole["error_ps"][120:]).max() < 1e-6
+    assert np.abs(rest["error_ps"] - whole["error_ps"][cut:]).max() < 1e-6
     assert rest["integrated"][0] == state["integrated"]
     assert rest["error_ps"][0] == pytest.approx(state["error_ps"], abs=1e-6)
 
@@ -119,7 +123,8 @@ def test_trace_shows_each_edge_before_its_update(tmp_path):
                               f"+fraction={fraction}", "+error_ps=170.0", "+trace=1",
                               "+calibrate=0"])
     edges = re.findall(r"^loop_logic edge (\d+\.\d{4}) early (\d) hit (\d) integrated (\d+) "
-                       r"fine (\d+) fraction (\d+) gear (\d+)$", text, re.M)
+                       r"fine (\d+) fraction (\d+) gear (\d+) applied_fine (\d+) "
+                       r"applied_fraction (\d+)$", text, re.M)
     rows = [list(map(int, found)) for found in re.findall(
         r"^cycle \d+ error_ps \S+ correction_ps \S+ early (\d) hit (\d) fine (\d+) fraction (\d+) "
         r"integrated (\d+) gear (\d+) trim 32 injected 1$", text, re.M)]
@@ -127,12 +132,21 @@ def test_trace_shows_each_edge_before_its_update(tmp_path):
     assert len(edges) == 61 and len(rows) == 60
     assert [float(found[0]) for found in edges] == pytest.approx([5.0 + 10.0 * k for k in range(61)])
     assert sum(row[1] for row in rows) > 30 and 0 < sum(row[0] for row in rows) < 60
+    codes = [(int(found[4]), int(found[5])) for found in edges]
+    applied = [(int(found[7]), int(found[8])) for found in edges]
+    lagged = 0
     for k in range(1, 61):
-        early, hit, integrated, fine_now, fraction_now, gear = map(int, edges[k][1:])
+        early, hit, integrated, fine_now, fraction_now, gear = map(int, edges[k][1:7])
         row = rows[k - 1]
         assert (early, hit) == (row[0], row[1]), f"edge {k + 1}"
-        assert (fine_now, fraction_now, integrated, gear) == (row[2], row[3], row[4], row[5]), \
-            f"edge {k + 1}"
+        assert (integrated, gear) == (row[4], row[5]), f"edge {k + 1}"
+        # The ring takes a step within one and a half reference periods; a move waits for the
+        # last one's acknowledge, a few periods.
+        recent = codes[max(0, k - 2):k + 1] if gear == 6 else codes[max(0, k - 6):k + 1]
+        assert applied[k] in recent, f"edge {k + 1}"
+        lagged += applied[k] != codes[k]
+    assert applied[0] == (fine, fraction)
+    assert 0 < lagged < 60
 
 
 ROW = ("cycle {k} error_ps 0.500000000 correction_ps 0.150000000 early 1 hit 1 fine 55 "
@@ -189,3 +203,51 @@ def test_a_trim_or_count_out_of_range_fails(tmp_path, arguments):
     plant = design_plant()
     with pytest.raises(rtl_lock.LogicError):
         rtl_lock.settle(plant, 10, tmp_path, 10, BANDS[10], 60, 10, 0.0, **arguments)
+
+
+CARRY = re.compile(r"^loop_logic carry at edge (\d+) fine (\d+) fraction (\d+) to fine (\d+) "
+                   r"fraction (\d+)$", re.M)
+TRACE = re.compile(r"^loop_logic edge \S+ early \d hit \d integrated \d+ fine (\d+) fraction (\d+) "
+                   r"gear (\d+) applied_fine (\d+) applied_fraction (\d+)$", re.M)
+
+
+def carry_run(tmp_path, ndiv, carry_at, fine, fraction, held=None):
+    plant = design_plant()
+    image = rtl_lock.build(tmp_path, "settle_tb", rtl_lock.SETTLE_SOURCES)
+    arguments = [f"+ndiv={ndiv}", "+cycles=40", f"+coarse={BANDS[ndiv]}", f"+fine={fine}",
+                 f"+fraction={fraction}", "+error_ps=0.0", "+trace=1", "+calibrate=0",
+                 f"+carry_at={carry_at}"]
+    if held is not None:
+        arguments += ["+held=1"] + [f"+{key}={held[key]}" for key in
+                                    ("integrated", "residue", "gear", "run", "last_sign")]
+    return rtl_lock.simulate(image, plant, f"carry_{carry_at}", tmp_path, arguments)
+
+
+@pytest.mark.parametrize("ndiv", [10, 8])
+def test_carry_at_writes_the_other_split_and_moves_the_ring_once(tmp_path, ndiv):
+    state = settled_state(tmp_path, ndiv)
+    text = carry_run(tmp_path / "carry", ndiv, 10, state["fine"], state["fraction"], held=state)
+    carries = CARRY.findall(text)
+    assert len(carries) == 1
+    edge, fine, fraction, written_fine, written_fraction = map(int, carries[0])
+    assert edge == 10
+    assert ndiv * fine + fraction == ndiv * written_fine + written_fraction
+    assert written_fine == fine + (1 if fraction >= ndiv else -1)
+
+    rows = [tuple(map(int, found)) for found in TRACE.findall(text)]
+    assert len(rows) == 41
+    # the held start moves nothing, and the write reaches the tracker at the next edge
+    assert all((row[3], row[4]) == (row[0], row[1]) for row in rows[:2])
+    assert (rows[10][0], rows[10][1]) == (written_fine, written_fraction)
+    # the ring takes the written split whole, integer and fraction at once
+    applied = [(row[3], row[4]) for row in rows[10:]]
+    assert any(code[0] == written_fine for code in applied)
+    for k, code in enumerate(applied, start=10):
+        recent = [(row[0], row[1]) for row in rows[max(0, k - 6):k + 1]]
+        assert code in recent or code == (fine, fraction), f"edge {k + 1}"
+
+
+def test_carry_at_off_the_range_stops_the_run(tmp_path):
+    text = carry_run(tmp_path, 10, 1, 127, 15)
+    assert "loop_logic error: carry at edge 1" in text
+    assert not CARRY.findall(text)
