@@ -1,4 +1,4 @@
-injection pulse, window, edge, arm and reach with their loads, then a skip and a resume at reference edges
+reference path into the injection pulse, window, edge, arm and reach with their loads, then a skip and a resume at reference edges
 
 
 vdd vdd 0 {vdd}
@@ -7,8 +7,13 @@ vss vss 0 0
 * separate supply for the block under test, for its power alone
 vdut vdut 0 {vdd}
 
+* reference through 50 ohm, 100 ps edges, the receiver and the delay line at the loop's code (8)
 vref src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-rsrc src in 50
+rsrc src ref_in 50
+cref ref_in 0 20f
+xreceiver ref_in ref_clk vdd vss reference_receiver
+xclock clock ref_clk vdd vss sg13g2_buf_2
+xdelay ref_clk tie_lo tie_lo tie_lo tie_hi tie_lo in vdd vss delay_line
 
 * Injection on for two windows, off from the reference edge at 21 ns and on again from the
 * one at 41 ns. en is sampled when arm falls, so the window at 21 ns stays whole, the one at
@@ -36,6 +41,11 @@ let supply = @vdd[dc]
 let half = supply / 2
 let low = supply * 0.1
 let high = supply * 0.9
+let step = 0.01
+let supply_low = supply - step
+let supply_high = supply + step
+let half_low = supply_low / 2
+let half_high = supply_high / 2
 tran 2p 62n
 
 * a failed measure keeps the old value, so start from an impossible one
@@ -69,7 +79,7 @@ meas tran t_arm when v(arm)=$&half rise=2
 meas tran t_arm_fall when v(arm)=$&half fall=2
 meas tran t_reach when v(reach)=$&half rise=2
 meas tran win_max_low max v(win) from=16n to=20n
-meas tran win_max_off max v(win) from=28n to=32n
+meas tran win_max_off max v(win) from=28n to=34n
 
 * en changing at the reference edge, off at 21 ns and on at 41 ns
 meas tran t_skip_rise when v(win)=$&half rise=1 td=18n
@@ -81,7 +91,7 @@ meas tran t_resume_fall when v(win)=$&half fall=1 td=48n
 meas tran i_avg avg i(vdut) from=10.5n to=20.5n
 
 let ok = 1
-if t_win_rise < 11n | t_win_rise > 12n | t_win_fall < t_win_rise | t_edge < t_win_rise
+if t_win_rise < 11n | t_win_rise > 13n | t_win_fall < t_win_rise | t_edge < t_win_rise
   let ok = 0
 end
 if t_edge_10 < 11n | t_edge_90 < t_edge_10
@@ -93,10 +103,10 @@ end
 if t_edge_off < 31n | win_max_off < 0 | win_max_low < 0 | i_avg > 0
   let ok = 0
 end
-if t_skip_rise < 21n | t_skip_rise > 22n | t_skip_fall < t_skip_rise | skip_next_max < 0 | resume_same_max < 0
+if t_skip_rise < 21n | t_skip_rise > 23n | t_skip_fall < t_skip_rise | skip_next_max < 0 | resume_same_max < 0
   let ok = 0
 end
-if t_resume_rise < 51n | t_resume_rise > 52n | t_resume_fall < t_resume_rise
+if t_resume_rise < 51n | t_resume_rise > 53n | t_resume_fall < t_resume_rise
   let ok = 0
 end
 if ok = 1
@@ -136,6 +146,65 @@ if ok = 1
   echo "en_sampled_at_arm_fall = $&en_sampled_at_arm_fall"
 else
   echo "error: a measure failed"
+end
+
+* reference path from ref_in to edge at the supply and 10 mV to either side, each side a run
+* from its own operating point; ref_in is read at the source's half, edge at its supply's.
+* A vector made after a run belongs to that run's plot, so each side's delay is kept in a variable.
+let t_ref = -1
+let t_path_edge = -1
+meas tran t_ref when v(ref_in)=$&half rise=1 td=8n
+meas tran t_path_edge when v(edge)=$&half rise=1 td=8n
+let path_mid = t_path_edge - t_ref
+set path_mid = "$&path_mid"
+set t_ref = "$&t_ref"
+
+alter vdd dc = $&supply_low
+alter vdut dc = $&supply_low
+tran 2p 14n
+let t_ref_low = -1
+let t_edge_low = -1
+meas tran t_ref_low when v(ref_in)=$&half rise=1 td=8n
+meas tran t_edge_low when v(edge)=$&half_low rise=1 td=8n
+let path_low = t_edge_low - t_ref_low
+set path_low = "$&path_low"
+set t_ref_low = "$&t_ref_low"
+
+alter vdd dc = $&supply_high
+alter vdut dc = $&supply_high
+tran 2p 14n
+let t_ref_high = -1
+let t_edge_high = -1
+meas tran t_ref_high when v(ref_in)=$&half rise=1 td=8n
+meas tran t_edge_high when v(edge)=$&half_high rise=1 td=8n
+let path_high = t_edge_high - t_ref_high
+let path_mid = $path_mid
+let path_low = $path_low
+let t_ref = $t_ref
+let t_ref_low = $t_ref_low
+
+let path_ok = 1
+if t_ref < 11n | t_ref_low < 11n | t_ref_high < 11n
+  let path_ok = 0
+end
+if path_mid <= 0 | path_low <= 0 | path_high <= 0 | path_mid > 5n | path_low > 5n | path_high > 5n
+  let path_ok = 0
+end
+if path_ok = 1
+  let ref_path_ns = path_mid * 1e9
+  let ref_path_low_ns = path_low * 1e9
+  let ref_path_high_ns = path_high * 1e9
+  let ref_path_ps_per_mv = (path_high - path_low) * 1e12 / (2 * step * 1e3)
+  let ref_path_low_ps_per_mv = (path_mid - path_low) * 1e12 / (step * 1e3)
+  let ref_path_high_ps_per_mv = (path_high - path_mid) * 1e12 / (step * 1e3)
+  echo "ref_path_ns = $&ref_path_ns"
+  echo "ref_path_low_ns = $&ref_path_low_ns"
+  echo "ref_path_high_ns = $&ref_path_high_ns"
+  echo "ref_path_ps_per_mv = $&ref_path_ps_per_mv"
+  echo "ref_path_low_ps_per_mv = $&ref_path_low_ps_per_mv"
+  echo "ref_path_high_ps_per_mv = $&ref_path_high_ps_per_mv"
+else
+  echo "error: a reference path measure failed"
 end
 .endc
 

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.lib import measure, spice  # noqa: E402
-from bench.lib.tuning import TableError, band_overlaps, frequency_between  # noqa: E402
+from bench.lib.tuning import TableError, band_overlaps, codes_nearest, frequency_between, pushing  # noqa: E402
 
 STEPS_PER_CYCLE = 50
 CODES = 32
@@ -44,6 +44,13 @@ STEP_PAIRS = {
     31: [(126, 127)],
 }
 
+# Pushing at the codes nearest 1.0 GHz: the ring core's supply a step either side, each run
+# from its own operating point, read once the bias lines have settled from the start.
+PUSH_TARGET = 1e9
+PUSH_STEP = 0.01
+PUSH_START = 15e-9
+PUSH_READ = 10e-9
+
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
@@ -74,10 +81,11 @@ def loads(netlist):
     return lines + ["xbuffer ph2_n ph2 vdd_bench 0 sg13g2_inv_2"]
 
 
-def bench_body(corner, supply=None):
-    """The ring core with its loads, its codes from kit buffers; supply lines replace the fixed rails."""
-    vdd = corner["vdd"]
-    lines = list(supply or [f"vcore vdd_core 0 {vdd}", f"vbench vdd_bench 0 {vdd}"])
+def bench_body(corner, supply=None, core_vdd=None):
+    """The ring core with its loads, its codes from kit buffers; supply lines replace the fixed
+    rails, and core_vdd moves the ring core's rail alone."""
+    vdd = corner["vdd"] if core_vdd is None else core_vdd
+    lines = list(supply or [f"vcore vdd_core 0 {vdd}", f"vbench vdd_bench 0 {corner['vdd']}"])
     lines += [
         "",
         "* codes from kit buffers, held at the bench's own levels",
@@ -147,7 +155,13 @@ def level_wave(levels, switches):
     return " ".join(f"{value:.6g}" for value in corners)
 
 
-def run_group(corner, folder, name, runs):
+def push_run(coarse, fine):
+    """One code from the start, read after the bias lines have settled."""
+    window = (PUSH_START, PUSH_START + PUSH_READ)
+    return coarse, (fine,), [], [window], 1 / PUSH_TARGET, STEPS_PER_CYCLE
+
+
+def run_group(corner, folder, name, runs, core_vdd=None):
     """One ngspice process for a list of runs, a transient each.
 
     A run is (coarse, fine codes, switch times, read windows, period, steps a cycle at the
@@ -170,17 +184,18 @@ def run_group(corner, folder, name, runs):
         control.append(f"wrdata {name}_{index}.txt v(ph1) i(vcore)")
         control.append("destroy all")
     control.append(".endc")
-    text = spice.deck(f"ring core tuning, {name}", "\n".join(bench_body(corner) + [""] + control),
+    text = spice.deck(f"ring core tuning, {name}", "\n".join(bench_body(corner, core_vdd=core_vdd) + [""] + control),
                       corner, includes=["spice/ring_core.sp"])
     spice.run(text, folder, name)
 
     results = []
     for index, (_, _, _, windows, _, _) in enumerate(runs):
         table = spice.read_table(folder / f"{name}_{index}.txt", ["time", "v(ph1)", "i(vcore)"])
-        rising = measure.edges(table["time"], table["v(ph1)"], vdd / 2, "rise")
+        core = vdd if core_vdd is None else core_vdd
+        rising = measure.edges(table["time"], table["v(ph1)"], core / 2, "rise")
         results.append([
             (frequency_between(rising, start, end),
-             measure.power(table["time"], table["i(vcore)"], vdd, start, end))
+             measure.power(table["time"], table["i(vcore)"], core, start, end))
             for start, end in windows
         ])
     return results
@@ -228,6 +243,14 @@ def main():
             fine[coarse, code] = frequency
             rows.append(["fine_steps", coarse, code, window_text(window), f"{frequency / 1e9:.6f}", ""])
 
+    push_coarse, push_fine = codes_nearest(bottom, top, PUSH_TARGET, FINE_TOP)
+    run = push_run(push_coarse, push_fine)
+    pushed = {}
+    for side, supply in (("low", corner["vdd"] - PUSH_STEP), ("mid", corner["vdd"]), ("high", corner["vdd"] + PUSH_STEP)):
+        pushed[side] = run_group(corner, folder, f"pushing_{side}", [run], core_vdd=supply)[0][0][0]
+        rows.append([f"pushing_{side}", push_coarse, push_fine, window_text(run[3][0]), f"{pushed[side] / 1e9:.6f}", ""])
+    push_both, push_low, push_high = pushing(pushed["low"], pushed["mid"], pushed["high"])
+
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["run", "coarse", "fine", "window_ns", "f_ghz", "power_mw"])
@@ -254,6 +277,14 @@ def main():
     print(f"coarse_step_max_pct = {100 * np.max(bottom[1:] / bottom[:-1] - 1):.2f}")
     print(f"power_1ghz_mw = {nearest[1] * 1e3:.3f}")
     print(f"power_1ghz_f_ghz = {nearest[0] / 1e9:.4f}")
+    print(f"pushing_pct = {push_both:.4f}")
+    print(f"pushing_low_pct = {push_low:.4f}")
+    print(f"pushing_high_pct = {push_high:.4f}")
+    print(f"pushing_coarse = {push_coarse}")
+    print(f"pushing_fine = {push_fine}")
+    print(f"pushing_f_ghz = {pushed['mid'] / 1e9:.5f}")
+    print(f"pushing_f_low_ghz = {pushed['low'] / 1e9:.5f}")
+    print(f"pushing_f_high_ghz = {pushed['high'] / 1e9:.5f}")
     if arguments.plot:
         plot(bottom, top, corner["name"], arguments.plot)
 

@@ -181,3 +181,54 @@ def test_start_time_fails_when_the_reference_stays_off():
         tuning.start_time(time, ramp, 0.0)
     with pytest.raises(TableError):
         tuning.start_time(time, ramp[:-1], 0.0)
+
+
+def test_pushing_of_a_known_slope():
+    # 0.55 % per step on one side and 0.45 % on the other
+    both, low, high = tuning.pushing(1e9 * (1 - 0.0045), 1e9, 1e9 * (1 + 0.0055))
+    assert both == pytest.approx(0.5, abs=1e-9)
+    assert low == pytest.approx(0.45, abs=1e-9)
+    assert high == pytest.approx(0.55, abs=1e-9)
+    both, low, high = tuning.pushing(1e9 * (1 - 0.0055), 1e9, 1e9 * (1 + 0.0045))
+    assert (low, high) == (pytest.approx(0.55, abs=1e-9), pytest.approx(0.45, abs=1e-9))
+    assert tuning.pushing(1.01e9, 1e9, 0.99e9)[0] == pytest.approx(-1, abs=1e-9)
+
+
+def test_pushing_fails_on_garbled_frequencies():
+    for frequencies in ((0, 1e9, 1.01e9), (0.99e9, float("nan"), 1.01e9), (0.99e9, 1e9, -1e9),
+                        (0.99e9, "1.0 GHz", 1.01e9), (0.99e9, None, 1.01e9)):
+        with pytest.raises(TableError):
+            tuning.pushing(*frequencies)
+    with pytest.raises(TypeError):
+        tuning.pushing(0.99e9, 1e9)
+
+
+def test_codes_nearest_takes_the_band_holding_the_target_nearest_its_middle():
+    # periods in ns, linear in the fine code: band 1 holds 1.0 GHz at fine 50 of 100, band 2 at fine 20
+    periods = [(1.2, 1.05), (1.1, 0.9), (1.02, 0.92), (0.9, 0.8)]
+    bottom = [1e9 / low for low, _ in periods]
+    top = [1e9 / high for _, high in periods]
+    assert tuning.codes_nearest(bottom, top, 1e9, 100) == (1, 50)
+    assert tuning.codes_nearest(bottom[::-1], top[::-1], 1e9, 100) == (2, 50)
+    order = [0, 2, 1, 3]
+    assert tuning.codes_nearest([bottom[k] for k in order], [top[k] for k in order], 1e9, 100) == (2, 50)
+    assert tuning.codes_nearest(bottom, top, 1e9 / 0.85, 100) == (3, 50)
+    # band 1 holds 0.95 ns at fine 75, band 2 at fine 70: the one nearer the middle
+    assert tuning.codes_nearest(bottom, top, 1e9 / 0.95, 100) == (2, 70)
+    assert tuning.codes_nearest(bottom, top, 1e9 / 1.08, 100) == (0, 80)
+
+
+def test_codes_nearest_fails_without_a_band_or_on_garbled_tables():
+    bottom, top = [0.6e9, 0.8e9], [0.9e9, 1.1e9]
+    with pytest.raises(TableError, match="no band holds"):
+        tuning.codes_nearest(bottom, top, 1.2e9, 127)
+    with pytest.raises(TableError):
+        tuning.codes_nearest(top, bottom, 1.0e9, 127)
+    with pytest.raises(TableError):
+        tuning.codes_nearest(bottom, top[:1], 1.0e9, 127)
+    with pytest.raises(TableError):
+        tuning.codes_nearest(bottom, [0.9e9, float("nan")], 1.0e9, 127)
+    with pytest.raises(TableError):
+        tuning.codes_nearest(bottom, top, 1.0e9, 0)
+    with pytest.raises(TableError):
+        tuning.codes_nearest(bottom, top, float("nan"), 127)

@@ -180,3 +180,35 @@ def start_time(time, current, ready, tolerance=0.01, final_span=None):
     if last + 1 >= time.size or time[last + 1] >= time[-1] - span:
         raise TableError("current: not settled before the end of the run")
     return max(time[last + 1] - ready, 0.0)
+
+
+def codes_nearest(bottom, top, target, fine_top):
+    """Coarse and fine codes nearest target, from each band's frequency at fine 0 and fine_top.
+
+    The period is taken as linear in the fine code, since the bank switches load capacitance.
+    Of the bands that hold target, the one that holds it nearest its middle code is taken, as the
+    code search takes the band whose mid-scale frequency is nearest. No band holding it raises.
+    """
+    bottom = _frequencies(bottom, "bottom", 1)
+    top = _frequencies(top, "top", bottom.size)
+    if top.size != bottom.size:
+        raise TableError(f"top: {top.size} bands against {bottom.size}")
+    if isinstance(fine_top, bool) or not isinstance(fine_top, Integral) or fine_top < 1:
+        raise TableError(f"fine_top: a positive integer needed, got {fine_top!r}")
+    if not np.isfinite(target) or target <= 0:
+        raise TableError(f"target: {target!r} is not a frequency")
+    if np.any(top <= bottom):
+        raise TableError("top: a band whose highest fine code is not above its lowest")
+    fine = fine_top * (1 / bottom - 1 / target) / (1 / bottom - 1 / top)
+    holding = np.flatnonzero((fine >= 0) & (fine <= fine_top))
+    if holding.size == 0:
+        raise TableError(f"no band holds {target / 1e9:.4f} GHz")
+    coarse = int(holding[np.argmin(np.abs(fine[holding] - fine_top / 2))])
+    return coarse, int(round(fine[coarse]))
+
+
+def pushing(low, middle, high):
+    """Frequency change in percent for one supply step, from the frequencies at the supply one
+    step below, at it and one step above: the slope over both sides, the low side and the high side."""
+    f = _frequencies([low, middle, high], "frequencies", 3)
+    return 100 * (f[2] - f[0]) / (2 * f[1]), 100 * (f[1] - f[0]) / f[1], 100 * (f[2] - f[1]) / f[1]
