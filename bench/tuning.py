@@ -7,7 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.lib import measure, spice  # noqa: E402
-from bench.lib.tuning import TableError, band_overlaps, codes_nearest, frequency_between, pushing  # noqa: E402
+from bench.lib.tuning import (TableError, band_frequency, band_overlaps, codes_nearest, frequency_between,  # noqa: E402
+                               pushing)
 
 STEPS_PER_CYCLE = 50
 CODES = 32
@@ -45,7 +46,9 @@ STEP_PAIRS = {
 }
 
 # Pushing at the codes nearest 1.0 GHz: the ring core's supply a step either side, each run
-# from its own operating point, read once the bias lines have settled from the start.
+# from its own operating point, read once the bias lines have settled from the start. A band's
+# short runs read about 0.6 % fast, so the codes taken from them are corrected once by the
+# settled run at the supply. Read from 50 ns on, the pushing moved by 0.3 %.
 PUSH_TARGET = 1e9
 PUSH_STEP = 0.01
 PUSH_START = 15e-9
@@ -243,11 +246,16 @@ def main():
             fine[coarse, code] = frequency
             rows.append(["fine_steps", coarse, code, window_text(window), f"{frequency / 1e9:.6f}", ""])
 
-    push_coarse, push_fine = codes_nearest(bottom, top, PUSH_TARGET, FINE_TOP)
+    guess = codes_nearest(bottom, top, PUSH_TARGET, FINE_TOP)
+    probe = run_group(corner, folder, "pushing_probe", [push_run(*guess)])[0][0][0]
+    rows.append(["pushing_probe", *guess, window_text(push_run(*guess)[3][0]), f"{probe / 1e9:.6f}", ""])
+    scale = probe / band_frequency(bottom[guess[0]], top[guess[0]], guess[1], FINE_TOP)
+    push_coarse, push_fine = codes_nearest(bottom * scale, top * scale, PUSH_TARGET, FINE_TOP)
     run = push_run(push_coarse, push_fine)
-    pushed = {}
+    pushed = {"mid": probe} if (push_coarse, push_fine) == guess else {}
     for side, supply in (("low", corner["vdd"] - PUSH_STEP), ("mid", corner["vdd"]), ("high", corner["vdd"] + PUSH_STEP)):
-        pushed[side] = run_group(corner, folder, f"pushing_{side}", [run], core_vdd=supply)[0][0][0]
+        if side not in pushed:
+            pushed[side] = run_group(corner, folder, f"pushing_{side}", [run], core_vdd=supply)[0][0][0]
         rows.append([f"pushing_{side}", push_coarse, push_fine, window_text(run[3][0]), f"{pushed[side] / 1e9:.6f}", ""])
     push_both, push_low, push_high = pushing(pushed["low"], pushed["mid"], pushed["high"])
 

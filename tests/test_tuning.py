@@ -232,3 +232,13 @@ def test_codes_nearest_fails_without_a_band_or_on_garbled_tables():
         tuning.codes_nearest(bottom, top, 1.0e9, 0)
     with pytest.raises(TableError):
         tuning.codes_nearest(bottom, top, float("nan"), 127)
+
+
+def test_band_frequency_is_linear_in_the_period():
+    assert tuning.band_frequency(1e9 / 1.1, 1e9 / 0.9, 50, 100) == pytest.approx(1e9, rel=1e-12)
+    assert tuning.band_frequency(1e9 / 1.1, 1e9 / 0.9, 0, 100) == pytest.approx(1e9 / 1.1, rel=1e-12)
+    assert tuning.band_frequency(1e9 / 1.1, 1e9 / 0.9, 25, 100) == pytest.approx(1e9 / 1.05, rel=1e-12)
+    with pytest.raises(TableError):
+        tuning.band_frequency(1e9 / 1.1, 1e9 / 0.9, 101, 100)
+    with pytest.raises(TableError):
+        tuning.band_frequency(float("nan"), 1e9 / 0.9, 50, 100)

@@ -212,3 +212,12 @@ def pushing(low, middle, high):
     step below, at it and one step above: the slope over both sides, the low side and the high side."""
     f = _frequencies([low, middle, high], "frequencies", 3)
     return 100 * (f[2] - f[0]) / (2 * f[1]), 100 * (f[1] - f[0]) / f[1], 100 * (f[2] - f[1]) / f[1]
+
+
+def band_frequency(bottom, top, fine, fine_top):
+    """A band's frequency at a fine code, from its frequencies at fine 0 and fine_top with the
+    period linear in the fine code."""
+    bottom, top = _frequencies([bottom, top], "band", 2)
+    if not 0 <= fine <= fine_top:
+        raise TableError(f"fine: {fine} outside 0 to {fine_top}")
+    return 1 / (1 / bottom + (1 / top - 1 / bottom) * fine / fine_top)
