@@ -51,6 +51,12 @@ corners: logic
 	  signoff sim signoff/ascilo.toml tuning --corner $$corner || exit 1; \
 	done
 
+# largest step of the IP's supply that keeps lock at tt_1v20_25c and N = 10, two simulations
+# at once, recorded in doc/notes/supply_step.md
+.PHONY: supply-step
+supply-step: deps logic
+	signoff sim signoff/ascilo.toml supply_step --corner tt_1v20_25c --at ndiv=10
+
 # plots of doc/plots from the folders of the last sign-off run; PLOT_RUN names that run
 RUNS := build/signoff/ascilo/spec
 PLOT_RUN ?= sign-off run

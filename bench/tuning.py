@@ -48,11 +48,11 @@ STEP_PAIRS = {
 # Pushing at the codes nearest 1.0 GHz: the ring core's supply a step either side, each run
 # from its own operating point, read once the bias lines have settled from the start. A band's
 # short runs read about 0.6 % fast, so the codes taken from them are corrected once by the
-# settled run at the supply. Read from 50 ns on, the pushing moved by 0.3 %.
+# settled run at the supply. Read from 50 ns on, the pushing moved by less than 1 %.
 PUSH_TARGET = 1e9
 PUSH_STEP = 0.01
-PUSH_START = 15e-9
-PUSH_READ = 10e-9
+PUSH_START = 10e-9
+PUSH_READ = 8e-9
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
