@@ -86,3 +86,33 @@ def test_search_fails_on_garbled_results():
         supply_step.next_size({2 * MV: True, 5 * MV: False, 3 * MV: True})
     with pytest.raises(SearchError, match="not finished"):
         supply_step.outcome({2 * MV: True})
+
+
+def test_main_searches_both_signs_against_a_fake_loop(tmp_path, monkeypatch, capsys):
+    ref_start, n = 20e-9, 10
+    corner = {"name": "tt_1v20_25c", "vdd": 1.2, "dir": tmp_path}
+
+    def run_in_lock(corner, folder, prepared, name, read_cycles, extra=(), probes=()):
+        size = float(extra[0].split("{vdd")[-1].rstrip("})"))
+        at = float(extra[0].split()[5])
+        cycles = supply_step.loop.LEAD_CYCLES + supply_step.loop.SETTLE_LEAD + read_cycles + 1
+        hits, counts = np.ones(cycles, dtype=int), np.full(cycles - 1, n)
+        # up to 3 mV down and 6 mV up hold; beyond, a miss 10 cycles after the step
+        if size < -3.05 * MV or size > 6.05 * MV:
+            hits[int((at - ref_start) / 1e-8) + 10] = 0
+        time = np.linspace(0, ref_start + cycles * 1e-8, 1000)
+        supply = np.where(time < at, 1.2, 1.2 + size)
+        return {"run": {"hits": hits, "counts": counts}, "table": {"time": time, "v(vdd_ip)": supply},
+                "figures": {"held": True, "dj": 1e-12}}
+
+    monkeypatch.setattr(supply_step.spice, "corner", lambda: corner)
+    monkeypatch.setattr(supply_step.loop, "prepare", lambda *a, **k: {"n": n, "ref_start": ref_start})
+    monkeypatch.setattr(supply_step.loop, "save_prepared", lambda *a: None)
+    monkeypatch.setattr(supply_step.loop, "run_in_lock", run_in_lock)
+    monkeypatch.setenv("SIGNOFF_NDIV", "10")
+    supply_step.main()
+    out = capsys.readouterr().out
+    assert "step_down_held_mv = 2\n" in out and "step_down_lost_mv = 3.5\n" in out
+    assert "step_up_held_mv = 5\n" in out and "step_up_lost_mv = 7.5\n" in out
+    assert "step_runs = 7" in out
+    assert (tmp_path / "supply_step.csv").read_text().count("\n") == 8
