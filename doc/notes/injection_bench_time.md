@@ -20,6 +20,15 @@ ngspice buffers what it prints when its output is a pipe, so a first version tha
 
 The injection bench's preset search (`find_codes` and `fine_search`) and its trim search
 repeated what the loop bench's own searches did, with shorter runs, a secant in place of a
-bisection and a 0.4 % reach in place of 0.2 %. The loop bench now calls the injection bench's
-search, trim, map and flip search once a run, and its own searches are gone. The deck's top
+bisection and a 0.4 % reach in place of 0.2 %. The loop bench called the injection bench's
+search, trim, map and flip search once a run, and its own searches were gone. The deck's top
 level and the open-loop runs that both use are in `bench/ip.py`.
+
+## Done once
+
+Both benches still ran that search, the map and the trim search at every corner and N, about
+35 of the 115 core-minutes that the two took in CI 14eef1d. The injection bench's work is now one
+function, `characterise`, which prints every figure the bench printed; the loop bench runs it
+as its preparation, and the rows `injection_beta`, `injection_hold` and `sense_offset` read
+`loop.beta`, `loop.hold_ps` and `loop.sense_offset_ps`. The injection bench holds no row, so
+`signoff run` leaves it out, and it still runs alone with `signoff sim` for work.

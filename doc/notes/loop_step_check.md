@@ -41,3 +41,33 @@ same settling run and calibration at either step. At tt_1v20_25c, N = 10, on the
 and -37.58 dBc at 200, with the output's phase within 1.10 and 2.10 ps over the read cycles.
 They agree within 1 ps and 1 dB, so the sign-off run keeps 100 steps
 (`doc/notes/loop_simulator_settings.md`).
+
+## From the same state in lock, 40 cycles
+
+`make step-check` prepares the loop bench at tt_1v20_25c, N = 10, at 100 steps a ring cycle (the
+shared search, map and trim search, the band's line, the zero-drift start and the settling run),
+and reads the run in lock from that same state at 100 and at 200 steps, the two halves at once;
+the whole acquisition and the across-temperature read are left out. On the tree of 7eeb181, with
+the logic's crossing and the carry at read cycle 22 (100 steps) and 24 (200 steps):
+
+| Steps a ring cycle | Deterministic jitter (ps) | Spur (dBc) | Early share | Code over the read cycles (LSB) | Output phase, peak to peak (ps) | Run in lock (s, time steps) |
+|---|---|---|---|---|---|---|
+| 100 | 5.57 | -64.26 | 0.47 | 88.000 to 88.100 | 5.33 | 532, 45503 |
+| 200 | 4.09 | -53.35 | 1.00 | 88.001 down to 87.255 | 3.93 | 902, 90248 |
+
+They do not agree within 1 ps and 1 dB, so by the check's rule the finer step serves. Part of the
+cause is the ring's own frequency: at 200 steps its period reads about 0.03 % shorter
+(`doc/notes/loop_simulator_settings.md`), so the zero-drift code found at 100 steps, 88.012, lies
+0.40 LSB above the finer step's own, 87.608, and the finer run reads early on all 40 cycles while
+the tracker walks its code down by 0.75 LSB. The 100-step run starts at its own zero-drift code
+and reads both signs.
+
+A third run, outside the check, prepared the band's line and the start at 200 steps as well
+(`ASCILO_LOOP_STEPS=200 ASCILO_STEP_CHECK=200`, the same shared search, map and trim search). It
+started at its own zero-drift code, 87.608, and still read early on 34 of 40 cycles, the code
+walking from 87.55 to 87.26: 6.28 ps and -54.52 dBc, the carry at read cycle 23, 977 s and 90337
+time steps in lock. Its jitter is within 1 ps of the 100-step run's, its spur 9.7 dB higher. At
+200 steps the sense does not sit at its flip at the zero-drift code, since its trim is calibrated
+at 50 steps (`doc/notes/loop_zero_drift_start.md`). Both spurs are more than 20 dB under the row's
+-32 dBc. The sign-off run keeps 100 steps, which the budget needs (a run in lock at 200 steps
+takes 1.7 to 1.8 times as long); the check's verdict stands open.

@@ -1,0 +1,52 @@
+# Loop bench over its core-minute budget
+
+## What fails
+
+With the injection bench's work done once inside the loop bench, the read window of 40 cycles
+at N = 10 and the carry, the loop bench's six runs took 117.5 core-minutes against the
+architecture's 90 (sims 7eeb181, `signoff sim signoff/ascilo.toml loop --corner NAME --at
+ndiv=N` on the tree of 7eeb181, four at once on 8 cores shared with other work). The longest run,
+tt_1v20_25c with N = 10, took 39 minutes of one core against about 35, because with the logic's
+crossing its whole acquisition settled at cycle 50 and ran 75 cycles (903 s) where the logic
+before the merge settled at cycle 18 and ran 40 (529 s).
+
+| Part, seconds of one core | tt, N = 10 | ss, N = 10 | ff, N = 10 | tt, N = 8 | ss, N = 8 | ff, N = 8 |
+|---|---|---|---|---|---|---|
+| preset search | 29 | 49 | 45 | 36 | 33 | 36 |
+| injection map | 44 | 38 | 51 | 46 | 49 | 37 |
+| trim search in steady injection | 146 | 194 | 253 | 177 | 229 | 299 |
+| sense reads at fine 10 and 117 | 176 | 165 | 213 | 162 | 157 | 156 |
+| across temperature | 352 | | | | | |
+| loop's own short runs: detuned read at the operating codes, the band's line, the start | 130 | 92 | 99 | 80 | 62 | 92 |
+| run in lock, 44 cycles at N = 10 and 24 at N = 8 | 570 | 534 | 524 | 257 | 256 | 281 |
+| whole acquisition | 903 | | | | | |
+| run | 2351 | 1071 | 1186 | 758 | 785 | 899 |
+
+On the same machine the two benches before this change took 601 + 401 s at ss_1v14_125c,
+N = 8, against 785 s now, and 1194 + 751 s at tt_1v20_25c, N = 10 (sims of 4443c7e).
+
+## Cause
+
+The injection bench's work, about 48 core-minutes in CI 14eef1d, is now run once, which removed
+about 35 core-minutes of repeated search, map and trim search from the loop bench. Twenty more
+read cycles at N = 10 add about 4 minutes to each of three runs. The trim search and the sense
+reads are steady-injection runs of 4 to 6 cycles each at 50 steps a ring cycle, and most of a run
+in lock is device evaluation: its 45,500 time points take 3.6 Newton iterations each.
+
+## Tried
+
+- The coarse code and the trim, which the run in lock and the acquisition never change, come from
+  tie cells in place of the logic's kit buffers. Two runs of three read cycles each way, at the
+  same time from the same prepared state at ss_1v14_125c N = 8: 65.5 and 68.3 s against 75.7 and
+  70.8 s of transient, with the same 6331 time points; the deterministic jitter moved by 0.005 ps.
+- KLU in place of ngspice's sparse solver stops at once: it cannot take the `.ic` of the saved
+  state (a node that is not in its matrix).
+- Timing on this machine varies by up to 18 % between two identical runs started together, so
+  only differences seen in both orders are counted.
+
+## What stays open
+
+Meeting 90 core-minutes needs fewer steady-injection runs or fewer cycles in them, which moves
+the trim and the sense reads (their races still move by 0.2 to 0.4 ps a cycle at the end of a run,
+`doc/notes/loop_zero_drift_start.md`), or the across-temperature read or the whole acquisition
+out of the sign-off run. Neither was done here.
