@@ -208,8 +208,8 @@ def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, ti
     """The IP with the tracker and the fraction decoder in d_cosim, the codes, the trim and
     inj_en out through kit buffers; the calibration held off at the given trim.
 
-    tied takes the coarse code and the trim, which the held run never changes, from tie cells
-    in place of the logic's buffers, which cut a run's time by about a fifth.
+    tied takes the coarse code, which the logic never changes in these runs, from tie cells in
+    place of the logic's buffers. The trim stays on the logic's buffers, as in the product.
     """
     vdd = corner["vdd"]
     image = logic_image(folder)
@@ -219,7 +219,6 @@ def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, ti
     held = dict(zip(DELAY_NETS, ip.bits(DELAY_CODE, 5))) | {"n10": corner["n10"]}
     driven = code_bits
     if tied:
-        held |= dict(zip(TRIM_NETS, ip.bits(trim, len(TRIM_NETS))))
         held |= {f"c{bit}": value for bit, value in enumerate(ip.bits(arguments["coarse"], 5))}
         driven = [net for net in code_bits if net not in held]
     if enable_at > 0:

@@ -183,7 +183,7 @@ def test_prepared_state_saves_and_loads(tmp_path):
         loop.load_prepared(tmp_path / "missing.json")
 
 
-def test_closed_body_ties_the_coarse_code_and_trim_only_when_asked(tmp_path):
+def test_closed_body_ties_the_coarse_code_only_when_asked(tmp_path):
     if not (loop.spice.ROOT / "build/logic/loop_logic.vvp").is_file():
         pytest.skip("make logic first")
     corner = {"vdd": 1.2, "n10": 1}
@@ -192,10 +192,11 @@ def test_closed_body_ties_the_coarse_code_and_trim_only_when_asked(tmp_path):
     buffered = loop.closed_body(corner, tmp_path, 21, {}, 1e-9, 0.0, arguments)
     buffers = lambda body: {line.split()[0] for line in body if line.startswith("xcode_")}  # noqa: E731
     assert buffers(buffered) >= {"xcode_c1", "xcode_t0", "xcode_f0", "xcode_fx0", "xcode_inj_en"}
-    assert buffers(tied) == {f"xcode_f{bit}" for bit in range(7)} | {"xcode_fx0", "xcode_fx1", "xcode_inj_en"}
+    assert buffers(tied) == ({f"xcode_f{bit}" for bit in range(7)} | {f"xcode_t{bit}" for bit in range(6)}
+                             | {"xcode_fx0", "xcode_fx1", "xcode_inj_en"})
     ports = next(line for line in tied if line.startswith("xdut ")).split()[1:]
     order = loop.ip.PORTS
-    # coarse 10 is 01010 and trim 21 is 010101, from the least significant bit
+    # coarse 10 is 01010, from the least significant bit
     assert [ports[order.index(f"c{bit}")] for bit in range(5)] == ["tie_lo", "tie_hi", "tie_lo", "tie_hi", "tie_lo"]
-    assert [ports[order.index(f"t{bit}")] for bit in range(6)] == ["tie_hi", "tie_lo"] * 3
+    assert [ports[order.index(f"t{bit}")] for bit in range(6)] == [f"t{bit}" for bit in range(6)]
     assert ports[order.index("f0")] == "f0"
