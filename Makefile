@@ -44,6 +44,12 @@ step-check: deps logic
 	$(PYTHON) bench/loop.py compare-steps $(CHECK_OUT)/steps_100/spec/loop/*/command.log \
 	  $(CHECK_OUT)/steps_200/spec/loop/*/command.log
 
+# the sense calibrated at -40 C and read at 125 C, at tt_1v20_25c and N = 10, in the injection
+# bench, which no row uses; outside CI, recorded in doc/notes/sense_calibration_steady.md
+.PHONY: temperature-offset
+temperature-offset: deps logic
+	signoff sim signoff/ascilo.toml injection --corner tt_1v20_25c --at ndiv=10
+
 # the README's test command, each part timed in build/run_times.csv
 TIMED := $(PYTHON) doc/run_times.py --time
 test:

@@ -742,7 +742,8 @@ def main():
     vdd = corner["vdd"]
     # the step check prepares at the sign-off step and reads only the run in lock at its own
     check_steps = os.environ.get("ASCILO_STEP_CHECK")
-    prepared = prepare(corner, folder, n, across=check_steps is None)
+    # the read across the temperature range runs in the injection bench (make temperature-offset)
+    prepared = prepare(corner, folder, n, across=False)
     save_prepared(folder / "prepared.json", prepared)
     read_cycles = READ_CYCLES[n]
     carry_at = LEAD_CYCLES + SETTLE_LEAD + CARRY_READ_CYCLE if (corner["name"], n) == CARRY else None
