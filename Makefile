@@ -89,7 +89,7 @@ plots:
 	  --title "coarse bands at fine 0 and 127, tuning bench, CI $$commit" && \
 	$(PYTHON) bench/plot_loop.py $$runs/loop/tt_1v20_25c/acquisition.csv doc/plots/lock_transient.png \
 	  --title "closed loop at tt_1v20_25c, N = 10, loop bench, CI $$commit" && \
-	$(PYTHON) bench/plot_injection.py $$runs/loop/tt_1v20_25c_ndiv_10/injection_map.csv \
+	$(PYTHON) bench/plot_injection.py $$runs/loop/tt_1v20_25c/injection_map.csv \
 	  doc/plots/injection_map.png --title "injection map at tt_1v20_25c, N = 10, CI $$commit" && \
 	$(PYTHON) bench/plot_injection.py $$runs/loop/ff_1v26_m40c_ndiv_8/injection_map.csv \
 	  doc/plots/injection_map_ff_n8.png --title "injection map at ff_1v26_m40c, N = 8, CI $$commit" && \

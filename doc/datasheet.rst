@@ -414,6 +414,25 @@ in its band. ``doc/notes/loop_two_run_form.md`` describes the form.
    :start-after: .. part: closed loop
    :end-before: .. part: end
 
+Supply
+~~~~~~
+
+The ring's frequency follows its supply. At the 1.0 GHz codes it moves 0.56 % per 10 mV at
+tt_1v20_25c, 1.02 % at ss_1v14_125c and 0.23 % at ff_1v26_m40c (tuning bench, sim 1e99940), so
+each millivolt that changes slower than the tracker can follow adds 5.6 ps of drift a reference
+period at tt and about 10 ps at ss, which injection must hold within its 31 to 43 ps. A step of
+the supply with a 1 ns edge keeps every cycle hit and the count N over the 40 cycles after it up
+to +5 mV and −7.5 mV at tt_1v20_25c and 1.0 GHz, and loses lock at +7.5 mV and −10 mV (``make
+supply-step``, sim ea682ed). Steps and slow noise on the ring's supply must therefore stay under
+5 mV peak at typical, and under about half that at the slow corner, which was not simulated.
+
+The reference path from ``ref_in`` to the injection edge, 0.96 ns at tt_1v20_25c, moves −1.07 ps
+per millivolt of ``vdd`` (−1.57 at ss_1v14_125c, −0.68 at ff_1v26_m40c; pulse bench, sim 3fe717a).
+Inside the tracking bandwidth the output follows it almost one to one, so 1 mV rms of noise on
+``vdd`` costs about 1 to 1.6 ps rms of jitter, which the model's budget does not carry. Every
+jitter and spur figure above comes from an ideal supply; the supply networks and the ring's own
+supply pin are not built yet.
+
 What was not run
 ----------------
 
@@ -434,10 +453,14 @@ What was not run
 * The tones of the tracker's modulator below 100 MHz offset have not been measured.
 * Mismatch was simulated only for the coarse DAC's DNL, in 10 samples at the typical corner.
 * No bench follows a temperature ramp through a repeat of the calibration on transistors.
-* The datasheet does not state yet what the ring's supply and ``vdd`` must hold: the ring's
-  supply pushing, the largest supply step that keeps lock and the reference path's delay per
-  millivolt (*Design review*, findings 30 and 31). The regulator for the ring's supply is not
-  built.
+* The supply requirement above comes from the ring's pushing, one supply-step search at
+  tt_1v20_25c and N = 10, and the reference path's delay per millivolt. No jitter or spur figure
+  has been read on a supply network yet, and the regulator for the ring's supply is not built
+  (*Design review*, findings 30, 31, 35 and 36).
+* The sense calibrated at −40 °C and read at 125 °C runs outside the sign-off run
+  (``make temperature-offset``), and the comparison of 100 and 200 steps a ring cycle in lock
+  (``make step-check``) found the spur 9.7 dB apart, so the sign-off run's spur at 100 steps
+  carries that uncertainty; ``signoff/pending`` records both.
 * Outside the sign-off corners, the lowest band misses 0.75 GHz at 125 °C with fast passives,
   so 800 MHz is out of reach there, as recorded in *Crossings of the corner ranges*.
 

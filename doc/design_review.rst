@@ -339,8 +339,10 @@ cover these findings belong to the clean-clone CI run that follows their fixes.
        the pushing, and the largest step and ripple that keep lock and the jitter row. A
        regulator for ``vdd_ring`` would remove the need (findings 35 and 36).
      - The tuning bench's ``pushing_pct``; ``make supply-step``, which finds the largest step
-       on ``vdd_ring`` that keeps lock; the regulator's rows when it is built. Run: *not yet
-       run*.
+       of the IP's supply that keeps lock (on ``vdd_ring`` once the core has its own pin); the
+       regulator's rows when it is built. Runs: tuning sim 1e99940 (0.56, 1.02 and 0.23 % per
+       10 mV at tt, ss and ff), supply step sim ea682ed (+5 and −7.5 mV kept lock at tt and
+       N = 10); the regulator *not yet run*.
    * - 31
      - The reference path from ``ref_in`` to ``edge`` moves 1.1 ps per millivolt of the
        supply it shares with the logic, and the output follows it inside the tracking
@@ -349,8 +351,8 @@ cover these findings belong to the clean-clone CI run that follows their fixes.
      - The reference path stays off the ring's pin; the pulse bench prints its delay per
        millivolt, the model carries a supply line from it, and the datasheet states the noise
        that ``vdd`` may carry.
-     - The pulse bench's reference path delay per millivolt; the model's supply line. Run:
-       *not yet run*.
+     - The pulse bench's reference path delay per millivolt, sim 3fe717a (−1.07, −1.57 and
+       −0.68 ps per mV at tt, ss and ff). The model's supply line is not built: *not yet run*.
 
 Findings on the change
 ----------------------

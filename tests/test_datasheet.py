@@ -329,7 +329,7 @@ def test_goal_without_its_item_fails(tmp_path):
 def test_each_n_has_its_own_line(tmp_path):
     rows = []
     for corner, at8, at10 in zip(CORNERS, (46.0, 34.0, 32.0), (37.0, 38.0, 33.0)):
-        rows += [("injection_hold", f"{corner} ndiv=8", at8, "ps"), ("injection_hold", f"{corner} ndiv=10", at10, "ps")]
+        rows += [("injection_hold_n8", f"{corner} ndiv=8", at8, "ps"), ("injection_hold", corner, at10, "ps")]
     sections = sections_of(tmp_path, csv_of(rows))
     holds = [one for one in sections["injection"] if one.label.startswith("Hold")]
     assert [one.n for one in holds] == [10, 8]
@@ -340,9 +340,9 @@ def test_each_n_has_its_own_line(tmp_path):
 
 
 def test_n_a_row_does_not_have(tmp_path):
-    rows = [("injection_beta", f"{c} ndiv=10", 0.4, "") for c in CORNERS]
-    sections = sections_of(tmp_path, csv_of(rows), states={"injection_beta": "fail"},
-                           pending={"injection_beta": "the runs at N = 8 crashed"})
+    rows = [("injection_beta", c, 0.4, "") for c in CORNERS]
+    sections = sections_of(tmp_path, csv_of(rows), states={"injection_beta_n8": "fail"},
+                           pending={"injection_beta_n8": "the runs at N = 8 crashed"})
     eight = line(sections, "injection", "Injection strength", 8)
     assert eight["min"] == "not measured"
     assert eight["notes"] == ["Not measured: the runs at N = 8 crashed."]

@@ -15,7 +15,10 @@ fall lay within the window's reach. The tracker integrates that sign into the fi
 fraction k through a first-order modulator. Two fraction units, each one fine LSB, are held on
 for k of the 2N unit-cycles of each reference period, decoded from the divider's Johnson state,
 so the ring's drift over a period moves in steps of 1/N LSB and a drifting ring never needs a
-growing correction. The sense's own offset is calibrated with injection on: the tracker settles
+growing correction. The effective code N × fine + k crosses into the divided clock's domain as a
+Gray word, larger moves by request and acknowledge, and the bank's integer bits and the
+fraction's lengths load from one register at the falling edge of `div`, so a carry reaches the
+ring in one ring cycle. The sense's own offset is calibrated with injection on: the tracker settles
 with injection every cycle and on alternate cycles, moves to the code at which the ring does not
 drift, 2 × code₂ − code₁, and searches the replica's 6-bit trim there until the sense reads
 zero, and it repeats that every 2¹⁶ reference cycles while locked.
@@ -230,7 +233,20 @@ The tests, the unit tests and then the whole sign-off runs of the IP and of the 
 
     make test
 
-Both install the Python packages in `requirements.txt` first. `.ci/run` calls `make test`.
-The block benches (`receiver`, `delay`, `pulse`, `divider`, `senseflop`, `buffer`) hold no
-row, so `signoff run` leaves them out; they run with `signoff sim`. The crossings of the
-corner ranges run outside CI with `make crossings`, recorded in `doc/crossings.rst`.
+Both install the Python packages in `requirements.txt` first. `.ci/run` calls `make test`, which
+times its parts, and prints their core-minutes and those of the IP's sign-off run by bench and
+fault. The block benches (`receiver`, `delay`, `pulse`, `divider`, `senseflop`, `buffer`), the
+injection bench, whose work the loop bench does once, and the supply-step bench hold no row, so
+`signoff run` leaves them out; they run with `signoff sim`.
+
+Longer sweeps run outside CI, each recorded where it says:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the corner ranges | `doc/crossings.rst` |
+| `make step-check` | the loop's 40 cycles in lock at tt_1v20_25c and N = 10 from one state, at 100 and 200 steps a ring cycle | `doc/notes/loop_step_check.md` |
+| `make supply-step` | the largest step of the IP's supply with a 1 ns edge that keeps lock at tt_1v20_25c and N = 10 | `doc/notes/supply_step.md` |
+| `make temperature-offset` | the sense calibrated at −40 C and read at 125 C, in the injection bench | `doc/notes/sense_calibration_steady.md` |
+
+After a clean-clone CI run, `make datasheet RUN=DIR` and `make plots RUN=DIR`, with DIR the root
+of that clone, write the datasheet's tables and the plots from its sign-off run folders.
