@@ -319,8 +319,8 @@ cover these findings belong to the clean-clone CI run that follows their fixes.
        of finding 32.
      - The logic bench's carry case, up and down at both N, with the divided clock at every
        ring-cycle phase against the reference edge and the word's bits skewed; the loop bench's
-       run in lock with a carry inside its read cycles at tt_1v20_25c and N = 10. Run: *not yet
-       run*.
+       run in lock with a carry inside its read cycles at tt_1v20_25c and N = 10. Run: CI
+       c408a6f (at most 1/N LSB at both N; the carry at read cycle 22, 4.31 ps over 40 cycles).
    * - 29
      - The cycle plant's zero-drift code lies 0.3 to 0.45 LSB from the transistors', so the 20
        read cycles are a ramp of one sign that ends before the first carry: 60 cycles read
@@ -329,7 +329,8 @@ cover these findings belong to the clean-clone CI run that follows their fixes.
      - The run in lock starts from the transistors' own zero-drift code, and the jitter and spur
        at N = 10 are read over 40 cycles in lock, with a carry inside them at tt.
      - Rows ``det_jitter`` and ``ref_spur`` over the loop bench's 40 read cycles at every corner;
-       the loop bench's carry at tt_1v20_25c and N = 10. Run: *not yet run*.
+       the loop bench's carry at tt_1v20_25c and N = 10. Run: CI c408a6f (4.31, 9.65 and
+       2.41 ps, -63.88, -62.01 and -60.81 dBc at tt, ss and ff).
    * - 30
      - The ring's frequency rises 0.55 % per 10 mV of supply, 1.8 % in the first 30 ns of a
        change, so a reference period drifts 55 ps per 10 mV against 38 ps of hold. A step of
@@ -381,7 +382,8 @@ One pass read the change for findings 28 to 31 against the whole plan.
        request and acknowledge, and no count window opens before the acknowledge.
      - The logic bench's crossing case, with the divided clock at every ring-cycle phase
        against the reference edge and the word's bits skewed by 0.3 ns, asserting one bit a
-       step and reading the code applied each period. Run: *not yet run*.
+       step and reading the code applied each period. Run: CI c408a6f (largest difference 1/N
+       LSB at both N; the windows' regrouping reads 2/N at some phases, which is open).
    * - 33
      - Forty cycles from the plant's code still read a ramp of 35 to 58 cycles, and a start
        forced at the fraction's end either never carries or carries at once and ramps 0.9 LSB;
@@ -391,8 +393,8 @@ One pass read the change for findings 28 to 31 against the whole plan.
        steady-injection runs give. At tt and N = 10 a carry with the effective code unchanged
        is made by writing (i − 1, k + N) into the tracker, and the bench fails if none
        happened.
-     - The loop bench's ``carry_cycle`` and its zero-drift start at every corner. Run: *not yet
-       run*.
+     - The loop bench's ``carry_cycle`` and its zero-drift start at every corner. Run: CI
+       c408a6f.
    * - 34
      - Twenty more read cycles at every corner and both N take the sign-off run to about 240
        core-minutes, 120 minutes on a machine of 2 cores before the build and the drawn core's
@@ -401,7 +403,8 @@ One pass read the change for findings 28 to 31 against the whole plan.
      - Forty read cycles at N = 10 only, where the rows gate, and 20 at N = 8, whose figures are
        printed with their cycle count; the injection and loop benches do their shared search,
        map and trim search once; ``.ci/run`` stays within 220 core-minutes.
-     - The core-minutes by bench that ``.ci/run`` prints. Run: *not yet run*.
+     - The core-minutes by bench that ``.ci/run`` prints. Run: CI c408a6f, 246 core-minutes for
+       the IP's sign-off run against 190, so the budget is still missed and stays open.
    * - 35
      - The drawn core reaches 1.005 GHz at ss_1v14_125c and 1.14 V (core 700c069); at 0.55 %
        per 10 mV, a regulator's dropout of 20 mV already fails the range row.

@@ -45,154 +45,178 @@ its run:
 
 | Run | What was run |
 |---|---|
-| CI 14eef1d | `.ci/run` on a clean clone of 14eef1d with an empty HOME, eight processes on 8 cores, in 38.5 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `sense_offset`, `int_jitter_n8`, `lock_time_n8`), the drawn core's SIGNOFF PASS |
-| sim after 4adc485 | `signoff sim` of the injection bench at tt_1v20_25c N = 10, the loop bench at ss_1v14_125c N = 8 and the agreement bench at ff_1v26_m40c on the benches of the commit after 4adc485; every figure equals CI 14eef1d's but the one that names this run |
-| sim f068542 | `signoff sim signoff/ascilo.toml BENCH --corner NAME --at ndiv=N` from separate work trees, up to seven at once on 8 cores, with the circuits, logic and benches of f068542; the injection bench at every point and the loop bench at N = 10 and at tt_1v20_25c N = 8 ran the trim search of 700c069 and d9395d5, which steps one code a run and reads its flip between two neighbouring codes as the committed search does |
-| core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
-| CI 1034760 | `.ci/run` on a clean clone of 1034760 with an empty HOME, eight processes on 8 cores; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing |
-| CI d3c6d6e | `.ci/run` on a clean clone of d3c6d6e, the same circuits, benches and logic as cc2ba91, with an empty HOME, in 49.9 minutes; SIGNOFF OPEN for the IP with the same failed rows and the same figures, SIGNOFF PASS for the drawn core |
-| CI cc2ba91 | `.ci/run` on a clean clone of cc2ba91 with an empty HOME, eight processes on 8 cores, in 42.5 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, and the drawn core's SIGNOFF PASS; the loop bench's figures equal those of sim 7b0ab3f and every other bench's those of CI 1034760 |
-| sim 7b0ab3f | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` with the loop bench in the two-run form of 7b0ab3f, from separate work trees, up to seven at once on 8 cores |
-| sim abcbdca | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` on the tree of abcbdca, before the reference branch's bias was cut, seven runs at once on 8 cores |
-| sim 08c9e6e | the model and agreement benches at every corner, on the circuits of b4191f1 with the model of 08c9e6e |
-| sim 106d723 | the logic and flow benches on the logic of 106d723 |
+| CI c408a6f | `.ci/run` on a clean clone of c408a6f with an empty HOME, eight processes on 8 cores, in 56 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `injection_hold_n8`, `sense_offset`, `sense_offset_n8`, `int_jitter_n8`, `lock_time_n8`), its 3 faults caught, and the drawn core's SIGNOFF PASS |
+| sims 7eeb181 | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` at the six points and `make step-check`, on the tree of 7eeb181, with the trim of the runs in lock from tie cells, up to four at once |
+| sim 741b323 | the logic and flow benches on the logic of 741b323 |
+| sim 1e99940, sim 3fe717a, sim ea682ed | the tuning bench's supply pushing, the pulse bench's reference path, and `make supply-step` at tt_1v20_25c and N = 10 |
+| CI 14eef1d | `.ci/run` on a clean clone of 14eef1d, before the crossing and the 40 read cycles |
+| sim f068542 | the logic bench's calibration cases on noiseless plants |
+| sim 106d723 | the logic bench's reference-edge cases |
 | sim b5c5be6 | the senseflop bench at every corner |
-| sim b4191f1 | the tuning bench at tt_1v20_25c with the fraction units held off |
-| core 0bdb584 | `signoff run signoff/ring_core.toml` on the tree of 0bdb584, SIGNOFF PASS in 672 s |
-| release 674ef41 | `signoff run signoff/ascilo.toml --release` on a clean clone of 674ef41, before the fraction units |
+| core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, CI 14eef1d |
-| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, CI 14eef1d |
-| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, CI 14eef1d |
-| Largest fine step (%) | 0.074 | 0.058 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, CI 14eef1d |
-| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.42 to 0.38 |  |  | within ±0.8 | schematic, dnl, CI 14eef1d |
-| Ring settling after a coarse step (ns) | 16.7 | 23.1 | 13.0 | at most 100 | schematic, bias, CI 14eef1d |
-| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 14eef1d |
-| Highest frequency of the drawn core alone (GHz) | 1.221 | 1.005 | 1.436 | at least 1.0 | extracted layout, core 700c069 and CI 14eef1d |
-| Lowest frequency of the drawn core alone (GHz) | 0.489 | 0.500 | 0.513 | | extracted layout, core 700c069 |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI 14eef1d |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 18, 40 | | | | schematic, loop, CI 14eef1d |
-| Settling run on the cycle plant, settled at cycle, 1.0 / 0.8 GHz | 15 / 16 | 20 / 18 | 21 / 10 | | RTL around the plant, loop, CI 14eef1d |
-| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's and injection's search in steady injection, CI 14eef1d |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, injection's free runs at codes 0, 32 and 63, CI 14eef1d |
-| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, injection, sim after 4adc485 (4.48 in CI 14eef1d, whose trim line for the -40 C calibration was read at 25 C) |
-| Deterministic jitter, 1.0 GHz (ps) | 7.32 | 5.51 | 2.58 | at most 15 (stretch 8) | schematic, loop's run in lock, CI 14eef1d |
-| Deterministic jitter, 800 MHz (ps) | 4.41 | 3.09 | 4.82 | printed, not judged | schematic, loop's run in lock, CI 14eef1d |
-| Reference spur, 1.0 GHz (dBc) | -45.18 | -56.52 | -56.01 | at most -32 (stretch -38) | schematic, loop's run in lock, CI 14eef1d |
-| Reference spur, 800 MHz (dBc) | -60.06 | -59.29 | -49.95 | at most -32 | schematic, loop's run in lock, CI 14eef1d |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.03 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI 14eef1d |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 3.12 / 2.77 | 4.85 / 2.42 | 3.19 / 5.38 | within ±25 of its mean | schematic, loop's run in lock, CI 14eef1d |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.035 / 0.044 | 0.129 / -0.231 | 0.208 / -0.189 | | schematic, loop's free run at the preset codes, CI 14eef1d |
-| Whole acquisition, deterministic jitter and spur, 1.0 / 0.8 GHz (ps, dBc) | 7.48, -42.76 / 8.97, -41.93 | 10.20, -45.36 / 6.86, -46.17 | 9.10, -40.12 / 14.56, -38.89 | | schematic, loop before the two-run form, CI 1034760 |
-| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / 0.292 | 0.25 to 0.45 | schematic, injection, CI 14eef1d |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / 30.6 | at least 40 | schematic, injection, CI 14eef1d |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.46, 0.97 | 0.25, 1.16 | -0.27, 0.70 | within ±1 | schematic, injection in steady state, CI 14eef1d |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.50, 1.20 | 0.72, 1.25 | -2.55, -1.95 | within ±1 | schematic, injection in steady state, CI 14eef1d |
+| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, CI c408a6f |
+| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, CI c408a6f |
+| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, CI c408a6f |
+| Largest fine step (%) | 0.074 | 0.058 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, CI c408a6f |
+| Supply pushing at the 1.0 GHz codes (% per 10 mV) | 0.558 | 1.024 | 0.226 | printed, not judged | schematic, tuning, CI c408a6f |
+| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.42 to 0.38 |  |  | within ±0.8 | schematic, dnl, CI c408a6f |
+| Ring settling after a coarse step (ns) | 16.7 | 23.1 | 13.0 | at most 100 | schematic, bias, CI c408a6f |
+| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI c408a6f |
+| Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
+| Highest frequency of the drawn core alone (GHz) | 1.221 | 1.005 | 1.436 | at least 1.0 | extracted layout, core, CI c408a6f |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI c408a6f |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 50, 75 | | | | schematic, loop, CI c408a6f |
+| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 88.012, 88.085 | 57.926, 57.995 | 97.700, 97.715 | | schematic, loop's steady runs and settling run, CI c408a6f |
+| Zero-drift code and plant code, 800 MHz | 99.227, 99.281 | 77.004, 77.169 | 105.305, 105.638 | | schematic, loop, CI c408a6f |
+| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI c408a6f |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, loop, CI c408a6f |
+| Deterministic jitter, 1.0 GHz (ps) | 4.31 | 9.65 | 2.41 | at most 15 (stretch 8) | schematic, loop's 40 cycles in lock, CI c408a6f |
+| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.46 | 2.64 | 7.33 | printed, not judged | schematic, loop's run in lock, CI c408a6f |
+| Reference spur, 1.0 GHz (dBc) | -63.88 | -62.01 | -60.81 | at most -32 (stretch -38) | schematic, loop's 40 cycles in lock, CI c408a6f |
+| Reference spur over 20 cycles, 800 MHz (dBc) | -58.24 | -70.24 | -52.96 | at most -32 | schematic, loop's run in lock, CI c408a6f |
+| Carry inside the read cycles at 1.0 GHz: read cycle, code before and after | 22, (88, 0) to (87, 10) | | | a carry must happen | schematic, loop, CI c408a6f |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI c408a6f |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 4.49 / 3.08 | 10.41 / 1.14 | 1.82 / 5.93 | within ±25 of its mean | schematic, loop's run in lock, CI c408a6f |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.060 / 0.052 | 0.140 / -0.298 | 0.179 / -0.272 | | schematic, loop's free run at the preset codes, CI c408a6f |
+| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / 0.292 | 0.25 to 0.45 | schematic, loop, CI c408a6f |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / 30.6 | at least 40 | schematic, loop, CI c408a6f |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.46, 0.97 | 0.25, 1.16 | -0.27, 0.70 | within ±1 | schematic, loop in steady state, CI c408a6f |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.50, 1.20 | 0.72, 1.25 | -2.55, -1.95 | within ±1 | schematic, loop in steady state, CI c408a6f |
+| Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, loop, sim 7eeb181 |
+| Largest supply step with a 1 ns edge that keeps lock, 1.0 GHz (mV) | +5, -7.5 | | | printed, not judged | schematic, `make supply-step`, sim ea682ed |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
-| Sense flop q after `arm` falls, own / inj first (mV) | 0.47 / 0.79 | 2.80 / 0.69 | 0.61 / 0.91 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.10 | 5.27 | 5.81 | at most 6 | model estimate, model, CI 14eef1d |
-| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, CI 14eef1d |
-| Tracking bandwidth (MHz) | 7.63 | 5.21 | 7.63 | at most 10 | model, model, CI 14eef1d |
-| Cold-start lock time, the calibration counted (µs) | 11.80 | 11.80 | 11.16 | at most 20 | model with the RTL in Icarus, CI 14eef1d |
-| Integrated jitter at 800 MHz (ps rms) | 6.14 | 5.69 | 34.93 | at most 6 | model estimate, model, CI 14eef1d |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, CI 14eef1d |
-| Tracking bandwidth at 800 MHz (MHz) | 8.03 | 6.90 | 1.03 | at most 10 | model, model, CI 14eef1d |
-| Cold-start lock time at 800 MHz, the calibration counted (µs) | 11.83 | 16.52 | not given | at most 20 | model with the RTL in Icarus, CI 14eef1d |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.122 |  | model estimate, model, CI 14eef1d |
-| Agreement, reference phase step (%) | 3.12 | 7.96 | 1.00 | at most 20 | model against schematic, agreement, CI 14eef1d |
-| Agreement, control-word step (%) | 3.83 | 10.41 | 4.67 | at most 20 | model against schematic, agreement, CI 14eef1d |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI 14eef1d |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.10 | 5.27 | 5.81 | at most 6 | model estimate, model, CI c408a6f |
+| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, CI c408a6f |
+| Tracking bandwidth (MHz) | 7.63 | 5.21 | 7.63 | at most 10 | model, model, CI c408a6f |
+| Cold-start lock time, the calibration counted (µs) | 12.23 | 13.51 | 12.23 | at most 20 | model with the RTL in Icarus, CI c408a6f |
+| Integrated jitter at 800 MHz (ps rms) | 6.14 | 5.69 | 34.93 | at most 6 | model estimate, model, CI c408a6f |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, CI c408a6f |
+| Tracking bandwidth at 800 MHz (MHz) | 8.03 | 6.90 | 1.03 | at most 10 | model, model, CI c408a6f |
+| Cold-start lock time at 800 MHz, the calibration counted (µs) | 12.26 | 12.90 | not given | at most 20 | model with the RTL in Icarus, CI c408a6f |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.122 |  | model estimate, model, CI c408a6f |
+| Agreement, reference phase step (%) | 3.12 | 7.96 | 1.00 | at most 20 | model against schematic, agreement, CI c408a6f |
+| Agreement, control-word step (%) | 3.83 | 10.41 | 4.67 | at most 20 | model against schematic, agreement, CI c408a6f |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI c408a6f |
+| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI c408a6f |
+| Count windows opened before a move's acknowledge | 0 of 13 | | | 0 | RTL in Icarus, logic, CI c408a6f |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
-| Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, sim 106d723 |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 14eef1d |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.169, 0.107 |  |  | at least 0, 0 | routed logic, flow, CI 14eef1d |
-| Power of the routed logic (mW) | 3.65 |  |  | at most 1 (stretch) | routed logic, flow, CI 14eef1d |
-| Power of the IP, analog blocks and logic (mW) | 5.69 | | | at most 10 | loop and flow, CI 14eef1d |
+| Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, CI c408a6f |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI c408a6f |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0042, 0.091 |  |  | at least 0, 0 | routed logic, flow, CI c408a6f |
+| Power of the routed logic (mW) | 4.67 |  |  | at most 1 (stretch) | routed logic, flow, CI c408a6f |
+| Power of the IP, analog blocks and logic (mW) | 6.70 | | | at most 10 | loop and flow, CI c408a6f |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
-a noiseless run. The fallback row holds the searched codes and trim with injection off for a
-reference cycle with the reference running. The constant-gm reference is 24 copies in parallel
-for its noise, so the DAC and bias draw about 0.57 mW against the plan's 0.4 mW. The routed logic
-draws 3.30 mW against the plan's 0.5 mW, because its 317 flops draw most of it from their clock
-pins (`doc/notes/flow_clock_power.md`). The senseflop, model-only and logic rows marked sim were
-not rerun after the reference branch's bias was cut. With the fraction units the injection
-bench's preset moved to a higher band at tt_1v20_25c, where β read 0.453, so the reference
-branch's bias was cut to 0.92 of the ring's. β now spans 0.296 to 0.412, but the weaker side of
-the hold fell and the integrated jitter at tt and 800 MHz rose to 6.07 ps, over its row
-(`doc/notes/injection_beta_band.md`).
+a noiseless run. Every jitter and spur figure comes from an ideal supply, since the supply
+networks are not built yet. The constant-gm reference is 24 copies in parallel for its noise, so
+the DAC and bias draw about 0.57 mW against the plan's 0.4 mW. The routed logic draws 4.67 mW
+against the plan's 0.5 mW, because its 486 flops, 123 more with the crossing, draw most of it from
+their clock pins (`doc/notes/flow_clock_power.md`); the flow's worst setup path, from `div` to
+`fx[0]` at the slow Liberty, holds 4.2 ps of slack.
 
-The loop bench runs the specification's two-run form at every corner and N. It calls the
-injection bench's search and map once, measures the operating band at the closed run's step,
-and finds the calibrated trim as the sequencer does, by a search in steady injection at the
-operating codes with the reference at the ring's own frequency, so that the ring does not
-drift and its phase sits at the map's stable point: each trim code gets its own free run and
-reference, and the search ends between two neighbouring codes that read on either side of the
-flip (`doc/notes/sense_calibration_steady.md`). The tracker and the fraction decoder then run
-around the cycle plant fitted to those runs, from the searched codes 2 LSB off and 170 ps late,
-and the transistors start in lock from the settled codes and the tracker's registers, with the
-calibration held off at the found trim and `trim` and `inj_en` out of the logic through kit
-buffers. The run that gives the figures has one reference edge without injection, three
-injected cycles to take up the start and 20 read cycles. Lock in this form is the count N every
-cycle, the tracker's correction of the right sign every cycle, a hit every cycle and the
-output's phase in its band. At tt_1v20_25c and N = 10 the whole acquisition on transistors from
-the phase error is kept, and lock there needs both. With the calibrated sense the deterministic
-jitter at 1.0 GHz fell from 10.26 to 17.39 ps (CI cc2ba91) to 2.58 to 7.32 ps (CI 14eef1d).
+The effective code N × fine + k crosses into the divided clock's domain as a Gray word, and the
+bank's integer and the fraction's lengths load from one register at the falling edge of `div`,
+so a carry reaches the ring in one ring cycle, and moves of more than one step cross by request
+and acknowledge (`doc/logic.rst`). The logic bench's carry cases hold the applied code within
+1/N LSB of the tracker's at every phase of `div` with the word's bits skewed by 0.3 ns. Where the
+two fraction windows regroup (k from 6 to 7 and 15 to 16 at N = 10) one period can read two
+fraction steps off at some phases (`doc/notes/fraction_regroup_step.md`). Each move now waits
+4 to 6 reference periods for its acknowledge, so the cold-start lock time rose by 0.4 to 1.7 µs
+and the whole acquisition on transistors settled at cycle 50 in place of 18.
 
-At tt_1v20_25c and 1.0 GHz the run in lock read 12.61 ps and -38.14 dBc at 100 steps a ring
-cycle and 12.85 ps and -37.58 dBc at 200 (sim 7b0ab3f), within 1 ps and 1 dB, so the sign-off
-run keeps 100 steps. That check was made before the calibration with injection on and has not
-been repeated on the calibrated sense. `xtrtol` 1 and `reltol` 1e-4 each moved the figures by less than 0.7 ps and
-0.6 dB (`doc/notes/loop_simulator_settings.md`). In CI 14eef1d a loop run took 513 to 669 s of one core and 46409 to 57652 time steps, and 1082 s and 93565 steps at tt_1v20_25c and N = 10 with the whole acquisition.
+The loop bench runs the specification's two-run form at every corner and N, and does the
+injection bench's work once inside it: the code search, the injection map over a ring period,
+the trim's search in steady injection with the reference at the ring's own frequency, and the
+correction left at fine 10 and 117, whose rows it prints. The injection bench keeps that work for
+`signoff sim` and holds no row. The tracker and the fraction decoder settle around the cycle
+plant fitted to the bench's runs, from the searched codes 2 LSB off and 170 ps late. The
+transistors then start in lock at their own zero-drift code, the code at which the band's line,
+measured at the closed run's step from the calibration's settled state, gives N times the
+reference, with the trim from the logic through kit buffers, one reference edge without
+injection, three injected cycles, and 40 read cycles at N = 10 or 20 at N = 8
+(`doc/notes/loop_zero_drift_start.md`). At tt_1v20_25c and N = 10 the wrapper writes the same
+effective code in the tracker's other split at read cycle 20, the bank's integer fell from 88 to
+87 at read cycle 22 with the fraction from 0 to 10, and the bench fails if no carry happens; the
+whole acquisition from the phase error is kept there too. Over 40 cycles from the zero-drift
+code the deterministic jitter at 1.0 GHz reads 2.41 to 9.65 ps (CI c408a6f), where 60 cycles
+from the plant's code read 5.50 to 14.55 ps before the crossing. At ss_1v14_125c it misses the
+8 ps stretch. After the carry the code read from the bank's lines and the units' on-time is 88.048
+where the logic applied fine 87 with k = 11, half a unit-cycle short, which is open. With the trim on the
+logic's buffers the 800 MHz figures moved from 2.70 to 4.54 ps (sims 7eeb181, trim from tie
+cells) to 2.64 to 7.33 ps; at N = 8 every read cycle reads early, because the trim search's steady
+runs end with the race still moving 0.2 to 0.4 ps a cycle.
+
+`make step-check` read the same 40 cycles in lock from the same prepared state at 100 and 200
+steps a ring cycle: 5.57 ps and -64.26 dBc against 4.09 ps and -53.35 dBc, and with the band's
+line and the zero-drift start also taken at 200 steps, 6.28 ps and -54.52 dBc (sims 7eeb181).
+The jitter agrees within 1 ps, the spur does not within 1 dB, so by the check's rule the finer
+step serves; the sign-off run keeps 100 steps, since the runs in lock at 200 would take the run
+further past its budget, and the spur carries that 10 dB of uncertainty, 20 dB inside its row
+(`doc/notes/loop_step_check.md`).
+
+At the 1.0 GHz codes the ring moves 0.56 % per 10 mV of its supply at tt, 1.02 % at ss and
+0.23 % at ff, and the reference path 1.07 ps per millivolt of `vdd` at tt. A step of the IP's
+supply with a 1 ns edge keeps lock at tt and 1.0 GHz up to +5 mV and -7.5 mV (sim ea682ed,
+`doc/notes/supply_step.md`); the datasheet states these as the supply's requirement.
 
 The drawn core with the six-bit trim and the divider's clock buffer is 105972 µm², its extracted
 wiring capacitance 5807 fF, and ph0 and the replica carry 42.88 and 43.17 fF of it (core
-700c069). The loop does not run on the extracted core yet.
+700c069, and the same circuits in CI c408a6f). The loop does not run on the extracted core yet.
 
-The core-minutes of the IP's sign-off run by bench and by fault, each bench run being one process
-with one simulator thread, come from the run folders of each CI run (`python3 doc/run_times.py`,
-which reads the time from each run's command file to its last log line):
+`.ci/run` prints the core-minutes of its parts and of the IP's sign-off run by bench and fault
+(`doc/run_times.py`): a part's core time is the processor time of its processes, and a bench
+run's the time from its command file to its last log line. In CI c408a6f:
 
-| Part | Runs | Core-minutes, CI 1034760 | Core-minutes, CI cc2ba91 | Core-minutes, CI d3c6d6e | Core-minutes, CI 14eef1d |
-|---|---|---|---|---|---|
-| tuning | 3 | 17 | 16 | 17 | 12 |
-| dnl | 10 | 29 | 28 | 29 | 17 |
-| loop | 6 | 129 | 75 | 89 | 67 |
-| injection | 6 | 25 | 23 | 28 | 48 |
-| model | 6 | 25 | 21 | 25 | 17 |
-| agreement | 3 | 27 | 27 | 33 | 20 |
-| bias | 3 | 8 | 7 | 9 | 6 |
-| logic, flow | 1 each | 0, 10 | 0, 8 | 0, 10 | 1, 7 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 17 | 14 | 16 | 11 |
-| fault lost_on_16_signs (logic) | 1 | 0 | 0 | 0 | 1 |
-| fault wide_reference_branch (model) | 3 | 12 | 10 | 11 | 8 |
-| total | | 300 | 229 | 268 | 215 |
+| Part | Runs | Longest run (min) | Core-minutes, CI 14eef1d | Core-minutes, CI c408a6f |
+|---|---|---|---|---|
+| tuning | 3 | 5.4 | 12 | 16 |
+| dnl | 10 | 2.2 | 17 | 20 |
+| loop, with the injection bench's work | 6 | 35.4 | 67 + 48 | 114 |
+| model | 6 | 4.2 | 17 | 21 |
+| agreement | 3 | 7.6 | 20 | 22 |
+| bias | 3 | 3.0 | 6 | 8 |
+| logic, flow | 1 each | 1.0, 13.6 | 1, 7 | 1, 14 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 6.2 | 11 | 18 |
+| fault lost_on_16_signs (logic) | 1 | 1.1 | 1 | 1 |
+| fault wide_reference_branch (model) | 3 | 4.6 | 8 | 13 |
+| the IP's sign-off run | | | 215 | 246 |
 
-In CI 14eef1d the IP's sign-off run took 2048 s on 8 cores, 1607 s for its rows and 441 s for
-its faults, and 215 core-minutes, within the architecture's 255; `.ci/run` took 38.5
-minutes. The injection bench grew to 48 core-minutes with the calibration's search in steady
-injection and its reads at fine 10 and 117, and the loop bench's search replaced its run of five
-injected cycles. The DNL bench reads each code from 3 to 6 ns in place of 4 to 8 ns, which moved
-its figures by under 0.002 LSB in two samples. The same time steps ran at different speeds on
-this machine from one CI run to the next: CI d3c6d6e took 268 core-minutes for the work that
-took 229 in CI cc2ba91, and a loop run at tt_1v20_25c and N = 10 took 1601 s against 1340 s for
-90656 steps. The loop's 67 core-minutes are five runs of 8.6 to 11.2 minutes in the two-run
-form and 18.0 minutes at tt_1v20_25c and N = 10 with the whole acquisition. Each fault fails a
-row of a bench that runs in 4 minutes or less at a corner.
+By part, from the processor time of each part's processes:
+
+| Part | Minutes | Core-minutes |
+|---|---|---|
+| build | 0.0 | 0.0 |
+| unit tests | 0.4 | 0.4 |
+| sign-off runs of the IP and of the drawn core | 55.9 | 266.6 |
+| `.ci/run` | 56.3 | 267.1 |
+
+The IP's sign-off run took 246 core-minutes and 3047 s on 8 cores, against the plan's 190, and
+`.ci/run` 267 core-minutes, against 220. On a machine of 2 cores that is about 134 minutes,
+past CI's 120. The loop bench alone is 114 against its 90: the runs in lock take 40, the trim
+search 22, the sense reads 17, the acquisition 15, which now settles at cycle 50 of 75. The
+other benches ran 10 to 30 % slower than in CI 14eef1d on the same work, as this machine has
+varied before, and the flow twice as long with 123 more flops. `signoff/pending` holds the budget
+as `loop_bench_budget`.
 
 What still stands, as `signoff/pending` records with the best figures:
 
-- `injection_hold`: the weaker side of the hold is 31 to 40 ps at five of six runs.
-- `sense_offset`: calibrated with injection on at the operating codes, the correction left at
-  fine 10 and 117 is within ±1 ps at some runs and up to a few picoseconds off at others,
-  because the race at the stable point moves with the fine code at a fixed trim.
+- `injection_hold` and `injection_hold_n8`: the weaker side of the hold is 31 to 40 ps at five of
+  six runs.
+- `sense_offset` and `sense_offset_n8`: calibrated with injection on at the operating codes, the
+  correction left at fine 10 and 117 is within ±1 ps at some runs and up to 2.55 ps off at
+  others, because the race at the stable point moves with the fine code at a fixed trim.
 - `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, where the injection map has two falling
   crossings and the model takes the weak one, and `int_jitter_n8` at tt_1v20_25c since the bias
   cut.
-- The loop on the extracted core, the trim's reach short of the plan, the calibration under ring noise and across the temperature range, the crossings'
-  range_low miss, the reference's power over the plan, the fine range under the plan's, the
-  review findings not built yet and a senseflop bench case that decides after each sign.
+- The core-minute budget, the step check's spur, the fraction's regrouping step, the applied code
+  after a carry, the supply's requirement without a regulator, the loop on the extracted core,
+  the trim's reach, the calibration under ring noise and across the temperature range, the
+  crossings' range_low miss, the reference's power over the plan, the fine range under the
+  plan's, the review findings not built yet and a senseflop bench case that decides after each
+  sign.
 
 The fine step at the fast corner meets the row but not the plan's 0.085 % margin. The crossings
 of the corner ranges are recorded in `doc/crossings.rst`: the lowest band misses its row at

@@ -49,4 +49,12 @@ in lock is device evaluation: its 45,500 time points take 3.6 Newton iterations 
 Meeting 90 core-minutes needs fewer steady-injection runs or fewer cycles in them, which moves
 the trim and the sense reads (their races still move by 0.2 to 0.4 ps a cycle at the end of a run,
 `doc/notes/loop_zero_drift_start.md`), or the across-temperature read or the whole acquisition
-out of the sign-off run. Neither was done here.
+out of the sign-off run. The across-temperature read has since moved to the injection bench
+(`make temperature-offset`), and the trim of the runs in lock came back onto the logic's kit
+buffers, as the product drives it.
+
+In CI c408a6f the loop bench took 114 core-minutes, its longest run 35.4 minutes, and the IP's
+sign-off run 246 against the plan's 190, with every other bench 10 to 30 % slower than in CI
+14eef1d on the same work and the flow at 14 minutes with the crossing's flops. `.ci/run` took
+267 core-minutes by the processor time of its processes, about 134 minutes on 2 cores, past CI's
+120. This is the first recorded attempt at the budget with the 40 read cycles.
