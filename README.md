@@ -124,8 +124,9 @@ and acknowledge (`doc/logic.rst`). The logic bench's carry cases hold the applie
 1/N LSB of the tracker's at every phase of `div` with the word's bits skewed by 0.3 ns. Where the
 two fraction windows regroup (k from 6 to 7 and 15 to 16 at N = 10) one period can read two
 fraction steps off at some phases (`doc/notes/fraction_regroup_step.md`). Each move now waits
-4 to 6 reference periods for its acknowledge, so the cold-start lock time rose by 0.4 to 1.7 µs
-and the whole acquisition on transistors settled at cycle 50 in place of 18.
+4 to 6 reference periods for its acknowledge, and the cold-start lock time at 1.0 GHz rose by 0.4
+to 1.7 µs. On the crossing's logic the whole acquisition on transistors settled at cycle 50 in
+place of 18, which has not been traced to a cause.
 
 The loop bench runs the specification's two-run form at every corner and N, and does the
 injection bench's work once inside it: the code search, the injection map over a ring period,
