@@ -392,24 +392,17 @@ def reference_start(corner, folder, coarse, fine, trim, state, step):
     return float(usable[0])
 
 
-def fine_codes(table, at, vdd):
-    """The fine code on the code lines at each given time."""
-    code = np.zeros(len(at), dtype=int)
-    for bit in range(7):
-        level = np.interp(at, table["time"], table[f"v(f{bit})"]) > vdd / 2
-        code += level.astype(int) << bit
-    return code
+def applied_between(table, bounds, vdd):
+    """The code applied over each period between bounds, the integer bits weighted by their
+    time high as the ring integrates them, plus both fraction units' on-time."""
+    bits = [table[f"v(f{bit})"] for bit in range(7)]
+    units = [table[f"v({net})"] for net in FRACTION_NETS]
+    return measure.applied_code(table["time"], bits, units, vdd / 2, bounds)
 
 
-def fractions(table, at, n, vdd):
-    """Unit-cycles of the two fraction units in the reference period before each given time."""
-    ring_cycle = T_REF / n
-    count = np.zeros(len(at))
-    for net in FRACTION_NETS:
-        wave = table[f"v({net})"]
-        count += [measure.high_time(table["time"], wave, vdd / 2, max(end - T_REF, table["time"][0]), end)
-                  for end in at]
-    return count / ring_cycle
+def codes_before(table, at, vdd):
+    """The code applied over the reference period that ends at each given time."""
+    return applied_between(table, np.concatenate([[max(at[0] - T_REF, table["time"][0])], at]), vdd)
 
 
 def settle_cycle(codes, hits, phases, window=SETTLE_WINDOW):
@@ -441,7 +434,7 @@ def cycles_of(table, ref_start, n, vdd):
     edge, decided = edge[keep], decided[keep]
     signs = (np.interp(decided, axis, table["v(early)"]) > level).astype(int)
     hits = (np.interp(decided, axis, table["v(hit)"]) > level).astype(int)
-    codes = fine_codes(table, decided, vdd) + fractions(table, decided, n, vdd) / n
+    codes = codes_before(table, decided, vdd)
     sense_phase = measure.phase_error(inj, edge)
 
     ref = ref[(ref > ref_start) & (ref < out[-1] - 2e-9)]
@@ -520,10 +513,8 @@ def applied_per_cycle(result, n, vdd):
     table, run = result["table"], result["run"]
     read_cycles = result["figures"]["read_cycles"]
     bounds = run["ref"][-read_cycles - 1:]
-    bits = [table[f"v(f{bit})"] for bit in range(7)]
-    units = [table[f"v({net})"] for net in FRACTION_NETS]
-    applied = measure.applied_code(table["time"], bits, units, vdd / 2, bounds)
-    steps, _ = measure.code_steps(table["time"], bits, vdd / 2, bounds)
+    applied = applied_between(table, bounds, vdd)
+    steps, _ = measure.code_steps(table["time"], [table[f"v(f{bit})"] for bit in range(7)], vdd / 2, bounds)
     rows = trace_rows(result["log"])
     times = np.array([row[0] for row in rows]) * 1e-9
     tracker, logic = [], []
