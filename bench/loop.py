@@ -674,7 +674,6 @@ def carry_check(result, n, vdd, carry_at):
 
 
 STEP_AGREEMENT = {"dj_pp_ps": 1.0, "spur_dbc": 1.0}
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def compare_steps(coarse_text, fine_text):
@@ -682,14 +681,11 @@ def compare_steps(coarse_text, fine_text):
     step: whether the deterministic jitter and the spur agree within 1 ps and 1 dB."""
     read = []
     for text in (coarse_text, fine_text):
-        figures = dict(FIGURE.findall(text))
-        missing = [key for key in ("steps_per_ring_cycle", "read_cycles", *STEP_AGREEMENT) if key not in figures]
-        if missing:
-            raise LoopError(f"the step check's log lacks {', '.join(missing)}")
         try:
-            read.append({key: float(figures[key]) for key in ("steps_per_ring_cycle", "read_cycles", *STEP_AGREEMENT)})
-        except ValueError as failure:
-            raise LoopError(f"the step check's log holds a garbled figure: {failure}") from None
+            read.append({key: spice.measure(text, key)
+                         for key in ("steps_per_ring_cycle", "read_cycles", *STEP_AGREEMENT)})
+        except spice.SimulationError as failure:
+            raise LoopError(f"the step check's log: {failure}") from None
     coarse, fine = read
     if coarse["steps_per_ring_cycle"] >= fine["steps_per_ring_cycle"]:
         raise LoopError("the second log is not the finer step")
