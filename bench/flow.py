@@ -244,8 +244,12 @@ def run_logged(command, log_path, cwd, what):
 def run_flow(work):
     for stage in FLOW_STAGES:
         shutil.rmtree(Path(work) / stage, ignore_errors=True)
+    # the final report writes the database and parasitics that the bench reads; the GDS merge
+    # that the flow's finish adds is not needed
+    final_report = stage_folder(work, "logs") / "6_report.log"
     command = ["make", "-f", str(flow_home() / "Makefile"),
-               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"]
+               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}",
+               str(final_report)]
     run_logged(command, Path(work) / "flow.log", work, "the flow")
 
 

@@ -38,3 +38,7 @@ export DETAILED_ROUTE_END_ITERATION = 6
 
 # filler cells, decaps left out
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# the bench reads none of the flow's metrics reports or images
+export SKIP_REPORT_METRICS = 1
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl
