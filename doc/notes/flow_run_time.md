@@ -5,3 +5,14 @@ The first run of the stock flow on `ascilo_control` took 18 min 56 s on 2 cores,
 Fix: the placement is spread out, with `PLACE_DENSITY` lowered from 0.60 to 0.50 and a padding of 2 sites in global and 1 site in detailed placement, and the sense inputs have a budget that the tracker can meet. The next run took 10 min 45 s, with detailed routing at 346 s (918, 182, 157 and 0 violations) and global routing at 89 s. With the smaller clock buffers the bench took 9 min 49 s, 11 min 36 s and 11 min 15 s in three runs under `signoff sim`, with other jobs on the machine. The router is now stopped after six iterations, so a run that does not converge ends with violations, which fail the bench, rather than running on.
 
 Vias inside the Metal1 pins were tried on the second run's global route and stopped the router's pin access (DRT-0073 on `sg13g2_nand4_1`), so they are not used.
+
+## After the crossing
+
+With the crossing's 123 flops the flow bench took 13.6 minutes in CI c408a6f. The stock flow's
+`finish` target also merges the GDS, writes the metrics reports and draws the final images,
+none of which the bench reads. The bench now runs the flow to its final report, which writes
+the database and parasitics that its timing and power scripts take, with `SKIP_REPORT_METRICS`
+set and a post-report hook that ends the report before the images. On this machine, one flow at
+a time under `signoff sim`, the bench took 10 min 17 s (16.4 minutes of processor time) on the
+tree of 2ecff2f and 7 min 55 s (13.5 minutes) on the tree of d1e33f7, with the same figures:
+0 route violations, 0.0042 ns of setup slack, 0.0913 ns of hold slack and 4.6695 mW.
