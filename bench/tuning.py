@@ -28,12 +28,16 @@ TAIL = 2
 
 # A fine step is 0.05 to 0.1 %, less than the bias lines' drift from one start to another,
 # so the codes of a step follow one another in a single run once the ring has settled.
-# After a jump of many codes the bias lines follow the new frequency for about 10 ns, and a
-# carry through every bit kicks the ring and its bias lines, so the first code of each pair
-# waits STEP_LEAD periods and the second STEP_SETTLE. At 50 steps a cycle the period wanders
+# From the start the lowest band's period comes within 1e-5 of its settled value after about
+# 30 periods. After a jump of many codes the bias lines follow the new frequency for about
+# 20 ns, 15 periods of the lowest band. A carry through every bit kicks the ring and its bias
+# lines for up to 10 periods, more or less with the ring's phase at the switch. So the run's
+# first code waits STEP_LEAD periods, the first code of each later pair STEP_JUMP and the
+# second STEP_SETTLE. At 50 steps a cycle the period wanders
 # by 0.2 ps as the edges slide along the time grid, as much as a third of a step, so these
 # runs take 100 steps a cycle, which leaves 0.02 ps.
 STEP_LEAD = 30
+STEP_JUMP = 20
 STEP_SETTLE = 12
 STEP_READ = 3
 STEP_STEPS_PER_CYCLE = 100
@@ -143,7 +147,7 @@ def step_run(coarse, pairs):
         for index, code in enumerate(pair):
             if codes:
                 switches.append(time)
-            settle = STEP_LEAD if index == 0 else STEP_SETTLE
+            settle = STEP_SETTLE if index else STEP_JUMP if codes else STEP_LEAD
             windows.append((time + settle * period, time + (settle + STEP_READ) * period))
             codes.append(code)
             time = windows[-1][1] + TAIL * period
@@ -164,37 +168,47 @@ def push_run(coarse, fine):
     return coarse, (fine,), [], [window], 1 / PUSH_TARGET, STEPS_PER_CYCLE
 
 
-def run_group(corner, folder, name, runs, core_vdd=None):
-    """One ngspice process for a list of runs, a transient each.
+# the direct solution of the operating point fails after 100 iterations at every code, and gmin
+# stepping alone reaches the same point within 1e-9
+OPTIONS = ["option method=trap", "option noopiter", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+SESSION_TIMEOUT = 3600
+
+
+def tuning_deck(corner, name, control, core_vdd=None):
+    body = bench_body(corner, core_vdd=core_vdd) + ["", ".control", *OPTIONS, *control, ".endc"]
+    return spice.deck(f"ring core tuning, {name}", "\n".join(body), corner, includes=["spice/ring_core.sp"])
+
+
+def run_lines(corner, name, runs):
+    """The commands for a list of runs, a transient each.
 
     A run is (coarse, fine codes, switch times, read windows, period, steps a cycle at the
     band's fastest frequency). It holds its first fine
     code from the start and each next one from the matching switch time, and ends TAIL
-    periods after its last window. Gives each run's (frequency, power) over every window.
+    periods after its last window.
     """
-    vdd = corner["vdd"]
-    control = [".control", "option method=trap", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    lines = []
     for index, (coarse, fines, switches, windows, period, steps) in enumerate(runs):
         if len(fines) != len(switches) + 1:
             raise ValueError(f"run {index}: {len(fines)} fine codes for {len(switches)} switches")
-        levels = [code_levels(coarse, fine, vdd) for fine in fines]
+        levels = [code_levels(coarse, fine, corner["vdd"]) for fine in fines]
         for net in CODE_NETS:
             wave = level_wave([level[net] for level in levels], switches)
-            control.append(f"alter @v{net}[pwl] = [ {wave} ]")
+            lines.append(f"alter @v{net}[pwl] = [ {wave} ]")
         step = 1 / (fastest(coarse) * steps)
         stop = max(end for _, end in windows) + TAIL * period
-        control.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        control.append(f"wrdata {name}_{index}.txt v(ph1) i(vcore)")
-        control.append("destroy all")
-    control.append(".endc")
-    text = spice.deck(f"ring core tuning, {name}", "\n".join(bench_body(corner, core_vdd=core_vdd) + [""] + control),
-                      corner, includes=["spice/ring_core.sp"])
-    spice.run(text, folder, name)
+        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+        lines.append(f"wrdata {name}_{index}.txt v(ph1) i(vcore)")
+        lines.append("destroy all")
+    return lines
 
+
+def window_readings(corner, folder, name, runs, core_vdd=None):
+    """Each run's (frequency, power) over every window."""
+    core = corner["vdd"] if core_vdd is None else core_vdd
     results = []
     for index, (_, _, _, windows, _, _) in enumerate(runs):
-        table = spice.read_table(folder / f"{name}_{index}.txt", ["time", "v(ph1)", "i(vcore)"])
-        core = vdd if core_vdd is None else core_vdd
+        table = spice.read_table(Path(folder) / f"{name}_{index}.txt", ["time", "v(ph1)", "i(vcore)"])
         rising = measure.edges(table["time"], table["v(ph1)"], core / 2, "rise")
         results.append([
             (frequency_between(rising, start, end),
@@ -202,6 +216,24 @@ def run_group(corner, folder, name, runs, core_vdd=None):
             for start, end in windows
         ])
     return results
+
+
+def run_group(corner, folder, name, runs, core_vdd=None):
+    """One ngspice process for a list of runs; gives each run's (frequency, power) over every window."""
+    spice.run(tuning_deck(corner, name, run_lines(corner, name, runs), core_vdd), folder, name)
+    return window_readings(corner, folder, name, runs, core_vdd)
+
+
+class Group(spice.Session):
+    """One ngspice process at the corner's supply that takes lists of runs one after another."""
+
+    def __init__(self, corner, folder, name):
+        super().__init__(tuning_deck(corner, name, []), folder, name, SESSION_TIMEOUT)
+        self.corner = corner
+
+    def run(self, name, runs):
+        self.command(run_lines(self.corner, name, runs))
+        return window_readings(self.corner, self.folder, name, runs)
 
 
 def plot(bottom, top, name, path):
@@ -233,27 +265,30 @@ def main():
     folder = corner["dir"]
 
     runs = [band_run(coarse, fine) for coarse in range(CODES) for fine in (0, FINE_TOP)]
-    bands = run_group(corner, folder, "bands", runs)
-    bottom = np.array([readings[0][0] for readings in bands[0::2]])
-    top = np.array([readings[0][0] for readings in bands[1::2]])
+    steps = [step_run(coarse, pairs) for coarse, pairs in STEP_PAIRS.items()]
+    session = Group(corner, folder, "tuning")
+    try:
+        bands = session.run("bands", runs)
+        bottom = np.array([readings[0][0] for readings in bands[0::2]])
+        top = np.array([readings[0][0] for readings in bands[1::2]])
 
-    fine = {}
-    rows = []
-    for coarse, pairs in STEP_PAIRS.items():
-        run = step_run(coarse, pairs)
-        readings = run_group(corner, folder, f"fine_steps_{coarse}", [run])[0]
-        for code, window, (frequency, _) in zip(run[1], run[3], readings):
-            fine[coarse, code] = frequency
-            rows.append(["fine_steps", coarse, code, window_text(window), f"{frequency / 1e9:.6f}", ""])
+        fine = {}
+        rows = []
+        for run, readings in zip(steps, session.run("fine_steps", steps)):
+            for code, window, (frequency, _) in zip(run[1], run[3], readings):
+                fine[run[0], code] = frequency
+                rows.append(["fine_steps", run[0], code, window_text(window), f"{frequency / 1e9:.6f}", ""])
 
-    guess = codes_nearest(bottom, top, PUSH_TARGET, FINE_TOP)
-    probe = run_group(corner, folder, "pushing_probe", [push_run(*guess)])[0][0][0]
-    rows.append(["pushing_probe", *guess, window_text(push_run(*guess)[3][0]), f"{probe / 1e9:.6f}", ""])
-    scale = probe / band_frequency(bottom[guess[0]], top[guess[0]], guess[1], FINE_TOP)
-    push_coarse, push_fine = codes_nearest(bottom * scale, top * scale, PUSH_TARGET, FINE_TOP)
-    run = push_run(push_coarse, push_fine)
-    pushed = {"mid": probe} if (push_coarse, push_fine) == guess else {}
-    for side, supply in (("low", corner["vdd"] - PUSH_STEP), ("mid", corner["vdd"]), ("high", corner["vdd"] + PUSH_STEP)):
+        guess = codes_nearest(bottom, top, PUSH_TARGET, FINE_TOP)
+        probe = session.run("pushing_probe", [push_run(*guess)])[0][0][0]
+        rows.append(["pushing_probe", *guess, window_text(push_run(*guess)[3][0]), f"{probe / 1e9:.6f}", ""])
+        scale = probe / band_frequency(bottom[guess[0]], top[guess[0]], guess[1], FINE_TOP)
+        push_coarse, push_fine = codes_nearest(bottom * scale, top * scale, PUSH_TARGET, FINE_TOP)
+        run = push_run(push_coarse, push_fine)
+        pushed = {"mid": probe if (push_coarse, push_fine) == guess else session.run("pushing_mid", [run])[0][0][0]}
+    finally:
+        session.close()
+    for side, supply in (("low", corner["vdd"] - PUSH_STEP), ("mid", None), ("high", corner["vdd"] + PUSH_STEP)):
         if side not in pushed:
             pushed[side] = run_group(corner, folder, f"pushing_{side}", [run], core_vdd=supply)[0][0][0]
         rows.append([f"pushing_{side}", push_coarse, push_fine, window_text(run[3][0]), f"{pushed[side] / 1e9:.6f}", ""])
