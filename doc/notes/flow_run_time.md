@@ -12,7 +12,23 @@ With the crossing's 123 flops the flow bench took 13.6 minutes in CI c408a6f. Th
 `finish` target also merges the GDS, writes the metrics reports and draws the final images,
 none of which the bench reads. The bench now runs the flow to its final report, which writes
 the database and parasitics that its timing and power scripts take, with `SKIP_REPORT_METRICS`
-set and a post-report hook that ends the report before the images. On this machine, one flow at
-a time under `signoff sim`, the bench took 10 min 17 s (16.4 minutes of processor time) on the
-tree of 2ecff2f and 7 min 55 s (13.5 minutes) on the tree of d1e33f7, with the same figures:
-0 route violations, 0.0042 ns of setup slack, 0.0913 ns of hold slack and 4.6695 mW.
+set and a post-report hook that ends the report before the images.
+
+On this machine, one flow at a time under `signoff sim`, the bench took 10 min 17 s on the tree
+of 2ecff2f and 7 min 55 s on the tree of d1e33f7, with the same figures (0 route violations,
+0.0042 ns of setup slack, 0.0913 ns of hold slack, 4.6695 mW) and every stage's database the
+same. Most of that difference is the machine's load: the clock tree, global and detailed
+routing steps, which the change does not touch, ran 24 to 47 s faster each in the second run.
+The change itself saves the GDS merge (2.7 s), the metrics and about 10 s of the final report.
+Detailed routing, about 4.5 to 5 minutes over four iterations, sets the bench's time.
+
+| Step | 2ecff2f (s) | d1e33f7 (s) |
+|---|---|---|
+| synthesis | 26 | 23 |
+| floorplan | 7 | 3 |
+| placement | 41 | 22 |
+| clock tree synthesis | 102 | 55 |
+| global route | 83 | 59 |
+| detailed route | 300 | 276 |
+| final report | 19.7 | 10.0 |
+| GDS merge | 2.7 | not run |
