@@ -58,3 +58,28 @@ sign-off run 246 against the plan's 190, with every other bench 10 to 30 % slowe
 14eef1d on the same work and the flow at 14 minutes with the crossing's flops. `.ci/run` took
 267 core-minutes by the processor time of its processes, about 134 minutes on 2 cores, past CI's
 120. This is the first recorded attempt at the budget with the 40 read cycles.
+
+## Second attempt: the trim search aims by a secant
+
+The trim search aimed every run from the free runs' line, a race change of 0.49 to 0.64 ps a
+trim code. In steady injection the race moves less: at ff_1v26_m40c and N = 8 it moved 0.33 ps
+a code, and the search visited codes 21, 18, 16, 15, 13 and 14, a free run and four injected
+cycles each. Once two codes have been read in steady injection, the search now aims from the
+secant through their races, where that lies between a quarter and twice the line's step. The
+flip itself is found as before, between two neighbouring codes read on either side.
+
+| Run | Codes visited | Bench (s) | Figures |
+|---|---|---|---|
+| ff_1v26_m40c, N = 8, 2ecff2f | 21, 18, 16, 15, 13, 14 | 731 | trim 14, sense_offset_ps -2.55 and -1.95, 7.33 ps, -52.96 dBc |
+| ff_1v26_m40c, N = 8, secant | 21, 18, 14, 15 | 605 | trim 14, sense_offset_ps -1.47 and -0.92, 7.36 ps, -52.96 dBc |
+| ff_1v26_m40c, N = 10, secant | 16, 15, 14 | 887 | the same as CI c408a6f |
+| ss_1v14_125c, N = 10, secant | | 776 | the same as CI c408a6f |
+| tt_1v20_25c, N = 8, secant | | 570 | the same as CI c408a6f |
+| ss_1v14_125c, N = 8, 2ecff2f | 35, 27, 25, 26 | 591 | the same as CI c408a6f |
+
+At ff_1v26_m40c and N = 8 the flip's two codes were read from other starting phases, so the
+flip level moved from -0.07 to -0.48 ps and the correction left at fine 10 and 117 with it. The
+runs are `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N`, two to four at once on
+this machine with other benches beside them. The tuning and DNL benches and the flow were cut in
+the same attempt (`doc/notes/tuning_bench_time.md`, `doc/notes/flow_run_time.md`); the model and
+agreement benches were not, as no cut tried kept their figures (`doc/notes/model_bench_time.md`).
