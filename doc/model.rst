@@ -146,7 +146,7 @@ because a ring released from an operating point keeps its period moving by about
      - S\ :sub:`V` on ``nbias``, receiver input noise and threshold
    * - injection map
      - ring core fed by the receiver, delay line (code 8), pulse logic and sense flop
-     - g(φ) at 11 points, stable point, β, hold, ``hit`` and ``early``
+     - g(φ) at 13 points, 8 over a ring period and 5 near the stable point, stable point, β, hold, ``hit`` and ``early``
 
 Each map point is one reference edge at a chosen phase, eight over a ring period and three
 within 50 ps of the stable point, compared with a run without the edge. Its shift is read on
@@ -158,7 +158,7 @@ Agreement with the transistors
 ------------------------------
 
 The ``agreement`` bench runs the whole IP (``spice/ascilo.sp``) in lock with tracking frozen:
-codes from kit tie cells, ``inj_en`` high, trim 16, delay code 8. The fine code is chosen next
+codes from kit tie cells, ``inj_en`` high, trim 32, delay code 8. The fine code is chosen next
 to the one nearest 1.0 GHz with bit 1 clear, and the IP starts from the settled state of a
 30 ns run. The first reference edge is placed so that the ring meets it at the model's settled
 phase for its measured drift. At cycle 4 the reference source's edges move 50 ps later; at
