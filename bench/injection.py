@@ -633,17 +633,18 @@ def predicted_trim(race_now, trim_now, level, line, per_code=None):
     return int(np.clip(round(trim_now + (race_now - level) / per_code), 0, line["top"]))
 
 
-def steady_per_code(readings, visited, line):
-    """The race a trim code in steady injection, from the last two codes read, where it lies
-    within SECANT_SHARE of the free runs' line; otherwise None.
+def steady_per_code(readings, line):
+    """The race a trim code in steady injection, from the last two codes read (the readings in
+    the order they were read), where it lies within SECANT_SHARE of the free runs' line;
+    otherwise None.
 
     In steady injection the race moves less a code than on the free runs. At ff_1v26_m40c and
     N = 8 it moved 0.33 ps a code against the line's 0.64 (sim 2ecff2f), and aims from the line
     alone took six runs to reach the flip.
     """
-    if len(visited) < 2:
+    if len(readings) < 2:
         return None
-    last, before = visited[-1], visited[-2]
+    before, last = list(readings)[-2:]
     per_code = (readings[before][0] - readings[last][0]) / (last - before)
     low, high = SECANT_SHARE
     return per_code if low * line["per_code"] <= per_code <= high * line["per_code"] else None
@@ -704,7 +705,7 @@ def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature
     predicted = predicted_trim(mid["race"], ip.TRIM_MID, LEVEL_GUESS, line)
     # The mid-scale run starts from the map's stable point, up to 25 ps from the steady phase,
     # and only aims the search; the search's runs start from the phase before them.
-    readings, runs, visited = {}, {}, []
+    readings, runs = {}, {}
     trim, phase = predicted, mid["phase"]
     for _ in range(SEARCH_RUNS):
         if trim not in readings:
@@ -712,13 +713,12 @@ def calibrate(corner, folder, n, codes_at, state, stable, step, tag, temperature
             run = steady(corner, folder, f"{tag}_steady_t{trim}", codes_at(trim), start, phase, n, step, temperature,
                          cycles=SEARCH_CYCLES)
             readings[trim], runs[trim], phase = (run["race"], run["decision"]), run | {"free": start}, run["phase"]
-            visited.append(trim)
         flip = flip_between(readings)
         if flip is not None:
             code, level = flip
             return {"trim": code, "level": level, "line": line, "run": mid, "runs": runs, "readings": readings,
                     "predicted": predicted, "free": runs[code]["free"]}
-        per_code = steady_per_code(readings, visited, line)
+        per_code = steady_per_code(readings, line)
         trim = next_trim(readings, predicted_trim(readings[trim][0], trim, LEVEL_GUESS, line, per_code), line["top"])
     raise spice.SimulationError(f"{tag}: no two neighbouring trim codes read on either side of the flip: "
                                 + ", ".join(f"{k}: {v[1]}" for k, v in sorted(readings.items())))

@@ -168,8 +168,8 @@ def push_run(coarse, fine):
     return coarse, (fine,), [], [window], 1 / PUSH_TARGET, STEPS_PER_CYCLE
 
 
-# the direct solution of the operating point fails after 100 iterations at every code, and gmin
-# stepping alone reaches the same point within 1e-9
+# the direct solution of the operating point fails after 100 iterations at every code, and with
+# gmin stepping alone the frequencies read the same within 1e-9
 OPTIONS = ["option method=trap", "option noopiter", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
 SESSION_TIMEOUT = 3600
 
@@ -288,9 +288,9 @@ def main():
         pushed = {"mid": probe if (push_coarse, push_fine) == guess else session.run("pushing_mid", [run])[0][0][0]}
     finally:
         session.close()
-    for side, supply in (("low", corner["vdd"] - PUSH_STEP), ("mid", None), ("high", corner["vdd"] + PUSH_STEP)):
-        if side not in pushed:
-            pushed[side] = run_group(corner, folder, f"pushing_{side}", [run], core_vdd=supply)[0][0][0]
+    for side, supply in (("low", corner["vdd"] - PUSH_STEP), ("high", corner["vdd"] + PUSH_STEP)):
+        pushed[side] = run_group(corner, folder, f"pushing_{side}", [run], core_vdd=supply)[0][0][0]
+    for side in ("low", "mid", "high"):
         rows.append([f"pushing_{side}", push_coarse, push_fine, window_text(run[3][0]), f"{pushed[side] / 1e9:.6f}", ""])
     push_both, push_low, push_high = pushing(pushed["low"], pushed["mid"], pushed["high"])
 

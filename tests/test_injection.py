@@ -205,14 +205,14 @@ def test_race_sign_follows_the_later_side():
 def test_steady_per_code_takes_the_last_two_codes_read():
     line = {"per_code": 0.64 * PS, "top": 63}
     readings = {21: (-2.04 * PS, 1), 18: (-1.04 * PS, 1)}
-    assert injection.steady_per_code(readings, [21], line) is None
-    per_code = injection.steady_per_code(readings, [21, 18], line)
+    assert injection.steady_per_code({21: (-2.04 * PS, 1)}, line) is None
+    per_code = injection.steady_per_code(readings, line)
     assert per_code == pytest.approx(0.333 * PS, rel=1e-2)
     assert injection.predicted_trim(-1.04 * PS, 18, 0.2 * PS, line, per_code) == 14
 
 
 def test_steady_per_code_falls_back_to_the_line_outside_its_share():
     line = {"per_code": 0.64 * PS, "top": 63}
-    assert injection.steady_per_code({21: (-2.0 * PS, 1), 20: (-2.01 * PS, 1)}, [21, 20], line) is None
-    assert injection.steady_per_code({21: (-2.0 * PS, 1), 18: (-2.5 * PS, 1)}, [21, 18], line) is None
-    assert injection.steady_per_code({21: (-2.0 * PS, 1), 20: (2.0 * PS, 0)}, [21, 20], line) is None
+    assert injection.steady_per_code({21: (-2.0 * PS, 1), 20: (-2.01 * PS, 1)}, line) is None
+    assert injection.steady_per_code({21: (-2.0 * PS, 1), 18: (-2.5 * PS, 1)}, line) is None
+    assert injection.steady_per_code({21: (-2.0 * PS, 1), 20: (2.0 * PS, 0)}, line) is None
