@@ -83,3 +83,9 @@ runs are `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N`, two t
 this machine with other benches beside them. The tuning and DNL benches and the flow were cut in
 the same attempt (`doc/notes/tuning_bench_time.md`, `doc/notes/flow_run_time.md`); the model and
 agreement benches were not, as no cut tried kept their figures (`doc/notes/model_bench_time.md`).
+
+In CI 3d0f30a, with the secant, the tuning bench's single session and the flow stopped at its
+final report, the IP's sign-off run took 211 core-minutes against 190 and `.ci/run` 227 against
+220. The loop bench took 100 (runs in lock 37, the whole acquisition 12, the rest of its runs 51),
+the agreement bench 20, the model 19, the DNL bench 18, the tuning bench 14, the flow 10, the bias
+bench 7 and the three faults 22. The acquisition at tt_1v20_25c N = 10 still settled at cycle 50.
