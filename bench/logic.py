@@ -172,6 +172,8 @@ def cases():
     for ndiv in (10, 8):
         listed.append((f"carry_n{ndiv}", typical, "carry", [f"+ndiv={ndiv}"]))
     listed.append(("move", typical, "move", []))
+    for ndiv in (10, 8):
+        listed.append((f"settle_wait_n{ndiv}", typical, "settle_wait", [f"+ndiv={ndiv}"]))
     listed.append(("divider_stopped", typical, "divider_stopped", []))
     return listed
 
@@ -247,6 +249,9 @@ def main():
             print(f"carry_n{ndiv}_difference_max = {figures[key]:.0f}")
     if "move.early_windows" in figures:
         print(f"move_early_windows = {figures['move.early_windows']:.0f}")
+    settles = [value for key, value in figures.items() if key.endswith(".settle_cycles_max")]
+    if settles:
+        print(f"settle_cycles_max = {max(settles):.0f}")
     residuals = {key: value for key, value in figures.items() if key.endswith(".residual_ps")}
     errors = {key: value for key, value in figures.items() if key.endswith(".code_error_lsb")}
     if residuals:

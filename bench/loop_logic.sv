@@ -61,6 +61,7 @@ module loop_logic (
     logic [10:0] pair_code;
     logic        settled;
     logic        moving;
+    logic        pending;
     logic [6:0]  applied_fine;
     logic [4:0]  applied_fraction;
     logic        div;
@@ -360,6 +361,7 @@ module loop_logic (
         .calibrate(calibration_on && enable && preset_taken && !requested),
         .count(count_preset),
         .preset_trim(trim_preset),
+        .pending(pending),
         .fine(fine),
         .fraction(fraction),
         .fraction_code(fraction_code),
@@ -379,7 +381,7 @@ module loop_logic (
         .code_gray(code_gray), .request(request),
         .pair_fine(pair_fine), .pair_fraction(pair_fraction), .pair_code(pair_code),
         .acknowledge(acknowledge),
-        .settled(settled), .moving(moving)
+        .settled(settled), .moving(moving), .pending(pending)
     );
 
     // the divider's div rises with js[N / 2 - 1], as the state enters N / 2

@@ -74,6 +74,7 @@ module ascilo_control #(
     logic [10:0]       pair_code;
     logic              settled;
     logic              moving;
+    logic              pending;
     logic [4:0]        applied_fraction;
     logic              window_start;
     logic              window_waiting;
@@ -139,6 +140,7 @@ module ascilo_control #(
         .early(early_sampled), .hit(hit_sampled),
         .injected(injected), .calibrate(calibrate), .count(count),
         .preset_trim(manual ? preset_trim : 6'd32),
+        .pending(pending),
         .fine(tracked_fine), .fraction(fraction), .fraction_code(fraction_code),
         .next_pairs(next_pairs), .next_choice(next_choice),
         .code(tracked_code), .saturated(saturated), .settling(settling),
@@ -158,7 +160,7 @@ module ascilo_control #(
         .code_gray(code_gray), .request(request),
         .pair_fine(pair_fine), .pair_fraction(pair_fraction), .pair_code(pair_code),
         .acknowledge(acknowledge),
-        .settled(settled), .moving(moving)
+        .settled(settled), .moving(moving), .pending(pending)
     );
 
     ascilo_fraction fraction_unit (

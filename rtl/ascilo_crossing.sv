@@ -20,7 +20,10 @@ module ascilo_crossing (
     // no move open after this edge: the divided domain holds the code given, or is taking it
     // one step
     output logic        settled,
-    output logic        moving
+    output logic        moving,
+
+    // a move whose acknowledge has not been seen yet, from registers only
+    output logic        pending
 );
 
     // the split that the divided domain holds once it has taken code_gray
@@ -106,6 +109,7 @@ module ascilo_crossing (
     end
 
     assign free = !moving || (!raise && !jump && acknowledge_seen == request);
+    assign pending = !free;
 
     // One step of one LSB of the fraction changes one bit of the Gray word. A larger move
     // sets the pair, and a reference period later its code and the request, worked out from
@@ -152,6 +156,5 @@ module ascilo_crossing (
             end
         end
     end
-
 
 endmodule

@@ -37,6 +37,9 @@ module ascilo_tracker #(
     input  logic [5:0]  count = 6'd32,
     input  logic [5:0]  preset_trim = 6'd32,
 
+    // a move to the ring whose acknowledge the crossing has not seen yet
+    input  logic        pending = 1'b0,
+
     output logic [6:0]  fine,
     output logic [4:0]  fraction,
     output logic [5:0]  fraction_code,
@@ -96,6 +99,7 @@ module ascilo_tracker #(
     logic signed [16:0] sum;
     logic [2:0]         bit_index;
     logic               sample;
+    logic               waiting;
     logic               settled;
     logic               holding;
     logic [10:0]        effective;
@@ -297,8 +301,11 @@ module ascilo_tracker #(
                                  holding);
     assign after = ({ADVANCE_BITS{early}} & after_early) | ({ADVANCE_BITS{!early}} & after_late);
 
-    // A cycle whose window was held off is neither a hit nor a miss.
-    assign sample = hit && injected;
+    // A cycle whose window was held off is neither a hit nor a miss. Neither is a cycle of the
+    // settle gear while its last move is still open, because its sign was decided on a code
+    // that the ring has not yet taken, and integrating it overshoots.
+    assign waiting = pending && captured == 4'(CAPTURE_CYCLES) && (gear < 3'(GEARS) || !primed);
+    assign sample = hit && injected && !waiting;
     assign settled = gear == 3'(GEARS) && primed;
     assign holding = phase == MOVE || phase == SEARCH;
 
@@ -351,7 +358,7 @@ module ascilo_tracker #(
             next_choice = PRESET;
         else if (enable && sample)
             next_choice = early ? EARLY : LATE;
-        else if (enable && !engaged && injected)
+        else if (enable && !engaged && injected && !hit)
             next_choice = DETUNE;
     end
 
@@ -423,7 +430,7 @@ module ascilo_tracker #(
             primed        <= !enter_alternate;
             tracking_on   <= 1'b1;
             engaged       <= 1'b1;
-        end else if (enable && !engaged && injected) begin
+        end else if (enable && !engaged && injected && !hit) begin
             integrated    <= preset_code;
             residue       <= 9'sd0;
             gear          <= 3'd0;
@@ -432,8 +439,8 @@ module ascilo_tracker #(
             tracking_on   <= 1'b1;
             captured      <= 4'd0;
         end else if (enable) begin
-            // a miss once captured, a late or missing reference edge, or a skipped window
-            // holds what was learned
+            // a miss once captured, a late or missing reference edge, a skipped window or a
+            // wait for the settle gear's move holds what was learned
             tracking_on   <= 1'b1;
         end else begin
             primed        <= 1'b0;

@@ -250,6 +250,53 @@ module logic_tb;
         if (rst_n === 1'b1)
             moves++;
 
+    // The settle gear acts on no sign decided before its last move reached the ring: at an edge
+    // that finds a move sent and its acknowledge not yet seen, a hit leaves the tracker's
+    // integrator, modulator and gear as they were. Each stretch of the settle gear is timed
+    // from the first hit after capture to the tracking gear.
+    int settle_waits = 0;
+    int settle_acts = 0;
+    int settle_stretch = 0;
+    int settle_stretches = 0;
+    int settle_cycles_max = 0;
+
+    always @(posedge clk) begin
+        bit                waited;
+        logic [18:0]       integrated;
+        logic signed [8:0] residue;
+        logic [2:0]        gear;
+
+        waited = rst_n === 1'b1 && dut.track && dut.hit_sampled && dut.injected
+                 && dut.tracker.captured == 4'(dut.tracker.CAPTURE_CYCLES)
+                 && (dut.tracker.gear < 3'(dut.tracker.GEARS) || !dut.tracker.primed)
+                 && dut.crossing.moving
+                 && (dut.crossing.raise || dut.crossing.jump
+                     || dut.crossing.acknowledge_seen != dut.request);
+        integrated = dut.tracker.integrated;
+        residue = dut.tracker.residue;
+        gear = dut.tracker.gear;
+        #2;
+        if (waited) begin
+            settle_waits++;
+            if (dut.tracker.integrated != integrated || dut.tracker.residue != residue
+                || dut.tracker.gear != gear) begin
+                if (settle_acts++ == 0)
+                    fail($sformatf("the settle gear acted at cycle %0d with its move still open",
+                                   cycle));
+            end
+        end
+        if (rst_n === 1'b1 && dut.track
+            && dut.tracker.captured == 4'(dut.tracker.CAPTURE_CYCLES)
+            && (dut.tracker.gear < 3'(dut.tracker.GEARS) || !dut.tracker.primed)) begin
+            settle_stretch++;
+        end else if (settle_stretch > 0) begin
+            settle_stretches++;
+            if (settle_stretch > settle_cycles_max)
+                settle_cycles_max = settle_stretch;
+            settle_stretch = 0;
+        end
+    end
+
     // The calibration as the tracker runs it: the settled codes of its two regimes and the
     // code it moved to, in the plant's units fine + k / N, from the tracker's sum.
     localparam logic [2:0] CAL_IDLE = 3'd0;
@@ -1005,6 +1052,23 @@ module logic_tb;
         $display("fraction_failures = %0d", failures);
     endtask
 
+    // a cold start, whose settle gear waits for each of its moves to reach the ring
+    task automatic case_settle_wait(input bit ten);
+        int taken;
+
+        start(ten, 1'b1);
+        settle_waits = 0;
+        settle_stretches = 0;
+        settle_cycles_max = 0;
+        expect_lock(LOCK_LIMIT, "cold start", taken);
+        $display("settle_waits = %0d", settle_waits);
+        $display("settle_stretches = %0d", settle_stretches);
+        $display("settle_cycles_max = %0d", settle_cycles_max);
+        if (settle_waits == 0)
+            fail("the settle gear never found a move open, so the case tests nothing");
+        expect_held(200, "after lock");
+    endtask
+
     // a cold start whose search steps and calibration move cross by request and acknowledge
     task automatic case_move();
         int taken;
@@ -1090,6 +1154,7 @@ module logic_tb;
     logic        carry_acknowledge;
     logic        carry_settled;
     logic        carry_moving;
+    logic        carry_pending;
     logic [4:0]  carry_js = 5'd0;
     logic        carry_div;
     logic [6:0]  carry_applied_fine;
@@ -1101,7 +1166,8 @@ module logic_tb;
         .pairs({12'd0, carry_fine, carry_fraction, 36'd0}), .choice(5'b01000),
         .code_gray(carry_gray), .request(carry_request), .pair_fine(carry_pair_fine),
         .pair_fraction(carry_pair_fraction), .pair_code(carry_pair_code),
-        .acknowledge(carry_acknowledge), .settled(carry_settled), .moving(carry_moving)
+        .acknowledge(carry_acknowledge), .settled(carry_settled), .moving(carry_moving),
+        .pending(carry_pending)
     );
 
     for (genvar b = 0; b < CARRY_GRAY_BITS; b++) begin : skew
@@ -1366,6 +1432,16 @@ module logic_tb;
                 case_fraction(ndiv == 10);
         end else if (name == "move")
             case_move();
+        else if (name == "settle_wait") begin
+            int ndiv;
+
+            ndiv = 10;
+            void'($value$plusargs("ndiv=%d", ndiv));
+            if (ndiv != 8 && ndiv != 10)
+                fail($sformatf("N = %0d", ndiv));
+            else
+                case_settle_wait(ndiv == 10);
+        end
         else if (name == "divider_stopped")
             case_divider_stopped();
         else if (name == "carry") begin

@@ -92,10 +92,11 @@ module loop_logic_tb;
         first_code = effective();
         $display("held_code = %.3f", first_code);
 
-        // tracking, every decision early once decided
+        // tracking, every decision early once decided, which the settle gear takes once each
+        // of its moves has reached the ring
         enable = 1'b1;
         decided = 1'b1;
-        #(40 * PERIOD_NS);
+        #(80 * PERIOD_NS);
         last_code = effective();
         $display("code_after_early = %.3f", last_code);
         $display("settling = %0d", outputs[1]);
