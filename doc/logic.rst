@@ -300,7 +300,7 @@ the pair stops at fine 0 with k = 0 and at fine 127 with k = 2N − 1.
      - Meaning
    * - ``STEP_SETTLE``
      - 128
-     - first increment, 1/2 LSB a reference cycle
+     - first increment, 1/2 LSB a sign taken
    * - ``STEP_TRACK``
      - 2
      - tracking increment, 1/128 LSB a reference cycle, reached after 6 sign changes
@@ -335,6 +335,19 @@ phase slides into the window by about 30 ps a cycle. Once captured, a miss holds
 fraction, the gear and the integrator, so one reference edge that comes late, early or not at
 all does not throw away what the tracker has learned. Sixteen misses in a row still end a lock
 in the lock detector.
+
+The settle gear's steps and kicks are larger than one fraction step, so each of its codes goes
+to the ring as a move, which the ring takes 1.5 to 2.5 reference periods after the edge that
+made it and which the crossing sees acknowledged about four periods after that edge. A sign
+decided in that time still reads the code before the move. While the crossing's ``pending``
+says that the last move is not yet acknowledged, a hit in the settle gear is therefore taken
+like a cycle whose window was held off. The code, the integrator, the modulator, the gear and
+the run of equal signs hold, and the calibration counts no sample. The first sign taken after
+the acknowledge reads a phase error built up over a whole period at the new code, so the
+settle gear takes one sign about every fifth cycle and its steps no longer pile up on stale
+signs. Capture, the
+calibration's move and trim search and the tracking gear, whose steps cross as one bit, do
+not wait.
 
 ``early`` and ``hit`` are taken by two flip-flops at the falling edge of ``ref_clk``, halfway
 between two decisions, because the sense flop's latch reopens when ``arm`` rises, soon after the
@@ -495,8 +508,9 @@ edge once the word reads the pair's code. A sample caught in the word's jump nev
 new code, and the request is a reference period older than the jump, so any edge that catches
 the jump already ignores the word. The acknowledge passes a falling-edge and a rising-edge
 flop of ``ref_clk``, and the sender takes its next step or move after it, with the tracker's
-code of that edge. A move takes 4 to 6 reference periods at the reference rate, and the ring
-runs the pair from 1.5 to 2.5 periods after the edge that made it.
+code of that edge. Until then ``pending``, worked out from the sender's registers, tells the
+tracker that the move is open. A move takes 4 to 6 reference periods at the reference rate,
+and the ring runs the pair from 1.5 to 2.5 periods after the edge that made it.
 
 The receiver keeps E beside its pair, and the Gray words of E and of E ± 1, so it needs no
 product N × fine and no adder ahead of its comparisons. The bank's integer has flops of its
@@ -550,6 +564,10 @@ and the sender the tracker's code.
      - 1
      - ``ascilo_crossing``, ``ascilo_control``
      - registered: no move open after the last edge; opens the waiting count window
+   * - ``pending``
+     - 1
+     - ``ascilo_crossing``, ``ascilo_tracker``
+     - a move sent whose acknowledge has not been seen; holds the settle gear
    * - ``fine``, ``fraction``
      - 7, 5
      - ``ascilo_fraction``, the bank and the windows
@@ -708,7 +726,9 @@ the track state, injection only in the calibrate and track states, no lock decla
 calibration, the failed flag only in the failed state, no lock while any injected cycle of the
 lock window missed, a fraction code that matches the tracker's k, and no count window opened
 before the ring holds the code it counts, that is with a move open or the divided domain's
-register away from the code sent, unless the wait for the acknowledge ran out.
+register away from the code sent, unless the wait for the acknowledge ran out. At every edge
+that finds a move sent and its acknowledge not yet seen, a hit in the settle gear must leave
+the tracker's integrator, residue and gear as they were.
 
 .. list-table::
    :header-rows: 1
@@ -790,6 +810,10 @@ register away from the code sent, unless the wait for the acknowledge ran out.
      - 400 cycles after lock, one reference edge left out, 300 ps early or 300 ps late; over
        the 200 cycles after it the effective code moves by at most 1 LSB from its mean over the
        64 cycles before, and the loop stays locked
+   * - ``settle_wait_n10``, ``settle_wait_n8``
+     - typical
+     - locked within 2000 cycles and held 200; the settle gear found a move open at least once,
+       and held then, as in every case
 
 The fraction cases drive ``ascilo_fraction`` as the divider and the tracker would, the Johnson
 state at 1 ns a ring cycle at N = 10 and 1.25 ns at N = 8. ``div`` follows the Johnson state's
@@ -818,7 +842,9 @@ most 1.
 
 The ``move`` case is a cold start whose search steps and calibration cross by request; it
 counts the moves and the windows that waited for an acknowledge, and fails if none waited or
-any opened on the time-out. In ``divider_stopped`` the plant's Johnson state holds from the
+any opened on the time-out. The ``settle_wait`` cases are cold starts that print the hits the
+settle gear waited out and its longest stretch, from the first hit after capture to the
+tracking gear, in cycles. In ``divider_stopped`` the plant's Johnson state holds from the
 fine search on for 3000 cycles: the windows must keep ending, each on the time-out and read
 slow by the guard, and after a write of the control register with the divider running again
 the part must lock.
@@ -858,6 +884,13 @@ edge cases move the effective code by 0.05 LSB. The deliberate test bug
 --check``) and, run with ``python3 bench/logic.py`` on the patched export, gives
 ``failures = 2`` (``ring_noise`` and ``calibration_repeat``). The figures below are those of
 the logic before the crossing.
+
+With the settle gear waiting for its moves (commit 14dfaf6, ``python3 bench/logic.py``) every
+case passes. The cold starts lock after 1223 cycles at N = 10 at every corner, 1226 at N = 8 at
+tt and ss and 1737 (17.4 µs) at ff, and ``settle_wait_n10`` and ``settle_wait_n8`` wait out 56
+and 46 hits, with at most 54 and 44 cycles in the settle gear. On the corner plants, settling
+runs of the loop bench's form settle by cycle 28 to 30 in place of 60 to 61 (note "Tracker: the
+settle gear rang on signs older than its moves").
 
 ``signoff sim signoff/ascilo.toml logic`` on this tree (commit 50a38b9 with the calibration)
 gave ``failures = 0`` and ``reset_unknowns = 0`` in 42 s on one core. The corner plants hold the
