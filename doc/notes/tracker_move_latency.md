@@ -43,4 +43,4 @@ Lock comes at the end of a 64-cycle window, so a lock time moves by whole window
 
 `signoff sim signoff/ascilo.toml model --corner tt_1v20_25c` on commit 14dfaf6 gave `lock_time_us` 12.23 at N = 10 and 12.26 at N = 8, and the same run with `--at ndiv=8` gave 12.26. The same calculation on that run's two plants from an export of 3d0f30a gave 12.23 and 12.26. `signoff sim signoff/ascilo.toml flow` on commit 14dfaf6 closed with no routing violation, 0.0616 ns of setup slack and 0.0996 ns of hold slack, and 4.5701 mW of logic power (CI c408a6f: 0.0042 ns, 0.091 ns and 4.67 mW).
 
-The loop bench was not run, so the transistor acquisition's settle cycle and `settle_run_settle_cycle` on the loop bench's own plants are not yet read with this logic.
+`signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c` on commit 14dfaf6, which ran both N, gave `settle_run_settle_cycle` 30 at N = 10 and 28 at N = 8 on the loop bench's own plants (CI 3d0f30a: 36 and 51). The whole transistor acquisition at N = 10 from 161.4 ps of phase error settled at cycle 33 and was found locked at its check at cycle 60, in 597 s and 61,605 time points, where CI 3d0f30a settled at cycle 50 and ran 75 cycles in 733 s. The runs in lock start from the same state and read the same figures as CI 3d0f30a (4.31 ps and −63.88 dBc at N = 10, 3.46 ps and −58.24 dBc at N = 8), and the carry came at read cycle 22 as before.
