@@ -237,6 +237,43 @@ Its netlists and runs gave the cases below. Cases that are fixed in later work a
        reload apply only before it, and 16 misses in a row still end the lock.
      - The logic bench's ``edge_missing``, ``edge_early`` and ``edge_late`` cases, each
        printing the largest move of the effective code after the event (at most 1 LSB).
+   * - 18
+     - At ff_1v26_m40c and N = 8 the injection map has a strong stable point and a weak one,
+       and a loop held on the weak one has 1.4 MHz of tracking bandwidth and, in the model,
+       27.5 ps of integrated jitter.
+     - serious
+     - None yet in the design. A window whose second half runs on two thirds of its capacitor
+       at N = 8 left one stable point at every corner and both N in the model, but the loop
+       bench's map read failed on it at tt_1v20_25c N = 8 and the correction left at fine 10
+       grew to −13.79 ps at ff_1v26_m40c N = 8 (``doc/notes/injection_window_per_n.md``).
+     - The model bench's ``map_stable_points`` at both N, rows ``int_jitter_n8`` and
+       ``lock_time_n8``. Run: the sign-off run named in the README, on the window without the
+       change.
+   * - 19
+     - Over the crossings of the corner ranges the lowest band reaches only 0.98 GHz with
+       fast devices and passives at 125 C, and the highest starts at 1.13 GHz with slow ones
+       at −40 C, 0.88 to 0.93 GHz on the drawn core.
+     - serious
+     - None yet: the 2-bit range select on the DAC's reference current and its search in the
+       sequencer are not built.
+     - The tuning bench at every range and ``make crossings``; a logic bench case for the
+       range search. Run: *not yet run* (``corner_crossings`` in ``signoff/pending``).
+   * - 20
+     - At ss_1v14_125c and the top coarse codes the pbias and nbias_ref mirrors were estimated
+       in triode.
+     - serious
+     - None yet: the mirrors' PMOS are not widened.
+     - The bias bench's ``headroom_mv`` at every corner. Run: *not yet run*.
+   * - 21
+     - Every jitter and spur figure comes from an ideal supply shared with logic that draws
+       about 25 pC a reference cycle.
+     - serious
+     - Partly built: the tuning bench prints the ring's pushing and ``make supply-step`` the
+       largest supply step that keeps lock. The ring core's own supply pins, the loop bench's
+       package networks and the logic's current are not built yet.
+     - Rows ``det_jitter`` and ``ref_spur`` on the supply networks; the tuning bench's
+       ``pushing_pct``. Run: *not yet run* on the networks (``supply_noise`` in
+       ``signoff/pending``).
    * - 22
      - On the drawn core the replica carried 59 fF and ph0 37 fF, since ph0's route to the
        divider left the core; at 1 to 2 ps a femtofarad that is beyond the trim.
