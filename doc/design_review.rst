@@ -440,8 +440,9 @@ One pass read the change for findings 28 to 31 against the whole plan.
      - Forty read cycles at N = 10 only, where the rows gate, and 20 at N = 8, whose figures are
        printed with their cycle count; the injection and loop benches do their shared search,
        map and trim search once; ``.ci/run`` stays within 220 core-minutes.
-     - The core-minutes by bench that ``.ci/run`` prints. Run: CI c408a6f, 246 core-minutes for
-       the IP's sign-off run against 190, so the budget is still missed and stays open.
+     - The core-minutes by bench that ``.ci/run`` prints. Runs: CI c408a6f, CI 3d0f30a and CI
+       6e4a7d3, 246, 211 and 239 core-minutes for the IP's sign-off run against 190, so the
+       budget is still missed and stays open.
    * - 35
      - The drawn core reaches 1.005 GHz at ss_1v14_125c and 1.14 V (core 700c069); at 0.55 %
        per 10 mV, a regulator's dropout of 20 mV already fails the range row.

@@ -45,7 +45,7 @@ its run:
 
 | Run | What was run |
 |---|---|
-| CI c408a6f | `.ci/run` on a clean clone of c408a6f with an empty HOME, eight processes on 8 cores, in 56 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `injection_hold_n8`, `sense_offset`, `sense_offset_n8`, `int_jitter_n8`, `lock_time_n8`), its 3 faults caught, and the drawn core's SIGNOFF PASS |
+| CI 6e4a7d3 | `.ci/run` on a clean clone of 6e4a7d3 with an empty HOME, eight processes on 8 cores, in 50 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `injection_hold_n8`, `sense_offset`, `sense_offset_n8`, `int_jitter_n8`, `lock_time_n8`), its 3 faults caught, and the drawn core's SIGNOFF PASS |
 | sims 7eeb181 | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` at the six points and `make step-check`, on the tree of 7eeb181, with the trim of the runs in lock from tie cells, up to four at once |
 | sim 741b323 | the logic and flow benches on the logic of 741b323 |
 | sim 1e99940, sim 3fe717a, sim ea682ed | the tuning bench's supply pushing, the pulse bench's reference path, and `make supply-step` at tt_1v20_25c and N = 10 |
@@ -57,65 +57,67 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, CI c408a6f |
-| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, CI c408a6f |
-| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, CI c408a6f |
-| Largest fine step (%) | 0.074 | 0.058 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, CI c408a6f |
-| Supply pushing at the 1.0 GHz codes (% per 10 mV) | 0.558 | 1.024 | 0.226 | printed, not judged | schematic, tuning, CI c408a6f |
-| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.42 to 0.38 |  |  | within ±0.8 | schematic, dnl, CI c408a6f |
-| Ring settling after a coarse step (ns) | 16.7 | 23.1 | 13.0 | at most 100 | schematic, bias, CI c408a6f |
-| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI c408a6f |
+| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, CI 6e4a7d3 |
+| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, CI 6e4a7d3 |
+| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, CI 6e4a7d3 |
+| Largest fine step (%) | 0.073 | 0.058 | 0.092 | at most 0.1 (plan 0.085) | schematic, tuning, CI 6e4a7d3 |
+| Supply pushing at the 1.0 GHz codes (% per 10 mV) | 0.558 | 1.024 | 0.226 | printed, not judged | schematic, tuning, CI 6e4a7d3 |
+| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.42 to 0.38 |  |  | within ±0.8 | schematic, dnl, CI 6e4a7d3 |
+| Ring settling after a coarse step (ns) | 16.7 | 23.1 | 13.0 | at most 100 | schematic, bias, CI 6e4a7d3 |
+| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 6e4a7d3 |
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
-| Highest frequency of the drawn core alone (GHz) | 1.221 | 1.005 | 1.436 | at least 1.0 | extracted layout, core, CI c408a6f |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI c408a6f |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 50, 75 | | | | schematic, loop, CI c408a6f |
-| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 88.012, 88.085 | 57.926, 57.995 | 97.700, 97.715 | | schematic, loop's steady runs and settling run, CI c408a6f |
-| Zero-drift code and plant code, 800 MHz | 99.227, 99.281 | 77.004, 77.169 | 105.305, 105.638 | | schematic, loop, CI c408a6f |
-| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI c408a6f |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, loop, CI c408a6f |
-| Deterministic jitter, 1.0 GHz (ps) | 4.31 | 9.65 | 2.41 | at most 15 (stretch 8) | schematic, loop's 40 cycles in lock, CI c408a6f |
-| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.46 | 2.64 | 7.33 | printed, not judged | schematic, loop's run in lock, CI c408a6f |
-| Reference spur, 1.0 GHz (dBc) | -63.88 | -62.01 | -60.81 | at most -32 (stretch -38) | schematic, loop's 40 cycles in lock, CI c408a6f |
-| Reference spur over 20 cycles, 800 MHz (dBc) | -58.24 | -70.24 | -52.96 | at most -32 | schematic, loop's run in lock, CI c408a6f |
-| Carry inside the read cycles at 1.0 GHz: read cycle, code before and after | 22, (88, 0) to (87, 10) | | | a carry must happen | schematic, loop, CI c408a6f |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI c408a6f |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 4.49 / 3.08 | 10.41 / 1.14 | 1.82 / 5.93 | within ±25 of its mean | schematic, loop's run in lock, CI c408a6f |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.060 / 0.052 | 0.140 / -0.298 | 0.179 / -0.272 | | schematic, loop's free run at the preset codes, CI c408a6f |
-| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / 0.292 | 0.25 to 0.45 | schematic, loop, CI c408a6f |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / 30.6 | at least 40 | schematic, loop, CI c408a6f |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.46, 0.97 | 0.25, 1.16 | -0.27, 0.70 | within ±1 | schematic, loop in steady state, CI c408a6f |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.50, 1.20 | 0.72, 1.25 | -2.55, -1.95 | within ±1 | schematic, loop in steady state, CI c408a6f |
+| Highest frequency of the drawn core alone (GHz) | 1.221 | 1.005 | 1.436 | at least 1.0 | extracted layout, core, CI 6e4a7d3 |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI 6e4a7d3 |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 33, 60 | | | | schematic, loop, CI 6e4a7d3 |
+| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 88.012, 88.080 | 57.926, 57.995 | 97.700, 97.715 | | schematic, loop's steady runs and settling run, CI 6e4a7d3 |
+| Zero-drift code and plant code, 800 MHz | 99.227, 99.281 | 77.004, 77.175 | 105.305, 105.688 | | schematic, loop, CI 6e4a7d3 |
+| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI 6e4a7d3 |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, loop, CI 6e4a7d3 |
+| Deterministic jitter, 1.0 GHz (ps) | 4.31 | 9.75 | 2.41 | at most 15 (stretch 8) | schematic, loop's 40 cycles in lock, CI 6e4a7d3 |
+| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.46 | 2.64 | 7.36 | printed, not judged | schematic, loop's run in lock, CI 6e4a7d3 |
+| Reference spur, 1.0 GHz (dBc) | -63.88 | -62.45 | -60.81 | at most -32 (stretch -38) | schematic, loop's 40 cycles in lock, CI 6e4a7d3 |
+| Reference spur over 20 cycles, 800 MHz (dBc) | -58.24 | -70.24 | -52.96 | at most -32 | schematic, loop's run in lock, CI 6e4a7d3 |
+| Carry inside the read cycles at 1.0 GHz: read cycle, code before and after | 22, (88, 0) to (87, 10) | | | a carry must happen | schematic, loop, CI 6e4a7d3 |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI 6e4a7d3 |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 4.49 / 3.08 | 10.57 / 1.14 | 1.82 / 5.94 | within ±25 of its mean | schematic, loop's run in lock, CI 6e4a7d3 |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.060 / 0.052 | 0.140 / -0.298 | 0.179 / -0.272 | | schematic, loop's free run at the preset codes, CI 6e4a7d3 |
+| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / 0.292 | 0.25 to 0.45 | schematic, loop, CI 6e4a7d3 |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / 30.6 | at least 40 | schematic, loop, CI 6e4a7d3 |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.46, 0.97 | 0.25, 1.16 | -0.27, 0.70 | within ±1 | schematic, loop in steady state, CI 6e4a7d3 |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.50, 1.20 | 0.72, 1.25 | -1.47, -0.92 | within ±1 | schematic, loop in steady state, CI 6e4a7d3 |
 | Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, loop, sim 7eeb181 |
 | Largest supply step with a 1 ns edge that keeps lock, 1.0 GHz (mV) | +5, -7.5 | | | printed, not judged | schematic, `make supply-step`, sim ea682ed |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.10 | 5.27 | 5.81 | at most 6 | model estimate, model, CI c408a6f |
-| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, CI c408a6f |
-| Tracking bandwidth (MHz) | 7.63 | 5.21 | 7.63 | at most 10 | model, model, CI c408a6f |
-| Cold-start lock time, the calibration counted (µs) | 12.23 | 13.51 | 12.23 | at most 20 | model with the RTL in Icarus, CI c408a6f |
-| Integrated jitter at 800 MHz (ps rms) | 6.14 | 5.69 | 34.93 | at most 6 | model estimate, model, CI c408a6f |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, CI c408a6f |
-| Tracking bandwidth at 800 MHz (MHz) | 8.03 | 6.90 | 1.03 | at most 10 | model, model, CI c408a6f |
-| Cold-start lock time at 800 MHz, the calibration counted (µs) | 12.26 | 12.90 | not given | at most 20 | model with the RTL in Icarus, CI c408a6f |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.122 |  | model estimate, model, CI c408a6f |
-| Agreement, reference phase step (%) | 3.12 | 7.96 | 1.00 | at most 20 | model against schematic, agreement, CI c408a6f |
-| Agreement, control-word step (%) | 3.83 | 10.41 | 4.67 | at most 20 | model against schematic, agreement, CI c408a6f |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI c408a6f |
-| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI c408a6f |
-| Count windows opened before a move's acknowledge | 0 of 13 | | | 0 | RTL in Icarus, logic, CI c408a6f |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.10 | 5.27 | 5.81 | at most 6 | model estimate, model, CI 6e4a7d3 |
+| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, CI 6e4a7d3 |
+| Tracking bandwidth (MHz) | 7.63 | 5.21 | 7.63 | at most 10 | model, model, CI 6e4a7d3 |
+| Cold-start lock time, the calibration counted (µs) | 12.23 | 12.87 | 12.23 | at most 20 | model with the RTL in Icarus, CI 6e4a7d3 |
+| Integrated jitter at 800 MHz (ps rms) | 6.14 | 5.69 | 34.93 | at most 6 | model estimate, model, CI 6e4a7d3 |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, CI 6e4a7d3 |
+| Tracking bandwidth at 800 MHz (MHz) | 8.03 | 6.90 | 1.03 | at most 10 | model, model, CI 6e4a7d3 |
+| Cold-start lock time at 800 MHz, the calibration counted (µs) | 12.26 | 12.26 | not given | at most 20 | model with the RTL in Icarus, CI 6e4a7d3 |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.122 |  | model estimate, model, CI 6e4a7d3 |
+| Agreement, reference phase step (%) | 3.12 | 7.96 | 1.00 | at most 20 | model against schematic, agreement, CI 6e4a7d3 |
+| Agreement, control-word step (%) | 3.83 | 10.41 | 4.67 | at most 20 | model against schematic, agreement, CI 6e4a7d3 |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI 6e4a7d3 |
+| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI 6e4a7d3 |
+| Count windows opened before a move's acknowledge | 0 of 13 | | | 0 | RTL in Icarus, logic, CI 6e4a7d3 |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
-| Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, CI c408a6f |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI c408a6f |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0042, 0.091 |  |  | at least 0, 0 | routed logic, flow, CI c408a6f |
-| Power of the routed logic (mW) | 4.67 |  |  | at most 1 (stretch) | routed logic, flow, CI c408a6f |
-| Power of the IP, analog blocks and logic (mW) | 6.70 | | | at most 10 | loop and flow, CI c408a6f |
+| Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, CI 6e4a7d3 |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 6e4a7d3 |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0616, 0.0996 |  |  | at least 0, 0 | routed logic, flow, CI 6e4a7d3 |
+| Power of the routed logic (mW) | 4.57 |  |  | at most 1 (stretch) | routed logic, flow, CI 6e4a7d3 |
+| Power of the IP, analog blocks and logic (mW) | 6.61 | | | at most 10 | loop and flow, CI 6e4a7d3 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. Every jitter and spur figure comes from an ideal supply, since the supply
 networks are not built yet. The constant-gm reference is 24 copies in parallel for its noise, so
-the DAC and bias draw about 0.57 mW against the plan's 0.4 mW. The routed logic draws 4.67 mW
+the DAC and bias draw about 0.57 mW against the plan's 0.4 mW. The routed logic draws 4.57 mW
 against the plan's 0.5 mW, because its 486 flops, 123 more with the crossing, draw most of it from
-their clock pins (`doc/notes/flow_clock_power.md`); the flow's worst setup path, from `div` to
-`fx[0]` at the slow Liberty, holds 4.2 ps of slack.
+their clock pins (`doc/notes/flow_clock_power.md`); the flow's worst setup path, from the input
+`js[4]` to its first flop at the slow Liberty, holds 61.6 ps of slack. Clock gating of the
+sequencer, counter and register flops was routed but missed setup by 0.2459 ns in the divided
+clock's domain, and is not in the logic yet (`doc/notes/logic_clock_gating.md`).
 
 The effective code N × fine + k crosses into the divided clock's domain as a Gray word, and the
 bank's integer and the fraction's lengths load from one register at the falling edge of `div`,
@@ -124,9 +126,10 @@ and acknowledge (`doc/logic.rst`). The logic bench's carry cases hold the applie
 1/N LSB of the tracker's at every phase of `div` with the word's bits skewed by 0.3 ns. Where the
 two fraction windows regroup (k from 6 to 7 and 15 to 16 at N = 10) one period can read two
 fraction steps off at some phases (`doc/notes/fraction_regroup_step.md`). Each move now waits
-4 to 6 reference periods for its acknowledge, and the cold-start lock time at 1.0 GHz rose by 0.4
-to 1.7 µs. On the crossing's logic the whole acquisition on transistors settled at cycle 50 in
-place of 18, which has not been traced to a cause.
+4 to 6 reference periods for its acknowledge. The settle gear takes no sign while its last move
+is still open, since a sign decided on a code that the ring has not yet taken overshoots and
+made the loop ring at about 20 cycles; the whole acquisition on transistors now settles at
+cycle 33 in place of 50 (`doc/notes/tracker_move_latency.md`).
 
 The loop bench runs the specification's two-run form at every corner and N, and does the
 injection bench's work once inside it: the code search, the injection map over a ring period,
@@ -142,7 +145,7 @@ injection, three injected cycles, and 40 read cycles at N = 10 or 20 at N = 8
 effective code in the tracker's other split at read cycle 20, the bank's integer fell from 88 to
 87 at read cycle 22 with the fraction from 0 to 10, and the bench fails if no carry happens; the
 whole acquisition from the phase error is kept there too. Over 40 cycles from the zero-drift
-code the deterministic jitter at 1.0 GHz reads 2.41 to 9.65 ps (CI c408a6f), where 60 cycles
+code the deterministic jitter at 1.0 GHz reads 2.41 to 9.75 ps (CI 6e4a7d3), where 60 cycles
 from the plant's code read 5.50 to 14.55 ps before the crossing. At ss_1v14_125c it misses the
 8 ps stretch. After the carry the code read from the bank's lines and the units' on-time is 88.048
 where the logic applied fine 87 with k = 11, half a unit-cycle short, which is open. With the trim on the
@@ -165,42 +168,35 @@ supply with a 1 ns edge keeps lock at tt and 1.0 GHz up to +5 mV and -7.5 mV (si
 
 The drawn core with the six-bit trim and the divider's clock buffer is 105972 µm², its extracted
 wiring capacitance 5807 fF, and ph0 and the replica carry 42.88 and 43.17 fF of it (core
-700c069, and the same circuits in CI c408a6f). The loop does not run on the extracted core yet.
+700c069, and the same circuits in CI 6e4a7d3). The loop does not run on the extracted core yet.
 
 `.ci/run` prints the core-minutes of its parts and of the IP's sign-off run by bench and fault
 (`doc/run_times.py`): a part's core time is the processor time of its processes, and a bench
-run's the time from its command file to its last log line. In CI c408a6f:
+run's the time from its command file to its last log line. The same work ran 10 to 15 % slower
+in CI 6e4a7d3 than in CI 3d0f30a, bench for bench, as this machine has varied before.
 
-| Part | Runs | Longest run (min) | Core-minutes, CI 14eef1d | Core-minutes, CI c408a6f |
-|---|---|---|---|---|
-| tuning | 3 | 5.4 | 12 | 16 |
-| dnl | 10 | 2.2 | 17 | 20 |
-| loop, with the injection bench's work | 6 | 35.4 | 67 + 48 | 114 |
-| model | 6 | 4.2 | 17 | 21 |
-| agreement | 3 | 7.6 | 20 | 22 |
-| bias | 3 | 3.0 | 6 | 8 |
-| logic, flow | 1 each | 1.0, 13.6 | 1, 7 | 1, 14 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 6.2 | 11 | 18 |
-| fault lost_on_16_signs (logic) | 1 | 1.1 | 1 | 1 |
-| fault wide_reference_branch (model) | 3 | 4.6 | 8 | 13 |
-| the IP's sign-off run | | | 215 | 246 |
+| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | Longest run in CI 6e4a7d3 (min) |
+|---|---|---|---|---|---|
+| tuning | 3 | 16 | 14 | 16 | 5.8 |
+| dnl | 10 | 20 | 18 | 20 | 2.2 |
+| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 31.7 |
+| model | 6 | 21 | 19 | 23 | 4.4 |
+| agreement | 3 | 22 | 20 | 22 | 8.1 |
+| bias | 3 | 8 | 7 | 9 | 3.0 |
+| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1.0, 11.7 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 5.2 |
+| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1.1 |
+| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 3.7 |
+| the IP's sign-off run | | 246 | 211 | 239 | |
+| `.ci/run`, processor time | | 267 | 227 | 257 | |
 
-By part, from the processor time of each part's processes:
-
-| Part | Minutes | Core-minutes |
-|---|---|---|
-| build | 0.0 | 0.0 |
-| unit tests | 0.4 | 0.4 |
-| sign-off runs of the IP and of the drawn core | 55.9 | 266.6 |
-| `.ci/run` | 56.3 | 267.1 |
-
-The IP's sign-off run took 246 core-minutes and 3047 s on 8 cores, against the plan's 190, and
-`.ci/run` 267 core-minutes, against 220. On a machine of 2 cores that is about 134 minutes,
-past CI's 120. The loop bench alone is 114 against its 90: the runs in lock take 40, the trim
-search 22, the sense reads 17, the acquisition 15, which now settles at cycle 50 of 75. The
-other benches ran 10 to 30 % slower than in CI 14eef1d on the same work, as this machine has
-varied before, and the flow twice as long with 123 more flops. `signoff/pending` holds the budget
-as `loop_bench_budget`.
+CI 3d0f30a had the trim search's secant, the tuning bench in one session and the flow stopped at
+its final report; CI 6e4a7d3 adds the settle gear's wait for its moves, which shortened the whole
+acquisition from 75 to 60 cycles. The IP's sign-off run is still over the plan's 190
+core-minutes and `.ci/run` over its 220, and at CI 6e4a7d3's speed a machine of 2 cores would take
+about 129 minutes, past CI's 120. The loop bench alone took 111 against its 90: the runs in lock
+40, the acquisition 12, the trim search, the sense reads and the short runs the rest.
+`signoff/pending` holds the budget as `loop_bench_budget`, with its three attempts.
 
 What still stands, as `signoff/pending` records with the best figures:
 

@@ -89,3 +89,20 @@ final report, the IP's sign-off run took 211 core-minutes against 190 and `.ci/r
 220. The loop bench took 100 (runs in lock 37, the whole acquisition 12, the rest of its runs 51),
 the agreement bench 20, the model 19, the DNL bench 18, the tuning bench 14, the flow 10, the bias
 bench 7 and the three faults 22. The acquisition at tt_1v20_25c N = 10 still settled at cycle 50.
+
+## Third attempt: the settle gear waits for its moves
+
+The whole acquisition at tt_1v20_25c N = 10 ran 75 cycles because the settle gear acted on signs
+decided on codes the ring had not yet taken, about four reference periods behind across the
+crossing, and rang for 50 cycles. The tracker now takes no settle-gear sign while its last move is
+open (`doc/notes/tracker_move_latency.md`), and the acquisition settled at cycle 33 and ran 60
+cycles in CI 6e4a7d3.
+
+In that run the IP's sign-off run took 239 core-minutes and `.ci/run` 257, against 211 and 227
+in CI 3d0f30a. Bench for bench the same work ran 10 to 15 % slower: the runs in lock at
+ff_1v26_m40c N = 10 took 619 s against 542 s with the same 45,500 time points, the model bench
+23 against 19 core-minutes, the DNL bench 20 against 18. The acquisition took 722 s for 60 cycles
+against 733 s for 75. The budget is missed after three recorded attempts; the best run is CI
+3d0f30a. What is left in the loop bench is the runs the rows need (40 and 20 read cycles at
+100 steps a ring cycle), the trim search and sense reads in steady injection, and the whole
+acquisition, which the plan keeps while it fits.
