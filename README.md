@@ -194,7 +194,7 @@ CI 3d0f30a had the trim search's secant, the tuning bench in one session and the
 its final report; CI 6e4a7d3 adds the settle gear's wait for its moves, which shortened the whole
 acquisition from 75 to 60 cycles. The IP's sign-off run is still over the plan's 190
 core-minutes and `.ci/run` over its 220, and at CI 6e4a7d3's speed a machine of 2 cores would take
-about 129 minutes, past CI's 120. The loop bench alone took 111 against its 90: the runs in lock
+about 129 minutes, past CI's 120. CI 080f83a, on the same design, read the same figures in 225 and 241 core-minutes. The loop bench alone took 111 against its 90: the runs in lock
 40, the acquisition 12, the trim search, the sense reads and the short runs the rest.
 `signoff/pending` holds the budget as `loop_bench_budget`, with its three attempts.
 

@@ -106,3 +106,5 @@ against 733 s for 75. The budget is missed after three recorded attempts; the be
 3d0f30a. What is left in the loop bench is the runs the rows need (40 and 20 read cycles at
 100 steps a ring cycle), the trim search and sense reads in steady injection, and the whole
 acquisition, which the plan keeps while it fits.
+
+CI 080f83a, on the same design with only the records changed, read every figure as CI 6e4a7d3 and took 225 core-minutes for the IP's sign-off run (loop 109, agreement 23, model 21, dnl 17, tuning 13, flow 12, bias 8, faults 22) and 241 for `.ci/run`, in 44.9 minutes on 8 cores.
