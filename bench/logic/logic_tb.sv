@@ -260,18 +260,19 @@ module logic_tb;
     int settle_stretches = 0;
     int settle_cycles_max = 0;
 
+    function automatic bit in_settle_gear();
+        return rst_n === 1'b1 && dut.track
+               && dut.tracker.captured == 4'(dut.tracker.CAPTURE_CYCLES)
+               && (dut.tracker.gear < 3'(dut.tracker.GEARS) || !dut.tracker.primed);
+    endfunction
+
     always @(posedge clk) begin
         bit                waited;
         logic [18:0]       integrated;
         logic signed [8:0] residue;
         logic [2:0]        gear;
 
-        waited = rst_n === 1'b1 && dut.track && dut.hit_sampled && dut.injected
-                 && dut.tracker.captured == 4'(dut.tracker.CAPTURE_CYCLES)
-                 && (dut.tracker.gear < 3'(dut.tracker.GEARS) || !dut.tracker.primed)
-                 && dut.crossing.moving
-                 && (dut.crossing.raise || dut.crossing.jump
-                     || dut.crossing.acknowledge_seen != dut.request);
+        waited = in_settle_gear() && dut.hit_sampled && dut.injected && dut.crossing.pending;
         integrated = dut.tracker.integrated;
         residue = dut.tracker.residue;
         gear = dut.tracker.gear;
@@ -285,9 +286,7 @@ module logic_tb;
                                    cycle));
             end
         end
-        if (rst_n === 1'b1 && dut.track
-            && dut.tracker.captured == 4'(dut.tracker.CAPTURE_CYCLES)
-            && (dut.tracker.gear < 3'(dut.tracker.GEARS) || !dut.tracker.primed)) begin
+        if (in_settle_gear()) begin
             settle_stretch++;
         end else if (settle_stretch > 0) begin
             settle_stretches++;
@@ -1364,7 +1363,10 @@ module logic_tb;
 
     initial begin
         int value;
+        int ndiv;
 
+        ndiv = 10;
+        void'($value$plusargs("ndiv=%d", ndiv));
         void'($value$plusargs("lock_limit=%d", lock_limit));
         if ($value$plusargs("trace=%s", trace_path))
             trace = $fopen(trace_path, "w");
@@ -1374,7 +1376,9 @@ module logic_tb;
         end
         wait (plant.loaded);
 
-        if (name == "lock_n10")
+        if (ndiv != 8 && ndiv != 10)
+            fail($sformatf("N = %0d", ndiv));
+        else if (name == "lock_n10")
             case_lock(1'b1);
         else if (name == "lock_n8")
             case_lock(1'b0);
@@ -1401,16 +1405,9 @@ module logic_tb;
         else if (name == "swing")
             case_swing();
         else if (name == "calibration") begin
-            int ndiv;
-
-            ndiv = 10;
             value = 32;
-            void'($value$plusargs("ndiv=%d", ndiv));
             void'($value$plusargs("count=%d", value));
-            if (ndiv != 8 && ndiv != 10)
-                fail($sformatf("N = %0d", ndiv));
-            else
-                case_calibration(ndiv == 10, value);
+            case_calibration(ndiv == 10, value);
         end else if (name == "calibration_reset")
             case_calibration_reset();
         else if (name == "calibration_n_change")
@@ -1421,39 +1418,15 @@ module logic_tb;
             value = 20;
             void'($value$plusargs("beyond=%d", value));
             case_outside(value, $test$plusargs("random_signs"));
-        end else if (name == "fraction") begin
-            int ndiv;
-
-            ndiv = 10;
-            void'($value$plusargs("ndiv=%d", ndiv));
-            if (ndiv != 8 && ndiv != 10)
-                fail($sformatf("N = %0d", ndiv));
-            else
-                case_fraction(ndiv == 10);
-        end else if (name == "move")
+        end else if (name == "fraction")
+            case_fraction(ndiv == 10); else if (name == "move")
             case_move();
-        else if (name == "settle_wait") begin
-            int ndiv;
-
-            ndiv = 10;
-            void'($value$plusargs("ndiv=%d", ndiv));
-            if (ndiv != 8 && ndiv != 10)
-                fail($sformatf("N = %0d", ndiv));
-            else
-                case_settle_wait(ndiv == 10);
-        end
+        else if (name == "settle_wait")
+            case_settle_wait(ndiv == 10);
         else if (name == "divider_stopped")
             case_divider_stopped();
-        else if (name == "carry") begin
-            int ndiv;
-
-            ndiv = 10;
-            void'($value$plusargs("ndiv=%d", ndiv));
-            if (ndiv != 8 && ndiv != 10)
-                fail($sformatf("N = %0d", ndiv));
-            else
-                case_carry(ndiv == 10);
-        end else if (name == "event_missing")
+        else if (name == "carry")
+            case_carry(ndiv == 10); else if (name == "event_missing")
             case_event("missing");
         else if (name == "event_early")
             case_event("early");
@@ -1461,18 +1434,12 @@ module logic_tb;
             case_event("late");
         else if (name == "band") begin
             int searched;
-            int ndiv;
 
             value = -1;
             searched = -1;
-            ndiv = 10;
             void'($value$plusargs("expect=%d", value));
             void'($value$plusargs("searched=%d", searched));
-            void'($value$plusargs("ndiv=%d", ndiv));
-            if (ndiv != 8 && ndiv != 10)
-                fail($sformatf("N = %0d", ndiv));
-            else
-                case_band(searched, value, ndiv == 10);
+            case_band(searched, value, ndiv == 10);
         end else
             fail("unknown case");
 
