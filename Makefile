@@ -56,15 +56,17 @@ test:
 	rm -f build/run_times.csv
 	$(TIMED) build -- $(MAKE) deps logic layout
 	$(TIMED) "unit tests" -- $(MAKE) unit
-	$(TIMED) "sign-off runs" -- $(MAKE) signoff
+	$(MAKE) signoff TIMING=1
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# with TIMING set, each configuration is timed on its own, so that CI prints the drawn core's
+# core-minutes apart from the IP's
 signoff:
 	@start=$$(date +%s); status=0; \
-	for config in signoff/ascilo.toml signoff/ring_core.toml; do \
-	  signoff run $$config || status=$$?; \
+	for config in ascilo ring_core; do \
+	  $(if $(TIMING),$(TIMED) "sign-off run $$config" --) signoff run signoff/$$config.toml || status=$$?; \
 	done; \
 	echo "sign-off runs took $$(( $$(date +%s) - start )) s"; exit $$status
 
