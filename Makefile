@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CORNER ?= tt_1v20_25c
 NDIV ?= 10
 
-.PHONY: all deps logic layout loop test unit signoff corners plots clean datasheet step-check
+.PHONY: all deps logic layout merged loop test unit signoff corners plots clean datasheet step-check
 
 all: logic
 
@@ -27,6 +27,19 @@ build/ring_core.gds: layout/ring_core.py spice/ring_core.sp spice/ring.sp spice/
 build/ring_core_schematic.sp: spice/ring_core.sp spice/ring.sp spice/coarse_dac.sp spice/fine_bank.sp
 	mkdir -p build
 	sed '/^cw_/d' $^ > $@
+
+# the netlist the drawn core's benches simulate: Magic's extraction with its parallel fingers
+# merged; extraction stops on a layout that does not match its schematic
+merged: build/ring_core_merged.spice
+
+# The configuration's extracted key names the merged netlist, which does not exist yet when
+# Magic's is written, so the extraction runs with that key empty. Its logs go to a folder
+# of their own, since signoff empties its log folder first.
+build/extracted/ring_core.spice: build/ring_core.gds build/ring_core_schematic.sp signoff/ring_core.toml
+	signoff extract -D merged= --out build/signoff/ring_core_extract signoff/ring_core.toml ring_core
+
+build/ring_core_merged.spice: build/extracted/ring_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # main job: the closed loop at one corner with its figures
 loop: deps logic
@@ -54,14 +67,14 @@ temperature-offset: deps logic
 TIMED := $(PYTHON) doc/run_times.py --time
 test:
 	rm -f build/run_times.csv
-	$(TIMED) build -- $(MAKE) deps logic layout
+	$(TIMED) build -- $(MAKE) deps logic layout merged
 	$(TIMED) "unit tests" -- $(MAKE) unit
 	$(TIMED) "sign-off runs" -- $(MAKE) signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: merged
 	@start=$$(date +%s); status=0; \
 	for config in signoff/ascilo.toml signoff/ring_core.toml; do \
 	  signoff run $$config || status=$$?; \

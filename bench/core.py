@@ -1,4 +1,5 @@
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -22,12 +23,21 @@ RUNS = {
 # ph0 and the replica's node as the extraction names them
 MATCHED = ("ph0", "xring_rep")
 
+# The netlist signed off is Magic's with its parallel fingers merged. Each run simulates
+# Magic's own beside it, under the same solver, and the two may differ by MERGE_LIMIT.
+MAGIC = spice.ROOT / "build/extracted/ring_core.spice"
+MERGE_LIMIT = 1e-3
+
 
 class CountError(ValueError):
     pass
 
 
 class WiringError(ValueError):
+    pass
+
+
+class MergeError(ValueError):
     pass
 
 
@@ -91,33 +101,71 @@ def control(corner, coarse, fine, slower, faster, name):
     ]
 
 
-def main():
-    corner = spice.corner()
-    folder = corner["dir"]
+def merge_difference(merged, magic):
+    """Relative difference of the merged netlist's frequency from Magic's."""
+    if not merged > 0 or not magic > 0:
+        raise MergeError(f"frequencies {merged} and {magic}: not both positive")
+    return merged / magic - 1
+
+
+def simulate(corner, folder):
+    """Both extreme codes on the corner's netlist under KLU: {figure: Hz} and seconds taken."""
     lines = [".control", "option method=trap", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9"]
     for name, run in RUNS.items():
         lines += control(corner, *run, name)
     lines.append(".endc")
-    text = spice.deck("drawn ring core alone", "\n".join(bench_body(corner) + [""] + lines), corner)
-    spice.run(text, folder, "core")
 
-    for name in RUNS:
-        print(f"{name} = {read_frequency(folder / f'{name}.txt', corner['vdd']) / 1e9:.4f}")
+    # KLU factors the extracted core's coupling capacitors about ten times faster than the
+    # default sparse solver
+    body = bench_body(corner) + ["", ".option klu", ""] + lines
+    text = spice.deck("drawn ring core alone", "\n".join(body), corner)
+    started = time.monotonic()
+    spice.run(text, folder, "core")
+    seconds = time.monotonic() - started
+    return {name: read_frequency(folder / f"{name}.txt", corner["vdd"]) for name in RUNS}, seconds
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    frequencies, seconds = simulate(corner, folder)
+    for name, frequency in frequencies.items():
+        print(f"{name} = {frequency / 1e9:.4f}")
 
     matched = wiring(corner["netlist"], MATCHED)
     if matched is None:
         print(f"ph0 and replica wiring: {corner['netlist']} carries no extracted capacitance")
-    else:
-        ph0, replica = (matched[net] * 1e15 for net in MATCHED)
-        print(f"ph0_wiring_ff = {ph0:.2f}")
-        print(f"replica_wiring_ff = {replica:.2f}")
-        print(f"replica_minus_ph0_wiring_ff = {replica - ph0:.2f}")
+        print("merged against Magic's netlist: not compared on the schematic")
+        return
+    ph0, replica = (matched[net] * 1e15 for net in MATCHED)
+    print(f"ph0_wiring_ff = {ph0:.2f}")
+    print(f"replica_wiring_ff = {replica:.2f}")
+    print(f"replica_minus_ph0_wiring_ff = {replica - ph0:.2f}")
+
+    # Magic's own netlist beside the merged one
+    if not MAGIC.is_file():
+        raise MergeError(f"{MAGIC} is missing: run 'signoff extract signoff/ring_core.toml ring_core'")
+    magic, magic_seconds = simulate(dict(corner, netlist=MAGIC), folder / "magic")
+    print(f"simulation time in seconds: {seconds:.1f} on {corner['netlist']}, "
+          f"{magic_seconds:.1f} on {MAGIC}")
+    wide = []
+    for name in RUNS:
+        figure = name.removesuffix("_ghz")
+        difference = merge_difference(frequencies[name], magic[name])
+        print(f"{figure}_magic_ghz = {magic[name] / 1e9:.4f}")
+        print(f"{figure}_merge_difference_pct = {difference * 100:.4f}")
+        if abs(difference) > MERGE_LIMIT:
+            wide.append(f"{figure} {difference * 100:+.4f} %")
+    if wide:
+        raise MergeError(f"merged netlist differs from Magic's by more than {MERGE_LIMIT * 100:g} %: "
+                         + ", ".join(wide))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, CountError, WiringError) as failure:
+    except (spice.SimulationError, measure.MeasurementError, CountError, WiringError,
+            MergeError) as failure:
         print(f"core failed: {failure}", file=sys.stderr)
         sys.exit(1)

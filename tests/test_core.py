@@ -136,3 +136,61 @@ def test_missing_net_or_garbled_value_fails(tmp_path):
         core.wiring(path, core.MATCHED)
     with pytest.raises(FileNotFoundError):
         core.wiring(tmp_path / "absent.spice", core.MATCHED)
+
+
+def test_merge_difference_is_relative_to_magic():
+    assert core.merge_difference(1.2210e9, 1.2211e9) == pytest.approx(-1 / 12211, rel=1e-9)
+    assert core.merge_difference(0.4885e9, 0.4885e9) == 0
+    assert abs(core.merge_difference(1.0011e9, 1.0e9)) > core.MERGE_LIMIT
+    assert abs(core.merge_difference(1.0009e9, 1.0e9)) < core.MERGE_LIMIT
+
+
+def test_merge_difference_needs_two_frequencies():
+    with pytest.raises(core.MergeError):
+        core.merge_difference(float("nan"), 1e9)
+    with pytest.raises(core.MergeError):
+        core.merge_difference(1e9, 0.0)
+
+
+def test_magic_netlist_is_read_from_the_project():
+    assert core.MAGIC == Path(__file__).resolve().parent.parent / "build/extracted/ring_core.spice"
+
+
+def side_by_side(tmp_path, monkeypatch, merged_hz, magic_hz, magic_exists=True):
+    """main() on a small extracted netlist, with each netlist's frequencies given."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring_core ph0 xring_rep vss\nCw0 ph0 vss 4e-14\nCw1 xring_rep vss 4.1e-14\n.ends\n")
+    magic = tmp_path / "ring_core.spice"
+    if magic_exists:
+        magic.write_text(netlist.read_text())
+    corner = {"name": "tt_1v20_25c", "vdd": VDD, "temp": 25.0, "header": tmp_path / "header.spice",
+              "netlist": netlist, "dir": tmp_path}
+    monkeypatch.setattr(core.spice, "corner", lambda: corner)
+    monkeypatch.setattr(core, "MAGIC", magic)
+
+    def simulate(corner_info, folder):
+        frequencies = magic_hz if corner_info["netlist"] == magic else merged_hz
+        return dict(zip(core.RUNS, frequencies)), 1.0
+
+    monkeypatch.setattr(core, "simulate", simulate)
+    core.main()
+
+
+def test_side_by_side_prints_both_netlists(tmp_path, monkeypatch, capsys):
+    side_by_side(tmp_path, monkeypatch, (1.2210e9, 0.4885e9), (1.2211e9, 0.4885e9))
+    printed = capsys.readouterr().out
+    assert "f_high_ghz = 1.2210" in printed
+    assert "f_high_magic_ghz = 1.2211" in printed
+    assert "f_low_magic_ghz = 0.4885" in printed
+    assert "f_low_merge_difference_pct = 0.0000" in printed
+    assert "ph0_wiring_ff = 40.00" in printed
+
+
+def test_side_by_side_fails_past_the_limit(tmp_path, monkeypatch):
+    with pytest.raises(core.MergeError, match="f_low"):
+        side_by_side(tmp_path, monkeypatch, (1.2211e9, 0.4880e9), (1.2211e9, 0.4885e9))
+
+
+def test_side_by_side_fails_without_magic_netlist(tmp_path, monkeypatch):
+    with pytest.raises(core.MergeError, match="missing"):
+        side_by_side(tmp_path, monkeypatch, (1.2211e9, 0.4885e9), (1.2211e9, 0.4885e9), magic_exists=False)
