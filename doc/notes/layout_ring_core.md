@@ -47,4 +47,4 @@ The drawn core runs at 0.78 to 0.82 of its schematic. The slow corner's highest 
 | ph2 | 58 |
 | replica node | 59 |
 
-The replica's node carries 22 fF more than ph0, which the replica's trim has to take up in the whole IP. The bench takes about 11 minutes of one core a corner, nearly all of it in the extracted devices, since the netlist holds each finger as its own transistor.
+The replica's node carries 22 fF more than ph0, which the replica's trim has to take up in the whole IP. The bench took about 11 minutes of one core a corner when this note was written, nearly all of it in the extracted devices, since Magic's netlist holds each finger as its own transistor. It now simulates that netlist with its parallel fingers merged, under KLU, as the note on the drawn core's merged netlist describes.
