@@ -32,16 +32,16 @@ build/ring_core_schematic.sp: spice/ring_core.sp spice/ring.sp spice/coarse_dac.
 loop: deps logic
 	signoff sim signoff/ascilo.toml loop --corner $(CORNER) --at ndiv=$(NDIV)
 
-# the loop's run in lock at tt_1v20_25c and N = 10, read at 100 and at 200 steps a ring cycle
-# from the same prepared state, the two halves at once; outside CI
+# the loop bench at tt_1v20_25c and N = 10 as the sign-off run takes it, beside a run with every
+# part at 200 steps a ring cycle and no acquisition, the two at once; outside CI
 CHECK_OUT := build/step_check
+CHECK_RUN := signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c --at ndiv=10
 step-check: deps logic
 	rm -rf $(CHECK_OUT) && mkdir -p $(CHECK_OUT)
-	for steps in 100 200; do \
-	  ASCILO_STEP_CHECK=$$steps signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c --at ndiv=10 \
-	    --out $(CHECK_OUT)/steps_$$steps > $(CHECK_OUT)/steps_$$steps.txt 2>&1 & \
-	done; wait
-	$(PYTHON) bench/loop.py compare-steps $(CHECK_OUT)/steps_100/spec/loop/*/command.log \
+	env -u ASCILO_STEP_CHECK $(CHECK_RUN) --out $(CHECK_OUT)/signoff > $(CHECK_OUT)/signoff.txt 2>&1 & \
+	ASCILO_STEP_CHECK=200 $(CHECK_RUN) --out $(CHECK_OUT)/steps_200 > $(CHECK_OUT)/steps_200.txt 2>&1 & \
+	wait
+	$(PYTHON) bench/loop.py compare-steps $(CHECK_OUT)/signoff/spec/loop/*/command.log \
 	  $(CHECK_OUT)/steps_200/spec/loop/*/command.log
 
 # the sense calibrated at -40 C and read at 125 C, at tt_1v20_25c and N = 10, in the injection

@@ -13,8 +13,23 @@ import ip  # noqa: E402
 from bench.lib import measure, spice  # noqa: E402
 from bench.lib.characterise import enable_sampled  # noqa: E402
 
-MAP_STEPS = 50
-DECISION_STEPS = 50
+
+def step_check():
+    """Steps a ring cycle that ASCILO_STEP_CHECK sets for every run of the injection and loop
+    benches, or None when it is absent."""
+    setting = os.environ.get("ASCILO_STEP_CHECK")
+    if setting is None:
+        return None
+    if not setting.isdigit() or int(setting) == 0:
+        raise SystemExit(f"ASCILO_STEP_CHECK={setting!r}: give a whole number of steps a ring cycle")
+    return int(setting)
+
+
+# make step-check runs every part at one finer step; the sign-off run sets nothing
+STEP_CHECK = step_check()
+MAP_STEPS = STEP_CHECK or 50
+DECISION_STEPS = STEP_CHECK or 50
+
 FIRST_REF = 0.1e-9
 EDGE_RAMP = 100e-12
 

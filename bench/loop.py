@@ -61,7 +61,7 @@ LOCK_CYCLES = 20
 SESSION_TIMEOUT = 7200
 SETTLE_WINDOW = 10
 PHASE_BAND = 25e-12
-STEPS_PER_CYCLE = int(os.environ.get("ASCILO_LOOP_STEPS", "100"))
+STEPS_PER_CYCLE = injection.STEP_CHECK or 100
 SEARCH_STEPS = injection.MAP_STEPS
 
 TRACE = re.compile(r"^loop_logic edge (\S+) early (\d) hit (\d) integrated (\d+) fine (\d+) fraction (\d+) "
@@ -674,21 +674,24 @@ def carry_check(result, n, vdd, carry_at):
 
 
 STEP_AGREEMENT = {"dj_pp_ps": 1.0, "spur_dbc": 1.0}
+STEP_PARTS = ("search_steps_per_ring_cycle", "trim_steps_per_ring_cycle", "steps_per_ring_cycle")
 
 
 def compare_steps(coarse_text, fine_text):
-    """The step check's verdict from the logs of the run in lock at the coarser and the finer
-    step: whether the deterministic jitter and the spur agree within 1 ps and 1 dB."""
+    """The step check's verdict from the logs of the loop bench at the coarser and the finer
+    step: whether the deterministic jitter and the spur agree within 1 ps and 1 dB. Every part
+    of the second run, the search and map, the trim search and the loop's own runs, must have
+    run at a finer step than the first's."""
     read = []
     for text in (coarse_text, fine_text):
         try:
-            read.append({key: spice.measure(text, key)
-                         for key in ("steps_per_ring_cycle", "read_cycles", *STEP_AGREEMENT)})
+            read.append({key: spice.measure(text, key) for key in (*STEP_PARTS, "read_cycles", *STEP_AGREEMENT)})
         except spice.SimulationError as failure:
             raise LoopError(f"the step check's log: {failure}") from None
     coarse, fine = read
-    if coarse["steps_per_ring_cycle"] >= fine["steps_per_ring_cycle"]:
-        raise LoopError("the second log is not the finer step")
+    shared = [key for key in STEP_PARTS if coarse[key] >= fine[key]]
+    if shared:
+        raise LoopError(f"the second log is not the finer step in {', '.join(shared)}")
     if coarse["read_cycles"] != fine["read_cycles"]:
         raise LoopError("the two runs read different cycles")
     differences = {key: fine[key] - coarse[key] for key in STEP_AGREEMENT}
@@ -706,8 +709,10 @@ def step_check(paths):
     verdict = compare_steps(*texts)
     for label in ("coarse", "fine"):
         one = verdict[label]
-        print(f"{int(one['steps_per_ring_cycle'])} steps a ring cycle, {int(one['read_cycles'])} read cycles: "
-              f"dj_pp_ps = {one['dj_pp_ps']:.2f}, spur_dbc = {one['spur_dbc']:.2f}")
+        print(f"{int(one['search_steps_per_ring_cycle'])}, {int(one['trim_steps_per_ring_cycle'])} and "
+              f"{int(one['steps_per_ring_cycle'])} steps a ring cycle (search and map, trim search, loop), "
+              f"{int(one['read_cycles'])} read cycles: dj_pp_ps = {one['dj_pp_ps']:.2f}, "
+              f"spur_dbc = {one['spur_dbc']:.2f}")
     print(f"differences: dj {verdict['differences']['dj_pp_ps']:+.2f} ps, "
           f"spur {verdict['differences']['spur_dbc']:+.2f} dB")
     print("agree within 1 ps and 1 dB" if verdict["agree"] else "do not agree within 1 ps and 1 dB: the finer step serves")
@@ -727,16 +732,15 @@ def main():
     if n not in (8, 10):
         raise SystemExit(f"ndiv {n}: only 8 and 10")
     vdd = corner["vdd"]
-    # the step check prepares at the sign-off step and reads only the run in lock at its own
-    check_steps = os.environ.get("ASCILO_STEP_CHECK")
     # the read across the temperature range runs in the injection bench (make temperature-offset)
     prepared = prepare(corner, folder, n, across=False)
     save_prepared(folder / "prepared.json", prepared)
     read_cycles = READ_CYCLES[n]
     carry_at = LEAD_CYCLES + SETTLE_LEAD + CARRY_READ_CYCLE if (corner["name"], n) == CARRY else None
-    step = prepared["step"] if check_steps is None else 1 / (int(check_steps) * n * F_REF)
-    print(f"steps_per_ring_cycle = {round(1 / (step * n * F_REF))}")
-    result = run_in_lock(corner, folder, prepared, "locked", read_cycles, step=step, carry_at=carry_at)
+    print(f"search_steps_per_ring_cycle = {injection.MAP_STEPS}")
+    print(f"trim_steps_per_ring_cycle = {injection.DECISION_STEPS}")
+    print(f"steps_per_ring_cycle = {round(1 / (prepared['step'] * n * F_REF))}")
+    result = run_in_lock(corner, folder, prepared, "locked", read_cycles, carry_at=carry_at)
     figures = result["figures"]
     write_cycles(folder / "cycles.csv", result["run"])
     print_lock(figures, ip.RUNS["locked"]["seconds"], ip.RUNS["locked"]["timepoints"])
@@ -746,9 +750,11 @@ def main():
     except LoopError as error:
         failure = error
 
-    # the whole acquisition on transistors, kept at the typical corner and N = 10
+    # the whole acquisition on transistors, kept at the typical corner and N = 10; the step
+    # check leaves it out, since it runs after the run in lock and feeds none of its figures
     locked = figures["held"]
-    if (corner["name"], n) == ACQUISITION and check_steps is None:
+    acquired = (corner["name"], n) == ACQUISITION and injection.STEP_CHECK is None
+    if acquired:
         coarse, fine, trim = prepared["coarse"], prepared["fine"], prepared["trim"]
         start_fine = fine + FINE_OFFSET if fine + FINE_OFFSET <= 127 else fine - FINE_OFFSET
         ref_start = reference_start(corner, folder, coarse, start_fine, trim, prepared["state"],
@@ -774,7 +780,7 @@ def main():
     print(f"dj_pp_ps = {figures['dj'] * 1e12:.2f}")
     print(f"spur_dbc = {figures['spur']:.2f}")
     print("locked: the transistor run started in lock at the zero-drift code"
-          + (", and the whole acquisition from a phase error" if (corner["name"], n) == ACQUISITION else "")
+          + (", and the whole acquisition from a phase error" if acquired else "")
           + "; dj_pp_ps, spur_dbc and power_mw: the transistor run started in lock, its last "
           f"{read_cycles} cycles; settle_run: the RTL around the cycle plant fitted to this bench's runs; "
           + injection.offset_note(), file=sys.stderr)

@@ -136,35 +136,48 @@ def test_trace_reads_the_applied_code_when_printed():
     assert len(rows[1]) == 9 and np.isnan(rows[1][7])
 
 
-LOG = """read_cycles = 40
+LOG = """search_steps_per_ring_cycle = {prepared}
+trim_steps_per_ring_cycle = {prepared}
+read_cycles = 40
 steps_per_ring_cycle = {steps}
 dj_pp_ps = {dj}
 spur_dbc = {spur}
 """
 
 
+def log(steps, dj, spur):
+    return LOG.format(prepared=50 if steps == 100 else steps, steps=steps, dj=dj, spur=spur)
+
+
 def test_step_check_agrees_within_1_ps_and_1_db():
-    verdict = loop.compare_steps(LOG.format(steps=100, dj=7.2, spur=-45.0), LOG.format(steps=200, dj=7.9, spur=-45.8))
+    verdict = loop.compare_steps(log(steps=100, dj=7.2, spur=-45.0), log(steps=200, dj=7.9, spur=-45.8))
     assert verdict["agree"]
     assert verdict["differences"]["dj_pp_ps"] == pytest.approx(0.7)
 
 
 def test_step_check_fails_on_either_figure_in_either_direction():
-    base = LOG.format(steps=100, dj=7.2, spur=-45.0)
-    assert not loop.compare_steps(base, LOG.format(steps=200, dj=8.4, spur=-45.0))["agree"]
-    assert not loop.compare_steps(base, LOG.format(steps=200, dj=6.0, spur=-45.0))["agree"]
-    assert not loop.compare_steps(base, LOG.format(steps=200, dj=7.2, spur=-43.5))["agree"]
-    assert not loop.compare_steps(base, LOG.format(steps=200, dj=7.2, spur=-46.5))["agree"]
+    base = log(steps=100, dj=7.2, spur=-45.0)
+    assert not loop.compare_steps(base, log(steps=200, dj=8.4, spur=-45.0))["agree"]
+    assert not loop.compare_steps(base, log(steps=200, dj=6.0, spur=-45.0))["agree"]
+    assert not loop.compare_steps(base, log(steps=200, dj=7.2, spur=-43.5))["agree"]
+    assert not loop.compare_steps(base, log(steps=200, dj=7.2, spur=-46.5))["agree"]
 
 
 def test_step_check_needs_both_figures_and_the_finer_step_second():
-    base = LOG.format(steps=100, dj=7.2, spur=-45.0)
+    base = log(steps=100, dj=7.2, spur=-45.0)
     with pytest.raises(loop.LoopError):
-        loop.compare_steps(base, "read_cycles = 40\nsteps_per_ring_cycle = 200\ndj_pp_ps = 7.0\n")
+        loop.compare_steps(base, log(steps=200, dj=7.0, spur=-45.0).replace("spur_dbc = -45.0\n", ""))
     with pytest.raises(loop.LoopError):
-        loop.compare_steps(LOG.format(steps=200, dj=7.2, spur=-45.0), base)
+        loop.compare_steps(log(steps=200, dj=7.2, spur=-45.0), base)
     with pytest.raises(loop.LoopError):
-        loop.compare_steps(base, LOG.format(steps=200, dj="x7", spur=-45.0))
+        loop.compare_steps(base, log(steps=200, dj="x7", spur=-45.0))
+
+
+def test_step_check_needs_every_part_at_the_finer_step():
+    base = log(steps=100, dj=7.2, spur=-45.0)
+    shared = LOG.format(prepared=50, steps=200, dj=7.2, spur=-45.0)
+    with pytest.raises(loop.LoopError, match="search_steps_per_ring_cycle, trim_steps_per_ring_cycle"):
+        loop.compare_steps(base, shared)
 
 
 def test_prepared_state_saves_and_loads(tmp_path):
