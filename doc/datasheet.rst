@@ -414,6 +414,10 @@ in its band. ``doc/notes/loop_two_run_form.md`` describes the form.
    :start-after: .. part: closed loop
    :end-before: .. part: end
 
+With every part of the loop bench at 200 steps a ring cycle in place of the sign-off run's 50 and
+100, the deterministic jitter at tt_1v20_25c and 1.0 GHz reads 10.80 ps and the reference spur
+−54.47 dBc, against 4.31 ps and −63.88 dBc above (``make step-check``, sim 5d6b1a8).
+
 Supply
 ~~~~~~
 
@@ -458,9 +462,9 @@ What was not run
   has been read on a supply network yet, and the regulator for the ring's supply is not built
   (*Design review*, findings 30, 31, 35 and 36).
 * The sense calibrated at −40 °C and read at 125 °C runs outside the sign-off run
-  (``make temperature-offset``), and the comparison of 100 and 200 steps a ring cycle in lock
-  (``make step-check``) found the spur 9.7 dB apart, so the sign-off run's spur at 100 steps
-  carries that uncertainty; ``signoff/pending`` records both.
+  (``make temperature-offset``), and the comparison with every part at 200 steps a ring cycle
+  (``make step-check``) found the jitter 6.5 ps and the spur 9.4 dB apart, so the sign-off run's
+  jitter and spur carry that uncertainty; ``signoff/pending`` records both.
 * Outside the sign-off corners, the lowest band misses 0.75 GHz at 125 °C with fast passives,
   so 800 MHz is out of reach there, as recorded in *Crossings of the corner ranges*.
 

@@ -47,6 +47,7 @@ its run:
 |---|---|
 | CI 6e4a7d3 | `.ci/run` on a clean clone of 6e4a7d3 with an empty HOME, eight processes on 8 cores, in 50 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `injection_hold_n8`, `sense_offset`, `sense_offset_n8`, `int_jitter_n8`, `lock_time_n8`), its 3 faults caught, and the drawn core's SIGNOFF PASS |
 | sims 7eeb181 | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` at the six points and `make step-check`, on the tree of 7eeb181, with the trim of the runs in lock from tie cells, up to four at once |
+| sim 5d6b1a8 | `make step-check` on the tree of 5d6b1a8: the loop bench at tt_1v20_25c and N = 10 as the sign-off run takes it, beside a run with every part at 200 steps a ring cycle |
 | sim 741b323 | the logic and flow benches on the logic of 741b323 |
 | sim 1e99940, sim 3fe717a, sim ea682ed | the tuning bench's supply pushing, the pulse bench's reference path, and `make supply-step` at tt_1v20_25c and N = 10 |
 | CI 14eef1d | `.ci/run` on a clean clone of 14eef1d, before the crossing and the 40 read cycles |
@@ -73,9 +74,9 @@ its run:
 | Zero-drift code and plant code, 800 MHz | 99.227, 99.281 | 77.004, 77.175 | 105.305, 105.688 | | schematic, loop, CI 6e4a7d3 |
 | Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI 6e4a7d3 |
 | Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, loop, CI 6e4a7d3 |
-| Deterministic jitter, 1.0 GHz (ps) | 4.31 | 9.75 | 2.41 | at most 15 (stretch 8) | schematic, loop's 40 cycles in lock, CI 6e4a7d3 |
+| Deterministic jitter, 1.0 GHz (ps) | 4.31 (10.80 at 200 steps a ring cycle, sim 5d6b1a8) | 9.75 | 2.41 | at most 15 (stretch 8) | schematic, loop's 40 cycles in lock, CI 6e4a7d3 |
 | Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.46 | 2.64 | 7.36 | printed, not judged | schematic, loop's run in lock, CI 6e4a7d3 |
-| Reference spur, 1.0 GHz (dBc) | -63.88 | -62.45 | -60.81 | at most -32 (stretch -38) | schematic, loop's 40 cycles in lock, CI 6e4a7d3 |
+| Reference spur, 1.0 GHz (dBc) | -63.88 (-54.47 at 200 steps a ring cycle, sim 5d6b1a8) | -62.45 | -60.81 | at most -32 (stretch -38) | schematic, loop's 40 cycles in lock, CI 6e4a7d3 |
 | Reference spur over 20 cycles, 800 MHz (dBc) | -58.24 | -70.24 | -52.96 | at most -32 | schematic, loop's run in lock, CI 6e4a7d3 |
 | Carry inside the read cycles at 1.0 GHz: read cycle, code before and after | 22, (88, 0) to (87, 10) | | | a carry must happen | schematic, loop, CI 6e4a7d3 |
 | Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI 6e4a7d3 |
@@ -153,12 +154,14 @@ logic's buffers the 800 MHz figures moved from 2.70 to 4.54 ps (sims 7eeb181, tr
 cells) to 2.64 to 7.33 ps; at N = 8 every read cycle reads early, because the trim search's steady
 runs end with the race still moving 0.2 to 0.4 ps a cycle.
 
-`make step-check` read the same 40 cycles in lock from the same prepared state at 100 and 200
-steps a ring cycle: 5.57 ps and -64.26 dBc against 4.09 ps and -53.35 dBc, and with the band's
-line and the zero-drift start also taken at 200 steps, 6.28 ps and -54.52 dBc (sims 7eeb181).
-The jitter agrees within 1 ps, the spur does not within 1 dB, so by the check's rule the finer
-step serves; the sign-off run keeps 100 steps, since the runs in lock at 200 would take the run
-further past its budget, and the spur carries that 10 dB of uncertainty, 20 dB inside its row
+`make step-check` runs the loop bench at tt_1v20_25c and N = 10 as the sign-off run takes it,
+beside a run with every part at 200 steps a ring cycle, from the preset search to the run in
+lock. The finer run read 10.80 ps and -54.47 dBc against the sign-off run's 4.31 ps and
+-63.88 dBc (sim 5d6b1a8), so neither figure agrees within 1 ps and 1 dB, and by the check's rule
+the finer step serves. Its sense read early on 28 of the 40 cycles from its own zero-drift code,
+and the tracker's gear step after 24 equal signs dipped the code by 0.3 LSB. Both figures meet
+their rows, and the finer jitter misses the 8 ps stretch. The sign-off run keeps its steps, since
+every part at 200 steps would take the run further past its budget
 (`doc/notes/loop_step_check.md`).
 
 At the 1.0 GHz codes the ring moves 0.56 % per 10 mV of its supply at tt, 1.02 % at ss and
@@ -208,11 +211,11 @@ What still stands, as `signoff/pending` records with the best figures:
 - `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, where the injection map has two falling
   crossings and the model takes the weak one, and `int_jitter_n8` at tt_1v20_25c since the bias
   cut.
-- The core-minute budget, the step check's spur, the fraction's regrouping step, the applied code
-  after a carry, the supply's requirement without a regulator, the loop on the extracted core,
-  the trim's reach, the calibration under ring noise and across the temperature range, the
-  crossings' range_low miss, the reference's power over the plan, the fine range under the
-  plan's, the review findings not built yet and a senseflop bench case that decides after each
+- The core-minute budget, the step check's jitter and spur, the fraction's regrouping step, the
+  applied code after a carry, the supply's requirement without a regulator, the loop on the
+  extracted core, the trim's reach, the calibration under ring noise and across the temperature
+  range, the crossings' range_low miss, the reference's power over the plan, the fine range under
+  the plan's, the review findings not built yet and a senseflop bench case that decides after each
   sign.
 
 The fine step at the fast corner meets the row but not the plan's 0.085 % margin. The crossings
@@ -265,7 +268,7 @@ Longer sweeps run outside CI, each recorded where it says:
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges | `doc/crossings.rst` |
-| `make step-check` | the loop's 40 cycles in lock at tt_1v20_25c and N = 10 from one state, at 100 and 200 steps a ring cycle | `doc/notes/loop_step_check.md` |
+| `make step-check` | the loop bench at tt_1v20_25c and N = 10 as the sign-off run takes it, beside a run with every part at 200 steps a ring cycle | `doc/notes/loop_step_check.md` |
 | `make supply-step` | the largest step of the IP's supply with a 1 ns edge that keeps lock at tt_1v20_25c and N = 10 | `doc/notes/supply_step.md` |
 | `make temperature-offset` | the sense calibrated at −40 C and read at 125 C, in the injection bench | `doc/notes/sense_calibration_steady.md` |
 

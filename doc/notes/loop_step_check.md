@@ -71,3 +71,55 @@ time steps in lock. Its jitter is within 1 ps of the 100-step run's, its spur 9.
 at 50 steps (`doc/notes/loop_zero_drift_start.md`). Both spurs are more than 20 dB under the row's
 -32 dBc. The sign-off run keeps 100 steps, which the budget needs (a run in lock at 200 steps
 takes 1.7 to 1.8 times as long); the check's verdict stands open.
+
+## Every part at the finer step
+
+The check now compares the sign-off run's own loop bench with a run in which every part is
+taken at 200 steps a ring cycle. `make step-check` runs the two at once at tt_1v20_25c, N = 10.
+The first run is the sign-off run's, with `ASCILO_STEP_CHECK` unset. It takes the preset search,
+the injection map, the trim search in steady injection and the sense reads at 50 steps a ring
+cycle, the loop's own short runs (the detuned read at the operating codes, the band's line and
+the zero-drift start) and the run in lock at 100, and then the whole acquisition. The second run
+has `ASCILO_STEP_CHECK=200`, which puts every one of those parts at 200 steps a ring cycle and
+leaves out the acquisition. The acquisition runs after the run in lock and feeds none of its
+figures, so the 40 read cycles of the two runs are read in the same way. The comparison refuses
+two logs that share a step in any part.
+
+On the tree of 5d6b1a8 (sim 5d6b1a8, `make step-check`) the sign-off run read exactly the
+figures of CI 6e4a7d3, and the two runs do not agree:
+
+| Figure | Sign-off steps (50, 100) | 200 steps in every part |
+|---|---|---|
+| Preset codes, coarse and fine | 10, 89 | 10, 87 |
+| Injection map, stable offset (ps), beta, hold (ps) | 214.60, 0.3988, 38.09 | 212.25, 0.3957, 36.65 |
+| Calibrated trim, flip level (ps) | 20, 0.08 | 19, 0.35 |
+| Sense offset at fine 10 and 117 (ps) | -1.46, 0.97 | -1.33, 1.02 |
+| Zero-drift code, plant code | 88.012, 88.080 | 87.566, 87.625 |
+| Deterministic jitter (ps) | 4.31 | 10.80 |
+| Spur (dBc) | -63.88 | -54.47 |
+| Early share over the read cycles | 0.50 | 0.70 |
+| Code over the read cycles, mean and peak to peak (LSB) | 88.025, 0.104 | 87.369, 0.451 |
+| Output phase, peak to peak (ps) | 4.49 | 10.20 |
+| Carry, read cycle | 22 | 22 |
+| Held, power (mW) | yes, 2.035 | yes, 2.034 |
+| Run in lock (s, time points) | 412, 45486 | 701, 90319 |
+| Whole bench (s of one core, time points) | 1378, 149607 | 1741, 243022 |
+
+The jitter differs by 6.49 ps and the spur by 9.41 dB, so by the check's rule the finer step
+serves. The finer run meets the 15 ps and -32 dBc rows and misses the 8 ps stretch.
+
+The finer run started at 87.6, the fraction step nearest its own zero-drift code, with its own
+trim, and still read early on 28 of the 40 read cycles, 29 decisions in a row from the fifth
+reference edge. The tracker walked its code down to 87.4 in the tracking gear. After the carry,
+the 24th early decision in a row took it one gear back up, and that gear's quarter-LSB kick and
+doubled step took the applied code to 87.1 for five cycles, until the sense read late and the
+tracking gear brought the code back to 87.4. The output's phase stayed within 1.4 ps before the
+dip and rose by 9 ps in it. The sign-off run read both signs from the start and stayed within
+0.1 LSB. At 200 steps a ring cycle the sense therefore does not sit at its flip at the
+zero-drift code, even with every part at that step.
+
+The parts of the finer run took, in seconds of one core on 8 cores shared with other runs:
+59 for the preset search, 99 for the map, 393 for the trim search (three runs in steady injection
+against two), 356 for the sense reads, 136 for the loop's own short runs and 701 for the run in
+lock, against 28, 36, 120, 128, 61 and 412 for the sign-off run's, whose acquisition took 582.
+The sign-off run took 23 minutes and the finer run 29, side by side.
