@@ -83,7 +83,8 @@ the zero-drift start) and the run in lock at 100, and then the whole acquisition
 has `ASCILO_STEP_CHECK=200`, which puts every one of those parts at 200 steps a ring cycle and
 leaves out the acquisition. The acquisition runs after the run in lock and feeds none of its
 figures, so the 40 read cycles of the two runs are read in the same way. The comparison refuses
-two logs that share a step in any part.
+two logs that share a step in any part. The setting replaces `ASCILO_LOOP_STEPS` of the
+sections above, which moved only the loop's own runs.
 
 On the tree of 5d6b1a8 (sim 5d6b1a8, `make step-check`) the sign-off run read exactly the
 figures of CI 6e4a7d3, and the two runs do not agree:
