@@ -57,6 +57,13 @@ step-check: deps logic
 	$(PYTHON) bench/loop.py compare-steps $(CHECK_OUT)/signoff/spec/loop/*/command.log \
 	  $(CHECK_OUT)/steps_200/spec/loop/*/command.log
 
+# the loop bench at tt_1v20_25c and N = 8 read over 40 cycles in lock, as at N = 10, where the
+# sign-off run reads 20; outside CI, recorded in doc/notes/loop_window_n8.md
+.PHONY: window-n8
+window-n8: deps logic
+	ASCILO_READ_CYCLES=40 signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c --at ndiv=8 \
+	  --out build/window_n8
+
 # the sense calibrated at -40 C and read at 125 C, at tt_1v20_25c and N = 10, in the injection
 # bench, which no row uses; outside CI, recorded in doc/notes/sense_calibration_steady.md
 .PHONY: temperature-offset

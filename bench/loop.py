@@ -41,6 +41,16 @@ SETTLE_LEAD = 3
 # 40 read cycles at N = 10 cover the tracker's slowest limit cycle, 24 cycles at ss_1v14_125c
 READ_CYCLES = {10: 40, 8: 20}
 
+
+def read_cycles_of(n):
+    """Read cycles of the run in lock; ASCILO_READ_CYCLES lengthens them for runs outside CI."""
+    setting = os.environ.get("ASCILO_READ_CYCLES")
+    if setting is None:
+        return READ_CYCLES[n]
+    if not setting.isdigit() or int(setting) < READ_CYCLES[n]:
+        raise SystemExit(f"ASCILO_READ_CYCLES={setting!r}: give a whole number of at least {READ_CYCLES[n]}")
+    return int(setting)
+
 # the carry with the effective code unchanged, at tt_1v20_25c and N = 10, written at the
 # reference edge that starts this read cycle
 CARRY = ("tt_1v20_25c", 10)
@@ -735,7 +745,7 @@ def main():
     # the read across the temperature range runs in the injection bench (make temperature-offset)
     prepared = prepare(corner, folder, n, across=False)
     save_prepared(folder / "prepared.json", prepared)
-    read_cycles = READ_CYCLES[n]
+    read_cycles = read_cycles_of(n)
     carry_at = LEAD_CYCLES + SETTLE_LEAD + CARRY_READ_CYCLE if (corner["name"], n) == CARRY else None
     print(f"search_steps_per_ring_cycle = {injection.MAP_STEPS}")
     print(f"trim_steps_per_ring_cycle = {injection.DECISION_STEPS}")

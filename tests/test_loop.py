@@ -213,3 +213,18 @@ def test_closed_body_ties_the_coarse_code_only_when_asked(tmp_path):
     assert [ports[order.index(f"c{bit}")] for bit in range(5)] == ["tie_lo", "tie_hi", "tie_lo", "tie_hi", "tie_lo"]
     assert [ports[order.index(f"t{bit}")] for bit in range(6)] == [f"t{bit}" for bit in range(6)]
     assert ports[order.index("f0")] == "f0"
+
+
+def test_read_cycles_default_and_lengthened(monkeypatch):
+    monkeypatch.delenv("ASCILO_READ_CYCLES", raising=False)
+    assert loop.read_cycles_of(10) == 40
+    assert loop.read_cycles_of(8) == 20
+    monkeypatch.setenv("ASCILO_READ_CYCLES", "40")
+    assert loop.read_cycles_of(8) == 40
+
+
+@pytest.mark.parametrize("setting", ["", "ten", "12", "-40", "40.5"])
+def test_read_cycles_refuses_fewer_or_garbled(monkeypatch, setting):
+    monkeypatch.setenv("ASCILO_READ_CYCLES", setting)
+    with pytest.raises(SystemExit):
+        loop.read_cycles_of(8)
