@@ -61,8 +61,10 @@ step-check: deps logic
 # sign-off run reads 20; outside CI, recorded in doc/notes/loop_window_n8.md
 .PHONY: window-n8
 window-n8: deps logic
-	ASCILO_READ_CYCLES=40 signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c --at ndiv=8 \
-	  --out build/window_n8
+	rm -rf build/window_n8
+	-ASCILO_READ_CYCLES=40 signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c --at ndiv=8 \
+	  --out build/window_n8 > build/window_n8.txt 2>&1
+	$(PYTHON) bench/loop.py window build/window_n8/spec/loop/*/command.log
 
 # the sense calibrated at -40 C and read at 125 C, at tt_1v20_25c and N = 10, in the injection
 # bench, which no row uses; outside CI, recorded in doc/notes/sense_calibration_steady.md

@@ -709,6 +709,22 @@ def compare_steps(coarse_text, fine_text):
     return {"coarse": coarse, "fine": fine, "differences": differences, "agree": agree}
 
 
+WINDOW_FIGURES = ("read_cycles", "locked", "dj_pp_ps", "spur_dbc", "power_mw")
+
+
+def window_figures(path):
+    """The figures of a lengthened run in lock from its log; signoff sim's own verdict also
+    counts the pending rows, so the figures are read here, and a missing one fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise LoopError(f"window: {failure}") from None
+    try:
+        return {key: spice.measure(text, key) for key in WINDOW_FIGURES}
+    except spice.SimulationError as failure:
+        raise LoopError(f"window: {path}: {failure}") from None
+
+
 def step_check(paths):
     texts = []
     for path in paths:
@@ -730,6 +746,12 @@ def step_check(paths):
 
 
 def main():
+    if sys.argv[1:2] == ["window"]:
+        if len(sys.argv) != 3:
+            raise SystemExit("usage: loop.py window LOG")
+        for key, value in window_figures(sys.argv[2]).items():
+            print(f"{key} = {value:g}")
+        return
     if sys.argv[1:2] == ["compare-steps"]:
         if len(sys.argv) != 4:
             raise SystemExit("usage: loop.py compare-steps COARSER_LOG FINER_LOG")

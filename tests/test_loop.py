@@ -228,3 +228,15 @@ def test_read_cycles_refuses_fewer_or_garbled(monkeypatch, setting):
     monkeypatch.setenv("ASCILO_READ_CYCLES", setting)
     with pytest.raises(SystemExit):
         loop.read_cycles_of(8)
+
+
+def test_window_figures_read_and_missing(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("read_cycles = 40\nlocked = 1\ndj_pp_ps = 7.67\nspur_dbc = -64.44\npower_mw = 1.751\n")
+    assert loop.window_figures(log) == {"read_cycles": 40, "locked": 1, "dj_pp_ps": 7.67, "spur_dbc": -64.44,
+                                        "power_mw": 1.751}
+    log.write_text("read_cycles = 40\nlocked = 1\nspur_dbc = -64.44\npower_mw = 1.751\n")
+    with pytest.raises(loop.LoopError):
+        loop.window_figures(log)
+    with pytest.raises(loop.LoopError):
+        loop.window_figures(tmp_path / "absent.log")
