@@ -69,6 +69,8 @@ TRACE = re.compile(r"^loop_logic edge (\S+) early (\d) hit (\d) integrated (\d+)
 CARRIED = re.compile(r"^loop_logic carry at edge (\d+) fine (\d+) fraction (\d+) to fine (\d+) fraction (\d+)$",
                      re.M)
 TRACKING_GEAR = 6
+# over a period with k held the applied code must equal the logic's
+HELD_CODE_LIMIT = 0.01
 INTEGRATED_LIMIT = {8: 127 * 256 * 8, 10: 127 * 256 * 10}
 
 
@@ -509,7 +511,9 @@ def write_cycles(path, run):
 def applied_per_cycle(result, n, vdd):
     """The code applied over each read cycle from the waveforms, the integer code plus both
     fraction units' on-time, between reference edges, beside the tracker's code held over it
-    from the trace; and the read cycles across which the integer bits changed."""
+    and the logic's applied code over it, both from the trace; the read cycles across which the
+    integer bits changed; and the read cycles whose logic's integer and fraction equal the
+    cycle's before."""
     table, run = result["table"], result["run"]
     read_cycles = result["figures"]["read_cycles"]
     bounds = run["ref"][-read_cycles - 1:]
@@ -517,15 +521,49 @@ def applied_per_cycle(result, n, vdd):
     steps, _ = measure.code_steps(table["time"], [table[f"v(f{bit})"] for bit in range(7)], vdd / 2, bounds)
     rows = trace_rows(result["log"])
     times = np.array([row[0] for row in rows]) * 1e-9
-    tracker, logic = [], []
-    for end in bounds[1:]:
+    tracker, pairs = [], []
+    for k, end in enumerate(bounds):
         # the trace line at the edge that ends a cycle shows the codes that the edge before set
-        k = int(np.argmin(np.abs(times - end)))
-        if abs(times[k] - end) > T_REF / 4:
+        line = int(np.argmin(np.abs(times - end)))
+        if abs(times[line] - end) > T_REF / 4:
             raise LoopError(f"no trace line at the reference edge of {end * 1e9:.3f} ns")
-        tracker.append(rows[k][4] + rows[k][5] / n)
-        logic.append(rows[k][7] + rows[k][8] / n)
-    return applied, np.array(tracker), np.array(logic), steps + 1
+        if np.isnan(rows[line][7]):
+            raise LoopError(f"the trace line at {end * 1e9:.3f} ns has no applied code")
+        pairs.append((int(rows[line][7]), int(rows[line][8])))
+        if k > 0:
+            tracker.append(rows[line][4] + rows[line][5] / n)
+    logic = np.array([fine + fraction / n for fine, fraction in pairs[1:]])
+    return applied, np.array(tracker), logic, steps + 1, held_periods(pairs)
+
+
+def held_periods(pairs):
+    """For each period between codes read at its two ends, whether the logic's integer and
+    fraction (the pairs) stay as in the period before. The register loads once a divided
+    period, so a period whose pair at its end equals the pair at its start held that code
+    throughout."""
+    if len(pairs) < 2:
+        raise LoopError("held code: fewer than two trace lines")
+    return np.array([after == before for before, after in zip(pairs, pairs[1:])])
+
+
+def held_code_error(applied, logic, held):
+    """The largest difference in LSB between the applied code and the logic's over the held
+    periods, and their count; fails when no period is held."""
+    applied, logic, held = np.asarray(applied, float), np.asarray(logic, float), np.asarray(held, bool)
+    if not (applied.shape == logic.shape == held.shape):
+        raise LoopError("held code: the applied codes, the logic's codes and the held periods differ in length")
+    if not held.any():
+        raise LoopError("held code: no read cycle holds the logic's code of the cycle before")
+    return float(np.max(np.abs(applied[held] - logic[held]))), int(held.sum())
+
+
+def held_check(applied, logic, held):
+    error, count = held_code_error(applied, logic, held)
+    print(f"held_periods = {count}")
+    print(f"held_code_error_lsb = {error:.4f}")
+    if error > HELD_CODE_LIMIT:
+        raise LoopError(f"the code applied over a period with k held differs from the logic's by {error:.4f} LSB, "
+                        f"more than {HELD_CODE_LIMIT} LSB")
 
 
 def race_per_cycle(table, vdd):
@@ -648,10 +686,10 @@ def print_lock(figures, seconds, timepoints):
 def carry_check(result, n, vdd, carry_at):
     """The code applied each read cycle beside the tracker's, and the read cycle of the
     wrapper's carry; fails when no carry happened."""
-    applied, tracker, logic, steps = applied_per_cycle(result, n, vdd)
-    print("code cycle applied_lsb tracker_lsb logic_applied_lsb")
-    for k, (one, other, third) in enumerate(zip(applied, tracker, logic)):
-        print(f"code {k + 1:3d} {one:8.3f} {other:8.3f} {third:8.3f}")
+    applied, tracker, logic, steps, held = applied_per_cycle(result, n, vdd)
+    print("code cycle applied_lsb tracker_lsb logic_applied_lsb held")
+    for k, (one, other, third, kept) in enumerate(zip(applied, tracker, logic, held)):
+        print(f"code {k + 1:3d} {one:8.3f} {other:8.3f} {third:8.3f} {int(kept)}")
     if carry_at is None:
         print(f"integer_changes = {len(steps)}")
         return None
@@ -670,6 +708,8 @@ def carry_check(result, n, vdd, carry_at):
     print(f"carry_cycle = {carry_cycle}")
     if len(applied) - carry_cycle < CARRY_AFTER:
         raise LoopError(f"the carry at read cycle {carry_cycle} leaves fewer than {CARRY_AFTER} read cycles")
+    print(f"applied_code_after_carry = {applied[carry_cycle:].mean():.3f}")
+    print(f"logic_code_after_carry = {logic[carry_cycle:].mean():.3f}")
     return carry_cycle
 
 
@@ -740,11 +780,16 @@ def main():
     figures = result["figures"]
     write_cycles(folder / "cycles.csv", result["run"])
     print_lock(figures, ip.RUNS["locked"]["seconds"], ip.RUNS["locked"]["timepoints"])
-    failure = None
+    failures = []
     try:
         carry_check(result, n, vdd, carry_at)
     except LoopError as error:
-        failure = error
+        failures.append(error)
+    try:
+        applied, _, logic, _, held = applied_per_cycle(result, n, vdd)
+        held_check(applied, logic, held)
+    except LoopError as error:
+        failures.append(error)
 
     # the whole acquisition on transistors, kept at the typical corner and N = 10
     locked = figures["held"]
@@ -778,8 +823,8 @@ def main():
           + "; dj_pp_ps, spur_dbc and power_mw: the transistor run started in lock, its last "
           f"{read_cycles} cycles; settle_run: the RTL around the cycle plant fitted to this bench's runs; "
           + injection.offset_note(), file=sys.stderr)
-    if failure is not None:
-        raise failure
+    if failures:
+        raise LoopError("; ".join(str(failure) for failure in failures))
 
 
 if __name__ == "__main__":

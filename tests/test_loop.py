@@ -200,3 +200,59 @@ def test_closed_body_ties_the_coarse_code_only_when_asked(tmp_path):
     assert [ports[order.index(f"c{bit}")] for bit in range(5)] == ["tie_lo", "tie_hi", "tie_lo", "tie_hi", "tie_lo"]
     assert [ports[order.index(f"t{bit}")] for bit in range(6)] == [f"t{bit}" for bit in range(6)]
     assert ports[order.index("f0")] == "f0"
+
+
+def bank_table(code, windows, ring_period, periods, vdd=1.2):
+    """Bank lines at an integer code and two fraction units, each on over the given windows
+    (start and length in ring cycles, one pair a reference period), with 10 ps edges."""
+    time = np.arange(0, periods * loop.T_REF + PS / 2, PS)
+    table = {"time": time}
+    for bit in range(7):
+        table[f"v(f{bit})"] = np.full(time.size, vdd * ((code >> bit) & 1))
+    for net, spans in zip(loop.FRACTION_NETS, windows):
+        on = np.zeros(time.size, bool)
+        for period, (start, length) in enumerate(spans):
+            begin = period * loop.T_REF + start * ring_period
+            on |= (time >= begin) & (time < begin + length * ring_period)
+        table[f"v({net})"] = np.convolve(on * vdd, np.ones(10) / 10, mode="same")
+    return table
+
+
+def test_held_code_matches_whole_windows_and_fails_half_a_unit_cycle_short():
+    n, ring_period = 8, loop.T_REF / 8
+    bounds = np.arange(1, 5) * loop.T_REF + 0.05 * ring_period
+    # k = 9 as 4 and 5 unit-cycles from states 3 and 7, the second wrapping into the next
+    # period; the last read period's first unit starts half a cycle late, as a window on a
+    # Johnson bit that rises half a ring cycle late would
+    first = [(3, 4), (3, 4), (3, 4), (3.5, 3.5), (3, 4)]
+    second = [(7, 5)] * 5
+    table = bank_table(98, (first, second), ring_period, 5)
+    applied = loop.applied_between(table, bounds, 1.2)
+    held = loop.held_periods([(98, 9)] * 4)
+    logic = np.full(3, 98 + 9 / n)
+    assert applied[:2] == pytest.approx(logic[:2], abs=3e-4)
+    assert applied[2] == pytest.approx(logic[2] - 0.5 / n, abs=3e-4)
+
+    error, count = loop.held_code_error(applied[:2], logic[:2], held[:2])
+    assert (count, error) == (2, pytest.approx(0, abs=3e-4))
+    loop.held_check(applied[:2], logic[:2], held[:2])
+    with pytest.raises(loop.LoopError, match="by 0.06[23]. LSB"):
+        loop.held_check(applied, logic, held)
+
+
+def test_held_periods_leave_out_a_period_whose_code_changed():
+    held = loop.held_periods([(98, 9), (98, 9), (98, 10), (98, 10), (99, 2), (99, 2)])
+    assert held.tolist() == [True, False, True, False, True]
+    # a short period right after a change is not judged
+    error, count = loop.held_code_error([98.9, 99.0, 99.2, 98.0, 99.25], [99.125, 99.25, 99.25, 99.25, 99.25],
+                                        held)
+    assert (count, error) == (3, pytest.approx(0.225))
+
+
+def test_held_code_needs_a_held_period_and_matching_lengths():
+    with pytest.raises(loop.LoopError, match="no read cycle"):
+        loop.held_code_error([99.0, 99.1], [99.0, 99.125], [False, False])
+    with pytest.raises(loop.LoopError, match="length"):
+        loop.held_code_error([99.0], [99.0, 99.125], [True, True])
+    with pytest.raises(loop.LoopError, match="fewer than two"):
+        loop.held_periods([(98, 9)])
