@@ -34,6 +34,8 @@ xload2 load2 edge vdd vss sg13g2_inv_1
 xload3 load3 win edge vdd vss sg13g2_nand2_1
 xflop tie_hi tie_hi arm reach q hit vdd vss sense_flop
 
+.option klu
+
 .control
 set num_threads=1
 option method=trap

@@ -121,11 +121,6 @@ class Bench:
 
     def deck(self, title, body, control, includes=()):
         lines = [
-            title,
-            f".include {self.corner['header']}",
-            f".include {self.corner['netlist']}",
-            f".include {spice.stdcells()}",
-            *[f".include {spice.ROOT / path}" for path in includes],
             *body,
             "",
             ".control",
@@ -136,10 +131,8 @@ class Bench:
             "option numdgt=9",
             *control,
             ".endc",
-            ".end",
-            "",
         ]
-        return "\n".join(lines)
+        return spice.deck(title, "\n".join(lines), self.corner, [spice.stdcells(), *includes])
 
     def run(self, name, text):
         started = time.monotonic()
@@ -344,7 +337,7 @@ class Bench:
                  "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
         for j, node in enumerate(RING_NODES):
             body += [f"vhold{j} {node} 0 {levels[node][0]:.6g}", f"hsense{j} sense{j} 0 vhold{j} 1"]
-        control = ["option sparse"]
+        control = []
         names = []
         for m in range(points):
             for j, node in enumerate(RING_NODES):
@@ -376,8 +369,7 @@ class Bench:
         body = self.core_body(code_values(coarse, fine))
         body += ["", "* ring nodes held mid-cycle", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
         body += [f"vhold{j} {node} 0 {levels[node]:.6g}" for j, node in enumerate(RING_NODES)]
-        control = ["option sparse",
-                   f"noise v(nbias) vnoise_in dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
+        control = [f"noise v(nbias) vnoise_in dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
                    "setplot previous", "write dac_noise.raw"]
         self.run("dac_noise", self.deck("dac noise on nbias", body, control, ["spice/ring_core.sp"]))
         _, data = rawfile.read(self.folder / "dac_noise.raw")
@@ -397,7 +389,6 @@ class Bench:
             "xlogic ref_clk_n ref_clk vdd_bench 0 sg13g2_inv_2",
         ]
         control = [
-            "option sparse",
             f"dc vref 0 {self.vdd:.4g} 1m",
             f"meas dc threshold when v(ref_clk)={self.vdd / 2:.4g}",
             "let held = threshold",

@@ -40,12 +40,121 @@ def stdcells():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+# ngspice runs no noise analysis under KLU
+NOISE = re.compile(r"^\s*\.?noise\s", re.M | re.I)
+
+# cells of the kit whose first two ports are the ends of an r3_cmc resistor
+KIT_RESISTORS = {"rppd", "rsil", "rhigh"}
+
+
 def deck(title, body, corner_info, includes=()):
-    """A deck at the corner: models, the listed cells, then the levels above them."""
-    lines = [title, f".include {corner_info['header']}", f".include {corner_info['netlist']}"]
-    lines += [f".include {ROOT / path}" for path in includes]
-    lines += [body.strip(), ".end", ""]
+    """A deck at the corner: models, the listed cells, then the levels above them.
+
+    Every deck runs on KLU, which takes the drawn ring core in about a sixteenth of the time
+    of ngspice's sparse solver, except a deck with a noise analysis.
+    """
+    files = [Path(corner_info["netlist"]), *[ROOT / path for path in includes]]
+    solver = "sparse" if NOISE.search(body) else "klu"
+    lines = [title, f".include {corner_info['header']}", *[f".include {path}" for path in files]]
+    lines += [f".option {solver}", settable(body.strip(), files), ".end", ""]
     return "\n".join(lines)
+
+
+def settable(body, files):
+    """body with each .ic and .nodeset entry dropped whose node has no diagonal entry in the matrix.
+
+    KLU cannot add the diagonal entry that holds such a node, so it stops the run. The kit's
+    r3_cmc resistor carries each end's contact resistance as a branch current, so a node that
+    only joins resistor ends (the coarse DAC's rt) has none, and the operating point sets it.
+    """
+    if not re.search(r"^\s*\.(ic|nodeset)\s", body, re.M | re.I):
+        return body
+    netlist = Netlist([body, *[Path(path).read_text(errors="replace") for path in files]])
+    lines = []
+    for line in body.splitlines():
+        keyword = line.split(maxsplit=1)[0].lower() if line.strip() else ""
+        if keyword not in (".ic", ".nodeset"):
+            lines.append(line)
+            continue
+        entries = re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line, re.I)
+        kept = [f"v({node})={value}" for node, value in entries if netlist.on_diagonal(node)]
+        if kept:
+            lines.append(f"{keyword} " + " ".join(kept))
+    return "\n".join(lines)
+
+
+class Netlist:
+    """The deck's instances by subcircuit, enough to tell which devices a node joins."""
+
+    def __init__(self, texts):
+        self.cells = {"": ([], [])}
+        self.seen = set()
+        for text in texts:
+            self.read(text)
+        self.memo = {}
+
+    def read(self, text):
+        joined = []
+        for line in text.splitlines():
+            line = line.split(";", 1)[0].strip().lower()
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                joined.append(line)
+        cell, control = "", False
+        for line in joined:
+            words = line.replace("[", " ").replace("]", " ").split()
+            if words[0] in (".control", ".endc"):
+                control = words[0] == ".control"
+            elif control:
+                continue
+            elif words[0] == ".include":
+                path = Path(words[1].strip("\"'"))
+                if path not in self.seen and path.is_file():
+                    self.seen.add(path)
+                    self.read(path.read_text(errors="replace"))
+            elif words[0] == ".subckt":
+                cell = words[1]
+                self.cells[cell] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0] == ".ends":
+                cell = ""
+            elif not words[0].startswith("."):
+                self.cells.setdefault(cell, ([], []))[1].append([word for word in words if "=" not in word])
+
+    def on_diagonal(self, node):
+        """Whether a node, named by its instance path, joins a device that puts an entry on its
+        diagonal. Any device or cell the netlist does not show counts as one."""
+        *path, net = node.lower().split(".")
+        cell = ""
+        for name in path:
+            found = [words[-1] for words in self.cells[cell][1] if words[0] == name]
+            if not found or found[0] not in self.cells:
+                return True
+            cell = found[0]
+        return self.joins_diagonal(cell, net)
+
+    def joins_diagonal(self, cell, net):
+        if (cell, net) in self.memo:
+            return self.memo[cell, net]
+        self.memo[cell, net] = True
+        found = False
+        for words in self.cells[cell][1]:
+            if net not in words[1:-1]:
+                continue
+            if not words[0].startswith("x"):
+                found = True
+            elif words[-1] in KIT_RESISTORS:
+                found = net in words[3:-1]
+            elif words[-1] in self.cells:
+                ports = self.cells[words[-1]][0]
+                found = any(self.joins_diagonal(words[-1], ports[index])
+                            for index, word in enumerate(words[1:-1]) if word == net and index < len(ports))
+            else:
+                found = True
+            if found:
+                break
+        self.memo[cell, net] = found
+        return found
 
 
 def run(text, folder, name, timeout_s=3600):
