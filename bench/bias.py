@@ -48,12 +48,18 @@ def settle_deck(corner):
 
 
 def start_deck(corner):
+    """The start deck and the node of the reference's resistor that it writes."""
     vdd = corner["vdd"]
-    lines = [
+    supply = [
         "* supply ramp through the source's resistance, code buffers on the same rail",
         f"vsupply supply 0 pwl(0 0 {RAMP:.4g} {vdd})",
         f"rsupply supply vdd_core {SOURCE_OHMS}",
         "vbench vdd_bench vdd_core 0",
+    ]
+    if not spice.defines(corner["netlist"], "coarse_dac"):
+        return core_start_deck(corner, supply)
+
+    lines = supply + [
         "",
         "* coarse code zero from kit buffers",
     ]
@@ -64,12 +70,27 @@ def start_deck(corner):
         "",
         "xdac " + " ".join(coarse_nets) + " nbias vdd_core 0 coarse_dac",
         "",
+        *start_control("xdac.rs"),
+    ]
+    return spice.deck("coarse DAC, reference start from a supply ramp", "\n".join(lines), corner), "xdac.rs"
+
+
+def core_start_deck(corner, supply):
+    """The start deck on a drawn ring core, whose extracted netlist holds the DAC but no cell of
+    its own, so the whole core starts with every code at zero and the ring oscillating."""
+    probe = "xcore." + spice.core_node(corner["netlist"], "xdac.rs")
+    lines = ring_bench.bench_body(corner, supply=supply) + ["", *start_control(probe)]
+    return spice.deck("ring core, reference start from a supply ramp", "\n".join(lines), corner,
+                      includes=["spice/ring_core.sp"]), probe
+
+
+def start_control(probe):
+    return [
         ".control", "option method=trap", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"tran {START_STEP:.4g} {START_STOP:.4g} 0 {START_STEP:.4g}",
-        "wrdata start.txt v(vdd_core) v(xdac.rs)",
+        f"wrdata start.txt v(vdd_core) v({probe})",
         ".endc",
     ]
-    return spice.deck("coarse DAC, reference start from a supply ramp", "\n".join(lines), corner)
 
 
 def main():
@@ -86,19 +107,21 @@ def main():
         edges = rising[(rising >= start) & (rising <= end)]
         settles.append(settle_time(edges, start, TOLERANCE, AVERAGE, FINAL_SPAN))
 
-    spice.run(start_deck(corner), folder, "start")
-    table = spice.read_table(folder / "start.txt", ["time", "v(vdd_core)", "v(xdac.rs)"])
+    text, probe = start_deck(corner)
+    spice.run(text, folder, "start")
+    resistor = f"v({probe})"
+    table = spice.read_table(folder / "start.txt", ["time", "v(vdd_core)", resistor])
     supply = table["v(vdd_core)"]
     if supply[-1] < 0.95 * vdd:
         raise TableError(f"supply reached only {supply[-1]:.3f} V")
     ready = measure.edges(table["time"], supply, 0.9 * vdd, "rise")[0]
-    reference = start_time(table["time"], table["v(xdac.rs)"], ready, START_TOLERANCE)
+    reference = start_time(table["time"], table[resistor], ready, START_TOLERANCE)
 
     print(f"settle_ns = {max(settles) * 1e9:.1f}")
     print(f"settle_up_ns = {settles[0] * 1e9:.1f}")
     print(f"settle_down_ns = {settles[1] * 1e9:.1f}")
     print(f"start_us = {reference * 1e6:.3f}")
-    print(f"reference_v = {np.mean(table['v(xdac.rs)'][-10:]):.4f}")
+    print(f"reference_v = {np.mean(table[resistor][-10:]):.4f}")
 
 
 if __name__ == "__main__":

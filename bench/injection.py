@@ -312,7 +312,7 @@ def find_codes(corner, folder, n):
 
     first = ip.open_loop(corner, folder, "bias_mid", ip.held_codes(16, 64, ip.TRIM_MID), QUICK_STOP, step,
                            snapshot=True)
-    reference = {node: first["state"][node] for node in ip.REFERENCE_NODES}
+    reference = {node: first["state"][node] for node in ip.reference_nodes(corner)}
     try:
         rough[16] = (frequency(first, QUICK_SKIP), first["state"])
     except measure.MeasurementError:

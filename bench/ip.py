@@ -22,13 +22,16 @@ PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en"
          "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
 
 # the constant-gm reference's nodes, as .nodeset for runs from the operating point
-REFERENCE_NODES = ["xdut.xcore.xdac.pref", "xdut.xcore.xdac.nr", "xdut.xcore.xdac.rs",
-                   "xdut.xcore.xdac.run", "xdut.xcore.xdac.st"]
+REFERENCE_NODES = ["xdac.pref", "xdac.nr", "xdac.rs", "xdac.run", "xdac.st"]
 RUNS = {}
 
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
+
+
+def reference_nodes(corner):
+    return [f"xdut.xcore.{spice.core_node(corner['netlist'], node)}" for node in REFERENCE_NODES]
 
 
 def held_codes(coarse, fine, trim, delay=DELAY_CODE, fraction=(0, 0)):

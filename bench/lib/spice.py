@@ -53,11 +53,36 @@ def deck(title, body, corner_info, includes=()):
     Every deck runs on KLU, which takes the drawn ring core in about a sixteenth of the time
     of ngspice's sparse solver, except a deck with a noise analysis.
     """
-    files = [Path(corner_info["netlist"]), *[ROOT / path for path in includes]]
+    netlist = Path(corner_info["netlist"])
+    files = [netlist, *[ROOT / path for path in includes if not held(netlist, path)]]
     solver = "sparse" if NOISE.search(body) else "klu"
     lines = [title, f".include {corner_info['header']}", *[f".include {path}" for path in files]]
     lines += [f".option {solver}", settable(body.strip(), files), ".end", ""]
     return "\n".join(lines)
+
+
+def defines(netlist, cell):
+    """Whether a netlist file holds the subcircuit cell."""
+    text = Path(netlist).read_text(errors="replace")
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
+def held(netlist, include):
+    """Whether a schematic of the project's own that a deck includes is a cell that the run's
+    netlist already holds, drawn and extracted, so that the deck must not define it again."""
+    path = Path(include)
+    if path.is_absolute() or path.parts[0] != "spice":
+        return False
+    cells = re.findall(r"^\s*\.subckt\s+(\S+)", (ROOT / path).read_text(errors="replace"), re.M | re.I)
+    return bool(cells) and all(defines(netlist, cell) for cell in cells)
+
+
+def core_node(netlist, path):
+    """A node inside the ring core by its path below the core (xdac.pref).
+
+    The drawn core's extracted netlist is flat, and names the node xdac_pref.
+    """
+    return path.replace(".", "_") if defines(netlist, "ring_core") else path
 
 
 def settable(body, files):
