@@ -475,15 +475,30 @@ class Injections:
 
 
 def map_points(injection):
-    """The map over a whole ring period, then densely around the stable point nearest the window's close."""
+    """The map over a whole ring period, then densely around the stable point nearest the window's close.
+
+    The map can bend near its crossing, so that the coarse points put the stable point some
+    way from where the dense points find it (19 ps on the drawn core). When fewer than three
+    points then lie within the fit's span of the new crossing, a second dense round is taken
+    around it.
+    """
     period = injection.period
     coarse = [FIRST_REF + period * k / COARSE_POINTS for k in range(COARSE_POINTS)]
     free_stop = injection.long_stop(FIRST_REF + period) + period / 2
     points = injection.run([(ref, injection.long_stop(ref), MAP_STEPS) for ref in coarse], free_stop)
     close = float(np.nanmean([p["close"] for p in points]))
     stable = stable_point([p["offset"] for p in points], [p["shift"] for p in points], close)
-    wanted = [stable + d for d in DENSE_OFFSETS]
-    wanted += extreme_probes([p["offset"] for p in points], [p["shift"] for p in points], close)
+    extremes = extreme_probes([p["offset"] for p in points], [p["shift"] for p in points], close)
+    points += injection.run(dense_shots(injection, points, [stable + d for d in DENSE_OFFSETS] + extremes))
+
+    stable = stable_point([p["offset"] for p in points], [p["shift"] for p in points], close)
+    if sum(abs(p["offset"] - stable) <= FIT_SPAN for p in points) < 3:
+        points += injection.run(dense_shots(injection, points, [stable + d for d in DENSE_OFFSETS]))
+    return points, close
+
+
+def dense_shots(injection, points, wanted):
+    """Shots at the wanted offsets that no earlier point crowds."""
     taken = [p["offset"] for p in points]
     dense = []
     for offset in wanted:
@@ -492,8 +507,7 @@ def map_points(injection):
             taken.append(offset)
     if dense and max(injection.long_stop(ref) for ref in dense) > injection.free["stop"]:
         raise MapError("dense points run past the free run")
-    points += injection.run([(ref, injection.long_stop(ref), MAP_STEPS) for ref in dense])
-    return points, close
+    return [(ref, injection.long_stop(ref), MAP_STEPS) for ref in dense]
 
 
 def race_threshold(points, known=(-math.inf, math.inf)):

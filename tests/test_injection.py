@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -216,3 +217,59 @@ def test_steady_per_code_falls_back_to_the_line_outside_its_share():
     assert injection.steady_per_code({21: (-2.0 * PS, 1), 20: (-2.01 * PS, 1)}, line) is None
     assert injection.steady_per_code({21: (-2.0 * PS, 1), 18: (-2.5 * PS, 1)}, line) is None
     assert injection.steady_per_code({21: (-2.0 * PS, 1), 20: (2.0 * PS, 0)}, line) is None
+
+
+class MapInjections:
+    """Injections whose shift follows a given map, each shot's offset set by its reference time."""
+
+    def __init__(self, offsets, shifts, first=0.0, period=1e-9, close=280e-12):
+        self.first = first
+        order = np.argsort(offsets)
+        self.offsets, self.shifts = np.asarray(offsets)[order], np.asarray(shifts)[order]
+        self.period = period
+        self.close = close
+        self.free = None
+        self.rounds = []
+
+    def long_stop(self, ref_at):
+        return ref_at + 10 * self.period
+
+    def ref_for(self, offset, free_falls):
+        return injection.FIRST_REF + self.period + self.first - offset
+
+    def offset(self, ref_at):
+        return (injection.FIRST_REF + self.first - ref_at + self.period / 2) % self.period - self.period / 2
+
+    def run(self, shots, free_stop=None):
+        if free_stop is not None:
+            self.free = {"falls": np.array([0.0]), "stop": math.inf}
+        self.rounds.append(len(shots))
+        points = []
+        for ref_at, _, _ in shots:
+            offset = self.offset(ref_at)
+            shift = np.interp(offset, self.offsets, self.shifts, period=self.period)
+            points.append({"offset": offset, "shift": shift, "close": self.close})
+        return points
+
+
+# the drawn core's map at tt_1v20_25c, N = 10, which bends near its crossing
+DRAWN_OFFSETS = np.array([402.19, 261.45, 121.89, -22.91, -163.24, -308.49, -454.93, 296.43, 330.39, 364.67]) * PS
+DRAWN_SHIFTS = np.array([-20.20, 18.88, 24.67, 37.53, 1.97, -51.83, -61.44, 14.46, 5.96, -5.57]) * PS
+
+
+def test_dense_round_is_recentred_on_a_bent_map():
+    fake = MapInjections(DRAWN_OFFSETS, DRAWN_SHIFTS, first=DRAWN_OFFSETS[0], period=999.5 * PS)
+    points, close = injection.map_points(fake)
+    assert len(fake.rounds) == 3
+    result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
+    assert np.count_nonzero(result["fit"]) >= 3
+    assert result["stable"] == pytest.approx(348 * PS, abs=3 * PS)
+
+
+def test_straight_map_takes_one_dense_round():
+    offsets = np.linspace(-500, 490, 100) * PS
+    fake = MapInjections(offsets, -0.3 * (offsets - 300 * PS))
+    points, close = injection.map_points(fake)
+    assert len(fake.rounds) == 2
+    result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
+    assert result["stable"] == pytest.approx(300 * PS, abs=1 * PS)
