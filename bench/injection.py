@@ -523,6 +523,10 @@ def free_run(corner, folder, name, codes, state, step, temperature=None, nodeset
     """
     level = corner["vdd"] / 2
     ref_start = FREE_REF
+    # a state saved with no reference holds the enable flop as the operating point left it,
+    # and a first window opened from it shifts the free ring by up to the hold
+    if state:
+        state = enable_sampled(state, ip.PULSE, False, corner["vdd"])
     for attempt in range(2):
         table = ip.open_loop(corner, folder, name, codes, ref_start + FREE_STOP - FREE_REF, step, state,
                              nodeset=nodeset, ref_start=ref_start, extra=RACE_PROBES, snapshot=True,
