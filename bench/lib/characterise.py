@@ -449,7 +449,11 @@ class Bench:
         periods, so that the train's next edge comes at next_edge() either way."""
         name = f"settle_ip_c{coarse}_f{fine}"
         step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
-        start = self.start(state) if state else [f".ic v(xdut.ph0)=0 v(xdut.ph1)={self.vdd:.4g} v(xdut.ph2)=0"]
+        if state:
+            start = self.start(state)
+        else:
+            start = [f".ic v(xdut.ph0)=0 v(xdut.ph1)={self.vdd:.4g} v(xdut.ph2)=0",
+                     *self.start(enable_levels("xdut.xpulse", False, self.vdd))]
         body = self.ip_body(self.ip_values(coarse, fine, inject=0), self.train()) + start
         control = [f"tran {step:.4g} {stop:.4g} {stop - SETTLE_TAIL:.4g} {step:.4g}",
                    f"write {name}.raw", "rusage tranpoints"]
@@ -509,7 +513,9 @@ class Bench:
         injection held off, so that the chain's next edge comes as in steady operation."""
         name = f"settle_chain_c{coarse}_f{fine}"
         step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
+        # the enable flop starts disabled, since the operating point leaves its state to the solver
         body = self.chain_body(code_values(coarse, fine), self.train(), inject=0) + self.cold_start()
+        body += self.start(enable_levels("xpulse", False, self.vdd))
         control = [f"tran {step:.4g} {stop:.4g} {stop - SETTLE_TAIL:.4g} {step:.4g}",
                    f"write {name}.raw", "rusage tranpoints"]
         self.run(name, self.deck("ring core and reference chain settling", body, control,
@@ -594,11 +600,15 @@ def enable_sampled(state, pulse, enabled, vdd):
     injection held off, or with no reference, would open or lose its first window by what
     that run left in the flop. pulse is the pulse logic's instance path.
     """
-    levels = {f"{pulse}.{node}": vdd * (high if enabled else 1 - high) for node, high in ENABLE_FLOP.items()}
+    levels = enable_levels(pulse, enabled, vdd)
     missing = sorted(node for node in levels if node not in state)
     if missing:
         raise spice.SimulationError(f"the saved state lacks the enable flop's nodes {missing}")
     return state | levels
+
+
+def enable_levels(pulse, enabled, vdd):
+    return {f"{pulse}.{node}": vdd * (high if enabled else 1 - high) for node, high in ENABLE_FLOP.items()}
 
 
 def fastest(coarse):
