@@ -40,7 +40,9 @@ in lock is device evaluation: its 45,500 time points take 3.6 Newton iterations 
   same time from the same prepared state at ss_1v14_125c N = 8: 65.5 and 68.3 s against 75.7 and
   70.8 s of transient, with the same 6331 time points; the deterministic jitter moved by 0.005 ps.
 - KLU in place of ngspice's sparse solver stops at once: it cannot take the `.ic` of the saved
-  state (a node that is not in its matrix).
+  state (a node that is not in its matrix). The benches have since run KLU with that node, the
+  coarse DAC's `rt`, left out of every saved state, at about the sparse solver's time on the
+  schematic blocks (the note on KLU in the benches).
 - Timing on this machine varies by up to 18 % between two identical runs started together, so
   only differences seen in both orders are counted.
 
