@@ -461,3 +461,116 @@ One pass read the change for findings 28 to 31 against the whole plan.
        regulated node through its own kit resistor and MIM capacitor, with a pole well below
        100 MHz, and the loop bench prints the ring rail's ripple at 100 MHz.
      - The regulator's rows when it is built. Run: *not yet run*.
+
+Findings on the carry and the 40-cycle window
+---------------------------------------------
+
+The loop with the Gray-code crossing and the 40 read cycles from the transistors' own lock point
+was read again at every corner, and the core bench's decks were rerun on three netlists of the
+drawn core. A second pass read the fixes for findings 37 to 40 against the whole plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Magic's capacitance-only netlist of the core holds 1195 MOS fingers and 3372 coupling
+       capacitors, 5525 circuit equations against 1074 for the schematic. The core bench's
+       fast run at tt took 122 s against 7.4 s, 70 s of it in the sparse LU factorization, so
+       a loop run on the drawn core would no longer fit CI.
+     - serious
+     - The build merges parallel fingers into devices with ``m`` (junction areas and
+       perimeters summed and divided by ``m``, every capacitor kept), both configurations sign
+       off on the merged netlist through the cell's ``extracted`` key, and every deck that holds
+       the core runs KLU except ``.noise``. A saved state for ``.ic`` names only nodes with an
+       entry in the matrix.
+     - ``signoff run signoff/ring_core.toml`` on the merged netlist, SIGNOFF PASS (sim
+       fd6d611, 1195 fingers into 197 devices, 5525 equations into 2531); the core bench reads
+       Magic's netlist and the merged one side by side at every corner under KLU, within
+       0.0003 %, and fails above 0.1 %; the drawn core's sign-off run took 5.1 core-minutes
+       against 12.1 on Magic's netlist under the sparse solver. KLU on the schematic blocks,
+       sims c19ffd3: tuning and bias identical, the loop bench at tt_1v20_25c and N = 10 within
+       0.5 ps and 1.3 dB once the pulse logic's enable flop no longer took the operating point's
+       pick (``doc/notes/bench_klu.md``).
+   * - 38
+     - Three attempts left ``.ci/run`` at 241 to 257 core-minutes against 220, about 121 to
+       129 minutes on 2 cores, and the drawn core adds to it.
+     - serious
+     - None that eases a gate. The drawn core's cost is measured bench by bench, and the
+       minutes are to come from inside the benches. The budget stays open.
+     - The core-minutes that ``.ci/run`` prints by part and by bench, and the drawn core's
+       cost bench by bench at tt_1v20_25c on a scratch configuration (sims eef42d4 and
+       d8d5e38), which puts the IP's sign-off run on the drawn core at about 352 core-minutes.
+       The budget stays open (``loop_bench_budget``).
+   * - 39
+     - Over periods with k held, the code read from the bank's lines and the units' on-time is
+       half a unit-cycle short wherever a fraction window is longer than N / 2, the decoder's
+       ``or`` form (99.059 against 99.125 at tt and N = 8, 88.048 against 88.100 after the
+       carry at N = 10).
+     - costs margin
+     - The cause lay in the divider, not in the decoder or the bench's reading. ``js0`` and
+       ``js2`` came from the first node of their TSPC stages, which rises only when the clock
+       falls, so every window of unit 0 started half a ring cycle late and the N / 2 window of
+       unit 1 ended half a cycle late; the two cancel only in some splits. Every Johnson output
+       now comes from a z node through inverters sized to match.
+     - The loop bench's ``held_code_error_lsb`` at every corner and both N, which fails above
+       0.01 LSB. Runs: the loop bench at tt_1v20_25c on a1c011a (0.0019 LSB at N = 10, where
+       the old divider read 0.0660 at N = 8), and at the other five points on 60ec35b
+       (0.0008 to 0.0035 LSB); after the carry 88.045 applied against the logic's 88.044.
+   * - 40
+     - The 200-step side of the step check searched its trim at 50 steps, read early on 34 of
+       40 cycles and walked its code down 0.75 LSB, so it compared two operating points.
+     - costs margin
+     - The coarse side is the sign-off run's own preparation and run, and the fine side runs
+       every part at 200 steps, the trim search and the zero-drift runs included.
+     - ``make step-check``, sim 5d6b1a8: 4.31 ps and −63.88 dBc on the sign-off side against
+       10.80 ps and −54.47 dBc with every part at 200 steps, so the two still disagree, the
+       finer step serves, and the README and datasheet give its figures beside the sign-off
+       ones (``loop_step_check`` in ``signoff/pending``).
+   * - 41
+     - ``fine_bit6_on_ph1`` and ``wide_reference_branch`` patch schematic files with no build
+       step. Once the core is simulated from its extraction, such a fault never reaches the
+       simulated netlist, or its extraction no longer matches the patched schematic.
+     - serious
+     - A fault in a drawn block rebuilds the drawing, the extraction and the merge from the
+       patched schematic, and its patch keeps the block's ports. The IP's configuration
+       states this beside the two circuit faults for the core's move into the loop.
+     - The two circuit faults caught in CI once the core is in the loop: *not yet run*.
+   * - 42
+     - Without the whole acquisition at tt and N = 10, ``lock_typical`` would be met by a run
+       started in lock, although the acquisition takes 12 minutes of one core, under the 30
+       above which the two-run form is allowed.
+     - serious
+     - The acquisition stays in the sign-off run.
+     - Row ``lock_typical``. Run: CI 080f83a (locked, settled at cycle 33 of 60).
+   * - 43
+     - KLU breaks ``.noise``, so the ring's and the DAC's noise decks factor the drawn core with
+       the sparse solver, 4 to 8 core-minutes more over the model's runs.
+     - costs margin
+     - The noise decks stay on the sparse solver, kept to the bias points and frequencies the
+       model needs, and their cost is measured with the rest of the drawn core's.
+     - The drawn core's model bench at tt_1v20_25c (sim eef42d4): the ring's noise deck took
+       253 to 265 s under the sparse solver against 15 s on the schematic, 57 % of the bench,
+       so the noise decks are not yet cut to what the model needs (``loop_bench_budget``).
+   * - 44
+     - A step check whose 100-step side searched its own trim would compare two
+       configurations that CI never runs, and say nothing of ``dj_pp_ps`` and ``spur_dbc``.
+     - serious
+     - The coarse side is CI's own preparation and run, and only the fine side is prepared at
+       its own step.
+     - ``make step-check``, sim 5d6b1a8, whose sign-off side reproduced CI 6e4a7d3's
+       figures exactly.
+   * - 45
+     - Every window of the fraction decoder is a gate of two Johnson bits, so a logic bench
+       case of the held-k code passes in Icarus whatever the transistors do, and a loop bench
+       that only prints the difference gates nothing.
+     - serious
+     - The loop bench fails when a period with k held differs from the logic's code by more
+       than 0.01 LSB, at every corner and both N.
+     - The loop bench's held-code gate, which failed on the old divider at tt_1v20_25c and
+       N = 8 (0.0660 LSB on a scratch copy, sim a1c011a) and passes on the new one.
