@@ -142,7 +142,10 @@ LOOP_COLUMNS = [
     ("Settle run settled at cycle", "settle_run_settle_cycle", None),
     ("Calibrated trim", "trim", None),
     ("Time steps in lock", "locked_run_timepoints", None),
+    ("Held-code error (LSB)", "held_code_error_lsb", None),
     ("Carry at cycle", "carry_cycle", {("tt_1v20_25c", 10)}),
+    ("Code applied after the carry", "applied_code_after_carry", {("tt_1v20_25c", 10)}),
+    ("Logic's code after the carry", "logic_code_after_carry", {("tt_1v20_25c", 10)}),
     ("Whole acquisition settled at cycle", "acquisition_settle_cycle", {("tt_1v20_25c", 10)}),
     ("Whole acquisition locked", "acquisition_locked", {("tt_1v20_25c", 10)}),
 ]
@@ -765,12 +768,14 @@ def core_part(run, core_corners, ip_values):
 
     out = [".. list-table::", "   :header-rows: 1", "", "   * - Corner",
            "     - Highest frequency, schematic (GHz)", "     - Highest frequency, extracted (GHz)",
+           "     - Highest frequency, Magic's netlist unmerged (GHz)",
            "     - Lowest frequency, schematic (GHz)", "     - Lowest frequency, extracted (GHz)"]
     for corner in core_corners:
-        low = (format(printed_at(folders, (corner, DEFAULT_N), "f_low_ghz"), "g")
-               if (corner, DEFAULT_N) in folders else "not run")
+        ran = (corner, DEFAULT_N) in folders
+        low = format(printed_at(folders, (corner, DEFAULT_N), "f_low_ghz"), "g") if ran else "not run"
+        magic = format(printed_at(folders, (corner, DEFAULT_N), "f_high_magic_ghz"), "g") if ran else "not run"
         out += [f"   * - {corner}", f"     - {one(ip_values, 'range_high', corner)}",
-                f"     - {one(values, 'core_range_high', corner)}",
+                f"     - {one(values, 'core_range_high', corner)}", f"     - {magic}",
                 f"     - {one(ip_values, 'range_low', corner)}", f"     - {low}"]
     figures = report["figures"]
     for name in (f"{CORE}.area_um2", f"{CORE}.wiring_fF"):

@@ -24,9 +24,11 @@ def csv_of(rows):
 def loop_log(corner, n, **changes):
     figures = {"dj_pp_ps": 4.0, "spur_dbc": -50.0, "power_mw": 1.8, "output_phase_pp_ps": 3.0,
                "fallback_freq_error_pct": 0.05, "read_cycles": 40 if n == 10 else 20,
-               "settle_run_settle_cycle": 15, "trim": 20, "locked_run_timepoints": 50000}
+               "settle_run_settle_cycle": 15, "trim": 20, "locked_run_timepoints": 50000,
+               "held_code_error_lsb": 0.002}
     if (corner, n) == ("tt_1v20_25c", 10):
-        figures.update(carry_cycle=25, acquisition_settle_cycle=18, acquisition_locked=1)
+        figures.update(carry_cycle=25, acquisition_settle_cycle=18, acquisition_locked=1,
+                       applied_code_after_carry=88.045, logic_code_after_carry=88.039)
     figures.update(changes)
     return "".join(f"{name} = {value}\n" for name, value in figures.items() if value is not None)
 
@@ -83,7 +85,7 @@ def make_run(tmp_path, values=HEADER, states=None, pending=None, logs=None, note
     for corner, low in zip(CORNERS, (0.489, 0.5, 0.513)):
         folder = core / "spec/core" / corner
         folder.mkdir(parents=True)
-        (folder / "command.log").write_text(f"f_high_ghz = 1.2\nf_low_ghz = {low}\n"
+        (folder / "command.log").write_text(f"f_high_ghz = 1.2\nf_low_ghz = {low}\nf_high_magic_ghz = 1.2\n"
                                             "ph0_wiring_ff = 42.88\nreplica_wiring_ff = 43.17\n")
     return tables.Run(root, "1a2b3c4")
 
@@ -272,7 +274,7 @@ def test_closed_loop_table(tmp_path):
     part = text.split(".. part: closed loop")[1]
     assert "   * - tt_1v20_25c\n     - 10\n     - 40\n" in part
     assert "   * - ss_1v14_125c\n     - 8\n     - 20\n" in part
-    assert part.count("not run") == 3 * 5
+    assert part.count("not run") == 5 * 5
 
 
 @pytest.mark.parametrize("change, message", [
@@ -354,7 +356,7 @@ def test_n_a_row_does_not_have(tmp_path):
 def test_drawn_core_part(tmp_path):
     rows = [("range_high", c, f, "GHz") for c, f in zip(CORNERS, (1.557, 1.278, 1.822))]
     part = run(tmp_path, csv_of(rows)).split(".. part: drawn core")[1].split(".. part: closed loop")[0]
-    assert "   * - ss_1v14_125c\n     - 1.278\n     - 1.005\n     - not measured\n     - 0.5\n" in part
+    assert "   * - ss_1v14_125c\n     - 1.278\n     - 1.005\n     - 1.2\n     - not measured\n     - 0.5\n" in part
     flat = " ".join(part.split())
     assert "covers 105972 µm² and carries 5807 fF" in flat
     assert "ph0 carries 42.88 fF and the replica's node 43.17 fF" in flat
