@@ -374,7 +374,10 @@ Drawn ring core
 ~~~~~~~~~~~~~~~
 
 The ring core alone, extracted with capacitance only, from ``signoff run
-signoff/ring_core.toml`` in the same CI run. The core bench drives its codes from kit buffers,
+signoff/ring_core.toml`` in the same CI run. Both configurations simulate the extraction with its
+parallel fingers merged into devices with ``m`` (1195 fingers into 197 devices, every capacitor
+kept) under ngspice's KLU solver, and the core bench reads Magic's unmerged netlist beside it at
+every corner. The core bench drives its codes from kit buffers,
 loads its outputs as the tuning bench does, and times 8 cycles after 8 for settling. The
 schematic columns are the tuning bench's in the IP's run. The core's area and its wiring
 capacitance are signoff's figures of the drawn core, and the wiring on ph0 and on the replica's
@@ -416,7 +419,14 @@ in its band. ``doc/notes/loop_two_run_form.md`` describes the form.
 
 With every part of the loop bench at 200 steps a ring cycle in place of the sign-off run's 50 and
 100, the deterministic jitter at tt_1v20_25c and 1.0 GHz reads 10.80 ps and the reference spur
-−54.47 dBc, against 4.31 ps and −63.88 dBc above (``make step-check``, sim 5d6b1a8).
+−54.47 dBc, against 4.31 ps and −63.88 dBc for the sign-off run's own steps on the same tree
+(``make step-check``, sim 5d6b1a8, on the first divider).
+
+The held-code error is the largest difference between the code applied over a reference period,
+read from the bank's lines and the fraction units' on-time, and the logic's code, over the periods
+whose integer and k equal the period's before; the loop bench fails above 0.01 LSB. At 800 MHz
+and tt_1v20_25c the loop read 2.13 ps and −65.13 dBc over 40 cycles in lock (``make window-n8``,
+sim 60ec35b), beside the 20 cycles above.
 
 Supply
 ~~~~~~
@@ -424,7 +434,7 @@ Supply
 The ring's frequency follows its supply. At the 1.0 GHz codes it moves 0.56 % per 10 mV at
 tt_1v20_25c, 1.02 % at ss_1v14_125c and 0.23 % at ff_1v26_m40c (tuning bench, sim 1e99940), so
 each millivolt that changes slower than the tracker can follow adds 5.6 ps of drift a reference
-period at tt and about 10 ps at ss, which injection must hold within its 31 to 43 ps. A step of
+period at tt and about 10 ps at ss, which injection must hold within its 29 to 42 ps. A step of
 the supply with a 1 ns edge keeps every cycle hit and the count N over the 40 cycles after it up
 to +5 mV and −7.5 mV at tt_1v20_25c and 1.0 GHz, and loses lock at +7.5 mV and −10 mV (``make
 supply-step``, sim ea682ed). Steps and slow noise on the ring's supply must therefore stay under
@@ -444,6 +454,12 @@ What was not run
   extracted, but the loop does not run on it. The extracted core runs slower than the schematic,
   as its table shows, so the DAC's unit current and the fine step are to be re-centred before
   the loop benches run on it.
+* On a scratch configuration with the drawn core in place of the ring, DAC and fine bank, every
+  bench ran at tt_1v20_25c, but the loop bench stopped in the trim's calibration, since the drawn
+  ring's stable point lies 71 ps past the window's close (sims eef42d4 and d8d5e38).
+* The divider's ``div`` falls as the Johnson state enters N / 2 + 1, where the fraction decoder
+  expects the state entering 0. Every bench makes ``div`` from ``js``, so no run has the product's
+  ``div`` driving the logic.
 * The whole ``ascilo_control`` has not run against the transistors. In the loop bench the
   tracker and the fraction decoder settle around the cycle plant, and the transistors start in
   lock from their state. The sequencer and the lock detector run around the model's plant in

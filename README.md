@@ -45,7 +45,12 @@ its run:
 
 | Run | What was run |
 |---|---|
-| CI 6e4a7d3 | `.ci/run` on a clean clone of 6e4a7d3 with an empty HOME, eight processes on 8 cores, in 50 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `injection_hold_n8`, `sense_offset`, `sense_offset_n8`, `int_jitter_n8`, `lock_time_n8`), its 3 faults caught, and the drawn core's SIGNOFF PASS |
+| CI 23d9ec9 | `.ci/run` on a clean clone of 23d9ec9 with an empty HOME, eight processes on 8 cores, in 37 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `injection_hold_n8`, `sense_offset`, `sense_offset_n8`, `int_jitter_n8`, `lock_time_n8`), its 3 faults caught, and the drawn core's SIGNOFF PASS on its merged netlist |
+| sim fd6d611 | `signoff run signoff/ring_core.toml` on the merged netlist, and on Magic's own netlist under the sparse solver from b4305ca, for their times |
+| sims eef42d4, d8d5e38 | every bench at tt_1v20_25c on a scratch configuration that lists the drawn core's merged netlist in place of the ring, DAC and fine bank, beside the schematic |
+| sims c19ffd3 | the loop, tuning, bias and model benches at tt_1v20_25c under KLU and under the sparse solver |
+| sim 60ec35b | `make window-n8`: the loop at tt_1v20_25c and N = 8 over 40 cycles in lock, on the tree of 60ec35b; sim 9f0f873 the same on the first divider |
+| CI 6e4a7d3 | `.ci/run` on a clean clone of 6e4a7d3, before the divider's outputs from its z nodes and KLU |
 | sims 7eeb181 | `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N` at the six points and `make step-check`, on the tree of 7eeb181, with the trim of the runs in lock from tie cells, up to four at once |
 | sim 5d6b1a8 | `make step-check` on the tree of 5d6b1a8: the loop bench at tt_1v20_25c and N = 10 as the sign-off run takes it, beside a run with every part at 200 steps a ring cycle |
 | sim 741b323 | the logic and flow benches on the logic of 741b323 |
@@ -58,57 +63,59 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, CI 6e4a7d3 |
-| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, CI 6e4a7d3 |
-| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, CI 6e4a7d3 |
-| Largest fine step (%) | 0.073 | 0.058 | 0.092 | at most 0.1 (plan 0.085) | schematic, tuning, CI 6e4a7d3 |
-| Supply pushing at the 1.0 GHz codes (% per 10 mV) | 0.558 | 1.024 | 0.226 | printed, not judged | schematic, tuning, CI 6e4a7d3 |
-| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.42 to 0.38 |  |  | within ±0.8 | schematic, dnl, CI 6e4a7d3 |
-| Ring settling after a coarse step (ns) | 16.7 | 23.1 | 13.0 | at most 100 | schematic, bias, CI 6e4a7d3 |
-| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 6e4a7d3 |
+| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, CI 23d9ec9 |
+| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, CI 23d9ec9 |
+| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, CI 23d9ec9 |
+| Largest fine step (%) | 0.073 | 0.058 | 0.092 | at most 0.1 (plan 0.085) | schematic, tuning, CI 23d9ec9 |
+| Supply pushing at the 1.0 GHz codes (% per 10 mV) | 0.558 | 1.024 | 0.226 | printed, not judged | schematic, tuning, CI 23d9ec9 |
+| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.42 to 0.38 |  |  | within ±0.8 | schematic, dnl, CI 23d9ec9 |
+| Ring settling after a coarse step (ns) | 16.7 | 23.1 | 13.0 | at most 100 | schematic, bias, CI 23d9ec9 |
+| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 23d9ec9 |
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
-| Highest frequency of the drawn core alone (GHz) | 1.221 | 1.005 | 1.436 | at least 1.0 | extracted layout, core, CI 6e4a7d3 |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI 6e4a7d3 |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 33, 60 | | | | schematic, loop, CI 6e4a7d3 |
-| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 88.012, 88.080 | 57.926, 57.995 | 97.700, 97.715 | | schematic, loop's steady runs and settling run, CI 6e4a7d3 |
-| Zero-drift code and plant code, 800 MHz | 99.227, 99.281 | 77.004, 77.175 | 105.305, 105.688 | | schematic, loop, CI 6e4a7d3 |
-| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 26 / 25 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI 6e4a7d3 |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.446 / 0.578 | 0.308 / 0.494 | 0.493 / 0.642 | at most 0.75 | schematic, loop, CI 6e4a7d3 |
-| Deterministic jitter, 1.0 GHz (ps) | 4.31 (10.80 at 200 steps a ring cycle, sim 5d6b1a8) | 9.75 | 2.41 | at most 15 (stretch 8) | schematic, loop's 40 cycles in lock, CI 6e4a7d3 |
-| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.46 | 2.64 | 7.36 | printed, not judged | schematic, loop's run in lock, CI 6e4a7d3 |
-| Reference spur, 1.0 GHz (dBc) | -63.88 (-54.47 at 200 steps a ring cycle, sim 5d6b1a8) | -62.45 | -60.81 | at most -32 (stretch -38) | schematic, loop's 40 cycles in lock, CI 6e4a7d3 |
-| Reference spur over 20 cycles, 800 MHz (dBc) | -58.24 | -70.24 | -52.96 | at most -32 | schematic, loop's run in lock, CI 6e4a7d3 |
-| Carry inside the read cycles at 1.0 GHz: read cycle, code before and after | 22, (88, 0) to (87, 10) | | | a carry must happen | schematic, loop, CI 6e4a7d3 |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.75 | 1.93 / 1.64 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI 6e4a7d3 |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 4.49 / 3.08 | 10.57 / 1.14 | 1.82 / 5.94 | within ±25 of its mean | schematic, loop's run in lock, CI 6e4a7d3 |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.060 / 0.052 | 0.140 / -0.298 | 0.179 / -0.272 | | schematic, loop's free run at the preset codes, CI 6e4a7d3 |
-| Injection strength β, 1.0 / 0.8 GHz | 0.399 / 0.404 | 0.291 / 0.364 | 0.369 / 0.292 | 0.25 to 0.45 | schematic, loop, CI 6e4a7d3 |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 42.8 | 36.9 / 39.5 | 31.4 / 30.6 | at least 40 | schematic, loop, CI 6e4a7d3 |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.46, 0.97 | 0.25, 1.16 | -0.27, 0.70 | within ±1 | schematic, loop in steady state, CI 6e4a7d3 |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -1.50, 1.20 | 0.72, 1.25 | -1.47, -0.92 | within ±1 | schematic, loop in steady state, CI 6e4a7d3 |
+| Highest frequency of the drawn core alone, merged netlist and Magic's (GHz) | 1.221, 1.221 | 1.005, 1.005 | 1.436, 1.436 | at least 1.0 | extracted layout, core, CI 23d9ec9 |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI 23d9ec9 |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 33, 60 | | | | schematic, loop, CI 23d9ec9 |
+| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 88.017, 88.175 | 58.077, 58.170 | 97.741, 97.850 | | schematic, loop's steady runs and settling run, CI 23d9ec9 |
+| Zero-drift code and plant code, 800 MHz | 99.198, 99.237 | 76.897, 77.025 | 105.308, 105.394 | | schematic, loop, CI 23d9ec9 |
+| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 17 | 28 / 24 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI 23d9ec9 |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.459 / 0.560 | 0.334 / 0.489 | 0.521 / 0.682 | at most 0.75 | schematic, loop, CI 23d9ec9 |
+| Deterministic jitter, 1.0 GHz (ps) | 3.64 (10.80 at 200 steps a ring cycle, sim 5d6b1a8) | 3.01 | 2.79 | at most 15 (stretch 8) | schematic, loop's 40 cycles in lock, CI 23d9ec9 |
+| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 2.18 (2.13 over 40 cycles, sim 60ec35b) | 3.86 | 3.83 | printed, not judged | schematic, loop's run in lock, CI 23d9ec9 |
+| Reference spur, 1.0 GHz (dBc) | -65.34 (-54.47 at 200 steps a ring cycle, sim 5d6b1a8) | -63.36 | -56.94 | at most -32 (stretch -38) | schematic, loop's 40 cycles in lock, CI 23d9ec9 |
+| Reference spur over 20 cycles, 800 MHz (dBc) | -63.78 (-65.13 over 40 cycles, sim 60ec35b) | -55.30 | -62.82 | at most -32 | schematic, loop's run in lock, CI 23d9ec9 |
+| Carry inside the read cycles at 1.0 GHz: read cycle, code before and after | 22, (88, 0) to (87, 10) | | | a carry must happen | schematic, loop, CI 23d9ec9 |
+| Code applied after the carry, and the logic's, 1.0 GHz | 88.045, 88.039 | | | | schematic, loop, CI 23d9ec9 |
+| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0019 / 0.0021 | 0.0008 / 0.0035 | 0.0011 / 0.0013 | at most 0.01 | schematic, loop, CI 23d9ec9 |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.76 | 1.93 / 1.65 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI 23d9ec9 |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 2.51 / 0.93 | 1.64 / 2.26 | 1.31 / 2.82 | within ±25 of its mean | schematic, loop's run in lock, CI 23d9ec9 |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.060 / 0.053 | 0.133 / -0.297 | -0.135 / -0.025 | | schematic, loop's free run at the preset codes, CI 23d9ec9 |
+| Injection strength β, 1.0 / 0.8 GHz | 0.401 / 0.402 | 0.291 / 0.364 | 0.381 / 0.315 | 0.25 to 0.45 | schematic, loop, CI 23d9ec9 |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 41.9 | 36.9 / 39.5 | 29.1 / 30.1 | at least 40 | schematic, loop, CI 23d9ec9 |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.12, 1.60 | -0.32, -0.17 | 0.01, 1.69 | within ±1 | schematic, loop in steady state, CI 23d9ec9 |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -2.15, 2.08 | 0.23, 1.44 | -2.06, 0.44 | within ±1 | schematic, loop in steady state, CI 23d9ec9 |
 | Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, loop, sim 7eeb181 |
 | Largest supply step with a 1 ns edge that keeps lock, 1.0 GHz (mV) | +5, -7.5 | | | printed, not judged | schematic, `make supply-step`, sim ea682ed |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.10 | 5.27 | 5.81 | at most 6 | model estimate, model, CI 6e4a7d3 |
-| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, CI 6e4a7d3 |
-| Tracking bandwidth (MHz) | 7.63 | 5.21 | 7.63 | at most 10 | model, model, CI 6e4a7d3 |
-| Cold-start lock time, the calibration counted (µs) | 12.23 | 12.87 | 12.23 | at most 20 | model with the RTL in Icarus, CI 6e4a7d3 |
-| Integrated jitter at 800 MHz (ps rms) | 6.14 | 5.69 | 34.93 | at most 6 | model estimate, model, CI 6e4a7d3 |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, CI 6e4a7d3 |
-| Tracking bandwidth at 800 MHz (MHz) | 8.03 | 6.90 | 1.03 | at most 10 | model, model, CI 6e4a7d3 |
-| Cold-start lock time at 800 MHz, the calibration counted (µs) | 12.26 | 12.26 | not given | at most 20 | model with the RTL in Icarus, CI 6e4a7d3 |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.122 |  | model estimate, model, CI 6e4a7d3 |
-| Agreement, reference phase step (%) | 3.12 | 7.96 | 1.00 | at most 20 | model against schematic, agreement, CI 6e4a7d3 |
-| Agreement, control-word step (%) | 3.83 | 10.41 | 4.67 | at most 20 | model against schematic, agreement, CI 6e4a7d3 |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI 6e4a7d3 |
-| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI 6e4a7d3 |
-| Count windows opened before a move's acknowledge | 0 of 13 | | | 0 | RTL in Icarus, logic, CI 6e4a7d3 |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.10 | 5.27 | 5.81 | at most 6 | model estimate, model, CI 23d9ec9 |
+| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, CI 23d9ec9 |
+| Tracking bandwidth (MHz) | 7.63 | 5.20 | 7.63 | at most 10 | model, model, CI 23d9ec9 |
+| Cold-start lock time, the calibration counted (µs) | 12.23 | 12.87 | 12.23 | at most 20 | model with the RTL in Icarus, CI 23d9ec9 |
+| Integrated jitter at 800 MHz (ps rms) | 6.14 | 5.70 | 33.05 | at most 6 | model estimate, model, CI 23d9ec9 |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, CI 23d9ec9 |
+| Tracking bandwidth at 800 MHz (MHz) | 8.03 | 6.88 | 1.10 | at most 10 | model, model, CI 23d9ec9 |
+| Cold-start lock time at 800 MHz, the calibration counted (µs) | 12.26 | 12.26 | not given | at most 20 | model with the RTL in Icarus, CI 23d9ec9 |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.122 |  | model estimate, model, CI 23d9ec9 |
+| Agreement, reference phase step (%) | 3.13 | 7.94 | 1.00 | at most 20 | model against schematic, agreement, CI 23d9ec9 |
+| Agreement, control-word step (%) | 3.76 | 10.26 | 3.64 | at most 20 | model against schematic, agreement, CI 23d9ec9 |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI 23d9ec9 |
+| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI 23d9ec9 |
+| Count windows opened before a move's acknowledge | 0 of 13 | | | 0 | RTL in Icarus, logic, CI 23d9ec9 |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
-| Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, CI 6e4a7d3 |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 6e4a7d3 |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0616, 0.0996 |  |  | at least 0, 0 | routed logic, flow, CI 6e4a7d3 |
-| Power of the routed logic (mW) | 4.57 |  |  | at most 1 (stretch) | routed logic, flow, CI 6e4a7d3 |
-| Power of the IP, analog blocks and logic (mW) | 6.61 | | | at most 10 | loop and flow, CI 6e4a7d3 |
+| Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, CI 23d9ec9 |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 23d9ec9 |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0616, 0.0996 |  |  | at least 0, 0 | routed logic, flow, CI 23d9ec9 |
+| Power of the routed logic (mW) | 4.57 |  |  | at most 1 (stretch) | routed logic, flow, CI 23d9ec9 |
+| Power of the IP, analog blocks and logic (mW) | 6.61 | | | at most 10 | loop and flow, CI 23d9ec9 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. Every jitter and spur figure comes from an ideal supply, since the supply
@@ -146,13 +153,36 @@ injection, three injected cycles, and 40 read cycles at N = 10 or 20 at N = 8
 effective code in the tracker's other split at read cycle 20, the bank's integer fell from 88 to
 87 at read cycle 22 with the fraction from 0 to 10, and the bench fails if no carry happens; the
 whole acquisition from the phase error is kept there too. Over 40 cycles from the zero-drift
-code the deterministic jitter at 1.0 GHz reads 2.41 to 9.75 ps (CI 6e4a7d3), where 60 cycles
-from the plant's code read 5.50 to 14.55 ps before the crossing. At ss_1v14_125c it misses the
-8 ps stretch. After the carry the code read from the bank's lines and the units' on-time is 88.048
-where the logic applied fine 87 with k = 11, half a unit-cycle short, which is open. With the trim on the
-logic's buffers the 800 MHz figures moved from 2.70 to 4.54 ps (sims 7eeb181, trim from tie
-cells) to 2.64 to 7.33 ps; at N = 8 every read cycle reads early, because the trim search's steady
-runs end with the race still moving 0.2 to 0.4 ps a cycle.
+code the deterministic jitter at 1.0 GHz reads 2.79 to 3.64 ps (CI 23d9ec9), inside the 8 ps
+stretch at every corner, where CI 6e4a7d3 read 2.41 to 9.75 ps on the first divider.
+
+The bench reads the code applied each period from the bank's lines and the fraction units'
+on-time, and fails when a period whose k and integer equal the period's before differs from the
+logic's code by more than 0.01 LSB. On the first divider `js0` and `js2` came from the first node
+of their TSPC stages, which rises only when the divider's clock falls, so every window of unit 0
+began half a ring cycle late and the N / 2 window of unit 1 ended half a cycle late. The two
+cancel in some splits and not in others, so k = 9 at N = 8 read 99.063 against 99.125, and the
+code after the carry 88.048 against 88.100. Every Johnson output now comes from a z node through
+inverters sized to match, and the largest difference over periods with k held is 0.0008 to
+0.0035 LSB at every corner and both N, with 88.045 applied after the carry against the logic's
+88.039 (CI 23d9ec9, `doc/notes/fraction_or_windows.md`). At 800 MHz the 20 read cycles give
+2.18 to 3.86 ps, and `make window-n8` read 2.13 ps and -65.13 dBc over 40 cycles at tt_1v20_25c
+(sim 60ec35b), where the first divider read 7.67 ps and -64.44 dBc over the same 40 cycles
+(sim 9f0f873, `doc/notes/loop_window_n8.md`). The divider's own `div` still falls on bit 0, as
+the Johnson state enters N / 2 + 1, while the fraction decoder expects it as the state enters 0;
+every bench makes `div` from `js`, so no run sees it, and `signoff/pending` holds it
+(`doc/notes/divider_div_phase.md`).
+
+Every bench deck runs ngspice's KLU solver except the noise analyses, which KLU cannot run, and
+a saved state given as `.ic` drops the nodes that join only ends of kit resistors, which have no
+diagonal entry in KLU's matrix (the DAC's `rt`). On the schematic blocks KLU gains no time. The
+never-clocked enable flop of the pulse logic took whatever state the operating point gave it,
+enabled under the sparse solver and disabled under KLU, and an enabled flop let one window through
+that shifted the free runs by 30 ps, so free runs from a saved state and the model's cold-start
+settling now hold it off. With that, the tuning, bias and model figures agree
+exactly under both solvers, and the loop at tt_1v20_25c and N = 10 reads 5.14 ps and -65.74 dBc
+under KLU against 4.64 ps and -64.45 dBc under the sparse solver (sims c19ffd3), because the
+sense flop's stack node floats while it holds (`doc/notes/bench_klu.md`).
 
 `make step-check` runs the loop bench at tt_1v20_25c and N = 10 as the sign-off run takes it,
 beside a run with every part at 200 steps a ring cycle, from the preset search to the run in
@@ -171,52 +201,73 @@ supply with a 1 ns edge keeps lock at tt and 1.0 GHz up to +5 mV and -7.5 mV (si
 
 The drawn core with the six-bit trim and the divider's clock buffer is 105972 µm², its extracted
 wiring capacitance 5807 fF, and ph0 and the replica carry 42.88 and 43.17 fF of it (core
-700c069, and the same circuits in CI 6e4a7d3). The loop does not run on the extracted core yet.
+700c069, and the same circuits in CI 23d9ec9). Magic's netlist of it holds 1195 MOS fingers,
+each its own device, and 3372 coupling capacitors. `make merged` writes the netlist that both
+configurations sign off on, with parallel fingers merged into 197 devices with `m`, their
+junction areas and perimeters summed and divided by `m`, and every capacitor kept
+(`layout/merge_fingers.py`). The core bench reads Magic's netlist and the merged one side by side
+under KLU at every corner and fails if they differ by more than 0.1 %: they agree within
+0.0003 %. The drawn core's sign-off run took 5.2 core-minutes in CI 23d9ec9, against 12.1 on
+Magic's netlist under the sparse solver (sim fd6d611, `doc/notes/core_merged_netlist.md`).
+
+The loop does not run on the extracted core yet. On a scratch configuration that lists the merged
+core in place of the ring, the DAC and the fine bank, every bench ran at tt_1v20_25c (sims
+eef42d4 and d8d5e38, `doc/notes/drawn_core_cost.md`). The loop bench stops in the trim's
+calibration, because the drawn ring's stable point lies 348 ps after the injection edge, 71 ps
+past the window's close, where the sense flop never hits. The fine bank spans 3.8 % of a band
+against a coarse step of 6 %, so the band overlap reads -18.83 %. Bench for bench the drawn core
+costs 1.1 to 3 times the schematic, most in the model's noise decks, which stay on the sparse
+solver, and the bias bench's start with the whole core, so the IP's sign-off run would take about
+352 core-minutes.
 
 `.ci/run` prints the core-minutes of its parts and of the IP's sign-off run by bench and fault
 (`doc/run_times.py`): a part's core time is the processor time of its processes, and a bench
 run's the time from its command file to its last log line. The same work ran 10 to 15 % slower
-in CI 6e4a7d3 than in CI 3d0f30a, bench for bench, as this machine has varied before.
+in CI 6e4a7d3 than in CI 3d0f30a, and 20 to 30 % faster in CI 23d9ec9 than in CI 6e4a7d3, bench
+for bench, as this machine has varied before.
 
-| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | Longest run in CI 6e4a7d3 (min) |
-|---|---|---|---|---|---|
-| tuning | 3 | 16 | 14 | 16 | 5.8 |
-| dnl | 10 | 20 | 18 | 20 | 2.2 |
-| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 31.7 |
-| model | 6 | 21 | 19 | 23 | 4.4 |
-| agreement | 3 | 22 | 20 | 22 | 8.1 |
-| bias | 3 | 8 | 7 | 9 | 3.0 |
-| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1.0, 11.7 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 5.2 |
-| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1.1 |
-| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 3.7 |
-| the IP's sign-off run | | 246 | 211 | 239 | |
-| `.ci/run`, processor time | | 267 | 227 | 257 | |
+| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | CI 23d9ec9 | Longest run in CI 23d9ec9 (min) |
+|---|---|---|---|---|---|---|
+| tuning | 3 | 16 | 14 | 16 | 12 | 4.0 |
+| dnl | 10 | 20 | 18 | 20 | 15 | 1.5 |
+| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 81 | 23.9 |
+| model | 6 | 21 | 19 | 23 | 16 | 2.8 |
+| agreement | 3 | 22 | 20 | 22 | 17 | 6.2 |
+| bias | 3 | 8 | 7 | 9 | 6 | 2.2 |
+| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1, 9 | 0.8, 8.8 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 11 | 4.0 |
+| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1 | 0.8 |
+| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 8 | 2.8 |
+| the IP's sign-off run | | 246 | 211 | 239 | 180 | |
+| the drawn core's sign-off run | | | | | 5 | 1.7 |
+| `.ci/run`, processor time | | 267 | 227 | 257 | 186 | |
 
 CI 3d0f30a had the trim search's secant, the tuning bench in one session and the flow stopped at
 its final report; CI 6e4a7d3 adds the settle gear's wait for its moves, which shortened the whole
-acquisition from 75 to 60 cycles. The IP's sign-off run is still over the plan's 190
-core-minutes and `.ci/run` over its 220, and at CI 6e4a7d3's speed a machine of 2 cores would take
-about 129 minutes, past CI's 120. CI 080f83a, on the same design, read the same figures in 225 and 241 core-minutes. The loop bench alone took 111 against its 90: the runs in lock
-40, the acquisition 12, the trim search, the sense reads and the short runs the rest.
-`signoff/pending` holds the budget as `loop_bench_budget`, with its three attempts.
+acquisition from 75 to 60 cycles. CI 080f83a, on the same design as CI 6e4a7d3, read the same
+figures in 225 and 241 core-minutes. CI 23d9ec9 took 180 core-minutes for the IP's sign-off run
+and 186 for `.ci/run`, inside the plan's 190 and 220, about 93 minutes on a machine of 2 cores.
+Its design adds the divider's six inverters, KLU, the merged core and the held-code gate, none of
+which saves time on the schematic, and every bench ran 20 to 30 % faster than in CI 6e4a7d3, so the
+margin comes from the machine and would not hold at CI 6e4a7d3's speed. The drawn core in the loop
+is expected at about 352 core-minutes, which `signoff/pending` holds as `drawn_core_budget`.
 
 What still stands, as `signoff/pending` records with the best figures:
 
-- `injection_hold` and `injection_hold_n8`: the weaker side of the hold is 31 to 40 ps at five of
+- `injection_hold` and `injection_hold_n8`: the weaker side of the hold is 29 to 40 ps at five of
   six runs.
 - `sense_offset` and `sense_offset_n8`: calibrated with injection on at the operating codes, the
-  correction left at fine 10 and 117 is within ±1 ps at some runs and up to 2.55 ps off at
+  correction left at fine 10 and 117 is within ±1 ps at some runs and up to 2.15 ps off at
   others, because the race at the stable point moves with the fine code at a fixed trim.
 - `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, where the injection map has two falling
   crossings and the model takes the weak one, and `int_jitter_n8` at tt_1v20_25c since the bias
   cut.
-- The core-minute budget, the step check's jitter and spur, the fraction's regrouping step, the
-  applied code after a carry, the supply's requirement without a regulator, the loop on the
-  extracted core, the trim's reach, the calibration under ring noise and across the temperature
-  range, the crossings' range_low miss, the reference's power over the plan, the fine range under
-  the plan's, the review findings not built yet and a senseflop bench case that decides after each
-  sign.
+- The drawn core's expected cost in the loop, the divider's `div` on the wrong Johnson bit, the
+  loop's sensitivity to the solver, the step check's jitter and spur, the fraction's regrouping
+  step, the supply's requirement without a regulator, the loop on the extracted core, the trim's
+  reach, the calibration under ring noise and across the temperature range, the crossings'
+  range_low miss, the reference's power over the plan, the fine range under the plan's, the
+  review findings not built yet and a senseflop bench case that decides after each sign.
 
 The fine step at the fast corner meets the row but not the plan's 0.085 % margin. The crossings
 of the corner ranges are recorded in `doc/crossings.rst`: the lowest band misses its row at
@@ -258,8 +309,9 @@ The tests, the unit tests and then the whole sign-off runs of the IP and of the 
     make test
 
 Both install the Python packages in `requirements.txt` first. `.ci/run` calls `make test`, which
-times its parts, and prints their core-minutes and those of the IP's sign-off run by bench and
-fault. The block benches (`receiver`, `delay`, `pulse`, `divider`, `senseflop`, `buffer`), the
+times its parts, and prints their core-minutes and those of each sign-off run by bench and
+fault. The drawn core's merged netlist is built from `signoff extract` before the sign-off runs
+(`make merged`). The block benches (`receiver`, `delay`, `pulse`, `divider`, `senseflop`, `buffer`), the
 injection bench, whose work the loop bench does once, and the supply-step bench hold no row, so
 `signoff run` leaves them out; they run with `signoff sim`.
 
@@ -269,6 +321,7 @@ Longer sweeps run outside CI, each recorded where it says:
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges | `doc/crossings.rst` |
 | `make step-check` | the loop bench at tt_1v20_25c and N = 10 as the sign-off run takes it, beside a run with every part at 200 steps a ring cycle | `doc/notes/loop_step_check.md` |
+| `make window-n8` | the loop bench at tt_1v20_25c and N = 8 over 40 cycles in lock, where the sign-off run reads 20 | `doc/notes/loop_window_n8.md` |
 | `make supply-step` | the largest step of the IP's supply with a 1 ns edge that keeps lock at tt_1v20_25c and N = 10 | `doc/notes/supply_step.md` |
 | `make temperature-offset` | the sense calibrated at −40 C and read at 125 C, in the injection bench | `doc/notes/sense_calibration_steady.md` |
 

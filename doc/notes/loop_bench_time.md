@@ -110,3 +110,16 @@ against 733 s for 75. The budget is missed after three recorded attempts; the be
 acquisition, which the plan keeps while it fits.
 
 CI 080f83a, on the same design with only the records changed, read every figure as CI 6e4a7d3 and took 225 core-minutes for the IP's sign-off run (loop 109, agreement 23, model 21, dnl 17, tuning 13, flow 12, bias 8, faults 22) and 241 for `.ci/run`, in 44.9 minutes on 8 cores.
+
+## CI 23d9ec9
+
+On the design with the divider's outputs from its z nodes, KLU in every deck but the noise
+analyses, the drawn core signed off on its merged netlist and the loop bench's held-code gate,
+`.ci/run` on a clean clone took 186 core-minutes and the IP's sign-off run 180, inside the plan's
+220 and 190, and the loop bench 81 against its 90. None of the changes saves time on the
+schematic blocks: KLU gained nothing there (sims c19ffd3), and the loop bench's decks were the
+same apart from six inverters in the divider. Every bench ran 20 to 30 % faster than in CI 6e4a7d3
+(tuning 12 against 16, dnl 15 against 20, model 16 against 23, agreement 17 against 22, loop 81
+against 111), so the margin comes from the machine, and at CI 6e4a7d3's speed the same work would
+take about 240. The drawn core in the loop is expected at about 352 (`doc/notes/drawn_core_cost.md`),
+which `signoff/pending` holds as `drawn_core_budget`.
