@@ -441,8 +441,8 @@ One pass read the change for findings 28 to 31 against the whole plan.
        printed with their cycle count; the injection and loop benches do their shared search,
        map and trim search once; ``.ci/run`` stays within 220 core-minutes.
      - The core-minutes by bench that ``.ci/run`` prints. Runs: CI c408a6f, CI 3d0f30a and CI
-       6e4a7d3, 246, 211 and 239 core-minutes for the IP's sign-off run against 190, so the
-       budget is still missed and stays open.
+       6e4a7d3, 246, 211 and 239 core-minutes for the IP's sign-off run against 190; CI 23d9ec9,
+       180, on a machine that ran every bench 20 to 30 % faster, so the margin is the machine's.
    * - 35
      - The drawn core reaches 1.005 GHz at ss_1v14_125c and 1.14 V (core 700c069); at 0.55 %
        per 10 mV, a regulator's dropout of 20 mV already fails the range row.
@@ -505,8 +505,9 @@ drawn core. A second pass read the fixes for findings 37 to 40 against the whole
        minutes are to come from inside the benches. The budget stays open.
      - The core-minutes that ``.ci/run`` prints by part and by bench, and the drawn core's
        cost bench by bench at tt_1v20_25c on a scratch configuration (sims eef42d4 and
-       d8d5e38), which puts the IP's sign-off run on the drawn core at about 352 core-minutes.
-       The budget stays open (``loop_bench_budget``).
+       d8d5e38), which puts the IP's sign-off run on the drawn core at about 352 core-minutes
+       (``drawn_core_budget``). CI 23d9ec9 took 180 and 186 core-minutes on the schematic, on a
+       machine that ran every bench 20 to 30 % faster than CI 6e4a7d3's.
    * - 39
      - Over periods with k held, the code read from the bank's lines and the units' on-time is
        half a unit-cycle short wherever a fraction window is longer than N / 2, the decoder's
@@ -556,7 +557,7 @@ drawn core. A second pass read the fixes for findings 37 to 40 against the whole
        model needs, and their cost is measured with the rest of the drawn core's.
      - The drawn core's model bench at tt_1v20_25c (sim eef42d4): the ring's noise deck took
        253 to 265 s under the sparse solver against 15 s on the schematic, 57 % of the bench,
-       so the noise decks are not yet cut to what the model needs (``loop_bench_budget``).
+       so the noise decks are not yet cut to what the model needs (``drawn_core_noise_decks``).
    * - 44
      - A step check whose 100-step side searched its own trim would compare two
        configurations that CI never runs, and say nothing of ``dj_pp_ps`` and ``spur_dbc``.
