@@ -567,7 +567,8 @@ def held_code_error(applied, logic, held):
     return float(np.max(np.abs(applied[held] - logic[held]))), int(held.sum())
 
 
-def held_check(applied, logic, held):
+def held_check(codes):
+    applied, _, logic, _, held = codes
     error, count = held_code_error(applied, logic, held)
     print(f"held_periods = {count}")
     print(f"held_code_error_lsb = {error:.4f}")
@@ -693,17 +694,17 @@ def print_lock(figures, seconds, timepoints):
     print(f"locked_run_seconds = {seconds:.0f}")
 
 
-def carry_check(result, n, vdd, carry_at):
+def carry_check(codes, log, n, carry_at):
     """The code applied each read cycle beside the tracker's, and the read cycle of the
     wrapper's carry; fails when no carry happened."""
-    applied, tracker, logic, steps, held = applied_per_cycle(result, n, vdd)
+    applied, tracker, logic, steps, held = codes
     print("code cycle applied_lsb tracker_lsb logic_applied_lsb held")
     for k, (one, other, third, kept) in enumerate(zip(applied, tracker, logic, held)):
         print(f"code {k + 1:3d} {one:8.3f} {other:8.3f} {third:8.3f} {int(kept)}")
     if carry_at is None:
         print(f"integer_changes = {len(steps)}")
         return None
-    made = CARRIED.findall(result["log"])
+    made = CARRIED.findall(log)
     if not made:
         raise LoopError(f"no carry: the logic printed no carry at edge {carry_at}")
     edge, fine_before, fraction_before, fine_after, fraction_after = (int(x) for x in made[0])
@@ -818,12 +819,12 @@ def main():
     print_lock(figures, ip.RUNS["locked"]["seconds"], ip.RUNS["locked"]["timepoints"])
     failures = []
     try:
-        carry_check(result, n, vdd, carry_at)
-    except LoopError as error:
-        failures.append(error)
-    try:
-        applied, _, logic, _, held = applied_per_cycle(result, n, vdd)
-        held_check(applied, logic, held)
+        codes = applied_per_cycle(result, n, vdd)
+        try:
+            carry_check(codes, result["log"], n, carry_at)
+        except LoopError as error:
+            failures.append(error)
+        held_check(codes)
     except LoopError as error:
         failures.append(error)
 

@@ -275,9 +275,9 @@ def test_held_code_matches_whole_windows_and_fails_half_a_unit_cycle_short():
 
     error, count = loop.held_code_error(applied[:2], logic[:2], held[:2])
     assert (count, error) == (2, pytest.approx(0, abs=3e-4))
-    loop.held_check(applied[:2], logic[:2], held[:2])
+    loop.held_check((applied[:2], None, logic[:2], None, held[:2]))
     with pytest.raises(loop.LoopError, match="by 0.06[23]. LSB"):
-        loop.held_check(applied, logic, held)
+        loop.held_check((applied, None, logic, None, held))
 
 
 def test_held_periods_leave_out_a_period_whose_code_changed():
