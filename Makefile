@@ -21,7 +21,7 @@ build/logic/loop_logic.vvp: rtl/ascilo_tracker.sv rtl/ascilo_crossing.sv rtl/asc
 # which the drawing replaces
 layout: build/ring_core.gds build/ring_core_schematic.sp
 
-build/ring_core.gds: layout/ring_core.py spice/ring_core.sp spice/ring.sp spice/coarse_dac.sp spice/fine_bank.sp
+build/ring_core.gds: layout/ring_core.py layout/merge_fingers.py spice/ring_core.sp spice/ring.sp spice/coarse_dac.sp spice/fine_bank.sp
 	$(PYTHON_EXE) layout/ring_core.py $@
 
 build/ring_core_schematic.sp: spice/ring_core.sp spice/ring.sp spice/coarse_dac.sp spice/fine_bank.sp

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the kit's SG13_dev library
+from merge_fingers import number  # noqa: E402
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -113,12 +114,6 @@ def um(value):
     return int(round(value * 1000))
 
 
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text)
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def read_devices():
     """Kit devices of the three blocks, their nets named as in ring_core."""
     devices = {}
@@ -139,8 +134,8 @@ def read_devices():
             devices[f"{instance}/{words[0]}"] = {
                 "model": words[-1],
                 "nets": [mapping.get(net, f"{instance}_{net}") for net in words[1:-1]],
-                "w": number(params.get("w", "0")) * 1e6,
-                "l": number(params.get("l", "0")) * 1e6,
+                "w": number(params.get("w", "0"), f"{BLOCKS[instance]}: {words[0]}") * 1e6,
+                "l": number(params.get("l", "0"), f"{BLOCKS[instance]}: {words[0]}") * 1e6,
                 "ng": int(params.get("ng", "1")),
                 "m": int(params.get("m", "1")),
             }
