@@ -115,11 +115,7 @@ def simulate(corner, folder):
     for name, run in RUNS.items():
         lines += control(corner, *run, name)
     lines.append(".endc")
-
-    # KLU factors the extracted core's coupling capacitors about ten times faster than the
-    # default sparse solver
-    body = bench_body(corner) + ["", ".option klu", ""] + lines
-    text = spice.deck("drawn ring core alone", "\n".join(body), corner)
+    text = spice.deck("drawn ring core alone", "\n".join(bench_body(corner) + [""] + lines), corner)
     started = time.monotonic()
     spice.run(text, folder, "core")
     seconds = time.monotonic() - started
