@@ -38,54 +38,153 @@ def scaled(plant, factor, note):
     return out
 
 
+def search_range(plant, ndiv):
+    """The range that the sequencer picks from its count at range 2 and code 16.
+
+    The nominal scale nearest, in ratio, to the target over that band's frequency wins.
+    A plant that one count more or less would move to another range is refused, since the
+    count's phase decides there.
+    """
+    window = COARSE_WINDOW * ndiv
+    counted = cycle.band_frequency(plant, 16, 64) / (ndiv * plant["f_ref_hz"])
+    nominal = cycle.NOMINAL_RANGE_SCALE
+    picks = set()
+    for error in (-1, 1):
+        ratio = counted + error / window
+        distance = [abs(math.log(scale / nominal[cycle.RANGE_BANDS] * ratio)) for scale in nominal]
+        picks.add(distance.index(min(distance)))
+    if len(picks) != 1:
+        raise cycle.PlantError("the range picked depends on the count's phase")
+    return picks.pop()
+
+
 def wide_step(plant, target_hz):
-    """Bands above band k raised so that band k + 1 overlaps band k by only 5 %.
+    """Bands above band k raised so that band k + 1 overlaps band k by only 5 %, in the
+    range that the sequencer picks.
 
     k is the highest band whose top lies below the target, so the coarse search
     ends in k, its fine search saturates, and only band k + 1 holds the target.
     """
-    k = max(band for band in range(31) if plant["band_high_hz"][band] < target_hz)
-    low, high = plant["band_low_hz"][k], plant["band_high_hz"][k]
-    factor = (high - 0.05 * (high - low)) / plant["band_low_hz"][k + 1]
-    out = copy.deepcopy(plant)
-    for band in range(k + 1, 32):
-        out["band_low_hz"][band] *= factor
-        out["band_high_hz"][band] *= factor
-    out["run"] = f"{plant['run']}, bands above {k} raised by {100 * (factor - 1):.2f} %"
-    return out, k + 1
+    f = cycle.band_frequency
+    for range_code in range(cycle.RANGES):
+        k = max(band for band in range(31) if f(plant, band, cycle.FINE_MAX, range_code) < target_hz)
+        low, high = plant["band_low_hz"][k], plant["band_high_hz"][k]
+        factor = (high - 0.05 * (high - low)) / plant["band_low_hz"][k + 1]
+        out = copy.deepcopy(plant)
+        for band in range(k + 1, 32):
+            out["band_low_hz"][band] *= factor
+            out["band_high_hz"][band] *= factor
+        out["run"] = (f"{plant['run']}, bands above {k} raised by {100 * (factor - 1):.2f} %, "
+                      f"range {range_code}")
+        if search_range(out, round(target_hz / plant["f_ref_hz"])) == range_code:
+            return out, range_code, k + 1
+    raise cycle.PlantError("no range raised for a wide step is the range picked")
 
 
 def near_band_end(plant):
-    """Every band scaled so that the searched band k holds the target at fine 123.
+    """Every band scaled so that the searched band k holds the target at fine 123, in the
+    range that the sequencer picks.
 
     The fine search then ends within 8 codes of the top and band k + 1 holds the
-    target nearer mid-scale. Of the targets at N = 10 and 8 and the bands that
+    target nearer mid-scale. Of the targets at N = 10 and 8, the ranges and the bands that
     allow this, the one that needs the least scaling is taken.
     """
-    f = cycle.band_frequency
     found = []
     for ndiv in (10, 8):
         target = ndiv * plant["f_ref_hz"]
-        for k in range(31):
-            factor = target / f(plant, k, 123)
-            out = scaled(plant, factor, f"target {target / 1e9:.1f} GHz at fine 123 of band {k}")
+        for range_code in range(cycle.RANGES):
+            def f(out, band, fine):
+                return cycle.band_frequency(out, band, fine, range_code)
 
-            # the coarse search must read every band above k fast whatever the count's phase
-            margin = 1 + 1 / (COARSE_WINDOW * ndiv)
-            below = all(f(out, band, 64) <= target for band in range(k + 1))
-            above = all(f(out, band, 64) > target * margin for band in range(k + 1, 32))
-            if below and above and f(out, k + 1, 8) < target:
-                found.append((abs(math.log(factor)), ndiv, k, out))
+            for k in range(31):
+                factor = target / f(plant, k, 123)
+                out = scaled(plant, factor, f"target {target / 1e9:.1f} GHz at fine 123 of band {k} "
+                                            f"in range {range_code}")
+                try:
+                    if search_range(out, ndiv) != range_code:
+                        continue
+                except cycle.PlantError:
+                    continue
+
+                # the coarse search must read every band above k fast whatever the count's phase
+                margin = 1 + 1 / (COARSE_WINDOW * ndiv)
+                below = all(f(out, band, 64) <= target for band in range(k + 1))
+                above = all(f(out, band, 64) > target * margin for band in range(k + 1, 32))
+                if below and above and f(out, k + 1, 8) < target:
+                    found.append((abs(math.log(factor)), ndiv, range_code, k, out))
     if not found:
         raise cycle.PlantError("no band k ends its fine search near the top with band k + 1 "
                                "holding the target away from its ends")
-    _, ndiv, k, out = min(found, key=lambda row: row[:3])
-    return out, ndiv, k + 1
+    _, ndiv, range_code, k, out = min(found, key=lambda row: row[:4])
+    return out, ndiv, range_code, k + 1
 
 
-def nearest_code(plant, target_hz):
+def nearest_code(plant, target_hz, range_code=cycle.RANGE_BANDS):
     return min(((coarse, fine) for coarse in range(32) for fine in range(128)),
-               key=lambda code: abs(cycle.band_frequency(plant, *code) - target_hz))
+               key=lambda code: abs(cycle.band_frequency(plant, *code, range_code) - target_hz))
+
+
+def range_span(plant, range_code):
+    """Lowest and highest frequency of one range."""
+    return (cycle.band_frequency(plant, 0, 0, range_code),
+            cycle.band_frequency(plant, 31, cycle.FINE_MAX, range_code))
+
+
+def ranges_holding(plant, target_hz):
+    return [code for code in range(cycle.RANGES)
+            if range_span(plant, code)[0] <= target_hz <= range_span(plant, code)[1]]
+
+
+def range_only(plant, target_hz, range_code):
+    """Every band scaled so that only the end range range_code holds the target, 5 % past
+    the neighbouring range's end."""
+    if range_code == 0:
+        factor = 1.05 * target_hz / range_span(plant, 1)[0]
+    elif range_code == cycle.RANGES - 1:
+        factor = 0.95 * target_hz / range_span(plant, cycle.RANGES - 2)[1]
+    else:
+        raise cycle.PlantError("only an end range can hold the target alone")
+    out = scaled(plant, factor, f"only range {range_code} holds the target")
+    if ranges_holding(out, target_hz) != [range_code]:
+        raise cycle.PlantError(f"range {range_code} does not hold the target alone")
+    return out
+
+
+def beyond_ranges(plant, target_hz, upward):
+    """Every band scaled so that the target lies 5 % past the last range that way."""
+    if upward:
+        factor = 0.95 * target_hz / range_span(plant, cycle.RANGES - 1)[1]
+        note = "every band of every range below"
+    else:
+        factor = 1.05 * target_hz / range_span(plant, 0)[0]
+        note = "every band of every range above"
+    return scaled(plant, factor, note)
+
+
+def range_moved(plant, target_hz, upward):
+    """A plant whose range next to range 2 runs so far from its nominal scale that the
+    search in the range picked from the count saturates, and range 2 holds the target.
+
+    Upward, range 1 runs at 0.6 of range 2 in place of 0.85, and the typical bands put
+    code 16 of range 2 within range 1's share of the count. Downward, every band is scaled
+    so that code 16 of range 2 runs at 0.85 of the target and range 3 at 2.2 of range 2.
+    """
+    if upward:
+        out = with_fields(plant, "range 1 at 0.6 of range 2", range_scale=[0.45, 0.6, 1.0, 1.2])
+    else:
+        factor = 0.85 * target_hz / cycle.band_frequency(plant, 16, 64)
+        out = with_fields(scaled(plant, factor, "code 16 at 0.85 of the target"),
+                          "range 3 at 2.2 of range 2", range_scale=[0.7, 0.85, 1.0, 2.2])
+    # the search in the picked range must end at code 31 or 0 whatever the count's phase
+    margin = 1 + 1 / (COARSE_WINDOW * 10)
+    if upward:
+        saturates = cycle.band_frequency(out, 31, 64, 1) * margin < target_hz
+    else:
+        saturates = cycle.band_frequency(out, 1, 64, 3) > target_hz * margin
+    if not saturates or 2 not in ranges_holding(out, target_hz):
+        raise cycle.PlantError("the search in the picked range does not saturate, or range 2 "
+                               "does not hold the target")
+    return out
 
 
 def reach_note(plant, ndiv):
@@ -114,17 +213,28 @@ def cases():
         listed.append((f"lock_{corner}_n10", plant, "lock_n10", []))
         listed.append((f"lock_{corner}_n8", plant, "lock_n8", []))
 
-    plant, band = wide_step(typical, target)
-    listed.append(("wide_step", plant, "band", [f"+searched={band - 1}", f"+expect={band}"]))
-    plant, ndiv, band = near_band_end(typical)
+    plant, range_code, band = wide_step(typical, target)
+    listed.append(("wide_step", plant, "band",
+                   [f"+searched={band - 1}", f"+expect={band}", f"+range={range_code}"]))
+    plant, ndiv, range_code, band = near_band_end(typical)
     listed.append(("near_band_end", plant, "band",
-                   [f"+searched={band - 1}", f"+expect={band}", f"+ndiv={ndiv}"]))
-    top = typical["band_high_hz"][31]
-    bottom = typical["band_low_hz"][0]
-    listed.append(("target_above_bands", scaled(typical, 0.95 * target / top, "every band below"),
-                   "failure", []))
-    listed.append(("target_below_bands", scaled(typical, 1.05 * target / bottom, "every band above"),
-                   "failure", []))
+                   [f"+searched={band - 1}", f"+expect={band}", f"+ndiv={ndiv}",
+                    f"+range={range_code}"]))
+    listed.append(("target_above_bands", beyond_ranges(typical, target, upward=True), "failure",
+                   [f"+expect={cycle.RANGES - 1}"]))
+    listed.append(("target_below_bands", beyond_ranges(typical, target, upward=False), "failure",
+                   ["+expect=0"]))
+    listed.append(("range_search_low", range_only(typical, target, 0), "range",
+                   ["+expect=0", "+moves=0"]))
+    listed.append(("range_search_high", range_only(typical, target, cycle.RANGES - 1), "range",
+                   [f"+expect={cycle.RANGES - 1}", "+moves=0"]))
+    listed.append(("range_move_up", range_moved(typical, target, upward=True), "range",
+                   ["+expect=2", "+moves=1"]))
+    listed.append(("range_move_down", range_moved(typical, target, upward=False), "range",
+                   ["+expect=2", "+moves=1"]))
+    coarse, fine = nearest_code(typical, target, cycle.RANGES - 1)
+    listed.append(("range_preset", typical, "range_preset",
+                   [f"+range={cycle.RANGES - 1}", f"+coarse={coarse}", f"+fine={fine}"]))
     coarse, fine = nearest_code(typical, 8 * typical["f_ref_hz"])
     listed.append(("wrong_n", typical, "wrong_n", [f"+coarse={coarse}", f"+fine={fine}"]))
     listed.append(("write_n_while_locked", typical, "write_n", []))

@@ -34,8 +34,8 @@ set_input_delay -clock clk -min 0.1 [get_ports rst_n]
 set_false_path -from [get_ports rst_n] -to [get_clocks div]
 
 # codes to the analog blocks and status to the host
-set_output_delay -clock clk -max 2.0 [get_ports {coarse[*] trim[*] dly[*] inj_en n10}]
-set_output_delay -clock clk -min 0.0 [get_ports {coarse[*] trim[*] dly[*] inj_en n10}]
+set_output_delay -clock clk -max 2.0 [get_ports {range[*] coarse[*] trim[*] dly[*] inj_en n10}]
+set_output_delay -clock clk -min 0.0 [get_ports {range[*] coarse[*] trim[*] dly[*] inj_en n10}]
 set_output_delay -clock clk -max 4.0 [get_ports {read_data[*] state[*] locked lost failed}]
 set_output_delay -clock clk -min 0.0 [get_ports {read_data[*] state[*] locked lost failed}]
 

@@ -7,6 +7,9 @@ run                the run that the band table came from
 f_ref_hz           reference frequency
 band_low_hz        32 frequencies at fine code 0, one a coarse code
 band_high_hz       32 frequencies at fine code 127
+range_scale        the DAC's unit current in each of the four ranges, as a
+                   share of range 2's (optional, default 0.7, 0.85, 1.0,
+                   1.2); the bands are those of range 2
 beta               share of the phase error that one injection removes
 hold_ps            largest correction of one injection (the hold range)
 reach_ps           largest phase error at which injection acts (a hit)
@@ -27,6 +30,9 @@ theta, so the phase error at a reference edge is (theta - round(theta)) ring
 periods, positive when the ring is ahead. The divider's Johnson state changes
 half a ring period away from it, so a correction never moves the state back.
 
+The ring's frequency goes with the DAC's current, so a range scales every band by its
+share of range 2's current.
+
 The fine bank's code is fine + k / N, where the fraction k counts the unit-cycles of
 its two fractional units, each one LSB, in a reference period. A reference edge that
 comes late, early or not at all is an interval other than one reference period.
@@ -45,13 +51,16 @@ from pathlib import Path
 BANDS = 32
 FINE_MAX = 127
 TRIM_CENTRE = 32
+RANGES = 4
+RANGE_BANDS = 2
+NOMINAL_RANGE_SCALE = [0.7, 0.85, 1.0, 1.2]
 
 # order of the numbers in the file that the SystemVerilog plant reads
 SCALARS = ["f_ref_hz", "beta", "hold_ps", "reach_ps", "sense_offset_ps", "trim_step_ps",
            "noise_ps_rms", "sense_noise_ps_rms", "skip_sign", "seed"]
 FILE_END = 24680
 
-OPTIONAL = {"sense_noise_ps_rms": 0.0, "skip_sign": 0}
+OPTIONAL = {"sense_noise_ps_rms": 0.0, "skip_sign": 0, "range_scale": NOMINAL_RANGE_SCALE}
 
 
 class PlantError(ValueError):
@@ -69,11 +78,16 @@ def checked(plant):
     for key in ("band_low_hz", "band_high_hz"):
         if len(full[key]) != BANDS:
             raise PlantError(f"{key} has {len(full[key])} bands, not {BANDS}")
-    numbers = [*full["band_low_hz"], *full["band_high_hz"], *(full[key] for key in SCALARS)]
+    if not isinstance(full["range_scale"], (list, tuple)) or len(full["range_scale"]) != RANGES:
+        raise PlantError(f"range_scale needs {RANGES} numbers")
+    numbers = [*full["band_low_hz"], *full["band_high_hz"], *full["range_scale"],
+               *(full[key] for key in SCALARS)]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
         raise PlantError("plant holds a value that is not a finite number")
     if any(low <= 0 or high <= low for low, high in zip(full["band_low_hz"], full["band_high_hz"])):
         raise PlantError("every band needs 0 < f(fine 0) < f(fine 127)")
+    if any(scale <= 0 for scale in full["range_scale"]):
+        raise PlantError("every range scale must be above 0")
     if not 0 < full["beta"] < 1 or full["hold_ps"] <= 0 or full["reach_ps"] <= 0:
         raise PlantError("beta must lie in (0, 1), hold and reach above 0")
     if full["f_ref_hz"] <= 0 or full["noise_ps_rms"] < 0 or full["sense_noise_ps_rms"] < 0:
@@ -92,16 +106,18 @@ def load(path):
 def write_for_bench(plant, path):
     """The plant as the SystemVerilog plant reads it: one number a line, in a fixed order."""
     plant = checked(plant)
-    values = [*plant["band_low_hz"], *plant["band_high_hz"], *(plant[key] for key in SCALARS)]
+    values = [*plant["band_low_hz"], *plant["band_high_hz"], *plant["range_scale"],
+              *(plant[key] for key in SCALARS)]
     lines = [repr(float(value)) for value in values] + [str(FILE_END)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def band_frequency(plant, coarse, fine):
-    """f(coarse, fine), linear in fine between the band's ends."""
+def band_frequency(plant, coarse, fine, range_code=RANGE_BANDS):
+    """f(coarse, fine) in a range, linear in fine between the band's ends."""
     low = plant["band_low_hz"][coarse]
     high = plant["band_high_hz"][coarse]
-    return low + (high - low) * fine / FINE_MAX
+    scales = plant.get("range_scale", OPTIONAL["range_scale"])
+    return (low + (high - low) * fine / FINE_MAX) * scales[range_code] / scales[RANGE_BANDS]
 
 
 def budget_noise_ps(dbc_hz, offset_hz, f0_hz, f_ref_hz):
@@ -172,20 +188,22 @@ class Plant:
     def code(self, fine, fraction):
         return fine + fraction / self.ndiv
 
-    def set_error(self, error_ps, coarse, fine, fraction=0):
+    def set_error(self, error_ps, coarse, fine, fraction=0, range_code=RANGE_BANDS):
         """Move the ring forward until its phase error at the next edge is error_ps."""
-        frequency = band_frequency(self.plant, coarse, self.code(fine, fraction)) * self.scale
+        frequency = band_frequency(self.plant, coarse, self.code(fine, fraction),
+                                   range_code) * self.scale
         period_ps = 1e12 / frequency
         shift = error_ps / period_ps - (self.theta - math.floor(self.theta + 0.5))
         self.theta += shift - math.floor(shift)
 
-    def step(self, coarse, fine, trim, inject, fraction=0, interval=1.0):
+    def step(self, coarse, fine, trim, inject, fraction=0, interval=1.0,
+             range_code=RANGE_BANDS):
         """One reference edge, and the free run of interval reference periods to the next.
 
         inject is the enable as the pulse samples it in this cycle; it opens the next window.
         """
         p = self.plant
-        frequency = band_frequency(p, coarse, self.code(fine, fraction)) * self.scale
+        frequency = band_frequency(p, coarse, self.code(fine, fraction), range_code) * self.scale
         period_ps = 1e12 / frequency
 
         # injection at this reference edge, if the window was enabled

@@ -18,6 +18,7 @@ module ascilo_control #(
     input  logic        div,
 
     // to the analog blocks
+    output logic [1:0]  range,
     output logic [4:0]  coarse,
     output logic [6:0]  fine,
     output logic [1:0]  fx,
@@ -37,6 +38,7 @@ module ascilo_control #(
     logic              run;
     logic              manual;
     logic              restart;
+    logic [1:0]        preset_range;
     logic [4:0]        preset_coarse;
     logic [6:0]        preset_fine;
     logic [5:0]        preset_trim;
@@ -108,19 +110,19 @@ module ascilo_control #(
         .clk(clk), .rst_n(rst_n),
         .write(write), .address(address), .write_data(write_data), .read_data(read_data),
         .state(state), .locked(locked), .lost_event(lost_event), .failed(failed),
-        .coarse(coarse), .fine(code_fine), .fraction(fraction), .trim(trim),
+        .range(range), .coarse(coarse), .fine(code_fine), .fraction(fraction), .trim(trim),
         .n10(n10), .inj_en(injection), .run(run), .manual(manual), .dly(dly),
-        .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
+        .preset_range(preset_range), .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
         .count(count), .restart(restart), .lost(lost)
     );
 
     ascilo_sequencer sequencer (
         .clk(clk), .rst_n(rst_n),
-        .restart(restart), .run(run), .manual(manual), .injection(injection),
-        .preset_coarse(preset_coarse), .preset_fine(preset_fine),
+        .restart(restart), .run(run), .manual(manual), .injection(injection), .n10(n10),
+        .preset_range(preset_range), .preset_coarse(preset_coarse), .preset_fine(preset_fine),
         .count_done(count_done), .count_error(count_error),
         .lock_restart(lock_restart), .locked(locked), .calibrating(calibrating),
-        .state(state), .coarse(coarse), .fine(search_fine),
+        .state(state), .range(range), .coarse(coarse), .fine(search_fine),
         .inject(inject), .track(track), .calibrate(calibrate),
         .count_start(count_start), .count_long(count_long),
         .failed(failed)

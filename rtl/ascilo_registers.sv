@@ -9,6 +9,7 @@ module ascilo_registers (
     input  logic        locked,
     input  logic        lost_event,
     input  logic        failed,
+    input  logic [1:0]  range,
     input  logic [4:0]  coarse,
     input  logic [6:0]  fine,
     input  logic [4:0]  fraction,
@@ -18,6 +19,7 @@ module ascilo_registers (
     output logic        run,
     output logic        manual,
     output logic [4:0]  dly,
+    output logic [1:0]  preset_range,
     output logic [4:0]  preset_coarse,
     output logic [6:0]  preset_fine,
     output logic [5:0]  preset_trim,
@@ -44,6 +46,7 @@ module ascilo_registers (
             run <= 1'b1;
             manual <= 1'b0;
             dly <= 5'd8;
+            preset_range <= 2'd2;
             preset_coarse <= 5'd16;
             preset_fine <= 7'd64;
             preset_trim <= 6'd32;
@@ -62,6 +65,7 @@ module ascilo_registers (
                 dly <= write_data[4:0];
             if (write && address == PRESET) begin
                 preset_coarse <= write_data[4:0];
+                preset_range <= write_data[6:5];
                 preset_fine <= write_data[14:8];
                 preset_trim <= write_data[21:16];
             end
@@ -84,9 +88,10 @@ module ascilo_registers (
             case (address)
                 CONTROL: read_data <= {28'd0, manual, run, inj_en, n10};
                 WINDOW:  read_data <= {27'd0, dly};
-                PRESET:  read_data <= {10'd0, preset_trim, 1'b0, preset_fine, 3'd0, preset_coarse};
+                PRESET:  read_data <= {10'd0, preset_trim, 1'b0, preset_fine, 1'b0, preset_range,
+                                     preset_coarse};
                 STATUS:  read_data <= {25'd0, failed, lost, locked, 1'b0, state};
-                CODES:   read_data <= {3'd0, fraction, 2'd0, trim, 1'b0, fine, 3'd0, coarse};
+                CODES:   read_data <= {3'd0, fraction, 2'd0, trim, 1'b0, fine, 1'b0, range, coarse};
                 CALIBRATION: read_data <= {26'd0, count};
                 default: read_data <= 32'd0;
             endcase

@@ -12,6 +12,8 @@ module ascilo_sequencer #(
     input  logic              run,
     input  logic              manual,
     input  logic              injection,
+    input  logic              n10,
+    input  logic [1:0]        preset_range,
     input  logic [4:0]        preset_coarse,
     input  logic [6:0]        preset_fine,
     input  logic              count_done,
@@ -20,6 +22,7 @@ module ascilo_sequencer #(
     input  logic              locked,
     input  logic              calibrating,
     output logic [2:0]        state,
+    output logic [1:0]        range,
     output logic [4:0]        coarse,
     output logic [6:0]        fine,
     output logic              inject,
@@ -40,6 +43,34 @@ module ascilo_sequencer #(
 
     localparam logic [4:0] COARSE_MID = 5'd16;
     localparam logic [6:0] FINE_MID = 7'd64;
+    localparam logic [1:0] RANGE_COUNTED = 2'd2;
+
+    // nominal current of each range, thousandths of range 2's
+    localparam int SCALE_0 = 700;
+    localparam int SCALE_1 = 850;
+    localparam int SCALE_2 = 1000;
+    localparam int SCALE_3 = 1200;
+
+    // The range is picked from the count error e of one coarse window at range 2 and code 16,
+    // whose band runs at (W + e) / W of the target for W = 16 N. The lower of two neighbouring
+    // ranges lies nearer the target, in ratio, once that exceeds the inverse geometric mean of
+    // their scales; this gives the least such e.
+    function automatic int lower_from(input int ndiv, input int lower, input int upper);
+        longint window;
+
+        window = 16 * ndiv;
+        for (longint error = -window; error <= window; error++)
+            if (window * window * 1000000 < longint'(lower) * upper * (window + error) * (window + error))
+                return int'(error);
+        return int'(window) + 1;
+    endfunction
+
+    localparam logic signed [11:0] LOWER_01_N10 = 12'(lower_from(10, SCALE_0, SCALE_1));
+    localparam logic signed [11:0] LOWER_12_N10 = 12'(lower_from(10, SCALE_1, SCALE_2));
+    localparam logic signed [11:0] LOWER_23_N10 = 12'(lower_from(10, SCALE_2, SCALE_3));
+    localparam logic signed [11:0] LOWER_01_N8 = 12'(lower_from(8, SCALE_0, SCALE_1));
+    localparam logic signed [11:0] LOWER_12_N8 = 12'(lower_from(8, SCALE_1, SCALE_2));
+    localparam logic signed [11:0] LOWER_23_N8 = 12'(lower_from(8, SCALE_2, SCALE_3));
 
     logic [2:0] bit_index;
     logic [7:0] timer;
@@ -48,6 +79,9 @@ module ascilo_sequencer #(
     logic       upward;
     logic [4:0] best_coarse;
     logic [6:0] best_fine;
+    logic       picking;
+    logic       range_moved;
+    logic       range_up;
 
     logic [2:0] state_next;
     logic [4:0] coarse_next;
@@ -59,6 +93,10 @@ module ascilo_sequencer #(
     logic       upward_next;
     logic [4:0] best_coarse_next;
     logic [6:0] best_fine_next;
+    logic [1:0] range_next;
+    logic       picking_next;
+    logic       range_moved_next;
+    logic       range_up_next;
     logic       start_next;
     logic       calibrate_next;
     logic [9:0] windows;
@@ -73,6 +111,12 @@ module ascilo_sequencer #(
     logic       near_high;
     logic [6:0] distance;
     logic [6:0] best_distance;
+    logic [1:0] picked;
+    logic       can_rise;
+    logic       can_fall;
+    logic       beyond;
+    logic       low_limit;
+    logic       high_limit;
 
     assign fast = count_error > 12'sd0;
     assign slow = count_error < 12'sd0;
@@ -88,7 +132,25 @@ module ascilo_sequencer #(
         near_high = result >= 7'(127 - NEAR_END);
         distance = (result >= FINE_MID) ? result - FINE_MID : FINE_MID - result;
         best_distance = (best_fine >= FINE_MID) ? best_fine - FINE_MID : FINE_MID - best_fine;
+        low_limit = low_end && coarse == 5'd0;
+        high_limit = high_end && coarse == 5'd31;
     end
+
+    // range nearest the target from the count at range 2 and code 16
+    always_comb begin
+        if (count_error >= (n10 ? LOWER_01_N10 : LOWER_01_N8))
+            picked = 2'd0;
+        else if (count_error >= (n10 ? LOWER_12_N10 : LOWER_12_N8))
+            picked = 2'd1;
+        else if (count_error >= (n10 ? LOWER_23_N10 : LOWER_23_N8))
+            picked = 2'd2;
+        else
+            picked = 2'd3;
+    end
+
+    // after one saturated search the range moves on only the same way
+    assign can_rise = range != 2'd3 && !(range_moved && !range_up);
+    assign can_fall = range != 2'd0 && !(range_moved && range_up);
 
     // while locked, the calibration repeats every REPEAT_WINDOWS count windows
     assign repeat_due = state == TRACK && injection && !manual && locked && !calibrating
@@ -96,6 +158,7 @@ module ascilo_sequencer #(
 
     always_comb begin
         state_next = state;
+        range_next = range;
         coarse_next = coarse;
         fine_next = fine;
         bit_next = bit_index;
@@ -105,11 +168,16 @@ module ascilo_sequencer #(
         upward_next = upward;
         best_coarse_next = best_coarse;
         best_fine_next = best_fine;
+        picking_next = picking;
+        range_moved_next = range_moved;
+        range_up_next = range_up;
         start_next = 1'b0;
         calibrate_next = repeat_due;
+        beyond = 1'b0;
 
         case (state)
             IDLE: begin
+                range_next = manual ? preset_range : RANGE_COUNTED;
                 coarse_next = manual ? preset_coarse : COARSE_MID;
                 fine_next = manual ? preset_fine : FINE_MID;
                 timer_next = 8'd0;
@@ -123,24 +191,45 @@ module ascilo_sequencer #(
                     start_next = 1'b1;
                     state_next = manual ? TRACK : COARSE;
                     bit_next = 3'd4;
+                    picking_next = !manual;
+                    range_moved_next = 1'b0;
                 end
             end
 
-            // binary search of the band, fine at mid-scale
+            // The first count, at range 2 and code 16, picks the range. Where that is range 2
+            // it also serves as the first step of the binary search of the band, fine at
+            // mid-scale. A search that ends at code 0 or 31 moves one range that way.
             COARSE: begin
                 if (count_done) begin
-                    if (fast)
-                        coarse_next[bit_index] = 1'b0;
                     start_next = 1'b1;
-                    if (bit_index == 3'd0) begin
-                        state_next = FINE;
-                        fine_next = FINE_MID;
-                        bit_next = 3'd6;
-                        neighbour_next = 1'b0;
-                        forced_next = 1'b0;
+                    picking_next = 1'b0;
+                    if (picking && picked != range) begin
+                        range_next = picked;
                     end else begin
-                        bit_next = bit_index - 3'd1;
-                        coarse_next[bit_index - 3'd1] = 1'b1;
+                        if (fast)
+                            coarse_next[bit_index] = 1'b0;
+                        if (bit_index != 3'd0) begin
+                            bit_next = bit_index - 3'd1;
+                            coarse_next[bit_index - 3'd1] = 1'b1;
+                        end else if (coarse_next == 5'd31 && can_rise) begin
+                            range_next = range + 2'd1;
+                            range_moved_next = 1'b1;
+                            range_up_next = 1'b1;
+                            coarse_next = COARSE_MID;
+                            bit_next = 3'd4;
+                        end else if (coarse_next == 5'd0 && can_fall) begin
+                            range_next = range - 2'd1;
+                            range_moved_next = 1'b1;
+                            range_up_next = 1'b0;
+                            coarse_next = COARSE_MID;
+                            bit_next = 3'd4;
+                        end else begin
+                            state_next = FINE;
+                            fine_next = FINE_MID;
+                            bit_next = 3'd6;
+                            neighbour_next = 1'b0;
+                            forced_next = 1'b0;
+                        end
                     end
                 end
             end
@@ -156,8 +245,8 @@ module ascilo_sequencer #(
                     end else begin
                         start_next = 1'b0;
                         if (!neighbour) begin
-                            if ((low_end && coarse == 5'd0) || (high_end && coarse == 5'd31)) begin
-                                state_next = FAILED;
+                            if (low_limit || high_limit) begin
+                                beyond = 1'b1;
                             end else if (low_end || high_end || (near_low && coarse != 5'd0)
                                          || (near_high && coarse != 5'd31)) begin
                                 neighbour_next = 1'b1;
@@ -174,9 +263,10 @@ module ascilo_sequencer #(
                             end
                         end else if (forced) begin
                             // the target may lie further on, never back across a gap
-                            if ((low_end && upward) || (high_end && !upward)
-                                || (low_end && coarse == 5'd0) || (high_end && coarse == 5'd31)) begin
+                            if ((low_end && upward) || (high_end && !upward)) begin
                                 state_next = FAILED;
+                            end else if (low_limit || high_limit) begin
+                                beyond = 1'b1;
                             end else if (low_end || high_end) begin
                                 coarse_next = upward ? coarse + 5'd1 : coarse - 5'd1;
                                 fine_next = FINE_MID;
@@ -192,6 +282,24 @@ module ascilo_sequencer #(
                             end
                             state_next = CALIBRATE;
                         end
+
+                        // past the end band of a range the search goes on in the next range,
+                        // so only the last range that way fails
+                        if (beyond) begin
+                            if (low_limit ? can_fall : can_rise) begin
+                                state_next = COARSE;
+                                range_next = low_limit ? range - 2'd1 : range + 2'd1;
+                                range_moved_next = 1'b1;
+                                range_up_next = !low_limit;
+                                coarse_next = COARSE_MID;
+                                fine_next = FINE_MID;
+                                bit_next = 3'd4;
+                                start_next = 1'b1;
+                            end else begin
+                                state_next = FAILED;
+                            end
+                        end
+
                         // Injection comes on with the trim at mid-scale, and the tracker
                         // captures, settles and calibrates the sense. Fallback goes on to
                         // tracking at once.
@@ -209,9 +317,6 @@ module ascilo_sequencer #(
             CALIBRATE: begin
                 if (lock_restart) begin
                     state_next = COARSE;
-                    coarse_next = COARSE_MID;
-                    fine_next = FINE_MID;
-                    bit_next = 3'd4;
                     start_next = 1'b1;
                 end else if (!calibrate && !calibrating) begin
                     state_next = TRACK;
@@ -222,22 +327,15 @@ module ascilo_sequencer #(
                 if (injection) begin
                     if (lock_restart) begin
                         state_next = manual ? IDLE : COARSE;
-                        coarse_next = COARSE_MID;
-                        fine_next = FINE_MID;
-                        bit_next = 3'd4;
                         start_next = !manual;
                     end
                 end else if (count_done && !manual && (fast || slow)) begin
                     // fallback: one step by the count's sign, a new search only at either end
                     start_next = 1'b1;
-                    if ((fast && fine == 7'd0) || (slow && fine == 7'd127)) begin
+                    if ((fast && fine == 7'd0) || (slow && fine == 7'd127))
                         state_next = COARSE;
-                        coarse_next = COARSE_MID;
-                        fine_next = FINE_MID;
-                        bit_next = 3'd4;
-                    end else begin
+                    else
                         fine_next = fast ? fine - 7'd1 : fine + 7'd1;
-                    end
                 end
             end
 
@@ -247,6 +345,16 @@ module ascilo_sequencer #(
             default: state_next = IDLE;
         endcase
 
+        // every restart of the search picks the range again
+        if (state_next == COARSE && (state == CALIBRATE || state == TRACK)) begin
+            range_next = RANGE_COUNTED;
+            coarse_next = COARSE_MID;
+            fine_next = FINE_MID;
+            bit_next = 3'd4;
+            picking_next = 1'b1;
+            range_moved_next = 1'b0;
+        end
+
         if (restart)
             state_next = IDLE;
     end
@@ -254,6 +362,7 @@ module ascilo_sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
+            range <= RANGE_COUNTED;
             coarse <= COARSE_MID;
             fine <= FINE_MID;
             bit_index <= 3'd0;
@@ -263,6 +372,9 @@ module ascilo_sequencer #(
             upward <= 1'b0;
             best_coarse <= COARSE_MID;
             best_fine <= FINE_MID;
+            picking <= 1'b0;
+            range_moved <= 1'b0;
+            range_up <= 1'b0;
             count_start <= 1'b0;
             count_long <= 1'b0;
             inject <= 1'b0;
@@ -272,6 +384,7 @@ module ascilo_sequencer #(
             failed <= 1'b0;
         end else begin
             state <= state_next;
+            range <= range_next;
             coarse <= coarse_next;
             fine <= fine_next;
             bit_index <= bit_next;
@@ -281,6 +394,9 @@ module ascilo_sequencer #(
             upward <= upward_next;
             best_coarse <= best_coarse_next;
             best_fine <= best_fine_next;
+            picking <= picking_next;
+            range_moved <= range_moved_next;
+            range_up <= range_up_next;
             count_start <= start_next && !restart;
             count_long <= state_next != COARSE;
             inject <= (state_next == CALIBRATE || state_next == TRACK) && injection;

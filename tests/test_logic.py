@@ -241,6 +241,10 @@ def test_bad_plants_are_refused(tmp_path):
         cycle.checked(flat_plant(skip_sign=2))
     with pytest.raises(cycle.PlantError):
         cycle.checked(flat_plant(skip_sign=0.5))
+    with pytest.raises(cycle.PlantError):
+        cycle.checked(flat_plant(range_scale=[0.7, 0.85, 1.0]))
+    with pytest.raises(cycle.PlantError):
+        cycle.checked(flat_plant(range_scale=[0.0, 0.85, 1.0, 1.2]))
     text = json.dumps(flat_plant())
     (tmp_path / "cut.json").write_text(text[: len(text) // 2])
     with pytest.raises(ValueError):
@@ -250,18 +254,35 @@ def test_bad_plants_are_refused(tmp_path):
 def test_plant_file_holds_every_number(tmp_path):
     cycle.write_for_bench(ramp_plant(), tmp_path / "p.plant")
     lines = (tmp_path / "p.plant").read_text().split()
-    assert len(lines) == 64 + len(cycle.SCALARS) + 1
+    assert len(lines) == 64 + cycle.RANGES + len(cycle.SCALARS) + 1
     assert int(lines[-1]) == cycle.FILE_END
     assert float(lines[0]) == 0.72e9
+    assert [float(value) for value in lines[64:68]] == [0.7, 0.85, 1.0, 1.2]
 
 
-def stimulus(count, seed, ndiv):
-    """Codes as a sequencer and tracker would set them: searches, fractions, trim steps,
-    injection, phase jumps, drift, and reference edges late, early or left out."""
+def test_a_range_scales_every_band_with_its_current():
+    plant = ramp_plant()
+    for code, share in enumerate((0.7, 0.85, 1.0, 1.2)):
+        assert cycle.band_frequency(plant, 7, 40, code) == pytest.approx(
+            share * cycle.band_frequency(plant, 7, 40))
+    assert cycle.band_frequency(plant, 7, 40, 2) == cycle.band_frequency(plant, 7, 40)
+    own = ramp_plant(range_scale=[0.5, 0.9, 1.1, 1.3])
+    assert cycle.band_frequency(own, 3, 0, 0) == pytest.approx(own["band_low_hz"][3] * 0.5 / 1.1)
+    ring = cycle.Plant(ramp_plant(), 10)
+    assert ring.step(5, 64, 32, False, 0, 1.0, 0).frequency_hz == pytest.approx(
+        0.7 * cycle.band_frequency(plant, 5, 64))
+
+
+def stimulus(count, seed, ndiv, ranges=(2,)):
+    """Codes as a sequencer and tracker would set them: ranges, searches, fractions, trim
+    steps, injection, phase jumps, drift, and reference edges late, early or left out."""
     draw = random.Random(seed)
     rows = []
     coarse, fine, fraction, trim = 9, 64, ndiv, 32
+    selected = ranges[0]
     for k in range(count):
+        if k % 53 == 0:
+            selected = draw.choice(ranges)
         if k % 37 == 0:
             coarse = min(31, max(0, coarse + draw.choice([-1, 0, 1])))
         if k % 5 == 0:
@@ -275,30 +296,36 @@ def stimulus(count, seed, ndiv):
         wanted = draw.uniform(-400, 400)
         scale = 1.0 + 0.002 * math.sin(k / 40)
         interval = {61: 2.0, 122: 0.97, 123: 1.03, 244: 1.03, 245: 0.97}.get(k % 250, 1.0)
-        rows.append((coarse, fine, fraction, trim, inject, setting, wanted, scale, interval))
+        rows.append((selected, coarse, fine, fraction, trim, inject, setting, wanted, scale,
+                     interval))
     return rows
 
 
 def python_trace(plant, ndiv, rows):
     ring = cycle.Plant(plant, ndiv)
     out = []
-    for coarse, fine, fraction, trim, inject, setting, wanted, scale, interval in rows:
+    for selected, coarse, fine, fraction, trim, inject, setting, wanted, scale, interval in rows:
         ring.scale = scale
         if setting:
-            ring.set_error(wanted, coarse, fine, fraction)
-        step = ring.step(coarse, fine, trim, bool(inject), fraction, interval)
+            ring.set_error(wanted, coarse, fine, fraction, selected)
+        step = ring.step(coarse, fine, trim, bool(inject), fraction, interval, selected)
         out.append((step.js, step.div_edges, step.early, step.hit, step.injected, step.error_ps,
                     step.correction_ps))
     return out
 
 
-@pytest.mark.parametrize("ndiv, skip_sign", [(10, 0), (8, -1), (10, 1)])
-def test_systemverilog_plant_matches_the_python_model(tmp_path, ndiv, skip_sign):
+@pytest.mark.parametrize("ndiv, skip_sign, ranges", [
+    (10, 0, (2,)), (8, -1, (2,)), (10, 1, (2,)), (10, 0, (0, 1, 2, 3)), (8, 1, (3, 0)),
+])
+def test_systemverilog_plant_matches_the_python_model(tmp_path, ndiv, skip_sign, ranges):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "Icarus Verilog is needed"
     plant = ramp_plant(noise_ps_rms=2.0, sense_noise_ps_rms=1.0, sense_offset_ps=0.6,
                        reach_ps=180.0, seed=12345, skip_sign=skip_sign)
-    rows = stimulus(700, ndiv, ndiv)
+    if ndiv == 8:
+        plant["range_scale"] = [0.68, 0.83, 1.02, 1.19]
+    rows = stimulus(700, ndiv, ndiv, ranges)
+    assert {row[0] for row in rows} == set(ranges)
     (tmp_path / "stimulus.txt").write_text(
         "\n".join(" ".join(repr(value) for value in row) for row in rows) + "\n")
     cycle.write_for_bench(plant, tmp_path / "plant.txt")
@@ -356,9 +383,11 @@ def test_calibration_cases_cover_both_n_and_every_offset():
 
 
 def test_lock_time_raises_when_no_band_holds_the_target(tmp_path):
+    # every band of the highest range below the target
     plant = ramp_plant()
-    plant["band_low_hz"] = [0.4 * f for f in plant["band_low_hz"]]
-    plant["band_high_hz"] = [0.4 * f for f in plant["band_high_hz"]]
+    factor = 0.9e9 / cycle.band_frequency(plant, 31, cycle.FINE_MAX, cycle.RANGES - 1)
+    plant["band_low_hz"] = [factor * f for f in plant["band_low_hz"]]
+    plant["band_high_hz"] = [factor * f for f in plant["band_high_hz"]]
     with pytest.raises(rtl_lock.LogicError):
         rtl_lock.lock_time_us(plant, 10, tmp_path)
 
@@ -418,16 +447,27 @@ def stepped_plant(base_hz, ratio=1.05, span=1.08):
     return flat_plant(band_low_hz=low, band_high_hz=[span * f for f in low])
 
 
-@pytest.mark.parametrize("base_hz, ndiv, band", [
-    (0.6e9, 10, 10),
-    (0.8e9 / (1.05 ** 4 * (1 + 0.08 * 123 / 127)), 8, 5),
+FINE_123 = 1 + 0.08 * 123 / 127
+
+
+@pytest.mark.parametrize("base_hz, ndiv, range_code, band", [
+    # band 15 holds 1.0 GHz at fine 123 in range 2, whose code 16 the count reads 1.3 % fast
+    (1.0e9 / (1.05 ** 15 * FINE_123), 10, 2, 16),
+    # band 16 of range 0 needs 1 % more, while code 16 of range 2 reads 38 % fast
+    (0.6e9, 10, 0, 17),
+    # band 4 holds 0.8 GHz at fine 123 in range 0
+    (0.8e9 / (0.7 * 1.05 ** 4 * FINE_123), 8, 0, 5),
 ])
-def test_near_band_end_takes_the_least_scaling(base_hz, ndiv, band):
+def test_near_band_end_takes_the_least_scaling(base_hz, ndiv, range_code, band):
     plant = stepped_plant(base_hz)
-    out, found_ndiv, found_band = logic_bench.near_band_end(plant)
-    assert (found_ndiv, found_band) == (ndiv, band)
+    out, found_ndiv, found_range, found_band = logic_bench.near_band_end(plant)
+    assert (found_ndiv, found_range, found_band) == (ndiv, range_code, band)
+    assert logic_bench.search_range(out, ndiv) == range_code
     target = ndiv * plant["f_ref_hz"]
-    f = cycle.band_frequency
+
+    def f(which, code, fine):
+        return cycle.band_frequency(which, code, fine, range_code)
+
     assert f(out, band - 1, 123) == pytest.approx(target, rel=1e-12)
     assert f(out, band, 64) > target * (1 + 1 / (16 * ndiv))
     assert f(out, band, 8) < target < f(out, band, 64)
@@ -448,7 +488,7 @@ def test_near_band_end_needs_one_count_of_the_coarse_window():
     # (0.625 %) and less than one at N = 8 (0.78 %), so only N = 10 is taken
     fine_123 = 1 + 0.08 * 123 / 127
     ratio = 1.007 * fine_123 / (1 + 0.08 * 64 / 127)
-    out, ndiv, band = logic_bench.near_band_end(
+    out, ndiv, _, band = logic_bench.near_band_end(
         stepped_plant(0.8e9 / (ratio ** 4 * fine_123), ratio=ratio))
     assert ndiv == 10
     ratio = 1.005 * fine_123 / (1 + 0.08 * 64 / 127)
@@ -501,3 +541,57 @@ def test_carry_case_refuses_a_wrong_n(tmp_path):
     outcome = carry_case(tmp_path, 9)
     assert not outcome.passed
     assert "carry_difference_max" not in outcome.figures
+
+
+# range from the count at range 2 and code 16
+
+def test_the_sequencer_picks_the_range_nearest_the_target_in_ratio(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog is needed"
+    image = tmp_path / "range_pick_tb.vvp"
+    built = subprocess.run([iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", "range_pick_tb",
+                            "-o", str(image), str(ROOT / "tests" / "cases" / "range_pick_tb.sv"),
+                            str(ROOT / "rtl" / "ascilo_sequencer.sv")],
+                           capture_output=True, text=True, timeout=120)
+    assert built.returncode == 0, built.stdout + built.stderr
+    ran = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=120)
+    picks = {}
+    for line in ran.stdout.splitlines():
+        if line.startswith("pick "):
+            ndiv, error, picked = map(int, line.split()[1:])
+            picks[ndiv, error] = picked
+    assert len(picks) == (2 * 160 + 1) + (2 * 128 + 1)
+
+    scales = cycle.OPTIONAL["range_scale"]
+    for (ndiv, error), picked in picks.items():
+        window = 16 * ndiv
+        if error == -window:
+            assert picked == cycle.RANGES - 1
+            continue
+        # code 16 of range 2 runs at (W + e) / W of the target
+        ratio = (window + error) / window
+        distance = [abs(math.log(scale / scales[cycle.RANGE_BANDS] * ratio)) for scale in scales]
+        assert picked == distance.index(min(distance)), (ndiv, error)
+    assert picks[10, 0] == picks[8, 0] == cycle.RANGE_BANDS
+
+
+def test_range_cases_put_the_target_where_they_say():
+    target = 1e9
+    plant = logic_bench.corner_plant("tt_1v20_25c")
+    assert logic_bench.ranges_holding(logic_bench.range_only(plant, target, 0), target) == [0]
+    assert logic_bench.ranges_holding(logic_bench.range_only(plant, target, 3), target) == [3]
+    with pytest.raises(cycle.PlantError):
+        logic_bench.range_only(plant, target, 1)
+    for upward in (True, False):
+        assert logic_bench.ranges_holding(logic_bench.beyond_ranges(plant, target, upward),
+                                          target) == []
+        moved = logic_bench.range_moved(plant, target, upward)
+        assert 2 in logic_bench.ranges_holding(moved, target)
+    low, high = logic_bench.range_span(logic_bench.beyond_ranges(plant, target, True), 3)
+    assert high == pytest.approx(0.95 * target)
+    low, high = logic_bench.range_span(logic_bench.beyond_ranges(plant, target, False), 0)
+    assert low == pytest.approx(1.05 * target)
+    names = {name: case for name, _, case, _ in logic_bench.cases()}
+    for name in ("range_search_low", "range_search_high", "range_move_up", "range_move_down"):
+        assert names[name] == "range"
+    assert names["target_above_bands"] == names["target_below_bands"] == "failure"

@@ -44,6 +44,7 @@ module logic_tb;
     logic        hit;
     logic [4:0]  js;
     logic        div;
+    logic [1:0]  range;
     logic [4:0]  coarse;
     logic [6:0]  fine;
     logic [1:0]  fx;
@@ -61,16 +62,16 @@ module logic_tb;
         .clk(clk), .rst_n(rst_n),
         .write(write), .address(address), .write_data(write_data), .read_data(read_data),
         .early(early), .hit(hit), .js(js), .div(div),
-        .coarse(coarse), .fine(fine), .fx(fx), .trim(trim), .dly(dly), .inj_en(inj_en),
-        .n10(n10), .state(state), .locked(locked), .lost(lost), .failed(failed)
+        .range(range), .coarse(coarse), .fine(fine), .fx(fx), .trim(trim), .dly(dly),
+        .inj_en(inj_en), .n10(n10), .state(state), .locked(locked), .lost(lost), .failed(failed)
     );
 
     // the plant applies the ring's code, fine + k / N, as it stands 0.1 ns after the edge
     assign fraction = dut.applied_fraction;
 
     ascilo_plant plant (
-        .ref_clk(clk), .n10(n10), .coarse(coarse), .fine(fine), .fraction(fraction), .trim(trim),
-        .inject(inj_en), .early(early), .hit(hit), .js(js), .div(div)
+        .ref_clk(clk), .n10(n10), .range(range), .coarse(coarse), .fine(fine),
+        .fraction(fraction), .trim(trim), .inject(inj_en), .early(early), .hit(hit), .js(js), .div(div)
     );
 
     // the fraction decoder alone, driven as the divider and the tracker drive it
@@ -115,6 +116,10 @@ module logic_tb;
     int    first_fine = -1;
     int    code_errors = 0;
     bit    was_n10 = 1'b1;
+    int    first_range = -1;
+    int    range_moves = 0;
+    logic [1:0] was_range = 2'd2;
+    bit    was_picking = 1'b0;
 
     // Reference edges on a grid of one period. A case may ask for the edge after the next
     // to come early or late, or to be left out, and the plant is told each interval.
@@ -168,7 +173,7 @@ module logic_tb;
         if (rst_n) begin
             // Icarus 13 misreads $isunknown of some wide concatenations, so the
             // reduction is used instead
-            if ((^{read_data, coarse, fine, fx, trim, dly, inj_en, n10, state, locked, lost,
+            if ((^{read_data, range, coarse, fine, fx, trim, dly, inj_en, n10, state, locked, lost,
                    failed}) === 1'bx) begin
                 if (unknown_cycles == 0)
                     fail($sformatf("unknown output at cycle %0d", cycle));
@@ -200,6 +205,12 @@ module logic_tb;
                 first_band = dut.sequencer.best_coarse;
                 first_fine = dut.sequencer.best_fine;
             end
+
+            // the range the count picked, then each move after a saturated search
+            if (was_picking && !dut.sequencer.picking)
+                first_range = range;
+            else if (range != was_range && !dut.sequencer.picking)
+                range_moves++;
         end
         if (plant.injected && !plant.hit)
             last_miss = cycle;
@@ -208,6 +219,8 @@ module logic_tb;
         was_track = state == TRACK;
         was_neighbour = dut.sequencer.neighbour;
         was_n10 = n10;
+        was_range = range;
+        was_picking = dut.sequencer.picking;
         if (trace != 0)
             $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.3f %.3f %.6f %0d",
                       cycle, state, coarse, fine, trim, inj_en, locked, lost, failed,
@@ -344,6 +357,21 @@ module logic_tb;
         address = STATUS;
     endtask
 
+    function automatic logic [31:0] preset_word(input int range_code, input int coarse_code,
+                                               input int fine_code);
+        return {10'd0, 6'd32, 1'b0, 7'(fine_code), 1'b0, 2'(range_code), 5'(coarse_code)};
+    endfunction
+
+    // a register through the read port, one cycle of latency
+    task automatic read_register(input logic [2:0] where, output logic [31:0] value);
+        @(negedge clk);
+        address = where;
+        @(posedge clk);
+        #1 value = read_data;
+        @(negedge clk);
+        address = STATUS;
+    endtask
+
     function automatic logic [31:0] control_word(input bit ten, input bit injection,
                                                 input bit manual);
         return {28'd0, manual, 1'b1, injection, ten};
@@ -372,6 +400,8 @@ module logic_tb;
         cycle = 0;
         first_band = -1;
         first_fine = -1;
+        first_range = -1;
+        range_moves = 0;
         calibrations = 0;
         calibration_start = -1;
         calibration_end = -1;
@@ -432,7 +462,7 @@ module logic_tb;
         end
     endtask
 
-    task automatic case_failure();
+    task automatic case_failure(input int last_range);
         int taken;
 
         start(1'b1, 1'b1);
@@ -451,7 +481,10 @@ module logic_tb;
         if (!failed || state != FAILED || locked || inj_en)
             fail("did not stay in the flagged failure");
         $display("failure_cycles = %0d", taken);
-        $display("failure_codes = %0d %0d", coarse, fine);
+        $display("failure_range = %0d", range);
+        if (last_range >= 0 && range != last_range)
+            fail($sformatf("failed in range %0d, not the last range %0d", range, last_range));
+        $display("failure_codes = %0d %0d %0d", range, coarse, fine);
     endtask
 
     task automatic case_wrong_n(input int preset_coarse, input int preset_fine);
@@ -459,7 +492,7 @@ module logic_tb;
         int tracking;
 
         start(1'b1, 1'b1);
-        write_register(PRESET, {10'd0, 6'd32, 1'b0, 7'(preset_fine), 3'd0, 5'(preset_coarse)});
+        write_register(PRESET, preset_word(2, preset_coarse, preset_fine));
         write_register(CONTROL, control_word(1'b1, 1'b1, 1'b1));
         hits = 0;
         tracking = 0;
@@ -595,14 +628,18 @@ module logic_tb;
         real low;
         real high;
 
-        low = plant.band_low[coarse] * plant.scale;
-        high = plant.band_high[coarse] * plant.scale;
+        low = plant.band_frequency(range, coarse, 0.0) * plant.scale;
+        high = plant.band_frequency(range, coarse, 127.0) * plant.scale;
         return 127.0 * ((n10 ? 10.0 : 8.0) * plant.f_ref_hz - low) / (high - low);
     endfunction
 
     function automatic real lsb_drift_ps();
-        return 1.0e12 / plant.f_ref_hz * (plant.band_high[coarse] - plant.band_low[coarse])
-               / 127.0 / ((n10 ? 10.0 : 8.0) * plant.f_ref_hz);
+        real low;
+        real high;
+
+        low = plant.band_frequency(range, coarse, 0.0);
+        high = plant.band_frequency(range, coarse, 127.0);
+        return 1.0e12 / plant.f_ref_hz * (high - low) / 127.0 / ((n10 ? 10.0 : 8.0) * plant.f_ref_hz);
     endfunction
 
     // the correction left where the sense reads zero at the trim in use
@@ -783,13 +820,19 @@ module logic_tb;
     endtask
 
     // the searched band's fine search ends near an end, and the neighbour holds the target
-    task automatic case_band(input int searched, input int expected, input bit ten);
+    task automatic case_band(input int searched, input int expected, input int range_code,
+                             input bit ten);
         int taken;
 
         start(ten, 1'b1);
         expect_lock(LOCK_LIMIT, "cold start", taken);
         $display("band_first = %0d %0d", first_band, first_fine);
-        $display("band_codes = %0d %0d", coarse, fine);
+        $display("band_codes = %0d %0d %0d", range, coarse, fine);
+        $display("band_range = %0d", range);
+        $display("band_first_fine = %0d", first_fine);
+        $display("band_fine = %0d", fine);
+        if (range_code >= 0 && range != range_code)
+            fail($sformatf("searched in range %0d, not %0d", range, range_code));
         if (first_band < 0)
             fail("the neighbour band was never tried");
         else if (first_band != searched)
@@ -803,6 +846,56 @@ module logic_tb;
             fail($sformatf("fine code %0d left within 8 codes of an end", fine));
         expect_held(200, "after lock");
         expect_frequency((ten ? 10.0 : 8.0) * plant.f_ref_hz, "after lock");
+    endtask
+
+    // the range from the count, then each move of a saturated search, and the codes register
+    task automatic case_range(input int expected, input int moves, input bit ten);
+        int          taken;
+        logic [31:0] value;
+
+        start(ten, 1'b1);
+        expect_lock(LOCK_LIMIT, "cold start", taken);
+        $display("range_found = %0d", range);
+        $display("range_picked = %0d", first_range);
+        $display("range_moves = %0d", range_moves);
+        $display("range_lock_cycles = %0d", cycle);
+        $display("range_codes = %0d %0d %0d", range, coarse, fine);
+        if (range != expected)
+            fail($sformatf("locked in range %0d, not %0d", range, expected));
+        if (range_moves != moves)
+            fail($sformatf("%0d range moves after the count, not %0d", range_moves, moves));
+        if (fine <= 8 || fine >= 119)
+            fail($sformatf("fine code %0d left within 8 codes of an end", fine));
+        read_register(CODES, value);
+        if (value[6:5] != range || value[4:0] != coarse)
+            fail($sformatf("codes register reads range %0d coarse %0d", value[6:5], value[4:0]));
+        expect_held(200, "after lock");
+        expect_frequency((ten ? 10.0 : 8.0) * plant.f_ref_hz, "after lock");
+    endtask
+
+    // a range forced through the preset in manual mode, and read back
+    task automatic case_range_preset(input int range_code, input int coarse_code,
+                                     input int fine_code);
+        int          taken;
+        logic [31:0] value;
+
+        start(1'b1, 1'b1);
+        write_register(PRESET, preset_word(range_code, coarse_code, fine_code));
+        write_register(CONTROL, control_word(1'b1, 1'b1, 1'b1));
+        expect_lock(LOCK_LIMIT, "manual start", taken);
+        $display("range_found = %0d", range);
+        $display("range_codes = %0d %0d %0d", range, coarse, fine);
+        if (range != range_code || coarse != coarse_code)
+            fail($sformatf("ran in range %0d band %0d, not the preset's %0d and %0d", range,
+                           coarse, range_code, coarse_code));
+        read_register(PRESET, value);
+        if (value != preset_word(range_code, coarse_code, fine_code))
+            fail($sformatf("preset register reads %h", value));
+        read_register(CODES, value);
+        if (value[6:5] != range_code)
+            fail($sformatf("codes register reads range %0d", value[6:5]));
+        expect_held(200, "after lock");
+        expect_frequency(10.0 * plant.f_ref_hz, "after lock");
     endtask
 
     // one reference edge missing, early or late while locked
@@ -1382,8 +1475,31 @@ module logic_tb;
             case_lock(1'b1);
         else if (name == "lock_n8")
             case_lock(1'b0);
-        else if (name == "failure")
-            case_failure();
+        else if (name == "failure") begin
+            value = -1;
+            void'($value$plusargs("expect=%d", value));
+            case_failure(value);
+        end
+        else if (name == "range") begin
+            int moves;
+
+            value = -1;
+            moves = 0;
+            void'($value$plusargs("expect=%d", value));
+            void'($value$plusargs("moves=%d", moves));
+            case_range(value, moves, ndiv == 10);
+        end else if (name == "range_preset") begin
+            int preset_coarse;
+            int preset_fine;
+
+            value = 2;
+            preset_coarse = 16;
+            preset_fine = 64;
+            void'($value$plusargs("range=%d", value));
+            void'($value$plusargs("coarse=%d", preset_coarse));
+            void'($value$plusargs("fine=%d", preset_fine));
+            case_range_preset(value, preset_coarse, preset_fine);
+        end
         else if (name == "wrong_n") begin
             int preset_fine;
 
@@ -1434,12 +1550,15 @@ module logic_tb;
             case_event("late");
         else if (name == "band") begin
             int searched;
+            int range_code;
 
             value = -1;
             searched = -1;
+            range_code = -1;
             void'($value$plusargs("expect=%d", value));
             void'($value$plusargs("searched=%d", searched));
-            case_band(searched, value, ndiv == 10);
+            void'($value$plusargs("range=%d", range_code));
+            case_band(searched, value, range_code, ndiv == 10);
         end else
             fail("unknown case");
 

@@ -2,14 +2,15 @@
 
 // Cycle model of the ring, injection, sense flop and divider, the same
 // equations as model/cycle.py. The plant file holds one number a line:
-// 32 band frequencies at fine 0, 32 at fine 127, the scalars in the order
-// of cycle.SCALARS, and an end mark. The testbench sets interval, in
+// 32 band frequencies at fine 0, 32 at fine 127, the four ranges' current
+// scales, the scalars in the order of cycle.SCALARS, and an end mark. The testbench sets interval, in
 // reference periods, to the time from each rising edge to the next before
 // the plant reads it, 0.1 ns after the edge. The injection pulse samples
 // inject at the falling edge of ref_clk, as arm falls, for the next window.
 module ascilo_plant (
     input  logic       ref_clk,
     input  logic       n10,
+    input  logic [1:0] range,
     input  logic [4:0] coarse,
     input  logic [6:0] fine,
     input  logic [4:0] fraction,
@@ -30,6 +31,7 @@ module ascilo_plant (
 
     real band_low[32];
     real band_high[32];
+    real range_scale[4];
     real f_ref_hz;
     real beta;
     real hold_ps;
@@ -73,7 +75,7 @@ module ascilo_plant (
         string path;
         int    fd;
         real   value;
-        real   values[74];
+        real   values[78];
         int    mark;
 
         if (!$value$plusargs("plant=%s", path)) begin
@@ -85,7 +87,7 @@ module ascilo_plant (
             $display("plant error: cannot open %s", path);
             $finish;
         end
-        for (int i = 0; i < 74; i++) begin
+        for (int i = 0; i < 78; i++) begin
             if ($fscanf(fd, "%f", value) != 1) begin
                 $display("plant error: %s ends at number %0d", path, i);
                 $finish;
@@ -101,16 +103,18 @@ module ascilo_plant (
             band_low[k] = values[k];
             band_high[k] = values[32 + k];
         end
-        f_ref_hz = values[64];
-        beta = values[65];
-        hold_ps = values[66];
-        reach_ps = values[67];
-        sense_offset_ps = values[68];
-        trim_step_ps = values[69];
-        noise_ps_rms = values[70];
-        sense_noise_ps_rms = values[71];
-        skip_sign = $rtoi(values[72]);
-        noise_state = 32'($rtoi(values[73]));
+        for (int r = 0; r < 4; r++)
+            range_scale[r] = values[64 + r];
+        f_ref_hz = values[68];
+        beta = values[69];
+        hold_ps = values[70];
+        reach_ps = values[71];
+        sense_offset_ps = values[72];
+        trim_step_ps = values[73];
+        noise_ps_rms = values[74];
+        sense_noise_ps_rms = values[75];
+        skip_sign = $rtoi(values[76]);
+        noise_state = 32'($rtoi(values[77]));
         if (noise_state == 32'd0)
             noise_state = 32'd1;
         loaded = 1'b1;
@@ -143,9 +147,12 @@ module ascilo_plant (
         return 5'(((1 << stages) - 1) & ~((1 << (stages - (ndiv - index))) - 1));
     endfunction
 
-    function automatic real band_frequency(input int code_coarse, input real code_fine);
-        return band_low[code_coarse]
-               + (band_high[code_coarse] - band_low[code_coarse]) * code_fine / 127.0;
+    // the bands are range 2's, and a range scales them with its current
+    function automatic real band_frequency(input int code_range, input int code_coarse,
+                                           input real code_fine);
+        return (band_low[code_coarse]
+                + (band_high[code_coarse] - band_low[code_coarse]) * code_fine / 127.0)
+               * range_scale[code_range] / range_scale[2];
     endfunction
 
     // applied at the next edge, before injection
@@ -174,7 +181,7 @@ module ascilo_plant (
         edge_ns = $realtime;
         #(EVAL_NS);
         ndiv = n10 ? 10 : 8;
-        frequency_hz = band_frequency(coarse, fine + real'(fraction) / ndiv) * scale;
+        frequency_hz = band_frequency(range, coarse, fine + real'(fraction) / ndiv) * scale;
         period_ps = 1.0e12 / frequency_hz;
         period_ns = 1.0e9 / f_ref_hz;
 

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // Drives the plant from a stimulus file, one line a reference cycle
-// (coarse fine fraction trim inject set error_ps scale interval), and writes
+// (range coarse fine fraction trim inject set error_ps scale interval), and writes
 // at the next edge what the logic sees there (js, div edges, early, hit) with
 // whether the cycle's window was open and the plant's phase error and
 // correction of the cycle. The interval, in
@@ -10,6 +10,7 @@ module plant_tb;
 
     logic       clk = 1'b0;
     logic       n10 = 1'b1;
+    logic [1:0] range = 2'd2;
     logic [4:0] coarse = 5'd16;
     logic [6:0] fine = 7'd64;
     logic [4:0] fraction = 5'd0;
@@ -22,8 +23,8 @@ module plant_tb;
     int         div_edges = 0;
 
     ascilo_plant plant (
-        .ref_clk(clk), .n10(n10), .coarse(coarse), .fine(fine), .fraction(fraction), .trim(trim),
-        .inject(inject),
+        .ref_clk(clk), .n10(n10), .range(range), .coarse(coarse), .fine(fine), .fraction(fraction),
+        .trim(trim), .inject(inject),
         .early(early), .hit(hit), .js(js), .div(div)
     );
 
@@ -36,7 +37,7 @@ module plant_tb;
         int    stimulus;
         int    trace;
         int    ndiv;
-        int    code[5];
+        int    code[6];
         int    setting;
         real   wanted_ps;
         real   scale;
@@ -65,20 +66,21 @@ module plant_tb;
         lines = 0;
 
         forever begin
-            read = $fscanf(stimulus, "%d %d %d %d %d %d %f %f %f", code[0], code[1], code[2],
-                           code[3], code[4], setting, wanted_ps, scale, interval);
-            if (read != 9)
+            read = $fscanf(stimulus, "%d %d %d %d %d %d %d %f %f %f", code[0], code[1], code[2],
+                           code[3], code[4], code[5], setting, wanted_ps, scale, interval);
+            if (read != 10)
                 break;
             lines++;
 
             // codes change with the edge, as the logic's registers do
             #(low_ns);
             clk = 1'b1;
-            coarse = 5'(code[0]);
-            fine = 7'(code[1]);
-            fraction = 5'(code[2]);
-            trim = 6'(code[3]);
-            inject = code[4] != 0;
+            range = 2'(code[0]);
+            coarse = 5'(code[1]);
+            fine = 7'(code[2]);
+            fraction = 5'(code[3]);
+            trim = 6'(code[4]);
+            inject = code[5] != 0;
             plant.scale = scale;
             plant.interval = interval;
             low_ns = 2.0 * half_ns * interval - half_ns;

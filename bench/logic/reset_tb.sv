@@ -28,6 +28,7 @@ module reset_tb;
     logic [1:0]  fx;
     logic [5:0]  trim;
     logic [4:0]  dly;
+    logic [1:0]  range;
     logic        inj_en;
     logic        n10;
     logic [2:0]  state;
@@ -43,12 +44,14 @@ module reset_tb;
         .clk(clk), .rst_n(rst_n),
         .write(write), .address(address), .write_data(write_data), .read_data(read_data),
         .early(early), .hit(hit), .js(js), .div(div),
-        .coarse(coarse), .fine(fine), .fx(fx), .trim(trim), .dly(dly), .inj_en(inj_en),
+        .range(range), .coarse(coarse), .fine(fine), .fx(fx), .trim(trim), .dly(dly),
+        .inj_en(inj_en),
         .n10(n10), .state(state), .locked(locked), .lost(lost), .failed(failed)
     );
 
     ascilo_plant plant (
-        .ref_clk(clk), .n10(driven ? n10 : 1'b1), .coarse(driven ? coarse : 5'd16),
+        .ref_clk(clk), .n10(driven ? n10 : 1'b1), .range(driven ? range : 2'd2),
+        .coarse(driven ? coarse : 5'd16),
         .fine(driven ? fine : 7'd64), .fraction(driven ? dut.fraction : 5'd10),
         .trim(driven ? trim : 6'd32), .inject(driven & inj_en),
         .early(plant_early), .hit(plant_hit), .js(plant_js), .div(plant_div)
@@ -66,9 +69,9 @@ module reset_tb;
 
     task automatic count_unknowns(input string when);
         int bits;
-        logic [64:0] outputs;
+        logic [66:0] outputs;
 
-        outputs = {read_data, coarse, fine, fx, trim, dly, inj_en, n10, state, locked, lost,
+        outputs = {read_data, range, coarse, fine, fx, trim, dly, inj_en, n10, state, locked, lost,
                    failed};
         bits = 0;
         foreach (outputs[i])

@@ -37,8 +37,8 @@ module settle_tb;
     assign n10 = dut.n10;
 
     ascilo_plant plant (
-        .ref_clk(ref_clk), .n10(n10), .coarse(coarse), .fine(fine), .fraction(fraction),
-        .trim(trim), .inject(inj_en), .early(early), .hit(hit), .js(js), .div(div)
+        .ref_clk(ref_clk), .n10(n10), .range(2'd2), .coarse(coarse), .fine(fine),
+        .fraction(fraction), .trim(trim), .inject(inj_en), .early(early), .hit(hit), .js(js), .div(div)
     );
 
     // reset driven as d_cosim's bridges drive it, unknown until they first do
