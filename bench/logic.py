@@ -67,7 +67,8 @@ def wide_step(plant, target_hz):
     """
     f = cycle.band_frequency
     for range_code in range(cycle.RANGES):
-        k = max(band for band in range(31) if f(plant, band, cycle.FINE_MAX, range_code) < target_hz)
+        k = max(band for band in range(31)
+                if f(plant, band, cycle.FINE_MAX, range_code) < target_hz)
         low, high = plant["band_low_hz"][k], plant["band_high_hz"][k]
         factor = (high - 0.05 * (high - low)) / plant["band_low_hz"][k + 1]
         out = copy.deepcopy(plant)
@@ -98,8 +99,8 @@ def near_band_end(plant):
 
             for k in range(31):
                 factor = target / f(plant, k, 123)
-                out = scaled(plant, factor, f"target {target / 1e9:.1f} GHz at fine 123 of band {k} "
-                                            f"in range {range_code}")
+                note = f"target {target / 1e9:.1f} GHz at fine 123 of band {k} in range {range_code}"
+                out = scaled(plant, factor, note)
                 try:
                     if search_range(out, ndiv) != range_code:
                         continue

@@ -18,8 +18,8 @@ asynchronous reset, so every output is defined from reset.
    * - ``ascilo_control``
      - top level, the fine-code multiplexer between search and tracker
    * - ``ascilo_sequencer``
-     - start-up sequence, searches, the calibration's start and repeat, fallback stepping,
-       restarts
+     - start-up sequence, range and searches, the calibration's start and repeat, fallback
+       stepping, restarts
    * - ``ascilo_counter``
      - ring-cycle count from the Johnson state, with the divided-clock guard
    * - ``ascilo_tracker``
@@ -56,6 +56,9 @@ Ports of ascilo_control
    * - ``js[4:0]``, ``div``
      - in
      - the divider's Johnson state and divided clock, both asynchronous
+   * - ``range[1:0]``
+     - out
+     - the DAC's range select, scaling its unit current by about 0.7, 0.85, 1.0 and 1.2
    * - ``coarse[4:0]``, ``fine[6:0]``, ``trim[5:0]``
      - out
      - DAC code, fine-bank code and replica trim (mid-scale 32)
@@ -100,9 +103,9 @@ Registers
      - 8
    * - 2
      - preset
-     - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [21:16]
+     - ``coarse`` [4:0], ``range`` [6:5], ``fine`` [14:8], ``trim`` [21:16]
      - read/write
-     - 16, 64, 32
+     - 16, 2, 64, 32
    * - 3
      - status
      - ``state`` [2:0], ``locked`` [4], ``lost`` [5], ``failed`` [6]
@@ -110,9 +113,10 @@ Registers
      - 0
    * - 4
      - codes
-     - ``coarse`` [4:0], ``fine`` [14:8], ``trim`` [21:16], ``fraction`` [28:24]
+     - ``coarse`` [4:0], ``range`` [6:5], ``fine`` [14:8], ``trim`` [21:16], ``fraction``
+       [28:24]
      - read
-     - 16, 64, 32, 10
+     - 16, 2, 64, 32, 10
    * - 5
      - calibration
      - ``count`` [5:0], the sign count of one trim step (0 counts as 1)
@@ -123,13 +127,14 @@ Any write of the control register restarts the sequence from reset and clears ``
 ``lost`` and ``failed`` on the next edge, so that a change of N or of the mode never leaves a
 stale lock. ``start`` is a level. After reset it is 1, so the part starts by itself, and a
 write with ``start`` at 0 holds the sequencer idle. ``lost`` stays set from a loss of lock
-until the next write of the control register. With ``manual`` set, the coarse code and trim
-come from the preset register, the searches and the calibration are skipped, and the tracker
-starts from the preset fine code. In manual fallback the codes stay at the preset.
+until the next write of the control register. With ``manual`` set, the range, coarse code and
+trim come from the preset register, the searches and the calibration are skipped, and the
+tracker starts from the preset fine code. In manual fallback the codes stay at the preset.
 
 The addresses of the registers that existed before stay where they were, so the calibration
-register takes address 5. The range select of the architecture's preset and codes registers
-is not built yet, so its bits read 0.
+register takes address 5. The range sits next to the coarse code, so bits [6:0] of the preset
+and codes registers hold the DAC's whole code. A preset written without it selects range 0,
+which runs the ring at 0.7 of range 2.
 
 The fraction field has 5 bits, because k reaches 19 at N = 10; the register table of the
 architecture (Logic) shows 4 bits.
@@ -154,8 +159,10 @@ Sequence
      - 100
    * - 2
      - coarse
-     - binary search of the coarse code with fine at 64, 16-cycle counts
-     - 5 × 19
+     - a count at range 2 and code 16 that picks the range, then the binary search of the
+       coarse code with fine at 64, 16-cycle counts, again in the next range after a search
+       that ends at code 0 or 31
+     - 19, then 5 × 19 a range
    * - 3
      - fine
      - binary search of the fine code, 64-cycle counts, then the neighbour band
@@ -174,17 +181,55 @@ Sequence
      - no band holds the target, codes held, injection off
      - until a control write
 
+The search starts with one count at range 2, coarse code 16 and fine code 64. For a window of
+W = 16N ring cycles, a count error e says that this band runs at (W + e)/W of the target, and
+the sequencer picks the range whose nominal scale brings the band nearest the target in ratio.
+The limits between neighbouring ranges lie at the geometric means of their scales (0.771,
+0.922 and 1.095), which gives these count errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - N = 10
+     - N = 8
+   * - 0
+     - e ≥ 48
+     - e ≥ 38
+   * - 1
+     - 14 ≤ e < 48
+     - 11 ≤ e < 38
+   * - 2
+     - −13 ≤ e < 14
+     - −11 ≤ e < 11
+   * - 3
+     - e < −13
+     - e < −11
+
+When range 2 is picked, the count also serves as the first step of the coarse search, so a
+start in range 2 takes no longer than before. Otherwise the coarse search starts again at code
+16 in the range picked. Where the Johnson count cannot reach, the guard's error in steps of N
+still picks range 0 or 3.
+
 Each search step sets one bit, counts, and clears the bit again when the ring ran fast. The
 coarse search ends on the highest band whose mid-scale frequency is not above the target, and
 the fine search on the highest code that is not fast, within one count (0.16 % at N = 10,
 0.20 % at N = 8).
 
+A coarse search that ends at code 31, every count slow, or at code 0, every count fast, moves
+the range one step that way and searches again from code 16. Once it has moved, the range
+moves on only the same way, so a start makes at most three moves. In range 3 a search that
+ends at 31, in range 0 one that ends at 0, and a search that ends against the way of the last
+move go on to the fine search.
+
 The fine result then decides on the neighbour band.
 
 * A result at 0 or 127 moves the coarse code one band that way and searches the fine code
-  again. At coarse code 0 or 31 it ends in the failed state. If the new band also ends at the
-  same end, the move repeats, and if it ends at the other end (a gap between two bands) the
-  sequencer also stops in the failed state.
+  again. At coarse code 0 or 31 the range moves one step that way, as after a coarse search,
+  and the search starts again from the coarse search. Only in the last range that way, or
+  against the way of the last move, does the sequencer stop in the failed state. If the new
+  band also ends at the same end, the move repeats, and if it ends at the other end (a gap
+  between two bands) the sequencer also stops in the failed state.
 * A result within 8 codes of either end also tries the neighbour band that way, unless the
   band is 0 or 31, and keeps whichever result lies nearer mid-scale. A neighbour result at 0 or
   127 is never kept.
@@ -194,7 +239,9 @@ enters the calibrate state, turns injection on with the trim at mid-scale and as
 for a calibration. It moves on to the track state when the calibration has ended, and lock can
 be declared only there. In the track state, while locked, it asks for a calibration again after
 every 1024 count windows of 64 cycles, 2\ :sup:`16` reference cycles, counted from the end of
-the last one. The state stays 5 and ``locked`` stays set through a repeat.
+the last one. The state stays 5 and ``locked`` stays set through a repeat. Every restart of the
+search, after a loss of lock, a calibration that does not lock, or a fallback step past an end
+of the fine range, picks the range again from a count at range 2.
 
 Calibration
 -----------
@@ -697,7 +744,9 @@ The logic bench (``bench/logic.py``, ``signoff sim signoff/ascilo.toml logic``) 
 ``ascilo_control`` around a cycle model of the analog blocks in Icarus. The model
 (``bench/logic/plant.sv``) has the equations of ``model/cycle.py``: the band table with f
 linear in the effective code fine + k/N of the divided domain's register, read 0.1 ns after
-each edge,
+each edge, and scaled by the range's share of range 2's current, since the frequency goes with
+the DAC's current (``range_scale``, the nominal 0.7, 0.85, 1.0 and 1.2 unless the plant gives
+its own),
 the Johnson state with its changes placed in time within each reference cycle, injection as a
 correction of slope β limited to the hold range and acting only within the window's reach, the
 sense sign as the sign of the correction plus the sense chain's offset δ (in picoseconds of
@@ -710,14 +759,16 @@ reopens, until it decides 1.0 ns after the edge. The testbench tells the plant t
 next rising edge, so that an edge can come early, late or not at all. A unit test
 (``tests/test_logic.py``) drives both models with the same 700 cycles of codes, fractions,
 trims, injection every cycle, on alternate cycles and off, phase jumps, drift and shifted and
-missing edges, with noise, at N = 10 with each skip sign and at N = 8, and requires equal
+missing edges, with noise, at N = 10 with each skip sign and at N = 8, all at range 2, and
+twice more with the range changed every 53 cycles, over all four ranges at N = 10 and between
+ranges 3 and 0 on scales other than the nominal at N = 8. It requires equal
 Johnson states, divided-clock edges, signs, hits and open windows and phase errors within
 10\ :sup:`-6` ps. Other unit tests there give the plant's new equations known answers: the
 window that an enable opens, a skipped window's full drift, the settled correction of d with
 injection every cycle and 2d on alternate cycles, and the skip signs.
 
 The corner plants in ``tests/cases/plant_*.json`` hold the band tables of the tuning bench at
-each corner, each naming its run, and ``bench/logic/plant_from_tuning.py`` writes them from the
+each corner at range 2, each naming its run, and ``bench/logic/plant_from_tuning.py`` writes them from the
 band run in a run's ``tuning.csv``. Their injection figures are design values (β = 0.3, hold
 range 50 ps, reach 150 ps, trim step 0.75 ps, no offset or noise, skip signs from the noise
 generator). Each case of the bench is
@@ -740,19 +791,43 @@ the tracker's integrator, residue and gear as they were.
      - the corner's bands
      - locked within 2000 cycles (20 µs) of reset, held 300 cycles, ring at N × f_ref
    * - ``wide_step``
-     - typical, bands above the highest one below the target raised to a 5 % overlap
-     - neighbour tried from the searched band after its fine search saturated, locked in the
-       neighbour band, the only one holding the target, away from its ends
+     - typical, bands above the highest one below the target in the range picked raised to a
+       5 % overlap
+     - searched in the range picked, neighbour tried from the searched band after its fine
+       search saturated, locked in the neighbour band, the only one holding the target, away
+       from its ends
    * - ``near_band_end``
-     - typical, scaled so that the searched band holds the target at fine 123, at the N and
-       band that need the least scaling
-     - neighbour tried from the searched band after a fine result within 8 codes of its top,
-       locked in the band above away from its ends, ring at N × f_ref
+     - typical, scaled so that the searched band holds the target at fine 123, at the N, range
+       and band that need the least scaling
+     - searched in the range picked, neighbour tried from the searched band after a fine
+       result within 8 codes of its top, locked in the band above away from its ends, ring at
+       N × f_ref
    * - ``target_above_bands``, ``target_below_bands``
-     - typical, scaled to 0.95 × target at the top or 1.05 × target at the bottom
-     - failed within 3000 cycles, never locked, failure held
+     - typical, scaled so that the top of range 3 lies at 0.95 × target, or the bottom of
+       range 0 at 1.05 × target
+     - failed within 3000 cycles in range 3 or range 0, never locked, failure held
+   * - ``range_search_low``, ``range_search_high``
+     - typical, scaled so that the bottom of range 1 lies at 1.05 × target, or the top of
+       range 2 at 0.95 × target, so that only range 0 or only range 3 holds the target
+     - range 0 or 3 picked by the count with no move after it, locked within 2000 cycles in that
+       range away from the fine code's ends, the codes register reads the range and the coarse
+       code, held 200 cycles, ring at N × f_ref
+   * - ``range_move_up``
+     - typical, with range 1 at 0.6 of range 2's current in place of 0.85, so that the coarse
+       search in range 1, which the count picks, ends at code 31
+     - range 1 picked, one move, locked in range 2, as above
+   * - ``range_move_down``
+     - typical, scaled so that code 16 of range 2 runs at 0.85 × target, with range 3 at 2.2 of
+       range 2's current, so that the coarse search in range 3, which the count picks, ends at
+       code 0
+     - range 3 picked, one move, locked in range 2, as above
+   * - ``range_preset``
+     - typical
+     - manual start with injection from a preset in range 3 at the code nearest the target;
+       ran in the preset's range and band, the preset register reads back its word and the
+       codes register range 3, locked and held 200 cycles at N × f_ref
    * - ``wrong_n``
-     - typical, manual codes for 0.8 GHz at N = 10 with injection
+     - typical, manual codes for 0.8 GHz at N = 10 with injection, in range 2
      - injection holds the ring on at least half the cycles, never locked, restarted
    * - ``write_n_while_locked``
      - typical

@@ -90,9 +90,12 @@ code and the trim search. ``lock_time_us(plant, ndiv, folder, count=32)`` takes 
 calibration register's sign count of one trim step, 32 after reset, as silicon's noise needs.
 The plant's ``sense_offset_ps`` is the sense chain's offset at trim code 32, and cycles whose
 window is held off read the sign of a draw of the plant's noise unless ``skip_sign`` says
-otherwise. On the typical corner plant of the logic bench the cold start locks in 11.16 µs at
-N = 10 and 11.83 µs at N = 8 with the calibration, against 9.61 and 9.64 µs with the trim taken
-with injection off (``signoff sim signoff/ascilo.toml logic``, see the logic's documentation).
+otherwise. The band table is that of range 2, and the plant scales it by each range's share of
+range 2's current, the nominal 0.7, 0.85, 1.0 and 1.2 unless the plant gives its own
+``range_scale``, so the time includes the count that picks the range and the search in the
+range picked. On the typical corner plant of the logic bench the cold start locks in 12.43 µs at
+N = 10 (range 1) and 12.46 µs at N = 8 (range 0) with the range search and the calibration
+(sim ac7c7f3, ``python3 bench/logic.py``, see the logic's documentation).
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +116,8 @@ with injection off (``signoff sim signoff/ascilo.toml logic``, see the logic's d
    * - ``noise_ps_rms``
      - growth of the free-running timing error over one reference cycle, ring and DAC, from
        10 kHz up
+   * - ``range_scale``
+     - not measured yet; the nominal scales of the range select
 
 When the hit window does not hold the map's stable point on both sides, the logic cannot lock
 in the plant, and the bench prints no lock time and says why.

@@ -112,7 +112,8 @@ module ascilo_control #(
         .state(state), .locked(locked), .lost_event(lost_event), .failed(failed),
         .range(range), .coarse(coarse), .fine(code_fine), .fraction(fraction), .trim(trim),
         .n10(n10), .inj_en(injection), .run(run), .manual(manual), .dly(dly),
-        .preset_range(preset_range), .preset_coarse(preset_coarse), .preset_fine(preset_fine), .preset_trim(preset_trim),
+        .preset_range(preset_range), .preset_coarse(preset_coarse), .preset_fine(preset_fine),
+        .preset_trim(preset_trim),
         .count(count), .restart(restart), .lost(lost)
     );
 

@@ -51,17 +51,19 @@ module ascilo_sequencer #(
     localparam int SCALE_2 = 1000;
     localparam int SCALE_3 = 1200;
 
-    // The range is picked from the count error e of one coarse window at range 2 and code 16,
-    // whose band runs at (W + e) / W of the target for W = 16 N. The lower of two neighbouring
-    // ranges lies nearer the target, in ratio, once that exceeds the inverse geometric mean of
-    // their scales; this gives the least such e.
+    // Least count error at range 2 and code 16 from which the lower of two neighbouring ranges
+    // lies nearer the target in ratio. With a window of W = 16 N ring cycles that band runs at
+    // (W + e) / W of the target, and the limit lies at the geometric mean of the two scales.
     function automatic int lower_from(input int ndiv, input int lower, input int upper);
         longint window;
+        longint counted;
 
         window = 16 * ndiv;
-        for (longint error = -window; error <= window; error++)
-            if (window * window * 1000000 < longint'(lower) * upper * (window + error) * (window + error))
+        for (longint error = -window; error <= window; error++) begin
+            counted = window + error;
+            if (window * window * 1000000 < longint'(lower) * upper * counted * counted)
                 return int'(error);
+        end
         return int'(window) + 1;
     endfunction
 

@@ -595,3 +595,15 @@ def test_range_cases_put_the_target_where_they_say():
     for name in ("range_search_low", "range_search_high", "range_move_up", "range_move_down"):
         assert names[name] == "range"
     assert names["target_above_bands"] == names["target_below_bands"] == "failure"
+
+
+def test_search_range_refuses_a_count_on_a_limit():
+    plant = flat_plant()
+    # code 16 of range 2 at 1.0 GHz, then 1.0 GHz over the limit between ranges 1 and 2
+    assert logic_bench.search_range(plant, 10) == 2
+    limit = 1 / math.sqrt(0.85)
+    on_limit = flat_plant(1.0e9 * limit / (1 + 0.094 * 64 / 127))
+    with pytest.raises(cycle.PlantError):
+        logic_bench.search_range(on_limit, 10)
+    assert logic_bench.search_range(flat_plant(1.0e9 * 1.02 * limit / (1 + 0.094 * 64 / 127)),
+                                    10) == 1

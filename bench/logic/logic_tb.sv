@@ -71,7 +71,8 @@ module logic_tb;
 
     ascilo_plant plant (
         .ref_clk(clk), .n10(n10), .range(range), .coarse(coarse), .fine(fine),
-        .fraction(fraction), .trim(trim), .inject(inj_en), .early(early), .hit(hit), .js(js), .div(div)
+        .fraction(fraction), .trim(trim), .inject(inj_en), .early(early), .hit(hit), .js(js),
+        .div(div)
     );
 
     // the fraction decoder alone, driven as the divider and the tracker drive it
@@ -639,7 +640,8 @@ module logic_tb;
 
         low = plant.band_frequency(range, coarse, 0.0);
         high = plant.band_frequency(range, coarse, 127.0);
-        return 1.0e12 / plant.f_ref_hz * (high - low) / 127.0 / ((n10 ? 10.0 : 8.0) * plant.f_ref_hz);
+        return 1.0e12 / plant.f_ref_hz * (high - low) / 127.0
+               / ((n10 ? 10.0 : 8.0) * plant.f_ref_hz);
     endfunction
 
     // the correction left where the sense reads zero at the trim in use

@@ -3,9 +3,9 @@
 // Cycle model of the ring, injection, sense flop and divider, the same
 // equations as model/cycle.py. The plant file holds one number a line:
 // 32 band frequencies at fine 0, 32 at fine 127, the four ranges' current
-// scales, the scalars in the order of cycle.SCALARS, and an end mark. The testbench sets interval, in
-// reference periods, to the time from each rising edge to the next before
-// the plant reads it, 0.1 ns after the edge. The injection pulse samples
+// scales, the scalars in the order of cycle.SCALARS, and an end mark. The
+// testbench sets interval, in reference periods, to the time from each rising
+// edge to the next before the plant reads it, 0.1 ns after the edge. The injection pulse samples
 // inject at the falling edge of ref_clk, as arm falls, for the next window.
 module ascilo_plant (
     input  logic       ref_clk,

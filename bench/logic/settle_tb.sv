@@ -38,7 +38,8 @@ module settle_tb;
 
     ascilo_plant plant (
         .ref_clk(ref_clk), .n10(n10), .range(2'd2), .coarse(coarse), .fine(fine),
-        .fraction(fraction), .trim(trim), .inject(inj_en), .early(early), .hit(hit), .js(js), .div(div)
+        .fraction(fraction), .trim(trim), .inject(inj_en), .early(early), .hit(hit), .js(js),
+        .div(div)
     );
 
     // reset driven as d_cosim's bridges drive it, unknown until they first do
