@@ -456,7 +456,8 @@ module logic_tb;
             write_register(CALIBRATION, 32'(count));
         expect_lock(lock_limit, "cold start", taken);
         $display("lock_cycles = %0d", cycle);
-        $display("lock_codes = %0d %0d %0d", coarse, fine, trim);
+        $display("lock_range = %0d", range);
+        $display("lock_codes = %0d %0d %0d %0d", range, coarse, fine, trim);
         if (locked) begin
             expect_held(300, "after lock");
             expect_frequency((ten ? 10.0 : 8.0) * plant.f_ref_hz, "after lock");
