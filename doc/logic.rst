@@ -944,6 +944,66 @@ the model bench's corners.
 Results
 -------
 
+``signoff sim signoff/ascilo.toml logic`` on the logic with the range search (sim c0d4753) gave
+``failures = 0`` and ``reset_unknowns = 0`` in 48 s on one core. Code 16 of range 2 runs at
+1.21, 1.11 and 1.32 GHz on the tt, ss and ff plants, so the count picks range 1 at N = 10 at tt
+and ss and range 0 at ff, and range 0 at N = 8 at every corner. Every cold start then takes the
+one count more, 1243 cycles at N = 10 and 1246 at N = 8 at every corner, and at ff and N = 8
+the search in range 0 needs no neighbour band, where range 2 took 1737 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Figure
+   * - ``lock_tt_1v20_25c_n10``, ``lock_ss_1v14_125c_n10``, ``lock_ff_1v26_m40c_n10``
+     - pass
+     - 1243 cycles (12.4 µs), ranges 1, 1 and 0, bands 15, 20 and 18 at fine 57, 88 and 99
+   * - ``lock_tt_1v20_25c_n8``, ``lock_ss_1v14_125c_n8``, ``lock_ff_1v26_m40c_n8``
+     - pass
+     - 1246 cycles (12.5 µs), range 0, bands 14, 18 and 11 at fine 51, 76 and 71
+   * - ``wide_step``
+     - pass
+     - range 1, searched band 13 saturated at 127, locked in band 14 at fine 31
+   * - ``near_band_end``
+     - pass
+     - 0.8 GHz in range 0, searched band 4 ended at 125, locked in band 5 at fine 49
+   * - ``target_above_bands``, ``target_below_bands``
+     - pass
+     - failed after 727 cycles, in range 3 at coarse 31 and fine 127, and in range 0 at coarse
+       0 and fine 0
+   * - ``range_search_low``
+     - pass
+     - range 0 picked, no move, locked after 1818 cycles (18.2 µs) in band 2 at fine 52, the
+       neighbour band tried from band 1
+   * - ``range_search_high``
+     - pass
+     - range 3 picked, no move, locked after 1243 cycles in band 23 at fine 77
+   * - ``range_move_up``
+     - pass
+     - range 1 picked, its search ended at 31, moved to range 2, locked after 1343 cycles in
+       band 9 at fine 81
+   * - ``range_move_down``
+     - pass
+     - range 3 picked, its search ended at 0, moved to range 2, locked after 1343 cycles in
+       band 24 at fine 76
+   * - ``range_preset``
+     - pass
+     - range 3, band 4, locked at fine 104 from the preset's 105
+   * - ``swing_beta025``, ``swing_beta045``
+     - pass
+     - 2.01 and 1.50 ps peak to peak
+   * - ``edge_missing``, ``edge_early``, ``edge_late``
+     - pass
+     - the effective code moved by 0.105 LSB
+
+The longest cold start is ``range_search_low`` (``lock_time_max_us = 18.18``), whose search in
+range 0 also tried a neighbour band. The calibration's residual is at most 0.75 ps and its code
+error at most 0.0232 LSB. The swing and edge figures grew from 1.03 ps and 0.05 LSB because the
+typical plant now locks in band 15 of range 1, not in band 9 of range 2. The figures below are
+those of the logic before the range search.
+
 ``signoff sim signoff/ascilo.toml logic --corner tt_1v20_25c`` on the logic with the crossing
 (sim 5658dfd) gave ``failures = 0`` and ``reset_unknowns = 0``. The carry cases read a largest
 difference of 1 fraction step at every slot at both N (``carry_n10_difference_max = 1``,
@@ -1193,7 +1253,7 @@ The constraints in ``flow/ascilo_control.sdc`` time both clocks, with a 5 % dera
      - input delay 0.1 to 2 ns on ``clk``, so that the falling-edge flops recover
    * - ``early``, ``hit``
      - input delay 0.3 to 4 ns on ``clk``, taken at the falling edge
-   * - ``coarse``, ``trim``, ``dly``, ``inj_en``, ``n10``
+   * - ``range``, ``coarse``, ``trim``, ``dly``, ``inj_en``, ``n10``
      - output delay 0 to 2 ns on ``clk``, 10 fF load
    * - ``fine``
      - output delay 0 on ``div``, 10 fF load, and at most 1.5 ns from ``div`` with the clock
@@ -1261,6 +1321,16 @@ checked for DRC or LVS, and the netlist is not simulated.
 
 Flow results
 ------------
+
+``signoff sim signoff/ascilo.toml flow`` on the logic with the range search (sim ac7c7f3)
+printed 0 routing violations, 0.0778 ns of setup slack at the slow Liberty, on the bound from
+``div`` through ``length_second[0]`` to ``fx[1]``, 0.0986 ns of hold slack at the fast Liberty,
+from ``js_meta[0]`` to ``js_sync[0]``, and 4.6640 mW. The logic before it (commit 850f304)
+gave 0 violations, 0.0616 ns of setup slack from ``js[4]`` to its first flop, 0.0996 ns of hold
+slack in the guard counter and 4.5701 mW, read from a flow run of that commit as
+``doc/notes/flow_sdc_missing_bus.md`` describes. The range search added 7 flops (486 to 493)
+and 0.09 mW, and none of the worst paths runs through the sequencer. The figures below are
+those of the logic before it.
 
 ``signoff sim signoff/ascilo.toml flow --corner tt_1v20_25c`` on the logic with the crossing
 (sim 741b323) printed 0 routing violations, 0.0042 ns of setup slack at the slow Liberty, on the

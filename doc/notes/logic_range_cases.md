@@ -17,4 +17,4 @@ range in use, through the plant's own band function. `wide_step` and `near_band_
 their plants in the range that the sequencer picks (`search_range` in the bench, which refuses
 a plant that one count more or less would move to another range), and the band cases check
 that the search ran in that range. The run after the fix gave `failures = 0` (sim ac7c7f3,
-`python3 bench/logic.py`).
+`python3 bench/logic.py`), as did `signoff sim signoff/ascilo.toml logic` on commit c0d4753.
