@@ -178,7 +178,7 @@ Sequence
      - until lost
    * - 6
      - failed
-     - no band holds the target, codes held, injection off
+     - no band of the last range that way holds the target, codes held, injection off
      - until a control write
 
 The search starts with one count at range 2, coarse code 16 and fine code 64. For a window of
@@ -208,8 +208,11 @@ The limits between neighbouring ranges lie at the geometric means of their scale
 
 When range 2 is picked, the count also serves as the first step of the coarse search, so a
 start in range 2 takes no longer than before. Otherwise the coarse search starts again at code
-16 in the range picked. Where the Johnson count cannot reach, the guard's error in steps of N
-still picks range 0 or 3.
+16 in the range picked. A band that runs more than a quarter away from the target is read by
+the guard, in steps of N, so from 25 % fast up to the limit of range 0 (29.6 % at N = 10,
+29.7 % at N = 8) the count can pick range 0 where range 1 lies nearer, depending on the
+count's phase. Range 0 then puts code 16 at 0.87 to 0.91 of the target, and a search that still
+ends at code 31 moves to range 1.
 
 Each search step sets one bit, counts, and clears the bit again when the ring ran fast. The
 coarse search ends on the highest band whose mid-scale frequency is not above the target, and
