@@ -133,8 +133,8 @@ tracker starts from the preset fine code. In manual fallback the codes stay at t
 
 The addresses of the registers that existed before stay where they were, so the calibration
 register takes address 5. The range sits next to the coarse code, so bits [6:0] of the preset
-and codes registers hold the DAC's whole code. A preset written without it selects range 0,
-which runs the ring at 0.7 of range 2.
+and codes registers hold the DAC's whole code. A preset written with bits [6:5] at 0 selects
+range 0, which runs the ring at 0.7 of range 2.
 
 The fraction field has 5 bits, because k reaches 19 at N = 10; the register table of the
 architecture (Logic) shows 4 bits.
