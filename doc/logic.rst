@@ -772,7 +772,8 @@ injection every cycle and 2d on alternate cycles, and the skip signs.
 
 The corner plants in ``tests/cases/plant_*.json`` hold the band tables of the tuning bench at
 each corner at range 2, each naming its run, and ``bench/logic/plant_from_tuning.py`` writes
-them from the band run in a run's ``tuning.csv``. Their injection figures are design values (β = 0.3, hold
+them from the band run in a run's ``tuning.csv``, from its rows at range 2 where the run has
+a ``range`` column. Their injection figures are design values (β = 0.3, hold
 range 50 ps, reach 150 ps, trim step 0.75 ps, no offset or noise, skip signs from the noise
 generator). Each case of the bench is
 self-checking. Throughout every case the bench also requires defined outputs, locked only in

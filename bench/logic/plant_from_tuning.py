@@ -2,7 +2,8 @@
 
 usage: python3 bench/logic/plant_from_tuning.py TUNING_CSV RUN_NAME OUT_JSON
 
-The band table is the band run of the tuning bench's tuning.csv (run, coarse, fine, f_ghz).
+The band table is the band run of the tuning bench's tuning.csv (run, coarse, fine, f_ghz),
+at range 2 where the run has a range column.
 Injection and sense figures are the architecture's design values, since the
 logic bench needs only the band shapes from the run.
 """
@@ -34,6 +35,9 @@ def bands(path):
         for row in csv.DictReader(handle):
             # the fine-step runs repeat some codes with longer windows, so only the band run is read
             if row.get("run", "bands") != "bands":
+                continue
+            # the plant's bands are range 2's, which a run without a range column holds alone
+            if int(row.get("range") or cycle.RANGE_BANDS) != cycle.RANGE_BANDS:
                 continue
             table[int(row["coarse"]), int(row["fine"])] = float(row["f_ghz"]) * 1e9
     missing = [k for k in range(32) if (k, 0) not in table or (k, 127) not in table]
