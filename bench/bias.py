@@ -274,7 +274,8 @@ def read_headroom(corner, output):
             writer.writerow([reading.setting, reading.device, f"{reading.vds:.5f}", f"{reading.vdsat:.5f}",
                              f"{reading.ids * 1e6:.4f}", f"{reading.margin * 1e3:.1f}",
                              int(reading.device not in SWITCHES and abs(reading.ids) >= headroom.IDLE)])
-    return worst
+    starve = [device for _, devices in CASES.values() for device in devices]
+    return worst, headroom.least_among(counted, BIAS_DEVICES), headroom.least_among(counted, starve)
 
 
 def main():
@@ -306,7 +307,7 @@ def main():
     spice.run(text, folder, "headroom")
     if not (folder / READINGS).is_file():
         raise spice.SimulationError(f"headroom: no {READINGS} written")
-    worst = read_headroom(corner, ((folder / READINGS).read_text(errors="replace"), expected))
+    worst, mirror, starve = read_headroom(corner, ((folder / READINGS).read_text(errors="replace"), expected))
     supply, code, coarse, fine = worst.setting.split("_")[:4]
 
     print(f"settle_ns = {max(settles) * 1e9:.1f}")
@@ -320,6 +321,10 @@ def main():
     print(f"headroom_range = {int(code[1:])}")
     print(f"headroom_coarse = {int(coarse[1:])}")
     print(f"headroom_fine = {int(fine[1:])}")
+    print(f"headroom_mirror_mv = {mirror.margin * 1e3:.1f}")
+    print(f"headroom_mirror_device = {mirror.device}")
+    print(f"headroom_starve_mv = {starve.margin * 1e3:.1f}")
+    print(f"headroom_starve_device = {starve.device}")
 
 
 if __name__ == "__main__":

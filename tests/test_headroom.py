@@ -96,8 +96,10 @@ def test_switches_are_tabled_but_not_counted(tmp_path):
     switch = "xcore.xdac.xmw4"
     text = (LOG + "reference 1.20V_r2_c0_f0_fall0 0.1\n"
             + f"headroom 1.14V_r3_c31_f0_fall0 {switch} 1.0e-02 3.0e-01 2.5e-04\n")
-    worst = bias.read_headroom({"dir": tmp_path}, (text, EXPECTED + [("1.14V_r3_c31_f0_fall0", switch)]))
-    assert worst.device == "xcore.xring.xmbn"
+    worst, mirror, starve = bias.read_headroom({"dir": tmp_path},
+                                               (text, EXPECTED + [("1.14V_r3_c31_f0_fall0", switch)]))
+    assert worst.device == mirror.device == "xcore.xring.xmbn"
+    assert starve.device == "xcore.xring.xmn0s" and starve.margin == pytest.approx(0.25)
     assert switch in (tmp_path / "headroom.csv").read_text()
 
 
@@ -160,3 +162,10 @@ def test_deck_refuses_the_drawn_core(tmp_path):
 def test_range_two_is_the_circuit_as_it_stands():
     assert all(line.endswith("_mult * 1.0") for line in bias.range_lines(2))
     assert all(line.endswith("_mult * 1.2") for line in bias.range_lines(3))
+
+
+def test_least_among_a_group():
+    found = headroom.readings(LOG)
+    assert headroom.least_among(found, ["xcore.xring.xmbp"]).margin == pytest.approx(0.33)
+    with pytest.raises(HeadroomError, match="no conducting reading"):
+        headroom.least_among(found, ["xcore.xring.xmp0s"])

@@ -87,3 +87,11 @@ def least(found, expected):
     if not conducting:
         raise HeadroomError("no reading carries current")
     return min(conducting, key=lambda reading: reading.margin)
+
+
+def least_among(found, devices):
+    """The conducting reading with the least margin among the named devices."""
+    chosen = [reading for reading in found if reading.device in set(devices) and abs(reading.ids) >= IDLE]
+    if not chosen:
+        raise HeadroomError("no conducting reading among the named devices")
+    return min(chosen, key=lambda reading: reading.margin)
