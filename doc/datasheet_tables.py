@@ -70,6 +70,8 @@ ROWS = {
     "dac_dnl_low": Row("Coarse DAC frequency DNL before trim, lower", "tuning", "{netlist}, {bench}"),
     "bias_settle": Row("Ring settling to 0.05 % after a coarse step", "tuning", "{netlist}, {bench}"),
     "bias_start": Row("Bias reference start from a supply ramp", "tuning", "{netlist}, {bench}"),
+    "bias_headroom": Row("Least Vds - Vdsat of the mirrors and starve devices at 1.14 V, every range",
+                         "tuning", "{netlist}, {bench}"),
     "injection_beta": Row("Injection strength β", "injection", "{netlist}, {bench}", n=10),
     "injection_beta_n8": Row("Injection strength β", "injection", "{netlist}, {bench}", n=8),
     "injection_hold": Row("Hold range, weaker side", "injection", "{netlist}, {bench}", n=10),
