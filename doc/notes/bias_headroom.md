@@ -20,6 +20,8 @@ The bias bench reads the least Vds − Vdsat of every mirror and starve device a
 | DAC units | 262 | 220 | 86 | 5 | 347 | 320 |
 | DAC output mirror (xmm) | 231 | 239 | 199 | 210 | 236 | 242 |
 
+Read at every coarse code, at 1.14 V and range 2 every device keeps 50 mV only up to coarse 3 at tt_1v20_25c and coarse 9 at ff_1v26_m40c, and at no code at ss_1v14_125c, where the ring's starve PMOS read 0 mV at coarse 0. The mirrors alone keep it up to coarse 11, 2 and 20. The codes that give 1.0 GHz lie at 10 to 12.
+
 The shortfall is not confined to 1.14 V. At the corner's own supply and range 2 the ring's starve PMOS reads −80 mV at coarse 16 at tt_1v20_25c, and −0.2 mV already at coarse 0 at ss_1v14_125c.
 
 ## How it is read
@@ -47,10 +49,11 @@ The kit's PSP model gives a single-finger PMOS wider than about 15 µm less curr
 
 ## Fix
 
-None is in the design. Widening with the ratios kept cannot reach 50 mV at the top codes at ss_1v14_125c, and any widening large enough to matter moves the bands at every corner. The margin at the top codes needs less current there, or switches that drop less, and both move the tuning and β, so the choice belongs with the re-centring for the drawn core, which adds current at the top codes.
+None is in the design. Widening with the ratios kept cannot reach 50 mV at ss_1v14_125c, and any widening large enough to matter moves the bands at every corner. Less current at the top codes does not suffice either, since the ring's starve PMOS at ss_1v14_125c are at their limit at coarse 0. As read at mid-supply, the rule asks for a stage whose switch drops less (wider switches, which load the ring and move β) or a reading point other than the edge's crossing, and that choice is left open.
 
 ## Runs
 
 - `signoff sim signoff/ascilo.toml bias --corner tt_1v20_25c` (and `ss_1v14_125c`, `ff_1v26_m40c`), sims 91cd970 and c7ab7e4, which read alike: the figures and the first table. The mirrors alone read −209.7, −385.1 and −119.7 mV (`xcore.xring.xmbn` at every corner), the starve devices alone −241.4, −290.1 and −196.2 mV. The headroom deck adds 22 to 36 s to the bench at each corner.
 - The attempts: the bias bench's headroom deck and the tuning bench's band runs on copies of the cells with the devices multiplied, on c7ab7e4, not committed.
+- The code map: the same headroom deck at every coarse code, fine 0, ranges 2 and 3, at 1.14 V, on c7ab7e4.
 - The width test: one PMOS and one NMOS of each width at a fixed bias in a scratch deck at tt.
