@@ -20,7 +20,7 @@ The bias bench reads the least Vds − Vdsat of every mirror and starve device a
 | DAC units | 262 | 220 | 86 | 5 | 347 | 320 |
 | DAC output mirror (xmm) | 231 | 239 | 199 | 210 | 236 | 242 |
 
-Read at every coarse code, at 1.14 V and range 2 every device keeps 50 mV only up to coarse 3 at tt_1v20_25c and coarse 9 at ff_1v26_m40c, and at no code at ss_1v14_125c, where the ring's starve PMOS read 0 mV at coarse 0. The mirrors alone keep it up to coarse 11, 2 and 20. The codes that give 1.0 GHz lie at 10 to 12.
+Read at every coarse code, at 1.14 V and range 2 every device keeps 50 mV only up to coarse 3 at tt_1v20_25c and coarse 9 at ff_1v26_m40c, and at no code at ss_1v14_125c, where the ring's starve PMOS read 0 mV at coarse 0. The mirrors alone keep it up to coarse 11, 2 and 20. The codes that give 1.0 GHz lie at about 10 to 12.
 
 The shortfall is not confined to 1.14 V. At the corner's own supply and range 2 the ring's starve PMOS reads −80 mV at coarse 16 at tt_1v20_25c, and −0.2 mV already at coarse 0 at ss_1v14_125c.
 
@@ -45,7 +45,7 @@ The devices on each bias line were multiplied with their ratios kept: every PMOS
 
 Doubling the PMOS alone raises the lowest band by 10 to 15 % at every corner, although the bias currents at coarse 0 stay within 4 % of the circuit as built (tt_1v20_25c), so the shift comes from the stages themselves, most likely from the charge that the larger starve devices' drains hand to the output at each switch. Doubling the NMOS as well takes the ring at ff_1v26_m40c into the low-swing mode of the lowest bands that the starve devices' length was chosen to avoid, since each device then runs at a lower current density. At kp = 4 and kn = 3 every mirror meets 50 mV at every corner (100.4 mV at least, xmbn at ss_1v14_125c, range 3), but the ring swings low at tt_1v20_25c and ff_1v26_m40c, the lowest band at ss_1v14_125c lies at 0.932 GHz, and the starve PMOS still read −177.6 mV at ss_1v14_125c, range 3, set by the switch's drop.
 
-The kit's PSP model gives a single-finger PMOS wider than about 15 µm less current per micrometre than a narrow one: at tt, Vsg 0.7 V, |Vds| 1.2 V and L 0.5 µm, 9.23 µA/µm at 10 µm, 7.29 at 20 µm and 3.41 at 30 µm (NMOS 4.35, 4.84 and 5.14). The ring's starve PMOS are single fingers of 20 µm, so the schematic runs its pull-up at about 1.58 times the pbias diode instead of 2, while the drawn core folds each into four fingers of 5 µm. A wider device must therefore be drawn in fingers of 10 µm or less.
+The kit's PSP model gives a single-finger PMOS wider than about 15 µm less current per micrometre than a narrow one: at tt, Vsg 0.7 V, |Vds| 1.2 V and L 0.5 µm, 9.23 µA/µm at 10 µm, 7.29 at 20 µm and 3.41 at 30 µm, where an NMOS at Vgs 0.6 V gives 4.35, 4.84 and 5.14. The ring's starve PMOS are single fingers of 20 µm, so the schematic runs its pull-up at about 1.58 times the pbias diode instead of 2, while the drawn core folds each into four fingers of 5 µm. A wider device must therefore be drawn in fingers of 10 µm or less.
 
 ## Fix
 
@@ -53,7 +53,7 @@ None is in the design. Widening with the ratios kept cannot reach 50 mV at ss_1v
 
 ## Runs
 
-- `signoff sim signoff/ascilo.toml bias --corner tt_1v20_25c` (and `ss_1v14_125c`, `ff_1v26_m40c`), sims 91cd970 and c7ab7e4, which read alike: the figures and the first table. The mirrors alone read −209.7, −385.1 and −119.7 mV (`xcore.xring.xmbn` at every corner), the starve devices alone −241.4, −290.1 and −196.2 mV. The headroom deck adds 22 to 36 s to the bench at each corner.
-- The attempts: the bias bench's headroom deck and the tuning bench's band runs on copies of the cells with the devices multiplied, on c7ab7e4, not committed.
+- `signoff sim signoff/ascilo.toml bias --corner tt_1v20_25c` (and `ss_1v14_125c`, `ff_1v26_m40c`), sim c7ab7e4: the figures and the first table. The mirrors alone read −209.7, −385.1 and −119.7 mV (`xcore.xring.xmbn` at every corner), the starve devices alone −241.4, −290.1 and −196.2 mV. The headroom deck adds 22 to 36 s to the bench at each corner.
+- The attempts: the bias bench's headroom deck and the tuning bench's band runs on copies of the cells with the devices multiplied, on 91cd970, not committed.
 - The code map: the same headroom deck at every coarse code, fine 0, ranges 2 and 3, at 1.14 V, on c7ab7e4.
 - The width test: one PMOS and one NMOS of each width at a fixed bias in a scratch deck at tt.
