@@ -61,11 +61,12 @@ def start_deck(corner):
 
     lines = supply + [
         "",
-        "* coarse code zero from kit buffers",
+        "* coarse code zero at range 2 from kit buffers",
     ]
-    coarse_nets = [net for net in ring_bench.CODE_NETS if net.startswith("c")]
+    coarse_nets = [net for net in ring_bench.CODE_NETS if net.startswith("c")] + ring_bench.RANGE_NETS
+    levels = ring_bench.code_levels(0, 0, vdd)
     for net in coarse_nets:
-        lines += [f"v{net} {net}_level 0 0", f"xbuf_{net} {net} {net}_level vdd_bench 0 sg13g2_buf_1"]
+        lines += [f"v{net} {net}_level 0 {levels[net]:.6g}", f"xbuf_{net} {net} {net}_level vdd_bench 0 sg13g2_buf_1"]
     lines += [
         "",
         "xdac " + " ".join(coarse_nets) + " nbias vdd_core 0 coarse_dac",

@@ -22,8 +22,8 @@ xb4 d4 c4 vdd vss sg13g2_buf_1
 
 xdelay in d0 d1 d2 d3 d4 out vdd vss delay_line
 
-* ring bias from the coarse dac at mid-scale
-xdac tie_lo tie_lo tie_lo tie_lo en nbias vdd vss coarse_dac
+* ring bias from the coarse dac at mid-scale, range 2
+xdac tie_lo tie_lo tie_lo tie_lo en tie_lo en nbias vdd vss coarse_dac
 xtie en vdd vss sg13g2_tiehi
 xtielo tie_lo vdd vss sg13g2_tielo
 xpulse out en nbias win edge arm reach vdd vss injection_pulse

@@ -22,8 +22,8 @@ WINDOW = (3e-9, 6e-9)
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    runs = [(coarse, (FINE_MID,), [], [WINDOW], 1 / ring_bench.fastest(coarse), ring_bench.STEPS_PER_CYCLE)
-            for coarse in range(CODES)]
+    runs = [(coarse, (FINE_MID,), [], [WINDOW], 1 / ring_bench.fastest(coarse), ring_bench.STEPS_PER_CYCLE,
+             ring_bench.RANGE_HELD) for coarse in range(CODES)]
     results = ring_bench.run_group(corner, folder, "dnl", runs)
     table = code_table({coarse: readings[0][0] for coarse, readings in enumerate(results)}, CODES)
     errors = dnl(table)
@@ -40,6 +40,7 @@ def main():
     print(f"dnl_max_code = {int(np.argmax(errors))}")
     print(f"dnl_min_code = {int(np.argmin(errors))}")
     print(f"dnl_lsb_mhz = {mean_step(table) / 1e6:.3f}")
+    print(f"range = {ring_bench.RANGE_HELD}")
 
 
 if __name__ == "__main__":

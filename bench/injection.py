@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ip  # noqa: E402
 from bench.lib import measure, spice  # noqa: E402
 from bench.lib.characterise import enable_sampled  # noqa: E402
+from bench.lib.tuning import next_range  # noqa: E402
 
 
 def step_check():
@@ -309,8 +310,44 @@ def all_runs():
 
 # preset codes
 
+class Saturated(spice.SimulationError):
+    """A coarse search that ran off the end of its range's bands."""
+
+    def __init__(self, end, message):
+        super().__init__(message)
+        self.end = end
+
+
+def range_name(corner, name):
+    """A run's name, with the range added away from range 2."""
+    range_code = corner.get("range", ip.RANGE_HELD)
+    return name if range_code == ip.RANGE_HELD else f"{name}_r{range_code}"
+
+
 def find_codes(corner, folder, n):
-    """Coarse and fine codes for n times the reference, with the IP's state settled at them.
+    """Range, coarse and fine codes for n times the reference, with the IP's state settled at
+    them.
+
+    As the sequencer does, the search starts at range 2 and moves one range down or up each
+    time the coarse search saturates at code 0 or 31; only the last range's saturation fails.
+    The range found is held in corner["range"] for every later run.
+    """
+    corner["range"] = ip.RANGE_HELD
+    tried = []
+    while True:
+        tried.append(corner["range"])
+        try:
+            return (corner["range"], *search_range(corner, folder, n))
+        except Saturated as saturated:
+            moved = next_range(corner["range"], saturated.end, tried)
+            if moved is None:
+                raise
+            print(f"range_{corner['range']}_saturated_at = {saturated.end}")
+            corner["range"] = moved
+
+
+def search_range(corner, folder, n):
+    """Coarse and fine codes at the corner's range, with the IP's state settled at them.
 
     Short runs from the operating point read about one percent fast, so they only pick
     the band, by a secant on the coarse code at fine mid-scale. Runs restarted from the band's
@@ -325,8 +362,8 @@ def find_codes(corner, folder, n):
     def frequency(table, skip):
         return measure.frequency(table["time"], table["v(clk_out)"], level, skip)
 
-    first = ip.open_loop(corner, folder, "bias_mid", ip.held_codes(16, 64, ip.TRIM_MID), QUICK_STOP, step,
-                           snapshot=True)
+    first = ip.open_loop(corner, folder, range_name(corner, "bias_mid"), ip.held_codes(16, 64, ip.TRIM_MID),
+                         QUICK_STOP, step, snapshot=True)
     reference = {node: first["state"][node] for node in ip.reference_nodes(corner)}
     try:
         rough[16] = (frequency(first, QUICK_SKIP), first["state"])
@@ -335,8 +372,8 @@ def find_codes(corner, folder, n):
 
     def quick(coarse):
         if coarse not in rough:
-            table = ip.open_loop(corner, folder, f"search_c{coarse}", ip.held_codes(coarse, 64, ip.TRIM_MID),
-                                   QUICK_STOP, step, reference, snapshot=True)
+            table = ip.open_loop(corner, folder, range_name(corner, f"search_c{coarse}"),
+                                 ip.held_codes(coarse, 64, ip.TRIM_MID), QUICK_STOP, step, reference, snapshot=True)
             rough[coarse] = (frequency(table, QUICK_SKIP), table["state"])
         return rough[coarse][0]
 
@@ -353,8 +390,9 @@ def find_codes(corner, folder, n):
         if low is not None and high is not None and high == low + 1:
             break
         if (low is None and 0 in rough) or (high is None and 31 in rough):
-            raise spice.SimulationError(f"no band holds {target / 1e9:.3f} GHz: "
-                                        f"{ {k: round(v[0] / 1e9, 4) for k, v in rough.items()} }")
+            raise Saturated(0 if low is None else 31,
+                            f"no band of range {corner['range']} holds {target / 1e9:.3f} GHz: "
+                            f"{ {k: round(v[0] / 1e9, 4) for k, v in rough.items()} }")
         known = sorted(rough)
         if low is not None and high is not None:
             a, b = low, high
@@ -386,7 +424,7 @@ def fine_search(corner, folder, coarse, start, target, step, frequency):
     for attempt in range(REFINES):
         stop, skip = (SETTLE_STOP, SETTLE_SKIP) if attempt == 0 else (REFINE_STOP, REFINE_SKIP)
         codes = ip.held_codes(coarse, fine, ip.TRIM_MID)
-        table = ip.open_loop(corner, folder, f"settle_c{coarse}_f{fine}", codes,
+        table = ip.open_loop(corner, folder, range_name(corner, f"settle_c{coarse}_f{fine}"), codes,
                                stop, step, state, nodeset=False, snapshot=True)
         state = table["state"]
         measured = frequency(table, skip)
@@ -424,7 +462,7 @@ class Injections:
         self.period = period
         self.chain = chain
         self.tag = tag
-        held = codes | {"inj_en": 1, "rst_n": 1, "n10": corner["n10"]}
+        held = codes | {"inj_en": 1, "rst_n": 1, "n10": corner["n10"]} | ip.corner_range(corner)
         body = reference_source(ip.top(held, None))
         body += ip.start_state(enable_sampled(state, ip.PULSE, True, corner["vdd"]), corner["vdd"])
         probes = ["v(xdut.inj)", "v(xdut.edge)", "v(xdut.win)", "v(early)", "v(hit)", "v(xdut.xsense.fi)",
@@ -632,7 +670,7 @@ def steady(corner, folder, name, codes, free, stable, n, step, temperature=None,
     ref_start = restart_reference(free["falls"], free["end"], stable, free["chain"], ref_period, FREE_REF, name)
     inject_at = ref_start + free["first_chain"] + INJECT_AFTER
 
-    held = codes | {"rst_n": 1, "n10": corner["n10"]}
+    held = codes | {"rst_n": 1, "n10": corner["n10"]} | ip.corner_range(corner)
     body = ip.top(held, ref_start, ref_period)
     body += ["", "* injection from the second reference edge on",
              f"vinject inject_src 0 pwl(0 0 {inject_at:.6g} 0 {inject_at + 50e-12:.6g} {{vdd}})",
@@ -774,9 +812,10 @@ def characterise(corner, folder, n, across=True):
     correction left at fine 10 and 117 and, at tt_1v20_25c and N = 10, across temperature,
     each printed as it is found. The loop bench runs this once as its own preparation.
     """
-    coarse, fine, state, frequency = find_codes(corner, folder, n)
+    range_code, coarse, fine, state, frequency = find_codes(corner, folder, n)
     injection = Injections(corner, folder, ip.held_codes(coarse, fine, ip.TRIM_MID), state, 1 / frequency,
                            CHAIN_GUESS, "injection")
+    print(f"range = {range_code}")
     print(f"coarse = {coarse}")
     print(f"fine = {fine}")
     print(f"f_ring_ghz = {frequency / 1e9:.4f}")
@@ -848,7 +887,7 @@ def characterise(corner, folder, n, across=True):
         print(f"hot_race_ps = {run['race'] * 1e12:.2f}")
         print(f"sense_offset_across_temperature_ps = {left_across * 1e12:.2f}")
 
-    return {"coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "points": points,
+    return {"range": range_code, "coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "points": points,
             "close": close, "map": result, "calibration": calibration, "step": step, "checks": checks,
             "across": left_across}
 

@@ -21,8 +21,8 @@ xdelay ref_clk tie_lo tie_lo tie_lo tie_hi tie_lo in vdd vss delay_line
 ven enc 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 41n 0 41.1n {vdd})
 xbuf en enc vdd vss sg13g2_buf_1
 
-* ring bias from the coarse dac at mid-scale
-xdac tie_lo tie_lo tie_lo tie_lo tie_hi nbias vdd vss coarse_dac
+* ring bias from the coarse dac at mid-scale, range 2
+xdac tie_lo tie_lo tie_lo tie_lo tie_hi tie_lo tie_hi nbias vdd vss coarse_dac
 xtiehi tie_hi vdd vss sg13g2_tiehi
 xtielo tie_lo vdd vss sg13g2_tielo
 

@@ -14,11 +14,14 @@ ARM_LEAD = 0.3e-9
 PULSE = "xdut.xpulse"
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
+RANGE_NETS = ["r0", "r1"]
+RANGES = 4
+RANGE_HELD = 2
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
-PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
+PORTS = ["ref_in", *CODE_NETS[:5], *RANGE_NETS, *CODE_NETS[5:], *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
          "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
 
 # the constant-gm reference's nodes, as .nodeset for runs from the operating point
@@ -34,6 +37,18 @@ def reference_nodes(corner):
     return [f"xdut.xcore.{spice.core_node(corner['netlist'], node)}" for node in REFERENCE_NODES]
 
 
+def range_codes(range_code):
+    """The range select's bits for a range code."""
+    if isinstance(range_code, bool) or range_code not in range(RANGES):
+        raise spice.SimulationError(f"range {range_code!r}: only 0 to {RANGES - 1}")
+    return dict(zip(RANGE_NETS, bits(range_code, 2)))
+
+
+def corner_range(corner):
+    """The range a bench runs at, range 2 until its own search moves it."""
+    return range_codes(corner.get("range", RANGE_HELD))
+
+
 def held_codes(coarse, fine, trim, delay=DELAY_CODE, fraction=(0, 0)):
     values = dict(zip(CODE_NETS, bits(coarse, 5) + bits(fine, 7))) | dict(zip(FRACTION_NETS, fraction))
     values |= dict(zip(TRIM_NETS, bits(trim, len(TRIM_NETS))))
@@ -43,6 +58,9 @@ def held_codes(coarse, fine, trim, delay=DELAY_CODE, fraction=(0, 0)):
 
 def top(held, ref_start, period=T_REF):
     """The IP, its reference source and its loads. Held inputs come from kit tie cells."""
+    missing = [net for net in RANGE_NETS if net not in held]
+    if missing:
+        raise spice.SimulationError(f"the range select {', '.join(missing)} is not held")
     ports = [("tie_hi" if held[net] else "tie_lo") if net in held else net for net in PORTS]
     if ref_start is None:
         source = "vref ref_src 0 0"
@@ -162,7 +180,7 @@ def last_state(path):
 def open_loop(corner, folder, name, codes, stop, step, state=None, nodeset=True, ref_start=None, extra=(),
               snapshot=False, temperature=None):
     """The IP with injection held off, at the corner's temperature or the one given."""
-    held = codes | {"inj_en": 0, "rst_n": 1, "n10": corner["n10"]}
+    held = codes | {"inj_en": 0, "rst_n": 1, "n10": corner["n10"]} | corner_range(corner)
     body = top(held, ref_start) + start_state(state, corner["vdd"], nodeset) + temperature_line(temperature)
     probes = ["v(clk_out)", "v(xdut.inj)", "v(xdut.own)", "v(xdut.edge)", "v(early)", "v(hit)", *extra]
     return transient(corner, folder, name, body, stop, step, probes, snapshot)

@@ -228,7 +228,7 @@ def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, ti
     code_bits = [*reversed(TRIM_NETS), "inj_en"] + [f"c{bit}" for bit in reversed(range(5))]
     code_bits += [f"f{bit}" for bit in reversed(range(7))] + list(reversed(FRACTION_NETS))
     johnson = list(reversed(JOHNSON))
-    held = dict(zip(DELAY_NETS, ip.bits(DELAY_CODE, 5))) | {"n10": corner["n10"]}
+    held = dict(zip(DELAY_NETS, ip.bits(DELAY_CODE, 5))) | {"n10": corner["n10"]} | ip.corner_range(corner)
     driven = code_bits
     if tied:
         held |= {f"c{bit}": value for bit, value in enumerate(ip.bits(arguments["coarse"], 5))}
@@ -297,6 +297,7 @@ def run_in_lock(corner, folder, prepared, name, read_cycles, extra=(), step=None
     """
     n, vdd = prepared["n"], corner["vdd"]
     corner["n10"] = int(n == 10)
+    corner["range"] = prepared["range"]
     step = prepared["step"] if step is None else step
     arguments = {"coarse": prepared["coarse"], "ndiv": n, "held": 1, "trace": 1} | prepared["held"]
     if carry_at is not None:
@@ -601,7 +602,7 @@ def prepare(corner, folder, n, step=None, across=True):
         raise spice.SimulationError("the map has a miss next to the stable point on one side")
     calibration = shared["calibration"]
     trim = calibration["trim"]
-    prepared = {"n": n, "step": step, "coarse": coarse, "fine": fine, "trim": trim, "state": shared["state"],
+    prepared = {"n": n, "step": step, "range": shared["range"], "coarse": coarse, "fine": fine, "trim": trim, "state": shared["state"],
                 "beta": result["beta"], "hold": result["hold"], "stable": result["stable"], "reach": min(window)}
     print(f"reach_ps = {prepared['reach'] * 1e12:.1f}")
 
@@ -655,7 +656,7 @@ def prepare(corner, folder, n, step=None, across=True):
                        "zero_drift": float(code), "left": float(left), "shared": shared}
 
 
-PREPARED_KEYS = ("n", "step", "coarse", "fine", "trim", "held", "lock_state", "ref_start", "zero_drift", "left")
+PREPARED_KEYS = ("n", "step", "range", "coarse", "fine", "trim", "held", "lock_state", "ref_start", "zero_drift", "left")
 
 
 def save_prepared(path, prepared):

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.lib import characterise, measure, rawfile, spice  # noqa: E402
+from bench.lib.tuning import band_frequency, next_range, saturated_end  # noqa: E402
 from model import cycle, phase, rtl_lock  # noqa: E402
 
 N = characterise.ndiv()
@@ -39,6 +40,27 @@ def band_table(bench):
     low, low_residual = phase.fit_bands(codes, [table[code, 0][0] for code in codes])
     high, high_residual = phase.fit_bands(codes, [table[code, 127][0] for code in codes])
     return table, low, high, max(low_residual, high_residual)
+
+
+def operating_point(bench):
+    """The band table and the codes for TARGET, with the range searched as the sequencer does.
+
+    The search starts at range 2 and moves one range down or up while the band search at
+    fine mid-scale saturates at coarse code 0 or 31, so a corner where range 2 serves runs
+    no more than before.
+    """
+    tried = []
+    while True:
+        tried.append(bench.range_code)
+        table, low, high, residual = band_table(bench)
+        end = saturated_end(band_frequency(low[0], high[0], 64, 127), band_frequency(low[-1], high[-1], 64, 127),
+                            TARGET)
+        moved = None if end is None else next_range(bench.range_code, end, tried)
+        if moved is None:
+            coarse, fine = phase.operating_codes(low, high, TARGET)
+            return table, low, high, residual, coarse, fine
+        print(f"range_{bench.range_code}_saturated_at = {end}")
+        bench.range_code = moved
 
 
 def gain(table, fine, at):
@@ -222,8 +244,7 @@ def run_model(arguments):
     corner = spice.corner()
     bench = characterise.Bench(corner, n=N)
     started = time.monotonic()
-    table, low, high, residual = band_table(bench)
-    coarse, fine = phase.operating_codes(low, high, TARGET)
+    table, low, high, residual, coarse, fine = operating_point(bench)
     fraction = phase.fraction_step(fine_share(low, high, coarse, fine), N, F_REF)
     ring = ring_model(bench, table, coarse, fine)
     result, parameters = injection(bench, coarse, fine, ring["f0"])
@@ -240,6 +261,7 @@ def run_model(arguments):
         "reach_ps": f"{parameters['reach_s'] * 1e12:.1f}",
         "map_points": len(result["offset"]),
         "map_stable_points": parameters["falling_crossings"],
+        "range": bench.range_code,
         "coarse": coarse,
         "fine": fine,
         "f0_ghz": f"{ring['f0'] / 1e9:.4f}",
@@ -335,8 +357,8 @@ def run_agreement(arguments):
     corner = spice.corner()
     bench = characterise.Bench(corner, n=N)
     started = time.monotonic()
-    table, low, high, _ = band_table(bench)
-    coarse, fine_guess = phase.operating_codes(low, high, TARGET)
+    table, low, high, _, coarse, fine_guess = operating_point(bench)
+    print(f"range = {bench.range_code}")
 
     settled = bench.settle_ip(coarse, fine_guess)
     state = bench.state(settled)

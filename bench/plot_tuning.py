@@ -10,12 +10,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def bands(path):
-    """Frequency of each coarse band at fine 0 and 127 from the tuning bench's tuning.csv."""
+    """Frequency of each coarse band of range 2 at fine 0 and 127 from the tuning bench's tuning.csv."""
     low, high = {}, {}
     try:
         with open(path, newline="") as handle:
             for row in csv.DictReader(handle):
-                if row["run"] != "bands":
+                if row["run"] != "bands" or row.get("range", "2") != "2":
                     continue
                 fine = int(row["fine"])
                 if fine in (0, 127):

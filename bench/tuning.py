@@ -7,8 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.lib import measure, spice  # noqa: E402
-from bench.lib.tuning import (TableError, band_frequency, band_overlaps, codes_nearest, frequency_between,  # noqa: E402
-                               pushing)
+from bench.lib.tuning import (TableError, band_frequency, codes_nearest, frequency_between, pushing,  # noqa: E402
+                               range_figures)
 
 STEPS_PER_CYCLE = 50
 CODES = 32
@@ -24,6 +24,7 @@ FINE_TOP = 127
 BAND_START = 2.25
 BAND_READ = 2.25
 BAND_FLOOR = 0.5
+BAND_STEPS_PER_CYCLE = 50
 TAIL = 2
 
 # A fine step is 0.05 to 0.1 %, less than the bias lines' drift from one start to another,
@@ -59,6 +60,11 @@ PUSH_START = 10e-9
 PUSH_READ = 8e-9
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
+RANGE_NETS = ["r0", "r1"]
+RANGES = 4
+RANGE_HELD = 2
+# the DAC's current at each range against range 2's, which scales the bands' bound
+RANGE_SCALE = (0.7, 0.79, 1.0, 1.2)
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 EDGE = 50e-12
@@ -68,8 +74,8 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def code_levels(coarse, fine, vdd):
-    return dict(zip(CODE_NETS, [vdd * bit for bit in bits(coarse, 5) + bits(fine, 7)]))
+def code_levels(coarse, fine, vdd, range_code=RANGE_HELD):
+    return dict(zip(CODE_NETS + RANGE_NETS, [vdd * bit for bit in bits(coarse, 5) + bits(fine, 7) + bits(range_code, 2)]))
 
 
 def loads(netlist):
@@ -88,29 +94,37 @@ def loads(netlist):
     return lines + ["xbuffer ph2_n ph2 vdd_bench 0 sg13g2_inv_2"]
 
 
-def bench_body(corner, supply=None, core_vdd=None):
+def bench_body(corner, supply=None, core_vdd=None, buffered=True):
     """The ring core with its loads, its codes from kit buffers; supply lines replace the fixed
-    rails, and core_vdd moves the ring core's rail alone."""
+    rails, and core_vdd moves the ring core's rail alone. Without buffered, every held input
+    comes from a source of its own."""
     vdd = corner["vdd"] if core_vdd is None else core_vdd
     lines = list(supply or [f"vcore vdd_core 0 {vdd}", f"vbench vdd_bench 0 {corner['vdd']}"])
+    held = code_levels(0, 0, corner["vdd"])
+    if buffered:
+        lines += ["", "* codes from kit buffers, held at the bench's own levels"]
+        for net in CODE_NETS + RANGE_NETS:
+            lines.append(f"v{net} {net}_level 0 pwl(0 {held[net]:.6g})")
+            lines.append(f"xbuf_{net} {net} {net}_level vdd_bench 0 sg13g2_buf_1")
+        lines += [
+            "",
+            "* injection held off, trim at mid-scale (32)",
+            "xwin win 0 vdd_bench 0 sg13g2_buf_1",
+            "xedge edge 0 vdd_bench 0 sg13g2_buf_1",
+            *[f"xtrim{bit} t{bit} vdd_bench 0 sg13g2_tielo" for bit in range(5)],
+            "xtrim5 t5 vdd_bench 0 sg13g2_tiehi",
+            *[f"xfraction_{net} {net} vdd_bench 0 sg13g2_tielo" for net in FRACTION_NETS],
+        ]
+    else:
+        lines += ["", "* codes, injection held off and trim at mid-scale (32), each from a source"]
+        lines += [f"v{net} {net} 0 pwl(0 {held[net]:.6g})" for net in CODE_NETS + RANGE_NETS]
+        lines += ["vwin win 0 0", "vedge edge 0 0"]
+        lines += [f"vtrim{bit} t{bit} 0 {corner['vdd'] if bit == 5 else 0}" for bit in range(6)]
+        lines += [f"vfraction_{net} {net} 0 0" for net in FRACTION_NETS]
     lines += [
         "",
-        "* codes from kit buffers, held at the bench's own levels",
-    ]
-    for net in CODE_NETS:
-        lines.append(f"v{net} {net}_level 0 pwl(0 0)")
-        lines.append(f"xbuf_{net} {net} {net}_level vdd_bench 0 sg13g2_buf_1")
-    lines += [
-        "",
-        "* injection held off, trim at mid-scale (32)",
-        "xwin win 0 vdd_bench 0 sg13g2_buf_1",
-        "xedge edge 0 vdd_bench 0 sg13g2_buf_1",
-        *[f"xtrim{bit} t{bit} vdd_bench 0 sg13g2_tielo" for bit in range(5)],
-        "xtrim5 t5 vdd_bench 0 sg13g2_tiehi",
-        *[f"xfraction_{net} {net} vdd_bench 0 sg13g2_tielo" for net in FRACTION_NETS],
-        "",
-        "xcore win edge " + " ".join(CODE_NETS + FRACTION_NETS) + " " + " ".join(TRIM_NETS)
-        + " nbias inj own ph0 ph1 ph2 divider_clock vdd_core 0 ring_core",
+        "xcore win edge " + " ".join(CODE_NETS[:5] + RANGE_NETS + CODE_NETS[5:] + FRACTION_NETS) + " "
+        + " ".join(TRIM_NETS) + " nbias inj own ph0 ph1 ph2 divider_clock vdd_core 0 ring_core",
         "xdivider_load divider_n divider_clock vdd_bench 0 sg13g2_inv_1",
         "",
         *loads(corner["netlist"]),
@@ -126,16 +140,16 @@ def bench_body(corner, supply=None, core_vdd=None):
     return lines
 
 
-def fastest(coarse):
+def fastest(coarse, range_code=RANGE_HELD):
     """A frequency above the band's at any corner, which sets the time step."""
-    return 0.75e9 + 0.05e9 * coarse
+    return (0.75e9 + 0.05e9 * coarse) * RANGE_SCALE[range_code]
 
 
-def band_run(coarse, fine):
+def band_run(coarse, fine, range_code=RANGE_HELD):
     """One fine code of a band from the start, with its read window."""
-    period = max(1 / fastest(coarse), BAND_FLOOR / fastest(0))
+    period = max(1 / fastest(coarse, range_code), BAND_FLOOR / fastest(0, range_code))
     window = (BAND_START * period, (BAND_START + BAND_READ) * period)
-    return coarse, (fine,), [], [window], period, STEPS_PER_CYCLE
+    return coarse, (fine,), [], [window], period, BAND_STEPS_PER_CYCLE, range_code
 
 
 def step_run(coarse, pairs):
@@ -151,7 +165,7 @@ def step_run(coarse, pairs):
             windows.append((time + settle * period, time + (settle + STEP_READ) * period))
             codes.append(code)
             time = windows[-1][1] + TAIL * period
-    return coarse, tuple(codes), switches, windows, period, STEP_STEPS_PER_CYCLE
+    return coarse, tuple(codes), switches, windows, period, STEP_STEPS_PER_CYCLE, RANGE_HELD
 
 
 def level_wave(levels, switches):
@@ -165,7 +179,7 @@ def level_wave(levels, switches):
 def push_run(coarse, fine):
     """One code from the start, read after the bias lines have settled."""
     window = (PUSH_START, PUSH_START + PUSH_READ)
-    return coarse, (fine,), [], [window], 1 / PUSH_TARGET, STEPS_PER_CYCLE
+    return coarse, (fine,), [], [window], 1 / PUSH_TARGET, STEPS_PER_CYCLE, RANGE_HELD
 
 
 # the direct solution of the operating point fails after 100 iterations at every code, and with
@@ -175,30 +189,45 @@ SESSION_TIMEOUT = 3600
 
 
 def tuning_deck(corner, name, control, core_vdd=None):
-    body = bench_body(corner, core_vdd=core_vdd) + ["", ".control", *OPTIONS, *control, ".endc"]
+    core = corner["vdd"] if core_vdd is None else core_vdd
+    body = bench_body(corner, core_vdd=core_vdd, buffered=False) + [
+        "",
+        "* past_window rises once ph1 is low after the run's last window",
+        "vlast last_window 0 0",
+        f"bpast past_window 0 v = (time > v(last_window)) && (v(ph1) < {core / 2:.6g}) ? 1 : 0",
+        "", ".control", *OPTIONS, *control, ".endc"]
     return spice.deck(f"ring core tuning, {name}", "\n".join(body), corner, includes=["spice/ring_core.sp"])
 
 
-def run_lines(corner, name, runs):
+def run_lines(corner, name, runs, core_vdd=None):
     """The commands for a list of runs, a transient each.
 
     A run is (coarse, fine codes, switch times, read windows, period, steps a cycle at the
-    band's fastest frequency). It holds its first fine
-    code from the start and each next one from the matching switch time, and ends TAIL
-    periods after its last window.
+    band's fastest frequency, range). It holds its first fine code from the start and each
+    next one from the matching switch time. It pauses at ph1's first rise after its last
+    window, which closes that window's count, or ends TAIL periods after it.
     """
+    core = corner["vdd"] if core_vdd is None else core_vdd
     lines = []
-    for index, (coarse, fines, switches, windows, period, steps) in enumerate(runs):
+    for index, (coarse, fines, switches, windows, period, steps, range_code) in enumerate(runs):
         if len(fines) != len(switches) + 1:
             raise ValueError(f"run {index}: {len(fines)} fine codes for {len(switches)} switches")
-        levels = [code_levels(coarse, fine, corner["vdd"]) for fine in fines]
-        for net in CODE_NETS:
+        levels = [code_levels(coarse, fine, corner["vdd"], range_code) for fine in fines]
+        for net in CODE_NETS + RANGE_NETS:
             wave = level_wave([level[net] for level in levels], switches)
             lines.append(f"alter @v{net}[pwl] = [ {wave} ]")
-        step = 1 / (fastest(coarse) * steps)
-        stop = max(end for _, end in windows) + TAIL * period
-        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        lines.append(f"wrdata {name}_{index}.txt v(ph1) i(vcore)")
+        step = 1 / (fastest(coarse, range_code) * steps)
+        last = max(end for _, end in windows)
+        lines += [
+            f"alter vlast dc = {last:.6g}",
+            "delete all",
+            "stop when v(past_window) > 0.5",
+            f"tran {step:.4g} {last + TAIL * period:.4g} 0 {step:.4g}",
+            "delete all",
+            f"stop when v(ph1) > {core / 2:.6g}",
+            "resume",
+            f"wrdata {name}_{index}.txt v(ph1) i(vcore)",
+        ]
         lines.append("destroy all")
     return lines
 
@@ -207,7 +236,7 @@ def window_readings(corner, folder, name, runs, core_vdd=None):
     """Each run's (frequency, power) over every window."""
     core = corner["vdd"] if core_vdd is None else core_vdd
     results = []
-    for index, (_, _, _, windows, _, _) in enumerate(runs):
+    for index, (_, _, _, windows, _, _, _) in enumerate(runs):
         table = spice.read_table(Path(folder) / f"{name}_{index}.txt", ["time", "v(ph1)", "i(vcore)"])
         rising = measure.edges(table["time"], table["v(ph1)"], core / 2, "rise")
         results.append([
@@ -220,7 +249,7 @@ def window_readings(corner, folder, name, runs, core_vdd=None):
 
 def run_group(corner, folder, name, runs, core_vdd=None):
     """One ngspice process for a list of runs; gives each run's (frequency, power) over every window."""
-    spice.run(tuning_deck(corner, name, run_lines(corner, name, runs), core_vdd), folder, name)
+    spice.run(tuning_deck(corner, name, run_lines(corner, name, runs, core_vdd), core_vdd), folder, name)
     return window_readings(corner, folder, name, runs, core_vdd)
 
 
@@ -259,31 +288,33 @@ def window_text(window):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", type=Path, help="save the bands here")
+    parser.add_argument("--plot", type=Path, help="save range 2's bands here")
     arguments = parser.parse_args()
     corner = spice.corner()
     folder = corner["dir"]
 
-    runs = [band_run(coarse, fine) for coarse in range(CODES) for fine in (0, FINE_TOP)]
+    runs = [band_run(coarse, fine, range_code)
+            for range_code in range(RANGES) for coarse in range(CODES) for fine in (0, FINE_TOP)]
     steps = [step_run(coarse, pairs) for coarse, pairs in STEP_PAIRS.items()]
     session = Group(corner, folder, "tuning")
     try:
         bands = session.run("bands", runs)
-        bottom = np.array([readings[0][0] for readings in bands[0::2]])
-        top = np.array([readings[0][0] for readings in bands[1::2]])
+        frequencies = np.array([readings[0][0] for readings in bands]).reshape(RANGES, CODES, 2)
+        bottom, top = frequencies[:, :, 0], frequencies[:, :, 1]
 
         fine = {}
         rows = []
         for run, readings in zip(steps, session.run("fine_steps", steps)):
             for code, window, (frequency, _) in zip(run[1], run[3], readings):
                 fine[run[0], code] = frequency
-                rows.append(["fine_steps", run[0], code, window_text(window), f"{frequency / 1e9:.6f}", ""])
+                rows.append(["fine_steps", RANGE_HELD, run[0], code, window_text(window), f"{frequency / 1e9:.6f}", ""])
 
-        guess = codes_nearest(bottom, top, PUSH_TARGET, FINE_TOP)
+        held_bottom, held_top = bottom[RANGE_HELD], top[RANGE_HELD]
+        guess = codes_nearest(held_bottom, held_top, PUSH_TARGET, FINE_TOP)
         probe = session.run("pushing_probe", [push_run(*guess)])[0][0][0]
-        rows.append(["pushing_probe", *guess, window_text(push_run(*guess)[3][0]), f"{probe / 1e9:.6f}", ""])
-        scale = probe / band_frequency(bottom[guess[0]], top[guess[0]], guess[1], FINE_TOP)
-        push_coarse, push_fine = codes_nearest(bottom * scale, top * scale, PUSH_TARGET, FINE_TOP)
+        rows.append(["pushing_probe", RANGE_HELD, *guess, window_text(push_run(*guess)[3][0]), f"{probe / 1e9:.6f}", ""])
+        scale = probe / band_frequency(held_bottom[guess[0]], held_top[guess[0]], guess[1], FINE_TOP)
+        push_coarse, push_fine = codes_nearest(held_bottom * scale, held_top * scale, PUSH_TARGET, FINE_TOP)
         run = push_run(push_coarse, push_fine)
         pushed = {"mid": probe if (push_coarse, push_fine) == guess else session.run("pushing_mid", [run])[0][0][0]}
     finally:
@@ -291,45 +322,54 @@ def main():
     for side, supply in (("low", corner["vdd"] - PUSH_STEP), ("high", corner["vdd"] + PUSH_STEP)):
         pushed[side] = run_group(corner, folder, f"pushing_{side}", [run], core_vdd=supply)[0][0][0]
     for side in ("low", "mid", "high"):
-        rows.append([f"pushing_{side}", push_coarse, push_fine, window_text(run[3][0]), f"{pushed[side] / 1e9:.6f}", ""])
+        rows.append([f"pushing_{side}", RANGE_HELD, push_coarse, push_fine, window_text(run[3][0]),
+                     f"{pushed[side] / 1e9:.6f}", ""])
     push_both, push_low, push_high = pushing(pushed["low"], pushed["mid"], pushed["high"])
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["run", "coarse", "fine", "window_ns", "f_ghz", "power_mw"])
-        for (coarse, (code,), _, (window,), _, _), ((frequency, watts),) in zip(runs, bands):
-            writer.writerow(["bands", coarse, code, window_text(window),
+        writer.writerow(["run", "range", "coarse", "fine", "window_ns", "f_ghz", "power_mw"])
+        for (coarse, (code,), _, (window,), _, _, range_code), ((frequency, watts),) in zip(runs, bands):
+            writer.writerow(["bands", range_code, coarse, code, window_text(window),
                              f"{frequency / 1e9:.6f}", f"{watts * 1e3:.4f}"])
         writer.writerows(rows)
 
-    overlaps = band_overlaps(bottom, top)
+    figures = range_figures(bottom, top)
     fine_steps = {(coarse, low): fine[coarse, high] / fine[coarse, low] - 1
                   for coarse, pairs in STEP_PAIRS.items() for low, high in pairs}
     worst = max(fine_steps, key=fine_steps.get)
-    nearest = min((readings[0] for readings in bands), key=lambda reading: abs(reading[0] - 1e9))
+    nearest = min((readings[0] for readings in bands[RANGE_HELD * 2 * CODES:(RANGE_HELD + 1) * 2 * CODES]),
+                  key=lambda reading: abs(reading[0] - 1e9))
 
-    print(f"f_low_ghz = {bottom[0] / 1e9:.4f}")
-    print(f"f_high_ghz = {top[-1] / 1e9:.4f}")
-    print(f"overlap_min_pct = {100 * np.min(overlaps):.2f}")
-    print(f"overlap_min_code = {int(np.argmin(overlaps))}")
+    print(f"f_low_ghz = {figures['f_low'] / 1e9:.4f}")
+    print(f"f_high_ghz = {figures['f_high'] / 1e9:.4f}")
+    print(f"overlap_min_pct = {100 * figures['overlap_min']:.2f}")
+    print(f"overlap_min_range = {figures['overlap_range']}")
+    print(f"overlap_min_code = {figures['overlap_code']}")
+    for range_code, each in enumerate(figures["ranges"]):
+        print(f"f_low_r{range_code}_ghz = {each['f_low'] / 1e9:.4f}")
+        print(f"f_high_r{range_code}_ghz = {each['f_high'] / 1e9:.4f}")
+        print(f"overlap_min_r{range_code}_pct = {100 * each['overlap_min']:.2f}")
     print(f"fine_step_max_pct = {100 * fine_steps[worst]:.4f}")
+    print(f"fine_step_max_range = {RANGE_HELD}")
     print(f"fine_step_max_band = {worst[0]}")
     print(f"fine_step_max_code = {worst[1]}")
     print(f"fine_step_min_pct = {100 * min(fine_steps.values()):.4f}")
     print(f"fine_range_min_pct = {100 * np.min(top / bottom - 1):.2f}")
-    print(f"coarse_step_max_pct = {100 * np.max(bottom[1:] / bottom[:-1] - 1):.2f}")
+    print(f"coarse_step_max_pct = {100 * np.max(bottom[:, 1:] / bottom[:, :-1] - 1):.2f}")
     print(f"power_1ghz_mw = {nearest[1] * 1e3:.3f}")
     print(f"power_1ghz_f_ghz = {nearest[0] / 1e9:.4f}")
     print(f"pushing_pct = {push_both:.4f}")
     print(f"pushing_low_pct = {push_low:.4f}")
     print(f"pushing_high_pct = {push_high:.4f}")
+    print(f"pushing_range = {RANGE_HELD}")
     print(f"pushing_coarse = {push_coarse}")
     print(f"pushing_fine = {push_fine}")
     print(f"pushing_f_ghz = {pushed['mid'] / 1e9:.5f}")
     print(f"pushing_f_low_ghz = {pushed['low'] / 1e9:.5f}")
     print(f"pushing_f_high_ghz = {pushed['high'] / 1e9:.5f}")
     if arguments.plot:
-        plot(bottom, top, corner["name"], arguments.plot)
+        plot(held_bottom, held_top, corner["name"], arguments.plot)
 
 
 if __name__ == "__main__":

@@ -69,6 +69,6 @@ def test_start_deck_runs_the_dac_alone_when_the_netlist_holds_it(corner):
         assert str(spice.ROOT / "spice/ring_core.sp") not in included(text)
     else:
         assert probe == "xdac.rs"
-        assert "xdac c0 c1 c2 c3 c4 nbias vdd_core 0 coarse_dac" in text.splitlines()
+        assert "xdac c0 c1 c2 c3 c4 r0 r1 nbias vdd_core 0 coarse_dac" in text.splitlines()
         assert "xcore" not in text
     assert f"wrdata start.txt v(vdd_core) v({probe})" in text.splitlines()

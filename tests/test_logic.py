@@ -501,3 +501,18 @@ def test_carry_case_refuses_a_wrong_n(tmp_path):
     outcome = carry_case(tmp_path, 9)
     assert not outcome.passed
     assert "carry_difference_max" not in outcome.figures
+
+
+def test_plant_takes_range_2_from_a_ranged_run(tmp_path):
+    low = [0.6e9 * 1.05 ** k for k in range(32)]
+    rows = ["run,range,coarse,fine,window_ns,f_ghz,power_mw"]
+    for range_code, scale in enumerate((0.7, 0.79, 1.0, 1.2)):
+        for k in range(32):
+            rows.append(f"bands,{range_code},{k},0,3.000-6.000,{scale * low[k] / 1e9:.6f},0.7")
+            rows.append(f"bands,{range_code},{k},127,3.000-6.000,{1.08 * scale * low[k] / 1e9:.6f},0.7")
+    done = from_tuning(tmp_path, rows)
+    assert done.returncode == 0, done.stderr
+    plant = cycle.load(tmp_path / "plant.json")
+    assert plant["band_low_hz"][0] == 600e6
+    assert plant["band_high_hz"][31] == pytest.approx(1.08 * low[31], abs=1e3)
+    assert from_tuning(tmp_path, [row for row in rows if not row.startswith("bands,2,5,")]).returncode != 0

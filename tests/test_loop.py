@@ -181,7 +181,7 @@ def test_step_check_needs_every_part_at_the_finer_step():
 
 
 def test_prepared_state_saves_and_loads(tmp_path):
-    prepared = {"n": 10, "step": 1e-12, "coarse": 10, "fine": 88, "trim": 20,
+    prepared = {"n": 10, "step": 1e-12, "range": 2, "coarse": 10, "fine": 88, "trim": 20,
                 "held": {"integrated": 223027, "residue": 0, "gear": 6, "run": 0, "last_sign": 1, "fine": 87,
                          "fraction": 11},
                 "lock_state": {"xdut.nbias": 0.61}, "ref_start": 1.3e-9, "zero_drift": 88.12, "left": -1e-12,
@@ -213,6 +213,22 @@ def test_closed_body_ties_the_coarse_code_only_when_asked(tmp_path):
     assert [ports[order.index(f"c{bit}")] for bit in range(5)] == ["tie_lo", "tie_hi", "tie_lo", "tie_hi", "tie_lo"]
     assert [ports[order.index(f"t{bit}")] for bit in range(6)] == [f"t{bit}" for bit in range(6)]
     assert ports[order.index("f0")] == "f0"
+    # range 2 from tie cells unless the bench's search moved it
+    assert [ports[order.index(net)] for net in ("r0", "r1")] == ["tie_lo", "tie_hi"]
+    moved = loop.closed_body(corner | {"range": 1}, tmp_path, 21, {}, 1e-9, 0.0, arguments, tied=True)
+    ports = next(line for line in moved if line.startswith("xdut ")).split()[1:]
+    assert [ports[order.index(net)] for net in ("r0", "r1")] == ["tie_hi", "tie_lo"]
+
+
+def test_the_ip_deck_needs_its_range_held():
+    held = loop.ip.held_codes(10, 64, 32) | {"inj_en": 0, "rst_n": 1, "n10": 1}
+    with pytest.raises(loop.spice.SimulationError, match="range"):
+        loop.ip.top(held, None)
+    ports = next(line for line in loop.ip.top(held | loop.ip.range_codes(3), None) if line.startswith("xdut "))
+    assert ports.split()[1:][loop.ip.PORTS.index("c4") + 1:loop.ip.PORTS.index("c4") + 3] == ["tie_hi", "tie_hi"]
+    for wrong in (4, -1, True, None):
+        with pytest.raises(loop.spice.SimulationError):
+            loop.ip.range_codes(wrong)
 
 
 def test_read_cycles_default_and_lengthened(monkeypatch):

@@ -32,7 +32,7 @@ rwin win vss 1k
 rarm arm vss 1k
 rreach reach vss 1k
 .ends
-.subckt coarse_dac c0 c1 c2 c3 c4 nbias vdd vss
+.subckt coarse_dac c0 c1 c2 c3 c4 r0 r1 nbias vdd vss
 r1 nbias vss 1k
 .ends
 .subckt sense_flop a b arm reach q hit vdd vss

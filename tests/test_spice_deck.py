@@ -25,7 +25,7 @@ def test_a_noise_deck_stays_on_the_sparse_solver():
 
 def test_a_node_between_kit_resistor_ends_leaves_the_saved_state():
     body = "\n".join([
-        "xdac 0 0 0 0 0 nbias vdd 0 coarse_dac",
+        "xdac 0 0 0 0 0 0 vdd nbias vdd 0 coarse_dac",
         ".ic v(xdac.rt)=0.05 v(xdac.rs)=0.3 v(nbias)=0.5",
         ".ic v(xdac.pref)=0.7",
         ".nodeset v(xdac.rt)=0.05",

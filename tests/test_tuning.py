@@ -242,3 +242,64 @@ def test_band_frequency_is_linear_in_the_period():
         tuning.band_frequency(1e9 / 1.1, 1e9 / 0.9, 101, 100)
     with pytest.raises(TableError):
         tuning.band_frequency(float("nan"), 1e9 / 0.9, 50, 100)
+
+
+def ranged_bands(scales=(0.7, 0.79, 1.0, 1.2), ratio=1.04, width=1.08):
+    bottom = np.array([[F0 * scale * ratio ** code for code in range(CODES)] for scale in scales])
+    return bottom, bottom * width
+
+
+def test_range_figures_of_known_bands():
+    bottom, top = ranged_bands()
+    figures = tuning.range_figures(bottom, top)
+    assert figures["f_low"] == pytest.approx(0.7 * F0)
+    assert figures["f_high"] == pytest.approx(1.2 * F0 * 1.04 ** 31 * 1.08)
+    # every band is 8 % wide and the next starts 4 % up, so each overlap is (1.08 - 1.04) / 0.08
+    assert figures["overlap_min"] == pytest.approx(0.5)
+    assert [each["f_low"] for each in figures["ranges"]] == pytest.approx([s * F0 for s in (0.7, 0.79, 1.0, 1.2)])
+
+    # a narrow band 7 of range 1 sets the least overlap
+    top[1, 7] = bottom[1, 7] * 1.05
+    figures = tuning.range_figures(bottom, top)
+    assert figures["overlap_range"] == 1 and figures["overlap_code"] == 7
+    assert figures["overlap_min"] == pytest.approx((1.05 - 1.04) / 0.05)
+    assert figures["ranges"][0]["overlap_min"] == pytest.approx(0.5)
+
+
+def test_range_figures_fail_on_garbled_tables():
+    bottom, top = ranged_bands()
+    with pytest.raises(TableError):
+        tuning.range_figures(bottom[0], top[0])
+    with pytest.raises(TableError):
+        tuning.range_figures(bottom, top[:3])
+    with pytest.raises(TableError):
+        tuning.range_figures(bottom, np.where(np.arange(CODES) == 3, np.nan, top))
+    with pytest.raises(TableError, match="range 2"):
+        tuning.range_figures(bottom, np.where(np.arange(4)[:, None] == 2, bottom * 0.99, top))
+    with pytest.raises(TableError):
+        tuning.range_figures([["0.6e9x"] * CODES], [[0.7e9] * CODES])
+
+
+def test_saturated_end_of_a_search():
+    assert tuning.saturated_end(0.7e9, 1.5e9, 0.65e9) == 0
+    assert tuning.saturated_end(0.7e9, 1.5e9, 1.6e9) == 31
+    assert tuning.saturated_end(0.7e9, 1.5e9, 1.0e9) is None
+    with pytest.raises(TableError):
+        tuning.saturated_end(1.5e9, 0.7e9, 1.0e9)
+    with pytest.raises(TableError):
+        tuning.saturated_end(0.7e9, 1.5e9, float("nan"))
+    with pytest.raises(TableError):
+        tuning.saturated_end(None, 1.5e9, 1.0e9)
+
+
+def test_next_range_moves_one_range_the_way_a_search_saturated():
+    assert tuning.next_range(2, 0) == 1
+    assert tuning.next_range(2, 31) == 3
+    assert tuning.next_range(1, 0) == 0
+    assert tuning.next_range(0, 0) is None
+    assert tuning.next_range(3, 31) is None
+    # never back to a range searched already
+    assert tuning.next_range(1, 31, tried=[2, 1]) is None
+    for range_code, saturated in ((4, 0), (-1, 0), (True, 0), (2, 16), (2, None), ("2", 0)):
+        with pytest.raises(TableError):
+            tuning.next_range(range_code, saturated)

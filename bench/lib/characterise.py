@@ -18,12 +18,16 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
+RANGE_NETS = ["r0", "r1"]
+RANGE_HELD = 2
+# the DAC's current at each range against range 2's
+RANGE_SCALE = (0.7, 0.79, 1.0, 1.2)
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
 RING_NODES = ["ph0", "ph1", "ph2"]
-IP_PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
+IP_PORTS = ["ref_in", *CODE_NETS[:5], *RANGE_NETS, *CODE_NETS[5:], *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
             "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
 
 SMALL_N = "w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u"
@@ -116,6 +120,11 @@ class Bench:
         self.n = ndiv() if n is None else n
         self.folder = Path(folder or corner["dir"])
         self.runs = Runs()
+        self.range_code = RANGE_HELD
+
+    def codes(self, coarse, fine, trim=TRIM_MID):
+        """The held codes at the bench's range."""
+        return code_values(coarse, fine, trim) | dict(zip(RANGE_NETS, bits(self.range_code, 2)))
 
     # decks
 
@@ -160,7 +169,7 @@ class Bench:
         resolve. With it, the sense flop itself reads inj and own.
         """
         lines = self.supplies(core)
-        held = CODE_NETS + FRACTION_NETS + TRIM_NETS
+        held = CODE_NETS[:5] + RANGE_NETS + CODE_NETS[5:] + FRACTION_NETS + TRIM_NETS
         ports = ["tie_lo", "tie_lo", *[("tie_hi" if values[net] else "tie_lo") for net in held],
                  "nbias", "inj", "own", *RING_NODES, "divider_clock", core, "0"]
         lines += ["", "xcore " + " ".join(ports) + " ring_core", ""]
@@ -200,9 +209,9 @@ class Bench:
         table = {}
         for coarse in codes:
             for fine in (0, 127):
-                name = f"band_c{coarse}_f{fine}"
-                step = 1 / (fastest(coarse) * FREQUENCY_STEPS)
-                body = self.core_body(code_values(coarse, fine)) + self.cold_start()
+                name = f"band_c{coarse}_f{fine}" + ("" if self.range_code == RANGE_HELD else f"_r{self.range_code}")
+                step = 1 / (fastest(coarse) * RANGE_SCALE[self.range_code] * FREQUENCY_STEPS)
+                body = self.core_body(self.codes(coarse, fine)) + self.cold_start()
                 control = ["save v(clk_out) v(nbias)", f"tran {step:.4g} {BAND_STOP:.4g} 0 {step:.4g}",
                            f"wrdata {name}.txt v(clk_out) v(nbias)", "rusage tranpoints"]
                 self.run(name, self.deck(f"ring core band, {name}", body, control, ["spice/ring_core.sp"]))
@@ -218,7 +227,7 @@ class Bench:
         """A long free run of the ring core; its quiet nodes and its last few cycles."""
         name = f"settle_core_c{coarse}_f{fine}_t{trim}"
         step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
-        body = self.core_body(code_values(coarse, fine, trim)) + self.cold_start()
+        body = self.core_body(self.codes(coarse, fine, trim)) + self.cold_start()
         control = [f"tran {step:.4g} {stop:.4g} {stop - SETTLE_TAIL:.4g} {step:.4g}",
                    f"write {name}.raw", "rusage tranpoints"]
         self.run(name, self.deck("ring core settling", body, control, ["spice/ring_core.sp"]))
@@ -254,7 +263,7 @@ class Bench:
     def core_free(self, name, coarse, fine, trim, state, stop):
         """A short free run of the ring core from a saved state, its own, inj and clk_out."""
         step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
-        body = self.core_body(code_values(coarse, fine, trim)) + self.start(state)
+        body = self.core_body(self.codes(coarse, fine, trim)) + self.start(state)
         probes = ["v(own)", "v(inj)", "v(clk_out)"]
         control = ["save " + " ".join(probes), f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                    f"wrdata {name}.txt " + " ".join(probes), "rusage tranpoints"]
@@ -283,7 +292,7 @@ class Bench:
         before it. A kick's phase is read from the kicked run's own ph0 rises around it.
         """
         step = period_guess / PHASE_STEPS
-        body = self.core_body(code_values(coarse, fine)) + self.start(state)
+        body = self.core_body(self.codes(coarse, fine)) + self.start(state)
         probes = [f"v({node})" for node in RING_NODES] + ["v(clk_out)"]
         stop = (WARMUP_CYCLES + KICKS + 3) * period_guess
         control = ["save " + " ".join(probes),
@@ -331,7 +340,7 @@ class Bench:
         at = anchor + theta * period
         levels = {node: np.interp(at, free["time"], free[f"v({node})"]) for node in RING_NODES}
 
-        body = self.core_body(code_values(coarse, fine))
+        body = self.core_body(self.codes(coarse, fine))
         body += ["", "* ring nodes and nbias held, currents sensed through 1 ohm",
                  f"vhold_nbias nbias 0 {nbias:.6g}",
                  "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
@@ -366,7 +375,7 @@ class Bench:
 
     def dac_noise(self, coarse, fine, levels):
         """Voltage noise on nbias from the DAC and its bias, with the ring's gates as its load."""
-        body = self.core_body(code_values(coarse, fine))
+        body = self.core_body(self.codes(coarse, fine))
         body += ["", "* ring nodes held mid-cycle", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
         body += [f"vhold{j} {node} 0 {levels[node]:.6g}" for j, node in enumerate(RING_NODES)]
         control = [f"noise v(nbias) vnoise_in dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
@@ -439,7 +448,7 @@ class Bench:
         return lines
 
     def ip_values(self, coarse, fine, trim=TRIM_MID, inject=1):
-        values = code_values(coarse, fine, trim)
+        values = self.codes(coarse, fine, trim)
         values |= dict(zip(DELAY_NETS, bits(DELAY_CODE, 5)))
         return values | {"inj_en": inject, "n10": int(self.n == 10), "rst_n": 1}
 
@@ -514,7 +523,7 @@ class Bench:
         name = f"settle_chain_c{coarse}_f{fine}"
         step = 1 / (F_REF * self.n * FREQUENCY_STEPS)
         # the enable flop starts disabled, since the operating point leaves its state to the solver
-        body = self.chain_body(code_values(coarse, fine), self.train(), inject=0) + self.cold_start()
+        body = self.chain_body(self.codes(coarse, fine), self.train(), inject=0) + self.cold_start()
         body += self.start(enable_levels("xpulse", False, self.vdd))
         control = [f"tran {step:.4g} {stop:.4g} {stop - SETTLE_TAIL:.4g} {step:.4g}",
                    f"write {name}.raw", "rusage tranpoints"]
@@ -533,7 +542,7 @@ class Bench:
         """
         step = period_guess / PHASE_STEPS
         state = enable_sampled(state, "xpulse", True, self.vdd)
-        body = self.chain_body(code_values(coarse, fine), "0") + self.start(state)
+        body = self.chain_body(self.codes(coarse, fine), "0") + self.start(state)
         probes = ["v(clk_out)", "v(edge)", "v(hit)", "v(early)"]
 
         def run_group(name, times):

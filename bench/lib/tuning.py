@@ -87,6 +87,80 @@ def band_overlaps(bottom, top):
     return (top[:-1] - bottom[1:]) / width[:-1]
 
 
+def range_figures(bottom, top):
+    """Range figures from each range's bands at the lowest and the highest fine code.
+
+    bottom and top hold one row of bands a range, ranges in order of their code. Each range's
+    lowest frequency is its first band's bottom, its highest its last band's top, and its least
+    overlap is taken between adjacent bands of that range alone. The whole table's figures are
+    the lowest, the highest and the least over all ranges, with the range and band of the least
+    overlap.
+    """
+    try:
+        bottom = np.asarray(bottom, dtype=float)
+        top = np.asarray(top, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError("ranges: not a numeric table") from None
+    if bottom.ndim != 2 or bottom.shape[0] < 1:
+        raise TableError(f"bottom: expected one row of bands a range, got shape {bottom.shape}")
+    if top.shape != bottom.shape:
+        raise TableError(f"top: shape {top.shape} against bottom's {bottom.shape}")
+    ranges = []
+    for code, (low, high) in enumerate(zip(bottom, top)):
+        try:
+            overlaps = band_overlaps(low, high)
+        except TableError as failure:
+            raise TableError(f"range {code}: {failure}") from None
+        ranges.append({"f_low": float(low[0]), "f_high": float(high[-1]), "overlap_min": float(np.min(overlaps)),
+                       "overlap_code": int(np.argmin(overlaps))})
+    least = min(range(len(ranges)), key=lambda code: ranges[code]["overlap_min"])
+    return {
+        "f_low": min(each["f_low"] for each in ranges),
+        "f_high": max(each["f_high"] for each in ranges),
+        "overlap_min": ranges[least]["overlap_min"],
+        "overlap_range": least,
+        "overlap_code": ranges[least]["overlap_code"],
+        "ranges": ranges,
+    }
+
+
+def saturated_end(low, high, target, codes=32):
+    """The coarse code at which a search at fine mid-scale saturates, or None.
+
+    low and high are the mid-scale frequencies of band 0 and of the top band. A target below
+    band 0's saturates at 0, one above the top band's at codes - 1.
+    """
+    low, high = _frequencies([low, high], "mid-scale", 2)
+    if not high > low:
+        raise TableError("mid-scale: the top band is not above band 0")
+    if not np.isfinite(target) or target <= 0:
+        raise TableError(f"target: {target!r} is not a frequency")
+    if target < low:
+        return 0
+    if target > high:
+        return codes - 1
+    return None
+
+
+def next_range(range_code, saturated, tried=(), ranges=4, codes=32):
+    """The range a search moves to after saturating at coarse code saturated, or None when
+    no range lies that way or the next one was searched already.
+
+    A search that saturates at code 0 moves one range down, at the top code one range up.
+    """
+    if isinstance(range_code, bool) or not isinstance(range_code, Integral) or not 0 <= range_code < ranges:
+        raise TableError(f"range {range_code!r}: only 0 to {ranges - 1}")
+    if saturated == 0:
+        moved = range_code - 1
+    elif saturated == codes - 1:
+        moved = range_code + 1
+    else:
+        raise TableError(f"saturated at {saturated!r}: a search saturates at 0 or {codes - 1}")
+    if not 0 <= moved < ranges or moved in tried:
+        return None
+    return moved
+
+
 def relative_steps(frequencies):
     """Step from each code to the next as a share of the lower code's frequency."""
     f = _frequencies(frequencies, "frequencies")

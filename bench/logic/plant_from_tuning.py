@@ -2,7 +2,8 @@
 
 usage: python3 bench/logic/plant_from_tuning.py TUNING_CSV RUN_NAME OUT_JSON
 
-The band table is the band run of the tuning bench's tuning.csv (run, coarse, fine, f_ghz).
+The band table is range 2's band run of the tuning bench's tuning.csv (run, range, coarse, fine,
+f_ghz); a table without a range column is taken as range 2.
 Injection and sense figures are the architecture's design values, since the
 logic bench needs only the band shapes from the run.
 """
@@ -33,7 +34,7 @@ def bands(path):
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
             # the fine-step runs repeat some codes with longer windows, so only the band run is read
-            if row.get("run", "bands") != "bands":
+            if row.get("run", "bands") != "bands" or row.get("range", "2") != "2":
                 continue
             table[int(row["coarse"]), int(row["fine"])] = float(row["f_ghz"]) * 1e9
     missing = [k for k in range(32) if (k, 0) not in table or (k, 127) not in table]
