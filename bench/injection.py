@@ -887,7 +887,8 @@ def characterise(corner, folder, n, across=True):
         print(f"hot_race_ps = {run['race'] * 1e12:.2f}")
         print(f"sense_offset_across_temperature_ps = {left_across * 1e12:.2f}")
 
-    return {"range": range_code, "coarse": coarse, "fine": fine, "state": state, "frequency": frequency, "points": points,
+    return {"range": range_code, "coarse": coarse, "fine": fine, "state": state, "frequency": frequency,
+            "points": points,
             "close": close, "map": result, "calibration": calibration, "step": step, "checks": checks,
             "across": left_across}
 

@@ -21,7 +21,8 @@ TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
-PORTS = ["ref_in", *CODE_NETS[:5], *RANGE_NETS, *CODE_NETS[5:], *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
+PORTS = ["ref_in", *CODE_NETS[:5], *RANGE_NETS, *CODE_NETS[5:], *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS,
+         "inj_en", "n10", "rst_n",
          "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
 
 # the constant-gm reference's nodes, as .nodeset for runs from the operating point

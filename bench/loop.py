@@ -602,7 +602,8 @@ def prepare(corner, folder, n, step=None, across=True):
         raise spice.SimulationError("the map has a miss next to the stable point on one side")
     calibration = shared["calibration"]
     trim = calibration["trim"]
-    prepared = {"n": n, "step": step, "range": shared["range"], "coarse": coarse, "fine": fine, "trim": trim, "state": shared["state"],
+    prepared = {"n": n, "step": step, "range": shared["range"], "coarse": coarse, "fine": fine, "trim": trim,
+                "state": shared["state"],
                 "beta": result["beta"], "hold": result["hold"], "stable": result["stable"], "reach": min(window)}
     print(f"reach_ps = {prepared['reach'] * 1e12:.1f}")
 
@@ -656,7 +657,8 @@ def prepare(corner, folder, n, step=None, across=True):
                        "zero_drift": float(code), "left": float(left), "shared": shared}
 
 
-PREPARED_KEYS = ("n", "step", "range", "coarse", "fine", "trim", "held", "lock_state", "ref_start", "zero_drift", "left")
+PREPARED_KEYS = ("n", "step", "range", "coarse", "fine", "trim", "held", "lock_state", "ref_start", "zero_drift",
+                 "left")
 
 
 def save_prepared(path, prepared):

@@ -24,8 +24,9 @@ FINE_TOP = 127
 BAND_START = 2.25
 BAND_READ = 2.25
 BAND_FLOOR = 0.5
-BAND_STEPS_PER_CYCLE = 50
 TAIL = 2
+# a run that has not paused at ph1's first rise after its last window ends this many periods later
+END_LIMIT = 4
 
 # A fine step is 0.05 to 0.1 %, less than the bias lines' drift from one start to another,
 # so the codes of a step follow one another in a single run once the ring has settled.
@@ -64,7 +65,7 @@ RANGE_NETS = ["r0", "r1"]
 RANGES = 4
 RANGE_HELD = 2
 # the DAC's current at each range against range 2's, which scales the bands' bound
-RANGE_SCALE = (0.7, 0.79, 1.0, 1.2)
+RANGE_SCALE = (0.66, 0.85, 1.0, 1.5)
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 EDGE = 50e-12
@@ -75,7 +76,8 @@ def bits(value, width):
 
 
 def code_levels(coarse, fine, vdd, range_code=RANGE_HELD):
-    return dict(zip(CODE_NETS + RANGE_NETS, [vdd * bit for bit in bits(coarse, 5) + bits(fine, 7) + bits(range_code, 2)]))
+    levels = bits(coarse, 5) + bits(fine, 7) + bits(range_code, 2)
+    return dict(zip(CODE_NETS + RANGE_NETS, [vdd * bit for bit in levels]))
 
 
 def loads(netlist):
@@ -149,7 +151,7 @@ def band_run(coarse, fine, range_code=RANGE_HELD):
     """One fine code of a band from the start, with its read window."""
     period = max(1 / fastest(coarse, range_code), BAND_FLOOR / fastest(0, range_code))
     window = (BAND_START * period, (BAND_START + BAND_READ) * period)
-    return coarse, (fine,), [], [window], period, BAND_STEPS_PER_CYCLE, range_code
+    return coarse, (fine,), [], [window], period, STEPS_PER_CYCLE, range_code
 
 
 def step_run(coarse, pairs):
@@ -188,6 +190,8 @@ OPTIONS = ["option method=trap", "option noopiter", "set wr_singlescale", "set w
 SESSION_TIMEOUT = 3600
 
 
+# The held inputs come from sources, since the kit cells that held them took 29 % of each
+# time step and moved the bands by less than 0.01 %.
 def tuning_deck(corner, name, control, core_vdd=None):
     core = corner["vdd"] if core_vdd is None else core_vdd
     body = bench_body(corner, core_vdd=core_vdd, buffered=False) + [
@@ -205,7 +209,7 @@ def run_lines(corner, name, runs, core_vdd=None):
     A run is (coarse, fine codes, switch times, read windows, period, steps a cycle at the
     band's fastest frequency, range). It holds its first fine code from the start and each
     next one from the matching switch time. It pauses at ph1's first rise after its last
-    window, which closes that window's count, or ends TAIL periods after it.
+    window, which closes that window's count, or ends END_LIMIT periods after it.
     """
     core = corner["vdd"] if core_vdd is None else core_vdd
     lines = []
@@ -222,7 +226,7 @@ def run_lines(corner, name, runs, core_vdd=None):
             f"alter vlast dc = {last:.6g}",
             "delete all",
             "stop when v(past_window) > 0.5",
-            f"tran {step:.4g} {last + TAIL * period:.4g} 0 {step:.4g}",
+            f"tran {step:.4g} {last + END_LIMIT * period:.4g} 0 {step:.4g}",
             "delete all",
             f"stop when v(ph1) > {core / 2:.6g}",
             "resume",
@@ -312,7 +316,8 @@ def main():
         held_bottom, held_top = bottom[RANGE_HELD], top[RANGE_HELD]
         guess = codes_nearest(held_bottom, held_top, PUSH_TARGET, FINE_TOP)
         probe = session.run("pushing_probe", [push_run(*guess)])[0][0][0]
-        rows.append(["pushing_probe", RANGE_HELD, *guess, window_text(push_run(*guess)[3][0]), f"{probe / 1e9:.6f}", ""])
+        rows.append(["pushing_probe", RANGE_HELD, *guess, window_text(push_run(*guess)[3][0]),
+                     f"{probe / 1e9:.6f}", ""])
         scale = probe / band_frequency(held_bottom[guess[0]], held_top[guess[0]], guess[1], FINE_TOP)
         push_coarse, push_fine = codes_nearest(held_bottom * scale, held_top * scale, PUSH_TARGET, FINE_TOP)
         run = push_run(push_coarse, push_fine)

@@ -76,24 +76,24 @@ xmd4 dump ct4 x4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 * mirror device on a nand pull-down stack, its other input at vdd
 * The series device's drop lowers the mirror's gate-source voltage as nbias rises, so the ring's
 * current grows faster than the dac's and the frequency steps stay even.
-xmm nbias nbias dg vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 0.5 of a starve nmos, range 3 alone
-xmg dg vdd vss vss sg13_lv_nmos w=0.83u l=0.26u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u ; degeneration, linearises f against code
+xmm nbias nbias dg vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 0.4 of a starve nmos, range 3 alone
+xmg dg vdd vss vss sg13_lv_nmos w=0.665u l=0.26u ng=1 ad=0.2261p as=0.2261p pd=2.01u ps=2.01u ; degeneration, linearises f against code
 
 * range select
 * Each section is a copy of the mirror's stack whose other input is a range line, so a range
 * scales the ring's current as the dac's unit current would, at every code. xmm alone is
-* range 3, r0 low adds xmm0 and r1 low adds xmm1, which gives 0.70, 0.79, 1.0 and 1.2 of
-* range 2's current at ranges 0 to 3. xmm0 is wider and its switch longer than a scaled copy,
-* because a narrow device carries less than its share; so sized, range 2 holds the former
-* single stack's nbias within 0.3 mV at every code at tt.
+* range 3, r0 low adds xmm0 and r1 low adds xmm1, for about 0.66, 0.85, 1.0 and 1.5 of range
+* 2's current at ranges 0 to 3. Parallel devices carry less than one device of their summed
+* width, so the sections were sized by simulation, not by ratio: range 2 holds the former
+* single stack's nbias within 0.6 mV at every code at tt.
 xmr0p rb0 r0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmr0n rb0 r0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
 xmr1p rb1 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmr1n rb1 r1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
-xmm0 nbias nbias dg0 vss sg13_lv_nmos w=1.85u l=0.5u ng=1 ad=0.629p as=0.629p pd=4.38u ps=4.38u ; r0 section, with xmm the stack of range 2
-xmg0 dg0 rb0 vss vss sg13_lv_nmos w=0.17u l=0.34u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u ; r0 section, degeneration and switch
-xmm1 nbias nbias dg1 vss sg13_lv_nmos w=2.57u l=0.5u ng=1 ad=0.8738p as=0.8738p pd=5.82u ps=5.82u ; r1 section
-xmg1 dg1 rb1 vss vss sg13_lv_nmos w=0.43u l=0.26u ng=1 ad=0.1462p as=0.1462p pd=1.54u ps=1.54u ; r1 section, degeneration and switch
+xmm0 nbias nbias dg0 vss sg13_lv_nmos w=3.08u l=0.5u ng=1 ad=1.0472p as=1.0472p pd=6.84u ps=6.84u ; r0 section, with xmm the stack of range 2
+xmg0 dg0 rb0 vss vss sg13_lv_nmos w=0.35u l=0.3u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u ; r0 section, degeneration and switch
+xmm1 nbias nbias dg1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; r1 section
+xmg1 dg1 rb1 vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; r1 section, degeneration and switch
 
 * dump, a copy of the output's mirror stack
 xmdm dump dump dd vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; as the output stack at range 2

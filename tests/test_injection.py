@@ -273,3 +273,47 @@ def test_straight_map_takes_one_dense_round():
     assert len(fake.rounds) == 2
     result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
     assert result["stable"] == pytest.approx(300 * PS, abs=1 * PS)
+
+
+def test_code_search_moves_the_range_as_the_sequencer_does(monkeypatch):
+    # range 2 saturates at code 0, range 1 at code 0 again, range 0 holds the target
+    answers = {2: 0, 1: 0, 0: (7, 64, {}, 1e9)}
+    searched = []
+
+    def search(corner, folder, n):
+        searched.append(corner["range"])
+        answer = answers[corner["range"]]
+        if isinstance(answer, tuple):
+            return answer
+        raise injection.Saturated(answer, f"range {corner['range']} saturated")
+
+    monkeypatch.setattr(injection, "search_range", search)
+    corner = {}
+    assert injection.find_codes(corner, None, 10) == (0, 7, 64, {}, 1e9)
+    assert searched == [2, 1, 0] and corner["range"] == 0
+
+    # range 2 serves: one search, no other range
+    searched.clear()
+    answers[2] = (16, 60, {}, 1e9)
+    assert injection.find_codes(corner, None, 10)[:3] == (2, 16, 60)
+    assert searched == [2]
+
+
+def test_code_search_fails_at_the_last_range_or_on_a_reversal(monkeypatch):
+    def top(corner, folder, n):
+        raise injection.Saturated(31, "above every band")
+
+    monkeypatch.setattr(injection, "search_range", top)
+    corner = {}
+    with pytest.raises(injection.Saturated):
+        injection.find_codes(corner, None, 10)
+    assert corner["range"] == 3
+
+    # down from 2 to 1, where the search saturates upward, would return to 2
+    def reversal(corner, folder, n):
+        raise injection.Saturated(0 if corner["range"] == 2 else 31, "between ranges")
+
+    monkeypatch.setattr(injection, "search_range", reversal)
+    with pytest.raises(injection.Saturated):
+        injection.find_codes(corner, None, 10)
+    assert corner["range"] == 1

@@ -587,3 +587,38 @@ def test_map_parameters_take_the_crossing_nearest_the_given_point():
     assert first["stable_s"] == pytest.approx(-225e-12)
     assert later["stable_s"] == pytest.approx(100e-12)
     assert later["beta"] == pytest.approx(0.12, rel=0.01)
+
+
+def test_operating_point_moves_the_range_only_when_the_band_search_saturates(monkeypatch):
+    class Bench:
+        range_code = 2
+
+    scale = {0: 0.7, 1: 0.85, 2: 1.0, 3: 1.5}
+    tables = []
+
+    def bands(which):
+        tables.append(which.range_code)
+        low = 0.4e9 * scale[which.range_code] * 1.035 ** np.arange(32)
+        return {}, low, low * 1.07, 0.0
+
+    monkeypatch.setattr(bench, "band_table", bands)
+    one = Bench()
+    _, low, high, _, coarse, fine = bench.operating_point(one)
+    assert one.range_code == 2 and tables == [2]
+    assert low[coarse] <= bench.TARGET <= high[coarse]
+
+    # every band of ranges 2 and 3 lies below the target, so the search goes up to range 3 and stops
+    scale.update({2: 0.2, 3: 0.3})
+    tables.clear()
+    top = Bench()
+    with pytest.raises(phase.ModelError):
+        bench.operating_point(top)
+    assert tables == [2, 3] and top.range_code == 3
+
+    # above every band of range 2, held by range 1
+    scale.update({1: 1.0, 2: 3.0})
+    tables.clear()
+    low_side = Bench()
+    _, low, high, _, coarse, _ = bench.operating_point(low_side)
+    assert tables == [2, 1] and low_side.range_code == 1
+    assert low[coarse] <= bench.TARGET <= high[coarse]

@@ -21,13 +21,14 @@ CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 RANGE_NETS = ["r0", "r1"]
 RANGE_HELD = 2
 # the DAC's current at each range against range 2's
-RANGE_SCALE = (0.7, 0.79, 1.0, 1.2)
+RANGE_SCALE = (0.66, 0.85, 1.0, 1.5)
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
 RING_NODES = ["ph0", "ph1", "ph2"]
-IP_PORTS = ["ref_in", *CODE_NETS[:5], *RANGE_NETS, *CODE_NETS[5:], *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
+IP_PORTS = ["ref_in", *CODE_NETS[:5], *RANGE_NETS, *CODE_NETS[5:], *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS,
+            "inj_en", "n10", "rst_n",
             "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
 
 SMALL_N = "w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u"
