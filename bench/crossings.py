@@ -13,7 +13,19 @@ CORNERS = ["ss_1v14_m40c", "ff_1v14_125c", "ss_bcs_1v14_125c", "ff_wcs_1v26_m40c
 # each block's shortest bench; pulse and senseflop last
 BENCHES = ["tuning", "bias", "receiver", "delay", "divider", "buffer", "pulse", "senseflop"]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(-?[\d.]+(?:[eE][-+]?\d+)?)\s*$", re.M)
+NUMBER = r"(-?[\d.]+(?:[eE][-+]?\d+)?)"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*" + NUMBER + r"\s*$", re.M)
+# signoff's own summary line, "bench corner: name=value, name=value and N more"
+SUMMARY_FIGURE = re.compile(r"(?:: |, )([A-Za-z_][\w.]*)=" + NUMBER + r"(?=,| and |$)", re.M)
+
+
+def figures_of(text, folder):
+    """A run's figures: signoff's summary line, and every figure a command bench printed to its
+    own log, which the summary cuts short."""
+    figures = dict(SUMMARY_FIGURE.findall(text))
+    for log in sorted(Path(folder).glob("spec/*/*/command.log")):
+        figures |= dict(FIGURE.findall(log.read_text(errors="replace")))
+    return figures
 
 
 def run_case(corner, bench, out):
@@ -24,8 +36,7 @@ def run_case(corner, bench, out):
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     text = done.stdout.decode(errors="replace")
     log.write_text(text)
-    figures = {name: value for name, value in FIGURE.findall(text)}
-    return corner, bench, done.returncode, figures, log
+    return corner, bench, done.returncode, figures_of(text, folder), log
 
 
 def main():
@@ -47,14 +58,15 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["corner", "bench", "exit", "figure", "value"])
         for corner, bench, status, figures, log in results:
-            failed += status != 0
+            # a run that printed no figure is a failure, whatever its exit
+            failed += status != 0 or not figures
             print(f"{bench} at {corner}: exit {status}, log {log}")
             for name, value in figures.items():
                 print(f"  {name} = {value}")
                 writer.writerow([corner, bench, status, name, value])
             if not figures:
                 writer.writerow([corner, bench, status, "", ""])
-    print(f"{len(results)} runs, {failed} with a non-zero exit; table in {arguments.out / 'summary.csv'}")
+    print(f"{len(results)} runs, {failed} failed or without figures; table in {arguments.out / 'summary.csv'}")
     return 1 if failed else 0
 
 

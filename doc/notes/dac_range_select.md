@@ -12,7 +12,7 @@ The constant-gm current goes as 1/R², so the resistor corner moves the DAC's un
 
 The DAC's output mirror is split into NAND stacks, each a mirror device over a series device, and the series device of two of them is switched by a range line through a local inverter. The stacks that conduct set how much of the DAC's current reaches the ring at every code, as a scaled unit current would. Range 2 holds the former single stack.
 
-The first split scaled each stack's widths by the wanted ratio (ranges at 0.70, 0.79, 1.0 and 1.2 of range 2's current). It moved range 2's nbias 7 mV above the former stack at every code at tt_1v20_25c, and the tuning bench read its lowest band 5.6 % fast and its highest 1.4 % fast. Parallel devices of the kit carry less than one device of their summed width: the 6 µm mirror split into 4 and 2 µm raised nbias by 11.7 mV, and into two of 3 µm by 13.2 mV. The switched stacks were therefore sized in `.op` against the former stack at codes 0, 8, 16, 24 and 31, and range 2 now lies within 0.6 mV of it.
+The first split scaled each stack's widths by the wanted ratio (ranges at 0.70, 0.79, 1.0 and 1.2 of range 2's current). It moved range 2's nbias 7 mV above the former stack at every code at tt_1v20_25c, and the tuning bench read its lowest band 5.6 % fast and its highest 1.4 % fast. Parallel devices of the kit carry less than one device of their summed width: the 6 µm mirror split into 4 and 2 µm raised nbias by 11.7 mV, and into two of 3 µm by 13.2 mV. The switched stacks were therefore sized in `.op` against the former stack at codes 0, 8, 16, 24 and 31, and range 2 now lies within 0.6 mV of it. The tuning bench reads range 2's lowest band 0.42 % and its highest 0.03 % above the former DAC's at tt_1v20_25c (0.6162 against 0.6136 GHz, 1.5572 against 1.5568 GHz), and its fine step at 0.0735 % against 0.0731 %.
 
 With range 3 at 1.2 the ring reached 1.242 GHz at ss_1v14_m40c, short of the 1.35 GHz that leaves 1.05 GHz after the drawn core's loss, because the frequency rose only 11 % at the top code for 20 % more current. Range 3 alone at 1.2, 1.5 and 1.8 of range 2's stack put the top at 1.241, 1.365 and 1.455 GHz there, with the least overlap at code 0 of 9.3, 8.8 and 10.8 %. Range 3 is now 1.5, and ranges 0 and 1 were moved to about 0.66 and 0.85 so that the four ranges step by similar ratios.
 
