@@ -23,6 +23,10 @@ With range 3 at 1.2 the ring reached 1.242 GHz at ss_1v14_m40c, short of the 1.3
 | 2 | 1 0 | xmm, xmm0 | 1.0 |
 | 3 | 1 1 | xmm | 1.5 |
 
+Range 3 gains less at the top codes than at the bottom because the units run out of headroom there. At ss_1v14_125c and code 31 the DAC alone puts nbias at 0.769 V in range 2 and 0.953 V in range 3, with the units' drains at 0.797 and 0.967 V, 0.17 V below the supply, so the units of range 3's top codes leave saturation. The bias bench's headroom figure must therefore be read at range 3's top codes, and the ring's frequency there grows with its starve devices' gain, not with the DAC's current.
+
+The supply pushing at the 1.0 GHz codes of range 2 (coarse 10, fine 89) fell from 0.558 to 0.538 % for 10 mV at tt_1v20_25c. The stacks' series devices take their gates from the range lines' inverters on the DAC's own supply, and with the inputs held by kit buffers, as the bench held them before, the figure is 0.539 %, so the change is the DAC's.
+
 ## Runs
 
 `.op` decks of the DAC alone at tt_1v20_25c against the former stack, and the tuning bench with every range (`signoff sim signoff/ascilo.toml tuning` and `signoff sim bench/crossings.toml tuning`) on the working tree before the commit that carries this note. The three range-3 widths were read from band runs of range 3 alone at ss_1v14_m40c with the tuning bench's run settings. The crossings' figures are in the crossings document.

@@ -23,7 +23,7 @@ A change of 0.1 % between a band's ends moves its overlap by about 1.5 points, s
 
 ## Fix
 
-Every run of the bench now holds its inputs from sources, since the 24 kit cells that held them took 29 % of each time step. A run pauses at ph1's first rise after its last window, which is the edge that closes the window's count, in place of running two whole periods past it; a run that has not paused ends four periods after its window. The windows, the steps and the fine-step and pushing runs are as before. The DNL bench shares the deck and gains the same.
+Every run of the bench now holds its inputs from sources, since the 24 kit cells that held them took 29 % of each time step. A run pauses at ph1's first rise after its last window, which is the edge that closes the window's count, in place of running two whole periods past it; a run that has not paused ends four periods after its window. The windows, the steps and the fine-step and pushing runs are as before. The DNL bench shares the deck and gains the same: its ten samples at tt_1v20_25c took 586 s, where the plan budgets 17 core-minutes, with its figures within the spread of earlier runs (DNL 0.3003 to 0.3617 and -0.3986 to -0.3838 LSB).
 
 The bench took 375 s at tt_1v20_25c, 1.64 times the 229 s of one range as it stood: 296 s for the 256 band runs, 58 s for the fine steps and 19 s for the pushing. This is still above the plan's 1.5 times. What is left is the operating point of each band run, about 0.2 s, and the time points that the windows need, which the attempts above showed cannot be cut without moving the overlap.
 
