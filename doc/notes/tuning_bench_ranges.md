@@ -23,10 +23,16 @@ A change of 0.1 % between a band's ends moves its overlap by about 1.5 points, s
 
 ## Fix
 
-Every run of the bench now holds its inputs from sources, since the 24 kit cells that held them took 29 % of each time step. A run pauses at ph1's first rise after its last window, which is the edge that closes the window's count, in place of running two whole periods past it; a run that has not paused ends four periods after its window. The windows, the steps and the fine-step and pushing runs are as before. The DNL bench shares the deck and gains the same: its ten samples at tt_1v20_25c took 586 s, where the plan budgets 17 core-minutes, with its figures within the spread of earlier runs (DNL 0.3003 to 0.3617 and -0.3986 to -0.3838 LSB).
+Every run of the bench now holds its inputs from sources, since the 24 kit cells that held them took 29 % of each time step. A run pauses at ph1's first rise after its last window, which is the edge that closes the window's count, in place of running two whole periods past it. A run that has not paused ends four periods after its window. The windows, the steps and the fine-step and pushing runs are as before. The DNL bench shares the deck and gains the same: its ten samples at tt_1v20_25c took 586 s, where the plan budgets 17 core-minutes. Its DNL read 0.3003 to 0.3617 and -0.3986 to -0.3838 LSB over the ten samples, against 0.3488 to 0.3558 and -0.4054 to -0.3954 LSB over three samples before the range select.
 
-The bench took 375 s at tt_1v20_25c, 1.64 times the 229 s of one range as it stood: 296 s for the 256 band runs, 58 s for the fine steps and 19 s for the pushing. This is still above the plan's 1.5 times. What is left is the operating point of each band run, about 0.2 s, and the time points that the windows need, which the attempts above showed cannot be cut without moving the overlap.
+The bench now takes 1.56 to 1.64 times as long as one range did, still above the plan's 1.5 times. What is left is the operating point of each band run, about 0.2 s, and the time points that the windows need, which the attempts above showed cannot be cut without moving the overlap. At tt_1v20_25c the 256 band runs took 296 s, the fine steps 58 s and the pushing 19 s.
+
+| Corner | One range, as it stood (s) | Four ranges (s) | Ratio |
+|---|---|---|---|
+| tt_1v20_25c | 229 | 375 | 1.64 |
+| ss_1v14_125c | 219 | 342 | 1.56 |
+| ff_1v26_m40c | 241 | 394 | 1.63 |
 
 ## Runs
 
-`signoff sim signoff/ascilo.toml tuning --corner tt_1v20_25c` on 850f304 (one range, as it stood, 229 s), and on the tree of cd77246 (four ranges, 375 s), each beside one other simulation on the machine. The attempts ran the bench's own deck and run settings through `bench/tuning.py`'s functions on the same tree.
+`signoff sim signoff/ascilo.toml tuning --corner NAME` on the tree of 850f304 (one range, as it stood) and on the tree of cd77246 (four ranges), each beside one other simulation on the machine. The attempts ran the bench's own deck and run settings through `bench/tuning.py`'s functions on the same tree.
