@@ -110,29 +110,13 @@ READINGS = "headroom.txt"
 # a reference left in its zero-current state holds its resistor near 0 V
 REFERENCE_LEAST = 0.02
 
-# Range select, emulated until the DAC has one: every unit's multiplier is scaled by the range's
-# share of the unit current, and range 2 is the circuit as it stands. A DAC with r0 and r1
-# replaces these two functions with the code's levels on its pins.
-RANGE_SCALE = {0: 0.7, 1: 0.85, 2: 1.0, 3: 1.2}
-UNITS = [f"xcore.xdac.xmu{bit}" for bit in range(6)]
-
-
-def range_setup():
-    return [f"let {unit.rsplit('.', 1)[1]}_mult = @{psp_name(unit, 'sg13_lv_pmos')}[mult]" for unit in UNITS]
-
-
-def range_lines(code):
-    return [f"alter @{psp_name(unit, 'sg13_lv_pmos')}[mult] = {unit.rsplit('.', 1)[1]}_mult * {RANGE_SCALE[code]}"
-            for unit in UNITS]
-
-
 RING = "xcore.xring"
 DAC = "xcore.xdac"
 PULSE = "xpulse"
 BIAS_DEVICES = (
     [f"{RING}.{name}" for name in ("xmbn", "xmbp", "xmbn2", "xmbp2", "xmbp3", "xmbn3")]
-    + [f"{DAC}.{name}" for name in ("xmr1", "xmr2", "xmr3", "xmr4", "xmm", "xmdm")]
-    + UNITS
+    + [f"{DAC}.{name}" for name in ("xmr1", "xmr2", "xmr3", "xmr4", "xmm", "xmm0", "xmm1", "xmdm")]
+    + [f"{DAC}.xmu{bit}" for bit in range(6)]
     + [f"{PULSE}.xmbr{index}" for index in range(1, 5)]
 )
 
@@ -140,7 +124,7 @@ BIAS_DEVICES = (
 # the figure: the DAC's output and dump switches and the mirror stacks' degeneration.
 SWITCHES = (
     [f"{DAC}.xmw{bit}" for bit in range(6)] + [f"{DAC}.xmd{bit}" for bit in range(5)]
-    + [f"{DAC}.xmg", f"{DAC}.xmdg"]
+    + [f"{DAC}.xmg", f"{DAC}.xmdg", f"{DAC}.xmg0", f"{DAC}.xmg1"]
 )
 
 # held nodes as shares of the supply, and the starve devices each case reads; the replica's
@@ -219,13 +203,12 @@ def headroom_deck(corner):
     files = [corner["netlist"], spice.ROOT / "spice/ring_core.sp"]
     models = device_models(files, "\n".join(body))
 
-    control = [".control", "option noopiter", *range_setup()]
+    control = [".control", "option noopiter"]
     expected = []
     for supply, code, coarse, fine in headroom_settings(corner):
         control += [f"alter vcore dc = {supply}", f"alter vbench dc = {supply}"]
-        for net, level in ring_bench.code_levels(coarse, fine, supply).items():
+        for net, level in ring_bench.code_levels(coarse, fine, supply, code).items():
             control.append(f"alter @v{net}[pwl] = [ 0 {level:.6g} ]")
-        control += range_lines(code)
         for case, (held, devices) in CASES.items():
             setting = setting_name(supply, code, coarse, fine, case)
             control += [f"alter vhold_{name} dc = {held.get(name, 0) * supply:.6g}" for name in HELD]

@@ -159,9 +159,12 @@ def test_deck_refuses_the_drawn_core(tmp_path):
         bias.headroom_deck(corner)
 
 
-def test_range_two_is_the_circuit_as_it_stands():
-    assert all(line.endswith("_mult * 1.0") for line in bias.range_lines(2))
-    assert all(line.endswith("_mult * 1.2") for line in bias.range_lines(3))
+def test_every_range_sets_its_pins(tmp_path):
+    text = bias.headroom_deck(cells(tmp_path))[0]
+    for code in bias.RANGES:
+        levels = bias.ring_bench.code_levels(0, 0, 1.2, code)
+        assert f"alter @vr0[pwl] = [ 0 {levels['r0']:.6g} ]" in text
+        assert f"alter @vr1[pwl] = [ 0 {levels['r1']:.6g} ]" in text
 
 
 def test_least_among_a_group():
