@@ -26,7 +26,7 @@ xdelay in d0 d1 d2 d3 d4 out vdd vss delay_line
 xdac tie_lo tie_lo tie_lo tie_lo en nbias vdd vss coarse_dac
 xtie en vdd vss sg13g2_tiehi
 xtielo tie_lo vdd vss sg13g2_tielo
-xpulse out en nbias win edge arm reach vdd vss injection_pulse
+xpulse out en en nbias win edge arm reach vdd vss injection_pulse
 
 * reference branches of the ring and its replica on edge, window gates on win, sense flop on arm and reach
 xload1 load1 edge vdd vss sg13g2_inv_1

@@ -51,8 +51,10 @@ CODES_PER_BAND_GUESS = 36
 CHAIN_GUESS = 1.6e-9
 
 # map
-COARSE_POINTS = 7
+COARSE_POINTS = 12
 DENSE_OFFSETS = (-35e-12, 0.0, 35e-12)
+REFINE_OFFSETS = (-20e-12, 0.0, 20e-12)
+REFINE_ROUNDS = 2
 CROWDED = 8e-12
 NEIGHBOUR_SHARE = 0.6
 FIT_SPAN = 50e-12
@@ -113,6 +115,14 @@ def falling_crossings(offsets, shifts):
             at = offsets[i] + shifts[i] * (offsets[i + 1] - offsets[i]) / (shifts[i] - shifts[i + 1])
             found.append((at, i))
     return found
+
+
+def stable_points(offsets, shifts, period):
+    """Falling crossings of a map over one ring period, the pair across the period's end included."""
+    order = np.argsort(np.mod(np.asarray(offsets, dtype=float), period))
+    shifts = np.asarray(shifts, dtype=float)[order]
+    shifts = np.append(shifts, shifts[0])
+    return int(np.count_nonzero((shifts[:-1] > 0) & (shifts[1:] <= 0)))
 
 
 def branch_ends(shifts, index, ripple=RIPPLE):
@@ -177,10 +187,7 @@ def read_map(offsets, shifts, close, fit_span=FIT_SPAN, ripple=RIPPLE, monotonic
         raise MapError("the map has no falling crossing")
     stable, index = min(crossings, key=lambda item: abs(item[0] - close))
 
-    peak, trough = branch_ends(shifts, index, ripple)
-    branch = np.zeros(offsets.size, dtype=bool)
-    branch[peak:trough + 1] = True
-    fit = branch & (np.abs(offsets - stable) <= fit_span)
+    peak, trough, branch, fit = fit_points(offsets, shifts, stable, index, fit_span, ripple)
     if np.count_nonzero(fit) < 3:
         raise MapError(f"only {np.count_nonzero(fit)} branch points within {fit_span * 1e12:.0f} ps of "
                        f"the stable point at {stable * 1e12:.1f} ps")
@@ -204,6 +211,26 @@ def read_map(offsets, shifts, close, fit_span=FIT_SPAN, ripple=RIPPLE, monotonic
         "falling": len(crossings),
         "monotonic": monotonic,
     }
+
+
+def fit_points(offsets, shifts, stable, index, fit_span=FIT_SPAN, ripple=RIPPLE):
+    """The branch through the crossing after index, as its two ends and a mask of sorted points,
+    and the mask of its points within fit_span of the stable point."""
+    peak, trough = branch_ends(shifts, index, ripple)
+    branch = np.zeros(offsets.size, dtype=bool)
+    branch[peak:trough + 1] = True
+    return peak, trough, branch, branch & (np.abs(offsets - stable) <= fit_span)
+
+
+def fit_count(offsets, shifts, close):
+    """How many points the map's fit would take at the stable point nearest the window's close."""
+    order = np.argsort(offsets)
+    offsets, shifts = np.asarray(offsets, dtype=float)[order], np.asarray(shifts, dtype=float)[order]
+    crossings = falling_crossings(offsets, shifts)
+    if not crossings:
+        return 0
+    stable, index = min(crossings, key=lambda item: abs(item[0] - close))
+    return int(np.count_nonzero(fit_points(offsets, shifts, stable, index)[3]))
 
 
 def shift_after(rises, free_rises, edge, period, skip=SKIP_PERIODS, least=1):
@@ -493,9 +520,9 @@ def map_points(injection):
     """The map over a whole ring period, then densely around the stable point nearest the window's close.
 
     The map can bend near its crossing, so that the coarse points put the stable point some
-    way from where the dense points find it (19 ps on the drawn core). When fewer than three
-    points then lie within the fit's span of the new crossing, a second dense round is taken
-    around it.
+    way from where the dense points find it (19 ps on the drawn core). While fewer than three
+    points of the crossing's branch lie within the fit's span of it, which is the fit's own
+    count, up to REFINE_ROUNDS more rounds are taken closer around the crossing last found.
     """
     period = injection.period
     coarse = [FIRST_REF + period * k / COARSE_POINTS for k in range(COARSE_POINTS)]
@@ -506,9 +533,15 @@ def map_points(injection):
     extremes = extreme_probes([p["offset"] for p in points], [p["shift"] for p in points], close)
     points += injection.run(dense_shots(injection, points, [stable + d for d in DENSE_OFFSETS] + extremes))
 
-    stable = stable_point([p["offset"] for p in points], [p["shift"] for p in points], close)
-    if sum(abs(p["offset"] - stable) <= FIT_SPAN for p in points) < 3:
-        points += injection.run(dense_shots(injection, points, [stable + d for d in DENSE_OFFSETS]))
+    for _ in range(REFINE_ROUNDS):
+        offsets, shifts = [p["offset"] for p in points], [p["shift"] for p in points]
+        if fit_count(offsets, shifts, close) >= 3:
+            break
+        stable = stable_point(offsets, shifts, close)
+        shots = dense_shots(injection, points, [stable + d for d in REFINE_OFFSETS])
+        if not shots:
+            break
+        points += injection.run(shots)
     return points, close
 
 
@@ -803,6 +836,7 @@ def characterise(corner, folder, n, across=True):
     print(f"window_close_ps = {close * 1e12:.2f}")
     print(f"lock_offset_ps = {result['stable'] * 1e12:.2f}")
     print(f"map_falling_crossings = {result['falling']}")
+    print(f"stable_points = {stable_points(result['offsets'], result['shifts'], injection.period)}")
     print(f"beta = {result['beta']:.4f}")
     print(f"retard_ps = {result['retard'] * 1e12:.2f}")
     print(f"advance_ps = {result['advance'] * 1e12:.2f}")

@@ -26,7 +26,7 @@ xdac tie_lo tie_lo tie_lo tie_lo tie_hi nbias vdd vss coarse_dac
 xtiehi tie_hi vdd vss sg13g2_tiehi
 xtielo tie_lo vdd vss sg13g2_tielo
 
-xpulse in en nbias win edge arm reach vdut vss injection_pulse
+xpulse in en tie_hi nbias win edge arm reach vdut vss injection_pulse
 
 * reference branches of the ring and its replica on edge, window gates on win, sense flop on arm and reach
 xload1 load1 edge vdd vss sg13g2_inv_1

@@ -4,7 +4,7 @@
 * reference path
 xreceiver ref_in ref_clk vdd vss reference_receiver
 xdelay ref_clk d0 d1 d2 d3 d4 ref_late vdd vss delay_line
-xpulse ref_late inj_en nbias win edge arm reach vdd vss injection_pulse
+xpulse ref_late inj_en n10 nbias win edge arm reach vdd vss injection_pulse
 
 * oscillator
 xcore win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 t5 nbias inj own ph0 ph1 ph2 divider_clock vdd vss ring_core

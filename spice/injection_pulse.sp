@@ -1,4 +1,4 @@
-.subckt injection_pulse in en nbias win edge arm reach vdd vss
+.subckt injection_pulse in en n10 nbias win edge arm reach vdd vss
 
 * input buffer
 xmn1 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; light load on the delay line
@@ -24,7 +24,15 @@ xmp6 edge e1 vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=2 ad=0.6375p as=1.275p pd=4
 xmn7 rd2 m vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp7 rd2 m vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xr2 rd2 rc2 vss rppd w=0.5u l=8u ; shorter than the first, centres the edge
-xc2 rc2 vss cap_cmim w=3u l=3u
+xc2 rc2 vss cap_cmim w=3u l=2u ; about 9.4f
+
+* At N = 8 the second half runs on xc2 alone. A full-length pull-down after the edge reaches
+* the ring's rise half a period later and makes a second, weak stable point in the map.
+xc4 rc4 vss cap_cmim w=1.5u l=1.2u ; about 2.9f, with the gate's junctions the former 14f at N = 10
+xmn20 rc2 n10 rc4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; joins xc4 at N = 10
+xmp20 rc2 n10b rc4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn21 n10b n10 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp21 n10b n10 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 xmn8 c1 rc2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmp8 c1 rc2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 xmn9 c c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

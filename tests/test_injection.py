@@ -257,7 +257,8 @@ DRAWN_OFFSETS = np.array([402.19, 261.45, 121.89, -22.91, -163.24, -308.49, -454
 DRAWN_SHIFTS = np.array([-20.20, 18.88, 24.67, 37.53, 1.97, -51.83, -61.44, 14.46, 5.96, -5.57]) * PS
 
 
-def test_dense_round_is_recentred_on_a_bent_map():
+def test_dense_round_is_recentred_on_a_bent_map(monkeypatch):
+    monkeypatch.setattr(injection, "COARSE_POINTS", 7)
     fake = MapInjections(DRAWN_OFFSETS, DRAWN_SHIFTS, first=DRAWN_OFFSETS[0], period=999.5 * PS)
     points, close = injection.map_points(fake)
     assert len(fake.rounds) == 3
@@ -273,3 +274,44 @@ def test_straight_map_takes_one_dense_round():
     assert len(fake.rounds) == 2
     result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
     assert result["stable"] == pytest.approx(300 * PS, abs=1 * PS)
+
+
+def test_refine_rounds_add_points_until_the_fit_has_three(monkeypatch):
+    monkeypatch.setattr(injection, "DENSE_OFFSETS", (-90 * PS, 0.0, 90 * PS))
+    offsets = np.linspace(-500, 490, 100) * PS
+    fake = MapInjections(offsets, -0.3 * (offsets - 300 * PS))
+    points, close = injection.map_points(fake)
+    assert len(fake.rounds) == 3
+    result = injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
+    assert np.count_nonzero(result["fit"]) >= 3
+    assert result["beta"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_refine_rounds_are_bounded(monkeypatch):
+    monkeypatch.setattr(injection, "DENSE_OFFSETS", (-90 * PS, 0.0, 90 * PS))
+    monkeypatch.setattr(injection, "REFINE_OFFSETS", (-90 * PS, 0.0, 90 * PS))
+    offsets = np.linspace(-500, 490, 100) * PS
+    fake = MapInjections(offsets, -0.3 * (offsets - 300 * PS))
+    points, close = injection.map_points(fake)
+    assert len(fake.rounds) <= 2 + injection.REFINE_ROUNDS
+    with pytest.raises(MapError, match="branch points within"):
+        injection.read_map([p["offset"] for p in points], [p["shift"] for p in points], close)
+
+
+def test_fit_count_takes_branch_points_only():
+    offsets = np.array([-300, -100, 180, 195, 205, 240, 400]) * PS
+    shifts = np.array([-10, 30, 5.0, 20, -3, -6, -40]) * PS
+    assert injection.fit_count(offsets, shifts, close=200 * PS) == 3
+    assert injection.fit_count(offsets, -np.abs(shifts), close=200 * PS) == 0
+
+
+def test_stable_points_counts_one_period_around():
+    period = 1000 * PS
+    offsets, shifts = clipped_line(stable=0.0, retard=40 * PS, advance=40 * PS,
+                                   points=[-480, -300, -150, -45, -15, 15, 45, 150, 300, 480])
+    assert injection.stable_points(offsets, shifts, period) == 1
+    weak = shifts.copy()
+    weak[[0, -1]] = [-3 * PS, 3 * PS]
+    assert injection.stable_points(offsets, weak, period) == 2
+    assert injection.stable_points(offsets + period / 2, shifts, period) == 1
+    assert injection.stable_points(offsets, -np.abs(shifts), period) == 0

@@ -26,7 +26,7 @@ bout ref_clk vss v = v(ref_in)
 r1 in out 500
 c1 out vss 1p
 .ends
-.subckt injection_pulse in en nbias win edge arm reach vdd vss
+.subckt injection_pulse in en n10 nbias win edge arm reach vdd vss
 bedge edge vss v = {edge}
 rwin win vss 1k
 rarm arm vss 1k

@@ -499,7 +499,8 @@ class Bench:
             "cref ref_in 0 20f",
             "xreceiver ref_in ref_clk vdd_core 0 reference_receiver",
             f"xdelay ref_clk {delay} ref_late vdd_core 0 delay_line",
-            f"xpulse ref_late {'tie_hi' if inject else 'tie_lo'} nbias win edge arm reach vdd_core 0 injection_pulse",
+            f"xpulse ref_late {'tie_hi' if inject else 'tie_lo'} {'tie_hi' if self.n == 10 else 'tie_lo'} nbias win edge "
+            "arm reach vdd_core 0 injection_pulse",
         ]
         return body
 
