@@ -1,6 +1,19 @@
 # Injection window set per N
 
-The change below is on the branch `window` (b062906) and not in this tree's circuits. The model bench found one stable point at every corner and both N on it, but the loop bench did not run through on it, as the last section records.
+The window's second half runs on two capacitors at N = 10 and on one at N = 8. xc2 (3u × 2u,
+about 9.4 fF) is always on `rc2`, and xc4 (1.5u × 1.2u, about 2.9 fF) joins it through a
+transmission gate that `n10` and a local inverter drive. The `injection_pulse` cell takes `n10`
+from the IP's own `n10` input, and every bench deck that places the cell ties it to its N.
+
+| Setting | Second half's capacitors | Window at tt_1v20_25c (ps) | Edge after the window opens (ps) | Reach after the close (ps) |
+|---|---|---|---|---|
+| before, one 3u × 3u capacitor | xc2 | 378.26 | 162.68 | 383.68 |
+| N = 10, `n10` high | xc2 and xc4 | 379.62 | 162.84 | 383.54 |
+| N = 8, `n10` low | xc2 | 357.0 | 163.2 | 383.91 |
+
+The first two rows are `signoff sim signoff/ascilo.toml pulse --corner tt_1v20_25c` on 850f304 and
+on acba179. The pulse bench holds `n10` high, so the N = 8 row is the same bench on a scratch copy
+of acba179 whose deck ties it low.
 
 ## What failed
 
@@ -21,19 +34,42 @@ lobe of −40.7 ps and a retard lobe of +44.6 ps.
 
 ## Fix
 
-At N = 8 the window's second half runs on two thirds of its cap. The cap of the second half is
-split into xc2 (about 9.4 fF) and xc4 (about 4.8 fF), and xc4 joins through a transmission gate
-driven by `n10` and a local inverter only at N = 10. A shorter pull-down after the edge no
-longer retards the ring's rise, and the map stays below zero from the strong crossing's advance
-lobe to its retard lobe. At N = 10 the two caps together stand for the former 14 fF. The
-`injection_pulse` cell gains the `n10` port, which the IP wires from its own `n10` input.
+A shorter pull-down after the edge at N = 8 no longer retards the ring's rise, so the map stays
+below zero from the strong crossing's advance lobe round to its retard lobe. N = 10 keeps the
+former window to within 1.4 ps.
 
-## Candidates
+The first cut of this change (branch `window`, b062906) had an xc4 of about 4.8 fF, and with its
+gate's junctions it lengthened the window at N = 10 by 28 ps. A gate of 1u and 1.5u devices with
+the 1.5u × 1.2u xc4 still gave 397.68 ps. The gate's channel charge counts while it is on, so
+its devices are 0.5u, which gives 379.62 ps.
 
-Each row is a map of 24 points over one period at ff_1v26_m40c with N = 8, on the corner's
-operating codes (coarse 3, fine 95), with the caps of both halves changed in place and no switch. The margin is
-how far the map stays below zero between the two lobes, and the slope is fitted to the points within
-60 ps of the strong crossing, two to four of them.
+### Length of the second half at N = 8
+
+The second half at N = 8 trades the weak crossing's margin against β at ff_1v26_m40c, and no
+length meets both by much. The model bench columns are at its operating codes (coarse 3, fine
+95), where the shift at −522 ps is the map's coarse point nearest the weak feature, offset from
+the free output's rise. The injection bench columns are at its own operating codes (coarse 3,
+fine 107) with a map of 24 coarse points, where the margin is how far the map stays below zero
+between the two lobes. Every row but the design's is a scratch copy of acba179 with xc2 changed
+and xc4 at 1.2u × 1.2u, which is off at N = 8.
+
+| xc2 | Model: falling crossings | Model: β | Model: shift at −522 ps (ps) | Injection: falling crossings | Injection: margin (ps) | Injection: β |
+|---|---|---|---|---|---|---|
+| 3u × 2u, design | 1 | 0.2465 | −2.14 | 1 (loop bench, fine 105, 12 points) | 4.77 | 0.2242 |
+| 3u × 2.1u | 1 | 0.2496 | −1.17 | not read | | |
+| 3u × 2.2u | 1 | 0.2599 | −0.54 | not read | | |
+| 3u × 2.3u | 2 | 0.0158, on the weak one | +0.19 | 1 | 2.77 | 0.2928 |
+| 3u × 2.6u | not read | | | 1 | 0.71 | 0.2922 |
+
+The margin also falls with the fine code. With 3u × 2.3u it was 2.77 ps at fine 107 and below
+zero at fine 95, so the count at N = 8 holds at the operating codes and was not read over the
+band. The design takes the length with the most margin at the model's codes and gives up β at
+ff_1v26_m40c (0.2242 in the loop bench against the row's 0.25).
+
+The earlier candidates, each a map of 24 points over one period at ff_1v26_m40c with N = 8 on the
+corner's operating codes (coarse 3, fine 95), with the caps of both halves changed in place and no
+switch, were taken for the first cut and showed the same trade. The margin is how far the map stays below zero
+between the two lobes, and the slope is fitted to the points within 60 ps of the strong crossing.
 
 | First half cap | Second half cap | Falling crossings | Margin (ps) | Largest retard (ps) | Largest advance (ps) | Slope |
 |---|---|---|---|---|---|---|
@@ -51,66 +87,95 @@ how far the map stays below zero between the two lobes, and the slope is fitted 
 
 A longer first half deepens the advance that the pull-up gives the rise and widens the margin, but
 it flattens the map past the strong crossing and lowers β. With the first half also switched to
-about 5.7 fF more at N = 8 (3u × 4u in the table), the model bench read β = 0.1724 and an
-integrated jitter of 15.18 ps at ff_1v26_m40c, so only the second half is switched.
+about 5.7 fF more at N = 8, the model bench read β = 0.1724 and an integrated jitter of 15.18 ps
+at ff_1v26_m40c, so only the second half is switched.
+
+## Map read in the loop and injection benches
+
+The map now has 12 coarse points over one ring period in place of 7, which lie 104 ps apart at
+800 MHz, closer than the width of the weak feature in the 24-point maps (about 200 ps). Both
+benches print `stable_points`, the number of falling crossings of the map over one ring period,
+with the pair of points across the period's end counted, and rows `stable_points` and
+`stable_points_n8` hold it at exactly 1.
+
+On b062906 the loop bench stopped at tt_1v20_25c with N = 8 because only two of the map's points on
+the stable point's branch lay within 50 ps of it, where the fit needs three. The second dense
+round was taken only when fewer than three points of any kind lay within 50 ps, which counted
+points off the branch, and it was taken once. The map now takes up to two more rounds at
+−20, 0 and +20 ps around the crossing last found, each while the fit's own count (points on the
+branch within 50 ps) is under three, so the number of runs stays bounded and the fit's span and
+count are as before. That run's files were not kept, so which of the two cases stopped it is not
+known. On acba179 the same point read three fit points after the first dense round and went on.
 
 ## Figures
 
-Model bench, `signoff sim signoff/ascilo.toml model --corner NAME [--at ndiv=8]`, one run each,
-sims on the commit that adds this note.
-The row before the fix is the same bench on 3d0f30a at ff_1v26_m40c, and CI 3d0f30a's figures at
-the other two corners.
+Model bench, `signoff sim signoff/ascilo.toml model --corner NAME --at ndiv=8`, sims on acba179.
+The rows before the change are CI 23d9ec9.
 
-| Corner, N | Stable points | β | Hold (ps) | Integrated jitter (ps) | Tracking bandwidth (MHz) | Lock time (µs) |
-|---|---|---|---|---|---|---|
-| ff_1v26_m40c, 8, before | 2 | 0.0624 | 32.12 | 34.93 | 1.026 | not given |
-| ff_1v26_m40c, 8 | 1 | 0.2641 | 27.33 | 10.25 | 4.92 | 12.9 |
-| tt_1v20_25c, 8, before | | | | 6.14 | | 11.83 |
-| tt_1v20_25c, 8 | 1 | 0.3669 | 32.14 | 6.61 | 7.41 | 12.9 |
-| ss_1v14_125c, 8, before | | | | 5.69 | | 16.52 |
-| ss_1v14_125c, 8 | 1 | 0.3518 | 31.95 | 5.61 | 7.01 | 12.9 |
-| tt_1v20_25c, 10 | 1 | 0.369 | 35.34 | 5.20 | 7.46 | 12.23 |
-| ss_1v14_125c, 10 | 1 | 0.284 | 42.82 | 5.14 | 5.37 | 12.87 |
-| ff_1v26_m40c, 10 | 1 | 0.4179 | 34.8 | 5.08 | 8.83 | 12.23 |
+| Corner | Stable points | β | Hold (ps) | Integrated jitter (ps) | From the DAC (ps) | Tracking bandwidth (MHz) | Lock time (µs) | Period jitter in fallback (ps) |
+|---|---|---|---|---|---|---|---|---|
+| ff_1v26_m40c, before | 2 | | | 33.05 | | | not given | |
+| ff_1v26_m40c | 1 | 0.2465 | 26.03 | 10.966 | 9.948 | 4.535 | 12.9 | 1.639 |
+| tt_1v20_25c, before | | | | 6.14 | | | 12.26 | |
+| tt_1v20_25c | 1 | 0.3528 | 31.92 | 6.922 | 6.267 | 7.037 | 12.9 | 1.445 |
+| ss_1v14_125c, before | | | | 5.70 | | | 12.26 | |
+| ss_1v14_125c | 1 | 0.3529 | 34.69 | 5.586 | 4.912 | 7.04 | 12.26 | 1.177 |
 
-Every N = 10 row of the model bench is met, with a period jitter in fallback of 0.74 to 1.13 ps.
-The N = 10 figures before the fix were not rerun for this note. The pulse bench at tt_1v20_25c
-(`signoff sim signoff/ascilo.toml pulse --corner tt_1v20_25c`, which holds `n10` high) passes
-and reads a window of 406.4 ps against 378.3 ps on 3d0f30a, with the edge 162.4 ps after the
-window opens against 162.7 ps and the reach 383.3 ps after it closes against 383.7 ps. The two
-caps and the gate's junctions hold about 2 fF more than the former xc2, so the window at N = 10
-is 28 ps longer.
+Loop bench, `signoff sim signoff/ascilo.toml loop --corner NAME`, which runs both N, sims on
+acba179. At tt_1v20_25c the run was stopped after N = 8 and N = 10 ran alone with `--at ndiv=10`.
+The map's stable points, β and hold come from the bench's own injection map, and every run locked,
+the acquisition from a phase error at tt_1v20_25c with N = 10 included.
+
+| Corner, N | Stable points | β | Hold (ps) | Trim | Correction left at fine 10 and 117 (ps) | Deterministic jitter (ps) | Spur (dBc) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v20_25c, 10 | 1 | 0.4050 | 38.82 | 19 | −0.43, 1.96 | 4.10 | −61.54 | 2.038 |
+| ss_1v14_125c, 10 | 1 | 0.2790 | 37.08 | 28 | −0.34, −0.21 | 2.98 | −63.66 | 1.929 |
+| ff_1v26_m40c, 10 | 1 | 0.4018 | 32.87 | 13 | −0.39, 1.13 | 3.08 | −60.60 | 2.281 |
+| tt_1v20_25c, 8 | 1 | 0.3497 | 35.30 | 16 | 0.65, 2.03 | 2.52 | −58.46 | 1.755 |
+| ss_1v14_125c, 8 | 1 | 0.3715 | 41.30 | 23 | −0.27, 1.48 | 3.81 | −52.69 | 1.644 |
+| ff_1v26_m40c, 8 | 1 | 0.2242 | 26.09 | 13 | −28.60, −0.95 | 2.92 | −59.97 | 1.989 |
+
+In CI 23d9ec9 the hold read 38.10, 36.94 and 29.09 ps at N = 10 and 41.92, 39.52 and 30.10 ps at
+N = 8 (tt_1v20_25c, ss_1v14_125c, ff_1v26_m40c), and the correction left read −1.12 and 1.60,
+−0.32 and −0.17, and 0.01 and 1.69 ps at N = 10 and −2.15 and 2.08, 0.23 and 1.44, and −2.06 and
+0.44 ps at N = 8. At N = 10 the hold rose at every corner, by 3.78 ps at ff_1v26_m40c, and the
+correction left moved by 0.69 ps at most.
 
 ## Still open
 
-The integrated jitter at N = 8 misses its 6 ps row at ff_1v26_m40c (10.25 ps, 9.29 ps of it from
-the DAC) and at tt_1v20_25c (6.61 ps). At ff_1v26_m40c the strong crossing read 8.18 ps even at
-β = 0.326 (see the note on the model at N = 8), so the window alone does not meet the row there.
-The shorter second half also trims the advance side of the hold, and the loop bench's
-`injection_hold_n8` and `injection_beta_n8` rows have not been run on this change. A smaller xc4,
-about 1.5u × 1.2u, would bring the window at N = 10 back to about 378 ps without touching N = 8,
-and has not been run.
+- The integrated jitter at N = 8 misses its 6 ps row at ff_1v26_m40c (10.966 ps) and at
+  tt_1v20_25c (6.922 ps), and the DAC gives most of it (9.948 and 6.267 ps). At ff_1v26_m40c the
+  strong crossing read 8.18 ps even at β = 0.326 (see the note on the model at N = 8), so the
+  window alone cannot meet the row there. At tt_1v20_25c it rose from 6.14 ps, with β at 0.3528
+  against 0.3669 on b062906, whose second half at N = 8 was longer.
+- β at N = 8 and ff_1v26_m40c reads 0.2242 in the loop bench against the row's 0.25. A longer
+  second half raises it and brings the weak crossing back (table above).
+- The shorter second half trims the hold at N = 8: 35.30 ps at tt_1v20_25c against 41.92 ps in
+  CI 23d9ec9, and 26.09 ps at ff_1v26_m40c against 30.10 ps. At ss_1v14_125c it rose to 41.30 ps
+  from 39.52 ps.
+- The correction left at fine 10 at ff_1v26_m40c with N = 8 reads −28.60 ps. There the sense
+  flop's race moved 0.28 ps between the steady run and the run detuned by 4 ps a cycle, against
+  2.53 ps at fine 117 and 2.68 ps at the operating codes, while `inj` moved 11 ps at fine 10 and
+  12 ps at fine 117 (from 230 ps after the edge, 80 ps after the window's close, at both codes).
+  So at fine 10 the correction reaches the ring without a difference between ph0 and the replica
+  at the injected fall. Why it does so at fine 10 and not at fine 117 was not found. The same read
+  gave −13.79 ps on b062906 and −2.06 ps in CI 23d9ec9, with a longer second half each time, and
+  −6.83 ps with xc2 at 3u × 2.3u (injection bench, scratch copy above).
+- At N = 10 the map at ff_1v26_m40c dips to +0.70 ps at 101 ps before the edge, inside the retard
+  lobe, on acba179, and only to +1.54 ps with the window at N = 10 5 ps longer (xc2 3u × 2.3u and
+  xc4 1.2u × 1.2u, 384.65 ps at tt_1v20_25c). The count at N = 10 holds by that much.
+- The count is read at each bench's operating codes only, not at the ends of the fine range.
+- At ff_1v26_m40c with N = 8 the sense still read early on every read cycle in lock (early share
+  1.00, against 0.55 at tt_1v20_25c), now with one stable point, so that reading does not come
+  from the weak crossing.
 
-## Loop bench on the change
+## Attempts on int_jitter_n8
 
-`signoff sim signoff/ascilo.toml loop --corner NAME` at the three corners, each running both N,
-on the tree of b062906 merged with the tracker's wait for its moves (14dfaf6), six at once on
-8 cores. The tt_1v20_25c run at N = 8 stopped in its map read: only two of the map's points
-fell within 50 ps of the stable point at 253.4 ps, where the fit needs three. The runs were
-stopped after the runs in lock at N = 8, so the N = 10 figures past the sense reads were not read.
+Integrated jitter at N = 8 from the model bench, `signoff sim signoff/ascilo.toml model --corner
+NAME --at ndiv=8`.
 
-| Corner, N | Falling crossings | β | Hold (ps) | Trim | Correction left at fine 10 and 117 (ps) | Deterministic jitter (ps) | Spur (dBc) |
-|---|---|---|---|---|---|---|---|
-| tt_1v20_25c, 10 | 1 | 0.4019 | 38.35 | 20 | −1.10, 2.22 | not read | not read |
-| ss_1v14_125c, 10 | 1 | 0.2952 | 43.55 | 28 | 0.42, 1.57 | not read | not read |
-| ff_1v26_m40c, 10 | 1 | 0.4133 | 38.72 | 14 | 0.05, 1.98 | not read | not read |
-| tt_1v20_25c, 8 | the map read failed | | | | | | |
-| ss_1v14_125c, 8 | 1 | 0.3602 | 38.71 | 24 | −0.32, 1.87 | 2.95 | −64.35 |
-| ff_1v26_m40c, 8 | 1 | 0.2613 | 24.67 | 13 | −13.79, −0.25 | 6.01 | −50.27 |
-
-Against CI 3d0f30a the hold at N = 10 rose at every corner (38.09, 36.94 and 31.39 ps before), the
-hold at ff_1v26_m40c N = 8 fell from 30.59 to 24.67 ps, and the correction left at the ends of
-the fine range grew at five of the six points read, to −13.79 ps at fine 10 at ff_1v26_m40c N = 8.
-The change needs the loop bench's map read to hold at tt_1v20_25c N = 8 and the sense's reads at
-the fine ends explained before it can go in.
-
+| Change | ff_1v26_m40c (ps) | tt_1v20_25c (ps) | ss_1v14_125c (ps) | Runs |
+|---|---|---|---|---|
+| none, the model on the weak crossing at ff_1v26_m40c | 33.05 | 6.14 | 5.70 | CI 23d9ec9 |
+| second half at two thirds of its cap at N = 8 (branch `window`) | 10.25 | 6.61 | 5.61 | sims b062906 |
+| second half on xc2 (3u × 2u) alone at N = 8, 0.5u gate, xc4 1.5u × 1.2u | 10.966 | 6.922 | 5.586 | sims acba179 |
