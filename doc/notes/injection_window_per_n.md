@@ -62,9 +62,12 @@ and xc4 at 1.2u × 1.2u, which is off at N = 8.
 | 3u × 2.6u | not read | | | 1 | 0.71 | 0.2922 |
 
 The margin also falls with the fine code. With 3u × 2.3u it was 2.77 ps at fine 107 and below
-zero at fine 95, so the count at N = 8 holds at the operating codes and was not read over the
-band. The design takes the length with the most margin at the model's codes and gives up β at
-ff_1v26_m40c (0.2242 in the loop bench against the row's 0.25).
+zero at fine 95. On the design, maps of 24 coarse points at ff_1v26_m40c with N = 8 and coarse 3
+(injection bench on a scratch copy of acba179 that maps at fine 10 and 117 from the operating
+state) read one falling crossing at both ends of the fine range, with a margin of 0.90 ps at
+fine 10 (ring period 1341.4 ps) and 5.11 ps at fine 117 (1238.8 ps). The design takes the length
+with the most margin and gives up β at ff_1v26_m40c (0.2242 in the loop bench against the row's
+0.25).
 
 The earlier candidates, each a map of 24 points over one period at ff_1v26_m40c with N = 8 on the
 corner's operating codes (coarse 3, fine 95), with the caps of both halves changed in place and no
@@ -164,7 +167,9 @@ correction left moved by 0.69 ps at most.
 - At N = 10 the map at ff_1v26_m40c dips to +0.70 ps at 101 ps before the edge, inside the retard
   lobe, on acba179, and only to +1.54 ps with the window at N = 10 5 ps longer (xc2 3u × 2.3u and
   xc4 1.2u × 1.2u, 384.65 ps at tt_1v20_25c). The count at N = 10 holds by that much.
-- The count is read at each bench's operating codes only, not at the ends of the fine range.
+- The benches read the count at their operating codes only. At fine 10 with N = 8 at
+  ff_1v26_m40c the margin is 0.90 ps (above), so a slower ring in the same band, or a lower
+  temperature, may bring the weak crossing back.
 - At ff_1v26_m40c with N = 8 the sense still read early on every read cycle in lock (early share
   1.00, against 0.55 at tt_1v20_25c), now with one stable point, so that reading does not come
   from the weak crossing.
