@@ -168,8 +168,8 @@ correction left moved by 0.69 ps at most.
   lobe, on acba179, and only to +1.54 ps with the window at N = 10 5 ps longer (xc2 3u × 2.3u and
   xc4 1.2u × 1.2u, 384.65 ps at tt_1v20_25c). The count at N = 10 holds by that much.
 - The benches read the count at their operating codes only. At fine 10 with N = 8 at
-  ff_1v26_m40c the margin is 0.90 ps (above), so a slower ring in the same band, or a lower
-  temperature, may bring the weak crossing back.
+  ff_1v26_m40c the margin is 0.90 ps (above), so a slower ring in the same band, or one of the
+  crossings of the corner ranges, may bring the weak crossing back.
 - At ff_1v26_m40c with N = 8 the sense still read early on every read cycle in lock (early share
   1.00, against 0.55 at tt_1v20_25c), now with one stable point, so that reading does not come
   from the weak crossing.
