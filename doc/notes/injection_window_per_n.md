@@ -124,6 +124,16 @@ The rows before the change are CI 23d9ec9.
 | ss_1v14_125c, before | | | | 5.70 | | | 12.26 | |
 | ss_1v14_125c | 1 | 0.3529 | 34.69 | 5.586 | 4.912 | 7.04 | 12.26 | 1.177 |
 
+At N = 10 the same bench (`signoff sim signoff/ascilo.toml model --corner NAME`, and with
+`--at ndiv=10` at ss_1v14_125c, sims on a421783, whose circuits and benches are those of acba179)
+meets every row.
+
+| Corner | Stable points | β | Hold (ps) | Integrated jitter (ps) | Tracking bandwidth (MHz) | Lock time (µs) | Period jitter in fallback (ps) |
+|---|---|---|---|---|---|---|---|
+| ff_1v26_m40c | 1 | 0.3839 | 33.63 | 5.654 | 7.863 | 12.23 | 1.131 |
+| tt_1v20_25c | 1 | 0.375 | 28.32 | 5.102 | 7.623 | 12.23 | 0.95 |
+| ss_1v14_125c | 1 | 0.2762 | 35.13 | 5.29 | 5.19 | 12.87 | 0.74 |
+
 Loop bench, `signoff sim signoff/ascilo.toml loop --corner NAME`, which runs both N, sims on
 acba179. At tt_1v20_25c the run was stopped after N = 8 and N = 10 ran alone with `--at ndiv=10`.
 The map's stable points, β and hold come from the bench's own injection map, and every run locked,
