@@ -125,7 +125,7 @@ The rows before the change are CI 23d9ec9.
 | ss_1v14_125c | 1 | 0.3529 | 34.69 | 5.586 | 4.912 | 7.04 | 12.26 | 1.177 |
 
 At N = 10 the same bench (`signoff sim signoff/ascilo.toml model --corner NAME`, and with
-`--at ndiv=10` at ss_1v14_125c, sims on a421783, whose circuits and benches are those of acba179)
+`--at ndiv=10` at ss_1v14_125c, sims on dc2976c, whose circuits and benches are those of acba179)
 meets every row.
 
 | Corner | Stable points | β | Hold (ps) | Integrated jitter (ps) | Tracking bandwidth (MHz) | Lock time (µs) | Period jitter in fallback (ps) |
