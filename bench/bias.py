@@ -198,7 +198,8 @@ def headroom_deck(corner):
         "* reach stages on the ring's nbias, as in the IP",
         "vpulse_in pulse_in 0 0",
         "vpulse_en pulse_en 0 0",
-        f"xpulse pulse_in pulse_en nbias pulse_win pulse_edge pulse_arm pulse_reach vdd_core 0 injection_pulse",
+        f"vpulse_n10 pulse_n10 0 {vdd}",
+        f"xpulse pulse_in pulse_en pulse_n10 nbias pulse_win pulse_edge pulse_arm pulse_reach vdd_core 0 injection_pulse",
     ]
     files = [corner["netlist"], spice.ROOT / "spice/ring_core.sp"]
     models = device_models(files, "\n".join(body))

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 import bias  # noqa: E402
 from bench.lib import headroom, spice  # noqa: E402
 from bench.lib.headroom import HeadroomError  # noqa: E402
@@ -103,6 +104,13 @@ def test_switches_are_tabled_but_not_counted(tmp_path):
     assert switch in (tmp_path / "headroom.csv").read_text()
 
 
+def ports(name):
+    """A schematic cell's port list, from its .subckt line."""
+    first = (ROOT / "spice" / f"{name}.sp").read_text().split("\n", 1)[0].split()
+    assert first[:2] == [".subckt", name]
+    return " ".join(first[2:])
+
+
 def cells(tmp_path):
     """A netlist of the cells the headroom deck names, with the device names of the schematics."""
     def cell(name, ports, devices):
@@ -116,9 +124,9 @@ def cells(tmp_path):
     dac = [(name.rsplit(".", 1)[1], "p") for name in bias.BIAS_DEVICES + bias.SWITCHES if name.startswith(bias.DAC)]
     pulse = [(name.rsplit(".", 1)[1], "n") for name in bias.BIAS_DEVICES
              + [device for _, devices in bias.CASES.values() for device in devices] if name.startswith(bias.PULSE)]
-    lines = cell("ring", "win edge nbias t0 t1 t2 t3 t4 t5 inj own ph0 ph1 ph2 divider_clock vdd vss", ring)
-    lines += cell("coarse_dac", "c0 c1 c2 c3 c4 nbias vdd vss", dac)
-    lines += cell("injection_pulse", "in en nbias win edge arm reach vdd vss", pulse)
+    lines = cell("ring", ports("ring"), ring)
+    lines += cell("coarse_dac", ports("coarse_dac"), dac)
+    lines += cell("injection_pulse", ports("injection_pulse"), pulse)
     lines += [".subckt fine_bank f0 f1 f2 f3 f4 f5 f6 fx0 fx1 ph2 vdd vss", ".ends fine_bank"]
     lines += [".subckt output_buffer in out vdd vss", ".ends output_buffer"]
     netlist = tmp_path / "cells.spice"
@@ -143,6 +151,8 @@ def test_deck_reads_every_device_at_every_setting(tmp_path):
     assert "@n.xcore.xring.xmn0s.nsg13_lv_nmos[ids]" in text
     assert not any(line.startswith(("xwin ", "xedge ")) for line in text.splitlines())
     assert "vhold_rep xcore.xring.rep 0 0" in text.splitlines()
+    pulse = [line.split() for line in text.splitlines() if line.startswith("xpulse ")]
+    assert len(pulse) == 1 and len(pulse[0]) == len(ports("injection_pulse").split()) + 2
 
 
 def test_deck_refuses_an_unknown_device(tmp_path):
