@@ -39,6 +39,9 @@ POWER_DIVIDED_PERIOD_NS = 10.0
 
 FLOW_STAGES = ("logs", "objects", "reports", "results")
 
+# the kit's decoupling cells, which the flow places among its fill cells
+DECAP_CELLS = ("sg13g2_decap_4", "sg13g2_decap_8")
+
 # The flow's own netlist leaves out every physical-only master, the antenna diodes that the
 # router may insert among them, while its parasitics keep the diodes' pins. The timed netlist
 # is written again from the routed database without only the masters that have no signal pin
@@ -224,6 +227,47 @@ def netlist_script(results):
     ]) + "\n"
 
 
+def decap_script(results):
+    lines = [f"read_db {results / '6_final.odb'}", "set counts [dict create]"]
+    lines += [f"dict set counts {cell} 0" for cell in DECAP_CELLS]
+    lines += [
+        "foreach inst [[[::ord::get_db] getChip] getBlock] getInsts] {",
+        "    set master [[$inst getMaster] getName]",
+        "    if {[dict exists $counts $master]} {",
+        "        dict incr counts $master",
+        "    }",
+        "}",
+        "dict for {master count} $counts {",
+        '    puts "decap $master $count"',
+        "}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def decap_counts(log_path):
+    """Placed instances of each decoupling cell, one line each in the session's log."""
+    counts = {}
+    for line in read_text(log_path).splitlines():
+        if not line.startswith("decap "):
+            continue
+        found = re.fullmatch(r"decap (\S+) (\d+)", line.strip())
+        if not found or found.group(1) not in DECAP_CELLS or found.group(1) in counts:
+            raise FlowError(f"{log_path}: unreadable line '{line.strip()}'")
+        counts[found.group(1)] = int(found.group(2))
+    missing = [cell for cell in DECAP_CELLS if cell not in counts]
+    if missing:
+        raise FlowError(f"{log_path}: no count of {', '.join(missing)}")
+    return counts
+
+
+def placed_decaps(results, work):
+    script_path = Path(work) / "decaps.tcl"
+    script_path.write_text(decap_script(results))
+    log_path = Path(work) / "decaps.log"
+    run_logged(["openroad", "-no_init", "-exit", str(script_path)], log_path, work, "OpenROAD (decaps)")
+    return decap_counts(log_path)
+
+
 def write_timed_netlist(results, work):
     script_path = Path(work) / "timed_netlist.tcl"
     script_path.write_text(netlist_script(results))
@@ -281,11 +325,15 @@ def main():
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
 
     power = total_power_mw(run_sta(power_script(results), "power_typical", work))
+    decaps = placed_decaps(results, work)
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup_worst:.4f}")
     print(f"hold_slack_ns = {hold_worst:.4f}")
     print(f"logic_power_mw = {power:.4f}")
+    for cell, count in decaps.items():
+        print(f"{cell} = {count}")
+    print(f"decap_cells = {sum(decaps.values())}")
 
 
 if __name__ == "__main__":

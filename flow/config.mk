@@ -36,8 +36,9 @@ export ASCILO_SDC_FILE = $(SDC_FILE)
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export DETAILED_ROUTE_END_ITERATION = 6
 
-# filler cells, decaps left out
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# the kit's decoupling cells take the gaps first, the fill cells what is left; the loop bench
+# puts the placed decaps on the IP's supply
+export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
 
 # the bench reads none of the flow's metrics reports or images
 export SKIP_REPORT_METRICS = 1
