@@ -231,7 +231,7 @@ def decap_script(results):
     lines = [f"read_db {results / '6_final.odb'}", "set counts [dict create]"]
     lines += [f"dict set counts {cell} 0" for cell in DECAP_CELLS]
     lines += [
-        "foreach inst [[[::ord::get_db] getChip] getBlock] getInsts] {",
+        "foreach inst [[[[::ord::get_db] getChip] getBlock] getInsts] {",
         "    set master [[$inst getMaster] getName]",
         "    if {[dict exists $counts $master]} {",
         "        dict incr counts $master",
