@@ -19,7 +19,29 @@ FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
 PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
-         "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
+         "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "vss_ip", "vdd_ring", "vss_ring"]
+
+# package, one bond wire and pin a supply
+PIN_INDUCTANCE = 1e-9
+PIN_RESISTANCE = 0.5
+# die supply node, its ideal source's name (none for a ground pin)
+SUPPLY_PINS = {"vdd_ip": "vip", "vss_ip": None, "vdd_ring": "vring", "vss_ring": None}
+
+# the kit's decoupling cells that the logic's flow placed (flow bench, sim 3f9c85c), 364 pF at
+# tt_1v20_25c (35.5 and 17.9 fF a cell)
+LOGIC_DECAPS = {"sg13g2_decap_8": 9072, "sg13g2_decap_4": 2362}
+
+# The logic's draw on vdd, a triangle after each reference edge. Its charge is the routed
+# logic's power at 100 MHz over the supply and the reference rate, 4.57 mW at the typical
+# Liberty (flow bench, CI 6e4a7d3), so 38.1 pC an edge. It starts at ref_clk's edge, which
+# follows the source's by the receiver's 70 ps (open-loop run at tt_1v20_25c).
+LOGIC_POWER = 4.57e-3
+LOGIC_VDD = 1.2
+LOGIC_CHARGE = LOGIC_POWER / (LOGIC_VDD * F_REF)
+LOGIC_LAG = 70e-12
+LOGIC_RISE = 0.1e-9
+LOGIC_FALL = 0.3e-9
+LOGIC_TOP = 1e-12
 
 # the constant-gm reference's nodes, as .nodeset for runs from the operating point
 REFERENCE_NODES = ["xdac.pref", "xdac.nr", "xdac.rs", "xdac.run", "xdac.st"]
@@ -41,15 +63,46 @@ def held_codes(coarse, fine, trim, delay=DELAY_CODE, fraction=(0, 0)):
     return values
 
 
+def package():
+    """Each supply pin through its bond wire and package from an ideal source, and the
+    logic's decoupling cells on vdd."""
+    lines = ["* package, 1 nH and 0.5 ohm a pin"]
+    for node, source in SUPPLY_PINS.items():
+        board = f"{node}_board"
+        if source:
+            lines.append(f"{source} {board} 0 {{vdd}}")
+        else:
+            board = "0"
+        lines += [f"rpin_{node} {board} {node}_bond {PIN_RESISTANCE:g}",
+                  f"lpin_{node} {node}_bond {node} {PIN_INDUCTANCE:g}"]
+    lines += ["", "* logic's decoupling cells"]
+    lines += [f"x{cell.split('_', 1)[1]} vdd_ip vss_ip {cell} m={count}" for cell, count in LOGIC_DECAPS.items()
+              if count]
+    return lines
+
+
+def logic_draw(ref_start, period=T_REF):
+    """The logic's current on vdd, one triangle after each edge of a running reference.
+
+    ngspice reads a pulse width of 0 as the whole run, so the top is 1 ps wide.
+    """
+    peak = LOGIC_CHARGE / ((LOGIC_RISE + LOGIC_FALL) / 2 + LOGIC_TOP)
+    start = ref_start + 50e-12 + LOGIC_LAG
+    return [f"ilogic vdd_ip vss_ip pulse(0 {peak:.6g} {start:.6g} {LOGIC_RISE:.4g} {LOGIC_FALL:.4g} "
+            f"{LOGIC_TOP:.4g} {period:.6g})"]
+
+
 def top(held, ref_start, period=T_REF):
-    """The IP, its reference source and its loads. Held inputs come from kit tie cells."""
+    """The IP on its package, its reference source and its loads. Held inputs come from kit
+    tie cells. The logic draws its current only while the reference runs."""
     ports = [("tie_hi" if held[net] else "tie_lo") if net in held else net for net in PORTS]
     if ref_start is None:
         source = "vref ref_src 0 0"
     else:
         source = f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
     lines = [
-        "vip vdd_ip 0 {vdd}",
+        *package(),
+        *([] if ref_start is None else logic_draw(ref_start, period)),
         "vbench vdd_bench 0 {vdd}",
         "",
         "* reference through 50 ohm, 100 ps edges",

@@ -262,8 +262,8 @@ def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, ti
 
 
 PROBES = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
-          "v(xdut.xsense.fi)", "v(xdut.xsense.fo)", "i(vip)"] + [f"v(f{bit})" for bit in range(7)] + \
-    [f"v({net})" for net in FRACTION_NETS]
+          "v(xdut.xsense.fi)", "v(xdut.xsense.fo)", "i(vip)", "i(vring)", "v(vdd_ip)", "v(vss_ip)", "v(vdd_ring)",
+          "v(vss_ring)"] + [f"v(f{bit})" for bit in range(7)] + [f"v({net})" for net in FRACTION_NETS]
 
 
 def with_lines(body, extra):
@@ -340,9 +340,27 @@ def lock_figures(table, log, run, n, vdd, read_cycles):
             "phase_mean": float(last_phase.mean()), "phase_pp": float(np.ptp(last_phase)),
             "code_mean": float(run["codes"][-read_cycles:].mean()), "code_pp": float(np.ptp(run["codes"][-read_cycles:])),
             "race": float(np.nanmean(races)), "race_pp": float(np.nanmax(races) - np.nanmin(races)),
-            "power": measure.power(table["time"], table["i(vip)"], vdd, begin, end),
+            "power": analog_power(table, vdd, begin, end),
+            "ring_ripple": ripple(table, "vdd_ring", "vss_ring", begin, end),
+            "vdd_ripple": ripple(table, "vdd_ip", "vss_ip", begin, end),
             "dj": measure.dj_pp(window, n), "spur": measure.spur_dbc(window, F_REF, n * F_REF),
             "read_cycles": read_cycles}
+
+
+def analog_power(table, vdd, begin, end):
+    """The analog blocks' power from both supplies over whole reference cycles, without the
+    logic's draw on vdd."""
+    delivered = sum(measure.power(table["time"], table[f"i({source})"], vdd, begin, end) for source in ("vip", "vring"))
+    return delivered - vdd * ip.LOGIC_CHARGE / T_REF
+
+
+def ripple(table, supply, ground, begin, end):
+    """Peak to peak of a supply at the die, against its own ground, over the read cycles."""
+    inside = (table["time"] >= begin) & (table["time"] <= end)
+    if inside.sum() < 2:
+        raise LoopError(f"{supply}: no time points in the read cycles")
+    across = table[f"v({supply})"][inside] - table[f"v({ground})"][inside]
+    return float(np.ptp(across))
 
 
 def acquisition(corner, folder, prepared, start_fine, ref_start, step, n):
@@ -855,6 +873,9 @@ def main():
     print(f"bench_seconds = {totals['seconds']:.0f}")
     print(f"locked = {int(locked)}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
+    print(f"logic_draw_mw = {vdd * ip.LOGIC_CHARGE / T_REF * 1e3:.3f}")
+    print(f"ring_ripple_mv = {figures['ring_ripple'] * 1e3:.2f}")
+    print(f"vdd_ripple_mv = {figures['vdd_ripple'] * 1e3:.2f}")
     print(f"dj_pp_ps = {figures['dj'] * 1e12:.2f}")
     print(f"spur_dbc = {figures['spur']:.2f}")
     print("locked: the transistor run started in lock at the zero-drift code"

@@ -92,9 +92,14 @@ def outcome(results, ladder=LADDER):
     return largest, (min(lost) if lost else None)
 
 
+# the ring core's own supply source, on the board side of its pin
+SOURCE = "vring"
+BOARD = "v(vdd_ring_board)"
+
+
 def supply_line(at, size, edge=STEP_EDGE):
-    """The IP's supply source, stepped by size volts over edge from time at."""
-    return f"vip vdd_ip 0 pwl(0 {{vdd}} {at:.6g} {{vdd}} {at + edge:.6g} {{vdd{size:+.5f}}})"
+    """The ring core's supply source, stepped by size volts over edge from time at."""
+    return f"{SOURCE} vdd_ring_board 0 pwl(0 {{vdd}} {at:.6g} {{vdd}} {at + edge:.6g} {{vdd{size:+.5f}}})"
 
 
 def run_name(sign, size):
@@ -108,10 +113,10 @@ def stepped(corner, folder, prepared, sign, size, at, first, read_cycles):
     own = Path(folder) / name
     own.mkdir(parents=True, exist_ok=True)
     result = loop.run_in_lock(corner, own, prepared, name, read_cycles, extra=[supply_line(at, sign * size)],
-                              probes=["v(vdd_ip)"])
+                              probes=[BOARD])
     table = result["table"]
-    before = np.interp(at - 1e-9, table["time"], table["v(vdd_ip)"])
-    after = table["v(vdd_ip)"][-1]
+    before = np.interp(at - 1e-9, table["time"], table[BOARD])
+    after = table[BOARD][-1]
     if abs(before - corner["vdd"]) > 1e-4 or abs(after - corner["vdd"] - sign * size) > 1e-4:
         raise SearchError(f"{name}: the supply reads {before:.5f} V before the step and {after:.5f} V after")
     held, failed = holds(result["run"]["hits"], result["run"]["counts"], first, prepared["n"])

@@ -90,7 +90,7 @@ def loads(netlist):
 
 def bench_body(corner, supply=None, core_vdd=None):
     """The ring core with its loads, its codes from kit buffers; supply lines replace the fixed
-    rails, and core_vdd moves the ring core's rail alone."""
+    rails, and core_vdd moves the ring core's own supply (vdd_ring) alone."""
     vdd = corner["vdd"] if core_vdd is None else core_vdd
     lines = list(supply or [f"vcore vdd_core 0 {vdd}", f"vbench vdd_bench 0 {corner['vdd']}"])
     lines += [

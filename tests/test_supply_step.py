@@ -102,7 +102,7 @@ def test_main_searches_both_signs_against_a_fake_loop(tmp_path, monkeypatch, cap
             hits[int((at - ref_start) / 1e-8) + 10] = 0
         time = np.linspace(0, ref_start + cycles * 1e-8, 1000)
         supply = np.where(time < at, 1.2, 1.2 + size)
-        return {"run": {"hits": hits, "counts": counts}, "table": {"time": time, "v(vdd_ip)": supply},
+        return {"run": {"hits": hits, "counts": counts}, "table": {"time": time, "v(vdd_ring_board)": supply},
                 "figures": {"held": True, "dj": 1e-12}}
 
     monkeypatch.setattr(supply_step.spice, "corner", lambda: corner)

@@ -24,7 +24,7 @@ DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
 RING_NODES = ["ph0", "ph1", "ph2"]
 IP_PORTS = ["ref_in", *CODE_NETS, *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS, "inj_en", "n10", "rst_n",
-            "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
+            "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0", "vdd_ip", "0"]
 
 SMALL_N = "w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u"
 SMALL_P = "w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u"
