@@ -150,3 +150,30 @@ def test_timed_netlist_missing_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(flow_bench, "run_logged", lambda *args: None)
     with pytest.raises(flow_bench.FlowError, match="wrote no"):
         flow_bench.write_timed_netlist(tmp_path, tmp_path)
+
+
+def test_decap_counts_of_each_cell():
+    assert flow_bench.decap_counts(CASES / "flow_decaps.log") == {"sg13g2_decap_4": 2362, "sg13g2_decap_8": 9072}
+
+
+def test_decap_counts_rejected(tmp_path):
+    with pytest.raises(FlowError, match="unreadable"):
+        flow_bench.decap_counts(CASES / "flow_decaps_garbled.log")
+    one = tmp_path / "one.log"
+    one.write_text("decap sg13g2_decap_8 10\n")
+    with pytest.raises(FlowError, match="no count of sg13g2_decap_4"):
+        flow_bench.decap_counts(one)
+    twice = tmp_path / "twice.log"
+    twice.write_text("decap sg13g2_decap_4 1\ndecap sg13g2_decap_4 1\ndecap sg13g2_decap_8 10\n")
+    with pytest.raises(FlowError, match="unreadable"):
+        flow_bench.decap_counts(twice)
+    with pytest.raises(FlowError, match="cannot read"):
+        flow_bench.decap_counts(tmp_path / "missing.log")
+
+
+def test_decaps_counted_in_the_routed_database_and_placed_by_the_flow(tmp_path):
+    script = flow_bench.decap_script(tmp_path)
+    assert script.splitlines()[0] == f"read_db {tmp_path / '6_final.odb'}"
+    assert script.count("[") == script.count("]")
+    fill = next(line for line in flow_bench.CONFIG.read_text().splitlines() if line.startswith("export FILL_CELLS"))
+    assert set(flow_bench.DECAP_CELLS) <= set(fill.split("=", 1)[1].split())
