@@ -636,7 +636,7 @@ def steady(corner, folder, name, codes, free, stable, n, step, temperature=None,
     body = ip.top(held, ref_start, ref_period)
     body += ["", "* injection from the second reference edge on",
              f"vinject inject_src 0 pwl(0 0 {inject_at:.6g} 0 {inject_at + 50e-12:.6g} {{vdd}})",
-             "xinject inj_en inject_src vdd_bench 0 sg13g2_buf_1"]
+             "xinject inj_en inject_src vdd_bench vss_ip sg13g2_buf_1"]
     body += ip.start_state(enable_sampled(free["state"], ip.PULSE, False, vdd), vdd)
     body += ip.temperature_line(temperature)
     probes = ["v(xdut.edge)", "v(xdut.inj)", "v(early)", "v(hit)", *RACE_PROBES]

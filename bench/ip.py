@@ -26,6 +26,10 @@ PIN_INDUCTANCE = 1e-9
 PIN_RESISTANCE = 0.5
 # die supply node, its ideal source's name (none for a ground pin)
 SUPPLY_PINS = {"vdd_ip": "vip", "vss_ip": None, "vdd_ring": "vring", "vss_ring": None}
+# Each die ground sees the board's ground through its pads, ESD and the package's plane, an
+# estimate. Without it the domains float between pins, and a restart from a saved state threw
+# a die ground 0.4 V off within 10 ps.
+DIE_CAPACITANCE = 2e-12
 
 # the kit's decoupling cells that the logic's flow placed (flow bench, sim 3f9c85c), 364 pF at
 # tt_1v20_25c (35.5 and 17.9 fF a cell)
@@ -75,6 +79,8 @@ def package():
             board = "0"
         lines += [f"rpin_{node} {board} {node}_bond {PIN_RESISTANCE:g}",
                   f"lpin_{node} {node}_bond {node} {PIN_INDUCTANCE:g}"]
+        if not source:
+            lines.append(f"cdie_{node} {node} 0 {DIE_CAPACITANCE:g}")
     lines += ["", "* logic's decoupling cells"]
     lines += [f"x{cell.split('_', 1)[1]} vdd_ip vss_ip {cell} m={count}" for cell, count in LOGIC_DECAPS.items()
               if count]
@@ -103,7 +109,9 @@ def top(held, ref_start, period=T_REF):
     lines = [
         *package(),
         *([] if ref_start is None else logic_draw(ref_start, period)),
-        "vbench vdd_bench 0 {vdd}",
+        "",
+        "* the bench's cells stand for the logic on the die, so they sit on its ground",
+        "vbench vdd_bench vss_ip {vdd}",
         "",
         "* reference through 50 ohm, 100 ps edges",
         source,
@@ -111,17 +119,17 @@ def top(held, ref_start, period=T_REF):
         "cref ref_in 0 20f",
         "",
         "xdut " + " ".join(ports) + " ascilo",
-        "xtie_hi tie_hi vdd_bench 0 sg13g2_tiehi",
-        "xtie_lo tie_lo vdd_bench 0 sg13g2_tielo",
+        "xtie_hi tie_hi vdd_bench vss_ip sg13g2_tiehi",
+        "xtie_lo tie_lo vdd_bench vss_ip sg13g2_tielo",
         "",
         "* clock spine input and logic loads",
-        "xspine spine clk_out vdd_bench 0 sg13g2_inv_16",
-        "cspine clk_out 0 60f",
-        "xdivload div_n div vdd_bench 0 sg13g2_inv_1",
-        "xearlyload early_n early vdd_bench 0 sg13g2_inv_1",
-        "xhitload hit_n hit vdd_bench 0 sg13g2_inv_1",
+        "xspine spine clk_out vdd_bench vss_ip sg13g2_inv_16",
+        "cspine clk_out vss_ip 60f",
+        "xdivload div_n div vdd_bench vss_ip sg13g2_inv_1",
+        "xearlyload early_n early vdd_bench vss_ip sg13g2_inv_1",
+        "xhitload hit_n hit vdd_bench vss_ip sg13g2_inv_1",
     ]
-    lines += [f"xjsload{bit} js_n{bit} {net} vdd_bench 0 sg13g2_inv_1" for bit, net in enumerate(JOHNSON)]
+    lines += [f"xjsload{bit} js_n{bit} {net} vdd_bench vss_ip sg13g2_inv_1" for bit, net in enumerate(JOHNSON)]
     return lines
 
 

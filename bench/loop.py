@@ -243,9 +243,9 @@ def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, ti
         "",
         "* tracking enable, reset released at once",
         enable,
-        "xenable enable enable_src vdd_bench 0 sg13g2_buf_1",
+        "xenable enable enable_src vdd_bench vss_ip sg13g2_buf_1",
         "vreset reset_src 0 pwl(0 0 0.3n 0 0.35n {vdd})",
-        "xreset rst_n reset_src vdd_bench 0 sg13g2_buf_1",
+        "xreset rst_n reset_src vdd_bench vss_ip sg13g2_buf_1",
         "",
         "* tracker and fraction decoder in d_cosim, codes out through kit buffers",
         "* bridge delays of 1 ps, since XSPICE's default of 1 ns would shift the fraction's windows",
@@ -258,7 +258,7 @@ def closed_body(corner, folder, trim, state, ref_start, enable_at, arguments, ti
         "adac [" + " ".join(f"{net}_d" for net in driven) + "] ["
         + " ".join(f"{net}_i" for net in driven) + "] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
-    ] + [f"xcode_{net} {net} {net}_i vdd_bench 0 sg13g2_buf_1" for net in driven]
+    ] + [f"xcode_{net} {net} {net}_i vdd_bench vss_ip sg13g2_buf_1" for net in driven]
 
 
 PROBES = ["v(ref_clk)", "v(xdut.edge)", "v(xdut.inj)", "v(xdut.own)", "v(clk_out)", "v(early)", "v(hit)",
