@@ -82,3 +82,14 @@ def test_supply_step_moves_the_ring_supply():
     body = loop.with_lines(ip.top({}, 5 * NS), [line])
     assert element(body, "vring") == line.split()
     assert element(body, "vip")[1:] == ["vdd_ip_board", "0", "{vdd}"]
+
+
+def test_die_grounds_and_the_bench_cells_on_the_die():
+    body = ip.top({}, 5 * NS)
+    assert element(body, "cdie_vss_ip")[1:3] == ["vss_ip", "0"]
+    assert element(body, "cdie_vss_ring")[1:3] == ["vss_ring", "0"]
+    assert not [line for line in body if line.startswith("cdie_vdd")]
+    assert element(body, "vbench")[1:3] == ["vdd_bench", "vss_ip"]
+    cells = [line.split() for line in body if line.split() and line.split()[-1].startswith("sg13g2_")
+             and not line.startswith("xdecap")]
+    assert cells and all(words[-3:-1] == ["vdd_bench", "vss_ip"] for words in cells)
