@@ -26,10 +26,16 @@ PIN_INDUCTANCE = 1e-9
 PIN_RESISTANCE = 0.5
 # die supply node, its ideal source's name (none for a ground pin)
 SUPPLY_PINS = {"vdd_ip": "vip", "vss_ip": None, "vdd_ring": "vring", "vss_ring": None}
-# Each die ground sees the board's ground through its pads, ESD and the package's plane, an
-# estimate. Without it the domains float between pins, and a restart from a saved state threw
-# a die ground 0.4 V off within 10 ps.
+# Each die ground sees the board's ground through its pads and the substrate, an estimate.
+# Without it the domains float between pins, and a restart from a saved state threw a die
+# ground 0.4 V off within 10 ps; the resistance damps the ground's resonance with its pins.
 DIE_CAPACITANCE = 2e-12
+DIE_RESISTANCE = 20
+# A pin's inductance is drawn as a capacitor whose voltage is its current (CURRENT_SCALE volts
+# an ampere), because a saved state holds node voltages alone. A restart that left the
+# inductors' currents to the operating point kicked vdd_ring by 25 mV, and nbias took 20 ns
+# to recover.
+CURRENT_SCALE = 100
 
 # the kit's decoupling cells that the logic's flow placed (flow bench, sim 3f9c85c), 364 pF at
 # tt_1v20_25c (35.5 and 17.9 fF a cell)
@@ -77,14 +83,26 @@ def package():
             lines.append(f"{source} {board} 0 {{vdd}}")
         else:
             board = "0"
+        current = f"{node}_current"
         lines += [f"rpin_{node} {board} {node}_bond {PIN_RESISTANCE:g}",
-                  f"lpin_{node} {node}_bond {node} {PIN_INDUCTANCE:g}"]
+                  f"bpin_{node} {node}_bond {node} i=v({current})/{CURRENT_SCALE}",
+                  f"bsense_{node} 0 {current} i=v({node}_bond)-v({node})",
+                  f"cpin_{node} {current} 0 {PIN_INDUCTANCE / CURRENT_SCALE:g}"]
         if not source:
-            lines.append(f"cdie_{node} {node} 0 {DIE_CAPACITANCE:g}")
+            lines += [f"cdie_{node} {node} {node}_substrate {DIE_CAPACITANCE:g}",
+                      f"rdie_{node} {node}_substrate 0 {DIE_RESISTANCE:g}"]
     lines += ["", "* logic's decoupling cells"]
     lines += [f"x{cell.split('_', 1)[1]} vdd_ip vss_ip {cell} m={count}" for cell, count in LOGIC_DECAPS.items()
               if count]
     return lines
+
+
+def package_nodes():
+    """The package's own nodes, which a saved state carries beside the IP's."""
+    nodes = []
+    for node, source in SUPPLY_PINS.items():
+        nodes += [node, f"{node}_bond", f"{node}_current"] + ([] if source else [f"{node}_substrate"])
+    return nodes
 
 
 def logic_draw(ref_start, period=T_REF):
@@ -204,16 +222,18 @@ def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
 
 
 def last_state(path):
-    """Voltages of the IP's own nodes at the last time point of a raw file, which is removed."""
+    """Voltages of the IP's own nodes and its package's at the last time point of a raw file,
+    which is removed."""
     try:
         _, vectors = rawfile.read(path)
     except rawfile.RawError as failure:
         raise spice.SimulationError(str(failure)) from None
     path.unlink()
     state = {}
+    package = set(package_nodes())
     for name, values in vectors.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if node.startswith("xdut.") and "#" not in node:
+        if (node.startswith("xdut.") and "#" not in node) or node in package:
             state[node] = float(values[-1])
     if "xdut.nbias" not in state:
         raise spice.SimulationError(f"{path}: no node voltages of the IP")

@@ -22,10 +22,15 @@ def element(body, name):
 def test_every_supply_pin_through_its_own_package():
     body = ip.top({}, 5 * NS)
     for node in ("vdd_ip", "vss_ip", "vdd_ring", "vss_ring"):
-        resistor, inductor = element(body, f"rpin_{node}"), element(body, f"lpin_{node}")
+        resistor, inductor = element(body, f"rpin_{node}"), element(body, f"bpin_{node}")
+        sense, store = element(body, f"bsense_{node}"), element(body, f"cpin_{node}")
         assert resistor[2] == inductor[1] == f"{node}_bond"
-        assert inductor[2] == node
-        assert float(resistor[3]) == 0.5 and float(inductor[3]) == 1e-9
+        assert float(resistor[3]) == 0.5
+        # the current node integrates the inductor's voltage: L di/dt = v(bond) - v(die)
+        assert inductor[2:] == [node, f"i=v({node}_current)/{ip.CURRENT_SCALE}"]
+        assert sense[1:] == ["0", f"{node}_current", f"i=v({node}_bond)-v({node})"]
+        assert store[1:3] == [f"{node}_current", "0"]
+        assert float(store[3]) * ip.CURRENT_SCALE == pytest.approx(1e-9)
     assert element(body, "rpin_vdd_ip")[1] == "vdd_ip_board" and element(body, "vip")[1:] == ["vdd_ip_board", "0", "{vdd}"]
     assert element(body, "rpin_vdd_ring")[1] == "vdd_ring_board"
     assert element(body, "vring")[1:] == ["vdd_ring_board", "0", "{vdd}"]
@@ -86,10 +91,23 @@ def test_supply_step_moves_the_ring_supply():
 
 def test_die_grounds_and_the_bench_cells_on_the_die():
     body = ip.top({}, 5 * NS)
-    assert element(body, "cdie_vss_ip")[1:3] == ["vss_ip", "0"]
-    assert element(body, "cdie_vss_ring")[1:3] == ["vss_ring", "0"]
+    for node in ("vss_ip", "vss_ring"):
+        assert element(body, f"cdie_{node}")[1:3] == [node, f"{node}_substrate"]
+        assert element(body, f"rdie_{node}")[1:3] == [f"{node}_substrate", "0"]
     assert not [line for line in body if line.startswith("cdie_vdd")]
     assert element(body, "vbench")[1:3] == ["vdd_bench", "vss_ip"]
     cells = [line.split() for line in body if line.split() and line.split()[-1].startswith("sg13g2_")
              and not line.startswith("xdecap")]
     assert cells and all(words[-3:-1] == ["vdd_bench", "vss_ip"] for words in cells)
+
+
+def test_saved_state_carries_the_package(tmp_path, monkeypatch):
+    vectors = {"time": np.array([0.0, 1.0]), "v(xdut.nbias)": np.array([0.5, 0.49]),
+               "v(vdd_ring_current)": np.array([0.1, 0.13]), "v(vss_ip_substrate)": np.array([0.0, 0.001]),
+               "v(tie_hi)": np.array([1.2, 1.2])}
+    monkeypatch.setattr(ip.rawfile, "read", lambda path: ({}, vectors))
+    path = tmp_path / "run.raw"
+    path.write_text("")
+    state = ip.last_state(path)
+    assert state == {"xdut.nbias": 0.49, "vdd_ring_current": 0.13, "vss_ip_substrate": 0.001}
+    assert set(ip.package_nodes()) >= {"vdd_ip", "vss_ring_bond", "vdd_ip_current", "vss_ring_substrate"}
