@@ -12,5 +12,5 @@ xcore win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 t5 nbi
 * phase sense, count and output
 xsense inj own arm reach early hit vdd vss sense_flop
 xdivider divider_clock n10 rst_n div js0 js1 js2 js3 js4 vdd vss divider
-xbuffer ph2 clk_out vdd vss output_buffer
+xbuffer ph2 clk_out vdd_ring vss_ring output_buffer ; on the ring's supply, since the logic's draw on vdd moved its edges by up to 49 ps
 .ends ascilo
