@@ -40,3 +40,7 @@ tt_1v20_25c and N = 10 were run. At ss_1v14_125c the pushing is 1.024 % per 10 m
 half these steps would be expected to hold there. Each run's cycles are in `supply_step.csv` of
 the run folder. Its `loop_held` and `dj_ps` columns are the loop bench's figures over the read
 cycles, which include the step.
+
+## On the ring core's own pin
+
+The steps above were made on `vip` when it fed every block from an ideal source. The ring core and the output buffer now run from `vdd_ring`, each pin through its package, and the bench steps `vring`, the source behind the `vdd_ring` pin, so the step reaches the ring through 1 nH, 0.5 Ω and the core's 96 pF. The search has not been run on that circuit.
