@@ -111,3 +111,9 @@ def test_saved_state_carries_the_package(tmp_path, monkeypatch):
     state = ip.last_state(path)
     assert state == {"xdut.nbias": 0.49, "vdd_ring_current": 0.13, "vss_ip_substrate": 0.001}
     assert set(ip.package_nodes()) >= {"vdd_ip", "vss_ring_bond", "vdd_ip_current", "vss_ring_substrate"}
+
+
+def test_block_benches_tie_the_ring_supply_to_their_own():
+    from bench.lib import characterise
+    assert len(characterise.IP_PORTS) == len(ip.PORTS)
+    assert characterise.IP_PORTS[-4:] == ["vdd_ip", "0", "vdd_ip", "0"]
