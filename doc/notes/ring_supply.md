@@ -19,21 +19,39 @@ The MIM was sized in an open-loop run of the IP at tt_1v20_25c (coarse 14, fine 
 
 ## Results
 
-Loop bench at tt_1v20_25c, `signoff sim signoff/ascilo.toml loop --corner tt_1v20_25c --at ndiv=N`, against CI 23d9ec9 on an ideal supply.
+Loop bench, `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N`, with the output buffer on `vdd_ring` (sim 079d275), against CI 23d9ec9 on an ideal supply. The tt_1v20_25c run at N = 8 was made on the tree of a12bfbb with the buffer's line changed as 079d275 has it.
 
-| Figure | N = 10, CI 23d9ec9 | N = 10, buffer on `vdd` (sim a12bfbb) | N = 10, buffer on `vdd_ring` (sim 079d275) | N = 8, CI 23d9ec9 | N = 8, buffer on `vdd` (sim a12bfbb) | N = 8, buffer on `vdd_ring` |
-|---|---|---|---|---|---|---|
-| locked | 1 | 1 | | 1 | 1 | 1 |
-| dj_pp_ps | 3.64 | 49.04 | | 2.18 | 47.05 | 3.49 |
-| spur_dbc | −65.34 | −36.70 | | −63.78 | −38.31 | −54.97 |
-| power_mw | 2.04 | 2.038 | | 1.76 | 1.757 | 1.759 |
-| ring_ripple_mv | | 0.84 | | | 0.78 | 1.68 |
-| vdd_ripple_mv | | 157.19 | | | 157.03 | 157.08 |
-| correction left at fine 10 and 117 (ps) | −1.12, 1.60 | −13.25, −17.53 | −2.25, 3.54 | −2.15, 2.08 | 1.91, 5.43 | |
-| hold_ps | 38.1 | 37.36 | 38.44 | 41.9 | 42.24 | |
+| Figure | tt, N = 10 | CI 23d9ec9 | tt, N = 8 | CI 23d9ec9 | ss, N = 10 | CI 23d9ec9 | ss, N = 8 | CI 23d9ec9 |
+|---|---|---|---|---|---|---|---|---|
+| locked | 1, acquisition settled at cycle 45 of 65 | 1, 33 of 60 | 1 | 1 | 1 | 1 | 1 | 1 |
+| dj_pp_ps | 6.22 | 3.64 | 3.49 | 2.18 | 3.94 | 3.01 | 4.24 | 3.86 |
+| spur_dbc | −54.61 | −65.34 | −54.97 | −63.78 | −55.66 | −63.36 | −52.44 | −55.30 |
+| power_mw | 2.041 | 2.04 | 1.759 | 1.76 | 1.927 | 1.93 | 1.646 | 1.65 |
+| ring_ripple_mv | 1.69 | | 1.68 | | 1.24 | | 1.35 | |
+| vdd_ripple_mv | 157.22 | | 157.08 | | 168.78 | | 168.98 | |
+| beta | 0.403 | 0.401 | 0.384 | 0.402 | 0.294 | 0.291 | 0.373 | 0.364 |
+| hold_ps | 38.44 | 38.1 | 38.22 | 41.9 | 36.27 | 36.9 | 39.61 | 39.5 |
+| correction left at fine 10 and 117 (ps) | −2.25, 3.54 | −1.12, 1.60 | −1.83, 2.38 | −2.15, 2.08 | 0.52, 1.38 | −0.32, −0.17 | 0.45, 1.70 | 0.23, 1.44 |
 
-The N = 8 run with the buffer on `vdd_ring` was made on the tree of a12bfbb with that one line changed, which 079d275 holds.
+At tt and N = 10 the carry came in read cycle 22, and the code applied over periods with k held differed from the logic's by at most 0.0018 LSB. The bench took 1645 s of one core there (run in lock 448 s with 46 315 time points, acquisition 670 s), about what the bench took on an ideal supply.
+
+The spur rose by 3 to 11 dB at every run, while the deterministic jitter grew by 0.4 to 2.6 ps. Both stay inside their rows. The ring's own rail is quiet, so the spur comes from the logic's draw on `vdd` reaching the ring through the blocks that share `vdd` and load the ring's nodes, or through `nbias`, which the pulse logic mirrors against `vss`. A run in lock at tt and N = 10 repeated from the same prepared state with the logic's draw removed drifted by 23 ps over its read cycles (sim 079d275, by hand), so the draw also moves the ring's mean frequency, which the zero-drift code then carries. These paths were not separated.
+
+At tt and N = 8 the map's retard fell from 48.51 ps with the buffer on `vdd` to 38.22 ps with it on `vdd_ring`, at the same codes, so `injection_hold_n8` reads below its 40 ps there; at N = 10 the two sides moved by about 1 ps.
 
 ## The output buffer on the shared supply
+
+The first runs on the package network had the output buffer on `vdd` (tt_1v20_25c, sim a12bfbb).
+
+| Figure | N = 10 | N = 8 |
+|---|---|---|
+| locked | 1, acquisition settled at cycle 40 of 65 | 1 |
+| dj_pp_ps | 49.04 | 47.05 |
+| spur_dbc | −36.70 | −38.31 |
+| power_mw | 2.038 | 1.757 |
+| ring_ripple_mv | 0.84 | 0.78 |
+| vdd_ripple_mv | 157.19 | 157.03 |
+| hold_ps | 37.36 | 42.24 |
+| correction left at fine 10 and 117 (ps) | −13.25, −17.53 | 1.91, 5.43 |
 
 With the buffer on `vdd`, the deterministic jitter at `clk_out` rose to 49 ps at N = 10 while the ring's own edges stayed clean: over the same 40 read cycles the replica's output `own` read 7.5 ps and −75 dBc, and `clk_out`'s edges, averaged by their place in the reference cycle, lay 24 ps late on the second edge after the reference and 19 ps early on the fourth. The buffer's delay follows the ringing of `vdd` after each of the logic's edges. The correction left at fine 10 and 117 also moved, to −13 and −18 ps, and came back to −2.25 and 3.54 ps once the buffer left `vdd`, which points to the buffer's input load on `ph2` changing with its supply. On `vdd_ring` the buffer adds about 0.9 mV to the ring rail's ripple, and at N = 8 the jitter fell from 47.05 to 3.49 ps.
