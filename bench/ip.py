@@ -37,14 +37,14 @@ DIE_RESISTANCE = 20
 # to recover.
 CURRENT_SCALE = 100
 
-# the kit's decoupling cells that the logic's flow placed (flow bench, sim 3f9c85c), 364 pF at
+# the kit's decoupling cells that the logic's flow placed (flow bench, sim 320aab3), 364 pF at
 # tt_1v20_25c (35.5 and 17.9 fF a cell)
 LOGIC_DECAPS = {"sg13g2_decap_8": 9072, "sg13g2_decap_4": 2362}
 
 # The logic's draw on vdd, a triangle after each reference edge. Its charge is the routed
 # logic's power at 100 MHz over the supply and the reference rate, 4.57 mW at the typical
 # Liberty (flow bench, CI 6e4a7d3), so 38.1 pC an edge. It starts at ref_clk's edge, which
-# follows the source's by the receiver's 70 ps (open-loop run at tt_1v20_25c).
+# follows the source's by the receiver's 70 ps (an open-loop run of the IP at tt_1v20_25c, by hand).
 LOGIC_POWER = 4.57e-3
 LOGIC_VDD = 1.2
 LOGIC_CHARGE = LOGIC_POWER / (LOGIC_VDD * F_REF)

@@ -10,12 +10,12 @@ The IP's top deck feeds every supply pin from an ideal source at the corner's su
 |---|---|---|
 | Each pin, `vdd`, `vss`, `vdd_ring`, `vss_ring` | 1 nH in series with 0.5 Ω | architecture |
 | Each die ground to the board | 2 pF in series with 20 Ω | estimate, pads and substrate |
-| Decoupling on `vdd` | 9072 `sg13g2_decap_8` and 2362 `sg13g2_decap_4`, 364 pF at tt | flow bench, sim 3f9c85c |
-| Cell capacitance at 1.2 V, tt | 35.5 fF (`decap_8`), 17.9 fF (`decap_4`) | AC run of the kit cells |
+| Decoupling on `vdd` | 9072 `sg13g2_decap_8` and 2362 `sg13g2_decap_4`, 364 pF at tt | flow bench, sim 320aab3 |
+| Cell capacitance at 1.2 V, tt | 35.5 fF (`decap_8`), 17.9 fF (`decap_4`) | AC run of the kit cells, by hand |
 | Logic's charge an edge | 38.1 pC, 4.57 mW at 100 MHz and 1.2 V | flow bench, CI 6e4a7d3 |
 | Logic's current | triangle, 100 ps rise, 300 ps fall, 189 mA peak, from `ref_clk`'s edge | |
 
-The MIM was sized in an open-loop run of the IP at tt_1v20_25c (coarse 14, fine 64, 1.109 GHz, the reference running and injection off). The ring drew 1.3 mA, and its rail read 0.70 mV peak to peak with 96 pF and 1.49 mV with 48 pF, the same with the logic's draw on or off. With its two pins the rail resonates at 360 MHz. The logic's 38.1 pC against 364 pF drops `vdd` by about 105 mV after each reference edge, and `vdd` then rings at about 190 MHz for several nanoseconds.
+The MIM was sized in open-loop runs of the IP at tt_1v20_25c made by hand on the circuits of c4c4e9a (coarse 14, fine 64, 1.109 GHz, the reference running and injection off). The ring drew 1.3 mA, and its rail read 0.70 mV peak to peak with 96 pF and 1.49 mV with 48 pF, the same with the logic's draw on or off. With its two pins the rail resonates at 360 MHz. The logic's 38.1 pC against 364 pF drops `vdd` by about 105 mV after each reference edge, and `vdd` then rings at about 190 MHz for several nanoseconds.
 
 ## Results
 
