@@ -15,6 +15,8 @@ The IP's top deck feeds every supply pin from an ideal source at the corner's su
 | Logic's charge an edge | 38.1 pC, 4.57 mW at 100 MHz and 1.2 V | flow bench, CI 6e4a7d3 |
 | Logic's current | triangle, 100 ps rise, 300 ps fall, 189 mA peak, from `ref_clk`'s edge | |
 
+The flow places the decoupling cells in the gaps that its fill cells took before, so its timing and power read as in CI 23d9ec9 (sim 320aab3: no route violation, 0.0616 ns of setup slack, 0.0996 ns of hold slack, 4.5701 mW).
+
 The MIM was sized in open-loop runs of the IP at tt_1v20_25c made by hand on the circuits of c4c4e9a (coarse 14, fine 64, 1.109 GHz, the reference running and injection off). The ring drew 1.3 mA, and its rail read 0.70 mV peak to peak with 96 pF and 1.49 mV with 48 pF, the same with the logic's draw on or off. With its two pins the rail resonates at 360 MHz. The logic's 38.1 pC against 364 pF drops `vdd` by about 105 mV after each reference edge, and `vdd` then rings at about 190 MHz for several nanoseconds.
 
 ## Results
