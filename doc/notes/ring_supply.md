@@ -35,7 +35,7 @@ Loop bench, `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N`, wi
 | hold_ps | 38.44 | 38.1 | 38.22 | 41.9 | 36.27 | 36.9 | 39.61 | 39.5 |
 | correction left at fine 10 and 117 (ps) | −2.25, 3.54 | −1.12, 1.60 | −1.83, 2.38 | −2.15, 2.08 | 0.52, 1.38 | −0.32, −0.17 | 0.45, 1.70 | 0.23, 1.44 |
 
-At tt and N = 10 the carry came in read cycle 22, and the code applied over periods with k held differed from the logic's by at most 0.0018 LSB. The bench took 1645 s of one core there (run in lock 448 s with 46 315 time points, acquisition 670 s), about what the bench took on an ideal supply.
+At tt and N = 10 the carry came in read cycle 22, and the code applied over periods with k held differed from the logic's by at most 0.0018 LSB. The bench took 1645 s of one core there, its run in lock 448 s with 46 315 time points and its acquisition 670 s. The loop bench's time note gives 570 s for the same run in lock on an ideal supply (sims 7eeb181), so the package network adds no visible cost.
 
 The spur rose by 3 to 11 dB at every run, while the deterministic jitter grew by 0.4 to 2.6 ps. Both stay inside their rows. The ring's own rail is quiet, so the spur comes from the logic's draw on `vdd` reaching the ring through the blocks that share `vdd` and load the ring's nodes, or through `nbias`, which the pulse logic mirrors against `vss`. A run in lock at tt and N = 10 repeated from the same prepared state with the logic's draw removed drifted by 23 ps over its read cycles (sim 079d275, by hand), so the draw also moves the ring's mean frequency, which the zero-drift code then carries. These paths were not separated.
 
