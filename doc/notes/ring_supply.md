@@ -21,7 +21,7 @@ The MIM was sized in open-loop runs of the IP at tt_1v20_25c made by hand on the
 
 ## Results
 
-Loop bench, `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N`, with the output buffer on `vdd_ring` (sim 079d275), against CI 23d9ec9 on an ideal supply. The tt_1v20_25c run at N = 8 was made on the tree of a12bfbb with the buffer's line changed as 079d275 has it.
+Loop bench, `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N`, with the output buffer on `vdd_ring` (sim 079d275, and sim 107bdb6 for tt_1v20_25c at N = 8, the same circuits), against CI 23d9ec9 on an ideal supply.
 
 | Figure | tt, N = 10 | CI 23d9ec9 | tt, N = 8 | CI 23d9ec9 | ss, N = 10 | CI 23d9ec9 | ss, N = 8 | CI 23d9ec9 |
 |---|---|---|---|---|---|---|---|---|
