@@ -2,8 +2,8 @@
 
 usage: python3 bench/logic/plant_from_tuning.py TUNING_CSV RUN_NAME OUT_JSON
 
-The band table is the band run of the tuning bench's tuning.csv (run, coarse, fine, f_ghz),
-at range 2 where the run has a range column.
+The band table is range 2's band run of the tuning bench's tuning.csv (run, range, coarse, fine,
+f_ghz); a table without a range column is taken as range 2.
 Injection and sense figures are the architecture's design values, since the
 logic bench needs only the band shapes from the run.
 """
