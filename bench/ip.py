@@ -22,8 +22,40 @@ FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
 JOHNSON = [f"js{bit}" for bit in range(5)]
 PORTS = ["ref_in", *CODE_NETS[:5], *RANGE_NETS, *CODE_NETS[5:], *FRACTION_NETS, *TRIM_NETS, *DELAY_NETS,
-         "inj_en", "n10", "rst_n",
-         "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out", "vdd_ip", "0"]
+         "inj_en", "n10", "rst_n", "ref_clk", "early", "hit", "div", *JOHNSON, "clk_out",
+         "vdd_ip", "vss_ip", "vdd_ring", "vss_ring"]
+
+# package, one bond wire and pin a supply
+PIN_INDUCTANCE = 1e-9
+PIN_RESISTANCE = 0.5
+# die supply node, its ideal source's name (none for a ground pin)
+SUPPLY_PINS = {"vdd_ip": "vip", "vss_ip": None, "vdd_ring": "vring", "vss_ring": None}
+# Each die ground sees the board's ground through its pads and the substrate, an estimate.
+# Without it the domains float between pins, and a restart from a saved state threw a die
+# ground 0.4 V off within 10 ps; the resistance damps the ground's resonance with its pins.
+DIE_CAPACITANCE = 2e-12
+DIE_RESISTANCE = 20
+# A pin's inductance is drawn as a capacitor whose voltage is its current (CURRENT_SCALE volts
+# an ampere), because a saved state holds node voltages alone. A restart that left the
+# inductors' currents to the operating point kicked vdd_ring by 25 mV, and nbias took 20 ns
+# to recover.
+CURRENT_SCALE = 100
+
+# the kit's decoupling cells that the logic's flow placed (flow bench, sim 3f9c85c), 364 pF at
+# tt_1v20_25c (35.5 and 17.9 fF a cell)
+LOGIC_DECAPS = {"sg13g2_decap_8": 9072, "sg13g2_decap_4": 2362}
+
+# The logic's draw on vdd, a triangle after each reference edge. Its charge is the routed
+# logic's power at 100 MHz over the supply and the reference rate, 4.57 mW at the typical
+# Liberty (flow bench, CI 6e4a7d3), so 38.1 pC an edge. It starts at ref_clk's edge, which
+# follows the source's by the receiver's 70 ps (open-loop run at tt_1v20_25c).
+LOGIC_POWER = 4.57e-3
+LOGIC_VDD = 1.2
+LOGIC_CHARGE = LOGIC_POWER / (LOGIC_VDD * F_REF)
+LOGIC_LAG = 70e-12
+LOGIC_RISE = 0.1e-9
+LOGIC_FALL = 0.3e-9
+LOGIC_TOP = 1e-12
 
 # the constant-gm reference's nodes, as .nodeset for runs from the operating point
 REFERENCE_NODES = ["xdac.pref", "xdac.nr", "xdac.rs", "xdac.run", "xdac.st"]
@@ -57,8 +89,52 @@ def held_codes(coarse, fine, trim, delay=DELAY_CODE, fraction=(0, 0)):
     return values
 
 
+def package():
+    """Each supply pin through its bond wire and package from an ideal source, and the
+    logic's decoupling cells on vdd."""
+    lines = ["* package, 1 nH and 0.5 ohm a pin"]
+    for node, source in SUPPLY_PINS.items():
+        board = f"{node}_board"
+        if source:
+            lines.append(f"{source} {board} 0 {{vdd}}")
+        else:
+            board = "0"
+        current = f"{node}_current"
+        lines += [f"rpin_{node} {board} {node}_bond {PIN_RESISTANCE:g}",
+                  f"bpin_{node} {node}_bond {node} i=v({current})/{CURRENT_SCALE}",
+                  f"bsense_{node} 0 {current} i=v({node}_bond)-v({node})",
+                  f"cpin_{node} {current} 0 {PIN_INDUCTANCE / CURRENT_SCALE:g}"]
+        if not source:
+            lines += [f"cdie_{node} {node} {node}_substrate {DIE_CAPACITANCE:g}",
+                      f"rdie_{node} {node}_substrate 0 {DIE_RESISTANCE:g}"]
+    lines += ["", "* logic's decoupling cells"]
+    lines += [f"x{cell.split('_', 1)[1]} vdd_ip vss_ip {cell} m={count}" for cell, count in LOGIC_DECAPS.items()
+              if count]
+    return lines
+
+
+def package_nodes():
+    """The package's own nodes, which a saved state carries beside the IP's."""
+    nodes = []
+    for node, source in SUPPLY_PINS.items():
+        nodes += [node, f"{node}_bond", f"{node}_current"] + ([] if source else [f"{node}_substrate"])
+    return nodes
+
+
+def logic_draw(ref_start, period=T_REF):
+    """The logic's current on vdd, one triangle after each edge of a running reference.
+
+    ngspice reads a pulse width of 0 as the whole run, so the top is 1 ps wide.
+    """
+    peak = LOGIC_CHARGE / ((LOGIC_RISE + LOGIC_FALL) / 2 + LOGIC_TOP)
+    start = ref_start + 50e-12 + LOGIC_LAG
+    return [f"ilogic vdd_ip vss_ip pulse(0 {peak:.6g} {start:.6g} {LOGIC_RISE:.4g} {LOGIC_FALL:.4g} "
+            f"{LOGIC_TOP:.4g} {period:.6g})"]
+
+
 def top(held, ref_start, period=T_REF):
-    """The IP, its reference source and its loads. Held inputs come from kit tie cells."""
+    """The IP on its package, its reference source and its loads. Held inputs come from kit
+    tie cells. The logic draws its current only while the reference runs."""
     missing = [net for net in RANGE_NETS if net not in held]
     if missing:
         raise spice.SimulationError(f"the range select {', '.join(missing)} is not held")
@@ -68,8 +144,11 @@ def top(held, ref_start, period=T_REF):
     else:
         source = f"vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
     lines = [
-        "vip vdd_ip 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
+        *package(),
+        *([] if ref_start is None else logic_draw(ref_start, period)),
+        "",
+        "* the bench's cells stand for the logic on the die, so they sit on its ground",
+        "vbench vdd_bench vss_ip {vdd}",
         "",
         "* reference through 50 ohm, 100 ps edges",
         source,
@@ -77,17 +156,17 @@ def top(held, ref_start, period=T_REF):
         "cref ref_in 0 20f",
         "",
         "xdut " + " ".join(ports) + " ascilo",
-        "xtie_hi tie_hi vdd_bench 0 sg13g2_tiehi",
-        "xtie_lo tie_lo vdd_bench 0 sg13g2_tielo",
+        "xtie_hi tie_hi vdd_bench vss_ip sg13g2_tiehi",
+        "xtie_lo tie_lo vdd_bench vss_ip sg13g2_tielo",
         "",
         "* clock spine input and logic loads",
-        "xspine spine clk_out vdd_bench 0 sg13g2_inv_16",
-        "cspine clk_out 0 60f",
-        "xdivload div_n div vdd_bench 0 sg13g2_inv_1",
-        "xearlyload early_n early vdd_bench 0 sg13g2_inv_1",
-        "xhitload hit_n hit vdd_bench 0 sg13g2_inv_1",
+        "xspine spine clk_out vdd_bench vss_ip sg13g2_inv_16",
+        "cspine clk_out vss_ip 60f",
+        "xdivload div_n div vdd_bench vss_ip sg13g2_inv_1",
+        "xearlyload early_n early vdd_bench vss_ip sg13g2_inv_1",
+        "xhitload hit_n hit vdd_bench vss_ip sg13g2_inv_1",
     ]
-    lines += [f"xjsload{bit} js_n{bit} {net} vdd_bench 0 sg13g2_inv_1" for bit, net in enumerate(JOHNSON)]
+    lines += [f"xjsload{bit} js_n{bit} {net} vdd_bench vss_ip sg13g2_inv_1" for bit, net in enumerate(JOHNSON)]
     return lines
 
 
@@ -162,16 +241,18 @@ def transient(corner, folder, name, body, stop, step, probes, snapshot=False):
 
 
 def last_state(path):
-    """Voltages of the IP's own nodes at the last time point of a raw file, which is removed."""
+    """Voltages of the IP's own nodes and its package's at the last time point of a raw file,
+    which is removed."""
     try:
         _, vectors = rawfile.read(path)
     except rawfile.RawError as failure:
         raise spice.SimulationError(str(failure)) from None
     path.unlink()
     state = {}
+    package = set(package_nodes())
     for name, values in vectors.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if node.startswith("xdut.") and "#" not in node:
+        if (node.startswith("xdut.") and "#" not in node) or node in package:
             state[node] = float(values[-1])
     if "xdut.nbias" not in state:
         raise spice.SimulationError(f"{path}: no node voltages of the IP")
