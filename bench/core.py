@@ -5,20 +5,24 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench.tuning import CODE_NETS, bench_body, code_levels  # noqa: E402
+from bench.tuning import CODE_NETS, RANGE_HELD, RANGE_NETS, bench_body, code_levels  # noqa: E402
 from bench.lib import measure, spice  # noqa: E402
 
 # Each run skips SETTLE rising edges of ph1 while the bias lines find their level, then
 # times COUNT whole cycles. Its stop time lets a ring at the slower frequency finish
 # them, and its time step gives STEPS_PER_CYCLE at the faster one. A ring below the
-# slower frequency fails the run.
+# slower frequency fails the run. The rows judge range 2, as the other benches hold it;
+# the extreme codes of ranges 3 and 0 are printed beside it.
 SETTLE = 8
 COUNT = 8
 STEPS_PER_CYCLE = 50
 RUNS = {
-    "f_high_ghz": (31, 127, 0.9e9, 1.6e9),
-    "f_low_ghz": (0, 0, 0.4e9, 0.6e9),
+    "f_high_ghz": (31, 127, RANGE_HELD, 0.9e9, 1.6e9),
+    "f_low_ghz": (0, 0, RANGE_HELD, 0.4e9, 0.6e9),
+    "f_high_r3_ghz": (31, 127, 3, 1.0e9, 2.6e9),
+    "f_low_r0_ghz": (0, 0, 0, 0.25e9, 0.5e9),
 }
+JUDGED = ("f_high_ghz", "f_low_ghz")
 
 # ph0 and the replica's node as the extraction names them
 MATCHED = ("ph0", "xring_rep")
@@ -89,12 +93,12 @@ def wiring(path, nets):
     return totals
 
 
-def control(corner, coarse, fine, slower, faster, name):
-    levels = code_levels(coarse, fine, corner["vdd"])
+def control(corner, coarse, fine, range_code, slower, faster, name):
+    levels = code_levels(coarse, fine, corner["vdd"], range_code)
     step = 1 / (faster * STEPS_PER_CYCLE)
     stop = (SETTLE + COUNT + 2) / slower
     return [
-        *[f"alter @v{net}[pwl] = [ 0 {levels[net]:.6g} ]" for net in CODE_NETS],
+        *[f"alter @v{net}[pwl] = [ 0 {levels[net]:.6g} ]" for net in CODE_NETS + RANGE_NETS],
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         f"wrdata {name}.txt v(ph1)",
         "destroy all",
@@ -108,18 +112,18 @@ def merge_difference(merged, magic):
     return merged / magic - 1
 
 
-def simulate(corner, folder):
-    """Both extreme codes on the corner's netlist under KLU: {figure: Hz} and seconds taken."""
+def simulate(corner, folder, names=tuple(RUNS)):
+    """The named extreme codes on the corner's netlist under KLU: {figure: Hz} and seconds taken."""
     lines = [".control", "option method=trap", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9"]
-    for name, run in RUNS.items():
-        lines += control(corner, *run, name)
+    for name in names:
+        lines += control(corner, *RUNS[name], name)
     lines.append(".endc")
     text = spice.deck("drawn ring core alone", "\n".join(bench_body(corner) + [""] + lines), corner)
     started = time.monotonic()
     spice.run(text, folder, "core")
     seconds = time.monotonic() - started
-    return {name: read_frequency(folder / f"{name}.txt", corner["vdd"]) for name in RUNS}, seconds
+    return {name: read_frequency(folder / f"{name}.txt", corner["vdd"]) for name in names}, seconds
 
 
 def main():
@@ -142,11 +146,11 @@ def main():
     # Magic's own netlist beside the merged one
     if not MAGIC.is_file():
         raise MergeError(f"{MAGIC} is missing: run 'signoff extract signoff/ring_core.toml ring_core'")
-    magic, magic_seconds = simulate(dict(corner, netlist=MAGIC), folder / "magic")
+    magic, magic_seconds = simulate(dict(corner, netlist=MAGIC), folder / "magic", JUDGED)
     print(f"simulation time in seconds: {seconds:.1f} on {corner['netlist']}, "
           f"{magic_seconds:.1f} on {MAGIC}")
     wide = []
-    for name in RUNS:
+    for name in JUDGED:
         figure = name.removesuffix("_ghz")
         difference = merge_difference(frequencies[name], magic[name])
         print(f"{figure}_magic_ghz = {magic[name] / 1e9:.4f}")

@@ -19,9 +19,10 @@ LAYER = {
 }
 
 BLOCKS = {"xring": "spice/ring.sp", "xdac": "spice/coarse_dac.sp", "xfine": "spice/fine_bank.sp"}
-PORTS = ("win edge c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 t5 "
-         "nbias inj own ph0 ph1 ph2 divider_clock vdd vss").split()
-POWER = ("vdd", "vss")
+PORTS = ("win edge c0 c1 c2 c3 c4 r0 r1 f0 f1 f2 f3 f4 f5 f6 fx0 fx1 t0 t1 t2 t3 t4 t5 "
+         "nbias inj own ph0 ph1 ph2 divider_clock vdd_ring vss_ring").split()
+POWER = ("vdd_ring", "vss_ring")
+VDD, VSS = POWER
 
 # The ring's nodes get the trunks next to the rows, so that their tracks stay short, and
 # room on both sides of their tracks and trunks, since coupling between two of them
@@ -32,6 +33,7 @@ MATCHED = ("ph0", "xring_rep")
 RING_SPACE = 1.5
 
 # pitches in um
+GRID = 0.005
 RISER = 0.6
 RING_RISER = 1.2
 TRACK = 0.7
@@ -44,6 +46,10 @@ PIECE_WIDTH = 14.0
 RSIL_SEGMENTS = 8
 RSIL_PITCH = 1.2
 RPPD_PITCH = 1.8
+# supply decoupling: room around each MIM tile, the strap zone under the array, the vdd_ring pad's reach
+MIM_MARGIN = 1.0
+MIM_STRAP = 9.0
+MIM_PAD = 13.0
 
 # Rows from the bottom up: pmos ("p"), nmos ("n") or resistors ("r"). An entry is a device of
 # the schematic as block/name, with ":fingers" to fold a wide device, or a dummy as
@@ -100,11 +106,12 @@ ROWS = [
     ("p", ["xdac/xmr4[48:96]"]),
     ("p", ["xdac/xms1", "xdac/xms3",
            "xdac/xmi0p", "xdac/xmj0p", "xdac/xmi1p", "xdac/xmj1p", "xdac/xmi2p", "xdac/xmj2p",
-           "xdac/xmi3p", "xdac/xmj3p", "xdac/xmi4p", "xdac/xmj4p"]),
+           "xdac/xmi3p", "xdac/xmj3p", "xdac/xmi4p", "xdac/xmj4p", "xdac/xmr0p", "xdac/xmr1p"]),
     ("n", ["xdac/xmr1", "xdac/xmr2", "xdac/xms2", "xdac/xms4", "xdac/xms5",
            "xdac/xmi0n", "xdac/xmj0n", "xdac/xmi1n", "xdac/xmj1n", "xdac/xmi2n", "xdac/xmj2n",
-           "xdac/xmi3n", "xdac/xmj3n", "xdac/xmi4n", "xdac/xmj4n",
-           "xdac/xmm:2", "xdac/xmg", "xdac/xmdm:2", "xdac/xmdg"]),
+           "xdac/xmi3n", "xdac/xmj3n", "xdac/xmi4n", "xdac/xmj4n", "xdac/xmr0n", "xdac/xmr1n",
+           "xdac/xmm:2", "xdac/xmg", "xdac/xmm0:2", "xdac/xmg0", "xdac/xmm1:2", "xdac/xmg1",
+           "xdac/xmdm:2", "xdac/xmdg"]),
     ("r", ["xring/xccap_n", "xdac/xrs[0:12]", "xdac/xrt[0:12]"]),
     ("r", ["xdac/xrs[12:24]", "xdac/xrt[12:24]"]),
 ]
@@ -114,31 +121,40 @@ def um(value):
     return int(round(value * 1000))
 
 
+def kit_device(line, nets, where):
+    words = [word for word in line.split() if "=" not in word]
+    params = dict(word.split("=") for word in line.split() if "=" in word)
+    return {
+        "model": words[-1],
+        "nets": [nets(net) for net in words[1:-1]],
+        "w": number(params.get("w", "0"), f"{where}: {words[0]}") * 1e6,
+        "l": number(params.get("l", "0"), f"{where}: {words[0]}") * 1e6,
+        "ng": int(params.get("ng", "1")),
+        "m": int(params.get("m", "1")),
+    }
+
+
 def read_devices():
-    """Kit devices of the three blocks, their nets named as in ring_core."""
+    """Kit devices of the three blocks and of the core itself, their nets named as in ring_core."""
     devices = {}
-    for line in (ROOT / "spice/ring_core.sp").read_text().lower().splitlines():
+    for raw in (ROOT / "spice/ring_core.sp").read_text().lower().splitlines():
+        line = raw.split(";")[0].strip()
         words = line.split()
-        if not words or words[0] not in BLOCKS:
+        if not words or not words[0].startswith("x"):
+            continue
+        if words[0] not in BLOCKS:
+            devices[words[0]] = kit_device(line, lambda net: net, "spice/ring_core.sp")
             continue
         instance, outer, block = words[0], words[1:-1], words[-1]
         text = (ROOT / BLOCKS[instance]).read_text().lower()
         header = re.search(rf"^\.subckt {block} (.*)$", text, re.M).group(1).split()
         mapping = dict(zip(header, outer))
-        for raw in text.splitlines():
-            line = raw.split(";")[0].strip()
-            if not line.startswith("x"):
-                continue
-            words = [word for word in line.split() if "=" not in word]
-            params = dict(word.split("=") for word in line.split() if "=" in word)
-            devices[f"{instance}/{words[0]}"] = {
-                "model": words[-1],
-                "nets": [mapping.get(net, f"{instance}_{net}") for net in words[1:-1]],
-                "w": number(params.get("w", "0"), f"{BLOCKS[instance]}: {words[0]}") * 1e6,
-                "l": number(params.get("l", "0"), f"{BLOCKS[instance]}: {words[0]}") * 1e6,
-                "ng": int(params.get("ng", "1")),
-                "m": int(params.get("m", "1")),
-            }
+        for raw_inner in text.splitlines():
+            inner = raw_inner.split(";")[0].strip()
+            if inner.startswith("x"):
+                name = inner.split()[0]
+                devices[f"{instance}/{name}"] = kit_device(
+                    inner, lambda net: mapping.get(net, f"{instance}_{net}"), BLOCKS[instance])
     return devices
 
 
@@ -207,7 +223,7 @@ def pieces(entry, devices):
     if name.startswith("dummy_"):
         kind = name[-1]
         width, length = (float(part) for part in fold.split(":"))
-        rail = "vss" if kind == "n" else "vdd"
+        rail = VSS if kind == "n" else VDD
         return [("mos", kind, width, length, 1, (rail, rail, rail))]
     device = devices[name]
     model, nets = device["model"], device["nets"]
@@ -278,7 +294,8 @@ def draw_mos(drawing, piece, x, y):
     drawing.m2_to_m3(riser_source, source_y)
 
     # drain strap
-    drain_y = y + height / 2
+    # A device 0.665 um wide puts its middle off the 5 nm grid, so the strap snaps to it.
+    drain_y = round((y + height / 2) / GRID) * GRID
     drains = [(left + right) / 2 for left, _, right, _ in columns[1::2]]
     for centre in drains:
         drawing.square("m1", centre, drain_y, 0.33)
@@ -295,10 +312,10 @@ def draw_mos(drawing, piece, x, y):
 def draw_tap(drawing, kind, x, y):
     if kind == "p":
         cell = drawing.pcell("ntap1", w="1u", l="0.78u")
-        centre_x, width, net = x + 0.5 + 0.3, 1.0, "vdd"
+        centre_x, width, net = x + 0.5 + 0.3, 1.0, VDD
     else:
         cell = drawing.pcell("ptap1", w="0.78u", l="0.78u")
-        centre_x, width, net = x + 0.39 + 0.3, 0.78, "vss"
+        centre_x, width, net = x + 0.39 + 0.3, 0.78, VSS
     drawing.place(cell, x + 0.3, y)
     drawing.m1_to_m2(centre_x, y + 0.39, upward=True)
     drawing.m2_to_m3(centre_x, y + 0.39)
@@ -400,9 +417,9 @@ def place_rows(drawing, devices):
             spare = RING_SPACE if net in RING else 0.0
             tracks[net] = level + spare
             level += TRACK + 2 * spare
-        rows.append({"terminals": terminals, "tracks": tracks})
+        rows.append({"terminals": terminals, "tracks": tracks, "right": x})
         y = level + 0.6 + 1.0
-    return rows
+    return rows, y
 
 
 def connect(drawing, rows):
@@ -453,6 +470,52 @@ def connect(drawing, rows):
         drawing.box("m5", x - width / 2, min(levels) - 0.3, x + width / 2, max(levels) + 0.3)
         if net in PORTS:
             drawing.label(net, x, max(levels))
+    return trunks
+
+
+def draw_decoupling(drawing, device, rows, trunks, core_top):
+    """The supply's MIM tiles in an array above the rows, bottom plates on one Metal5 sheet
+    joined to the vss_ring trunk, top plates on one TopMetal1 sheet that comes down to the
+    vdd_ring trunk through a field of TopVia1."""
+    if device["model"] != "cap_cmim" or device["nets"][:2] != list(POWER):
+        raise ValueError(f"decoupling: expected cap_cmim from {VDD} to {VSS}, found {device}")
+    width, length, tiles = device["w"], device["l"], device["m"]
+    cell = drawing.pcell("cmim", w=f"{width:.3f}u", l=f"{length:.3f}u")
+    vdd_x, vss_x = trunks[VDD][0], trunks[VSS][0]
+    vdd_end, vss_end = (max(row["tracks"][net] for row in rows if net in row["tracks"]) for net in POWER)
+    core_right = max(row["right"] for row in rows)
+    left = min(x - trunk_width / 2 for x, trunk_width in trunks.values())
+    pitch_x, pitch_y = width + 2 * MIM_MARGIN, length + 2 * MIM_MARGIN
+    columns = max(1, int((core_right - left) // pitch_x))
+    base = core_top + MIM_STRAP
+
+    # tiles, each row's plates merged into sheets
+    for index in range(tiles):
+        column, row = index % columns, index // columns
+        drawing.place(cell, left + column * pitch_x + MIM_MARGIN, base + row * pitch_y + MIM_MARGIN)
+    for row in range(-(-tiles // columns)):
+        count = min(columns, tiles - row * columns)
+        bottom = base + row * pitch_y
+        for layer in ("m5", "topm1"):
+            drawing.box(layer, left, bottom, left + count * pitch_x, bottom + pitch_y)
+
+    # vss_ring: its trunk runs on into the bottom sheet, widened to the left below it
+    drawing.box("m5", vss_x - 1.0, vss_end, vss_x + 1.0, base)
+    drawing.box("m5", left, core_top + 1.0, vss_x + 1.0, base)
+
+    # vdd_ring: a pad on its trunk under a field of TopVia1, and a TopMetal1 strap up to the top sheet
+    pad = (vdd_x - 1.0, core_top + 1.0, vdd_x + MIM_PAD, base - 2.0)
+    drawing.box("m5", vdd_x - 1.0, vdd_end, vdd_x + 1.0, pad[1])
+    drawing.box("m5", *pad)
+    drawing.box("topm1", pad[0], pad[1], pad[2], base + 1.0)
+    pitch = 0.84
+    x = pad[0] + 0.6 + 0.21
+    while x + 0.21 + 0.6 <= pad[2]:
+        y = pad[1] + 0.6 + 0.21
+        while y + 0.21 + 0.6 <= pad[3]:
+            drawing.square("topvia1", x, y, 0.42)
+            y += pitch
+        x += pitch
 
 
 def render(gds, png):
@@ -470,7 +533,10 @@ def main():
         sys.exit("usage: ring_core.py OUT.gds [PNG]")
     gds = Path(sys.argv[1])
     drawing = Drawing()
-    connect(drawing, place_rows(drawing, read_devices()))
+    devices = read_devices()
+    rows, top = place_rows(drawing, devices)
+    trunks = connect(drawing, rows)
+    draw_decoupling(drawing, devices["xmim"], rows, trunks, top)
     gds.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(gds))
     if len(sys.argv) == 3:
