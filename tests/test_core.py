@@ -81,17 +81,25 @@ def test_missing_or_garbled_table_fails(tmp_path):
 
 def test_codes_reach_the_right_bits():
     corner = {"vdd": VDD}
-    lines = core.control(corner, 1, 2, 0.5e9, 1e9, "run")
+    lines = core.control(corner, 1, 2, 2, 0.5e9, 1e9, "run")
     high = {line.split("@v")[1].split("[")[0] for line in lines if line.endswith(f"{VDD:.6g} ]")}
-    assert high == {"c0", "f1"}
-    lines = core.control(corner, 31, 127, 0.5e9, 1e9, "run")
-    assert sum(line.endswith(f"{VDD:.6g} ]") for line in lines) == 12
-    lines = core.control(corner, 0, 0, 0.5e9, 1e9, "run")
+    assert high == {"c0", "f1", "r1"}
+    lines = core.control(corner, 31, 127, 3, 0.5e9, 1e9, "run")
+    assert sum(line.endswith(f"{VDD:.6g} ]") for line in lines) == 14
+    lines = core.control(corner, 0, 0, 0, 0.5e9, 1e9, "run")
     assert not any(line.endswith(f"{VDD:.6g} ]") for line in lines)
+    assert sum(line.startswith("alter @vr") for line in lines) == 2
+
+
+def test_judged_runs_hold_range_two():
+    for name in core.JUDGED:
+        assert core.RUNS[name][2] == core.RANGE_HELD == 2
+    assert core.RUNS["f_high_r3_ghz"][:3] == (31, 127, 3)
+    assert core.RUNS["f_low_r0_ghz"][:3] == (0, 0, 0)
 
 
 def test_run_covers_its_cycles_at_the_slower_frequency():
-    tran = next(line for line in core.control({"vdd": VDD}, 0, 0, 0.5e9, 1e9, "run")
+    tran = next(line for line in core.control({"vdd": VDD}, 0, 0, 2, 0.5e9, 1e9, "run")
                 if line.startswith("tran"))
     step, stop = (float(word) for word in tran.split()[1:3])
     assert step == pytest.approx(1 / (1e9 * core.STEPS_PER_CYCLE), rel=1e-3)
@@ -168,9 +176,9 @@ def side_by_side(tmp_path, monkeypatch, merged_hz, magic_hz, magic_exists=True):
     monkeypatch.setattr(core.spice, "corner", lambda: corner)
     monkeypatch.setattr(core, "MAGIC", magic)
 
-    def simulate(corner_info, folder):
+    def simulate(corner_info, folder, names=tuple(core.RUNS)):
         frequencies = magic_hz if corner_info["netlist"] == magic else merged_hz
-        return dict(zip(core.RUNS, frequencies)), 1.0
+        return dict(zip(names, frequencies)), 1.0
 
     monkeypatch.setattr(core, "simulate", simulate)
     core.main()
