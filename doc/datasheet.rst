@@ -520,4 +520,5 @@ from that run's folder.
    The drawn ring core, rendered from the GDS that ``layout/ring_core.py`` writes. Device rows
    stand on the right, bottom up the fine bank, the ring with its injection stage and replica,
    the trims, the DAC and its reference, and the trunks that join the rows run on Metal5 at the
-   left edge, where the ports are labelled.
+   left edge, where the ports are labelled. The supply's MIM decoupling, 40 tiles of 40 µm ×
+   40 µm, stands above the rows.
