@@ -19,7 +19,7 @@ STEPS_PER_CYCLE = 50
 RUNS = {
     "f_high_ghz": (31, 127, RANGE_HELD, 0.9e9, 1.6e9),
     "f_low_ghz": (0, 0, RANGE_HELD, 0.4e9, 0.6e9),
-    "f_high_r3_ghz": (31, 127, 3, 1.0e9, 2.6e9),
+    "f_high_r3_ghz": (31, 127, 3, 0.9e9, 2.6e9),
     "f_low_r0_ghz": (0, 0, 0, 0.25e9, 0.5e9),
 }
 JUDGED = ("f_high_ghz", "f_low_ghz")
