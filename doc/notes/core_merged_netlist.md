@@ -28,7 +28,7 @@ The core bench runs its deck under KLU on the netlist that signoff hands it, whi
 
 The equations were counted by ngspice (`rusage all`) at the operating point of the core bench's deck at tt_1v20_25c, on the netlists that commit fd6d611 builds. The review counted 1074 for the schematic.
 
-With the range select and the supply's decoupling (commit 0f37c70), Magic's netlist holds 1205 transistors and 3507 capacitors, and the merged one 205 transistors beside the same capacitors. Both keep 41 cap_cmim, 24 rppd and 192 rsil segments as drawn. The 40 decoupling tiles stay 40 devices, which simulate as the schematic's one device with m = 40, and LVS compares them by their summed area, so the merge leaves them alone.
+With the range select and the supply's decoupling (commit 98d2c13), Magic's netlist holds 1205 transistors and 3507 capacitors, and the merged one 205 transistors beside the same capacitors. Both keep 41 cap_cmim, 24 rppd and 192 rsil segments as drawn. The 40 decoupling tiles stay 40 devices, which simulate as the schematic's one device with m = 40, and LVS compares them by their summed area, so the merge leaves them alone.
 
 | Corner | f_high, Magic's (GHz) | f_high, merged (GHz) | Difference (%) | f_low, Magic's (GHz) | f_low, merged (GHz) | Difference (%) |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Magic gives 140 fingers `as=0`. For those the kit computes its own junction area
 |---|---|---|
 | core b4305ca: Magic's netlist, sparse solver | 236 (tt), 230 (ss), 241 (ff) | 12.1 |
 | core fd6d611: merged under KLU, with Magic's beside it under KLU | 107 (tt), 100 (ss), 108 (ff) | 5.1 |
-| core 0f37c70: as fd6d611, with the range 3 and range 0 runs on the merged netlist alone | 125 (tt), 123 (ss), 131 (ff) | 6.7 |
+| core 98d2c13: as fd6d611, with the range 3 and range 0 runs on the merged netlist alone | 131 (tt), 126 (ss), 133 (ff) | 6.8 |
 
 A bench run's time is that from its command file to its last log line, as the core-minutes of CI count it, and the sign-off run's is the user and system time of `signoff run signoff/ring_core.toml` and every process it started (`/usr/bin/time -v`). Core b4305ca is the same command on a copy of the tree of b4305ca, whose configuration had no `extracted` key. Both runs simulated the three corners at once on 8 cores shared with other simulations, at a load of 4 to 6. Inside the runs of core fd6d611 the merged netlist took 24 to 27 s and Magic's 75 to 81 s, both under KLU, so the comparison is about three quarters of the bench's time. On a quiet machine the review had measured 8.6 s merged and 37 s on Magic's netlist under KLU, and 122 s on Magic's under the sparse solver.
 

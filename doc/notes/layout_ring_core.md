@@ -22,7 +22,7 @@ The injection stage and the replica each carry their own first sense buffer stag
 
 The 96 pF between `vdd_ring` and `vss_ring` is drawn as 40 cmim PCells of 40 µm × 40 µm, which the schematic names as one device with m = 40 and LVS compares by their summed area (64000 µm² on both sides). The kit allows 5625 µm² a MIM device. The tiles stand in rows of six, the last of four, on a 42 µm pitch above the last device row and the trunks. Their bottom plates join in one Metal5 sheet, into which the `vss_ring` trunk runs, widened to the left under the array. The top plates join in one TopMetal1 sheet, which comes down to a Metal5 pad on the end of the `vdd_ring` trunk through 90 TopVia1. Both trunks end at their port labels, so the decoupling stands at the pins.
 
-The array is not drawn over the rows, because its Metal5 bottom plate would lie over the Metal4 tracks of ph0, ph1, ph2 and the replica's node and load them further, while the slow corner's highest frequency clears its row by less than 1 %. Beside the rows it adds no wiring to the ring's nodes, and the core's area grows from 105972 to 196027 µm².
+The array is not drawn over the rows, because its Metal5 bottom plate would lie over the Metal4 tracks of ph0, ph1, ph2 and the replica's node and load them further, while the slow corner's highest frequency clears its row by less than 1 %. Beside the rows it adds no wiring to the ring's nodes, and the core's area grows from 105972 µm² (core 700c069) to 196027 µm².
 
 Note that the rows take their supply from the trunks over 0.3 µm Metal4 tracks, whose resistance the capacitance-only extraction does not see, so no bench shows how much of the decoupling reaches the devices.
 
@@ -35,9 +35,9 @@ The configuration `signoff/ring_core.toml` runs on `build/ring_core.gds`, writte
 | ring_core.area_um2 | 95512 | 196027 |
 | ring_core.wiring_fF | 5139 | 6429 |
 
-The second column is from `signoff run signoff/ring_core.toml` on commit 0f37c70 (core 0f37c70), which ended SIGNOFF PASS with DRC, LVS (208 devices and 33 ports), pex, `core_range_high` at all three corners and the fault `ring_core_via_missing` caught by LVS. The drawing with the six-bit trim had 5807 fF. Of the present wiring, 430 fF lie directly between `vdd_ring` and `vss_ring`, mostly the TopMetal1 sheet over the Metal5 sheet around the tiles, and 302 fF on the range lines and their inverters' outputs, which run to trunks at the left edge.
+The second column is from `signoff run signoff/ring_core.toml` on commit 98d2c13 after `make -B layout merged` (core 98d2c13; commit 0f37c70 gave the same figures), which ended SIGNOFF PASS with DRC, LVS (208 devices and 33 ports), pex, `core_range_high` at all three corners and the fault `ring_core_via_missing` caught by LVS. The drawing with the six-bit trim had 5807 fF (core 700c069). Of the present wiring, 430 fF lie directly between `vdd_ring` and `vss_ring`, mostly the TopMetal1 sheet over the Metal5 sheet around the tiles, and 302 fF on the range lines and their inverters' outputs, which run to trunks at the left edge.
 
-| Corner, core 0f37c70 | f_high, range 2 (GHz) | f_low, range 2 (GHz) | f_high, range 3 (GHz) | f_low, range 0 (GHz) |
+| Corner, core 98d2c13 | f_high, range 2 (GHz) | f_low, range 2 (GHz) | f_high, range 3 (GHz) | f_low, range 0 (GHz) |
 |---|---|---|---|---|
 | tt_1v20_25c | 1.2119 | 0.4776 | 1.4545 | 0.3148 |
 | ss_1v14_125c | 1.0074 | 0.4933 | 1.0988 | 0.3325 |
