@@ -21,23 +21,23 @@ The MIM was sized in open-loop runs of the IP at tt_1v20_25c made by hand on the
 
 ## Results
 
-Loop bench, `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N`, with the output buffer on `vdd_ring` (sim 079d275, and sim 107bdb6 for tt_1v20_25c at N = 8 and ff_1v26_m40c, the same circuits), against CI 23d9ec9 on an ideal supply.
+Loop bench, `signoff sim signoff/ascilo.toml loop --corner NAME --at ndiv=N`, with the output buffer on `vdd_ring` (sim 079d275, and sim 107bdb6 for tt_1v20_25c at N = 8 and for ff_1v26_m40c, the same circuits), against CI 23d9ec9 on an ideal supply.
 
-| Figure | tt, N = 10 | CI 23d9ec9 | tt, N = 8 | CI 23d9ec9 | ss, N = 10 | CI 23d9ec9 | ss, N = 8 | CI 23d9ec9 | ff, N = 10 | CI 23d9ec9 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| locked | 1, acquisition settled at cycle 45 of 65 | 1, 33 of 60 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| dj_pp_ps | 6.22 | 3.64 | 3.49 | 2.18 | 3.94 | 3.01 | 4.24 | 3.86 | 9.27 | 2.79 |
-| spur_dbc | −54.61 | −65.34 | −54.97 | −63.78 | −55.66 | −63.36 | −52.44 | −55.30 | −48.75 | −56.94 |
-| power_mw | 2.041 | 2.04 | 1.759 | 1.76 | 1.927 | 1.93 | 1.646 | 1.65 | 2.298 | 2.28 |
-| ring_ripple_mv | 1.69 | | 1.68 | | 1.24 | | 1.35 | | 2.09 | |
-| vdd_ripple_mv | 157.22 | | 157.08 | | 168.78 | | 168.98 | | 147.46 | |
-| beta | 0.403 | 0.401 | 0.384 | 0.402 | 0.294 | 0.291 | 0.373 | 0.364 | 0.355 | 0.381 |
-| hold_ps | 38.44 | 38.1 | 38.22 | 41.9 | 36.27 | 36.9 | 39.61 | 39.5 | 29.96 | 29.1 |
-| correction left at fine 10 and 117 (ps) | −2.25, 3.54 | −1.12, 1.60 | −1.83, 2.38 | −2.15, 2.08 | 0.52, 1.38 | −0.32, −0.17 | 0.45, 1.70 | 0.23, 1.44 | −0.36, 1.73 | 0.01, 1.69 |
+| Figure | tt, N = 10 | CI 23d9ec9 | tt, N = 8 | CI 23d9ec9 | ss, N = 10 | CI 23d9ec9 | ss, N = 8 | CI 23d9ec9 | ff, N = 10 | CI 23d9ec9 | ff, N = 8 | CI 23d9ec9 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| locked | 1, acquisition settled at cycle 45 of 65 | 1, 33 of 60 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| dj_pp_ps | 6.22 | 3.64 | 3.49 | 2.18 | 3.94 | 3.01 | 4.24 | 3.86 | 9.27 | 2.79 | 4.89 | 3.83 |
+| spur_dbc | −54.61 | −65.34 | −54.97 | −63.78 | −55.66 | −63.36 | −52.44 | −55.30 | −48.75 | −56.94 | −50.66 | −62.82 |
+| power_mw | 2.041 | 2.04 | 1.759 | 1.76 | 1.927 | 1.93 | 1.646 | 1.65 | 2.298 | 2.28 | 2.009 | 1.99 |
+| ring_ripple_mv | 1.69 | | 1.68 | | 1.24 | | 1.35 | | 2.09 | | 2.23 | |
+| vdd_ripple_mv | 157.22 | | 157.08 | | 168.78 | | 168.98 | | 147.46 | | 147.33 | |
+| beta | 0.403 | 0.401 | 0.384 | 0.402 | 0.294 | 0.291 | 0.373 | 0.364 | 0.355 | 0.381 | 0.310 | 0.315 |
+| hold_ps | 38.44 | 38.1 | 38.22 | 41.9 | 36.27 | 36.9 | 39.61 | 39.5 | 29.96 | 29.1 | 28.53 | 30.1 |
+| correction left at fine 10 and 117 (ps) | −2.25, 3.54 | −1.12, 1.60 | −1.83, 2.38 | −2.15, 2.08 | 0.52, 1.38 | −0.32, −0.17 | 0.45, 1.70 | 0.23, 1.44 | −0.36, 1.73 | 0.01, 1.69 | 2.12, 3.62 | −2.06, 0.44 |
 
 At tt and N = 10 the carry came in read cycle 22, and the code applied over periods with k held differed from the logic's by at most 0.0018 LSB. The bench took 1645 s of one core there, its run in lock 448 s with 46 315 time points and its acquisition 670 s. The loop bench's time note gives 570 s for the same run in lock on an ideal supply (sims 7eeb181), so the package network adds no visible cost.
 
-The spur rose by 3 to 11 dB at every run, and the deterministic jitter by 0.4 to 6.5 ps. Both stay inside `det_jitter` and `ref_spur`, but ff_1v26_m40c at N = 10 reads 9.27 ps against the 8 ps stretch. The ring's own rail is quiet, so the spur comes from the logic's draw on `vdd` reaching the ring through the blocks that share `vdd` and load the ring's nodes, or through `nbias`, which the pulse logic mirrors against `vss`. A run in lock at tt and N = 10 repeated from the same prepared state with the logic's draw removed drifted by 23 ps over its read cycles (sim 079d275, by hand), so the draw also moves the ring's mean frequency, which the zero-drift code then carries. These paths were not separated.
+The spur rose by 3 to 12 dB at every run, and the deterministic jitter by 0.4 to 6.5 ps. Both stay inside `det_jitter` and `ref_spur`, but ff_1v26_m40c at N = 10 reads 9.27 ps against the 8 ps stretch. The ring's own rail is quiet, so the spur comes from the logic's draw on `vdd` reaching the ring through the blocks that share `vdd` and load the ring's nodes, or through `nbias`, which the pulse logic mirrors against `vss`. A run in lock at tt and N = 10 repeated from the same prepared state with the logic's draw removed drifted by 23 ps over its read cycles (sim 079d275, by hand), so the draw also moves the ring's mean frequency, which the zero-drift code then carries. These paths were not separated.
 
 At tt and N = 8 the map's retard fell from 48.51 ps with the buffer on `vdd` to 38.22 ps with it on `vdd_ring`, at the same codes, so `injection_hold_n8` reads below its 40 ps there; at N = 10 the two sides moved by about 1 ps.
 
@@ -47,7 +47,7 @@ The first runs on the package network had the output buffer on `vdd` (tt_1v20_25
 
 | Figure | N = 10 | N = 8 |
 |---|---|---|
-| locked | 1, acquisition settled at cycle 40 of 65 | 1 | 1 | 1 |
+| locked | 1, acquisition settled at cycle 40 of 65 | 1 | 1 | 1 | 1 | 1 |
 | dj_pp_ps | 49.04 | 47.05 |
 | spur_dbc | −36.70 | −38.31 |
 | power_mw | 2.038 | 1.757 |
