@@ -242,38 +242,48 @@ Its netlists and runs gave the cases below. Cases that are fixed in later work a
        and a loop held on the weak one has 1.4 MHz of tracking bandwidth and, in the model,
        27.5 ps of integrated jitter.
      - serious
-     - None yet in the design. A window whose second half runs on two thirds of its capacitor
-       at N = 8 left one stable point at every corner and both N in the model, but the loop
-       bench's map read failed on it at tt_1v20_25c N = 8 and the correction left at fine 10
-       grew to −13.79 ps at ff_1v26_m40c N = 8 (``doc/notes/injection_window_per_n.md``).
-     - The model bench's ``map_stable_points`` at both N, rows ``int_jitter_n8`` and
-       ``lock_time_n8``. Run: the sign-off run named in the README, on the window without the
-       change.
+     - The window's second half loses part of its capacitor at N = 8 (``xc4`` joins through a
+       transmission gate on ``n10`` only at N = 10), so the pull-down after the edge no longer
+       retards the ring's rise half a period away. The map has one falling crossing at every
+       corner and both N; β at ff_1v26_m40c and N = 8 falls to about 0.22 and the hold at
+       N = 8 to 26 to 35 ps (``doc/notes/injection_window_per_n.md``).
+     - The loop bench's ``stable_points`` at both N (rows ``stable_points`` and
+       ``stable_points_n8``), the model bench's ``map_stable_points``, rows ``int_jitter_n8``
+       and ``lock_time_n8``. Run: the sign-off run named in the README.
    * - 19
      - Over the crossings of the corner ranges the lowest band reaches only 0.98 GHz with
        fast devices and passives at 125 C, and the highest starts at 1.13 GHz with slow ones
        at −40 C, 0.88 to 0.93 GHz on the drawn core.
      - serious
-     - None yet: the 2-bit range select on the DAC's reference current and its search in the
-       sequencer are not built.
-     - The tuning bench at every range and ``make crossings``; a logic bench case for the
-       range search. Run: *not yet run* (``corner_crossings`` in ``signoff/pending``).
+     - The DAC's output mirror is split into switched stacks, so the range select ``r[1:0]``
+       scales the ring's current by about 0.66, 0.85, 1.0 and 1.5 of range 2. The sequencer
+       picks the range from one count at range 2 and code 16, moves one range when a search
+       saturates, and flags failure only in the last range. Every crossing reaches 0.71 GHz
+       or lower and 1.35 GHz or higher in some range on the schematic.
+     - The tuning bench at every range (rows ``range_low``, ``range_high``, ``band_overlap``);
+       ``make crossings``, recorded in ``doc/crossings.rst``; the logic bench's
+       ``range_search_*``, ``range_move_*`` and ``target_*_bands`` cases. Run: the sign-off
+       run named in the README, and the crossings' own run in ``doc/crossings.rst``.
    * - 20
      - At ss_1v14_125c and the top coarse codes the pbias and nbias_ref mirrors were estimated
        in triode.
      - serious
-     - None yet: the mirrors' PMOS are not widened.
-     - The bias bench's ``headroom_mv`` at every corner. Run: *not yet run*.
+     - None yet. Widening the mirrors and starve devices with their ratios kept moved the
+       lowest bands by 10 % or more before the margin reached 50 mV, and at ss_1v14_125c the
+       starve devices miss at every code (``doc/notes/bias_headroom.md``).
+     - The bias bench's ``headroom_mv`` at every corner, range and coarse code end (row
+       ``bias_headroom``, pending). Run: the sign-off run named in the README.
    * - 21
      - Every jitter and spur figure comes from an ideal supply shared with logic that draws
        about 25 pC a reference cycle.
      - serious
-     - Partly built: the tuning bench prints the ring's pushing and ``make supply-step`` the
-       largest supply step that keeps lock. The ring core's own supply pins, the loop bench's
-       package networks and the logic's current are not built yet.
-     - Rows ``det_jitter`` and ``ref_spur`` on the supply networks; the tuning bench's
-       ``pushing_pct``. Run: *not yet run* on the networks (``supply_noise`` in
-       ``signoff/pending``).
+     - The ring core and the output buffer run from their own pins, ``vdd_ring`` and
+       ``vss_ring``, with 96 pF of MIM decoupling inside the drawn core. The logic's flow
+       places the kit's decoupling cells. The IP's top deck feeds every pin through 1 nH and
+       0.5 Ω and draws the logic's 38.1 pC from ``vdd`` after each reference edge.
+     - Rows ``det_jitter``, ``ref_spur`` and the lock rows on the supply networks; the loop
+       bench's ``ring_ripple_mv`` and ``vdd_ripple_mv``; the tuning bench's ``pushing_pct``.
+       Run: the sign-off run named in the README (``doc/notes/ring_supply.md``).
    * - 22
      - On the drawn core the replica carried 59 fF and ph0 37 fF, since ph0's route to the
        divider left the core; at 1 to 2 ps a femtofarad that is beyond the trim.
