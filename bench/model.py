@@ -30,6 +30,8 @@ BASELINE = 3
 READ_EDGES = range(3, N)
 FREE_RUN = 7e-9
 RESETTLE = 20e-9
+AIM_ROUNDS = 1
+AIM_CODES = 1.5
 FLIP_EDGES = 2.5
 
 
@@ -315,6 +317,15 @@ def settled_frequency(bench, settled):
     return measure.frequency(settled["time"], characterise.node(settled, "clk_out"), bench.vdd / 2)
 
 
+def aimed_code(start, moved, drift_start, drift_moved):
+    """The zero-drift code on the line through the two free runs, where the start lies more than
+    AIM_CODES codes from it, else None; None too where the line does not fall with the code."""
+    per_code = (drift_moved - drift_start) / (moved - start)
+    if per_code >= 0 or abs(drift_start) <= AIM_CODES * abs(per_code):
+        return None
+    return int(np.clip(round(start - drift_start / per_code), 1, 125))
+
+
 def word_codes(fine):
     """A start code whose bit 1 is clear, near fine - 1, and the code with bit 1 set."""
     for start in (fine - 1, fine - 2, fine):
@@ -383,13 +394,24 @@ def run_agreement(arguments):
     if fine_start != fine_guess:
         state = bench.state(bench.settle_ip(coarse, fine_start, RESETTLE, state))
 
-    free = bench.ip_free("free_start", coarse, fine_start, state, FREE_RUN)
-    # both at the closed run's step, since 50 steps a cycle lengthens the period by about 0.08 %
-    moved = bench.ip_free("free_moved", coarse, fine_moved, state, FREE_RUN)
-    period_start = float(np.mean(np.diff(free[free > 2e-9])))
-    period_moved = float(np.mean(np.diff(moved[moved > 2e-9])))
-    drift_start = N * period_start - T_REF
-    drift_moved = N * period_moved - T_REF
+    # The start code should lie within a code or two of the ring's zero drift, as at tt and ss. At
+    # ff_1v26_m40c the settled runs' aim left the start 13.7 ps a period fast and the moved code
+    # 27.5 ps, near the hold, so the codes are aimed once more from the free runs' own drifts.
+    for round_ in range(AIM_ROUNDS + 1):
+        suffix = f"_{round_}" if round_ else ""
+        free = bench.ip_free("free_start" + suffix, coarse, fine_start, state, FREE_RUN)
+        # both at the closed run's step, since 50 steps a cycle lengthens the period by about 0.08 %
+        moved = bench.ip_free("free_moved" + suffix, coarse, fine_moved, state, FREE_RUN)
+        period_start = float(np.mean(np.diff(free[free > 2e-9])))
+        period_moved = float(np.mean(np.diff(moved[moved > 2e-9])))
+        drift_start = N * period_start - T_REF
+        drift_moved = N * period_moved - T_REF
+        fine_aimed = aimed_code(fine_start, fine_moved, drift_start, drift_moved)
+        if round_ == AIM_ROUNDS or fine_aimed is None:
+            break
+        fine_start, fine_moved = word_codes(fine_aimed + 1)
+        state = bench.state(bench.settle_ip(coarse, fine_start, RESETTLE, state))
+    print(f"aim_rounds = {round_}")
 
     result, parameters = injection(bench, coarse, fine_start, 1 / period_start)
     phase_map = phase.PhaseMap(result["offset"], result["shift"])

@@ -434,6 +434,19 @@ def test_word_codes_step_through_bit_one():
         assert moved == start + 2 and not (start >> 1) & 1 and abs(start - (fine - 1)) <= 1
 
 
+def test_codes_aimed_again_only_far_from_zero_drift():
+    ps = 1e-12
+    # 6.9 ps a code, zero drift two codes below the start, in both orders of the drifts' signs
+    assert bench.aimed_code(49, 51, -13.8 * ps, -27.6 * ps) == 47
+    assert bench.aimed_code(45, 47, 13.8 * ps, 0.0) == 47
+    # within a code and a half of zero drift, as at tt and ss, the codes stay
+    assert bench.aimed_code(89, 91, -3.54 * ps, -15.41 * ps) is None
+    assert bench.aimed_code(89, 91, 8.0 * ps, -3.9 * ps) is None
+    # a line that does not fall with the code gives no aim
+    assert bench.aimed_code(49, 51, -13.8 * ps, -13.8 * ps) is None
+    assert bench.aimed_code(49, 51, -13.8 * ps, 0.0) is None
+
+
 # band table and gains
 
 def test_band_fit_is_exact_for_a_cubic():

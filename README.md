@@ -23,12 +23,20 @@ with injection every cycle and on alternate cycles, moves to the code at which t
 drift, 2 × code₂ − code₁, and searches the replica's 6-bit trim there until the sense reads
 zero, and it repeats that every 2¹⁶ reference cycles while locked.
 
+The DAC's 2-bit range select `r[1:0]` scales the ring's current by about 0.66, 0.85, 1.0 and 1.5
+of range 2. The sequencer picks the range from one count at range 2 and coarse code 16, and moves
+one range when a coarse search saturates, so every crossing of the corner ranges reaches 0.71 GHz
+or lower and 1.35 GHz or higher in some range (`doc/crossings.rst`). The ring core and the output
+buffer run from their own pins, `vdd_ring` and `vss_ring`, with 96 pF of MIM inside the drawn
+core. At 800 MHz the window's second half loses part of its capacitor, so the injection map has
+one stable point a ring period at every corner and both N.
+
 ```
  ref_in ─► reference_receiver ─► ref_clk ─┬─────────────────────────────────► logic clock
                                           └─► delay_line ─► injection_pulse ─► win, edge, arm, reach
                                                ▲ d[4:0]        ▲ inj_en, nbias    │
                                                                                   ▼
-   c[4:0] ─► coarse_dac ─► nbias ─► ring (3 stages, injection stage, replica) ─► ph2 ─► output_buffer ─► clk_out
+   c[4:0], r[1:0] ─► coarse_dac ─► nbias ─► ring (3 stages, injection stage, replica) ─► ph2 ─► output_buffer ─► clk_out
    f[6:0], fx[1:0] ─► fine_bank ► ph2 │ inj, own       ▲ t[5:0]       │ divider_clock
                                       ▼                               ▼
         sense_flop (armed by arm) ─► early, hit          divider (TSPC Johnson, /8 or /10) ─► js[4:0], div
@@ -118,8 +126,14 @@ its run:
 | Power of the IP, analog blocks and logic (mW) | 6.61 | | | at most 10 | loop and flow, CI 23d9ec9 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
-a noiseless run. Every jitter and spur figure comes from an ideal supply, since the supply
-networks are not built yet. The constant-gm reference is 24 copies in parallel for its noise, so
+a noiseless run. Every jitter and spur figure of the loop bench comes from the supply networks:
+each pin, `vdd`, `vss`, `vdd_ring` and `vss_ring`, through 1 nH and 0.5 Ω from the board, the
+logic's decoupling cells (364 pF) on `vdd`, and the logic's 38.1 pC drawn from `vdd` after each
+reference edge, its routed power at 100 MHz. That draw puts about 150 mV peak to peak on `vdd`
+and 1 to 2 mV on `vdd_ring`. With the output buffer on `vdd` its delay followed that ringing and
+the deterministic jitter at `clk_out` read 49 ps at tt, so the buffer runs from the ring's own
+pins (`doc/notes/ring_supply.md`). The spur is 3 to 12 dB higher than on an ideal supply. The
+constant-gm reference is 24 copies in parallel for its noise, so
 the DAC and bias draw about 0.57 mW against the plan's 0.4 mW. The routed logic draws 4.57 mW
 against the plan's 0.5 mW, because its 486 flops, 123 more with the crossing, draw most of it from
 their clock pins (`doc/notes/flow_clock_power.md`); the flow's worst setup path, from the input
@@ -199,11 +213,12 @@ At the 1.0 GHz codes the ring moves 0.56 % per 10 mV of its supply at tt, 1.02 %
 supply with a 1 ns edge keeps lock at tt and 1.0 GHz up to +5 mV and -7.5 mV (sim ea682ed,
 `doc/notes/supply_step.md`); the datasheet states these as the supply's requirement.
 
-The drawn core with the six-bit trim and the divider's clock buffer is 105972 µm², its extracted
-wiring capacitance 5807 fF, and ph0 and the replica carry 42.88 and 43.17 fF of it (core
-700c069, and the same circuits in CI 23d9ec9). Magic's netlist of it holds 1195 MOS fingers,
-each its own device, and 3372 coupling capacitors. `make merged` writes the netlist that both
-configurations sign off on, with parallel fingers merged into 197 devices with `m`, their
+The drawn core with the six-bit trim, the divider's clock buffer, the range select and its own
+supply pins is 196027 µm², most of the growth in its 96 pF of MIM, 40 tiles beside the rows
+rather than over the ring's tracks. Its extracted wiring capacitance is 6429 fF, and ph0 and the
+replica carry 42.88 and 43.17 fF of it (CI ebdfed9). Magic's netlist of it holds 1205 MOS fingers,
+each its own device, and 3507 coupling capacitors. `make merged` writes the netlist that both
+configurations sign off on, with parallel fingers merged into 205 devices with `m`, their
 junction areas and perimeters summed and divided by `m`, and every capacitor kept
 (`layout/merge_fingers.py`). The core bench reads Magic's netlist and the merged one side by side
 under KLU at every corner and fails if they differ by more than 0.1 %: they agree within
@@ -270,8 +285,8 @@ What still stands, as `signoff/pending` records with the best figures:
   review findings not built yet and a senseflop bench case that decides after each sign.
 
 The fine step at the fast corner meets the row but not the plan's 0.085 % margin. The crossings
-of the corner ranges are recorded in `doc/crossings.rst`: the lowest band misses its row at
-125 C with fast passives. The datasheet is `doc/datasheet.rst`, the design review's findings and
+of the corner ranges are recorded in `doc/crossings.rst`: with the range select every crossing
+reaches both ends of the tuning range on the schematic. The datasheet is `doc/datasheet.rst`, the design review's findings and
 their coverage are in `doc/design_review.rst`, the logic and its flow in `doc/logic.rst`, the
 phase-domain model in `doc/model.rst`, and each design failure met so far in `doc/notes/`.
 Plots in `doc/plots/` name their runs in the datasheet.
