@@ -18,7 +18,7 @@ The bench now aims its codes once more from the two free runs' own drifts when t
 more than a code and a half from the ring's zero drift, which leaves tt_1v20_25c and
 ss_1v14_125c as they were. At ff_1v26_m40c it took coarse 9 and fine 48 in place of 49, with
 drifts of 5.84 and 20.56 ps a period, and read 26.84 % on the word step and 9.02 % on the phase
-step (`signoff sim signoff/ascilo.toml agreement --corner ff_1v26_m40c`, sim 0b1c2d3).
+step (`signoff sim signoff/ascilo.toml agreement --corner ff_1v26_m40c`, sim 62687d7).
 
 ## Still open
 
