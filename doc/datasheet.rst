@@ -73,7 +73,10 @@ Ports
      - status, as in the status register
    * - ``vdd``, ``vss``
      - supply
-     - 1.2 V ±5 %
+     - 1.2 V ±5 %, the reference path, sense flop, divider and logic
+   * - ``vdd_ring``, ``vss_ring``
+     - supply
+     - 1.2 V ±5 %, the ring core and the output buffer, a quiet pin of its own
 
 The analog blocks and the logic exchange the following signals inside the IP.
 
@@ -88,6 +91,10 @@ The analog blocks and the logic exchange the following signals inside the IP.
      - logic
      - coarse DAC
      - coarse band, a higher code raises the frequency
+   * - ``range[1:0]``
+     - logic
+     - coarse DAC
+     - range select, about 0.66, 0.85, 1.0 and 1.5 of range 2's current
    * - ``fine[6:0]``
      - logic
      - fine bank
@@ -112,8 +119,9 @@ The analog blocks and the logic exchange the following signals inside the IP.
        window
    * - ``n10``
      - logic
-     - divider
-     - 1 for N = 10, 0 for N = 8
+     - divider, injection pulse
+     - 1 for N = 10, 0 for N = 8; at N = 8 the window's second half runs on part of its
+       capacitor
    * - ``early``, ``hit``
      - sense flop
      - logic
@@ -391,11 +399,10 @@ Model at 800 MHz
 ~~~~~~~~~~~~~~~~
 
 The model's rows at N = 8 stand in the tables above beside those at N = 10, from the same run.
-At ff_1v26_m40c and N = 8 the injection map has two falling crossings, and the model takes the
-weak one, which lies outside the sense flop's hit window, so the integrated jitter there reads
-high and no lock time is given; the notes of those rows give the reasons that ``signoff/pending``
-records. One stable point a ring period at every corner is not built yet (*Design review*,
-finding 18).
+With the window's second half shortened at N = 8 the injection map has one falling crossing a
+ring period at every corner and both N, and the lock time at 800 MHz is met at every corner. The
+integrated jitter at 800 MHz still misses its row at ff_1v26_m40c and tt_1v20_25c, most of it
+from the DAC; the notes of those rows give the reasons that ``signoff/pending`` records.
 
 Closed-loop runs
 ~~~~~~~~~~~~~~~~
@@ -431,21 +438,29 @@ sim 60ec35b), beside the 20 cycles above.
 Supply
 ~~~~~~
 
-The ring's frequency follows its supply. At the 1.0 GHz codes it moves 0.56 % per 10 mV at
-tt_1v20_25c, 1.02 % at ss_1v14_125c and 0.23 % at ff_1v26_m40c (tuning bench, sim 1e99940), so
+The ring core and the output buffer run from ``vdd_ring`` and ``vss_ring``, with 96 pF of MIM
+inside the core. The loop bench feeds every supply pin through 1 nH and 0.5 Ω, puts the logic's
+decoupling cells (364 pF) on ``vdd`` and draws the logic's 38.1 pC from ``vdd`` after each
+reference edge. That draw puts 147 to 169 mV peak to peak on ``vdd`` and 1.2 to 2.2 mV on
+``vdd_ring``, and every jitter and spur figure above is taken on these networks. With the output
+buffer on ``vdd`` the deterministic jitter at ``clk_out`` read 49 ps at tt_1v20_25c, since the
+buffer's delay followed the ringing of ``vdd`` (sim a12bfbb).
+
+The ring's frequency follows its supply. At the 1.0 GHz codes it moves 0.54 % per 10 mV at
+tt_1v20_25c, 1.00 % at ss_1v14_125c and 0.21 % at ff_1v26_m40c (tuning bench, CI a71db9e), so
 each millivolt that changes slower than the tracker can follow adds 5.6 ps of drift a reference
 period at tt and about 10 ps at ss, which injection must hold within its 29 to 42 ps. A step of
 the supply with a 1 ns edge keeps every cycle hit and the count N over the 40 cycles after it up
 to +5 mV and −7.5 mV at tt_1v20_25c and 1.0 GHz, and loses lock at +7.5 mV and −10 mV (``make
-supply-step``, sim ea682ed). Steps and slow noise on the ring's supply must therefore stay under
+supply-step``, sim ea682ed, on the former shared supply; not rerun on ``vdd_ring``). Steps and slow noise on the ring's supply must therefore stay under
 5 mV peak at typical, and under about half that at the slow corner, which was not simulated.
 
 The reference path from ``ref_in`` to the injection edge, 0.96 ns at tt_1v20_25c, moves −1.07 ps
 per millivolt of ``vdd`` (−1.57 at ss_1v14_125c, −0.68 at ff_1v26_m40c; pulse bench, sim 3fe717a).
 Inside the tracking bandwidth the output follows it almost one to one, so 1 mV rms of noise on
-``vdd`` costs about 1 to 1.6 ps rms of jitter, which the model's budget does not carry. Every
-jitter and spur figure above comes from an ideal supply; the supply networks and the ring's own
-supply pin are not built yet.
+``vdd`` costs about 1 to 1.6 ps rms of jitter, which the model's budget does not carry. The
+logic's draw repeats each reference period, so the tracker removes its mean, and what is left
+shows in the deterministic jitter and the spur.
 
 What was not run
 ----------------
@@ -474,15 +489,17 @@ What was not run
 * Mismatch was simulated only for the coarse DAC's DNL, in 10 samples at the typical corner.
 * No bench follows a temperature ramp through a repeat of the calibration on transistors.
 * The supply requirement above comes from the ring's pushing, one supply-step search at
-  tt_1v20_25c and N = 10, and the reference path's delay per millivolt. No jitter or spur figure
-  has been read on a supply network yet, and the regulator for the ring's supply is not built
-  (*Design review*, findings 30, 31, 35 and 36).
+  tt_1v20_25c and N = 10 on the former shared supply, and the reference path's delay per
+  millivolt. The regulator for the ring's supply is not built (*Design review*, findings 30, 31,
+  35 and 36).
+* The bias headroom row is missed at every corner: at the top codes the mirrors and starve
+  devices leave saturation at 1.14 V.
 * The sense calibrated at −40 °C and read at 125 °C runs outside the sign-off run
   (``make temperature-offset``), and the comparison with every part at 200 steps a ring cycle
   (``make step-check``) found the jitter 6.5 ps and the spur 9.4 dB apart, so the sign-off run's
   jitter and spur carry that uncertainty; ``signoff/pending`` records both.
-* Outside the sign-off corners, the lowest band misses 0.75 GHz at 125 °C with fast passives,
-  so 800 MHz is out of reach there, as recorded in *Crossings of the corner ranges*.
+* Outside the sign-off corners, only the tuning and bias benches ran again with the range select,
+  as recorded in *Crossings of the corner ranges*; the drawn core has not run at the crossings.
 
 Plots
 -----

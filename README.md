@@ -53,6 +53,11 @@ its run:
 
 | Run | What was run |
 |---|---|
+| CI a71db9e | `.ci/run` on a clean clone of a71db9e with an empty HOME, eight processes on 8 cores; see the paragraph on core-minutes for its verdicts and time |
+| CI ebdfed9 | `.ci/run` on a clean clone of ebdfed9, the same circuits as CI a71db9e, before the agreement bench aimed its codes again at ff_1v26_m40c; its IP sign-off run failed only on the agreement's word step at ff_1v26_m40c (33.08 %), which was not yet in `signoff/pending` |
+| sims dfac60a | the loop and model benches at the three corners on the merged tree of dfac60a, before the open items were written |
+| sim 62687d7 | the agreement bench at ff_1v26_m40c with its codes aimed again |
+| sim cd77246 | the tuning and bias benches at the crossings of the corner ranges with the range select (`make crossings`, `doc/crossings.rst`) |
 | CI 23d9ec9 | `.ci/run` on a clean clone of 23d9ec9 with an empty HOME, eight processes on 8 cores, in 37 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing (`injection_hold`, `injection_hold_n8`, `sense_offset`, `sense_offset_n8`, `int_jitter_n8`, `lock_time_n8`), its 3 faults caught, and the drawn core's SIGNOFF PASS on its merged netlist |
 | sim fd6d611 | `signoff run signoff/ring_core.toml` on the merged netlist, and on Magic's own netlist under the sparse solver from b4305ca, for their times |
 | sims eef42d4, d8d5e38 | every bench at tt_1v20_25c on a scratch configuration that lists the drawn core's merged netlist in place of the ring, DAC and fine bank, beside the schematic |
@@ -71,59 +76,65 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | 0.614 | 0.641 | 0.623 | at most 0.75 (plan 0.71) | schematic, tuning, CI 23d9ec9 |
-| Highest frequency (GHz) | 1.557 | 1.278 | 1.822 | at least 1.0 (plan 1.25) | schematic, tuning, CI 23d9ec9 |
-| Least band overlap (%) | 29.8 | 20.8 | 36.0 | at least 5 | schematic, tuning, CI 23d9ec9 |
-| Largest fine step (%) | 0.073 | 0.058 | 0.092 | at most 0.1 (plan 0.085) | schematic, tuning, CI 23d9ec9 |
-| Supply pushing at the 1.0 GHz codes (% per 10 mV) | 0.558 | 1.024 | 0.226 | printed, not judged | schematic, tuning, CI 23d9ec9 |
-| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.42 to 0.38 |  |  | within ±0.8 | schematic, dnl, CI 23d9ec9 |
-| Ring settling after a coarse step (ns) | 16.7 | 23.1 | 13.0 | at most 100 | schematic, bias, CI 23d9ec9 |
-| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI 23d9ec9 |
+| Lowest frequency over every range (GHz) | 0.405 | 0.434 | 0.396 | at most 0.75 (plan 0.71) | schematic, tuning, CI a71db9e |
+| Highest frequency over every range (GHz) | 1.828 | 1.395 | 2.333 | at least 1.0 (plan 1.25) | schematic, tuning, CI a71db9e |
+| Range 0 to 3, lowest frequency (GHz) | 0.405, 0.526, 0.616, 0.925 | 0.434, 0.552, 0.642, 0.904 | 0.396, 0.526, 0.625, 0.983 | | schematic, tuning, CI a71db9e |
+| Range 0 to 3, highest frequency (GHz) | 1.161, 1.403, 1.557, 1.828 | 1.082, 1.205, 1.284, 1.395 | 1.261, 1.579, 1.814, 2.333 | | schematic, tuning, CI a71db9e |
+| Least band overlap inside a range (%) | 30.8 | 20.9 | 37.3 | at least 5 | schematic, tuning, CI a71db9e |
+| Largest fine step (%) | 0.074 | 0.057 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, CI a71db9e |
+| Supply pushing at the 1.0 GHz codes, on `vdd_ring` (% per 10 mV) | 0.538 | 1.003 | 0.214 | printed, not judged | schematic, tuning, CI a71db9e |
+| Coarse DAC DNL, 10 mismatch samples (LSB) | -0.40 to 0.36 |  |  | within ±0.8 | schematic, dnl, CI a71db9e |
+| Ring settling after a coarse step (ns) | 16.8 | 23.9 | 12.4 | at most 100 | schematic, bias, CI a71db9e |
+| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI a71db9e |
+| Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -298.6 | -471.4 | -248.4 | at least 50 | schematic, bias, CI a71db9e |
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
-| Highest frequency of the drawn core alone, merged netlist and Magic's (GHz) | 1.221, 1.221 | 1.005, 1.005 | 1.436, 1.436 | at least 1.0 | extracted layout, core, CI 23d9ec9 |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI 23d9ec9 |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 33, 60 | | | | schematic, loop, CI 23d9ec9 |
-| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 88.017, 88.175 | 58.077, 58.170 | 97.741, 97.850 | | schematic, loop's steady runs and settling run, CI 23d9ec9 |
-| Zero-drift code and plant code, 800 MHz | 99.198, 99.237 | 76.897, 77.025 | 105.308, 105.394 | | schematic, loop, CI 23d9ec9 |
-| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 17 | 28 / 24 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI 23d9ec9 |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.459 / 0.560 | 0.334 / 0.489 | 0.521 / 0.682 | at most 0.75 | schematic, loop, CI 23d9ec9 |
-| Deterministic jitter, 1.0 GHz (ps) | 3.64 (10.80 at 200 steps a ring cycle, sim 5d6b1a8) | 3.01 | 2.79 | at most 15 (stretch 8) | schematic, loop's 40 cycles in lock, CI 23d9ec9 |
-| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 2.18 (2.13 over 40 cycles, sim 60ec35b) | 3.86 | 3.83 | printed, not judged | schematic, loop's run in lock, CI 23d9ec9 |
-| Reference spur, 1.0 GHz (dBc) | -65.34 (-54.47 at 200 steps a ring cycle, sim 5d6b1a8) | -63.36 | -56.94 | at most -32 (stretch -38) | schematic, loop's 40 cycles in lock, CI 23d9ec9 |
-| Reference spur over 20 cycles, 800 MHz (dBc) | -63.78 (-65.13 over 40 cycles, sim 60ec35b) | -55.30 | -62.82 | at most -32 | schematic, loop's run in lock, CI 23d9ec9 |
-| Carry inside the read cycles at 1.0 GHz: read cycle, code before and after | 22, (88, 0) to (87, 10) | | | a carry must happen | schematic, loop, CI 23d9ec9 |
-| Code applied after the carry, and the logic's, 1.0 GHz | 88.045, 88.039 | | | | schematic, loop, CI 23d9ec9 |
-| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0019 / 0.0021 | 0.0008 / 0.0035 | 0.0011 / 0.0013 | at most 0.01 | schematic, loop, CI 23d9ec9 |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.76 | 1.93 / 1.65 | 2.28 / 1.99 | at most 10 at tt | schematic, loop's run in lock, CI 23d9ec9 |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 2.51 / 0.93 | 1.64 / 2.26 | 1.31 / 2.82 | within ±25 of its mean | schematic, loop's run in lock, CI 23d9ec9 |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.060 / 0.053 | 0.133 / -0.297 | -0.135 / -0.025 | | schematic, loop's free run at the preset codes, CI 23d9ec9 |
-| Injection strength β, 1.0 / 0.8 GHz | 0.401 / 0.402 | 0.291 / 0.364 | 0.381 / 0.315 | 0.25 to 0.45 | schematic, loop, CI 23d9ec9 |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 38.1 / 41.9 | 36.9 / 39.5 | 29.1 / 30.1 | at least 40 | schematic, loop, CI 23d9ec9 |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -1.12, 1.60 | -0.32, -0.17 | 0.01, 1.69 | within ±1 | schematic, loop in steady state, CI 23d9ec9 |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -2.15, 2.08 | 0.23, 1.44 | -2.06, 0.44 | within ±1 | schematic, loop in steady state, CI 23d9ec9 |
+| Highest frequency of the drawn core alone at range 2, merged netlist and Magic's (GHz) | 1.212, 1.212 | 1.007, 1.007 | 1.408, 1.408 | at least 1.0 | extracted layout, core, CI a71db9e |
+| Drawn core alone, highest frequency at range 3 and lowest at range 0 (GHz) | 1.455, 0.315 | 1.099, 0.333 | 1.864, 0.323 | printed | extracted layout, core, CI a71db9e |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI a71db9e |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 20, 45 | | | | schematic, loop, CI a71db9e |
+| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 89.561, 89.650 | 55.586, 55.645 | 100.799, 100.885 | | schematic, loop's steady runs and settling run, CI a71db9e |
+| Zero-drift code and plant code, 800 MHz | 97.247, 97.312 | 74.876, 74.969 | 104.081, 104.350 | | schematic, loop, CI a71db9e |
+| Calibrated trim code, 1.0 / 0.8 GHz | 19 / 19 | 30 / 23 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI a71db9e |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.416 / 0.540 | 0.359 / 0.487 | 0.508 / 0.732 | at most 0.75 | schematic, loop, CI a71db9e |
+| Deterministic jitter, 1.0 GHz (ps) | 6.78 | 5.54 | 4.58 | at most 15 (stretch 8) | schematic on the supply networks, loop's 40 cycles in lock, CI a71db9e |
+| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.86 | 3.03 | 5.71 | printed, not judged | schematic on the supply networks, loop's run in lock, CI a71db9e |
+| Reference spur, 1.0 GHz (dBc) | -53.06 | -65.79 | -50.52 | at most -32 (stretch -38) | schematic on the supply networks, loop's 40 cycles in lock, CI a71db9e |
+| Reference spur over 20 cycles, 800 MHz (dBc) | -58.77 | -59.45 | -50.67 | at most -32 | schematic on the supply networks, loop's run in lock, CI a71db9e |
+| Carry inside the read cycles at 1.0 GHz: read cycle, effective code before and after | 22, 89.700 to 89.700 | | | a carry must happen | schematic, loop, CI a71db9e |
+| Code applied after the carry, and the logic's, 1.0 GHz | 89.834, 89.828 | | | | schematic, loop, CI a71db9e |
+| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0018 / 0.0038 | 0.0045 / 0.0039 | 0.0018 / 0.0024 | at most 0.01 | schematic, loop, CI a71db9e |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.76 | 1.93 / 1.65 | 2.30 / 2.01 | at most 10 at tt | schematic, loop's run in lock, CI a71db9e |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 6.57 / 1.63 | 6.25 / 2.25 | 3.40 / 2.83 | within ±25 of its mean | schematic, loop's run in lock, CI a71db9e |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.027 / 0.114 | 0.153 / -0.290 | -0.062 / 0.076 | | schematic, loop's free run at the preset codes, CI a71db9e |
+| Injection strength β, 1.0 / 0.8 GHz | 0.411 / 0.361 | 0.286 / 0.379 | 0.366 / 0.249 | 0.25 to 0.45 | schematic, loop, CI a71db9e |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 37.2 / 36.2 | 36.6 / 41.0 | 32.7 / 22.6 | at least 40 | schematic, loop, CI a71db9e |
+| Falling crossings of the injection map a ring period, 1.0 / 0.8 GHz | 1 / 1 | 1 / 1 | 1 / 1 | exactly 1 | schematic, loop, CI a71db9e |
+| Ripple on `vdd_ring` and on `vdd` at the die, 1.0 GHz (mV peak to peak) | 1.69, 157.2 | 1.24, 168.8 | 2.16, 147.5 | printed, not judged | schematic on the supply networks, loop's run in lock, CI a71db9e |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -0.62, 3.13 | -0.15, 0.69 | -2.14, 1.76 | within ±1 | schematic, loop in steady state, CI a71db9e |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -3.14, 0.56 | -0.23, 2.31 | -1.36, 2.77 | within ±1 | schematic, loop in steady state, CI a71db9e |
 | Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, loop, sim 7eeb181 |
 | Largest supply step with a 1 ns edge that keeps lock, 1.0 GHz (mV) | +5, -7.5 | | | printed, not judged | schematic, `make supply-step`, sim ea682ed |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.10 | 5.27 | 5.81 | at most 6 | model estimate, model, CI 23d9ec9 |
-| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.13 | at most 4 | model estimate, model, CI 23d9ec9 |
-| Tracking bandwidth (MHz) | 7.63 | 5.20 | 7.63 | at most 10 | model, model, CI 23d9ec9 |
-| Cold-start lock time, the calibration counted (µs) | 12.23 | 12.87 | 12.23 | at most 20 | model with the RTL in Icarus, CI 23d9ec9 |
-| Integrated jitter at 800 MHz (ps rms) | 6.14 | 5.70 | 33.05 | at most 6 | model estimate, model, CI 23d9ec9 |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.18 | 1.64 | at most 4 | model estimate, model, CI 23d9ec9 |
-| Tracking bandwidth at 800 MHz (MHz) | 8.03 | 6.88 | 1.10 | at most 10 | model, model, CI 23d9ec9 |
-| Cold-start lock time at 800 MHz, the calibration counted (µs) | 12.26 | 12.26 | not given | at most 20 | model with the RTL in Icarus, CI 23d9ec9 |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.122 |  | model estimate, model, CI 23d9ec9 |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.05 | 5.29 | 5.14 | at most 6 | model estimate, model, CI a71db9e |
+| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.10 | at most 4 | model estimate, model, CI a71db9e |
+| Tracking bandwidth (MHz) | 7.63 | 5.19 | 8.37 | at most 10 | model, model, CI a71db9e |
+| Cold-start lock time, the range pick and calibration counted (µs) | 13.07 | 12.87 | 13.08 | at most 20 | model with the RTL in Icarus, CI a71db9e |
+| Integrated jitter at 800 MHz (ps rms) | 6.50 | 5.55 | 10.62 | at most 6 | model estimate, model, CI a71db9e |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.17 | 1.63 | at most 4 | model estimate, model, CI a71db9e |
+| Tracking bandwidth at 800 MHz (MHz) | 7.43 | 7.03 | 4.58 | at most 10 | model, model, CI a71db9e |
+| Cold-start lock time at 800 MHz, the range pick and calibration counted (µs) | 13.10 | 13.10 | 13.74 | at most 20 | model with the RTL in Icarus, CI a71db9e |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.121 |  | model estimate, model, CI a71db9e |
 | Agreement, reference phase step (%) | 3.13 | 7.94 | 1.00 | at most 20 | model against schematic, agreement, CI 23d9ec9 |
 | Agreement, control-word step (%) | 3.76 | 10.26 | 3.64 | at most 20 | model against schematic, agreement, CI 23d9ec9 |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI 23d9ec9 |
-| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI 23d9ec9 |
-| Count windows opened before a move's acknowledge | 0 of 13 | | | 0 | RTL in Icarus, logic, CI 23d9ec9 |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI a71db9e |
+| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI a71db9e |
+| Count windows opened before a move's acknowledge | 0 of 14 | | | 0 | RTL in Icarus, logic, CI a71db9e |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
-| Effective code moved by a missing, early or late reference edge (LSB) | 0.05, 0.05, 0.05 | | | at most 1 | RTL in Icarus, logic, CI 23d9ec9 |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 23d9ec9 |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0616, 0.0996 |  |  | at least 0, 0 | routed logic, flow, CI 23d9ec9 |
-| Power of the routed logic (mW) | 4.57 |  |  | at most 1 (stretch) | routed logic, flow, CI 23d9ec9 |
-| Power of the IP, analog blocks and logic (mW) | 6.61 | | | at most 10 | loop and flow, CI 23d9ec9 |
+| Effective code moved by a missing, early or late reference edge (LSB) | 0.105, 0.105, 0.105 | | | at most 1 | RTL in Icarus, logic, CI a71db9e |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI a71db9e |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0778, 0.0986 |  |  | at least 0, 0 | routed logic, flow, CI a71db9e |
+| Power of the routed logic (mW) | 4.66 |  |  | at most 1 (stretch) | routed logic, flow, CI a71db9e |
+| Power of the IP, analog blocks and logic (mW) | 6.61 | | | at most 10 | loop and flow, CI a71db9e |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. Every jitter and spur figure of the loop bench comes from the supply networks:
@@ -164,11 +175,12 @@ measured at the closed run's step from the calibration's settled state, gives N 
 reference, with the trim from the logic through kit buffers, one reference edge without
 injection, three injected cycles, and 40 read cycles at N = 10 or 20 at N = 8
 (`doc/notes/loop_zero_drift_start.md`). At tt_1v20_25c and N = 10 the wrapper writes the same
-effective code in the tracker's other split at read cycle 20, the bank's integer fell from 88 to
-87 at read cycle 22 with the fraction from 0 to 10, and the bench fails if no carry happens; the
+effective code in the tracker's other split at read cycle 20, the bank's integer fell from 89 to
+88 at read cycle 22 with the fraction from 7 to 17, and the bench fails if no carry happens; the
 whole acquisition from the phase error is kept there too. Over 40 cycles from the zero-drift
-code the deterministic jitter at 1.0 GHz reads 2.79 to 3.64 ps (CI 23d9ec9), inside the 8 ps
-stretch at every corner, where CI 6e4a7d3 read 2.41 to 9.75 ps on the first divider.
+code the deterministic jitter at 1.0 GHz reads 4.58 to 6.78 ps on the supply networks
+(CI a71db9e), inside the 8 ps stretch at every corner, where CI 23d9ec9 read 2.79 to 3.64 ps on
+an ideal supply.
 
 The bench reads the code applied each period from the bank's lines and the fraction units'
 on-time, and fails when a period whose k and integer equal the period's before differs from the
@@ -177,10 +189,10 @@ of their TSPC stages, which rises only when the divider's clock falls, so every 
 began half a ring cycle late and the N / 2 window of unit 1 ended half a cycle late. The two
 cancel in some splits and not in others, so k = 9 at N = 8 read 99.063 against 99.125, and the
 code after the carry 88.048 against 88.100. Every Johnson output now comes from a z node through
-inverters sized to match, and the largest difference over periods with k held is 0.0008 to
-0.0035 LSB at every corner and both N, with 88.045 applied after the carry against the logic's
-88.039 (CI 23d9ec9, `doc/notes/fraction_or_windows.md`). At 800 MHz the 20 read cycles give
-2.18 to 3.86 ps, and `make window-n8` read 2.13 ps and -65.13 dBc over 40 cycles at tt_1v20_25c
+inverters sized to match, and the largest difference over periods with k held is 0.0018 to
+0.0045 LSB at every corner and both N, with 89.834 applied after the carry against the logic's
+89.828 (CI a71db9e, `doc/notes/fraction_or_windows.md`). At 800 MHz the 20 read cycles give
+3.03 to 5.71 ps on the supply networks, and `make window-n8` read 2.13 ps and -65.13 dBc over 40 cycles at tt_1v20_25c
 (sim 60ec35b), where the first divider read 7.67 ps and -64.44 dBc over the same 40 cycles
 (sim 9f0f873, `doc/notes/loop_window_n8.md`). The divider's own `div` still falls on bit 0, as
 the Johnson state enters N / 2 + 1, while the fraction decoder expects it as the state enters 0;
@@ -208,10 +220,11 @@ their rows, and the finer jitter misses the 8 ps stretch. The sign-off run keeps
 every part at 200 steps would take the run further past its budget
 (`doc/notes/loop_step_check.md`).
 
-At the 1.0 GHz codes the ring moves 0.56 % per 10 mV of its supply at tt, 1.02 % at ss and
-0.23 % at ff, and the reference path 1.07 ps per millivolt of `vdd` at tt. A step of the IP's
-supply with a 1 ns edge keeps lock at tt and 1.0 GHz up to +5 mV and -7.5 mV (sim ea682ed,
-`doc/notes/supply_step.md`); the datasheet states these as the supply's requirement.
+At the 1.0 GHz codes the ring moves 0.54 % per 10 mV of `vdd_ring` at tt, 1.00 % at ss and
+0.21 % at ff (CI a71db9e), and the reference path 1.07 ps per millivolt of `vdd` at tt. A step of
+the former shared supply with a 1 ns edge kept lock at tt and 1.0 GHz up to +5 mV and -7.5 mV
+(sim ea682ed, `doc/notes/supply_step.md`); the supply-step bench now steps `vdd_ring` and has not
+been rerun. The datasheet states these as the supply's requirement.
 
 The drawn core with the six-bit trim, the divider's clock buffer, the range select and its own
 supply pins is 196027 µm², most of the growth in its 96 pF of MIM, 40 tiles beside the rows
@@ -269,20 +282,24 @@ is expected at about 352 core-minutes, which `signoff/pending` holds as `drawn_c
 
 What still stands, as `signoff/pending` records with the best figures:
 
-- `injection_hold` and `injection_hold_n8`: the weaker side of the hold is 29 to 40 ps at five of
-  six runs.
+- `injection_hold` and `injection_hold_n8`: the weaker side of the hold is 22.6 to 37.2 ps at
+  five of six runs, and `injection_beta_n8` reads 0.2487 at ff_1v26_m40c, since the window's
+  second half is shortened at N = 8 for one stable point.
 - `sense_offset` and `sense_offset_n8`: calibrated with injection on at the operating codes, the
-  correction left at fine 10 and 117 is within ±1 ps at some runs and up to 2.15 ps off at
+  correction left at fine 10 and 117 is within ±1 ps at some runs and up to 3.14 ps off at
   others, because the race at the stable point moves with the fine code at a fixed trim.
-- `int_jitter_n8` and `lock_time_n8` at ff_1v26_m40c, where the injection map has two falling
-  crossings and the model takes the weak one, and `int_jitter_n8` at tt_1v20_25c since the bias
-  cut.
+- `int_jitter_n8` at ff_1v26_m40c and tt_1v20_25c, most of it from the DAC, after three recorded
+  attempts.
+- `bias_headroom`: the mirrors and starve devices leave saturation at 1.14 V at the top codes of
+  every range and, at ss_1v14_125c, at every code.
+- `model_word_step` at ff_1v26_m40c, 26.84 % with the codes aimed again, cause not isolated.
 - The drawn core's expected cost in the loop, the divider's `div` on the wrong Johnson bit, the
   loop's sensitivity to the solver, the step check's jitter and spur, the fraction's regrouping
   step, the supply's requirement without a regulator, the loop on the extracted core, the trim's
-  reach, the calibration under ring noise and across the temperature range, the crossings'
-  range_low miss, the reference's power over the plan, the fine range under the plan's, the
-  review findings not built yet and a senseflop bench case that decides after each sign.
+  reach, the calibration under ring noise and across the temperature range, the logic's nominal
+  range scales, the stable point's thin margin at ff_1v26_m40c, the reference's power over the
+  plan, the fine range under the plan's, the review findings not built yet and a senseflop bench
+  case that decides after each sign.
 
 The fine step at the fast corner meets the row but not the plan's 0.085 % margin. The crossings
 of the corner ranges are recorded in `doc/crossings.rst`: with the range select every crossing
