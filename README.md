@@ -53,7 +53,7 @@ its run:
 
 | Run | What was run |
 |---|---|
-| CI a71db9e | `.ci/run` on a clean clone of a71db9e with an empty HOME, eight processes on 8 cores; see the paragraph on core-minutes for its verdicts and time |
+| CI a71db9e | `.ci/run` on a clean clone of a71db9e with an empty HOME, eight processes on 8 cores, in about 40 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, its 3 faults caught, and the drawn core's SIGNOFF PASS on its merged netlist |
 | CI ebdfed9 | `.ci/run` on a clean clone of ebdfed9, the same circuits as CI a71db9e, before the agreement bench aimed its codes again at ff_1v26_m40c; its IP sign-off run failed only on the agreement's word step at ff_1v26_m40c (33.08 %), which was not yet in `signoff/pending` |
 | sims dfac60a | the loop and model benches at the three corners on the merged tree of dfac60a, before the open items were written |
 | sim 62687d7 | the agreement bench at ff_1v26_m40c with its codes aimed again |
@@ -124,8 +124,8 @@ its run:
 | Tracking bandwidth at 800 MHz (MHz) | 7.43 | 7.03 | 4.58 | at most 10 | model, model, CI a71db9e |
 | Cold-start lock time at 800 MHz, the range pick and calibration counted (µs) | 13.10 | 13.10 | 13.74 | at most 20 | model with the RTL in Icarus, CI a71db9e |
 | Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.121 |  | model estimate, model, CI a71db9e |
-| Agreement, reference phase step (%) | 3.13 | 7.94 | 1.00 | at most 20 | model against schematic, agreement, CI 23d9ec9 |
-| Agreement, control-word step (%) | 3.76 | 10.26 | 3.64 | at most 20 | model against schematic, agreement, CI 23d9ec9 |
+| Agreement, reference phase step (%) | 3.80 | 1.53 | 9.02 | at most 20 | model against schematic, agreement, CI a71db9e |
+| Agreement, control-word step (%) | 3.70 | 4.98 | 26.84 (33.08 before the codes were aimed again, CI ebdfed9) | at most 20 | model against schematic, agreement, CI a71db9e |
 | Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI a71db9e |
 | Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI a71db9e |
 | Count windows opened before a move's acknowledge | 0 of 14 | | | 0 | RTL in Icarus, logic, CI a71db9e |
@@ -235,7 +235,7 @@ configurations sign off on, with parallel fingers merged into 205 devices with `
 junction areas and perimeters summed and divided by `m`, and every capacitor kept
 (`layout/merge_fingers.py`). The core bench reads Magic's netlist and the merged one side by side
 under KLU at every corner and fails if they differ by more than 0.1 %: they agree within
-0.0003 %. The drawn core's sign-off run took 5.2 core-minutes in CI 23d9ec9, against 12.1 on
+0.0003 %. The drawn core's sign-off run took 5.7 core-minutes in CI a71db9e, against 12.1 on
 Magic's netlist under the sparse solver (sim fd6d611, `doc/notes/core_merged_netlist.md`).
 
 The loop does not run on the extracted core yet. On a scratch configuration that lists the merged
@@ -254,21 +254,21 @@ run's the time from its command file to its last log line. The same work ran 10 
 in CI 6e4a7d3 than in CI 3d0f30a, and 20 to 30 % faster in CI 23d9ec9 than in CI 6e4a7d3, bench
 for bench, as this machine has varied before.
 
-| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | CI 23d9ec9 | Longest run in CI 23d9ec9 (min) |
-|---|---|---|---|---|---|---|
-| tuning | 3 | 16 | 14 | 16 | 12 | 4.0 |
-| dnl | 10 | 20 | 18 | 20 | 15 | 1.5 |
-| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 81 | 23.9 |
-| model | 6 | 21 | 19 | 23 | 16 | 2.8 |
-| agreement | 3 | 22 | 20 | 22 | 17 | 6.2 |
-| bias | 3 | 8 | 7 | 9 | 6 | 2.2 |
-| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1, 9 | 0.8, 8.8 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 11 | 4.0 |
-| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1 | 0.8 |
-| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 8 | 2.8 |
-| the IP's sign-off run | | 246 | 211 | 239 | 180 | |
-| the drawn core's sign-off run | | | | | 5 | 1.7 |
-| `.ci/run`, processor time | | 267 | 227 | 257 | 186 | |
+| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | CI 23d9ec9 | CI a71db9e | Longest run in CI a71db9e (min) |
+|---|---|---|---|---|---|---|---|
+| tuning | 3 | 16 | 14 | 16 | 12 | 18 | 6.4 |
+| dnl | 10 | 20 | 18 | 20 | 15 | 9 | 0.9 |
+| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 81 | 88 | 23.4 |
+| model | 6 | 21 | 19 | 23 | 16 | 17 | 3.0 |
+| agreement | 3 | 22 | 20 | 22 | 17 | 17 | 6.4 |
+| bias | 3 | 8 | 7 | 9 | 6 | 8 | 3.0 |
+| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1, 9 | 1, 9 | 0.8, 9.2 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 11 | 18 | 6.3 |
+| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1 | 1 | 0.8 |
+| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 8 | 8 | 2.8 |
+| the IP's sign-off run | | 246 | 211 | 239 | 180 | 198 | |
+| the drawn core's sign-off run | | | | | 5 | 6 | 1.9 |
+| `.ci/run`, processor time | | 267 | 227 | 257 | 186 | 204 | |
 
 CI 3d0f30a had the trim search's secant, the tuning bench in one session and the flow stopped at
 its final report; CI 6e4a7d3 adds the settle gear's wait for its moves, which shortened the whole
@@ -279,6 +279,9 @@ Its design adds the divider's six inverters, KLU, the merged core and the held-c
 which saves time on the schematic, and every bench ran 20 to 30 % faster than in CI 6e4a7d3, so the
 margin comes from the machine and would not hold at CI 6e4a7d3's speed. The drawn core in the loop
 is expected at about 352 core-minutes, which `signoff/pending` holds as `drawn_core_budget`.
+CI a71db9e took 198 and 204 core-minutes with the range select, the tuning bench over every
+range (1.6 times its former time), the headroom reading and the supply networks; CI ebdfed9 on the
+same circuits took 214 and 220, so the margin to the plan's 220 is again set by the machine.
 
 What still stands, as `signoff/pending` records with the best figures:
 
