@@ -30,7 +30,6 @@ BASELINE = 3
 READ_EDGES = range(3, N)
 FREE_RUN = 7e-9
 RESETTLE = 20e-9
-AIM_ROUNDS = 1
 AIM_CODES = 1.5
 FLIP_EDGES = 2.5
 
@@ -317,6 +316,14 @@ def settled_frequency(bench, settled):
     return measure.frequency(settled["time"], characterise.node(settled, "clk_out"), bench.vdd / 2)
 
 
+def free_periods(bench, coarse, start, moved, state, suffix):
+    """Free runs at the step's two codes and their mean periods, both at the closed run's step,
+    since 50 steps a cycle lengthens the period by about 0.08 %."""
+    free = bench.ip_free("free_start" + suffix, coarse, start, state, FREE_RUN)
+    after = bench.ip_free("free_moved" + suffix, coarse, moved, state, FREE_RUN)
+    return free, after, *(float(np.mean(np.diff(edges[edges > 2e-9]))) for edges in (free, after))
+
+
 def aimed_code(start, moved, drift_start, drift_moved):
     """The zero-drift code on the line through the two free runs, where the start lies more than
     AIM_CODES codes from it, else None; None too where the line does not fall with the code."""
@@ -397,21 +404,15 @@ def run_agreement(arguments):
     # The start code should lie within a code or two of the ring's zero drift, as at tt and ss. At
     # ff_1v26_m40c the settled runs' aim left the start 13.7 ps a period fast and the moved code
     # 27.5 ps, near the hold, so the codes are aimed once more from the free runs' own drifts.
-    for round_ in range(AIM_ROUNDS + 1):
-        suffix = f"_{round_}" if round_ else ""
-        free = bench.ip_free("free_start" + suffix, coarse, fine_start, state, FREE_RUN)
-        # both at the closed run's step, since 50 steps a cycle lengthens the period by about 0.08 %
-        moved = bench.ip_free("free_moved" + suffix, coarse, fine_moved, state, FREE_RUN)
-        period_start = float(np.mean(np.diff(free[free > 2e-9])))
-        period_moved = float(np.mean(np.diff(moved[moved > 2e-9])))
-        drift_start = N * period_start - T_REF
-        drift_moved = N * period_moved - T_REF
-        fine_aimed = aimed_code(fine_start, fine_moved, drift_start, drift_moved)
-        if round_ == AIM_ROUNDS or fine_aimed is None:
-            break
+    free, moved, period_start, period_moved = free_periods(bench, coarse, fine_start, fine_moved, state, "")
+    fine_aimed = aimed_code(fine_start, fine_moved, N * period_start - T_REF, N * period_moved - T_REF)
+    if fine_aimed is not None:
         fine_start, fine_moved = word_codes(fine_aimed + 1)
         state = bench.state(bench.settle_ip(coarse, fine_start, RESETTLE, state))
-    print(f"aim_rounds = {round_}")
+        free, moved, period_start, period_moved = free_periods(bench, coarse, fine_start, fine_moved, state, "_1")
+    print(f"aim_rounds = {0 if fine_aimed is None else 1}")
+    drift_start = N * period_start - T_REF
+    drift_moved = N * period_moved - T_REF
 
     result, parameters = injection(bench, coarse, fine_start, 1 / period_start)
     phase_map = phase.PhaseMap(result["offset"], result["shift"])

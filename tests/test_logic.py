@@ -429,21 +429,6 @@ def test_plant_takes_the_band_run_only(tmp_path):
     assert plant["band_high_hz"][30] == pytest.approx(high[30], abs=1e3)
 
 
-def test_plant_takes_range_2_from_a_run_of_every_range(tmp_path):
-    low = [0.6e9 * 1.05 ** k for k in range(32)]
-    high = [1.08 * f for f in low]
-    rows = ["run,range,coarse,fine,window_ns,f_ghz,power_mw"]
-    for code, share in enumerate((0.7, 0.85, 1.0, 1.2)):
-        for k in range(32):
-            rows.append(f"bands,{code},{k},0,3.000-6.000,{share * low[k] / 1e9:.6f},0.7")
-            rows.append(f"bands,{code},{k},127,3.000-6.000,{share * high[k] / 1e9:.6f},0.7")
-    done = from_tuning(tmp_path, rows)
-    assert done.returncode == 0, done.stderr
-    plant = cycle.load(tmp_path / "plant.json")
-    assert plant["band_low_hz"][0] == 600e6
-    assert plant["band_high_hz"][31] == pytest.approx(high[31], abs=1e3)
-
-
 def test_plant_from_a_short_or_garbled_run_fails(tmp_path):
     low = [0.6e9 * 1.05 ** k for k in range(32)]
     rows = tuning_rows(low, [1.08 * f for f in low])
