@@ -299,8 +299,9 @@ Fallback
 With ``inj_en`` clear, the window stays off and the tracker is frozen. After the searches the
 frequency-locked loop counts 64-cycle windows and steps the fine code by one LSB against each
 window that counts fast or slow. Locked is the last window's count within N × 64 ± 2, and only
-a step past code 0 or 127 starts a new search, so slow drift of supply or temperature never
-restarts the part. The output then carries the free-running ring's jitter, whose model estimate
+a step past code 0 or 127 starts a new search, so a slow drift of supply or temperature that
+carries the fine code to either end restarts the search, and the output is lost until the part
+locks again. The output then carries the free-running ring's jitter, whose model estimate
 is in the fallback table below.
 
 Manual
@@ -473,11 +474,13 @@ What was not run
   bench ran at tt_1v20_25c, but the loop bench stopped in the trim's calibration, since the drawn
   ring's stable point lies 71 ps past the window's close (sims eef42d4 and d8d5e38).
 * The divider's ``div`` falls as the Johnson state enters N / 2 + 1, where the fraction decoder
-  expects the state entering 0. Every bench makes ``div`` from ``js``, so no run has the product's
+  expects the state entering 0. Every bench makes ``div`` from ``js``; no bench has the product's
   ``div`` driving the logic.
-* The whole ``ascilo_control`` has not run against the transistors. In the loop bench the
-  tracker and the fraction decoder settle around the cycle plant, and the transistors start in
-  lock from their state. The sequencer and the lock detector run around the model's plant in
+* With the whole ``ascilo_control`` in d_cosim against the schematic blocks, taking ``div`` from
+  the divider's pin, lock was not always declared at tt_1v20_25c although every cycle hit; the
+  cause is not isolated, and the case is open beside the divider's ``div`` phase. In the loop
+  bench the tracker and the fraction decoder settle around the cycle plant, and the transistors
+  start in lock from their state. The sequencer and the lock detector run around the model's plant in
   Icarus, which gives the cold-start lock time, and the calibration with injection on is proved
   in the logic bench on noiseless plants.
 * In fallback, the transistors run only the loop bench's free run at the searched codes, which

@@ -46,6 +46,8 @@ class Row:
     n: int | None = None
     flag: bool = False
     fold: str | None = None
+    # the conditions of the row's bench where its corners and samples do not say them
+    note: str | None = None
 
 
 @dataclass(frozen=True)
@@ -60,14 +62,19 @@ class Extra:
     signed: bool = False
 
 
+DNL_NOTE = ("Read in range 2 at fine code 64 at tt_1v20_25c alone. At the slow corner the DNL "
+            "fails in ranges 2 and 3, where the ring's frequency flattens as the DAC's current rises.")
+
 # datasheet lines of the specification rows, in table order; {bench} is the bench of the row's figure
 ROWS = {
     "range_low": Row("Lowest frequency, codes at minimum", "tuning", "{netlist}, {bench}"),
     "range_high": Row("Highest frequency, codes at maximum", "tuning", "{netlist}, {bench}"),
     "band_overlap": Row("Least overlap of adjacent coarse bands", "tuning", "{netlist}, {bench}"),
     "fine_step": Row("Largest fine step", "tuning", "{netlist}, {bench}"),
-    "dac_dnl_high": Row("Coarse DAC frequency DNL before trim, upper", "tuning", "{netlist}, {bench}"),
-    "dac_dnl_low": Row("Coarse DAC frequency DNL before trim, lower", "tuning", "{netlist}, {bench}"),
+    "dac_dnl_high": Row("Coarse DAC frequency DNL before trim, upper", "tuning", "{netlist}, {bench}",
+                        note=DNL_NOTE),
+    "dac_dnl_low": Row("Coarse DAC frequency DNL before trim, lower", "tuning", "{netlist}, {bench}",
+                       note=DNL_NOTE),
     "bias_settle": Row("Ring settling to 0.05 % after a coarse step", "tuning", "{netlist}, {bench}"),
     "bias_start": Row("Bias reference start from a supply ramp", "tuning", "{netlist}, {bench}"),
     "bias_headroom": Row("Least Vds - Vdsat of the mirrors and starve devices at 1.14 V, every range",
@@ -662,9 +669,11 @@ def collect(values, verdicts, run, corners, typical, specs):
         for n in sorted(set(ndivs), key=n_order):
             own = [v for v in row_values if (v.ndiv if v.ndiv is not None else row.n) == n]
             source = source_text(row.source, own, spec.bench)
-            sections[row.section].append(build_line(
-                row.label, n, spec, own, typical, source, verdict, flag=row.flag, folded=folded,
-                read_from_bench=name in from_bench))
+            line = build_line(row.label, n, spec, own, typical, source, verdict, flag=row.flag,
+                              folded=folded, read_from_bench=name in from_bench)
+            if row.note:
+                line.notes.append(row.note)
+            sections[row.section].append(line)
     return sections
 
 

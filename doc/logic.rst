@@ -737,8 +737,9 @@ raising ``lost``.
 
 In fallback the tracker is frozen. Each 64-cycle window that counts fast or slow steps the fine
 code by one LSB against the error and starts a new window, and locked is the last window's
-count within N × 64 ± 2. Only a step past code 0 or 127 restarts the search, so slow drift of
-supply or temperature never restarts the part.
+count within N × 64 ± 2. Only a step past code 0 or 127 restarts the search, so a slow drift
+of supply or temperature that carries the fine code to either end restarts the search, and the
+output is lost until the part locks again.
 
 Verification
 ------------
