@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.lib import measure, spice  # noqa: E402
 from bench.lib.tuning import (TableError, band_frequency, codes_nearest, frequency_between, pushing,  # noqa: E402
-                               range_figures)
+                               range_dnl, range_figures)
 
 STEPS_PER_CYCLE = 50
 CODES = 32
@@ -340,6 +340,7 @@ def main():
         writer.writerows(rows)
 
     figures = range_figures(bottom, top)
+    linearity = range_dnl(bottom, top)
     fine_steps = {(coarse, low): fine[coarse, high] / fine[coarse, low] - 1
                   for coarse, pairs in STEP_PAIRS.items() for low, high in pairs}
     worst = max(fine_steps, key=fine_steps.get)
@@ -355,6 +356,16 @@ def main():
         print(f"f_low_r{range_code}_ghz = {each['f_low'] / 1e9:.4f}")
         print(f"f_high_r{range_code}_ghz = {each['f_high'] / 1e9:.4f}")
         print(f"overlap_min_r{range_code}_pct = {100 * each['overlap_min']:.2f}")
+    print(f"dnl_bands_max_lsb = {linearity['max']:.4f}")
+    print(f"dnl_bands_min_lsb = {linearity['min']:.4f}")
+    for side in ("max", "min"):
+        range_code, end, code = linearity[f"{side}_at"]
+        print(f"dnl_bands_{side}_range = {range_code}")
+        print(f"dnl_bands_{side}_fine = {(0, FINE_TOP)[end]}")
+        print(f"dnl_bands_{side}_code = {code}")
+    for range_code, each in enumerate(linearity["ranges"]):
+        print(f"dnl_bands_r{range_code}_max_lsb = {each['max']:.4f}")
+        print(f"dnl_bands_r{range_code}_min_lsb = {each['min']:.4f}")
     print(f"fine_step_max_pct = {100 * fine_steps[worst]:.4f}")
     print(f"fine_step_max_range = {RANGE_HELD}")
     print(f"fine_step_max_band = {worst[0]}")

@@ -266,6 +266,48 @@ def test_range_figures_of_known_bands():
     assert figures["ranges"][0]["overlap_min"] == pytest.approx(0.5)
 
 
+def test_range_dnl_of_linear_bands_is_zero():
+    bottom = np.array([np.linspace(0.6e9, 1.2e9, CODES) * scale for scale in (0.7, 0.85, 1.0, 1.2)])
+    linearity = tuning.range_dnl(bottom, bottom * 1.08)
+    assert linearity["max"] == pytest.approx(0, abs=1e-9)
+    assert linearity["min"] == pytest.approx(0, abs=1e-9)
+
+
+def test_range_dnl_finds_the_worst_range_end_and_code_in_both_orders():
+    bottom = np.array([np.linspace(0.6e9, 1.2e9, CODES) * scale for scale in (0.7, 0.85, 1.0, 1.2)])
+    top = bottom * 1.08
+    # range 3's top end: code 0 to 1 twice the mean step, so +1 LSB less a share of the mean
+    top[3, 1:] += top[3, 1] - top[3, 0]
+    # range 1's bottom end: code 20 to 21 flat
+    bottom[1, 21:] -= bottom[1, 21] - bottom[1, 20]
+    linearity = tuning.range_dnl(bottom, top)
+    assert linearity["max_at"] == (3, 1, 0)
+    assert linearity["min_at"] == (1, 0, 20)
+    assert linearity["min"] == pytest.approx(-1)
+    step = (top[3, 1] - top[3, 0])
+    assert linearity["max"] == pytest.approx(step / ((top[3, -1] - top[3, 0]) / (CODES - 1)) - 1)
+    assert linearity["ranges"][0]["max"] == pytest.approx(0, abs=1e-9)
+
+    # the same faults on the other ends and ranges
+    clean = np.array([np.linspace(0.6e9, 1.2e9, CODES) * scale for scale in (1.3, 1.4, 1.5, 1.6)])
+    linearity = tuning.range_dnl(top[::-1], clean)
+    assert linearity["max_at"] == (0, 0, 0)
+    linearity = tuning.range_dnl(clean * 0.5, bottom)
+    assert linearity["min_at"] == (1, 1, 20)
+
+
+def test_range_dnl_fails_on_garbled_tables():
+    bottom, top = ranged_bands()
+    with pytest.raises(TableError):
+        tuning.range_dnl(bottom[0], top[0])
+    with pytest.raises(TableError):
+        tuning.range_dnl(bottom, top[:3])
+    with pytest.raises(TableError, match="range 2"):
+        tuning.range_dnl(bottom, np.where(np.arange(4)[:, None] == 2, np.nan, top))
+    with pytest.raises(TableError):
+        tuning.range_dnl([["0.6e9x"] * CODES], [[0.7e9] * CODES])
+
+
 def test_range_figures_fail_on_garbled_tables():
     bottom, top = ranged_bands()
     with pytest.raises(TableError):

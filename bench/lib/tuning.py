@@ -124,6 +124,41 @@ def range_figures(bottom, top):
     }
 
 
+def range_dnl(bottom, top):
+    """The coarse DNL of every range at the lowest and the highest fine code.
+
+    bottom and top hold one row of bands a range, as for range_figures. Returns the largest
+    and the least DNL over all ranges and both fine ends, each with its (range, fine end, code),
+    the fine end being 0 for bottom and 1 for top, and each range's own extremes.
+    """
+    try:
+        bottom = np.asarray(bottom, dtype=float)
+        top = np.asarray(top, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError("ranges: not a numeric table") from None
+    if bottom.ndim != 2 or bottom.shape[0] < 1:
+        raise TableError(f"bottom: expected one row of bands a range, got shape {bottom.shape}")
+    if top.shape != bottom.shape:
+        raise TableError(f"top: shape {top.shape} against bottom's {bottom.shape}")
+    high, low, ranges = None, None, []
+    for code, table in enumerate(zip(bottom, top)):
+        each = {"max": -np.inf, "min": np.inf}
+        for end, frequencies in enumerate(table):
+            try:
+                errors = dnl(frequencies)
+            except TableError as failure:
+                raise TableError(f"range {code}, fine end {end}: {failure}") from None
+            worst_high, worst_low = int(np.argmax(errors)), int(np.argmin(errors))
+            each["max"] = max(each["max"], float(errors[worst_high]))
+            each["min"] = min(each["min"], float(errors[worst_low]))
+            if high is None or errors[worst_high] > high[0]:
+                high = (float(errors[worst_high]), (code, end, worst_high))
+            if low is None or errors[worst_low] < low[0]:
+                low = (float(errors[worst_low]), (code, end, worst_low))
+        ranges.append(each)
+    return {"max": high[0], "max_at": high[1], "min": low[0], "min_at": low[1], "ranges": ranges}
+
+
 def saturated_end(low, high, target, codes=32):
     """The coarse code at which a search at fine mid-scale saturates, or None.
 
