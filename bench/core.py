@@ -32,6 +32,20 @@ MATCHED = ("ph0", "xring_rep")
 MAGIC = spice.ROOT / "build/extracted/ring_core.spice"
 MERGE_LIMIT = 1e-3
 
+# The divider run puts the divider on divider_clock in place of the kit inverter, at N = 10 and
+# the codes of 1.0 GHz at tt (range 2, coarse 19, fine 87), and reads from DIVIDER_START, once
+# the ring and the divider's count have settled, DIVIDER_PERIODS periods of div. Each ring cycle
+# between ph1's rises must hold a full swing of divider_clock, and each period of div N cycles.
+DIVIDER_CODES = (19, 87, RANGE_HELD)
+DIVIDER_N = 10
+DIVIDER_RELEASE = 2e-9
+DIVIDER_START = 15e-9
+DIVIDER_PERIODS = 3
+DIVIDER_SLOWER = 0.7e9
+DIVIDER_FASTER = 1.4e9
+DIVIDER_STEPS_PER_CYCLE = 30
+DIVIDER_LOAD = "xdivider_load "
+
 
 class CountError(ValueError):
     pass
@@ -42,6 +56,10 @@ class WiringError(ValueError):
 
 
 class MergeError(ValueError):
+    pass
+
+
+class DividerError(ValueError):
     pass
 
 
@@ -93,6 +111,116 @@ def wiring(path, nets):
     return totals
 
 
+def cycle_swing(time, volts, cycle_edges):
+    """The smallest peak-to-peak swing of volts within one whole cycle between successive edges."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    cycle_edges = np.asarray(cycle_edges, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or not np.all(np.isfinite(time)) \
+            or not np.all(np.isfinite(volts)):
+        raise DividerError("waveform: not two finite series of one length")
+    if cycle_edges.ndim != 1 or cycle_edges.size < 2 or not np.all(np.isfinite(cycle_edges)):
+        raise DividerError("cycle edges: fewer than two finite times")
+    if np.any(np.diff(cycle_edges) <= 0) or np.any(np.diff(time) < 0):
+        raise DividerError("cycle edges or time: not rising")
+    if cycle_edges[0] < time[0] or cycle_edges[-1] > time[-1]:
+        raise DividerError("cycle edges: outside the waveform")
+    swings = []
+    for start, stop in zip(cycle_edges[:-1], cycle_edges[1:]):
+        inside = volts[(time >= start) & (time < stop)]
+        if inside.size < 8:
+            raise DividerError(f"cycle from {start:.4g} s: {inside.size} samples, 8 needed")
+        swings.append(inside.max() - inside.min())
+    return min(swings)
+
+
+def divider_count(ring_edges, divider_edges, n):
+    """Ring cycles in the period of the divider's output farthest from n.
+
+    Each period between two divider edges counts the ring's edges from the first up to the
+    second. A part of a period that the read window cuts, before the first divider edge or
+    after the last, counts only where it already holds more than n cycles, and a window
+    without a divider edge is one period as long as the window, since the divider did not
+    end its period there.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if n < 1 or ring_edges.ndim != 1 or divider_edges.ndim != 1:
+        raise CountError(f"count {n}: edges not two lists, or count below 1")
+    if not np.all(np.isfinite(ring_edges)) or not np.all(np.isfinite(divider_edges)):
+        raise CountError("edges: not finite")
+    if np.any(np.diff(ring_edges) <= 0) or np.any(np.diff(divider_edges) <= 0):
+        raise CountError("edges: not rising in time")
+    if ring_edges.size < 2 * n + 1:
+        raise CountError(f"ring edges: {ring_edges.size} in the window, {2 * n + 1} needed")
+    inside = divider_edges[(divider_edges >= ring_edges[0]) & (divider_edges <= ring_edges[-1])]
+    bounds = np.concatenate([[ring_edges[0]], inside, [np.nextafter(ring_edges[-1], np.inf)]])
+    counts = np.diff(np.searchsorted(ring_edges, bounds, side="left"))
+    whole = list(counts[1:-1])
+    cut = [count for count in (counts[0], counts[-1]) if count > n]
+    if inside.size == 0:
+        cut = [int(counts[0])]
+    found = whole + cut
+    return int(max(found, key=lambda count: abs(count - n)))
+
+
+def read_divider(path, vdd):
+    """divider_clock's smallest swing over the ring's cycles, in parts of vdd, the ring cycles
+    per period of div farthest from DIVIDER_N, and the ring's frequency, over the read window."""
+    table = spice.read_table(path, ["time", "v(ph1)", "v(divider_clock)", "v(div)"])
+    time = table["time"]
+    window = time >= DIVIDER_START
+    if not np.any(window) or time[-1] <= DIVIDER_START:
+        raise DividerError(f"{path}: ends before {DIVIDER_START:g} s")
+    ring = measure.edges(time[window], table["v(ph1)"][window], vdd / 2, "rise")
+    needed = DIVIDER_PERIODS * DIVIDER_N + 1
+    if ring.size < needed:
+        raise CountError(f"{path}: {ring.size} rises of ph1 after {DIVIDER_START:g} s, {needed} needed")
+    ring = ring[:needed]
+    swing = cycle_swing(time, table["v(divider_clock)"], ring) / vdd
+    div = table["v(div)"]
+    if np.any((div[window][:-1] < vdd / 2) & (div[window][1:] >= vdd / 2)):
+        divider = measure.edges(time[window], div[window], vdd / 2, "rise")
+    else:
+        divider = np.array([])
+    count = divider_count(ring, divider, DIVIDER_N)
+    return swing, count, DIVIDER_PERIODS * DIVIDER_N / (ring[-1] - ring[0])
+
+
+def divider_body(corner):
+    """The core bench's circuit with the divider on divider_clock in place of the kit inverter."""
+    body = bench_body(corner)
+    loads = [line for line in body if line.startswith(DIVIDER_LOAD)]
+    if len(loads) != 1:
+        raise DividerError(f"bench body: {len(loads)} lines of {DIVIDER_LOAD.strip()}, 1 expected")
+    vdd = corner["vdd"]
+    return [line for line in body if not line.startswith(DIVIDER_LOAD)] + [
+        "",
+        f"* the divider on divider_clock at N = {DIVIDER_N}, out of reset after {DIVIDER_RELEASE * 1e9:g} ns",
+        f"vn10 n10 0 {vdd}",
+        f"vrst rst_n 0 pwl(0 0 {DIVIDER_RELEASE:.4g} 0 {DIVIDER_RELEASE + 50e-12:.4g} {vdd})",
+        "xdivider divider_clock n10 rst_n div js0 js1 js2 js3 js4 vdd_bench 0 divider",
+    ]
+
+
+def simulate_divider(corner, folder):
+    """divider_clock's swing, the divider's count and the ring's frequency, with the divider as load."""
+    coarse, fine, range_code = DIVIDER_CODES
+    levels = code_levels(coarse, fine, corner["vdd"], range_code)
+    step = 1 / (DIVIDER_FASTER * DIVIDER_STEPS_PER_CYCLE)
+    stop = DIVIDER_START + (DIVIDER_PERIODS * DIVIDER_N + 2) / DIVIDER_SLOWER
+    lines = [".control", "option method=trap", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9",
+             *[f"alter @v{net}[pwl] = [ 0 {levels[net]:.6g} ]" for net in CODE_NETS + RANGE_NETS],
+             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+             "wrdata divider.txt v(ph1) v(divider_clock) v(div)",
+             ".endc"]
+    text = spice.deck("drawn ring core with the divider", "\n".join(divider_body(corner) + [""] + lines),
+                      corner, includes=("spice/divider.sp",))
+    spice.run(text, folder, "divider")
+    return read_divider(folder / "divider.txt", corner["vdd"])
+
+
 def control(corner, coarse, fine, range_code, slower, faster, name):
     levels = code_levels(coarse, fine, corner["vdd"], range_code)
     step = 1 / (faster * STEPS_PER_CYCLE)
@@ -133,6 +261,11 @@ def main():
     for name, frequency in frequencies.items():
         print(f"{name} = {frequency / 1e9:.4f}")
 
+    swing, count, divider_frequency = simulate_divider(corner, folder)
+    print(f"divider_run_ghz = {divider_frequency / 1e9:.4f}")
+    print(f"divider_clock_swing = {swing:.4f}")
+    print(f"divider_count = {count}")
+
     matched = wiring(corner["netlist"], MATCHED)
     if matched is None:
         print(f"ph0 and replica wiring: {corner['netlist']} carries no extracted capacitance")
@@ -166,6 +299,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasurementError, CountError, WiringError,
-            MergeError) as failure:
+            MergeError, DividerError) as failure:
         print(f"core failed: {failure}", file=sys.stderr)
         sys.exit(1)
