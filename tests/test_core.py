@@ -181,6 +181,7 @@ def side_by_side(tmp_path, monkeypatch, merged_hz, magic_hz, magic_exists=True):
         return dict(zip(names, frequencies)), 1.0
 
     monkeypatch.setattr(core, "simulate", simulate)
+    monkeypatch.setattr(core, "simulate_divider", lambda corner_info, folder: (1.0312, 10, 0.98e9))
     core.main()
 
 
@@ -192,6 +193,9 @@ def test_side_by_side_prints_both_netlists(tmp_path, monkeypatch, capsys):
     assert "f_low_magic_ghz = 0.4885" in printed
     assert "f_low_merge_difference_pct = 0.0000" in printed
     assert "ph0_wiring_ff = 40.00" in printed
+    assert "divider_clock_swing = 1.0312" in printed
+    assert "divider_count = 10" in printed
+    assert "divider_run_ghz = 0.9800" in printed
 
 
 def test_side_by_side_fails_past_the_limit(tmp_path, monkeypatch):
@@ -202,3 +206,129 @@ def test_side_by_side_fails_past_the_limit(tmp_path, monkeypatch):
 def test_side_by_side_fails_without_magic_netlist(tmp_path, monkeypatch):
     with pytest.raises(core.MergeError, match="missing"):
         side_by_side(tmp_path, monkeypatch, (1.2211e9, 0.4885e9), (1.2211e9, 0.4885e9), magic_exists=False)
+
+
+def square_wave(time, period, low, high, delay=0.0):
+    return np.where(((time - delay) % period) < period / 2, high, low)
+
+
+def test_swing_is_the_smallest_cycle():
+    time = np.linspace(0, 10 * NS, 2001)
+    volts = square_wave(time, 1 * NS, 0.0, 1.2, delay=0.3 * NS)
+    volts[(time >= 4 * NS) & (time < 5 * NS)] *= 0.5
+    edges = np.arange(1, 10) * NS
+    assert core.cycle_swing(time, volts, edges) == pytest.approx(0.6, rel=1e-12)
+    assert core.cycle_swing(time, volts, edges[5:]) == pytest.approx(1.2, rel=1e-12)
+
+
+def test_swing_of_a_stuck_node_is_small():
+    time = np.linspace(0, 10 * NS, 2001)
+    volts = 0.94 + 0.29 * (1 + np.sin(2 * np.pi * 1e9 * time)) / 2
+    assert core.cycle_swing(time, volts, np.arange(1, 10) * NS) == pytest.approx(0.29, rel=1e-3)
+
+
+def test_swing_on_bad_input_fails():
+    time = np.linspace(0, 10 * NS, 2001)
+    volts = square_wave(time, 1 * NS, 0.0, 1.2)
+    with pytest.raises(core.DividerError):
+        core.cycle_swing(time, volts, [1 * NS])
+    with pytest.raises(core.DividerError):
+        core.cycle_swing(time, volts, [1 * NS, 3 * NS, 2 * NS])
+    with pytest.raises(core.DividerError):
+        core.cycle_swing(time, volts, [1 * NS, 12 * NS])
+    with pytest.raises(core.DividerError):
+        core.cycle_swing(time[::400], volts[::400], [1 * NS, 2 * NS])
+    garbled = volts.copy()
+    garbled[10] = np.nan
+    with pytest.raises(core.DividerError):
+        core.cycle_swing(time, garbled, [1 * NS, 2 * NS])
+    with pytest.raises(core.DividerError):
+        core.cycle_swing(time, volts[:-1], [1 * NS, 2 * NS])
+
+
+def test_divider_counting_n_reads_n():
+    ring = np.arange(31) * 1.0
+    assert core.divider_count(ring, np.arange(3.5, 40, 10), 10) == 10
+    assert core.divider_count(ring, np.arange(0.0, 40, 10), 10) == 10
+    assert core.divider_count(ring, np.arange(-6.5, 40, 10), 10) == 10
+
+
+def test_divider_counting_wrong_reads_its_count():
+    ring = np.arange(31) * 1.0
+    assert core.divider_count(ring, np.arange(3.5, 40, 9), 10) == 9
+    assert core.divider_count(ring, np.arange(3.5, 40, 11), 10) == 11
+    assert core.divider_count(ring, np.array([3.5, 13.5, 22.5]), 10) == 9
+
+
+def test_divider_that_stops_reads_the_window():
+    ring = np.arange(31) * 1.0
+    assert core.divider_count(ring, np.array([]), 10) == 31
+    assert core.divider_count(ring, np.array([-3.5]), 10) == 31
+    assert core.divider_count(ring, np.array([2.5]), 10) == 28
+    assert core.divider_count(ring, np.array([25.5]), 10) == 26
+
+
+def test_divider_count_on_bad_edges_fails():
+    ring = np.arange(31) * 1.0
+    with pytest.raises(core.CountError):
+        core.divider_count(ring[:15], np.array([3.5]), 10)
+    with pytest.raises(core.CountError):
+        core.divider_count(ring, np.array([13.5, 3.5]), 10)
+    with pytest.raises(core.CountError):
+        core.divider_count(np.where(ring == 7, np.nan, ring), np.array([3.5]), 10)
+    with pytest.raises(core.CountError):
+        core.divider_count(ring, np.array([3.5]), 0)
+
+
+def write_divider_table(path, frequency, stop, n=core.DIVIDER_N, clock=(0.0, VDD), steps=200):
+    time = np.linspace(0, stop, int(stop * frequency * steps) + 1)
+    ph1 = VDD / 2 * (1 - np.cos(2 * np.pi * frequency * time))
+    clock_volts = square_wave(time, 1 / frequency, *clock, delay=0.2 / frequency)
+    div = square_wave(time, n / frequency, 0.0, VDD, delay=0.4 / frequency) if n else np.zeros_like(time)
+    rows = ["time v(ph1) v(divider_clock) v(div)"]
+    rows += [f"{t:.12e} {a:.9e} {b:.9e} {c:.9e}" for t, a, b, c in zip(time, ph1, clock_volts, div)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_divider_table_gives_swing_count_and_frequency(tmp_path):
+    path = tmp_path / "divider.txt"
+    write_divider_table(path, 1e9, 60 * NS)
+    swing, count, frequency = core.read_divider(path, VDD)
+    assert swing == pytest.approx(1.0, rel=1e-12)
+    assert count == core.DIVIDER_N
+    assert frequency == pytest.approx(1e9, rel=1e-4)
+
+
+def test_divider_table_of_the_fault(tmp_path):
+    path = tmp_path / "divider.txt"
+    write_divider_table(path, 1e9, 60 * NS, n=0, clock=(0.94, 1.23))
+    swing, count, _ = core.read_divider(path, VDD)
+    assert swing == pytest.approx(0.29 / VDD, rel=1e-9)
+    assert count == core.DIVIDER_PERIODS * core.DIVIDER_N + 1
+
+
+def test_short_or_garbled_divider_table_fails(tmp_path):
+    path = tmp_path / "divider.txt"
+    write_divider_table(path, 1e9, 30 * NS)
+    with pytest.raises(core.CountError):
+        core.read_divider(path, VDD)
+    write_divider_table(path, 1e9, 60 * NS)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n" + lines[-1][:20])
+    with pytest.raises(SimulationError):
+        core.read_divider(path, VDD)
+    lines[500] = "2.5e-9 0.6 garbled 0.0"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        core.read_divider(path, VDD)
+    with pytest.raises(SimulationError):
+        core.read_divider(tmp_path / "absent.txt", VDD)
+
+
+def test_divider_deck_swaps_the_load():
+    corner = {"vdd": VDD, "netlist": Path(__file__)}
+    body = core.divider_body(corner)
+    assert not any(line.startswith(core.DIVIDER_LOAD) for line in body)
+    divider = [line for line in body if line.startswith("xdivider ")]
+    assert divider == ["xdivider divider_clock n10 rst_n div js0 js1 js2 js3 js4 vdd_bench 0 divider"]
+    assert f"vn10 n10 0 {VDD}" in body
