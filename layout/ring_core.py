@@ -32,6 +32,13 @@ NEAR = RING + ("nbias", "xring_pbias")
 MATCHED = ("ph0", "xring_rep")
 RING_SPACE = 1.5
 
+# The divider's clock buffer and its dummy have both stages side by side in the ring's rows, and
+# the node between the stages joins its two rows by a Metal5 riser right of its devices rather
+# than by a trunk. The first stage is small, to keep ph0's load light, and could not swing the
+# 140 fF of a route out to the trunks and back to a second stage in other rows.
+LOCAL = ("xring_clockb", "xring_dummyb")
+LOCAL_REACH = 0.8
+
 # pitches in um
 GRID = 0.005
 RISER = 0.6
@@ -66,18 +73,20 @@ ROWS = [
     # fine bank units on ph2
     ("n", ["dummy_n:0.15:0.15", "xfine/xmu02", "xfine/xmux02", "xfine/xmux12", "xfine/xmu12",
            "xfine/xmu22", "xfine/xmu32", "xfine/xmu42", "xfine/xmu52", "xfine/xmu62", "dummy_n:0.15:0.15"]),
-    # ring stages, then the injection stage and its replica side by side, each with its sense buffer;
-    # the divider's clock buffer sits past the replica's stage-1 copy, so that the tracks of ph0
-    # and rep reach equally far from the trunks
+    # ring stages, then the injection stage and its replica side by side, each with its sense buffer's
+    # first stage and the divider's clock buffer or its dummy; the clock buffer sits past the
+    # replica's stage-1 copy, so that the tracks of ph0 and rep reach equally far from the trunks
     ("n", ["xring/xmn1s:2", "xring/xmn1", "xring/xmn2s:2", "xring/xmn2",
            "xring/xmn0s:2", "xring/xmn0", "xring/xbinj1n", "xring/xmniw", "xring/xmnie", "xring/xmnis",
-           "xring/xmrn0s:2", "xring/xmrn0", "xring/xbown1n", "xring/xbdum1n", "xring/xmrnw", "xring/xmrne",
-           "xring/xmrns", "xring/xmrn1s:2", "xring/xmrn1", "xring/xbclk1n", "xring/xmrl2n",
+           "xring/xmrn0s:2", "xring/xmrn0", "xring/xbown1n", "xring/xbdum1n", "xring/xbdum2n", "xring/xmrnw",
+           "xring/xmrne", "xring/xmrns", "xring/xmrn1s:2", "xring/xmrn1", "xring/xbclk1n", "xring/xbclk2n",
+           "xring/xmrl2n",
            "xring/xmbn:2", "xring/xmbn2", "xring/xmbn3", "xring/xmwn", "xring/xmcn"]),
     ("p", ["xring/xmp1s:4", "xring/xmp1:2", "xring/xmp2s:4", "xring/xmp2:2",
            "xring/xmp0s:4", "xring/xmp0:2", "xring/xbinj1p", "xring/xmpiw", "xring/xmpie", "xring/xmpis",
-           "xring/xmr0s:4", "xring/xmr0:2", "xring/xbown1p", "xring/xbdum1p", "xring/xmriw", "xring/xmrie",
-           "xring/xmris", "xring/xmr1s:4", "xring/xmr1:2", "xring/xbclk1p", "xring/xmrl2p:2",
+           "xring/xmr0s:4", "xring/xmr0:2", "xring/xbown1p", "xring/xbdum1p", "xring/xbdum2p", "xring/xmriw",
+           "xring/xmrie", "xring/xmris", "xring/xmr1s:4", "xring/xmr1:2", "xring/xbclk1p", "xring/xbclk2p",
+           "xring/xmrl2p:2",
            "xring/xmbp:2", "xring/xmbp2", "xring/xmbp3", "xring/xmwp", "xring/xmcp",
            "xring/xmcap_p:4"]),
 
@@ -86,11 +95,11 @@ ROWS = [
     ("n", ["xring/xmtu0", "xring/xmtu1", "xring/xmtu2", "xring/xmtu3", "xring/xmtu4", "xring/xmtu5"]),
 
     # second buffer stages and trim drivers
-    ("n", ["xring/xbinj2n", "xring/xbown2n", "xring/xbclk2n", "xring/xbdum2n",
+    ("n", ["xring/xbinj2n", "xring/xbown2n",
            "xring/xmt0n", "xring/xms0n", "xring/xmt1n", "xring/xms1n", "xring/xmt2n", "xring/xms2n",
            "xring/xmt3n", "xring/xms3n", "xring/xmt4n", "xring/xms4n", "xring/xmt5n", "xring/xms5n",
            "xring/xmchn", "xring/xmcln"]),
-    ("p", ["xring/xbinj2p", "xring/xbown2p", "xring/xbclk2p", "xring/xbdum2p",
+    ("p", ["xring/xbinj2p", "xring/xbown2p",
            "xring/xmt0p", "xring/xms0p", "xring/xmt1p", "xring/xms1p", "xring/xmt2p", "xring/xms2p",
            "xring/xmt3p", "xring/xms3p", "xring/xmt4p", "xring/xms4p", "xring/xmt5p", "xring/xms5p",
            "xring/xmchp", "xring/xmclp"]),
@@ -430,7 +439,8 @@ def connect(drawing, rows):
             counts[net] = counts.get(net, 0) + 1
     trunk_nets = [net for net in NEAR if net in counts]
     trunk_nets += [net for net in PORTS if net in counts and net not in NEAR]
-    trunk_nets += sorted(net for net, count in counts.items() if count > 1 and net not in trunk_nets)
+    trunk_nets += sorted(net for net, count in counts.items()
+                         if count > 1 and net not in trunk_nets and net not in LOCAL)
     trunks, x = {}, -1.0
     for net in trunk_nets:
         width = POWER_TRUNK if net in POWER else TRUNK
@@ -438,6 +448,8 @@ def connect(drawing, rows):
         x -= width / 2 + spare
         trunks[net] = (x, width)
         x -= width / 2 + TRUNK_SPACE + spare
+    risers = {net: max(terminal.x for row in rows for terminal in row["terminals"] if terminal.net == net)
+              + LOCAL_REACH for net in LOCAL if net in counts}
 
     for row in rows:
         spans = {}
@@ -460,6 +472,8 @@ def connect(drawing, rows):
             low, high = spans[net]
             if net in trunks:
                 low = min(low, trunks[net][0])
+            if net in risers:
+                high = max(high, risers[net])
             half = 0.1 if net in RING else 0.15
             drawing.box("m4", low - 0.3, track - half, high + 0.3, track + half)
 
@@ -470,6 +484,13 @@ def connect(drawing, rows):
         drawing.box("m5", x - width / 2, min(levels) - 0.3, x + width / 2, max(levels) + 0.3)
         if net in PORTS:
             drawing.label(net, x, max(levels))
+
+    # local risers
+    for net, x in risers.items():
+        levels = [row["tracks"][net] for row in rows if net in row["tracks"]]
+        for level in levels:
+            drawing.square("via4", x, level, 0.19)
+        drawing.box("m5", x - TRUNK / 2, min(levels) - 0.3, x + TRUNK / 2, max(levels) + 0.3)
     return trunks
 
 

@@ -66,12 +66,12 @@ xmrl2n repl repn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.6
 cw_repn repn vss 4f ; wire estimate, as ph1
 
 * divider clock buffer on ph0 and its dummy on the replica
-xbclk1p clockb ph0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, light load on ph0
-xbclk1n clockb ph0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, light load on ph0
+xbclk1p clockb ph0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; 3x minimum, swings clockb's drawn 19 fF, larger slows the ring
+xbclk1n clockb ph0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; 3x minimum, swings clockb's drawn 19 fF, larger slows the ring
 xbclk2p divider_clock clockb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.96u ps=2.96u ; drives the wire to the divider
 xbclk2n divider_clock clockb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; drives the wire to the divider
-xbdum1p dummyb rep vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as xbclk1p
-xbdum1n dummyb rep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as xbclk1n
+xbdum1p dummyb rep vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; as xbclk1p
+xbdum1n dummyb rep vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; as xbclk1n
 xbdum2p dummy dummyb vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.4352p as=0.4352p pd=2.96u ps=2.96u ; as xbclk2p
 xbdum2n dummy dummyb vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; as xbclk2n
 
