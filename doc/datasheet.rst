@@ -387,7 +387,10 @@ signoff/ring_core.toml`` in the same CI run. Both configurations simulate the ex
 parallel fingers merged into devices with ``m`` (1195 fingers into 197 devices, every capacitor
 kept) under ngspice's KLU solver, and the core bench reads Magic's unmerged netlist beside it at
 every corner. The core bench drives its codes from kit buffers,
-loads its outputs as the tuning bench does, and times 8 cycles after 8 for settling. The
+loads its outputs as the tuning bench does, and times 8 cycles after 8 for settling. A further
+run puts the divider on ``divider_clock`` at N = 10 and range 2, coarse 19, fine 87, and reads
+the smallest swing of ``divider_clock`` in a ring cycle and the ring cycles in each period of
+``div``. The
 schematic columns are the tuning bench's in the IP's run. The core's area and its wiring
 capacitance are signoff's figures of the drawn core, and the wiring on ph0 and on the replica's
 node, which must match, the core bench's.

@@ -804,8 +804,8 @@ def core_part(run, core_corners, ip_values):
     text = (f"The drawn core covers {figures[f'{CORE}.area_um2']:.0f} µm² and carries "
             f"{figures[f'{CORE}.wiring_fF']:.0f} fF of extracted wiring capacitance, of which ph0 "
             f"carries {ph0:g} fF and the replica's node {replica:g} fF. Signoff's verdict on "
-            f"``core_range_high`` is {verdicts['core_range_high'].state}, and its run of the drawn "
-            f"core ended SIGNOFF {report['verdict']}.")
+            + ", on ".join(f"``{name}`` is {verdict.state}" for name, verdict in verdicts.items())
+            + f", and its run of the drawn core ended SIGNOFF {report['verdict']}.")
     return out + [""] + textwrap.wrap(text, 99, break_on_hyphens=False) + [""]
 
 

@@ -585,3 +585,9 @@ drawn core. A second pass read the fixes for findings 37 to 40 against the whole
        than 0.01 LSB, at every corner and both N.
      - The loop bench's held-code gate, which failed on the old divider at tt_1v20_25c and
        N = 8 (0.0660 LSB on a scratch copy, sim a1c011a) and passes on the new one.
+   * - 46
+     - On the drawn core ``divider_clock`` stayed near vdd and ``div`` did not count.
+     - serious
+     - Both buffer stages in the ring's rows, ``clockb`` joined locally (19 fF), first stage
+       three times the minimum.
+     - ``core_divider_clock_swing``, ``core_divider_count``, sim 82d0705.

@@ -34,8 +34,8 @@ RING_SPACE = 1.5
 
 # The divider's clock buffer and its dummy have both stages side by side in the ring's rows, and
 # the node between the stages joins its two rows by a Metal5 riser right of its devices rather
-# than by a trunk. The first stage is small, to keep ph0's load light, and could not swing the
-# 140 fF of a route out to the trunks and back to a second stage in other rows.
+# than by a trunk. The first stage is small, to keep ph0's load light, and cannot swing a route
+# out to the trunks and back to a second stage in other rows, about 140 fF.
 LOCAL = ("xring_clockb", "xring_dummyb")
 LOCAL_REACH = 0.8
 

@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures" / "signoff_partial"
 CORNERS = ["tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c"]
 CONFIGURATIONS = ["ascilo.toml", "ascilo.limits.toml", "ring_core.toml", "ring_core.limits.toml"]
+CORE_ROWS = ("core_range_high", "core_divider_clock_swing", "core_divider_count")
 HEADER = "row,where,value,unit,netlist\n"
 
 
@@ -77,8 +78,8 @@ def make_run(tmp_path, values=HEADER, states=None, pending=None, logs=None, note
     core_report = {"verdict": "PASS", "not_run": [],
                    "figures": {"ring_core.area_um2": 105972.1374, "ring_core.wiring_fF": 5807.276},
                    "checks": {"spec": {"status": "pass", "notes": [],
-                                       "items": [{"name": "core_range_high", "status": "pass",
-                                                  "text": "1.005 GHz"}]}}}
+                                       "items": [{"name": name, "status": "pass", "text": "a text"}
+                                                 for name in CORE_ROWS]}}}
     (core / "report.json").write_text(json.dumps(core_report))
     (core / "spec/values.csv").write_text(core_values if core_values is not None else csv_of(
         [("core_range_high", c, f, "GHz") for c, f in zip(CORNERS, (1.221, 1.005, 1.436))]))
@@ -360,6 +361,8 @@ def test_drawn_core_part(tmp_path):
     flat = " ".join(part.split())
     assert "covers 105972 µm² and carries 5807 fF" in flat
     assert "ph0 carries 42.88 fF and the replica's node 43.17 fF" in flat
+    assert ("verdict on ``core_range_high`` is met, on ``core_divider_clock_swing`` is met, on "
+            "``core_divider_count`` is met, and its run of the drawn core ended SIGNOFF PASS") in flat
 
 
 def test_drawn_core_without_its_figures_fails(tmp_path):
@@ -460,15 +463,19 @@ def test_real_values_and_bench_output():
 
 def test_real_core_report():
     report = json.loads((FIXTURES / "ring_core/report.json").read_text())
-    assert round(report["figures"]["ring_core.area_um2"]) == 105972
-    assert round(report["figures"]["ring_core.wiring_fF"]) == 5807
+    assert round(report["figures"]["ring_core.area_um2"]) == 193995
+    assert round(report["figures"]["ring_core.wiring_fF"]) == 6262
     corners, _, specs = tables.read_configuration(ROOT / "signoff/ring_core.toml", ROOT)
-    assert tables.read_verdicts(report, specs, "fixture")["core_range_high"].state == "met"
+    verdicts = tables.read_verdicts(report, specs, "fixture")
+    assert {name: verdict.state for name, verdict in verdicts.items()} == {
+        "core_range_high": "met", "core_divider_clock_swing": "met", "core_divider_count": "met"}
     values = tables.read_values(FIXTURES / "ring_core/spec/values.csv", corners,
                                 {name: spec.unit for name, spec in specs.items()})
-    assert [(v.corner, v.number, v.netlist) for v in values][1] == ("ss_1v14_125c", 1.0054, "layout")
+    assert [(v.corner, v.number, v.netlist) for v in values][1] == ("ss_1v14_125c", 1.0011, "layout")
+    assert [(v.row, v.corner, v.number) for v in values][4] == ("core_divider_clock_swing", "ss_1v14_125c", 0.9304)
     folders = tables.bench_folders(FIXTURES / "ring_core", "core", corners)
-    assert tables.printed_at(folders, ("tt_1v20_25c", 10), "f_low_ghz") == 0.4885
+    assert tables.printed_at(folders, ("tt_1v20_25c", 10), "f_low_ghz") == 0.4744
+    assert tables.printed_at(folders, ("tt_1v20_25c", 10), "divider_count") == 10
 
 
 # the command and the committed tables

@@ -73,6 +73,7 @@ its run:
 | sim 106d723 | the logic bench's reference-edge cases |
 | sim b5c5be6 | the senseflop bench at every corner |
 | core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
+| sim 82d0705 | `signoff run -j 3 signoff/ring_core.toml` on the tree of 82d0705, SIGNOFF PASS, with the divider as the drawn core's load |
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -88,8 +89,9 @@ its run:
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI a71db9e |
 | Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -298.6 | -471.4 | -248.4 | at least 50 | schematic, bias, CI a71db9e |
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
-| Highest frequency of the drawn core alone at range 2, merged netlist and Magic's (GHz) | 1.212, 1.212 | 1.007, 1.007 | 1.408, 1.408 | at least 1.0 | extracted layout, core, CI a71db9e |
-| Drawn core alone, highest frequency at range 3 and lowest at range 0 (GHz) | 1.455, 0.315 | 1.099, 0.333 | 1.864, 0.323 | printed | extracted layout, core, CI a71db9e |
+| Highest frequency of the drawn core alone at range 2, merged netlist and Magic's (GHz) | 1.203, 1.203 | 1.001, 1.001 | 1.397, 1.397 | at least 1.0 | extracted layout, core, sim 82d0705 |
+| Drawn core alone, highest frequency at range 3 and lowest at range 0 (GHz) | 1.445, 0.313 | 1.092, 0.330 | 1.850, 0.321 | printed | extracted layout, core, sim 82d0705 |
+| Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 0.971, 1.001, 10 | 0.883, 0.930, 10 | 1.078, 1.004, 10 | swing at least 0.9, count 10 | extracted layout, core, sim 82d0705 |
 | Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI a71db9e |
 | Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 20, 45 | | | | schematic, loop, CI a71db9e |
 | Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 89.561, 89.650 | 55.586, 55.645 | 100.799, 100.885 | | schematic, loop's steady runs and settling run, CI a71db9e |
@@ -227,16 +229,20 @@ the former shared supply with a 1 ns edge kept lock at tt and 1.0 GHz up to +5 m
 been rerun. The datasheet states these as the supply's requirement.
 
 The drawn core with the six-bit trim, the divider's clock buffer, the range select and its own
-supply pins is 196027 µm², most of the growth in its 96 pF of MIM, 40 tiles beside the rows
-rather than over the ring's tracks. Its extracted wiring capacitance is 6429 fF, and ph0 and the
-replica carry 42.88 and 43.17 fF of it (CI ebdfed9). Magic's netlist of it holds 1205 MOS fingers,
-each its own device, and 3507 coupling capacitors. `make merged` writes the netlist that both
-configurations sign off on, with parallel fingers merged into 205 devices with `m`, their
-junction areas and perimeters summed and divided by `m`, and every capacitor kept
-(`layout/merge_fingers.py`). The core bench reads Magic's netlist and the merged one side by side
-under KLU at every corner and fails if they differ by more than 0.1 %: they agree within
-0.0003 %. The drawn core's sign-off run took 5.7 core-minutes in CI a71db9e, against 12.1 on
-Magic's netlist under the sparse solver (sim fd6d611, `doc/notes/core_merged_netlist.md`).
+supply pins is 193995 µm², most of the growth in its 96 pF of MIM, 40 tiles beside the rows
+rather than over the ring's tracks. Its extracted wiring capacitance is 6262 fF, and ph0 and the
+replica carry 43.54 and 43.82 fF of it (sim 82d0705). The divider's clock buffer and its dummy
+stand with both stages in the ring's rows, and the node between the stages joins its rows by a
+Metal5 riser beside the devices, 19 fF (`doc/notes/layout_divider_clock.md`). Magic's netlist of
+the core holds 1205 MOS fingers, each its own device, and 3438 coupling capacitors. `make
+merged` writes the netlist that both configurations sign off on, with parallel fingers merged
+into 205 devices with `m`, their junction areas and perimeters summed and divided by `m`, and
+every capacitor kept (`layout/merge_fingers.py`). The core bench reads Magic's netlist and the
+merged one side by side under KLU at every corner and fails if they differ by more than 0.1 %:
+they agree within 0.0004 %. The drawn core's sign-off run took 5.7 core-minutes in CI a71db9e,
+against 12.1 on Magic's netlist under the sparse solver (sim fd6d611,
+`doc/notes/core_merged_netlist.md`). The core bench's run with the divider as the load, on the
+merged netlist alone, has since added 67 s to the bench's 385 s at tt_1v20_25c (sim 82d0705).
 
 The loop does not run on the extracted core yet. On a scratch configuration that lists the merged
 core in place of the ring, the DAC and the fine bank, every bench ran at tt_1v20_25c (sims

@@ -2,7 +2,7 @@
 
 ## What is drawn
 
-`layout/ring_core.py` draws the whole ring core of `spice/ring_core.sp` from the kit's PCells: the ring with its injection stage, replica, trim and sense buffers, the fine bank, the coarse DAC with its reference, range select, resistors and MIM capacitor, and the supply's MIM decoupling. Devices stand in rows of one kind, nmos, pmos or resistors, with substrate and well ties at least every 18 µm. Each terminal rises on Metal3 to a Metal4 track of its net in the channel above its row, and nets that reach more than one row or leave the core meet on Metal5 trunks at the left edge, where every port is labelled. Wide and many-fingered devices are split into PCells of at most 14 µm, which LVS merges again.
+`layout/ring_core.py` draws the whole ring core of `spice/ring_core.sp` from the kit's PCells: the ring with its injection stage, replica, trim and sense buffers, the fine bank, the coarse DAC with its reference, range select, resistors and MIM capacitor, and the supply's MIM decoupling. Devices stand in rows of one kind, nmos, pmos or resistors, with substrate and well ties at least every 18 µm. Each terminal rises on Metal3 to a Metal4 track of its net in the channel above its row, and nets that reach more than one row or leave the core meet on Metal5 trunks at the left edge, where every port is labelled. The node between the two stages of the divider's clock buffer, and of its dummy, joins its two rows by a Metal5 riser beside its devices instead (`layout_divider_clock.md`). Wide and many-fingered devices are split into PCells of at most 14 µm, which LVS merges again.
 
 | Rows, bottom up | Devices |
 |---|---|
