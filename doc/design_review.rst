@@ -591,3 +591,8 @@ drawn core. A second pass read the fixes for findings 37 to 40 against the whole
      - Both buffer stages in the ring's rows, ``clockb`` joined locally (19 fF), first stage
        three times the minimum.
      - ``core_divider_clock_swing``, ``core_divider_count``, sim 82d0705.
+   * - 47
+     - At ss_1v14_125c range 3 ran to 96 % of the ring's fastest, DNL +1.66 LSB.
+     - serious
+     - Starve pmos in 5 µm fingers, switched DAC units halved.
+     - ``dac_dnl_bands_high``, ``dac_dnl_bands_low`` at every corner.
