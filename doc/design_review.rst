@@ -594,5 +594,5 @@ drawn core. A second pass read the fixes for findings 37 to 40 against the whole
    * - 47
      - At ss_1v14_125c range 3 ran to 96 % of the ring's fastest, DNL +1.66 LSB.
      - serious
-     - Starve pmos in 5 µm fingers, switched DAC units halved.
+     - None yet. Each tried fix broke a stable point or the drawn core's reach (``dac_dnl_bands_high``).
      - ``dac_dnl_bands_high``, ``dac_dnl_bands_low`` at every corner.

@@ -1,15 +1,13 @@
 .subckt ring win edge nbias t0 t1 t2 t3 t4 t5 inj own ph0 ph1 ph2 divider_clock vdd vss
 
 * pbias from nbias
-* The pmos are fingers of 5 um. The kit's model gives a single finger wider than about 15 um
-* less current per um, so a 20 um starve device ran a weak pull-up and flattened the top codes.
 xmbn pbias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; as a starve nmos, settles pbias in a few ns
-xmbp pbias pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=4 ; two thirds of a starve pmos, pull-up 1.5x for full swing at low bias
+xmbp pbias pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half a starve pmos, pull-up 2x for full swing at low bias
 
 * separate bias for the reference branch, so its kicks stay off the ring's bias
 xmbn2 pbias_ref nbias vss vss sg13_lv_nmos w=1.15u l=0.5u ng=1 ad=0.391p as=0.391p pd=2.98u ps=2.98u ; 0.92 of the pbias mirror, keeps beta under 0.45 in the upper bands at tt
 xmbp2 pbias_ref pbias_ref vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the pbias diode
-xmbp3 nbias_ref pbias vdd vdd sg13_lv_pmos w=1.15u l=0.5u ng=1 ad=0.391p as=0.391p pd=2.98u ps=2.98u m=2 ; 0.115 of the pbias diode, as xmbn2
+xmbp3 nbias_ref pbias vdd vdd sg13_lv_pmos w=1.15u l=0.5u ng=1 ad=0.391p as=0.391p pd=2.98u ps=2.98u ; 0.92 of the pbias diode, as xmbn2
 xmbn3 nbias_ref nbias_ref vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; as the pbias mirror
 
 * bias decoupling
@@ -17,7 +15,7 @@ xmcn vss nbias vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=
 xmcp vdd pbias vdd vdd sg13_lv_pmos w=5u l=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; mos capacitor
 
 * injection stage, ring branch
-xmp0s sp0 pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; starve pmos, long for full swing and flicker
+xmp0s sp0 pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; starve pmos, long for full swing and flicker
 xmp0 ph0 ph2 sp0 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; lmin for speed
 xmn0 ph0 ph2 sn0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; lmin for speed
 xmn0s sn0 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; starve nmos, long for full swing and flicker
@@ -33,19 +31,19 @@ xmwp winb win vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xmwn winb win vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; window inverter
 
 * stage 1
-xmp1s sp1 pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; starve pmos, long for full swing and flicker
+xmp1s sp1 pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; starve pmos, long for full swing and flicker
 xmp1 ph1 ph0 sp1 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; lmin for speed
 xmn1 ph1 ph0 sn1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; lmin for speed
 xmn1s sn1 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; starve nmos, long for full swing and flicker
 
 * stage 2
-xmp2s sp2 pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; starve pmos, long for full swing and flicker
+xmp2s sp2 pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; starve pmos, long for full swing and flicker
 xmp2 ph2 ph1 sp2 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; lmin for speed
 xmn2 ph2 ph1 sn2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; lmin for speed
 xmn2s sn2 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; starve nmos, long for full swing and flicker
 
 * replica of the injection stage, fed by ph2 and never injected
-xmr0s sr0 pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; as xmp0s
+xmr0s sr0 pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; as xmp0s
 xmr0 rep ph2 sr0 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xmp0
 xmrn0 rep ph2 srn0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xmn0
 xmrn0s srn0 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; as xmn0s
@@ -59,7 +57,7 @@ xmrne rin1 edge rin0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3
 xmrns rin0 nbias_ref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xmnis
 
 * replica's load, a copy of stage 1
-xmr1s sr1 pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; as xmp1s
+xmr1s sr1 pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; as xmp1s
 xmr1 repn rep sr1 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xmp1
 xmrn1 repn rep srn1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xmn1
 xmrn1s srn1 nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; as xmn1s

@@ -84,7 +84,7 @@ its run:
 | Least band overlap inside a range (%) | 30.8 | 20.9 | 37.3 | at least 5 | schematic, tuning, CI a71db9e |
 | Largest fine step (%) | 0.074 | 0.057 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, CI a71db9e |
 | Supply pushing at the 1.0 GHz codes, on `vdd_ring` (% per 10 mV) | 0.538 | 1.003 | 0.214 | printed, not judged | schematic, tuning, CI a71db9e |
-| Coarse DAC DNL, range 2, fine 64, 10 mismatch samples at tt_1v20_25c alone (LSB) | -0.40 to 0.36 |  |  | within ±0.8 | schematic, dnl, CI a71db9e |
+| Coarse DAC DNL, range 2, fine 64, 10 mismatch samples at tt_1v20_25c alone; the nominal DNL from the bands fails at the slow corner in ranges 2 and 3 and at tt in range 3 (LSB) | -0.40 to 0.36 |  |  | within ±0.8 | schematic, dnl, CI a71db9e |
 | Ring settling after a coarse step (ns) | 16.8 | 23.9 | 12.4 | at most 100 | schematic, bias, CI a71db9e |
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI a71db9e |
 | Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -298.6 | -471.4 | -248.4 | at least 50 | schematic, bias, CI a71db9e |
