@@ -53,6 +53,7 @@ its run:
 
 | Run | What was run |
 |---|---|
+| CI a251e4b | `.ci/run` on a clean clone of a251e4b with an empty HOME, eight processes on 8 cores, in 83 minutes and 477.6 core-minutes; the IP's sign-off run ended SIGNOFF FAIL, and `.ci/run` exited 2, because `model_word_step` was met (8.23 % at ff_1v26_m40c) while its pending row was still listed, which signoff fails; every other failing row was on `signoff/pending`, its 3 faults were caught, and the drawn core ended SIGNOFF PASS on its merged netlist. The pending row was removed after this run, and `.ci/run` was not run again |
 | CI a71db9e | `.ci/run` on a clean clone of a71db9e with an empty HOME, eight processes on 8 cores, in about 40 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, its 3 faults caught, and the drawn core's SIGNOFF PASS on its merged netlist |
 | CI ebdfed9 | `.ci/run` on a clean clone of ebdfed9, the same circuits as CI a71db9e, before the agreement bench aimed its codes again at ff_1v26_m40c; its IP sign-off run failed only on the agreement's word step at ff_1v26_m40c (33.08 %), which was not yet in `signoff/pending` |
 | sims dfac60a | the loop and model benches at the three corners on the merged tree of dfac60a, before the open items were written |
@@ -77,66 +78,67 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency over every range (GHz) | 0.405 | 0.434 | 0.396 | at most 0.75 (plan 0.71) | schematic, tuning, CI a71db9e |
-| Highest frequency over every range (GHz) | 1.828 | 1.395 | 2.333 | at least 1.0 (plan 1.25) | schematic, tuning, CI a71db9e |
-| Range 0 to 3, lowest frequency (GHz) | 0.405, 0.526, 0.616, 0.925 | 0.434, 0.552, 0.642, 0.904 | 0.396, 0.526, 0.625, 0.983 | | schematic, tuning, CI a71db9e |
-| Range 0 to 3, highest frequency (GHz) | 1.161, 1.403, 1.557, 1.828 | 1.082, 1.205, 1.284, 1.395 | 1.261, 1.579, 1.814, 2.333 | | schematic, tuning, CI a71db9e |
-| Least band overlap inside a range (%) | 30.8 | 20.9 | 37.3 | at least 5 | schematic, tuning, CI a71db9e |
-| Largest fine step (%) | 0.074 | 0.057 | 0.090 | at most 0.1 (plan 0.085) | schematic, tuning, CI a71db9e |
-| Supply pushing at the 1.0 GHz codes, on `vdd_ring` (% per 10 mV) | 0.538 | 1.003 | 0.214 | printed, not judged | schematic, tuning, CI a71db9e |
-| Coarse DAC DNL, range 2, fine 64, 10 mismatch samples at tt_1v20_25c alone; the nominal DNL from the bands fails at the slow corner in ranges 2 and 3 and at tt in range 3 (LSB) | -0.40 to 0.36 |  |  | within ±0.8 | schematic, dnl, CI a71db9e |
-| Ring settling after a coarse step (ns) | 16.8 | 23.9 | 12.4 | at most 100 | schematic, bias, CI a71db9e |
-| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI a71db9e |
-| Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -298.6 | -471.4 | -248.4 | at least 50 | schematic, bias, CI a71db9e |
+| Lowest frequency over every range (GHz) | 0.399 | 0.429 | 0.391 | at most 0.75 (plan 0.71) | schematic, tuning, CI a251e4b |
+| Highest frequency over every range (GHz) | 1.813 | 1.383 | 2.312 | at least 1.0 (plan 1.25) | schematic, tuning, CI a251e4b |
+| Range 0 to 3, lowest frequency (GHz) | 0.399, 0.519, 0.609, 0.915 | 0.429, 0.546, 0.635, 0.896 | 0.391, 0.519, 0.617, 0.972 | | schematic, tuning, CI a251e4b |
+| Range 0 to 3, highest frequency (GHz) | 1.150, 1.390, 1.543, 1.813 | 1.073, 1.195, 1.273, 1.383 | 1.248, 1.564, 1.796, 2.312 | | schematic, tuning, CI a251e4b |
+| Least band overlap inside a range (%) | 31.2 | 21.1 | 37.8 | at least 5 | schematic, tuning, CI a251e4b |
+| Largest fine step (%) | 0.074 | 0.058 | 0.091 | at most 0.1 (plan 0.085) | schematic, tuning, CI a251e4b |
+| Supply pushing at the 1.0 GHz codes, on `vdd_ring` (% per 10 mV) | 0.524 | 1.010 | 0.212 | printed, not judged | schematic, tuning, CI a251e4b |
+| Coarse DAC DNL, range 2, fine 64, 10 mismatch samples at tt_1v20_25c alone; the nominal DNL from the bands fails at the slow corner in ranges 2 and 3 and at tt in range 3 (LSB) | -0.40 to 0.36 |  |  | within ±0.8 | schematic, dnl, CI a251e4b |
+| Coarse DAC DNL from the bands, every range at fine 0 and 127, nominal, lower and upper (LSB) | -0.60, 0.92 | -0.79, 1.66 | -0.52, 0.52 | within ±0.8 | schematic, tuning, CI a251e4b |
+| Ring settling after a coarse step (ns) | 16.4 | 24.4 | 13.0 | at most 100 | schematic, bias, CI a251e4b |
+| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI a251e4b |
+| Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -298.6 | -471.4 | -248.4 | at least 50 | schematic, bias, CI a251e4b |
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
 | Highest frequency of the drawn core alone at range 2, merged netlist and Magic's (GHz) | 1.203, 1.203 | 1.001, 1.001 | 1.397, 1.397 | at least 1.0 | extracted layout, core, sim 82d0705 |
 | Drawn core alone, highest frequency at range 3 and lowest at range 0 (GHz) | 1.445, 0.313 | 1.092, 0.330 | 1.850, 0.321 | printed | extracted layout, core, sim 82d0705 |
 | Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 0.971, 1.001, 10 | 0.883, 0.930, 10 | 1.078, 1.004, 10 | swing at least 0.9, count 10 | extracted layout, core, sim 82d0705 |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI a71db9e |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 20, 45 | | | | schematic, loop, CI a71db9e |
-| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 89.561, 89.650 | 55.586, 55.645 | 100.799, 100.885 | | schematic, loop's steady runs and settling run, CI a71db9e |
-| Zero-drift code and plant code, 800 MHz | 97.247, 97.312 | 74.876, 74.969 | 104.081, 104.350 | | schematic, loop, CI a71db9e |
-| Calibrated trim code, 1.0 / 0.8 GHz | 19 / 19 | 30 / 23 | 14 / 14 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI a71db9e |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.416 / 0.540 | 0.359 / 0.487 | 0.508 / 0.732 | at most 0.75 | schematic, loop, CI a71db9e |
-| Deterministic jitter, 1.0 GHz (ps) | 6.78 | 5.54 | 4.58 | at most 15 (stretch 8) | schematic on the supply networks, loop's 40 cycles in lock, CI a71db9e |
-| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.86 | 3.03 | 5.71 | printed, not judged | schematic on the supply networks, loop's run in lock, CI a71db9e |
-| Reference spur, 1.0 GHz (dBc) | -53.06 | -65.79 | -50.52 | at most -32 (stretch -38) | schematic on the supply networks, loop's 40 cycles in lock, CI a71db9e |
-| Reference spur over 20 cycles, 800 MHz (dBc) | -58.77 | -59.45 | -50.67 | at most -32 | schematic on the supply networks, loop's run in lock, CI a71db9e |
-| Carry inside the read cycles at 1.0 GHz: read cycle, effective code before and after | 22, 89.700 to 89.700 | | | a carry must happen | schematic, loop, CI a71db9e |
-| Code applied after the carry, and the logic's, 1.0 GHz | 89.834, 89.828 | | | | schematic, loop, CI a71db9e |
-| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0018 / 0.0038 | 0.0045 / 0.0039 | 0.0018 / 0.0024 | at most 0.01 | schematic, loop, CI a71db9e |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.04 / 1.76 | 1.93 / 1.65 | 2.30 / 2.01 | at most 10 at tt | schematic, loop's run in lock, CI a71db9e |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 6.57 / 1.63 | 6.25 / 2.25 | 3.40 / 2.83 | within ±25 of its mean | schematic, loop's run in lock, CI a71db9e |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.027 / 0.114 | 0.153 / -0.290 | -0.062 / 0.076 | | schematic, loop's free run at the preset codes, CI a71db9e |
-| Injection strength β, 1.0 / 0.8 GHz | 0.411 / 0.361 | 0.286 / 0.379 | 0.366 / 0.249 | 0.25 to 0.45 | schematic, loop, CI a71db9e |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 37.2 / 36.2 | 36.6 / 41.0 | 32.7 / 22.6 | at least 40 | schematic, loop, CI a71db9e |
-| Falling crossings of the injection map a ring period, 1.0 / 0.8 GHz | 1 / 1 | 1 / 1 | 1 / 1 | exactly 1 | schematic, loop, CI a71db9e |
-| Ripple on `vdd_ring` and on `vdd` at the die, 1.0 GHz (mV peak to peak) | 1.69, 157.2 | 1.24, 168.8 | 2.16, 147.5 | printed, not judged | schematic on the supply networks, loop's run in lock, CI a71db9e |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -0.62, 3.13 | -0.15, 0.69 | -2.14, 1.76 | within ±1 | schematic, loop in steady state, CI a71db9e |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -3.14, 0.56 | -0.23, 2.31 | -1.36, 2.77 | within ±1 | schematic, loop in steady state, CI a71db9e |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI a251e4b |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 10, 35 | | | | schematic, loop, CI a251e4b |
+| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 52.221, 52.385 | 30.974, 31.025 | 64.013, 64.175 | | schematic, loop's steady runs and settling run, CI a251e4b |
+| Zero-drift code and plant code, 800 MHz | 112.873, 112.925 | 93.710, 93.775 | 118.222, 118.438 | | schematic, loop, CI a251e4b |
+| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 28 / 24 | 13 / 12 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI a251e4b |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.434 / 0.609 | 0.333 / 0.492 | 0.479 / 0.677 | at most 0.75 | schematic, loop, CI a251e4b |
+| Deterministic jitter, 1.0 GHz (ps) | 7.96 | 3.82 | 5.18 | at most 15 (stretch 8) | schematic on the supply networks, loop's 40 cycles in lock, CI a251e4b |
+| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 4.04 | 4.67 | 4.19 | printed, not judged | schematic on the supply networks, loop's run in lock, CI a251e4b |
+| Reference spur, 1.0 GHz (dBc) | -52.88 | -59.53 | -48.32 | at most -32 (stretch -38) | schematic on the supply networks, loop's 40 cycles in lock, CI a251e4b |
+| Reference spur over 20 cycles, 800 MHz (dBc) | -56.95 | -58.81 | -55.68 | at most -32 | schematic on the supply networks, loop's run in lock, CI a251e4b |
+| Carry inside the read cycles at 1.0 GHz: read cycle, effective code before and after | 22, 52.400 to 52.400 | | | a carry must happen | schematic, loop, CI a251e4b |
+| Code applied after the carry, and the logic's, 1.0 GHz | 52.475, 52.478 | | | | schematic, loop, CI a251e4b |
+| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0046 / 0.0040 | 0.0041 / 0.0038 | 0.0004 / 0.0004 | at most 0.01 | schematic, loop, CI a251e4b |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.07 / 1.76 | 1.95 / 1.65 | 2.33 / 2.02 | at most 10 at tt | schematic, loop's run in lock, CI a251e4b |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 6.84 / 2.61 | 2.56 / 5.46 | 3.96 / 3.89 | within ±25 of its mean | schematic, loop's run in lock, CI a251e4b |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | -0.069 / 0.077 | 0.045 / -0.598 | 0.286 / -0.019 | | schematic, loop's free run at the preset codes, CI a251e4b |
+| Injection strength β, 1.0 / 0.8 GHz | 0.388 / 0.337 | 0.289 / 0.371 | 0.381 / 0.247 | 0.25 to 0.45 | schematic, loop, CI a251e4b |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 37.5 / 33.9 | 36.6 / 40.7 | 32.4 / 24.1 | at least 40 | schematic, loop, CI a251e4b |
+| Falling crossings of the injection map a ring period, 1.0 / 0.8 GHz | 1 / 1 | 1 / 1 | 1 / 1 | exactly 1 | schematic, loop, CI a251e4b |
+| Ripple on `vdd_ring` and on `vdd` at the die, 1.0 GHz (mV peak to peak) | 1.81, 157.2 | 1.30, 168.8 | 2.23, 147.4 | printed, not judged | schematic on the supply networks, loop's run in lock, CI a251e4b |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -0.59, 2.58 | 0.33, 1.95 | -2.54, 0.73 | within ±1 | schematic, loop in steady state, CI a251e4b |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -0.94, 1.81 | 0.18, 1.53 | 2.87, 3.23 | within ±1 | schematic, loop in steady state, CI a251e4b |
 | Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, loop, sim 7eeb181 |
 | Largest supply step with a 1 ns edge that keeps lock, 1.0 GHz (mV) | +5, -7.5 | | | printed, not judged | schematic, `make supply-step`, sim ea682ed |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 5.05 | 5.29 | 5.14 | at most 6 | model estimate, model, CI a71db9e |
-| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.10 | at most 4 | model estimate, model, CI a71db9e |
-| Tracking bandwidth (MHz) | 7.63 | 5.19 | 8.37 | at most 10 | model, model, CI a71db9e |
-| Cold-start lock time, the range pick and calibration counted (µs) | 13.07 | 12.87 | 13.08 | at most 20 | model with the RTL in Icarus, CI a71db9e |
-| Integrated jitter at 800 MHz (ps rms) | 6.50 | 5.55 | 10.62 | at most 6 | model estimate, model, CI a71db9e |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.44 | 1.17 | 1.63 | at most 4 | model estimate, model, CI a71db9e |
-| Tracking bandwidth at 800 MHz (MHz) | 7.43 | 7.03 | 4.58 | at most 10 | model, model, CI a71db9e |
-| Cold-start lock time at 800 MHz, the range pick and calibration counted (µs) | 13.10 | 13.10 | 13.74 | at most 20 | model with the RTL in Icarus, CI a71db9e |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.099 | 0.090 | 0.121 |  | model estimate, model, CI a71db9e |
-| Agreement, reference phase step (%) | 3.80 | 1.53 | 9.02 | at most 20 | model against schematic, agreement, CI a71db9e |
-| Agreement, control-word step (%) | 3.70 | 4.98 | 26.84 (33.08 before the codes were aimed again, CI ebdfed9) | at most 20 | model against schematic, agreement, CI a71db9e |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI a71db9e |
-| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI a71db9e |
-| Count windows opened before a move's acknowledge | 0 of 14 | | | 0 | RTL in Icarus, logic, CI a71db9e |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 4.96 | 5.32 | 5.51 | at most 6 | model estimate, model, CI a251e4b |
+| Period jitter in fallback (ps rms) | 0.92 | 0.74 | 1.10 | at most 4 | model estimate, model, CI a251e4b |
+| Tracking bandwidth (MHz) | 7.56 | 5.16 | 7.77 | at most 10 | model, model, CI a251e4b |
+| Cold-start lock time, the range pick and calibration counted (µs) | 12.43 | 12.23 | 12.44 | at most 20 | model with the RTL in Icarus, CI a251e4b |
+| Integrated jitter at 800 MHz (ps rms) | 6.30 | 5.65 | 9.95 | at most 6 | model estimate, model, CI a251e4b |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.38 | 1.17 | 1.57 | at most 4 | model estimate, model, CI a251e4b |
+| Tracking bandwidth at 800 MHz (MHz) | 7.39 | 6.90 | 4.77 | at most 10 | model, model, CI a251e4b |
+| Cold-start lock time at 800 MHz, the range pick and calibration counted (µs) | 13.10 | 13.10 | 13.10 | at most 20 | model with the RTL in Icarus, CI a251e4b |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.102 | 0.090 | 0.123 |  | model estimate, model, CI a251e4b |
+| Agreement, reference phase step (%) | 4.60 | 1.28 | 6.72 | at most 20 | model against schematic, agreement, CI a251e4b |
+| Agreement, control-word step (%) | 3.90 | 5.01 | 8.23 | at most 20 | model against schematic, agreement, CI a251e4b |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI a251e4b |
+| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI a251e4b |
+| Count windows opened before a move's acknowledge | 0 of 14 | | | 0 | RTL in Icarus, logic, CI a251e4b |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
-| Effective code moved by a missing, early or late reference edge (LSB) | 0.105, 0.105, 0.105 | | | at most 1 | RTL in Icarus, logic, CI a71db9e |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI a71db9e |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0778, 0.0986 |  |  | at least 0, 0 | routed logic, flow, CI a71db9e |
-| Power of the routed logic (mW) | 4.66 |  |  | at most 1 (stretch) | routed logic, flow, CI a71db9e |
-| Power of the IP, analog blocks and logic (mW) | 6.61 | | | at most 10 | loop and flow, CI a71db9e |
+| Effective code moved by a missing, early or late reference edge (LSB) | 0.105, 0.105, 0.105 | | | at most 1 | RTL in Icarus, logic, CI a251e4b |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI a251e4b |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0778, 0.0986 |  |  | at least 0, 0 | routed logic, flow, CI a251e4b |
+| Power of the routed logic (mW) | 4.66 |  |  | at most 1 (stretch) | routed logic, flow, CI a251e4b |
+| Power of the IP, analog blocks and logic (mW) | 6.73 | | | at most 10 | loop and flow, CI a251e4b |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. Every jitter and spur figure of the loop bench comes from the supply networks:

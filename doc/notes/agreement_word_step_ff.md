@@ -20,10 +20,11 @@ ss_1v14_125c as they were. At ff_1v26_m40c it took coarse 9 and fine 48 in place
 drifts of 5.84 and 20.56 ps a period, and read 26.84 % on the word step and 9.02 % on the phase
 step (`signoff sim signoff/ascilo.toml agreement --corner ff_1v26_m40c`, sim 62687d7).
 
-## Still open
+## Now
 
-The word step still misses at ff_1v26_m40c. The model follows the map measured at the start code,
-and at ff_1v26_m40c and N = 10 the map dips to +0.70 ps inside its retard lobe since the window
-was set per N (`doc/notes/injection_window_per_n.md`), which a drift of 20 ps a period reaches.
-That is one candidate; the cause has not been isolated, and `model_word_step` stays in
-`signoff/pending`.
+In CI a251e4b the word step at ff_1v26_m40c reads 8.23 % and the phase step 6.72 %, both met.
+That run differs from sim 62687d7 in the divider's clock buffer and its dummy on the replica,
+whose first stages are three times the minimum, which adds equal load to ph0 and the replica.
+The map at ff_1v26_m40c and N = 10 in that run has no dip near zero in its retard lobe (its
+least value there is +4.14 ps). The cause of the earlier miss was not isolated, so no bench
+guards against its return other than the row itself.
