@@ -87,15 +87,8 @@ def band_overlaps(bottom, top):
     return (top[:-1] - bottom[1:]) / width[:-1]
 
 
-def range_figures(bottom, top):
-    """Range figures from each range's bands at the lowest and the highest fine code.
-
-    bottom and top hold one row of bands a range, ranges in order of their code. Each range's
-    lowest frequency is its first band's bottom, its highest its last band's top, and its least
-    overlap is taken between adjacent bands of that range alone. The whole table's figures are
-    the lowest, the highest and the least over all ranges, with the range and band of the least
-    overlap.
-    """
+def range_tables(bottom, top):
+    """bottom and top as float arrays of one row of bands a range, of equal shape."""
     try:
         bottom = np.asarray(bottom, dtype=float)
         top = np.asarray(top, dtype=float)
@@ -105,6 +98,19 @@ def range_figures(bottom, top):
         raise TableError(f"bottom: expected one row of bands a range, got shape {bottom.shape}")
     if top.shape != bottom.shape:
         raise TableError(f"top: shape {top.shape} against bottom's {bottom.shape}")
+    return bottom, top
+
+
+def range_figures(bottom, top):
+    """Range figures from each range's bands at the lowest and the highest fine code.
+
+    bottom and top hold one row of bands a range, ranges in order of their code. Each range's
+    lowest frequency is its first band's bottom, its highest its last band's top, and its least
+    overlap is taken between adjacent bands of that range alone. The whole table's figures are
+    the lowest, the highest and the least over all ranges, with the range and band of the least
+    overlap.
+    """
+    bottom, top = range_tables(bottom, top)
     ranges = []
     for code, (low, high) in enumerate(zip(bottom, top)):
         try:
@@ -131,32 +137,18 @@ def range_dnl(bottom, top):
     and the least DNL over all ranges and both fine ends, each with its (range, fine end, code),
     the fine end being 0 for bottom and 1 for top, and each range's own extremes.
     """
-    try:
-        bottom = np.asarray(bottom, dtype=float)
-        top = np.asarray(top, dtype=float)
-    except (TypeError, ValueError):
-        raise TableError("ranges: not a numeric table") from None
-    if bottom.ndim != 2 or bottom.shape[0] < 1:
-        raise TableError(f"bottom: expected one row of bands a range, got shape {bottom.shape}")
-    if top.shape != bottom.shape:
-        raise TableError(f"top: shape {top.shape} against bottom's {bottom.shape}")
-    high, low, ranges = None, None, []
+    bottom, top = range_tables(bottom, top)
+    errors = []
     for code, table in enumerate(zip(bottom, top)):
-        each = {"max": -np.inf, "min": np.inf}
-        for end, frequencies in enumerate(table):
-            try:
-                errors = dnl(frequencies)
-            except TableError as failure:
-                raise TableError(f"range {code}, fine end {end}: {failure}") from None
-            worst_high, worst_low = int(np.argmax(errors)), int(np.argmin(errors))
-            each["max"] = max(each["max"], float(errors[worst_high]))
-            each["min"] = min(each["min"], float(errors[worst_low]))
-            if high is None or errors[worst_high] > high[0]:
-                high = (float(errors[worst_high]), (code, end, worst_high))
-            if low is None or errors[worst_low] < low[0]:
-                low = (float(errors[worst_low]), (code, end, worst_low))
-        ranges.append(each)
-    return {"max": high[0], "max_at": high[1], "min": low[0], "min_at": low[1], "ranges": ranges}
+        try:
+            errors.append([dnl(frequencies) for frequencies in table])
+        except TableError as failure:
+            raise TableError(f"range {code}: {failure}") from None
+    errors = np.array(errors)
+    high = tuple(int(index) for index in np.unravel_index(np.argmax(errors), errors.shape))
+    low = tuple(int(index) for index in np.unravel_index(np.argmin(errors), errors.shape))
+    return {"max": float(errors[high]), "max_at": high, "min": float(errors[low]), "min_at": low,
+            "ranges": [{"max": float(each.max()), "min": float(each.min())} for each in errors]}
 
 
 def saturated_end(low, high, target, codes=32):
