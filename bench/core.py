@@ -11,16 +11,16 @@ from bench.lib import measure, spice  # noqa: E402
 # Each run skips SETTLE rising edges of ph1 while the bias lines find their level, then
 # times COUNT whole cycles. Its stop time lets a ring at the slower frequency finish
 # them, and its time step gives STEPS_PER_CYCLE at the faster one. A ring below the
-# slower frequency fails the run. The rows judge range 2, as the other benches hold it;
-# the extreme codes of ranges 3 and 0 are printed beside it.
+# slower frequency fails the run. The extreme codes are those of the extreme ranges, as in
+# the tuning bench; range 2's ends are printed beside them.
 SETTLE = 8
 COUNT = 8
 STEPS_PER_CYCLE = 50
 RUNS = {
-    "f_high_ghz": (31, 127, RANGE_HELD, 0.9e9, 1.6e9),
-    "f_low_ghz": (0, 0, RANGE_HELD, 0.4e9, 0.6e9),
-    "f_high_r3_ghz": (31, 127, 3, 0.9e9, 2.6e9),
-    "f_low_r0_ghz": (0, 0, 0, 0.25e9, 0.5e9),
+    "f_high_ghz": (31, 127, 3, 0.9e9, 2.6e9),
+    "f_low_ghz": (0, 0, 0, 0.25e9, 0.7e9),
+    "f_high_r2_ghz": (31, 127, RANGE_HELD, 0.7e9, 1.8e9),
+    "f_low_r2_ghz": (0, 0, RANGE_HELD, 0.5e9, 1.0e9),
 }
 JUDGED = ("f_high_ghz", "f_low_ghz")
 

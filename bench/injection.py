@@ -46,7 +46,7 @@ PRESET_REACH = 0.004
 BAND_TRIES = 6
 FINE_GAIN = 0.00074
 ROUGH_FAST = 0.012
-CODES_PER_BAND_GUESS = 36
+CODES_PER_BAND_GUESS = 80
 
 # first guess of the reference chain's delay
 CHAIN_GUESS = 1.6e-9
@@ -404,7 +404,8 @@ def search_range(corner, folder, n):
             rough[coarse] = (frequency(table, QUICK_SKIP), table["state"])
         return rough[coarse][0]
 
-    # secant on the coarse code, the first slope from the DAC's offset of about 20 codes
+    # secant on the coarse code, the first slope about 80 codes for the band's own frequency, as the
+    # DAC's 43 always-on units give at code 16
     coarse = 16
     if 16 in rough:
         coarse = int(np.clip(round(16 + (rough_target - rough[16][0]) * CODES_PER_BAND_GUESS / rough[16][0]), 0, 31))

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.lib import measure, spice  # noqa: E402
+from bench.lib.bands import fastest  # noqa: E402
 from bench.lib.tuning import (TableError, band_frequency, codes_nearest, frequency_between, pushing,  # noqa: E402
                                range_dnl, range_figures)
 
@@ -23,7 +24,7 @@ FINE_TOP = 127
 # run kicked the ring by 0.7 % for more than ten periods.
 BAND_START = 2.25
 BAND_READ = 2.25
-BAND_FLOOR = 0.5
+BAND_FLOOR = 0.85
 TAIL = 2
 # a run that has not paused at ph1's first rise after its last window ends this many periods later
 END_LIMIT = 4
@@ -64,8 +65,6 @@ CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 RANGE_NETS = ["r0", "r1"]
 RANGES = 4
 RANGE_HELD = 2
-# the DAC's current at each range against range 2's, which scales the bands' bound
-RANGE_SCALE = (0.66, 0.85, 1.0, 1.5)
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 EDGE = 50e-12
@@ -142,11 +141,6 @@ def bench_body(corner, supply=None, core_vdd=None, buffered=True):
     return lines
 
 
-def fastest(coarse, range_code=RANGE_HELD):
-    """A frequency above the band's at any corner, which sets the time step."""
-    return (0.75e9 + 0.05e9 * coarse) * RANGE_SCALE[range_code]
-
-
 def band_run(coarse, fine, range_code=RANGE_HELD):
     """One fine code of a band from the start, with its read window."""
     period = max(1 / fastest(coarse, range_code), BAND_FLOOR / fastest(0, range_code))
@@ -178,10 +172,24 @@ def level_wave(levels, switches):
     return " ".join(f"{value:.6g}" for value in corners)
 
 
-def push_run(coarse, fine):
+def push_run(coarse, fine, range_code=RANGE_HELD):
     """One code from the start, read after the bias lines have settled."""
     window = (PUSH_START, PUSH_START + PUSH_READ)
-    return coarse, (fine,), [], [window], 1 / PUSH_TARGET, STEPS_PER_CYCLE, RANGE_HELD
+    return coarse, (fine,), [], [window], 1 / PUSH_TARGET, STEPS_PER_CYCLE, range_code
+
+
+def target_range(bottom, top, target):
+    """The range whose bands hold target nearest their middle code, where a search would settle."""
+    held = []
+    for range_code, (low, high) in enumerate(zip(bottom, top)):
+        try:
+            coarse, _ = codes_nearest(low, high, target, FINE_TOP)
+        except TableError:
+            continue
+        held.append((abs(coarse - (CODES - 1) / 2), range_code))
+    if not held:
+        raise TableError(f"no range holds {target / 1e9:.4f} GHz")
+    return min(held)[1]
 
 
 # the direct solution of the operating point fails after 100 iterations at every code, and with
@@ -313,21 +321,22 @@ def main():
                 fine[run[0], code] = frequency
                 rows.append(["fine_steps", RANGE_HELD, run[0], code, window_text(window), f"{frequency / 1e9:.6f}", ""])
 
-        held_bottom, held_top = bottom[RANGE_HELD], top[RANGE_HELD]
+        push_range = target_range(bottom, top, PUSH_TARGET)
+        held_bottom, held_top = bottom[push_range], top[push_range]
         guess = codes_nearest(held_bottom, held_top, PUSH_TARGET, FINE_TOP)
-        probe = session.run("pushing_probe", [push_run(*guess)])[0][0][0]
-        rows.append(["pushing_probe", RANGE_HELD, *guess, window_text(push_run(*guess)[3][0]),
+        probe = session.run("pushing_probe", [push_run(*guess, push_range)])[0][0][0]
+        rows.append(["pushing_probe", push_range, *guess, window_text(push_run(*guess)[3][0]),
                      f"{probe / 1e9:.6f}", ""])
         scale = probe / band_frequency(held_bottom[guess[0]], held_top[guess[0]], guess[1], FINE_TOP)
         push_coarse, push_fine = codes_nearest(held_bottom * scale, held_top * scale, PUSH_TARGET, FINE_TOP)
-        run = push_run(push_coarse, push_fine)
+        run = push_run(push_coarse, push_fine, push_range)
         pushed = {"mid": probe if (push_coarse, push_fine) == guess else session.run("pushing_mid", [run])[0][0][0]}
     finally:
         session.close()
     for side, supply in (("low", corner["vdd"] - PUSH_STEP), ("high", corner["vdd"] + PUSH_STEP)):
         pushed[side] = run_group(corner, folder, f"pushing_{side}", [run], core_vdd=supply)[0][0][0]
     for side in ("low", "mid", "high"):
-        rows.append([f"pushing_{side}", RANGE_HELD, push_coarse, push_fine, window_text(run[3][0]),
+        rows.append([f"pushing_{side}", push_range, push_coarse, push_fine, window_text(run[3][0]),
                      f"{pushed[side] / 1e9:.6f}", ""])
     push_both, push_low, push_high = pushing(pushed["low"], pushed["mid"], pushed["high"])
 
@@ -344,7 +353,7 @@ def main():
     fine_steps = {(coarse, low): fine[coarse, high] / fine[coarse, low] - 1
                   for coarse, pairs in STEP_PAIRS.items() for low, high in pairs}
     worst = max(fine_steps, key=fine_steps.get)
-    nearest = min((readings[0] for readings in bands[RANGE_HELD * 2 * CODES:(RANGE_HELD + 1) * 2 * CODES]),
+    nearest = min((readings[0] for readings in bands[push_range * 2 * CODES:(push_range + 1) * 2 * CODES]),
                   key=lambda reading: abs(reading[0] - 1e9))
 
     print(f"f_low_ghz = {figures['f_low'] / 1e9:.4f}")
@@ -378,7 +387,7 @@ def main():
     print(f"pushing_pct = {push_both:.4f}")
     print(f"pushing_low_pct = {push_low:.4f}")
     print(f"pushing_high_pct = {push_high:.4f}")
-    print(f"pushing_range = {RANGE_HELD}")
+    print(f"pushing_range = {push_range}")
     print(f"pushing_coarse = {push_coarse}")
     print(f"pushing_fine = {push_fine}")
     print(f"pushing_f_ghz = {pushed['mid'] / 1e9:.5f}")

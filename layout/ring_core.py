@@ -107,8 +107,9 @@ ROWS = [
     # dac switches, units, reference and its resistors
     ("p", ["xdac/xmw5", "xdac/xmw0", "xdac/xmd0", "xdac/xmw1", "xdac/xmd1", "xdac/xmw2", "xdac/xmd2",
            "xdac/xmw3", "xdac/xmd3", "xdac/xmw4", "xdac/xmd4"]),
-    ("p", ["dummy_p:2:2", "xdac/xmu5", "xdac/xmu0", "xdac/xmu1", "xdac/xmu2", "xdac/xmu3",
+    ("p", ["dummy_p:2:2", "xdac/xmu5[0:12]", "xdac/xmu0", "xdac/xmu1", "xdac/xmu2", "xdac/xmu3",
            "xdac/xmu4", "dummy_p:2:2"]),
+    ("p", ["dummy_p:2:2", "xdac/xmu5[12:43]", "dummy_p:2:2"]),
     ("p", ["xdac/xmr3[0:48]"]),
     ("p", ["xdac/xmr3[48:96]"]),
     ("p", ["xdac/xmr4[0:48]"]),
@@ -121,8 +122,8 @@ ROWS = [
            "xdac/xmi3n", "xdac/xmj3n", "xdac/xmi4n", "xdac/xmj4n", "xdac/xmr0n", "xdac/xmr1n",
            "xdac/xmm:2", "xdac/xmg", "xdac/xmm0:2", "xdac/xmg0", "xdac/xmm1:2", "xdac/xmg1",
            "xdac/xmdm:2", "xdac/xmdg"]),
-    ("r", ["xring/xccap_n", "xdac/xrs[0:12]", "xdac/xrt[0:12]"]),
-    ("r", ["xdac/xrs[12:24]", "xdac/xrt[12:24]"]),
+    ("r", ["xring/xccap_n", "xdac/xrs[0:12]", "xdac/xrt[0:6]"]),
+    ("r", ["xdac/xrs[12:24]", "xdac/xrt[6:12]"]),
 ]
 
 

@@ -7,8 +7,8 @@
 * low-pass on pref with a start inside the 1 us budget can't reach.
 xmr1 nr nr vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=24 ; reference diode, 24 copies bring the dac's share of the jitter under 5 ps
 xmr2 pref nr rs vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=24 ; 4x of reference diode
-xrs rs rt vss rppd w=0.5u l=20.8u m=24 ; sets gm, tracks in corners, one strip a copy
-xrt rt vss vss rsil w=0.5u l=193u m=24 ; a fifth of the resistance, its high temperature coefficient flattens the current
+xrs rs rt vss rppd w=0.5u l=15.6u m=24 ; sets gm, tracks in corners, one strip a copy, three fifths of the resistance
+xrt rt vss vss rsil w=0.5u l=193u m=12 ; two fifths of the resistance, its high temperature coefficient holds the current's rise from -40 to 125 C to 1.4 times, so range 3's top at ss_1v14_125c stays off the ring's flat end
 xmr3 nr pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=96 ; unit pmos, 4 a copy
 xmr4 pref pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=96 ; unit pmos, 4 a copy
 
@@ -19,9 +19,12 @@ xms3 st run vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 xms4 st run vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; start-up inverter
 xms5 pref st nr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; kicks the loop
 
-* always-on units set the lowest band
-xmu5 x5 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=15 ; unit pmos, 15 puts the slow corner's lowest band below 0.71 GHz
-xmw5 nbias vss x5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=15 ; switch, always on
+* always-on units set each range's lowest band
+* With 43 of them against 31 switched units a range spans 1.7 in the dac's current, so no range
+* runs from a starved ring into the flat end of its tuning curve, where the ring's frequency
+* hardly follows its current; the range select spreads the ranges apart to cover the corners.
+xmu5 x5 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=43 ; unit pmos, 43 against 31 switched keeps a range's DNL under 0.7 LSB at every corner
+xmw5 nbias vss x5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=43 ; switch, always on
 
 * Each unit steers its current either to the output or to a dump that copies the output's
 * mirror stack, so its drain hardly moves when it switches. Units that opened their drain
@@ -76,28 +79,28 @@ xmd4 dump ct4 x4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 * mirror device on a nand pull-down stack, its other input at vdd
 * The series device's drop lowers the mirror's gate-source voltage as nbias rises, so the ring's
 * current grows faster than the dac's and the frequency steps stay even.
-xmm nbias nbias dg vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 0.4 of a starve nmos, range 3 alone
-xmg dg vdd vss vss sg13_lv_nmos w=0.665u l=0.26u ng=1 ad=0.2261p as=0.2261p pd=2.01u ps=2.01u ; degeneration, linearises f against code
+xmm nbias nbias dg vss sg13_lv_nmos w=6.44u l=0.5u ng=1 ad=2.19p as=2.19p pd=13.56u ps=13.56u ; range 3 alone, its stack scaled with the dac's 74 units at full scale
+xmg dg vdd vss vss sg13_lv_nmos w=1.07u l=0.26u ng=1 ad=0.3638p as=0.3638p pd=2.82u ps=2.82u ; degeneration, linearises f against code
 
 * range select
 * Each section is a copy of the mirror's stack whose other input is a range line, so a range
 * scales the ring's current as the dac's unit current would, at every code. xmm alone is
-* range 3, r0 low adds xmm0 and r1 low adds xmm1, for about 0.66, 0.85, 1.0 and 1.5 of range
-* 2's current at ranges 0 to 3. Parallel devices carry less than one device of their summed
-* width, so the sections were sized by simulation, not by ratio: range 2 holds the former
-* single stack's nbias within 0.6 mV at every code at tt.
+* range 3, r0 low adds xmm0 and r1 low adds xmm1, for about 0.45, 0.6, 1.0 and 1.85 of range
+* 2's current in the ring at ranges 0 to 3, so that together they reach 0.75 GHz with fast
+* devices and passives at 125 C and 1.35 GHz with slow ones at -40 C. Parallel devices carry
+* less than one device of their summed width, so the sections were sized by simulation.
 xmr0p rb0 r0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmr0n rb0 r0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
 xmr1p rb1 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmr1n rb1 r1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
-xmm0 nbias nbias dg0 vss sg13_lv_nmos w=3.08u l=0.5u ng=1 ad=1.0472p as=1.0472p pd=6.84u ps=6.84u ; r0 section, with xmm the stack of range 2
-xmg0 dg0 rb0 vss vss sg13_lv_nmos w=0.35u l=0.3u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u ; r0 section, degeneration and switch
-xmm1 nbias nbias dg1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; r1 section
-xmg1 dg1 rb1 vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; r1 section, degeneration and switch
+xmm0 nbias nbias dg0 vss sg13_lv_nmos w=4.96u l=0.5u ng=1 ad=1.686p as=1.686p pd=10.6u ps=10.6u ; r0 section, with xmm the stack of range 2
+xmg0 dg0 rb0 vss vss sg13_lv_nmos w=0.565u l=0.3u ng=1 ad=0.1921p as=0.1921p pd=1.81u ps=1.81u ; r0 section, degeneration and switch
+xmm1 nbias nbias dg1 vss sg13_lv_nmos w=8.85u l=0.5u ng=1 ad=3.009p as=3.009p pd=18.38u ps=18.38u ; r1 section
+xmg1 dg1 rb1 vss vss sg13_lv_nmos w=1.325u l=0.3u ng=1 ad=0.4505p as=0.4505p pd=3.33u ps=3.33u ; r1 section, degeneration and switch
 
 * dump, a copy of the output's mirror stack
-xmdm dump dump dd vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; as the output stack at range 2
-xmdg dd vdd vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as its degeneration
+xmdm dump dump dd vss sg13_lv_nmos w=9.65u l=0.5u ng=1 ad=3.281p as=3.281p pd=19.98u ps=19.98u ; as the output stack at range 2
+xmdg dd vdd vss vss sg13_lv_nmos w=1.61u l=0.26u ng=1 ad=0.5474p as=0.5474p pd=3.9u ps=3.9u ; as its degeneration
 
 cw_nbias nbias vss 10f ; wire estimate
 .ends coarse_dac

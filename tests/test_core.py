@@ -91,11 +91,12 @@ def test_codes_reach_the_right_bits():
     assert sum(line.startswith("alter @vr") for line in lines) == 2
 
 
-def test_judged_runs_hold_range_two():
-    for name in core.JUDGED:
-        assert core.RUNS[name][2] == core.RANGE_HELD == 2
-    assert core.RUNS["f_high_r3_ghz"][:3] == (31, 127, 3)
-    assert core.RUNS["f_low_r0_ghz"][:3] == (0, 0, 0)
+def test_judged_runs_take_the_extreme_ranges():
+    assert core.RUNS["f_high_ghz"][:3] == (31, 127, 3)
+    assert core.RUNS["f_low_ghz"][:3] == (0, 0, 0)
+    assert core.RUNS["f_high_r2_ghz"][:3] == (31, 127, core.RANGE_HELD) == (31, 127, 2)
+    assert core.RUNS["f_low_r2_ghz"][:3] == (0, 0, 2)
+    assert set(core.JUDGED) == {"f_high_ghz", "f_low_ghz"}
 
 
 def test_run_covers_its_cycles_at_the_slower_frequency():

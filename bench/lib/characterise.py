@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.lib import measure, rawfile, spice
+from bench.lib.bands import fastest
 
 F_REF = 100e6
 T_REF = 1 / F_REF
@@ -20,8 +21,6 @@ T_REF = 1 / F_REF
 CODE_NETS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(7)]
 RANGE_NETS = ["r0", "r1"]
 RANGE_HELD = 2
-# the DAC's current at each range against range 2's
-RANGE_SCALE = (0.66, 0.85, 1.0, 1.5)
 TRIM_NETS = [f"t{bit}" for bit in range(6)]
 FRACTION_NETS = ["fx0", "fx1"]
 DELAY_NETS = [f"d{bit}" for bit in range(5)]
@@ -211,7 +210,7 @@ class Bench:
         for coarse in codes:
             for fine in (0, 127):
                 name = f"band_c{coarse}_f{fine}" + ("" if self.range_code == RANGE_HELD else f"_r{self.range_code}")
-                step = 1 / (fastest(coarse) * RANGE_SCALE[self.range_code] * FREQUENCY_STEPS)
+                step = 1 / (fastest(coarse, self.range_code) * FREQUENCY_STEPS)
                 body = self.core_body(self.codes(coarse, fine)) + self.cold_start()
                 control = ["save v(clk_out) v(nbias)", f"tran {step:.4g} {BAND_STOP:.4g} 0 {step:.4g}",
                            f"wrdata {name}.txt v(clk_out) v(nbias)", "rusage tranpoints"]
@@ -620,11 +619,6 @@ def enable_sampled(state, pulse, enabled, vdd):
 
 def enable_levels(pulse, enabled, vdd):
     return {f"{pulse}.{node}": vdd * (high if enabled else 1 - high) for node, high in ENABLE_FLOP.items()}
-
-
-def fastest(coarse):
-    """A frequency above the band's at any corner, which sets the time step."""
-    return 0.75e9 + 0.05e9 * coarse
 
 
 def node(data, name):
