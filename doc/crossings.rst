@@ -7,8 +7,8 @@ the passives on the same side, and slow devices against fast passives and fast d
 slow passives. ``make crossings`` runs them (``bench/crossings.py`` with
 ``bench/crossings.toml``), one ``signoff sim`` a bench and crossing.
 
-The tuning and bias benches ran again with the coarse DAC's range select, on the circuits of
-commit cd77246 (sim cd77246, ``python3 bench/crossings.py --bench tuning --bench bias``). The
+The tuning and bias benches ran again with the coarse DAC's narrower ranges, on the circuits of
+commit 930e11a (sims 930e11a, ``python3 bench/crossings.py --bench tuning --bench bias``). The
 other benches' figures are from the older runs on the circuits of commit a88bba5, with the
 coarse DAC's constant-gm reference as one copy and no range select, and the delay bench's from
 commit 33fd038, whose deck gives the injection pulse its bias and loads. Those benches hold the
@@ -50,7 +50,16 @@ The tuning bench reads all 32 bands of every range at fine 0 and 127. A range's 
 frequency is its band 0 at fine 0, its highest its band 31 at fine 127, and its least overlap
 is taken between adjacent bands of that range. The drawn core runs at 0.78 to 0.82 of the
 schematic, so the schematic must reach 0.71 GHz or lower and 1.35 GHz or higher in some range
-for the drawn core to hold 800 MHz and 1.05 GHz. Sim cd77246.
+for the drawn core to hold 800 MHz and 1.05 GHz. Sims 930e11a.
+
+With fast devices and passives at 125 C the lowest frequency is 0.817 GHz, which misses the
+specification's 0.75 GHz on the schematic; at the drawn core's 0.78 to 0.82 of the schematic it
+would lie near 0.65 GHz, but the drawn core has not run at the crossings. With slow devices at
+-40 C the highest is 1.346 GHz, 0.3 % short of the 1.35 GHz need, about 1.06 GHz on the drawn
+core. With slow devices and fast passives at 125 C range 3's DNL reaches +1.34 LSB, where range 3
+runs into the ring's flat end. ``signoff/pending`` lists these as ``crossing_reach`` and
+``crossing_dnl``. With 15 always-on units (sim cd77246) every crossing reached 0.71 GHz or
+lower and 1.35 GHz or higher, and the DNL at the crossings was not read.
 
 .. list-table:: Bands of each range at the crossings
    :header-rows: 1
@@ -60,88 +69,105 @@ for the drawn core to hold 800 MHz and 1.05 GHz. Sim cd77246.
      - Lowest (GHz)
      - Highest (GHz)
      - Least overlap (%)
+     - Largest DNL (LSB)
    * - ss_1v14_m40c
      - 0
-     - 0.287
-     - 0.791
-     - 18.3
+     - 0.367
+     - 0.645
+     - 67.8
+     - +0.02
    * -
      - 1
-     - 0.362
-     - 0.980
-     - 15.8
+     - 0.452
+     - 0.790
+     - 66.5
+     - +0.03
    * -
      - 2
-     - 0.425
-     - 1.121
-     - 12.8
+     - 0.657
+     - 1.088
+     - 65.3
+     - +0.15
    * -
      - 3
-     - 0.637
-     - 1.366
-     - 8.7
+     - 0.967
+     - 1.346
+     - 70.5
+     - +0.61
    * - ff_1v14_125c
      - 0
-     - 0.597
-     - 1.624
-     - 31.8
+     - 0.817
+     - 1.414
+     - 75.6
+     - +0.21
    * -
      - 1
-     - 0.790
-     - 1.799
-     - 34.0
+     - 1.016
+     - 1.606
+     - 77.4
+     - +0.39
    * -
      - 2
-     - 0.931
-     - 1.902
-     - 35.7
+     - 1.347
+     - 1.844
+     - 82.8
+     - +0.64
    * -
      - 3
-     - 1.335
-     - 2.057
-     - 53.2
+     - 1.659
+     - 2.024
+     - 89.7
+     - +0.73
    * - ss_bcs_1v14_125c
      - 0
-     - 0.553
-     - 1.214
-     - 20.4
+     - 0.708
+     - 1.089
+     - 70.9
+     - +0.33
    * -
      - 1
-     - 0.694
-     - 1.310
-     - 21.9
+     - 0.845
+     - 1.194
+     - 73.6
+     - +0.54
    * -
      - 2
-     - 0.799
-     - 1.365
-     - 25.4
+     - 1.056
+     - 1.333
+     - 81.2
+     - +0.64
    * -
      - 3
-     - 1.050
-     - 1.414
-     - 49.5
+     - 1.232
+     - 1.397
+     - 88.5
+     - +1.34
    * - ff_wcs_1v26_m40c
      - 0
-     - 0.311
-     - 0.998
-     - 55.6
+     - 0.423
+     - 0.818
+     - 78.3
+     - +0.10
    * -
      - 1
-     - 0.408
-     - 1.272
-     - 48.0
+     - 0.544
+     - 1.022
+     - 73.7
+     - +0.09
    * -
      - 2
-     - 0.483
-     - 1.478
-     - 39.7
+     - 0.812
+     - 1.442
+     - 75.8
+     - +0.09
    * -
      - 3
-     - 0.777
-     - 2.059
-     - 34.4
+     - 1.248
+     - 2.029
+     - 77.5
+     - +0.21
 
-.. list-table:: Figures at the crossings, sim cd77246
+.. list-table:: Figures at the crossings, sims 930e11a
    :header-rows: 1
 
    * - Figure
@@ -151,41 +177,53 @@ for the drawn core to hold 800 MHz and 1.05 GHz. Sim cd77246.
      - ff_wcs_1v26_m40c
      - Row or need
    * - Lowest frequency, any range (GHz)
-     - 0.287
-     - 0.597
-     - 0.553
-     - 0.311
+     - 0.367
+     - 0.817
+     - 0.708
+     - 0.423
      - at most 0.71
    * - Highest frequency, any range (GHz)
-     - 1.366
-     - 2.057
-     - 1.414
-     - 2.059
+     - 1.346
+     - 2.024
+     - 1.397
+     - 2.029
      - at least 1.35
    * - Least band overlap inside a range (%)
-     - 8.7
-     - 31.8
-     - 20.4
-     - 34.4
+     - 65.3
+     - 75.6
+     - 70.9
+     - 73.7
      - at least 5
    * - Largest fine step (%)
-     - 0.056
-     - 0.077
-     - 0.053
-     - 0.093
+     - 0.050
+     - 0.070
+     - 0.047
+     - 0.086
      - at most 0.1
+   * - Coarse DNL from the bands, lower and upper (LSB)
+     - -0.42, +0.61
+     - -0.59, +0.73
+     - -0.67, +1.34
+     - -0.24, +0.21
+     - within ±0.8
    * - Ring settling after a coarse step (ns)
-     - 17.2
-     - 18.9
-     - 21.3
-     - 14.9
+     - 10.4
+     - 11.5
+     - 13.5
+     - 8.5
      - at most 100
    * - Reference start from a supply ramp (us)
-     - 0.056
-     - 0.021
-     - 0.046
-     - 0.014
+     - 0.062
+     - 0.030
+     - 0.053
+     - 0.011
      - at most 1
+   * - Least Vds - Vdsat of the mirrors and starve devices (mV)
+     - -234.2
+     - -501.1
+     - -496.9
+     - -195.6
+     - at least 50
 
 The least overlap lies at code 0 of the range named in each case, where the coarse step is
 largest against the fine range, and the largest fine step at band 0 of range 2 between fine

@@ -94,7 +94,7 @@ The analog blocks and the logic exchange the following signals inside the IP.
    * - ``range[1:0]``
      - logic
      - coarse DAC
-     - range select, about 0.66, 0.85, 1.0 and 1.5 of range 2's current
+     - range select, about 0.45, 0.6, 1.0 and 1.85 of range 2's current in the ring
    * - ``fine[6:0]``
      - logic
      - fine bank
@@ -384,10 +384,12 @@ Drawn ring core
 
 The ring core alone, extracted with capacitance only, from ``signoff run
 signoff/ring_core.toml`` in the same CI run. Both configurations simulate the extraction with its
-parallel fingers merged into devices with ``m`` (1195 fingers into 197 devices, every capacitor
+parallel fingers merged into devices with ``m`` (1263 fingers into 205 devices, every capacitor
 kept) under ngspice's KLU solver, and the core bench reads Magic's unmerged netlist beside it at
 every corner. The core bench drives its codes from kit buffers,
-loads its outputs as the tuning bench does, and times 8 cycles after 8 for settling. A further
+loads its outputs as the tuning bench does, and times 8 cycles after 8 for settling. Its highest
+frequency is range 3's at the top codes and its lowest range 0's at the bottom codes, as in the
+tuning bench. A further
 run puts the divider on ``divider_clock`` at N = 10 and range 2, coarse 19, fine 87, and reads
 the smallest swing of ``divider_clock`` in a ring cycle and the ring cycles in each period of
 ``div``. The

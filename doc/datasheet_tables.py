@@ -63,8 +63,7 @@ class Extra:
 
 
 DNL_NOTE = ("Read in range 2 at fine code 64 at tt_1v20_25c alone. The nominal DNL of every range "
-            "at every corner is in the rows from the tuning bench's bands, and it fails at the slow "
-            "corner in ranges 2 and 3 and at the typical corner in range 3.")
+            "at every corner is in the rows from the tuning bench's bands.")
 
 # datasheet lines of the specification rows, in table order; {bench} is the bench of the row's figure
 ROWS = {

@@ -256,10 +256,11 @@ Its netlists and runs gave the cases below. Cases that are fixed in later work a
        at −40 C, 0.88 to 0.93 GHz on the drawn core.
      - serious
      - The DAC's output mirror is split into switched stacks, so the range select ``r[1:0]``
-       scales the ring's current by about 0.66, 0.85, 1.0 and 1.5 of range 2. The sequencer
+       scales the ring's current by about 0.45, 0.6, 1.0 and 1.85 of range 2. The sequencer
        picks the range from one count at range 2 and code 16, moves one range when a search
-       saturates, and flags failure only in the last range. Every crossing reaches 0.71 GHz
-       or lower and 1.35 GHz or higher in some range on the schematic.
+       saturates, and flags failure only in the last range. With the narrower ranges of
+       finding 47 the schematic's lowest frequency at the hot crossing with fast passives is
+       0.817 GHz (``crossing_reach``).
      - The tuning bench at every range (rows ``range_low``, ``range_high``, ``band_overlap``);
        ``make crossings``, recorded in ``doc/crossings.rst``; the logic bench's
        ``range_search_*``, ``range_move_*`` and ``target_*_bands`` cases. Run: the sign-off
@@ -592,7 +593,8 @@ drawn core. A second pass read the fixes for findings 37 to 40 against the whole
        three times the minimum.
      - ``core_divider_clock_swing``, ``core_divider_count``, sim 82d0705.
    * - 47
-     - At ss_1v14_125c range 3 ran to 96 % of the ring's fastest, DNL +1.66 LSB.
+     - At ss_1v14_125c range 3 reached 96 % of the ring's fastest: +1.66 LSB.
      - serious
-     - None yet. Each tried fix broke a stable point or the drawn core's reach (``dac_dnl_bands_high``).
-     - ``dac_dnl_bands_high``, ``dac_dnl_bands_low`` at every corner.
+     - 43 always-on units against 31 switched, ranges spread apart, reference two fifths
+       rsil: no range reaches the ring's flat end.
+     - ``dac_dnl_bands_high``, ``dac_dnl_bands_low``, every corner.

@@ -23,10 +23,14 @@ with injection every cycle and on alternate cycles, moves to the code at which t
 drift, 2 × code₂ − code₁, and searches the replica's 6-bit trim there until the sense reads
 zero, and it repeats that every 2¹⁶ reference cycles while locked.
 
-The DAC's 2-bit range select `r[1:0]` scales the ring's current by about 0.66, 0.85, 1.0 and 1.5
-of range 2. The sequencer picks the range from one count at range 2 and coarse code 16, and moves
-one range when a coarse search saturates, so every crossing of the corner ranges reaches 0.71 GHz
-or lower and 1.35 GHz or higher in some range (`doc/crossings.rst`). The ring core and the output
+The DAC's 2-bit range select `r[1:0]` scales the ring's current by about 0.45, 0.6, 1.0 and 1.85 of
+range 2, and each range spans 1.7 in the DAC's current (43 always-on units against 31 switched), so
+no range runs into the flat end of the ring's tuning curve at the three corners. The sequencer
+picks the range from one count at range 2 and coarse code 16, and moves one range when a coarse
+search saturates. At the crossings of the corner ranges (`doc/crossings.rst`) the schematic's
+lowest frequency with fast devices and passives at 125 C is 0.817 GHz, over the specification's
+0.75 GHz, and range 3's DNL with slow devices and fast passives at 125 C is +1.34 LSB; both are
+listed in `signoff/pending`. The ring core and the output
 buffer run from their own pins, `vdd_ring` and `vss_ring`, with 96 pF of MIM inside the drawn
 core. At 800 MHz the window's second half loses part of its capacitor, so the injection map has
 one stable point a ring period at every corner and both N.
@@ -75,6 +79,7 @@ its run:
 | sim b5c5be6 | the senseflop bench at every corner |
 | core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 | sim 82d0705 | `signoff run -j 3 signoff/ring_core.toml` on the tree of 82d0705, SIGNOFF PASS, with the divider as the drawn core's load |
+| sim 930e11a | on the tree of 930e11a: `signoff run signoff/ring_core.toml`, SIGNOFF PASS; `signoff run signoff/ascilo.toml` without the lock beside it; `signoff sim signoff/ascilo.toml` of the tuning, bias and DNL benches; `python3 bench/crossings.py --bench tuning --bench bias` |
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -91,9 +96,9 @@ its run:
 | Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI a251e4b |
 | Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -298.6 | -471.4 | -248.4 | at least 50 | schematic, bias, CI a251e4b |
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
-| Highest frequency of the drawn core alone at range 2, merged netlist and Magic's (GHz) | 1.203, 1.203 | 1.001, 1.001 | 1.397, 1.397 | at least 1.0 | extracted layout, core, sim 82d0705 |
-| Drawn core alone, highest frequency at range 3 and lowest at range 0 (GHz) | 1.445, 0.313 | 1.092, 0.330 | 1.850, 0.321 | printed | extracted layout, core, sim 82d0705 |
-| Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 0.971, 1.001, 10 | 0.883, 0.930, 10 | 1.078, 1.004, 10 | swing at least 0.9, count 10 | extracted layout, core, sim 82d0705 |
+| Highest frequency of the drawn core alone at range 3, merged netlist and Magic's (GHz) | 1.426, 1.426 | 1.078, 1.078 | 1.864, 1.864 | at least 1.0 | extracted layout, core, sim 930e11a |
+| Drawn core alone, lowest frequency at range 0, and range 2's lowest and highest (GHz) | 0.433; 0.747, 1.171 | 0.426; 0.698, 0.962 | 0.475; 0.852, 1.414 | printed | extracted layout, core, sim 930e11a |
+| Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 1.026, 0.994, 10 | 0.884, 0.930, 10 | 1.209, 0.998, 10 | swing at least 0.9, count 10 | extracted layout, core, sim 930e11a |
 | Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI a251e4b |
 | Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 10, 35 | | | | schematic, loop, CI a251e4b |
 | Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 52.221, 52.385 | 30.974, 31.025 | 64.013, 64.175 | | schematic, loop's steady runs and settling run, CI a251e4b |
