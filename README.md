@@ -57,6 +57,7 @@ its run:
 
 | Run | What was run |
 |---|---|
+| CI fa1a295 | `.ci/run` on a clean clone of fa1a295 with an empty HOME, eight processes on 8 cores and nothing else running, in 103 minutes and 533.7 core-minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, its 3 faults were caught, and the drawn core ended SIGNOFF PASS on its merged netlist |
 | CI a251e4b | `.ci/run` on a clean clone of a251e4b with an empty HOME, eight processes on 8 cores, in 83 minutes and 477.6 core-minutes; the IP's sign-off run ended SIGNOFF FAIL, and `.ci/run` exited 2, because `model_word_step` was met (8.23 % at ff_1v26_m40c) while its pending row was still listed, which signoff fails; every other failing row was on `signoff/pending`, its 3 faults were caught, and the drawn core ended SIGNOFF PASS on its merged netlist. The pending row was removed after this run, and `.ci/run` was not run again |
 | CI a71db9e | `.ci/run` on a clean clone of a71db9e with an empty HOME, eight processes on 8 cores, in about 40 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, its 3 faults caught, and the drawn core's SIGNOFF PASS on its merged netlist |
 | CI ebdfed9 | `.ci/run` on a clean clone of ebdfed9, the same circuits as CI a71db9e, before the agreement bench aimed its codes again at ff_1v26_m40c; its IP sign-off run failed only on the agreement's word step at ff_1v26_m40c (33.08 %), which was not yet in `signoff/pending` |
@@ -83,67 +84,67 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency over every range (GHz) | 0.399 | 0.429 | 0.391 | at most 0.75 (plan 0.71) | schematic, tuning, CI a251e4b |
-| Highest frequency over every range (GHz) | 1.813 | 1.383 | 2.312 | at least 1.0 (plan 1.25) | schematic, tuning, CI a251e4b |
-| Range 0 to 3, lowest frequency (GHz) | 0.399, 0.519, 0.609, 0.915 | 0.429, 0.546, 0.635, 0.896 | 0.391, 0.519, 0.617, 0.972 | | schematic, tuning, CI a251e4b |
-| Range 0 to 3, highest frequency (GHz) | 1.150, 1.390, 1.543, 1.813 | 1.073, 1.195, 1.273, 1.383 | 1.248, 1.564, 1.796, 2.312 | | schematic, tuning, CI a251e4b |
-| Least band overlap inside a range (%) | 31.2 | 21.1 | 37.8 | at least 5 | schematic, tuning, CI a251e4b |
-| Largest fine step (%) | 0.074 | 0.058 | 0.091 | at most 0.1 (plan 0.085) | schematic, tuning, CI a251e4b |
-| Supply pushing at the 1.0 GHz codes, on `vdd_ring` (% per 10 mV) | 0.524 | 1.010 | 0.212 | printed, not judged | schematic, tuning, CI a251e4b |
-| Coarse DAC DNL, range 2, fine 64, 10 mismatch samples at tt_1v20_25c alone; the nominal DNL from the bands fails at the slow corner in ranges 2 and 3 and at tt in range 3 (LSB) | -0.40 to 0.36 |  |  | within ±0.8 | schematic, dnl, CI a251e4b |
-| Coarse DAC DNL from the bands, every range at fine 0 and 127, nominal, lower and upper (LSB) | -0.60, 0.92 | -0.79, 1.66 | -0.52, 0.52 | within ±0.8 | schematic, tuning, CI a251e4b |
-| Ring settling after a coarse step (ns) | 16.4 | 24.4 | 13.0 | at most 100 | schematic, bias, CI a251e4b |
-| Reference start from a supply ramp (µs) | 0.034 | 0.048 | 0.017 | at most 1 | schematic, bias, CI a251e4b |
-| Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -298.6 | -471.4 | -248.4 | at least 50 | schematic, bias, CI a251e4b |
+| Lowest frequency over every range (GHz) | 0.541 | 0.546 | 0.569 | at most 0.75 (plan 0.71) | schematic, tuning, CI fa1a295 |
+| Highest frequency over every range (GHz) | 1.792 | 1.367 | 2.326 | at least 1.0 (plan 1.25) | schematic, tuning, CI fa1a295 |
+| Range 0 to 3, lowest frequency (GHz) | 0.541, 0.673, 0.948, 1.337 | 0.546, 0.667, 0.893, 1.121 | 0.569, 0.723, 1.052, 1.569 | | schematic, tuning, CI fa1a295 |
+| Range 0 to 3, highest frequency (GHz) | 0.963, 1.163, 1.505, 1.792 | 0.911, 1.046, 1.228, 1.367 | 1.077, 1.326, 1.808, 2.326 | | schematic, tuning, CI fa1a295 |
+| Least band overlap inside a range (%) | 73.9 | 70.4 | 76.5 | at least 5 | schematic, tuning, CI fa1a295 |
+| Largest fine step (%) | 0.065 | 0.051 | 0.080 | at most 0.1 (plan 0.085) | schematic, tuning, CI fa1a295 |
+| Supply pushing at the 1.0 GHz codes, on `vdd_ring` (% per 10 mV) | 0.532 | 1.010 | 0.225 | printed, not judged | schematic, tuning, CI fa1a295 |
+| Coarse DAC DNL, range 2, fine 64, 10 mismatch samples at tt_1v20_25c alone (LSB) | -0.28 to 0.28 |  |  | within ±0.8 | schematic, dnl, CI fa1a295 |
+| Coarse DAC DNL from the bands, every range at fine 0 and 127, nominal, lower and upper (LSB) | -0.41, 0.66 | -0.54, 0.65 | -0.41, 0.47 | within ±0.8 | schematic, tuning, CI fa1a295 |
+| Ring settling after a coarse step (ns) | 9.9 | 14.4 | 6.9 | at most 100 | schematic, bias, CI fa1a295 |
+| Reference start from a supply ramp (µs) | 0.039 | 0.056 | 0.023 | at most 1 | schematic, bias, CI fa1a295 |
+| Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -284.1 | -443.3 | -251.0 | at least 50 | schematic, bias, CI fa1a295 |
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
-| Highest frequency of the drawn core alone at range 3, merged netlist and Magic's (GHz) | 1.426, 1.426 | 1.078, 1.078 | 1.864, 1.864 | at least 1.0 | extracted layout, core, sim 930e11a |
-| Drawn core alone, lowest frequency at range 0, and range 2's lowest and highest (GHz) | 0.433; 0.747, 1.171 | 0.426; 0.698, 0.962 | 0.475; 0.852, 1.414 | printed | extracted layout, core, sim 930e11a |
-| Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 1.026, 0.994, 10 | 0.884, 0.930, 10 | 1.209, 0.998, 10 | swing at least 0.9, count 10 | extracted layout, core, sim 930e11a |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI a251e4b |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 10, 35 | | | | schematic, loop, CI a251e4b |
-| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 52.221, 52.385 | 30.974, 31.025 | 64.013, 64.175 | | schematic, loop's steady runs and settling run, CI a251e4b |
-| Zero-drift code and plant code, 800 MHz | 112.873, 112.925 | 93.710, 93.775 | 118.222, 118.438 | | schematic, loop, CI a251e4b |
-| Calibrated trim code, 1.0 / 0.8 GHz | 20 / 18 | 28 / 24 | 13 / 12 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI a251e4b |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.434 / 0.609 | 0.333 / 0.492 | 0.479 / 0.677 | at most 0.75 | schematic, loop, CI a251e4b |
-| Deterministic jitter, 1.0 GHz (ps) | 7.96 | 3.82 | 5.18 | at most 15 (stretch 8) | schematic on the supply networks, loop's 40 cycles in lock, CI a251e4b |
-| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 4.04 | 4.67 | 4.19 | printed, not judged | schematic on the supply networks, loop's run in lock, CI a251e4b |
-| Reference spur, 1.0 GHz (dBc) | -52.88 | -59.53 | -48.32 | at most -32 (stretch -38) | schematic on the supply networks, loop's 40 cycles in lock, CI a251e4b |
-| Reference spur over 20 cycles, 800 MHz (dBc) | -56.95 | -58.81 | -55.68 | at most -32 | schematic on the supply networks, loop's run in lock, CI a251e4b |
-| Carry inside the read cycles at 1.0 GHz: read cycle, effective code before and after | 22, 52.400 to 52.400 | | | a carry must happen | schematic, loop, CI a251e4b |
-| Code applied after the carry, and the logic's, 1.0 GHz | 52.475, 52.478 | | | | schematic, loop, CI a251e4b |
-| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0046 / 0.0040 | 0.0041 / 0.0038 | 0.0004 / 0.0004 | at most 0.01 | schematic, loop, CI a251e4b |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.07 / 1.76 | 1.95 / 1.65 | 2.33 / 2.02 | at most 10 at tt | schematic, loop's run in lock, CI a251e4b |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 6.84 / 2.61 | 2.56 / 5.46 | 3.96 / 3.89 | within ±25 of its mean | schematic, loop's run in lock, CI a251e4b |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | -0.069 / 0.077 | 0.045 / -0.598 | 0.286 / -0.019 | | schematic, loop's free run at the preset codes, CI a251e4b |
-| Injection strength β, 1.0 / 0.8 GHz | 0.388 / 0.337 | 0.289 / 0.371 | 0.381 / 0.247 | 0.25 to 0.45 | schematic, loop, CI a251e4b |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 37.5 / 33.9 | 36.6 / 40.7 | 32.4 / 24.1 | at least 40 | schematic, loop, CI a251e4b |
-| Falling crossings of the injection map a ring period, 1.0 / 0.8 GHz | 1 / 1 | 1 / 1 | 1 / 1 | exactly 1 | schematic, loop, CI a251e4b |
-| Ripple on `vdd_ring` and on `vdd` at the die, 1.0 GHz (mV peak to peak) | 1.81, 157.2 | 1.30, 168.8 | 2.23, 147.4 | printed, not judged | schematic on the supply networks, loop's run in lock, CI a251e4b |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -0.59, 2.58 | 0.33, 1.95 | -2.54, 0.73 | within ±1 | schematic, loop in steady state, CI a251e4b |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -0.94, 1.81 | 0.18, 1.53 | 2.87, 3.23 | within ±1 | schematic, loop in steady state, CI a251e4b |
+| Highest frequency of the drawn core alone at range 3, merged netlist and Magic's (GHz) | 1.426, 1.426 | 1.078, 1.078 | 1.864, 1.864 | at least 1.0 | extracted layout, core, CI fa1a295 |
+| Drawn core alone, lowest frequency at range 0, and range 2's lowest and highest (GHz) | 0.433; 0.747, 1.171 | 0.426; 0.698, 0.962 | 0.475; 0.852, 1.414 | printed | extracted layout, core, CI fa1a295 |
+| Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 1.026, 0.994, 10 | 0.884, 0.930, 10 | 1.209, 0.998, 10 | swing at least 0.9, count 10 | extracted layout, core, CI fa1a295 |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI fa1a295 |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 35, 60 | | | | schematic, loop, CI fa1a295 |
+| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 71.024, 71.065 | 55.897, 55.950 | 46.977, 47.050 | | schematic, loop's steady runs and settling run, CI fa1a295 |
+| Zero-drift code and plant code, 800 MHz | 64.750, 64.844 | 61.620, 61.706 | 51.208, 51.406 | | schematic, loop, CI fa1a295 |
+| Calibrated trim code, 1.0 / 0.8 GHz | 19 / 17 | 29 / 22 | 11 / 10 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI fa1a295 |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.433 / 0.514 | 0.347 / 0.440 | 0.440 / 0.563 | at most 0.75 | schematic, loop, CI fa1a295 |
+| Deterministic jitter, 1.0 GHz (ps) | 7.85 | 4.88 | 5.08 | at most 15 (stretch 8) | schematic on the supply networks, loop's 40 cycles in lock, CI fa1a295 |
+| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.67 | 4.44 | 5.52 | printed, not judged | schematic on the supply networks, loop's run in lock, CI fa1a295 |
+| Reference spur, 1.0 GHz (dBc) | -49.29 | -63.39 | -47.61 | at most -32 (stretch -38) | schematic on the supply networks, loop's 40 cycles in lock, CI fa1a295 |
+| Reference spur over 20 cycles, 800 MHz (dBc) | -53.45 | -62.91 | -51.67 | at most -32 | schematic on the supply networks, loop's run in lock, CI fa1a295 |
+| Carry inside the read cycles at 1.0 GHz: read cycle, effective code before and after | 22, 71.200 to 71.200 | | | a carry must happen | schematic, loop, CI fa1a295 |
+| Code applied after the carry, and the logic's, 1.0 GHz | 71.281, 71.283 | | | | schematic, loop, CI fa1a295 |
+| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0036 / 0.0016 | 0.0005 / 0.0030 | 0.0002 / 0.0035 | at most 0.01 | schematic, loop, CI fa1a295 |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.14 / 1.85 | 1.97 / 1.68 | 2.47 / 2.17 | at most 10 at tt | schematic, loop's run in lock, CI fa1a295 |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 8.00 / 2.51 | 3.28 / 1.88 | 2.65 / 6.16 | within ±25 of its mean | schematic, loop's run in lock, CI fa1a295 |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.117 / 0.202 | 0.277 / 0.118 | 0.142 / 0.132 | | schematic, loop's free run at the preset codes, CI fa1a295 |
+| Injection strength β, 1.0 / 0.8 GHz | 0.389 / 0.355 | 0.281 / 0.368 | 0.379 / 0.283 | 0.25 to 0.45 | schematic, loop, CI fa1a295 |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 35.7 / 34.0 | 36.6 / 38.8 | 33.4 / 25.5 | at least 40 | schematic, loop, CI fa1a295 |
+| Falling crossings of the injection map a ring period, 1.0 / 0.8 GHz | 1 / 1 | 1 / 1 | 1 / 1 | exactly 1 | schematic, loop, CI fa1a295 |
+| Ripple on `vdd_ring` and on `vdd` at the die, 1.0 GHz (mV peak to peak) | 1.77, 157.2 | 1.29, 168.8 | 2.27, 147.4 | printed, not judged | schematic on the supply networks, loop's run in lock, CI fa1a295 |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -0.62, 2.86 | 0.35, 2.30 | 2.24, 3.37 | within ±1 | schematic, loop in steady state, CI fa1a295 |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -4.23, 2.90 | 0.08, 1.42 | -0.18, 2.32 | within ±1 | schematic, loop in steady state, CI fa1a295 |
 | Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, loop, sim 7eeb181 |
 | Largest supply step with a 1 ns edge that keeps lock, 1.0 GHz (mV) | +5, -7.5 | | | printed, not judged | schematic, `make supply-step`, sim ea682ed |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 4.96 | 5.32 | 5.51 | at most 6 | model estimate, model, CI a251e4b |
-| Period jitter in fallback (ps rms) | 0.92 | 0.74 | 1.10 | at most 4 | model estimate, model, CI a251e4b |
-| Tracking bandwidth (MHz) | 7.56 | 5.16 | 7.77 | at most 10 | model, model, CI a251e4b |
-| Cold-start lock time, the range pick and calibration counted (µs) | 12.43 | 12.23 | 12.44 | at most 20 | model with the RTL in Icarus, CI a251e4b |
-| Integrated jitter at 800 MHz (ps rms) | 6.30 | 5.65 | 9.95 | at most 6 | model estimate, model, CI a251e4b |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.38 | 1.17 | 1.57 | at most 4 | model estimate, model, CI a251e4b |
-| Tracking bandwidth at 800 MHz (MHz) | 7.39 | 6.90 | 4.77 | at most 10 | model, model, CI a251e4b |
-| Cold-start lock time at 800 MHz, the range pick and calibration counted (µs) | 13.10 | 13.10 | 13.10 | at most 20 | model with the RTL in Icarus, CI a251e4b |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.102 | 0.090 | 0.123 |  | model estimate, model, CI a251e4b |
-| Agreement, reference phase step (%) | 4.60 | 1.28 | 6.72 | at most 20 | model against schematic, agreement, CI a251e4b |
-| Agreement, control-word step (%) | 3.90 | 5.01 | 8.23 | at most 20 | model against schematic, agreement, CI a251e4b |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI a251e4b |
-| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI a251e4b |
-| Count windows opened before a move's acknowledge | 0 of 14 | | | 0 | RTL in Icarus, logic, CI a251e4b |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 4.95 | 4.98 | 4.82 | at most 6 | model estimate, model, CI fa1a295 |
+| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.08 | at most 4 | model estimate, model, CI fa1a295 |
+| Tracking bandwidth (MHz) | 7.51 | 5.13 | 7.65 | at most 10 | model, model, CI fa1a295 |
+| Cold-start lock time, the range pick and calibration counted (µs) | 12.43 | 13.07 | 12.23 | at most 20 | model with the RTL in Icarus, CI fa1a295 |
+| Integrated jitter at 800 MHz (ps rms) | 5.50 | 5.09 | 8.40 | at most 6 | model estimate, model, CI fa1a295 |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.36 | 1.16 | 1.51 | at most 4 | model estimate, model, CI fa1a295 |
+| Tracking bandwidth at 800 MHz (MHz) | 7.16 | 6.84 | 4.64 | at most 10 | model, model, CI fa1a295 |
+| Cold-start lock time at 800 MHz, the range pick and calibration counted (µs) | 13.10 | 13.10 | 13.10 | at most 20 | model with the RTL in Icarus, CI fa1a295 |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.101 | 0.090 | 0.124 |  | model estimate, model, CI fa1a295 |
+| Agreement, reference phase step (%) | 0.37 | 1.85 | 0.77 | at most 20 | model against schematic, agreement, CI fa1a295 |
+| Agreement, control-word step (%) | 5.40 | 4.46 | 5.15 | at most 20 | model against schematic, agreement, CI fa1a295 |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI fa1a295 |
+| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI fa1a295 |
+| Count windows opened before a move's acknowledge | 0 of 14 | | | 0 | RTL in Icarus, logic, CI fa1a295 |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
-| Effective code moved by a missing, early or late reference edge (LSB) | 0.105, 0.105, 0.105 | | | at most 1 | RTL in Icarus, logic, CI a251e4b |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI a251e4b |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0778, 0.0986 |  |  | at least 0, 0 | routed logic, flow, CI a251e4b |
-| Power of the routed logic (mW) | 4.66 |  |  | at most 1 (stretch) | routed logic, flow, CI a251e4b |
-| Power of the IP, analog blocks and logic (mW) | 6.73 | | | at most 10 | loop and flow, CI a251e4b |
+| Effective code moved by a missing, early or late reference edge (LSB) | 0.105, 0.105, 0.105 | | | at most 1 | RTL in Icarus, logic, CI fa1a295 |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI fa1a295 |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0778, 0.0986 |  |  | at least 0, 0 | routed logic, flow, CI fa1a295 |
+| Power of the routed logic (mW) | 4.66 |  |  | at most 1 (stretch) | routed logic, flow, CI fa1a295 |
+| Power of the IP, analog blocks and logic (mW) | 6.80 | | | at most 10 | loop and flow, CI fa1a295 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. Every jitter and spur figure of the loop bench comes from the supply networks:
@@ -154,7 +155,7 @@ and 1 to 2 mV on `vdd_ring`. With the output buffer on `vdd` its delay followed 
 the deterministic jitter at `clk_out` read 49 ps at tt, so the buffer runs from the ring's own
 pins (`doc/notes/ring_supply.md`). The spur is 3 to 12 dB higher than on an ideal supply. The
 constant-gm reference is 24 copies in parallel for its noise, so
-the DAC and bias draw about 0.57 mW against the plan's 0.4 mW. The routed logic draws 4.57 mW
+the DAC with its reference draws 0.70 mW at tt (`.op`) against the plan's 0.4 mW. The routed logic draws 4.57 mW
 against the plan's 0.5 mW, because its 486 flops, 123 more with the crossing, draw most of it from
 their clock pins (`doc/notes/flow_clock_power.md`); the flow's worst setup path, from the input
 `js[4]` to its first flop at the slow Liberty, holds 61.6 ps of slack. Clock gating of the
@@ -171,7 +172,7 @@ fraction steps off at some phases (`doc/notes/fraction_regroup_step.md`). Each m
 4 to 6 reference periods for its acknowledge. The settle gear takes no sign while its last move
 is still open, since a sign decided on a code that the ring has not yet taken overshoots and
 made the loop ring at about 20 cycles; the whole acquisition on transistors now settles at
-cycle 33 in place of 50 (`doc/notes/tracker_move_latency.md`).
+cycle 35 in CI fa1a295, in place of 50 (`doc/notes/tracker_move_latency.md`).
 
 The loop bench runs the specification's two-run form at every corner and N, and does the
 injection bench's work once inside it: the code search, the injection map over a ring period,
@@ -267,21 +268,21 @@ run's the time from its command file to its last log line. The same work ran 10 
 in CI 6e4a7d3 than in CI 3d0f30a, and 20 to 30 % faster in CI 23d9ec9 than in CI 6e4a7d3, bench
 for bench, as this machine has varied before.
 
-| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | CI 23d9ec9 | CI a71db9e | Longest run in CI a71db9e (min) |
-|---|---|---|---|---|---|---|---|
-| tuning | 3 | 16 | 14 | 16 | 12 | 18 | 6.4 |
-| dnl | 10 | 20 | 18 | 20 | 15 | 9 | 0.9 |
-| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 81 | 88 | 23.4 |
-| model | 6 | 21 | 19 | 23 | 16 | 17 | 3.0 |
-| agreement | 3 | 22 | 20 | 22 | 17 | 17 | 6.4 |
-| bias | 3 | 8 | 7 | 9 | 6 | 8 | 3.0 |
-| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1, 9 | 1, 9 | 0.8, 9.2 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 11 | 18 | 6.3 |
-| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1 | 1 | 0.8 |
-| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 8 | 8 | 2.8 |
-| the IP's sign-off run | | 246 | 211 | 239 | 180 | 198 | |
-| the drawn core's sign-off run | | | | | 5 | 6 | 1.9 |
-| `.ci/run`, processor time | | 267 | 227 | 257 | 186 | 204 | |
+| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | CI 23d9ec9 | CI a71db9e | CI fa1a295 | Longest run in CI a71db9e (min) |
+|---|---|---|---|---|---|---|---|---|
+| tuning | 3 | 16 | 14 | 16 | 12 | 18 | 44 | 6.4 |
+| dnl | 10 | 20 | 18 | 20 | 15 | 9 | 24 | 0.9 |
+| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 81 | 88 | 227 | 23.4 |
+| model | 6 | 21 | 19 | 23 | 16 | 17 | 48 | 3.0 |
+| agreement | 3 | 22 | 20 | 22 | 17 | 17 | 45 | 6.4 |
+| bias | 3 | 8 | 7 | 9 | 6 | 8 | 22 | 3.0 |
+| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1, 9 | 1, 9 | 2, 23 | 0.8, 9.2 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 11 | 18 | 42 | 6.3 |
+| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1 | 1 | 2 | 0.8 |
+| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 8 | 8 | 22 | 2.8 |
+| the IP's sign-off run | | 246 | 211 | 239 | 180 | 198 | 510 | |
+| the drawn core's sign-off run | | | | | 5 | 6 | 23 | 1.9 |
+| `.ci/run`, processor time | | 267 | 227 | 257 | 186 | 204 | 534 | |
 
 CI 3d0f30a had the trim search's secant, the tuning bench in one session and the flow stopped at
 its final report; CI 6e4a7d3 adds the settle gear's wait for its moves, which shortened the whole
@@ -294,7 +295,9 @@ margin comes from the machine and would not hold at CI 6e4a7d3's speed. The draw
 is expected at about 352 core-minutes, which `signoff/pending` holds as `drawn_core_budget`.
 CI a71db9e took 198 and 204 core-minutes with the range select, the tuning bench over every
 range (1.6 times its former time), the headroom reading and the supply networks; CI ebdfed9 on the
-same circuits took 214 and 220, so the margin to the plan's 220 is again set by the machine.
+same circuits took 214 and 220, so the margin to the plan's 220 is again set by the machine. CI fa1a295 took 510 and 534 core-minutes with nothing else running, and every
+part of the IP's run took 2.3 to 2.8 times CI a71db9e's, the flow included (2.6 times), whose work
+did not change, so this machine ran at about 0.4 of its speed in CI a71db9e (`ci_budget`).
 
 What still stands, as `signoff/pending` records with the best figures:
 

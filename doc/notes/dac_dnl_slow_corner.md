@@ -59,4 +59,4 @@ The DAC and its reference draw 0.70 mW at tt_1v20_25c against 0.63 mW before (`.
 
 ## Outcome
 
-In sims 930e11a the DNL from the bands is at most +0.66, +0.65 and +0.47 LSB and at least -0.41, -0.54 and -0.41 LSB at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c, and the DNL bench's ten mismatch samples lie within -0.28 and +0.28 LSB. The band overlap rose to at least 70.4 % and the fine step is at most 0.080 %. The drawn core reaches 1.078 GHz at ss_1v14_125c in range 3. Every row that was met at a corner stays met but the hold at N = 8 at ss_1v14_125c, 38.75 ps against 40.66 ps, where the 800 MHz operating point moved from range 2 at fine 93.7 to range 1 at fine 61.6. At the crossings the lowest frequency with fast devices and passives at 125 C rose to 0.817 GHz, and range 3's DNL with slow devices and fast passives at 125 C is +1.34 LSB (`crossing_reach`, `crossing_dnl`).
+In sims 930e11a, and again in CI fa1a295, the DNL from the bands is at most +0.66, +0.65 and +0.47 LSB and at least -0.41, -0.54 and -0.41 LSB at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c, and the DNL bench's ten mismatch samples lie within -0.28 and +0.28 LSB. The band overlap rose to at least 70.4 % and the fine step is at most 0.080 %. The drawn core reaches 1.078 GHz at ss_1v14_125c in range 3. Every row that was met at a corner stays met but the hold at N = 8 at ss_1v14_125c, 38.75 ps against 40.66 ps, where the 800 MHz operating point moved from range 2 at fine 93.7 to range 1 at fine 61.6. At the crossings the lowest frequency with fast devices and passives at 125 C rose to 0.817 GHz, and range 3's DNL with slow devices and fast passives at 125 C is +1.34 LSB (`crossing_reach`, `crossing_dnl`).
