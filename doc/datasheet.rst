@@ -506,8 +506,9 @@ What was not run
   (``make temperature-offset``), and the comparison with every part at 200 steps a ring cycle
   (``make step-check``) found the jitter 6.5 ps and the spur 9.4 dB apart, so the sign-off run's
   jitter and spur carry that uncertainty; ``signoff/pending`` records both.
-* Outside the sign-off corners, only the tuning and bias benches ran again with the range select,
-  as recorded in *Crossings of the corner ranges*; the drawn core has not run at the crossings.
+* Outside the sign-off corners, only the tuning and bias benches ran again with the DAC's narrower
+  ranges (sims 930e11a), as recorded in *Crossings of the corner ranges*; the drawn core has not
+  run at the crossings.
 
 Plots
 -----

@@ -58,7 +58,8 @@ Ports of ascilo_control
      - the divider's Johnson state and divided clock, both asynchronous
    * - ``range[1:0]``
      - out
-     - the DAC's range select, scaling its unit current by about 0.7, 0.85, 1.0 and 1.2
+     - the DAC's range select, picked with the plan's nominal scales 0.7, 0.85, 1.0 and 1.2;
+       the DAC's ranges carry about 0.45, 0.6, 1.0 and 1.85 of range 2's current in the ring
    * - ``coarse[4:0]``, ``fine[6:0]``, ``trim[5:0]``
      - out
      - DAC code, fine-bank code and replica trim (mid-scale 32)
