@@ -19,7 +19,7 @@ STEPS_PER_CYCLE = 50
 RUNS = {
     "f_high_ghz": (31, 127, 3, 0.9e9, 2.6e9),
     "f_low_ghz": (0, 0, 0, 0.25e9, 0.7e9),
-    "f_high_r2_ghz": (31, 127, RANGE_HELD, 0.7e9, 1.8e9),
+    "f_high_r2_ghz": (31, 127, RANGE_HELD, 0.9e9, 1.8e9),
     "f_low_r2_ghz": (0, 0, RANGE_HELD, 0.5e9, 1.0e9),
 }
 JUDGED = ("f_high_ghz", "f_low_ghz")

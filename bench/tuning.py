@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.lib import measure, spice  # noqa: E402
 from bench.lib.bands import fastest  # noqa: E402
 from bench.lib.tuning import (TableError, band_frequency, codes_nearest, frequency_between, pushing,  # noqa: E402
-                               range_dnl, range_figures)
+                               range_dnl, range_figures, range_nearest)
 
 STEPS_PER_CYCLE = 50
 CODES = 32
@@ -178,20 +178,6 @@ def push_run(coarse, fine, range_code=RANGE_HELD):
     return coarse, (fine,), [], [window], 1 / PUSH_TARGET, STEPS_PER_CYCLE, range_code
 
 
-def target_range(bottom, top, target):
-    """The range whose bands hold target nearest their middle code, where a search would settle."""
-    held = []
-    for range_code, (low, high) in enumerate(zip(bottom, top)):
-        try:
-            coarse, _ = codes_nearest(low, high, target, FINE_TOP)
-        except TableError:
-            continue
-        held.append((abs(coarse - (CODES - 1) / 2), range_code))
-    if not held:
-        raise TableError(f"no range holds {target / 1e9:.4f} GHz")
-    return min(held)[1]
-
-
 # the direct solution of the operating point fails after 100 iterations at every code, and with
 # gmin stepping alone the frequencies read the same within 1e-9
 OPTIONS = ["option method=trap", "option noopiter", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
@@ -321,12 +307,12 @@ def main():
                 fine[run[0], code] = frequency
                 rows.append(["fine_steps", RANGE_HELD, run[0], code, window_text(window), f"{frequency / 1e9:.6f}", ""])
 
-        push_range = target_range(bottom, top, PUSH_TARGET)
+        push_range = range_nearest(bottom, top, PUSH_TARGET, FINE_TOP)
         held_bottom, held_top = bottom[push_range], top[push_range]
         guess = codes_nearest(held_bottom, held_top, PUSH_TARGET, FINE_TOP)
-        probe = session.run("pushing_probe", [push_run(*guess, push_range)])[0][0][0]
-        rows.append(["pushing_probe", push_range, *guess, window_text(push_run(*guess)[3][0]),
-                     f"{probe / 1e9:.6f}", ""])
+        probe_run = push_run(*guess, push_range)
+        probe = session.run("pushing_probe", [probe_run])[0][0][0]
+        rows.append(["pushing_probe", push_range, *guess, window_text(probe_run[3][0]), f"{probe / 1e9:.6f}", ""])
         scale = probe / band_frequency(held_bottom[guess[0]], held_top[guess[0]], guess[1], FINE_TOP)
         push_coarse, push_fine = codes_nearest(held_bottom * scale, held_top * scale, PUSH_TARGET, FINE_TOP)
         run = push_run(push_coarse, push_fine, push_range)

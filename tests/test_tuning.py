@@ -345,3 +345,27 @@ def test_next_range_moves_one_range_the_way_a_search_saturated():
     for range_code, saturated in ((4, 0), (-1, 0), (True, 0), (2, 16), (2, None), ("2", 0)):
         with pytest.raises(TableError):
             tuning.next_range(range_code, saturated)
+
+
+def test_range_nearest_takes_the_range_holding_the_target_nearest_its_middle_code():
+    # four bands a range, each 10 % wide at its fine code 100; ranges step by a factor 1.25
+    base = np.array([0.8e9, 0.9e9, 1.0e9, 1.1e9])
+    bottom = [base * 1.25 ** k for k in range(-1, 3)]
+    top = [band * 1.1 for band in bottom]
+    # 1.02 GHz lies in band 2 of range 1 and band 0 of range 2: range 1 holds it nearer its middle code
+    assert tuning.range_nearest(bottom, top, 1.02e9, 100) == 1
+    assert tuning.range_nearest(bottom, top, 0.65e9, 100) == 0
+    assert tuning.range_nearest(bottom, top, 1.8e9, 100) == 3
+
+
+def test_range_nearest_passes_over_ranges_that_miss_and_fails_on_garbled_ones():
+    bottom = [[0.6e9, 0.7e9], [0.9e9, 1.0e9]]
+    top = [[0.66e9, 0.77e9], [0.99e9, 1.1e9]]
+    assert tuning.range_nearest(bottom, top, 1.0e9, 127) == 1
+    with pytest.raises(tuning.NotHeld):
+        tuning.range_nearest(bottom, top, 2.0e9, 127)
+    garbled = [[0.66e9, 0.6e9], [0.99e9, 1.1e9]]
+    with pytest.raises(TableError, match="range 0"):
+        tuning.range_nearest(bottom, garbled, 1.0e9, 127)
+    with pytest.raises(TableError):
+        tuning.range_nearest(bottom, [[0.66e9, 0.77e9]], 1.0e9, 127)

@@ -14,6 +14,10 @@ class TableError(ValueError):
     pass
 
 
+class NotHeld(TableError):
+    """A well-formed table none of whose bands holds the target."""
+
+
 def _frequencies(values, name, least=2):
     try:
         array = np.asarray(values, dtype=float)
@@ -303,9 +307,31 @@ def codes_nearest(bottom, top, target, fine_top):
     fine = fine_top * (1 / bottom - 1 / target) / (1 / bottom - 1 / top)
     holding = np.flatnonzero((fine >= 0) & (fine <= fine_top))
     if holding.size == 0:
-        raise TableError(f"no band holds {target / 1e9:.4f} GHz")
+        raise NotHeld(f"no band holds {target / 1e9:.4f} GHz")
     coarse = int(holding[np.argmin(np.abs(fine[holding] - fine_top / 2))])
     return coarse, int(round(fine[coarse]))
+
+
+def range_nearest(bottom, top, target, fine_top):
+    """The range whose bands hold target at the coarse code nearest their middle.
+
+    bottom and top hold one row of bands a range, as for range_figures. A range that holds no
+    band of target is passed over; a garbled range raises, and so does a table where no range
+    holds target.
+    """
+    bottom, top = range_tables(bottom, top)
+    held = []
+    for code, (low, high) in enumerate(zip(bottom, top)):
+        try:
+            coarse, _ = codes_nearest(low, high, target, fine_top)
+        except NotHeld:
+            continue
+        except TableError as failure:
+            raise TableError(f"range {code}: {failure}") from None
+        held.append((abs(coarse - (low.size - 1) / 2), code))
+    if not held:
+        raise NotHeld(f"no range holds {target / 1e9:.4f} GHz")
+    return min(held)[1]
 
 
 def pushing(low, middle, high):
