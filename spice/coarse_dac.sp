@@ -23,7 +23,7 @@ xms5 pref st nr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 * With 43 of them against 31 switched units a range spans 1.7 in the dac's current, so no range
 * runs from a starved ring into the flat end of its tuning curve, where the ring's frequency
 * hardly follows its current; the range select spreads the ranges apart to cover the corners.
-xmu5 x5 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=43 ; unit pmos, 43 against 31 switched keeps a range's DNL under 0.7 LSB at every corner
+xmu5 x5 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=43 ; unit pmos, 43 against 31 switched keeps a range's DNL under 0.7 LSB at the three corners
 xmw5 nbias vss x5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=43 ; switch, always on
 
 * Each unit steers its current either to the output or to a dump that copies the output's
@@ -86,9 +86,9 @@ xmg dg vdd vss vss sg13_lv_nmos w=1.07u l=0.26u ng=1 ad=0.3638p as=0.3638p pd=2.
 * Each section is a copy of the mirror's stack whose other input is a range line, so a range
 * scales the ring's current as the dac's unit current would, at every code. xmm alone is
 * range 3, r0 low adds xmm0 and r1 low adds xmm1, for about 0.45, 0.6, 1.0 and 1.85 of range
-* 2's current in the ring at ranges 0 to 3, so that together they reach 0.75 GHz with fast
-* devices and passives at 125 C and 1.35 GHz with slow ones at -40 C. Parallel devices carry
-* less than one device of their summed width, so the sections were sized by simulation.
+* 2's current in the ring at ranges 0 to 3, so that together they span about 0.55 to 1.37 GHz at
+* the slow corner and wider at the others. Parallel devices carry less than one device of their
+* summed width, so the sections were sized by simulation.
 xmr0p rb0 r0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
 xmr0n rb0 r0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; local inverter
 xmr1p rb1 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; local inverter
