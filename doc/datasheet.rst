@@ -392,7 +392,10 @@ frequency is range 3's at the top codes and its lowest range 0's at the bottom c
 tuning bench. A further
 run puts the divider on ``divider_clock`` at N = 10 and range 2, coarse 19, fine 87, and reads
 the smallest swing of ``divider_clock`` in a ring cycle and the ring cycles in each period of
-``div``. The
+``div``. The core_dnl bench runs every band of every range at fine 0 from its own operating
+point, with its inputs from sources, and reads 8 cycles after 10, whose two halves must agree
+within 0.2 %; its DNL column is the least and the largest over the four ranges, each range's
+mean step taken end to end, with nominal devices. The
 schematic columns are the tuning bench's in the IP's run. The core's area and its wiring
 capacitance are signoff's figures of the drawn core, and the wiring on ph0 and on the replica's
 node, which must match, the core bench's.
@@ -494,7 +497,8 @@ What was not run
   value. Other delay codes have not been run on transistors.
 * The agreement bench runs at N = 10 alone.
 * The tones of the tracker's modulator below 100 MHz offset have not been measured.
-* Mismatch was simulated only for the coarse DAC's DNL, in 10 samples at the typical corner.
+* Mismatch was simulated only for the coarse DAC's DNL, in 10 samples at the typical corner, on
+  the schematic; the drawn core's DNL is read with nominal devices at fine 0 alone.
 * No bench follows a temperature ramp through a repeat of the calibration on transistors.
 * The supply requirement above comes from the ring's pushing, one supply-step search at
   tt_1v20_25c and N = 10 on the former shared supply, and the reference path's delay per

@@ -63,7 +63,8 @@ class Extra:
 
 
 DNL_NOTE = ("Read in range 2 at fine code 64 at tt_1v20_25c alone. The nominal DNL of every range "
-            "at every corner is in the rows from the tuning bench's bands.")
+            "at every corner is in the rows from the tuning bench's bands, and the drawn core's in its "
+            "own table.")
 
 # datasheet lines of the specification rows, in table order; {bench} is the bench of the row's figure
 ROWS = {
@@ -788,14 +789,16 @@ def core_part(run, core_corners, ip_values):
     out = [".. list-table::", "   :header-rows: 1", "", "   * - Corner",
            "     - Highest frequency, schematic (GHz)", "     - Highest frequency, extracted (GHz)",
            "     - Highest frequency, Magic's netlist unmerged (GHz)",
-           "     - Lowest frequency, schematic (GHz)", "     - Lowest frequency, extracted (GHz)"]
+           "     - Lowest frequency, schematic (GHz)", "     - Lowest frequency, extracted (GHz)",
+           "     - Coarse DNL at fine 0, every range, extracted, lower and upper (LSB)"]
     for corner in core_corners:
         ran = (corner, DEFAULT_N) in folders
         low = format(printed_at(folders, (corner, DEFAULT_N), "f_low_ghz"), "g") if ran else "not run"
         magic = format(printed_at(folders, (corner, DEFAULT_N), "f_high_magic_ghz"), "g") if ran else "not run"
         out += [f"   * - {corner}", f"     - {one(ip_values, 'range_high', corner)}",
                 f"     - {one(values, 'core_range_high', corner)}", f"     - {magic}",
-                f"     - {one(ip_values, 'range_low', corner)}", f"     - {low}"]
+                f"     - {one(ip_values, 'range_low', corner)}", f"     - {low}",
+                f"     - {one(values, 'core_dnl_low', corner)}, {one(values, 'core_dnl_high', corner)}"]
     figures = report["figures"]
     for name in (f"{CORE}.area_um2", f"{CORE}.wiring_fF"):
         if name not in figures or not isinstance(figures[name], (int, float)):

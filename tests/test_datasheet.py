@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures" / "signoff_partial"
 CORNERS = ["tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c"]
 CONFIGURATIONS = ["ascilo.toml", "ascilo.limits.toml", "ring_core.toml", "ring_core.limits.toml"]
-CORE_ROWS = ("core_range_high", "core_divider_clock_swing", "core_divider_count")
+CORE_ROWS = ("core_range_high", "core_divider_clock_swing", "core_divider_count", "core_dnl_high",
+             "core_dnl_low")
 HEADER = "row,where,value,unit,netlist\n"
 
 
@@ -82,7 +83,8 @@ def make_run(tmp_path, values=HEADER, states=None, pending=None, logs=None, note
                                                  for name in CORE_ROWS]}}}
     (core / "report.json").write_text(json.dumps(core_report))
     (core / "spec/values.csv").write_text(core_values if core_values is not None else csv_of(
-        [("core_range_high", c, f, "GHz") for c, f in zip(CORNERS, (1.221, 1.005, 1.436))]))
+        [("core_range_high", c, f, "GHz") for c, f in zip(CORNERS, (1.221, 1.005, 1.436))]
+        + [("core_dnl_high", c, 0.4, "LSB") for c in CORNERS] + [("core_dnl_low", c, -0.3, "LSB") for c in CORNERS]))
     for corner, low in zip(CORNERS, (0.489, 0.5, 0.513)):
         folder = core / "spec/core" / corner
         folder.mkdir(parents=True)
@@ -357,12 +359,14 @@ def test_n_a_row_does_not_have(tmp_path):
 def test_drawn_core_part(tmp_path):
     rows = [("range_high", c, f, "GHz") for c, f in zip(CORNERS, (1.557, 1.278, 1.822))]
     part = run(tmp_path, csv_of(rows)).split(".. part: drawn core")[1].split(".. part: closed loop")[0]
-    assert "   * - ss_1v14_125c\n     - 1.278\n     - 1.005\n     - 1.2\n     - not measured\n     - 0.5\n" in part
+    assert ("   * - ss_1v14_125c\n     - 1.278\n     - 1.005\n     - 1.2\n     - not measured\n     - 0.5\n"
+            "     - -0.3, 0.4\n") in part
     flat = " ".join(part.split())
     assert "covers 105972 µm² and carries 5807 fF" in flat
     assert "ph0 carries 42.88 fF and the replica's node 43.17 fF" in flat
     assert ("verdict on ``core_range_high`` is met, on ``core_divider_clock_swing`` is met, on "
-            "``core_divider_count`` is met, and its run of the drawn core ended SIGNOFF PASS") in flat
+            "``core_divider_count`` is met, on ``core_dnl_high`` is met, on ``core_dnl_low`` is met, and its "
+            "run of the drawn core ended SIGNOFF PASS") in flat
 
 
 def test_drawn_core_without_its_figures_fails(tmp_path):
@@ -466,6 +470,8 @@ def test_real_core_report():
     assert round(report["figures"]["ring_core.area_um2"]) == 193995
     assert round(report["figures"]["ring_core.wiring_fF"]) == 6262
     corners, _, specs = tables.read_configuration(ROOT / "signoff/ring_core.toml", ROOT)
+    # the fixture's run came before the rows of the drawn core's DNL
+    specs = {name: spec for name, spec in specs.items() if not name.startswith("core_dnl_")}
     verdicts = tables.read_verdicts(report, specs, "fixture")
     assert {name: verdict.state for name, verdict in verdicts.items()} == {
         "core_range_high": "met", "core_divider_clock_swing": "met", "core_divider_count": "met"}
