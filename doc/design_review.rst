@@ -598,3 +598,9 @@ drawn core. A second pass read the fixes for findings 37 to 40 against the whole
      - 43 always-on units against 31 switched, ranges spread apart, reference two fifths
        rsil: no range reaches the ring's flat end.
      - ``dac_dnl_bands_high``, ``dac_dnl_bands_low``, every corner.
+   * - 48
+     - The DNL rows read the schematic alone; no bench read the drawn core's.
+     - serious
+     - ``core_dnl`` reads every band of every range at fine 0, each settled from its operating
+       point.
+     - ``core_dnl_high``, ``core_dnl_low``, three corners, sims b30a7ba.

@@ -80,6 +80,8 @@ its run:
 | sim b5c5be6 | the senseflop bench at every corner |
 | core 700c069 | `signoff run signoff/ring_core.toml` on the circuits of 700c069, SIGNOFF PASS |
 | sim 82d0705 | `signoff run -j 3 signoff/ring_core.toml` on the tree of 82d0705, SIGNOFF PASS, with the divider as the drawn core's load |
+| sims b30a7ba | `signoff sim signoff/ring_core.toml core_dnl --corner NAME` at the three corners, all three at once, on the tree of b30a7ba |
+| sim a8a0840 | `signoff sim signoff/ascilo.toml tuning --corner ss_1v14_125c` on the tree of a8a0840, for the schematic's DNL at fine 0 and at fine 127 |
 | sim 930e11a | on the tree of 930e11a: `signoff run signoff/ring_core.toml`, SIGNOFF PASS; `signoff run signoff/ascilo.toml` without the lock beside it; `signoff sim signoff/ascilo.toml` of the tuning, bias and DNL benches; `python3 bench/crossings.py --bench tuning --bench bias` |
 
 | Figure | tt | ss | ff | Limit | Source, run |
@@ -99,6 +101,7 @@ its run:
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
 | Highest frequency of the drawn core alone at range 3, merged netlist and Magic's (GHz) | 1.426, 1.426 | 1.078, 1.078 | 1.864, 1.864 | at least 1.0 | extracted layout, core, CI fa1a295 |
 | Drawn core alone, lowest frequency at range 0, and range 2's lowest and highest (GHz) | 0.433; 0.747, 1.171 | 0.426; 0.698, 0.962 | 0.475; 0.852, 1.414 | printed | extracted layout, core, CI fa1a295 |
+| Coarse DAC DNL of the drawn core alone, every range at fine 0, nominal, each band settled from its operating point, lower and upper (LSB) | -0.41, 0.59 | -0.53, 0.69 | -0.35, 0.37 | within ±0.8 | extracted layout, core_dnl, sims b30a7ba |
 | Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 1.026, 0.994, 10 | 0.884, 0.930, 10 | 1.209, 0.998, 10 | swing at least 0.9, count 10 | extracted layout, core, CI fa1a295 |
 | Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI fa1a295 |
 | Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 35, 60 | | | | schematic, loop, CI fa1a295 |
@@ -251,6 +254,11 @@ they agree within 0.0004 %. The drawn core's sign-off run took 5.7 core-minutes 
 against 12.1 on Magic's netlist under the sparse solver (sim fd6d611,
 `doc/notes/core_merged_netlist.md`). The core bench's run with the divider as the load, on the
 merged netlist alone, has since added 67 s to the bench's 385 s at tt_1v20_25c (sim 82d0705).
+The core_dnl bench reads the drawn core's coarse DNL: every band of every range at fine 0, each
+from its own operating point, read over 8 cycles after 10 (`doc/notes/core_dnl.md`). Its rows
+`core_dnl_high` and `core_dnl_low` hold within ±0.8 LSB at the three corners, at most +0.69 and
+at least -0.53 LSB, both in range 3 at ss_1v14_125c, where range 2 reads +0.50 and -0.37 (sims
+b30a7ba). It takes about 19 core-minutes a corner.
 
 The loop does not run on the extracted core yet. On a scratch configuration that lists the merged
 core in place of the ring, the DAC and the fine bank, every bench ran at tt_1v20_25c (sims
