@@ -57,6 +57,7 @@ its run:
 
 | Run | What was run |
 |---|---|
+| CI 7426242 | `.ci/run` on a clean clone of 7426242 with an empty HOME, eight processes on 8 cores and nothing else running, in 112 minutes and 612.7 core-minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, its 3 faults were caught, and the drawn core ended SIGNOFF PASS on its merged netlist, its DNL rows met at the three corners |
 | CI fa1a295 | `.ci/run` on a clean clone of fa1a295 with an empty HOME, eight processes on 8 cores and nothing else running, in 103 minutes and 533.7 core-minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, its 3 faults were caught, and the drawn core ended SIGNOFF PASS on its merged netlist |
 | CI a251e4b | `.ci/run` on a clean clone of a251e4b with an empty HOME, eight processes on 8 cores, in 83 minutes and 477.6 core-minutes; the IP's sign-off run ended SIGNOFF FAIL, and `.ci/run` exited 2, because `model_word_step` was met (8.23 % at ff_1v26_m40c) while its pending row was still listed, which signoff fails; every other failing row was on `signoff/pending`, its 3 faults were caught, and the drawn core ended SIGNOFF PASS on its merged netlist. The pending row was removed after this run, and `.ci/run` was not run again |
 | CI a71db9e | `.ci/run` on a clean clone of a71db9e with an empty HOME, eight processes on 8 cores, in about 40 minutes; the IP's sign-off run ended SIGNOFF OPEN with only rows of `signoff/pending` failing, its 3 faults caught, and the drawn core's SIGNOFF PASS on its merged netlist |
@@ -86,68 +87,68 @@ its run:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency over every range (GHz) | 0.541 | 0.546 | 0.569 | at most 0.75 (plan 0.71) | schematic, tuning, CI fa1a295 |
-| Highest frequency over every range (GHz) | 1.792 | 1.367 | 2.326 | at least 1.0 (plan 1.25) | schematic, tuning, CI fa1a295 |
-| Range 0 to 3, lowest frequency (GHz) | 0.541, 0.673, 0.948, 1.337 | 0.546, 0.667, 0.893, 1.121 | 0.569, 0.723, 1.052, 1.569 | | schematic, tuning, CI fa1a295 |
-| Range 0 to 3, highest frequency (GHz) | 0.963, 1.163, 1.505, 1.792 | 0.911, 1.046, 1.228, 1.367 | 1.077, 1.326, 1.808, 2.326 | | schematic, tuning, CI fa1a295 |
-| Least band overlap inside a range (%) | 73.9 | 70.4 | 76.5 | at least 5 | schematic, tuning, CI fa1a295 |
-| Largest fine step (%) | 0.065 | 0.051 | 0.080 | at most 0.1 (plan 0.085) | schematic, tuning, CI fa1a295 |
-| Supply pushing at the 1.0 GHz codes, on `vdd_ring` (% per 10 mV) | 0.532 | 1.010 | 0.225 | printed, not judged | schematic, tuning, CI fa1a295 |
-| Coarse DAC DNL, range 2, fine 64, 10 mismatch samples at tt_1v20_25c alone (LSB) | -0.28 to 0.28 |  |  | within ±0.8 | schematic, dnl, CI fa1a295 |
-| Coarse DAC DNL from the bands, every range at fine 0 and 127, nominal, lower and upper (LSB) | -0.41, 0.66 | -0.54, 0.65 | -0.41, 0.47 | within ±0.8 | schematic, tuning, CI fa1a295 |
-| Ring settling after a coarse step (ns) | 9.9 | 14.4 | 6.9 | at most 100 | schematic, bias, CI fa1a295 |
-| Reference start from a supply ramp (µs) | 0.039 | 0.056 | 0.023 | at most 1 | schematic, bias, CI fa1a295 |
-| Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -284.1 | -443.3 | -251.0 | at least 50 | schematic, bias, CI fa1a295 |
+| Lowest frequency over every range (GHz) | 0.541 | 0.546 | 0.569 | at most 0.75 (plan 0.71) | schematic, tuning, CI 7426242 |
+| Highest frequency over every range (GHz) | 1.792 | 1.367 | 2.326 | at least 1.0 (plan 1.25) | schematic, tuning, CI 7426242 |
+| Range 0 to 3, lowest frequency (GHz) | 0.541, 0.673, 0.948, 1.337 | 0.546, 0.667, 0.893, 1.121 | 0.569, 0.723, 1.052, 1.569 | | schematic, tuning, CI 7426242 |
+| Range 0 to 3, highest frequency (GHz) | 0.963, 1.163, 1.505, 1.792 | 0.911, 1.046, 1.228, 1.367 | 1.077, 1.326, 1.808, 2.326 | | schematic, tuning, CI 7426242 |
+| Least band overlap inside a range (%) | 73.9 | 70.4 | 76.5 | at least 5 | schematic, tuning, CI 7426242 |
+| Largest fine step (%) | 0.065 | 0.051 | 0.080 | at most 0.1 (plan 0.085) | schematic, tuning, CI 7426242 |
+| Supply pushing at the 1.0 GHz codes, on `vdd_ring` (% per 10 mV) | 0.532 | 1.010 | 0.225 | printed, not judged | schematic, tuning, CI 7426242 |
+| Coarse DAC DNL, range 2, fine 64, 10 mismatch samples at tt_1v20_25c alone (LSB) | -0.28 to 0.28 |  |  | within ±0.8 | schematic, dnl, CI 7426242 |
+| Coarse DAC DNL from the bands, every range at fine 0 and 127, nominal, lower and upper (LSB) | -0.41, 0.66 | -0.54, 0.65 | -0.41, 0.47 | within ±0.8 | schematic, tuning, CI 7426242 |
+| Ring settling after a coarse step (ns) | 9.9 | 14.4 | 6.9 | at most 100 | schematic, bias, CI 7426242 |
+| Reference start from a supply ramp (µs) | 0.039 | 0.056 | 0.023 | at most 1 | schematic, bias, CI 7426242 |
+| Least Vds − Vdsat of the mirrors and starve devices at 1.14 V, every range (mV) | -284.1 | -443.3 | -251.0 | at least 50 | schematic, bias, CI 7426242 |
 | Reference path from `ref_in` to `edge` (ns), its change (ps per mV of `vdd`) | 0.959, -1.07 | 1.258, -1.57 | 0.728, -0.68 | printed, not judged | schematic, pulse, sim 3fe717a |
-| Highest frequency of the drawn core alone at range 3, merged netlist and Magic's (GHz) | 1.426, 1.426 | 1.078, 1.078 | 1.864, 1.864 | at least 1.0 | extracted layout, core, CI fa1a295 |
-| Drawn core alone, lowest frequency at range 0, and range 2's lowest and highest (GHz) | 0.433; 0.747, 1.171 | 0.426; 0.698, 0.962 | 0.475; 0.852, 1.414 | printed | extracted layout, core, CI fa1a295 |
-| Coarse DAC DNL of the drawn core alone, every range at fine 0, nominal, each band settled from its operating point, lower and upper (LSB) | -0.41, 0.59 | -0.53, 0.69 | -0.35, 0.37 | within ±0.8 | extracted layout, core_dnl, sims b30a7ba |
-| Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 1.026, 0.994, 10 | 0.884, 0.930, 10 | 1.209, 0.998, 10 | swing at least 0.9, count 10 | extracted layout, core, CI fa1a295 |
-| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI fa1a295 |
-| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 35, 60 | | | | schematic, loop, CI fa1a295 |
-| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 71.024, 71.065 | 55.897, 55.950 | 46.977, 47.050 | | schematic, loop's steady runs and settling run, CI fa1a295 |
-| Zero-drift code and plant code, 800 MHz | 64.750, 64.844 | 61.620, 61.706 | 51.208, 51.406 | | schematic, loop, CI fa1a295 |
-| Calibrated trim code, 1.0 / 0.8 GHz | 19 / 17 | 29 / 22 | 11 / 10 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI fa1a295 |
-| Trim step, 1.0 / 0.8 GHz (ps) | 0.433 / 0.514 | 0.347 / 0.440 | 0.440 / 0.563 | at most 0.75 | schematic, loop, CI fa1a295 |
-| Deterministic jitter, 1.0 GHz (ps) | 7.85 | 4.88 | 5.08 | at most 15 (stretch 8) | schematic on the supply networks, loop's 40 cycles in lock, CI fa1a295 |
-| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.67 | 4.44 | 5.52 | printed, not judged | schematic on the supply networks, loop's run in lock, CI fa1a295 |
-| Reference spur, 1.0 GHz (dBc) | -49.29 | -63.39 | -47.61 | at most -32 (stretch -38) | schematic on the supply networks, loop's 40 cycles in lock, CI fa1a295 |
-| Reference spur over 20 cycles, 800 MHz (dBc) | -53.45 | -62.91 | -51.67 | at most -32 | schematic on the supply networks, loop's run in lock, CI fa1a295 |
-| Carry inside the read cycles at 1.0 GHz: read cycle, effective code before and after | 22, 71.200 to 71.200 | | | a carry must happen | schematic, loop, CI fa1a295 |
-| Code applied after the carry, and the logic's, 1.0 GHz | 71.281, 71.283 | | | | schematic, loop, CI fa1a295 |
-| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0036 / 0.0016 | 0.0005 / 0.0030 | 0.0002 / 0.0035 | at most 0.01 | schematic, loop, CI fa1a295 |
-| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.14 / 1.85 | 1.97 / 1.68 | 2.47 / 2.17 | at most 10 at tt | schematic, loop's run in lock, CI fa1a295 |
-| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 8.00 / 2.51 | 3.28 / 1.88 | 2.65 / 6.16 | within ±25 of its mean | schematic, loop's run in lock, CI fa1a295 |
-| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.117 / 0.202 | 0.277 / 0.118 | 0.142 / 0.132 | | schematic, loop's free run at the preset codes, CI fa1a295 |
-| Injection strength β, 1.0 / 0.8 GHz | 0.389 / 0.355 | 0.281 / 0.368 | 0.379 / 0.283 | 0.25 to 0.45 | schematic, loop, CI fa1a295 |
-| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 35.7 / 34.0 | 36.6 / 38.8 | 33.4 / 25.5 | at least 40 | schematic, loop, CI fa1a295 |
-| Falling crossings of the injection map a ring period, 1.0 / 0.8 GHz | 1 / 1 | 1 / 1 | 1 / 1 | exactly 1 | schematic, loop, CI fa1a295 |
-| Ripple on `vdd_ring` and on `vdd` at the die, 1.0 GHz (mV peak to peak) | 1.77, 157.2 | 1.29, 168.8 | 2.27, 147.4 | printed, not judged | schematic on the supply networks, loop's run in lock, CI fa1a295 |
-| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -0.62, 2.86 | 0.35, 2.30 | 2.24, 3.37 | within ±1 | schematic, loop in steady state, CI fa1a295 |
-| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -4.23, 2.90 | 0.08, 1.42 | -0.18, 2.32 | within ±1 | schematic, loop in steady state, CI fa1a295 |
+| Highest frequency of the drawn core alone at range 3, merged netlist and Magic's (GHz) | 1.426, 1.426 | 1.078, 1.078 | 1.864, 1.864 | at least 1.0 | extracted layout, core, CI 7426242 |
+| Drawn core alone, lowest frequency at range 0, and range 2's lowest and highest (GHz) | 0.433; 0.747, 1.171 | 0.426; 0.698, 0.962 | 0.475; 0.852, 1.414 | printed | extracted layout, core, CI 7426242 |
+| Coarse DAC DNL of the drawn core alone, every range at fine 0, nominal, each band settled from its operating point, lower and upper (LSB) | -0.41, 0.59 | -0.53, 0.69 | -0.35, 0.37 | within ±0.8 | extracted layout, core_dnl, CI 7426242 |
+| Drawn core with the divider as its load at range 2, coarse 19, fine 87: frequency (GHz), smallest swing of `divider_clock` in a ring cycle (of vdd), ring cycles in a period of `div` at N = 10 | 1.026, 0.994, 10 | 0.884, 0.930, 10 | 1.209, 0.998, 10 | swing at least 0.9, count 10 | extracted layout, core, CI 7426242 |
+| Lock, 1.0 / 0.8 GHz | locked and held / held | held / held | held / held | held in every run, locked by the whole acquisition at tt | schematic, loop in two runs, CI 7426242 |
+| Whole acquisition at 1.0 GHz: locked, settled at cycle, cycles run | locked, 35, 60 | | | | schematic, loop, CI 7426242 |
+| Zero-drift code of the transistors, and the cycle plant's settled code, 1.0 GHz | 71.024, 71.065 | 55.897, 55.950 | 46.977, 47.050 | | schematic, loop's steady runs and settling run, CI 7426242 |
+| Zero-drift code and plant code, 800 MHz | 64.750, 64.844 | 61.620, 61.706 | 51.208, 51.406 | | schematic, loop, CI 7426242 |
+| Calibrated trim code, 1.0 / 0.8 GHz | 19 / 17 | 29 / 22 | 11 / 10 | 0 to 63, mid-scale 32 | schematic, loop's search in steady injection, CI 7426242 |
+| Trim step, 1.0 / 0.8 GHz (ps) | 0.433 / 0.514 | 0.347 / 0.440 | 0.440 / 0.563 | at most 0.75 | schematic, loop, CI 7426242 |
+| Deterministic jitter, 1.0 GHz (ps) | 7.85 | 4.88 | 5.08 | at most 15 (stretch 8) | schematic on the supply networks, loop's 40 cycles in lock, CI 7426242 |
+| Deterministic jitter over 20 cycles in lock, 800 MHz (ps) | 3.67 | 4.44 | 5.52 | printed, not judged | schematic on the supply networks, loop's run in lock, CI 7426242 |
+| Reference spur, 1.0 GHz (dBc) | -49.29 | -63.39 | -47.61 | at most -32 (stretch -38) | schematic on the supply networks, loop's 40 cycles in lock, CI 7426242 |
+| Reference spur over 20 cycles, 800 MHz (dBc) | -53.45 | -62.91 | -51.67 | at most -32 | schematic on the supply networks, loop's run in lock, CI 7426242 |
+| Carry inside the read cycles at 1.0 GHz: read cycle, effective code before and after | 22, 71.200 to 71.200 | | | a carry must happen | schematic, loop, CI 7426242 |
+| Code applied after the carry, and the logic's, 1.0 GHz | 71.281, 71.283 | | | | schematic, loop, CI 7426242 |
+| Largest difference of the applied code from the logic's over periods with k held, 1.0 / 0.8 GHz (LSB) | 0.0036 / 0.0016 | 0.0005 / 0.0030 | 0.0002 / 0.0035 | at most 0.01 | schematic, loop, CI 7426242 |
+| Power of the analog blocks, 1.0 / 0.8 GHz (mW) | 2.14 / 1.85 | 1.97 / 1.68 | 2.47 / 2.17 | at most 10 at tt | schematic, loop's run in lock, CI 7426242 |
+| Output phase over the read cycles, peak to peak, 1.0 / 0.8 GHz (ps) | 8.00 / 2.51 | 3.28 / 1.88 | 2.65 / 6.16 | within ±25 of its mean | schematic, loop's run in lock, CI 7426242 |
+| Fallback frequency error, 1.0 / 0.8 GHz (%) | 0.117 / 0.202 | 0.277 / 0.118 | 0.142 / 0.132 | | schematic, loop's free run at the preset codes, CI 7426242 |
+| Injection strength β, 1.0 / 0.8 GHz | 0.389 / 0.355 | 0.281 / 0.368 | 0.379 / 0.283 | 0.25 to 0.45 | schematic, loop, CI 7426242 |
+| Hold, weaker side, 1.0 / 0.8 GHz (ps) | 35.7 / 34.0 | 36.6 / 38.8 | 33.4 / 25.5 | at least 40 | schematic, loop, CI 7426242 |
+| Falling crossings of the injection map a ring period, 1.0 / 0.8 GHz | 1 / 1 | 1 / 1 | 1 / 1 | exactly 1 | schematic, loop, CI 7426242 |
+| Ripple on `vdd_ring` and on `vdd` at the die, 1.0 GHz (mV peak to peak) | 1.77, 157.2 | 1.29, 168.8 | 2.27, 147.4 | printed, not judged | schematic on the supply networks, loop's run in lock, CI 7426242 |
+| Correction left at the calibrated decision, fine 10 and 117, 1.0 GHz (ps) | -0.62, 2.86 | 0.35, 2.30 | 2.24, 3.37 | within ±1 | schematic, loop in steady state, CI 7426242 |
+| Correction left at the calibrated decision, fine 10 and 117, 800 MHz (ps) | -4.23, 2.90 | 0.08, 1.42 | -0.18, 2.32 | within ±1 | schematic, loop in steady state, CI 7426242 |
 | Correction left across temperature, calibrated at -40 C and read at 125 C (ps) | 4.55 | | | printed, not judged | schematic, tt models, loop, sim 7eeb181 |
 | Largest supply step with a 1 ns edge that keeps lock, 1.0 GHz (mV) | +5, -7.5 | | | printed, not judged | schematic, `make supply-step`, sim ea682ed |
 | Sense flop offset alone (ps) | -0.168 | -0.212 | -0.168 | | schematic, senseflop, sim b5c5be6 |
-| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 4.95 | 4.98 | 4.82 | at most 6 | model estimate, model, CI fa1a295 |
-| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.08 | at most 4 | model estimate, model, CI fa1a295 |
-| Tracking bandwidth (MHz) | 7.51 | 5.13 | 7.65 | at most 10 | model, model, CI fa1a295 |
-| Cold-start lock time, the range pick and calibration counted (µs) | 12.43 | 13.07 | 12.23 | at most 20 | model with the RTL in Icarus, CI fa1a295 |
-| Integrated jitter at 800 MHz (ps rms) | 5.50 | 5.09 | 8.40 | at most 6 | model estimate, model, CI fa1a295 |
-| Period jitter in fallback at 800 MHz (ps rms) | 1.36 | 1.16 | 1.51 | at most 4 | model estimate, model, CI fa1a295 |
-| Tracking bandwidth at 800 MHz (MHz) | 7.16 | 6.84 | 4.64 | at most 10 | model, model, CI fa1a295 |
-| Cold-start lock time at 800 MHz, the range pick and calibration counted (µs) | 13.10 | 13.10 | 13.10 | at most 20 | model with the RTL in Icarus, CI fa1a295 |
-| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.101 | 0.090 | 0.124 |  | model estimate, model, CI fa1a295 |
-| Agreement, reference phase step (%) | 0.37 | 1.85 | 0.77 | at most 20 | model against schematic, agreement, CI fa1a295 |
-| Agreement, control-word step (%) | 5.40 | 4.46 | 5.15 | at most 20 | model against schematic, agreement, CI fa1a295 |
-| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI fa1a295 |
-| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI fa1a295 |
-| Count windows opened before a move's acknowledge | 0 of 14 | | | 0 | RTL in Icarus, logic, CI fa1a295 |
+| Integrated jitter, 10 kHz to 40 MHz (ps rms) | 4.95 | 4.98 | 4.82 | at most 6 | model estimate, model, CI 7426242 |
+| Period jitter in fallback (ps rms) | 0.95 | 0.74 | 1.08 | at most 4 | model estimate, model, CI 7426242 |
+| Tracking bandwidth (MHz) | 7.51 | 5.13 | 7.65 | at most 10 | model, model, CI 7426242 |
+| Cold-start lock time, the range pick and calibration counted (µs) | 12.43 | 13.07 | 12.23 | at most 20 | model with the RTL in Icarus, CI 7426242 |
+| Integrated jitter at 800 MHz (ps rms) | 5.50 | 5.09 | 8.40 | at most 6 | model estimate, model, CI 7426242 |
+| Period jitter in fallback at 800 MHz (ps rms) | 1.36 | 1.16 | 1.51 | at most 4 | model estimate, model, CI 7426242 |
+| Tracking bandwidth at 800 MHz (MHz) | 7.16 | 6.84 | 4.64 | at most 10 | model, model, CI 7426242 |
+| Cold-start lock time at 800 MHz, the range pick and calibration counted (µs) | 13.10 | 13.10 | 13.10 | at most 20 | model with the RTL in Icarus, CI 7426242 |
+| Modulator's share of the integrated jitter, 1.0 GHz (ps rms) | 0.101 | 0.090 | 0.124 |  | model estimate, model, CI 7426242 |
+| Agreement, reference phase step (%) | 0.37 | 1.85 | 0.77 | at most 20 | model against schematic, agreement, CI 7426242 |
+| Agreement, control-word step (%) | 5.40 | 4.46 | 5.15 | at most 20 | model against schematic, agreement, CI 7426242 |
+| Logic bench failures, unknowns after reset | 0, 0 |  |  | 0, 0 | RTL in Icarus, logic, CI 7426242 |
+| Carry across the crossing at every phase of `div`, largest difference of the applied code, N = 10 and 8 (1/N LSB) | 1, 1 | | | at most 1 | RTL in Icarus, logic, CI 7426242 |
+| Count windows opened before a move's acknowledge | 0 of 14 | | | 0 | RTL in Icarus, logic, CI 7426242 |
 | Calibration on the cycle plant at offsets of -14 to 14 ps, both N: residual (ps), code error (LSB) | 0.75, 0.016 | | | at most 1.7, 1.5 / N | RTL in Icarus, logic, noiseless plants, sim f068542 |
-| Effective code moved by a missing, early or late reference edge (LSB) | 0.105, 0.105, 0.105 | | | at most 1 | RTL in Icarus, logic, CI fa1a295 |
-| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI fa1a295 |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0778, 0.0986 |  |  | at least 0, 0 | routed logic, flow, CI fa1a295 |
-| Power of the routed logic (mW) | 4.66 |  |  | at most 1 (stretch) | routed logic, flow, CI fa1a295 |
-| Power of the IP, analog blocks and logic (mW) | 6.80 | | | at most 10 | loop and flow, CI fa1a295 |
+| Effective code moved by a missing, early or late reference edge (LSB) | 0.105, 0.105, 0.105 | | | at most 1 | RTL in Icarus, logic, CI 7426242 |
+| Routing violations of the logic | 0 |  |  | 0 | routed logic, flow, CI 7426242 |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | 0.0778, 0.0986 |  |  | at least 0, 0 | routed logic, flow, CI 7426242 |
+| Power of the routed logic (mW) | 4.66 |  |  | at most 1 (stretch) | routed logic, flow, CI 7426242 |
+| Power of the IP, analog blocks and logic (mW) | 6.80 | | | at most 10 | loop and flow, CI 7426242 |
 
 Random jitter is an estimate from device noise and simulated sensitivities, never the jitter of
 a noiseless run. Every jitter and spur figure of the loop bench comes from the supply networks:
@@ -258,7 +259,8 @@ The core_dnl bench reads the drawn core's coarse DNL: every band of every range 
 from its own operating point, read over 8 cycles after 10 (`doc/notes/core_dnl.md`). Its rows
 `core_dnl_high` and `core_dnl_low` hold within ±0.8 LSB at the three corners, at most +0.69 and
 at least -0.53 LSB, both in range 3 at ss_1v14_125c, where range 2 reads +0.50 and -0.37 (sims
-b30a7ba). It takes about 19 core-minutes a corner.
+b30a7ba, and again in CI 7426242). The drawn core's sign-off run took 92.4 core-minutes in CI
+7426242, against 22.8 in CI fa1a295.
 
 The loop does not run on the extracted core yet. On a scratch configuration that lists the merged
 core in place of the ring, the DAC and the fine bank, every bench ran at tt_1v20_25c (sims
@@ -276,21 +278,21 @@ run's the time from its command file to its last log line. The same work ran 10 
 in CI 6e4a7d3 than in CI 3d0f30a, and 20 to 30 % faster in CI 23d9ec9 than in CI 6e4a7d3, bench
 for bench, as this machine has varied before.
 
-| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | CI 23d9ec9 | CI a71db9e | CI fa1a295 | Longest run in CI a71db9e (min) |
-|---|---|---|---|---|---|---|---|---|
-| tuning | 3 | 16 | 14 | 16 | 12 | 18 | 44 | 6.4 |
-| dnl | 10 | 20 | 18 | 20 | 15 | 9 | 24 | 0.9 |
-| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 81 | 88 | 227 | 23.4 |
-| model | 6 | 21 | 19 | 23 | 16 | 17 | 48 | 3.0 |
-| agreement | 3 | 22 | 20 | 22 | 17 | 17 | 45 | 6.4 |
-| bias | 3 | 8 | 7 | 9 | 6 | 8 | 22 | 3.0 |
-| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1, 9 | 1, 9 | 2, 23 | 0.8, 9.2 |
-| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 11 | 18 | 42 | 6.3 |
-| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1 | 1 | 2 | 0.8 |
-| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 8 | 8 | 22 | 2.8 |
-| the IP's sign-off run | | 246 | 211 | 239 | 180 | 198 | 510 | |
-| the drawn core's sign-off run | | | | | 5 | 6 | 23 | 1.9 |
-| `.ci/run`, processor time | | 267 | 227 | 257 | 186 | 204 | 534 | |
+| Part | Runs | Core-minutes, CI c408a6f | CI 3d0f30a | CI 6e4a7d3 | CI 23d9ec9 | CI a71db9e | CI fa1a295 | CI 7426242 | Longest run in CI a71db9e (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tuning | 3 | 16 | 14 | 16 | 12 | 18 | 44 | 45 | 6.4 |
+| dnl | 10 | 20 | 18 | 20 | 15 | 9 | 24 | 27 | 0.9 |
+| loop, with the injection bench's work | 6 | 114 | 100 | 111 | 81 | 88 | 227 | 224 | 23.4 |
+| model | 6 | 21 | 19 | 23 | 16 | 17 | 48 | 48 | 3.0 |
+| agreement | 3 | 22 | 20 | 22 | 17 | 17 | 45 | 49 | 6.4 |
+| bias | 3 | 8 | 7 | 9 | 6 | 8 | 22 | 24 | 3.0 |
+| logic, flow | 1 each | 1, 14 | 1, 10 | 1, 12 | 1, 9 | 1, 9 | 2, 23 | 3, 26 | 0.8, 9.2 |
+| fault fine_bit6_on_ph1 (tuning) | 3 | 18 | 12 | 14 | 11 | 18 | 42 | 41 | 6.3 |
+| fault lost_on_16_signs (logic) | 1 | 1 | 1 | 1 | 1 | 1 | 2 | 2 | 0.8 |
+| fault wide_reference_branch (model) | 3 | 13 | 9 | 10 | 8 | 8 | 22 | 21 | 2.8 |
+| the IP's sign-off run | | 246 | 211 | 239 | 180 | 198 | 510 | 511 | |
+| the drawn core's sign-off run | | | | | 5 | 6 | 23 | 92 | 1.9 |
+| `.ci/run`, processor time | | 267 | 227 | 257 | 186 | 204 | 534 | 613 | |
 
 CI 3d0f30a had the trim search's secant, the tuning bench in one session and the flow stopped at
 its final report; CI 6e4a7d3 adds the settle gear's wait for its moves, which shortened the whole
@@ -305,7 +307,11 @@ CI a71db9e took 198 and 204 core-minutes with the range select, the tuning bench
 range (1.6 times its former time), the headroom reading and the supply networks; CI ebdfed9 on the
 same circuits took 214 and 220, so the margin to the plan's 220 is again set by the machine. CI fa1a295 took 510 and 534 core-minutes with nothing else running, and every
 part of the IP's run took 2.3 to 2.8 times CI a71db9e's, the flow included (2.6 times), whose work
-did not change, so this machine ran at about 0.4 of its speed in CI a71db9e (`ci_budget`).
+did not change, so this machine ran at about 0.4 of its speed in CI a71db9e (`ci_budget`). CI 7426242 took 511 core-minutes for the IP's
+sign-off run, bench for bench within 15 % of CI fa1a295's, and 92 for the drawn core's, whose
+core_dnl bench runs two processes at each corner (the table counts a bench run's wall time, 37
+minutes over its three runs), against 23 in CI fa1a295; `.ci/run` took 112 minutes, 8 short of
+CI's 120.
 
 What still stands, as `signoff/pending` records with the best figures:
 

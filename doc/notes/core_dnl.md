@@ -20,7 +20,7 @@ The first step of range 2 at ss_1v14_125c does not depend on how the code is rea
 
 ## Results
 
-Sims b30a7ba, DNL in LSB, nominal devices, fine 0:
+Sims b30a7ba, and CI 7426242 with the same figures, DNL in LSB, nominal devices, fine 0:
 
 | Corner | Range 0 | Range 1 | Range 2 | Range 3 | Lowest and highest frequency at fine 0 (GHz) |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Every range meets ±0.8 LSB at every corner, and every band lies above the one b
 
 A first form of the bench, with one time step for each range, 12 cycles of settling and the top band's step from the schematic's bound, read the same bands at ss_1v14_125c within 0.008 LSB in ranges 0 to 2 and 0.029 LSB in range 3.
 
-The bench takes about 19 core-minutes a corner, in two processes of about 9.5 minutes each, with six such processes on the machine at once.
+The bench takes about 19 core-minutes a corner, in two processes of about 9.5 minutes each, with six such processes on the machine at once (sims b30a7ba). In CI 7426242 its longest run took 12.5 minutes, and the drawn core's sign-off run 92.4 core-minutes against 22.8 in CI fa1a295.
 
 ## Runs
 
