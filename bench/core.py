@@ -77,11 +77,15 @@ def cycles_frequency(edges, settle, count):
     return count / (edges[settle + count] - edges[settle])
 
 
+def read_edges(path, vdd):
+    """The rising edges of ph1 in one run's table."""
+    table = spice.read_table(path, ["time", "v(ph1)"])
+    return measure.edges(table["time"], table["v(ph1)"], vdd / 2, "rise")
+
+
 def read_frequency(path, vdd):
     """ph1's frequency in one run's table, over COUNT cycles after SETTLE."""
-    table = spice.read_table(path, ["time", "v(ph1)"])
-    rising = measure.edges(table["time"], table["v(ph1)"], vdd / 2, "rise")
-    return cycles_frequency(rising, SETTLE, COUNT)
+    return cycles_frequency(read_edges(path, vdd), SETTLE, COUNT)
 
 
 def wiring(path, nets):

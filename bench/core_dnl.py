@@ -14,10 +14,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench.core import CountError, cycles_frequency  # noqa: E402
+from bench.core import CountError, cycles_frequency, read_edges  # noqa: E402
 from bench.lib import measure, spice  # noqa: E402
 from bench.lib.bands import fastest  # noqa: E402
-from bench.lib.tuning import TableError, dnl  # noqa: E402
+from bench.lib.tuning import TableError, range_dnl_at  # noqa: E402
 from bench.tuning import CODE_NETS, OPTIONS, RANGE_NETS, RANGES, bench_body, code_levels  # noqa: E402
 
 CODES = 32
@@ -88,11 +88,6 @@ def run_lines(corner, coarse, range_code, step, stop, name):
         f"wrdata {name}.txt v(ph1)",
         "destroy all",
     ]
-
-
-def read_edges(path, vdd):
-    table = spice.read_table(path, ["time", "v(ph1)"])
-    return measure.edges(table["time"], table["v(ph1)"], vdd / 2, "rise")
 
 
 class Core(spice.Session):
@@ -176,27 +171,17 @@ def main():
             writer.writerows([range_code, coarse, FINE, f"{frequency / 1e9:.6f}"]
                              for coarse, frequency in enumerate(frequencies))
 
-    errors = []
-    for range_code, frequencies in enumerate(bands):
-        try:
-            errors.append(dnl(frequencies))
-        except TableError as failure:
-            raise TableError(f"range {range_code}: {failure}") from None
-    errors = np.array(errors)
-    high = np.unravel_index(np.argmax(errors), errors.shape)
-    low = np.unravel_index(np.argmin(errors), errors.shape)
-    print(f"dnl_max_lsb = {errors[high]:.4f}")
-    print(f"dnl_max_range = {high[0]}")
-    print(f"dnl_max_code = {high[1]}")
-    print(f"dnl_min_lsb = {errors[low]:.4f}")
-    print(f"dnl_min_range = {low[0]}")
-    print(f"dnl_min_code = {low[1]}")
-    for range_code, (frequencies, each) in enumerate(zip(bands, errors)):
-        print(f"dnl_r{range_code}_max_lsb = {each.max():.4f}")
-        print(f"dnl_r{range_code}_min_lsb = {each.min():.4f}")
+    linearity = range_dnl_at(bands)
+    for side in ("max", "min"):
+        range_code, code = linearity[f"{side}_at"]
+        print(f"dnl_{side}_lsb = {linearity[side]:.4f}")
+        print(f"dnl_{side}_range = {range_code}")
+        print(f"dnl_{side}_code = {code}")
+    for range_code, (frequencies, each) in enumerate(zip(bands, linearity["ranges"])):
+        print(f"dnl_r{range_code}_max_lsb = {each['max']:.4f}")
+        print(f"dnl_r{range_code}_min_lsb = {each['min']:.4f}")
         print(f"f_low_r{range_code}_ghz = {frequencies[0] / 1e9:.4f}")
         print(f"f_high_r{range_code}_ghz = {frequencies[-1] / 1e9:.4f}")
-
 
 if __name__ == "__main__":
     try:

@@ -296,6 +296,29 @@ def test_range_dnl_finds_the_worst_range_end_and_code_in_both_orders():
     assert linearity["min_at"] == (1, 1, 20)
 
 
+def test_range_dnl_at_one_fine_code_finds_the_worst_range_and_code():
+    bands = np.array([np.linspace(0.6e9, 1.2e9, CODES) * scale for scale in (0.7, 0.85, 1.0, 1.2)])
+    bands[2, 1:] += bands[2, 1] - bands[2, 0]
+    bands[0, 21:] -= bands[0, 21] - bands[0, 20]
+    linearity = tuning.range_dnl_at(bands)
+    assert linearity["max_at"] == (2, 0)
+    assert linearity["min_at"] == (0, 20)
+    assert linearity["min"] == pytest.approx(-1)
+    assert linearity["max"] == pytest.approx((bands[2, 1] - bands[2, 0]) / ((bands[2, -1] - bands[2, 0]) / (CODES - 1)) - 1)
+    assert linearity["ranges"][3]["max"] == pytest.approx(0, abs=1e-9)
+    # the same as range_dnl's bottom end
+    both = tuning.range_dnl(bands, bands * 1.08)
+    assert (linearity["max"], linearity["min"]) == pytest.approx((both["max"], both["min"]))
+
+
+def test_range_dnl_at_fails_on_garbled_tables():
+    bottom, _ = ranged_bands()
+    with pytest.raises(TableError):
+        tuning.range_dnl_at(bottom[0])
+    with pytest.raises(TableError, match="range 1"):
+        tuning.range_dnl_at(np.where(np.arange(4)[:, None] == 1, np.nan, bottom))
+
+
 def test_range_dnl_fails_on_garbled_tables():
     bottom, top = ranged_bands()
     with pytest.raises(TableError):

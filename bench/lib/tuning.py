@@ -134,6 +134,26 @@ def range_figures(bottom, top):
     }
 
 
+def _range_errors(tables):
+    """The DNL of each fine end's bands, ranges in order: shape (range, fine end, code)."""
+    errors = []
+    for code, table in enumerate(tables):
+        try:
+            errors.append([dnl(frequencies) for frequencies in table])
+        except TableError as failure:
+            raise TableError(f"range {code}: {failure}") from None
+    return np.array(errors)
+
+
+def _extremes(errors):
+    """The largest and the least of an array of DNL whose first axis is the range, each with its
+    index, and each range's own extremes."""
+    high = tuple(int(index) for index in np.unravel_index(np.argmax(errors), errors.shape))
+    low = tuple(int(index) for index in np.unravel_index(np.argmin(errors), errors.shape))
+    return {"max": float(errors[high]), "max_at": high, "min": float(errors[low]), "min_at": low,
+            "ranges": [{"max": float(each.max()), "min": float(each.min())} for each in errors]}
+
+
 def range_dnl(bottom, top):
     """The coarse DNL of every range at the lowest and the highest fine code.
 
@@ -142,17 +162,17 @@ def range_dnl(bottom, top):
     the fine end being 0 for bottom and 1 for top, and each range's own extremes.
     """
     bottom, top = range_tables(bottom, top)
-    errors = []
-    for code, table in enumerate(zip(bottom, top)):
-        try:
-            errors.append([dnl(frequencies) for frequencies in table])
-        except TableError as failure:
-            raise TableError(f"range {code}: {failure}") from None
-    errors = np.array(errors)
-    high = tuple(int(index) for index in np.unravel_index(np.argmax(errors), errors.shape))
-    low = tuple(int(index) for index in np.unravel_index(np.argmin(errors), errors.shape))
-    return {"max": float(errors[high]), "max_at": high, "min": float(errors[low]), "min_at": low,
-            "ranges": [{"max": float(each.max()), "min": float(each.min())} for each in errors]}
+    return _extremes(_range_errors(zip(bottom, top)))
+
+
+def range_dnl_at(bands):
+    """The coarse DNL of every range at one fine code.
+
+    bands holds one row of bands a range. Returns as range_dnl does, each extreme with its
+    (range, code).
+    """
+    bands, _ = range_tables(bands, bands)
+    return _extremes(_range_errors([row] for row in bands)[:, 0, :])
 
 
 def saturated_end(low, high, target, codes=32):
